@@ -1,0 +1,37 @@
+// The cell description: cells/NAME/NAME.cell, one statement a line.
+//   cell NAME                      the cell's name (must match the file name)
+//   class core|block               LEF class (row cell or SI slice)
+//   pins A:input Y:output VDD:power VSS:ground
+//   nets mid                       internal nets (every net must be declared)
+//   sites N                        fix the width to N sites (fill, decap, tap)
+//   taps yes|no                    substrate/well ties under the rails (default yes)
+//   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
+#pragma once
+#include <string>
+#include <vector>
+
+namespace bd {
+
+struct Pin { std::string name, dir; };  // dir: input output inout power ground
+struct Mos {
+  std::string name;
+  bool pmos = false;
+  std::string d, g, s;
+  int w = 0, l = 0, nf = 1;  // nm; w is the total width of all fingers
+  int line = 0;
+};
+struct CellDesc {
+  std::string path, name, cls = "core";
+  std::vector<Pin> pins;
+  std::vector<std::string> nets;  // internal nets
+  std::vector<Mos> devices;
+  int sites = 0;                  // 0: let the solver minimise
+  bool taps = true;
+  bool isPin(const std::string& n) const;
+  bool isRail(const std::string& n) const { return n == "VDD" || n == "VSS"; }
+  std::string pinDir(const std::string& n) const;
+};
+
+CellDesc parseCell(const std::string& path);
+CellDesc parseCellText(const std::string& text, const std::string& path);
+}  // namespace bd

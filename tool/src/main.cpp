@@ -1,0 +1,80 @@
+// budrift: cell description in, GDS + LEF (+ the .smt2 it solved) out.
+#include "celldesc.hpp"
+#include "error.hpp"
+#include "gds.hpp"
+#include "lef.hpp"
+#include "placer.hpp"
+#include "rules.hpp"
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <sstream>
+#include <sys/stat.h>
+
+using namespace bd;
+
+static void usage() {
+  std::cerr << "usage: budrift --cell cells/NAME/NAME.cell --out DIR --z3 Z3 [--rule KEY=VALUE_UM]... [--no-prove]\n"
+               "       budrift --site-lef FILE\n"
+               "PDK_ROOT must point at the folder that holds ihp-sg13g2.\n";
+}
+
+int main(int argc, char** argv) {
+  std::string cellPath, outDir, z3 = "z3", siteLef;
+  std::map<std::string, double> overrides;
+  bool prove = true;
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    auto next = [&]() -> std::string {
+      if (i + 1 >= argc) { usage(); std::exit(2); }
+      return argv[++i];
+    };
+    if (a == "--cell") cellPath = next();
+    else if (a == "--out") outDir = next();
+    else if (a == "--z3") z3 = next();
+    else if (a == "--site-lef") siteLef = next();
+    else if (a == "--no-prove") prove = false;
+    else if (a == "--rule") {
+      std::string kv = next();
+      auto eq = kv.find('=');
+      if (eq == std::string::npos) { std::cerr << "budrift: error: --rule wants KEY=VALUE\n"; return 2; }
+      overrides[kv.substr(0, eq)] = std::atof(kv.c_str() + eq + 1);
+    } else { usage(); return 2; }
+  }
+  try {
+    const char* pdk = std::getenv("PDK_ROOT");
+    Rules rules = loadRules(pdk ? pdk : "", overrides);
+    for (auto& [k, v] : overrides) std::cerr << "budrift: note: rule " << k << " overridden to " << v << " um\n";
+    Template t = makeTemplate(rules);
+    if (!siteLef.empty()) {
+      writeFileAtomic(siteLef, lefSite(t.site, t.H));
+      return 0;
+    }
+    if (cellPath.empty() || outDir.empty()) { usage(); return 2; }
+    CellDesc c = parseCell(cellPath);
+    std::string base = cellPath.substr(cellPath.find_last_of('/') + 1);
+    if (base != c.name + ".cell") fail(cellPath, "cell name '" + c.name + "' does not match the file name");
+    mkdir(outDir.c_str(), 0755);
+    PlaceOptions o{z3, outDir, 60, prove};
+    PlaceStats st;
+    CellLayout L = place(c, rules, o, st);
+    std::ostringstream js;
+    js << "{\"cell\": \"" << c.name << "\", \"class\": \"" << c.cls << "\", \"sites\": " << st.sites
+       << ", \"width_um\": " << um(L.width) << ", \"height_um\": " << um(L.height)
+       << ", \"smt_vars\": " << st.vars << ", \"smt_asserts\": " << st.asserts
+       << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
+       << ", \"fixed_width\": " << (c.sites ? "true" : "false")
+       << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
+       << ", \"gap_track_wire_um\": " << um(st.wirelength) << "}\n";
+    // outputs appear together, or not at all
+    writeFileAtomic(outDir + "/" + c.name + ".lef", lefMacro(L));
+    writeFileAtomic(outDir + "/" + c.name + ".stats.json", js.str());
+    writeFileAtomic(outDir + "/" + c.name + ".gds", gdsBytes(L));
+    std::cerr << "budrift: " << c.name << ": " << st.sites << " sites, solved in " << st.seconds << " s"
+              << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)" : "") << "\n";
+  } catch (const Error& e) {
+    std::cerr << "budrift: error: " << e.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

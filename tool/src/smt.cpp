@@ -1,0 +1,110 @@
+#include "smt.hpp"
+#include "error.hpp"
+#include <array>
+#include <chrono>
+#include <cstdio>
+#include <vector>
+
+namespace bd {
+
+std::string num(long v) { return v < 0 ? "(- " + std::to_string(-v) + ")" : std::to_string(v); }
+std::string sx(const std::string& op, const std::string& a) { return "(" + op + " " + a + ")"; }
+std::string sx(const std::string& op, const std::string& a, const std::string& b) {
+  return "(" + op + " " + a + " " + b + ")";
+}
+std::string sx(const std::string& op, const std::string& a, const std::string& b, const std::string& c) {
+  return "(" + op + " " + a + " " + b + " " + c + ")";
+}
+static std::string fold(const std::string& op, const std::vector<std::string>& v, const std::string& empty) {
+  if (v.empty()) return empty;
+  if (v.size() == 1) return v[0];
+  std::string s = "(" + op;
+  for (auto& x : v) s += " " + x;
+  return s + ")";
+}
+std::string andAll(const std::vector<std::string>& v) { return fold("and", v, "true"); }
+std::string orAll(const std::vector<std::string>& v) { return fold("or", v, "false"); }
+std::string sumAll(const std::vector<std::string>& v) { return fold("+", v, "0"); }
+
+std::string Smt::intVar(const std::string& n, long lo, long hi) {
+  decl_ << "(declare-const " << n << " Int)\n";
+  ++nInt_;
+  assertThat(sx("<=", num(lo), n));
+  assertThat(sx("<=", n, num(hi)));
+  return n;
+}
+std::string Smt::boolVar(const std::string& n) {
+  decl_ << "(declare-const " << n << " Bool)\n";
+  ++nBool_;
+  return n;
+}
+void Smt::assertThat(const std::string& e) {
+  body_ << "(assert " << e << ")\n";
+  ++nAssert_;
+}
+void Smt::minimize(const std::string& e) { obj_ << "(minimize " << e << ")\n"; }
+std::string Smt::text() const {
+  return "(set-option :produce-models true)\n(set-logic QF_LIA)\n" + decl_.str() + body_.str() + obj_.str() +
+         "(check-sat)\n(get-model)\n";
+}
+
+long Model::i(const std::string& n) const {
+  auto it = ints.find(n);
+  if (it == ints.end()) throw Error("z3 model: no value for " + n);
+  return it->second;
+}
+bool Model::b(const std::string& n) const {
+  auto it = bools.find(n);
+  return it != bools.end() && it->second;  // unconstrained booleans may be absent
+}
+
+Model parseZ3Output(const std::string& out, const std::string& what) {
+  Model m;
+  std::vector<std::string> tok;
+  for (size_t i = 0; i < out.size();) {
+    char c = out[i];
+    if (c == '(' || c == ')') { tok.emplace_back(1, c); ++i; continue; }
+    if (std::isspace((unsigned char)c)) { ++i; continue; }
+    size_t j = i;
+    while (j < out.size() && out[j] != '(' && out[j] != ')' && !std::isspace((unsigned char)out[j])) ++j;
+    tok.push_back(out.substr(i, j - i));
+    i = j;
+  }
+  if (tok.empty()) throw Error(what + ": z3 printed nothing");
+  if (tok[0] == "unsat") return m;
+  if (tok[0] != "sat") throw Error(what + ": z3 answered '" + tok[0] + "' (" + out.substr(0, 200) + ")");
+  m.sat = true;
+  for (size_t i = 0; i + 5 < tok.size(); ++i) {
+    if (tok[i] != "define-fun") continue;
+    const std::string& name = tok[i + 1];
+    const std::string& type = tok[i + 4];
+    size_t v = i + 5;
+    if (type == "Bool") {
+      m.bools[name] = tok[v] == "true";
+    } else if (type == "Int") {
+      if (tok[v] == "(" && tok[v + 1] == "-") m.ints[name] = -std::stol(tok[v + 2]);
+      else m.ints[name] = std::stol(tok[v]);
+    }
+  }
+  return m;
+}
+
+Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
+  std::string cmd = "'" + z3 + "' -smt2 -T:" + std::to_string(timeoutSec) + " '" + path + "' 2>&1";
+  auto t0 = std::chrono::steady_clock::now();
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) fail(path, "cannot start z3 (" + z3 + ")");
+  std::string out;
+  std::array<char, 4096> buf;
+  size_t n;
+  while ((n = fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
+  int rc = pclose(p);
+  auto t1 = std::chrono::steady_clock::now();
+  if (out.find("timeout") == 0) fail(path, "z3 timed out after " + std::to_string(timeoutSec) + " s");
+  if (rc != 0 && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0)
+    fail(path, "z3 failed (" + z3 + "): " + out.substr(0, 200));
+  Model m = parseZ3Output(out, path);
+  m.seconds = std::chrono::duration<double>(t1 - t0).count();
+  return m;
+}
+}  // namespace bd
