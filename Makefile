@@ -10,6 +10,7 @@ $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
+comma := ,
 
 VENV  := .venv
 PY    := $(abspath $(VENV))/bin/python
@@ -18,8 +19,8 @@ BUILD := build
 TOOL  := $(BUILD)/tool/budrift
 CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.cell)))))
 
-.PHONY: all venv tool layouts verify reports test bench clean
-all: reports
+.PHONY: all venv tool layouts views verify reports test bench clean
+all: reports views
 
 # ---- Python venv (z3-solver gives the tool its z3 binary) ----------------
 venv: $(VENV)/.stamp
@@ -40,7 +41,36 @@ layouts: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 $(BUILD)/cells/%.gds: $(TOOL) cells/%.cell
 	@echo "[tool] $(notdir $*)"
 	@$(TOOL) --cell cells/$*.cell --out $(BUILD)/cells/$(dir $*) --z3 $(abspath $(VENV))/bin/z3
-	@true
+
+# ---- shipped small views ---------------------------------------------------
+views: lib/lef/budrift.lef lib/cdl/budrift.cdl
+lib/lef/budrift.lef: layouts
+	@mkdir -p $(dir $@)
+	@$(TOOL) --site-lef $(BUILD)/site.lef
+	@{ printf 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n'; \
+	   cat $(BUILD)/site.lef; for c in $(CELLS); do echo; cat $(BUILD)/cells/$$c/$$c.lef; done; \
+	   printf '\nEND LIBRARY\n'; } > $@.tmp && mv $@.tmp $@
+lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(dir $@)
+	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $^; do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
+
+# ---- checks: kit DRC/LVS, alone and in arrays -------------------------------
+verify: layouts
+	@$(PY) verify/check_cells.py --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(NPROC)
+
+# ---- reports ---------------------------------------------------------------
+reports: reports/cells.md
+reports/cells.md: verify
+	@$(PY) verify/report_cells.py $(subst $(eval) ,$(comma),$(CELLS)) $@
+	@echo "wrote $@"
+
+# ---- tests -----------------------------------------------------------------
+test: all
+	cd $(BUILD)/tool && ctest --output-on-failure
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+bench: $(TOOL)
+	@$(PY) verify/bench.py --tool $(TOOL) --z3 $(abspath $(VENV))/bin/z3 $(CELLS)
 
 clean:
 	rm -rf $(BUILD)

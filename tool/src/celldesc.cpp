@@ -54,6 +54,8 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
     };
     if (k == "cell") {
       need(2); c.name = tok[1];
+    } else if (k == "kit") {
+      need(2); c.kit = tok[1];
     } else if (k == "class") {
       need(2); c.cls = tok[1];
       if (c.cls != "core" && c.cls != "block") throw Error(where + "class must be core or block");

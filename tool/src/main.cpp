@@ -22,7 +22,7 @@ static void usage() {
 int main(int argc, char** argv) {
   std::string cellPath, outDir, z3 = "z3", siteLef;
   std::map<std::string, double> overrides;
-  bool prove = true;
+  bool prove = true, printRules = false, dumpShapes = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     auto next = [&]() -> std::string {
@@ -34,6 +34,8 @@ int main(int argc, char** argv) {
     else if (a == "--z3") z3 = next();
     else if (a == "--site-lef") siteLef = next();
     else if (a == "--no-prove") prove = false;
+    else if (a == "--print-rules") printRules = true;
+    else if (a == "--dump-shapes") dumpShapes = true;
     else if (a == "--rule") {
       std::string kv = next();
       auto eq = kv.find('=');
@@ -46,6 +48,15 @@ int main(int argc, char** argv) {
     Rules rules = loadRules(pdk ? pdk : "", overrides);
     for (auto& [k, v] : overrides) std::cerr << "budrift: note: rule " << k << " overridden to " << v << " um\n";
     Template t = makeTemplate(rules);
+    if (printRules) {  // for the rule-reader test: every value the tool uses, in um
+      std::cout << "{\"template_height\": " << um(t.H) << ", \"site\": " << um(t.site);
+      for (auto& [k, v] : rules.used) {
+        if (k.rfind("area:", 0) == 0) std::cout << ", \"" << k.substr(5) << "\": " << v / 1e6;
+        else std::cout << ", \"" << k << "\": " << um(v);
+      }
+      std::cout << "}\n";
+      return 0;
+    }
     if (!siteLef.empty()) {
       writeFileAtomic(siteLef, lefSite(t.site, t.H));
       return 0;
@@ -65,10 +76,16 @@ int main(int argc, char** argv) {
        << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
        << ", \"fixed_width\": " << (c.sites ? "true" : "false")
        << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
-       << ", \"gap_track_wire_um\": " << um(st.wirelength) << "}\n";
+       << ", \"gap_track_wire_um\": " << um(st.wirelength) << ", \"devices\": " << c.devices.size()
+       << ", \"kit\": \"" << c.kit << "\"}\n";
+    // shapes as drawn, one per line, for the GDS read-back test
+    std::ostringstream sh;
+    for (auto& s : L.shapes)
+      sh << s.l.layer << "/" << s.l.datatype << " " << s.b.x0 << " " << s.b.y0 << " " << s.b.x1 << " " << s.b.y1 << "\n";
     // outputs appear together, or not at all
     writeFileAtomic(outDir + "/" + c.name + ".lef", lefMacro(L));
     writeFileAtomic(outDir + "/" + c.name + ".stats.json", js.str());
+    if (dumpShapes) writeFileAtomic(outDir + "/" + c.name + ".shapes", sh.str());
     writeFileAtomic(outDir + "/" + c.name + ".gds", gdsBytes(L));
     std::cerr << "budrift: " << c.name << ": " << st.sites << " sites, solved in " << st.seconds << " s"
               << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)" : "") << "\n";

@@ -204,11 +204,11 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       std::vector<std::string> match{adj};
       if (a.N && b.N) match.push_back(sameNet(sideNet(a.N, FN[s], true), sideNet(b.N, FN[t], false)));
       if (a.P && b.P) match.push_back(sameNet(sideNet(a.P, FP[s], true), sideNet(b.P, FP[t], false)));
-      // a column shared by an N-only and a P-only stack would put two nets in one column
-      if ((a.N && !b.N && b.P && !a.P) || (a.P && !b.P && b.N && !a.N)) match.push_back("false");
       smt.assertThat(sx("=>", sh, andAll(match)));
       smt.assertThat(sx("=>", sh, sx("=", dx, G(shared))));
-      smt.assertThat(sx("=>", andAll({adj, sx("not", sh)}), sx(">=", dx, G(shared + T.breakGap))));
+      // a diffusion break only where both stacks have diffusion in the same row
+      if ((a.N && b.N) || (a.P && b.P))
+        smt.assertThat(sx("=>", andAll({adj, sx("not", sh)}), sx(">=", dx, G(shared + T.breakGap))));
       // poly in the gate band: different gates keep the poly space, a gate of
       // the same net may instead be bridged to its neighbour
       bool same = a.gate == b.gate;

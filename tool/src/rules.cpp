@@ -71,13 +71,14 @@ namespace {
 struct Src {
   const std::map<std::string, double>& m;
   const std::string& file;
+  std::map<std::string, long>& used;
   double um(const std::string& k) const {
     auto it = m.find(k);
     if (it == m.end()) fail(file, "rule value " + k + " is missing");
     return it->second;
   }
-  int nm(const std::string& k) const { return (int)std::lround(um(k) * 1000.0); }
-  long nm2(const std::string& k) const { return std::lround(um(k) * 1e6); }
+  int nm(const std::string& k) const { return (int)(used[k] = std::lround(um(k) * 1000.0)); }
+  long nm2(const std::string& k) const { long v = std::lround(um(k) * 1e6); used["area:" + k] = v; return v; }
 };
 }  // namespace
 
@@ -92,7 +93,7 @@ Rules loadRules(const std::string& pdkRoot, const std::map<std::string, double>&
     r.raw[k] = v;
   }
   auto lef = readTechLef(r.lefPath);
-  Src d{r.raw, r.jsonPath}, l{lef, r.lefPath};
+  Src d{r.raw, r.jsonPath, r.used}, l{lef, r.lefPath, r.used};
   r.grid = d.nm("grid");
   r.act_w = d.nm("Act_a"); r.act_s = d.nm("Act_b"); r.act_area = d.nm2("Act_d");
   r.gat_w = d.nm("Gat_a"); r.gat_s = d.nm("Gat_b"); r.gat_endcap = d.nm("Gat_c");

@@ -26,6 +26,7 @@ struct Rules {
   int m1_pitch, m2_pitch, m3_pitch;
   int m3_w;
   std::map<std::string, double> raw;  // every drc_rules value as read (µm)
+  std::map<std::string, long> used;   // the values the tool uses, by kit name (nm / nm^2)
   std::string jsonPath, lefPath;
 };
 

@@ -1,0 +1,4 @@
+* tap: no devices (hand-written)
+.SUBCKT tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,129 @@
+"""The C++ tool: rule reader, GDS writer, determinism, errors, negative checks."""
+import json
+import os
+import re
+import shutil
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from conftest import PY, ROOT, TOOL, run_tool
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+INV = os.path.join(ROOT, "cells", "inv_x1", "inv_x1.cell")
+
+
+def test_rule_reader_equals_kit_values():
+    out = subprocess.run([TOOL, "--print-rules"], capture_output=True, text=True, check=True).stdout
+    used = json.loads(out)
+    kit = json.load(open(f"{KIT}/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"))["drc_rules"]
+    lef = open(f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read()
+    checked = 0
+    for key, val in used.items():
+        if key in ("template_height", "site"):
+            continue
+        if "." in key:  # tech LEF value, e.g. Metal1.PITCH
+            layer, field = key.split(".")
+            block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", lef, re.S).group(1)
+            want = float(re.search(rf"^\s*{field}\s+([\d.]+)", block, re.M).group(1))
+        else:
+            want = kit[key]
+        assert val == pytest.approx(want, abs=1e-9), key
+        checked += 1
+    assert checked >= 30
+    # the template follows from the tracks: 12 Metal1 pitches, one Metal2 pitch
+    assert used["template_height"] == pytest.approx(12 * used["Metal1.PITCH"])
+    assert used["site"] == pytest.approx(used["Metal2.PITCH"])
+
+
+def test_gds_reads_back_as_drawn(tmp_path):
+    r = run_tool(INV, tmp_path, "--dump-shapes")
+    assert r.returncode == 0, r.stderr
+    meant = sorted(tuple(int(v) for v in re.split(r"[/ ]", line))
+                   for line in open(tmp_path / "inv_x1.shapes").read().splitlines())
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "inv_x1.gds"))
+    assert ly.dbu == pytest.approx(0.001)
+    top = ly.top_cell()
+    assert top.name == "inv_x1"
+    got = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in top.shapes(li).each():
+            if s.is_box() or s.is_polygon():
+                b = s.bbox()
+                assert s.polygon.is_box()
+                got.append((info.layer, info.datatype, b.left, b.bottom, b.right, b.top))
+    assert sorted(got) == meant
+    texts = {s.text.string for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+    assert texts == {"A", "Y", "VDD", "VSS"}
+
+
+def test_same_input_gives_identical_gds_and_lef(tmp_path):
+    for d in ("a", "b"):
+        assert run_tool(INV, tmp_path / d).returncode == 0
+    for ext in ("gds", "lef"):
+        assert (tmp_path / "a" / f"inv_x1.{ext}").read_bytes() == (tmp_path / "b" / f"inv_x1.{ext}").read_bytes()
+
+
+BAD = {
+    "syntax": ("cell bad\npins A:input Y:output VDD:power VSS:ground\nnmos MN0 d=Y g=A s=VSS w=0.74\n",
+               "needs d= g= s= w= l="),
+    "unknown_net": ("cell bad\npins A:input Y:output VDD:power VSS:ground\nnmos MN0 d=Z g=A s=VSS w=0.74 l=0.13\n",
+                    "unknown net 'Z'"),
+    "unsatisfiable": ("cell bad\nsites 1\npins A:input Y:output VDD:power VSS:ground\n"
+                      "nmos MN0 d=Y g=A s=VSS w=0.74 l=0.13\npmos MP0 d=Y g=A s=VDD w=1.12 l=0.13\n",
+                      "unsatisfiable"),
+    "too_wide": ("cell bad\npins A:input Y:output VDD:power VSS:ground\nnmos MN0 d=Y g=A s=VSS w=2.5 l=0.13\n",
+                 "exceeds the row"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_description_gives_one_clear_error_and_no_outputs(tmp_path, case):
+    text, needle = BAD[case]
+    d = tmp_path / "bad"
+    d.mkdir()
+    (d / "bad.cell").write_text(text)
+    out = tmp_path / "out"
+    r = run_tool(str(d / "bad.cell"), out)
+    assert r.returncode != 0
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1 and "bad.cell" in lines[0] and needle in lines[0], r.stderr
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
+
+
+def test_missing_pdk_root_is_a_clear_error(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = run_tool(INV, tmp_path, env=env)
+    assert r.returncode != 0 and r.stderr.strip().count("\n") == 0 and "PDK_ROOT" in r.stderr
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_unknown_rule_override_is_refused(tmp_path):
+    r = run_tool(INV, tmp_path, "--rule", "M1_zz=0.1")
+    assert r.returncode != 0 and "M1_zz" in r.stderr and "sg13g2_tech_mod.json" in r.stderr
+
+
+def test_perturbed_metal1_space_gives_drc_violation(tmp_path):
+    """Metal1 space shrunk by one grid step in the tool's input: the kit DRC must see it."""
+    r = run_tool(INV, tmp_path / "cell", "--rule", "M1_b=0.175")
+    assert r.returncode == 0, r.stderr
+    d = subprocess.run([PY, f"{ROOT}/verify/drc.py", "--gds", str(tmp_path / "cell" / "inv_x1.gds"),
+                        "--top", "inv_x1", "--out", str(tmp_path / "drc")], capture_output=True, text=True)
+    assert d.returncode == 1, d.stdout + d.stderr
+    res = json.load(open(tmp_path / "drc" / "drc.json"))
+    assert res["categories"].get("M1.b", 0) > 0
+
+
+def test_wrong_width_in_cdl_gives_lvs_mismatch(tmp_path):
+    gds = os.path.join(ROOT, "build", "cells", "inv_x1", "inv_x1.gds")
+    cdl = open(os.path.join(ROOT, "cells", "inv_x1", "inv_x1.cdl")).read()
+    bad = cdl.replace("w=0.74u", "w=0.64u")
+    assert bad != cdl
+    (tmp_path / "inv_x1.cdl").write_text(bad)
+    r = subprocess.run([PY, f"{ROOT}/verify/lvs.py", "--gds", gds, "--cdl", str(tmp_path / "inv_x1.cdl"),
+                        "--top", "inv_x1", "--out", str(tmp_path / "lvs")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert json.load(open(tmp_path / "lvs" / "lvs.json"))["match"] is False

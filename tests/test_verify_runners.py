@@ -1,0 +1,295 @@
+"""Tests of the verification runners in verify/ on the kit's own cells.
+
+Run with the project venv:  .venv/bin/python -m pytest tests/test_verify_runners.py
+Needs PDK_ROOT (kit), $PYTHON_EXE (default /opt/eda/bin/python3), klayout,
+magic and ngspice on PATH.  All outputs go to pytest's tmp_path.
+The slow kit runs (DRC ~14 s each) are started together in one session
+fixture and run in parallel, so the whole file takes ~25-30 s.
+"""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+VERIFY = REPO / "verify"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_GDS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_CDL = KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+CELLS = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"]
+
+INV_CDL = """.SUBCKT sg13g2_inv_1 Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ENDS
+"""
+
+pytestmark = pytest.mark.skipif(not KIT_GDS.is_file(), reason="IHP SG13G2 kit not installed")
+
+
+def env():
+    e = dict(os.environ)
+    e["PDK"] = "ihp-sg13g2"
+    e.setdefault("PDK_ROOT", str(KIT.parent))
+    return e
+
+
+def runner(script, *args):
+    return [sys.executable, str(VERIFY / script), *map(str, args)]
+
+
+def kit_cdl(name):
+    out, on = [], False
+    for ln in KIT_CDL.read_text().splitlines():
+        w = ln.split()
+        if w[:2] == [".SUBCKT", name]:
+            on = True
+        if on:
+            out.append(ln)
+            if w and w[0] == ".ENDS":
+                break
+    return "\n".join(out) + "\n"
+
+
+def extract_cell(name, path, mutate=None):
+    import klayout.db as kdb
+    src = kdb.Layout()
+    src.read(str(KIT_GDS))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(name).copy_tree(src.cell(name))
+    if mutate:
+        mutate(ly, ly.cell(name))
+    ly.write(str(path))
+
+
+def move_output_m1_left(ly, cell):
+    """Shift the inverter's Y Metal1 strip (and its pin) 0.10 um towards the
+    A pin: Metal1 space 0.23 -> 0.13 um < M1.b 0.18 um."""
+    moved = 0
+    for ld in ((8, 0), (8, 2)):
+        for sh in list(cell.shapes(ly.layer(*ld)).each()):
+            if sh.is_box() and sh.box.left == 855:
+                sh.box = sh.box.moved(-100, 0)
+                moved += 1
+    assert moved == 2
+
+
+class Job:
+    def __init__(self, cmd, out=None):
+        self.cmd, self.out = cmd, out
+        self.p = subprocess.Popen(cmd, env=env(), stdout=subprocess.PIPE,
+                                  stderr=subprocess.PIPE, text=True)
+        self._res = None
+
+    def result(self):
+        if self._res is None:
+            so, se = self.p.communicate(timeout=300)
+            self._res = (self.p.returncode, so, se)
+        return self._res
+
+
+@pytest.fixture(scope="session")
+def work(tmp_path_factory):
+    d = tmp_path_factory.mktemp("verify")
+    cells = d / "cells"
+    for c in CELLS:
+        (cells / c).mkdir(parents=True)
+        extract_cell(c, cells / c / f"{c}.gds")
+        (cells / c / f"{c}.cdl").write_text(kit_cdl(c))
+    extract_cell("sg13g2_inv_1", d / "inv_m1_space.gds", move_output_m1_left)
+    (d / "inv_ours.cdl").write_text(INV_CDL)
+    (d / "inv_wrong_w.cdl").write_text(INV_CDL.replace("w=0.74u", "w=0.60u"))
+    # array (fast, needed by the parallel jobs below)
+    arr = d / "array" / "arr.gds"
+    r = subprocess.run(runner("array.py", "--gds-dir", cells, "--cdl-dir", cells,
+                              "--cells", ",".join(CELLS), "--out", arr, "--top", "arr"),
+                       env=env(), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    inv = cells / "sg13g2_inv_1" / "sg13g2_inv_1.gds"
+    jobs = {
+        "drc_good": Job(runner("drc.py", "--gds", inv, "--top", "sg13g2_inv_1", "--out", d / "drc_good"), d / "drc_good"),
+        "drc_bad": Job(runner("drc.py", "--gds", d / "inv_m1_space.gds", "--top", "sg13g2_inv_1", "--out", d / "drc_bad"), d / "drc_bad"),
+        "drc_array": Job(runner("drc.py", "--gds", arr, "--top", "arr", "--out", d / "drc_array"), d / "drc_array"),
+        "lvs_good": Job(runner("lvs.py", "--gds", inv, "--cdl", d / "inv_ours.cdl", "--top", "sg13g2_inv_1", "--out", d / "lvs_good"), d / "lvs_good"),
+        "lvs_bad": Job(runner("lvs.py", "--gds", inv, "--cdl", d / "inv_wrong_w.cdl", "--top", "sg13g2_inv_1", "--out", d / "lvs_bad"), d / "lvs_bad"),
+        "lvs_array": Job(runner("lvs.py", "--gds", arr, "--cdl", arr.with_suffix(".cdl"), "--top", "arr", "--out", d / "lvs_array"), d / "lvs_array"),
+    }
+    yield {"dir": d, "cells": cells, "array": arr, "jobs": jobs}
+    for j in jobs.values():
+        if j.p.poll() is None:
+            j.p.kill()
+
+
+def assert_clean_error(rc, so, se, needle, out_dir):
+    assert rc == 2, (rc, so, se)
+    lines = [l for l in se.strip().splitlines() if l.strip()]
+    assert len(lines) == 1, se
+    assert needle in lines[0], lines[0]
+    assert not Path(out_dir).exists(), "partial output left behind"
+    assert not list(Path(out_dir).parent.glob(f".{Path(out_dir).name}.tmp-*")), "temp dir left behind"
+
+
+# ---------------------------------------------------------------- DRC
+def test_drc_kit_inverter_clean(work):
+    rc, so, se = work["jobs"]["drc_good"].result()
+    assert rc == 0, so + se
+    r = json.loads((work["dir"] / "drc_good" / "drc.json").read_text())
+    assert r["cell"] == "sg13g2_inv_1" and r["total"] == 0 and r["categories"] == {}
+    assert "DRC CLEAN" in so
+
+
+def test_drc_metal1_spacing_violation_is_reported(work):
+    rc, so, se = work["jobs"]["drc_bad"].result()
+    assert rc == 1, so + se
+    r = json.loads((work["dir"] / "drc_bad" / "drc.json").read_text())
+    assert r["categories"].get("M1.b", 0) > 0, r
+    assert r["main"] > 0 and r["total"] == r["main"] + r["extra"]
+    assert r["total"] == sum(r["categories"].values())
+    assert "VIOLATIONS" in so
+
+
+def test_drc_missing_gds(tmp_path):
+    out = tmp_path / "o"
+    r = subprocess.run(runner("drc.py", "--gds", tmp_path / "nope.gds", "--top", "x", "--out", out),
+                       env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, str(tmp_path / "nope.gds"), out)
+
+
+def test_drc_wrong_top_and_garbage(tmp_path, work):
+    out = tmp_path / "o"
+    inv = work["cells"] / "sg13g2_inv_1" / "sg13g2_inv_1.gds"
+    r = subprocess.run(runner("drc.py", "--gds", inv, "--top", "nocell", "--out", out),
+                       env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, "no cell named 'nocell'", out)
+    junk = tmp_path / "junk.gds"
+    junk.write_text("not a gds\n")
+    r = subprocess.run(runner("drc.py", "--gds", junk, "--top", "x", "--out", out),
+                       env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, str(junk), out)
+
+
+# ---------------------------------------------------------------- LVS
+def test_lvs_kit_inverter_matches_our_cdl_style(work):
+    rc, so, se = work["jobs"]["lvs_good"].result()
+    assert rc == 0, so + se
+    r = json.loads((work["dir"] / "lvs_good" / "lvs.json").read_text())
+    assert r["match"] is True and r["layout_devices"] == 2 and r["schematic_devices"] == 2
+
+
+def test_lvs_wrong_width_is_a_mismatch(work):
+    rc, so, se = work["jobs"]["lvs_bad"].result()
+    assert rc == 1, so + se
+    r = json.loads((work["dir"] / "lvs_bad" / "lvs.json").read_text())
+    assert r["match"] is False and r["status"] == "NoMatch"
+    assert any(m["kind"] == "device-parameters" for m in r["mismatches"]), r["mismatches"]
+
+
+def test_lvs_bad_inputs(tmp_path, work):
+    out = tmp_path / "o"
+    inv = work["cells"] / "sg13g2_inv_1" / "sg13g2_inv_1.gds"
+    r = subprocess.run(runner("lvs.py", "--gds", tmp_path / "nope.gds", "--cdl", work["dir"] / "inv_ours.cdl",
+                              "--top", "sg13g2_inv_1", "--out", out), env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, str(tmp_path / "nope.gds"), out)
+    other = tmp_path / "other.cdl"
+    other.write_text(".SUBCKT foo A B\n.ENDS\n")
+    r = subprocess.run(runner("lvs.py", "--gds", inv, "--cdl", other, "--top", "sg13g2_inv_1", "--out", out),
+                       env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, "no .SUBCKT sg13g2_inv_1", out)
+
+
+# ---------------------------------------------------------------- array
+def test_array_geometry_and_cdl(work):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(work["array"]))
+    top = ly.cell("arr")
+    insts = sorted(((i.trans.disp.y, i.trans.disp.x, i.trans.is_mirror(), ly.cell(i.cell_index).name)
+                    for i in top.each_inst()))
+    assert len(insts) == 6
+    H = 3780  # kit cells
+    row0 = [x for x in insts if x[0] == 0]
+    row1 = [x for x in insts if x[0] == 2 * H]
+    assert [n for *_, n in row0] == CELLS and not any(m for _, _, m, _ in row0)
+    assert [n for *_, n in row1] == CELLS[1:] + CELLS[:1] and all(m for _, _, m, _ in row1)
+    assert [x for _, x, _, _ in row0] == [0, 1440, 1440 + 1920]        # abutted by prBoundary
+    cdl = work["array"].with_suffix(".cdl").read_text()
+    assert ".SUBCKT arr VDD VSS" in cdl and "X_r1c2 r1c2_Y r1c2_A VDD VSS sg13g2_inv_1" in cdl
+
+
+def test_array_drc_clean_and_lvs_match(work):
+    rc, so, se = work["jobs"]["drc_array"].result()
+    assert rc == 0, so + se
+    rc, so, se = work["jobs"]["lvs_array"].result()
+    assert rc == 0, so + se
+    r = json.loads((work["dir"] / "lvs_array" / "lvs.json").read_text())
+    assert r["match"] and r["layout_devices"] == 20
+
+
+def test_array_missing_cell(tmp_path, work):
+    out = tmp_path / "a" / "x.gds"
+    r = subprocess.run(runner("array.py", "--gds-dir", work["cells"], "--cdl-dir", work["cells"],
+                              "--cells", "sg13g2_inv_1,nosuch,sg13g2_buf_1", "--out", out, "--top", "x"),
+                       env=env(), capture_output=True, text=True)
+    assert r.returncode == 2 and "nosuch.gds: GDS file does not exist" in r.stderr
+    assert not out.exists() and not out.with_suffix(".cdl").exists()
+
+
+# ---------------------------------------------------------------- extraction
+@pytest.mark.parametrize("rc_mode", [False, True])
+def test_extract_kit_inverter_simulates(tmp_path, work, rc_mode):
+    if not shutil.which("magic") or not shutil.which("ngspice"):
+        pytest.skip("magic/ngspice not on PATH")
+    cell = work["cells"] / "sg13g2_inv_1"
+    out = tmp_path / "ext"
+    args = ["--gds", cell / "sg13g2_inv_1.gds", "--top", "sg13g2_inv_1",
+            "--cdl", work["dir"] / "inv_ours.cdl", "--out", out] + (["--rc"] if rc_mode else [])
+    r = subprocess.run(runner("extract.py", *args), env=env(), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    sp = (out / "sg13g2_inv_1.spice").read_text()
+    assert ".subckt sg13g2_inv_1 Y A VDD VSS" in sp          # CDL order, not Magic's
+    devs = [l for l in sp.splitlines() if "sg13_lv_" in l]
+    assert len(devs) == 2 and all(l.startswith("X") for l in devs)
+    assert any(l.startswith("C") for l in sp.splitlines())
+    if rc_mode:
+        assert any(l.startswith("R") for l in sp.splitlines())
+    sim = tmp_path / "sim"
+    sim.mkdir()
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", sim / ".spiceinit")
+    (sim / "tb.sp").write_text(f"""* extracted kit inverter, 5 fF, tt
+.lib cornerMOSlv.lib mos_tt
+.include {out / 'sg13g2_inv_1.spice'}
+.temp 25
+VDD vdd 0 1.2
+VSS vss 0 0
+VIN a 0 PULSE(0 1.2 100p 20p 20p 480p 1n)
+XU y a vdd vss sg13g2_inv_1
+CL y 0 5f
+.tran 1p 1.2n
+.meas tran tphl TRIG v(a) VAL=0.6 RISE=1 TARG v(y) VAL=0.6 FALL=1
+.meas tran tplh TRIG v(a) VAL=0.6 FALL=1 TARG v(y) VAL=0.6 RISE=1
+.end
+""")
+    s = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=sim, env=env(), capture_output=True, text=True, timeout=120)
+    meas = {}
+    for ln in (s.stdout + s.stderr).splitlines():
+        w = ln.split()
+        if len(w) >= 3 and w[0] in ("tphl", "tplh") and w[1] == "=":
+            meas[w[0]] = float(w[2])
+    assert set(meas) == {"tphl", "tplh"}, s.stdout[-2000:] + s.stderr[-2000:]
+    for v in meas.values():
+        assert 10e-12 < v < 80e-12, meas
+
+
+def test_extract_missing_label_is_an_error(tmp_path, work):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(INV_CDL.replace("Y A VDD VSS\n", "Y A B VDD VSS\n", 1))
+    out = tmp_path / "ext"
+    r = subprocess.run(runner("extract.py", "--gds", work["cells"] / "sg13g2_inv_1" / "sg13g2_inv_1.gds",
+                              "--top", "sg13g2_inv_1", "--cdl", cdl, "--out", out),
+                       env=env(), capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, "CDL pin 'B'", out)

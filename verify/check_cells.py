@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Run every check on every cell, in parallel on all cores, with progress.
+
+For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
+  build/verify/NAME/drc/drc.json        kit DRC, main + extra, density off
+  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL
+                                        (cells without devices: the kit deck
+                                        extracts no circuit, as for the kit's
+                                        own fill; they are LVS-checked in the array)
+  build/verify/NAME/array/...           2x3 abutted, row-mirrored array of the
+                                        cell with two neighbours: DRC and LVS
+A check is re-run only when its inputs are newer than its result.
+Usage: check_cells.py --cells a,b,c [--jobs N]
+Exit 0 when every check ran (clean or not: the tests judge), 2 on a tool error.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PY = sys.executable
+
+
+def newer(target, *sources):
+    if not os.path.exists(target):
+        return True
+    t = os.path.getmtime(target)
+    return any(os.path.getmtime(s) > t for s in sources if os.path.exists(s))
+
+
+def neighbours(cell, cells, with_devices):
+    """Two other cells that have devices (an array of device-less cells gives
+    the kit LVS nothing to compare), taken cyclically after the cell so that
+    cells meet different neighbours across the library."""
+    i = cells.index(cell)
+    pick = [cells[(i + k) % len(cells)] for k in range(1, len(cells))]
+    pick = [c for c in pick if c in with_devices]
+    return (pick * 2)[:2]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args()
+    cells = a.cells.split(",")
+    build = os.path.join(ROOT, "build")
+    jobs = []  # (label, target, sources, argv)
+    with_devices = [c for c in cells
+                    if json.load(open(f"{build}/cells/{c}/{c}.stats.json"))["devices"]]
+    for c in cells:
+        gds = f"{build}/cells/{c}/{c}.gds"
+        cdl = f"{ROOT}/cells/{c}/{c}.cdl"
+        stats = json.load(open(f"{build}/cells/{c}/{c}.stats.json"))
+        v = f"{build}/verify/{c}"
+        jobs.append((f"drc {c}", f"{v}/drc/drc.json", [gds],
+                     [PY, f"{ROOT}/verify/drc.py", "--gds", gds, "--top", c, "--out", f"{v}/drc"]))
+        if stats["devices"]:
+            jobs.append((f"lvs {c}", f"{v}/lvs/lvs.json", [gds, cdl],
+                         [PY, f"{ROOT}/verify/lvs.py", "--gds", gds, "--cdl", cdl, "--top", c, "--out", f"{v}/lvs"]))
+        row = [c] + neighbours(c, cells, with_devices)
+        agds = f"{v}/array/{c}_array.gds"
+        srcs = [f"{build}/cells/{x}/{x}.gds" for x in row] + [f"{ROOT}/cells/{x}/{x}.cdl" for x in row]
+        jobs.append((f"array {c}", agds, srcs,
+                     [PY, f"{ROOT}/verify/array.py", "--gds-dir", f"{build}/cells", "--cells", ",".join(row),
+                      "--row1", "reverse", "--out", agds, "--top", f"{c}_array", "--cdl-dir", f"{ROOT}/cells"]))
+    # arrays must exist before their checks: run in two waves
+    wave2 = []
+    for c in cells:
+        v = f"{build}/verify/{c}"
+        agds = f"{v}/array/{c}_array.gds"
+        acdl = f"{v}/array/{c}_array.cdl"
+        wave2.append((f"array-drc {c}", f"{v}/array/drc/drc.json", [agds],
+                      [PY, f"{ROOT}/verify/drc.py", "--gds", agds, "--top", f"{c}_array", "--out", f"{v}/array/drc"]))
+        wave2.append((f"array-lvs {c}", f"{v}/array/lvs/lvs.json", [agds, acdl],
+                      [PY, f"{ROOT}/verify/lvs.py", "--gds", agds, "--cdl", acdl, "--top", f"{c}_array",
+                       "--out", f"{v}/array/lvs"]))
+    lock = threading.Lock()
+    done = [0]
+    errors = []
+    t0 = time.time()
+
+    def run(job, total):
+        label, target, sources, argv = job
+        if not newer(target, *sources):
+            with lock:
+                done[0] += 1
+            return
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        r = subprocess.run(argv, capture_output=True, text=True)
+        last = (r.stdout.strip().splitlines() or r.stderr.strip().splitlines() or [""])[-1]
+        with lock:
+            done[0] += 1
+            print(f"[{done[0]}/{total}] {time.time() - t0:6.1f}s {label}: {last}", flush=True)
+            if r.returncode not in (0, 1):
+                errors.append(f"{label}: {r.stderr.strip()}")
+
+    for wave in (jobs, wave2):
+        done[0] = 0
+        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            list(ex.map(lambda j: run(j, len(wave)), wave))
+    if errors:
+        for e in errors:
+            print("check_cells: error: " + e, file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Budrift DRC runner: the IHP SG13G2 kit's KLayout DRC, main + extra rule sets.
+
+Run with the project venv python or $PYTHON_EXE (either has klayout.db):
+    .venv/bin/python verify/drc.py --gds G --top T --out DIR [--timeout S]
+
+It runs  $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+         --path=G --topcell=T --run_dir=... --no_density
+i.e. the main deck (ihp-sg13g2.drc, "main" table) AND the extra rule set
+(rule_decks/sg13g2_maximal.drc, enabled because --disable_extra_rules is not
+given).  Nothing else is switched off.  The kit merges the two reports into
+<layout>_<top>_full.lyrdb and deletes the partial ones, so the split main/extra
+is made by category name: a category that the extra deck outputs
+(output("NAME", ...) in sg13g2_maximal.drc) counts as extra, every other one
+as main (the two name sets are disjoint in the kit).
+
+Outputs (moved into DIR only when the run produced a report):
+    DIR/drc.json  {"cell","main","extra","total","categories":{name:count},...}
+    DIR/drc_run/  the kit's run directory (full lyrdb + logs)
+Exit: 0 clean, 1 violations, 2 input/tool error (one line on stderr).
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+sys.dont_write_bytecode = True  # keep verify/ free of __pycache__
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vcommon as vc  # noqa: E402
+
+PROG = "drc.py"
+
+
+def extra_rule_names(kit):
+    deck = kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+    text = vc.check_text_file(deck, "kit extra DRC deck")
+    names = set(re.findall(r"""output\(\s*["']([^"'#]+)["']""", text))
+    if not names:
+        raise vc.VerifyError(f"{deck}: found no output(...) rule names in the extra deck")
+    return names
+
+
+def count_lyrdb(path):
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise vc.VerifyError(f"{path}: DRC report is not valid XML ({e})")
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise vc.VerifyError(f"{path}: not a KLayout report database")
+    counts = {}
+    for item in items.findall("item"):
+        cat = (item.findtext("category") or "").strip().strip("'\"")
+        counts[cat] = counts.get(cat, 0) + 1
+    return root, counts
+
+
+def run(args):
+    kit = vc.pdk_root()
+    pyexe = vc.kit_python()
+    run_drc = kit / "libs.tech/klayout/tech/drc/run_drc.py"
+    if not run_drc.is_file():
+        raise vc.VerifyError(f"{run_drc}: kit DRC runner not found")
+    vc.check_gds(args.gds, args.top)
+    extra_names = extra_rule_names(kit)
+
+    stage = vc.StagedOutput(args.out)
+    try:
+        run_dir = stage.tmp / "drc_run"
+        run_dir.mkdir()
+        # the kit builds a shell command from the path: give it a copy with a
+        # plain name when the user's path holds shell-special characters
+        gds_path = Path(args.gds).resolve()
+        gds_copy = None
+        if not re.fullmatch(r"[\w./+-]+", str(gds_path)):
+            gds_copy = stage.tmp / "layout.gds"
+            shutil.copyfile(gds_path, gds_copy)
+            gds_path = gds_copy
+        cmd = [pyexe, str(run_drc), f"--path={gds_path}", f"--topcell={args.top}",
+               f"--run_dir={run_dir}", "--no_density", "--run_mode=deep"]
+        t0 = time.time()
+        try:
+            proc = subprocess.run(cmd, env=vc.kit_env(), stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, timeout=args.timeout)
+        except subprocess.TimeoutExpired:
+            raise vc.VerifyError(f"{args.gds}: kit DRC did not finish within {args.timeout} s")
+        elapsed = time.time() - t0
+        (run_dir / "run_drc.out").write_text(proc.stdout)
+        if gds_copy:
+            gds_copy.unlink()
+
+        reports = sorted(run_dir.glob("*_full.lyrdb"))
+        if proc.returncode not in (0, 1) or len(reports) != 1:
+            last = [l for l in proc.stdout.strip().splitlines() if "ERROR" in l or "Error" in l]
+            why = (last[-1] if last else (proc.stdout.strip().splitlines() or ["no output"])[-1]).strip()
+            raise vc.VerifyError(
+                f"{args.gds}: kit DRC produced no merged main+extra report "
+                f"(exit {proc.returncode}): {why[:300]}")
+        root, counts = count_lyrdb(reports[0])
+        top_in_db = (root.findtext("top-cell") or "").strip()
+        if top_in_db and top_in_db != args.top:
+            raise vc.VerifyError(f"{reports[0]}: report is for cell '{top_in_db}', not '{args.top}'")
+        gens = (root.findtext("generator") or "")
+        # sanity: both decks ran (the merged db holds categories of both)
+        cats = {(c.findtext("name") or "").strip().strip("'\"") for c in root.iter("category")}
+        if not (cats & extra_names) or not (cats - extra_names):
+            raise vc.VerifyError(f"{reports[0]}: report does not hold both main and extra rule categories")
+
+        main = sum(n for c, n in counts.items() if c not in extra_names)
+        extra = sum(n for c, n in counts.items() if c in extra_names)
+        total = main + extra
+        if (proc.returncode == 0) != (total == 0):
+            raise vc.VerifyError(
+                f"{reports[0]}: kit DRC exit code {proc.returncode} disagrees with {total} counted violations")
+        result = {
+            "cell": args.top,
+            "main": main,
+            "extra": extra,
+            "total": total,
+            "categories": dict(sorted(counts.items())),
+            "extra_categories": sorted(c for c in counts if c in extra_names),
+            "gds": str(Path(args.gds).resolve()),
+            "report": str(Path(args.out).resolve() / "drc_run" / reports[0].name),
+            "options": "--no_density (main + extra rule sets)",
+            "seconds": round(elapsed, 2),
+            "generator": gens.strip(),
+        }
+        vc.write_json(stage.tmp / "drc.json", result)
+    except BaseException:
+        stage.abort()
+        raise
+    stage.commit()
+    return result
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
+    ap.add_argument("--gds", required=True, help="layout file (.gds)")
+    ap.add_argument("--top", required=True, help="top cell name")
+    ap.add_argument("--out", required=True, help="output directory")
+    ap.add_argument("--timeout", type=float, default=3600, help="seconds (default 3600)")
+    args = ap.parse_args(argv)
+    try:
+        r = run(args)
+    except vc.VerifyError as e:
+        vc.die(PROG, str(e))
+    except Exception as e:  # never a traceback with exit 1: that would read as "violations"
+        vc.die(PROG, f"{args.gds}: internal error {type(e).__name__}: {e}")
+    worst = sorted(r["categories"].items(), key=lambda kv: -kv[1])[:5]
+    detail = (" [" + ", ".join(f"{k}:{v}" for k, v in worst) + "]") if worst else ""
+    status = "CLEAN" if r["total"] == 0 else "VIOLATIONS"
+    print(f"DRC {status} {r['cell']}: main={r['main']} extra={r['extra']} total={r['total']}"
+          f"{detail} ({r['seconds']} s)")
+    return vc.EXIT_OK if r["total"] == 0 else vc.EXIT_FAIL
+
+
+if __name__ == "__main__":
+    sys.exit(main())

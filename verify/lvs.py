@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Budrift LVS runner: the IHP SG13G2 kit's KLayout LVS against a hand CDL.
+
+Run with the project venv python or $PYTHON_EXE (either has klayout.db):
+    .venv/bin/python verify/lvs.py --gds G --cdl C --top T --out DIR
+                                   [--implicit-nets VSS] [--timeout S]
+
+It runs  $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+         --layout=G --netlist=C --topcell=T --run_dir=... --run_mode=deep
+The kit runner exits 0 even on a mismatch, so the verdict is taken from BOTH
+the kit log ("Congratulations! Netlists match." / "ERROR : Netlists don't
+match", which also covers the deck's missing-top-port check) and the lvsdb
+cross reference (klayout.db.LayoutVsSchematic); they must agree.
+
+CDL style accepted (what the kit's CDL reader takes, cf. libs.ref/sg13g2_stdcell/cdl):
+    .SUBCKT name pins...           (*.PININFO optional)
+    MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1     (m=1 optional)
+
+Outputs (moved into DIR only when there is a verdict):
+    DIR/lvs.json {"cell","match","status","layout_devices","schematic_devices",
+                  "mismatches":[...],...}
+    DIR/lvs_run/ the kit's run directory (lvsdb, extracted netlist, logs)
+Exit: 0 match, 1 mismatch, 2 input/tool error (one line on stderr).
+"""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.dont_write_bytecode = True  # keep verify/ free of __pycache__
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vcommon as vc  # noqa: E402
+
+PROG = "lvs.py"
+MATCH_LOG = "Congratulations! Netlists match."
+MISMATCH_LOG = "ERROR : Netlists don't match"
+
+
+def check_cdl(path, top):
+    text = vc.check_text_file(path, "CDL netlist")
+    subs = vc.parse_subckts(text)
+    if not subs:
+        raise vc.VerifyError(f"{path}: no .SUBCKT found in CDL")
+    if vc.find_subckt(subs, top) is None:
+        raise vc.VerifyError(f"{path}: no .SUBCKT {top} in CDL (has: {', '.join(list(subs)[:8])})")
+    return subs
+
+
+def flat_devices(circuit, depth=0):
+    """Number of devices in the circuit, its subcircuits expanded."""
+    if circuit is None or depth > 64:
+        return 0
+    n = len(list(circuit.each_device()))
+    for sc in circuit.each_subcircuit():
+        n += flat_devices(sc.circuit_ref(), depth + 1)
+    return n
+
+
+def xref_report(lvsdb_path, top):
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb_path))
+    except Exception as e:
+        raise vc.VerifyError(f"{lvsdb_path}: cannot read lvsdb ({str(e).splitlines()[0]})")
+    xref = lvs.xref()
+    if xref is None:
+        raise vc.VerifyError(f"{lvsdb_path}: lvsdb holds no cross reference (comparison did not run)")
+
+    def nm(o, attr="name"):
+        if o is None:
+            return None
+        return o.expanded_name() if hasattr(o, "expanded_name") else getattr(o, attr)()
+
+    circuits, mismatches, top_status = [], [], None
+    ldev = sdev = 0
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        st = str(cp.status()).split(".")[-1]
+        cname = (a.name if a else None) or (b.name if b else None)
+        circuits.append({"layout": a.name if a else None,
+                         "schematic": b.name if b else None, "status": st})
+        is_top = cname is not None and cname.lower() == top.lower()
+        if is_top:
+            top_status = st
+            ldev = flat_devices(a)
+            sdev = flat_devices(b)
+        for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                         ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+            for p in it:
+                s = str(p.status()).split(".")[-1]
+                if s not in ("Match", "MatchWithWarning"):
+                    mismatches.append({"circuit": cname, "kind": kind,
+                                       "layout": nm(p.first()), "schematic": nm(p.second()),
+                                       "status": s})
+                elif s == "MatchWithWarning" and kind == "device":
+                    mismatches.append({"circuit": cname, "kind": kind + "-parameters",
+                                       "layout": nm(p.first()), "schematic": nm(p.second()),
+                                       "status": s})
+    return top_status, circuits, mismatches, ldev, sdev
+
+
+def run(args):
+    kit = vc.pdk_root()
+    pyexe = vc.kit_python()
+    run_lvs = kit / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    if not run_lvs.is_file():
+        raise vc.VerifyError(f"{run_lvs}: kit LVS runner not found")
+    vc.check_gds(args.gds, args.top)
+    check_cdl(args.cdl, args.top)
+
+    stage = vc.StagedOutput(args.out)
+    try:
+        run_dir = stage.tmp / "lvs_run"
+        run_dir.mkdir()
+        gds = Path(args.gds).resolve()
+        cdl = Path(args.cdl).resolve()
+        # the kit keys its output names on the layout file name: use a copy
+        # when the name has characters the kit's command line may mangle
+        if not re.fullmatch(r"[\w./+-]+", str(gds)):
+            shutil.copyfile(gds, stage.tmp / "layout.gds")
+            gds = stage.tmp / "layout.gds"
+        cmd = [pyexe, str(run_lvs), f"--layout={gds}", f"--netlist={cdl}",
+               f"--topcell={args.top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+        if args.implicit_nets:
+            cmd.append(f"--implicit_nets={args.implicit_nets}")
+        t0 = time.time()
+        try:
+            proc = subprocess.run(cmd, env=vc.kit_env(), stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, timeout=args.timeout)
+        except subprocess.TimeoutExpired:
+            raise vc.VerifyError(f"{args.gds}: kit LVS did not finish within {args.timeout} s")
+        elapsed = time.time() - t0
+        (run_dir / "run_lvs.out").write_text(proc.stdout)
+        if gds.parent == stage.tmp:
+            gds.unlink()
+
+        lvsdb = run_dir / f"{gds.stem}.lvsdb"
+        log = run_dir / f"{gds.stem}.log"
+        logtext = log.read_text(errors="replace") if log.is_file() else ""
+        if proc.returncode != 0 or not lvsdb.is_file() or not logtext:
+            errs = [l for l in proc.stdout.splitlines() if "ERROR" in l]
+            why = (errs[0] if errs else (proc.stdout.strip().splitlines() or ["no output"])[-1]).strip()
+            raise vc.VerifyError(f"{args.gds}: kit LVS gave no result (exit {proc.returncode}): {why[:300]}")
+        if MATCH_LOG in logtext:
+            log_match = True
+        elif MISMATCH_LOG in logtext:
+            log_match = False
+        else:
+            raise vc.VerifyError(f"{log}: kit LVS log holds no comparison verdict")
+
+        top_status, circuits, mismatches, ldev, sdev = xref_report(lvsdb, args.top)
+        if top_status is None:
+            raise vc.VerifyError(f"{lvsdb}: top circuit '{args.top}' not in the cross reference")
+        xref_match = top_status in ("Match", "MatchWithWarning") and not any(
+            c["status"] not in ("Match", "MatchWithWarning") for c in circuits)
+        notes = [l.split(" : ", 1)[-1].strip() for l in logtext.splitlines()
+                 if re.search(r"\b(ERROR|WARNING)\b", l)][:20]
+        # the log verdict also includes the deck's missing-top-port check,
+        # so a clean cross reference with a failing log is a mismatch too
+        match = log_match and xref_match
+        if not match and xref_match:
+            mismatches.append({"circuit": args.top, "kind": "top-level ports",
+                               "layout": None, "schematic": None,
+                               "status": "netlists agree but the deck's port-name check "
+                                         "failed (missing or differently named pin label)"})
+        result = {
+            "cell": args.top,
+            "match": match,
+            "status": top_status,
+            "log_verdict": "match" if log_match else "mismatch",
+            "layout_devices": ldev,
+            "schematic_devices": sdev,
+            "mismatches": mismatches,
+            "circuits": circuits,
+            "log_notes": notes,
+            "gds": str(Path(args.gds).resolve()),
+            "cdl": str(cdl),
+            "lvsdb": str(Path(args.out).resolve() / "lvs_run" / lvsdb.name),
+            "extracted": str(Path(args.out).resolve() / "lvs_run" / f"{gds.stem}_extracted.cir"),
+            "implicit_nets": args.implicit_nets,
+            "seconds": round(elapsed, 2),
+        }
+        vc.write_json(stage.tmp / "lvs.json", result)
+    except BaseException:
+        stage.abort()
+        raise
+    stage.commit()
+    return result
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
+    ap.add_argument("--gds", required=True, help="layout file (.gds)")
+    ap.add_argument("--cdl", required=True, help="schematic CDL/SPICE netlist")
+    ap.add_argument("--top", required=True, help="top cell / subckt name")
+    ap.add_argument("--out", required=True, help="output directory")
+    ap.add_argument("--implicit-nets", default="",
+                    help="passed to the kit's --implicit_nets (e.g. VSS for a 2-row array whose "
+                         "two VSS rails are joined only on the chip); off by default")
+    ap.add_argument("--timeout", type=float, default=3600, help="seconds (default 3600)")
+    args = ap.parse_args(argv)
+    try:
+        r = run(args)
+    except vc.VerifyError as e:
+        vc.die(PROG, str(e))
+    except Exception as e:  # never a traceback with exit 1: that would read as "violations"
+        vc.die(PROG, f"{args.gds}: internal error {type(e).__name__}: {e}")
+    if r["match"]:
+        print(f"LVS MATCH {r['cell']}: {r['layout_devices']} devices ({r['seconds']} s)")
+        return vc.EXIT_OK
+    what = ", ".join(f"{m['kind']} {m['layout']}/{m['schematic']}:{m['status']}"
+                     for m in r["mismatches"][:6]) or "; ".join(r["log_notes"][:3])
+    print(f"LVS MISMATCH {r['cell']}: layout {r['layout_devices']} vs schematic "
+          f"{r['schematic_devices']} devices; {what} ({r['seconds']} s)")
+    return vc.EXIT_FAIL
+
+
+if __name__ == "__main__":
+    sys.exit(main())

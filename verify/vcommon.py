@@ -1,0 +1,161 @@
+"""Shared helpers for the Budrift verification runners (verify/*.py).
+
+Interpreter: any Python 3 that can `import klayout.db` -- the project venv
+(.venv/bin/python) or the kit's $PYTHON_EXE (/opt/eda/bin/python3).  The
+kit's own run_drc.py / run_lvs.py are always started with $PYTHON_EXE
+(default /opt/eda/bin/python3), which is the only one they work with.
+
+Error policy: bad input or a tool failure ends with ONE line on stderr
+("<runner>: error: <file>: <problem>") and exit code 2; outputs are built in
+a temporary directory beside the output directory and moved into place only
+when the run has a result, so a failed run leaves no partial outputs.
+"""
+import json
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+EXIT_OK, EXIT_FAIL, EXIT_ERROR = 0, 1, 2
+
+
+class VerifyError(Exception):
+    """A problem with an input file or a tool; message names the file."""
+
+
+def die(prog, msg):
+    print(f"{prog}: error: {msg}", file=sys.stderr)
+    sys.exit(EXIT_ERROR)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise VerifyError(f"{kit}: IHP SG13G2 kit not found (set PDK_ROOT)")
+    return kit
+
+
+def kit_python():
+    exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    if not (os.path.isfile(exe) and os.access(exe, os.X_OK)):
+        raise VerifyError(f"{exe}: PYTHON_EXE (klayout-carrying python) not executable")
+    return exe
+
+
+def kit_env():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", str(pdk_root().parent))
+    return env
+
+
+def check_gds(path, top):
+    """Check that `path` is a readable GDS/OASIS holding cell `top`.
+    Returns the klayout.db.Layout."""
+    import klayout.db as kdb
+    p = Path(path)
+    if not p.exists():
+        raise VerifyError(f"{path}: GDS file does not exist")
+    if not p.is_file():
+        raise VerifyError(f"{path}: not a regular file")
+    if p.suffix.lower() not in (".gds", ".gds2", ".oas"):
+        # the kit runners refuse other names
+        raise VerifyError(f"{path}: layout file name must end in .gds or .oas")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(p))
+    except Exception as e:  # klayout raises RuntimeError with a long text
+        first = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
+        raise VerifyError(f"{path}: unreadable layout ({first})")
+    if top is not None and not ly.has_cell(top):
+        tops = ",".join(c.name for c in ly.top_cells())
+        raise VerifyError(f"{path}: no cell named '{top}' (top cells: {tops or 'none'})")
+    return ly
+
+
+def check_text_file(path, what):
+    p = Path(path)
+    if not p.exists():
+        raise VerifyError(f"{path}: {what} does not exist")
+    if not p.is_file():
+        raise VerifyError(f"{path}: {what} is not a regular file")
+    try:
+        return p.read_text()
+    except UnicodeDecodeError:
+        raise VerifyError(f"{path}: {what} is not a text file")
+
+
+class StagedOutput:
+    """A temp dir beside `out`; commit() moves its entries into `out`
+    (replacing entries of the same name), abort() deletes it."""
+
+    def __init__(self, out):
+        self.out = Path(out).resolve()
+        self.out.parent.mkdir(parents=True, exist_ok=True)
+        if self.out.exists() and not self.out.is_dir():
+            raise VerifyError(f"{out}: output path exists and is not a directory")
+        self.tmp = Path(tempfile.mkdtemp(prefix=f".{self.out.name}.tmp-", dir=self.out.parent))
+
+    def commit(self):
+        self.out.mkdir(parents=True, exist_ok=True)
+        for entry in sorted(self.tmp.iterdir()):
+            dest = self.out / entry.name
+            if dest.is_dir() and not dest.is_symlink():
+                shutil.rmtree(dest)
+            elif dest.exists() or dest.is_symlink():
+                dest.unlink()
+            os.replace(entry, dest)
+        shutil.rmtree(self.tmp, ignore_errors=True)
+
+    def abort(self):
+        shutil.rmtree(self.tmp, ignore_errors=True)
+
+
+def write_json(path, data):
+    Path(path).write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
+
+
+def tail(path, n=5):
+    try:
+        lines = Path(path).read_text(errors="replace").strip().splitlines()
+        return " | ".join(l.strip() for l in lines[-n:])
+    except OSError:
+        return ""
+
+
+def parse_subckts(text):
+    """Return {name: (pins, body_lines)} for a SPICE/CDL text (continuations joined)."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    res, cur = {}, None
+    for ln in lines:
+        w = ln.split()
+        if not w:
+            continue
+        k = w[0].lower()
+        if k == ".subckt":
+            if len(w) < 2:
+                continue
+            pins = [p for p in w[2:] if "=" not in p]
+            cur = w[1]
+            res[cur] = (pins, [])
+        elif k == ".ends":
+            cur = None
+        elif cur is not None:
+            res[cur][1].append(ln)
+    return res
+
+
+def find_subckt(subckts, name):
+    if name in subckts:
+        return name
+    for k in subckts:
+        if k.lower() == name.lower():
+            return k
+    return None

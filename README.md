@@ -1,0 +1,64 @@
+# Budrift
+
+A quiet timing-cell library for IHP SG13G2 (1.2 V `sg13_lv` devices), in
+switched-current (SI) logic with CMOS row cells around it, laid out by our own
+C++17 placer that solves each cell as an SMT problem with z3. What the library
+must prove is in `../shared/SPEC.md`; the cell table is `reports/cells.md`.
+
+## Two commands
+
+```sh
+make          # installs (venv, z3-solver), builds the tool, every layout, the kit's DRC/LVS, views, reports
+make test     # builds what is missing, then runs the tool's unit tests and the pytest suites
+```
+
+`PDK_ROOT` must point at the folder holding `ihp-sg13g2` (the Makefile sets
+`PDK=ihp-sg13g2` itself). Other targets: `make bench` (per-cell solve time and
+the whole-library time), `make clean`.
+Needs on the machine: g++/cmake, python3, KLayout's Python (`$PYTHON_EXE`) for
+the kit's DRC/LVS scripts, Magic and ngspice (all on the `chip` image).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `tool/` | C++17 generator: rule reader (kit JSON + tech LEF), template, SMT writer, z3 runner, placer, GDS and LEF writers, unit tests |
+| `cells/NAME/` | `NAME.cell` (the description the tool reads) and the hand-written `NAME.cdl` |
+| `verify/` | kit DRC/LVS runners, the 2x3 array builder, Magic extraction, the check driver and the cell report |
+| `char/` | ngspice benches and characterisation |
+| `tests/` | pytest suites (`tests/cases` for stimulus data) |
+| `lib/` | shipped views: `lef/budrift.lef` (SITE + macros), `cdl/budrift.cdl` |
+| `reports/` | generated Markdown reports |
+
+Build outputs (GDS, SMT files, check results) go to `build/` and are never committed.
+
+## The template
+
+Cell height 5.04 um (12 Metal1 tracks of 0.42), site `budrift_site` 0.48 um
+(one Metal2 pitch), VDD/VSS rails on Metal1 centred on the top and bottom
+edges, NWell edge at 2.52 um, substrate and NWell ties under the rails in
+every cell with devices. Every number is derived from the kit's rule values
+(`sg13g2_tech_mod.json`) and tech LEF pitches; `budrift --print-rules` lists
+the ones used.
+
+## The cell description
+
+```
+cell inv_x1
+class core                 # core: row cell on our SITE; block: SI slice
+kit sg13g2_inv_1           # the kit's nearest cell, for comparisons
+pins A:input Y:output VDD:power VSS:ground
+nets mid                   # internal nets (every net must be declared)
+sites 4                    # optional: fixed width (fill, decap, tap)
+taps yes|no                # ties under the rails (default yes)
+nmos MN0 d=Y g=A s=VSS w=0.74 l=0.13 [nf=2]
+```
+
+The tool pairs N and P fingers with the same gate into stacks and asks z3 for
+the stack order, orientation, diffusion sharing, gate-contact side, poly
+bridges and the Metal1 bars on the track between the rows; it minimises the
+width in sites, then the wire length, and proves the width minimal by
+showing that one site less is unsatisfiable. The `.smt2` files stay in
+`build/cells/NAME/`. Every signal pin offers two on-grid Metal2 access points
+(a strap on a Metal2 track, or a bar across two of them).
+Bad input gives one line `budrift: error: FILE: problem`, exit 1, and no GDS/LEF.
