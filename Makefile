@@ -32,8 +32,8 @@ $(VENV)/.stamp: requirements.txt
 # ---- the C++17 tool ------------------------------------------------------
 tool: $(TOOL)
 $(TOOL): $(VENV)/.stamp $(wildcard tool/src/* tool/tests/* tool/CMakeLists.txt)
-	cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release -DZ3_PY_DIR=$$($(PY) -c 'import z3,os;print(os.path.dirname(z3.__file__))') >/dev/null
-	cmake --build $(BUILD)/tool -j$(NPROC)
+	cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/tool
 	@touch $@
 
 # ---- layouts: one GDS + LEF per cell -------------------------------------

@@ -9,7 +9,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <sstream>
-#include <sys/stat.h>
+#include <filesystem>
 
 using namespace bd;
 
@@ -65,7 +65,9 @@ int main(int argc, char** argv) {
     CellDesc c = parseCell(cellPath);
     std::string base = cellPath.substr(cellPath.find_last_of('/') + 1);
     if (base != c.name + ".cell") fail(cellPath, "cell name '" + c.name + "' does not match the file name");
-    mkdir(outDir.c_str(), 0755);
+    std::error_code ec;
+    std::filesystem::create_directories(outDir, ec);
+    if (ec) fail(outDir, "cannot create the output folder: " + ec.message());
     PlaceOptions o{z3, outDir, 60, prove};
     PlaceStats st;
     CellLayout L = place(c, rules, o, st);
