@@ -78,7 +78,7 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.39 1.575 2.65 ;
+        RECT 2.265 2.39 3.505 2.65 ;
     END
   END A
   PIN X
@@ -86,9 +86,9 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.775 1.54 2.985 2.65 ;
-        RECT 2.775 2.39 2.985 3.86 ;
-        RECT 2.775 2.39 2.985 2.65 ;
+        RECT 0.855 1.54 1.065 2.65 ;
+        RECT 0.855 2.39 1.065 3.86 ;
+        RECT 0.855 2.39 1.065 2.65 ;
     END
   END X
   PIN VDD
@@ -98,9 +98,9 @@ MACRO buf_x2
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 3.84 5.185 ;
-        RECT 1.27 2.92 1.43 5.04 ;
-        RECT 2.29 2.92 2.45 5.04 ;
-        RECT 3.31 2.92 3.47 5.04 ;
+        RECT 0.37 2.92 0.53 5.04 ;
+        RECT 1.39 2.92 1.55 5.04 ;
+        RECT 2.41 2.92 2.57 5.04 ;
     END
   END VDD
   PIN VSS
@@ -110,16 +110,16 @@ MACRO buf_x2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 3.84 0.145 ;
-        RECT 1.27 0 1.43 2.14 ;
-        RECT 2.29 0 2.45 2.14 ;
-        RECT 3.31 0 3.47 2.14 ;
+        RECT 0.37 0 0.53 2.14 ;
+        RECT 1.39 0 1.55 2.14 ;
+        RECT 2.41 0 2.57 2.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.755 1.54 1.965 2.65 ;
-      RECT 1.755 2.39 1.965 3.86 ;
-      RECT 1.755 2.39 2.595 2.65 ;
+      RECT 1.875 1.54 2.085 2.65 ;
+      RECT 1.875 2.39 2.085 3.86 ;
+      RECT 1.245 2.39 2.085 2.65 ;
   END
 END buf_x2
 
@@ -331,7 +331,7 @@ MACRO inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 2.39 2.065 2.65 ;
+        RECT 0.335 2.39 1.155 2.65 ;
     END
   END A
   PIN Y
@@ -339,9 +339,9 @@ MACRO inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.54 1.065 2.65 ;
-        RECT 0.855 2.39 1.065 3.86 ;
-        RECT 0.855 2.39 1.065 2.65 ;
+        RECT 1.335 1.54 1.545 2.65 ;
+        RECT 1.335 2.39 1.545 3.86 ;
+        RECT 1.335 2.39 1.545 2.65 ;
     END
   END Y
   PIN VDD
@@ -351,8 +351,8 @@ MACRO inv_x2
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 2.4 5.185 ;
-        RECT 0.37 2.92 0.53 5.04 ;
-        RECT 1.39 2.92 1.55 5.04 ;
+        RECT 0.85 2.92 1.01 5.04 ;
+        RECT 1.87 2.92 2.03 5.04 ;
     END
   END VDD
   PIN VSS
@@ -362,8 +362,8 @@ MACRO inv_x2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 2.4 0.145 ;
-        RECT 0.37 0 0.53 2.14 ;
-        RECT 1.39 0 1.55 2.14 ;
+        RECT 0.85 0 1.01 2.14 ;
+        RECT 1.87 0 2.03 2.14 ;
     END
   END VSS
 END inv_x2

@@ -54,6 +54,9 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
     };
     if (k == "cell") {
       need(2); c.name = tok[1];
+    } else if (k == "bias") {
+      need(2); c.bias = tok[1];
+      if (!names.count(c.bias) || c.isRail(c.bias)) throw Error(where + "bias net '" + c.bias + "' must be a declared pin, not a rail");
     } else if (k == "kit") {
       need(2); c.kit = tok[1];
     } else if (k == "class") {

@@ -5,6 +5,7 @@
 //   nets mid                       internal nets (every net must be declared)
 //   sites N                        fix the width to N sites (fill, decap, tap)
 //   taps yes|no                    substrate/well ties under the rails (default yes)
+//   bias NET                       NET is the SI bias line: Metal3, edge to edge
 //   kit NAME                       the kit's nearest cell, for the published comparison
 //   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
 #pragma once
@@ -22,7 +23,7 @@ struct Mos {
   int line = 0;
 };
 struct CellDesc {
-  std::string path, name, cls = "core", kit;
+  std::string path, name, cls = "core", kit, bias;
   std::vector<Pin> pins;
   std::vector<std::string> nets;  // internal nets
   std::vector<Mos> devices;

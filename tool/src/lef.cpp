@@ -37,7 +37,7 @@ std::string lefMacro(const CellLayout& c) {
     static const std::map<std::string, std::string> ldir{
         {"input", "INPUT"}, {"output", "OUTPUT"}, {"inout", "INOUT"}, {"power", "INOUT"}, {"ground", "INOUT"}};
     o << "  PIN " << name << "\n    DIRECTION " << ldir.at(dir) << " ;\n    USE "
-      << (dir == "power" ? "POWER" : dir == "ground" ? "GROUND" : "SIGNAL") << " ;\n";
+      << (dir == "power" ? "POWER" : dir == "ground" ? "GROUND" : name == c.bias ? "ANALOG" : "SIGNAL") << " ;\n";
     if (dir == "power" || dir == "ground") o << "    SHAPE ABUTMENT ;\n";
     o << "    PORT\n";
     std::string lastLayer;

@@ -42,7 +42,13 @@ Template makeTemplate(const Rules& r) {
   t.minBar = roundUp((int)std::ceil((double)r.m1_area / (2 * t.barHalf)), r.grid);
   t.viaHalf = r.v1_w / 2 + r.v1_endcap;
   t.contactPitch = r.cnt_w + r.cnt_s;
-  t.padOff = 0;  // per gate length, see padOffset()
+  t.padOff = 0;  // per gate length, see Stack::padOff
+  // bias line: the first Metal3 track above the gap whose Metal2 stub from the
+  // gap bar meets the Metal2 minimum area
+  int stubW = std::max(r.m2_w, r.v1_w + 2 * r.v2_encl);
+  int viaExt = std::max(r.v1_w, r.v2_w) / 2 + r.v2_endcap;
+  t.biasY = (t.yMid / r.m3_pitch + 1) * r.m3_pitch;
+  while ((long)(t.biasY - t.yMid + 2 * viaExt) * stubW < r.m2_area) t.biasY += r.m3_pitch;
   // the bar in the gap must clear the row straps by the Metal1 space
   int nStrapTop = t.nActTop - r.cnt_act_encl + r.m1_endcap;
   if (t.yMid - t.barHalf - nStrapTop < r.m1_s)
@@ -154,6 +160,12 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     // columns stay inside the cell
     smt.assertThat(sx(">=", sx("-", X[s], G(stacks[s].dGC)), G(T.edge)));
     smt.assertThat(sx("<=", sx("+", X[s], G(stacks[s].dGC + T.edge)), Wg));
+  }
+  // fingers of the same devices are interchangeable: fix their order
+  for (int s = 0; s + 1 < S; ++s) {
+    auto same = [&](const Finger* a, const Finger* b) { return (!a && !b) || (a && b && a->m == b->m); };
+    if (same(stacks[s].N, stacks[s + 1].N) && same(stacks[s].P, stacks[s + 1].P))
+      smt.assertThat(sx("<", P[s], P[s + 1]));
   }
   if (S > 1) {
     std::string d = "(distinct";
@@ -305,7 +317,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     // a signal pin offers two Metal2 access points: a strap on a Metal2 track,
     // or a bar that covers two Metal2 tracks
     std::string dir = c.pinDir(netName[n]);
-    if (dir == "input" || dir == "output" || dir == "inout") {
+    if ((dir == "input" || dir == "output" || dir == "inout") && netName[n] != c.bias) {
       std::vector<std::string> ok;
       for (auto& e : el)
         if (e.strap)
@@ -316,6 +328,15 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
                            sx(">=", HI[n], sx("+", sx("*", num(T.site / g), sx("+", k, "1")), G(T.viaHalf)))}));
       smt.assertThat(orAll(ok));
     }
+  }
+  // the bias net climbs from its gap bar to Metal3 through a via on a Metal2 track
+  std::string kb;
+  if (!c.bias.empty()) {
+    int n = netId.at(c.bias);
+    if (!t6.count(n)) throw Error(c.path + ": bias net '" + c.bias + "' drives no gate");
+    kb = smt.intVar("kbias", 0, maxSites);
+    smt.assertThat(sx("<=", LO[n], sx("-", sx("*", num(T.site / g), kb), G(T.viaHalf))));
+    smt.assertThat(sx(">=", HI[n], sx("+", sx("*", num(T.site / g), kb), G(T.viaHalf))));
   }
   // nets that need the gap track must be on it (a net whose pieces are all there)
   for (int n : t6) {
@@ -388,6 +409,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     return netId.at(src ? f->m->s : f->m->d);
   };
   int bandLo = T.yMid - T.padBandHalf, bandHi = T.yMid + T.padBandHalf;
+  struct Act { int s, half, x, y0, y1; };
+  std::vector<Act> acts;
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
     int x = xs(X[s]);
@@ -397,7 +420,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       if (!f) continue;
       bool flip = m.b(half ? FP[s] : FN[s]);
       int y0 = half ? T.pActBot : T.nActTop - f->w, y1 = half ? T.pActBot + f->w : T.nActTop;
-      L.add(kActiv, {x - k.dGC - T.actExt, y0, x + k.dGC + T.actExt, y1});
+      acts.push_back({s, half, x, y0, y1});
       if (half) yHi = y1 + r.gat_endcap; else yLo = y0 - r.gat_endcap;
       for (int right = 0; right < 2; ++right) {
         ColHalf& ch = half ? cols[x + (right ? k.dGC : -k.dGC)].second : cols[x + (right ? k.dGC : -k.dGC)].first;
@@ -405,8 +428,9 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         if (ch.net >= 0 && ch.net != n) throw Error(c.path + ": internal: two nets in one column");
         if (ch.net < 0) { ch.y0 = y0; ch.y1 = y1; }
         ch.net = n;
-        ch.y0 = std::min(ch.y0, y0);
-        ch.y1 = std::max(ch.y1, y1);
+        // contacts of a shared column stay within both diffusions
+        ch.y0 = std::max(ch.y0, y0);
+        ch.y1 = std::min(ch.y1, y1);
       }
     }
     L.add(kGatPoly, {x - k.L / 2, yLo, x + k.L / 2, yHi});
@@ -420,6 +444,30 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       L.add(kCont, {cx - r.cnt_w / 2, T.yMid - r.cnt_w / 2, cx + r.cnt_w / 2, T.yMid + r.cnt_w / 2});
       if (k.tie > 0) L.add(kMetal1, {cx - r.cnt_w / 2, T.yMid - T.barHalf, cx + r.cnt_w / 2, H}, "VDD");
       if (k.tie < 0) L.add(kMetal1, {cx - r.cnt_w / 2, 0, cx + r.cnt_w / 2, T.yMid + T.barHalf}, "VSS");
+    }
+  }
+  // Activ: where a neighbour sharing a column has a shorter diffusion, our
+  // diffusion beyond its end keeps the poly-to-Activ space from its gate
+  for (const Act& a : acts) {
+    const Stack& k = stacks[a.s];
+    std::vector<int> ys{a.y0, a.y1};
+    const Act* nb[2] = {nullptr, nullptr};
+    for (const Act& b : acts) {
+      if (b.half != a.half || b.s == a.s) continue;
+      const Stack& kb = stacks[b.s];
+      if (b.x + kb.dGC == a.x - k.dGC) nb[0] = &b;
+      if (b.x - kb.dGC == a.x + k.dGC) nb[1] = &b;
+    }
+    for (auto* b : nb)
+      if (b) for (int y : {b->y0, b->y1}) if (y > a.y0 && y < a.y1) ys.push_back(y);
+    std::sort(ys.begin(), ys.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    for (size_t i = 0; i + 1 < ys.size(); ++i) {
+      int ym = (ys[i] + ys[i + 1]) / 2;
+      int xl = a.x - k.dGC - T.actExt, xr = a.x + k.dGC + T.actExt;
+      if (nb[0] && (ym < nb[0]->y0 || ym > nb[0]->y1)) xl = nb[0]->x + stacks[nb[0]->s].L / 2 + r.gat_to_act;
+      if (nb[1] && (ym < nb[1]->y0 || ym > nb[1]->y1)) xr = nb[1]->x - stacks[nb[1]->s].L / 2 - r.gat_to_act;
+      L.add(kActiv, {xl, ys[i], xr, ys[i + 1]});
     }
   }
   for (auto& [key, br] : BR)
@@ -452,16 +500,32 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   for (int n : t6)
     if (m.i(HI[n]) > m.i(LO[n]))
       L.add(kMetal1, {xs(LO[n]), T.yMid - T.barHalf, xs(HI[n]), T.yMid + T.barHalf}, netName[n]);
+  if (!c.bias.empty()) {
+    int xv = (int)m.i(kb) * T.site;
+    int stubHalf = std::max(r.m2_w, r.v1_w + 2 * r.v2_encl) / 2;
+    int viaExt = std::max(r.v1_w, r.v2_w) / 2 + r.v2_endcap;
+    L.add(kVia1, {xv - r.v1_w / 2, T.yMid - r.v1_w / 2, xv + r.v1_w / 2, T.yMid + r.v1_w / 2});
+    L.add(kMetal2, {xv - stubHalf, T.yMid - viaExt, xv + stubHalf, T.biasY + viaExt}, c.bias);
+    L.add(kVia2, {xv - r.v2_w / 2, T.biasY - r.v2_w / 2, xv + r.v2_w / 2, T.biasY + r.v2_w / 2});
+    L.add(kMetal3, {0, T.biasY - r.m3_w / 2, W, T.biasY + r.m3_w / 2}, c.bias);
+    L.bias = c.bias;
+  }
   st.wirelength = 0;
   for (int n : t6) st.wirelength += (m.i(HI[n]) - m.i(LO[n])) * g;
   // pins: Metal1 pin shapes and labels on every shape of a pin net
+  // (the bias net is pinned on its Metal3 line only)
   std::vector<Shape> pinShapes;
-  for (auto& sh : L.shapes)
-    if (sh.l.layer == kMetal1.layer && sh.l.datatype == 0 && c.isPin(sh.net)) pinShapes.push_back({kMetal1Pin, sh.b, sh.net});
+  for (auto& sh : L.shapes) {
+    if (sh.l.datatype != 0 || !c.isPin(sh.net)) continue;
+    bool bias = sh.net == c.bias;
+    if (!bias && sh.l.layer == kMetal1.layer) pinShapes.push_back({kMetal1Pin, sh.b, sh.net});
+    if (bias && sh.l.layer == kMetal3.layer) pinShapes.push_back({kMetal3Pin, sh.b, sh.net});
+  }
   for (auto& p : c.pins) {
     for (auto& sh : pinShapes)
       if (sh.net == p.name) {
-        L.labels.push_back({kMetal1Text, (sh.b.x0 + sh.b.x1) / 2 / g * g, (sh.b.y0 + sh.b.y1) / 2 / g * g, p.name});
+        Layer t = sh.l.layer == kMetal3.layer ? kMetal3Text : kMetal1Text;
+        L.labels.push_back({t, (sh.b.x0 + sh.b.x1) / 2 / g * g, (sh.b.y0 + sh.b.y1) / 2 / g * g, p.name});
         break;
       }
   }

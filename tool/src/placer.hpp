@@ -24,6 +24,7 @@ struct Template {
   int minBar;        // shortest Metal1 bar (min area)
   int viaHalf;       // Via1 access: half extent incl. endcap
   int contactPitch;
+  int biasY;         // Metal3 track of the SI bias line
 };
 Template makeTemplate(const Rules& r);
 

@@ -106,6 +106,7 @@ Rules loadRules(const std::string& pdkRoot, const std::map<std::string, double>&
   r.m1_w = d.nm("M1_a"); r.m1_s = d.nm("M1_b"); r.m1_endcap = d.nm("M1_c1");
   r.m1_wide_w = d.nm("M1_e_w"); r.m1_wide_s = d.nm("M1_e"); r.m1_area = d.nm2("M1_d");
   r.v1_w = d.nm("V1_a"); r.v1_encl = d.nm("V1_c"); r.v1_endcap = d.nm("V1_c1");
+  r.v2_w = d.nm("Vn_a"); r.v2_encl = d.nm("Vn_c"); r.v2_endcap = d.nm("Vn_c1");
   r.m2_w = d.nm("Mn_a"); r.m2_s = d.nm("Mn_b"); r.m2_area = d.nm2("Mn_d");
   r.m1_pitch = l.nm("Metal1.PITCH"); r.m2_pitch = l.nm("Metal2.PITCH");
   r.m3_pitch = l.nm("Metal3.PITCH"); r.m3_w = l.nm("Metal3.WIDTH");
