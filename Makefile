@@ -19,8 +19,8 @@ BUILD := build
 TOOL  := $(BUILD)/tool/budrift
 CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.cell)))))
 
-.PHONY: all venv tool layouts views verify reports test bench clean
-all: reports views
+.PHONY: all venv tool layouts views verify extract reports test bench clean
+all: reports views extract
 
 # ---- Python venv (z3-solver gives the tool its z3 binary) ----------------
 venv: $(VENV)/.stamp
@@ -57,6 +57,18 @@ lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 # ---- checks: kit DRC/LVS, alone and in arrays -------------------------------
 verify: layouts
 	@$(PY) verify/check_cells.py --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(NPROC)
+
+# ---- parasitic extraction (Magic, C only; R+C in build/extract_rc) ----------
+EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extract/$(c)/$(c).spice)
+extract: $(EXTRACTED)
+$(BUILD)/extract/%.spice: $(BUILD)/cells/%.gds cells/%.cdl
+	@$(PY) verify/extract.py --gds $< --top $(notdir $*) --cdl cells/$*.cdl --out $(dir $@) >/dev/null
+	@echo "[extract] $(notdir $*)"
+$(BUILD)/extract_rc/%.spice: $(BUILD)/cells/%.gds cells/%.cdl
+	@$(PY) verify/extract.py --gds $< --top $(notdir $*) --cdl cells/$*.cdl --out $(dir $@) --rc >/dev/null
+
+# ---- characterisation and use cases (each folder owns its make fragment) ---
+-include $(wildcard char/*/*.mk usecases/*/*.mk)
 
 # ---- reports ---------------------------------------------------------------
 reports: reports/cells.md

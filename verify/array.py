@@ -156,9 +156,26 @@ def build(args):
             placements.append((row, col, n, t))
             x += info[n]["w"]
 
+    # pins abutting cells share along a row (the SI bias line on Metal3 runs
+    # edge to edge): one net per unbroken run of cells that have the pin
+    shared = {p.strip() for p in args.row_shared.split(",") if p.strip()}
+    run_of = {}
+    for pin in shared:
+        for row in (0, 1):
+            run = 0
+            for r_, col, n, t in placements:
+                if r_ != row:
+                    continue
+                if pin in info[n]["pins"]:
+                    run_of[(row, col, pin)] = run
+                else:
+                    run += 1
+
     def net_of(row, col, pin):
         if pin in power or pin in ground:
             return pin
+        if (row, col, pin) in run_of:
+            return f"{pin}_r{row}_{run_of[(row, col, pin)]}"
         return f"r{row}c{col}_{pin}"
 
     if args.labels != "none":
@@ -231,6 +248,7 @@ def main(argv=None):
     ap.add_argument("--labels", choices=("all", "rails", "none"), default="all")
     ap.add_argument("--power", default="VDD", help="power pin name(s), comma separated")
     ap.add_argument("--ground", default="VSS", help="ground pin name(s), comma separated")
+    ap.add_argument("--row-shared", default="VBP", help="pin(s) joined by abutment along a row, comma separated")
     ap.add_argument("--height", type=float, default=None,
                     help="expected cell height in um (e.g. 5.04); checked if given")
     args = ap.parse_args(argv)

@@ -85,7 +85,9 @@ def main():
     errors = []
     t0 = time.time()
 
-    def run(job, total):
+    again = []
+
+    def run(job, total, retry=False):
         label, target, sources, argv = job
         if not newer(target, *sources):
             with lock:
@@ -93,6 +95,14 @@ def main():
             return
         os.makedirs(os.path.dirname(target), exist_ok=True)
         r = subprocess.run(argv, capture_output=True, text=True)
+        if r.returncode not in (0, 1) and not retry:
+            # the kit's KLayout run sometimes dies when many run at once: such a
+            # job is run again alone after the wave; a result is never repeated
+            with lock:
+                done[0] += 1
+                again.append(job)
+                print(f"[{done[0]}/{total}] {label}: tool error, will run again alone", flush=True)
+            return
         last = (r.stdout.strip().splitlines() or r.stderr.strip().splitlines() or [""])[-1]
         with lock:
             done[0] += 1
@@ -102,8 +112,12 @@ def main():
 
     for wave in (jobs, wave2):
         done[0] = 0
+        again.clear()
         with ThreadPoolExecutor(max_workers=a.jobs) as ex:
             list(ex.map(lambda j: run(j, len(wave)), wave))
+        for j in list(again):
+            done[0] = 0
+            run(j, 1, retry=True)
     if errors:
         for e in errors:
             print("check_cells: error: " + e, file=sys.stderr)

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <tuple>
 #include <set>
 
 namespace bd {
@@ -49,6 +50,12 @@ Template makeTemplate(const Rules& r) {
   int viaExt = std::max(r.v1_w, r.v2_w) / 2 + r.v2_endcap;
   t.biasY = (t.yMid / r.m3_pitch + 1) * r.m3_pitch;
   while ((long)(t.biasY - t.yMid + 2 * viaExt) * stubW < r.m2_area) t.biasY += r.m3_pitch;
+  // the low track: the first Metal1 track whose minimum-width bar clears the rail
+  t.lowHalf = r.m1_w / 2;
+  t.lowY = r.m1_pitch;
+  while (t.lowY - t.lowHalf - t.railHalf < r.m1_s) t.lowY += r.m1_pitch;
+  // straps not on the low track end an endcap below their first contact
+  t.lowMaxNW = t.nActTop - (t.lowY + t.lowHalf + r.m1_s + r.m1_endcap + r.cnt_act_encl);
   // the bar in the gap must clear the row straps by the Metal1 space
   int nStrapTop = t.nActTop - r.cnt_act_encl + r.m1_endcap;
   if (t.yMid - t.barHalf - nStrapTop < r.m1_s)
@@ -60,12 +67,15 @@ Template makeTemplate(const Rules& r) {
 
 namespace {
 
-struct Finger { const Mos* m; int w; };
+struct Finger { const Mos* m; int w, nf; };  // a device: width per finger, fingers
 struct Stack {
   const Finger* N = nullptr;
   const Finger* P = nullptr;
   std::string gate;
-  int L = 0, dGC = 0, padOff = 0;
+  int L = 0, dGC = 0, padOff = 0, padOffLow = 0;
+  int nf = 1, span = 0;  // fingers; first to last gate centre
+  int reach(bool low) const { return std::max((low ? padOffLow : padOff) + cntHalf + cntEncl, L / 2); }
+  int cntHalf = 0, cntEncl = 0;
   int tie = 0;  // +1: gate tied up to VDD, -1: down to VSS, 0: normal pad
 };
 
@@ -74,7 +84,13 @@ struct Elem {
   std::vector<std::pair<int, std::string>> cand;  // net id, condition
   std::string lo, hi, active, col;
   bool strap = false;
+  std::string onGap = "true", onLow = "false";    // N straps and gate contacts choose their tracks
+  std::string loL, hiL;                           // extent on the low track, if different
+  const std::string& lowLo() const { return loL.empty() ? lo : loL; }
+  const std::string& lowHi() const { return hiL.empty() ? hi : hiL; }
 };
+
+struct Ent0 { std::string lo, hi, on; };  // an interval on a track, when `on`
 
 std::string gv(long nm, int grid) {
   if (nm % grid) throw Error("internal: " + std::to_string(nm) + " nm off grid");
@@ -105,7 +121,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     if (w > maxW) throw Error(where + m.name + ": finger width " + um(w) + " um exceeds the row (" + um(maxW) + " um); use nf");
     if (m.l < r.gat_w || (m.l / 2) % g || m.l % 2)
       throw Error(where + m.name + ": l must be >= " + um(r.gat_w) + " um and a multiple of " + um(2 * g) + " um");
-    for (int k = 0; k < m.nf; ++k) fingers.push_back({&m, w});
+    fingers.push_back({&m, w, m.nf});
   }
   std::vector<Stack> stacks;
   {
@@ -116,7 +132,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       Stack s;
       s.N = n; s.gate = n->m->g; s.L = n->m->l;
       for (size_t j = 0; j < ps.size(); ++j)
-        if (!pUsed[j] && ps[j]->m->g == s.gate && ps[j]->m->l == s.L && !c.isRail(s.gate)) {
+        if (!pUsed[j] && ps[j]->m->g == s.gate && ps[j]->m->l == s.L && ps[j]->nf == n->nf && !c.isRail(s.gate)) {
           pUsed[j] = true; s.P = ps[j]; break;
         }
       stacks.push_back(s);
@@ -126,9 +142,16 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   }
   for (auto& s : stacks) {
     s.dGC = s.L / 2 + r.cnt_to_gate + r.cnt_w / 2;
+    s.nf = (s.N ? s.N : s.P)->nf;
+    s.span = 2 * (s.nf - 1) * s.dGC;  // fingers share their inner contact columns
     // the gate contact sits off the gate centre, far enough that a strap in the
     // opposite column keeps the Metal1 space
     s.padOff = std::max(0, T.strapHalf + r.m1_s + r.cnt_w / 2 - s.dGC);
+    // under the N row the contact's Metal1 takes its endcaps in x, and the
+    // neighbour there is a rail strap
+    s.padOffLow = std::max(0, T.railStrapHalf + r.m1_s + r.cnt_w / 2 + r.m1_endcap - s.dGC);
+    s.cntHalf = r.cnt_w / 2;
+    s.cntEncl = r.cnt_gat_encl;
     if (s.gate == "VDD" || s.gate == "VSS") {
       s.tie = s.gate == "VDD" ? 1 : -1;
       if ((s.tie > 0 && s.P) || (s.tie < 0 && s.N))
@@ -141,45 +164,44 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   // ---- SMT ----------------------------------------------------------------
   Smt smt;
   long maxWidth = 2 * T.edge + 4L * T.site;
-  for (auto& s : stacks) maxWidth += 2 * s.dGC + T.breakGap + 2 * T.site;
+  for (auto& s : stacks) maxWidth += s.span + 2 * s.dGC + T.breakGap + 2 * T.site;
   int maxSites = (int)(maxWidth / T.site) + 2;
   std::string ns = smt.intVar("ns", 1, maxSites);
   if (c.sites) smt.assertThat(sx("=", ns, num(c.sites)));
   std::string Wg = sx("*", num(T.site / g), ns);
-  std::vector<std::string> X(S), P(S), FN(S), FP(S), PL(S), HP(S), D(S);
+  std::vector<std::string> X(S), FN(S), FP(S), PL(S), HP(S), PD(S), HG(S), HL(S), D(S);
+  bool lowOk = true;  // the low track is free when the N fingers leave room under them
+  for (auto& f : fingers) if (!f.m->pmos && f.w > T.lowMaxNW) lowOk = false;
   for (int s = 0; s < S; ++s) {
     std::string i = std::to_string(s);
     X[s] = smt.intVar("x" + i, 0, maxWidth / g);
-    P[s] = smt.intVar("p" + i, 0, S - 1);
     FN[s] = smt.boolVar("fn" + i);
     FP[s] = smt.boolVar("fp" + i);
     PL[s] = smt.boolVar("pl" + i);
     HP[s] = smt.boolVar("hp" + i);
-    D[s] = smt.intVar("d" + i, 0, S);
-    smt.assertThat(sx("=>", HP[s], sx("=", D[s], "0")));
+    PD[s] = smt.boolVar("pd" + i);  // the gate contact sits on the low track, under the N row
+    HG[s] = andAll({HP[s], sx("not", PD[s])});
+    HL[s] = andAll({HP[s], PD[s]});
+    if (!lowOk || !stacks[s].N || stacks[s].tie) smt.assertThat(sx("not", PD[s]));
+    D[s] = smt.intVar("d" + i, 1, 2 * S + 4);
     // columns stay inside the cell
     smt.assertThat(sx(">=", sx("-", X[s], G(stacks[s].dGC)), G(T.edge)));
-    smt.assertThat(sx("<=", sx("+", X[s], G(stacks[s].dGC + T.edge)), Wg));
-  }
-  // fingers of the same devices are interchangeable: fix their order
-  for (int s = 0; s + 1 < S; ++s) {
-    auto same = [&](const Finger* a, const Finger* b) { return (!a && !b) || (a && b && a->m == b->m); };
-    if (same(stacks[s].N, stacks[s + 1].N) && same(stacks[s].P, stacks[s + 1].P))
-      smt.assertThat(sx("<", P[s], P[s + 1]));
-  }
-  if (S > 1) {
-    std::string d = "(distinct";
-    for (auto& p : P) d += " " + p;
-    smt.assertThat(d + ")");
+    smt.assertThat(sx("<=", sx("+", X[s], G(stacks[s].span + stacks[s].dGC + T.edge)), Wg));
   }
   // nets at the left/right column of a stack half; flip=false: left = source
-  auto sideNet = [&](const Finger* f, const std::string& flip, bool right) {
+  // column j (0..nf) of a device alternates source and drain
+  auto colNet = [&](const Finger* f, const std::string& flip, int j) {
     std::vector<std::pair<int, std::string>> v;
     int sN = netId.at(f->m->s), dN = netId.at(f->m->d);
     if (sN == dN) { v.push_back({sN, "true"}); return v; }
-    v.push_back({right ? dN : sN, sx("not", flip)});
-    v.push_back({right ? sN : dN, flip});
+    bool odd = j % 2;
+    v.push_back({odd ? dN : sN, sx("not", flip)});
+    v.push_back({odd ? sN : dN, flip});
     return v;
+  };
+  auto sideNet = [&](const Finger* f, const std::string& flip, bool right) { return colNet(f, flip, right ? f->nf : 0); };
+  auto colX = [&](int s, int j) {  // x of column j of stack s
+    return sx("+", X[s], G(2L * j * stacks[s].dGC - stacks[s].dGC));
   };
   auto sameNet = [&](const std::vector<std::pair<int, std::string>>& a,
                      const std::vector<std::pair<int, std::string>>& b) {
@@ -190,95 +212,162 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     return orAll(o);
   };
   // ---- order, diffusion sharing, poly spacing ------------------------------
-  std::vector<std::string> pLo(S), pHi(S);
+  // ---- gate poly in the gap: lines, contact pads and bridges -------------------
+  // Each poly piece spans a y-range; two pieces of different gates need the
+  // poly space in x only where their y-ranges come closer than the poly space.
+  enum PolyY { kLineN, kLineP, kLineNP, kPad, kBridgeN, kBridgeP, kBridgeNP, kPadLow, kBridgeLow };
+  const int bandLo = T.yMid - T.padBandHalf, bandHi = T.yMid + T.padBandHalf;
+  auto yRange = [&](PolyY y) -> std::pair<int, int> {
+    switch (y) {
+      // a line includes the bridge that joins the fingers of its device
+      case kLineN: return {0, std::max(T.nActTop + r.gat_endcap, T.nActTop + r.gat_to_act + r.gat_w)};
+      case kLineP: return {std::min(T.pActBot - r.gat_endcap, T.pActBot - r.gat_to_act - r.gat_w), T.H};
+      case kLineNP: return {0, T.H};
+      case kBridgeN: return {T.nActTop + r.gat_to_act, T.nActTop + r.gat_to_act + r.gat_w};
+      case kBridgeP: return {T.pActBot - r.gat_to_act - r.gat_w, T.pActBot - r.gat_to_act};
+      case kPadLow: return {T.lowY - T.padBandHalf, T.lowY + T.padBandHalf};
+      case kBridgeLow: return {T.lowY - r.gat_w / 2, T.lowY + r.gat_w / 2};
+      default: return {bandLo, bandHi};
+    }
+  };
+  auto yClash = [&](PolyY a, PolyY b) {
+    auto [a0, a1] = yRange(a);
+    auto [b0, b1] = yRange(b);
+    return b0 - a1 < r.gat_s && a0 - b1 < r.gat_s;
+  };
+  auto lineType = [&](int s) { return stacks[s].N && stacks[s].P ? kLineNP : stacks[s].N ? kLineN : kLineP; };
+  std::vector<std::string> lLo(S), lHi(S), pLo(S), pHi(S);
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
     // pad poly: from the far gate edge to the contact plus its poly enclosure
-    int padReach = k.padOff + r.cnt_w / 2 + r.cnt_gat_encl;
-    int lo = std::max(padReach, k.L / 2), hi = k.L / 2;
-    pLo[s] = sx("ite", andAll({HP[s], PL[s]}), sx("-", X[s], G(lo)), sx("-", X[s], G(hi)));
-    pHi[s] = sx("ite", andAll({HP[s], sx("not", PL[s])}), sx("+", X[s], G(lo)), sx("+", X[s], G(hi)));
-    smt.assertThat(sx(">=", pLo[s], G(roundUp(r.gat_s / 2, g))));
-    smt.assertThat(sx("<=", sx("+", pHi[s], G(roundUp(r.gat_s / 2, g))), Wg));
+    std::string reach = sx("ite", PD[s], G(k.reach(true)), G(k.reach(false)));
+    lLo[s] = sx("-", X[s], G(k.L / 2));
+    lHi[s] = sx("+", X[s], G(k.span + k.L / 2));
+    pLo[s] = sx("ite", PL[s], sx("-", X[s], reach), lLo[s]);
+    pHi[s] = sx("ite", PL[s], lHi[s], sx("+", sx("+", X[s], G(k.span)), reach));
+    int half = roundUp(r.gat_s / 2, g);
+    smt.assertThat(sx(">=", lLo[s], G(half)));
+    smt.assertThat(sx("<=", sx("+", lHi[s], G(half)), Wg));
+    smt.assertThat(sx("=>", HP[s], andAll({sx(">=", pLo[s], G(half)), sx("<=", sx("+", pHi[s], G(half)), Wg)})));
   }
-  std::map<std::pair<int, int>, std::string> SH, BR;
+  auto sep = [&](const std::string& aLo, const std::string& aHi, const std::string& bLo, const std::string& bHi) {
+    return sx("or", sx(">=", sx("-", bLo, aHi), G(r.gat_s)), sx(">=", sx("-", aLo, bHi), G(r.gat_s)));
+  };
+  // poly of stack u kept clear of an interval of type y (lo..hi), when `when`
+  auto clearOf = [&](int u, PolyY y, const std::string& lo, const std::string& hi, const std::string& when) {
+    if (yClash(lineType(u), y)) smt.assertThat(sx("=>", when, sep(lo, hi, lLo[u], lHi[u])));
+    if (yClash(kPad, y)) smt.assertThat(sx("=>", andAll({when, HG[u]}), sep(lo, hi, pLo[u], pHi[u])));
+    if (yClash(kPadLow, y)) smt.assertThat(sx("=>", andAll({when, HL[u]}), sep(lo, hi, pLo[u], pHi[u])));
+  };
+  // Stacks that share a row keep their order in x: their columns coincide
+  // (shared diffusion, same nets) or leave a diffusion break. An N-only and a
+  // P-only stack may sit above one another; only their gate poly interacts.
+  std::map<std::pair<int, int>, std::string> BR, BRL;  // (left, right) bridged gates: gap, low
   for (int s = 0; s < S; ++s)
-    for (int t = 0; t < S; ++t) {
-      if (s == t) continue;
+    for (int t = s + 1; t < S; ++t) {
       const Stack &a = stacks[s], &b = stacks[t];
-      std::string adj = sx("=", P[t], sx("+", P[s], "1"));
-      std::string before = sx("<", P[s], P[t]);
-      std::string sh = smt.boolVar("sh" + std::to_string(s) + "_" + std::to_string(t));
-      SH[{s, t}] = sh;
-      std::string dx = sx("-", X[t], X[s]);
-      long shared = a.dGC + b.dGC;
-      smt.assertThat(sx("=>", before, sx(">=", dx, G(shared))));
-      std::vector<std::string> match{adj};
-      if (a.N && b.N) match.push_back(sameNet(sideNet(a.N, FN[s], true), sideNet(b.N, FN[t], false)));
-      if (a.P && b.P) match.push_back(sameNet(sideNet(a.P, FP[s], true), sideNet(b.P, FP[t], false)));
-      smt.assertThat(sx("=>", sh, andAll(match)));
-      smt.assertThat(sx("=>", sh, sx("=", dx, G(shared))));
-      // a diffusion break only where both stacks have diffusion in the same row
-      if ((a.N && b.N) || (a.P && b.P))
-        smt.assertThat(sx("=>", andAll({adj, sx("not", sh)}), sx(">=", dx, G(shared + T.breakGap))));
-      // poly in the gate band: different gates keep the poly space, a gate of
-      // the same net may instead be bridged to its neighbour
-      bool same = a.gate == b.gate;
-      std::string spaced = sx("=>", before, sx(">=", sx("-", pLo[t], pHi[s]), G(r.gat_s)));
-      if (same && s < t) {
-        std::string br = smt.boolVar("br" + std::to_string(s) + "_" + std::to_string(t));
-        BR[{s, t}] = br;
-        smt.assertThat(sx("=>", br, orAll({adj, sx("=", P[s], sx("+", P[t], "1"))})));
-        smt.assertThat(sx("or", br, spaced));
-      } else if (!same) {
-        smt.assertThat(spaced);
+      bool cN = a.N && b.N, cP = a.P && b.P;
+      if (cN || cP) {
+        std::string before = smt.boolVar("o" + std::to_string(s) + "_" + std::to_string(t));
+        for (int dir = 0; dir < 2; ++dir) {  // dir 0: s left of t
+          int l = dir ? t : s, rr = dir ? s : t;
+          std::string cond = dir ? sx("not", before) : before;
+          std::string dx = sx("-", X[rr], X[l]);
+          const Stack &kl = stacks[l], &kr = stacks[rr];
+          long need = kl.span + kl.dGC + kr.dGC;
+          std::vector<std::string> match;
+          if (cN) match.push_back(sameNet(sideNet(kl.N, FN[l], true), sideNet(kr.N, FN[rr], false)));
+          if (cP) match.push_back(sameNet(sideNet(kl.P, FP[l], true), sideNet(kr.P, FP[rr], false)));
+          smt.assertThat(sx("=>", cond, sx(">=", dx, G(need))));
+          smt.assertThat(sx("=>", andAll({cond, sx("=", dx, G(need))}), andAll(match)));
+          smt.assertThat(sx("=>", andAll({cond, sx("not", sx("=", dx, G(need)))}), sx(">=", dx, G(need + T.breakGap))));
+        }
+      }
+      // gate poly: different gates keep the poly space; the same gate may
+      // instead be joined by a poly bridge
+      std::vector<std::string> bridged;
+      if (a.gate == b.gate) {
+        for (int dir = 0; dir < 2; ++dir) {
+          int l = dir ? t : s, rr = dir ? s : t;
+          std::string br = smt.boolVar("br" + std::to_string(l) + "_" + std::to_string(rr));
+          BR[{l, rr}] = br;
+          bridged.push_back(br);
+          smt.assertThat(sx("=>", br, sx("<", X[l], X[rr])));
+          PolyY by = !a.P && !b.P ? kBridgeN : !a.N && !b.N ? kBridgeP : kBridgeNP;
+          for (int u = 0; u < S; ++u)
+            if (stacks[u].gate != a.gate) clearOf(u, by, lLo[l], lHi[rr], br);
+          if (lowOk && a.N && b.N) {  // or under the N row
+            std::string bl = smt.boolVar("bl" + std::to_string(l) + "_" + std::to_string(rr));
+            BRL[{l, rr}] = bl;
+            bridged.push_back(bl);
+            smt.assertThat(sx("=>", bl, sx("<", X[l], X[rr])));
+            for (int u = 0; u < S; ++u)
+              if (stacks[u].gate != a.gate) clearOf(u, kBridgeLow, lLo[l], lHi[rr], bl);
+          }
+        }
+      }
+      std::string apart = sx("not", orAll(bridged));
+      if (yClash(lineType(s), lineType(t))) smt.assertThat(sx("=>", apart, sep(lLo[s], lHi[s], lLo[t], lHi[t])));
+      for (auto [pt, H] : {std::pair<PolyY, std::vector<std::string>*>{kPad, &HG}, {kPadLow, &HL}}) {
+        if (yClash(pt, lineType(t))) smt.assertThat(sx("=>", andAll({apart, (*H)[s]}), sep(pLo[s], pHi[s], lLo[t], lHi[t])));
+        if (yClash(pt, lineType(s))) smt.assertThat(sx("=>", andAll({apart, (*H)[t]}), sep(pLo[t], pHi[t], lLo[s], lHi[s])));
+        smt.assertThat(sx("=>", andAll({apart, (*H)[s], (*H)[t]}), sep(pLo[s], pHi[s], pLo[t], pHi[t])));
       }
     }
-  // ---- every gate reaches a contact: a pad, or a bridge towards one ----------
-  for (int s = 0; s < S; ++s) {
-    std::vector<std::string> via{HP[s]};
-    for (auto& [k, br] : BR) {
-      int o2 = k.first == s ? k.second : k.second == s ? k.first : -1;
-      if (o2 >= 0) via.push_back(andAll({br, sx("<", D[o2], D[s])}));
-    }
-    smt.assertThat(orAll(via));
+  for (int s = 0; s < S; ++s)
     if (stacks[s].tie) smt.assertThat(sx("=>", HP[s], sx("not", PL[s])));  // tie strap: fixed side
-  }
   // ---- the gap track: straps and gate contacts ----------------------------
   std::vector<Elem> el;
   std::vector<std::pair<std::string, std::string>> obstacles;  // rail ties: lo, hi (active = HP)
   std::vector<std::string> obstacleActive;
+  struct Obst { std::string lo, hi, on; };
+  std::vector<Obst> lowObst;  // the low track: VSS straps and tie-down straps cross it
+  std::map<std::tuple<int, int, int>, std::pair<std::string, std::string>> strapTracks;  // (s,half,right) -> g,l
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
     for (int half = 0; half < 2; ++half) {
       const Finger* f = half ? k.P : k.N;
       if (!f) continue;
       const std::string& flip = half ? FP[s] : FN[s];
-      for (int right = 0; right < 2; ++right) {
+      for (int j = 0; j <= k.nf; ++j) {
         Elem e;
         e.strap = true;
-        for (auto& cn : sideNet(f, flip, right))
+        std::string colx = colX(s, j);
+        for (auto& cn : colNet(f, flip, j)) {
           if (!isRail(cn.first)) e.cand.push_back(cn);
+          else if (!half && netName[cn.first] == "VSS")
+            lowObst.push_back({sx("-", colx, G(T.railStrapHalf)), sx("+", colx, G(T.railStrapHalf)), cn.second});
+        }
         if (e.cand.empty()) continue;
-        e.col = right ? sx("+", X[s], G(k.dGC)) : sx("-", X[s], G(k.dGC));
+        e.col = colx;
         e.lo = sx("-", e.col, G(T.strapHalf));
         e.hi = sx("+", e.col, G(T.strapHalf));
         std::vector<std::string> a;
         for (auto& cn : e.cand) a.push_back(cn.second);
         e.active = orAll(a);
+        if (!half) {
+          std::string id = std::to_string(s) + "_" + std::to_string(j);
+          e.onGap = smt.boolVar("sg" + id);
+          e.onLow = smt.boolVar("sl" + id);
+          smt.assertThat(sx("=>", e.active, sx("or", e.onGap, e.onLow)));
+          if (!lowOk) smt.assertThat(sx("not", e.onLow));
+          strapTracks[{s, half, j}] = {e.onGap, e.onLow};
+        }
         el.push_back(e);
       }
     }
-    std::string cx = sx("ite", PL[s], sx("-", X[s], G(k.padOff)), sx("+", X[s], G(k.padOff)));
+    std::string off = sx("ite", PD[s], G(k.padOffLow), G(k.padOff));
+    std::string cx = sx("ite", PL[s], sx("-", X[s], off), sx("+", sx("+", X[s], G(k.span)), off));
     std::string lo = sx("-", cx, G(r.cnt_w / 2)), hi = sx("+", cx, G(r.cnt_w / 2));
     if (k.tie) {
       obstacles.push_back({lo, hi});
       obstacleActive.push_back(HP[s]);
+      if (k.tie < 0) lowObst.push_back({lo, hi, HP[s]});
       // the tie strap runs through the empty row: keep clear of that row's columns
       for (int t = 0; t < S; ++t) {
         if (t == s || !(k.tie > 0 ? stacks[t].P : stacks[t].N)) continue;
-        for (int sgn : {-1, 1}) {
-          std::string col = sx(sgn < 0 ? "-" : "+", X[t], G(stacks[t].dGC));
+        for (int j = 0; j <= stacks[t].nf; ++j) {
+          std::string col = colX(t, j);
           int clr = r.cnt_w / 2 + T.strapHalf + r.m1_s;
           smt.assertThat(sx("=>", HP[s], sx("or", sx(">=", sx("-", col, cx), G(clr)), sx(">=", sx("-", cx, col), G(clr)))));
         }
@@ -287,6 +376,11 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       Elem e;
       e.cand.push_back({netId.at(k.gate), "true"});
       e.lo = lo; e.hi = hi; e.active = HP[s];
+      // under the N row the bar is only Metal1 wide: the contact takes endcaps in x
+      e.loL = sx("-", cx, G(r.cnt_w / 2 + r.m1_endcap));
+      e.hiL = sx("+", cx, G(r.cnt_w / 2 + r.m1_endcap));
+      e.onGap = sx("not", PD[s]);
+      e.onLow = lowOk ? PD[s] : "false";
       el.push_back(e);
     }
   }
@@ -303,7 +397,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     for (auto& e : el)
       for (auto& [id, cond] : e.cand)
         if (id == n) {
-          std::string on = andAll({e.active, cond});
+          std::string on = andAll({e.active, cond, e.onGap});
           pres.push_back(on);
           if (e.strap) strap.push_back(on);
           smt.assertThat(sx("=>", on, andAll({sx("<=", LO[n], e.lo), sx(">=", HI[n], e.hi)})));
@@ -329,6 +423,37 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       smt.assertThat(orAll(ok));
     }
   }
+  // low bars: nets whose N straps meet under the N row; a net on both tracks
+  // joins them through a strap that reaches both
+  std::map<int, std::string> LLO, LHI, LPRES, BOTH;
+  std::vector<Ent0> lowEnts;
+  if (lowOk)
+    for (int n : t6) {
+      std::vector<std::string> on, both;
+      for (auto& e : el)
+        for (auto& [id, cond] : e.cand)
+          if (id == n && e.onLow != "false") {
+            on.push_back(andAll({e.active, cond, e.onLow}));
+            if (e.strap) both.push_back(andAll({e.active, cond, e.onLow, e.onGap}));
+          }
+      if (on.empty()) continue;
+      std::string nm = std::to_string(n);
+      LLO[n] = smt.intVar("llo" + nm, 0, maxWidth / g);
+      LHI[n] = smt.intVar("lhi" + nm, 0, maxWidth / g);
+      LPRES[n] = orAll(on);
+      for (auto& e : el)
+        for (auto& [id, cond] : e.cand)
+          if (id == n && e.onLow != "false")
+            smt.assertThat(sx("=>", andAll({e.active, cond, e.onLow}),
+                              andAll({sx("<=", LLO[n], e.lowLo()), sx(">=", LHI[n], e.lowHi())})));
+      smt.assertThat(sx("=>", sx("not", LPRES[n]), andAll({sx("=", LLO[n], "0"), sx("=", LHI[n], "0")})));
+      BOTH[n] = orAll(both);
+      smt.assertThat(sx("=>", LPRES[n], sx(">=", LLO[n], G(roundUp(r.m1_s / 2, g)))));
+      smt.assertThat(sx("=>", LPRES[n], sx("<=", sx("+", LHI[n], G(roundUp(r.m1_s / 2, g))), Wg)));
+      wl.push_back(sx("-", LHI[n], LLO[n]));
+      lowEnts.push_back({LLO[n], LHI[n], LPRES[n]});
+    }
+  for (auto& o2 : lowObst) lowEnts.push_back({o2.lo, o2.hi, o2.on});
   // the bias net climbs from its gap bar to Metal3 through a via on a Metal2 track
   std::string kb;
   if (!c.bias.empty()) {
@@ -339,21 +464,49 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     smt.assertThat(sx(">=", HI[n], sx("+", sx("*", num(T.site / g), kb), G(T.viaHalf))));
   }
   // nets that need the gap track must be on it (a net whose pieces are all there)
+  // Connectivity of every net: its gap bar is the root; the low bar joins it
+  // through a strap on both tracks or through a gate it contacts; every gate
+  // reaches a contact on a bar, directly or over poly bridges. Ranks that
+  // decrease towards the root rule out cycles.
+  std::map<int, std::string> RG, RL;
   for (int n : t6) {
-    bool gateNet = false;
-    for (auto& s : stacks) if (netId.at(s.gate) == n) gateNet = true;
-    if (gateNet) smt.assertThat(PRES[n]);
+    RG[n] = smt.intVar("rg" + std::to_string(n), 0, 2 * S + 4);
+    smt.assertThat(sx("=>", PRES[n], sx("=", RG[n], "0")));
+    if (!LPRES.count(n)) continue;
+    RL[n] = smt.intVar("rl" + std::to_string(n), 0, 2 * S + 4);
+    std::vector<std::string> link{andAll({PRES[n], BOTH[n], sx(">", RL[n], RG[n])})};
+    for (int s = 0; s < S; ++s)
+      if (netId.at(stacks[s].gate) == n) link.push_back(andAll({PRES[n], HL[s], sx("<", D[s], RL[n])}));
+    smt.assertThat(sx("=>", andAll({LPRES[n], sx("not", PRES[n])}), sx("=", RL[n], "0")));
+    smt.assertThat(sx("=>", andAll({LPRES[n], PRES[n]}), orAll(link)));
+  }
+  if (!c.bias.empty()) smt.assertThat(PRES[netId.at(c.bias)]);
+  for (int s = 0; s < S; ++s) {
+    int n = netId.at(stacks[s].gate);
+    std::vector<std::string> via;
+    if (stacks[s].tie) via.push_back(HP[s]);
+    else {
+      via.push_back(andAll({HG[s], sx(">", D[s], RG[n])}));
+      if (RL.count(n)) via.push_back(andAll({HL[s], sx(">", D[s], RL[n])}));
+    }
+    for (auto* brs : {&BR, &BRL})
+      for (auto& [k, br] : *brs) {
+        int o2 = k.first == s ? k.second : k.second == s ? k.first : -1;
+        if (o2 >= 0) via.push_back(andAll({br, sx("<", D[o2], D[s])}));
+      }
+    smt.assertThat(orAll(via));
   }
   // separation on the gap track
-  struct Ent { std::string lo, hi, on; };
-  std::vector<Ent> ents;
+  std::vector<Ent0> ents;
   for (int n : t6) ents.push_back({LO[n], HI[n], PRES[n]});
   for (size_t i = 0; i < obstacles.size(); ++i) ents.push_back({obstacles[i].first, obstacles[i].second, obstacleActive[i]});
-  for (size_t i = 0; i < ents.size(); ++i)
-    for (size_t j = i + 1; j < ents.size(); ++j)
-      smt.assertThat(sx("=>", andAll({ents[i].on, ents[j].on}),
-                        sx("or", sx(">=", sx("-", ents[j].lo, ents[i].hi), G(r.m1_s)),
-                           sx(">=", sx("-", ents[i].lo, ents[j].hi), G(r.m1_s)))));
+  for (auto* track : {&ents, &lowEnts})
+    for (size_t i = 0; i < track->size(); ++i)
+      for (size_t j = i + 1; j < track->size(); ++j) {
+        const Ent0 &a = (*track)[i], &b = (*track)[j];
+        smt.assertThat(sx("=>", andAll({a.on, b.on}), sx("or", sx(">=", sx("-", b.lo, a.hi), G(r.m1_s)),
+                                                         sx(">=", sx("-", a.lo, b.hi), G(r.m1_s)))));
+      }
   smt.minimize(ns);
   smt.minimize(sumAll(wl));
 
@@ -402,19 +555,18 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     }
   }
   // columns: x -> (N net, N y-range) and (P net, P y-range)
-  struct ColHalf { int net = -1, y0 = 0, y1 = 0; };
+  struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, low = false; };
   std::map<int, std::pair<ColHalf, ColHalf>> cols;
-  auto net0 = [&](const Finger* f, bool flip, bool right) {
-    bool src = (right == flip);  // flip=false: left = source
+  auto net0 = [&](const Finger* f, bool flip, int j) {  // column j: flip=false starts with the source
+    bool src = ((j % 2) == 1) == flip;
     return netId.at(src ? f->m->s : f->m->d);
   };
-  int bandLo = T.yMid - T.padBandHalf, bandHi = T.yMid + T.padBandHalf;
   struct Act { int s, half, x, y0, y1; };
   std::vector<Act> acts;
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
     int x = xs(X[s]);
-    int yLo = bandLo, yHi = bandHi;
+    int yLo = k.N ? 0 : T.pActBot - r.gat_endcap, yHi = k.P ? 0 : T.nActTop + r.gat_endcap;
     for (int half = 0; half < 2; ++half) {
       const Finger* f = half ? k.P : k.N;
       if (!f) continue;
@@ -422,26 +574,45 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       int y0 = half ? T.pActBot : T.nActTop - f->w, y1 = half ? T.pActBot + f->w : T.nActTop;
       acts.push_back({s, half, x, y0, y1});
       if (half) yHi = y1 + r.gat_endcap; else yLo = y0 - r.gat_endcap;
-      for (int right = 0; right < 2; ++right) {
-        ColHalf& ch = half ? cols[x + (right ? k.dGC : -k.dGC)].second : cols[x + (right ? k.dGC : -k.dGC)].first;
-        int n = net0(f, flip, right);
+      for (int j = 0; j <= k.nf; ++j) {
+        int cxj = x - k.dGC + 2 * j * k.dGC;
+        ColHalf& ch = half ? cols[cxj].second : cols[cxj].first;
+        int n = net0(f, flip, j);
         if (ch.net >= 0 && ch.net != n) throw Error(c.path + ": internal: two nets in one column");
         if (ch.net < 0) { ch.y0 = y0; ch.y1 = y1; }
         ch.net = n;
         // contacts of a shared column stay within both diffusions
         ch.y0 = std::max(ch.y0, y0);
         ch.y1 = std::min(ch.y1, y1);
+        auto tr = strapTracks.find({s, half, j});
+        if (tr == strapTracks.end()) ch.gap = true;
+        else { ch.gap |= m.b(tr->second.first); ch.low |= m.b(tr->second.second); }
       }
     }
-    L.add(kGatPoly, {x - k.L / 2, yLo, x + k.L / 2, yHi});
+    bool low = m.b(PD[s]);
+    for (auto* brs : {&BRL})
+      for (auto& [key, br] : *brs)
+        if ((key.first == s || key.second == s) && m.b(br)) low = true;
+    if (low) yLo = std::min(yLo, T.lowY - T.padBandHalf);  // down to the contact or bridge under the N row
+    for (int i = 0; i < k.nf; ++i) L.add(kGatPoly, {x + 2 * i * k.dGC - k.L / 2, yLo, x + 2 * i * k.dGC + k.L / 2, yHi});
+    if (k.nf > 1) {  // the fingers of a device are joined by poly between the rows
+      auto [y0, y1] = yRange(k.N && k.P ? kBridgeNP : k.N ? kBridgeN : kBridgeP);
+      L.add(kGatPoly, {x - k.L / 2, y0, x + k.span + k.L / 2, y1});
+    }
     if (m.b(HP[s])) {
       bool left = m.b(PL[s]);
-      int cx = left ? x - k.padOff : x + k.padOff;
-      int reach = k.padOff + r.cnt_w / 2 + r.cnt_gat_encl;
-      int lo = left ? x - std::max(reach, k.L / 2) : x - k.L / 2;
-      int hi = left ? x + k.L / 2 : x + std::max(reach, k.L / 2);
-      L.add(kGatPoly, {lo, bandLo, hi, bandHi});
-      L.add(kCont, {cx - r.cnt_w / 2, T.yMid - r.cnt_w / 2, cx + r.cnt_w / 2, T.yMid + r.cnt_w / 2});
+      bool pdown = m.b(PD[s]);
+      int off = pdown ? k.padOffLow : k.padOff;
+      int xg = left ? x : x + k.span;  // the outer gate on the contact's side
+      int cx = left ? xg - off : xg + off;
+      int lo = left ? xg - k.reach(pdown) : xg - k.L / 2;
+      int hi = left ? xg + k.L / 2 : xg + k.reach(pdown);
+      int yc = m.b(PD[s]) ? T.lowY : T.yMid;
+      L.add(kGatPoly, {lo, yc - T.padBandHalf, hi, yc + T.padBandHalf});
+      L.add(kCont, {cx - r.cnt_w / 2, yc - r.cnt_w / 2, cx + r.cnt_w / 2, yc + r.cnt_w / 2});
+      if (m.b(PD[s]))
+        L.add(kMetal1, {cx - r.cnt_w / 2 - r.m1_endcap, T.lowY - T.lowHalf, cx + r.cnt_w / 2 + r.m1_endcap, T.lowY + T.lowHalf},
+              k.gate);
       if (k.tie > 0) L.add(kMetal1, {cx - r.cnt_w / 2, T.yMid - T.barHalf, cx + r.cnt_w / 2, H}, "VDD");
       if (k.tie < 0) L.add(kMetal1, {cx - r.cnt_w / 2, 0, cx + r.cnt_w / 2, T.yMid + T.barHalf}, "VSS");
     }
@@ -455,8 +626,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     for (const Act& b : acts) {
       if (b.half != a.half || b.s == a.s) continue;
       const Stack& kb = stacks[b.s];
-      if (b.x + kb.dGC == a.x - k.dGC) nb[0] = &b;
-      if (b.x - kb.dGC == a.x + k.dGC) nb[1] = &b;
+      if (b.x + kb.span + kb.dGC == a.x - k.dGC) nb[0] = &b;
+      if (b.x - kb.dGC == a.x + k.span + k.dGC) nb[1] = &b;
     }
     for (auto* b : nb)
       if (b) for (int y : {b->y0, b->y1}) if (y > a.y0 && y < a.y1) ys.push_back(y);
@@ -464,17 +635,22 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
     for (size_t i = 0; i + 1 < ys.size(); ++i) {
       int ym = (ys[i] + ys[i + 1]) / 2;
-      int xl = a.x - k.dGC - T.actExt, xr = a.x + k.dGC + T.actExt;
-      if (nb[0] && (ym < nb[0]->y0 || ym > nb[0]->y1)) xl = nb[0]->x + stacks[nb[0]->s].L / 2 + r.gat_to_act;
+      int xl = a.x - k.dGC - T.actExt, xr = a.x + k.span + k.dGC + T.actExt;
+      if (nb[0] && (ym < nb[0]->y0 || ym > nb[0]->y1))
+        xl = nb[0]->x + stacks[nb[0]->s].span + stacks[nb[0]->s].L / 2 + r.gat_to_act;
       if (nb[1] && (ym < nb[1]->y0 || ym > nb[1]->y1)) xr = nb[1]->x - stacks[nb[1]->s].L / 2 - r.gat_to_act;
       L.add(kActiv, {xl, ys[i], xr, ys[i + 1]});
     }
   }
-  for (auto& [key, br] : BR)
-    if (m.b(br)) {
-      int a = xs(X[key.first]), b = xs(X[key.second]);
-      L.add(kGatPoly, {std::min(a, b), bandLo, std::max(a, b), bandHi});
-    }
+  for (auto* brs : {&BR, &BRL})
+    for (auto& [key, br] : *brs)
+      if (m.b(br)) {
+        const Stack &a = stacks[key.first], &b = stacks[key.second];
+        PolyY by = brs == &BRL ? kBridgeLow : !a.P && !b.P ? kBridgeN : !a.N && !b.N ? kBridgeP : kBridgeNP;
+        auto [y0, y1] = yRange(by);
+        // from the outer gate edges: no inner corner narrower than the poly width
+        L.add(kGatPoly, {xs(X[key.first]) - a.L / 2, y0, xs(X[key.second]) + b.span + b.L / 2, y1});
+      }
   for (auto& [x, halves] : cols) {
     for (int half = 0; half < 2; ++half) {
       const ColHalf& ch = half ? halves.second : halves.first;
@@ -493,7 +669,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         else L.add(kMetal1, {x - T.railStrapHalf, 0, x + T.railStrapHalf, top}, nn);
       } else {
         if (half) L.add(kMetal1, {x - T.strapHalf, T.yMid - T.barHalf, x + T.strapHalf, top}, nn);
-        else L.add(kMetal1, {x - T.strapHalf, bot, x + T.strapHalf, T.yMid + T.barHalf}, nn);
+        else L.add(kMetal1, {x - T.strapHalf, ch.low ? T.lowY - T.lowHalf : bot, x + T.strapHalf,
+                             ch.gap ? T.yMid + T.barHalf : top}, nn);
       }
     }
   }
@@ -510,8 +687,12 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     L.add(kMetal3, {0, T.biasY - r.m3_w / 2, W, T.biasY + r.m3_w / 2}, c.bias);
     L.bias = c.bias;
   }
+  for (auto& [n, lo] : LLO)
+    if (m.i(LHI[n]) > m.i(lo))
+      L.add(kMetal1, {xs(lo), T.lowY - T.lowHalf, xs(LHI[n]), T.lowY + T.lowHalf}, netName[n]);
   st.wirelength = 0;
   for (int n : t6) st.wirelength += (m.i(HI[n]) - m.i(LO[n])) * g;
+  for (auto& [n, lo] : LLO) st.wirelength += (m.i(LHI[n]) - m.i(lo)) * g;
   // pins: Metal1 pin shapes and labels on every shape of a pin net
   // (the bias net is pinned on its Metal3 line only)
   std::vector<Shape> pinShapes;

@@ -25,6 +25,8 @@ struct Template {
   int viaHalf;       // Via1 access: half extent incl. endcap
   int contactPitch;
   int biasY;         // Metal3 track of the SI bias line
+  int lowY, lowHalf; // the low track under the N row and its bar half height
+  int lowMaxNW;      // widest N finger that leaves the low track free
 };
 Template makeTemplate(const Rules& r);
 

@@ -1,0 +1,14 @@
+************************************************************************
+* Budrift SI cell: si_cascode_bias  (thesis fig. 3.3b cascode PMOS source)
+* Two reference currents I are drawn out of VBP and VBPC.
+* Branch 1: MP0 (gate VBP, the M3 copy) + MP1 (cascode, gate VBPC),
+*           VBP = drain of MP1 (low-voltage cascode diode).
+* Branch 2: MP2, diode of W/L = 1/4 of MP1 -> VBPC = VDD - VT - 2Vov.
+* VSS is unused by devices but kept for the template's shared rails.
+************************************************************************
+.SUBCKT si_cascode_bias VBP VBPC VDD VSS
+*.PININFO VBP:B VBPC:B VDD:B VSS:B
+MP0 NC VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP1 VBP VBPC NC VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP2 VBPC VBPC VDD VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
+.ENDS

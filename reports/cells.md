@@ -9,15 +9,19 @@ for the optimisation; 'proven' means the same problem with one site less is unsa
 
 | cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| buf_x1 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_buf_1 7.26 (2.33x) | 0/0 | 0/0 | match | match | 25/79 | 0.07 | proven |
-| buf_x2 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_buf_2 9.07 (2.13x) | 0/0 | 0/0 | match | match | 37/117 | 0.10 | proven |
-| decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 17/43 | 0.04 | fixed |
-| decap_8 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_decap_8 12.70 (1.52x) | 0/0 | 0/0 | match | match | 43/132 | 0.05 | fixed |
+| buf_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_buf_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 44/148 | 0.26 | proven |
+| buf_x2 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_buf_2 9.07 (1.87x) | 0/0 | 0/0 | match | match | 46/159 | 0.25 | proven |
+| decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 15/40 | 0.05 | fixed |
+| decap_8 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_decap_8 12.70 (1.52x) | 0/0 | 0/0 | match | match | 15/45 | 0.03 | fixed |
 | fill_1 | 0.48 x 5.04 | 1 | 2.42 | sg13g2_fill_1 1.81 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed |
 | fill_2 | 0.96 x 5.04 | 2 | 4.84 | sg13g2_fill_2 3.63 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed |
 | fill_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_fill_4 7.26 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.03 | fixed |
-| inv_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_1 5.44 (1.78x) | 0/0 | 0/0 | match | match | 14/41 | 0.05 | proven |
-| inv_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_inv_2 7.26 (1.67x) | 0/0 | 0/0 | match | match | 24/70 | 0.10 | proven |
+| inv_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_1 5.44 (1.78x) | 0/0 | 0/0 | match | match | 26/77 | 0.08 | proven |
+| inv_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_inv_2 7.26 (1.67x) | 0/0 | 0/0 | match | match | 28/85 | 0.08 | proven |
+| si_bias | 5.28 x 5.04 | 11 | 26.61 | none | 0/0 | 0/0 | match | match | 15/47 | 0.05 | proven |
+| si_inv_f1 | 8.16 x 5.04 | 17 | 41.13 | sg13g2_inv_1 5.44 (7.56x) | 0/0 | 0/0 | match | match | 75/297 | 0.60 | proven |
+| si_inv_f2 | 11.04 x 5.04 | 23 | 55.64 | sg13g2_inv_1 5.44 (10.22x) | 0/0 | 0/0 | match | match | 118/566 | 1.90 | proven |
+| si_inv_f3 | 15.84 x 5.04 | 33 | 79.83 | sg13g2_inv_1 5.44 (14.67x) | 0/0 | 0/0 | match | match | 169/951 | 5.69 | proven |
 | tap | 0.96 x 5.04 | 2 | 4.84 | none | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.02 | fixed |
-| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 13/38 | 0.07 | proven |
-| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 13/38 | 0.04 | proven |
+| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 22/60 | 0.05 | proven |
+| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 25/74 | 0.09 | proven |
