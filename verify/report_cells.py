@@ -47,9 +47,10 @@ def main(cells, out):
         k = kit.get(s["kit"])
         kit_txt = f"{s['kit']} {k[0] * k[1]:.2f} ({w * h / (k[0] * k[1]):.2f}x)" if k else "none"
         minimal = "fixed" if s["fixed_width"] else ("proven" if s["proven_minimal"] else "NOT proven")
+        wire = f"{float(s['wire_um']):.2f}" + ("" if s["wire_optimal"] else " (limit)")
         rows.append(f"| {c} | {w:.2f} x {h:.2f} | {s['sites']} | {w * h:.2f} | {kit_txt} | {drc_cell(drc)} | "
                     f"{drc_cell(adrc)} | {lvs_cell(lvs, s['devices'])} | {lvs_cell(alvs, 1)} | "
-                    f"{s['smt_vars']}/{s['smt_asserts']} | {float(s['solve_s']):.2f} | {minimal} |")
+                    f"{s['smt_vars']}/{s['smt_asserts']} | {float(s['solve_s']):.2f} | {minimal} | {wire} |")
     text = [
         "# Budrift cells",
         "",
@@ -58,10 +59,12 @@ def main(cells, out):
         "2x3 abutted, row-mirrored array with two neighbours; KLayout LVS of the kit against the",
         "hand-written CDL. Kit area from the kit's sg13g2_stdcell.lef (kit rows are 3.78 um high,",
         "ours 5.04 um). SMT size is declared variables / assertions; solve time is z3's wall time",
-        "for the optimisation; 'proven' means the same problem with one site less is unsatisfiable.",
+        "for width and wiring; 'proven' means the same problem with one site less is unsatisfiable.",
+        "Wire is the Metal1 bar length on the three horizontal tracks, minimised at that width; '(limit)'",
+        "marks wiring that is the best z3 found within the tool's fixed resource limit, not a proven minimum.",
         "",
-        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal | wire (um) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows
     tmp = out + ".tmp"
     with open(tmp, "w") as f:

@@ -5,5 +5,5 @@
 ************************************************************************
 .SUBCKT si_bias VBP VDD VSS
 *.PININFO VBP:B VDD:B VSS:B
-MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 .ENDS

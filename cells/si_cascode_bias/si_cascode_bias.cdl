@@ -8,7 +8,7 @@
 ************************************************************************
 .SUBCKT si_cascode_bias VBP VBPC VDD VSS
 *.PININFO VBP:B VBPC:B VDD:B VSS:B
-MP0 NC VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
-MP1 VBP VBPC NC VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 NC VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MP1 VBP VBPC NC VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MP2 VBPC VBPC VDD VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
 .ENDS

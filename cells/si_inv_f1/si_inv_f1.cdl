@@ -10,6 +10,6 @@
 *.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
 MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
 MN1 OUT IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN2 IN OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS

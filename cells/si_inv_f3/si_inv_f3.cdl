@@ -10,10 +10,10 @@
 *.PININFO IN:I OUT1:O OUT2:O OUT3:O VBP:I VDD:B VSS:B
 MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
 MN1 OUT1 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN2 OUT2 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN3 OUT3 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP2 OUT3 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP2 OUT3 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN4 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS

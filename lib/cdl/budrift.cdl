@@ -68,7 +68,22 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 ************************************************************************
 .SUBCKT si_bias VBP VDD VSS
 *.PININFO VBP:B VDD:B VSS:B
-MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_cascode_bias  (thesis fig. 3.3b cascode PMOS source)
+* Two reference currents I are drawn out of VBP and VBPC.
+* Branch 1: MP0 (gate VBP, the M3 copy) + MP1 (cascode, gate VBPC),
+*           VBP = drain of MP1 (low-voltage cascode diode).
+* Branch 2: MP2, diode of W/L = 1/4 of MP1 -> VBPC = VDD - VT - 2Vov.
+* VSS is unused by devices but kept for the template's shared rails.
+************************************************************************
+.SUBCKT si_cascode_bias VBP VBPC VDD VSS
+*.PININFO VBP:B VBPC:B VDD:B VSS:B
+MP0 NC VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MP1 VBP VBPC NC VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MP2 VBPC VBPC VDD VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
 .ENDS
 
 ************************************************************************
@@ -83,7 +98,7 @@ MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
 *.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
 MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
 MN1 OUT IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN2 IN OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS
 
@@ -99,9 +114,9 @@ MN2 IN OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 *.PININFO IN:I OUT1:O OUT2:O VBP:I VDD:B VSS:B
 MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
 MN1 OUT1 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN2 OUT2 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN3 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS
 
@@ -117,11 +132,11 @@ MN3 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 *.PININFO IN:I OUT1:O OUT2:O OUT3:O VBP:I VDD:B VSS:B
 MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
 MN1 OUT1 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP0 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN2 OUT2 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP1 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN3 OUT3 IN VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
-MP2 OUT3 VBP VDD VDD sg13_lv_pmos m=1 w=8u l=0.5u ng=5
+MP2 OUT3 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN4 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS
 

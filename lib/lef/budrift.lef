@@ -80,7 +80,7 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 2.39 3.025 2.65 ;
+        RECT 0.335 2.39 1.105 2.65 ;
     END
   END A
   PIN X
@@ -88,10 +88,10 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.54 0.545 2.65 ;
-        RECT 0.845 2.39 1.055 3.86 ;
-        RECT 1.355 1.54 1.565 2.65 ;
-        RECT 0.335 2.39 1.565 2.65 ;
+        RECT 1.795 1.54 2.005 2.65 ;
+        RECT 2.305 2.39 2.515 3.86 ;
+        RECT 2.815 1.54 3.025 2.65 ;
+        RECT 1.795 2.39 3.025 2.65 ;
     END
   END X
   PIN VDD
@@ -101,9 +101,9 @@ MACRO buf_x2
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 3.36 5.185 ;
-        RECT 0.36 2.92 0.52 5.04 ;
-        RECT 1.38 2.92 1.54 5.04 ;
-        RECT 2.4 2.92 2.56 5.04 ;
+        RECT 0.8 2.92 0.96 5.04 ;
+        RECT 1.82 2.92 1.98 5.04 ;
+        RECT 2.84 2.92 3 5.04 ;
     END
   END VDD
   PIN VSS
@@ -113,17 +113,17 @@ MACRO buf_x2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 3.36 0.145 ;
-        RECT 0.87 0 1.03 2.14 ;
-        RECT 2.4 0 2.56 2.14 ;
+        RECT 0.8 0 0.96 2.14 ;
+        RECT 2.33 0 2.49 2.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.21 0.34 1.47 0.5 ;
-      RECT 1.865 0.34 2.075 2.65 ;
-      RECT 1.865 2.39 2.075 3.86 ;
-      RECT 1.865 2.39 2.075 2.65 ;
-      RECT 1.21 0.34 2.075 0.5 ;
+      RECT 1.89 0.34 2.15 0.5 ;
+      RECT 1.285 0.34 1.495 2.65 ;
+      RECT 1.285 2.39 1.495 3.86 ;
+      RECT 1.285 2.39 1.495 2.65 ;
+      RECT 1.285 0.34 2.15 0.5 ;
   END
 END buf_x2
 
@@ -141,9 +141,9 @@ MACRO decap_4
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 1.92 5.185 ;
-        RECT 1.27 2.39 1.43 5.04 ;
-        RECT 0.175 2.86 0.335 5.04 ;
-        RECT 0.855 2.86 1.015 5.04 ;
+        RECT 0.54 2.39 0.7 5.04 ;
+        RECT 0.905 2.86 1.065 5.04 ;
+        RECT 1.585 2.86 1.745 5.04 ;
     END
   END VDD
   PIN VSS
@@ -153,9 +153,9 @@ MACRO decap_4
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 1.92 0.145 ;
-        RECT 0.54 0 0.7 2.65 ;
-        RECT 0.905 0 1.065 2.09 ;
-        RECT 1.585 0 1.745 2.09 ;
+        RECT 1.27 0 1.43 2.65 ;
+        RECT 0.175 0 0.335 2.09 ;
+        RECT 0.855 0 1.015 2.09 ;
     END
   END VSS
 END decap_4
@@ -174,10 +174,10 @@ MACRO decap_8
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 3.84 5.185 ;
-        RECT 1.345 2.39 1.505 5.04 ;
-        RECT 1.71 2.86 1.87 5.04 ;
-        RECT 2.49 2.86 2.65 5.04 ;
-        RECT 3.27 2.86 3.43 5.04 ;
+        RECT 2.88 2.39 3.04 5.04 ;
+        RECT 0.175 2.86 0.335 5.04 ;
+        RECT 0.955 2.86 1.115 5.04 ;
+        RECT 1.735 2.86 1.895 5.04 ;
     END
   END VDD
   PIN VSS
@@ -187,10 +187,10 @@ MACRO decap_8
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 3.84 0.145 ;
-        RECT 2.88 0 3.04 2.65 ;
-        RECT 0.175 0 0.335 2.09 ;
-        RECT 0.955 0 1.115 2.09 ;
-        RECT 1.735 0 1.895 2.09 ;
+        RECT 1.345 0 1.505 2.65 ;
+        RECT 1.71 0 1.87 2.09 ;
+        RECT 2.49 0 2.65 2.09 ;
+        RECT 3.27 0 3.43 2.09 ;
     END
   END VSS
 END decap_8
@@ -376,21 +376,21 @@ MACRO si_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN si_bias 0 0 ;
-  SIZE 5.28 BY 5.04 ;
+  SIZE 6.24 BY 5.04 ;
   SYMMETRY X Y ;
   PIN VBP
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 1.4 2.39 1.61 4.27 ;
-        RECT 3.16 2.39 3.37 4.27 ;
-        RECT 4.92 2.39 5.13 4.27 ;
-        RECT 1.4 2.39 5.13 2.65 ;
+        RECT 1.03 2.39 1.24 4.17 ;
+        RECT 2.79 2.39 3 4.17 ;
+        RECT 4.55 2.39 4.76 4.17 ;
+        RECT 0.615 2.39 4.76 2.65 ;
       LAYER Metal2 ;
-        RECT 1.82 2.375 2.02 3.505 ;
+        RECT 0.86 2.375 1.06 3.505 ;
       LAYER Metal3 ;
-        RECT 0 3.26 5.28 3.46 ;
+        RECT 0 3.26 6.24 3.46 ;
     END
   END VBP
   PIN VDD
@@ -399,10 +399,11 @@ MACRO si_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 5.28 5.185 ;
-        RECT 0.545 2.99 0.705 5.04 ;
-        RECT 2.305 2.99 2.465 5.04 ;
-        RECT 4.065 2.99 4.225 5.04 ;
+        RECT 0 4.895 6.24 5.185 ;
+        RECT 0.175 2.89 0.335 5.04 ;
+        RECT 1.935 2.89 2.095 5.04 ;
+        RECT 3.695 2.89 3.855 5.04 ;
+        RECT 5.455 2.89 5.615 5.04 ;
     END
   END VDD
   PIN VSS
@@ -411,27 +412,101 @@ MACRO si_bias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.145 5.28 0.145 ;
+        RECT 0 -0.145 6.24 0.145 ;
     END
   END VSS
 END si_bias
+
+MACRO si_cascode_bias
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN si_cascode_bias 0 0 ;
+  SIZE 13.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  PIN VBP
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.625 4.54 8.885 4.7 ;
+        RECT 2.42 2.39 2.63 4.7 ;
+        RECT 4.18 2.89 4.39 4.7 ;
+        RECT 5.94 2.89 6.15 4.7 ;
+        RECT 7.7 2.89 7.91 4.7 ;
+        RECT 2.255 2.39 2.63 2.65 ;
+      LAYER Metal2 ;
+        RECT 2.3 2.375 2.5 3.505 ;
+      LAYER Metal3 ;
+        RECT 0 3.26 13.92 3.46 ;
+      LAYER Metal1 ;
+        RECT 2.42 4.54 8.885 4.7 ;
+    END
+  END VBP
+  PIN VBPC
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.03 2.39 1.24 3.8 ;
+        RECT 1.03 2.39 1.655 2.65 ;
+      LAYER Metal2 ;
+        RECT 1.34 2.375 1.54 3.925 ;
+      LAYER Metal3 ;
+        RECT 0 3.68 13.92 3.88 ;
+    END
+  END VBPC
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 13.92 5.185 ;
+        RECT 0.175 2.86 0.335 5.04 ;
+        RECT 1.935 2.86 2.095 5.04 ;
+        RECT 9.115 2.89 9.275 5.04 ;
+        RECT 10.875 2.89 11.035 5.04 ;
+        RECT 12.635 2.89 12.795 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 13.92 0.145 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.3 2.39 3.51 4.17 ;
+      RECT 5.06 2.39 5.27 4.17 ;
+      RECT 6.82 2.39 7.03 4.17 ;
+      RECT 8.21 2.39 8.42 4.17 ;
+      RECT 9.97 2.39 10.18 4.17 ;
+      RECT 11.73 2.39 11.94 4.17 ;
+      RECT 13.49 2.39 13.7 4.17 ;
+      RECT 3.3 2.39 13.7 2.65 ;
+  END
+END si_cascode_bias
 
 MACRO si_inv_f1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN si_inv_f1 0 0 ;
-  SIZE 8.16 BY 5.04 ;
+  SIZE 9.12 BY 5.04 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.33 0.34 1.59 0.5 ;
-        RECT 0.725 0.34 0.935 2.11 ;
-        RECT 7.275 1.24 7.485 2.65 ;
-        RECT 7.055 2.39 7.825 2.65 ;
-        RECT 0.725 0.34 1.59 0.5 ;
+        RECT 7.45 0.34 7.71 0.5 ;
+        RECT 0.675 1.24 0.885 2.65 ;
+        RECT 8.105 0.34 8.315 2.11 ;
+        RECT 0.335 2.39 1.105 2.65 ;
+        RECT 7.45 0.34 8.315 0.5 ;
     END
   END IN
   PIN OUT
@@ -439,12 +514,12 @@ MACRO si_inv_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.235 1.24 1.445 2.65 ;
-        RECT 2.255 1.24 2.465 2.65 ;
-        RECT 2.565 2.39 2.775 4.27 ;
-        RECT 4.325 2.39 4.535 4.27 ;
-        RECT 6.085 2.39 6.295 4.27 ;
-        RECT 0.605 2.39 6.295 2.65 ;
+        RECT 1.865 2.39 2.075 4.17 ;
+        RECT 3.625 2.39 3.835 4.17 ;
+        RECT 5.385 2.39 5.595 4.17 ;
+        RECT 6.575 1.24 6.785 2.65 ;
+        RECT 7.595 1.24 7.805 2.65 ;
+        RECT 1.865 2.39 8.435 2.65 ;
     END
   END OUT
   PIN VBP
@@ -452,11 +527,11 @@ MACRO si_inv_f1
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 6.515 2.39 6.865 2.65 ;
+        RECT 1.295 2.39 1.645 2.65 ;
       LAYER Metal2 ;
-        RECT 6.62 2.375 6.82 3.505 ;
+        RECT 1.34 2.375 1.54 3.505 ;
       LAYER Metal3 ;
-        RECT 0 3.26 8.16 3.46 ;
+        RECT 0 3.26 9.12 3.46 ;
     END
   END VBP
   PIN VDD
@@ -465,10 +540,11 @@ MACRO si_inv_f1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 8.16 5.185 ;
-        RECT 3.47 2.99 3.63 5.04 ;
-        RECT 5.23 2.99 5.39 5.04 ;
-        RECT 6.99 2.99 7.15 5.04 ;
+        RECT 0 4.895 9.12 5.185 ;
+        RECT 1.01 2.89 1.17 5.04 ;
+        RECT 2.77 2.89 2.93 5.04 ;
+        RECT 4.53 2.89 4.69 5.04 ;
+        RECT 6.29 2.89 6.45 5.04 ;
     END
   END VDD
   PIN VSS
@@ -477,12 +553,12 @@ MACRO si_inv_f1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.145 8.16 0.145 ;
-        RECT 0.24 0 0.4 2.11 ;
-        RECT 1.77 0 1.93 2.18 ;
-        RECT 2.79 0 2.95 2.18 ;
-        RECT 6.79 0 6.95 2.18 ;
-        RECT 7.81 0 7.97 2.18 ;
+        RECT 0 -0.145 9.12 0.145 ;
+        RECT 0.19 0 0.35 2.18 ;
+        RECT 1.21 0 1.37 2.18 ;
+        RECT 6.09 0 6.25 2.18 ;
+        RECT 7.11 0 7.27 2.18 ;
+        RECT 8.64 0 8.8 2.11 ;
     END
   END VSS
 END si_inv_f1
@@ -491,18 +567,18 @@ MACRO si_inv_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN si_inv_f2 0 0 ;
-  SIZE 11.04 BY 5.04 ;
+  SIZE 12.96 BY 5.04 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.265 0.34 1.525 0.5 ;
-        RECT 0.66 0.34 0.87 2.11 ;
-        RECT 10.12 1.24 10.33 2.65 ;
-        RECT 9.935 2.39 10.705 2.65 ;
-        RECT 0.66 0.34 1.525 0.5 ;
+        RECT 11.24 0.34 11.5 0.5 ;
+        RECT 0.68 1.24 0.89 2.65 ;
+        RECT 11.895 0.34 12.105 2.11 ;
+        RECT 0.34 2.39 0.89 2.65 ;
+        RECT 11.24 0.34 12.105 0.5 ;
     END
   END IN
   PIN OUT1
@@ -510,12 +586,12 @@ MACRO si_inv_f2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.46 2.39 0.67 4.27 ;
-        RECT 1.17 1.24 1.38 2.65 ;
-        RECT 2.19 1.24 2.4 2.65 ;
-        RECT 2.22 2.39 2.43 4.27 ;
-        RECT 3.98 2.39 4.19 4.27 ;
-        RECT 0.32 2.39 4.19 2.65 ;
+        RECT 7.695 2.39 7.905 4.17 ;
+        RECT 9.455 2.39 9.665 4.17 ;
+        RECT 10.365 1.24 10.575 2.65 ;
+        RECT 11.215 2.39 11.425 4.17 ;
+        RECT 11.385 1.24 11.595 2.65 ;
+        RECT 7.695 2.39 12.445 2.65 ;
     END
   END OUT1
   PIN OUT2
@@ -523,12 +599,12 @@ MACRO si_inv_f2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.59 1.24 4.8 2.65 ;
-        RECT 5.41 2.39 5.62 4.27 ;
-        RECT 5.61 1.24 5.82 2.65 ;
-        RECT 7.17 2.39 7.38 4.27 ;
-        RECT 8.93 2.39 9.14 4.27 ;
-        RECT 4.59 2.39 9.14 2.65 ;
+        RECT 1.9 2.39 2.11 4.17 ;
+        RECT 3.66 2.39 3.87 4.17 ;
+        RECT 5.42 2.39 5.63 4.17 ;
+        RECT 6.1 1.24 6.31 2.65 ;
+        RECT 7.12 1.24 7.33 2.65 ;
+        RECT 1.9 2.39 7.33 2.65 ;
     END
   END OUT2
   PIN VBP
@@ -536,11 +612,11 @@ MACRO si_inv_f2
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 9.395 2.39 9.745 2.65 ;
+        RECT 1.295 2.39 1.645 2.65 ;
       LAYER Metal2 ;
-        RECT 9.5 2.375 9.7 3.505 ;
+        RECT 1.34 2.375 1.54 3.505 ;
       LAYER Metal3 ;
-        RECT 0 3.26 11.04 3.46 ;
+        RECT 0 3.26 12.96 3.46 ;
     END
   END VBP
   PIN VDD
@@ -549,13 +625,15 @@ MACRO si_inv_f2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 11.04 5.185 ;
-        RECT 1.365 2.99 1.525 5.04 ;
-        RECT 3.125 2.99 3.285 5.04 ;
-        RECT 4.885 2.99 5.045 5.04 ;
-        RECT 6.315 2.99 6.475 5.04 ;
-        RECT 8.075 2.99 8.235 5.04 ;
-        RECT 9.835 2.99 9.995 5.04 ;
+        RECT 0 4.895 12.96 5.185 ;
+        RECT 1.045 2.89 1.205 5.04 ;
+        RECT 2.805 2.89 2.965 5.04 ;
+        RECT 4.565 2.89 4.725 5.04 ;
+        RECT 6.325 2.89 6.485 5.04 ;
+        RECT 6.84 2.89 7 5.04 ;
+        RECT 8.6 2.89 8.76 5.04 ;
+        RECT 10.36 2.89 10.52 5.04 ;
+        RECT 12.12 2.89 12.28 5.04 ;
     END
   END VDD
   PIN VSS
@@ -564,14 +642,14 @@ MACRO si_inv_f2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.145 11.04 0.145 ;
-        RECT 0.175 0 0.335 2.11 ;
-        RECT 1.705 0 1.865 2.18 ;
-        RECT 2.725 0 2.885 2.18 ;
-        RECT 4.105 0 4.265 2.18 ;
-        RECT 5.125 0 5.285 2.18 ;
-        RECT 9.635 0 9.795 2.18 ;
-        RECT 10.655 0 10.815 2.18 ;
+        RECT 0 -0.145 12.96 0.145 ;
+        RECT 0.195 0 0.355 2.18 ;
+        RECT 1.215 0 1.375 2.18 ;
+        RECT 6.635 0 6.795 2.18 ;
+        RECT 7.655 0 7.815 2.18 ;
+        RECT 9.88 0 10.04 2.18 ;
+        RECT 10.9 0 11.06 2.18 ;
+        RECT 12.43 0 12.59 2.11 ;
     END
   END VSS
 END si_inv_f2
@@ -580,18 +658,18 @@ MACRO si_inv_f3
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN si_inv_f3 0 0 ;
-  SIZE 15.84 BY 5.04 ;
+  SIZE 18.24 BY 5.04 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.46 0.34 1.72 0.5 ;
-        RECT 0.855 0.34 1.065 2.11 ;
-        RECT 14.95 1.24 15.16 2.65 ;
-        RECT 14.95 2.39 15.5 2.65 ;
-        RECT 0.855 0.34 1.72 0.5 ;
+        RECT 16.52 0.34 16.78 0.5 ;
+        RECT 11.59 1.24 11.8 2.65 ;
+        RECT 17.175 0.34 17.385 2.11 ;
+        RECT 11.59 2.39 12.31 2.65 ;
+        RECT 16.52 0.34 17.385 0.5 ;
     END
   END IN
   PIN OUT1
@@ -599,12 +677,12 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 2.39 1.06 4.27 ;
-        RECT 1.365 1.24 1.575 2.65 ;
-        RECT 2.385 1.24 2.595 2.65 ;
-        RECT 2.61 2.39 2.82 4.27 ;
-        RECT 4.37 2.39 4.58 4.27 ;
-        RECT 0.735 2.39 4.58 2.65 ;
+        RECT 12.975 2.39 13.185 4.17 ;
+        RECT 14.735 2.39 14.945 4.17 ;
+        RECT 15.645 1.24 15.855 2.65 ;
+        RECT 16.495 2.39 16.705 4.17 ;
+        RECT 16.665 1.24 16.875 2.65 ;
+        RECT 12.975 2.39 17.725 2.65 ;
     END
   END OUT1
   PIN OUT2
@@ -612,12 +690,12 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.13 2.39 6.34 4.27 ;
-        RECT 7.89 2.39 8.1 4.27 ;
-        RECT 9.45 1.24 9.66 2.65 ;
-        RECT 9.65 2.39 9.86 4.27 ;
-        RECT 10.47 1.24 10.68 2.65 ;
-        RECT 6.13 2.39 10.68 2.65 ;
+        RECT 1.03 2.39 1.24 4.17 ;
+        RECT 1.815 1.24 2.025 2.65 ;
+        RECT 2.79 2.39 3 4.17 ;
+        RECT 2.835 1.24 3.045 2.65 ;
+        RECT 4.55 2.39 4.76 4.17 ;
+        RECT 1.03 2.39 4.76 2.65 ;
     END
   END OUT2
   PIN OUT3
@@ -625,12 +703,12 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.04 2.39 11.25 4.27 ;
-        RECT 12.315 1.24 12.525 2.65 ;
-        RECT 12.8 2.39 13.01 4.27 ;
-        RECT 13.335 1.24 13.545 2.65 ;
-        RECT 14.56 2.39 14.77 4.27 ;
-        RECT 11.04 2.39 14.77 2.65 ;
+        RECT 5.115 1.24 5.325 2.65 ;
+        RECT 6.135 1.24 6.345 2.65 ;
+        RECT 6.88 2.39 7.09 4.17 ;
+        RECT 8.64 2.39 8.85 4.17 ;
+        RECT 10.4 2.39 10.61 4.17 ;
+        RECT 5.05 2.39 10.61 2.65 ;
     END
   END OUT3
   PIN VBP
@@ -638,11 +716,11 @@ MACRO si_inv_f3
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 5.6 2.39 5.95 2.65 ;
+        RECT 10.865 2.39 11.215 2.65 ;
       LAYER Metal2 ;
-        RECT 5.66 2.375 5.86 3.505 ;
+        RECT 10.94 2.375 11.14 3.505 ;
       LAYER Metal3 ;
-        RECT 0 3.26 15.84 3.46 ;
+        RECT 0 3.26 18.24 3.46 ;
     END
   END VBP
   PIN VDD
@@ -651,15 +729,19 @@ MACRO si_inv_f3
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 15.84 5.185 ;
-        RECT 1.755 2.99 1.915 5.04 ;
-        RECT 3.515 2.99 3.675 5.04 ;
-        RECT 5.275 2.99 5.435 5.04 ;
-        RECT 7.035 2.99 7.195 5.04 ;
-        RECT 8.795 2.99 8.955 5.04 ;
-        RECT 10.185 2.99 10.345 5.04 ;
-        RECT 11.945 2.99 12.105 5.04 ;
-        RECT 13.705 2.99 13.865 5.04 ;
+        RECT 0 4.895 18.24 5.185 ;
+        RECT 0.175 2.89 0.335 5.04 ;
+        RECT 1.935 2.89 2.095 5.04 ;
+        RECT 3.695 2.89 3.855 5.04 ;
+        RECT 5.455 2.89 5.615 5.04 ;
+        RECT 6.025 2.89 6.185 5.04 ;
+        RECT 7.785 2.89 7.945 5.04 ;
+        RECT 9.545 2.89 9.705 5.04 ;
+        RECT 11.305 2.89 11.465 5.04 ;
+        RECT 12.12 2.89 12.28 5.04 ;
+        RECT 13.88 2.89 14.04 5.04 ;
+        RECT 15.64 2.89 15.8 5.04 ;
+        RECT 17.4 2.89 17.56 5.04 ;
     END
   END VDD
   PIN VSS
@@ -668,16 +750,16 @@ MACRO si_inv_f3
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.145 15.84 0.145 ;
-        RECT 0.37 0 0.53 2.11 ;
-        RECT 1.9 0 2.06 2.18 ;
-        RECT 2.92 0 3.08 2.18 ;
-        RECT 9.985 0 10.145 2.18 ;
-        RECT 11.005 0 11.165 2.18 ;
-        RECT 11.83 0 11.99 2.18 ;
-        RECT 12.85 0 13.01 2.18 ;
-        RECT 14.465 0 14.625 2.18 ;
-        RECT 15.485 0 15.645 2.18 ;
+        RECT 0 -0.145 18.24 0.145 ;
+        RECT 2.35 0 2.51 2.18 ;
+        RECT 3.37 0 3.53 2.18 ;
+        RECT 4.63 0 4.79 2.18 ;
+        RECT 5.65 0 5.81 2.18 ;
+        RECT 11.105 0 11.265 2.18 ;
+        RECT 12.125 0 12.285 2.18 ;
+        RECT 15.16 0 15.32 2.18 ;
+        RECT 16.18 0 16.34 2.18 ;
+        RECT 17.71 0 17.87 2.11 ;
     END
   END VSS
 END si_inv_f3
@@ -764,8 +846,8 @@ MACRO tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 0.34 0.585 2.14 ;
-        RECT 0.375 0.34 0.585 0.5 ;
+        RECT 0.375 1.54 0.585 2.65 ;
+        RECT 0.375 2.39 0.585 2.65 ;
     END
   END LO
   PIN VDD

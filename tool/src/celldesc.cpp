@@ -55,8 +55,10 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
     if (k == "cell") {
       need(2); c.name = tok[1];
     } else if (k == "bias") {
-      need(2); c.bias = tok[1];
-      if (!names.count(c.bias) || c.isRail(c.bias)) throw Error(where + "bias net '" + c.bias + "' must be a declared pin, not a rail");
+      need(2);
+      if (!names.count(tok[1]) || c.isRail(tok[1]) || c.isBias(tok[1]))
+        throw Error(where + "bias net '" + tok[1] + "' must be a declared pin, not a rail, named once");
+      c.biases.push_back(tok[1]);
     } else if (k == "kit") {
       need(2); c.kit = tok[1];
     } else if (k == "class") {

@@ -5,7 +5,8 @@
 //   nets mid                       internal nets (every net must be declared)
 //   sites N                        fix the width to N sites (fill, decap, tap)
 //   taps yes|no                    substrate/well ties under the rails (default yes)
-//   bias NET                       NET is the SI bias line: Metal3, edge to edge
+//   bias NET                       NET is an SI bias line: Metal3, edge to edge,
+//                                  one track each, in the order given
 //   kit NAME                       the kit's nearest cell, for the published comparison
 //   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
 #pragma once
@@ -23,7 +24,12 @@ struct Mos {
   int line = 0;
 };
 struct CellDesc {
-  std::string path, name, cls = "core", kit, bias;
+  std::string path, name, cls = "core", kit;
+  std::vector<std::string> biases;
+  bool isBias(const std::string& n) const {
+    for (auto& b : biases) if (b == n) return true;
+    return false;
+  }
   std::vector<Pin> pins;
   std::vector<std::string> nets;  // internal nets
   std::vector<Mos> devices;

@@ -21,7 +21,8 @@ struct Shape { Layer l; Box b; std::string net; };  // net: "" for no net
 struct Label { Layer l; int x, y; std::string text; };
 
 struct CellLayout {
-  std::string name, cls, bias;
+  std::string name, cls;
+  std::vector<std::string> biases;
   int width = 0, height = 0;
   std::vector<Shape> shapes;
   std::vector<Label> labels;

@@ -14,6 +14,11 @@ std::string um(long nm) {
   return s;
 }
 
+static bool isBias(const CellLayout& c, const std::string& n) {
+  for (auto& b : c.biases) if (b == n) return true;
+  return false;
+}
+
 static std::string rect(const Box& b) {
   return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
 }
@@ -37,7 +42,7 @@ std::string lefMacro(const CellLayout& c) {
     static const std::map<std::string, std::string> ldir{
         {"input", "INPUT"}, {"output", "OUTPUT"}, {"inout", "INOUT"}, {"power", "INOUT"}, {"ground", "INOUT"}};
     o << "  PIN " << name << "\n    DIRECTION " << ldir.at(dir) << " ;\n    USE "
-      << (dir == "power" ? "POWER" : dir == "ground" ? "GROUND" : name == c.bias ? "ANALOG" : "SIGNAL") << " ;\n";
+      << (dir == "power" ? "POWER" : dir == "ground" ? "GROUND" : isBias(c, name) ? "ANALOG" : "SIGNAL") << " ;\n";
     if (dir == "power" || dir == "ground") o << "    SHAPE ABUTMENT ;\n";
     o << "    PORT\n";
     std::string lastLayer;

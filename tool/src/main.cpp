@@ -68,7 +68,10 @@ int main(int argc, char** argv) {
     std::error_code ec;
     std::filesystem::create_directories(outDir, ec);
     if (ec) fail(outDir, "cannot create the output folder: " + ec.message());
-    PlaceOptions o{z3, outDir, 60, prove};
+    PlaceOptions o;
+    o.z3 = z3;
+    o.smtDir = outDir;
+    o.prove = prove;
     PlaceStats st;
     CellLayout L = place(c, rules, o, st);
     std::ostringstream js;
@@ -78,7 +81,7 @@ int main(int argc, char** argv) {
        << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
        << ", \"fixed_width\": " << (c.sites ? "true" : "false")
        << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
-       << ", \"gap_track_wire_um\": " << um(st.wirelength) << ", \"devices\": " << c.devices.size()
+       << ", \"wire_um\": " << um(st.wirelength) << ", \"wire_optimal\": " << (st.wireOptimal ? "true" : "false") << ", \"devices\": " << c.devices.size()
        << ", \"kit\": \"" << c.kit << "\"}\n";
     // shapes as drawn, one per line, for the GDS read-back test
     std::ostringstream sh;

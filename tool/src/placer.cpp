@@ -56,6 +56,9 @@ Template makeTemplate(const Rules& r) {
   while (t.lowY - t.lowHalf - t.railHalf < r.m1_s) t.lowY += r.m1_pitch;
   // straps not on the low track end an endcap below their first contact
   t.lowMaxNW = t.nActTop - (t.lowY + t.lowHalf + r.m1_s + r.m1_endcap + r.cnt_act_encl);
+  // and its mirror over the P row, under the VDD rail
+  t.highY = t.H - t.lowY;
+  t.highMaxPW = (t.highY - t.lowHalf - r.m1_s - r.m1_endcap - r.cnt_act_encl) - t.pActBot;
   // the bar in the gap must clear the row straps by the Metal1 space
   int nStrapTop = t.nActTop - r.cnt_act_encl + r.m1_endcap;
   if (t.yMid - t.barHalf - nStrapTop < r.m1_s)
@@ -85,7 +88,8 @@ struct Elem {
   std::string lo, hi, active, col;
   bool strap = false;
   std::string onGap = "true", onLow = "false";    // N straps and gate contacts choose their tracks
-  std::string loL, hiL;                           // extent on the low track, if different
+  std::string loL, hiL;                           // extent on the outer track, if different
+  int outer = 0;                                  // which outer track: 0 low, 1 high
   const std::string& lowLo() const { return loL.empty() ? lo : loL; }
   const std::string& lowHi() const { return hiL.empty() ? hi : hiL; }
 };
@@ -170,8 +174,12 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   if (c.sites) smt.assertThat(sx("=", ns, num(c.sites)));
   std::string Wg = sx("*", num(T.site / g), ns);
   std::vector<std::string> X(S), FN(S), FP(S), PL(S), HP(S), PD(S), HG(S), HL(S), D(S);
-  bool lowOk = true;  // the low track is free when the N fingers leave room under them
-  for (auto& f : fingers) if (!f.m->pmos && f.w > T.lowMaxNW) lowOk = false;
+  // the outer tracks (0: under the N row, 1: over the P row) are free when the
+  // fingers of that row leave room beside them
+  bool outerOk[2] = {true, true};
+  for (auto& f : fingers)
+    if (f.w > (f.m->pmos ? T.highMaxPW : T.lowMaxNW)) outerOk[f.m->pmos ? 1 : 0] = false;
+  auto outerOf = [&](int s) { return stacks[s].N ? 0 : 1; };  // the outer track a stack's contact may use
   for (int s = 0; s < S; ++s) {
     std::string i = std::to_string(s);
     X[s] = smt.intVar("x" + i, 0, maxWidth / g);
@@ -179,10 +187,10 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     FP[s] = smt.boolVar("fp" + i);
     PL[s] = smt.boolVar("pl" + i);
     HP[s] = smt.boolVar("hp" + i);
-    PD[s] = smt.boolVar("pd" + i);  // the gate contact sits on the low track, under the N row
+    PD[s] = smt.boolVar("pd" + i);  // the gate contact sits on the outer track of its row
     HG[s] = andAll({HP[s], sx("not", PD[s])});
     HL[s] = andAll({HP[s], PD[s]});
-    if (!lowOk || !stacks[s].N || stacks[s].tie) smt.assertThat(sx("not", PD[s]));
+    if (!outerOk[outerOf(s)] || stacks[s].tie) smt.assertThat(sx("not", PD[s]));
     D[s] = smt.intVar("d" + i, 1, 2 * S + 4);
     // columns stay inside the cell
     smt.assertThat(sx(">=", sx("-", X[s], G(stacks[s].dGC)), G(T.edge)));
@@ -215,7 +223,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   // ---- gate poly in the gap: lines, contact pads and bridges -------------------
   // Each poly piece spans a y-range; two pieces of different gates need the
   // poly space in x only where their y-ranges come closer than the poly space.
-  enum PolyY { kLineN, kLineP, kLineNP, kPad, kBridgeN, kBridgeP, kBridgeNP, kPadLow, kBridgeLow };
+  enum PolyY { kLineN, kLineP, kLineNP, kPad, kBridgeN, kBridgeP, kBridgeNP, kPadLow, kBridgeLow, kPadHigh, kBridgeHigh };
   const int bandLo = T.yMid - T.padBandHalf, bandHi = T.yMid + T.padBandHalf;
   auto yRange = [&](PolyY y) -> std::pair<int, int> {
     switch (y) {
@@ -227,6 +235,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       case kBridgeP: return {T.pActBot - r.gat_to_act - r.gat_w, T.pActBot - r.gat_to_act};
       case kPadLow: return {T.lowY - T.padBandHalf, T.lowY + T.padBandHalf};
       case kBridgeLow: return {T.lowY - r.gat_w / 2, T.lowY + r.gat_w / 2};
+      case kPadHigh: return {T.highY - T.padBandHalf, T.highY + T.padBandHalf};
+      case kBridgeHigh: return {T.highY - r.gat_w / 2, T.highY + r.gat_w / 2};
       default: return {bandLo, bandHi};
     }
   };
@@ -235,6 +245,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     auto [b0, b1] = yRange(b);
     return b0 - a1 < r.gat_s && a0 - b1 < r.gat_s;
   };
+  auto padType = [&](int s, bool outer) { return !outer ? kPad : outerOf(s) ? kPadHigh : kPadLow; };
   auto lineType = [&](int s) { return stacks[s].N && stacks[s].P ? kLineNP : stacks[s].N ? kLineN : kLineP; };
   std::vector<std::string> lLo(S), lHi(S), pLo(S), pHi(S);
   for (int s = 0; s < S; ++s) {
@@ -257,7 +268,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   auto clearOf = [&](int u, PolyY y, const std::string& lo, const std::string& hi, const std::string& when) {
     if (yClash(lineType(u), y)) smt.assertThat(sx("=>", when, sep(lo, hi, lLo[u], lHi[u])));
     if (yClash(kPad, y)) smt.assertThat(sx("=>", andAll({when, HG[u]}), sep(lo, hi, pLo[u], pHi[u])));
-    if (yClash(kPadLow, y)) smt.assertThat(sx("=>", andAll({when, HL[u]}), sep(lo, hi, pLo[u], pHi[u])));
+    if (yClash(padType(u, true), y)) smt.assertThat(sx("=>", andAll({when, HL[u]}), sep(lo, hi, pLo[u], pHi[u])));
   };
   // Stacks that share a row keep their order in x: their columns coincide
   // (shared diffusion, same nets) or leave a diffusion break. An N-only and a
@@ -296,22 +307,26 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
           PolyY by = !a.P && !b.P ? kBridgeN : !a.N && !b.N ? kBridgeP : kBridgeNP;
           for (int u = 0; u < S; ++u)
             if (stacks[u].gate != a.gate) clearOf(u, by, lLo[l], lHi[rr], br);
-          if (lowOk && a.N && b.N) {  // or under the N row
+          int o = outerOf(s);
+          if (outerOk[o] && o == outerOf(t)) {  // or beside the row, on its outer track
             std::string bl = smt.boolVar("bl" + std::to_string(l) + "_" + std::to_string(rr));
             BRL[{l, rr}] = bl;
             bridged.push_back(bl);
             smt.assertThat(sx("=>", bl, sx("<", X[l], X[rr])));
             for (int u = 0; u < S; ++u)
-              if (stacks[u].gate != a.gate) clearOf(u, kBridgeLow, lLo[l], lHi[rr], bl);
+              if (stacks[u].gate != a.gate) clearOf(u, o ? kBridgeHigh : kBridgeLow, lLo[l], lHi[rr], bl);
           }
         }
       }
       std::string apart = sx("not", orAll(bridged));
       if (yClash(lineType(s), lineType(t))) smt.assertThat(sx("=>", apart, sep(lLo[s], lHi[s], lLo[t], lHi[t])));
-      for (auto [pt, H] : {std::pair<PolyY, std::vector<std::string>*>{kPad, &HG}, {kPadLow, &HL}}) {
-        if (yClash(pt, lineType(t))) smt.assertThat(sx("=>", andAll({apart, (*H)[s]}), sep(pLo[s], pHi[s], lLo[t], lHi[t])));
-        if (yClash(pt, lineType(s))) smt.assertThat(sx("=>", andAll({apart, (*H)[t]}), sep(pLo[t], pHi[t], lLo[s], lHi[s])));
-        smt.assertThat(sx("=>", andAll({apart, (*H)[s], (*H)[t]}), sep(pLo[s], pHi[s], pLo[t], pHi[t])));
+      for (bool os : {false, true}) {
+        const std::string &hs = os ? HL[s] : HG[s], &ht = os ? HL[t] : HG[t];
+        if (yClash(padType(s, os), lineType(t))) smt.assertThat(sx("=>", andAll({apart, hs}), sep(pLo[s], pHi[s], lLo[t], lHi[t])));
+        if (yClash(padType(t, os), lineType(s))) smt.assertThat(sx("=>", andAll({apart, ht}), sep(pLo[t], pHi[t], lLo[s], lHi[s])));
+        for (bool ot : {false, true})
+          if (yClash(padType(s, os), padType(t, ot)))
+            smt.assertThat(sx("=>", andAll({apart, hs, ot ? HL[t] : HG[t]}), sep(pLo[s], pHi[s], pLo[t], pHi[t])));
       }
     }
   for (int s = 0; s < S; ++s)
@@ -321,7 +336,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   std::vector<std::pair<std::string, std::string>> obstacles;  // rail ties: lo, hi (active = HP)
   std::vector<std::string> obstacleActive;
   struct Obst { std::string lo, hi, on; };
-  std::vector<Obst> lowObst;  // the low track: VSS straps and tie-down straps cross it
+  std::vector<Obst> lowObst[2];  // the outer tracks: rail straps and tie straps cross them
   std::map<std::tuple<int, int, int>, std::pair<std::string, std::string>> strapTracks;  // (s,half,right) -> g,l
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
@@ -335,8 +350,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         std::string colx = colX(s, j);
         for (auto& cn : colNet(f, flip, j)) {
           if (!isRail(cn.first)) e.cand.push_back(cn);
-          else if (!half && netName[cn.first] == "VSS")
-            lowObst.push_back({sx("-", colx, G(T.railStrapHalf)), sx("+", colx, G(T.railStrapHalf)), cn.second});
+          else if (netName[cn.first] == (half ? "VDD" : "VSS"))
+            lowObst[half].push_back({sx("-", colx, G(T.railStrapHalf)), sx("+", colx, G(T.railStrapHalf)), cn.second});
         }
         if (e.cand.empty()) continue;
         e.col = colx;
@@ -345,12 +360,13 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         std::vector<std::string> a;
         for (auto& cn : e.cand) a.push_back(cn.second);
         e.active = orAll(a);
-        if (!half) {
-          std::string id = std::to_string(s) + "_" + std::to_string(j);
+        {
+          std::string id = std::to_string(s) + "_" + std::to_string(half) + "_" + std::to_string(j);
+          e.outer = half;
           e.onGap = smt.boolVar("sg" + id);
           e.onLow = smt.boolVar("sl" + id);
           smt.assertThat(sx("=>", e.active, sx("or", e.onGap, e.onLow)));
-          if (!lowOk) smt.assertThat(sx("not", e.onLow));
+          if (!outerOk[half]) smt.assertThat(sx("not", e.onLow));
           strapTracks[{s, half, j}] = {e.onGap, e.onLow};
         }
         el.push_back(e);
@@ -362,7 +378,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     if (k.tie) {
       obstacles.push_back({lo, hi});
       obstacleActive.push_back(HP[s]);
-      if (k.tie < 0) lowObst.push_back({lo, hi, HP[s]});
+      lowObst[k.tie > 0 ? 1 : 0].push_back({lo, hi, HP[s]});
       // the tie strap runs through the empty row: keep clear of that row's columns
       for (int t = 0; t < S; ++t) {
         if (t == s || !(k.tie > 0 ? stacks[t].P : stacks[t].N)) continue;
@@ -380,7 +396,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       e.loL = sx("-", cx, G(r.cnt_w / 2 + r.m1_endcap));
       e.hiL = sx("+", cx, G(r.cnt_w / 2 + r.m1_endcap));
       e.onGap = sx("not", PD[s]);
-      e.onLow = lowOk ? PD[s] : "false";
+      e.outer = outerOf(s);
+      e.onLow = outerOk[e.outer] ? PD[s] : "false";
       el.push_back(e);
     }
   }
@@ -411,7 +428,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     // a signal pin offers two Metal2 access points: a strap on a Metal2 track,
     // or a bar that covers two Metal2 tracks
     std::string dir = c.pinDir(netName[n]);
-    if ((dir == "input" || dir == "output" || dir == "inout") && netName[n] != c.bias) {
+    if ((dir == "input" || dir == "output" || dir == "inout") && !c.isBias(netName[n])) {
       std::vector<std::string> ok;
       for (auto& e : el)
         if (e.strap)
@@ -423,71 +440,81 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       smt.assertThat(orAll(ok));
     }
   }
-  // low bars: nets whose N straps meet under the N row; a net on both tracks
-  // joins them through a strap that reaches both
-  std::map<int, std::string> LLO, LHI, LPRES, BOTH;
-  std::vector<Ent0> lowEnts;
-  if (lowOk)
+  // outer bars: nets whose straps meet beside their row (o = 0 under the N
+  // row, 1 over the P row); a net on two tracks joins them through a strap
+  // that reaches both, or through a gate it contacts
+  std::map<int, std::string> LLO[2], LHI[2], LPRES[2], BOTH[2];
+  std::vector<Ent0> lowEnts[2];
+  for (int o = 0; o < 2; ++o) {
+    if (!outerOk[o]) continue;
     for (int n : t6) {
       std::vector<std::string> on, both;
       for (auto& e : el)
         for (auto& [id, cond] : e.cand)
-          if (id == n && e.onLow != "false") {
+          if (id == n && e.outer == o && e.onLow != "false") {
             on.push_back(andAll({e.active, cond, e.onLow}));
             if (e.strap) both.push_back(andAll({e.active, cond, e.onLow, e.onGap}));
           }
       if (on.empty()) continue;
-      std::string nm = std::to_string(n);
-      LLO[n] = smt.intVar("llo" + nm, 0, maxWidth / g);
-      LHI[n] = smt.intVar("lhi" + nm, 0, maxWidth / g);
-      LPRES[n] = orAll(on);
+      std::string nm = std::to_string(o) + "_" + std::to_string(n);
+      LLO[o][n] = smt.intVar("llo" + nm, 0, maxWidth / g);
+      LHI[o][n] = smt.intVar("lhi" + nm, 0, maxWidth / g);
+      LPRES[o][n] = orAll(on);
       for (auto& e : el)
         for (auto& [id, cond] : e.cand)
-          if (id == n && e.onLow != "false")
+          if (id == n && e.outer == o && e.onLow != "false")
             smt.assertThat(sx("=>", andAll({e.active, cond, e.onLow}),
-                              andAll({sx("<=", LLO[n], e.lowLo()), sx(">=", LHI[n], e.lowHi())})));
-      smt.assertThat(sx("=>", sx("not", LPRES[n]), andAll({sx("=", LLO[n], "0"), sx("=", LHI[n], "0")})));
-      BOTH[n] = orAll(both);
-      smt.assertThat(sx("=>", LPRES[n], sx(">=", LLO[n], G(roundUp(r.m1_s / 2, g)))));
-      smt.assertThat(sx("=>", LPRES[n], sx("<=", sx("+", LHI[n], G(roundUp(r.m1_s / 2, g))), Wg)));
-      wl.push_back(sx("-", LHI[n], LLO[n]));
-      lowEnts.push_back({LLO[n], LHI[n], LPRES[n]});
+                              andAll({sx("<=", LLO[o][n], e.lowLo()), sx(">=", LHI[o][n], e.lowHi())})));
+      smt.assertThat(sx("=>", sx("not", LPRES[o][n]), andAll({sx("=", LLO[o][n], "0"), sx("=", LHI[o][n], "0")})));
+      BOTH[o][n] = orAll(both);
+      smt.assertThat(sx("=>", LPRES[o][n], sx(">=", LLO[o][n], G(roundUp(r.m1_s / 2, g)))));
+      smt.assertThat(sx("=>", LPRES[o][n], sx("<=", sx("+", LHI[o][n], G(roundUp(r.m1_s / 2, g))), Wg)));
+      wl.push_back(sx("-", LHI[o][n], LLO[o][n]));
+      lowEnts[o].push_back({LLO[o][n], LHI[o][n], LPRES[o][n]});
     }
-  for (auto& o2 : lowObst) lowEnts.push_back({o2.lo, o2.hi, o2.on});
+    for (auto& o2 : lowObst[o]) lowEnts[o].push_back({o2.lo, o2.hi, o2.on});
+  }
   // the bias net climbs from its gap bar to Metal3 through a via on a Metal2 track
-  std::string kb;
-  if (!c.bias.empty()) {
-    int n = netId.at(c.bias);
-    if (!t6.count(n)) throw Error(c.path + ": bias net '" + c.bias + "' drives no gate");
-    kb = smt.intVar("kbias", 0, maxSites);
-    smt.assertThat(sx("<=", LO[n], sx("-", sx("*", num(T.site / g), kb), G(T.viaHalf))));
-    smt.assertThat(sx(">=", HI[n], sx("+", sx("*", num(T.site / g), kb), G(T.viaHalf))));
+  std::vector<std::string> kb;
+  for (size_t i = 0; i < c.biases.size(); ++i) {
+    int n = netId.at(c.biases[i]);
+    if (!t6.count(n)) throw Error(c.path + ": bias net '" + c.biases[i] + "' drives no gate");
+    kb.push_back(smt.intVar("kbias" + std::to_string(i), 0, maxSites));
+    smt.assertThat(sx("<=", LO[n], sx("-", sx("*", num(T.site / g), kb[i]), G(T.viaHalf))));
+    smt.assertThat(sx(">=", HI[n], sx("+", sx("*", num(T.site / g), kb[i]), G(T.viaHalf))));
+    smt.assertThat(PRES[n]);
+    for (size_t j = 0; j < i; ++j) smt.assertThat(sx("not", sx("=", kb[i], kb[j])));  // one Metal2 stub a track
   }
   // nets that need the gap track must be on it (a net whose pieces are all there)
   // Connectivity of every net: its gap bar is the root; the low bar joins it
   // through a strap on both tracks or through a gate it contacts; every gate
   // reaches a contact on a bar, directly or over poly bridges. Ranks that
   // decrease towards the root rule out cycles.
-  std::map<int, std::string> RG, RL;
+  // Roots: the gap bar if the net has one, else an outer bar (the low one first).
+  std::map<int, std::string> RG, RL[2];
   for (int n : t6) {
     RG[n] = smt.intVar("rg" + std::to_string(n), 0, 2 * S + 4);
     smt.assertThat(sx("=>", PRES[n], sx("=", RG[n], "0")));
-    if (!LPRES.count(n)) continue;
-    RL[n] = smt.intVar("rl" + std::to_string(n), 0, 2 * S + 4);
-    std::vector<std::string> link{andAll({PRES[n], BOTH[n], sx(">", RL[n], RG[n])})};
-    for (int s = 0; s < S; ++s)
-      if (netId.at(stacks[s].gate) == n) link.push_back(andAll({PRES[n], HL[s], sx("<", D[s], RL[n])}));
-    smt.assertThat(sx("=>", andAll({LPRES[n], sx("not", PRES[n])}), sx("=", RL[n], "0")));
-    smt.assertThat(sx("=>", andAll({LPRES[n], PRES[n]}), orAll(link)));
+    for (int o = 0; o < 2; ++o) {
+      if (!LPRES[o].count(n)) continue;
+      RL[o][n] = smt.intVar("rl" + std::to_string(o) + "_" + std::to_string(n), 0, 2 * S + 4);
+      std::vector<std::string> link{andAll({PRES[n], BOTH[o][n], sx(">", RL[o][n], RG[n])})};
+      for (int s = 0; s < S; ++s)
+        if (netId.at(stacks[s].gate) == n && outerOf(s) == o)
+          link.push_back(andAll({HL[s], sx("<", D[s], RL[o][n])}));
+      std::string otherRoot = o && LPRES[0].count(n) ? LPRES[0][n] : "false";
+      std::string root = andAll({sx("not", PRES[n]), sx("not", otherRoot)});
+      smt.assertThat(sx("=>", andAll({LPRES[o][n], root}), sx("=", RL[o][n], "0")));
+      smt.assertThat(sx("=>", andAll({LPRES[o][n], sx("not", root)}), andAll({sx(">=", RL[o][n], "1"), orAll(link)})));
+    }
   }
-  if (!c.bias.empty()) smt.assertThat(PRES[netId.at(c.bias)]);
   for (int s = 0; s < S; ++s) {
     int n = netId.at(stacks[s].gate);
     std::vector<std::string> via;
     if (stacks[s].tie) via.push_back(HP[s]);
     else {
       via.push_back(andAll({HG[s], sx(">", D[s], RG[n])}));
-      if (RL.count(n)) via.push_back(andAll({HL[s], sx(">", D[s], RL[n])}));
+      if (RL[outerOf(s)].count(n)) via.push_back(andAll({HL[s], sx(">", D[s], RL[outerOf(s)][n])}));
     }
     for (auto* brs : {&BR, &BRL})
       for (auto& [k, br] : *brs) {
@@ -500,35 +527,40 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   std::vector<Ent0> ents;
   for (int n : t6) ents.push_back({LO[n], HI[n], PRES[n]});
   for (size_t i = 0; i < obstacles.size(); ++i) ents.push_back({obstacles[i].first, obstacles[i].second, obstacleActive[i]});
-  for (auto* track : {&ents, &lowEnts})
+  for (auto* track : {&ents, &lowEnts[0], &lowEnts[1]})
     for (size_t i = 0; i < track->size(); ++i)
       for (size_t j = i + 1; j < track->size(); ++j) {
         const Ent0 &a = (*track)[i], &b = (*track)[j];
         smt.assertThat(sx("=>", andAll({a.on, b.on}), sx("or", sx(">=", sx("-", b.lo, a.hi), G(r.m1_s)),
                                                          sx(">=", sx("-", a.lo, b.hi), G(r.m1_s)))));
       }
-  smt.minimize(ns);
-  smt.minimize(sumAll(wl));
-
   // ---- solve ----------------------------------------------------------------
-  std::string smtPath = o.smtDir + "/" + c.name + ".smt2";
-  writeFileAtomic(smtPath, smt.text());
+  // 1. the narrowest width (z3 proves the optimum); 2. the same problem with
+  // one site less, kept as a separate unsatisfiable file; 3. at that width the
+  // shortest wiring z3 finds within a fixed resource limit (deterministic,
+  // unlike a time limit), or the width solution if it finds none.
   st.vars = smt.vars();
   st.asserts = smt.asserts();
+  std::string smtPath = o.smtDir + "/" + c.name + ".smt2";
+  writeFileAtomic(smtPath, smt.text("", {ns}));
   Model m = runZ3(o.z3, smtPath, o.timeout);
   st.seconds = m.seconds;
   if (!m.sat) throw Error(c.path + ": unsatisfiable: the cell does not fit the template (see " + smtPath + ")");
   st.sites = (int)m.i("ns");
   if (o.prove && !c.sites && st.sites > 1) {
-    // the same problem with one site less must be unsatisfiable
-    std::string t = smt.text();
-    t.replace(t.find("(minimize"), std::string::npos, "");
-    t += "(assert (<= ns " + std::to_string(st.sites - 1) + "))\n(check-sat)\n";
     std::string proofPath = o.smtDir + "/" + c.name + ".minimal.smt2";
-    writeFileAtomic(proofPath, t);
+    writeFileAtomic(proofPath, smt.text("(assert (<= ns " + std::to_string(st.sites - 1) + "))\n", {}));
     Model pm = runZ3(o.z3, proofPath, o.timeout);
     st.proofSeconds = pm.seconds;
-    st.provenMinimal = !pm.sat;
+    st.provenMinimal = !pm.sat && !pm.unknown;
+  }
+  std::string wirePath = o.smtDir + "/" + c.name + ".wire.smt2";
+  writeFileAtomic(wirePath, smt.text("(assert (= ns " + std::to_string(st.sites) + "))\n", {sumAll(wl)}, o.rlimit));
+  Model wm = runZ3(o.z3, wirePath, o.timeout);
+  st.seconds += wm.seconds;
+  if (wm.ints.count("ns")) {
+    m = wm;
+    st.wireOptimal = wm.sat;
   }
 
   // ---- draw ---------------------------------------------------------------
@@ -555,7 +587,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     }
   }
   // columns: x -> (N net, N y-range) and (P net, P y-range)
-  struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, low = false; };
+  struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, outer = false; };
   std::map<int, std::pair<ColHalf, ColHalf>> cols;
   auto net0 = [&](const Finger* f, bool flip, int j) {  // column j: flip=false starts with the source
     bool src = ((j % 2) == 1) == flip;
@@ -586,14 +618,14 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         ch.y1 = std::min(ch.y1, y1);
         auto tr = strapTracks.find({s, half, j});
         if (tr == strapTracks.end()) ch.gap = true;
-        else { ch.gap |= m.b(tr->second.first); ch.low |= m.b(tr->second.second); }
+        else { ch.gap |= m.b(tr->second.first); ch.outer |= m.b(tr->second.second); }
       }
     }
-    bool low = m.b(PD[s]);
-    for (auto* brs : {&BRL})
-      for (auto& [key, br] : *brs)
-        if ((key.first == s || key.second == s) && m.b(br)) low = true;
-    if (low) yLo = std::min(yLo, T.lowY - T.padBandHalf);  // down to the contact or bridge under the N row
+    bool outer = m.b(PD[s]);
+    for (auto& [key, br] : BRL)
+      if ((key.first == s || key.second == s) && m.b(br)) outer = true;
+    if (outer && outerOf(s) == 0) yLo = std::min(yLo, T.lowY - T.padBandHalf);  // to the contact or bridge beside the row
+    if (outer && outerOf(s) == 1) yHi = std::max(yHi, T.highY + T.padBandHalf);
     for (int i = 0; i < k.nf; ++i) L.add(kGatPoly, {x + 2 * i * k.dGC - k.L / 2, yLo, x + 2 * i * k.dGC + k.L / 2, yHi});
     if (k.nf > 1) {  // the fingers of a device are joined by poly between the rows
       auto [y0, y1] = yRange(k.N && k.P ? kBridgeNP : k.N ? kBridgeN : kBridgeP);
@@ -607,11 +639,12 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       int cx = left ? xg - off : xg + off;
       int lo = left ? xg - k.reach(pdown) : xg - k.L / 2;
       int hi = left ? xg + k.L / 2 : xg + k.reach(pdown);
-      int yc = m.b(PD[s]) ? T.lowY : T.yMid;
+      int yOuter = outerOf(s) ? T.highY : T.lowY;
+      int yc = m.b(PD[s]) ? yOuter : T.yMid;
       L.add(kGatPoly, {lo, yc - T.padBandHalf, hi, yc + T.padBandHalf});
       L.add(kCont, {cx - r.cnt_w / 2, yc - r.cnt_w / 2, cx + r.cnt_w / 2, yc + r.cnt_w / 2});
       if (m.b(PD[s]))
-        L.add(kMetal1, {cx - r.cnt_w / 2 - r.m1_endcap, T.lowY - T.lowHalf, cx + r.cnt_w / 2 + r.m1_endcap, T.lowY + T.lowHalf},
+        L.add(kMetal1, {cx - r.cnt_w / 2 - r.m1_endcap, yOuter - T.lowHalf, cx + r.cnt_w / 2 + r.m1_endcap, yOuter + T.lowHalf},
               k.gate);
       if (k.tie > 0) L.add(kMetal1, {cx - r.cnt_w / 2, T.yMid - T.barHalf, cx + r.cnt_w / 2, H}, "VDD");
       if (k.tie < 0) L.add(kMetal1, {cx - r.cnt_w / 2, 0, cx + r.cnt_w / 2, T.yMid + T.barHalf}, "VSS");
@@ -646,7 +679,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     for (auto& [key, br] : *brs)
       if (m.b(br)) {
         const Stack &a = stacks[key.first], &b = stacks[key.second];
-        PolyY by = brs == &BRL ? kBridgeLow : !a.P && !b.P ? kBridgeN : !a.N && !b.N ? kBridgeP : kBridgeNP;
+        PolyY by = brs == &BRL ? (outerOf(key.first) ? kBridgeHigh : kBridgeLow)
+                   : !a.P && !b.P ? kBridgeN : !a.N && !b.N ? kBridgeP : kBridgeNP;
         auto [y0, y1] = yRange(by);
         // from the outer gate edges: no inner corner narrower than the poly width
         L.add(kGatPoly, {xs(X[key.first]) - a.L / 2, y0, xs(X[key.second]) + b.span + b.L / 2, y1});
@@ -668,8 +702,9 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         if (half) L.add(kMetal1, {x - T.railStrapHalf, bot, x + T.railStrapHalf, H}, nn);
         else L.add(kMetal1, {x - T.railStrapHalf, 0, x + T.railStrapHalf, top}, nn);
       } else {
-        if (half) L.add(kMetal1, {x - T.strapHalf, T.yMid - T.barHalf, x + T.strapHalf, top}, nn);
-        else L.add(kMetal1, {x - T.strapHalf, ch.low ? T.lowY - T.lowHalf : bot, x + T.strapHalf,
+        if (half) L.add(kMetal1, {x - T.strapHalf, ch.gap ? T.yMid - T.barHalf : bot, x + T.strapHalf,
+                                  ch.outer ? T.highY + T.lowHalf : top}, nn);
+        else L.add(kMetal1, {x - T.strapHalf, ch.outer ? T.lowY - T.lowHalf : bot, x + T.strapHalf,
                              ch.gap ? T.yMid + T.barHalf : top}, nn);
       }
     }
@@ -677,28 +712,34 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   for (int n : t6)
     if (m.i(HI[n]) > m.i(LO[n]))
       L.add(kMetal1, {xs(LO[n]), T.yMid - T.barHalf, xs(HI[n]), T.yMid + T.barHalf}, netName[n]);
-  if (!c.bias.empty()) {
-    int xv = (int)m.i(kb) * T.site;
+  for (size_t i = 0; i < c.biases.size(); ++i) {
+    const std::string& bias = c.biases[i];
+    int y = T.biasY + (int)i * r.m3_pitch;  // one Metal3 track a bias line
+    int xv = (int)m.i(kb[i]) * T.site;
     int stubHalf = std::max(r.m2_w, r.v1_w + 2 * r.v2_encl) / 2;
     int viaExt = std::max(r.v1_w, r.v2_w) / 2 + r.v2_endcap;
     L.add(kVia1, {xv - r.v1_w / 2, T.yMid - r.v1_w / 2, xv + r.v1_w / 2, T.yMid + r.v1_w / 2});
-    L.add(kMetal2, {xv - stubHalf, T.yMid - viaExt, xv + stubHalf, T.biasY + viaExt}, c.bias);
-    L.add(kVia2, {xv - r.v2_w / 2, T.biasY - r.v2_w / 2, xv + r.v2_w / 2, T.biasY + r.v2_w / 2});
-    L.add(kMetal3, {0, T.biasY - r.m3_w / 2, W, T.biasY + r.m3_w / 2}, c.bias);
-    L.bias = c.bias;
+    L.add(kMetal2, {xv - stubHalf, T.yMid - viaExt, xv + stubHalf, y + viaExt}, bias);
+    L.add(kVia2, {xv - r.v2_w / 2, y - r.v2_w / 2, xv + r.v2_w / 2, y + r.v2_w / 2});
+    L.add(kMetal3, {0, y - r.m3_w / 2, W, y + r.m3_w / 2}, bias);
+    L.biases.push_back(bias);
   }
-  for (auto& [n, lo] : LLO)
-    if (m.i(LHI[n]) > m.i(lo))
-      L.add(kMetal1, {xs(lo), T.lowY - T.lowHalf, xs(LHI[n]), T.lowY + T.lowHalf}, netName[n]);
+  for (int o = 0; o < 2; ++o)
+    for (auto& [n, lo] : LLO[o])
+      if (m.i(LHI[o][n]) > m.i(lo)) {
+        int y = o ? T.highY : T.lowY;
+        L.add(kMetal1, {xs(lo), y - T.lowHalf, xs(LHI[o][n]), y + T.lowHalf}, netName[n]);
+      }
   st.wirelength = 0;
   for (int n : t6) st.wirelength += (m.i(HI[n]) - m.i(LO[n])) * g;
-  for (auto& [n, lo] : LLO) st.wirelength += (m.i(LHI[n]) - m.i(lo)) * g;
+  for (int o = 0; o < 2; ++o)
+    for (auto& [n, lo] : LLO[o]) st.wirelength += (m.i(LHI[o][n]) - m.i(lo)) * g;
   // pins: Metal1 pin shapes and labels on every shape of a pin net
   // (the bias net is pinned on its Metal3 line only)
   std::vector<Shape> pinShapes;
   for (auto& sh : L.shapes) {
     if (sh.l.datatype != 0 || !c.isPin(sh.net)) continue;
-    bool bias = sh.net == c.bias;
+    bool bias = c.isBias(sh.net);
     if (!bias && sh.l.layer == kMetal1.layer) pinShapes.push_back({kMetal1Pin, sh.b, sh.net});
     if (bias && sh.l.layer == kMetal3.layer) pinShapes.push_back({kMetal3Pin, sh.b, sh.net});
   }

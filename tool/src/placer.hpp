@@ -27,6 +27,7 @@ struct Template {
   int biasY;         // Metal3 track of the SI bias line
   int lowY, lowHalf; // the low track under the N row and its bar half height
   int lowMaxNW;      // widest N finger that leaves the low track free
+  int highY, highMaxPW;  // the mirror track over the P row
 };
 Template makeTemplate(const Rules& r);
 
@@ -35,6 +36,7 @@ struct PlaceStats {
   double seconds = 0, proofSeconds = 0;
   int sites = 0;
   bool provenMinimal = false;
+  bool wireOptimal = false;  // false: best wiring within the resource limit
   long wirelength = 0;
 };
 
@@ -43,6 +45,7 @@ struct PlaceOptions {
   std::string smtDir;   // where the .smt2 files are kept
   int timeout = 60;
   bool prove = true;    // also show that one site less is unsatisfiable
+  long rlimit = 20000000;  // z3 resource limit of the wiring optimisation
 };
 
 CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, PlaceStats& st);

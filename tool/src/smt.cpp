@@ -42,10 +42,12 @@ void Smt::assertThat(const std::string& e) {
   body_ << "(assert " << e << ")\n";
   ++nAssert_;
 }
-void Smt::minimize(const std::string& e) { obj_ << "(minimize " << e << ")\n"; }
-std::string Smt::text() const {
-  return "(set-option :produce-models true)\n(set-logic QF_LIA)\n" + decl_.str() + body_.str() + obj_.str() +
-         "(check-sat)\n(get-model)\n";
+std::string Smt::text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit) const {
+  std::string t = "(set-option :produce-models true)\n";
+  if (rlimit) t += "(set-option :rlimit " + std::to_string(rlimit) + ")\n";
+  t += "(set-logic QF_LIA)\n" + decl_.str() + body_.str() + extra;
+  for (auto& m : minimize) t += "(minimize " + m + ")\n";
+  return t + "(check-sat)\n(get-model)\n";
 }
 
 long Model::i(const std::string& n) const {
@@ -72,8 +74,9 @@ Model parseZ3Output(const std::string& out, const std::string& what) {
   }
   if (tok.empty()) throw Error(what + ": z3 printed nothing");
   if (tok[0] == "unsat") return m;
-  if (tok[0] != "sat") throw Error(what + ": z3 answered '" + tok[0] + "' (" + out.substr(0, 200) + ")");
-  m.sat = true;
+  if (tok[0] == "unknown") m.unknown = true;
+  else if (tok[0] != "sat") throw Error(what + ": z3 answered '" + tok[0] + "' (" + out.substr(0, 200) + ")");
+  else m.sat = true;
   for (size_t i = 0; i + 5 < tok.size(); ++i) {
     if (tok[i] != "define-fun") continue;
     const std::string& name = tok[i + 1];
@@ -101,7 +104,7 @@ Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
   int rc = pclose(p);
   auto t1 = std::chrono::steady_clock::now();
   if (out.find("timeout") == 0) fail(path, "z3 timed out after " + std::to_string(timeoutSec) + " s");
-  if (rc != 0 && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0)
+  if (rc != 0 && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0 && out.rfind("unknown", 0) != 0)
     fail(path, "z3 failed (" + z3 + "): " + out.substr(0, 200));
   Model m = parseZ3Output(out, path);
   m.seconds = std::chrono::duration<double>(t1 - t0).count();

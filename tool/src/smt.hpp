@@ -13,13 +13,14 @@ class Smt {
   std::string intVar(const std::string& name, long lo, long hi);
   std::string boolVar(const std::string& name);
   void assertThat(const std::string& expr);
-  void minimize(const std::string& expr);
-  std::string text() const;  // the whole problem, ready for z3
+  // The whole problem, ready for z3: `extra` assertions, then the objectives
+  // (minimised in order), an optional deterministic resource limit.
+  std::string text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit = 0) const;
   int vars() const { return nInt_ + nBool_; }
   int asserts() const { return nAssert_; }
 
  private:
-  std::ostringstream decl_, body_, obj_;
+  std::ostringstream decl_, body_;
   int nInt_ = 0, nBool_ = 0, nAssert_ = 0;
 };
 
@@ -34,6 +35,7 @@ std::string sumAll(const std::vector<std::string>& v);
 
 struct Model {
   bool sat = false;
+  bool unknown = false;  // resource limit hit: the model is the best found, not proven optimal
   std::map<std::string, long> ints;
   std::map<std::string, bool> bools;
   double seconds = 0;
