@@ -44,3 +44,11 @@ def test_report_lists_every_cell():
     text = open(os.path.join(ROOT, "reports", "cells.md")).read()
     for c in CELLS:
         assert f"| {c} |" in text
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_logic_pin_has_two_on_grid_access_points(cell):
+    res = load("verify", cell, "pin_access.json")
+    assert res["ok"], res
+    for pin, p in res["pins"].items():
+        assert p["count"] >= 2, pin

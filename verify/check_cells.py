@@ -60,6 +60,10 @@ def main():
         v = f"{build}/verify/{c}"
         jobs.append((f"drc {c}", f"{v}/drc/drc.json", [gds],
                      [PY, f"{ROOT}/verify/drc.py", "--gds", gds, "--top", c, "--out", f"{v}/drc"]))
+        lef = f"{build}/cells/{c}/{c}.lef"
+        jobs.append((f"pin-access {c}", f"{v}/pin_access.json", [gds, lef],
+                     [PY, f"{ROOT}/verify/pin_access.py", "--gds", gds, "--lef", lef, "--top", c,
+                      "--out", f"{v}/pin_access.json"]))
         if stats["devices"]:
             jobs.append((f"lvs {c}", f"{v}/lvs/lvs.json", [gds, cdl],
                          [PY, f"{ROOT}/verify/lvs.py", "--gds", gds, "--cdl", cdl, "--top", c, "--out", f"{v}/lvs"]))

@@ -87,6 +87,38 @@ MP2 VBPC VBPC VDD VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
 .ENDS
 
 ************************************************************************
+* Budrift SI cell: si_dco_bank_hi
+* DCO bias bank, high half: weighted branches x4 (MN2/MS2) and x8 (MN3/MS3)
+* with the switch in the mirror's source (net Sk = strap), 2/6 of the PMOS
+* diode on VBP. Mirror gates on the Metal3 line IREF.
+************************************************************************
+.SUBCKT si_dco_bank_hi IREF B2 B3 VBP VDD VSS
+*.PININFO IREF:I B2:I B3:I VBP:B VDD:B VSS:B
+MN2 VBP IREF S2 VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
+MN3 VBP IREF S3 VSS sg13_lv_nmos m=1 w=8u l=1u ng=8
+MS2 S2 B2 VSS VSS sg13_lv_nmos m=1 w=4u l=0.13u ng=4
+MS3 S3 B3 VSS VSS sg13_lv_nmos m=1 w=8u l=0.13u ng=8
+MPD VBP VBP VDD VDD sg13_lv_pmos m=1 w=2.8u l=0.5u ng=2
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_dco_bank_lo
+* DCO bias bank, low half: reference diode MNR (IREF), base branch MNB
+* (2 Iu), weighted branches x1 (MN0/MS0) and x2 (MN1/MS1) with the switch in
+* the mirror's source (net Sk = strap), 4/6 of the PMOS diode on VBP.
+************************************************************************
+.SUBCKT si_dco_bank_lo IREF B0 B1 VBP VDD VSS
+*.PININFO IREF:I B0:I B1:I VBP:B VDD:B VSS:B
+MNR IREF IREF VSS VSS sg13_lv_nmos m=1 w=1u l=1u ng=1
+MNB VBP IREF VSS VSS sg13_lv_nmos m=1 w=2u l=1u ng=2
+MN0 VBP IREF S0 VSS sg13_lv_nmos m=1 w=1u l=1u ng=1
+MN1 VBP IREF S1 VSS sg13_lv_nmos m=1 w=2u l=1u ng=2
+MS0 S0 B0 VSS VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+MS1 S1 B1 VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MPD VBP VBP VDD VDD sg13_lv_pmos m=1 w=5.6u l=0.5u ng=4
+.ENDS
+
+************************************************************************
 * Budrift SI cell: si_inv_f1
 * SI inverter, fanout 1
 * Hand-written CDL (pre-layout sizes, char/si). Bias I = 20 uA per branch.
@@ -140,9 +172,107 @@ MP2 OUT3 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MN4 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 .ENDS
 
+************************************************************************
+* Budrift SI cell: si_iv
+* I-V translator (thesis 2.4.2): M1 diode, M2 mirror K=3, M3 PMOS source I.
+* I_IN = I_H -> OUT = V_OL, I_IN = I_L -> OUT = VDD.
+************************************************************************
+.SUBCKT si_iv IN OUT VBP VDD VSS
+*.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
+MN0 IN IN VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MN1 OUT IN VSS VSS sg13_lv_nmos m=1 w=6.0u l=0.13u ng=6
+MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_latch_rs
+* SI RS latch (thesis fig 4.10): cross-coupled SI NOR2 gates, fanout 2 each.
+* Q = NOR(R,QB), QB = NOR(S,Q); qi/qbi are the internal cross branches. S=R=1 forbidden.
+************************************************************************
+.SUBCKT si_latch_rs S R Q QB VBP VDD VSS
+*.PININFO S:I R:I Q:O QB:O VBP:I VDD:B VSS:B
+MNDR R R VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MNR1 Q R VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNR2 qi R VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNKR R qi VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDX qbi qbi VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MNX1 Q qbi VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNX2 qi qbi VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MPQ Q VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MPQI qi VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MNDS S S VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MNS1 QB S VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNS2 qbi S VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNKS S qbi VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDY qi qi VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MNY1 QB qi VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MNY2 qbi qi VSS VSS sg13_lv_nmos m=1 w=3.0u l=0.13u ng=3
+MPQB QB VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MPQBI qbi VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_nor2_f1
+* SI NOR2 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
+* per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
+************************************************************************
+.SUBCKT si_nor2_f1 A B OUT VBP VDD VSS
+*.PININFO A:I B:I OUT:O VBP:I VDD:B VSS:B
+MNDA A A VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNA1 OUT A VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKA A OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDB B B VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNB1 OUT B VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKB B OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_nor3_f1
+* SI NOR3 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
+* per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
+************************************************************************
+.SUBCKT si_nor3_f1 A B C OUT VBP VDD VSS
+*.PININFO A:I B:I C:I OUT:O VBP:I VDD:B VSS:B
+MNDA A A VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
+MNA1 OUT A VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
+MNKA A OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDB B B VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
+MNB1 OUT B VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
+MNKB B OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDC C C VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
+MNC1 OUT C VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
+MNKC C OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_vi
+* V-I translator (thesis 2.4.1): IN high -> I_L, IN low -> I_H = bias I (20 uA).
+************************************************************************
+.SUBCKT si_vi IN OUT VBP VDD VSS
+*.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
+MN0 OUT IN VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
+MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
 * tap: no devices (hand-written)
 .SUBCKT tap VDD VSS
 *.PININFO VDD:B VSS:B
+.ENDS
+
+************************************************************************
+* Budrift CMOS cell: tbuf_c50f
+* Tapered buffer (thesis 2.5), 3 stages 1 : 2.7 : 7.3 for C_L = 50 fF. Y = not A.
+************************************************************************
+.SUBCKT tbuf_c50f A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN1 n2 n1 VSS VSS sg13_lv_nmos m=1 w=2.0u l=0.13u ng=2
+MP1 n2 n1 VDD VDD sg13_lv_pmos m=1 w=3.0u l=0.13u ng=2
+MN2 Y n2 VSS VSS sg13_lv_nmos m=1 w=5.4u l=0.13u ng=4
+MP2 Y n2 VDD VDD sg13_lv_pmos m=1 w=8.1u l=0.13u ng=6
 .ENDS
 
 * Tie-high (hand-written)

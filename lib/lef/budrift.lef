@@ -23,7 +23,7 @@ MACRO buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.39 1.105 2.65 ;
+        RECT 0.335 2.39 1.125 2.65 ;
     END
   END A
   PIN X
@@ -43,7 +43,7 @@ MACRO buf_x1
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 2.88 5.185 ;
-        RECT 0.8 2.95 0.96 5.04 ;
+        RECT 0.82 2.95 0.98 5.04 ;
         RECT 2.35 2.92 2.51 5.04 ;
     END
   END VDD
@@ -54,17 +54,17 @@ MACRO buf_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 2.88 0.145 ;
-        RECT 0.8 0 0.96 2.065 ;
+        RECT 0.82 0 0.98 2.065 ;
         RECT 2.35 0 2.51 2.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.91 0.34 2.17 0.5 ;
-      RECT 1.285 0.34 1.495 2.65 ;
-      RECT 1.285 2.39 1.495 3.55 ;
-      RECT 1.285 2.39 1.495 2.65 ;
-      RECT 1.285 0.34 2.17 0.5 ;
+      RECT 1.305 0.34 1.515 2.65 ;
+      RECT 1.305 2.39 1.515 3.55 ;
+      RECT 1.305 2.39 1.515 2.65 ;
+      RECT 1.305 0.34 2.17 0.5 ;
   END
 END buf_x1
 
@@ -288,6 +288,53 @@ MACRO inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 0.765 2.39 1.585 2.65 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.54 0.585 2.65 ;
+        RECT 0.375 2.39 0.585 3.86 ;
+        RECT 0.375 2.39 0.585 2.65 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 1.92 5.185 ;
+        RECT 0.91 2.92 1.07 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 1.92 0.145 ;
+        RECT 0.91 0 1.07 2.14 ;
+    END
+  END VSS
+END inv_x1
+
+MACRO inv_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_x2 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE budrift_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
         RECT 0.335 2.39 1.155 2.65 ;
     END
   END A
@@ -307,56 +354,9 @@ MACRO inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 1.92 5.185 ;
-        RECT 0.85 2.92 1.01 5.04 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.145 1.92 0.145 ;
-        RECT 0.85 0 1.01 2.14 ;
-    END
-  END VSS
-END inv_x1
-
-MACRO inv_x2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN inv_x2 0 0 ;
-  SIZE 2.4 BY 5.04 ;
-  SYMMETRY X Y ;
-  SITE budrift_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.245 2.39 2.065 2.65 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.855 1.54 1.065 2.65 ;
-        RECT 0.855 2.39 1.065 3.86 ;
-        RECT 0.855 2.39 1.065 2.65 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
         RECT 0 4.895 2.4 5.185 ;
-        RECT 0.37 2.92 0.53 5.04 ;
-        RECT 1.39 2.92 1.55 5.04 ;
+        RECT 0.85 2.92 1.01 5.04 ;
+        RECT 1.87 2.92 2.03 5.04 ;
     END
   END VDD
   PIN VSS
@@ -366,8 +366,8 @@ MACRO inv_x2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 2.4 0.145 ;
-        RECT 0.37 0 0.53 2.14 ;
-        RECT 1.39 0 1.55 2.14 ;
+        RECT 0.85 0 1.01 2.14 ;
+        RECT 1.87 0 2.03 2.14 ;
     END
   END VSS
 END inv_x2
@@ -502,11 +502,11 @@ MACRO si_inv_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.45 0.34 7.71 0.5 ;
-        RECT 0.675 1.24 0.885 2.65 ;
-        RECT 8.105 0.34 8.315 2.11 ;
+        RECT 7.485 0.34 7.745 0.5 ;
+        RECT 0.71 1.24 0.92 2.65 ;
+        RECT 8.14 0.34 8.35 2.11 ;
         RECT 0.335 2.39 1.105 2.65 ;
-        RECT 7.45 0.34 8.315 0.5 ;
+        RECT 7.485 0.34 8.35 0.5 ;
     END
   END IN
   PIN OUT
@@ -514,12 +514,12 @@ MACRO si_inv_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.865 2.39 2.075 4.17 ;
-        RECT 3.625 2.39 3.835 4.17 ;
-        RECT 5.385 2.39 5.595 4.17 ;
-        RECT 6.575 1.24 6.785 2.65 ;
-        RECT 7.595 1.24 7.805 2.65 ;
-        RECT 1.865 2.39 8.435 2.65 ;
+        RECT 1.9 2.39 2.11 4.17 ;
+        RECT 3.66 2.39 3.87 4.17 ;
+        RECT 5.42 2.39 5.63 4.17 ;
+        RECT 6.61 1.24 6.82 2.65 ;
+        RECT 7.63 1.24 7.84 2.65 ;
+        RECT 1.9 2.39 8.47 2.65 ;
     END
   END OUT
   PIN VBP
@@ -541,10 +541,10 @@ MACRO si_inv_f1
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 9.12 5.185 ;
-        RECT 1.01 2.89 1.17 5.04 ;
-        RECT 2.77 2.89 2.93 5.04 ;
-        RECT 4.53 2.89 4.69 5.04 ;
-        RECT 6.29 2.89 6.45 5.04 ;
+        RECT 1.045 2.89 1.205 5.04 ;
+        RECT 2.805 2.89 2.965 5.04 ;
+        RECT 4.565 2.89 4.725 5.04 ;
+        RECT 6.325 2.89 6.485 5.04 ;
     END
   END VDD
   PIN VSS
@@ -554,11 +554,11 @@ MACRO si_inv_f1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 9.12 0.145 ;
-        RECT 0.19 0 0.35 2.18 ;
-        RECT 1.21 0 1.37 2.18 ;
-        RECT 6.09 0 6.25 2.18 ;
-        RECT 7.11 0 7.27 2.18 ;
-        RECT 8.64 0 8.8 2.11 ;
+        RECT 0.225 0 0.385 2.18 ;
+        RECT 1.245 0 1.405 2.18 ;
+        RECT 6.125 0 6.285 2.18 ;
+        RECT 7.145 0 7.305 2.18 ;
+        RECT 8.675 0 8.835 2.11 ;
     END
   END VSS
 END si_inv_f1
@@ -574,11 +574,11 @@ MACRO si_inv_f2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.24 0.34 11.5 0.5 ;
-        RECT 0.68 1.24 0.89 2.65 ;
-        RECT 11.895 0.34 12.105 2.11 ;
-        RECT 0.34 2.39 0.89 2.65 ;
-        RECT 11.24 0.34 12.105 0.5 ;
+        RECT 1.46 0.34 1.72 0.5 ;
+        RECT 0.855 0.34 1.065 2.11 ;
+        RECT 12.07 1.24 12.28 2.65 ;
+        RECT 12.07 2.39 12.62 2.65 ;
+        RECT 0.855 0.34 1.72 0.5 ;
     END
   END IN
   PIN OUT1
@@ -586,12 +586,12 @@ MACRO si_inv_f2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.695 2.39 7.905 4.17 ;
-        RECT 9.455 2.39 9.665 4.17 ;
-        RECT 10.365 1.24 10.575 2.65 ;
-        RECT 11.215 2.39 11.425 4.17 ;
-        RECT 11.385 1.24 11.595 2.65 ;
-        RECT 7.695 2.39 12.445 2.65 ;
+        RECT 1.365 1.24 1.575 2.65 ;
+        RECT 1.535 2.39 1.745 4.17 ;
+        RECT 2.385 1.24 2.595 2.65 ;
+        RECT 3.295 2.39 3.505 4.17 ;
+        RECT 5.055 2.39 5.265 4.17 ;
+        RECT 0.515 2.39 5.265 2.65 ;
     END
   END OUT1
   PIN OUT2
@@ -599,12 +599,12 @@ MACRO si_inv_f2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.9 2.39 2.11 4.17 ;
-        RECT 3.66 2.39 3.87 4.17 ;
-        RECT 5.42 2.39 5.63 4.17 ;
-        RECT 6.1 1.24 6.31 2.65 ;
-        RECT 7.12 1.24 7.33 2.65 ;
-        RECT 1.9 2.39 7.33 2.65 ;
+        RECT 5.66 1.24 5.87 2.65 ;
+        RECT 6.68 1.24 6.89 2.65 ;
+        RECT 7.36 2.39 7.57 4.17 ;
+        RECT 9.12 2.39 9.33 4.17 ;
+        RECT 10.88 2.39 11.09 4.17 ;
+        RECT 5.66 2.39 11.09 2.65 ;
     END
   END OUT2
   PIN VBP
@@ -612,9 +612,9 @@ MACRO si_inv_f2
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 2.39 1.645 2.65 ;
+        RECT 11.345 2.39 11.695 2.65 ;
       LAYER Metal2 ;
-        RECT 1.34 2.375 1.54 3.505 ;
+        RECT 11.42 2.375 11.62 3.505 ;
       LAYER Metal3 ;
         RECT 0 3.26 12.96 3.46 ;
     END
@@ -626,14 +626,14 @@ MACRO si_inv_f2
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 12.96 5.185 ;
-        RECT 1.045 2.89 1.205 5.04 ;
-        RECT 2.805 2.89 2.965 5.04 ;
-        RECT 4.565 2.89 4.725 5.04 ;
-        RECT 6.325 2.89 6.485 5.04 ;
-        RECT 6.84 2.89 7 5.04 ;
-        RECT 8.6 2.89 8.76 5.04 ;
-        RECT 10.36 2.89 10.52 5.04 ;
-        RECT 12.12 2.89 12.28 5.04 ;
+        RECT 0.68 2.89 0.84 5.04 ;
+        RECT 2.44 2.89 2.6 5.04 ;
+        RECT 4.2 2.89 4.36 5.04 ;
+        RECT 5.96 2.89 6.12 5.04 ;
+        RECT 6.505 2.89 6.665 5.04 ;
+        RECT 8.265 2.89 8.425 5.04 ;
+        RECT 10.025 2.89 10.185 5.04 ;
+        RECT 11.785 2.89 11.945 5.04 ;
     END
   END VDD
   PIN VSS
@@ -643,13 +643,13 @@ MACRO si_inv_f2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 12.96 0.145 ;
-        RECT 0.195 0 0.355 2.18 ;
-        RECT 1.215 0 1.375 2.18 ;
-        RECT 6.635 0 6.795 2.18 ;
-        RECT 7.655 0 7.815 2.18 ;
-        RECT 9.88 0 10.04 2.18 ;
-        RECT 10.9 0 11.06 2.18 ;
-        RECT 12.43 0 12.59 2.11 ;
+        RECT 0.37 0 0.53 2.11 ;
+        RECT 1.9 0 2.06 2.18 ;
+        RECT 2.92 0 3.08 2.18 ;
+        RECT 5.175 0 5.335 2.18 ;
+        RECT 6.195 0 6.355 2.18 ;
+        RECT 11.585 0 11.745 2.18 ;
+        RECT 12.605 0 12.765 2.18 ;
     END
   END VSS
 END si_inv_f2
@@ -665,11 +665,11 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.52 0.34 16.78 0.5 ;
-        RECT 11.59 1.24 11.8 2.65 ;
-        RECT 17.175 0.34 17.385 2.11 ;
-        RECT 11.59 2.39 12.31 2.65 ;
-        RECT 16.52 0.34 17.385 0.5 ;
+        RECT 1.265 0.34 1.525 0.5 ;
+        RECT 0.66 0.34 0.87 2.11 ;
+        RECT 12.09 1.24 12.3 2.65 ;
+        RECT 11.855 2.39 12.64 2.65 ;
+        RECT 0.66 0.34 1.525 0.5 ;
     END
   END IN
   PIN OUT1
@@ -677,12 +677,12 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.975 2.39 13.185 4.17 ;
-        RECT 14.735 2.39 14.945 4.17 ;
-        RECT 15.645 1.24 15.855 2.65 ;
-        RECT 16.495 2.39 16.705 4.17 ;
-        RECT 16.665 1.24 16.875 2.65 ;
-        RECT 12.975 2.39 17.725 2.65 ;
+        RECT 1.17 1.24 1.38 2.65 ;
+        RECT 1.535 2.39 1.745 4.17 ;
+        RECT 2.19 1.24 2.4 2.65 ;
+        RECT 3.295 2.39 3.505 4.17 ;
+        RECT 5.055 2.39 5.265 4.17 ;
+        RECT 0.54 2.39 5.265 2.65 ;
     END
   END OUT1
   PIN OUT2
@@ -690,12 +690,12 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.03 2.39 1.24 4.17 ;
-        RECT 1.815 1.24 2.025 2.65 ;
-        RECT 2.79 2.39 3 4.17 ;
-        RECT 2.835 1.24 3.045 2.65 ;
-        RECT 4.55 2.39 4.76 4.17 ;
-        RECT 1.03 2.39 4.76 2.65 ;
+        RECT 13.48 2.39 13.69 4.17 ;
+        RECT 13.62 1.24 13.83 2.65 ;
+        RECT 14.64 1.24 14.85 2.65 ;
+        RECT 15.24 2.39 15.45 4.17 ;
+        RECT 17 2.39 17.21 4.17 ;
+        RECT 13.48 2.39 17.21 2.65 ;
     END
   END OUT2
   PIN OUT3
@@ -703,12 +703,13 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.115 1.24 5.325 2.65 ;
-        RECT 6.135 1.24 6.345 2.65 ;
-        RECT 6.88 2.39 7.09 4.17 ;
-        RECT 8.64 2.39 8.85 4.17 ;
-        RECT 10.4 2.39 10.61 4.17 ;
-        RECT 5.05 2.39 10.61 2.65 ;
+        RECT 5.655 0.34 5.865 2.65 ;
+        RECT 6.675 1.24 6.885 2.65 ;
+        RECT 7.355 2.39 7.565 4.17 ;
+        RECT 9.115 2.39 9.325 4.17 ;
+        RECT 10.875 2.39 11.085 4.17 ;
+        RECT 5.655 2.39 11.085 2.65 ;
+        RECT 5.655 0.34 5.865 0.5 ;
     END
   END OUT3
   PIN VBP
@@ -716,9 +717,9 @@ MACRO si_inv_f3
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 10.865 2.39 11.215 2.65 ;
+        RECT 11.315 2.39 11.665 2.65 ;
       LAYER Metal2 ;
-        RECT 10.94 2.375 11.14 3.505 ;
+        RECT 11.42 2.375 11.62 3.505 ;
       LAYER Metal3 ;
         RECT 0 3.26 18.24 3.46 ;
     END
@@ -730,18 +731,18 @@ MACRO si_inv_f3
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 18.24 5.185 ;
-        RECT 0.175 2.89 0.335 5.04 ;
-        RECT 1.935 2.89 2.095 5.04 ;
-        RECT 3.695 2.89 3.855 5.04 ;
-        RECT 5.455 2.89 5.615 5.04 ;
-        RECT 6.025 2.89 6.185 5.04 ;
-        RECT 7.785 2.89 7.945 5.04 ;
-        RECT 9.545 2.89 9.705 5.04 ;
-        RECT 11.305 2.89 11.465 5.04 ;
-        RECT 12.12 2.89 12.28 5.04 ;
-        RECT 13.88 2.89 14.04 5.04 ;
-        RECT 15.64 2.89 15.8 5.04 ;
-        RECT 17.4 2.89 17.56 5.04 ;
+        RECT 0.68 2.89 0.84 5.04 ;
+        RECT 2.44 2.89 2.6 5.04 ;
+        RECT 4.2 2.89 4.36 5.04 ;
+        RECT 5.96 2.89 6.12 5.04 ;
+        RECT 6.5 2.89 6.66 5.04 ;
+        RECT 8.26 2.89 8.42 5.04 ;
+        RECT 10.02 2.89 10.18 5.04 ;
+        RECT 11.78 2.89 11.94 5.04 ;
+        RECT 12.625 2.89 12.785 5.04 ;
+        RECT 14.385 2.89 14.545 5.04 ;
+        RECT 16.145 2.89 16.305 5.04 ;
+        RECT 17.905 2.89 18.065 5.04 ;
     END
   END VDD
   PIN VSS
@@ -751,15 +752,15 @@ MACRO si_inv_f3
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 18.24 0.145 ;
-        RECT 2.35 0 2.51 2.18 ;
-        RECT 3.37 0 3.53 2.18 ;
-        RECT 4.63 0 4.79 2.18 ;
-        RECT 5.65 0 5.81 2.18 ;
-        RECT 11.105 0 11.265 2.18 ;
-        RECT 12.125 0 12.285 2.18 ;
-        RECT 15.16 0 15.32 2.18 ;
-        RECT 16.18 0 16.34 2.18 ;
-        RECT 17.71 0 17.87 2.11 ;
+        RECT 0.175 0 0.335 2.11 ;
+        RECT 1.705 0 1.865 2.18 ;
+        RECT 2.725 0 2.885 2.18 ;
+        RECT 5.17 0 5.33 2.18 ;
+        RECT 6.19 0 6.35 2.18 ;
+        RECT 11.605 0 11.765 2.18 ;
+        RECT 12.625 0 12.785 2.18 ;
+        RECT 13.135 0 13.295 2.18 ;
+        RECT 14.155 0 14.315 2.18 ;
     END
   END VSS
 END si_inv_f3
@@ -803,8 +804,8 @@ MACRO tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 2.39 1.065 3.86 ;
-        RECT 0.855 2.39 1.065 2.65 ;
+        RECT 0.855 2.92 1.065 4.7 ;
+        RECT 0.855 4.54 1.065 4.7 ;
     END
   END HI
   PIN VDD
@@ -846,8 +847,8 @@ MACRO tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.54 0.585 2.65 ;
-        RECT 0.375 2.39 0.585 2.65 ;
+        RECT 0.855 0.34 1.065 2.14 ;
+        RECT 0.855 0.34 1.065 0.5 ;
     END
   END LO
   PIN VDD
@@ -857,7 +858,7 @@ MACRO tielo
     PORT
       LAYER Metal1 ;
         RECT 0 4.895 1.44 5.185 ;
-        RECT 0.4 2.85 0.56 5.04 ;
+        RECT 0.37 2.85 0.53 5.04 ;
     END
   END VDD
   PIN VSS
@@ -867,13 +868,13 @@ MACRO tielo
     PORT
       LAYER Metal1 ;
         RECT 0 -0.145 1.44 0.145 ;
-        RECT 0.91 0 1.07 2.14 ;
+        RECT 0.37 0 0.53 2.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.885 2.39 1.095 3.11 ;
-      RECT 0.765 2.39 1.095 2.65 ;
+      RECT 0.855 2.39 1.065 3.11 ;
+      RECT 0.735 2.39 1.065 2.65 ;
   END
 END tielo
 

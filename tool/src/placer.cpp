@@ -90,6 +90,7 @@ struct Elem {
   std::string onGap = "true", onLow = "false";    // N straps and gate contacts choose their tracks
   std::string loL, hiL;                           // extent on the outer track, if different
   int outer = 0;                                  // which outer track: 0 low, 1 high
+  int cBot = 0, cTop = 0;                         // a strap's extent over its contacts
   const std::string& lowLo() const { return loL.empty() ? lo : loL; }
   const std::string& lowHi() const { return hiL.empty() ? hi : hiL; }
 };
@@ -355,6 +356,14 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         }
         if (e.cand.empty()) continue;
         e.col = colx;
+        {  // the strap's y-extent for each choice of tracks, for pin access
+          int y0 = half ? T.pActBot : T.nActTop - f->w, y1 = half ? T.pActBot + f->w : T.nActTop;
+          int nc = (y1 - y0 - 2 * r.cnt_act_encl - r.cnt_w) / T.contactPitch + 1;
+          int span = (nc - 1) * T.contactPitch + r.cnt_w;
+          int c0 = y0 + (y1 - y0 - span) / 2 / g * g;
+          e.cBot = c0 - r.m1_endcap;
+          e.cTop = c0 + span + r.m1_endcap;
+        }
         e.lo = sx("-", e.col, G(T.strapHalf));
         e.hi = sx("+", e.col, G(T.strapHalf));
         std::vector<std::string> a;
@@ -433,7 +442,22 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       for (auto& e : el)
         if (e.strap)
           for (auto& [id, cond] : e.cand)
-            if (id == n) ok.push_back(andAll({e.active, cond, sx("=", sx("mod", e.col, num(T.site / g)), "0")}));
+            if (id == n) {
+              // a Via1 with its endcaps at two Metal1 track heights within the strap
+              std::vector<std::string> spans;
+              for (int gp = 0; gp < 2; ++gp)
+                for (int ot = 0; ot < 2; ++ot) {
+                  int lo = e.cBot, hi = e.cTop;
+                  if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
+                  else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
+                  int tracks = 0;
+                  for (int y = 0; y <= T.H; y += r.m1_pitch)
+                    if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) ++tracks;
+                  if (tracks >= 2)
+                    spans.push_back(andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)}));
+                }
+              ok.push_back(andAll({e.active, cond, sx("=", sx("mod", e.col, num(T.site / g)), "0"), orAll(spans)}));
+            }
       std::string k = smt.intVar("k" + nm, 0, maxSites);
       ok.push_back(andAll({sx("<=", LO[n], sx("-", sx("*", num(T.site / g), k), G(T.viaHalf))),
                            sx(">=", HI[n], sx("+", sx("*", num(T.site / g), sx("+", k, "1")), G(T.viaHalf)))}));

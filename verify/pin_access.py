@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Pin access: every logic pin of a cell offers at least two on-grid Metal2
+access points.
+
+An access point is a Via1 at (x, y) with x on a Metal2 track (k * M2 pitch)
+and y on a Metal1 track (j * M1 pitch), pitches from the kit's tech LEF, that
+is legal against the cell's own shapes by the kit's rule values
+(sg13g2_tech_mod.json): the Via1 (V1.a) inside the pin's Metal1 with V1.c on
+every side and V1.c1 on two opposite sides; the Metal2 landing (Mn.a wide,
+Vn.c1 endcaps) at Mn.b from the cell's other Metal2; Via1 space V1.b to the
+cell's other vias. Pins, directions and uses come from the cell's LEF; pin
+shapes from the GDS (Metal1 pin 8/2 under the pin's 8/25 label); the LEF
+ports must be the same rectangles.
+
+Usage: pin_access.py --gds G --lef L --top T [--out result.json] [--min 2]
+Exit 0: every logic pin has >= min points; 1: some pin has fewer; 2: error.
+Run with the project venv python (klayout.db).
+"""
+import argparse
+import json
+import os
+import re
+import sys
+
+import klayout.db as kdb
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+
+
+def fail(msg):
+    print(f"pin_access: error: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def rules():
+    path = f"{KIT}/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    lef = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    if not os.path.exists(path) or not os.path.exists(lef):
+        fail(f"{path}: kit rule files not found (is PDK_ROOT set?)")
+    r = json.load(open(path))["drc_rules"]
+    text = open(lef).read()
+
+    def pitch(layer):
+        block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", text, re.S).group(1)
+        return float(re.search(r"^\s*PITCH\s+([\d.]+)", block, re.M).group(1))
+    um = lambda v: int(round(v * 1000))  # noqa: E731  (nm)
+    return {"v1": um(r["V1_a"]), "v1_encl": um(r["V1_c"]), "v1_endcap": um(r["V1_c1"]),
+            "v1_space": um(r["V1_b"]), "m2_w": um(r["Mn_a"]), "m2_s": um(r["Mn_b"]),
+            "m2_endcap": um(r["Vn_c1"]), "m1_pitch": um(pitch("Metal1")), "m2_pitch": um(pitch("Metal2"))}
+
+
+def lef_pins(path, top):
+    """{pin: (direction, use, [(x0,y0,x1,y1) nm on Metal1])} of MACRO top."""
+    if not os.path.exists(path):
+        fail(f"{path}: LEF file does not exist")
+    text = open(path).read()
+    m = re.search(rf"^MACRO {re.escape(top)}\s*$(.*?)^END {re.escape(top)}\s*$", text, re.S | re.M)
+    if not m:
+        fail(f"{path}: no MACRO {top}")
+    pins = {}
+    for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.S | re.M):
+        body = pm.group(2)
+        d = re.search(r"DIRECTION (\w+)", body)
+        u = re.search(r"USE (\w+)", body)
+        rects, layer = [], None
+        for line in body.splitlines():
+            lm = re.match(r"\s*LAYER (\S+)", line)
+            if lm:
+                layer = lm.group(1)
+            rm = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", line)
+            if rm and layer == "Metal1":
+                rects.append(tuple(int(round(float(v) * 1000)) for v in rm.groups()))
+        pins[pm.group(1)] = (d.group(1) if d else "", u.group(1) if u else "SIGNAL", rects)
+    return pins
+
+
+def access_points(ly, top, pin, rects, R):
+    li = lambda l, d: ly.layer(l, d)  # noqa: E731
+    m1 = kdb.Region(top.begin_shapes_rec(li(8, 0))).merged()
+    labels = [s.text for s in top.shapes(li(8, 25)).each() if s.is_text() and s.text.string == pin]
+    if not labels:
+        return None, []
+    # the pin's metal: the Metal1 under its LEF ports (a pin may be several
+    # islands joined through poly)
+    metal = m1.interacting(kdb.Region([kdb.Box(*r) for r in rects]))
+    m2 = kdb.Region(top.begin_shapes_rec(li(10, 0)))
+    v1 = kdb.Region(top.begin_shapes_rec(li(19, 0)))
+    v, e, c = R["v1"] // 2, R["v1_encl"], R["v1_endcap"]
+    pts = []
+    box = metal.bbox()
+    kx0 = -(-box.left // R["m2_pitch"])
+    for kx in range(kx0, box.right // R["m2_pitch"] + 1):
+        x = kx * R["m2_pitch"]
+        for jy in range(-(-box.bottom // R["m1_pitch"]), box.top // R["m1_pitch"] + 1):
+            y = jy * R["m1_pitch"]
+            # enclosure: V1.c all round, V1.c1 on two opposite sides (either pair)
+            ok = any(kdb.Region(kdb.Box(x - v - ex, y - v - ey, x + v + ex, y + v + ey)).not_inside(metal).is_empty()
+                     for ex, ey in ((c, e), (e, c)))
+            if not ok:
+                continue
+            land = kdb.Region(kdb.Box(x - R["m2_w"] // 2, y - v - R["m2_endcap"], x + R["m2_w"] // 2, y + v + R["m2_endcap"]))
+            if not (m2.sized(R["m2_s"] - 1) & land).is_empty():
+                continue
+            if not (v1.sized(R["v1_space"] - 1) & kdb.Region(kdb.Box(x - v, y - v, x + v, y + v))).is_empty():
+                continue
+            pts.append((x, y))
+    return metal, pts
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out")
+    ap.add_argument("--min", type=int, default=2)
+    a = ap.parse_args()
+    R = rules()
+    if not os.path.exists(a.gds):
+        fail(f"{a.gds}: GDS file does not exist")
+    ly = kdb.Layout()
+    ly.read(a.gds)
+    top = ly.cell(a.top)
+    if top is None:
+        fail(f"{a.gds}: no cell {a.top}")
+    pins = lef_pins(a.lef, a.top)
+    result, bad = {"cell": a.top, "pins": {}}, []
+    gds_pins = {}
+    for s in top.shapes(ly.layer(8, 2)).each():
+        b = s.bbox()
+        gds_pins.setdefault("_", set()).add((b.left, b.bottom, b.right, b.top))
+    for name, (direction, use, rects) in sorted(pins.items()):
+        if use in ("POWER", "GROUND", "ANALOG"):
+            continue  # rails abut; the SI bias line is an analog Metal3 line
+        missing = [r for r in rects if r not in gds_pins.get("_", set())]
+        if missing:
+            fail(f"{a.lef}: pin {name} port {missing[0]} is not a Metal1 pin shape of {a.gds}")
+        metal, pts = access_points(ly, top, name, rects, R)
+        if metal is None:
+            fail(f"{a.gds}: pin {name} of the LEF has no label in the layout")
+        result["pins"][name] = {"points_um": [[x / 1000, y / 1000] for x, y in pts], "count": len(pts)}
+        if len(pts) < a.min:
+            bad.append(f"{name}:{len(pts)}")
+    result["ok"] = not bad
+    if a.out:
+        tmp = a.out + ".tmp"
+        with open(tmp, "w") as f:
+            json.dump(result, f, indent=1)
+        os.replace(tmp, a.out)
+    counts = ", ".join(f"{n}:{p['count']}" for n, p in result["pins"].items())
+    print(f"PIN ACCESS {'OK' if not bad else 'FAIL'} {a.top}: {counts}" + (f" (below {a.min}: {' '.join(bad)})" if bad else ""))
+    sys.exit(0 if not bad else 1)
+
+
+if __name__ == "__main__":
+    main()
