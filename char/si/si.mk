@@ -1,0 +1,23 @@
+# char/si: characterisation of the EXTRACTED SI cells -> reports/si_cells.md
+# (included by the top Makefile; uses PY, BUILD, NPROC from it)
+SI_CHAR_CELLS := si_inv_f1 si_inv_f2 si_inv_f3 si_bias
+SI_CHAR_EXT   := $(foreach c,$(SI_CHAR_CELLS),$(BUILD)/extract/$(c)/$(c).spice) \
+                 $(BUILD)/extract_rc/si_inv_f1/si_inv_f1.spice
+.PHONY: char-si kpex-check
+all: reports/si_cells.md
+char-si: reports/si_cells.md
+reports/si_cells.md: char/si/si_char.py char/si/run.py $(SI_CHAR_EXT)
+	@echo "[char_si] extracted SI cells: rings, DC transfer, ripple on $(NPROC) workers"
+	@$(PY) char/si/si_char.py --extract $(BUILD)/extract --rc $(BUILD)/extract_rc \
+	    --out $(BUILD)/char_si/ext --jobs $(NPROC) --report $@
+
+# klayout-pex (2.5D) cross-check of one cell against Magic; not part of all/test
+KPEX_VENV := $(BUILD)/kpex-venv
+$(KPEX_VENV)/.stamp:
+	/root/.pyenv/versions/3.12.1/bin/python -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q --disable-pip-version-check klayout-pex
+	touch $@
+kpex-check: $(KPEX_VENV)/.stamp $(BUILD)/cells/si_inv_f1/si_inv_f1.gds $(BUILD)/extract/si_inv_f1/si_inv_f1.spice
+	@$(PY) char/si/kpex_check.py --kpex $(KPEX_VENV)/bin/kpex --cell si_inv_f1 \
+	    --gds $(BUILD)/cells/si_inv_f1/si_inv_f1.gds --magic $(BUILD)/extract/si_inv_f1/si_inv_f1.spice \
+	    --out $(BUILD)/char_si/kpex --report $(BUILD)/char_si/kpex/kpex_check.md

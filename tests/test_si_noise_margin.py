@@ -1,0 +1,79 @@
+"""Use case 4 (issue 3): noise margins of the EXTRACTED SI inverter.
+
+NMH > 0 and NML > 0 at ss (thesis sec. 3.2 definitions) on the Magic-extracted
+si_inv_f1, and the negative test: the same DC bench on a layout variant with
+M1 and M2 swapped (K = 1/1.5, tests/cases/si_inv_f1_swapped) must FAIL the check.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, PY, ROOT, Z3, run_tool
+
+sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+import si_char  # noqa: E402
+
+EXT = Path(BUILD) / "extract"
+CASE = Path(ROOT) / "tests" / "cases" / "si_inv_f1_swapped"
+
+
+def need(p):
+    if not Path(p).exists():
+        pytest.fail(f"{p} missing: run `make` first (make test builds it)")
+
+
+def test_thesis_recomputation_k15():
+    th = si_char.sch.thesis_noise_margins(1.5)
+    assert th["NMH"] == pytest.approx(1 / 3) and th["NML"] == pytest.approx(0.5)
+
+
+def test_noise_margin_positive_at_ss_extracted(tmp_path):
+    for c in ("si_inv_f1", "si_bias"):
+        need(EXT / c / f"{c}.spice")
+    lib = si_char.load_lib(EXT, ["si_inv_f1", "si_bias"])
+    assert "extracted by Magic" in Path(lib["si_inv_f1"].path).read_text()
+    r = si_char.nm_measure(lib, "ss", "si_inv_f1", tmp_path)
+    assert r["NMH"] is not None and r["NML"] is not None, r
+    assert r["NMH"] > 0, r
+    assert r["NML"] > 0, r
+    assert si_char.nm_ok(r)
+
+
+def _body(path):
+    return [l for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
+
+
+def test_swapped_case_is_si_inv_f1_with_m1_m2_exchanged():
+    """Keep the negative case honest: only MN0/MN1 sizes differ from the real cell."""
+    ref = _body(Path(ROOT) / "cells/si_inv_f1/si_inv_f1.cell")
+    sw = _body(CASE / "si_inv_f1_swapped.cell")
+    size = lambda l: re.findall(r"\b(w|nf)=(\S+)", l)
+    rd = {l.split()[1]: l for l in ref if l.startswith(("nmos", "pmos"))}
+    sd = {l.split()[1]: l for l in sw if l.startswith(("nmos", "pmos"))}
+    assert set(rd) == set(sd)
+    assert size(sd["MN0"]) == size(rd["MN1"]) and size(sd["MN1"]) == size(rd["MN0"])
+    for k in set(rd) - {"MN0", "MN1"}:
+        assert sd[k] == rd[k]
+    assert [l for l in sw if not l.startswith(("nmos", "pmos", "cell"))] == \
+           [l for l in ref if not l.startswith(("nmos", "pmos", "cell"))]
+
+
+def test_swapped_variant_fails_noise_margin(tmp_path):
+    need(EXT / "si_bias" / "si_bias.spice")
+    gen = run_tool(str(CASE / "si_inv_f1_swapped.cell"), tmp_path / "gds")
+    assert gen.returncode == 0, gen.stderr
+    ext = tmp_path / "ext"
+    p = subprocess.run([PY, os.path.join(ROOT, "verify/extract.py"), "--gds",
+                        str(tmp_path / "gds" / "si_inv_f1_swapped.gds"), "--top", "si_inv_f1_swapped",
+                        "--cdl", str(CASE / "si_inv_f1_swapped.cdl"), "--out", str(ext)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stdout + p.stderr
+    lib = si_char.load_lib(EXT, ["si_bias"], {"si_inv_f1_swapped": ext / "si_inv_f1_swapped.spice"})
+    r = si_char.nm_measure(lib, "ss", "si_inv_f1_swapped", tmp_path / "sim", step=si_char.I0 / 40)
+    assert math.isfinite(r["IOH"]) and math.isfinite(r["IOL"])
+    assert not si_char.nm_ok(r), f"swapped K=1/1.5 variant passed the noise-margin check: {r}"
