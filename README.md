@@ -62,3 +62,25 @@ showing that one site less is unsatisfiable. The `.smt2` files stay in
 `build/cells/NAME/`. Every signal pin offers two on-grid Metal2 access points
 (a strap on a Metal2 track, or a bar across two of them).
 Bad input gives one line `budrift: error: FILE: problem`, exit 1, and no GDS/LEF.
+
+Routing resources inside a cell: Metal1 bars on three horizontal tracks (the
+gap track between the rows at 2.52 um, a low track under the N row and a high
+track over the P row, the last two only where the fingers leave room), gate
+contacts on the gap or the outer track, poly bridges between gates of one net,
+and Metal3 bias lines (with a Metal2 stub) for SI slices. Multi-finger devices
+are one stack with shared inner columns; an N-only and a P-only stack may sit
+above one another. The width is minimised and proven; the wiring is minimised
+within a fixed z3 resource limit (deterministic), and `reports/cells.md` says
+where that limit was reached.
+
+## What `make` checks and measures
+
+| output | what |
+|---|---|
+| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2x3 abutted, row-mirrored array with two neighbours; pin access (`verify/pin_access.py`) |
+| `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
+| `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
+| `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
+
+The kit's own checks are the judges: a result is never filtered, a rule never
+waived. `make kpex-check` cross-checks one extraction against klayout-pex.
