@@ -156,28 +156,33 @@ def build(args):
             placements.append((row, col, n, t))
             x += info[n]["w"]
 
-    # pins abutting cells share along a row (the SI bias line on Metal3 runs
-    # edge to edge): one net per unbroken run of cells that have the pin
-    shared = {p.strip() for p in args.row_shared.split(",") if p.strip()}
+    # Metal3 lines running edge to edge (the SI bias lines) join abutting cells
+    # along a row: a pin labelled on Metal3 (30/25) shares one net with the
+    # pins of the cells beside it whose lines lie at the same height, whatever
+    # their names (a track is one net library-wide)
+    line_y = {}  # (row, col, pin) -> y of its Metal3 line in array coordinates
+    for row, col, n, t in placements:
+        for s, linfo, tt, pin_shape in info[n]["texts"]:
+            if linfo.layer == 30 and s in info[n]["pins"]:
+                line_y[(row, col, s)] = (t * tt).disp.y
     run_of = {}
-    for pin in shared:
-        for row in (0, 1):
-            run = 0
-            for r_, col, n, t in placements:
-                if r_ != row:
-                    continue
-                if pin in info[n]["pins"]:
-                    run_of[(row, col, pin)] = run
-                else:
-                    run += 1
+    for row in (0, 1):
+        cols = sorted(col for r_, col, n, t in placements if r_ == row)
+        for (r_, col, pin), y in sorted(line_y.items()):
+            if r_ != row:
+                continue
+            start = col  # walk left while the neighbour has a line at the same height
+            while any(k[0] == row and k[1] == start - 1 and v == y for k, v in line_y.items()):
+                start -= 1
+            run_of[(row, col, pin)] = f"M3_r{row}_c{start}_y{y}"
+        del cols
 
     def net_of(row, col, pin):
         if pin in power or pin in ground:
             return pin
         if (row, col, pin) in run_of:
-            return f"{pin}_r{row}_{run_of[(row, col, pin)]}"
+            return run_of[(row, col, pin)]
         return f"r{row}c{col}_{pin}"
-
     if args.labels != "none":
         for row, col, n, t in placements:
             for s, linfo, tt, pin_shape in info[n]["texts"]:
@@ -248,7 +253,6 @@ def main(argv=None):
     ap.add_argument("--labels", choices=("all", "rails", "none"), default="all")
     ap.add_argument("--power", default="VDD", help="power pin name(s), comma separated")
     ap.add_argument("--ground", default="VSS", help="ground pin name(s), comma separated")
-    ap.add_argument("--row-shared", default="VBP", help="pin(s) joined by abutment along a row, comma separated")
     ap.add_argument("--height", type=float, default=None,
                     help="expected cell height in um (e.g. 5.04); checked if given")
     args = ap.parse_args(argv)

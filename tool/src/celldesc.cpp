@@ -59,6 +59,14 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
       if (!names.count(tok[1]) || c.isRail(tok[1]) || c.isBias(tok[1]))
         throw Error(where + "bias net '" + tok[1] + "' must be a declared pin, not a rail, named once");
       c.biases.push_back(tok[1]);
+      int track = (int)c.biasTracks.size();
+      if (tok.size() > 2) {
+        try { track = std::stoi(tok[2]); } catch (...) { track = -1; }
+        if (track < 0 || track > 3) throw Error(where + "bias track must be 0..3");
+      }
+      for (int t : c.biasTracks)
+        if (t == track) throw Error(where + "bias track " + std::to_string(track) + " used twice");
+      c.biasTracks.push_back(track);
     } else if (k == "kit") {
       need(2); c.kit = tok[1];
     } else if (k == "class") {

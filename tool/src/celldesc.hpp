@@ -5,8 +5,10 @@
 //   nets mid                       internal nets (every net must be declared)
 //   sites N                        fix the width to N sites (fill, decap, tap)
 //   taps yes|no                    substrate/well ties under the rails (default yes)
-//   bias NET                       NET is an SI bias line: Metal3, edge to edge,
-//                                  one track each, in the order given
+//   bias NET [TRACK]               NET is an SI bias line: Metal3, edge to edge, on
+//                                  bias track TRACK (default: its order). Abutting
+//                                  slices join the lines on the same track, so a
+//                                  track means one net library-wide (0 VBP, 1 VBPC, 2 IREF)
 //   kit NAME                       the kit's nearest cell, for the published comparison
 //   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
 #pragma once
@@ -26,6 +28,7 @@ struct Mos {
 struct CellDesc {
   std::string path, name, cls = "core", kit;
   std::vector<std::string> biases;
+  std::vector<int> biasTracks;
   bool isBias(const std::string& n) const {
     for (auto& b : biases) if (b == n) return true;
     return false;

@@ -738,7 +738,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       L.add(kMetal1, {xs(LO[n]), T.yMid - T.barHalf, xs(HI[n]), T.yMid + T.barHalf}, netName[n]);
   for (size_t i = 0; i < c.biases.size(); ++i) {
     const std::string& bias = c.biases[i];
-    int y = T.biasY + (int)i * r.m3_pitch;  // one Metal3 track a bias line
+    int y = T.biasY + c.biasTracks[i] * r.m3_pitch;  // one Metal3 track a bias line
     int xv = (int)m.i(kb[i]) * T.site;
     int stubHalf = std::max(r.m2_w, r.v1_w + 2 * r.v2_encl) / 2;
     int viaExt = std::max(r.v1_w, r.v2_w) / 2 + r.v2_endcap;

@@ -43,7 +43,7 @@ struct PlaceStats {
 struct PlaceOptions {
   std::string z3;       // path of the z3 binary
   std::string smtDir;   // where the .smt2 files are kept
-  int timeout = 60;
+  int timeout = 600;  // a safety net only: the wiring search is bounded by rlimit
   bool prove = true;    // also show that one site less is unsatisfiable
   long rlimit = 20000000;  // z3 resource limit of the wiring optimisation
 };
