@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Budrift use case 1 (issue 6): assemble the quiet ring DCO as ONE layout.
+
+    .venv/bin/python usecases/dco/assemble.py --cells build/dco/cells --out build/dco/layout [--stages 11]
+                                              [--cut S3]
+
+Reads the tool's GDS of si_dco_bank_lo, si_dco_bank_hi and si_inv_f1
+(DIR/NAME/NAME.gds) and writes, with klayout.db:
+
+  OUT/si_dco_bank.gds/.cdl  the 4-bit bank: si_dco_bank_lo | si_dco_bank_hi abutted
+  OUT/si_dco_ring.gds/.cdl  bank | stage 0 | ... | stage N-1, all abutted in one row
+                            (rails and the Metal3 VBP line joined by abutment)
+
+Wiring drawn by this script (the only shapes not made by the tool):
+  * stage k OUT -> stage k+1 IN: a Metal2 jumper on the gap track (y = 6*0.42)
+    between the rightmost Metal2 access point of OUT and the leftmost of the
+    next IN (Via1 on each Metal1 pin bar, x on the Metal2 tracks k*0.48);
+  * the ring's closing wire, last OUT -> first IN: Via1 + Metal2 down to the
+    Metal3 track y = 3*0.42, Via2, Metal3 back along the row, Via2, Metal2, Via1.
+Top-level texts (with pin shapes under them) name IREF B0..B3 VBP VDD VSS and
+the ring node N0 (= stage 0 IN, the measured node).
+
+--cut S3 (negative test): a real layout edit of the copy of si_dco_bank_hi in
+this layout: the Metal1 bar on the gap track that joins the straps of the
+x8 branch net S3 (mirror MN3 sources to switch MS3 drains) is removed between
+the straps, so every strap is left on its own.  The net is found from the
+geometry: the unlabelled Metal1 polygon of si_dco_bank_hi with the most
+straps (S3 has 8 fingers; S2 has 4).  Written as OUT/si_dco_ring.gds as well
+(use another --out).
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+DBU = 0.001
+M1, M1P, M1T = (8, 0), (8, 2), (8, 25)
+M2, V1, V2, M3, M3P, M3T = (10, 0), (19, 0), (29, 0), (30, 0), (30, 2), (30, 25)
+BND = (189, 0)
+VIA = 190            # nm, Via1/Via2 side (kit V1_a / Vn_a)
+ENC = 50             # nm, metal endcap around a via (kit V1_c1 / Vn_c1), used on all sides
+PAD = VIA // 2 + ENC
+WM = 200             # nm, Metal2/3 wire width (kit Mn_a)
+M2PITCH, M1PITCH = 480, 420
+GAP_Y = 6 * M1PITCH  # the gap track of the template
+LOOP_Y = 3 * M1PITCH  # the Metal3 track of the closing wire
+STAGE = "si_inv_f1"
+
+
+def load(ly, path):
+    """Read a cell GDS into ly, return its top cell (names are unique per cell)."""
+    tmp = kdb.Layout()
+    tmp.read(str(path))
+    top = tmp.top_cell()
+    c = ly.create_cell(top.name)
+    c.copy_tree(top)
+    return c
+
+
+def width(ly, cell):
+    r = kdb.Region(cell.begin_shapes_rec(ly.layer(*BND)))
+    return r.bbox().width()
+
+
+def texts(ly, cell):
+    out = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype != 25:
+            continue
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                out.append((s.text.string, (info.layer, 25), s.text.x, s.text.y))
+    return out
+
+
+def pin_bar(ly, cell, name):
+    """The Metal1 pin bar of `name` on the gap track: a pin-layer (8/2) shape
+    crossing y = GAP_Y whose merged Metal1 polygon holds the text `name`, or,
+    failing that, holds no text at all (a pin whose text sits on another
+    Metal1 piece of the same net, joined through poly)."""
+    reg = kdb.Region(cell.shapes(ly.layer(*M1))).merged()
+    labs = [(n, kdb.Point(x, y)) for (n, l, x, y) in texts(ly, cell) if l == M1T]
+    own, free = [], []
+    for s in cell.shapes(ly.layer(*M1P)).each():
+        b = s.box if s.is_box() else s.polygon.bbox()
+        if not (b.bottom < GAP_Y < b.top and b.height() <= 300):
+            continue
+        poly = [p for p in reg.each() if p.bbox().contains(b.center()) and p.inside(b.center())]
+        names = {n for (n, q) in labs for p in poly if p.inside(q)}
+        if name in names:
+            own.append(b)
+        elif not names:
+            free.append(b)
+    boxes = own or free
+    if not boxes:
+        raise SystemExit(f"assemble: {cell.name}: pin {name} has no Metal1 bar on the gap track")
+    return max(boxes, key=lambda b: b.width())
+
+
+def access(bar, side):
+    """On-grid Metal2 access x on a gap-track bar: rightmost or leftmost track
+    with the Via1 endcap inside the bar."""
+    xs = [k * M2PITCH for k in range(bar.left // M2PITCH, bar.right // M2PITCH + 2)
+          if k * M2PITCH - PAD >= bar.left and k * M2PITCH + PAD <= bar.right]
+    if not xs:
+        raise SystemExit(f"assemble: no Metal2 access point on bar {bar}")
+    return max(xs) if side == "right" else min(xs)
+
+
+def via(top, ly, lay_via, lays_metal, x, y):
+    top.shapes(ly.layer(*lay_via)).insert(kdb.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+    for m in lays_metal:
+        top.shapes(ly.layer(*m)).insert(kdb.Box(x - PAD, y - PAD, x + PAD, y + PAD))
+
+
+def wire(top, ly, lay, x1, y1, x2, y2):
+    h = WM // 2
+    top.shapes(ly.layer(*lay)).insert(kdb.Box(min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h))
+
+
+def label(top, ly, name, layer, x, y, child=None, trans=None, childname=None):
+    """Top-level text + the child's pin shapes under it (Magic ports need both)."""
+    pin = (layer[0], 2)
+    top.shapes(ly.layer(*(layer[0], 25))).insert(kdb.Text(name, kdb.Trans(x, y)))
+    if child is not None:
+        for s in child.shapes(ly.layer(*pin)).each():
+            b = s.box if s.is_box() else s.polygon.bbox()
+            bt = b.transformed(trans)
+            if bt.contains(kdb.Point(x, y)):
+                top.shapes(ly.layer(*pin)).insert(bt)
+
+
+def cut_strap(ly, cell):
+    """Remove the gap-track Metal1 bar of the most-strapped unlabelled net."""
+    li = ly.layer(*M1)
+    reg = kdb.Region(cell.shapes(li)).merged()
+    lab = [kdb.Point(x, y) for (_, l, x, y) in texts(ly, cell) if l == M1T]
+    best, nbest = None, 0
+    for p in reg.each():
+        if any(p.inside(q) for q in lab):
+            continue
+        pr = kdb.Region(p)
+        bar = pr & kdb.Region(kdb.Box(p.bbox().left, GAP_Y - 130, p.bbox().right, GAP_Y + 130))
+        straps = (pr - bar).merged()
+        if straps.count() > nbest:
+            best, nbest = p, straps.count()
+    if best is None or nbest < 2:
+        raise SystemExit("assemble: no strapped unlabelled Metal1 net to cut")
+    pr = kdb.Region(best)
+    bb = best.bbox()
+    band = kdb.Region(kdb.Box(bb.left, GAP_Y - 130, bb.right, GAP_Y + 130)) & pr
+    straps = (pr - band).merged()
+    keep = kdb.Region()
+    for s in straps.each():
+        sb = s.bbox()
+        keep.insert(kdb.Box(sb.left, GAP_Y - 200, sb.right, GAP_Y + 200))
+    cut = band - keep
+    new = kdb.Region(cell.shapes(li)) - cut
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(new.merged())
+    return nbest, cut.area() * DBU * DBU
+
+
+def cdl_body(cdl_dir, names):
+    out = []
+    for n in names:
+        out.append(Path(cdl_dir, n, f"{n}.cdl").read_text())
+    return "\n".join(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--cdl-dir", default=str(Path(__file__).resolve().parents[2] / "cells"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--stages", type=int, default=11)
+    ap.add_argument("--cut", default="", help="S3: cut the strap of the x8 branch (negative test)")
+    a = ap.parse_args()
+    if a.stages < 3 or a.stages % 2 == 0:
+        raise SystemExit("assemble: --stages must be odd and >= 3")
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    cdir = Path(a.cells)
+
+    # ---------------------------------------------------------------- bank
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    lo = load(ly, cdir / "si_dco_bank_lo/si_dco_bank_lo.gds")
+    hi = load(ly, cdir / "si_dco_bank_hi/si_dco_bank_hi.gds")
+    bank = ly.create_cell("si_dco_bank")
+    wlo, whi = width(ly, lo), width(ly, hi)
+    bank.insert(kdb.CellInstArray(lo.cell_index(), kdb.Trans(0, 0)))
+    bank.insert(kdb.CellInstArray(hi.cell_index(), kdb.Trans(wlo, 0)))
+    bank.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wlo + whi, lo.bbox().height() and 5040))
+    for child, dx in ((lo, 0), (hi, wlo)):
+        for (n, l, x, y) in texts(ly, child):
+            if n in ("VDD", "VSS", "VBP", "IREF") and child is hi:
+                continue
+            label(bank, ly, n, l, x + dx, y, child, kdb.Trans(dx, 0))
+    cut_info = None
+    if a.cut:
+        if a.cut != "S3":
+            raise SystemExit("assemble: only --cut S3 is implemented")
+        cut_info = cut_strap(ly, hi)
+    if not a.cut:
+        ly.write(str(out / "si_dco_bank.gds"))
+        (out / "si_dco_bank.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank"]))
+
+    # ---------------------------------------------------------------- ring
+    st = load(ly, cdir / f"{STAGE}/{STAGE}.gds")
+    ring = ly.create_cell("si_dco_ring")
+    wb, ws = wlo + whi, width(ly, st)
+    ring.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(0, 0)))
+    xs = [wb + k * ws for k in range(a.stages)]
+    for x in xs:
+        ring.insert(kdb.CellInstArray(st.cell_index(), kdb.Trans(x, 0)))
+    ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wb + a.stages * ws, 5040))
+    bout = pin_bar(ly, st, "OUT")
+    bin_ = pin_bar(ly, st, "IN")
+    xo, xi = access(bout, "right"), access(bin_, "left")
+    if xo >= ws + xi:
+        raise SystemExit("assemble: OUT access point is right of the next IN's")
+    for k in range(a.stages - 1):
+        x1, x2 = xs[k] + xo, xs[k + 1] + xi
+        via(ring, ly, V1, [M2], x1, GAP_Y)
+        via(ring, ly, V1, [M2], x2, GAP_Y)
+        wire(ring, ly, M2, x1, GAP_Y, x2, GAP_Y)
+    # closing wire
+    x1, x2 = xs[-1] + xo, xs[0] + xi
+    via(ring, ly, V1, [M2], x1, GAP_Y)
+    via(ring, ly, V1, [M2], x2, GAP_Y)
+    wire(ring, ly, M2, x1, GAP_Y, x1, LOOP_Y)
+    wire(ring, ly, M2, x2, GAP_Y, x2, LOOP_Y)
+    via(ring, ly, V2, [M2, M3], x1, LOOP_Y)
+    via(ring, ly, V2, [M2, M3], x2, LOOP_Y)
+    wire(ring, ly, M3, x2, LOOP_Y, x1, LOOP_Y)
+    # top labels: bank pins, VBP, rails, ring node N0
+    for (n, l, x, y) in texts(ly, bank):
+        label(ring, ly, n, l, x, y, bank, kdb.Trans(0, 0))
+    for (n, l, x, y) in texts(ly, st):
+        if n == "IN":
+            label(ring, ly, "N0", l, xs[0] + x, y, st, kdb.Trans(xs[0], 0))
+    ly.write(str(out / "si_dco_ring.gds"))
+    pins = "IREF B0 B1 B2 B3 VBP N0 VDD VSS"
+    L = ["************************************************************************",
+         f"* Budrift use case 1: si_dco_ring ({a.stages}-stage SI ring + 4-bit bias bank)",
+         "* written by usecases/dco/assemble.py; stage k: IN=Nk OUT=N(k+1), N0 closes",
+         "************************************************************************",
+         f".SUBCKT si_dco_ring {pins}",
+         f"*.PININFO IREF:I B0:I B1:I B2:I B3:I VBP:B N0:B VDD:B VSS:B",
+         "XBANK IREF B0 B1 B2 B3 VBP VDD VSS si_dco_bank"]
+    for k in range(a.stages):
+        L.append(f"XS{k} N{k} N{(k + 1) % a.stages} VBP VDD VSS {STAGE}")
+    L.append(".ENDS")
+    (out / "si_dco_ring.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", STAGE])
+                                         + "\n" + "\n".join(L) + "\n")
+    print(f"assemble: si_dco_ring {a.stages} stages, {(wb + a.stages * ws) * DBU:.2f} x 5.04 um"
+          + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
+
+
+if __name__ == "__main__":
+    main()

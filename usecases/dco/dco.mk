@@ -1,0 +1,39 @@
+# Budrift use case 1 (issue 6): the quiet ring DCO.  Outputs under build/dco/.
+DCO      := $(BUILD)/dco
+DCO_TOOL  = $(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
+DCO_CELLS := si_dco_bank_lo si_dco_bank_hi si_inv_f1
+DCO_GDS  := $(foreach c,$(DCO_CELLS),$(DCO)/cells/$(c)/$(c).gds)
+
+.PHONY: dco
+dco: reports/dco.md
+all: reports/dco.md
+
+$(DCO)/cells/%.gds: cells/%.cell $(TOOL)
+	@$(DCO_TOOL)
+
+$(DCO)/layout/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl)
+	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout
+$(DCO)/layout_cut/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl)
+	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout_cut --cut S3
+
+# kit DRC (main+extra, no density) and LVS of the bank and the whole ring
+$(DCO)/chk/drc_%.log: $(DCO)/layout/si_dco_ring.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/drc.py --gds $(DCO)/layout/si_dco_$*.gds --top si_dco_$* --out $(DCO)/chk/drc_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+$(DCO)/chk/lvs_%.log: $(DCO)/layout/si_dco_ring.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/lvs.py --gds $(DCO)/layout/si_dco_$*.gds --cdl $(DCO)/layout/si_dco_$*.cdl --top si_dco_$* --out $(DCO)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+
+$(DCO)/ext/si_dco_ring.spice: $(DCO)/layout/si_dco_ring.gds
+	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout/si_dco_ring.cdl --out $(dir $@) >/dev/null
+$(DCO)/ext_cut/si_dco_ring.spice: $(DCO)/layout_cut/si_dco_ring.gds
+	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout_cut/si_dco_ring.cdl --out $(dir $@) >/dev/null
+
+$(DCO)/results.json: usecases/dco/run.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
+	@$(PY) usecases/dco/run.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
+	  --out $(DCO)/sim --json $@ --jobs $(NPROC) > $(DCO)/run.log 2>&1 || { tail -n 20 $(DCO)/run.log; exit 1; }
+	@tail -n 2 $(DCO)/run.log
+
+DCO_CHK := $(foreach k,drc lvs,$(foreach c,bank ring,$(DCO)/chk/$(k)_$(c).log))
+reports/dco.md: usecases/dco/report.py $(DCO)/results.json $(DCO_CHK)
+	@$(PY) usecases/dco/report.py --json $(DCO)/results.json --chk $(DCO)/chk --out $@

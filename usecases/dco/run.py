@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Budrift use case 1 (issue 6): ngspice driver for the EXTRACTED ring DCO.
+
+    .venv/bin/python usecases/dco/run.py --ext build/dco/ext/si_dco_ring.spice
+        --ext-cut build/dco/ext_cut/si_dco_ring.spice --out build/dco/sim --json build/dco/results.json [--jobs N]
+
+Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
+`.temp`, `.option num_threads=1`; decks run in parallel, one ngspice each):
+  code  the Magic-extracted si_dco_ring (11 si_inv_f1 stages + bank) for every
+        code 0..15 at tt (mos_tt 1.20 V 25 C), ss (mos_ss 1.08 V 125 C) and
+        ss27 (mos_ss 1.08 V 27 C).  The bank's unit current Iu = 3 uA is an
+        ideal source from VDD into IREF (it is counted in the supply current);
+        code bits are ideal 0 / VDD sources.  Stage bias = (2 + code) * Iu.
+        Start-up kick: a one-shot 20 uA, 0.2 ns current pulse into N0 at 0.1 ns
+        (the DC operating point is a metastable balanced state).
+        Frequency: mean period between rising mid-swing crossings of v(N0)
+        after 1.2 periods (the last 2 periods measured; if fewer were seen the
+        deck is rerun twice as long).  Average supply current: the integral of
+        -i(VDD) over those whole periods / their duration.
+  cut   the same at tt on the ring re-extracted after the x8 strap cut
+        (negative test).
+  cmos  two pre-runs of an 11-stage sg13g2_inv_1 ring (kit netlist) with a
+        load CL per node, then the spike bench: the extracted DCO at code 5
+        (21 uA, the stage's design bias) and the inv_1 ring with CL tuned
+        (linear in CL between the pre-runs) to the DCO's frequency, on separate
+        supplies in ONE transient (maxstep 5 ps).  Reported: peak-to-peak and
+        peak-above-average of each supply current.  Compared only.
+"""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.08, 125), "ss27": ("mos_ss", 1.08, 27)}
+IU = 3e-6
+KICK = "PULSE(0 20u 0.1n 20p 20p 0.2n 1)"
+NSTAGE = 11
+SPIKE_CODE = 5
+# a rough period for code 0 per corner (only sets the first simulated time;
+# a deck that shows too few periods is rerun longer)
+P0 = {"tt": 27e-9, "ss": 30e-9, "ss27": 34e-9}
+NPER, SETTLE = 2, 1.2       # periods measured, periods skipped after the kick
+
+
+def deck(d, corner, title, body, tstop, maxstep, save):
+    lib, vdd, temp = CORNERS[corner]
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    L = [f"* Budrift usecases/dco: {title} ({corner}: {lib} {vdd} V {temp} C)",
+         f".lib cornerMOSlv.lib {lib}", f".temp {temp}", ".option num_threads=1"]
+    L += [ln.replace("$VDD", f"{vdd}") for ln in body]
+    L += [f".tran 1p {tstop:.4e} 0 {maxstep:.3e}", ".control", "run",
+          "wrdata data.txt " + " ".join(save), ".endc", ".end"]
+    (d / "deck.sp").write_text("\n".join(L) + "\n")
+    return d
+
+
+def dco_lines(ext, code, sup="vdd", pfx=""):
+    bits = [(code >> k) & 1 for k in range(4)]
+    L = [f".include {ext}", f"V{pfx}DD {sup} 0 $VDD", f"I{pfx}REF {sup} {pfx}iref {IU:.3e}"]
+    L += [f"V{pfx}B{k} {pfx}b{k} 0 {'$VDD' if b else 0}" for k, b in enumerate(bits)]
+    L.append(f"X{pfx}DCO {pfx}iref {pfx}b0 {pfx}b1 {pfx}b2 {pfx}b3 {pfx}vbp {pfx}n0 {sup} 0 si_dco_ring")
+    L.append(f"I{pfx}K 0 {pfx}n0 {KICK}")
+    return L
+
+
+def cmos_lines(cl, sup="vddc"):
+    L = [f".include {STDCELL}", f"VDDC {sup} 0 $VDD"]
+    L += [f"XC{i} c{(i + 1) % NSTAGE} c{i} {sup} 0 sg13g2_inv_1" for i in range(NSTAGE)]
+    L += [f"CL{i} c{i} 0 {cl:.5e}" for i in range(NSTAGE)]
+    L.append("IKC 0 c0 PULSE(0 200u 0.1n 20p 20p 0.1n 1)")
+    return L
+
+
+def run_ngspice(d):
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    t = time.time()
+    (d / "data.txt").unlink(missing_ok=True)
+    with open(d / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
+    if not (d / "data.txt").exists():
+        raise RuntimeError(f"ngspice produced no data in {d} (see ngspice.log)")
+    rows = []
+    for ln in (d / "data.txt").read_text().split("\n"):
+        if ln.strip():
+            v = [float(x) for x in ln.split()]
+            rows.append([v[0]] + v[1::2])
+    return rows, time.time() - t
+
+
+def osc(t, v, isup, t0):
+    """Rising mid crossings of v after t0 -> period, supply current stats."""
+    idx = [k for k in range(len(t)) if t[k] >= t0]
+    vv = [v[k] for k in idx]
+    if not vv or max(vv) - min(vv) < 0.02:
+        return None
+    mid = (max(vv) + min(vv)) / 2
+    cr = [t[a] + (mid - v[a]) * (t[b] - t[a]) / (v[b] - v[a])
+          for a, b in zip(idx, idx[1:]) if v[a] < mid <= v[b]]
+    if len(cr) < NPER + 1:
+        return None
+    cr = cr[-(NPER + 1):]
+    per = (cr[-1] - cr[0]) / NPER
+    win = [k for k in idx if cr[0] <= t[k] <= cr[-1]]
+    i = [-isup[k] for k in win]
+    area = sum((t[win[k + 1]] - t[win[k]]) * (i[k] + i[k + 1]) / 2 for k in range(len(win) - 1))
+    iavg = area / (cr[-1] - cr[0])
+    return dict(f=1 / per, per=per, nper=NPER, iavg=iavg, ipp=max(i) - min(i), ipk=max(i) - iavg,
+                vmin=min(v[k] for k in win), vmax=max(v[k] for k in win))
+
+
+def code_job(out, ext, corner, code, tag):
+    """One code at one corner; rerun longer until NPER periods are seen."""
+    pest = P0[corner] / (1 + 0.25 * code)
+    tstop = (SETTLE + NPER + 0.6) * pest
+    tsim = 0.0
+    for attempt in range(4):
+        d = deck(out / f"{tag}_{corner}_c{code:02d}", corner, f"extracted DCO code {code}",
+                 dco_lines(ext, code), tstop, tstop / 600, ["i(VDD)", "v(n0)", "v(vbp)"])
+        rows, dt = run_ngspice(d)
+        tsim += dt
+        t = [r[0] for r in rows]
+        r = osc(t, [x[2] for x in rows], [x[1] for x in rows], SETTLE * pest if attempt == 0 else 0.35 * tstop)
+        if r:
+            r.update(vbp=rows[-1][3], tstop=tstop, sim_s=tsim, attempts=attempt + 1)
+            return r
+        tstop *= 2
+    return dict(f=None, sim_s=tsim, tstop=tstop, attempts=4)
+
+
+def cmos_job(out, cl, tag, fguess):
+    tstop = 6 / fguess
+    d = deck(out / f"cmos_{tag}", "tt", f"inv_1 ring CL={cl:.3e}", cmos_lines(cl), tstop, tstop / 3000,
+             ["i(VDDC)", "v(c0)"])
+    rows, dt = run_ngspice(d)
+    t = [r[0] for r in rows]
+    r = osc(t, [x[2] for x in rows], [x[1] for x in rows], 0.3 * tstop)
+    if r:
+        r.update(cl=cl, sim_s=dt)
+    return r
+
+
+def spike_job(out, ext, cl, f):
+    tstop = (SETTLE + NPER + 0.6) / f
+    body = dco_lines(ext, SPIKE_CODE) + cmos_lines(cl)
+    d = deck(out / "spike_tt", "tt", "spike: DCO beside inv_1 ring", body, tstop, 5e-12,
+             ["i(VDD)", "v(n0)", "i(VDDC)", "v(c0)"])
+    rows, dt = run_ngspice(d)
+    t = [r[0] for r in rows]
+    t0 = SETTLE / f
+    si = osc(t, [x[2] for x in rows], [x[1] for x in rows], t0)
+    cm = osc(t, [x[4] for x in rows], [x[3] for x in rows], t0)
+    return dict(si=si, cmos=cm, cl=cl, sim_s=dt, code=SPIKE_CODE, maxstep=5e-12)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--ext", required=True)
+    ap.add_argument("--ext-cut", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--json", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args()
+    t_start = time.time()
+    out = Path(a.out).resolve()
+    ext, extc = str(Path(a.ext).resolve()), str(Path(a.ext_cut).resolve())
+    res = {"codes": {c: {} for c in CORNERS}, "cut": {"tt": {}}, "iu": IU, "stages": NSTAGE,
+           "kick": KICK, "nper": NPER}
+    CL_A, CL_B = 60e-15, 140e-15
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {}
+        for code in range(16):               # slow (low) codes first
+            for corner in CORNERS:
+                futs[ex.submit(code_job, out, ext, corner, code, "ring")] = ("codes", corner, code)
+            futs[ex.submit(code_job, out, extc, "tt", code, "cut")] = ("cut", "tt", code)
+        for tag, cl in (("a", CL_A), ("b", CL_B)):
+            futs[ex.submit(cmos_job, out, cl, tag, 94e6 * 100e-15 / cl)] = ("cmos", tag, cl)
+        for fu in as_completed(futs):
+            kind, x, y = futs[fu]
+            r = fu.result()
+            if kind == "cmos":
+                res.setdefault("cmos_pre", {})[x] = r
+                print(f"[dco] cmos pre {x}: CL={y:.2e} f={r['f'] / 1e6:.1f} MHz" if r else f"[dco] cmos pre {x}: no osc")
+            else:
+                res[kind][x][y] = r
+                fs = f"{r['f'] / 1e6:8.2f} MHz" if r.get("f") else "  no oscillation"
+                print(f"[dco] {kind:5s} {x:4s} code {y:2d}: {fs}  ({r['sim_s']:.1f} s)", flush=True)
+    # spike bench: inv_1 ring CL tuned to the DCO's tt frequency at SPIKE_CODE
+    fsi = res["codes"]["tt"][SPIKE_CODE]["f"]
+    pa, pb = res["cmos_pre"]["a"], res["cmos_pre"]["b"]
+    # period is linear in CL: per = p0 + k*CL
+    k = (pb["per"] - pa["per"]) / (CL_B - CL_A)
+    cl = CL_A + (1 / fsi - pa["per"]) / k
+    res["spike"] = spike_job(out, ext, cl, fsi)
+    sp = res["spike"]
+    print(f"[dco] spike: DCO f={sp['si']['f'] / 1e6:.2f} MHz ipp={sp['si']['ipp'] * 1e6:.2f} uA; "
+          f"inv_1 CL={cl * 1e15:.1f} fF f={sp['cmos']['f'] / 1e6:.2f} MHz ipp={sp['cmos']['ipp'] * 1e6:.1f} uA "
+          f"({sp['sim_s']:.1f} s)")
+    res["wall_s"] = time.time() - t_start
+    res["jobs"] = a.jobs
+    Path(a.json).write_text(json.dumps(res, indent=1))
+    print(f"[dco] wrote {a.json} ({res['wall_s']:.1f} s wall, {a.jobs} jobs)")
+
+
+if __name__ == "__main__":
+    main()
