@@ -1,0 +1,732 @@
+#!/usr/bin/env python3
+"""Budrift CMOS row-cell characterization: SPICE netlist -> Liberty (NLDM).
+
+    characterize.py CELL.json [CELL.json ...] --corners tt,ss,ff
+                    --out-dir build/char_cmos [--jobs N] [--grid 7x7]
+                    [--netlist CELL=path.spice] [--load-scale 1.0]
+
+CELL.json describes one cell:
+    {"cell": "inv_x1",
+     "netlist": "build/extract/inv_x1/inv_x1.spice",   (optional; $VARS expanded,
+                                                          relative to the json)
+     "area": 2.4192,
+     "pins": {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"},
+     "functions": {"Y": "!A"}}
+Pin directions: input, output, power, ground (also nwell -> tied to power,
+pwell/substrate -> tied to ground).  The netlist's .subckt is bound by pin
+NAME, so any pin order works; every .subckt pin must be described.
+
+One Liberty file per corner, budrift_<corner>.lib in --out-dir/lib, written
+atomically.  Decks and ngspice logs go to --out-dir/work/<corner>/<cell>/.
+Conventions are the kit's (sg13g2_stdcell_*.lib header): delay thresholds 50 %,
+slew 20-80 % with slew_derate_from_library 1, the index values of the kit's
+sg13g2_inv_1 tables; time ns, capacitance pF, leakage pW, energy pJ.
+"""
+import argparse
+import concurrent.futures as cf
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import boolfn    # noqa: E402
+import liberty   # noqa: E402
+
+CORNERS = {
+    # name: (cornerMOSlv.lib section, VDD [V], temperature [C], process)
+    "tt": ("mos_tt", 1.20, 25.0, 1.0),
+    "ss": ("mos_ss", 1.08, 125.0, 1.0),
+    "ff": ("mos_ff", 1.32, -40.0, 1.0),
+}
+# kit conventions (header of sg13g2_stdcell_typ_1p20V_25C.lib)
+TH_DELAY = 0.5
+SLEW_LO, SLEW_HI = 0.2, 0.8
+SLEW_DERATE = 1.0
+SETTLE_TOL = 0.01           # output within 1 % of the rail at window end
+MAX_RETRIES = 3
+TANH_SPAN = 4                # tanh edge spans +-4 tau (tanh(4) = 0.9993)
+
+KIT_LIB_REL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_NGSPICE_REL = "ihp-sg13g2/libs.tech/ngspice"
+
+
+class CharError(Exception):
+    pass
+
+
+def pdk_root():
+    r = os.environ.get("PDK_ROOT")
+    if not r or not os.path.isdir(os.path.join(r, "ihp-sg13g2")):
+        raise CharError("PDK_ROOT is not set or holds no ihp-sg13g2")
+    return r
+
+
+# ---------------------------------------------------------------- indices
+def kit_indices():
+    """index_1 (input slew, ns) and index_2 (load, pF) of the kit's
+    sg13g2_inv_1 cell_rise table."""
+    with open(os.path.join(pdk_root(), KIT_LIB_REL)) as f:
+        text = f.read()
+    cell = liberty.parse(liberty.cell_block(text, "sg13g2_inv_1")).one("cell")
+    tabs = liberty.timing_tables(cell)
+    i1, i2, _ = tabs[("Y", "A", "cell_rise")]
+    return i1, i2
+
+
+def pick(values, n):
+    if n >= len(values):
+        return list(values)
+    if n == 1:
+        return [values[0]]
+    return [values[round(k * (len(values) - 1) / (n - 1))] for k in range(n)]
+
+
+# ---------------------------------------------------------------- netlists
+def read_subckts(path):
+    """{name_lower: (name, [pins], [body lines])} with '+' continuations joined."""
+    with open(path) as f:
+        raw = f.read().splitlines()
+    lines = []
+    for ln in raw:
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    subs, cur = {}, None
+    for ln in lines:
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            tok = s.split()
+            pins = [t for t in tok[2:] if "=" not in t]
+            cur = (tok[1], pins, [])
+            subs[tok[1].lower()] = cur
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and s and not s.startswith("*"):
+            cur[2].append(s)
+    return subs
+
+
+def subckt_text(path, name):
+    subs = read_subckts(path)
+    if name.lower() not in subs:
+        raise CharError(f"{path}: no .subckt {name}")
+    done, order = set(), []
+
+    def visit(n):
+        if n in done:
+            return
+        done.add(n)
+        _, _, body = subs[n]
+        for ln in body:
+            if ln[0] in "xX":
+                toks = [t for t in ln.split() if "=" not in t]
+                if len(toks) >= 2 and toks[-1].lower() in subs:
+                    visit(toks[-1].lower())
+        order.append(n)
+    visit(name.lower())
+    text = []
+    for n in order:
+        nm, pins, body = subs[n]
+        text.append(f".subckt {nm} {' '.join(pins)}")
+        text += body
+        text.append(".ends")
+    # devices (X/M lines): a netlist of capacitors only (fill, tap) cannot
+    # leak; its .op "leakage" would be ngspice's gmin on the floating nodes
+    n_dev = sum(1 for ln in subs[name.lower()][2] if ln[0] in "xXmM")
+    return "\n".join(text), subs[name.lower()][1], n_dev
+
+
+# ---------------------------------------------------------------- cells
+class Cell:
+    def __init__(self, desc_path, netlist_override=None):
+        with open(desc_path) as f:
+            d = json.load(f)
+        self.name = d["cell"]
+        self.area = float(d["area"])
+        self.pins = d["pins"]
+        # extra simple Liberty attributes (footprint, dont_use, is_filler_cell, ...)
+        self.lib_attrs = d.get("lib_attrs", {})
+        base = os.path.dirname(os.path.abspath(desc_path))
+        nl = netlist_override or d.get("netlist")
+        if not nl:
+            raise CharError(f"{desc_path}: no netlist given")
+        nl = os.path.expandvars(nl)
+        self.netlist = nl if os.path.isabs(nl) else os.path.join(base, nl)
+        ok = {"input", "output", "power", "ground", "nwell", "pwell", "substrate"}
+        for p, kind in self.pins.items():
+            if kind not in ok:
+                raise CharError(f"{self.name}: pin {p} has unknown direction {kind!r}")
+        self.inputs = [p for p, k in self.pins.items() if k == "input"]
+        self.outputs = [p for p, k in self.pins.items() if k == "output"]
+        pw = [p for p, k in self.pins.items() if k == "power"]
+        gn = [p for p, k in self.pins.items() if k == "ground"]
+        if len(pw) != 1 or len(gn) != 1:
+            raise CharError(f"{self.name}: need exactly one power and one ground pin")
+        self.power, self.ground = pw[0], gn[0]
+        self.functions = {}
+        for o in self.outputs:
+            if o not in d.get("functions", {}):
+                raise CharError(f"{self.name}: output {o} has no function")
+            ast, names = boolfn.parse(d["functions"][o])
+            bad = [n for n in names if n not in self.inputs]
+            if bad:
+                raise CharError(f"{self.name}: function of {o} uses non-input {bad}")
+            self.functions[o] = (d["functions"][o], ast, names)
+        self.subckt, sub_pins, self.n_devices = subckt_text(self.netlist, self.name)
+        # bind by name (case-insensitive like SPICE)
+        desc_l = {p.lower(): p for p in self.pins}
+        missing = [p for p in sub_pins if p.lower() not in desc_l]
+        extra = [p for p in self.pins if p.lower() not in {q.lower() for q in sub_pins}]
+        if missing or extra:
+            raise CharError(f"{self.name}: .subckt pins {sub_pins} vs description "
+                            f"{list(self.pins)} (unbound {missing}, absent {extra})")
+        self.sub_pins = [desc_l[p.lower()] for p in sub_pins]
+
+    @property
+    def kind(self):
+        if not self.outputs and not self.inputs:
+            return "physical"       # fill, decap, tap
+        if not self.inputs:
+            return "tie"
+        return "logic"
+
+    def arcs(self):
+        """[(in, out, side_env, sense)] -- one per sense per (in, out)."""
+        arcs = []
+        for o, (_, ast, names) in self.functions.items():
+            for p in names:
+                seen = {}
+                for env, sense in boolfn.sensitizations(ast, p, names):
+                    seen.setdefault(sense, env)
+                for sense, env in seen.items():
+                    # inputs outside the function: hold at 0
+                    full = {q: 0 for q in self.inputs if q != p}
+                    full.update(env)
+                    arcs.append((p, o, full, sense, len(seen) > 1))
+        return arcs
+
+
+def node(p):
+    return "n_" + p.lower()
+
+
+def instance_line(cell):
+    conn = []
+    for p in cell.sub_pins:
+        k = cell.pins[p]
+        if k in ("power", "nwell"):
+            conn.append(node(cell.power))
+        elif k in ("ground", "pwell", "substrate"):
+            conn.append(node(cell.ground))
+        else:
+            conn.append(node(p))
+    return f"xdut {' '.join(conn)} {cell.name}"
+
+
+def header(cell, corner, title):
+    sec, vdd, temp, _ = CORNERS[corner]
+    lib = os.path.join(pdk_root(), KIT_NGSPICE_REL, "models", "cornerMOSlv.lib")
+    return "\n".join([
+        f"* {title}",
+        f".lib {lib} {sec}",
+        f".temp {temp:g}",
+        ".option reltol=1e-4",
+        # one thread per ngspice: we run nproc decks in parallel, and ngspice's
+        # own OpenMP model loop spin-waits; oversubscribed it slows 100x
+        ".option num_threads=1",
+        cell.subckt,
+        f"vsup_vdd {node(cell.power)} 0 {vdd:g}",
+        f"vsup_vss {node(cell.ground)} 0 0",
+        instance_line(cell),
+    ])
+
+
+# ---------------------------------------------------------------- decks
+def input_span(slew, waveform):
+    """Duration [s] of one input edge whose 20-80 % time is slew [ns]."""
+    s = slew * SLEW_DERATE * 1e-9
+    if waveform == "ramp":
+        return s / (SLEW_HI - SLEW_LO)
+    return 2 * TANH_SPAN * s / (2 * math.atanh(SLEW_HI - SLEW_LO))
+
+
+def input_edge(ts, slew, vdd, rising, waveform):
+    """PWL points of one input edge starting at ts.  'ramp': linear 0-100 %.
+    'tanh': v = vdd/2 (1 + tanh((t - tc)/tau)), the S-shape of a real driver
+    with tails; tau set so that 20-80 % takes exactly `slew`; spans
+    +-TANH_SPAN tau (the 0.01 % residue at the ends is snapped to the rail)."""
+    span = input_span(slew, waveform)
+    if waveform == "ramp":
+        v = [(0.0, 0.0), (span, 1.0)]
+    else:
+        n = 20 * TANH_SPAN
+        v = []
+        for k in range(n + 1):
+            x = -TANH_SPAN + 2.0 * TANH_SPAN * k / n
+            f = 0.5 * (1 + math.tanh(x))
+            f = 0.0 if k == 0 else 1.0 if k == n else f
+            v.append((span * k / n, f))
+    return [f"{ts + t:.6g} {vdd * (f if rising else 1 - f):.6g}" for t, f in v]
+
+
+def tran_deck(cell, corner, arc, slew, load, load_scale, window, waveform):
+    pin, out, env, sense, _ = arc
+    _, vdd, _, _ = CORNERS[corner]
+    tr = input_span(slew, waveform)             # duration of one input edge [s]
+    t0 = 0.2e-9
+    T = window
+    t1 = t0 + T
+    tend = t1 + T
+    vh = TH_DELAY * vdd
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    out_r1 = sense == "positive"            # edge 1: input rises
+    L = [header(cell, corner, f"{cell.name} {pin}->{out} {sense} {corner} "
+                              f"slew={slew}ns ({waveform}) load={load}pF x{load_scale}")]
+    for q in cell.inputs:
+        if q == pin:
+            pts = ["0 0"] + input_edge(t0, slew, vdd, True, waveform) \
+                + input_edge(t1, slew, vdd, False, waveform)
+            L.append(f"vsig_{q.lower()} {node(q)} 0 PWL({' '.join(pts)})")
+        else:
+            L.append(f"vsig_{q.lower()} {node(q)} 0 {vdd * env.get(q, 0):g}")
+    loads = {o: (load if o == out else 0.0) for o in cell.outputs}
+    for o, c in loads.items():
+        if c > 0:
+            L.append(f"cload_{o.lower()} {node(o)} 0 {c * load_scale:.6g}p")
+    tmax = max(1e-12, min(input_span(slew, "ramp") / 40.0, 20e-12))
+    L.append(f".tran 1p {tend:.6g} 0 {tmax:.6g}")
+    vi, vo = f"v({node(pin)})", f"v({node(out)})"
+    d1o, d2o = ("rise", "fall") if out_r1 else ("fall", "rise")
+    for e, (ts, din, dout) in enumerate(((t0, "rise", d1o), (t1, "fall", d2o)), 1):
+        L.append(f".meas tran dly{e} trig {vi} val={vh:g} td={ts:.6g} {din}=1 "
+                 f"targ {vo} val={vh:g} td={ts:.6g} {dout}=1")
+        a, b = (lo, hi) if dout == "rise" else (hi, lo)
+        L.append(f".meas tran tr{e} trig {vo} val={a:g} td={ts:.6g} {dout}=1 "
+                 f"targ {vo} val={b:g} td={ts:.6g} {dout}=1")
+        L.append(f".meas tran qdd{e} integ i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}")
+        L.append(f".meas tran qss{e} integ i(vsup_vss) from={ts:.6g} to={ts + T:.6g}")
+        # input charge while the input moves between the slew thresholds
+        # (20 % .. 80 %: exactly tc -+ slew/2 for both waveforms); the pin
+        # capacitance is this charge over (80 % - 20 %) of VDD
+        tc, hs = ts + tr / 2, slew * SLEW_DERATE * 1e-9 / 2
+        L.append(f".meas tran qin{e} integ i(vsig_{pin.lower()}) from={tc - hs:.6g} to={tc + hs:.6g}")
+    for k, t in (("a", t0 * 0.9), ("b", t1 - T * 0.01), ("c", tend - T * 0.01)):
+        L.append(f".meas tran idd_{k} find i(vsup_vdd) at={t:.6g}")
+        L.append(f".meas tran iss_{k} find i(vsup_vss) at={t:.6g}")
+        L.append(f".meas tran vo_{k} find {vo} at={t:.6g}")
+    L.append(".end")
+    return "\n".join(L) + "\n", dict(t0=t0, t1=t1, T=T, vdd=vdd, out_r1=out_r1,
+                                     load=load * load_scale * 1e-12)
+
+
+def leak_deck(cell, corner, state):
+    _, vdd, _, _ = CORNERS[corner]
+    L = [header(cell, corner, f"{cell.name} leakage {state} {corner}")]
+    for q in cell.inputs:
+        L.append(f"vsig_{q.lower()} {node(q)} 0 {vdd * state[q]:g}")
+    srcs = ["vsup_vdd"] + [f"vsig_{q.lower()}" for q in cell.inputs]
+    expr = " + ".join(f"v({node(cell.power) if s == 'vsup_vdd' else node(s[5:])})*i({s})"
+                      for s in srcs)
+    L += [".control", "op", f"let pleak = -({expr})", "print pleak", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def run_ngspice(deck_path):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)],
+                       cwd=os.path.dirname(deck_path), env=env,
+                       capture_output=True, text=True, timeout=600)
+    log = p.stdout + p.stderr
+    with open(deck_path[:-3] + ".log", "w") as f:
+        f.write(log)
+    if p.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        tail = "\n".join(log.strip().splitlines()[-8:])
+        raise CharError(f"ngspice failed on {deck_path} (rc {p.returncode}):\n{tail}")
+    vals = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*" + _NUM, log, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*failed", log, re.M | re.I):
+        vals[m.group(1).lower()] = None
+    return vals, log
+
+
+# ---------------------------------------------------------------- jobs
+class Progress:
+    def __init__(self, total, quiet=False):
+        self.total, self.done, self.t0 = total, 0, time.time()
+        self.lock, self.quiet = threading.Lock(), quiet
+
+    def tick(self, what):
+        with self.lock:
+            self.done += 1
+            step = max(1, self.total // 50)      # about 50 lines per run
+            if not self.quiet and (self.done % step == 0 or self.done == self.total):
+                el = time.time() - self.t0
+                print(f"[{self.done:4d}/{self.total}] {el:6.1f}s {what}", flush=True)
+
+
+def measure_point(cell, corner, arc, slew, load, load_scale, wdir, tag, waveform):
+    tr_full = input_span(slew, waveform)
+    window = tr_full + max(2e-9, 2 * tr_full) + 30e-3 * load * 1e-6 + 1e-9   # 30 ns/pF
+    for attempt in range(MAX_RETRIES + 1):
+        deck, info = tran_deck(cell, corner, arc, slew, load, load_scale, window, waveform)
+        path = os.path.join(wdir, f"{tag}.sp")
+        with open(path, "w") as f:
+            f.write(deck)
+        v, _ = run_ngspice(path)
+        vdd = info["vdd"]
+        exp_b = vdd if info["out_r1"] else 0.0
+        exp_c = vdd - exp_b
+        need = ["dly1", "dly2", "tr1", "tr2", "qdd1", "qdd2", "qss1", "qss2",
+                "qin1", "qin2", "vo_b", "vo_c", "idd_a", "idd_b", "idd_c",
+                "iss_a", "iss_b", "iss_c"]
+        settled = (all(v.get(k) is not None for k in need)
+                   and abs(v["vo_b"] - exp_b) < SETTLE_TOL * vdd
+                   and abs(v["vo_c"] - exp_c) < SETTLE_TOL * vdd)
+        if settled:
+            break
+        window *= 2
+    else:
+        miss = [k for k in need if v.get(k) is None]
+        raise CharError(f"{path}: output did not settle / measurement failed "
+                        f"after {MAX_RETRIES} retries (missing {miss})")
+    T, C = info["T"], info["load"]
+    res = {}
+    # edge 1 is the input rising, edge 2 the input falling
+    for e, ia, ib in ((1, "a", "b"), (2, "b", "c")):
+        orise = info["out_r1"] if e == 1 else not info["out_r1"]
+        key = "rise" if orise else "fall"
+        qdd = -v[f"qdd{e}"]                    # charge delivered by VDD
+        qss = v[f"qss{e}"]                     # charge sunk by VSS
+        i_static = 0.5 * (-(v[f"idd_{ia}"] + v[f"idd_{ib}"]) / 2 + (v[f"iss_{ia}"] + v[f"iss_{ib}"]) / 2)
+        e_int = 0.5 * vdd * (qdd + qss) - 0.5 * C * vdd * vdd - vdd * i_static * T
+        res[f"cell_{key}"] = v[f"dly{e}"] * 1e9
+        res[f"{key}_transition"] = v[f"tr{e}"] * 1e9 / SLEW_DERATE
+        res[f"{key}_power"] = e_int * 1e12                    # pJ
+        res["cin_rise" if e == 1 else "cin_fall"] = \
+            abs(v[f"qin{e}"]) / ((SLEW_HI - SLEW_LO) * vdd) * 1e12                # pF
+    return res
+
+
+def leak_point(cell, corner, state, wdir, tag):
+    path = os.path.join(wdir, f"{tag}.sp")
+    with open(path, "w") as f:
+        f.write(leak_deck(cell, corner, state))
+    v, _ = run_ngspice(path)
+    if v.get("pleak") is None:
+        raise CharError(f"{path}: no leakage value")
+    return v["pleak"] * 1e12          # pW
+
+
+def characterize(cells, corners, out_dir, jobs, grid, load_scale=1.0, quiet=False,
+                 waveform="tanh"):
+    i1_all, i2_all = kit_indices()
+    slews, loads = pick(i1_all, grid[0]), pick(i2_all, grid[1])
+    init = os.path.join(pdk_root(), KIT_NGSPICE_REL, ".spiceinit")
+    tasks = []
+    for corner in corners:
+        for cell in cells:
+            wdir = os.path.join(out_dir, "work", corner, cell.name)
+            os.makedirs(wdir, exist_ok=True)
+            shutil.copy(init, os.path.join(wdir, ".spiceinit"))
+            if cell.kind == "logic" or cell.kind == "tie":
+
+                for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+                    st = dict(zip(cell.inputs, bits))
+                    tag = "leak_" + ("".join(map(str, bits)) or "0")
+                    tasks.append((("leak", corner, cell.name, tuple(bits)),
+                                  leak_point, (cell, corner, st, wdir, tag)))
+            elif cell.n_devices:
+                tasks.append((("leak", corner, cell.name, ()),
+                              leak_point, (cell, corner, {}, wdir, "leak_0")))
+            if cell.kind != "logic":
+                continue
+            for ai, arc in enumerate(cell.arcs()):
+                for si, s in enumerate(slews):
+                    for li, l in enumerate(loads):
+                        tag = f"arc{ai}_{arc[0]}_{arc[1]}_{arc[3][:3]}_s{si}_l{li}"
+                        tasks.append((("tran", corner, cell.name, ai, si, li),
+                                      measure_point,
+                                      (cell, corner, arc, s, l, load_scale, wdir, tag,
+                                       waveform)))
+    prog = Progress(len(tasks), quiet)
+    results = {}
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(fn, *args): key for key, fn, args in tasks}
+        try:
+            for fu in cf.as_completed(futs):
+                key = futs[fu]
+                results[key] = fu.result()
+                prog.tick(" ".join(map(str, key)))
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+    global WAVEFORM_NOTE
+    WAVEFORM_NOTE = f"{waveform} input edges"
+    texts = {}
+    for corner in corners:          # build and check every file before writing any
+        texts[corner] = write_liberty(cells, corner, slews, loads, results)
+        liberty.parse(texts[corner])
+    written = []
+    for corner in corners:
+        path = os.path.join(out_dir, "lib", f"budrift_{corner}.lib")
+        atomic_write(path, texts[corner])
+        written.append(path)
+    return written
+
+
+def atomic_write(path, text):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=os.path.dirname(os.path.abspath(path)),
+                               prefix="." + os.path.basename(path) + ".")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+            f.flush()
+            os.fsync(f.fileno())
+        os.chmod(tmp, 0o644)                # mkstemp makes 0600
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+# ---------------------------------------------------------------- Liberty
+def fl(x):
+    return f"{x:.6g}"
+
+
+WAVEFORM_NOTE = ""
+
+
+def write_liberty(cells, corner, slews, loads, R):
+    sec, vdd, temp, proc = CORNERS[corner]
+    ns, nl = len(slews), len(loads)
+    tmpl, ptmpl = f"delay_{ns}x{nl}", f"energy_{ns}x{nl}"
+    i1 = ", ".join(fl(s) for s in slews)
+    i2 = ", ".join(fl(c) for c in loads)
+    o = []
+    w = o.append
+    w(f"library (budrift_{corner}) {{")
+    w(f'  comment : "Budrift CMOS row cells, ngspice {sec} {vdd:g} V {temp:g} C, '
+      f'{WAVEFORM_NOTE}";')
+    w("  delay_model : table_lookup;")
+    w("  capacitive_load_unit (1,pf);")
+    w('  current_unit : "1uA";')
+    w('  leakage_power_unit : "1pW";')
+    w('  pulling_resistance_unit : "1kohm";')
+    w('  time_unit : "1ns";')
+    w('  voltage_unit : "1V";')
+    w("  default_cell_leakage_power : 0;")
+    w("  default_fanout_load : 1;")
+    w("  default_inout_pin_cap : 0.006;")
+    w("  default_input_pin_cap : 0.006;")
+    w("  default_output_pin_cap : 0;")
+    w("  default_leakage_power_density : 0;")
+    w(f"  default_max_capacitance : {fl(loads[-1])};")
+    w("  default_max_fanout : 8;")
+    w(f"  default_max_transition : {fl(slews[-1])};")
+    for d in ("rise", "fall"):
+        w(f"  input_threshold_pct_{d} : {TH_DELAY * 100:g};")
+        w(f"  output_threshold_pct_{d} : {TH_DELAY * 100:g};")
+        w(f"  slew_lower_threshold_pct_{d} : {SLEW_LO * 100:g};")
+        w(f"  slew_upper_threshold_pct_{d} : {SLEW_HI * 100:g};")
+    w(f"  slew_derate_from_library : {SLEW_DERATE:g};")
+    w(f"  nom_process : {proc:g};")
+    w(f"  nom_temperature : {temp:g};")
+    w(f"  nom_voltage : {vdd:g};")
+    w(f"  voltage_map (VDD, {vdd:g});")
+    w("  voltage_map (VSS, 0);")
+    w(f"  operating_conditions (budrift_{corner}) {{")
+    w(f"    process : {proc:g};")
+    w(f"    temperature : {temp:g};")
+    w(f"    voltage : {vdd:g};")
+    w("  }")
+    w(f"  default_operating_conditions : budrift_{corner};")
+    w(f"  lu_table_template ({tmpl}) {{")
+    w("    variable_1 : input_net_transition;")
+    w("    variable_2 : total_output_net_capacitance;")
+    w(f'    index_1 ("{i1}");')
+    w(f'    index_2 ("{i2}");')
+    w("  }")
+    w(f"  power_lut_template ({ptmpl}) {{")
+    w("    variable_1 : input_transition_time;")
+    w("    variable_2 : total_output_net_capacitance;")
+    w(f'    index_1 ("{i1}");')
+    w(f'    index_2 ("{i2}");')
+    w("  }")
+
+    def table(ind, kind, name, key_of):
+        w(f"{ind}{kind} ({name}) {{")
+        w(f'{ind}  index_1 ("{i1}");')
+        w(f'{ind}  index_2 ("{i2}");')
+        rows = []
+        for si in range(ns):
+            rows.append('"' + ", ".join(fl(key_of(si, li)) for li in range(nl)) + '"')
+        w(f"{ind}  values ( \\")
+        for k, r in enumerate(rows):
+            sep = ", \\" if k < len(rows) - 1 else " \\"
+            w(f"{ind}    {r}{sep}")
+        w(f"{ind}  );")
+        w(f"{ind}}}")
+
+    for cell in cells:
+
+        w(f"  cell ({cell.name}) {{")
+        w(f"    area : {fl(cell.area)};")
+        for k, v in cell.lib_attrs.items():
+            w(f"    {k} : {v};")
+        # leakage
+        states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+        if cell.kind == "physical" and not cell.n_devices:
+            leaks = {(): 0.0}
+        else:
+            leaks = {b: R[("leak", corner, cell.name, tuple(b))] for b in states}
+        w(f"    cell_leakage_power : {fl(sum(leaks.values()) / len(leaks))};")
+        if cell.inputs:
+            for b, val in leaks.items():
+                wh = boolfn.when_string(dict(zip(cell.inputs, b)))
+                w("    leakage_power () {")
+                w(f"      value : {fl(val)};")
+                w(f'      when : "{wh}";')
+                w('      related_pg_pin : "VDD";')
+                w("    }")
+        w("    pg_pin (VDD) {")
+        w("      voltage_name : VDD;")
+        w("      pg_type : primary_power;")
+        w("    }")
+        w("    pg_pin (VSS) {")
+        w("      voltage_name : VSS;")
+        w("      pg_type : primary_ground;")
+        w("    }")
+        arcs = list(enumerate(cell.arcs())) if cell.kind == "logic" else []
+        for outp in cell.outputs:
+            fn = cell.functions[outp][0]
+            w(f"    pin ({outp}) {{")
+            w('      direction : "output";')
+            w(f'      function : "{fn}";')
+            w('      related_power_pin : "VDD";')
+            w('      related_ground_pin : "VSS";')
+            if cell.kind == "logic":
+                w(f"      min_capacitance : {fl(loads[0])};")
+                w(f"      max_capacitance : {fl(loads[-1])};")
+            for ai, arc in arcs:
+                pin, out, env, sense, nonunate = arc
+                if out != outp:
+                    continue
+                key = lambda k: (lambda si, li: R[("tran", corner, cell.name, ai, si, li)][k])
+                w("      timing () {")
+                w(f'        related_pin : "{pin}";')
+                w(f"        timing_sense : {sense}_unate;")
+                w("        timing_type : combinational;")
+                if nonunate:
+                    wh = boolfn.when_string(env)
+                    w(f'        when : "{wh}";')
+                    w(f'        sdf_cond : "{wh}";')
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    table("        ", k, tmpl, key(k))
+                w("      }")
+                w("      internal_power () {")
+                w(f'        related_pin : "{pin}";')
+                if nonunate:
+                    w(f'        when : "{boolfn.when_string(env)}";')
+                for k in ("rise_power", "fall_power"):
+                    table("        ", k, ptmpl, key(k))
+                w("      }")
+            w("    }")
+        for inp in cell.inputs:
+            cr, cf_ = [], []
+            for ai, arc in arcs:
+                if arc[0] != inp:
+                    continue
+                for si in range(ns):
+                    for li in range(nl):
+                        r = R[("tran", corner, cell.name, ai, si, li)]
+                        cr.append(r["cin_rise"])
+                        cf_.append(r["cin_fall"])
+            w(f"    pin ({inp}) {{")
+            w('      direction : "input";')
+            w('      related_power_pin : "VDD";')
+            w('      related_ground_pin : "VSS";')
+            w(f"      max_transition : {fl(slews[-1])};")
+            if cr:
+                rc, fc = sum(cr) / len(cr), sum(cf_) / len(cf_)
+                w(f"      capacitance : {fl((rc + fc) / 2)};")
+                w(f"      rise_capacitance : {fl(rc)};")
+                w(f"      rise_capacitance_range ({fl(min(cr))}, {fl(max(cr))});")
+                w(f"      fall_capacitance : {fl(fc)};")
+                w(f"      fall_capacitance_range ({fl(min(cf_))}, {fl(max(cf_))});")
+            w("    }")
+        w("  }")
+    w("}")
+    return "\n".join(o) + "\n"
+
+
+# ---------------------------------------------------------------- CLI
+def parse_grid(s):
+    m = re.fullmatch(r"(\d+)x(\d+)", s)
+    if not m or not (1 <= int(m.group(1)) <= 7 and 1 <= int(m.group(2)) <= 7):
+        raise argparse.ArgumentTypeError("grid must be SxL with 1..7 each, e.g. 7x7")
+    return int(m.group(1)), int(m.group(2))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="+", help="cell description JSON files")
+    ap.add_argument("--corners", default="tt,ss,ff", help="comma list of tt, ss, ff")
+    ap.add_argument("--out-dir", default="build/char_cmos")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--grid", type=parse_grid, default=(7, 7),
+                    help="slews x loads taken from the kit's 7x7 indices (default 7x7)")
+    ap.add_argument("--netlist", action="append", default=[],
+                    help="CELL=path: use this netlist instead of the description's")
+    ap.add_argument("--load-scale", type=float, default=1.0,
+                    help="multiply the bench load (tables keep nominal indices); "
+                         "for the regression test only")
+    ap.add_argument("--waveform", choices=("tanh", "ramp"), default="tanh",
+                    help="input edge shape (default tanh: S-curve with tails, "
+                         "20-80 %% = slew; ramp: linear)")
+    ap.add_argument("--quiet", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        corners = [c.strip() for c in a.corners.split(",") if c.strip()]
+        bad = [c for c in corners if c not in CORNERS]
+        if bad or not corners:
+            raise CharError(f"unknown corner {','.join(bad) or '(none)'}: "
+                            f"use {', '.join(CORNERS)}")
+        over = dict(x.split("=", 1) for x in a.netlist)
+        cells = []
+        for p in a.cells:
+            with open(p) as f:
+                nm = json.load(f)["cell"]
+            cells.append(Cell(p, over.get(nm)))
+        t = time.time()
+        paths = characterize(cells, corners, a.out_dir, a.jobs, a.grid,
+                             a.load_scale, a.quiet, a.waveform)
+        print(f"wrote {' '.join(paths)} in {time.time() - t:.1f} s "
+              f"({a.jobs} jobs)")
+    except (CharError, boolfn.FnError, liberty.LibertyError, OSError, KeyError,
+            json.JSONDecodeError) as e:
+        print(f"characterize: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

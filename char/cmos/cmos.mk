@@ -1,0 +1,49 @@
+# char/cmos: Liberty (tt/ss/ff), Verilog and the kit comparison for the CMOS
+# row cells (class core), from our Magic-extracted netlists.  Included by the
+# top Makefile; uses its PY, BUILD, NPROC, CELLS.
+CMOS_ROW  := $(sort $(foreach c,$(CELLS),$(if $(shell grep -qs '^class[[:space:]]\+core' cells/$(c)/$(c).cell && echo y),$(c))))
+CMOS_OUT  := $(BUILD)/char_cmos
+CMOS_DESC := $(CMOS_OUT)/desc
+CMOS_LIBS := lib/lib/budrift_tt.lib lib/lib/budrift_ss.lib lib/lib/budrift_ff.lib
+CMOS_CHAR_SRC := char/cmos/characterize.py char/cmos/boolfn.py char/cmos/liberty.py
+
+.PHONY: char_cmos datasheets
+all: $(CMOS_LIBS) lib/verilog/budrift.v reports/compare_kit.md
+char_cmos: $(CMOS_LIBS) lib/verilog/budrift.v reports/compare_kit.md
+
+# cell descriptions: pins/directions/class from cells/NAME/NAME.cell, area
+# from the tool's stats JSON (written with the GDS), function from mkdesc.py
+$(CMOS_DESC)/.stamp: char/cmos/mkdesc.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cell $(BUILD)/cells/$(c)/$(c).gds)
+	@$(PY) char/cmos/mkdesc.py --build $(BUILD) --out $(CMOS_DESC)
+	@touch $@
+
+# one run for all three corners, nproc ngspice decks in parallel
+# (order-only on every layout: the ngspice decks should not compete with the
+# z3 solves, which have a time limit)
+$(CMOS_OUT)/lib.stamp: $(CMOS_DESC)/.stamp $(CMOS_CHAR_SRC) $(foreach c,$(CMOS_ROW),$(BUILD)/extract/$(c)/$(c).spice) \
+                       | $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+	@echo "[char_cmos] $(words $(CMOS_ROW)) row cells x tt,ss,ff on $(NPROC) jobs"
+	@$(PY) char/cmos/characterize.py $(foreach c,$(CMOS_ROW),$(CMOS_DESC)/$(c).json) \
+	    --corners tt,ss,ff --out-dir $(CMOS_OUT) --jobs $(NPROC) | sed 's/^/[char_cmos] /'; test $${PIPESTATUS[0]} -eq 0
+	@touch $@
+
+lib/lib/budrift_%.lib: $(CMOS_OUT)/lib.stamp
+	@mkdir -p $(dir $@)
+	@cp $(CMOS_OUT)/lib/budrift_$*.lib $@.tmp && mv $@.tmp $@
+
+lib/verilog/budrift.v: lib/lib/budrift_tt.lib $(CMOS_DESC)/.stamp char/cmos/verilog.py
+	@$(PY) char/cmos/verilog.py --lib $< --desc $(CMOS_DESC) --out $@
+
+reports/compare_kit.md: $(CMOS_DESC)/.stamp char/cmos/compare_kit.py $(CMOS_CHAR_SRC) $(foreach c,inv_x1 inv_x2 buf_x1 buf_x2,$(BUILD)/extract/$(c)/$(c).spice)
+	@$(PY) char/cmos/compare_kit.py --desc $(CMOS_DESC) --work $(CMOS_OUT)/kit --md $@ --jobs $(NPROC)
+
+# one-page datasheets (PDF in build/datasheets, not committed) and their
+# Markdown index; needs matplotlib in the venv (part of `all` once it is)
+CMOS_HAVE_MPL := $(shell $(PY) -c 'import matplotlib' 2>/dev/null && echo yes)
+datasheets: reports/datasheets.md
+ifeq ($(CMOS_HAVE_MPL),yes)
+all: reports/datasheets.md
+endif
+reports/datasheets.md: $(CMOS_LIBS) $(CMOS_DESC)/.stamp char/cmos/datasheet.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cdl)
+	@$(PY) char/cmos/datasheet.py --desc $(CMOS_DESC) --libdir lib/lib --build $(BUILD) \
+	    --out $(BUILD)/datasheets --md $@ --jobs $(NPROC)

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""One-page datasheets (PDF) for the row cells, and a Markdown index.
+
+    datasheet.py --desc build/char_cmos/desc --libdir lib/lib --build build \
+                 --out build/datasheets --md reports/datasheets.md [--jobs N]
+
+Per cell: the layout rendered by KLayout (klayout.lay LayoutView with the
+kit's sg13g2.lyp), the hand-written CDL (the schematic), the measured numbers
+at tt/ss/ff from the shipped Liberty files, and delay vs load at three
+corners (input slew 0.0966 ns).  The Markdown index repeats the numbers.
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+import liberty   # noqa: E402
+
+CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
+PT = (3, 3)            # kit 7x7 mid point: 0.3294 ns, 0.0648 pF (as in the Verilog)
+PLOT_SLEW = 1          # 0.0966 ns
+
+
+def lib_cells(libdir):
+    out = {}
+    for c, _ in CORNERS:
+        with open(os.path.join(libdir, f"budrift_{c}.lib")) as f:
+            lib = liberty.parse(f.read()).one("library")
+        out[c] = {g.args[0]: g for g in lib.find("cell")}
+    return out
+
+
+def numbers(cell):
+    """Measured numbers of one Liberty cell group."""
+    r = {"leak_pw": float(cell.attrs.get("cell_leakage_power", 0))}
+    tabs = liberty.timing_tables(cell)
+    for (o, i, k), (i1, i2, v) in tabs.items():
+        r["slew"], r["load"] = i1[PT[0]], i2[PT[1]]
+        r[k] = v[PT[0]][PT[1]]
+        r["tab_" + k] = (i1, i2, v)
+    for p in cell.find("pin"):
+        if p.attrs.get("direction", "").strip('"') == "input" and "capacitance" in p.attrs:
+            r["cin_ff"] = float(p.attrs["capacitance"]) * 1e3
+    return r
+
+
+def render(gds, png):
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(gds, True)
+    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    v.set_config("background-color", "#ffffff")
+    v.max_hier()
+    v.zoom_fit()
+    v.save_image(png, 600, 900)
+
+
+def page(name, desc, nums, build, out_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import matplotlib.image as mpimg
+    png = os.path.join(out_dir, name + ".png")
+    render(os.path.join(build, "cells", name, name + ".gds"), png)
+    fig = plt.figure(figsize=(8.27, 11.69))          # A4
+    fn = ", ".join(f"{o} = {f}" for o, f in desc["functions"].items()) or "— (physical cell)"
+    fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")
+    fig.text(0.06, 0.945,
+             f"IHP SG13G2 row cell · function {fn} · {desc['width_um']:g} × "
+             f"{desc['height_um']:g} µm = {desc['area']:.3f} µm² · kit counterpart "
+             f"{desc.get('kit') or '—'}", fontsize=9)
+    pins = ", ".join(f"{p} ({k})" for p, k in desc["pins"].items())
+    fig.text(0.06, 0.93, f"pins: {pins}", fontsize=9)
+    ax = fig.add_axes([0.04, 0.50, 0.40, 0.41])
+    ax.imshow(mpimg.imread(png))
+    ax.set_axis_off()
+    ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
+    cdl = open(os.path.join(ROOT, "cells", name, name + ".cdl")).read().strip()
+    fig.text(0.48, 0.905, "schematic (hand-written CDL)", fontsize=9, weight="bold")
+    fig.text(0.48, 0.895, cdl, fontsize=6.5, family="monospace", va="top")
+    # table
+    rows, cols = [], ["corner"]
+    tt = nums["tt"]
+    logic = "cell_rise" in tt
+    if logic:
+        cols += ["delay rise ps", "delay fall ps", "tran rise ps", "tran fall ps",
+                 "E int rise fJ", "E int fall fJ", "C in fF"]
+    cols += ["leakage pW"]
+    for c, cond in CORNERS:
+        n = nums[c]
+        row = [f"{c} ({cond})"]
+        if logic:
+            row += [f"{n['cell_rise'] * 1e3:.1f}", f"{n['cell_fall'] * 1e3:.1f}",
+                    f"{n['rise_transition'] * 1e3:.1f}", f"{n['fall_transition'] * 1e3:.1f}",
+                    f"{n['rise_power'] * 1e3:.2f}", f"{n['fall_power'] * 1e3:.2f}",
+                    f"{n.get('cin_ff', 0):.2f}"]
+        row.append(f"{n['leak_pw']:.1f}")
+        rows.append(row)
+    axt = fig.add_axes([0.05, 0.36, 0.90, 0.11])
+    axt.set_axis_off()
+    t = axt.table(cellText=rows, colLabels=cols, loc="center", cellLoc="center")
+    t.auto_set_font_size(False)
+    t.set_fontsize(7.5)
+    t.scale(1, 1.5)
+    t.auto_set_column_width(list(range(len(cols))))
+    note = ("Measured with ngspice on the Magic-extracted layout (char/cmos/characterize.py);\n"
+            "delay 50–50 %, transition 20–80 %, E int = Liberty internal energy per transition")
+    if logic:
+        note += f", at input slew {tt['slew']:g} ns and load {tt['load'] * 1e3:g} fF"
+    fig.text(0.06, 0.465, note + ".", fontsize=7.5)
+    if logic:
+        axp = fig.add_axes([0.12, 0.06, 0.80, 0.26])
+        for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
+            for k, ls in (("cell_rise", "-"), ("cell_fall", "--")):
+                i1, i2, v = nums[c]["tab_" + k]
+                axp.plot([x * 1e3 for x in i2], [y * 1e3 for y in v[PLOT_SLEW]], ls,
+                         color=col, marker="o", ms=3, label=f"{c} {k.replace('cell_', '')}")
+        axp.set_xlabel("load [fF]")
+        axp.set_ylabel("delay [ps]")
+        axp.set_title(f"delay vs load, input slew {i1[PLOT_SLEW]:g} ns", fontsize=9)
+        axp.grid(True, alpha=0.3)
+        axp.legend(fontsize=7, ncol=3)
+    pdf = os.path.join(out_dir, name + ".pdf")
+    fig.savefig(pdf)
+    plt.close(fig)
+    return pdf
+
+
+def one(name, desc_dir, libdir, build, out_dir):
+    with open(os.path.join(desc_dir, name + ".json")) as f:
+        desc = json.load(f)
+    cells = lib_cells(libdir)
+    nums = {c: numbers(cells[c][name]) for c, _ in CORNERS}
+    return page(name, desc, nums, build, out_dir), desc, nums
+
+
+def markdown(results):
+    L = ["# Datasheets of the row cells", "",
+         "Generated by `char/cmos/datasheet.py` (`make datasheets`); the one-page PDFs "
+         "are built in `build/datasheets/NAME.pdf` (not committed). Numbers from the "
+         "shipped `lib/lib/budrift_{tt,ss,ff}.lib` (ngspice on the Magic-extracted "
+         "layout). Delay/transition at input slew 0.3294 ns, load 64.8 fF "
+         "(the kit's 7×7 mid point); tt = 1.20 V 25 °C, ss = 1.08 V 125 °C, "
+         "ff = 1.32 V −40 °C.", "",
+         "| cell | function | size µm | area µm² | corner | delay rise ps | delay fall ps "
+         "| tran rise ps | tran fall ps | C in fF | leakage pW |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, (pdf, d, nums) in sorted(results.items()):
+        fn = ", ".join(f"{o}={f}" for o, f in d["functions"].items()) or "—"
+        for c, _ in CORNERS:
+            n = nums[c]
+            if "cell_rise" in n:
+                t = (f"{n['cell_rise'] * 1e3:.1f} | {n['cell_fall'] * 1e3:.1f} | "
+                     f"{n['rise_transition'] * 1e3:.1f} | {n['fall_transition'] * 1e3:.1f} | "
+                     f"{n.get('cin_ff', 0):.2f}")
+            else:
+                t = "– | – | – | – | –"
+            head = (f"{name} | {fn} | {d['width_um']:g}×{d['height_um']:g} | {d['area']:.3f}"
+                    if c == "tt" else " | | |")
+            L.append(f"| {head} | {c} | {t} | {n['leak_pw']:.1f} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--desc", required=True)
+    ap.add_argument("--libdir", required=True)
+    ap.add_argument("--build", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--md", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    names = sorted(f[:-5] for f in os.listdir(a.desc) if f.endswith(".json"))
+    with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {n: ex.submit(one, n, a.desc, a.libdir, a.build, a.out) for n in names}
+        results = {n: f.result() for n, f in futs.items()}
+    with open(a.md + ".tmp", "w") as f:
+        f.write(markdown(results))
+    os.replace(a.md + ".tmp", a.md)
+    print(f"wrote {len(results)} datasheets in {a.out} and {a.md}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

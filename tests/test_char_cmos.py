@@ -1,0 +1,298 @@
+"""CMOS characterization flow (char/cmos): SPICE -> Liberty.
+
+1. The flow itself, on the kit's sg13g2_inv_1 (kit netlist) with a reduced
+   2x3 table at tt: OpenSTA reads it, load monotonicity, closeness to the
+   kit's own Liberty, a bench with the load doubled is caught.
+2. The SHIPPED lib/lib/budrift_{tt,ss,ff}.lib: sta and OpenROAD read all
+   three with no error or warning; every row cell (class core) is there
+   with the pins, function and area of its .cell / stats JSON and full 7x7
+   tables; a fresh 2x2 characterization of inv_x1 from its extracted
+   netlist matches the shipped tt tables (regression), and the same with
+   the bench load doubled does NOT (negative test).
+"""
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import json
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHAR = os.path.join(ROOT, "char", "cmos")
+sys.path.insert(0, CHAR)
+import compare  # noqa: E402
+import liberty  # noqa: E402
+import mkdesc   # noqa: E402
+
+SHIPPED = {c: os.path.join(ROOT, "lib", "lib", f"budrift_{c}.lib") for c in ("tt", "ss", "ff")}
+BUILD = os.path.join(ROOT, "build")
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIB = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
+                       "sg13g2_stdcell_typ_1p20V_25C.lib")
+CELLS = os.path.join(CHAR, "cells")
+GRID = "2x3"
+
+# Closeness to the kit Liberty (kit tables are from its own netlists and
+# conditions; ours from the pre-layout kit netlist): 15 % + 3 ps.
+KIT_RTOL, KIT_ATOL = 0.15, 0.003
+# Regression tolerance between two runs of our own flow: 5 % + 2 ps.
+REG_RTOL, REG_ATOL = 0.05, 0.002
+
+pytestmark = pytest.mark.skipif(
+    not (shutil.which("ngspice") and shutil.which("sta") and os.path.exists(KIT_LIB)),
+    reason="needs ngspice, sta and the IHP kit")
+
+
+def run_flow(out_dir, cells, *extra, corners="tt"):
+    cmd = [sys.executable, os.path.join(CHAR, "characterize.py"),
+           *[os.path.join(CELLS, c + ".json") for c in cells],
+           "--corners", corners, "--out-dir", str(out_dir), "--quiet",
+           "--jobs", str(os.cpu_count() or 1), *extra]
+    p = subprocess.run(cmd, capture_output=True, text=True,
+                       env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+    assert p.returncode == 0, p.stdout + p.stderr
+    return os.path.join(str(out_dir), "lib", "budrift_tt.lib")
+
+
+@pytest.fixture(scope="module")
+def libs(tmp_path_factory):
+    d = tmp_path_factory.mktemp("char_cmos")
+    normal = run_flow(d / "normal", ["sg13g2_inv_1"], "--grid", GRID)
+    doubled = run_flow(d / "doubled", ["sg13g2_inv_1"], "--grid", GRID, "--load-scale", "2")
+    return normal, doubled
+
+
+def inv_cell(path):
+    return compare.load_cells(path)["sg13g2_inv_1"]
+
+
+def sta(script, tmp_path):
+    f = tmp_path / "s.tcl"
+    f.write_text(script)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(f)], capture_output=True,
+                       text=True, cwd=tmp_path, timeout=60)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    bad = [ln for ln in out.splitlines() if "Error" in ln or "Warning" in ln]
+    assert not bad, out
+    return out
+
+
+def test_sta_reads_and_times(libs, tmp_path):
+    normal, _ = libs
+    (tmp_path / "top.v").write_text(
+        "module top(a, y);\n input a; output y; wire n1;\n"
+        " sg13g2_inv_1 u1 (.A(a), .Y(n1));\n sg13g2_inv_1 u2 (.A(n1), .Y(y));\n"
+        "endmodule\n")
+    out = sta(f"read_liberty {normal}\nread_verilog top.v\nlink_design top\n"
+              "set_input_transition 0.05 [get_ports a]\nset_load 0.01 [get_ports y]\n"
+              "report_checks -from [get_ports a] -to [get_ports y] -unconstrained\n",
+              tmp_path)
+    assert "data arrival time" in out
+
+
+def test_library_structure(libs):
+    normal, _ = libs
+    with open(normal) as f:
+        root = liberty.parse(f.read())
+    lib = root.one("library")
+    assert lib.args == ["budrift_tt"]
+    assert lib.attrs["time_unit"].strip('"') == "1ns"
+    assert lib.complex["capacitive_load_unit"][0] == ["1", "pf"]
+    assert float(lib.attrs["nom_voltage"]) == 1.2
+    assert float(lib.attrs["nom_temperature"]) == 25
+    assert float(lib.attrs["slew_lower_threshold_pct_rise"]) == 20
+    cell = lib.one("cell", "sg13g2_inv_1")
+    assert {g.args[0] for g in cell.find("pg_pin")} == {"VDD", "VSS"}
+    assert len(cell.find("leakage_power")) == 2
+    assert 1e-3 < float(cell.one("pin", "A").attrs["capacitance"]) < 1e-2   # pF
+    tabs = liberty.timing_tables(cell)
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+              "rise_power", "fall_power"):
+        i1, i2, v = tabs[("Y", "A", k)]
+        assert (len(i1), len(i2)) == (2, 3)
+        # indices are a subset of the kit's own inv_1 indices
+        kit = liberty.timing_tables(
+            compare.load_cells(KIT_LIB, ["sg13g2_inv_1"])["sg13g2_inv_1"])
+        ki1, ki2, _ = kit[("Y", "A", "cell_rise")]
+        assert set(i1) <= set(ki1) and set(i2) <= set(ki2)
+
+
+def test_delay_monotonic_in_load(libs):
+    normal, _ = libs
+    tabs = liberty.timing_tables(inv_cell(normal))
+    for k in compare.DELAY_KINDS:
+        _, _, v = tabs[("Y", "A", k)]
+        for row in v:
+            assert all(b > a for a, b in zip(row, row[1:])), (k, row)
+
+
+def test_close_to_kit(libs):
+    normal, _ = libs
+    kit = compare.load_cells(KIT_LIB, ["sg13g2_inv_1"])["sg13g2_inv_1"]
+    rows = compare.compare_cell(inv_cell(normal), kit, rtol=KIT_RTOL, atol=KIT_ATOL)
+    assert len(rows) == 4
+    for key, mean, worst, fails, n in rows:
+        assert fails == 0, (key, worst)
+
+
+def test_doubled_load_is_caught(libs):
+    """NEGATIVE: the bench load doubled must fail both the regression check
+    against the normal run and the closeness check against the kit."""
+    normal, doubled = libs
+    a, b = inv_cell(normal), inv_cell(doubled)
+    # sanity: the normal run passes its own regression check
+    assert all(r[3] == 0 for r in compare.compare_cell(a, a, rtol=REG_RTOL, atol=REG_ATOL))
+    reg = compare.compare_cell(b, a, rtol=REG_RTOL, atol=REG_ATOL)
+    assert sum(r[3] for r in reg) >= 8, reg      # most load>min points of 4 tables
+    kit = compare.load_cells(KIT_LIB, ["sg13g2_inv_1"])["sg13g2_inv_1"]
+    assert sum(r[3] for r in compare.compare_cell(b, kit, rtol=KIT_RTOL, atol=KIT_ATOL)) > 0
+
+
+def test_bad_corner_one_line_error(tmp_path):
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "characterize.py"),
+                        os.path.join(CELLS, "sg13g2_inv_1.json"), "--corners", "tt,typ",
+                        "--out-dir", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "corner" in lines[0] and "typ" in lines[0], p.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+def test_tie_and_physical_cells(tmp_path):
+    lib = run_flow(tmp_path, ["sg13g2_tiehi", "sg13g2_fill_1", "sg13g2_decap_4"])
+    cells = compare.load_cells(lib)
+    assert set(cells) == {"sg13g2_tiehi", "sg13g2_fill_1", "sg13g2_decap_4"}
+    for c in cells.values():
+        assert {g.args[0] for g in c.find("pg_pin")} == {"VDD", "VSS"}
+        assert not any(p.find("timing") for p in c.find("pin"))
+    assert float(cells["sg13g2_fill_1"].attrs["cell_leakage_power"]) == 0
+    assert float(cells["sg13g2_decap_4"].attrs["cell_leakage_power"]) > 0
+    sta(f"read_liberty {lib}\n", tmp_path)
+
+
+# ---------------------------------------------------------------- shipped libs
+def read_all_script():
+    return "".join(f"read_liberty {SHIPPED[c]}\n" for c in ("tt", "ss", "ff"))
+
+
+def test_shipped_libs_read_by_sta(tmp_path):
+    cells = mkdesc.row_cells()
+    physical = [c for c in cells
+                if not set(mkdesc.describe(c, BUILD)["pins"].values()) - {"power", "ground"}]
+    inst = "\n".join(f" {c} u_{c} ();" for c in physical)
+    (tmp_path / "top.v").write_text(
+        "module top(a, y);\n input a; output y; wire n1, n2, n3;\n"
+        " inv_x1 u1 (.A(a), .Y(n1));\n inv_x2 u2 (.A(n1), .Y(n2));\n"
+        " buf_x1 u3 (.A(n2), .X(n3));\n buf_x2 u4 (.A(n3), .X(y));\n"
+        " tiehi t1 (.HI());\n tielo t2 (.LO());\n" + inst + "\nendmodule\n")
+    for c in ("tt", "ss", "ff"):
+        out = sta(f"read_liberty {SHIPPED[c]}\nread_verilog top.v\nlink_design top\n"
+                  "set_input_transition 0.1 [get_ports a]\nset_load 0.01 [get_ports y]\n"
+                  "report_checks -from [get_ports a] -to [get_ports y] -unconstrained\n",
+                  tmp_path)
+        assert "data arrival time" in out, out
+    sta(read_all_script(), tmp_path)
+
+
+def test_shipped_libs_read_by_openroad(tmp_path):
+    if not shutil.which("openroad"):
+        pytest.skip("no openroad")
+    tech = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    f = tmp_path / "r.tcl"
+    f.write_text(f"read_lef {tech}\nread_lef {os.path.join(ROOT, 'lib/lef/budrift.lef')}\n"
+                 + read_all_script())
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)],
+                       capture_output=True, text=True, timeout=60)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert not [ln for ln in out.splitlines() if "[WARNING" in ln or "[ERROR" in ln], out
+
+
+@pytest.mark.parametrize("corner,vdd,temp", [("tt", 1.2, 25), ("ss", 1.08, 125), ("ff", 1.32, -40)])
+def test_shipped_lib_contents(corner, vdd, temp):
+    with open(SHIPPED[corner]) as f:
+        lib = liberty.parse(f.read()).one("library")
+    assert lib.args == [f"budrift_{corner}"]
+    assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
+    got = {c.args[0]: c for c in lib.find("cell")}
+    want = mkdesc.row_cells()
+    assert sorted(got) == sorted(want)          # every row cell, no SI slice
+    for name in want:
+        d = mkdesc.describe(name, BUILD)
+        cell = got[name]
+        assert float(cell.attrs["area"]) == pytest.approx(d["width_um"] * d["height_um"], abs=1e-4)
+        sig = {p: k for p, k in d["pins"].items() if k in ("input", "output")}
+        pins = {p.args[0]: p.attrs["direction"].strip('"') for p in cell.find("pin")}
+        assert pins == sig, name
+        assert {g.args[0] for g in cell.find("pg_pin")} == {"VDD", "VSS"}
+        for o, fn in d["functions"].items():
+            assert cell.one("pin", o).attrs["function"].strip('"') == fn
+        tabs = liberty.timing_tables(cell)
+        ins = [p for p, k in sig.items() if k == "input"]
+        if ins:
+            (out,) = d["functions"]
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                      "rise_power", "fall_power"):
+                i1, i2, v = tabs[(out, ins[0], k)]
+                assert (len(i1), len(i2)) == (7, 7), (name, k)
+                assert all(x > 0 for row in v for x in row) or "power" in k
+            for k in ("cell_rise", "cell_fall"):
+                for row in tabs[(out, ins[0], k)][2]:
+                    assert all(b > a for a, b in zip(row, row[1:])), (name, k, row)
+        else:
+            assert not tabs
+
+
+def test_corner_order():
+    """ss is slower than tt, tt slower than ff, for every arc at every point."""
+    libs = {c: compare.load_cells(SHIPPED[c]) for c in SHIPPED}
+    for name, cell in libs["tt"].items():
+        t = {c: liberty.timing_tables(libs[c][name]) for c in libs}
+        for key in t["tt"]:
+            if key[2] not in ("cell_rise", "cell_fall"):
+                continue
+            for a, b, c in zip(*(sum(t[x][key][2], []) for x in ("ff", "tt", "ss"))):
+                assert a < b < c, (name, key)
+
+
+@pytest.fixture(scope="module")
+def inv_x1_fresh(tmp_path_factory):
+    d = tmp_path_factory.mktemp("inv_x1")
+    desc = d / "inv_x1.json"
+    desc.write_text(json.dumps(mkdesc.describe("inv_x1", BUILD)))
+
+    def run(sub, *extra):
+        cmd = [sys.executable, os.path.join(CHAR, "characterize.py"), str(desc),
+               "--corners", "tt", "--out-dir", str(d / sub), "--quiet", "--grid", "2x2",
+               "--jobs", str(os.cpu_count() or 1), *extra]
+        p = subprocess.run(cmd, capture_output=True, text=True,
+                           env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+        assert p.returncode == 0, p.stdout + p.stderr
+        return compare.load_cells(str(d / sub / "lib" / "budrift_tt.lib"))["inv_x1"]
+    return run("normal"), run("doubled", "--load-scale", "2")
+
+
+def test_shipped_tt_regression_inv_x1(inv_x1_fresh):
+    """A fresh 2x2 run on the extracted inv_x1 reproduces the shipped tt tables."""
+    fresh, _ = inv_x1_fresh
+    shipped = compare.load_cells(SHIPPED["tt"])["inv_x1"]
+    rows = compare.compare_cell(fresh, shipped, rtol=REG_RTOL, atol=REG_ATOL)
+    assert len(rows) == 4
+    for key, mean, worst, fails, n in rows:
+        assert n == 4 and fails == 0, (key, worst)
+
+
+def test_shipped_tt_doubled_load_is_caught(inv_x1_fresh):
+    """NEGATIVE: the same bench with the load doubled differs from the shipped
+    table beyond the regression tolerance (at every point of every table
+    except the 1 fF column, where the cell's own capacitance dominates)."""
+    _, doubled = inv_x1_fresh
+    shipped = compare.load_cells(SHIPPED["tt"])["inv_x1"]
+    rows = compare.compare_cell(doubled, shipped, rtol=REG_RTOL, atol=REG_ATOL)
+    assert len(rows) == 4
+    for key, mean, worst, fails, n in rows:
+        assert fails >= 2, (key, worst)          # both 0.3 pF points of each table
