@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Where OpenROAD's router entered each SI-slice pin.
+
+OpenROAD 26Q2 gives no DRT-0419 for our slice pins even when a pin is moved
+off grid: io::Parser::checkPins skips the "center" test for pins it merges
+into polygons (every multi-rectangle pin of ours) and for rectangles wider
+than the layer's minimum width. So the block flow reads the router's answer
+instead: every Metal1 point of a routed (non-special) net -- a Via1 or the
+end of a Metal1 wire -- that lies on a Metal1 pin shape of a CLASS BLOCK
+instance of that net is an access point the router used; it is on grid when x is on a Metal2 track (k * 0.48) and y on a Metal1 track
+(j * 0.42), the pitches from the kit's tech LEF.
+
+Usage: access.py --def D --lef L --tech-lef T [--out access.json]
+Prints one line per off-grid landing ("ACCESS OFFGRID inst/pin x y") and a
+summary; exit 0 when every landing is on grid, 1 otherwise.
+"""
+import argparse
+import json
+import re
+import sys
+
+
+def lef_pitch(text, layer):
+    block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", text, re.S).group(1)
+    pitch = float(re.search(r"^\s*PITCH\s+([\d.]+)", block, re.M).group(1))
+    off = re.search(r"^\s*OFFSET\s+([\d.]+)", block, re.M)
+    return round(pitch * 1000), round(float(off.group(1)) * 1000) if off else 0
+
+
+def lef_macros(text):
+    """{macro: (class, (w,h) nm, {pin: [rects nm on Metal1]})}"""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M):
+        body = m.group(2)
+        cls = re.search(r"CLASS (\w+)", body).group(1)
+        w, h = (round(float(v) * 1000) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body).groups())
+        pins = {}
+        for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M):
+            layer, rects = None, []
+            for line in pm.group(2).splitlines():
+                lm = re.match(r"\s*LAYER (\S+)", line)
+                if lm:
+                    layer = lm.group(1)
+                rm = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", line)
+                if rm and layer == "Metal1":
+                    rects.append(tuple(round(float(v) * 1000) for v in rm.groups()))
+            pins[pm.group(1)] = rects
+        out[m.group(1)] = (cls, (w, h), pins)
+    return out
+
+
+def place(rect, x, y, orient, w, h):
+    x0, y0, x1, y1 = rect
+    if orient == "N":
+        pts = [(x0, y0), (x1, y1)]
+    elif orient == "FS":  # MX
+        pts = [(x0, h - y0), (x1, h - y1)]
+    elif orient == "FN":  # MY
+        pts = [(w - x0, y0), (w - x1, y1)]
+    elif orient == "S":
+        pts = [(w - x0, h - y0), (w - x1, h - y1)]
+    else:
+        sys.exit(f"access: orientation {orient} not handled")
+    xs, ys = [p[0] + x for p in pts], [p[1] + y for p in pts]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--def", dest="def_file", required=True)
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--tech-lef", required=True)
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    tech = open(a.tech_lef).read()
+    (m2p, m2o), (m1p, m1o) = lef_pitch(tech, "Metal2"), lef_pitch(tech, "Metal1")
+    macros = lef_macros(open(a.lef).read())
+    d = open(a.def_file).read()
+    comps = {}
+    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", d, re.S | re.M).group(1)
+    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", body, re.M):
+        comps[m.group(1)] = (m.group(2), int(m.group(3)), int(m.group(4)), m.group(5))
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", d, re.S | re.M).group(1)
+    landings, seen = [], set()
+    for nm in re.finditer(r"^\s*-\s+(\S+)(.*?);\s*$", nets, re.S | re.M):
+        text = nm.group(2)
+        conns = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", text.split("+")[0])
+        shapes = []
+        for inst, pin in conns:
+            if inst == "PIN" or inst not in comps:
+                continue
+            master, x, y, orient = comps[inst]
+            cls, (w, h), pins = macros[master]
+            if cls != "BLOCK":
+                continue
+            shapes += [(inst, pin, place(r, x, y, orient, w, h)) for r in pins.get(pin, [])]
+        if not shapes:
+            continue
+        # routed statements: LAYER ( x y [ext] ) ( x y ) [VIA] ; a point counts
+        # when it is on Metal1 (a wire end, a Via1) and inside the pin's Metal1
+        for stmt in re.split(r"\b(?:ROUTED|NEW)\s+", text)[1:]:
+            layer = stmt.split()[0]
+            pts, last = [], None
+            for pm in re.finditer(r"\(\s*(\*|-?\d+)\s+(\*|-?\d+)(?:\s+-?\d+)?\s*\)", stmt):
+                px = last[0] if pm.group(1) == "*" else int(pm.group(1))
+                py = last[1] if pm.group(2) == "*" else int(pm.group(2))
+                last = (px, py)
+                pts.append(last)
+            if layer != "Metal1":
+                continue
+            for pt in pts:
+                for inst, pin, (x0, y0, x1, y1) in shapes:
+                    if x0 <= pt[0] <= x1 and y0 <= pt[1] <= y1 and (inst, pin, pt) not in seen:
+                        seen.add((inst, pin, pt))
+                        on = (pt[0] - m2o) % m2p == 0 and (pt[1] - m1o) % m1p == 0
+                        landings.append({"inst": inst, "pin": pin, "x_um": pt[0] / 1000,
+                                         "y_um": pt[1] / 1000, "on_grid": on})
+    off = [l for l in landings if not l["on_grid"]]
+    for l in off:
+        print(f"ACCESS OFFGRID {l['inst']}/{l['pin']} {l['x_um']:.3f} {l['y_um']:.3f}")
+    pins_landed = {(l["inst"], l["pin"]) for l in landings}
+    res = {"landings": landings, "pins": len(pins_landed), "offgrid": len(off)}
+    if a.out:
+        json.dump(res, open(a.out, "w"), indent=1)
+    print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} Metal1 landings on {len(pins_landed)} slice pins, {len(off)} off grid")
+    sys.exit(0 if not off else 1)
+
+
+if __name__ == "__main__":
+    main()

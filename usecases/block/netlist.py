@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Block CDL for LVS, derived from the structural Verilog.
+
+Every Verilog instance becomes an X line whose pins follow the .SUBCKT pin
+order of the cell's hand-written CDL (cells/NAME/NAME.cdl), bound by name;
+VDD/VSS (not in the Verilog: global supplies) go to the block's VDD/VSS.
+The physical-only cells the flow added (taps, fill, decap: supply pins only)
+are taken from the routed DEF's COMPONENTS, so the LVS sees every device in
+the layout. The cells' hand CDL subcircuits are included in the output.
+
+Usage: netlist.py --verilog V --def D --cells-dir cells --out block.cdl
+"""
+import argparse
+import os
+import re
+import sys
+
+
+def parse_verilog(path):
+    text = re.sub(r"//.*", "", open(path).read())
+    m = re.search(r"module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)endmodule", text, re.S)
+    if not m:
+        sys.exit(f"netlist: {path}: no module")
+    top, ports, body = m.group(1), [p.strip() for p in m.group(2).split(",")], m.group(3)
+    insts = []
+    for im in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\)\s*;", body, re.S | re.M):
+        master, name, conns = im.groups()
+        if master in ("input", "output", "inout", "wire"):
+            continue
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", conns))
+        insts.append((name, master, pins))
+    return top, ports, insts
+
+
+def subckt_pins(cells_dir, master):
+    path = os.path.join(cells_dir, master, f"{master}.cdl")
+    text = open(path).read()
+    m = re.search(rf"^\.SUBCKT\s+{master}\s+([^\n]*)", text, re.M | re.I)
+    if not m:
+        sys.exit(f"netlist: {path}: no .SUBCKT {master}")
+    return m.group(1).split(), text
+
+
+def def_components(path):
+    text = open(path).read()
+    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M).group(1)
+    return re.findall(r"^\s*-\s+(\S+)\s+(\S+)", body, re.M)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--verilog", required=True)
+    ap.add_argument("--def", dest="def_file", required=True)
+    ap.add_argument("--cells-dir", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    top, ports, insts = parse_verilog(a.verilog)
+    logical = {n for n, _, _ in insts}
+    phys = [(n, m) for n, m in def_components(a.def_file) if n not in logical]
+    placed = {n for n, _ in def_components(a.def_file)}
+    missing = logical - placed
+    if missing:
+        sys.exit(f"netlist: instances of the Verilog not in the DEF: {sorted(missing)}")
+    subckts, lines = {}, []
+    for name, master, pins in insts + [(n, m, {}) for n, m in phys]:
+        if master not in subckts:
+            subckts[master] = subckt_pins(a.cells_dir, master)
+        order = subckts[master][0]
+        nets = []
+        for p in order:
+            if p in ("VDD", "VSS"):
+                nets.append(p)
+            elif p in pins:
+                nets.append(pins[p])
+            else:
+                sys.exit(f"netlist: {name} ({master}): pin {p} unconnected")
+        extra = set(pins) - set(order)
+        if extra:
+            sys.exit(f"netlist: {name} ({master}): pins {sorted(extra)} not in its CDL")
+        lines.append(f"X{name} {' '.join(nets)} {master}")
+    with open(a.out + ".tmp", "w") as f:
+        f.write(f"* {top}: block netlist for LVS, derived from {os.path.basename(a.verilog)}\n"
+                f"* ({len(insts)} logical instances + {len(phys)} taps/fill/decap from the routed DEF)\n\n")
+        for master in sorted(subckts):
+            f.write(subckts[master][1].rstrip() + "\n\n")
+        f.write(f".SUBCKT {top} {' '.join(ports + ['VDD', 'VSS'])}\n")
+        f.write("\n".join(lines) + "\n.ENDS\n")
+    os.replace(a.out + ".tmp", a.out)
+    print(f"wrote {a.out}: {len(insts)} logical + {len(phys)} physical instances")
+
+
+if __name__ == "__main__":
+    main()

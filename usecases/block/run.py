@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Budrift demo block, end to end: our LEF for the block's cells, the
+OpenROAD Tcl flow (flow.tcl), the Metal1 access check (access.py), the GDS
+merge (merge.py), the block CDL (netlist.py), then the kit DRC (main + extra,
+density off) and LVS (verify/drc.py, verify/lvs.py, run in parallel).
+Writes OUT/result.json with every number the report and the test read.
+
+Usage: run.py --tool build/tool/budrift --out build/block [--lef-only L]
+Exit 0 when the flow ran (whatever the verdicts: the test judges them), 2 on a
+tool error.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+TECH_LEF = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TOP = "si_ring_block"
+VERILOG = os.path.join(HERE, f"{TOP}.v")
+# row cells the flow may add (taps, fill, decap) besides the Verilog's masters
+PHYSICAL = ["tap", "fill_1", "fill_2", "decap_4", "decap_8"]
+PY = sys.executable
+
+
+def masters():
+    text = re.sub(r"//.*", "", open(VERILOG).read())
+    found = re.findall(r"^\s*(\w+)\s+u_\w+\s*\(", text, re.M)
+    return sorted(set(found)) + PHYSICAL
+
+
+def sh(cmd, log=None, **kw):
+    t = time.time()
+    p = subprocess.run(cmd, capture_output=True, text=True, **kw)
+    if log:
+        with open(log, "w") as f:
+            f.write(p.stdout + p.stderr)
+    return p, round(time.time() - t, 2)
+
+
+def write_lef(tool, out, cells_dir):
+    site = os.path.join(out, "site.lef")
+    p, _ = sh([tool, "--site-lef", site])
+    if p.returncode:
+        sys.exit(f"run: {tool} --site-lef failed: {p.stderr.strip()}")
+    parts = ['VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n',
+             open(site).read()]
+    for c in masters():
+        parts.append("\n" + open(os.path.join(cells_dir, c, f"{c}.lef")).read())
+    parts.append("\nEND LIBRARY\n")
+    lef = os.path.join(out, "cells.lef")
+    with open(lef, "w") as f:
+        f.write("".join(parts))
+    return lef
+
+
+def openroad(lef, out):
+    env = dict(os.environ, BLK_TECH_LEF=TECH_LEF, BLK_LEF=os.path.abspath(lef),
+               BLK_VERILOG=VERILOG, BLK_OUT=os.path.abspath(out))
+    return sh(["openroad", "-exit", "-no_init", "-no_splash", os.path.join(HERE, "flow.tcl")],
+              log=os.path.join(out, "flow.log"), env=env, cwd=out)
+
+
+def parse_flow(out):
+    log = open(os.path.join(out, "flow.log")).read()
+    viol = [int(v) for v in re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log)]
+    noap = {k: int(v) for k, v in re.findall(r"^#(\w*NoAp\w*)\s*=\s*(\d+)", log, re.M)}
+    wl = re.findall(r"^Total wire length = ([\d.]+) um", log, re.M)
+    metrics = {}
+    for line in open(os.path.join(out, "metrics.txt")):
+        k, *v = line.split()
+        if k != "inst":
+            metrics[k] = float(v[0])
+    insts = [line.split()[1:] for line in open(os.path.join(out, "metrics.txt")) if line.startswith("inst ")]
+    rpt = os.path.join(out, "drt.rpt")
+    rpt_items = len(re.findall(r"^violation type", open(rpt).read(), re.M)) if os.path.exists(rpt) else None
+    return {
+        "done": "FLOW DONE" in log,
+        "errors": re.findall(r"^\[ERROR [^\n]*|^Error: [^\n]*", log, re.M),
+        "drt_violations_per_iter": viol,
+        "drt_violations": viol[-1] if viol else None,
+        "drt_rpt_items": rpt_items,
+        "noap": noap,
+        "drt0419": re.findall(r"DRT-0419\][^\n]*", log),
+        "drt0418": re.findall(r"DRT-0418\][^\n]*", log),
+        "drt0073": re.findall(r"DRT-0073\][^\n]*", log),
+        "wirelength_um": float(wl[-1]) if wl else None,
+        "metrics": metrics,
+        "instances": [{"name": n, "master": m, "class": c, "area": float(a)} for n, m, c, a in insts],
+    }
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--tool", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--cells-dir", default=os.path.join(ROOT, "build", "cells"))
+    ap.add_argument("--lef", help="route with this LEF instead of writing ours (negative test)")
+    ap.add_argument("--route-only", action="store_true", help="stop after OpenROAD and the access check")
+    a = ap.parse_args()
+    os.makedirs(a.out, exist_ok=True)
+    res = {"top": TOP, "times_s": {}}
+    lef = a.lef or write_lef(a.tool, a.out, a.cells_dir)
+    p, res["times_s"]["openroad"] = openroad(lef, a.out)
+    res["openroad_rc"] = p.returncode
+    res["flow"] = parse_flow(a.out) if os.path.exists(os.path.join(a.out, "metrics.txt")) else {"done": False}
+    if res["flow"].get("done"):
+        p, _ = sh([PY, os.path.join(HERE, "access.py"), "--def", os.path.join(a.out, "block.def"),
+                   "--lef", lef, "--tech-lef", TECH_LEF, "--out", os.path.join(a.out, "access.json")])
+        res["access"] = json.load(open(os.path.join(a.out, "access.json")))
+        res["access"]["stdout"] = p.stdout
+    if a.route_only or not res["flow"].get("done"):
+        json.dump(res, open(os.path.join(a.out, "result.json"), "w"), indent=1)
+        return
+    gds = os.path.join(a.out, f"{TOP}.gds")
+    cdl = os.path.join(a.out, f"{TOP}.cdl")
+    cell_gds = [os.path.join(a.cells_dir, c, f"{c}.gds") for c in masters()]
+    p, res["times_s"]["merge"] = sh([PY, os.path.join(HERE, "merge.py"), "--def", os.path.join(a.out, "block.def"),
+                                     "--tech-lef", TECH_LEF, "--lef", lef, "--top", TOP, "--out", gds] + cell_gds)
+    if p.returncode:
+        sys.exit(f"run: merge failed: {p.stdout}{p.stderr}")
+    p, _ = sh([PY, os.path.join(HERE, "netlist.py"), "--verilog", VERILOG, "--def", os.path.join(a.out, "block.def"),
+               "--cells-dir", os.path.join(ROOT, "cells"), "--out", cdl])
+    if p.returncode:
+        sys.exit(f"run: netlist failed: {p.stdout}{p.stderr}")
+    drc_dir, lvs_dir = os.path.join(a.out, "drc"), os.path.join(a.out, "lvs")
+    with ThreadPoolExecutor(2) as ex:
+        fd = ex.submit(sh, [PY, os.path.join(ROOT, "verify", "drc.py"), "--gds", gds, "--top", TOP, "--out", drc_dir],
+                       os.path.join(a.out, "drc.log"))
+        fl = ex.submit(sh, [PY, os.path.join(ROOT, "verify", "lvs.py"), "--gds", gds, "--cdl", cdl, "--top", TOP,
+                            "--out", lvs_dir], os.path.join(a.out, "lvs.log"))
+        (pd, res["times_s"]["drc"]), (pl, res["times_s"]["lvs"]) = fd.result(), fl.result()
+    res["drc_rc"], res["lvs_rc"] = pd.returncode, pl.returncode
+    res["drc"] = json.load(open(os.path.join(drc_dir, "drc.json"))) if os.path.exists(os.path.join(drc_dir, "drc.json")) else None
+    res["lvs"] = json.load(open(os.path.join(lvs_dir, "lvs.json"))) if os.path.exists(os.path.join(lvs_dir, "lvs.json")) else None
+    if res["lvs"]:
+        res["lvs"].pop("circuits", None)
+    res["gds"], res["cdl"] = gds, cdl
+    tmp = os.path.join(a.out, "result.json.tmp")
+    json.dump(res, open(tmp, "w"), indent=1)
+    os.replace(tmp, os.path.join(a.out, "result.json"))
+    print(f"block {TOP}: DRT violations {res['flow']['drt_violations']}, NoAp {res['flow']['noap']}, "
+          f"DRC {'clean' if res['drc_rc'] == 0 else 'FAIL'}, LVS {'match' if res['lvs_rc'] == 0 else 'FAIL'}")
+
+
+if __name__ == "__main__":
+    main()
