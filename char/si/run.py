@@ -145,6 +145,7 @@ def write_job(name, tpl, subst, cells, lib):
 def run_ngspice(d):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     t = time.time()
+    (d / "data.txt").unlink(missing_ok=True)  # never read a stale result
     with open(d / "ngspice.log", "w") as log:
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
     if not (d / "data.txt").exists():

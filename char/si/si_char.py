@@ -141,20 +141,7 @@ def bfly_deck(out, lib, corner, cell="si_inv_f1", step=I0 / 400):
 
 
 # ------------------------------------------------------------------ run / analyse
-def run_ngspice(d):
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    t = time.time()
-    (d / "data.txt").unlink(missing_ok=True)
-    with open(d / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
-    if not (d / "data.txt").exists():
-        raise RuntimeError(f"ngspice produced no data in {d} (see ngspice.log)")
-    cols = []
-    for ln in (d / "data.txt").read_text().split("\n"):
-        if ln.strip():
-            v = [float(x) for x in ln.split()]
-            cols.append([v[0]] + v[1::2])
-    return cols, time.time() - t
+run_ngspice = sch.run_ngspice  # one batch runner for both drivers
 
 
 def osc(t, v, i_sup, t0):

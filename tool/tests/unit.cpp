@@ -29,6 +29,11 @@ int main() {
   CHECK(bad("cell x\npins VDD:power VSS:ground\nnmos M d=VSS g=VDD s=VSS w=0.123 l=0.13\n", "grid"));
   CHECK(bad("cell x\npins A:sideways VDD:power VSS:ground\n", "unknown direction"));
   CHECK(bad("pins VDD:power VSS:ground\n", "no 'cell NAME'"));
+  // bias lines: a declared non-rail pin, each track once
+  CHECK(bad("cell x\npins B:input C:input VDD:power VSS:ground\nbias B 1\nbias C 1\n", "used twice"));
+  CHECK(bad("cell x\npins VDD:power VSS:ground\nbias VDD\n", "not a rail"));
+  CellDesc bc = parseCellText("cell b\npins B:input C:input VDD:power VSS:ground\nbias B\nbias C 2\n", "b.cell");
+  CHECK(bc.biasTracks.size() == 2 && bc.biasTracks[0] == 0 && bc.biasTracks[1] == 2);
   // GDS: deterministic and well-formed records
   CellLayout L;
   L.name = "t";

@@ -73,6 +73,23 @@ above one another. The width is minimised and proven; the wiring is minimised
 within a fixed z3 resource limit (deterministic), and `reports/cells.md` says
 where that limit was reached.
 
+SI bias lines: `bias NET [TRACK]` puts NET on a Metal3 line across the slice
+on bias track TRACK (Metal3 tracks from 3.36 um up). Abutting slices join the
+lines on the same track, so a track is one net in the whole library: 0 is VBP
+(the SI current-source bias), 1 is VBPC (the cascode bias), 2 is IREF (the DCO
+bank's reference).
+
+## Cells
+
+| kind | cells |
+|---|---|
+| CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 buf_x1 buf_x2 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
+| SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
+
+Use cases: `usecases/dco` (quiet ring DCO, `reports/dco.md`), `usecases/block`
+(a block routed in OpenROAD, `reports/block.md`). Views: `lib/lef`, `lib/lib`
+(Liberty of the row cells at tt/ss/ff), `lib/verilog`, `lib/cdl`.
+
 ## What `make` checks and measures
 
 | output | what |
