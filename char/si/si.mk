@@ -21,3 +21,9 @@ kpex-check: $(KPEX_VENV)/.stamp $(BUILD)/cells/si_inv_f1/si_inv_f1.gds $(BUILD)/
 	@$(PY) char/si/kpex_check.py --kpex $(KPEX_VENV)/bin/kpex --cell si_inv_f1 \
 	    --gds $(BUILD)/cells/si_inv_f1/si_inv_f1.gds --magic $(BUILD)/extract/si_inv_f1/si_inv_f1.spice \
 	    --out $(BUILD)/char_si/kpex --report $(BUILD)/char_si/kpex/kpex_check.md
+
+# Liberty of the SI inverter slices from the same measurements
+SI_LIBS := $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib)
+all: $(SI_LIBS)
+lib/lib/budrift_si_%.lib: reports/si_cells.md char/si/liberty.py
+	@$(PY) char/si/liberty.py --results $(BUILD)/char_si/ext/results.json --stats-dir $(BUILD)/cells --corner $* --out $@

@@ -32,7 +32,7 @@ then checked with the kit's DRC (main + extra, density off) and LVS against the 
 | slice pins entered by the router, off-grid entries | 16 pins, 0 off grid |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (125 layout / 125 schematic devices) |
-| run times | OpenROAD 5.41 s, merge 0.38 s, DRC 81.74 s, LVS 12.39 s (DRC and LVS in parallel) |
+| run times | OpenROAD 5.66 s, merge 0.2 s, DRC 37.52 s, LVS 11.22 s (DRC and LVS in parallel) |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), the tap cells sit every 19.2 um in the two CMOS rows, and

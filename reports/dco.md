@@ -15,10 +15,10 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 
 | check | verdict |
 |---|---|
-| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (48.23 s)` |
-| lvs bank | `LVS MATCH si_dco_bank: 12 devices (8.73 s)` |
-| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (46.54 s)` |
-| lvs ring | `LVS MATCH si_dco_ring: 56 devices (9.74 s)` |
+| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (34.19 s)` |
+| lvs bank | `LVS MATCH si_dco_bank: 12 devices (8.39 s)` |
+| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (34.88 s)` |
+| lvs ring | `LVS MATCH si_dco_ring: 56 devices (9.32 s)` |
 
 Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool
 (see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.
@@ -82,4 +82,4 @@ Peak-to-peak ratio inv_1 / SI = 19.0×; peak-above-average ratio = 16.8×.
 
 ![f vs code](dco.png)
 
-Simulation wall time 120 s on 8 jobs.
+Simulation wall time 91 s on 8 jobs.
