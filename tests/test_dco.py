@@ -71,3 +71,26 @@ def test_layout_clean(check, word):
     with open(p) as f:
         last = f.read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ss27"])
+def test_clk_toggles_full_swing_at_ring_frequency(res, corner):
+    """The I-V tap output CLK (si_inv_f2 OUT2 -> si_iv) swings rail to rail at f(N0), every code."""
+    from report import clk_ok
+    bad = []
+    for c in range(16):
+        r = res["codes"][corner][str(c)]
+        if not clk_ok(r):
+            ck = r.get("clk") or {}
+            bad.append((c, r.get("f"), ck.get("f"), ck.get("vmin"), ck.get("vmax")))
+    assert not bad, f"{corner}: CLK not full swing at f(N0): (code, fN0, fCLK, vmin, vmax) {bad}"
+
+
+def test_clk_check_itself():
+    from report import clk_ok
+    good = dict(f=1e8, vdd=1.2, clk=dict(f=1e8, vmin=0.01, vmax=1.19))
+    assert clk_ok(good)
+    assert not clk_ok(dict(good, clk=dict(f=1e8, vmin=0.4, vmax=1.19)))   # not down to VSS
+    assert not clk_ok(dict(good, clk=dict(f=1e8, vmin=0.01, vmax=0.9)))   # not up to VDD
+    assert not clk_ok(dict(good, clk=dict(f=2e8, vmin=0.01, vmax=1.19)))  # wrong frequency
+    assert not clk_ok(dict(good, clk=None))

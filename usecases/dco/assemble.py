@@ -41,11 +41,14 @@ BND = (189, 0)
 VIA = 190            # nm, Via1/Via2 side (kit V1_a / Vn_a)
 ENC = 50             # nm, metal endcap around a via (kit V1_c1 / Vn_c1), used on all sides
 PAD = VIA // 2 + ENC
+V1_C = 10            # nm, kit V1_c: Via1 enclosure by Metal1 on all sides (with ENC on two opposite ones)
 WM = 200             # nm, Metal2/3 wire width (kit Mn_a)
 M2PITCH, M1PITCH = 480, 420
 GAP_Y = 6 * M1PITCH  # the gap track of the template
 LOOP_Y = 3 * M1PITCH  # the Metal3 track of the closing wire
 STAGE = "si_inv_f1"
+TAP = "si_inv_f2"    # the last stage: OUT1 continues the ring, OUT2 drives the I-V tap
+IV = "si_iv"         # I-V translator slice abutted right of the ring: OUT = top pin CLK
 
 
 def load(ly, path):
@@ -132,6 +135,32 @@ def label(top, ly, name, layer, x, y, child=None, trans=None, childname=None):
                 top.shapes(ly.layer(*pin)).insert(bt)
 
 
+def grid_access(ly, cell, name):
+    """On-grid Via1 access (x on a Metal2 track k*0.48, y on a Metal1 track
+    j*0.42) inside the Metal1 polygon labelled `name`, with the kit's Via1
+    enclosure by Metal1 (V1.c 0.01 on all sides, V1.c1 ENC = 0.05 on two
+    opposite sides): the highest such point, leftmost on that row.  (The
+    labelled IN piece of si_inv_f2 is a 0.21 um wide leg: only the 0.01/0.05
+    enclosure fits; the Metal2 pad drawn on it keeps ENC on all sides.)"""
+    reg = kdb.Region(cell.shapes(ly.layer(*M1))).merged()
+    pts = [kdb.Point(x, y) for (n, l, x, y) in texts(ly, cell) if l == M1T and n == name]
+    polys = [p for p in reg.each() if any(p.inside(q) for q in pts)]
+    best = None
+    for p in polys:
+        pr, bb = kdb.Region(p), p.bbox()
+        for j in range(bb.bottom // M1PITCH, bb.top // M1PITCH + 1):
+            for k in range(bb.left // M2PITCH, bb.right // M2PITCH + 1):
+                x, y = k * M2PITCH, j * M1PITCH
+                h, e = VIA // 2, V1_C
+                fits = any((kdb.Region(kdb.Box(x - h - ex, y - h - ey, x + h + ex, y + h + ey)) - pr).is_empty()
+                           for ex, ey in ((e, ENC), (ENC, e)))
+                if fits and (best is None or (y, -x) > (best[1], -best[0])):
+                    best = (x, y)
+    if best is None:
+        raise SystemExit(f"assemble: {cell.name}: pin {name} has no on-grid Via1 access point")
+    return best
+
+
 def cut_strap(ly, cell):
     """Remove the gap-track Metal1 bar of the most-strapped unlabelled net."""
     li = ly.layer(*M1)
@@ -209,26 +238,44 @@ def main():
         (out / "si_dco_bank.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank"]))
 
     # ---------------------------------------------------------------- ring
+    # bank | stage 0 .. N-2 (si_inv_f1) | stage N-1 (si_inv_f2) | si_iv
     st = load(ly, cdir / f"{STAGE}/{STAGE}.gds")
+    tp = load(ly, cdir / f"{TAP}/{TAP}.gds")
+    iv = load(ly, cdir / f"{IV}/{IV}.gds")
     ring = ly.create_cell("si_dco_ring")
-    wb, ws = wlo + whi, width(ly, st)
+    wb, ws, wt, wi = wlo + whi, width(ly, st), width(ly, tp), width(ly, iv)
     ring.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(0, 0)))
-    xs = [wb + k * ws for k in range(a.stages)]
-    for x in xs:
+    xs = [wb + k * ws for k in range(a.stages)]      # xs[-1]: the si_inv_f2 stage
+    for x in xs[:-1]:
         ring.insert(kdb.CellInstArray(st.cell_index(), kdb.Trans(x, 0)))
-    ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wb + a.stages * ws, 5040))
+    ring.insert(kdb.CellInstArray(tp.cell_index(), kdb.Trans(xs[-1], 0)))
+    xv = xs[-1] + wt
+    ring.insert(kdb.CellInstArray(iv.cell_index(), kdb.Trans(xv, 0)))
+    wtot = xv + wi
+    ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, 5040))
     bout = pin_bar(ly, st, "OUT")
     bin_ = pin_bar(ly, st, "IN")
     xo, xi = access(bout, "right"), access(bin_, "left")
     if xo >= ws + xi:
         raise SystemExit("assemble: OUT access point is right of the next IN's")
-    for k in range(a.stages - 1):
+    for k in range(a.stages - 2):
         x1, x2 = xs[k] + xo, xs[k + 1] + xi
         via(ring, ly, V1, [M2], x1, GAP_Y)
         via(ring, ly, V1, [M2], x2, GAP_Y)
         wire(ring, ly, M2, x1, GAP_Y, x2, GAP_Y)
-    # closing wire
-    x1, x2 = xs[-1] + xo, xs[0] + xi
+    # stage N-2 OUT -> si_inv_f2 IN: the IN gap-track bar of si_inv_f2 has no
+    # on-grid access (its right of the VBP stub anyway), so land on the labelled
+    # IN Metal1 piece at its on-grid access point: gap track, then Metal2 down
+    tix, tiy = grid_access(ly, tp, "IN")
+    x1, x2 = xs[-2] + xo, xs[-1] + tix
+    via(ring, ly, V1, [M2], x1, GAP_Y)
+    via(ring, ly, V1, [M2], x2, tiy)
+    wire(ring, ly, M2, x1, GAP_Y, x2, GAP_Y)
+    wire(ring, ly, M2, x2, GAP_Y, x2, tiy)
+    # closing wire: si_inv_f2 OUT1 -> stage 0 IN (Metal3 track LOOP_Y)
+    x1, x2 = xs[-1] + access(pin_bar(ly, tp, "OUT1"), "right"), xs[0] + xi
+    if x1 - PAD <= xs[-1] + tix + PAD + 210:
+        raise SystemExit("assemble: si_inv_f2 OUT1 access too close to its IN jumper")
     via(ring, ly, V1, [M2], x1, GAP_Y)
     via(ring, ly, V1, [M2], x2, GAP_Y)
     wire(ring, ly, M2, x1, GAP_Y, x1, LOOP_Y)
@@ -236,27 +283,45 @@ def main():
     via(ring, ly, V2, [M2, M3], x1, LOOP_Y)
     via(ring, ly, V2, [M2, M3], x2, LOOP_Y)
     wire(ring, ly, M3, x2, LOOP_Y, x1, LOOP_Y)
-    # top labels: bank pins, VBP, rails, ring node N0
+    # tap: si_inv_f2 OUT2 -> si_iv IN.  The gap track between them is taken by
+    # the two cells' VBP Metal2 stubs, so: Via1 + Metal2 down to LOOP_Y, Via2,
+    # Metal3 (right of the closing wire's end), Via2, Metal2 up, Via1.
+    x3, x4 = xs[-1] + access(pin_bar(ly, tp, "OUT2"), "left"), xv + access(pin_bar(ly, iv, "IN"), "left")
+    if x3 - PAD <= x1 + PAD + 210:
+        raise SystemExit("assemble: tap jumper too close to the closing wire")
+    for x in (x3, x4):
+        via(ring, ly, V1, [M2], x, GAP_Y)
+        wire(ring, ly, M2, x, GAP_Y, x, LOOP_Y)
+        via(ring, ly, V2, [M2, M3], x, LOOP_Y)
+    wire(ring, ly, M3, x3, LOOP_Y, x4, LOOP_Y)
+    # top labels: bank pins, VBP, rails, ring node N0, tap output CLK
     for (n, l, x, y) in texts(ly, bank):
         label(ring, ly, n, l, x, y, bank, kdb.Trans(0, 0))
     for (n, l, x, y) in texts(ly, st):
         if n == "IN":
             label(ring, ly, "N0", l, xs[0] + x, y, st, kdb.Trans(xs[0], 0))
+    for (n, l, x, y) in texts(ly, iv):
+        if n == "OUT":
+            label(ring, ly, "CLK", l, xv + x, y, iv, kdb.Trans(xv, 0))
     ly.write(str(out / "si_dco_ring.gds"))
-    pins = "IREF B0 B1 B2 B3 VBP N0 VDD VSS"
+    pins = "IREF B0 B1 B2 B3 VBP N0 CLK VDD VSS"
+    n = a.stages
     L = ["************************************************************************",
-         f"* Budrift use case 1: si_dco_ring ({a.stages}-stage SI ring + 4-bit bias bank)",
-         "* written by usecases/dco/assemble.py; stage k: IN=Nk OUT=N(k+1), N0 closes",
+         f"* Budrift use case 1: si_dco_ring ({n}-stage SI ring + 4-bit bias bank + I-V tap)",
+         "* written by usecases/dco/assemble.py; stage k: IN=Nk OUT=N(k+1), N0 closes;",
+         f"* stage {n - 1} is si_inv_f2 (OUT1 continues the ring, OUT2 = TAP into si_iv, OUT = CLK)",
          "************************************************************************",
          f".SUBCKT si_dco_ring {pins}",
-         f"*.PININFO IREF:I B0:I B1:I B2:I B3:I VBP:B N0:B VDD:B VSS:B",
+         f"*.PININFO IREF:I B0:I B1:I B2:I B3:I VBP:B N0:B CLK:O VDD:B VSS:B",
          "XBANK IREF B0 B1 B2 B3 VBP VDD VSS si_dco_bank"]
-    for k in range(a.stages):
-        L.append(f"XS{k} N{k} N{(k + 1) % a.stages} VBP VDD VSS {STAGE}")
+    for k in range(n - 1):
+        L.append(f"XS{k} N{k} N{k + 1} VBP VDD VSS {STAGE}")
+    L.append(f"XS{n - 1} N{n - 1} N0 TAP VBP VDD VSS {TAP}")
+    L.append(f"XIV TAP CLK VBP VDD VSS {IV}")
     L.append(".ENDS")
-    (out / "si_dco_ring.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", STAGE])
+    (out / "si_dco_ring.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", STAGE, TAP, IV])
                                          + "\n" + "\n".join(L) + "\n")
-    print(f"assemble: si_dco_ring {a.stages} stages, {(wb + a.stages * ws) * DBU:.2f} x 5.04 um"
+    print(f"assemble: si_dco_ring {n} stages + I-V tap, {wtot * DBU:.2f} x 5.04 um"
           + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
 
 

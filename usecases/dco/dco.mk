@@ -1,7 +1,7 @@
 # Budrift use case 1 (issue 6): the quiet ring DCO.  Outputs under build/dco/.
 DCO      := $(BUILD)/dco
 DCO_TOOL  = $(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
-DCO_CELLS := si_dco_bank_lo si_dco_bank_hi si_inv_f1
+DCO_CELLS := si_dco_bank_lo si_dco_bank_hi si_inv_f1 si_inv_f2 si_iv
 DCO_GDS  := $(foreach c,$(DCO_CELLS),$(DCO)/cells/$(c)/$(c).gds)
 
 .PHONY: dco
@@ -11,9 +11,9 @@ all: reports/dco.md
 $(DCO)/cells/%.gds: cells/%.cell $(TOOL)
 	@$(DCO_TOOL)
 
-$(DCO)/layout/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl)
+$(DCO)/layout/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
 	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout
-$(DCO)/layout_cut/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl)
+$(DCO)/layout_cut/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
 	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout_cut --cut S3
 
 # kit DRC (main+extra, no density) and LVS of the bank and the whole ring

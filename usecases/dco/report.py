@@ -22,6 +22,15 @@ def monotonic(fs):
     return all(f is not None for f in fs) and all(b > a for a, b in zip(fs, fs[1:]))
 
 
+def clk_ok(r, frac=0.1, rtol=0.01):
+    """The tap output CLK toggles rail to rail (min below frac*VDD, max above
+    (1-frac)*VDD) at the ring's frequency (measured on N0, within rtol)."""
+    if not r or not r.get("f") or not r.get("clk") or not r["clk"].get("f"):
+        return False
+    c, vdd = r["clk"], r["vdd"]
+    return c["vmin"] <= frac * vdd and c["vmax"] >= (1 - frac) * vdd and abs(c["f"] / r["f"] - 1) <= rtol
+
+
 def verdict(chk, name):
     p = Path(chk) / f"{name}.log"
     return p.read_text().strip().splitlines()[-1] if p.exists() else "not run"
@@ -40,9 +49,13 @@ def main():
          "**Magic-extracted (C) layout of the whole ring** (`build/dco/ext/si_dco_ring.spice`).", "",
          "## Layout", "",
          "`si_dco_ring` = `si_dco_bank` (= `si_dco_bank_lo` | `si_dco_bank_hi`, tool-generated blocks) + 11 abutting",
-         "`si_inv_f1` stages, one row, 138.24 × 5.04 µm, assembled by `usecases/dco/assemble.py` (klayout.db). Rails and",
+         "stages (10 × `si_inv_f1`, the last one `si_inv_f2` with two outputs) + the I-V tap `si_iv`, one row,",
+         "151.68 × 5.04 µm, assembled by `usecases/dco/assemble.py` (klayout.db). Rails and",
          "the Metal3 VBP line join by abutment; stage k OUT → stage k+1 IN by Metal2 jumpers on the gap track (Via1 on",
-         "the pins' on-grid access points); the closing wire runs on Metal3 (y = 1.26 µm). Bank: IREF unit current",
+         "the pins' on-grid access points; into `si_inv_f2` the jumper drops on Metal2 to the on-grid access of its",
+         "labelled IN leg); the closing wire `si_inv_f2` OUT1 → stage 0 IN runs on Metal3 (y = 1.26 µm); the tap",
+         "jumper `si_inv_f2` OUT2 → `si_iv` IN also runs on Metal3 at y = 1.26 µm (the gap track between them holds",
+         "the cells' VBP Metal2 stubs); `si_iv` OUT is the top pin **CLK** (full-swing CMOS clock). Bank: IREF unit current",
          f"Iu = {R['iu'] * 1e6:.0f} µA (ideal source, counted in the supply current) into an NMOS reference diode (L = 1 µm);",
          "base branch 2·Iu always on; branches ×1 ×2 ×4 ×8 each a mirror with an NMOS switch (gate Bk) in its source;",
          "all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2 + code)·Iu = 6…51 µA.", "",
@@ -73,6 +86,26 @@ def main():
             L.append(f"| {name} | {min(fs) / 1e6:.2f} | {max(fs) / 1e6:.2f} | {min(st) / 1e6:.2f} | {max(st) / 1e6:.2f} | {'yes' if ok else '**NO**'} |")
         else:
             L.append(f"| {name} | — | — | — | — | **NO** (a code did not oscillate) |")
+    L += ["", "## Clock output CLK (I-V tap)", "",
+          "`si_inv_f2` OUT2 (a copy of the ring current, not loading the ring node) drives `si_iv`; f CLK = mean of the",
+          "last periods of v(CLK) (rising mid-swing crossings, same window as N0); CLK min/max over those periods.",
+          "Full swing = min ≤ 0.1·VDD and max ≥ 0.9·VDD, and f CLK within 1 % of f N0.", "",
+          "| code | " + " | ".join(f"f N0 {c} (MHz) | f CLK {c} (MHz) | CLK min–max {c} (V)" for c in CORNERS) + " |",
+          "|---:|" + "---:|---:|---:|" * len(CORNERS)]
+    bad = []
+    for c in range(16):
+        row = [str(c)]
+        for k in CORNERS:
+            r = R["codes"][k].get(str(c))
+            ck = r.get("clk") if r else None
+            row += [f"{r['f'] / 1e6:.2f}" if r and r.get("f") else "—",
+                    f"{ck['f'] / 1e6:.2f}" if ck else "—",
+                    f"{ck['vmin']:.3f}–{ck['vmax']:.3f}" if ck else "—"]
+            if not clk_ok(r):
+                bad.append(f"{k} code {c}")
+        L.append("| " + " | ".join(row) + " |")
+    L += ["", "CLK full swing at the ring frequency for all 16 codes at every corner: "
+          + ("**yes**." if not bad else "**NO** (" + ", ".join(bad) + ")."), ""]
     fc = freqs(R["cut"]["tt"])
     L += ["", "## Negative test: strap of the ×8 branch cut", "",
           "`assemble.py --cut S3` removes (klayout.db edit of the layout) the Metal1 gap-track bar that joins the 8 straps",
@@ -91,7 +124,9 @@ def main():
               "| ring | f (MHz) | I avg (µA) | I peak-to-peak (µA) | peak above avg (µA) |", "|---|---:|---:|---:|---:|",
               f"| SI DCO (code {sp['code']}) | {si['f'] / 1e6:.2f} | {si['iavg'] * 1e6:.1f} | {si['ipp'] * 1e6:.2f} | {si['ipk'] * 1e6:.2f} |",
               f"| inv_1 ring | {cm['f'] / 1e6:.2f} | {cm['iavg'] * 1e6:.1f} | {cm['ipp'] * 1e6:.1f} | {cm['ipk'] * 1e6:.1f} |", "",
-              f"Peak-to-peak ratio inv_1 / SI = {cm['ipp'] / si['ipp']:.1f}×; peak-above-average ratio = {cm['ipk'] / si['ipk']:.1f}×.", ""]
+              f"Peak-to-peak ratio inv_1 / SI = {cm['ipp'] / si['ipp']:.1f}×; peak-above-average ratio = {cm['ipk'] / si['ipk']:.1f}×.",
+              "The DCO supply current includes the `si_iv` tap, whose CLK output swings rail to rail on the same VDD",
+              "(it switches a CMOS-level node, unlike the SI stages): it dominates the DCO's spike here.", ""]
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -103,7 +138,7 @@ def main():
         ax.plot([c for c in range(16) if fc[c]], [f / 1e6 for f in fc if f], "x--", ms=4, label="tt, x8 strap cut")
         ax.set_xlabel("code")
         ax.set_ylabel("f (MHz)")
-        ax.set_title("si_dco_ring (extracted), 11 stages")
+        ax.set_title("si_dco_ring (extracted), 11 stages, f on N0")
         ax.grid(alpha=0.3)
         ax.legend()
         fig.tight_layout()

@@ -6,7 +6,7 @@
 
 Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
 `.temp`, `.option num_threads=1`; decks run in parallel, one ngspice each):
-  code  the Magic-extracted si_dco_ring (11 si_inv_f1 stages + bank) for every
+  code  the Magic-extracted si_dco_ring (10 si_inv_f1 + 1 si_inv_f2 stages, si_iv tap, bank) for every
         code 0..15 at tt (mos_tt 1.20 V 25 C), ss (mos_ss 1.08 V 125 C) and
         ss27 (mos_ss 1.08 V 27 C).  The bank's unit current Iu = 3 uA is an
         ideal source from VDD into IREF (it is counted in the supply current);
@@ -14,8 +14,10 @@ Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
         Start-up kick: a one-shot 20 uA, 0.2 ns current pulse into N0 at 0.1 ns
         (the DC operating point is a metastable balanced state).
         Frequency: mean period between rising mid-swing crossings of v(N0)
-        after 1.2 periods (the last 2 periods measured; if fewer were seen the
-        deck is rerun twice as long).  Average supply current: the integral of
+        and, separately, of v(CLK) (the si_iv tap output, also its min/max
+        over those periods: it must swing rail to rail)
+        after 1.2 periods (the last 2 periods measured; if fewer were seen on N0 or
+        on CLK the deck is rerun twice as long).  Average supply current: the integral of
         -i(VDD) over those whole periods / their duration.
   cut   the same at tt on the ring re-extracted after the x8 strap cut
         (negative test).
@@ -65,7 +67,7 @@ def dco_lines(ext, code, sup="vdd", pfx=""):
     bits = [(code >> k) & 1 for k in range(4)]
     L = [f".include {ext}", f"V{pfx}DD {sup} 0 $VDD", f"I{pfx}REF {sup} {pfx}iref {IU:.3e}"]
     L += [f"V{pfx}B{k} {pfx}b{k} 0 {'$VDD' if b else 0}" for k, b in enumerate(bits)]
-    L.append(f"X{pfx}DCO {pfx}iref {pfx}b0 {pfx}b1 {pfx}b2 {pfx}b3 {pfx}vbp {pfx}n0 {sup} 0 si_dco_ring")
+    L.append(f"X{pfx}DCO {pfx}iref {pfx}b0 {pfx}b1 {pfx}b2 {pfx}b3 {pfx}vbp {pfx}n0 {pfx}clk {sup} 0 si_dco_ring")
     L.append(f"I{pfx}K 0 {pfx}n0 {KICK}")
     return L
 
@@ -122,14 +124,19 @@ def code_job(out, ext, corner, code, tag):
     tsim = 0.0
     for attempt in range(4):
         d = deck(out / f"{tag}_{corner}_c{code:02d}", corner, f"extracted DCO code {code}",
-                 dco_lines(ext, code), tstop, tstop / 600, ["i(VDD)", "v(n0)", "v(vbp)"])
+                 dco_lines(ext, code), tstop, tstop / 600, ["i(VDD)", "v(n0)", "v(vbp)", "v(clk)"])
         rows, dt = run_ngspice(d)
         tsim += dt
         t = [r[0] for r in rows]
-        r = osc(t, [x[2] for x in rows], [x[1] for x in rows], SETTLE * pest if attempt == 0 else 0.35 * tstop)
+        t0 = SETTLE * pest if attempt == 0 else 0.35 * tstop
+        r = osc(t, [x[2] for x in rows], [x[1] for x in rows], t0)
         if r:
-            r.update(vbp=rows[-1][3], tstop=tstop, sim_s=tsim, attempts=attempt + 1)
-            return r
+            # the I-V tap output CLK: same window rule, its own crossings
+            c = osc(t, [x[4] for x in rows], [x[1] for x in rows], t0)
+            r.update(vbp=rows[-1][3], tstop=tstop, sim_s=tsim, attempts=attempt + 1, vdd=CORNERS[corner][1],
+                     clk=dict(f=c["f"], vmin=c["vmin"], vmax=c["vmax"]) if c else None)
+            if c or attempt == 3:      # CLK lags N0: if it shows too few periods, rerun longer too
+                return r
         tstop *= 2
     return dict(f=None, sim_s=tsim, tstop=tstop, attempts=4)
 
