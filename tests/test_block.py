@@ -1,23 +1,18 @@
 """Demo block (issue 9): reads what `make` wrote in build/block/result.json
 (usecases/block/run.py) and checks the acceptance: OpenROAD detailed routing
 with 0 violations, no pin without access point, no DRT-0419 for our pins, every
-slice pin entered on grid, kit DRC clean (main + extra), LVS match. Negative
-test: one pin of one SI slice moved 0.1 um off the Metal2 grid is caught by
-verify/pin_access.py and must be reported by the OpenROAD run on the block."""
+slice pin entered on grid, kit DRC clean (main + extra), LVS match. The negative
+test (a slice pin moved 0.1 um off the Metal2 grid is caught by verify/pin_access.py)
+is in tests/test_pin_access.py; OpenROAD itself does not warn about it (issue 9, open)."""
 import json
 import os
-import re
 import shutil
-import subprocess
 
-import klayout.db as kdb
 import pytest
 
-from conftest import BUILD, PY, ROOT, TOOL
+from conftest import BUILD
 
 RESULT = os.path.join(BUILD, "block", "result.json")
-SLICE, PIN = "si_inv_f1", "IN"     # the pin the negative test moves
-SHIFT_NM = 100
 
 needs_openroad = pytest.mark.skipif(not shutil.which("openroad"), reason="needs openroad")
 
@@ -63,43 +58,5 @@ def test_lvs_match(result):
     assert result["lvs_rc"] == 0 and lvs["match"] and lvs["status"] == "Match", lvs
     assert lvs["layout_devices"] == lvs["schematic_devices"] > 100
 
-
-# ---- negative test --------------------------------------------------------------
-def shifted_lef_text(text, macro, pin, dx_um):
-    mac = re.search(rf"^MACRO {macro}\n.*?^END {macro}\n", text, re.S | re.M).group(0)
-    body = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", mac, re.S).group(1)
-    moved = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
-                   lambda m: "RECT %.3f %s %.3f %s" % (float(m.group(1)) + dx_um, m.group(2),
-                                                        float(m.group(3)) + dx_um, m.group(4)), body)
-    assert moved != body
-    return text.replace(mac, mac.replace(body, moved))
-
-
-def test_shifted_pin_caught_by_pin_access(tmp_path):
-    gds, lef = f"{BUILD}/cells/{SLICE}/{SLICE}.gds", f"{BUILD}/cells/{SLICE}/{SLICE}.lef"
-    check = [PY, f"{ROOT}/verify/pin_access.py", "--top", SLICE]
-    ok = subprocess.run(check + ["--gds", gds, "--lef", lef], capture_output=True, text=True)
-    assert ok.returncode == 0, ok.stdout + ok.stderr
-    text = open(lef).read()
-    body = re.search(rf"PIN {PIN}\n(.*?)END {PIN}\n", text, re.S).group(1)
-    rects = [kdb.Box(*(int(round(float(v) * 1000)) for v in m.groups()))
-             for m in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body)]
-    ly = kdb.Layout()
-    ly.read(gds)
-    top = ly.cell(SLICE)
-    moved = 0
-    for layer in (ly.layer(8, 0), ly.layer(8, 2)):
-        for s in list(top.shapes(layer).each()):
-            if s.bbox() in rects:
-                s.transform(kdb.Trans(SHIFT_NM, 0))
-                moved += 1
-    for s in top.shapes(ly.layer(8, 25)).each():
-        if s.is_text() and s.text.string == PIN:
-            s.transform(kdb.Trans(SHIFT_NM, 0))
-    assert moved >= len(rects)
-    ly.write(str(tmp_path / f"{SLICE}.gds"))
-    (tmp_path / f"{SLICE}.lef").write_text(shifted_lef_text(text, SLICE, PIN, SHIFT_NM / 1000))
-    bad = subprocess.run(check + ["--gds", str(tmp_path / f"{SLICE}.gds"), "--lef", str(tmp_path / f"{SLICE}.lef")],
-                         capture_output=True, text=True)
-    assert bad.returncode == 1, bad.stdout + bad.stderr
-    assert f"below 2: {PIN}:" in bad.stdout, bad.stdout
+# The negative test (a pin moved off the Metal2 grid in the solver output, the block's
+# macro si_inv_f1 among them) is tests/test_pin_access.py.

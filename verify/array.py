@@ -256,12 +256,7 @@ def main(argv=None):
     ap.add_argument("--height", type=float, default=None,
                     help="expected cell height in um (e.g. 5.04); checked if given")
     args = ap.parse_args(argv)
-    try:
-        gds, cdl, w, h, r0, r1 = build(args)
-    except vc.VerifyError as e:
-        vc.die(PROG, str(e))
-    except Exception as e:
-        vc.die(PROG, f"{args.out}: internal error {type(e).__name__}: {e}")
+    gds, cdl, w, h, r0, r1 = vc.cli(PROG, args.out, build, args)
     print(f"ARRAY {args.top}: {w:.3f} x {h:.3f} um, row0 {','.join(r0)}, row1 {','.join(r1)} "
           f"(mirrored) -> {gds}, {cdl}")
     return 0

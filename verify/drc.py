@@ -20,12 +20,8 @@ Outputs (moved into DIR only when the run produced a report):
 Exit: 0 clean, 1 violations, 2 input/tool error (one line on stderr).
 """
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -69,30 +65,16 @@ def run(args):
     vc.check_gds(args.gds, args.top)
     extra_names = extra_rule_names(kit)
 
-    stage = vc.StagedOutput(args.out)
-    try:
-        run_dir = stage.tmp / "drc_run"
+    with vc.staged(args.out) as tmp:
+        run_dir = tmp / "drc_run"
         run_dir.mkdir()
-        # the kit builds a shell command from the path: give it a copy with a
-        # plain name when the user's path holds shell-special characters
-        gds_path = Path(args.gds).resolve()
-        gds_copy = None
-        if not re.fullmatch(r"[\w./+-]+", str(gds_path)):
-            gds_copy = stage.tmp / "layout.gds"
-            shutil.copyfile(gds_path, gds_copy)
-            gds_path = gds_copy
+        gds_path = vc.plain_path(args.gds, tmp, "layout.gds")
         cmd = [pyexe, str(run_drc), f"--path={gds_path}", f"--topcell={args.top}",
                f"--run_dir={run_dir}", "--no_density", "--run_mode=deep"]
-        t0 = time.time()
-        try:
-            proc = subprocess.run(cmd, env=vc.kit_env(), stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, timeout=args.timeout)
-        except subprocess.TimeoutExpired:
-            raise vc.VerifyError(f"{args.gds}: kit DRC did not finish within {args.timeout} s")
-        elapsed = time.time() - t0
+        proc, elapsed = vc.run_tool(cmd, "kit DRC", args.gds, args.timeout, env=vc.kit_env())
         (run_dir / "run_drc.out").write_text(proc.stdout)
-        if gds_copy:
-            gds_copy.unlink()
+        if gds_path.parent == tmp:
+            gds_path.unlink()
 
         reports = sorted(run_dir.glob("*_full.lyrdb"))
         if proc.returncode not in (0, 1) or len(reports) != 1:
@@ -130,11 +112,7 @@ def run(args):
             "seconds": round(elapsed, 2),
             "generator": gens.strip(),
         }
-        vc.write_json(stage.tmp / "drc.json", result)
-    except BaseException:
-        stage.abort()
-        raise
-    stage.commit()
+        vc.write_json(tmp / "drc.json", result)
     return result
 
 
@@ -145,12 +123,7 @@ def main(argv=None):
     ap.add_argument("--out", required=True, help="output directory")
     ap.add_argument("--timeout", type=float, default=3600, help="seconds (default 3600)")
     args = ap.parse_args(argv)
-    try:
-        r = run(args)
-    except vc.VerifyError as e:
-        vc.die(PROG, str(e))
-    except Exception as e:  # never a traceback with exit 1: that would read as "violations"
-        vc.die(PROG, f"{args.gds}: internal error {type(e).__name__}: {e}")
+    r = vc.cli(PROG, args.gds, run, args)
     worst = sorted(r["categories"].items(), key=lambda kv: -kv[1])[:5]
     detail = (" [" + ", ".join(f"{k}:{v}" for k, v in worst) + "]") if worst else ""
     status = "CLEAN" if r["total"] == 0 else "VIOLATIONS"

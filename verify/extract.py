@@ -25,7 +25,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.dont_write_bytecode = True  # keep verify/ free of __pycache__
@@ -106,23 +105,16 @@ def run(args):
     cdl = Path(args.cdl) if args.cdl else HERE.parent / "cells" / args.top / f"{args.top}.cdl"
     pins = cdl_pins(cdl, args.top)
 
-    stage = vc.StagedOutput(args.out)
-    try:
-        work = stage.tmp / "magic"
+    with vc.staged(args.out) as tmp:
+        work = tmp / "magic"
         work.mkdir()
         env = vc.kit_env()
         env.update({"BUDRIFT_GDS": str(Path(args.gds).resolve()), "BUDRIFT_TOP": args.top,
                     "BUDRIFT_WORK": str(work), "BUDRIFT_RC": "1" if args.rc else "0"})
         cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(HERE / "extract.tcl")]
-        t0 = time.time()
-        try:
-            proc = subprocess.run(cmd, cwd=work, env=env, stdin=subprocess.DEVNULL,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, timeout=args.timeout)
-        except subprocess.TimeoutExpired:
-            raise vc.VerifyError(f"{args.gds}: Magic did not finish within {args.timeout} s")
-        elapsed = time.time() - t0
-        (stage.tmp / "extract.log").write_text(proc.stdout)
+        proc, elapsed = vc.run_tool(cmd, "Magic", args.gds, args.timeout, cwd=work, env=env,
+                                    stdin=subprocess.DEVNULL)
+        (tmp / "extract.log").write_text(proc.stdout)
         spice = work / f"{args.top}.spice"
         err = [l for l in proc.stdout.splitlines() if l.startswith("BUDRIFT-EXTRACT-ERROR")]
         if err or "BUDRIFT-EXTRACT-DONE" not in proc.stdout or not spice.is_file():
@@ -134,13 +126,9 @@ def run(args):
         header = (f"* {args.top} extracted by Magic ({mode}) with the kit's ihp-sg13g2 tech\n"
                   f"* from {Path(args.gds).resolve()}; pins in the order of {cdl}\n"
                   f"* use with: .lib cornerMOSlv.lib mos_tt (kit .spiceinit beside the deck)\n")
-        (stage.tmp / f"{args.top}.spice").write_text(header + text)
+        (tmp / f"{args.top}.spice").write_text(header + text)
         if not args.keep:
             shutil.rmtree(work)
-    except BaseException:
-        stage.abort()
-        raise
-    stage.commit()
     return Path(args.out) / f"{args.top}.spice", ndev, elapsed, pins
 
 
@@ -154,12 +142,7 @@ def main(argv=None):
     ap.add_argument("--keep", action="store_true", help="keep Magic's .ext files in DIR/magic")
     ap.add_argument("--timeout", type=float, default=1800, help="seconds (default 1800)")
     args = ap.parse_args(argv)
-    try:
-        path, ndev, sec, pins = run(args)
-    except vc.VerifyError as e:
-        vc.die(PROG, str(e))
-    except Exception as e:
-        vc.die(PROG, f"{args.gds}: internal error {type(e).__name__}: {e}")
+    path, ndev, sec, pins = vc.cli(PROG, args.gds, run, args)
     print(f"EXTRACT {'RC' if args.rc else 'C'} {args.top}: {ndev} devices, pins {' '.join(pins)}"
           f" -> {path} ({sec:.2f} s)")
     return 0

@@ -24,10 +24,7 @@ Exit: 0 match, 1 mismatch, 2 input/tool error (one line on stderr).
 """
 import argparse
 import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.dont_write_bytecode = True  # keep verify/ free of __pycache__
@@ -112,30 +109,18 @@ def run(args):
     vc.check_gds(args.gds, args.top)
     check_cdl(args.cdl, args.top)
 
-    stage = vc.StagedOutput(args.out)
-    try:
-        run_dir = stage.tmp / "lvs_run"
+    with vc.staged(args.out) as tmp:
+        run_dir = tmp / "lvs_run"
         run_dir.mkdir()
-        gds = Path(args.gds).resolve()
+        gds = vc.plain_path(args.gds, tmp, "layout.gds")
         cdl = Path(args.cdl).resolve()
-        # the kit keys its output names on the layout file name: use a copy
-        # when the name has characters the kit's command line may mangle
-        if not re.fullmatch(r"[\w./+-]+", str(gds)):
-            shutil.copyfile(gds, stage.tmp / "layout.gds")
-            gds = stage.tmp / "layout.gds"
         cmd = [pyexe, str(run_lvs), f"--layout={gds}", f"--netlist={cdl}",
                f"--topcell={args.top}", f"--run_dir={run_dir}", "--run_mode=deep"]
         if args.implicit_nets:
             cmd.append(f"--implicit_nets={args.implicit_nets}")
-        t0 = time.time()
-        try:
-            proc = subprocess.run(cmd, env=vc.kit_env(), stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, timeout=args.timeout)
-        except subprocess.TimeoutExpired:
-            raise vc.VerifyError(f"{args.gds}: kit LVS did not finish within {args.timeout} s")
-        elapsed = time.time() - t0
+        proc, elapsed = vc.run_tool(cmd, "kit LVS", args.gds, args.timeout, env=vc.kit_env())
         (run_dir / "run_lvs.out").write_text(proc.stdout)
-        if gds.parent == stage.tmp:
+        if gds.parent == tmp:
             gds.unlink()
 
         lvsdb = run_dir / f"{gds.stem}.lvsdb"
@@ -184,11 +169,7 @@ def run(args):
             "implicit_nets": args.implicit_nets,
             "seconds": round(elapsed, 2),
         }
-        vc.write_json(stage.tmp / "lvs.json", result)
-    except BaseException:
-        stage.abort()
-        raise
-    stage.commit()
+        vc.write_json(tmp / "lvs.json", result)
     return result
 
 
@@ -203,12 +184,7 @@ def main(argv=None):
                          "two VSS rails are joined only on the chip); off by default")
     ap.add_argument("--timeout", type=float, default=3600, help="seconds (default 3600)")
     args = ap.parse_args(argv)
-    try:
-        r = run(args)
-    except vc.VerifyError as e:
-        vc.die(PROG, str(e))
-    except Exception as e:  # never a traceback with exit 1: that would read as "violations"
-        vc.die(PROG, f"{args.gds}: internal error {type(e).__name__}: {e}")
+    r = vc.cli(PROG, args.gds, run, args)
     if r["match"]:
         print(f"LVS MATCH {r['cell']}: {r['layout_devices']} devices ({r['seconds']} s)")
         return vc.EXIT_OK

@@ -12,9 +12,13 @@ when the run has a result, so a failed run leaves no partial outputs.
 """
 import json
 import os
+import re
 import shutil
+import subprocess
 import sys
 import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 EXIT_OK, EXIT_FAIL, EXIT_ERROR = 0, 1, 2
@@ -111,6 +115,52 @@ class StagedOutput:
 
     def abort(self):
         shutil.rmtree(self.tmp, ignore_errors=True)
+
+
+@contextmanager
+def staged(out):
+    """Yield a temp dir beside `out`; its entries replace those in `out` only when
+    the block ends without an exception (no partial outputs otherwise)."""
+    stage = StagedOutput(out)
+    try:
+        yield stage.tmp
+    except BaseException:
+        stage.abort()
+        raise
+    stage.commit()
+
+
+def plain_path(path, tmp, name):
+    """The kit runners build a shell command from a file path: return the path, or a
+    copy named tmp/name when the path holds characters that command may mangle."""
+    path = Path(path).resolve()
+    if re.fullmatch(r"[\w./+-]+", str(path)):
+        return path
+    shutil.copyfile(path, Path(tmp) / name)
+    return Path(tmp) / name
+
+
+def run_tool(cmd, what, subject, timeout, **kw):
+    """Run an external tool with stdout+stderr captured; returns (proc, seconds)."""
+    t0 = time.time()
+    try:
+        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=timeout, **kw)
+    except subprocess.TimeoutExpired:
+        raise VerifyError(f"{subject}: {what} did not finish within {timeout} s")
+    return proc, time.time() - t0
+
+
+def cli(prog, subject, run, args):
+    """Call run(args) the way every runner's main does: a VerifyError or any internal
+    error ends as one line on stderr with exit 2 (never a traceback with exit 1,
+    which would read as "violations")."""
+    try:
+        return run(args)
+    except VerifyError as e:
+        die(prog, str(e))
+    except Exception as e:
+        die(prog, f"{subject}: internal error {type(e).__name__}: {e}")
 
 
 def write_json(path, data):

@@ -280,6 +280,25 @@ def input_edge(ts, slew, vdd, rising, waveform):
     return [f"{ts + t:.6g} {vdd * (f if rising else 1 - f):.6g}" for t, f in v]
 
 
+def edge_meas(e, pin, out, ts, din, dout, T, vdd, tr, slew):
+    """.meas lines of one input edge starting at ts (window T): delay, output
+    transition, supply charges and input charge.  Shared by the Liberty benches
+    and compare_kit.py, so both measure the same way."""
+    vi, vo = f"v({node(pin)})", f"v({node(out)})"
+    vh = TH_DELAY * vdd
+    a, b = (SLEW_LO * vdd, SLEW_HI * vdd) if dout == "rise" else (SLEW_HI * vdd, SLEW_LO * vdd)
+    # input charge while the input moves between the slew thresholds (20 % .. 80 %:
+    # exactly tc -+ slew/2 for both waveforms); pin capacitance = this charge / 0.6 VDD
+    tc, hs = ts + tr / 2, slew * SLEW_DERATE * 1e-9 / 2
+    return [f".meas tran dly{e} trig {vi} val={vh:g} td={ts:.6g} {din}=1 "
+            f"targ {vo} val={vh:g} td={ts:.6g} {dout}=1",
+            f".meas tran tr{e} trig {vo} val={a:g} td={ts:.6g} {dout}=1 "
+            f"targ {vo} val={b:g} td={ts:.6g} {dout}=1",
+            f".meas tran qdd{e} integ i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}",
+            f".meas tran qss{e} integ i(vsup_vss) from={ts:.6g} to={ts + T:.6g}",
+            f".meas tran qin{e} integ i(vsig_{pin.lower()}) from={tc - hs:.6g} to={tc + hs:.6g}"]
+
+
 def tran_deck(cell, corner, arc, slew, load, load_scale, window, waveform):
     pin, out, env, sense, _ = arc
     _, vdd, _, _ = CORNERS[corner]
@@ -288,8 +307,6 @@ def tran_deck(cell, corner, arc, slew, load, load_scale, window, waveform):
     T = window
     t1 = t0 + T
     tend = t1 + T
-    vh = TH_DELAY * vdd
-    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
     out_r1 = sense == "positive"            # edge 1: input rises
     L = [header(cell, corner, f"{cell.name} {pin}->{out} {sense} {corner} "
                               f"slew={slew}ns ({waveform}) load={load}pF x{load_scale}")]
@@ -306,21 +323,10 @@ def tran_deck(cell, corner, arc, slew, load, load_scale, window, waveform):
             L.append(f"cload_{o.lower()} {node(o)} 0 {c * load_scale:.6g}p")
     tmax = max(1e-12, min(input_span(slew, "ramp") / 40.0, 20e-12))
     L.append(f".tran 1p {tend:.6g} 0 {tmax:.6g}")
-    vi, vo = f"v({node(pin)})", f"v({node(out)})"
+    vo = f"v({node(out)})"
     d1o, d2o = ("rise", "fall") if out_r1 else ("fall", "rise")
     for e, (ts, din, dout) in enumerate(((t0, "rise", d1o), (t1, "fall", d2o)), 1):
-        L.append(f".meas tran dly{e} trig {vi} val={vh:g} td={ts:.6g} {din}=1 "
-                 f"targ {vo} val={vh:g} td={ts:.6g} {dout}=1")
-        a, b = (lo, hi) if dout == "rise" else (hi, lo)
-        L.append(f".meas tran tr{e} trig {vo} val={a:g} td={ts:.6g} {dout}=1 "
-                 f"targ {vo} val={b:g} td={ts:.6g} {dout}=1")
-        L.append(f".meas tran qdd{e} integ i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}")
-        L.append(f".meas tran qss{e} integ i(vsup_vss) from={ts:.6g} to={ts + T:.6g}")
-        # input charge while the input moves between the slew thresholds
-        # (20 % .. 80 %: exactly tc -+ slew/2 for both waveforms); the pin
-        # capacitance is this charge over (80 % - 20 %) of VDD
-        tc, hs = ts + tr / 2, slew * SLEW_DERATE * 1e-9 / 2
-        L.append(f".meas tran qin{e} integ i(vsig_{pin.lower()}) from={tc - hs:.6g} to={tc + hs:.6g}")
+        L += edge_meas(e, pin, out, ts, din, dout, T, vdd, tr, slew)
     for k, t in (("a", t0 * 0.9), ("b", t1 - T * 0.01), ("c", tend - T * 0.01)):
         L.append(f".meas tran idd_{k} find i(vsup_vdd) at={t:.6g}")
         L.append(f".meas tran iss_{k} find i(vsup_vss) at={t:.6g}")

@@ -115,7 +115,6 @@ def bench_deck(cell, slew, load, window):
     (out,) = cell.outputs
     t0, T = 0.2e-9, window
     t1, tend = t0 + T, t0 + 2 * T
-    vh, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     inv = cell.functions[out][0].strip().startswith("!")
     L = [ch.header(cell, CORNER, f"compare_kit bench {cell.name} slew={slew} load={load}")]
     pts = ["0 0"] + ch.input_edge(t0, slew, vdd, True, "tanh") + \
@@ -123,18 +122,10 @@ def bench_deck(cell, slew, load, window):
     L.append(f"vsig_{pin.lower()} {ch.node(pin)} 0 PWL({' '.join(pts)})")
     L.append(f"cload {ch.node(out)} 0 {load:.6g}p")
     L.append(f".tran 1p {tend:.6g} 0 {max(1e-12, min(ch.input_span(slew, 'ramp') / 40, 10e-12)):.6g}")
-    vi, vo = f"v({ch.node(pin)})", f"v({ch.node(out)})"
+    vo = f"v({ch.node(out)})"
     for e, ts, din in ((1, t0, "rise"), (2, t1, "fall")):
         dout = ("fall" if din == "rise" else "rise") if inv else din
-        L.append(f".meas tran dly{e} trig {vi} val={vh:g} td={ts:.6g} {din}=1 "
-                 f"targ {vo} val={vh:g} td={ts:.6g} {dout}=1")
-        a, b = (lo, hi) if dout == "rise" else (hi, lo)
-        L.append(f".meas tran tr{e} trig {vo} val={a:g} td={ts:.6g} {dout}=1 "
-                 f"targ {vo} val={b:g} td={ts:.6g} {dout}=1")
-        L.append(f".meas tran qdd{e} integ i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}")
-        L.append(f".meas tran qss{e} integ i(vsup_vss) from={ts:.6g} to={ts + T:.6g}")
-        tc, hs = ts + ch.input_span(slew, "tanh") / 2, slew * 1e-9 / 2
-        L.append(f".meas tran qin{e} integ i(vsig_{pin.lower()}) from={tc - hs:.6g} to={tc + hs:.6g}")
+        L += ch.edge_meas(e, pin, out, ts, din, dout, T, vdd, ch.input_span(slew, "tanh"), slew)
         L.append(f".meas tran ipk{e} min i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}")
         L.append(f".meas tran ipx{e} max i(vsup_vdd) from={ts:.6g} to={ts + T:.6g}")
         L.append(f".meas tran isx{e} max i(vsup_vss) from={ts:.6g} to={ts + T:.6g}")

@@ -29,8 +29,8 @@ $(DCO)/ext/si_dco_ring.spice: $(DCO)/layout/si_dco_ring.gds
 $(DCO)/ext_cut/si_dco_ring.spice: $(DCO)/layout_cut/si_dco_ring.gds
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout_cut/si_dco_ring.cdl --out $(dir $@) >/dev/null
 
-$(DCO)/results.json: usecases/dco/run.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
-	@$(PY) usecases/dco/run.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
+$(DCO)/results.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
+	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
 	  --out $(DCO)/sim --json $@ --jobs $(NPROC) > $(DCO)/run.log 2>&1 || { tail -n 20 $(DCO)/run.log; exit 1; }
 	@tail -n 2 $(DCO)/run.log
 

@@ -66,8 +66,8 @@ def main():
           "(see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.", ""]
     L += ["## Frequency and supply current per code", "",
           f"Start-up kick: one 20 µA, 0.2 ns current pulse into N0 at 0.1 ns (`{R['kick']}`); the DC operating",
-          f"point is the balanced metastable state. f = mean of the last {R['nper']} periods (rising mid-swing crossings",
-          "of N0) after ≥ 1.2 periods; I = average of the VDD current over those whole periods.", "",
+          f"point is the balanced metastable state. f = mean of every whole period (≥ {R['nper']}, rising mid-swing",
+          "crossings of N0) after ≥ 1.2 periods; I = average of the VDD current over those whole periods.", "",
           "| code | " + " | ".join(f"f {c} (MHz) | I {c} (µA)" for c in CORNERS) + " |",
           "|---:|" + "---:|---:|" * len(CORNERS)]
     for c in range(16):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Budrift use case 1 (issue 6): ngspice driver for the EXTRACTED ring DCO.
 
-    .venv/bin/python usecases/dco/run.py --ext build/dco/ext/si_dco_ring.spice
+    .venv/bin/python usecases/dco/dco_bench.py --ext build/dco/ext/si_dco_ring.spice
         --ext-cut build/dco/ext_cut/si_dco_ring.spice --out build/dco/sim --json build/dco/results.json [--jobs N]
 
 Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
@@ -16,7 +16,7 @@ Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
         Frequency: mean period between rising mid-swing crossings of v(N0)
         and, separately, of v(CLK) (the si_iv tap output, also its min/max
         over those periods: it must swing rail to rail)
-        after 1.2 periods (the last 2 periods measured; if fewer were seen on N0 or
+        after 1.2 periods (every whole period after that, at least 2; if fewer were seen on N0 or
         on CLK the deck is rerun twice as long).  Average supply current: the integral of
         -i(VDD) over those whole periods / their duration.
   cut   the same at tt on the ring re-extracted after the x8 strap cut
@@ -32,10 +32,15 @@ import argparse
 import json
 import os
 import shutil
-import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "char" / "si"))
+import si_char  # noqa: E402  (the one ngspice batch runner and ring analysis)
+
+run_ngspice = si_char.run_ngspice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -80,41 +85,14 @@ def cmos_lines(cl, sup="vddc"):
     return L
 
 
-def run_ngspice(d):
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    t = time.time()
-    (d / "data.txt").unlink(missing_ok=True)
-    with open(d / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
-    if not (d / "data.txt").exists():
-        raise RuntimeError(f"ngspice produced no data in {d} (see ngspice.log)")
-    rows = []
-    for ln in (d / "data.txt").read_text().split("\n"):
-        if ln.strip():
-            v = [float(x) for x in ln.split()]
-            rows.append([v[0]] + v[1::2])
-    return rows, time.time() - t
-
-
 def osc(t, v, isup, t0):
-    """Rising mid crossings of v after t0 -> period, supply current stats."""
-    idx = [k for k in range(len(t)) if t[k] >= t0]
-    vv = [v[k] for k in idx]
-    if not vv or max(vv) - min(vv) < 0.02:
-        return None
-    mid = (max(vv) + min(vv)) / 2
-    cr = [t[a] + (mid - v[a]) * (t[b] - t[a]) / (v[b] - v[a])
-          for a, b in zip(idx, idx[1:]) if v[a] < mid <= v[b]]
-    if len(cr) < NPER + 1:
-        return None
-    cr = cr[-(NPER + 1):]
-    per = (cr[-1] - cr[0]) / NPER
-    win = [k for k in idx if cr[0] <= t[k] <= cr[-1]]
-    i = [-isup[k] for k in win]
-    area = sum((t[win[k + 1]] - t[win[k]]) * (i[k] + i[k + 1]) / 2 for k in range(len(win) - 1))
-    iavg = area / (cr[-1] - cr[0])
-    return dict(f=1 / per, per=per, nper=NPER, iavg=iavg, ipp=max(i) - min(i), ipk=max(i) - iavg,
-                vmin=min(v[k] for k in win), vmax=max(v[k] for k in win))
+    """char/si's period/supply analysis over the whole periods after t0, plus the
+    peak of the supply current above its average."""
+    r = si_char.osc(t, v, isup, t0)
+    if r:
+        r.pop("win")
+        r["ipk"] = r["imax"] - r["iavg"]
+    return r
 
 
 def code_job(out, ext, corner, code, tag):
