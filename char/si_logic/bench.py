@@ -199,15 +199,20 @@ def crossing(t, y, level, a, b):
 def run_one(lib, cell, corner, out):
     kind, ins, outs = CELLS[cell]
     mos, vdd, temp = CORNERS[corner]
+    # one folder per run: threads copying .spiceinit into a shared folder truncated it
+    # under another thread's starting ngspice (seen in CI as "ngspice produced no data")
+    out = Path(out) / f"{cell}_{corner}"
+    out.mkdir(parents=True, exist_ok=True)
     deck, seq, exp, sig = build_deck(lib, cell, corner, out)
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", Path(out) / ".spiceinit")
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", out / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True, text=True, env=env, timeout=600)
     (Path(out) / f"{cell}_{corner}.log").write_text(r.stdout + r.stderr)
     dat = Path(out) / f"{cell}_{corner}.dat"
     res = {"cell": cell, "corner": corner, "ok": False}
     if not dat.exists():
-        res["error"] = "ngspice produced no data"
+        tail = " | ".join((r.stdout + r.stderr).strip().splitlines()[-3:])
+        res["error"] = f"ngspice produced no data ({out}/{cell}_{corner}.log: {tail})"
         return res
     t, cols = read_dat(dat, len(sig))
     nin = len(ins)
