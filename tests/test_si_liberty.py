@@ -1,33 +1,266 @@
-"""Liberty of the SI slices: read by OpenSTA without errors, and its numbers are
-the measurements make took on the extracted netlists."""
+"""Liberty of the SI cells (lib/lib/budrift_si_{tt,ss,ff}.lib, issue 5).
+
+- OpenSTA reads the three files with no error and no warning, and times a small SI path
+  through them (V-I -> inverter -> NOR2 -> latch -> I-V); OpenROAD reads them with the kit
+  tech LEF, our LEF and the CMOS Liberty with no warning or error.
+- The Python Liberty reader the tests use parses them; every SI cell is there with the pins
+  and directions of its .cell file, pg_pins VDD/VSS, the documented analog VBP, timing arcs
+  with delay AND transition tables, power from the supply current; the latch has its S/R
+  latch model and non-sequential setup/hold of S against R.
+- The numbers are the measurements make took (build/si_logic/lib/results.json).
+- Regression: a fresh tt run of the si_nor2_f1 bench reproduces the shipped tables; NEGATIVE:
+  the same bench with the load doubled (two SI inputs on the output) differs from the
+  shipped table beyond the same tolerance, and the check catches it.
+"""
 import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, PY, ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
+import liberty  # noqa: E402  (the repository's Liberty reader)
 
 CORNERS = ("tt", "ss", "ff")
+LIBS = {c: os.path.join(ROOT, "lib", "lib", f"budrift_si_{c}.lib") for c in CORNERS}
+RES = os.path.join(BUILD, "si_logic", "lib", "results.json")
+CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_latch_rs",
+         "si_vi", "si_iv", "si_bias"]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+TECH = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+# Regression tolerance between two runs of the same flow (as tests/test_char_cmos.py): 5 % + 2 ps
+REG_RTOL, REG_ATOL = 0.05, 0.002
+
+
+def floats(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def lib(corner):
+    with open(LIBS[corner]) as f:
+        return liberty.parse(f.read()).one("library")
+
+
+def tables(cell):
+    """{(pin, related, kind): [values]} of the 1-D tables of a cell group."""
+    out = {}
+    for pin in cell.find("pin"):
+        for tg in pin.find("timing"):
+            rel = tg.attrs["related_pin"].strip('"')
+            tt = tg.attrs.get("timing_type", "combinational")
+            for g in tg.groups:
+                key = (pin.args[0], rel, g.kind if not tt.startswith("non_seq") else tt)
+                out[key] = floats(g.complex["values"][0][0])
+    return out
+
+
+def cell_pins(name):
+    text = open(os.path.join(ROOT, "cells", name, name + ".cell")).read()
+    m = re.search(r"^pins\s+(.*)$", text, re.M)
+    return dict(p.split(":") for p in m.group(1).split())
+
+
+def run(cmd, tmp_path, timeout=120):
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=tmp_path, timeout=timeout)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    return out
 
 
 @pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
-def test_sta_reads_si_liberty_without_errors(tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text("".join(f"read_liberty {ROOT}/lib/lib/budrift_si_{c}.lib\n" for c in CORNERS) +
-                      "puts BUDRIFT-READ-OK\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-    out = p.stdout + p.stderr
-    assert "BUDRIFT-READ-OK" in out and not re.search(r"\bError\b", out), out
+def test_sta_reads_and_times_si_liberty(tmp_path):
+    (tmp_path / "top.v").write_text(
+        "module top(vin, sr, vbp, vout);\n input vin, sr, vbp; output vout; wire c0, c1, c2, q, qb;\n"
+        " si_vi u0 (.IN(vin), .OUT(c0), .VBP(vbp));\n si_inv_f1 u1 (.IN(c0), .OUT(c1), .VBP(vbp));\n"
+        " si_nor2_f1 u2 (.A(c1), .B(sr), .OUT(c2), .VBP(vbp));\n"
+        " si_latch_rs u3 (.S(c2), .R(sr), .Q(q), .QB(qb), .VBP(vbp));\n"
+        " si_iv u4 (.IN(q), .OUT(vout), .VBP(vbp));\nendmodule\n")
+    for c in CORNERS:
+        (tmp_path / "s.tcl").write_text(
+            f"read_liberty {LIBS[c]}\nread_verilog top.v\nlink_design top\n"
+            "set sta_preset_clear_arcs_enabled 1\n"   # time through the latch S -> Q (preset) arc
+            "set_input_transition 0.15 [get_ports vin]\n"
+            "report_checks -from [get_ports vin] -to [get_ports vout] -unconstrained -fields {slew}\n"
+            "puts BUDRIFT-OK\n")
+        out = run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], tmp_path)
+        bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
+        assert "BUDRIFT-OK" in out and not bad, out
+        assert "data arrival time" in out and "u3/Q" in out, out
+    (tmp_path / "all.tcl").write_text("".join(f"read_liberty {LIBS[c]}\n" for c in CORNERS) + "puts BUDRIFT-OK\n")
+    out = run(["sta", "-no_init", "-exit", str(tmp_path / "all.tcl")], tmp_path)
+    assert "BUDRIFT-OK" in out and not re.search(r"\b(Error|Warning)\b", out), out
+
+
+@pytest.mark.skipif(not (shutil.which("openroad") and os.path.exists(TECH)), reason="needs openroad and the kit")
+def test_openroad_reads_si_liberty(tmp_path):
+    cmos = "".join(f"read_liberty {os.path.join(ROOT, 'lib', 'lib', f'budrift_{c}.lib')}\n" for c in CORNERS)
+    (tmp_path / "r.tcl").write_text(f"read_lef {TECH}\nread_lef {os.path.join(ROOT, 'lib', 'lef', 'budrift.lef')}\n"
+                                    + cmos + "".join(f"read_liberty {LIBS[c]}\n" for c in CORNERS)
+                                    + "puts BUDRIFT-OK\n")
+    out = run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")], tmp_path)
+    assert "BUDRIFT-OK" in out
+    assert not [ln for ln in out.splitlines() if "[WARNING" in ln or "[ERROR" in ln or "Error" in ln], out
+
+
+@pytest.mark.parametrize("corner,vdd,temp", [("tt", 1.2, 25), ("ss", 1.08, 125), ("ff", 1.32, -40)])
+def test_si_liberty_structure(corner, vdd, temp):
+    L = lib(corner)
+    assert L.args == [f"budrift_si_{corner}"]
+    assert float(L.attrs["nom_voltage"]) == vdd and float(L.attrs["nom_temperature"]) == temp
+    got = {c.args[0]: c for c in L.find("cell")}
+    assert sorted(got) == sorted(CELLS)
+    text = open(LIBS[corner]).read()
+    for name in CELLS:
+        cell = got[name]
+        stats = json.load(open(os.path.join(BUILD, "cells", name, name + ".stats.json")))
+        assert float(cell.attrs["area"]) == pytest.approx(stats["width_um"] * stats["height_um"], abs=1e-4)
+        assert {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")} == \
+            {"VDD": "primary_power", "VSS": "primary_ground"}
+        want = {p: d for p, d in cell_pins(name).items() if d in ("input", "output", "inout")}
+        pins = {p.args[0]: p.attrs["direction"] for p in cell.find("pin")}
+        assert pins == want, name
+        assert float(cell.attrs["cell_leakage_power"]) > 1e3, name         # nW: ~20 uA x VDD per branch
+        block = liberty.cell_block(text, name)
+        vbp = block[block.index("pin (VBP)"):]
+        assert "analog" in vbp[:vbp.index("}")], name                       # VBP documented as the analog bias
+        assert "timing (" not in vbp[:vbp.index("}")], name
+        tabs = tables(cell)
+        outs = [p for p, d in want.items() if d == "output"]
+        for o in outs:
+            rel = {k[1] for k in tabs if k[0] == o}
+            ins = {p for p, d in want.items() if d == "input" and p != "VBP"}
+            assert rel == ins, (name, o, rel)
+            for i in ins:
+                kinds = {k[2] for k in tabs if k[:2] == (o, i)}
+                assert kinds in ({"cell_rise", "rise_transition", "cell_fall", "fall_transition"},
+                                 {"cell_rise", "rise_transition"}, {"cell_fall", "fall_transition"}), (name, o, i, kinds)
+                for k in kinds:
+                    v = tabs[(o, i, k)]
+                    assert len(v) == 4 and all(x == x for x in v), (name, k)
+                    if "transition" in k:
+                        assert all(x > 0 for x in v), (name, o, i, k, v)
+    latch = got["si_latch_rs"]
+    lg = latch.one("latch")
+    assert lg.attrs["preset"].strip('"') == "S" and lg.attrs["clear"].strip('"') == "R"
+    tabs = tables(latch)
+    su, ho = tabs[("S", "R", "non_seq_setup_falling")], tabs[("S", "R", "non_seq_hold_falling")]
+    assert all(s + h > 0 for s, h in zip(su, ho)), (su, ho)               # a window, not a gap
+    assert float(got["si_vi"].one("pin", "IN").attrs["capacitance"]) > 1e-4   # pF: a gate
+
+
+@pytest.fixture(scope="module")
+def res():
+    if not os.path.exists(RES):
+        pytest.fail(f"{RES} missing: `make` must run first")
+    return json.load(open(RES))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_si_liberty_delay_is_the_measured_ring_delay(corner):
-    res = json.load(open(os.path.join(BUILD, "char_si", "ext", "results.json")))["cells"]
-    text = open(os.path.join(ROOT, "lib", "lib", f"budrift_si_{corner}.lib")).read()
-    for cell in ("si_inv_f1", "si_inv_f2", "si_inv_f3"):
-        body = text[text.index(f"cell ({cell})"):]
-        got = float(re.search(r'cell_rise \(scalar\) \{ values \("([\d.]+)"\)', body).group(1))
-        assert got == pytest.approx(res[f"{cell}/{corner}"]["ring"]["tpd"] * 1e9, abs=1e-4)
+def test_si_liberty_numbers_are_the_measurements(res, corner):
+    cells = {c.args[0]: c for c in lib(corner).find("cell")}
+    slews = res["slews"]
+    idx = floats(lib(corner).one("lu_table_template", "si_slew").complex["index_1"][0][0])
+    assert idx == pytest.approx([s * 1e9 for s in slews], abs=1e-4)
+    runs = {(r["cell"], slews.index(r["slew"])): r for r in res["arc"] if r["corner"] == corner}
+    for (cell, i), r in runs.items():
+        tabs = tables(cells[cell])
+        for key, d in r["arcs"].items():
+            m = re.match(r"(\w+?)([rf])->(\w+?)([rf])$", key)
+            pin, rel, e = m.group(3), m.group(1), "rise" if m.group(4) == "r" else "fall"
+            assert tabs[(pin, rel, f"cell_{e}")][i] == pytest.approx(d * 1e9, abs=1e-4), (cell, key)
+            assert tabs[(pin, rel, f"{e}_transition")][i] == pytest.approx(r["trans"][key] * 1e9, abs=1e-4)
+    lt = tables(cells["si_latch_rs"])
+    for r in res["latch"]:
+        if r["corner"] == corner:
+            k = ("S", "R", f"non_seq_{r['side']}_falling")
+            assert lt[k][slews.index(r["slew"])] == pytest.approx(r["value"] * 1e9, abs=1e-4)
+            assert len(r["steps"]) >= 9                 # found by bisection, not written in
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_hold_bisection_brackets(res, corner):
+    """Every setup/hold value sits between a passing and a failing offset within 10 ps."""
+    for r in res["latch"]:
+        if r["corner"] != corner:
+            continue
+        passing = [d for d, ok, _ in r["steps"] if ok] + [r["boundary"]]
+        failing = [d for d, ok, _ in r["steps"] if not ok]
+        assert failing, r
+        near = min(abs(f - r["boundary"]) for f in failing)
+        assert near < 10e-12, r
+        assert r["boundary"] in passing
+
+
+@pytest.fixture(scope="module")
+def nor2_fresh(tmp_path_factory):
+    d = tmp_path_factory.mktemp("si_nor2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+
+    def build(sub, nload):
+        js = d / sub / "res.json"
+        p = subprocess.run([PY, os.path.join(ROOT, "char", "si_logic", "libchar.py"), "--extract",
+                            os.path.join(BUILD, "extract"), "--out", str(d / sub), "--cells", "si_nor2_f1",
+                            "--corners", "tt", "--nload", str(nload), "--no-dc", "--jobs", str(os.cpu_count() or 1),
+                            "--json", str(js)], capture_output=True, text=True, env=env)
+        assert p.returncode == 0, p.stdout + p.stderr
+        out = d / sub / "si_nor2_f1.lib"
+        p = subprocess.run([PY, os.path.join(ROOT, "char", "si", "liberty.py"), "--results", str(js),
+                            "--stats-dir", os.path.join(BUILD, "cells"), "--corner", "tt", "--cells", "si_nor2_f1",
+                            "--out", str(out)], capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        with open(out) as f:
+            return tables(liberty.parse(f.read()).one("library").one("cell", "si_nor2_f1"))
+    return build("normal", 1), build("doubled", 2)
+
+
+def compare(a, b):
+    """(points compared, points beyond REG tolerance) of every delay/transition table."""
+    n = bad = 0
+    for k, va in a.items():
+        for x, y in zip(va, b[k]):
+            n += 1
+            bad += abs(x - y) > REG_ATOL + REG_RTOL * abs(y)
+    return n, bad
+
+
+def test_si_nor2_regression_tt(nor2_fresh):
+    """A fresh tt run of the extracted si_nor2_f1 bench reproduces the shipped tables."""
+    normal, _ = nor2_fresh
+    shipped = tables(lib("tt").one("cell", "si_nor2_f1"))
+    assert set(normal) == set(shipped)
+    n, bad = compare(normal, shipped)
+    assert n == 8 * 4 and bad == 0, (normal, shipped)
+
+
+def test_si_nor2_doubled_load_is_caught(nor2_fresh):
+    """NEGATIVE: with the bench load doubled (two si_inv_f1 inputs on OUT) the Liberty table
+    differs from the shipped one beyond the regression tolerance, and compare() says so."""
+    _, doubled = nor2_fresh
+    shipped = tables(lib("tt").one("cell", "si_nor2_f1"))
+    n, bad = compare(doubled, shipped)
+    assert bad >= n // 2, (bad, n, doubled, shipped)
+    # the rise delay (output current coming back on) is the arc the load shapes most
+    for rel in ("A", "B"):
+        assert all(abs(x - y) > REG_ATOL + REG_RTOL * y
+                   for x, y in zip(doubled[("OUT", rel, "cell_rise")], shipped[("OUT", rel, "cell_rise")]))
+
+
+def test_si_datasheets_index_and_pages():
+    """reports/si_datasheets.md lists every SI logic cell with the shipped tt numbers (input slew
+    index 1), and make built one PDF page per cell in build/datasheets_si."""
+    md = open(os.path.join(ROOT, "reports", "si_datasheets.md")).read()
+    slew_i = 1
+    for name in CELLS[:-1]:                                   # si_bias: no timing, no datasheet
+        assert os.path.getsize(os.path.join(BUILD, "datasheets_si", name + ".pdf")) > 10000, name
+        row = next(ln for ln in md.splitlines() if ln.startswith(f"| {name} |"))
+        f = [x.strip() for x in row.split("|")]
+        out, rel = f[5].split("->")[1], f[5].split("->")[0]
+        tabs = tables(lib("tt").one("cell", name))
+        for col, kind in ((6, "cell_rise"), (7, "cell_fall"), (8, "rise_transition"), (9, "fall_transition")):
+            if f[col] != "–":
+                assert float(f[col]) == pytest.approx(tabs[(out, rel, kind)][slew_i] * 1e3, abs=0.5), (name, kind)

@@ -1,14 +1,30 @@
 #!/usr/bin/env python3
-"""Liberty of the SI inverter slices, from the measurements si_char.py made on
-the extracted netlists (build/char_si/ext/results.json).
+"""Liberty of the SI cells (lib/lib/budrift_si_{tt,ss,ff}.lib) from the extracted-netlist
+measurements of char/si_logic/libchar.py (build/si_logic/lib/results.json).
 
-Timing: the delay of one stage in a ring of 11 extracted stages at nominal
-bias — the driver is the previous SI stage, the load the next (a current-mode
-driver and load, as the slices are used). Only the measured arc is written
-(IN -> OUT1, or OUT for si_inv_f1); the other outputs of si_inv_f2/f3 have no
-arc. Power: an SI slice draws a constant supply current, written as
-cell_leakage_power = I_avg per stage x VDD. VBP is the analog bias-current
-input (the Metal3 line), documented, with no timing.
+Cells: si_inv_f1/f2/f3, si_nor2_f1, si_nor3_f1, si_latch_rs, si_vi, si_iv and si_bias.
+(tbuf_c50f is a CMOS row cell: its 7x7 NLDM model is in budrift_{tt,ss,ff}.lib.)
+
+Conventions written into the file header:
+- a current-mode pin carries 0 (logic 0) or the bias current I = 20 uA (logic 1); its
+  "voltage" thresholds apply to that current: delay from input 50 % to output 50 %,
+  transition 20-80 % of the swing. Voltage pins (si_vi IN, si_iv OUT) are ordinary.
+- timing: 1-D tables over the input slew (input_net_transition), measured with a
+  current-mode driver (ideal source, linear edge) and the current-mode load the slices are
+  used with (an extracted si_inv_f1 input per output; si_iv drives the tapered buffer
+  tbuf_c50f), at nominal bias (extracted si_bias fed 20 uA). The load is fixed, so the
+  tables have no load index.
+- capacitance only on voltage inputs (measured input charge / VDD); current inputs are
+  low-impedance diode nodes, their capacitance does not enter the delay model.
+- VBP: the analog bias input (gate of the PMOS current sources, on the Metal3 line from
+  si_bias), no timing; si_bias's VBP is the reference-current node (inout).
+- power: an SI cell draws a near-constant supply current, written as leakage_power per
+  input state (mean supply current of the settled state x VDD) and cell_leakage_power
+  (their mean); no internal_power tables (the dynamic part is the ripple, reported in
+  reports/si_logic.md).
+- si_latch_rs: an S/R latch (preset S, clear R; S = R = 1 gives Q = QB = 1) with
+  non-sequential setup/hold of S against the falling (releasing) edge of R, found by
+  bisection over the R slew (libchar.latch_setup_hold).
 
 Usage: liberty.py --results results.json --stats-dir build/cells --corner tt --out FILE
 """
@@ -18,7 +34,71 @@ import os
 import sys
 
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
-CELLS = {"si_inv_f1": ["OUT"], "si_inv_f2": ["OUT1", "OUT2"], "si_inv_f3": ["OUT1", "OUT2", "OUT3"]}
+
+# cell -> (inputs, outputs, function per output, voltage pins)
+CELLS = {
+    "si_inv_f1": (["IN"], ["OUT"], "!IN", set()),
+    "si_inv_f2": (["IN"], ["OUT1", "OUT2"], "!IN", set()),
+    "si_inv_f3": (["IN"], ["OUT1", "OUT2", "OUT3"], "!IN", set()),
+    "si_nor2_f1": (["A", "B"], ["OUT"], "!(A|B)", set()),
+    "si_nor3_f1": (["A", "B", "C"], ["OUT"], "!(A|B|C)", set()),
+    "si_latch_rs": (["S", "R"], ["Q", "QB"], None, set()),
+    "si_vi": (["IN"], ["OUT"], "!IN", {"IN"}),
+    "si_iv": (["IN"], ["OUT"], "!IN", {"OUT"}),
+}
+
+
+def die(msg):
+    print(f"liberty: error: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def vals(xs):
+    return '"' + ", ".join(f"{x:.4f}" for x in xs) + '"'
+
+
+def pin_lines(name, direction, comment, cap=None, function=None):
+    L = [f"    pin ({name}) {{", f"      direction : {direction};", f"      /* {comment} */"]
+    if cap is not None:
+        L.append(f"      capacitance : {cap:.5f};")
+    if function:
+        L.append(f'      function : "{function}";')
+    L += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    return L
+
+
+def arc_lines(rel, sense, ttype, tabs):
+    L = ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};"]
+    if ttype:
+        L.append(f"        timing_type : {ttype};")
+    for kind, xs in tabs:
+        L.append(f"        {kind} (si_slew) {{ values ({vals(xs)}); }}")
+    return L + ["      }"]
+
+
+def collect(res, corner):
+    """{cell: {slew_index: run}} of the arc runs of one corner."""
+    slews = res["slews"]
+    out = {}
+    for r in res["arc"]:
+        if r.get("corner") != corner:
+            continue
+        if not r.get("ok") or "arcs" not in r:
+            die(f"{r.get('cell')}@{corner} slew {r.get('slew')}: bench failed ({r.get('error', 'truth table')})")
+        out.setdefault(r["cell"], {})[slews.index(r["slew"])] = r
+    return out
+
+
+def series(runs, key, what, n, cell):
+    xs = []
+    for i in range(n):
+        v = runs[i][what].get(key)
+        # a delay may be negative (si_vi with a slow input edge: its output crosses 50 % before
+        # the input reaches VDD/2); a transition may not
+        if v is None or (what == "trans" and v <= 0):
+            die(f"{cell}: arc {key} has no {what} at slew index {i}")
+        xs.append(v * 1e9)
+    return xs
 
 
 def main():
@@ -27,61 +107,144 @@ def main():
     ap.add_argument("--stats-dir", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--cells", default=",".join(list(CELLS) + ["si_bias"]),
+                    help="subset to write (the regression tests build single-cell files)")
     a = ap.parse_args()
+    want = a.cells.split(",")
+    bad = [c for c in want if c not in CELLS and c != "si_bias"]
+    if bad:
+        die(f"unknown cell(s) {bad}")
     if a.corner not in CORNERS:
-        print(f"liberty: error: unknown corner {a.corner}: use tt, ss, ff", file=sys.stderr)
-        sys.exit(2)
+        die(f"unknown corner {a.corner}: use tt, ss, ff")
     vdd, temp = CORNERS[a.corner]
-    res = json.load(open(a.results))["cells"]
-    lines = [f"library (budrift_si_{a.corner}) {{",
-             f'  comment : "Budrift SI slices, measured on Magic-extracted netlists, ngspice mos_{a.corner} {vdd} V {temp} C, 20 uA bias";',
-             "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
-             '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1,pf);",
-             "  input_threshold_pct_rise : 50;", "  output_threshold_pct_rise : 50;",
-             "  input_threshold_pct_fall : 50;", "  output_threshold_pct_fall : 50;",
-             "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
-             "  slew_lower_threshold_pct_fall : 20;", "  slew_upper_threshold_pct_fall : 80;",
-             f"  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd};",
-             f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);",
-             f"  operating_conditions (budrift_si_{a.corner}) {{", "    process : 1;",
-             f"    temperature : {temp};", f"    voltage : {vdd};", "  }",
-             f"  default_operating_conditions : budrift_si_{a.corner};"]
-    for cell, outs in CELLS.items():
-        key = f"{cell}/{a.corner}"
-        if key not in res:
-            print(f"liberty: error: {a.results}: no measurement for {key}", file=sys.stderr)
-            sys.exit(2)
-        ring = res[key]["ring"]
+    res = json.load(open(a.results))
+    slews = res["slews"]
+    n = len(slews)
+    by = collect(res, a.corner)
+    sh = {(r["side"], slews.index(r["slew"])): r for r in res.get("latch", []) if r["corner"] == a.corner}
+    idx = vals([s * 1e9 for s in slews])
+    L = [f"library (budrift_si_{a.corner}) {{",
+         f'  comment : "Budrift SI cells, ngspice on Magic-extracted netlists, mos_{a.corner} {vdd} V {temp} C, '
+         f'bias 20 uA. Current-mode pins: logic 1 = 20 uA, thresholds and slews refer to the current. '
+         f'Written by char/si/liberty.py from char/si_logic/libchar.py";',
+         "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
+         '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1,pf);", '  pulling_resistance_unit : "1kohm";',
+         "  input_threshold_pct_rise : 50;", "  output_threshold_pct_rise : 50;",
+         "  input_threshold_pct_fall : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
+         "  slew_lower_threshold_pct_fall : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_derate_from_library : 1;",
+         "  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd};",
+         f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);",
+         f"  operating_conditions (budrift_si_{a.corner}) {{", "    process : 1;",
+         f"    temperature : {temp};", f"    voltage : {vdd};", "  }",
+         f"  default_operating_conditions : budrift_si_{a.corner};",
+         "  /* delay/transition vs input slew (20-80 %) at the fixed current-mode load */",
+         "  lu_table_template (si_slew) {", "    variable_1 : input_net_transition;",
+         f"    index_1 ({idx});", "  }",
+         "  /* latch setup/hold vs the slew of the related (clocking) input */",
+         "  lu_table_template (si_sh) {", "    variable_1 : related_pin_transition;",
+         f"    index_1 ({idx});", "  }"]
+    for cell, (ins, outs, fn, vpins) in CELLS.items():
+        if cell not in want:
+            continue
+        runs = by.get(cell, {})
+        if sorted(runs) != list(range(n)):
+            die(f"{a.results}: {cell}@{a.corner}: measured slews {sorted(runs)} of {n}")
         stats = json.load(open(os.path.join(a.stats_dir, cell, f"{cell}.stats.json")))
         area = float(stats["width_um"]) * float(stats["height_um"])
-        tpd = ring["tpd"] * 1e9
-        leak_pw = ring["iavg"] / 11 * vdd * 1e12
-        lines += [f"  cell ({cell}) {{",
-                  f"    area : {area:.4f};",
-                  f"    /* constant supply current {ring['iavg'] / 11 * 1e6:.2f} uA per stage (ring of 11) */",
-                  f"    cell_leakage_power : {leak_pw:.1f};",
-                  '    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }',
-                  '    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }',
-                  "    pin (IN) {", "      direction : input;",
-                  "      /* current-mode input: logic 1 = bias current into IN, 0 = ~0 */",
-                  "      capacitance : 0;", '      related_power_pin : VDD;', '      related_ground_pin : VSS;', "    }",
-                  "    pin (VBP) {", "      direction : input;",
-                  "      /* analog bias: the Metal3 line from si_bias (20 uA reference); no timing */",
-                  "      capacitance : 0;", '      related_power_pin : VDD;', '      related_ground_pin : VSS;', "    }"]
-        for k, o in enumerate(outs):
-            lines += [f"    pin ({o}) {{", "      direction : output;", '      function : "!IN";',
-                      '      related_power_pin : VDD;', '      related_ground_pin : VSS;']
-            if k == 0:  # the measured arc: ring stage, current-mode driver and load
-                lines += ["      timing () {", '        related_pin : "IN";', "        timing_sense : negative_unate;",
-                          f'        cell_rise (scalar) {{ values ("{tpd:.4f}"); }}',
-                          f'        cell_fall (scalar) {{ values ("{tpd:.4f}"); }}', "      }"]
-            lines.append("    }")
-        lines.append("  }")
-    lines.append("}")
-    tmp = a.out + ".tmp"
+        r0 = runs[0]
+        # supply current per settled input state (mean over the state's windows, all slew runs)
+        states = {}
+        for i in range(n):
+            for row in runs[i]["rows"]:
+                states.setdefault(tuple(row["in"]), []).append(row["idd"])
+        leak = {s: sum(v) / len(v) * vdd * 1e9 for s, v in states.items()}   # nW
+        cell_leak = sum(leak.values()) / len(leak)
+        L += [f"  cell ({cell}) {{", f"    area : {area:.4f};", "    dont_touch : true;",
+              f"    /* supply current {cell_leak / vdd * 1e-3:.2f} uA mean over the input states; ripple p-p {r0['idd']['pp'] * 1e6:.1f} uA "
+              f"at slew {slews[0] * 1e9:g} ns */",
+              f"    cell_leakage_power : {cell_leak:.2f};"]
+        for s, p in sorted(leak.items()):
+            when = "&".join(f"{'' if b else '!'}{x}" for x, b in zip(ins, s))
+            L += ["    leakage_power () {", f'      when : "{when}";', f"      value : {p:.2f};", "    }"]
+        L += ["    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+              "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
+        if cell == "si_latch_rs":
+            L += ["    latch (IQ, IQN) {", '      preset : "S";', '      clear : "R";',
+                  "      clear_preset_var1 : H;", "      clear_preset_var2 : H;", "    }"]
+        for p in ins:
+            if p in vpins:
+                cap = max(runs[i].get("cin", {}).get(p, 0) for i in range(n)) * 1e12
+                L += pin_lines(p, "input", "voltage input (CMOS levels)", cap=cap)
+            else:
+                L += pin_lines(p, "input", "current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0")
+            if cell == "si_latch_rs" and p == "S":
+                for side, ttype in (("setup", "non_seq_setup_falling"), ("hold", "non_seq_hold_falling")):
+                    xs = []
+                    for i in range(n):
+                        r = sh.get((side, i))
+                        if not r or "value" not in r:
+                            die(f"si_latch_rs@{a.corner}: no {side} at R slew index {i} "
+                                f"({r.get('error') if r else 'not run'})")
+                        xs.append(r["value"] * 1e9)
+                    L += ["      /* S release vs R release (both asserted before); bisection, 10 % push-out */",
+                          "      timing () {", '        related_pin : "R";', f"        timing_type : {ttype};",
+                          f"        fall_constraint (si_sh) {{ values ({vals(xs)}); }}", "      }"]
+            L.append("    }")
+        L += pin_lines("VBP", "input", "analog bias: gate of the PMOS current sources, the Metal3 VBP line "
+                       "from si_bias (20 uA reference); no timing")
+        L.append("    }")
+        for o in outs:
+            kind = "voltage output (CMOS levels)" if o in vpins else "current-mode output: sources 20 uA (logic 1) into the next SI input"
+            if cell == "si_latch_rs":
+                L += pin_lines(o, "output", kind, function="IQ" if o == "Q" else "IQN")
+                if o == "Q":
+                    arcs = [("S", "positive_unate", "preset", "Sr->Qr", "rise"),
+                            ("R", "negative_unate", "clear", "Rr->Qf", "fall")]
+                else:
+                    arcs = [("S", "negative_unate", "clear", "Sr->QBf", "fall"),
+                            ("R", "positive_unate", "preset", "Rr->QBr", "rise")]
+                for rel, sense, ttype, key, e in arcs:
+                    L += arc_lines(rel, sense, ttype,
+                                   [(f"cell_{e}", series(runs, key, "arcs", n, cell)),
+                                    (f"{e}_transition", series(runs, key, "trans", n, cell))])
+            else:
+                L += pin_lines(o, "output", kind, function=fn)
+                for p in ins:
+                    L += arc_lines(p, "negative_unate", None,
+                                   [("cell_rise", series(runs, f"{p}f->{o}r", "arcs", n, cell)),
+                                    ("rise_transition", series(runs, f"{p}f->{o}r", "trans", n, cell)),
+                                    ("cell_fall", series(runs, f"{p}r->{o}f", "arcs", n, cell)),
+                                    ("fall_transition", series(runs, f"{p}r->{o}f", "trans", n, cell))])
+            L.append("    }")
+        L.append("  }")
+    # the bias cell: no logic, its supply current only
+    if "si_bias" not in want:
+        L.append("}")
+        return write(a.out, L)
+    ib = [r["ibias"] for r in res["arc"] if r.get("corner") == a.corner and "ibias" in r]
+    if not ib:
+        die(f"no si_bias supply current at {a.corner}")
+    stats = json.load(open(os.path.join(a.stats_dir, "si_bias", "si_bias.stats.json")))
+    area = float(stats["width_um"]) * float(stats["height_um"])
+    pb = sum(ib) / len(ib) * vdd * 1e9
+    L += ["  cell (si_bias) {", f"    area : {area:.4f};", "    dont_touch : true;",
+          f"    /* supply current {pb / vdd * 1e-3:.2f} uA with the 20 uA reference drawn out of VBP */",
+          f"    cell_leakage_power : {pb:.2f};",
+          "    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+          "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
+    L += pin_lines("VBP", "inout", "analog: the reference current (20 uA) is drawn out of this node; "
+                   "it is the VBP bias line of every abutting slice; no timing")
+    L += ["    }", "  }", "}"]
+    write(a.out, L)
+
+
+def write(path, L):
+    tmp = path + ".tmp"
     with open(tmp, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    os.replace(tmp, a.out)
+        f.write("\n".join(L) + "\n")
+    os.replace(tmp, path)
 
 
 if __name__ == "__main__":

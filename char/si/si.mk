@@ -22,8 +22,10 @@ kpex-check: $(KPEX_VENV)/.stamp $(BUILD)/cells/si_inv_f1/si_inv_f1.gds $(BUILD)/
 	    --gds $(BUILD)/cells/si_inv_f1/si_inv_f1.gds --magic $(BUILD)/extract/si_inv_f1/si_inv_f1.spice \
 	    --out $(BUILD)/char_si/kpex --report $(BUILD)/char_si/kpex/kpex_check.md
 
-# Liberty of the SI inverter slices from the same measurements
+# Liberty of the SI cells (inverters, NOR2/3, RS latch, V-I, I-V, bias) from the extracted
+# measurements of char/si_logic/libchar.py (rule for its results.json in char/si_logic/si_logic.mk)
 SI_LIBS := $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib)
 all: $(SI_LIBS)
-lib/lib/budrift_si_%.lib: reports/si_cells.md char/si/liberty.py
-	@$(PY) char/si/liberty.py --results $(BUILD)/char_si/ext/results.json --stats-dir $(BUILD)/cells --corner $* --out $@
+lib/lib/budrift_si_%.lib: $(BUILD)/si_logic/lib/results.json char/si/liberty.py
+	@$(PY) char/si/liberty.py --results $< --stats-dir $(BUILD)/cells --corner $* --out $@
+	@echo "[si_lib] wrote $@"

@@ -1,6 +1,6 @@
 # char/si_logic: extracted benches of the SI logic and interface cells -> reports/si_logic.md
 # (included by the top Makefile; uses PY, BUILD, NPROC from it)
-SI_LOGIC_CELLS := si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv tbuf_c50f si_inv_f1 si_bias
+SI_LOGIC_CELLS := si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv tbuf_c50f si_inv_f1 si_inv_f2 si_inv_f3 si_bias
 SI_LOGIC_EXT   := $(foreach c,$(SI_LOGIC_CELLS),$(BUILD)/extract/$(c)/$(c).spice)
 .PHONY: char-si-logic
 all: reports/si_logic.md
@@ -11,3 +11,30 @@ $(BUILD)/si_logic/char/results.json: char/si_logic/bench.py $(SI_LOGIC_EXT)
 	    --jobs $(NPROC) --json $@.tmp --no-fail && mv $@.tmp $@
 reports/si_logic.md: char/si_logic/report.py $(BUILD)/si_logic/char/results.json verify
 	@$(PY) char/si_logic/report.py --results $(BUILD)/si_logic/char/results.json --build $(BUILD) --out $@
+
+# Liberty measurements of the SI cells (arcs vs input slew, latch setup/hold by bisection,
+# DC transfer) -> lib/lib/budrift_si_*.lib (char/si/si.mk) and the SI datasheets
+SI_LIB_CELLS := si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv
+SI_LIB_EXT   := $(foreach c,$(SI_LIB_CELLS) si_bias tbuf_c50f,$(BUILD)/extract/$(c)/$(c).spice)
+$(BUILD)/si_logic/lib/results.json: char/si_logic/libchar.py char/si_logic/bench.py $(SI_LIB_EXT)
+	@echo "[si_lib] Liberty arcs x 4 slews, latch setup/hold, DC transfer at tt/ss/ff on $(NPROC) workers"
+	@$(PY) char/si_logic/libchar.py --extract $(BUILD)/extract --out $(BUILD)/si_logic/lib \
+	    --jobs $(NPROC) --json $@.tmp && mv $@.tmp $@
+
+# one-page SI datasheets (PDF in build/datasheets_si, not committed) and their index;
+# like the CMOS ones, built by `make` when matplotlib is in the venv
+.PHONY: si-datasheets
+SI_HAVE_MPL := $(shell $(PY) -c 'import matplotlib' 2>/dev/null && echo yes)
+si-datasheets: reports/si_datasheets.md
+ifeq ($(SI_HAVE_MPL),yes)
+all: reports/si_datasheets.md
+endif
+reports/si_datasheets.md: $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib) $(BUILD)/si_logic/lib/results.json \
+                          char/si_logic/datasheet.py $(foreach c,$(SI_LIB_CELLS),cells/$(c)/$(c).cdl $(BUILD)/cells/$(c)/$(c).gds)
+	@$(PY) char/si_logic/datasheet.py --libdir lib/lib --results $(BUILD)/si_logic/lib/results.json \
+	    --build $(BUILD) --out $(BUILD)/datasheets_si --md $@ --jobs $(NPROC)
+
+# what the SI Liberty holds, and the latch setup/hold found by bisection
+all: reports/si_liberty.md
+reports/si_liberty.md: $(BUILD)/si_logic/lib/results.json char/si_logic/libreport.py char/si_logic/libchar.py
+	@$(PY) char/si_logic/libreport.py --results $< --out $@

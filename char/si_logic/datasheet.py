@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""One-page datasheets (PDF) of the SI cells and their Markdown index.
+
+    datasheet.py --libdir lib/lib --results build/si_logic/lib/results.json --build build \
+                 --out build/datasheets_si --md reports/si_datasheets.md [--jobs N]
+
+Per cell, as the CMOS ones (char/cmos/datasheet.py): the layout rendered by KLayout
+(klayout.lay with the kit's sg13g2.lyp), the schematic (the hand-written CDL), the measured
+table at tt/ss/ff from the shipped lib/lib/budrift_si_{tt,ss,ff}.lib, and the key plot: the
+DC transfer at the three corners (libchar.py's dc runs on the extracted netlist).
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
+import liberty   # noqa: E402  (the same reader the tests use)
+
+CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
+PT = 1                     # slew index of the table column (libchar SLEWS[1] = 0.15 ns)
+CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_latch_rs",
+         "si_vi", "si_iv"]
+DESC = {"si_inv_f1": "SI inverter, fanout 1", "si_inv_f2": "SI inverter, fanout 2",
+        "si_inv_f3": "SI inverter, fanout 3", "si_nor2_f1": "SI NOR2", "si_nor3_f1": "SI NOR3",
+        "si_latch_rs": "SI RS latch (S/R current inputs, Q/QB current outputs)",
+        "si_vi": "V-I translator (CMOS voltage in, SI current out)",
+        "si_iv": "I-V translator (SI current in, CMOS voltage out)"}
+
+
+PINS = {}   # filled from cells/NAME/NAME.cell
+
+
+def cell_pins(name):
+    import re
+    text = open(os.path.join(ROOT, "cells", name, name + ".cell")).read()
+    return [f"{p} ({d})" for p, d in (x.split(":") for x in re.search(r"^pins\s+(.*)$", text, re.M).group(1).split())]
+
+
+def floats(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def lib_cells(libdir):
+    out = {}
+    for c, _ in CORNERS:
+        with open(os.path.join(libdir, f"budrift_si_{c}.lib")) as f:
+            lib = liberty.parse(f.read()).one("library")
+        out[c] = (lib, {g.args[0]: g for g in lib.find("cell")})
+    return out
+
+
+def numbers(lib, cell):
+    """Numbers of one Liberty cell at slew index PT: the first arc, power, setup/hold, C."""
+    vdd = float(lib.attrs["nom_voltage"])
+    idx = floats(lib.one("lu_table_template", "si_slew").complex["index_1"][0][0])
+    r = {"slew": idx[PT], "p_nw": float(cell.attrs["cell_leakage_power"]), "vdd": vdd}
+    r["idd_ua"] = r["p_nw"] / vdd * 1e-3
+    for pin in cell.find("pin"):
+        if "capacitance" in pin.attrs:
+            r["cin_ff"] = float(pin.attrs["capacitance"]) * 1e3
+        for tg in pin.find("timing"):
+            rel = tg.attrs["related_pin"].strip('"')
+            tt = tg.attrs.get("timing_type", "combinational")
+            if tt.startswith("non_seq"):
+                v = floats(tg.one("fall_constraint").complex["values"][0][0])
+                r["setup" if "setup" in tt else "hold"] = v[PT]
+                continue
+            for g in tg.groups:
+                if g.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    r.setdefault("arcs", {}).setdefault(f"{rel}->{pin.args[0]}", {})[g.kind] = \
+                        floats(g.complex["values"][0][0])[PT]
+    return r
+
+
+def render(gds, png):
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(gds, True)
+    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    v.set_config("background-color", "#ffffff")
+    v.max_hier()
+    v.zoom_fit()
+    v.save_image(png, 900, 450)
+
+
+def ns(x):
+    return "–" if x is None else f"{x * 1e3:.0f}"
+
+
+def table_rows(name, nums):
+    cols = ["corner", "arc", "delay rise ps", "delay fall ps", "tran rise ps", "tran fall ps", "I_DD µA"]
+    extra = "si_latch_rs" == name
+    if extra:
+        cols += ["setup ps", "hold ps"]
+    if name == "si_vi":
+        cols += ["C in fF"]
+    rows = []
+    for c, cond in CORNERS:
+        n = nums[c]
+        for k, (arc, t) in enumerate(n["arcs"].items()):
+            row = [f"{c} ({cond})" if k == 0 else "", arc, ns(t.get("cell_rise")), ns(t.get("cell_fall")),
+                   ns(t.get("rise_transition")), ns(t.get("fall_transition")),
+                   f"{n['idd_ua']:.1f}" if k == 0 else ""]
+            if extra:
+                row += [ns(n["setup"]), ns(n["hold"])] if k == 0 else ["", ""]
+            if name == "si_vi":
+                row += [f"{n['cin_ff']:.2f}" if k == 0 else ""]
+            rows.append(row)
+    return cols, rows
+
+
+def page(name, stats, nums, dc, build, out_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.image as mpimg
+    import matplotlib.pyplot as plt
+    png = os.path.join(out_dir, name + ".png")
+    render(os.path.join(build, "cells", name, name + ".gds"), png)
+    fig = plt.figure(figsize=(8.27, 11.69))          # A4
+    w, h = stats["width_um"], stats["height_um"]
+    fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")
+    fig.text(0.06, 0.948, f"IHP SG13G2 SI slice (LEF CLASS BLOCK) · {DESC[name]}", fontsize=8.5)
+    fig.text(0.06, 0.934, f"{w:g} × {h:g} µm = {w * h:.3f} µm² · bias 20 µA on VBP · pins: "
+             + ", ".join(PINS.get(name, [])), fontsize=7)
+    ax = fig.add_axes([0.04, 0.725, 0.92, 0.18])
+    ax.imshow(mpimg.imread(png))
+    ax.set_axis_off()
+    ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
+    cdl = open(os.path.join(ROOT, "cells", name, name + ".cdl")).read().strip()
+    cdl = "\n".join(ln for ln in cdl.splitlines() if not ln.startswith("****"))
+    fig.text(0.06, 0.71, "schematic (hand-written CDL)", fontsize=9, weight="bold")
+    fig.text(0.06, 0.70, cdl, fontsize=5.6, family="monospace", va="top")
+    cols, rows = table_rows(name, nums)
+    hgt = 0.0135 * (len(rows) + 1)
+    axt = fig.add_axes([0.04, 0.525 - hgt, 0.92, hgt])
+    axt.set_axis_off()
+    t = axt.table(cellText=rows, colLabels=cols, cellLoc="center", bbox=[0, 0, 1, 1])
+    t.auto_set_font_size(False)
+    t.set_fontsize(6.5)
+    note = (f"ngspice on the Magic-extracted layout (char/si_logic/libchar.py), from lib/lib/budrift_si_*.lib: "
+            f"input slew {nums['tt']['slew']:g} ns (20–80 %),\ncurrent-mode driver and load (an si_inv_f1 input "
+            "per current output; si_iv drives tbuf_c50f + 50 fF); current pins: 50 % / 20–80 % of the 20 µA swing.")
+    if name == "si_latch_rs":
+        note += ("\nsetup/hold: S release vs R release after S = R = 1, bisection, 10 % push-out of the "
+                 "output delay (R slew as above).")
+    fig.text(0.06, 0.515 - hgt, note, fontsize=6.5, va="top")
+    axp = fig.add_axes([0.12, 0.05, 0.80, min(0.25, 0.40 - hgt)])
+    for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
+        d = dc.get(c)
+        if not d:
+            continue
+        xs = [x * (1 if d["xunit"] == "V" else 1e6) for x in d["x"]]
+        for j, (o, ys) in enumerate(d["y"].items()):
+            yy = [y * (1 if d["yunit"] == "V" else 1e6) for y in ys]
+            axp.plot(xs, yy, ["-", "--", ":"][j % 3], color=col, lw=1.2, label=f"{c} {o}")
+    axp.set_xlabel(f"{dc['tt']['sweep']}  [{'V' if dc['tt']['xunit'] == 'V' else 'µA'}]")
+    axp.set_ylabel(f"output [{'V' if dc['tt']['yunit'] == 'V' else 'µA'}]")
+    axp.set_title("DC transfer (extracted, tt / ss / ff)" +
+                  (": slow triangle, hysteresis" if name == "si_latch_rs" else ""), fontsize=9)
+    axp.grid(True, alpha=0.3)
+    axp.legend(fontsize=6.5, ncol=3)
+    pdf = os.path.join(out_dir, name + ".pdf")
+    fig.savefig(pdf)
+    plt.close(fig)
+    return pdf
+
+
+def one(name, libdir, results, build, out_dir):
+    PINS[name] = cell_pins(name)
+    cells = lib_cells(libdir)
+    nums = {c: numbers(cells[c][0], cells[c][1][name]) for c, _ in CORNERS}
+    with open(os.path.join(build, "cells", name, name + ".stats.json")) as f:
+        stats = json.load(f)
+    with open(results) as f:
+        dc = {r["corner"]: r for r in json.load(f)["dc"] if r["cell"] == name and r.get("ok")}
+    return page(name, stats, nums, dc, build, out_dir), stats, nums
+
+
+def markdown(res, slew):
+    L = ["# Datasheets of the SI cells", "",
+         "Generated by `char/si_logic/datasheet.py` (`make` builds them when matplotlib is in the venv); "
+         "the one-page PDFs are in `build/datasheets_si/NAME.pdf` (not committed): KLayout layout picture, "
+         "the hand-written CDL, the table below and the DC transfer at three corners. Numbers from the shipped "
+         "`lib/lib/budrift_si_{tt,ss,ff}.lib` (ngspice on the Magic-extracted layout, `char/si_logic/libchar.py`), "
+         f"input slew {slew:g} ns, current-mode driver and load, bias 20 µA. Current pins: delay to 50 % and "
+         "transition 20–80 % of the 20 µA swing. tt = 1.20 V 25 °C, ss = 1.08 V 125 °C, ff = 1.32 V −40 °C. "
+         "The row cells (with tbuf_c50f) are in [datasheets.md](datasheets.md).", "",
+         "| cell | size µm | area µm² | corner | arc | delay rise ps | delay fall ps | tran rise ps "
+         "| tran fall ps | I_DD µA | setup / hold ps |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in CELLS:
+        pdf, st, nums = res[name]
+        for c, _ in CORNERS:
+            n = nums[c]
+            for k, (arc, t) in enumerate(n["arcs"].items()):
+                head = (f"{name} | {st['width_um']:g}×{st['height_um']:g} | {st['width_um'] * st['height_um']:.3f}"
+                        if c == "tt" and k == 0 else " | |")
+                sh = f"{ns(n['setup'])} / {ns(n['hold'])}" if "setup" in n and k == 0 else ""
+                idd = f"{n['idd_ua']:.1f}" if k == 0 else ""
+                L.append(f"| {head} | {c if k == 0 else ''} | {arc} | {ns(t.get('cell_rise'))} | "
+                         f"{ns(t.get('cell_fall'))} | {ns(t.get('rise_transition'))} | "
+                         f"{ns(t.get('fall_transition'))} | {idd} | {sh} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--libdir", required=True)
+    ap.add_argument("--results", required=True)
+    ap.add_argument("--build", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--md", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {n: ex.submit(one, n, a.libdir, a.results, a.build, a.out) for n in CELLS}
+        res = {}
+        for n, f in futs.items():
+            res[n] = f.result()
+            print(f"[si_datasheet] {n}", flush=True)
+    with open(a.md + ".tmp", "w") as f:
+        f.write(markdown(res, res[CELLS[0]][2]["tt"]["slew"]))
+    os.replace(a.md + ".tmp", a.md)
+    print(f"[si_datasheet] wrote {len(res)} datasheets in {a.out} and {a.md}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
