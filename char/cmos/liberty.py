@@ -139,6 +139,8 @@ def table(g):
     i1 = floats(g.complex["index_1"][0][0])
     i2 = floats(g.complex["index_2"][0][0]) if "index_2" in g.complex else [None]
     rows = [floats(r) for r in g.complex["values"][0]]
+    if i2 == [None] and len(rows) == 1 and len(rows[0]) == len(i1) > 1:
+        rows = [[v] for v in rows[0]]   # 1-D table: one values string over index_1
     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
         raise LibertyError(f"table {g.kind} has {len(rows)}x{len(rows[0]) if rows else 0} "
                            f"values for {len(i1)}x{len(i2)} indices")

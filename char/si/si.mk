@@ -29,3 +29,8 @@ all: $(SI_LIBS)
 lib/lib/budrift_si_%.lib: $(BUILD)/si_logic/lib/results.json char/si/liberty.py
 	@$(PY) char/si/liberty.py --results $< --stats-dir $(BUILD)/cells --corner $* --out $@
 	@echo "[si_lib] wrote $@"
+
+# behavioural Verilog of the SI slices, path delays from the tt Liberty
+all: lib/verilog/budrift_si.v
+lib/verilog/budrift_si.v: lib/lib/budrift_si_tt.lib char/si/verilog_si.py char/cmos/verilog.py
+	@$(PY) char/si/verilog_si.py --lib $< --out $@

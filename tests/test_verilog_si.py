@@ -1,0 +1,140 @@
+"""lib/verilog/budrift_si.v (issue 5): every SI slice of the tt Liberty has a model whose
+specify delays are the Liberty's; Icarus runs each model through the input sequence the
+EXTRACTED truth-table bench applied (build/si_logic/char/results.json, tt) and must give
+the bench's expected outputs AND the levels ngspice measured; the path delays seen in
+Icarus equal the specify values. Negative: a model with a wrong function (NOR turned
+into OR) fails the comparison with the extracted SPICE truth table."""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "char", "si_logic"))
+sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+import bench  # noqa: E402  (the bench's cell table: kind, inputs, outputs)
+import verilog_si  # noqa: E402
+
+VLOG = os.path.join(ROOT, "lib", "verilog", "budrift_si.v")
+LIB = os.path.join(ROOT, "lib", "lib", "budrift_si_tt.lib")
+RES = os.path.join(BUILD, "si_logic", "char", "results.json")
+HOLD = 5           # ns per input vector: longer than every path delay
+CELLS = sorted(c for c in bench.CELLS if c.startswith("si_"))
+
+
+@pytest.fixture(scope="module")
+def vtext():
+    assert os.path.exists(VLOG), "run make (lib/verilog/budrift_si.v)"
+    return open(VLOG).read()
+
+
+@pytest.fixture(scope="module")
+def spice():
+    assert os.path.exists(RES), "run make (build/si_logic/char/results.json)"
+    return {r["cell"]: r for r in json.load(open(RES)) if r["corner"] == "tt"}
+
+
+def modules(text):
+    return dict(re.findall(r"^module (\w+) \((.*?)\);", text, re.M))
+
+
+def test_file_is_generated_from_the_tt_liberty(vtext):
+    text, n = verilog_si.generate(LIB)
+    assert vtext == text, "lib/verilog/budrift_si.v is stale: make regenerates it from the tt Liberty"
+    lib_cells = re.findall(r"^\s*cell \((\w+)\)", open(LIB).read(), re.M)
+    assert sorted(modules(vtext)) == sorted(lib_cells) and n == len(lib_cells)
+
+
+def test_specify_equals_liberty_at_the_stated_slew(vtext):
+    k = [0.03, 0.15, 0.4, 1.0].index(verilog_si.SLEW)
+    lib = open(LIB).read()
+    m = re.search(r"cell \(si_nor2_f1\).*?pin \(OUT\).*?related_pin : \"A\";.*?cell_rise \(si_slew\) "
+                  r"\{ values \(\"([^\"]+)\"\)", lib, re.S)
+    want = float(m.group(1).split(",")[k])
+    got = re.search(r"module si_nor2_f1 .*?\(A => OUT\) = \(([\d.]+),", vtext, re.S).group(1)
+    assert float(got) == pytest.approx(want, abs=1e-4)
+
+
+def icarus(cell, vtext, vectors, tmp_path):
+    """Apply the vectors HOLD ns apart; return (levels after each, [(t_in, t_out, out, v)])."""
+    _, ins, outs = bench.CELLS[cell]
+    ports = modules(vtext)[cell].split(", ")
+    L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};"]
+    conn = ", ".join(f".{p}({p})" if p in ins + outs else f".{p}(1'b1)" for p in ports)
+    L.append(f"  {cell} dut ({conn});")
+    for o in outs:
+        L.append(f'  always @({o}) $display("EDGE %f {o} %b", $realtime, {o});')
+    L.append("  initial begin")
+    for v in vectors:
+        L += [f"    {p} = 1'b{b};" for p, b in zip(ins, v)]
+        L += ['    $display("SET %f", $realtime);', f"    #{HOLD};",
+              '    $display("STATE ' + " ".join("%b" for _ in outs) + f'", {", ".join(outs)});']
+    L += ["    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(L) + "\n")
+    (tmp_path / "m.v").write_text(vtext)
+    p = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "x.vvp"), str(tmp_path / "m.v"),
+                        str(tmp_path / "tb.v")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run(["vvp", "-n", str(tmp_path / "x.vvp")], capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    states, sets, edges = [], [], []
+    for ln in p.stdout.splitlines():
+        w = ln.split()
+        if w[:1] == ["STATE"]:
+            states.append([None if x not in "01" else int(x) for x in w[1:]])
+        elif w[:1] == ["SET"]:
+            sets.append(float(w[1]))
+        elif w[:1] == ["EDGE"] and w[3] in "01":
+            edges.append((max(s for s in sets if s <= float(w[1])), float(w[1]), w[2], w[3]))
+    return states, edges
+
+
+def mismatches(cell, vtext, spice, tmp_path):
+    rows = spice[cell]["rows"]
+    states, _ = icarus(cell, vtext, [r["in"] for r in rows], tmp_path)
+    bad = []
+    for r, s in zip(rows, states):
+        if r["exp"] is None:
+            continue                 # the latch's release from the forbidden state: undefined
+        if s != list(r["exp"]) or s != list(r["got"]):
+            bad.append((r["in"], r["exp"], r["got"], s))
+    return bad
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_matches_truth_table_and_extracted_spice(cell, vtext, spice, tmp_path):
+    assert cell in spice and "rows" in spice[cell], f"{cell}: no extracted tt truth table"
+    assert not mismatches(cell, vtext, spice, tmp_path)
+
+
+@pytest.mark.parametrize("cell", ["si_inv_f1", "si_nor2_f1", "si_latch_rs"])
+def test_icarus_delays_are_the_specify_values(cell, vtext, spice, tmp_path):
+    body = re.search(rf"^module {cell} .*?^endmodule", vtext, re.S | re.M).group(0)
+    paths = {(i, o): (float(r), float(f)) for i, o, r, f in
+             re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", body)}
+    _, ins, _ = bench.CELLS[cell]
+    rows = spice[cell]["rows"]
+    vectors = [r["in"] for r in rows]
+    _, edges = icarus(cell, vtext, vectors, tmp_path)
+    checked = 0
+    for t_in, t, o, v in edges:
+        k = round(t_in / HOLD)
+        if k == 0:
+            continue                 # initial X -> value
+        changed = [p for p, a, b in zip(ins, vectors[k - 1], vectors[k]) if a != b]
+        if len(changed) != 1:
+            continue
+        r, f = paths[(changed[0], o)]
+        assert t - t_in == pytest.approx(r if v == "1" else f, abs=1.5e-3), (cell, changed, o, v)
+        checked += 1
+    assert checked >= 2, edges
+
+
+def test_wrong_function_is_caught(vtext, spice, tmp_path):
+    bad = vtext.replace("assign OUT = ~(A | B);", "assign OUT = (A | B);", 1)
+    assert bad != vtext
+    assert mismatches("si_nor2_f1", bad, spice, tmp_path)

@@ -89,7 +89,9 @@ bank's reference).
 Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`),
 `usecases/block` (a block routed in OpenROAD, `reports/block.md`), noise margin
 in `reports/si_cells.md`; `usecases/tdc` is work in progress (not in `make`). Views: `lib/lef`, `lib/lib`
-(Liberty of the row cells at tt/ss/ff), `lib/verilog`, `lib/cdl`.
+(Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices), `lib/verilog`
+(`budrift.v`, `budrift_si.v`, behavioural with specify delays from the tt Liberty), `lib/cdl`;
+one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `reports/si_datasheets.md`).
 
 ## What `make` checks and measures
 
