@@ -109,7 +109,8 @@ def icarus_truth(cell, vtext, tmp_path):
     changes at a time); return ({bits: {out: v}}, [(t_in, t_out, out, edge)])."""
     d = DESC[cell]
     ins, outs = sig_pins(d, "input"), sig_pins(d, "output")
-    states = list(itertools.product((0, 1), repeat=len(ins)))
+    n = len(ins)
+    states = [tuple((g ^ (g >> 1)) >> (n - 1 - k) & 1 for k in range(n)) for g in range(2 ** n)]  # Gray
     L = ["`timescale 1ns/1ps", "module tb;"]
     if ins:
         L.append(f"  reg {', '.join(ins)};")
@@ -168,10 +169,13 @@ def test_icarus_truth_table_and_delays(cell, vtext, tmp_path):
     for t, o, v in edges:
         if v not in "01" or not ins:
             continue
-        t_in = max(s for s in sets if s <= t)
-        if t_in == 0:
+        k = max(j for j, s in enumerate(sets) if s <= t)
+        if k == 0:
             continue                     # initial X -> value, not a path edge
-        (i,) = ins                       # row cells have one input
+        t_in = sets[k]
+        n = len(ins)
+        g0, g1 = ((k - 1) ^ ((k - 1) >> 1)), (k ^ (k >> 1))
+        (i,) = [ins[j] for j in range(n) if ((g0 ^ g1) >> (n - 1 - j)) & 1]   # Gray: one input moved
         r, f = sd[(i, o)]
         assert t - t_in == pytest.approx(r if v == "1" else f, abs=1.5e-3), (cell, o, v)
         checked += 1

@@ -22,6 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 FUNCTIONS = {
     "inv": {"Y": "!A"},
     "buf": {"X": "A"},
+    "nand2": {"Y": "!(A&B)"},
     "tiehi": {"HI": "1"},
     "tielo": {"LO": "0"},
     "tbuf_c50f": {"Y": "!A"},      # tapered buffer, three inverting stages

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Budrift use case 3 (issue 8): assemble a phase detector as ONE layout.
+
+    .venv/bin/python usecases/pd/assemble.py --design si_pd|pfd --cells build/pd/cells --out build/pd/layout
+                                             [--swap si_iv=tests/cases/pd_si_iv_swapped --swap-cells build/pd/cells_swapped]
+
+Reads the tool's GDS + LEF of every cell the design uses (DIR/NAME/NAME.gds,
+.lef), places the instances of usecases/pd/netlists.py abutted in one row in
+netlist order (rails, and for SI slices the Metal3 VBP line, joined by
+abutment), and writes OUT/TOP.gds and OUT/TOP.cdl (hand-written cell CDLs +
+the top subcircuit).
+
+Wiring drawn by this script (the only shapes not made by the tool): a channel
+router over the row.
+  * every net with two or more connections gets, per connection, one on-grid
+    Via1 access point of the pin (verify/pin_access.py's legal points: x on a
+    Metal2 track, y on a Metal1 track, kit enclosures, Metal2/Via1 spacing to
+    the cell's own shapes), one access point per Metal2 column in the whole
+    row, chosen so that a Metal2 wire from the point straight up to the
+    channel clears every Metal2 and Via1 shape of the cell by the kit's spaces;
+  * the channel: Metal3 tracks above the row (y = (13 + t) * 0.42 um, above
+    the SI bias lines), one net per track segment (left-edge packing with
+    the kit's Metal3 space between segments), Via2 at each column.
+  Via pads are the kit's enclosures: the endcap V1.c1/Vn.c1 along the wire,
+  V1.c/Vn.c across it, so the pads are no wider than the wires.
+Top-level texts (with the child's pin shapes under them) name the design's
+pins on one connection each; VDD/VSS on the rails, VBP on the Metal3 line.
+
+--swap CELL=CASEDIR --swap-cells DIR (negative test): every instance of CELL
+becomes CELL_swapped, a tool-generated variant: GDS/LEF from DIR/CELL_swapped/
+(the tool run on CASEDIR/CELL_swapped.cell), CDL CASEDIR/CELL_swapped.cdl
+(e.g. tests/cases/pd_si_iv_swapped).
+"""
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "verify"))
+import netlists  # noqa: E402
+import pin_access  # noqa: E402
+import importlib.util  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("dco_assemble", ROOT / "usecases" / "dco" / "assemble.py")
+dco = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(dco)            # the DCO assembler's helpers (load, width, texts, label)
+BND, M1T, load, width, texts, label = dco.BND, dco.M1T, dco.load, dco.width, dco.texts, dco.label
+
+M2, V1, V2, M3 = (10, 0), (19, 0), (29, 0), (30, 0)
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+
+
+def kit_rules():
+    r = json.load(open(KIT / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"))["drc_rules"]
+    um = lambda v: int(round(v * 1000))  # noqa: E731
+    R = pin_access.rules()
+    R.update(v2=um(r["Vn_a"]), v2_encl=um(r["Vn_c"]), v2_endcap=um(r["Vn_c1"]), v2_space=um(r["Vn_b"]),
+             m3_w=um(r["Mn_a"]), m3_s=um(r["Mn_b"]), m1_s=um(r["M1_b"]))
+    return R
+
+
+def cdl_pins(text, cell):
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise SystemExit(f"assemble: no .SUBCKT {cell}")
+    return m.group(1).split()
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--design", required=True, choices=sorted(netlists.DESIGNS))
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--cdl-dir", default=str(ROOT / "cells"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--swap", default="", help="CELL=CASEDIR: CASEDIR/CELL_swapped.cdl (negative test)")
+    ap.add_argument("--swap-cells", default="", help="the tool's output for the swapped cell: DIR/CELL_swapped/")
+    a = ap.parse_args()
+    R = kit_rules()
+    top_name, pins, inst = netlists.DESIGNS[a.design]()
+    swap = {}
+    if a.swap:
+        c, d = a.swap.split("=", 1)
+        swap[c] = Path(d)
+        inst = [(n, c + "_swapped" if cell == c else cell, nets) for n, cell, nets in inst]
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cells, lefs, cdls = {}, {}, {}
+    for _, cell, _ in inst:
+        if cell in cells:
+            continue
+        base = cell[:-len("_swapped")] if cell.endswith("_swapped") and cell[:-8] in swap else None
+        d = Path(a.swap_cells) / cell if base else Path(a.cells) / cell
+        cells[cell] = load(ly, d / f"{cell}.gds")
+        lefs[cell] = pin_access.lef_pins(str(d / f"{cell}.lef"), cell)
+        cdl_src = (Path(swap[base]) if base else Path(a.cdl_dir) / cell) / f"{cell}.cdl"
+        cdls[cell] = cdl_src.read_text()
+    top = ly.create_cell(top_name)
+
+    # ---- placement: abutted row
+    xs, x = [], 0
+    for name, cell, _ in inst:
+        xs.append(x)
+        top.insert(kdb.CellInstArray(cells[cell].cell_index(), kdb.Trans(x, 0)))
+        x += width(ly, cells[cell])
+    wtot = x
+    top.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, 5040))
+
+    # ---- connections: (net, instance index, pin)
+    conns = {}
+    for k, (name, cell, nets) in enumerate(inst):
+        for p, n in nets.items():
+            if lefs[cell][p][1] in ("POWER", "GROUND") or n == "VBP":
+                continue
+            conns.setdefault(n, []).append((k, p))
+    routed = {n: c for n, c in conns.items() if len(c) >= 2}
+
+    # ---- access points: per instance, a column per routed pin, clear upward
+    top_y = 5040
+    CH0 = 13 * R["m1_pitch"]              # first channel track (Metal3 pitch = Metal1 pitch 0.42)
+    used_cols = set()
+    point = {}                            # (k, pin) -> (x, y) in top coordinates
+    pa_cache = {}
+    for k, (name, cell, nets) in enumerate(inst):
+        want = [p for p in nets if any((k, p) in c for c in routed.values())]
+        if not want:
+            continue
+        c = cells[cell]
+        if cell not in pa_cache:
+            m2 = kdb.Region(c.begin_shapes_rec(ly.layer(*M2)))
+            v1 = kdb.Region(c.begin_shapes_rec(ly.layer(*V1)))
+            cand = {}
+            for p in lefs[cell]:
+                if lefs[cell][p][1] in ("POWER", "GROUND"):
+                    continue
+                _, pts = pin_access.access_points(ly, c, p, lefs[cell][p][2], R)
+                ok = []
+                for (px, py) in pts:
+                    h = R["m2_w"] // 2
+                    col = kdb.Region(kdb.Box(px - h, py, px + h, top_y + 2000))
+                    if not (m2.sized(R["m2_s"] - 1) & col).is_empty():
+                        continue
+                    colv = kdb.Region(kdb.Box(px - h, py + R["v1"], px + h, top_y + 2000))
+                    if not (v1.sized(R["m2_s"]) & colv).is_empty():   # no foreign Via1 under our Metal2
+                        continue
+                    ok.append((px, py))
+                cand[p] = sorted(ok, key=lambda q: (-q[1], q[0]))   # highest first
+            pa_cache[cell] = cand
+        cand = pa_cache[cell]
+
+        # backtracking: distinct columns inside the cell (and in the whole row),
+        # and no other chosen point of this cell below/above in the same column
+        def solve(i, chosen):
+            if i == len(want):
+                return dict(chosen)
+            p = want[i]
+            for (px, py) in cand.get(p, []):
+                gx = xs[k] + px
+                if gx in used_cols or any(gx == xs[k] + q[0] for q in chosen.values()):
+                    continue
+                # the chosen column must not cross another pin's Metal1 access pad (only Via1 matters: Metal2
+                # over Metal1 is fine); and Via1 pads of neighbours in adjacent columns keep Mn.b by pitch
+                chosen[p] = (px, py)
+                r = solve(i + 1, chosen)
+                if r:
+                    return r
+                del chosen[p]
+            return None
+        sol = solve(0, {})
+        if sol is None:
+            raise SystemExit(f"assemble: {name} ({cell}): no column assignment for pins {want}: "
+                             + ", ".join(f"{p}:{len(cand.get(p, []))}" for p in want))
+        for p, (px, py) in sol.items():
+            point[(k, p)] = (xs[k] + px, py)
+            used_cols.add(xs[k] + px)
+
+    # ---- channel: left-edge track assignment
+    pad3 = R["v2"] // 2 + R["v2_endcap"]
+    segs = []
+    for n, c in routed.items():
+        gx = [point[q][0] for q in c]
+        segs.append((min(gx) - pad3, max(gx) + pad3, n))
+    segs.sort()
+    tracks = []                        # list of right ends
+    track_of = {}
+    for lo, hi, n in segs:
+        for t, end in enumerate(tracks):
+            if lo - end >= R["m3_s"]:
+                tracks[t] = hi
+                track_of[n] = t
+                break
+        else:
+            tracks.append(hi)
+            track_of[n] = len(tracks) - 1
+
+    def box(lay, x0, y0, x1, y1):
+        top.shapes(ly.layer(*lay)).insert(kdb.Box(x0, y0, x1, y1))
+
+    v1h, v2h = R["v1"] // 2, R["v2"] // 2
+    hw2, hw3 = R["m2_w"] // 2, R["m3_w"] // 2
+    for n, c in routed.items():
+        ty = CH0 + track_of[n] * R["m1_pitch"]
+        gx = [point[q][0] for q in c]
+        box(M3, min(gx) - pad3, ty - hw3, max(gx) + pad3, ty + hw3)
+        for q in c:
+            px, py = point[q]
+            box(V1, px - v1h, py - v1h, px + v1h, py + v1h)
+            box(V2, px - v2h, ty - v2h, px + v2h, ty + v2h)
+            # Metal2: from the Via1 landing (endcap below) to the Via2 landing (endcap above)
+            box(M2, px - hw2, py - v1h - R["m2_endcap"], px + hw2, ty + v2h + R["v2_endcap"])
+    ntr = len(tracks)
+
+    # ---- top-level labels
+    done = set()
+    for k, (name, cell, nets) in enumerate(inst):
+        c = cells[cell]
+        for (t, l, x, y) in texts(ly, c):
+            n = nets.get(t)
+            if n is None or n not in pins or n in done:
+                continue
+            label(top, ly, n, l, xs[k] + x, y, c, kdb.Trans(xs[k], 0))
+            done.add(n)
+    missing = set(pins) - done
+    if missing:
+        raise SystemExit(f"assemble: no label for {sorted(missing)}")
+    ly.write(str(out / f"{top_name}.gds"))
+    bodies = {cell: cdl_pins(t, cell) for cell, t in cdls.items()}
+    (out / f"{top_name}.cdl").write_text("\n".join(cdls[c] for c in cdls) + "\n" + netlists.cdl_top(top_name, pins, inst, bodies))
+    info = dict(top=top_name, width_um=wtot / 1000, height_um=(CH0 + (ntr - 1) * R["m1_pitch"] + hw3) / 1000,
+                cells=len(inst), nets_routed=len(routed), channel_tracks=ntr, swap=a.swap)
+    (out / f"{top_name}.json").write_text(json.dumps(info, indent=1))
+    print(f"assemble: {top_name}: {len(inst)} cells, {wtot / 1000:.2f} x 5.04 um row, "
+          f"{len(routed)} nets on {ntr} Metal3 channel tracks" + (f" (swap {a.swap})" if a.swap else ""))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+"""Budrift use case 3 (issue 8): the two phase detectors as netlists of our cells.
+
+Each netlist is (top, pins, [(instance, cell, {cell pin: net})]) in row order
+(left to right); usecases/pd/assemble.py places the instances abutted in that
+order and routes every net with two or more connections.
+
+si_pd   SI bang-bang detector slice.  si_vi(A) -> S, si_vi(B) -> R: the V-I
+        translators invert, so with both clocks low S = R = I_H (the latch's
+        forbidden state: Q = QB = I_H, UP = DN = 0).  The first rising clock
+        releases its input first and decides the latch: A first -> qbi = 1,
+        Q = I_L, QB = I_H; the I-V translators invert, so UP = iv(Q) = 1,
+        DN = iv(QB) = 0.  B first -> DN = 1.  The outputs are valid while both
+        clocks are high and return to UP = DN = 0 when they fall.
+        si_bias supplies VBP (reference current drawn out of VBP, pin VBP).
+
+pfd     static-CMOS PFD from nand2_x1 and inv_x1 row cells.  Per clock X (A -> UP,
+        B -> DN) the classic 6-NAND edge-triggered D flip-flop with active-low
+        clear CN, D tied high (so its D input gate reduces to a NAND2):
+            g4 = NAND(g3, CN)        g1 = NAND(g4, g2)
+            g2 = NAND3(g1, X, CN)    g3 = NAND3(g2, X, g4)
+            Q  = NAND(g2, QN)        QN = NAND3(Q, g3, CN)
+        Our tool proves nand3_x1 unsatisfiable on the template (three series
+        NMOS + three gate pins do not fit the Metal1 resources), so every
+        NAND3(a, b, c) is NAND2(NOT(NAND2(a, b)), c), with the late/critical
+        input (CN, g4, Q) on the direct NAND2 input.  Reset: CN = NAND(UP, DN).
+"""
+
+
+def si_pd():
+    inst = [
+        ("XVA", "si_vi", dict(IN="A", OUT="S", VBP="VBP", VDD="VDD", VSS="VSS")),
+        ("XVB", "si_vi", dict(IN="B", OUT="R", VBP="VBP", VDD="VDD", VSS="VSS")),
+        ("XL", "si_latch_rs", dict(S="S", R="R", Q="Q", QB="QB", VBP="VBP", VDD="VDD", VSS="VSS")),
+        ("XIU", "si_iv", dict(IN="Q", OUT="UP", VBP="VBP", VDD="VDD", VSS="VSS")),
+        ("XID", "si_iv", dict(IN="QB", OUT="DN", VBP="VBP", VDD="VDD", VSS="VSS")),
+        ("XB", "si_bias", dict(VBP="VBP", VDD="VDD", VSS="VSS")),
+    ]
+    return "si_pd", ["A", "B", "UP", "DN", "VBP", "VDD", "VSS"], inst
+
+
+def _nand(name, a, b, y):
+    return (name, "nand2_x1", dict(A=a, B=b, Y=y, VDD="VDD", VSS="VSS"))
+
+
+def _inv(name, a, y):
+    return (name, "inv_x1", dict(A=a, Y=y, VDD="VDD", VSS="VSS"))
+
+
+def _dff(p, clk, q):
+    """6-NAND DFF with clear (D = 1), NAND3 split as described above. p: net prefix."""
+    n = lambda s: f"{p}{s}"  # noqa: E731
+    return [
+        _nand(f"X{p}G4", n("g3"), "CN", n("g4")),
+        _nand(f"X{p}G1", n("g4"), n("g2"), n("g1")),
+        _nand(f"X{p}A2", n("g1"), clk, n("a2")),
+        _inv(f"X{p}I2", n("a2"), n("a2b")),
+        _nand(f"X{p}G2", n("a2b"), "CN", n("g2")),
+        _nand(f"X{p}A3", n("g2"), clk, n("a3")),
+        _inv(f"X{p}I3", n("a3"), n("a3b")),
+        _nand(f"X{p}G3", n("a3b"), n("g4"), n("g3")),
+        _nand(f"X{p}AQ", n("g3"), "CN", n("aq")),
+        _inv(f"X{p}IQ", n("aq"), n("aqb")),
+        _nand(f"X{p}QN", n("aqb"), q, n("qn")),
+        _nand(f"X{p}Q", n("g2"), n("qn"), q),
+    ]
+
+
+def pfd():
+    inst = _dff("u", "A", "UP") + [_nand("XRST", "UP", "DN", "CN")] + _dff("d", "B", "DN")
+    return "pfd", ["A", "B", "UP", "DN", "VDD", "VSS"], inst
+
+
+DESIGNS = {"si_pd": si_pd, "pfd": pfd}
+
+
+def cdl_top(top, pins, inst, cdl_bodies):
+    L = ["*" * 72, f"* Budrift use case 3: {top} (written by usecases/pd/assemble.py from usecases/pd/netlists.py)",
+         "*" * 72, f".SUBCKT {top} {' '.join(pins)}"]
+    for name, cell, nets in inst:
+        order = cdl_bodies[cell]
+        L.append(f"{name} {' '.join(nets[p] for p in order)} {cell}")
+    L.append(".ENDS")
+    return "\n".join(L) + "\n"

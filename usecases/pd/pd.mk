@@ -1,0 +1,54 @@
+# Budrift use case 3 (issue 8): the SI bang-bang phase detector and the static-CMOS PFD.
+# Outputs under build/pd/.  (Included by the top Makefile; uses PY, TOOL, VENV, BUILD, NPROC.)
+PD       := $(BUILD)/pd
+PD_TOOL   = $(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
+PD_CELLS := si_vi si_latch_rs si_iv si_bias nand2_x1 inv_x1
+PD_GDS   := $(foreach c,$(PD_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+PD_CDL   := $(foreach c,$(PD_CELLS),cells/$(c)/$(c).cdl)
+PD_CASE  := tests/cases/pd_si_iv_swapped
+PD_SWGDS := $(PD)/cells_swapped/si_iv_swapped/si_iv_swapped.gds
+PD_JOBS  := $(shell n=$(NPROC); echo $$(( n < 3 ? n : 3 )))
+PD_ASM    = $(PY) usecases/pd/assemble.py --cells $(BUILD)/cells
+
+.PHONY: pd
+pd: reports/phase_detect.md
+all: reports/phase_detect.md
+
+$(PD_SWGDS): $(PD_CASE)/si_iv_swapped.cell $(TOOL)
+	@$(PD_TOOL)
+
+$(PD)/layout/si_pd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL)
+	@$(PD_ASM) --design si_pd --out $(dir $@)
+$(PD)/layout/pfd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL)
+	@$(PD_ASM) --design pfd --out $(dir $@)
+# negative test: both I-V translators replaced by the tool's si_iv_swapped (M1/M2 exchanged)
+$(PD)/layout_swapped/si_pd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL) $(PD_SWGDS) $(PD_CASE)/si_iv_swapped.cdl
+	@$(PD_ASM) --design si_pd --swap si_iv=$(PD_CASE) --swap-cells $(PD)/cells_swapped --out $(dir $@)
+
+# kit DRC (main+extra, no density) and LVS of both detectors (LVS of the swapped variant too)
+$(PD)/chk/drc_%.log: $(PD)/layout/%.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/drc.py --gds $< --top $* --out $(PD)/chk/drc_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+$(PD)/chk/lvs_%.log: $(PD)/layout/%.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/$*.cdl --top $* --out $(PD)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+$(PD)/chk/lvs_swapped.log: $(PD)/layout_swapped/si_pd.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout_swapped/si_pd.cdl --top si_pd --out $(PD)/chk/lvs_swapped > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+
+$(PD)/ext/%.spice: $(PD)/layout/%.gds
+	@$(PY) verify/extract.py --gds $< --top $* --cdl $(PD)/layout/$*.cdl --out $(dir $@) >/dev/null
+$(PD)/ext_swapped/si_pd.spice: $(PD)/layout_swapped/si_pd.gds
+	@$(PY) verify/extract.py --gds $< --top si_pd --cdl $(PD)/layout_swapped/si_pd.cdl --out $(dir $@) >/dev/null
+
+# the TDC LSB falls back to the extracted si_inv_f1 delay of reports/si_cells.md (build/char_si/ext/results.json)
+$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_pd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_pd.spice reports/si_cells.md
+	@echo "[pd] extracted phase detectors: tt/ss/ff sweeps + bisection on $(PD_JOBS) workers"
+	@$(PY) usecases/pd/pd_bench.py --si $(PD)/ext/si_pd.spice --pfd $(PD)/ext/pfd.spice \
+	  --si-swapped $(PD)/ext_swapped/si_pd.spice --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
+	  || { tail -n 20 $(PD)/run.log; exit 1; }
+	@tail -n 1 $(PD)/run.log
+
+PD_CHK := $(PD)/chk/drc_si_pd.log $(PD)/chk/drc_pfd.log $(PD)/chk/lvs_si_pd.log $(PD)/chk/lvs_pfd.log $(PD)/chk/lvs_swapped.log
+reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
+	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@
