@@ -2,7 +2,7 @@
 BLOCK_CELLS := buf_x1 buf_x2 inv_x1 tiehi tielo tap fill_1 fill_2 decap_4 decap_8 \
                si_bias si_vi si_iv si_nor2_f1 si_inv_f1 si_inv_f2
 BLOCK_SRC := $(wildcard usecases/block/*.py usecases/block/*.tcl usecases/block/*.v) \
-             verify/drc.py verify/lvs.py verify/vcommon.py
+             verify/drc.py verify/lvs.py verify/vcommon.py lib/lib/budrift_tt.lib lib/lib/budrift_si_tt.lib
 
 .PHONY: block
 block: reports/block.md

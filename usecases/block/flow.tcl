@@ -2,6 +2,7 @@
 # Inputs from the environment:
 #   BLK_TECH_LEF  kit tech LEF          BLK_LEF   our cells' LEF (site + macros)
 #   BLK_VERILOG   structural netlist    BLK_OUT   output directory
+#   BLK_LIBS      our tt Liberty files (space separated)
 # Writes BLK_OUT/{block.def, block.odb, drt.rpt, metrics.txt}; the routed wire
 # length is the last "Total wire length" of detailed_route in the log.
 set tech_lef $::env(BLK_TECH_LEF)
@@ -16,6 +17,8 @@ proc stamp {name} {
 
 read_lef $tech_lef
 read_lef $our_lef
+# our tt Liberty (row cells and SI slices), so every master has its timing model
+foreach lib $::env(BLK_LIBS) { read_liberty $lib }
 read_verilog $::env(BLK_VERILOG)
 link_design $top
 

@@ -24,6 +24,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 TECH_LEF = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 TOP = "si_ring_block"
 VERILOG = os.path.join(HERE, f"{TOP}.v")
+LIBS = [os.path.join(ROOT, "lib", "lib", f) for f in ("budrift_tt.lib", "budrift_si_tt.lib")]
 # row cells the flow may add (taps, fill, decap) besides the Verilog's masters
 PHYSICAL = ["tap", "fill_1", "fill_2", "decap_4", "decap_8"]
 PY = sys.executable
@@ -61,7 +62,7 @@ def write_lef(tool, out, cells_dir):
 
 
 def openroad(lef, out):
-    env = dict(os.environ, BLK_TECH_LEF=TECH_LEF, BLK_LEF=os.path.abspath(lef),
+    env = dict(os.environ, BLK_TECH_LEF=TECH_LEF, BLK_LEF=os.path.abspath(lef), BLK_LIBS=" ".join(LIBS),
                BLK_VERILOG=VERILOG, BLK_OUT=os.path.abspath(out))
     return sh(["openroad", "-exit", "-no_init", "-no_splash", os.path.join(HERE, "flow.tcl")],
               log=os.path.join(out, "flow.log"), env=env, cwd=out)
