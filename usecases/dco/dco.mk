@@ -1,20 +1,16 @@
 # Budrift use case 1 (issue 6): the quiet ring DCO.  Outputs under build/dco/.
 DCO      := $(BUILD)/dco
-DCO_TOOL  = $(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
 DCO_CELLS := si_dco_bank_lo si_dco_bank_hi si_inv_f1 si_inv_f2 si_iv
-DCO_GDS  := $(foreach c,$(DCO_CELLS),$(DCO)/cells/$(c)/$(c).gds)
+DCO_GDS  := $(foreach c,$(DCO_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 
 .PHONY: dco
 dco: reports/dco.md
 all: reports/dco.md
 
-$(DCO)/cells/%.gds: cells/%.cell $(TOOL)
-	@$(DCO_TOOL)
-
 $(DCO)/layout/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
-	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout
+	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout
 $(DCO)/layout_cut/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
-	@$(PY) usecases/dco/assemble.py --cells $(DCO)/cells --out $(DCO)/layout_cut --cut S3
+	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout_cut --cut S3
 
 # kit DRC (main+extra, no density) and LVS of the bank and the whole ring
 $(DCO)/chk/drc_%.log: $(DCO)/layout/si_dco_ring.gds
@@ -37,3 +33,14 @@ $(DCO)/results.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DC
 DCO_CHK := $(foreach k,drc lvs,$(foreach c,bank ring,$(DCO)/chk/$(k)_$(c).log))
 reports/dco.md: usecases/dco/report.py $(DCO)/results.json $(DCO_CHK)
 	@$(PY) usecases/dco/report.py --json $(DCO)/results.json --chk $(DCO)/chk --out $@
+
+# beyond the acceptance: Monte Carlo with the kit's mismatch section (DCO_MC samples x 16 codes at tt);
+# not part of `make` (about 150 s of CPU per sample)
+DCO_MC ?= 20
+.PHONY: dco-mc
+dco-mc: reports/dco_mc.md
+$(DCO)/mc.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
+	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
+	  --out $(DCO)/mc --json $@.tmp --jobs $(NPROC) --mc $(DCO_MC) && mv $@.tmp $@
+reports/dco_mc.md: usecases/dco/mc_report.py usecases/dco/report.py $(DCO)/mc.json
+	@cd usecases/dco && $(abspath $(PY)) mc_report.py --json $(abspath $(DCO)/mc.json) --out $(abspath $@)

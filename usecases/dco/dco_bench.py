@@ -44,23 +44,28 @@ run_ngspice = si_char.run_ngspice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.08, 125), "ss27": ("mos_ss", 1.08, 27)}
+CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.08, 125), "ss27": ("mos_ss", 1.08, 27),
+           # Monte Carlo (`--mc`): the kit's tt with its per-device mismatch section
+           "tt_mm": ("mos_tt_mismatch", 1.20, 25)}
+RUN_CORNERS = ("tt", "ss", "ss27")
 IU = 3e-6
 KICK = "PULSE(0 20u 0.1n 20p 20p 0.2n 1)"
 NSTAGE = 11
 SPIKE_CODE = 5
 # a rough period for code 0 per corner (only sets the first simulated time;
 # a deck that shows too few periods is rerun longer)
-P0 = {"tt": 27e-9, "ss": 30e-9, "ss27": 34e-9}
+P0 = {"tt": 27e-9, "ss": 30e-9, "ss27": 34e-9, "tt_mm": 27e-9}
 NPER, SETTLE = 2, 1.2       # periods measured, periods skipped after the kick
 
 
-def deck(d, corner, title, body, tstop, maxstep, save):
+def deck(d, corner, title, body, tstop, maxstep, save, seed=None):
     lib, vdd, temp = CORNERS[corner]
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
     L = [f"* Budrift usecases/dco: {title} ({corner}: {lib} {vdd} V {temp} C)",
          f".lib cornerMOSlv.lib {lib}", f".temp {temp}", ".option num_threads=1"]
+    if seed is not None:   # the mismatch sample: same seed, same netlist -> same draws per device
+        L.append(f".option seed={seed}")
     L += [ln.replace("$VDD", f"{vdd}") for ln in body]
     L += [f".tran 1p {tstop:.4e} 0 {maxstep:.3e}", ".control", "run",
           "wrdata data.txt " + " ".join(save), ".endc", ".end"]
@@ -95,14 +100,14 @@ def osc(t, v, isup, t0):
     return r
 
 
-def code_job(out, ext, corner, code, tag):
+def code_job(out, ext, corner, code, tag, seed=None):
     """One code at one corner; rerun longer until NPER periods are seen."""
     pest = P0[corner] / (1 + 0.25 * code)
     tstop = (SETTLE + NPER + 0.6) * pest
     tsim = 0.0
     for attempt in range(4):
         d = deck(out / f"{tag}_{corner}_c{code:02d}", corner, f"extracted DCO code {code}",
-                 dco_lines(ext, code), tstop, tstop / 600, ["i(VDD)", "v(n0)", "v(vbp)", "v(clk)"])
+                 dco_lines(ext, code), tstop, tstop / 600, ["i(VDD)", "v(n0)", "v(vbp)", "v(clk)"], seed)
         rows, dt = run_ngspice(d)
         tsim += dt
         t = [r[0] for r in rows]
@@ -144,6 +149,30 @@ def spike_job(out, ext, cl, f):
     return dict(si=si, cmos=cm, cl=cl, sim_s=dt, code=SPIKE_CODE, maxstep=5e-12)
 
 
+def monte_carlo(a, out, ext, t_start):
+    """N mismatch samples (seeds 1..N) of the extracted ring, every code at tt: the fraction
+    of samples whose frequency still rises strictly over all 16 codes."""
+    res = {"corner": "tt_mm", "lib": CORNERS["tt_mm"][0], "samples": {}, "jobs": a.jobs}
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {ex.submit(code_job, out / f"mc{s:03d}", ext, "tt_mm", code, "ring", s): (s, code)
+                for s in range(1, a.mc + 1) for code in range(16)}
+        for n, fu in enumerate(as_completed(futs), 1):
+            s, code = futs[fu]
+            r = fu.result()
+            res["samples"].setdefault(s, {})[code] = r.get("f")
+            print(f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: "
+                  f"{r['f'] / 1e6:.2f} MHz" if r.get("f") else f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: no osc",
+                  flush=True)
+    for s, fs in res["samples"].items():
+        f = [fs[c] for c in range(16)]
+        res["samples"][s] = {"f": f, "monotonic": all(x is not None for x in f) and
+                             all(b > a_ for a_, b in zip(f, f[1:]))}
+    res["fraction_monotonic"] = sum(v["monotonic"] for v in res["samples"].values()) / a.mc
+    res["wall_s"] = time.time() - t_start
+    Path(a.json).write_text(json.dumps(res, indent=1))
+    print(f"[dco-mc] {res['fraction_monotonic'] * 100:.0f} % of {a.mc} samples monotonic; wrote {a.json}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--ext", required=True)
@@ -151,17 +180,20 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--mc", type=int, default=0, help="Monte Carlo: N mismatch samples x 16 codes at tt")
     a = ap.parse_args()
     t_start = time.time()
     out = Path(a.out).resolve()
     ext, extc = str(Path(a.ext).resolve()), str(Path(a.ext_cut).resolve())
-    res = {"codes": {c: {} for c in CORNERS}, "cut": {"tt": {}}, "iu": IU, "stages": NSTAGE,
+    if a.mc:
+        return monte_carlo(a, out, ext, t_start)
+    res = {"codes": {c: {} for c in RUN_CORNERS}, "cut": {"tt": {}}, "iu": IU, "stages": NSTAGE,
            "kick": KICK, "nper": NPER}
     CL_A, CL_B = 60e-15, 140e-15
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
         for code in range(16):               # slow (low) codes first
-            for corner in CORNERS:
+            for corner in RUN_CORNERS:
                 futs[ex.submit(code_job, out, ext, corner, code, "ring")] = ("codes", corner, code)
             futs[ex.submit(code_job, out, extc, "tt", code, "cut")] = ("cut", "tt", code)
         for tag, cl in (("a", CL_A), ("b", CL_B)):
