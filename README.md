@@ -83,12 +83,14 @@ bank's reference).
 
 | kind | cells |
 |---|---|
-| CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 buf_x1 buf_x2 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
+| CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 buf_x1 buf_x2 nand2_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 
-Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`),
-`usecases/block` (a block routed in OpenROAD, `reports/block.md`), noise margin
-in `reports/si_cells.md`; `usecases/tdc` is work in progress (not in `make`). Views: `lib/lef`, `lib/lib`
+Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`; `make dco-mc`
+runs its Monte Carlo with the kit's mismatch models, `reports/dco_mc.md`), `usecases/pd` (SI
+bang-bang phase detector beside a static-CMOS PFD, `reports/phase_detect.md`), `usecases/block`
+(a block routed in OpenROAD, `reports/block.md`), noise margin in `reports/si_cells.md`;
+`usecases/tdc` is work in progress. Views: `lib/lef`, `lib/lib`
 (Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices), `lib/verilog`
 (`budrift.v`, `budrift_si.v`, behavioural with specify delays from the tt Liberty), `lib/cdl`;
 one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `reports/si_datasheets.md`).
