@@ -14,7 +14,7 @@ import pytest
 from conftest import BUILD, PY, ROOT, run_tool
 
 RES = Path(BUILD) / "si_logic" / "char" / "results.json"
-CELLS = ["si_nor2_f1", "si_nor3_f1", "si_latch_rs", "si_vi", "si_iv", "tbuf_c50f", "chain"]
+CELLS = ["si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2", "si_latch_rs", "si_vi", "si_iv", "tbuf_c50f", "chain"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 
 

@@ -60,7 +60,7 @@ def main(cells, out):
         "hand-written CDL. Kit area from the kit's sg13g2_stdcell.lef (kit rows are 3.78 um high,",
         "ours 5.04 um). SMT size is declared variables / assertions; solve time is z3's wall time",
         "for width and wiring; 'proven' means the same problem with one site less is unsatisfiable.",
-        "Wire is the Metal1 bar length on the three horizontal tracks, minimised at that width; '(limit)'",
+        "Wire is the bar length on the horizontal tracks (Metal1, and Metal2 jumpers/lines where the cell needs them), minimised at that width; '(limit)'",
         "marks wiring that is the best z3 found within the tool's fixed resource limit, not a proven minimum.",
         "",
         "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal | wire (um) |",

@@ -41,6 +41,8 @@ CL_TBUF = 50e-15
 CELLS = {
     "si_nor2_f1": ("nor", ["A", "B"], ["OUT"]),
     "si_nor3_f1": ("nor", ["A", "B", "C"], ["OUT"]),
+    "si_nor2_f2": ("nor", ["A", "B"], ["OUT1", "OUT2"]),
+    "si_nor3_f2": ("nor", ["A", "B", "C"], ["OUT1", "OUT2"]),
     "si_latch_rs": ("latch", ["S", "R"], ["Q", "QB"]),
     "si_vi": ("vi", ["IN"], ["OUT"]),
     "si_iv": ("iv", ["IN"], ["OUT"]),
@@ -94,7 +96,7 @@ def sequence(kind, n, nout=1, compact=False):
             seq = [(0,) * n]
             for i in range(n):
                 seq += [tuple(int(j == i) for j in range(n)), (0,) * n]
-            return seq, [(int(not any(v)),) for v in seq]
+            return seq, [(int(not any(v)),) * nout for v in seq]
         if kind == "latch":
             seq = [(0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (0, 0)]
             return seq, [(0, 1), (0, 1), (1, 0), (1, 0), (0, 1), (0, 1)]
@@ -105,7 +107,7 @@ def sequence(kind, n, nout=1, compact=False):
         for c in range(1, 2 ** n):
             seq += [(0,) * n, tuple((c >> (n - 1 - i)) & 1 for i in range(n))]
         seq += [(0,) * n]
-        exp = [(int(not any(v)),) for v in seq]
+        exp = [(int(not any(v)),) * nout for v in seq]  # every output of a fanout-n NOR
         return seq, exp
     if kind == "latch":
         # (S, R): reset, hold, set, hold, reset, hold, forbidden, (release: undefined), set, hold

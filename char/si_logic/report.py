@@ -5,8 +5,8 @@ import argparse
 import json
 from pathlib import Path
 
-CELLS = ["si_nor2_f1", "si_nor3_f1", "si_latch_rs", "si_vi", "si_iv", "tbuf_c50f"]
-CURRENT_OUT = {"si_nor2_f1", "si_nor3_f1", "si_latch_rs", "si_vi"}
+CELLS = ["si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2", "si_latch_rs", "si_vi", "si_iv", "tbuf_c50f"]
+CURRENT_OUT = {"si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2", "si_latch_rs", "si_vi"}
 ORDER = ["tt", "ss", "ff", "ss27"]
 
 

@@ -1,6 +1,6 @@
 # char/si_logic: extracted benches of the SI logic and interface cells -> reports/si_logic.md
 # (included by the top Makefile; uses PY, BUILD, NPROC from it)
-SI_LOGIC_CELLS := si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv tbuf_c50f si_inv_f1 si_inv_f2 si_inv_f3 si_bias
+SI_LOGIC_CELLS := si_nor2_f1 si_nor3_f1 si_nor2_f2 si_nor3_f2 si_latch_rs si_vi si_iv tbuf_c50f si_inv_f1 si_inv_f2 si_inv_f3 si_bias
 SI_LOGIC_EXT   := $(foreach c,$(SI_LOGIC_CELLS),$(BUILD)/extract/$(c)/$(c).spice)
 .PHONY: char-si-logic
 all: reports/si_logic.md
@@ -14,7 +14,7 @@ reports/si_logic.md: char/si_logic/report.py $(BUILD)/si_logic/char/results.json
 
 # Liberty measurements of the SI cells (arcs vs input slew, latch setup/hold by bisection,
 # DC transfer) -> lib/lib/budrift_si_*.lib (char/si/si.mk) and the SI datasheets
-SI_LIB_CELLS := si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor3_f1 si_latch_rs si_vi si_iv
+SI_LIB_CELLS := si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor3_f1 si_nor2_f2 si_nor3_f2 si_latch_rs si_vi si_iv
 SI_LIB_EXT   := $(foreach c,$(SI_LIB_CELLS) si_bias tbuf_c50f,$(BUILD)/extract/$(c)/$(c).spice)
 $(BUILD)/si_logic/lib/results.json: char/si_logic/libchar.py char/si_logic/bench.py $(SI_LIB_EXT)
 	@echo "[si_lib] Liberty arcs x 4 slews, latch setup/hold, DC transfer at tt/ss/ff on $(NPROC) workers"

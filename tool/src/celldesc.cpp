@@ -1,6 +1,7 @@
 #include "celldesc.hpp"
 #include "error.hpp"
 #include <cmath>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -91,6 +92,12 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
       need(2);
       try { c.sites = std::stoi(tok[1]); } catch (...) { c.sites = -1; }
       if (c.sites <= 0) throw Error(where + "sites must be a positive integer");
+    } else if (k == "routing") {
+      need(2);
+      static const std::map<std::string, int> lv{{"metal1", 0}, {"jumpers", 1}, {"line", 2}};
+      auto it = lv.find(tok[1]);
+      if (it == lv.end()) throw Error(where + "routing must be metal1, jumpers or line");
+      c.routing = it->second;
     } else if (k == "taps") {
       need(2);
       if (tok[1] != "yes" && tok[1] != "no") throw Error(where + "taps must be yes or no");

@@ -81,7 +81,7 @@ int main(int argc, char** argv) {
        << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
        << ", \"fixed_width\": " << (c.sites ? "true" : "false")
        << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
-       << ", \"wire_um\": " << um(st.wirelength) << ", \"wire_optimal\": " << (st.wireOptimal ? "true" : "false") << ", \"devices\": " << c.devices.size()
+       << ", \"metal2_level\": " << st.metal2 << ", \"wire_um\": " << um(st.wirelength) << ", \"wire_optimal\": " << (st.wireOptimal ? "true" : "false") << ", \"devices\": " << c.devices.size()
        << ", \"kit\": \"" << c.kit << "\"}\n";
     // shapes as drawn, one per line, for the GDS read-back test
     std::ostringstream sh;
@@ -93,7 +93,8 @@ int main(int argc, char** argv) {
     if (dumpShapes) writeFileAtomic(outDir + "/" + c.name + ".shapes", sh.str());
     writeFileAtomic(outDir + "/" + c.name + ".gds", gdsBytes(L));
     std::cerr << "budrift: " << c.name << ": " << st.sites << " sites, solved in " << st.seconds << " s"
-              << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)" : "") << "\n";
+              << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)" : "")
+              << (st.metal2 == 1 ? ", Metal2 jumpers" : st.metal2 == 2 ? ", Metal2 jumpers and N-row line" : "") << "\n";
   } catch (const Error& e) {
     std::cerr << "budrift: error: " << e.what() << "\n";
     return 1;

@@ -59,6 +59,15 @@ Template makeTemplate(const Rules& r) {
   // and its mirror over the P row, under the VDD rail
   t.highY = t.H - t.lowY;
   t.highMaxPW = (t.highY - t.lowHalf - r.m1_s - r.m1_endcap - r.cnt_act_encl) - t.pActBot;
+  // Metal2 jumpers on the gap track, as wide as the bias stub
+  t.m2Half = stubW / 2;
+  t.m2ViaExt = r.v1_w / 2 + r.v2_endcap;
+  t.m2MinLen = roundUp((int)std::ceil((double)r.m2_area / (2 * t.m2Half)), r.grid);
+  t.m2Clear = t.m2ViaExt + r.m2_s + t.m2Half;
+  // the N-row line: the highest Metal1 track whose Metal2 keeps the Metal2
+  // space from the jumpers and bias stubs at the gap
+  t.m2Y = (t.yMid - std::max(viaExt, t.m2Half) - r.m2_s - t.m2Half) / r.m1_pitch * r.m1_pitch;
+  if (t.m2Y - t.viaHalf < t.nActBotMin) throw Error(r.jsonPath + ": no Metal1 track in the N row for the Metal2 line");
   // the bar in the gap must clear the row straps by the Metal1 space
   int nStrapTop = t.nActTop - r.cnt_act_encl + r.m1_endcap;
   if (t.yMid - t.barHalf - nStrapTop < r.m1_s)
@@ -88,6 +97,8 @@ struct Elem {
   std::string lo, hi, active, col;
   bool strap = false;
   std::string onGap = "true", onLow = "false";    // N straps and gate contacts choose their tracks
+  std::string p1 = "false";                       // with Metal2 jumpers: on the net's second gap piece
+  std::string onM2 = "false";                     // an N strap's Via1 to the N-row Metal2 line
   std::string loL, hiL;                           // extent on the outer track, if different
   int outer = 0;                                  // which outer track: 0 low, 1 high
   int cBot = 0, cTop = 0;                         // a strap's extent over its contacts
@@ -104,6 +115,25 @@ std::string gv(long nm, int grid) {
 }  // namespace
 
 CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, PlaceStats& st) {
+  double before = 0;
+  for (int level = c.routing;; ++level) {
+    try {
+      CellLayout L = placeModel(c, r, o, st, level);
+      st.seconds += before;
+      return L;
+    } catch (const Unsat&) {
+      // this model cannot route the cell: keep its file, try the next one
+      std::string base = o.smtDir + "/" + c.name;
+      before += st.seconds;
+      std::rename((base + ".smt2").c_str(), (base + ".level" + std::to_string(level) + ".smt2").c_str());
+    }
+  }
+}
+
+CellLayout placeModel(const CellDesc& c, const Rules& r, const PlaceOptions& o, PlaceStats& st, int level) {
+  st = PlaceStats();
+  st.metal2 = level;
+  const bool metal2 = level >= 1, line = level >= 2;
   Template T = makeTemplate(r);
   const int g = r.grid;
   auto G = [&](long nm) { return gv(nm, g); };
@@ -196,6 +226,82 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     // columns stay inside the cell
     smt.assertThat(sx(">=", sx("-", X[s], G(stacks[s].dGC)), G(T.edge)));
     smt.assertThat(sx("<=", sx("+", X[s], G(stacks[s].span + stacks[s].dGC + T.edge)), Wg));
+  }
+  // The Metal2 models are mirror-symmetric (a solution flipped left to right
+  // is one too, of the same width and wiring), so one pair of stacks in a row
+  // may keep its order: z3 need not search both mirror images. Tied gates fix
+  // their strap's side, which breaks that symmetry: not for those cells.
+  //
+  // Likewise input pins that the devices treat alike (swapping two of them
+  // maps the device list onto itself, as A, B, C of a NOR) may be renamed at
+  // will: the stacks that carry them keep the pins' order. The mirror pair is
+  // then taken among stacks that touch none of those pins, so that both
+  // orderings hold at once (mirror first, then sort the pins).
+  if (metal2) {
+    auto centre = [&](int s) { return sx("+", sx("*", "2", X[s]), G(stacks[s].span)); };
+    auto swapped = [&](const std::string& n, const std::string& p, const std::string& q) {
+      return n == p ? q : n == q ? p : n;
+    };
+    auto sameDevices = [&](const std::string& p, const std::string& q) {
+      std::multiset<std::tuple<bool, std::string, std::string, std::string, int, int, int>> a, b;
+      for (auto& d : c.devices) {
+        a.insert({d.pmos, d.d, d.g, d.s, d.w, d.l, d.nf});
+        b.insert({d.pmos, swapped(d.d, p, q), swapped(d.g, p, q), swapped(d.s, p, q), d.w, d.l, d.nf});
+      }
+      return a == b;
+    };
+    std::vector<std::string> ins;
+    for (auto& p : c.pins)
+      if (p.dir == "input" && !c.isBias(p.name)) ins.push_back(p.name);
+    std::set<std::string> alike;
+    std::vector<std::vector<std::string>> classes;
+    for (size_t i = 0; i < ins.size(); ++i) {
+      if (alike.count(ins[i])) continue;
+      std::vector<std::string> cl{ins[i]};
+      for (size_t j = i + 1; j < ins.size(); ++j)
+        if (!alike.count(ins[j]) && sameDevices(ins[i], ins[j])) cl.push_back(ins[j]);
+      if (cl.size() > 1) { classes.push_back(cl); alike.insert(cl.begin(), cl.end()); }
+    }
+    auto touches = [&](int s) {
+      for (const Finger* f : {stacks[s].N, stacks[s].P})
+        if (f && (alike.count(f->m->d) || alike.count(f->m->g) || alike.count(f->m->s))) return true;
+      return false;
+    };
+    // a stack's image under the swap p <-> q
+    auto image = [&](int s, const std::string& p, const std::string& q) {
+      auto same = [&](const Finger* a, const Finger* b) {
+        if (!a || !b) return a == b;
+        return a->w == b->w && a->nf == b->nf && a->m->l == b->m->l && swapped(a->m->d, p, q) == b->m->d &&
+               swapped(a->m->g, p, q) == b->m->g && swapped(a->m->s, p, q) == b->m->s;
+      };
+      for (int t = 0; t < S; ++t)
+        if (t != s && same(stacks[s].N, stacks[t].N) && same(stacks[s].P, stacks[t].P)) return t;
+      return -1;
+    };
+    bool ties = false;
+    for (auto& k : stacks) ties |= k.tie != 0;
+    for (int s = 0; s < S && !ties; ++s) {
+      if (touches(s)) continue;
+      int t = s + 1;
+      while (t < S && (touches(t) || !((stacks[s].N && stacks[t].N) || (stacks[s].P && stacks[t].P)))) ++t;
+      if (t < S) {
+        smt.assertThat(sx("<", centre(s), centre(t)));
+        break;
+      }
+    }
+    for (auto& cl : classes) {
+      int s0 = -1;  // the first stack gated by the class's first pin, and its images
+      for (int s = 0; s < S && s0 < 0; ++s)
+        if (stacks[s].gate == cl[0] && (stacks[s].N || stacks[s].P)) s0 = s;
+      std::vector<int> chain{s0};
+      for (size_t i = 1; i < cl.size() && s0 >= 0; ++i) chain.push_back(image(s0, cl[0], cl[i]));
+      bool ok = s0 >= 0;
+      for (int t : chain) ok &= t >= 0;
+      for (size_t i = 0; ok && i + 1 < chain.size(); ++i) {
+        bool row = (stacks[chain[i]].N && stacks[chain[i + 1]].N) || (stacks[chain[i]].P && stacks[chain[i + 1]].P);
+        smt.assertThat(sx(row ? "<" : "<=", centre(chain[i]), centre(chain[i + 1])));
+      }
+    }
   }
   // nets at the left/right column of a stack half; flip=false: left = source
   // column j (0..nf) of a device alternates source and drain
@@ -339,6 +445,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   struct Obst { std::string lo, hi, on; };
   std::vector<Obst> lowObst[2];  // the outer tracks: rail straps and tie straps cross them
   std::map<std::tuple<int, int, int>, std::pair<std::string, std::string>> strapTracks;  // (s,half,right) -> g,l
+  std::map<std::tuple<int, int, int>, std::string> strapVias;  // (s,half,column) -> Via1 to the N-row line
   for (int s = 0; s < S; ++s) {
     const Stack& k = stacks[s];
     for (int half = 0; half < 2; ++half) {
@@ -374,6 +481,22 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
           e.outer = half;
           e.onGap = smt.boolVar("sg" + id);
           e.onLow = smt.boolVar("sl" + id);
+          if (line && half == 0) {
+            // a Via1 to the N-row line where the strap (over its contacts, or
+            // stretched to a track) covers it with the Metal1 endcaps
+            bool botC = e.cBot <= T.m2Y - T.viaHalf, botL = T.lowY - T.lowHalf <= T.m2Y - T.viaHalf;
+            bool topC = e.cTop >= T.m2Y + T.viaHalf, topG = T.yMid + T.barHalf >= T.m2Y + T.viaHalf;
+            std::string botOk = botC ? "true" : botL && outerOk[0] ? e.onLow : "false";
+            std::string topOk = topC ? "true" : topG ? e.onGap : "false";
+            std::vector<std::string> any{e.onGap, e.onLow};
+            if (botOk != "false" && topOk != "false") {
+              e.onM2 = smt.boolVar("sv" + id);
+              smt.assertThat(sx("=>", e.onM2, andAll({e.active, botOk, topOk})));
+              strapVias[{s, half, j}] = e.onM2;
+              any.push_back(e.onM2);
+            }
+            smt.assertThat(sx("=>", e.active, orAll(any)));
+          } else
           smt.assertThat(sx("=>", e.active, sx("or", e.onGap, e.onLow)));
           if (!outerOk[half]) smt.assertThat(sx("not", e.onLow));
           strapTracks[{s, half, j}] = {e.onGap, e.onLow};
@@ -415,15 +538,101 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   for (auto& e : el) for (auto& cn : e.cand) t6.insert(cn.first);
   std::map<int, std::string> LO, HI, PRES;
   std::vector<std::string> wl;
+  // Metal2 jumpers: a net's gap bar may be two Metal1 pieces (the second one
+  // LO2..HI2, present when PRES2) joined by a Metal2 bar JLO..JHI at the gap
+  // height through a Via1 on each piece (at JX0 on the first, JX1 on the second)
+  std::map<int, std::string> LO2, HI2, PRES2, JLO, JHI, JX0, JX1;
+  if (metal2) {
+    for (size_t i = 0; i < el.size(); ++i) el[i].p1 = smt.boolVar("gp" + std::to_string(i));
+    for (int n : t6) {
+      std::string nm = std::to_string(n);
+      std::vector<std::string> pres;
+      for (auto& e : el)
+        for (auto& [id, cond] : e.cand)
+          if (id == n) pres.push_back(andAll({e.active, cond, e.onGap, e.p1}));
+      PRES2[n] = orAll(pres);
+      LO2[n] = smt.intVar("glo" + nm, 0, maxWidth / g);
+      HI2[n] = smt.intVar("ghi" + nm, 0, maxWidth / g);
+      JLO[n] = smt.intVar("jlo" + nm, 0, maxWidth / g);
+      JHI[n] = smt.intVar("jhi" + nm, 0, maxWidth / g);
+      JX0[n] = smt.intVar("jx" + nm + "_0", 0, maxWidth / g);
+      JX1[n] = smt.intVar("jx" + nm + "_1", 0, maxWidth / g);
+    }
+  }
+  // a Via1 landing at x (grid units) on a track near the gap keeps the Metal2
+  // space from every jumper
+  auto clearOfJumpers = [&](const std::string& x) {
+    std::vector<std::string> v;
+    int reach = r.m2_w / 2 + r.m2_s;
+    for (int n2 : t6)
+      v.push_back(sx("or", sx("not", PRES2[n2]),
+                     sx("or", sx("<=", sx("+", JHI[n2], G(reach)), x), sx(">=", JLO[n2], sx("+", x, G(reach))))));
+    return andAll(v);
+  };
+  // the N-row line: one Metal2 bar per net over the Via1s of its straps
+  std::map<int, std::string> MLO, MHI, MPRES, MGAP, MLOW;
+  if (line) {
+    std::vector<Ent0> lineEnts;
+    int edgeM2 = roundUp((r.m2_s + 1) / 2, g);
+    for (int n : t6) {
+      std::vector<std::string> on, gap, low;
+      for (auto& e : el)
+        for (auto& [id, cond] : e.cand)
+          if (id == n && e.onM2 != "false") {
+            on.push_back(andAll({e.active, cond, e.onM2}));
+            gap.push_back(andAll({e.active, cond, e.onM2, e.onGap}));
+            low.push_back(andAll({e.active, cond, e.onM2, e.onLow}));
+          }
+      if (on.empty()) continue;
+      std::string nm = std::to_string(n);
+      MLO[n] = smt.intVar("mlo" + nm, 0, maxWidth / g);
+      MHI[n] = smt.intVar("mhi" + nm, 0, maxWidth / g);
+      MPRES[n] = orAll(on);
+      MGAP[n] = orAll(gap);
+      MLOW[n] = outerOk[0] ? orAll(low) : "false";
+      for (auto& e : el)
+        for (auto& [id, cond] : e.cand)
+          if (id == n && e.onM2 != "false")
+            smt.assertThat(sx("=>", andAll({e.active, cond, e.onM2}),
+                              andAll({sx("<=", MLO[n], sx("-", e.col, G(T.m2ViaExt))),
+                                      sx(">=", MHI[n], sx("+", e.col, G(T.m2ViaExt)))})));
+      smt.assertThat(sx("=>", sx("not", MPRES[n]), andAll({sx("=", MLO[n], "0"), sx("=", MHI[n], "0")})));
+      smt.assertThat(sx("=>", MPRES[n], andAll({sx(">=", MLO[n], G(edgeM2)), sx("<=", sx("+", MHI[n], G(edgeM2)), Wg),
+                                                sx(">=", sx("-", MHI[n], MLO[n]), G(T.m2MinLen))})));
+      wl.push_back(sx("-", MHI[n], MLO[n]));
+      lineEnts.push_back({MLO[n], MHI[n], MPRES[n]});
+    }
+    for (size_t i = 0; i < lineEnts.size(); ++i)
+      for (size_t j = i + 1; j < lineEnts.size(); ++j) {
+        const Ent0 &a = lineEnts[i], &b = lineEnts[j];
+        smt.assertThat(sx("=>", andAll({a.on, b.on}), sx("or", sx(">=", sx("-", b.lo, a.hi), G(r.m2_s)),
+                                                         sx(">=", sx("-", a.lo, b.hi), G(r.m2_s)))));
+      }
+  }
+  // a Via1 landing at x on a track near the N-row line keeps the Metal2 space from its bars
+  auto clearOfLine = [&](const std::string& x) {
+    std::vector<std::string> v;
+    int reach = r.m2_w / 2 + r.m2_s;
+    for (auto& [n2, lo2] : MLO)
+      v.push_back(sx("or", sx("not", MPRES[n2]),
+                     sx("or", sx("<=", sx("+", MHI[n2], G(reach)), x), sx(">=", lo2, sx("+", x, G(reach))))));
+    return andAll(v);
+  };
   for (int n : t6) {
     std::string nm = std::to_string(n);
     LO[n] = smt.intVar("lo" + nm, 0, maxWidth / g);
     HI[n] = smt.intVar("hi" + nm, 0, maxWidth / g);
-    std::vector<std::string> pres, strap;
+    std::vector<std::string> pres, strap, strap2;
     for (auto& e : el)
       for (auto& [id, cond] : e.cand)
         if (id == n) {
           std::string on = andAll({e.active, cond, e.onGap});
+          if (metal2) {  // the element sits on the first or the second piece
+            std::string on2 = andAll({on, e.p1});
+            on = andAll({on, sx("not", e.p1)});
+            if (e.strap) strap2.push_back(on2);
+            smt.assertThat(sx("=>", on2, andAll({sx("<=", LO2[n], e.lo), sx(">=", HI2[n], e.hi)})));
+          }
           pres.push_back(on);
           if (e.strap) strap.push_back(on);
           smt.assertThat(sx("=>", on, andAll({sx("<=", LO[n], e.lo), sx(">=", HI[n], e.hi)})));
@@ -434,6 +643,29 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
                                               sx("<=", sx("+", HI[n], G(roundUp(r.m1_s / 2, g))), Wg)})));
     smt.assertThat(sx("=>", andAll({PRES[n], sx("not", orAll(strap))}), sx(">=", sx("-", HI[n], LO[n]), G(T.minBar))));
     wl.push_back(sx("-", HI[n], LO[n]));
+    if (metal2) {
+      const std::string &p2 = PRES2[n], &l2 = LO2[n], &h2 = HI2[n];
+      int e1 = roundUp(r.m1_s / 2, g), e2 = roundUp((r.m2_s + 1) / 2, g);
+      smt.assertThat(sx("=>", p2, PRES[n]));  // the second piece only beside a first one
+      smt.assertThat(sx("=>", sx("not", p2), andAll({sx("=", l2, "0"), sx("=", h2, "0"), sx("=", JLO[n], "0"),
+                                                     sx("=", JHI[n], "0"), sx("=", JX0[n], "0"), sx("=", JX1[n], "0")})));
+      smt.assertThat(sx("=>", p2, andAll({sx(">=", l2, G(e1)), sx("<=", sx("+", h2, G(e1)), Wg)})));
+      smt.assertThat(sx("=>", andAll({p2, sx("not", orAll(strap2))}), sx(">=", sx("-", h2, l2), G(T.minBar))));
+      // the Via1s inside their pieces (Metal1 endcaps along the bar), the
+      // jumper over both (Metal2 endcaps), its min area, clear of the cell edge
+      smt.assertThat(sx("=>", p2, andAll({sx("<=", LO[n], sx("-", JX0[n], G(T.viaHalf))),
+                                          sx(">=", HI[n], sx("+", JX0[n], G(T.viaHalf))),
+                                          sx("<=", l2, sx("-", JX1[n], G(T.viaHalf))),
+                                          sx(">=", h2, sx("+", JX1[n], G(T.viaHalf))),
+                                          sx("<=", JLO[n], sx("-", JX0[n], G(T.m2ViaExt))),
+                                          sx("<=", JLO[n], sx("-", JX1[n], G(T.m2ViaExt))),
+                                          sx(">=", JHI[n], sx("+", JX0[n], G(T.m2ViaExt))),
+                                          sx(">=", JHI[n], sx("+", JX1[n], G(T.m2ViaExt))),
+                                          sx(">=", sx("-", JHI[n], JLO[n]), G(T.m2MinLen)),
+                                          sx(">=", JLO[n], G(e2)), sx("<=", sx("+", JHI[n], G(e2)), Wg)})));
+      wl.push_back(sx("-", h2, l2));
+      wl.push_back(sx("-", JHI[n], JLO[n]));
+    }
     // a signal pin offers two Metal2 access points: a strap on a Metal2 track,
     // or a bar that covers two Metal2 tracks
     std::string dir = c.pinDir(netName[n]);
@@ -450,17 +682,38 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
                   int lo = e.cBot, hi = e.cTop;
                   if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
                   else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
-                  int tracks = 0;
+                  // tracks clear of all Metal2 whatever its x, near the gap (clear
+                  // of the jumpers only where none runs), near the N-row line
+                  int tracks = 0, nf = 0, ng = 0, nl = 0;
                   for (int y = 0; y <= T.H; y += r.m1_pitch)
-                    if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) ++tracks;
-                  if (tracks >= 2)
-                    spans.push_back(andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)}));
+                    if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) {
+                      ++tracks;
+                      if (metal2 && std::abs(y - T.yMid) < T.m2Clear) ++ng;
+                      else if (line && std::abs(y - T.m2Y) < T.m2Clear) ++nl;
+                      else ++nf;
+                    }
+                  std::string sel = andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)});
+                  if (tracks >= 2 && (!metal2 || nf >= 2))
+                    spans.push_back(sel);
+                  else if (tracks >= 2) {
+                    std::vector<std::string> alt;
+                    if (nf + ng >= 2 && ng) alt.push_back(clearOfJumpers(e.col));
+                    if (nf + nl >= 2 && nl) alt.push_back(clearOfLine(e.col));
+                    if (nf + ng < 2 && nf + nl < 2) alt.push_back(andAll({clearOfJumpers(e.col), clearOfLine(e.col)}));
+                    spans.push_back(andAll({sel, orAll(alt)}));
+                  }
                 }
               ok.push_back(andAll({e.active, cond, sx("=", sx("mod", e.col, num(T.site / g)), "0"), orAll(spans)}));
             }
       std::string k = smt.intVar("k" + nm, 0, maxSites);
-      ok.push_back(andAll({sx("<=", LO[n], sx("-", sx("*", num(T.site / g), k), G(T.viaHalf))),
-                           sx(">=", HI[n], sx("+", sx("*", num(T.site / g), sx("+", k, "1")), G(T.viaHalf)))}));
+      std::string x0 = sx("*", num(T.site / g), k), x1 = sx("*", num(T.site / g), sx("+", k, "1"));
+      if (!metal2)
+        ok.push_back(andAll({sx("<=", LO[n], sx("-", x0, G(T.viaHalf))), sx(">=", HI[n], sx("+", x1, G(T.viaHalf)))}));
+      else  // on either piece, the landings clear of every jumper
+        ok.push_back(andAll({sx("or", andAll({sx("<=", LO[n], sx("-", x0, G(T.viaHalf))), sx(">=", HI[n], sx("+", x1, G(T.viaHalf)))}),
+                                    andAll({PRES2[n], sx("<=", LO2[n], sx("-", x0, G(T.viaHalf))),
+                                            sx(">=", HI2[n], sx("+", x1, G(T.viaHalf)))})),
+                             clearOfJumpers(x0), clearOfJumpers(x1)}));
       smt.assertThat(orAll(ok));
     }
   }
@@ -515,7 +768,12 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   // reaches a contact on a bar, directly or over poly bridges. Ranks that
   // decrease towards the root rule out cycles.
   // Roots: the gap bar if the net has one, else an outer bar (the low one first).
-  std::map<int, std::string> RG, RL[2];
+  // With the N-row line its bar is a node too: joined to the gap and low
+  // bars through a strap that carries its Via1 and reaches that track; it is
+  // the root only where the net has no Metal1 bar.
+  std::map<int, std::string> RG, RL[2], RM;
+  for (int n : t6)
+    if (MPRES.count(n)) RM[n] = smt.intVar("rm" + std::to_string(n), 0, 2 * S + 4);
   for (int n : t6) {
     RG[n] = smt.intVar("rg" + std::to_string(n), 0, 2 * S + 4);
     smt.assertThat(sx("=>", PRES[n], sx("=", RG[n], "0")));
@@ -523,6 +781,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       if (!LPRES[o].count(n)) continue;
       RL[o][n] = smt.intVar("rl" + std::to_string(o) + "_" + std::to_string(n), 0, 2 * S + 4);
       std::vector<std::string> link{andAll({PRES[n], BOTH[o][n], sx(">", RL[o][n], RG[n])})};
+      if (o == 0 && MPRES.count(n)) link.push_back(andAll({MLOW[n], sx("<", RM[n], RL[o][n])}));
       for (int s = 0; s < S; ++s)
         if (netId.at(stacks[s].gate) == n && outerOf(s) == o)
           link.push_back(andAll({HL[s], sx("<", D[s], RL[o][n])}));
@@ -530,6 +789,15 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       std::string root = andAll({sx("not", PRES[n]), sx("not", otherRoot)});
       smt.assertThat(sx("=>", andAll({LPRES[o][n], root}), sx("=", RL[o][n], "0")));
       smt.assertThat(sx("=>", andAll({LPRES[o][n], sx("not", root)}), andAll({sx(">=", RL[o][n], "1"), orAll(link)})));
+    }
+    if (MPRES.count(n)) {
+      std::vector<std::string> bars{PRES[n]}, link{andAll({MGAP[n], sx(">", RM[n], RG[n])})};
+      for (int o = 0; o < 2; ++o)
+        if (LPRES[o].count(n)) bars.push_back(LPRES[o][n]);
+      if (RL[0].count(n)) link.push_back(andAll({MLOW[n], sx(">", RM[n], RL[0][n])}));
+      std::string root = sx("not", orAll(bars));
+      smt.assertThat(sx("=>", andAll({MPRES[n], root}), sx("=", RM[n], "0")));
+      smt.assertThat(sx("=>", andAll({MPRES[n], sx("not", root)}), andAll({sx(">=", RM[n], "1"), orAll(link)})));
     }
   }
   for (int s = 0; s < S; ++s) {
@@ -550,6 +818,21 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   // separation on the gap track
   std::vector<Ent0> ents;
   for (int n : t6) ents.push_back({LO[n], HI[n], PRES[n]});
+  if (metal2) {
+    for (int n : t6) ents.push_back({LO2[n], HI2[n], PRES2[n]});
+    std::vector<Ent0> m2;
+    for (int n : t6) m2.push_back({JLO[n], JHI[n], PRES2[n]});
+    int stubHalf = std::max(r.m2_w, r.v1_w + 2 * r.v2_encl) / 2;
+    for (auto& k : kb)
+      m2.push_back({sx("-", sx("*", num(T.site / g), k), G(stubHalf)), sx("+", sx("*", num(T.site / g), k), G(stubHalf)), "true"});
+    for (size_t i = 0; i < m2.size(); ++i)
+      for (size_t j = i + 1; j < m2.size(); ++j) {
+        const Ent0 &a = m2[i], &b = m2[j];
+        if (a.on == "true" && b.on == "true") continue;  // stubs: one a Metal2 track
+        smt.assertThat(sx("=>", andAll({a.on, b.on}), sx("or", sx(">=", sx("-", b.lo, a.hi), G(r.m2_s)),
+                                                         sx(">=", sx("-", a.lo, b.hi), G(r.m2_s)))));
+      }
+  }
   for (size_t i = 0; i < obstacles.size(); ++i) ents.push_back({obstacles[i].first, obstacles[i].second, obstacleActive[i]});
   for (auto* track : {&ents, &lowEnts[0], &lowEnts[1]})
     for (size_t i = 0; i < track->size(); ++i)
@@ -569,6 +852,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
   writeFileAtomic(smtPath, smt.text("", {ns}));
   Model m = runZ3(o.z3, smtPath, o.timeout);
   st.seconds = m.seconds;
+  if (!m.sat && !m.unknown && level < 2) throw Unsat(c.path + ": unsatisfiable with Metal1 alone");
   if (!m.sat) throw Error(c.path + ": unsatisfiable: the cell does not fit the template (see " + smtPath + ")");
   st.sites = (int)m.i("ns");
   if (o.prove && !c.sites && st.sites > 1) {
@@ -611,7 +895,7 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
     }
   }
   // columns: x -> (N net, N y-range) and (P net, P y-range)
-  struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, outer = false; };
+  struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, outer = false, via = false; };
   std::map<int, std::pair<ColHalf, ColHalf>> cols;
   auto net0 = [&](const Finger* f, bool flip, int j) {  // column j: flip=false starts with the source
     bool src = ((j % 2) == 1) == flip;
@@ -643,6 +927,8 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         auto tr = strapTracks.find({s, half, j});
         if (tr == strapTracks.end()) ch.gap = true;
         else { ch.gap |= m.b(tr->second.first); ch.outer |= m.b(tr->second.second); }
+        auto tv = strapVias.find({s, half, j});
+        if (tv != strapVias.end()) ch.via |= m.b(tv->second);
       }
     }
     bool outer = m.b(PD[s]);
@@ -728,14 +1014,30 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
       } else {
         if (half) L.add(kMetal1, {x - T.strapHalf, ch.gap ? T.yMid - T.barHalf : bot, x + T.strapHalf,
                                   ch.outer ? T.highY + T.lowHalf : top}, nn);
-        else L.add(kMetal1, {x - T.strapHalf, ch.outer ? T.lowY - T.lowHalf : bot, x + T.strapHalf,
+        else if (!ch.via) L.add(kMetal1, {x - T.strapHalf, ch.outer ? T.lowY - T.lowHalf : bot, x + T.strapHalf,
                              ch.gap ? T.yMid + T.barHalf : top}, nn);
+        else {  // the strap carries the Via1 to the N-row line
+          int y0 = std::min(ch.outer ? T.lowY - T.lowHalf : bot, T.m2Y - T.viaHalf);
+          int y1 = std::max(ch.gap ? T.yMid + T.barHalf : top, T.m2Y + T.viaHalf);
+          L.add(kMetal1, {x - T.strapHalf, y0, x + T.strapHalf, y1}, nn);
+          L.add(kVia1, {x - r.v1_w / 2, T.m2Y - r.v1_w / 2, x + r.v1_w / 2, T.m2Y + r.v1_w / 2});
+        }
       }
     }
   }
   for (int n : t6)
     if (m.i(HI[n]) > m.i(LO[n]))
       L.add(kMetal1, {xs(LO[n]), T.yMid - T.barHalf, xs(HI[n]), T.yMid + T.barHalf}, netName[n]);
+  if (metal2)  // second pieces and their jumpers (Metal2 is a blockage in the LEF)
+    for (int n : t6)
+      if (m.i(HI2[n]) > m.i(LO2[n])) {
+        L.add(kMetal1, {xs(LO2[n]), T.yMid - T.barHalf, xs(HI2[n]), T.yMid + T.barHalf}, netName[n]);
+        for (auto* jx : {&JX0[n], &JX1[n]}) {
+          int x = xs(*jx);
+          L.add(kVia1, {x - r.v1_w / 2, T.yMid - r.v1_w / 2, x + r.v1_w / 2, T.yMid + r.v1_w / 2});
+        }
+        L.add(kMetal2, {xs(JLO[n]), T.yMid - T.m2Half, xs(JHI[n]), T.yMid + T.m2Half});
+      }
   for (size_t i = 0; i < c.biases.size(); ++i) {
     const std::string& bias = c.biases[i];
     int y = T.biasY + c.biasTracks[i] * r.m3_pitch;  // one Metal3 track a bias line
@@ -754,8 +1056,13 @@ CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, Place
         int y = o ? T.highY : T.lowY;
         L.add(kMetal1, {xs(lo), y - T.lowHalf, xs(LHI[o][n]), y + T.lowHalf}, netName[n]);
       }
+  for (auto& [n, lo] : MLO)  // N-row line bars: blockage in the LEF (OBS)
+    if (m.i(MHI[n]) > m.i(lo)) L.add(kMetal2, {xs(lo), T.m2Y - T.m2Half, xs(MHI[n]), T.m2Y + T.m2Half});
   st.wirelength = 0;
+  for (auto& [n, lo] : MLO) st.wirelength += (m.i(MHI[n]) - m.i(lo)) * g;
   for (int n : t6) st.wirelength += (m.i(HI[n]) - m.i(LO[n])) * g;
+  if (metal2)
+    for (int n : t6) st.wirelength += (m.i(HI2[n]) - m.i(LO2[n]) + m.i(JHI[n]) - m.i(JLO[n])) * g;
   for (int o = 0; o < 2; ++o)
     for (auto& [n, lo] : LLO[o]) st.wirelength += (m.i(LHI[o][n]) - m.i(lo)) * g;
   // pins: Metal1 pin shapes and labels on every shape of a pin net

@@ -2,9 +2,14 @@
 #include "celldesc.hpp"
 #include "error.hpp"
 #include "gds.hpp"
+#include "placer.hpp"
+#include "rules.hpp"
 #include "smt.hpp"
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <iostream>
+#include <unistd.h>
 
 static int failures = 0;
 #define CHECK(c) do { if (!(c)) { ++failures; std::cerr << __FILE__ << ":" << __LINE__ << ": CHECK(" #c ") failed\n"; } } while (0)
@@ -42,6 +47,58 @@ int main() {
   std::string a = gdsBytes(L), b = gdsBytes(L);
   CHECK(a == b);
   CHECK(a.size() % 2 == 0 && (unsigned char)a[2] == 0x00 && (unsigned char)a[3] == 0x02);
+  // Metal2 jumpers: two inputs that each reach two outputs cross; Metal1
+  // alone cannot route this, the jumper model can, with Via1s on both ends
+  // of every jumper, deterministically. Needs the kit (PDK_ROOT) and z3.
+  const char* pdk = std::getenv("PDK_ROOT");
+  const char* z3 = std::getenv("BUDRIFT_Z3");
+  if (!pdk || !*pdk) {
+    std::cout << "unit: PDK_ROOT not set, Metal2 jumper test skipped\n";
+  } else {
+    CHECK(z3 && std::filesystem::exists(z3));
+    Rules r = loadRules(pdk);
+    Template t = makeTemplate(r);
+    // jumper and line sizes from the rules: min area, via endcaps, clear of the bias stub
+    CHECK((long)t.m2MinLen * 2 * t.m2Half >= r.m2_area);
+    CHECK(2 * t.m2Half >= r.m2_w && 2 * t.m2Half >= r.v1_w + 2 * r.v2_encl);
+    CHECK(t.m2Y % r.m1_pitch == 0 && t.m2Y + t.m2Half + r.m2_s <= t.yMid - t.m2Half);
+    CellDesc c = parseCellText(
+        "cell xjump\nclass block\npins A:input B:input P:output Q:output VDD:power VSS:ground\n"
+        "nmos MDA d=A g=A s=VSS w=1.0 l=0.13\nnmos MA1 d=P g=A s=VSS w=1.0 l=0.13 nf=2\n"
+        "nmos MA2 d=Q g=A s=VSS w=1.0 l=0.13 nf=2\nnmos MDB d=B g=B s=VSS w=1.0 l=0.13\n"
+        "nmos MB1 d=P g=B s=VSS w=1.0 l=0.13 nf=2\nnmos MB2 d=Q g=B s=VSS w=1.0 l=0.13 nf=2\n", "xjump.cell");
+    std::string dir = (std::filesystem::temp_directory_path() / ("budrift_unit_" + std::to_string(getpid()))).string();
+    std::filesystem::create_directories(dir);
+    PlaceOptions o;
+    o.z3 = z3 ? z3 : "z3";
+    o.smtDir = dir;
+    o.prove = false;
+    o.rlimit = 200000;
+    PlaceStats st0;
+    bool m1unsat = false;
+    try { placeModel(c, r, o, st0, 0); } catch (const Unsat&) { m1unsat = true; }
+    CHECK(m1unsat);
+    PlaceStats st1, st2;
+    CellLayout a = place(c, r, o, st1), b = place(c, r, o, st2);
+    CHECK(st1.metal2 == 1);
+    CHECK(gdsBytes(a) == gdsBytes(b));
+    int jumpers = 0;
+    for (auto& sh : a.shapes)
+      if (sh.l.layer == kMetal2.layer && sh.l.datatype == 0) {
+        ++jumpers;
+        CHECK(sh.b.y0 == t.yMid - t.m2Half && sh.b.y1 == t.yMid + t.m2Half);
+        CHECK((long)sh.b.w() * sh.b.h() >= r.m2_area);
+        CHECK(sh.net.empty());  // a blockage in the LEF
+        int vias = 0;
+        for (auto& v : a.shapes)
+          if (v.l.layer == kVia1.layer && v.b.x0 - sh.b.x0 >= r.v2_endcap && sh.b.x1 - v.b.x1 >= r.v2_endcap &&
+              v.b.y0 > sh.b.y0 && v.b.y1 < sh.b.y1)
+            ++vias;
+        CHECK(vias >= 2);
+      }
+    CHECK(jumpers >= 1);
+    std::filesystem::remove_all(dir);
+  }
   if (failures) { std::cerr << failures << " check(s) failed\n"; return 1; }
   std::cout << "unit: all checks passed\n";
   return 0;
