@@ -47,6 +47,16 @@ def test_pin_access(result):
     assert acc["pins"] == 16 and acc["offgrid"] == 0, acc["stdout"]
 
 
+# warnings about the kit's tech LEF (LEF58 enclosure rules the router skips) and about
+# Liberty cells the block does not instantiate; anything else is about our views
+KIT_OR_UNUSED = {"DRT-0349", "ORD-2056"}
+
+
+def test_no_warning_about_our_views(result):
+    w = result["flow"]["warnings"]
+    assert set(w) <= KIT_OR_UNUSED, {k: v for k, v in w.items() if k not in KIT_OR_UNUSED}
+
+
 def test_drc_clean(result):
     d = result["drc"]
     assert result["drc_rc"] == 0 and d["total"] == 0 and d["main"] == 0 and d["extra"] == 0, d["categories"]

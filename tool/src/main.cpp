@@ -88,7 +88,7 @@ int main(int argc, char** argv) {
     for (auto& s : L.shapes)
       sh << s.l.layer << "/" << s.l.datatype << " " << s.b.x0 << " " << s.b.y0 << " " << s.b.x1 << " " << s.b.y1 << "\n";
     // outputs appear together, or not at all
-    writeFileAtomic(outDir + "/" + c.name + ".lef", lefMacro(L));
+    writeFileAtomic(outDir + "/" + c.name + ".lef", lefMacro(L, rules));
     writeFileAtomic(outDir + "/" + c.name + ".stats.json", js.str());
     if (dumpShapes) writeFileAtomic(outDir + "/" + c.name + ".shapes", sh.str());
     writeFileAtomic(outDir + "/" + c.name + ".gds", gdsBytes(L));

@@ -10,6 +10,7 @@ Exit 0 when the flow ran (whatever the verdicts: the test judges them), 2 on a
 tool error.
 """
 import argparse
+import collections
 import json
 import os
 import re
@@ -91,6 +92,7 @@ def parse_flow(out):
         "drt0419": re.findall(r"DRT-0419\][^\n]*", log),
         "drt0418": re.findall(r"DRT-0418\][^\n]*", log),
         "drt0073": re.findall(r"DRT-0073\][^\n]*", log),
+        "warnings": dict(collections.Counter(re.findall(r"^\[WARNING (\w+-\d+)\]", log, re.M))),
         "wirelength_um": float(wl[-1]) if wl else None,
         "metrics": metrics,
         "instances": [{"name": n, "master": m, "class": c, "area": float(a)} for n, m, c, a in insts],
