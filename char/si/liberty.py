@@ -2,7 +2,7 @@
 """Liberty of the SI cells (lib/lib/budrift_si_{tt,ss,ff}.lib) from the extracted-netlist
 measurements of char/si_logic/libchar.py (build/si_logic/lib/results.json).
 
-Cells: si_inv_f1/f2/f3, si_nor2_f1, si_nor3_f1, si_latch_rs, si_vi, si_iv and si_bias.
+Cells: libchar.LIB_CELLS (inverters, NOR2/NOR3 fanout 1 and 2, latch, V-I, I-V) and si_bias.
 (tbuf_c50f is a CMOS row cell: its 7x7 NLDM model is in budrift_{tt,ss,ff}.lib.)
 
 Conventions written into the file header:
@@ -35,17 +35,20 @@ import sys
 
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "si_logic"))
+import bench  # noqa: E402  (the bench's cell table: kind, inputs, outputs)
+import libchar  # noqa: E402  (the list of measured cells)
+
+
+def cell_entry(kind, ins, outs):
+    """(inputs, outputs, function per output, voltage pins) of a bench cell kind."""
+    fn = {"inv": "!IN", "vi": "!IN", "iv": "!IN", "nor": "!(" + "|".join(ins) + ")", "latch": None}[kind]
+    vpins = {"vi": set(ins), "iv": set(outs)}.get(kind, set())
+    return ins, outs, fn, vpins
+
+
 # cell -> (inputs, outputs, function per output, voltage pins)
-CELLS = {
-    "si_inv_f1": (["IN"], ["OUT"], "!IN", set()),
-    "si_inv_f2": (["IN"], ["OUT1", "OUT2"], "!IN", set()),
-    "si_inv_f3": (["IN"], ["OUT1", "OUT2", "OUT3"], "!IN", set()),
-    "si_nor2_f1": (["A", "B"], ["OUT"], "!(A|B)", set()),
-    "si_nor3_f1": (["A", "B", "C"], ["OUT"], "!(A|B|C)", set()),
-    "si_latch_rs": (["S", "R"], ["Q", "QB"], None, set()),
-    "si_vi": (["IN"], ["OUT"], "!IN", {"IN"}),
-    "si_iv": (["IN"], ["OUT"], "!IN", {"OUT"}),
-}
+CELLS = {c: cell_entry(*bench.CELLS[c]) for c in libchar.LIB_CELLS}
 
 
 def die(msg):

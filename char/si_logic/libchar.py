@@ -36,8 +36,8 @@ sys.path.insert(0, str(HERE))
 import bench as B  # noqa: E402
 
 SLEWS = [0.03e-9, 0.15e-9, 0.4e-9, 1.0e-9]         # input slew 20-80 % (Liberty index_1)
-LIB_CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1",
-             "si_latch_rs", "si_vi", "si_iv"]
+LIB_CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2",
+             "si_latch_rs", "si_vi", "si_iv"]   # the SI Liberty's cells (char/si/liberty.py reads this list)
 LIB_CORNERS = ["tt", "ss", "ff"]
 I0 = B.I0
 LT_MID, LT_END = 35e-9, 65e-9   # latch transfer: S triangle 5 ns -> LT_MID (1.5 I) -> LT_END (0)
