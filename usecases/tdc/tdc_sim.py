@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+"""Budrift use case 2 (issue 7): ngspice benches of the EXTRACTED 16-slice TDC line.
+
+    .venv/bin/python usecases/tdc/tdc_sim.py --ext build/tdc/ext/si_tdc_line.spice
+        [--ext-neg build/tdc/ext_m2/si_tdc_line.spice] --ramp tests/cases/tdc_ramp.txt
+        --out build/tdc/sim --json build/tdc/results.json [--corners tt,ss,ff] [--ramp-corners tt] [--jobs N]
+
+The ngspice runner (`run_ngspice`: kit .spiceinit beside the deck, PDK=ihp-sg13g2, one
+folder per deck), the corner table and the bias current come from char/si/run.py (imported
+as module `si_run`).  Every deck: `.lib cornerMOSlv.lib`, explicit `.temp`,
+`.option num_threads=1`, `.tran 5p TSTOP 0 200p` (maximum step 200 ps; checked in every run
+by repeating the tt edge run at a 50 ps maximum step: results.json `step_check`).
+
+Bench: the extracted line; the extracted si_bias with an ideal 20 uA reference drawn from
+VBP; start = an ideal 0 -> 20 uA step (50 ps) at T0 into a start buffer of two extracted
+si_inv_f1 stages that drives N0 (so slice 0 sees the edge of a real stage); N16 loaded by
+an extracted si_inv_f1 (the next slice's first stage) and its output by an NMOS diode.
+Stop = at T0 + offset an ideal 0 -> 20 uA step (50 ps) into every STS<k> and STR<k>
+(no stop tree: 32 ideal sources).  Bit k = D<k> > VDD/2 at the end of the run (D<k> is the
+si_iv output; it goes high once the start edge has passed N<k+1> while the latch was
+transparent); a bit between 20 % and 80 % of VDD at the end counts as unresolved.
+Code = number of set bits; a bubble is a 0 below a 1 (bit k = 0, bit k+1 = 1).
+
+Method (a ramp refined by bisection was ~160 transients of ~25 s: too slow for CI).  Every
+code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the TDC is used.
+  edge     one run without stop: mid-swing crossing times of N0..N16; slice delay
+           d_k = t(N<k+1>) - t(N<k>); LSB = mean of the 16 slice delays; delay-line ("tap")
+           DNL_k = d_k / LSB - 1 and INL_k = (t(N<k>) - t(N0)) / LSB - k (no sampler).  Every
+           corner of --corners (tt, ss, ff).
+  The ramp and the refinement run at the corners of --ramp-corners (default tt: ss and ff
+  add ~2 x 57 runs, `make TDC_RAMP_CORNERS=tt,ss,ff`) and at tt on the negative-test line.
+  ramp     every offset of tests/cases/tdc_ramp.txt (extended by its step until code 16 is seen):
+           the thermometer code per offset; bubbles and unresolved bits counted.
+  refine   code transition T_c (c = 1..16) = the offset at which bit c-1 sets.  Its bracket is
+           (last offset with bit c-1 = 0, first offset with bit c-1 = 1) over all runs so far;
+           HALVINGS rounds of one common-stop run at the middle of every bracket (16 runs per
+           round, in parallel).  T_c = bracket middle +- half its width; that uncertainty is
+           carried into DNL/INL (dnl_unc, inl_unc) and the acceptance uses |DNL| + unc < 0.5.
+  Runs are batched BATCH per ngspice (`alter` of the stop sources between `tran`s).
+(A faster search that skews the stop per slice was tried and rejected: its transitions came
+out up to ~1 ns earlier than common-stop runs at the end of the line, so it is not the bench.)
+Transfer: W_c = T_{c+1} - T_c (c = 1..15), DNL_c = W_c / LSB - 1,
+INL_c = (T_c - T_1) / LSB - (c - 1) (c = 1..16).
+Bad input: one line `tdc_sim: error: ...`, exit 1, the JSON is not written.
+"""
+import argparse
+import heapq
+import importlib.util
+import json
+import math
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.dont_write_bytecode = True   # keep char/si free of __pycache__
+ROOT = Path(__file__).resolve().parents[2]
+_spec = importlib.util.spec_from_file_location("si_run", ROOT / "char/si/run.py")
+si_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(si_run)
+
+CORNERS = {k: si_run.CORNERS[k] for k in ("tt", "ss", "ff")}
+IB = si_run.I0
+N = 16
+T0 = 0.5e-9
+SETTLE = 6.5e-9          # after the last stop edge: latch + si_iv settle (D lags N by ~5 ns at tt)
+MAXSTEP = 200e-12
+FINE_STEP = 50e-12       # the check run
+HALVINGS = {"tt": 2, "neg": 0, "other": 1}   # bisection rounds on every ramp bracket (700 ps -> 175 ps at tt)
+BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
+DNL_BOUND = 0.5
+EXTRACTED = ROOT / "build" / "extract"
+
+
+def die(msg):
+    print(f"tdc_sim: error: {msg}", file=sys.stderr)
+    raise SystemExit(1)
+
+
+class Slots:
+    """At most `n` ngspice at once; a waiting job with a lower priority number goes first
+    (the serial bisection chains before the independent ramp batches)."""
+
+    def __init__(self, n):
+        self.free, self.cv, self.wait, self.seq = n, threading.Condition(), [], 0
+
+    def run(self, prio, fn, *args):
+        with self.cv:
+            me = (prio, self.seq)
+            self.seq += 1
+            heapq.heappush(self.wait, me)
+            while not (self.free > 0 and self.wait[0] == me):
+                self.cv.wait()
+            heapq.heappop(self.wait)
+            self.free -= 1
+            self.cv.notify_all()
+        try:
+            return fn(*args)
+        finally:
+            with self.cv:
+                self.free += 1
+                self.cv.notify_all()
+
+
+class Bench:
+    """One extracted line at one corner; every run goes through si_run.run_ngspice."""
+
+    def __init__(self, name, ext, corner, out, pool, log, maxstep=MAXSTEP, prio=0):
+        self.name, self.ext, self.corner, self.out, self.pool, self.log = name, ext, corner, out, pool, log
+        self.maxstep, self.prio = maxstep, prio
+        self.lib, self.vdd, self.temp = CORNERS[corner]
+        self.nrun, self.sim_s = 0, 0.0
+
+    def deck(self, tag, runs, save):
+        """runs: list of (stops, tstop); stops None (no stop) or N offsets in s."""
+        d = self.out / f"{self.name}_{self.corner}_{tag}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
+        L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {tag}",
+             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", ".option num_threads=1",
+             f".include {self.ext}", f".include {EXTRACTED}/si_bias/si_bias.spice",
+             f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice",
+             f"VDD vdd 0 {self.vdd}", "XB vbp vdd 0 si_bias", f"IREF vbp 0 {IB}",
+             f"ISTART 0 s0 PULSE(0 {IB} {T0} 50p 50p 1 2)",
+             "XS0 s0 s1 vbp vdd 0 si_inv_f1", "XS1 s1 n0 vbp vdd 0 si_inv_f1",
+             "XLOAD n16 nl vbp vdd 0 si_inv_f1", "XTL nl nl 0 0 sg13_lv_nmos w=2u l=0.13u ng=2"]
+
+        def pulse(t):
+            return f"0 {IB} {T0 + t:.5e} 50p 50p 1 2"
+        first = runs[0][0]
+        for k in range(N):
+            src = f"PULSE({pulse(first[k])})" if first is not None else f"PULSE(0 {IB} 1 50p 50p 1 2)"
+            L += [f"ISS{k} 0 sts{k} {src}", f"ISR{k} 0 str{k} {src}"]
+        pins = ([f"n{k}" for k in range(N + 1)] + [f"sts{k}" for k in range(N)] + [f"str{k}" for k in range(N)]
+                + [f"d{k}" for k in range(N)] + ["vbp", "vdd", "0"])
+        L += ["XL " + " ".join(pins) + " si_tdc_line", ".save " + " ".join(save), ".control", "set appendwrite"]
+        for i, (stops, tstop) in enumerate(runs):
+            if i and stops is not None:
+                for k in range(N):
+                    L += [f"alter @iss{k}[pulse] = [ {pulse(stops[k])} ]", f"alter @isr{k}[pulse] = [ {pulse(stops[k])} ]"]
+            L += [f"tran 5p {tstop:.5e} 0 {self.maxstep:.3e}", "wrdata data.txt " + " ".join(save), "destroy all"]
+        L += [".endc", ".end"]
+        (d / "deck.sp").write_text("\n".join(L) + "\n")
+        return d
+
+    def run(self, tag, runs, save):
+        d = self.deck(tag, runs, save)
+        cols, dt = self.pool.run(self.prio, si_run.run_ngspice, d)
+        parts, cur = [], []
+        for r in cols:                         # appended runs: time restarts at 0
+            if cur and r[0] < cur[-1][0]:
+                parts.append(cur)
+                cur = []
+            cur.append(r)
+        parts.append(cur)
+        if len(parts) != len(runs):
+            raise RuntimeError(f"{d}: {len(parts)} runs in data.txt, expected {len(runs)} (see ngspice.log)")
+        self.nrun += len(runs)
+        self.sim_s += dt
+        self.log(f"{self.name} {self.corner} {tag}: {len(runs)} run(s) {dt:.1f} s")
+        return parts
+
+    # ---------------------------------------------------------------- benches
+    def edge(self):
+        tstop = 40e-9
+        for _ in range(3):
+            rows = self.run(f"edge_{tstop * 1e9:.0f}n", [(None, tstop)], [f"v(n{k})" for k in range(N + 1)] + ["v(vbp)"])[0]
+            t = [r[0] for r in rows]
+            cross = []
+            for k in range(N + 1):
+                v = [r[1 + k] for r in rows]
+                mid = (min(v) + max(v)) / 2
+                cross.append(first_cross(t, v, mid, T0))
+            if cross[-1] is not None and all(c is not None for c in cross):
+                d = [cross[k + 1] - cross[k] for k in range(N)]
+                vb = [r[-1] for r in rows]
+                return dict(cross_ps=[c * 1e12 for c in cross], delays_ps=[x * 1e12 for x in d],
+                            lsb_ps=sum(d) / N * 1e12, vbp_min=min(vb), vbp_max=max(vb), vbp_0=vb[0])
+            tstop *= 2
+        raise RuntimeError(f"{self.name} {self.corner}: the start edge did not reach N16 in {tstop / 2 * 1e9:.0f} ns")
+
+    def bits(self, rows):
+        dv = rows[-1][1:]
+        b = [int(v > self.vdd / 2) for v in dv]
+        unres = [k for k, v in enumerate(dv) if 0.2 * self.vdd < v < 0.8 * self.vdd]
+        return b, unres
+
+    def codes(self, tag, stop_sets):
+        """one run per stop set (N offsets in s); returns [(bits, unresolved)]."""
+        runs = [(st, T0 + max(st) + SETTLE) for st in stop_sets]
+        return [self.bits(r) for r in self.run(tag, runs, [f"v(d{k})" for k in range(N)])]
+
+    def common(self, tag, offsets_ps):
+        """common-stop runs (all 32 stop inputs at T0 + offset), BATCH per ngspice, decks in parallel."""
+        res = [None] * len(offsets_ps)
+        n = -(-len(offsets_ps) // BATCH)                 # decks, runs spread evenly over them
+        chunks = [list(range(len(offsets_ps)))[i::n] for i in range(n)]
+
+        def one(ci, idx):
+            r = self.codes(f"{tag}{ci:02d}", [[offsets_ps[i] * 1e-12] * N for i in idx])
+            for i, x in zip(idx, r):
+                res[i] = x
+        with ThreadPoolExecutor(max_workers=max(1, len(chunks))) as ex:
+            for f in [ex.submit(one, ci, idx) for ci, idx in enumerate(chunks)]:
+                f.result()
+        return res
+
+
+def brackets(pts):
+    """pts {offset_ps: (bits, unres)} -> per bit k: (lo, hi) = last offset with bit 0 below the
+    first offset with bit 1; lo None if bit k is already set at the lowest offset, hi None if
+    never set.  Also the bits that are 0 again above their first 1 (non-monotonic)."""
+    xs = sorted(pts)
+    br, nonmono = [], []
+    for k in range(N):
+        hi = next((x for x in xs if pts[x][0][k]), None)
+        lo = max((x for x in xs if not pts[x][0][k] and (hi is None or x < hi)), default=None)
+        if hi is not None and any(not pts[x][0][k] for x in xs if x > hi):
+            nonmono.append(k)
+        br.append((lo, hi))
+    return br, nonmono
+
+
+def first_cross(t, v, lev, after):
+    for a in range(len(t) - 1):
+        if t[a] < after:
+            continue
+        if (v[a] - lev) * (v[a + 1] - lev) <= 0 and v[a] != v[a + 1]:
+            return t[a] + (lev - v[a]) * (t[a + 1] - t[a]) / (v[a + 1] - v[a])
+    return None
+
+
+def transfer(T, lsb):
+    """T: transition offsets T_1..T_16 (ps, list index c-1); lsb in ps."""
+    dnl = [(T[c] - T[c - 1]) / lsb - 1 for c in range(1, N)]          # codes 1..15
+    inl = [(T[c] - T[0]) / lsb - c for c in range(N)]                  # codes 1..16
+    return dnl, inl
+
+
+def bubbles(bits):
+    return sum(1 for k in range(len(bits) - 1) if bits[k] == 0 and bits[k + 1] == 1)
+
+
+def read_ramp(path):
+    p = Path(path)
+    if not p.is_file():
+        die(f"{path}: ramp file missing")
+    vals = []
+    for i, ln in enumerate(p.read_text().splitlines(), 1):
+        s = ln.split("#", 1)[0].strip()
+        if not s:
+            continue
+        try:
+            v = float(s)
+        except ValueError:
+            die(f"{path}:{i}: '{s}' is not an offset in ps")
+        if not math.isfinite(v) or v < 0:
+            die(f"{path}:{i}: offset {s} must be a finite number >= 0 ps")
+        vals.append(v)
+    if len(vals) < 2 or vals != sorted(set(vals)):
+        die(f"{path}: need at least two offsets, strictly increasing")
+    return vals
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--ext", required=True)
+    ap.add_argument("--ext-neg", default="", help="extracted line with the modified slice (negative test)")
+    ap.add_argument("--neg-note", default="", help="what the negative line changes (copied to the JSON)")
+    ap.add_argument("--ramp", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--json", required=True)
+    ap.add_argument("--corners", default="tt,ss,ff", help="corners with an edge run (LSB, slice delays)")
+    ap.add_argument("--ramp-corners", default="tt",
+                    help="corners that also get the common-stop ramp + refinement (code DNL/INL); must include tt")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args()
+    t0 = time.time()
+    corners = a.corners.split(",")
+    for c in corners:
+        if c not in CORNERS:
+            die(f"--corners: unknown corner '{c}' (have {', '.join(CORNERS)})")
+    rcorners = a.ramp_corners.split(",")
+    if "tt" not in rcorners or not set(rcorners) <= set(corners):
+        die(f"--ramp-corners {a.ramp_corners}: must include tt and be among --corners {a.corners}")
+    ramp = read_ramp(a.ramp)
+    for p in [a.ext] + ([a.ext_neg] if a.ext_neg else []) + [EXTRACTED / "si_bias/si_bias.spice",
+                                                            EXTRACTED / "si_inv_f1/si_inv_f1.spice"]:
+        if not Path(p).is_file():
+            die(f"{p}: missing")
+        if ".subckt" not in Path(p).read_text().lower():
+            die(f"{p}: no .subckt in it")
+    if a.jobs < 1:
+        die(f"--jobs {a.jobs}: need >= 1")
+    Path(a.json).unlink(missing_ok=True)
+    out = Path(a.out).resolve()
+    lock = threading.Lock()
+
+    def log(msg):
+        with lock:
+            print(f"[tdc] {time.time() - t0:6.1f}s {msg}", flush=True)
+    pool = Slots(a.jobs)
+    streams = [("line", str(Path(a.ext).resolve()), c,
+                None if c not in rcorners else HALVINGS["tt" if c == "tt" else "other"], 0 if c == "tt" else 2)
+               for c in corners]
+    if a.ext_neg:
+        streams.insert(1, ("neg", str(Path(a.ext_neg).resolve()), "tt", HALVINGS["neg"], 1))
+    res = {"corners": {}, "neg": None, "jobs": a.jobs, "halvings": HALVINGS, "maxstep_ps": MAXSTEP * 1e12,
+           "settle_ns": SETTLE * 1e9, "t0_ns": T0 * 1e9, "ib_uA": IB * 1e6, "neg_note": a.neg_note}
+    fine_box = {}
+
+    def stream(name, ext, corner, halvings, prio):
+        ts = time.time()
+        b = Bench(name, ext, corner, out, pool, log, prio=prio)
+        e = b.edge()
+        log(f"{name} {corner}: LSB {e['lsb_ps']:.1f} ps (slice delays {min(e['delays_ps']):.0f}..{max(e['delays_ps']):.0f} ps)")
+        lsb = e["lsb_ps"]
+        tap = dict(edge=e, lsb_ps=lsb, tap_dnl=[d / lsb - 1 for d in e["delays_ps"]],
+                   tap_inl=[(x - e["cross_ps"][0]) / lsb - k for k, x in enumerate(e["cross_ps"])],
+                   corner=dict(zip(("lib", "vdd", "temp"), CORNERS[corner])), sampled=halvings is not None)
+        if halvings is None:                       # edge run only (LSB and the delay-line taps)
+            return dict(tap, runs=b.nrun, sim_s=b.sim_s, wall_s=time.time() - ts)
+        pts = dict(zip(ramp, b.common("ramp", ramp)))
+        step = max(y - x for x, y in zip(ramp, ramp[1:]))
+        n_ext = 0
+        while sum(pts[max(pts)][0]) < N:           # the ramp ends before code 16: extend it
+            if n_ext == 8:
+                raise RuntimeError(f"{name} {corner}: code {sum(pts[max(pts)][0])} at {max(pts):.0f} ps, never 16")
+            x = max(pts) + step
+            pts[x] = b.common(f"ext{n_ext}", [x])[0]
+            n_ext += 1
+        log(f"{name} {corner}: ramp codes " + " ".join(str(sum(pts[x][0])) for x in sorted(pts)))
+        for h in range(halvings):
+            br, _ = brackets(pts)
+            if any(lo is None or hi is None for lo, hi in br):
+                raise RuntimeError(f"{name} {corner}: bits {[k for k, (l, h_) in enumerate(br) if l is None or h_ is None]} "
+                                   "have no 0 -> 1 transition on the ramp")
+            mids = sorted({(lo + hi) / 2 for lo, hi in br} - set(pts))
+            pts.update(zip(mids, b.common(f"refine{h}", mids)))
+        br, nonmono = brackets(pts)
+        if any(lo is None or hi is None for lo, hi in br):
+            raise RuntimeError(f"{name} {corner}: a bit has no 0 -> 1 transition")
+        T = [(lo + hi) / 2 for lo, hi in br]
+        U = [(hi - lo) / 2 for lo, hi in br]
+        dnl, inl = transfer(T, lsb)
+        r = dict(tap, trans_ps=T, trans_unc_ps=U, widths_ps=[T[c] - T[c - 1] for c in range(1, N)],
+                 dnl=dnl, dnl_unc=[(U[c] + U[c - 1]) / lsb for c in range(1, N)],
+                 inl=inl, inl_unc=[(U[c] + U[0]) / lsb for c in range(N)],
+                 max_abs_dnl=max(abs(x) for x in dnl), max_abs_inl=max(abs(x) for x in inl),
+                 halvings=halvings, nonmonotonic_bits=nonmono,
+                 points=[dict(offset_ps=x, bits=pts[x][0], code=sum(pts[x][0]), bubbles=bubbles(pts[x][0]),
+                              unresolved=pts[x][1], on_ramp=x in ramp) for x in sorted(pts)],
+                 bubbles=sum(bubbles(v[0]) for v in pts.values()), unresolved=sum(len(v[1]) for v in pts.values()),
+                 runs=b.nrun, sim_s=b.sim_s, wall_s=time.time() - ts)
+        log(f"{name} {corner}: max|DNL| {r['max_abs_dnl']:.3f} LSB, max|INL| {r['max_abs_inl']:.3f} LSB, "
+            f"T_c to +-{max(U):.0f} ps, {r['bubbles']} bubbles ({b.nrun} runs, {r['wall_s']:.0f} s)")
+        return r
+
+    def fine_stream():                     # the time-step check: the tt edge run at a finer maximum step
+        b = Bench("fine", str(Path(a.ext).resolve()), "tt", out, pool, log, maxstep=FINE_STEP, prio=9)
+        fine_box["fine"] = dict(b.edge(), maxstep_ps=FINE_STEP * 1e12, sim_s=b.sim_s)
+
+    try:
+        with ThreadPoolExecutor(max_workers=len(streams) + 1) as sx:
+            futs = {(n, c): sx.submit(stream, n, e, c, h, p) for n, e, c, h, p in streams}
+            ff = sx.submit(fine_stream)
+            got = {k: f.result() for k, f in futs.items()}
+            ff.result()
+    except RuntimeError as e:
+        die(str(e))
+    for (n, c), r in got.items():
+        if n == "line":
+            res["corners"][c] = r
+        else:
+            res["neg"] = r
+    tt = res["corners"]["tt"]
+    tt_ok = all(abs(x) + u < DNL_BOUND for x, u in zip(tt["dnl"], tt["dnl_unc"]))
+    res["acceptance"] = dict(bound=DNL_BOUND, tt_pass=tt_ok,
+                             neg_fails=(None if res["neg"] is None else
+                                        any(abs(x) - u >= DNL_BOUND for x, u in zip(res["neg"]["dnl"], res["neg"]["dnl_unc"]))))
+    rp = [p for p in tt["points"] if p["on_ramp"]]
+    res["ramp"] = dict(n=len(rp), max_lsb=max(ramp) / tt["lsb_ps"],
+                       step_lsb=max(y - x for x, y in zip(ramp, ramp[1:])) / tt["lsb_ps"],
+                       codes_seen=sorted({p["code"] for p in rp}), bubbles=sum(p["bubbles"] for p in rp))
+    fine, coarse = fine_box["fine"], tt["edge"]
+    res["step_check"] = dict(maxstep_ps=MAXSTEP * 1e12, fine_maxstep_ps=FINE_STEP * 1e12, fine_lsb_ps=fine["lsb_ps"],
+                             max_tap_diff_ps=max(abs(x - y) for x, y in zip(fine["cross_ps"], coarse["cross_ps"])),
+                             max_delay_diff_ps=max(abs(x - y) for x, y in zip(fine["delays_ps"], coarse["delays_ps"])),
+                             lsb_diff_ps=coarse["lsb_ps"] - fine["lsb_ps"], fine_delays_ps=fine["delays_ps"])
+    log(f"time-step check at tt: slice delays at {MAXSTEP * 1e12:.0f} ps vs {FINE_STEP * 1e12:.0f} ps max step differ by "
+        f"<= {res['step_check']['max_delay_diff_ps']:.1f} ps")
+    res["wall_s"] = time.time() - t0
+    res["sim_s"] = sum(r["sim_s"] for r in got.values()) + fine["sim_s"]
+    Path(a.json).write_text(json.dumps(res, indent=1))
+    log(f"tt: DNL < {DNL_BOUND} LSB at every code (incl. the +-uncertainty): {'PASS' if tt_ok else 'FAIL'}; "
+        f"negative line fails the bound: {res['acceptance']['neg_fails']}")
+    log(f"wrote {a.json} ({res['wall_s']:.1f} s wall, {res['sim_s']:.1f} s of ngspice on {a.jobs} workers)")
+
+
+if __name__ == "__main__":
+    main()

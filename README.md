@@ -94,8 +94,9 @@ bank's reference).
 Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`; `make dco-mc`
 runs its Monte Carlo with the kit's mismatch models, `reports/dco_mc.md`), `usecases/pd` (SI
 bang-bang phase detector beside a static-CMOS PFD, `reports/phase_detect.md`), `usecases/block`
-(a block routed in OpenROAD, `reports/block.md`), noise margin in `reports/si_cells.md`;
-`usecases/tdc` is work in progress. Views: `lib/lef`, `lib/lib`
+(a block routed in OpenROAD, `reports/block.md`), `usecases/tdc` (16-slice TDC delay line,
+DNL/INL from common-stop runs of the extracted line, `reports/tdc.md`), noise margin in
+`reports/si_cells.md`. Views: `lib/lef`, `lib/lib`
 (Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices), `lib/verilog`
 (`budrift.v`, `budrift_si.v`, behavioural with specify delays from the tt Liberty), `lib/cdl`;
 one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `reports/si_datasheets.md`).
