@@ -163,6 +163,20 @@ def cli(prog, subject, run, args):
         die(prog, f"{subject}: internal error {type(e).__name__}: {e}")
 
 
+def render_png(gds, png, width, height):
+    """A picture of a layout with the kit's layer colours (KLayout), written atomically."""
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.load_layer_props(str(pdk_root() / "libs.tech/klayout/tech/sg13g2.lyp"))
+    v.set_config("background-color", "#ffffff")
+    v.max_hier()
+    v.zoom_fit()
+    tmp = f"{png}.tmp.png"
+    v.save_image(tmp, width, height)
+    os.replace(tmp, png)
+
+
 def write_json(path, data):
     Path(path).write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
 

@@ -18,6 +18,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402  (the layout picture)
 import liberty   # noqa: E402
 
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
@@ -48,25 +50,13 @@ def numbers(cell):
     return r
 
 
-def render(gds, png):
-    import klayout.lay as lay
-    v = lay.LayoutView()
-    v.load_layout(gds, True)
-    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    v.set_config("background-color", "#ffffff")
-    v.max_hier()
-    v.zoom_fit()
-    v.save_image(png, 600, 900)
-
-
 def page(name, desc, nums, build, out_dir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import matplotlib.image as mpimg
     png = os.path.join(out_dir, name + ".png")
-    render(os.path.join(build, "cells", name, name + ".gds"), png)
+    vc.render_png(os.path.join(build, "cells", name, name + ".gds"), png, 600, 900)
     fig = plt.figure(figsize=(8.27, 11.69))          # A4
     fn = ", ".join(f"{o} = {f}" for o, f in desc["functions"].items()) or "— (physical cell)"
     fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")

@@ -18,6 +18,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402  (the layout picture)
 import liberty   # noqa: E402  (the same reader the tests use)
 
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
@@ -76,18 +78,6 @@ def numbers(lib, cell):
     return r
 
 
-def render(gds, png):
-    import klayout.lay as lay
-    v = lay.LayoutView()
-    v.load_layout(gds, True)
-    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    v.set_config("background-color", "#ffffff")
-    v.max_hier()
-    v.zoom_fit()
-    v.save_image(png, 900, 450)
-
-
 def ns(x):
     return "–" if x is None else f"{x * 1e3:.0f}"
 
@@ -120,7 +110,7 @@ def page(name, stats, nums, dc, build, out_dir):
     import matplotlib.image as mpimg
     import matplotlib.pyplot as plt
     png = os.path.join(out_dir, name + ".png")
-    render(os.path.join(build, "cells", name, name + ".gds"), png)
+    vc.render_png(os.path.join(build, "cells", name, name + ".gds"), png, 900, 450)
     fig = plt.figure(figsize=(8.27, 11.69))          # A4
     w, h = stats["width_um"], stats["height_um"]
     fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")

@@ -7,22 +7,12 @@ import argparse
 import collections
 import json
 import os
+import sys
 
-import klayout.db as kdb
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "verify"))
+import vcommon as vc  # noqa: E402  (the layout picture)
 
 PHYS = {"tap", "fill_1", "fill_2", "fill_4", "decap_4", "decap_8"}
-
-
-def png(gds, path):
-    v = lay.LayoutView()
-    v.load_layout(gds)
-    v.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    v.set_config("background-color", "#ffffff")
-    v.max_hier()
-    v.zoom_fit()
-    v.save_image(path + ".tmp.png", 1600, 340)
-    os.replace(path + ".tmp.png", path)
 
 
 def main():
@@ -100,7 +90,7 @@ def main():
     with open(tmp, "w") as fh:
         fh.write("\n".join(lines))
     os.replace(tmp, a.md)
-    png(r["gds"], a.png)
+    vc.render_png(r["gds"], a.png, 1600, 340)
     print(f"wrote {a.md}, {a.png}")
 
 
