@@ -29,8 +29,11 @@ import liberty  # noqa: E402  (the repository's Liberty reader)
 CORNERS = ("tt", "ss", "ff")
 LIBS = {c: os.path.join(ROOT, "lib", "lib", f"budrift_si_{c}.lib") for c in CORNERS}
 RES = os.path.join(BUILD, "si_logic", "lib", "results.json")
-CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_latch_rs",
-         "si_vi", "si_iv", "si_bias"]
+sys.path.insert(0, os.path.join(ROOT, "char", "si_logic"))
+import libchar  # noqa: E402  (the measured cells: the one list make, Liberty and datasheets use)
+
+CELLS = libchar.LIB_CELLS + ["si_bias"]
+assert "si_nor3_f2" in CELLS and "si_latch_rs" in CELLS   # the list is the library's, not empty
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TECH = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 # Regression tolerance between two runs of the same flow (as tests/test_char_cmos.py): 5 % + 2 ps

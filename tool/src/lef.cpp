@@ -41,11 +41,11 @@ static int stackLevel(const Layer& l) {
 // become OBS: a PORT of several polygons draws DRT-6000 from the router, and pieces
 // split into PORTs let it land on whichever piece, on grid or not.
 static std::vector<bool> mainComponent(const CellLayout& c, const Rules& r, const std::string& net) {
-  std::vector<size_t> idx;   // the net's metal, and the cuts (written without a net) that join it
-  for (size_t i = 0; i < c.shapes.size(); ++i) {
-    int lv = stackLevel(c.shapes[i].l);
-    if (lv >= 0 && (c.shapes[i].net == net || (lv % 2 == 1 && c.shapes[i].net.empty()))) idx.push_back(i);
-  }
+  // the net's metal, and the shapes written without a net that join it (cuts, Metal2
+  // jumpers and lines): a net-less shape touching two nets would be a short LVS rejects
+  std::vector<size_t> idx;
+  for (size_t i = 0; i < c.shapes.size(); ++i)
+    if (stackLevel(c.shapes[i].l) >= 0 && (c.shapes[i].net == net || c.shapes[i].net.empty())) idx.push_back(i);
   std::vector<size_t> parent(idx.size());
   for (size_t i = 0; i < idx.size(); ++i) parent[i] = i;
   auto find = [&](size_t i) { while (parent[i] != i) i = parent[i] = parent[parent[i]]; return i; };
