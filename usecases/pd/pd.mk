@@ -41,11 +41,11 @@ $(PD)/ext/%.spice: $(PD)/layout/%.gds
 $(PD)/ext_swapped/si_pd.spice: $(PD)/layout_swapped/si_pd.gds
 	@$(PY) verify/extract.py --gds $< --top si_pd --cdl $(PD)/layout_swapped/si_pd.cdl --out $(dir $@) >/dev/null
 
-# the TDC LSB falls back to the extracted si_inv_f1 delay of reports/si_cells.md (build/char_si/ext/results.json)
-$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_pd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_pd.spice reports/si_cells.md
+# steps down to one TDC LSB: the LSB per corner the TDC measured on its extracted line
+$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_pd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_pd.spice $(BUILD)/tdc/results.json
 	@echo "[pd] extracted phase detectors: tt/ss/ff sweeps + bisection on $(PD_JOBS) workers"
 	@$(PY) usecases/pd/pd_bench.py --si $(PD)/ext/si_pd.spice --pfd $(PD)/ext/pfd.spice \
-	  --si-swapped $(PD)/ext_swapped/si_pd.spice --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
+	  --si-swapped $(PD)/ext_swapped/si_pd.spice --tdc $(BUILD)/tdc/results.json --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
 	  || { tail -n 20 $(PD)/run.log; exit 1; }
 	@tail -n 1 $(PD)/run.log
 

@@ -29,18 +29,13 @@ pre-edge average and peak-to-peak over the event (maxstep 5 ps).
 Negative: the si bench at tt on the slice whose I-V translators have M1/M2
 swapped (tests/cases/pd_si_iv_swapped).
 
-The TDC LSB is read at run time: build/tdc/results*.json (a key named like
-'lsb', in s or ps), or reports/tdc.md ('LSB ... N ps'); failing those, the
-extracted si_inv_f1 per-stage delay t_pd at the same corner from
-build/char_si/ext/results.json (the TDC slice's delay element), and the
-source is written into the results.
+The TDC LSB per corner is the one the TDC measured on its extracted line
+(--tdc build/tdc/results.json, written by usecases/tdc before this runs).
 """
 import argparse
-import glob
 import json
 import math
 import os
-import re
 import shutil
 import sys
 import time
@@ -63,37 +58,15 @@ SUBCKT = {"si": ("si_pd", "A B UP DN VBP VDD VSS"), "pfd": ("pfd", "A B UP DN VD
 
 
 # ------------------------------------------------------------------ TDC LSB
-def _find_lsb(o):
-    if isinstance(o, dict):
-        for k, v in o.items():
-            if "lsb" in k.lower() and isinstance(v, (int, float)) and v > 0:
-                return float(v) if v < 1e-6 else float(v) * 1e-12     # seconds, or ps
-        for v in o.values():
-            r = _find_lsb(v)
-            if r:
-                return r
-    return None
-
-
-def tdc_lsb():
-    """{corner: seconds}, source text."""
-    for p in sorted(glob.glob(str(ROOT / "build" / "tdc" / "results*.json"))):
-        try:
-            v = _find_lsb(json.load(open(p)))
-        except (OSError, ValueError):
-            v = None
-        if v:
-            return {c: v for c in CORNERS}, f"TDC LSB {v * 1e12:.1f} ps from {Path(p).relative_to(ROOT)}"
-    md = ROOT / "reports" / "tdc.md"
-    if md.exists():
-        m = re.search(r"LSB[^\n0-9]*?([0-9]+(?:\.[0-9]+)?)\s*ps", md.read_text())
-        if m:
-            v = float(m.group(1)) * 1e-12
-            return {c: v for c in CORNERS}, f"TDC LSB {v * 1e12:.1f} ps from reports/tdc.md"
-    cs = json.load(open(ROOT / "build" / "char_si" / "ext" / "results.json"))["cells"]
-    lsb = {c: cs[f"si_inv_f1/{c}"]["ring"]["tpd"] for c in CORNERS}
-    return lsb, ("no TDC result yet (build/tdc/results*.json, reports/tdc.md): LSB = extracted si_inv_f1 "
-                 "per-stage delay t_pd from build/char_si/ext/results.json (11-stage ring), per corner")
+def tdc_lsb(path):
+    """{corner: seconds}, source text: the LSB the TDC measured on its extracted line
+    (usecases/tdc, results.json: corners.<c>.lsb_ps), per corner."""
+    try:
+        cs = json.load(open(path))["corners"]
+        return ({c: cs[c]["lsb_ps"] * 1e-12 for c in CORNERS},
+                f"TDC LSB per corner from {path} (mean slice delay of the extracted 16-slice line)")
+    except (OSError, ValueError, KeyError) as e:
+        sys.exit(f"pd_bench.py: error: {path}: no TDC LSB per corner ({type(e).__name__}: {e})")
 
 
 # ------------------------------------------------------------------ decks
@@ -165,12 +138,13 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--tdc", required=True, help="build/tdc/results.json (the TDC LSB per corner)")
     a = ap.parse_args()
     t_start = time.time()
     out = Path(a.out).resolve()
     ext = {"si": str(Path(a.si).resolve()), "pfd": str(Path(a.pfd).resolve()),
            "si_swapped": str(Path(a.si_swapped).resolve())}
-    lsb, lsb_src = tdc_lsb()
+    lsb, lsb_src = tdc_lsb(a.tdc)
     print(f"[pd] {lsb_src}: " + ", ".join(f"{c} {v * 1e12:.1f} ps" for c, v in lsb.items()), flush=True)
     res = {"lsb": lsb, "lsb_source": lsb_src, "corners": {c: list(v) for c, v in CORNERS.items()},
            "sweep": {}, "bisect": {}, "resolvable": {}, "spike": {}, "neg": {},
