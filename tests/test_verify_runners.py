@@ -106,7 +106,7 @@ def work(tmp_path_factory):
     (d / "inv_wrong_w.cdl").write_text(INV_CDL.replace("w=0.74u", "w=0.60u"))
     # array (fast, needed by the parallel jobs below)
     arr = d / "array" / "arr.gds"
-    r = subprocess.run(runner("array.py", "--gds-dir", cells, "--cdl-dir", cells,
+    r = subprocess.run(runner("abut_array.py", "--gds-dir", cells, "--cdl-dir", cells,
                               "--cells", ",".join(CELLS), "--out", arr, "--top", "arr"),
                        env=env(), capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
@@ -232,7 +232,7 @@ def test_array_drc_clean_and_lvs_match(work):
 
 def test_array_missing_cell(tmp_path, work):
     out = tmp_path / "a" / "x.gds"
-    r = subprocess.run(runner("array.py", "--gds-dir", work["cells"], "--cdl-dir", work["cells"],
+    r = subprocess.run(runner("abut_array.py", "--gds-dir", work["cells"], "--cdl-dir", work["cells"],
                               "--cells", "sg13g2_inv_1,nosuch,sg13g2_buf_1", "--out", out, "--top", "x"),
                        env=env(), capture_output=True, text=True)
     assert r.returncode == 2 and "nosuch.gds: GDS file does not exist" in r.stderr

@@ -71,7 +71,7 @@ def main():
         agds = f"{v}/array/{c}_array.gds"
         srcs = [f"{build}/cells/{x}/{x}.gds" for x in row] + [f"{ROOT}/cells/{x}/{x}.cdl" for x in row]
         jobs.append((f"array {c}", agds, srcs,
-                     [PY, f"{ROOT}/verify/array.py", "--gds-dir", f"{build}/cells", "--cells", ",".join(row),
+                     [PY, f"{ROOT}/verify/abut_array.py", "--gds-dir", f"{build}/cells", "--cells", ",".join(row),
                       "--row1", "reverse", "--out", agds, "--top", f"{c}_array", "--cdl-dir", f"{ROOT}/cells"]))
     # arrays must exist before their checks: run in two waves
     wave2 = []

@@ -2,7 +2,7 @@
 """Budrift abutment array: 2 rows x 3 columns of cells, row 1 mirrored.
 
 Run with the project venv python or $PYTHON_EXE (needs klayout.db):
-    .venv/bin/python verify/array.py --gds-dir build/cells --cells a,b,c \\
+    .venv/bin/python verify/abut_array.py --gds-dir build/cells --cells a,b,c \\
         --out build/arrays/X.gds --top X [--cdl-dir cells] [--row1 rotate|reverse]
         [--labels all|rails|none] [--power VDD] [--ground VSS]
 
@@ -46,7 +46,7 @@ sys.dont_write_bytecode = True  # keep verify/ free of __pycache__
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vcommon as vc  # noqa: E402
 
-PROG = "array.py"
+PROG = "abut_array.py"
 BOUNDARY_LAYERS = [(189, 0), (189, 4)]
 
 
@@ -205,7 +205,7 @@ def build(args):
             if c not in toppins:
                 toppins.append(c)
         lines.append(f"X_r{row}c{col} {' '.join(conns)} {n}")
-    cdl = [f"* 2x3 abutment array {args.top} written by verify/array.py",
+    cdl = [f"* 2x3 abutment array {args.top} written by verify/abut_array.py",
            f"* row 0: {' '.join(names)}   row 1 (mirrored about x): {' '.join(row1)}", ""]
     done = set()
     for n in dict.fromkeys(names):
