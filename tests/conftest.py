@@ -24,3 +24,13 @@ def run_tool(cell_file, out, *extra, env=None):
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+def load_module(path, name):
+    """Import a script by its path under a unique name: several folders hold a
+    report.py, and `sys.path` + `import report` would hand every test the first one."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod

@@ -7,14 +7,15 @@ the same at tt for the ring whose x8-branch strap was cut in the layout
 """
 import json
 import os
-import sys
 
 import pytest
 
+from conftest import load_module
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO = os.path.join(ROOT, "build", "dco")
-sys.path.insert(0, os.path.join(ROOT, "usecases", "dco"))
-from report import monotonic  # noqa: E402
+_dco_report = load_module(os.path.join(ROOT, "usecases", "dco", "report.py"), "dco_report")
+monotonic, clk_ok = _dco_report.monotonic, _dco_report.clk_ok
 
 
 @pytest.fixture(scope="module")
@@ -76,7 +77,6 @@ def test_layout_clean(check, word):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ss27"])
 def test_clk_toggles_full_swing_at_ring_frequency(res, corner):
     """The I-V tap output CLK (si_inv_f2 OUT2 -> si_iv) swings rail to rail at f(N0), every code."""
-    from report import clk_ok
     bad = []
     for c in range(16):
         r = res["codes"][corner][str(c)]
@@ -87,7 +87,6 @@ def test_clk_toggles_full_swing_at_ring_frequency(res, corner):
 
 
 def test_clk_check_itself():
-    from report import clk_ok
     good = dict(f=1e8, vdd=1.2, clk=dict(f=1e8, vmin=0.01, vmax=1.19))
     assert clk_ok(good)
     assert not clk_ok(dict(good, clk=dict(f=1e8, vmin=0.4, vmax=1.19)))   # not down to VSS

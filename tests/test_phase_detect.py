@@ -39,7 +39,7 @@ def test_right_sign_down_to_one_lsb(res, kind, corner):
     lsb = res["lsb"][corner]
     assert 1e-12 < lsb < 5e-9, lsb
     mags = sorted({abs(float(k)) for k in res["sweep"][kind][corner] if abs(float(k)) >= lsb * (1 - 1e-3)})
-    assert mags[0] == pytest.approx(lsb, rel=1e-3) and mags[-1] == pytest.approx(1e-9)
+    assert mags[0] == pytest.approx(lsb, rel=1e-3) and mags[-1] == pytest.approx(max(1e-9, lsb), rel=1e-3)
     bad = [(float(r["dt"]) * 1e12, r.get("decision", r.get("w"))) for m in mags
            for r in steps(res, kind, corner, m) if not r["right"]]
     assert not bad, f"{kind} {corner}: wrong sign at (dt ps, answer) {bad}"

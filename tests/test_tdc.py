@@ -13,11 +13,13 @@ import sys
 
 import pytest
 
+from conftest import load_module
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TDC = os.path.join(ROOT, "build", "tdc")
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.join(ROOT, "usecases", "tdc"))
-from report import dnl_fails, dnl_ok  # noqa: E402
+_tdc_report = load_module(os.path.join(ROOT, "usecases", "tdc", "report.py"), "tdc_report")
+dnl_fails, dnl_ok = _tdc_report.dnl_fails, _tdc_report.dnl_ok
 
 N = 16
 

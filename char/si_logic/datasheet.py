@@ -24,10 +24,11 @@ import liberty   # noqa: E402  (the same reader the tests use)
 
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
 PT = 1                     # slew index of the table column (libchar SLEWS[1] = 0.15 ns)
-CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_latch_rs",
-         "si_vi", "si_iv"]
+sys.path.insert(0, HERE)
+from libchar import LIB_CELLS as CELLS  # noqa: E402  (one list of the measured SI cells)
 DESC = {"si_inv_f1": "SI inverter, fanout 1", "si_inv_f2": "SI inverter, fanout 2",
         "si_inv_f3": "SI inverter, fanout 3", "si_nor2_f1": "SI NOR2", "si_nor3_f1": "SI NOR3",
+        "si_nor2_f2": "SI NOR2, fanout 2", "si_nor3_f2": "SI NOR3, fanout 2",
         "si_latch_rs": "SI RS latch (S/R current inputs, Q/QB current outputs)",
         "si_vi": "V-I translator (CMOS voltage in, SI current out)",
         "si_iv": "I-V translator (SI current in, CMOS voltage out)"}
