@@ -372,6 +372,70 @@ MACRO inv_x2
   END VSS
 END inv_x2
 
+MACRO nand2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN nand2_x1 0 0 ;
+  SIZE 2.88 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE budrift_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 2.39 1.125 2.65 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.775 2.39 2.545 2.65 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.305 1.54 1.515 2.65 ;
+        RECT 1.305 2.39 1.515 4.7 ;
+        RECT 1.815 2.92 2.025 4.7 ;
+        RECT 1.305 2.39 1.515 2.65 ;
+        RECT 1.305 4.54 2.025 4.7 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 2.88 5.185 ;
+        RECT 0.82 2.92 0.98 5.04 ;
+        RECT 2.35 2.92 2.51 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 2.88 0.145 ;
+        RECT 2.35 0 2.51 2.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.795 0.34 1.005 2.14 ;
+      RECT 1.815 0.34 2.025 2.14 ;
+      RECT 0.795 0.34 2.025 0.5 ;
+  END
+END nand2_x1
+
 MACRO si_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
@@ -607,15 +671,11 @@ MACRO si_dco_bank_lo
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 8.77 0.34 9.03 0.5 ;
-        RECT 8.105 0.34 8.315 2.18 ;
         RECT 1.295 2.39 1.645 2.65 ;
       LAYER Metal2 ;
         RECT 1.34 2.375 1.54 4.345 ;
       LAYER Metal3 ;
         RECT 0 4.1 12 4.3 ;
-      LAYER Metal1 ;
-        RECT 8.105 0.34 9.03 0.5 ;
     END
   END IREF
   PIN B0
@@ -683,10 +743,13 @@ MACRO si_dco_bank_lo
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 8.77 0.34 9.03 0.5 ;
       RECT 0.695 0.34 0.905 2.18 ;
       RECT 6.215 1.24 6.425 2.65 ;
+      RECT 8.105 0.34 8.315 2.18 ;
       RECT 10.505 1.24 10.715 2.65 ;
       RECT 6.215 2.39 10.715 2.65 ;
+      RECT 8.105 0.34 9.03 0.5 ;
       RECT 0.695 0.34 0.905 0.5 ;
   END
 END si_dco_bank_lo
@@ -702,11 +765,8 @@ MACRO si_inv_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.485 0.34 7.745 0.5 ;
         RECT 0.71 1.24 0.92 2.65 ;
-        RECT 8.14 0.34 8.35 2.11 ;
         RECT 0.335 2.39 1.105 2.65 ;
-        RECT 7.485 0.34 8.35 0.5 ;
     END
   END IN
   PIN OUT
@@ -761,6 +821,12 @@ MACRO si_inv_f1
         RECT 8.675 0 8.835 2.11 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 7.485 0.34 7.745 0.5 ;
+      RECT 8.14 0.34 8.35 2.11 ;
+      RECT 7.485 0.34 8.35 0.5 ;
+  END
 END si_inv_f1
 
 MACRO si_inv_f2
@@ -776,8 +842,6 @@ MACRO si_inv_f2
       LAYER Metal1 ;
         RECT 1.46 0.34 1.72 0.5 ;
         RECT 0.855 0.34 1.065 2.11 ;
-        RECT 12.07 1.24 12.28 2.65 ;
-        RECT 12.07 2.39 12.62 2.65 ;
         RECT 0.855 0.34 1.72 0.5 ;
     END
   END IN
@@ -852,6 +916,11 @@ MACRO si_inv_f2
         RECT 12.605 0 12.765 2.18 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 12.07 1.24 12.28 2.65 ;
+      RECT 12.07 2.39 12.62 2.65 ;
+  END
 END si_inv_f2
 
 MACRO si_inv_f3
@@ -865,11 +934,8 @@ MACRO si_inv_f3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.265 0.34 1.525 0.5 ;
-        RECT 0.66 0.34 0.87 2.11 ;
         RECT 12.09 1.24 12.3 2.65 ;
         RECT 11.855 2.39 12.64 2.65 ;
-        RECT 0.66 0.34 1.525 0.5 ;
     END
   END IN
   PIN OUT1
@@ -963,6 +1029,12 @@ MACRO si_inv_f3
         RECT 14.155 0 14.315 2.18 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.265 0.34 1.525 0.5 ;
+      RECT 0.66 0.34 0.87 2.11 ;
+      RECT 0.66 0.34 1.525 0.5 ;
+  END
 END si_inv_f3
 
 MACRO si_iv
@@ -1172,11 +1244,8 @@ MACRO si_nor2_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.455 0.34 7.715 0.5 ;
         RECT 0.675 1.24 0.885 2.65 ;
-        RECT 8.11 0.34 8.32 2.11 ;
         RECT 0.335 2.39 1.105 2.65 ;
-        RECT 7.455 0.34 8.32 0.5 ;
     END
   END A
   PIN B
@@ -1184,11 +1253,8 @@ MACRO si_nor2_f1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.245 0.34 10.505 0.5 ;
-        RECT 9.64 0.34 9.85 2.11 ;
         RECT 12.855 1.24 13.065 2.65 ;
         RECT 12.855 2.39 13.405 2.65 ;
-        RECT 9.64 0.34 10.505 0.5 ;
     END
   END B
   PIN OUT
@@ -1250,7 +1316,139 @@ MACRO si_nor2_f1
         RECT 13.39 0 13.55 2.18 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 7.455 0.34 7.715 0.5 ;
+      RECT 10.245 0.34 10.505 0.5 ;
+      RECT 8.11 0.34 8.32 2.11 ;
+      RECT 9.64 0.34 9.85 2.11 ;
+      RECT 7.455 0.34 8.32 0.5 ;
+      RECT 9.64 0.34 10.505 0.5 ;
+  END
 END si_nor2_f1
+
+MACRO si_nor2_f2
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN si_nor2_f2 0 0 ;
+  SIZE 18.24 BY 5.04 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.66 1.24 0.87 2.65 ;
+        RECT 0.15 2.39 1.5 2.65 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 17.285 1.24 17.495 2.65 ;
+        RECT 17.125 2.39 17.905 2.65 ;
+    END
+  END B
+  PIN OUT1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.095 2.39 3.305 4.17 ;
+        RECT 4.25 1.24 4.46 2.65 ;
+        RECT 4.855 2.39 5.065 4.17 ;
+        RECT 5.27 1.24 5.48 2.65 ;
+        RECT 6.615 2.39 6.825 4.7 ;
+        RECT 8.315 1.24 8.525 2.65 ;
+        RECT 9.335 1.24 9.545 2.65 ;
+        RECT 3.095 2.39 9.545 2.65 ;
+        RECT 6.1 4.54 6.825 4.7 ;
+    END
+  END OUT1
+  PIN OUT2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.68 1.24 1.89 2.65 ;
+        RECT 2.7 1.24 2.91 2.65 ;
+        RECT 10.875 1.24 11.085 2.65 ;
+        RECT 11.895 0.34 12.105 2.65 ;
+        RECT 12.575 2.39 12.785 4.17 ;
+        RECT 14.335 2.39 14.545 4.17 ;
+        RECT 16.095 2.39 16.305 4.17 ;
+        RECT 9.725 2.39 16.305 2.65 ;
+        RECT 1.68 2.39 2.91 2.65 ;
+        RECT 11.75 0.34 12.105 0.5 ;
+    END
+  END OUT2
+  PIN VBP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 16.485 2.39 16.945 2.65 ;
+      LAYER Metal2 ;
+        RECT 16.7 2.375 16.9 3.505 ;
+      LAYER Metal3 ;
+        RECT 0 3.26 18.24 3.46 ;
+    END
+  END VBP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 18.24 5.185 ;
+        RECT 2.24 2.89 2.4 5.04 ;
+        RECT 4 2.89 4.16 5.04 ;
+        RECT 5.76 2.89 5.92 5.04 ;
+        RECT 7.52 2.89 7.68 5.04 ;
+        RECT 11.72 2.89 11.88 5.04 ;
+        RECT 13.48 2.89 13.64 5.04 ;
+        RECT 15.24 2.89 15.4 5.04 ;
+        RECT 17 2.89 17.16 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 18.24 0.145 ;
+        RECT 0.175 0 0.335 2.18 ;
+        RECT 1.195 0 1.355 2.18 ;
+        RECT 2.215 0 2.375 2.18 ;
+        RECT 3.235 0 3.395 2.18 ;
+        RECT 3.765 0 3.925 2.18 ;
+        RECT 4.785 0 4.945 2.18 ;
+        RECT 6.315 0 6.475 2.11 ;
+        RECT 7.32 0 7.48 2.11 ;
+        RECT 8.85 0 9.01 2.18 ;
+        RECT 9.87 0 10.03 2.18 ;
+        RECT 10.39 0 10.55 2.18 ;
+        RECT 11.41 0 11.57 2.18 ;
+        RECT 16.8 0 16.96 2.18 ;
+        RECT 17.82 0 17.98 2.18 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 5.125 0.34 5.385 0.5 ;
+      RECT 8.41 0.34 8.67 0.5 ;
+      RECT 5.78 0.34 5.99 2.11 ;
+      RECT 7.805 0.34 8.015 2.11 ;
+    LAYER Metal2 ;
+      RECT 1.58 2.42 11.695 2.62 ;
+    LAYER Metal1 ;
+      RECT 5.125 0.34 5.99 0.5 ;
+      RECT 7.66 0.34 8.67 0.5 ;
+  END
+END si_nor2_f2
 
 MACRO si_nor3_f1
   CLASS BLOCK ;
@@ -1287,8 +1485,6 @@ MACRO si_nor3_f1
       LAYER Metal1 ;
         RECT 8.66 0.34 8.92 0.5 ;
         RECT 8.055 0.34 8.265 2.11 ;
-        RECT 14.975 0.87 15.185 2.65 ;
-        RECT 14.84 2.39 15.185 2.65 ;
         RECT 8.055 0.34 8.92 0.5 ;
     END
   END C
@@ -1352,7 +1548,162 @@ MACRO si_nor3_f1
         RECT 14.49 0 14.65 2.15 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 14.975 0.87 15.185 2.65 ;
+      RECT 14.84 2.39 15.185 2.65 ;
+  END
 END si_nor3_f1
+
+MACRO si_nor3_f2
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN si_nor3_f2 0 0 ;
+  SIZE 24.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.15 1.24 0.36 2.65 ;
+        RECT 1.17 1.24 1.38 2.65 ;
+        RECT 0.15 2.39 1.38 2.65 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 22.48 1.24 22.69 2.65 ;
+        RECT 22.415 2.39 23.185 2.65 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.825 0.34 11.085 0.5 ;
+        RECT 11.48 0.34 11.69 2.11 ;
+        RECT 24.09 1.24 24.3 2.65 ;
+        RECT 23.365 2.39 24.81 2.65 ;
+        RECT 10.825 0.34 11.69 0.5 ;
+    END
+  END C
+  PIN OUT1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.305 1.24 4.515 2.65 ;
+        RECT 5.325 1.24 5.535 2.65 ;
+        RECT 7.255 2.39 7.465 4.17 ;
+        RECT 9.015 2.39 9.225 4.17 ;
+        RECT 9.95 1.24 10.16 2.65 ;
+        RECT 10.775 2.39 10.985 4.17 ;
+        RECT 10.97 1.24 11.18 2.65 ;
+        RECT 13.52 1.24 13.73 2.65 ;
+        RECT 14.54 1.24 14.75 2.65 ;
+        RECT 3.795 2.39 14.75 2.65 ;
+    END
+  END OUT1
+  PIN OUT2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.755 1.24 1.965 2.65 ;
+        RECT 2.775 0.34 2.985 2.65 ;
+        RECT 7.545 1.24 7.755 2.18 ;
+        RECT 8.565 1.24 8.775 2.18 ;
+        RECT 16.07 1.24 16.28 2.65 ;
+        RECT 17.09 1.24 17.3 2.65 ;
+        RECT 17.77 2.39 17.98 4.7 ;
+        RECT 19.53 2.39 19.74 4.17 ;
+        RECT 21.29 2.39 21.5 4.17 ;
+        RECT 15.56 2.39 21.5 2.65 ;
+        RECT 1.755 2.39 3.495 2.65 ;
+        RECT 2.775 0.34 3.13 0.5 ;
+        RECT 17.77 4.54 18.495 4.7 ;
+    END
+  END OUT2
+  PIN VBP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 21.68 2.39 22.225 2.65 ;
+      LAYER Metal2 ;
+        RECT 21.98 2.375 22.18 3.505 ;
+      LAYER Metal3 ;
+        RECT 0 3.26 24.96 3.46 ;
+    END
+  END VBP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 24.96 5.185 ;
+        RECT 6.4 2.89 6.56 5.04 ;
+        RECT 8.16 2.89 8.32 5.04 ;
+        RECT 9.92 2.89 10.08 5.04 ;
+        RECT 11.68 2.89 11.84 5.04 ;
+        RECT 16.915 2.89 17.075 5.04 ;
+        RECT 18.675 2.89 18.835 5.04 ;
+        RECT 20.435 2.89 20.595 5.04 ;
+        RECT 22.195 2.89 22.355 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 24.96 0.145 ;
+        RECT 0.685 0 0.845 2.18 ;
+        RECT 2.29 0 2.45 2.18 ;
+        RECT 3.31 0 3.47 2.18 ;
+        RECT 3.82 0 3.98 2.18 ;
+        RECT 4.84 0 5 2.18 ;
+        RECT 6.37 0 6.53 2.11 ;
+        RECT 7.06 0 7.22 2.18 ;
+        RECT 8.08 0 8.24 2.18 ;
+        RECT 9.465 0 9.625 2.18 ;
+        RECT 10.485 0 10.645 2.18 ;
+        RECT 12.015 0 12.175 2.11 ;
+        RECT 12.525 0 12.685 2.11 ;
+        RECT 14.055 0 14.215 2.18 ;
+        RECT 15.075 0 15.235 2.18 ;
+        RECT 15.585 0 15.745 2.18 ;
+        RECT 16.605 0 16.765 2.18 ;
+        RECT 21.995 0 22.155 2.18 ;
+        RECT 23.015 0 23.175 2.18 ;
+        RECT 23.605 0 23.765 2.18 ;
+        RECT 24.625 0 24.785 2.18 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 5.18 0.34 5.44 0.5 ;
+      RECT 13.615 0.34 13.875 0.5 ;
+      RECT 5.835 0.34 6.045 2.11 ;
+      RECT 13.01 0.34 13.22 2.11 ;
+    LAYER Metal2 ;
+      RECT 3.19 2.42 21.77 2.62 ;
+    LAYER Metal1 ;
+      RECT 5.18 0.34 6.045 0.5 ;
+      RECT 12.865 0.34 13.875 0.5 ;
+    LAYER Metal2 ;
+      RECT 11.43 1.58 24.34 1.78 ;
+      RECT 9.025 1.58 11.22 1.78 ;
+      RECT 0.205 1.58 8.815 1.78 ;
+  END
+END si_nor3_f2
 
 MACRO si_vi
   CLASS BLOCK ;

@@ -640,6 +640,241 @@ library (budrift_ff) {
       fall_capacitance_range (0.0063291, 0.0101793);
     }
   }
+  cell (nand2_x1) {
+    area : 14.5152;
+    cell_footprint : "nand2";
+    cell_leakage_power : 179.902;
+    leakage_power () {
+      value : 139.409;
+      when : "!A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 197.732;
+      when : "!A&B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 73.7324;
+      when : "A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 308.733;
+      when : "A&B";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A&B)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0190767, 0.0604102, 0.0877952, 0.132946, 0.208444, 0.334203, 0.543755", \
+            "0.0338555, 0.0937101, 0.124381, 0.17146, 0.24771, 0.373661, 0.5833", \
+            "0.041296, 0.117486, 0.153472, 0.205473, 0.285168, 0.412608, 0.622543", \
+            "0.0502025, 0.151711, 0.197661, 0.260728, 0.351207, 0.486673, 0.700476", \
+            "0.0589731, 0.196882, 0.258687, 0.341379, 0.454385, 0.612611, 0.844962", \
+            "0.0636649, 0.252127, 0.336584, 0.449117, 0.600062, 0.802751, 1.0819", \
+            "0.0559375, 0.312897, 0.428847, 0.583243, 0.789886, 1.06405, 1.42921" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0135266, 0.0688364, 0.108643, 0.174693, 0.285345, 0.469765, 0.777133", \
+            "0.0279412, 0.0819363, 0.118182, 0.180238, 0.287637, 0.470314, 0.777166", \
+            "0.0388588, 0.09891, 0.13473, 0.194214, 0.297077, 0.474927, 0.778506", \
+            "0.0563885, 0.130078, 0.168639, 0.228209, 0.327107, 0.49651, 0.789998", \
+            "0.0849819, 0.181577, 0.227965, 0.294262, 0.395991, 0.560535, 0.839326", \
+            "0.132347, 0.263635, 0.32363, 0.40596, 0.523138, 0.69736, 0.97268", \
+            "0.212274, 0.394756, 0.475644, 0.58421, 0.7331, 0.940532, 1.24171" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0254677, 0.0898106, 0.133443, 0.205389, 0.325692, 0.526082, 0.859988", \
+            "0.0434982, 0.122249, 0.167435, 0.240009, 0.360508, 0.561029, 0.895037", \
+            "0.0545376, 0.148849, 0.198141, 0.273586, 0.395283, 0.595965, 0.929975", \
+            "0.0708352, 0.190128, 0.24864, 0.333204, 0.461872, 0.665844, 1.00045", \
+            "0.0946264, 0.249754, 0.324136, 0.427446, 0.575761, 0.796058, 1.1397", \
+            "0.129318, 0.334135, 0.43104, 0.564225, 0.749632, 1.01041, 1.39061", \
+            "0.182154, 0.454225, 0.581962, 0.756555, 0.997712, 1.3294, 1.79061" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0181617, 0.101945, 0.16107, 0.258878, 0.422646, 0.69559, 1.1505", \
+            "0.0312047, 0.110245, 0.165944, 0.260936, 0.423148, 0.695623, 1.1505", \
+            "0.0416075, 0.124773, 0.178422, 0.269556, 0.4274, 0.69689, 1.15062", \
+            "0.058723, 0.15398, 0.208365, 0.296554, 0.447315, 0.707692, 1.15432", \
+            "0.0871421, 0.204054, 0.264863, 0.356806, 0.504649, 0.753145, 1.1817", \
+            "0.133034, 0.284106, 0.3582, 0.464605, 0.623433, 0.871812, 1.28271", \
+            "0.21306, 0.413241, 0.507133, 0.638842, 0.827504, 1.10282, 1.5238" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00303703, 0.00361724, 0.00369421, 0.00374839, 0.00378105, 0.00380538, 0.00381958", \
+            "0.00314042, 0.00331933, 0.00343042, 0.00354035, 0.00364214, 0.00371445, 0.00376831", \
+            "0.00367263, 0.00340492, 0.00344006, 0.00350819, 0.00359013, 0.00366657, 0.00373066", \
+            "0.00499362, 0.00400385, 0.00384375, 0.00374654, 0.0037103, 0.00371392, 0.00374057", \
+            "0.00796254, 0.00589344, 0.00535919, 0.00487926, 0.00449292, 0.00422208, 0.00405143", \
+            "0.0142679, 0.0107259, 0.00956168, 0.00836316, 0.00721735, 0.00622416, 0.00544072", \
+            "0.0273052, 0.0219495, 0.0198427, 0.0174501, 0.0149071, 0.0124164, 0.0101629" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00393556, 0.00446174, 0.0045358, 0.00458899, 0.0046242, 0.00464791, 0.00466281", \
+            "0.00395716, 0.00414361, 0.00424803, 0.00435642, 0.00445532, 0.00453114, 0.004586", \
+            "0.0044191, 0.00420383, 0.00424053, 0.00430688, 0.00439075, 0.00447307, 0.00454078", \
+            "0.00562622, 0.00471726, 0.0045787, 0.00449781, 0.00447204, 0.00448707, 0.00452915", \
+            "0.00845228, 0.00639124, 0.00590564, 0.00547577, 0.00513555, 0.00490279, 0.00476368", \
+            "0.0145883, 0.0107796, 0.00966909, 0.00855925, 0.00751711, 0.00662786, 0.00594078", \
+            "0.0275054, 0.0213099, 0.0191122, 0.0167638, 0.0143718, 0.0120816, 0.0100439" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0226497, 0.0637638, 0.0912154, 0.13643, 0.211983, 0.337788, 0.547373", \
+            "0.0414948, 0.0979105, 0.128232, 0.175132, 0.251324, 0.377265, 0.586903", \
+            "0.0518839, 0.122758, 0.158023, 0.209543, 0.288961, 0.416296, 0.626195", \
+            "0.0651063, 0.158902, 0.203604, 0.265712, 0.355527, 0.490618, 0.704242", \
+            "0.0808528, 0.207336, 0.267133, 0.348156, 0.459893, 0.617249, 0.849078", \
+            "0.097757, 0.268391, 0.349569, 0.459277, 0.607889, 0.808904, 1.08693", \
+            "0.110327, 0.340822, 0.451091, 0.600276, 0.802602, 1.07349, 1.43631" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0165547, 0.0726108, 0.11251, 0.178643, 0.289377, 0.473879, 0.781328", \
+            "0.0308251, 0.0851623, 0.121705, 0.184011, 0.291598, 0.474414, 0.78136", \
+            "0.0421396, 0.102045, 0.137973, 0.197724, 0.300895, 0.47895, 0.782686", \
+            "0.0603855, 0.133233, 0.1716, 0.231477, 0.330666, 0.500359, 0.794102", \
+            "0.089286, 0.184826, 0.230822, 0.297397, 0.399295, 0.564068, 0.843175", \
+            "0.134073, 0.266164, 0.326427, 0.408725, 0.526258, 0.700733, 0.976297", \
+            "0.207885, 0.393125, 0.475116, 0.584972, 0.735037, 0.943255, 1.24484" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030734, 0.0944926, 0.138069, 0.209974, 0.330249, 0.53062, 0.864515", \
+            "0.0490687, 0.121644, 0.16632, 0.238784, 0.359334, 0.55989, 0.893914", \
+            "0.0597, 0.143799, 0.191178, 0.265578, 0.387056, 0.587898, 0.92205", \
+            "0.0736413, 0.179513, 0.233417, 0.313983, 0.440178, 0.643428, 0.978318", \
+            "0.0929569, 0.233102, 0.299493, 0.393783, 0.533521, 0.747787, 1.08902", \
+            "0.123148, 0.310251, 0.396849, 0.515513, 0.683039, 0.925663, 1.29159", \
+            "0.16744, 0.420368, 0.536456, 0.69289, 0.907273, 1.20443, 1.62817" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0173917, 0.101934, 0.161069, 0.258878, 0.422646, 0.69559, 1.1505", \
+            "0.025258, 0.106611, 0.163812, 0.260033, 0.422937, 0.695615, 1.1505", \
+            "0.0337616, 0.115816, 0.17146, 0.265194, 0.425449, 0.696362, 1.15058", \
+            "0.0505738, 0.136719, 0.191488, 0.282506, 0.437707, 0.702888, 1.15281", \
+            "0.0814013, 0.177377, 0.234172, 0.324552, 0.475739, 0.731641, 1.16959", \
+            "0.127779, 0.248397, 0.311948, 0.408181, 0.561439, 0.812304, 1.23487", \
+            "0.202898, 0.364445, 0.443295, 0.555635, 0.723627, 0.983545, 1.40274" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00501058, 0.00527858, 0.0053209, 0.00535527, 0.00538121, 0.00540786, 0.00543218", \
+            "0.00503363, 0.00509871, 0.00515565, 0.00521548, 0.00527901, 0.00532789, 0.00537262", \
+            "0.00551316, 0.00523092, 0.0052238, 0.00524231, 0.00527678, 0.00531707, 0.00536024", \
+            "0.00679062, 0.00589003, 0.00570431, 0.00556667, 0.00548168, 0.00543595, 0.00542403", \
+            "0.00969604, 0.00786379, 0.00731416, 0.00680057, 0.00636781, 0.00604264, 0.00581836", \
+            "0.0158963, 0.0128606, 0.011703, 0.0104617, 0.00924975, 0.00818424, 0.00732932", \
+            "0.0286407, 0.0242977, 0.0223353, 0.0199584, 0.017313, 0.0146751, 0.0122798" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00522555, 0.00563513, 0.00569074, 0.00573073, 0.00575654, 0.00577478, 0.00578599", \
+            "0.00496674, 0.00531143, 0.00541805, 0.00551972, 0.0056081, 0.00567356, 0.00571977", \
+            "0.00508194, 0.00523934, 0.00532687, 0.00542334, 0.0055206, 0.00560496, 0.00567042", \
+            "0.00576211, 0.00543218, 0.00542649, 0.00545231, 0.00550182, 0.00556203, 0.005628", \
+            "0.00810063, 0.00657045, 0.00628762, 0.00606181, 0.0059007, 0.00580403, 0.00575623", \
+            "0.0139226, 0.0103802, 0.00942297, 0.00853814, 0.00776192, 0.00713186, 0.00665798", \
+            "0.0263912, 0.0203896, 0.0182483, 0.016005, 0.0138239, 0.0118451, 0.0101548" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00395865;
+      rise_capacitance : 0.00386457;
+      rise_capacitance_range (0.00318205, 0.00523927);
+      fall_capacitance : 0.00405274;
+      fall_capacitance_range (0.00326963, 0.00523923);
+    }
+    pin (B) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00416206;
+      rise_capacitance : 0.00433603;
+      rise_capacitance_range (0.00349837, 0.00524376);
+      fall_capacitance : 0.00398809;
+      fall_capacitance_range (0.0032763, 0.00504986);
+    }
+  }
   cell (tap) {
     area : 4.8384;
     cell_footprint : "tap";

@@ -351,6 +351,200 @@ library (budrift_si_ff) {
       }
     }
   }
+  cell (si_nor2_f2) {
+    area : 91.9296;
+    dont_touch : true;
+    /* supply current 43.87 uA mean over the input states; ripple p-p 10.5 uA at slew 0.03 ns */
+    cell_leakage_power : 57910.43;
+    leakage_power () {
+      when : "!A&!B";
+      value : 54447.35;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 59639.90;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 59644.03;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6102, 0.6139, 0.6352, 0.7507"); }
+        rise_transition (si_slew) { values ("0.9992, 0.9669, 0.9199, 0.8927"); }
+        cell_fall (si_slew) { values ("0.5492, 0.5576, 0.5883, 0.6899"); }
+        fall_transition (si_slew) { values ("0.1902, 0.1906, 0.1916, 0.2536"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6102, 0.6139, 0.6374, 0.7531"); }
+        rise_transition (si_slew) { values ("0.9984, 0.9661, 0.9201, 0.8961"); }
+        cell_fall (si_slew) { values ("0.5568, 0.5649, 0.5949, 0.6956"); }
+        fall_transition (si_slew) { values ("0.1890, 0.1889, 0.1885, 0.2384"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5570, 0.5616, 0.5871, 0.7184"); }
+        rise_transition (si_slew) { values ("0.9537, 0.9282, 0.8956, 0.8922"); }
+        cell_fall (si_slew) { values ("0.5379, 0.5463, 0.5771, 0.6785"); }
+        fall_transition (si_slew) { values ("0.1849, 0.1852, 0.1861, 0.2500"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5570, 0.5617, 0.5894, 0.7208"); }
+        rise_transition (si_slew) { values ("0.9536, 0.9281, 0.8963, 0.8956"); }
+        cell_fall (si_slew) { values ("0.5455, 0.5537, 0.5838, 0.6842"); }
+        fall_transition (si_slew) { values ("0.1839, 0.1838, 0.1834, 0.2364"); }
+      }
+    }
+  }
+  cell (si_nor3_f2) {
+    area : 125.7984;
+    dont_touch : true;
+    /* supply current 44.25 uA mean over the input states; ripple p-p 10.1 uA at slew 0.03 ns */
+    cell_leakage_power : 58403.66;
+    leakage_power () {
+      when : "!A&!B&!C";
+      value : 54331.19;
+    }
+    leakage_power () {
+      when : "!A&!B&C";
+      value : 59753.08;
+    }
+    leakage_power () {
+      when : "!A&B&!C";
+      value : 59741.96;
+    }
+    leakage_power () {
+      when : "A&!B&!C";
+      value : 59788.42;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (C) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6869, 0.6898, 0.7068, 0.8033"); }
+        rise_transition (si_slew) { values ("1.0772, 1.0348, 0.9628, 0.8912"); }
+        cell_fall (si_slew) { values ("0.5753, 0.5835, 0.6140, 0.7177"); }
+        fall_transition (si_slew) { values ("0.2149, 0.2153, 0.2163, 0.2715"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6869, 0.6899, 0.7090, 0.8061"); }
+        rise_transition (si_slew) { values ("1.0768, 1.0347, 0.9638, 0.8951"); }
+        cell_fall (si_slew) { values ("0.5768, 0.5849, 0.6146, 0.7163"); }
+        fall_transition (si_slew) { values ("0.2099, 0.2097, 0.2094, 0.2542"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.7082, 0.7109, 0.7286, 0.8220"); }
+        rise_transition (si_slew) { values ("1.0929, 1.0484, 0.9723, 0.8942"); }
+        cell_fall (si_slew) { values ("0.6051, 0.6130, 0.6439, 0.7442"); }
+        fall_transition (si_slew) { values ("0.2213, 0.2211, 0.2207, 0.2559"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6435, 0.6469, 0.6662, 0.7734"); }
+        rise_transition (si_slew) { values ("1.0301, 0.9932, 0.9344, 0.8863"); }
+        cell_fall (si_slew) { values ("0.5637, 0.5719, 0.6025, 0.7061"); }
+        fall_transition (si_slew) { values ("0.2071, 0.2074, 0.2084, 0.2664"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6387, 0.6423, 0.6640, 0.7725"); }
+        rise_transition (si_slew) { values ("1.0239, 0.9884, 0.9321, 0.8875"); }
+        cell_fall (si_slew) { values ("0.5636, 0.5717, 0.6015, 0.7032"); }
+        fall_transition (si_slew) { values ("0.2035, 0.2033, 0.2029, 0.2516"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6703, 0.6733, 0.6931, 0.7960"); }
+        rise_transition (si_slew) { values ("1.0561, 1.0153, 0.9498, 0.8932"); }
+        cell_fall (si_slew) { values ("0.5953, 0.6032, 0.6342, 0.7345"); }
+        fall_transition (si_slew) { values ("0.2126, 0.2125, 0.2123, 0.2514"); }
+      }
+    }
+  }
   cell (si_latch_rs) {
     area : 74.9952;
     dont_touch : true;
@@ -540,7 +734,7 @@ library (budrift_si_ff) {
     area : 31.4496;
     dont_touch : true;
     /* supply current 20.02 uA with the 20 uA reference drawn out of VBP */
-    cell_leakage_power : 26426.79;
+    cell_leakage_power : 26424.73;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {

@@ -351,6 +351,200 @@ library (budrift_si_ss) {
       }
     }
   }
+  cell (si_nor2_f2) {
+    area : 91.9296;
+    dont_touch : true;
+    /* supply current 42.07 uA mean over the input states; ripple p-p 9.3 uA at slew 0.03 ns */
+    cell_leakage_power : 45439.15;
+    leakage_power () {
+      when : "!A&!B";
+      value : 42766.68;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 46760.70;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 46790.06;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6081, 0.6119, 0.6335, 0.7436"); }
+        rise_transition (si_slew) { values ("0.9432, 0.9091, 0.8597, 0.8541"); }
+        cell_fall (si_slew) { values ("0.5372, 0.5445, 0.5727, 0.6667"); }
+        fall_transition (si_slew) { values ("0.2170, 0.2175, 0.2188, 0.2918"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6101, 0.6138, 0.6373, 0.7476"); }
+        rise_transition (si_slew) { values ("0.9446, 0.9105, 0.8616, 0.8584"); }
+        cell_fall (si_slew) { values ("0.5432, 0.5503, 0.5777, 0.6704"); }
+        fall_transition (si_slew) { values ("0.2147, 0.2148, 0.2149, 0.2753"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5662, 0.5706, 0.5948, 0.7148"); }
+        rise_transition (si_slew) { values ("0.9008, 0.8725, 0.8363, 0.8512"); }
+        cell_fall (si_slew) { values ("0.5260, 0.5333, 0.5616, 0.6553"); }
+        fall_transition (si_slew) { values ("0.2118, 0.2122, 0.2133, 0.2890"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5681, 0.5725, 0.5988, 0.7188"); }
+        rise_transition (si_slew) { values ("0.9026, 0.8743, 0.8386, 0.8555"); }
+        cell_fall (si_slew) { values ("0.5321, 0.5392, 0.5668, 0.6591"); }
+        fall_transition (si_slew) { values ("0.2098, 0.2098, 0.2098, 0.2740"); }
+      }
+    }
+  }
+  cell (si_nor3_f2) {
+    area : 125.7984;
+    dont_touch : true;
+    /* supply current 42.41 uA mean over the input states; ripple p-p 9.0 uA at slew 0.03 ns */
+    cell_leakage_power : 45805.51;
+    leakage_power () {
+      when : "!A&!B&!C";
+      value : 42671.75;
+    }
+    leakage_power () {
+      when : "!A&!B&C";
+      value : 46829.77;
+    }
+    leakage_power () {
+      when : "!A&B&!C";
+      value : 46825.08;
+    }
+    leakage_power () {
+      when : "A&!B&!C";
+      value : 46895.46;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (C) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6819, 0.6849, 0.7025, 0.7984"); }
+        rise_transition (si_slew) { values ("1.0195, 0.9768, 0.9019, 0.8615"); }
+        cell_fall (si_slew) { values ("0.5663, 0.5735, 0.6013, 0.6980"); }
+        fall_transition (si_slew) { values ("0.2467, 0.2471, 0.2485, 0.3112"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6840, 0.6870, 0.7067, 0.8028"); }
+        rise_transition (si_slew) { values ("1.0214, 0.9789, 0.9045, 0.8653"); }
+        cell_fall (si_slew) { values ("0.5635, 0.5705, 0.5976, 0.6918"); }
+        fall_transition (si_slew) { values ("0.2396, 0.2395, 0.2398, 0.2930"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.7049, 0.7078, 0.7263, 0.8201"); }
+        rise_transition (si_slew) { values ("1.0402, 0.9961, 0.9150, 0.8686"); }
+        cell_fall (si_slew) { values ("0.5923, 0.5991, 0.6275, 0.7209"); }
+        fall_transition (si_slew) { values ("0.2530, 0.2531, 0.2533, 0.2958"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6464, 0.6497, 0.6691, 0.7723"); }
+        rise_transition (si_slew) { values ("0.9785, 0.9400, 0.8766, 0.8545"); }
+        cell_fall (si_slew) { values ("0.5556, 0.5628, 0.5908, 0.6873"); }
+        fall_transition (si_slew) { values ("0.2392, 0.2397, 0.2409, 0.3071"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6436, 0.6470, 0.6686, 0.7727"); }
+        rise_transition (si_slew) { values ("0.9743, 0.9371, 0.8755, 0.8560"); }
+        cell_fall (si_slew) { values ("0.5507, 0.5578, 0.5851, 0.6792"); }
+        fall_transition (si_slew) { values ("0.2336, 0.2336, 0.2336, 0.2915"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6747, 0.6778, 0.6979, 0.7982"); }
+        rise_transition (si_slew) { values ("1.0082, 0.9664, 0.8953, 0.8647"); }
+        cell_fall (si_slew) { values ("0.5839, 0.5907, 0.6192, 0.7124"); }
+        fall_transition (si_slew) { values ("0.2445, 0.2446, 0.2450, 0.2916"); }
+      }
+    }
+  }
   cell (si_latch_rs) {
     area : 74.9952;
     dont_touch : true;
@@ -540,7 +734,7 @@ library (budrift_si_ss) {
     area : 31.4496;
     dont_touch : true;
     /* supply current 20.02 uA with the 20 uA reference drawn out of VBP */
-    cell_leakage_power : 21624.58;
+    cell_leakage_power : 21623.80;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {

@@ -351,6 +351,200 @@ library (budrift_si_tt) {
       }
     }
   }
+  cell (si_nor2_f2) {
+    area : 91.9296;
+    dont_touch : true;
+    /* supply current 42.77 uA mean over the input states; ripple p-p 9.8 uA at slew 0.03 ns */
+    cell_leakage_power : 51319.36;
+    leakage_power () {
+      when : "!A&!B";
+      value : 48313.41;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 52817.30;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 52827.36;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5984, 0.6016, 0.6212, 0.7238"); }
+        rise_transition (si_slew) { values ("0.9231, 0.8898, 0.8368, 0.8064"); }
+        cell_fall (si_slew) { values ("0.5513, 0.5594, 0.5895, 0.6899"); }
+        fall_transition (si_slew) { values ("0.2063, 0.2067, 0.2080, 0.2682"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5992, 0.6025, 0.6240, 0.7267"); }
+        rise_transition (si_slew) { values ("0.9231, 0.8899, 0.8376, 0.8101"); }
+        cell_fall (si_slew) { values ("0.5589, 0.5668, 0.5962, 0.6960"); }
+        fall_transition (si_slew) { values ("0.2050, 0.2051, 0.2051, 0.2535"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5565, 0.5603, 0.5826, 0.6954"); }
+        rise_transition (si_slew) { values ("0.8799, 0.8533, 0.8151, 0.8072"); }
+        cell_fall (si_slew) { values ("0.5405, 0.5486, 0.5788, 0.6790"); }
+        fall_transition (si_slew) { values ("0.2011, 0.2015, 0.2025, 0.2651"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.5573, 0.5612, 0.5855, 0.6983"); }
+        rise_transition (si_slew) { values ("0.8807, 0.8540, 0.8164, 0.8109"); }
+        cell_fall (si_slew) { values ("0.5481, 0.5560, 0.5855, 0.6851"); }
+        fall_transition (si_slew) { values ("0.2000, 0.2001, 0.2000, 0.2519"); }
+      }
+    }
+  }
+  cell (si_nor3_f2) {
+    area : 125.7984;
+    dont_touch : true;
+    /* supply current 43.11 uA mean over the input states; ripple p-p 9.5 uA at slew 0.03 ns */
+    cell_leakage_power : 51727.23;
+    leakage_power () {
+      when : "!A&!B&!C";
+      value : 48218.29;
+    }
+    leakage_power () {
+      when : "!A&!B&C";
+      value : 52881.05;
+    }
+    leakage_power () {
+      when : "!A&B&!C";
+      value : 52880.37;
+    }
+    leakage_power () {
+      when : "A&!B&!C";
+      value : 52929.20;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (C) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT1) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6661, 0.6687, 0.6847, 0.7745"); }
+        rise_transition (si_slew) { values ("0.9946, 0.9514, 0.8719, 0.8073"); }
+        cell_fall (si_slew) { values ("0.5780, 0.5860, 0.6159, 0.7183"); }
+        fall_transition (si_slew) { values ("0.2334, 0.2339, 0.2351, 0.2866"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6673, 0.6696, 0.6878, 0.7778"); }
+        rise_transition (si_slew) { values ("0.9954, 0.9525, 0.8737, 0.8108"); }
+        cell_fall (si_slew) { values ("0.5785, 0.5863, 0.6155, 0.7165"); }
+        fall_transition (si_slew) { values ("0.2280, 0.2280, 0.2280, 0.2703"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6865, 0.6889, 0.7059, 0.7938"); }
+        rise_transition (si_slew) { values ("1.0113, 0.9658, 0.8806, 0.8117"); }
+        cell_fall (si_slew) { values ("0.6074, 0.6150, 0.6454, 0.7451"); }
+        fall_transition (si_slew) { values ("0.2404, 0.2404, 0.2405, 0.2739"); }
+      }
+    }
+    pin (OUT2) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!(A|B|C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6300, 0.6329, 0.6507, 0.7481"); }
+        rise_transition (si_slew) { values ("0.9521, 0.9138, 0.8474, 0.8028"); }
+        cell_fall (si_slew) { values ("0.5674, 0.5753, 0.6053, 0.7076"); }
+        fall_transition (si_slew) { values ("0.2258, 0.2262, 0.2274, 0.2819"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6266, 0.6296, 0.6496, 0.7478"); }
+        rise_transition (si_slew) { values ("0.9468, 0.9098, 0.8457, 0.8041"); }
+        cell_fall (si_slew) { values ("0.5660, 0.5738, 0.6032, 0.7041"); }
+        fall_transition (si_slew) { values ("0.2218, 0.2218, 0.2218, 0.2679"); }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.6553, 0.6580, 0.6765, 0.7713"); }
+        rise_transition (si_slew) { values ("0.9784, 0.9364, 0.8620, 0.8101"); }
+        cell_fall (si_slew) { values ("0.5987, 0.6064, 0.6368, 0.7364"); }
+        fall_transition (si_slew) { values ("0.2319, 0.2320, 0.2322, 0.2690"); }
+      }
+    }
+  }
   cell (si_latch_rs) {
     area : 74.9952;
     dont_touch : true;
@@ -540,7 +734,7 @@ library (budrift_si_tt) {
     area : 31.4496;
     dont_touch : true;
     /* supply current 20.02 uA with the 20 uA reference drawn out of VBP */
-    cell_leakage_power : 24023.59;
+    cell_leakage_power : 24022.21;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {

@@ -640,6 +640,241 @@ library (budrift_ss) {
       fall_capacitance_range (0.00533415, 0.0091165);
     }
   }
+  cell (nand2_x1) {
+    area : 14.5152;
+    cell_footprint : "nand2";
+    cell_leakage_power : 313.128;
+    leakage_power () {
+      value : 44.0326;
+      when : "!A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 137.12;
+      when : "!A&B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 120.619;
+      when : "A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 950.741;
+      when : "A&B";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A&B)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0379617, 0.136438, 0.203882, 0.315258, 0.501634, 0.812182, 1.32967", \
+            "0.0677817, 0.179966, 0.248258, 0.359952, 0.546522, 0.857206, 1.37479", \
+            "0.0871909, 0.219142, 0.290739, 0.404044, 0.591009, 0.901818, 1.41949", \
+            "0.114327, 0.284684, 0.366516, 0.487962, 0.679366, 0.991386, 1.50922", \
+            "0.149262, 0.384936, 0.488539, 0.632316, 0.842974, 1.16677, 1.68871", \
+            "0.190616, 0.527157, 0.669307, 0.857174, 1.11488, 1.48181, 2.03363", \
+            "0.234256, 0.715267, 0.919107, 1.18223, 1.52791, 1.99044, 2.63491" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0286732, 0.166385, 0.262738, 0.422093, 0.68892, 1.13363, 1.87482", \
+            "0.0440613, 0.171626, 0.26507, 0.422737, 0.688973, 1.13363, 1.87482", \
+            "0.059317, 0.185477, 0.274794, 0.427816, 0.690658, 1.13384, 1.87482", \
+            "0.0859408, 0.219871, 0.305499, 0.450847, 0.703755, 1.13877, 1.8757", \
+            "0.129302, 0.28796, 0.375846, 0.516924, 0.756702, 1.17195, 1.89005", \
+            "0.197244, 0.408134, 0.508044, 0.657126, 0.894381, 1.28983, 1.97109", \
+            "0.305727, 0.605506, 0.734413, 0.911329, 1.17039, 1.57115, 2.2265" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0528432, 0.2065, 0.311992, 0.486212, 0.777752, 1.26354, 2.0731", \
+            "0.0819867, 0.243699, 0.349611, 0.524172, 0.815986, 1.30197, 2.11166", \
+            "0.103261, 0.280369, 0.387517, 0.562359, 0.854255, 1.34033, 2.15011", \
+            "0.134665, 0.346455, 0.460346, 0.638803, 0.931633, 1.41767, 2.22747", \
+            "0.178506, 0.453257, 0.586057, 0.780981, 1.08403, 1.5734, 2.38318", \
+            "0.237858, 0.611758, 0.78158, 1.01662, 1.35745, 1.87344, 2.69429", \
+            "0.317743, 0.834131, 1.06484, 1.37324, 1.79664, 2.39431, 3.27971" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0406665, 0.240516, 0.379687, 0.60984, 0.995204, 1.63747, 2.70791", \
+            "0.0527294, 0.242438, 0.380229, 0.609896, 0.995207, 1.63747, 2.70791", \
+            "0.0671644, 0.251081, 0.38479, 0.611447, 0.995422, 1.63748, 2.70791", \
+            "0.0929893, 0.278839, 0.405841, 0.623724, 1.00015, 1.63838, 2.70792", \
+            "0.135654, 0.34207, 0.466118, 0.672899, 1.03163, 1.65235, 2.71142", \
+            "0.203053, 0.459897, 0.592034, 0.798473, 1.14136, 1.72962, 2.75073", \
+            "0.310752, 0.657533, 0.816848, 1.04553, 1.3969, 1.96635, 2.9326" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00213104, 0.00238209, 0.00240427, 0.00241892, 0.00242755, 0.00242972, 0.00239962", \
+            "0.00189984, 0.00223224, 0.00229886, 0.00235261, 0.00239202, 0.00241537, 0.00240436", \
+            "0.00187594, 0.0021424, 0.00222132, 0.00229122, 0.00234808, 0.00238707, 0.00239186", \
+            "0.00194396, 0.00206455, 0.00213523, 0.00221037, 0.00227977, 0.00233803, 0.00237795", \
+            "0.00221337, 0.00208659, 0.00210958, 0.00215556, 0.00221606, 0.00227705, 0.00233242", \
+            "0.00291985, 0.00239137, 0.00230771, 0.00225788, 0.00224579, 0.00226526, 0.00230113", \
+            "0.0045796, 0.00338596, 0.00310212, 0.00284809, 0.00264375, 0.00250368, 0.00242622" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00294926, 0.00316662, 0.00318768, 0.003202, 0.00321117, 0.00321444, 0.00318751", \
+            "0.00270533, 0.00300534, 0.00306777, 0.00311846, 0.00315633, 0.00318013, 0.00317075", \
+            "0.00268069, 0.00292114, 0.0029935, 0.00305892, 0.00311239, 0.00315064, 0.00315585", \
+            "0.00275334, 0.00285693, 0.00291854, 0.00298551, 0.00305084, 0.00310585, 0.00314512", \
+            "0.0030357, 0.00290059, 0.00291485, 0.00295049, 0.00299979, 0.00305591, 0.00310699", \
+            "0.00376887, 0.00324598, 0.00315299, 0.0030909, 0.00306484, 0.00306999, 0.0030958", \
+            "0.00546012, 0.00432119, 0.00402943, 0.00375936, 0.00353354, 0.00337045, 0.00327134" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0451902, 0.144596, 0.212317, 0.323954, 0.510559, 0.821299, 1.33894", \
+            "0.0790905, 0.188424, 0.25676, 0.368593, 0.555314, 0.866132, 1.38383", \
+            "0.102647, 0.228448, 0.299646, 0.412861, 0.599886, 0.910791, 1.42855", \
+            "0.136879, 0.296064, 0.376669, 0.497386, 0.688502, 1.00048, 1.51836", \
+            "0.183071, 0.400371, 0.501455, 0.643452, 0.853003, 1.17626, 1.69802", \
+            "0.240343, 0.549511, 0.687323, 0.871833, 1.12711, 1.4925, 2.0435", \
+            "0.306441, 0.748665, 0.945577, 1.2031, 1.54445, 2.00389, 2.64635" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0354373, 0.1741, 0.270659, 0.430246, 0.69733, 1.14232, 1.8838", \
+            "0.04879, 0.178833, 0.272796, 0.430835, 0.697378, 1.14232, 1.8838", \
+            "0.0632994, 0.191934, 0.28203, 0.435697, 0.698983, 1.14252, 1.8838", \
+            "0.08969, 0.225394, 0.311958, 0.458055, 0.711732, 1.14731, 1.88465", \
+            "0.133338, 0.292808, 0.381308, 0.523181, 0.763913, 1.18007, 1.89881", \
+            "0.202371, 0.412461, 0.512805, 0.662439, 0.900774, 1.29706, 1.9793", \
+            "0.30854, 0.610059, 0.738891, 0.916272, 1.17603, 1.57753, 2.23377" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0654788, 0.218291, 0.323702, 0.497867, 0.789372, 1.27513, 2.08468", \
+            "0.0979499, 0.255682, 0.361506, 0.535997, 0.827748, 1.31368, 2.12334", \
+            "0.122095, 0.289545, 0.39634, 0.571208, 0.863164, 1.34925, 2.15902", \
+            "0.158967, 0.350929, 0.4625, 0.640185, 0.933214, 1.41963, 2.22964", \
+            "0.210082, 0.453851, 0.579297, 0.769038, 1.06995, 1.55964, 2.37046", \
+            "0.274548, 0.613706, 0.769092, 0.989596, 1.31874, 1.82875, 2.64927", \
+            "0.357089, 0.84589, 1.0571, 1.33971, 1.73425, 2.30629, 3.17573" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0405809, 0.240516, 0.379687, 0.60984, 0.995204, 1.63747, 2.70791", \
+            "0.046122, 0.241498, 0.379971, 0.609869, 0.995206, 1.63747, 2.70791", \
+            "0.0543462, 0.246466, 0.382618, 0.610786, 0.99534, 1.63747, 2.70792", \
+            "0.0718659, 0.263907, 0.395724, 0.618403, 0.998305, 1.63805, 2.70792", \
+            "0.107033, 0.307566, 0.436062, 0.650695, 1.01874, 1.64712, 2.71023", \
+            "0.172595, 0.398202, 0.528301, 0.738728, 1.09321, 1.69854, 2.73622", \
+            "0.28503, 0.56653, 0.709444, 0.927112, 1.27837, 1.86337, 2.85947" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00340274, 0.00350751, 0.00352218, 0.00353632, 0.00355053, 0.00356445, 0.00355042", \
+            "0.00319339, 0.00338339, 0.00342489, 0.0034628, 0.00349645, 0.00352216, 0.00352196", \
+            "0.00315625, 0.00332355, 0.00337431, 0.00342212, 0.00346602, 0.00350189, 0.00351285", \
+            "0.00322549, 0.00330298, 0.00334731, 0.00339547, 0.00344213, 0.00348626, 0.00352265", \
+            "0.00348223, 0.00337727, 0.00338389, 0.00340665, 0.00344089, 0.00347887, 0.00351774", \
+            "0.00414702, 0.00372126, 0.00363497, 0.00357297, 0.00354032, 0.00353419, 0.00354556", \
+            "0.0056777, 0.00474153, 0.00447124, 0.00421788, 0.00400389, 0.003845, 0.00374292" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00367457, 0.00382663, 0.00384168, 0.00385208, 0.00385873, 0.00386061, 0.00383235", \
+            "0.00346272, 0.00370461, 0.00375147, 0.0037894, 0.00381781, 0.00383452, 0.0038211", \
+            "0.00340345, 0.00363231, 0.00369037, 0.00374156, 0.00378325, 0.00381202, 0.00381006", \
+            "0.00337269, 0.00355433, 0.00361429, 0.00367375, 0.00372932, 0.00377398, 0.0038049", \
+            "0.00342556, 0.00350825, 0.00355419, 0.00360864, 0.00366548, 0.00372081, 0.00376768", \
+            "0.00375086, 0.00361005, 0.00360647, 0.00361934, 0.00364857, 0.00368826, 0.00373234", \
+            "0.00493129, 0.00421713, 0.00407466, 0.00395676, 0.00387035, 0.00381943, 0.00379971" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00323905;
+      rise_capacitance : 0.00318637;
+      rise_capacitance_range (0.00271565, 0.00470861);
+      fall_capacitance : 0.00329172;
+      fall_capacitance_range (0.00280157, 0.00470937);
+    }
+    pin (B) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00342247;
+      rise_capacitance : 0.00359518;
+      rise_capacitance_range (0.00287682, 0.00469917);
+      fall_capacitance : 0.00324976;
+      fall_capacitance_range (0.0028262, 0.00449002);
+    }
+  }
   cell (tap) {
     area : 4.8384;
     cell_footprint : "tap";

@@ -640,6 +640,241 @@ library (budrift_tt) {
       fall_capacitance_range (0.00590942, 0.00962585);
     }
   }
+  cell (nand2_x1) {
+    area : 14.5152;
+    cell_footprint : "nand2";
+    cell_leakage_power : 77.371;
+    leakage_power () {
+      value : 47.1808;
+      when : "!A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 64.9354;
+      when : "!A&B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 38.3106;
+      when : "A&!B";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 159.057;
+      when : "A&B";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A&B)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0267929, 0.0903625, 0.133461, 0.204578, 0.323543, 0.521739, 0.852015", \
+            "0.0490249, 0.129694, 0.174681, 0.246613, 0.365838, 0.56418, 0.894544", \
+            "0.0618873, 0.161694, 0.211437, 0.286776, 0.407573, 0.606275, 0.93674", \
+            "0.0787281, 0.211625, 0.272151, 0.358013, 0.48702, 0.689857, 1.02139", \
+            "0.0991239, 0.283075, 0.363301, 0.471374, 0.623047, 0.844839, 1.18742", \
+            "0.120915, 0.377721, 0.489479, 0.636172, 0.832495, 1.10128, 1.48605", \
+            "0.138536, 0.495156, 0.652456, 0.858521, 1.12944, 1.48574, 1.96545" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0192115, 0.107344, 0.169659, 0.272762, 0.4454, 0.733131, 1.21268", \
+            "0.0348329, 0.116571, 0.175124, 0.275122, 0.446005, 0.733176, 1.21269", \
+            "0.0480414, 0.132988, 0.189035, 0.284745, 0.450864, 0.734681, 1.21284", \
+            "0.0698423, 0.167006, 0.223078, 0.315041, 0.473093, 0.746907, 1.2172", \
+            "0.103576, 0.228258, 0.290052, 0.384122, 0.537819, 0.79775, 1.24809", \
+            "0.157326, 0.328104, 0.405173, 0.513251, 0.675428, 0.932343, 1.36132", \
+            "0.246122, 0.485355, 0.589956, 0.729712, 0.923027, 1.20323, 1.63673" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0347146, 0.127736, 0.191296, 0.296196, 0.471683, 0.764054, 1.25127", \
+            "0.0585239, 0.163766, 0.228115, 0.333322, 0.509012, 0.801541, 1.28887", \
+            "0.0739263, 0.19631, 0.263696, 0.370374, 0.546379, 0.838937, 1.32631", \
+            "0.0958905, 0.250119, 0.326639, 0.440732, 0.620783, 0.914391, 1.40171", \
+            "0.126271, 0.331292, 0.426576, 0.560406, 0.757889, 1.06231, 1.55324", \
+            "0.168333, 0.445846, 0.572489, 0.743823, 0.982518, 1.3256, 1.84392", \
+            "0.226688, 0.602944, 0.775207, 1.00599, 1.31817, 1.74415, 2.34484" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0248309, 0.145512, 0.229915, 0.369498, 0.603212, 0.992731, 1.64193", \
+            "0.0383408, 0.150663, 0.232273, 0.370177, 0.603284, 0.992733, 1.64193", \
+            "0.0510464, 0.163549, 0.241587, 0.375196, 0.605002, 0.992984, 1.64193", \
+            "0.0717283, 0.194136, 0.269701, 0.396909, 0.617722, 0.997907, 1.64289", \
+            "0.105397, 0.252621, 0.331646, 0.456647, 0.667053, 1.02974, 1.65707", \
+            "0.158392, 0.351214, 0.443666, 0.578662, 0.79021, 1.13819, 1.73387", \
+            "0.245908, 0.506935, 0.626766, 0.791207, 1.02815, 1.38717, 1.96624" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.002545, 0.00295806, 0.00300319, 0.00303408, 0.00305285, 0.00306616, 0.00307405", \
+            "0.00233465, 0.00269418, 0.00279673, 0.0028881, 0.00296239, 0.00301261, 0.0030467", \
+            "0.00242323, 0.00259961, 0.00269615, 0.0027948, 0.00288654, 0.00295784, 0.00301027", \
+            "0.00275635, 0.0026171, 0.00265708, 0.00272514, 0.00280622, 0.00288564, 0.00295587", \
+            "0.00362531, 0.00297918, 0.00288513, 0.00283701, 0.00283624, 0.00287102, 0.00292062", \
+            "0.00563188, 0.00418551, 0.00383904, 0.00353442, 0.00329653, 0.00314203, 0.00306333", \
+            "0.0100123, 0.00735083, 0.00656105, 0.00576879, 0.00502514, 0.00439155, 0.00390439" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0034348, 0.00379086, 0.00383094, 0.00385866, 0.00387645, 0.00388837, 0.00389608", \
+            "0.00319787, 0.00353234, 0.00362575, 0.00370846, 0.00377438, 0.0038207, 0.00385266", \
+            "0.00326976, 0.003445, 0.00353161, 0.0036212, 0.00370419, 0.00376967, 0.00381742", \
+            "0.00357623, 0.00346138, 0.00349821, 0.00355856, 0.00363015, 0.00370466, 0.00376793", \
+            "0.00440111, 0.0038031, 0.00371533, 0.0036691, 0.00366548, 0.00369163, 0.0037374", \
+            "0.00636, 0.00495217, 0.00462403, 0.0043344, 0.00410719, 0.003958, 0.00387839", \
+            "0.0106476, 0.00798551, 0.0072285, 0.0064717, 0.00575977, 0.00515246, 0.00468441" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0318466, 0.0956268, 0.138863, 0.210111, 0.329192, 0.527484, 0.857835", \
+            "0.0584083, 0.135573, 0.180361, 0.252255, 0.371511, 0.56989, 0.90029", \
+            "0.0749686, 0.168609, 0.21771, 0.292701, 0.413373, 0.61206, 0.942528", \
+            "0.0976307, 0.220617, 0.279823, 0.364761, 0.493223, 0.695822, 1.02727", \
+            "0.126226, 0.295687, 0.373659, 0.479918, 0.630337, 0.851366, 1.19355", \
+            "0.160355, 0.3963, 0.504393, 0.647997, 0.842012, 1.10918, 1.49294", \
+            "0.19613, 0.523077, 0.674807, 0.876038, 1.14302, 1.4964, 1.97407" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0236443, 0.112656, 0.175097, 0.278328, 0.451103, 0.738977, 1.21868", \
+            "0.038115, 0.121269, 0.180244, 0.280563, 0.451678, 0.739019, 1.21868", \
+            "0.0514631, 0.137159, 0.193738, 0.289892, 0.456403, 0.740484, 1.21883", \
+            "0.073353, 0.170922, 0.227295, 0.319684, 0.478323, 0.752545, 1.22313", \
+            "0.108065, 0.231617, 0.293669, 0.38842, 0.542372, 0.802974, 1.25378", \
+            "0.161969, 0.33216, 0.40883, 0.517136, 0.679685, 0.937018, 1.36648", \
+            "0.2452, 0.488435, 0.593587, 0.733513, 0.927007, 1.20758, 1.64143" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0426468, 0.135038, 0.198533, 0.303388, 0.478846, 0.771197, 1.2584", \
+            "0.0684791, 0.168112, 0.232255, 0.337452, 0.513144, 0.805664, 1.29298", \
+            "0.085798, 0.196908, 0.263109, 0.369425, 0.545517, 0.838199, 1.32563", \
+            "0.110041, 0.246027, 0.318584, 0.430088, 0.609224, 0.903002, 1.39073", \
+            "0.140787, 0.323474, 0.410329, 0.536152, 0.727705, 1.02948, 1.52045", \
+            "0.179894, 0.436611, 0.550698, 0.70645, 0.928789, 1.25845, 1.76937", \
+            "0.238459, 0.594872, 0.752695, 0.961632, 1.2447, 1.63789, 2.20892" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0244191, 0.145511, 0.229916, 0.369498, 0.603212, 0.992731, 1.64193", \
+            "0.0314015, 0.148315, 0.231213, 0.36988, 0.603255, 0.992733, 1.64193", \
+            "0.0397526, 0.156105, 0.236779, 0.372876, 0.604292, 0.992887, 1.64193", \
+            "0.0568597, 0.176505, 0.254917, 0.386597, 0.61222, 0.995975, 1.64255", \
+            "0.0889914, 0.22026, 0.298653, 0.426897, 0.644392, 1.01629, 1.65158", \
+            "0.145705, 0.302541, 0.386458, 0.517061, 0.730526, 1.08907, 1.70165", \
+            "0.232679, 0.442411, 0.543537, 0.689158, 0.911847, 1.26817, 1.86096" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00412743, 0.00431394, 0.00434039, 0.00436324, 0.00438329, 0.00440491, 0.00442656", \
+            "0.00390857, 0.00412359, 0.00418558, 0.00424466, 0.00429893, 0.00434121, 0.00437884", \
+            "0.00396442, 0.00407009, 0.00412889, 0.00419082, 0.00425362, 0.00430754, 0.00435481", \
+            "0.00427299, 0.00414302, 0.00415655, 0.00419033, 0.00423528, 0.00428505, 0.00433583", \
+            "0.00509178, 0.00454852, 0.0044445, 0.0043744, 0.00434221, 0.00434087, 0.00435881", \
+            "0.00699192, 0.00579299, 0.00545203, 0.00513845, 0.00487964, 0.00469356, 0.00457925", \
+            "0.0110828, 0.00899975, 0.00824601, 0.00745518, 0.00669403, 0.00603172, 0.00550985" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00441766, 0.00468048, 0.00470967, 0.00472996, 0.00474304, 0.00475163, 0.0047572", \
+            "0.00415476, 0.00447138, 0.0045466, 0.00461191, 0.00466359, 0.00469921, 0.00472395", \
+            "0.00410931, 0.00437157, 0.00445314, 0.00453162, 0.00460177, 0.00465538, 0.00469437", \
+            "0.00415315, 0.0042952, 0.00436427, 0.00444138, 0.00451713, 0.00458824, 0.00464552", \
+            "0.00451561, 0.00437739, 0.00438971, 0.00442324, 0.00447459, 0.00453287, 0.00459338", \
+            "0.00590224, 0.00502736, 0.00487473, 0.00475645, 0.00467842, 0.00464231, 0.0046392", \
+            "0.0096512, 0.00735469, 0.0067818, 0.00625524, 0.00579658, 0.00542828, 0.00515819" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00357597;
+      rise_capacitance : 0.00351213;
+      rise_capacitance_range (0.00294336, 0.00496301);
+      fall_capacitance : 0.00363982;
+      fall_capacitance_range (0.00306364, 0.0049616);
+    }
+    pin (B) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.00376941;
+      rise_capacitance : 0.00395332;
+      rise_capacitance_range (0.00314143, 0.00496175);
+      fall_capacitance : 0.0035855;
+      fall_capacitance_range (0.00305879, 0.00475322);
+    }
+  }
   cell (tap) {
     area : 4.8384;
     cell_footprint : "tap";

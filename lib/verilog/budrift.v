@@ -73,6 +73,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module nand2_x1 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.3580, 0.4407);
+    (B => Y) = (0.3648, 0.4301);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tap ();
 endmodule
 `endcelldefine

@@ -105,6 +105,24 @@ endmodule
 `endcelldefine
 
 `celldefine
+module si_nor2_f2 (A, B, VBP, OUT1, OUT2);
+  input A;
+  input B;
+  input VBP;
+  output OUT1;
+  output OUT2;
+  assign OUT1 = ~(A | B);
+  assign OUT2 = ~(A | B);
+  specify
+    (A => OUT1) = (0.6016, 0.5594);
+    (B => OUT1) = (0.6025, 0.5668);
+    (A => OUT2) = (0.5603, 0.5486);
+    (B => OUT2) = (0.5612, 0.5560);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module si_nor3_f1 (A, B, C, VBP, OUT);
   input A;
   input B;
@@ -116,6 +134,27 @@ module si_nor3_f1 (A, B, C, VBP, OUT);
     (A => OUT) = (0.5049, 0.3318);
     (B => OUT) = (0.5064, 0.3380);
     (C => OUT) = (0.5126, 0.3626);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module si_nor3_f2 (A, B, C, VBP, OUT1, OUT2);
+  input A;
+  input B;
+  input C;
+  input VBP;
+  output OUT1;
+  output OUT2;
+  assign OUT1 = ~((A | B) | C);
+  assign OUT2 = ~((A | B) | C);
+  specify
+    (A => OUT1) = (0.6687, 0.5860);
+    (B => OUT1) = (0.6696, 0.5863);
+    (C => OUT1) = (0.6889, 0.6150);
+    (A => OUT2) = (0.6329, 0.5753);
+    (B => OUT2) = (0.6296, 0.5738);
+    (C => OUT2) = (0.6580, 0.6064);
   endspecify
 endmodule
 `endcelldefine

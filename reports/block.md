@@ -26,13 +26,13 @@ then checked with the kit's DRC (main + extra, density off) and LVS against the 
 | utilisation (slices + logic cells) / core | 36.5 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
 | routed signal wire length | 169 um |
-| detailed-route violations (per iteration) | 0 (16, 7, 5, 0) |
+| detailed-route violations (per iteration) | 0 (15, 12, 6, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 16 pins, 0 off grid |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (125 layout / 125 schematic devices) |
-| run times | OpenROAD 5.66 s, merge 0.2 s, DRC 37.52 s, LVS 11.22 s (DRC and LVS in parallel) |
+| run times | OpenROAD 4.86 s, merge 0.13 s, DRC 16.7 s, LVS 4.13 s (DRC and LVS in parallel) |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), the tap cells sit every 19.2 um in the two CMOS rows, and
