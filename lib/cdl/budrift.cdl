@@ -61,6 +61,15 @@ MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
+* CMOS 2-input NAND, drive 1 (hand-written)
+.SUBCKT nand2_x1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
+
 ************************************************************************
 * Budrift SI cell: si_bias
 * PMOS reference diode: the reference current I is drawn out of VBP;
@@ -224,6 +233,25 @@ MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 .ENDS
 
 ************************************************************************
+* Budrift SI cell: si_nor2_f2
+* SI NOR2 fanout 2 (thesis 2.3). Bias I = 20 uA per output branch.
+* per input: diode MNDx, mirrors MNx1/MNx2 (K=1.5) onto OUT1/OUT2, keeper MNKx (gate OUT1)
+************************************************************************
+.SUBCKT si_nor2_f2 A B OUT1 OUT2 VBP VDD VSS
+*.PININFO A:I B:I OUT1:O OUT2:O VBP:I VDD:B VSS:B
+MNDA A A VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNA1 OUT1 A VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNA2 OUT2 A VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKA A OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDB B B VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNB1 OUT1 B VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNB2 OUT2 B VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKB B OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MP1 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MP2 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
 * Budrift SI cell: si_nor3_f1
 * SI NOR3 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
@@ -240,6 +268,29 @@ MNDC C C VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
 MNC1 OUT C VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
 MNKC C OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+.ENDS
+
+************************************************************************
+* Budrift SI cell: si_nor3_f2
+* SI NOR3 fanout 2 (thesis 2.3). Bias I = 20 uA per output branch.
+* per input: diode MNDx, mirrors MNx1/MNx2 (K=1.5) onto OUT1/OUT2, keeper MNKx (gate OUT1)
+************************************************************************
+.SUBCKT si_nor3_f2 A B C OUT1 OUT2 VBP VDD VSS
+*.PININFO A:I B:I C:I OUT1:O OUT2:O VBP:I VDD:B VSS:B
+MNDA A A VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNA1 OUT1 A VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNA2 OUT2 A VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKA A OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDB B B VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNB1 OUT1 B VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNB2 OUT2 B VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKB B OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MNDC C C VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=2
+MNC1 OUT1 C VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNC2 OUT2 C VSS VSS sg13_lv_nmos m=1 w=3u l=0.13u ng=3
+MNKC C OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
+MP1 OUT1 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
+MP2 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 .ENDS
 
 ************************************************************************
