@@ -38,12 +38,9 @@ reports/compare_kit.md: $(CMOS_DESC)/.stamp char/cmos/compare_kit.py $(CMOS_CHAR
 	@$(PY) char/cmos/compare_kit.py --desc $(CMOS_DESC) --work $(CMOS_OUT)/kit --md $@ --jobs $(NPROC)
 
 # one-page datasheets (PDF in build/datasheets, not committed) and their
-# Markdown index; needs matplotlib in the venv (part of `all` once it is)
-CMOS_HAVE_MPL := $(shell $(PY) -c 'import matplotlib' 2>/dev/null && echo yes)
+# Markdown index (matplotlib is in the venv's requirements)
 datasheets: reports/datasheets.md
-ifeq ($(CMOS_HAVE_MPL),yes)
 all: reports/datasheets.md
-endif
-reports/datasheets.md: $(CMOS_LIBS) $(CMOS_DESC)/.stamp char/cmos/datasheet.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cdl)
+reports/datasheets.md: $(VENV)/.stamp $(CMOS_LIBS) $(CMOS_DESC)/.stamp char/cmos/datasheet.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cdl)
 	@$(PY) char/cmos/datasheet.py --desc $(CMOS_DESC) --libdir lib/lib --build $(BUILD) \
 	    --out $(BUILD)/datasheets --md $@ --jobs $(NPROC)

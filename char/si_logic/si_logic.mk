@@ -21,15 +21,11 @@ $(BUILD)/si_logic/lib/results.json: char/si_logic/libchar.py char/si_logic/bench
 	@$(PY) char/si_logic/libchar.py --extract $(BUILD)/extract --out $(BUILD)/si_logic/lib \
 	    --jobs $(NPROC) --json $@.tmp && mv $@.tmp $@
 
-# one-page SI datasheets (PDF in build/datasheets_si, not committed) and their index;
-# like the CMOS ones, built by `make` when matplotlib is in the venv
+# one-page SI datasheets (PDF in build/datasheets_si, not committed) and their index
 .PHONY: si-datasheets
-SI_HAVE_MPL := $(shell $(PY) -c 'import matplotlib' 2>/dev/null && echo yes)
 si-datasheets: reports/si_datasheets.md
-ifeq ($(SI_HAVE_MPL),yes)
 all: reports/si_datasheets.md
-endif
-reports/si_datasheets.md: $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib) $(BUILD)/si_logic/lib/results.json \
+reports/si_datasheets.md: $(VENV)/.stamp $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib) $(BUILD)/si_logic/lib/results.json \
                           char/si_logic/datasheet.py $(foreach c,$(SI_LIB_CELLS),cells/$(c)/$(c).cdl $(BUILD)/cells/$(c)/$(c).gds)
 	@$(PY) char/si_logic/datasheet.py --libdir lib/lib --results $(BUILD)/si_logic/lib/results.json \
 	    --build $(BUILD) --out $(BUILD)/datasheets_si --md $@ --jobs $(NPROC)

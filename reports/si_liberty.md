@@ -49,6 +49,12 @@ Method (`libchar.latch_setup_hold`): S and R both held at I (the forbidden overl
 | si_nor3_f1 | tt | Ar->OUTf 332 / 176, Af->OUTr 505 / 807, Br->OUTf 338 / 176, Bf->OUTr 506 / 806, Cr->OUTf 363 / 181, Cf->OUTr 513 / 805 |
 | si_nor3_f1 | ss | Ar->OUTf 330 / 189, Af->OUTr 508 / 821, Br->OUTf 336 / 190, Bf->OUTr 509 / 821, Cr->OUTf 360 / 194, Cf->OUTr 517 / 823 |
 | si_nor3_f1 | ff | Ar->OUTf 328 / 154, Af->OUTr 513 / 882, Br->OUTf 334 / 155, Bf->OUTr 514 / 881, Cr->OUTf 358 / 159, Cf->OUTr 521 / 880 |
+| si_nor2_f2 | tt | Ar->OUT1f 559 / 207, Ar->OUT2f 549 / 201, Af->OUT1r 602 / 890, Af->OUT2r 560 / 853, Br->OUT1f 567 / 205, Br->OUT2f 556 / 200, Bf->OUT1r 602 / 890, Bf->OUT2r 561 / 854 |
+| si_nor2_f2 | ss | Ar->OUT1f 545 / 218, Ar->OUT2f 533 / 212, Af->OUT1r 612 / 909, Af->OUT2r 571 / 872, Br->OUT1f 550 / 215, Br->OUT2f 539 / 210, Bf->OUT1r 614 / 910, Bf->OUT2r 573 / 874 |
+| si_nor2_f2 | ff | Ar->OUT1f 558 / 191, Ar->OUT2f 546 / 185, Af->OUT1r 614 / 967, Af->OUT2r 562 / 928, Br->OUT1f 565 / 189, Br->OUT2f 554 / 184, Bf->OUT1r 614 / 966, Bf->OUT2r 562 / 928 |
+| si_nor3_f2 | tt | Ar->OUT1f 586 / 234, Ar->OUT2f 575 / 226, Af->OUT1r 669 / 951, Af->OUT2r 633 / 914, Br->OUT1f 586 / 228, Br->OUT2f 574 / 222, Bf->OUT1r 670 / 953, Bf->OUT2r 630 / 910, Cr->OUT1f 615 / 240, Cr->OUT2f 606 / 232, Cf->OUT1r 689 / 966, Cf->OUT2r 658 / 936 |
+| si_nor3_f2 | ss | Ar->OUT1f 574 / 247, Ar->OUT2f 563 / 240, Af->OUT1r 685 / 977, Af->OUT2r 650 / 940, Br->OUT1f 570 / 240, Br->OUT2f 558 / 234, Bf->OUT1r 687 / 979, Bf->OUT2r 647 / 937, Cr->OUT1f 599 / 253, Cr->OUT2f 591 / 245, Cf->OUT1r 708 / 996, Cf->OUT2r 678 / 966 |
+| si_nor3_f2 | ff | Ar->OUT1f 584 / 215, Ar->OUT2f 572 / 207, Af->OUT1r 690 / 1035, Af->OUT2r 647 / 993, Br->OUT1f 585 / 210, Br->OUT2f 572 / 203, Bf->OUT1r 690 / 1035, Bf->OUT2r 642 / 988, Cr->OUT1f 613 / 221, Cr->OUT2f 603 / 213, Cf->OUT1r 711 / 1048, Cf->OUT2r 673 / 1015 |
 | si_latch_rs | tt | Sr->Qr 1388 / 1625, Sr->QBf 1983 / 562, Rr->Qf 1899 / 557, Rr->QBr 1366 / 1588 |
 | si_latch_rs | ss | Sr->Qr 1728 / 1671, Sr->QBf 2157 / 662, Rr->Qf 2075 / 656, Rr->QBr 1708 / 1592 |
 | si_latch_rs | ff | Sr->Qr 1050 / 1360, Sr->QBf 1768 / 510, Rr->Qf 1685 / 504, Rr->QBr 1026 / 1346 |
