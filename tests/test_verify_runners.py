@@ -173,6 +173,25 @@ def test_drc_wrong_top_and_garbage(tmp_path, work):
     assert_clean_error(r.returncode, r.stdout, r.stderr, str(junk), out)
 
 
+def test_drc_klayout_crash_names_the_reason(tmp_path, work):
+    """A KLayout that dies in a deck (as the kit's multi-threaded decks did on CI)
+    must give one error line carrying KLayout's own reason, and no drc.json."""
+    real = shutil.which("klayout")
+    fake = tmp_path / "bin" / "klayout"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n"
+                    f'case "$*" in *-v*) exec "{real}" "$@";; esac\n'
+                    "echo 'ERROR: Signal number: 11'; exit 139\n")
+    fake.chmod(0o755)
+    e = env()
+    e["PATH"] = f"{fake.parent}:{e['PATH']}"
+    out = tmp_path / "o"
+    inv = work["cells"] / "sg13g2_inv_1" / "sg13g2_inv_1.gds"
+    r = subprocess.run(runner("drc.py", "--gds", inv, "--top", "sg13g2_inv_1", "--out", out),
+                       env=e, capture_output=True, text=True)
+    assert_clean_error(r.returncode, r.stdout, r.stderr, "Signal number: 11", out)
+
+
 # ---------------------------------------------------------------- LVS
 def test_lvs_kit_inverter_matches_our_cdl_style(work):
     rc, so, se = work["jobs"]["lvs_good"].result()

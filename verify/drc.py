@@ -70,7 +70,12 @@ def run(args):
         run_dir.mkdir()
         gds_path = vc.plain_path(args.gds, tmp, "layout.gds")
         cmd = [pyexe, str(run_drc), f"--path={gds_path}", f"--topcell={args.top}",
-               f"--run_dir={run_dir}", "--no_density", "--run_mode=deep"]
+               f"--run_dir={run_dir}", "--no_density", "--run_mode=deep",
+               # one KLayout thread per deck: multi-threaded runs of the kit's decks
+               # segfault now and then (KLayout issue #1907, "iHP DRC causes segfaults
+               # randomly"; CI lost array-drc si_inv_f1 to it twice in a row).  The
+               # rules are the same; check_cells/make already run DRCs in parallel.
+               "--density_thr=1"]
         proc, elapsed = vc.run_tool(cmd, "kit DRC", args.gds, args.timeout, env=vc.kit_env())
         (run_dir / "run_drc.out").write_text(proc.stdout)
         if gds_path.parent == tmp:
@@ -78,8 +83,13 @@ def run(args):
 
         reports = sorted(run_dir.glob("*_full.lyrdb"))
         if proc.returncode not in (0, 1) or len(reports) != 1:
-            last = [l for l in proc.stdout.strip().splitlines() if "ERROR" in l or "Error" in l]
-            why = (last[-1] if last else (proc.stdout.strip().splitlines() or ["no output"])[-1]).strip()
+            # KLayout's own reason (a crash prints "ERROR: Signal number: 11") is in
+            # its per-deck log or the captured output, before run_drc's traceback
+            text = proc.stdout + "".join(p.read_text(errors="replace") for p in sorted(run_dir.glob("*.log")))
+            lines = [l.strip() for l in text.splitlines() if l.strip()]
+            bad = [l for l in lines if "Signal number" in l or l.startswith("ERROR")
+                   and "CalledProcessError" not in l and "generated an exception" not in l]
+            why = (bad[0] if bad else (lines or ["no output"])[-1])
             raise vc.VerifyError(
                 f"{args.gds}: kit DRC produced no merged main+extra report "
                 f"(exit {proc.returncode}): {why[:300]}")
