@@ -34,3 +34,25 @@ def load_module(path, name):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def shift_lef_pin(text, macro, pin, dx_nm, dy_nm):
+    """LEF text with every RECT of MACRO's PIN moved by (dx, dy) nm: a pin moved off
+    its grid in the solver's output (the negative tests of issue 9)."""
+    import re
+    m = re.search(rf"^MACRO {re.escape(macro)}\n.*?^  PIN {re.escape(pin)}\n(.*?)^  END {re.escape(pin)}\n",
+                  text, re.S | re.M)
+    assert m, f"no PIN {pin} in MACRO {macro}"
+    body = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
+                  lambda r: "RECT %.3f %.3f %.3f %.3f" % (
+                      float(r.group(1)) + dx_nm / 1000, float(r.group(2)) + dy_nm / 1000,
+                      float(r.group(3)) + dx_nm / 1000, float(r.group(4)) + dy_nm / 1000), m.group(1))
+    return text[:m.start(1)] + body + text[m.end(1):]
+
+
+def tech_pitch_nm(layer):
+    """Routing pitch of `layer` from the kit's tech LEF (nm)."""
+    import re
+    lef = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", open(lef).read(), re.S).group(1)
+    return round(float(re.search(r"^\s*PITCH\s+([\d.]+)", block, re.M).group(1)) * 1000)

@@ -1,16 +1,23 @@
 """Demo block (issue 9): reads what `make` wrote in build/block/result.json
 (usecases/block/run.py) and checks the acceptance: OpenROAD detailed routing
 with 0 violations, no pin without access point, no DRT-0419 for our pins, every
-slice pin entered on grid, kit DRC clean (main + extra), LVS match. The negative
-test (a slice pin moved 0.1 um off the Metal2 grid is caught by verify/pin_access.py)
-is in tests/test_pin_access.py; OpenROAD itself does not warn about it (issue 9, open)."""
+slice pin entered on grid, kit DRC clean (main + extra), LVS match.
+
+Negative (issue 9): si_inv_f1.IN moved half a Metal1 pitch off its track in the
+block's LEF; the block routed again (route only) must show the router entering that
+pin off grid. OpenROAD 26Q2 prints no DRT-0419 for it (it skips the centre test for
+multi-rectangle and wide pins), so the test reads the router's own DEF (access.py).
+The same move in the cell's GDS+LEF is caught by verify/pin_access.py
+(tests/test_pin_access.py)."""
 import json
 import os
 import shutil
 
+import subprocess
+
 import pytest
 
-from conftest import BUILD
+from conftest import BUILD, PY, ROOT, TOOL, shift_lef_pin, tech_pitch_nm
 
 RESULT = os.path.join(BUILD, "block", "result.json")
 
@@ -68,5 +75,20 @@ def test_lvs_match(result):
     assert result["lvs_rc"] == 0 and lvs["match"] and lvs["status"] == "Match", lvs
     assert lvs["layout_devices"] == lvs["schematic_devices"] > 100
 
-# The negative test (a pin moved off the Metal2 grid in the solver output, the block's
-# macro si_inv_f1 among them) is tests/test_pin_access.py.
+
+@needs_openroad
+def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
+    lef = os.path.join(BUILD, "block", "cells.lef")
+    bad = tmp_path / "cells.lef"
+    bad.write_text(shift_lef_pin(open(lef).read(), "si_inv_f1", "IN", 0, tech_pitch_nm("Metal1") // 2))
+    out = tmp_path / "route"
+    p = subprocess.run([PY, f"{ROOT}/usecases/block/run.py", "--tool", TOOL, "--out", str(out),
+                        "--lef", str(bad), "--route-only"], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    r = json.load(open(out / "result.json"))
+    assert r["flow"]["done"], r["flow"]
+    acc = r["access"]
+    n_f1 = sum(1 for i in result["flow"]["instances"] if i["master"] == "si_inv_f1")
+    offgrid = [l for l in acc["stdout"].splitlines() if l.startswith("ACCESS OFFGRID") and l.split()[2].endswith("/IN")]
+    # every si_inv_f1 instance's IN is entered off grid, or not at all (NoAp)
+    assert n_f1 >= 1 and len(offgrid) + sum(r["flow"]["noap"].values()) >= n_f1, acc["stdout"]

@@ -32,20 +32,22 @@ then checked with the kit's DRC (main + extra, density off) and LVS against the 
 | slice pins entered by the router, off-grid entries | 16 pins, 0 off grid |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (125 layout / 125 schematic devices) |
-| run times | OpenROAD 2.33 s, merge 0.27 s, DRC 31.61 s, LVS 7.62 s (DRC and LVS in parallel) |
+| run times | OpenROAD 6.04 s, merge 0.23 s, DRC 33.29 s, LVS 6.88 s (DRC and LVS in parallel) |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), the tap cells sit every 19.2 um in the two CMOS rows, and
 the kit's DRC (LU.b in main, LU.a in extra) runs on the whole block.
 
-## Open
+## Negative tests
 
-Negative test (tests/test_block.py): `si_inv_f1.IN` moved 0.1 um off the Metal2 grid is caught
-by `verify/pin_access.py`, but OpenROAD 26Q2 routing the block with the shifted LEF reports
-nothing (no DRT-0419/0418/0073, NoAp 0, 0 violations) and still enters the pin on grid over
-Metal1: its `io::Parser::checkPins` skips the centre test for pins it holds as polygons (every
-multi-rectangle pin of ours, cf. DRT-6000) and for rectangles wider than Metal1's minimum width,
-and a 0.1 um shift leaves Metal1 tracks through every pin. The OpenROAD half of the negative
-test is therefore not in `make test`: it is open, not passed.
+`si_inv_f1.IN` moved off grid in the solver output is caught twice in `make test`:
+`verify/pin_access.py` finds fewer than two on-grid access points on the moved pin (0.1 um
+off the Metal2 grid, or half a Metal1 pitch off its track; tests/test_pin_access.py), and
+the block routed again with the half-pitch move in its LEF shows the router entering every
+`si_inv_f1` IN off the Metal1 grid (read from the routed DEF by `usecases/block/access.py`;
+tests/test_block.py). OpenROAD 26Q2 itself prints no DRT-0419 for such a pin: its
+`io::Parser::checkPins` skips the centre test for pins held as polygons (every multi-rectangle
+pin of ours) and for rectangles wider than Metal1's minimum width. A 0.1 um move in x is not
+seen by the router at all: the pin's bar still covers one legal on-grid Via1 landing.
 
 ![routed block](block.png)
