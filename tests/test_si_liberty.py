@@ -32,7 +32,10 @@ RES = os.path.join(BUILD, "si_logic", "lib", "results.json")
 sys.path.insert(0, os.path.join(ROOT, "char", "si_logic"))
 import libchar  # noqa: E402  (the measured cells: the one list make, Liberty and datasheets use)
 
-CELLS = libchar.LIB_CELLS + ["si_bias"]
+sys.path.insert(0, os.path.join(ROOT, "char", "si_analog"))
+import analogchar  # noqa: E402  (the analog cells: bias, cascode bias, DCO bank halves)
+
+CELLS = libchar.LIB_CELLS + analogchar.CELLS
 assert "si_nor3_f2" in CELLS and "si_latch_rs" in CELLS   # the list is the library's, not empty
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TECH = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
@@ -258,7 +261,7 @@ def test_si_datasheets_index_and_pages():
     index 1), and make built one PDF page per cell in build/datasheets_si."""
     md = open(os.path.join(ROOT, "reports", "si_datasheets.md")).read()
     slew_i = 1
-    for name in CELLS[:-1]:                                   # si_bias: no timing, no datasheet
+    for name in libchar.LIB_CELLS:                            # analog cells: tests/test_si_analog.py
         assert os.path.getsize(os.path.join(BUILD, "datasheets_si", name + ".pdf")) > 10000, name
         row = next(ln for ln in md.splitlines() if ln.startswith(f"| {name} |"))
         f = [x.strip() for x in row.split("|")]

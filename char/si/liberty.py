@@ -2,7 +2,8 @@
 """Liberty of the SI cells (lib/lib/budrift_si_{tt,ss,ff}.lib) from the extracted-netlist
 measurements of char/si_logic/libchar.py (build/si_logic/lib/results.json).
 
-Cells: libchar.LIB_CELLS (inverters, NOR2/NOR3 fanout 1 and 2, latch, V-I, I-V) and si_bias.
+Cells: libchar.LIB_CELLS (inverters, NOR2/NOR3 fanout 1 and 2, latch, V-I, I-V) and the
+analog cells of char/si_analog/analogchar.py (si_bias, si_cascode_bias, si_dco_bank_lo/hi).
 (tbuf_c50f is a CMOS row cell: its 7x7 NLDM model is in budrift_{tt,ss,ff}.lib.)
 
 Conventions written into the file header:
@@ -18,6 +19,9 @@ Conventions written into the file header:
   low-impedance diode nodes, their capacitance does not enter the delay model.
 - VBP: the analog bias input (gate of the PMOS current sources, on the Metal3 line from
   si_bias), no timing; si_bias's VBP is the reference-current node (inout).
+- analog cells: pins documented as analog, no function, no timing; power = their measured
+  supply current x VDD at the nominal reference (20 uA per bias branch; the DCO bank at its
+  unit current 3 uA, per code state); the bank's code bits carry their measured capacitance.
 - power: an SI cell draws a near-constant supply current, written as leakage_power per
   input state (mean supply current of the settled state x VDD) and cell_leakage_power
   (their mean); no internal_power tables (the dynamic part is the ripple, reported in
@@ -26,7 +30,7 @@ Conventions written into the file header:
   non-sequential setup/hold of S against the falling (releasing) edge of R, found by
   bisection over the R slew (libchar.latch_setup_hold).
 
-Usage: liberty.py --results results.json --stats-dir build/cells --corner tt --out FILE
+Usage: liberty.py --results results.json --analog si_analog.json --stats-dir build/cells --corner tt --out FILE
 """
 import argparse
 import json
@@ -38,6 +42,8 @@ CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "si_logic"))
 import bench  # noqa: E402  (the bench's cell table: kind, inputs, outputs)
 import libchar  # noqa: E402  (the list of measured cells)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "si_analog"))
+import analogchar  # noqa: E402  (the analog cells and their code bits)
 
 
 def cell_entry(kind, ins, outs):
@@ -49,6 +55,11 @@ def cell_entry(kind, ins, outs):
 
 # cell -> (inputs, outputs, function per output, voltage pins)
 CELLS = {c: cell_entry(*bench.CELLS[c]) for c in libchar.LIB_CELLS}
+
+
+# analog cells: no logic, measured by char/si_analog/analogchar.py
+ANALOG = analogchar.CELLS
+BANK_BITS = analogchar.BANK_BITS
 
 
 def die(msg):
@@ -110,11 +121,12 @@ def main():
     ap.add_argument("--stats-dir", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--cells", default=",".join(list(CELLS) + ["si_bias"]),
+    ap.add_argument("--analog", help="char/si_analog results.json (bias, cascode bias, DCO bank)")
+    ap.add_argument("--cells", default=",".join(list(CELLS) + ANALOG),
                     help="subset to write (the regression tests build single-cell files)")
     a = ap.parse_args()
     want = a.cells.split(",")
-    bad = [c for c in want if c not in CELLS and c != "si_bias"]
+    bad = [c for c in want if c not in CELLS and c not in ANALOG]
     if bad:
         die(f"unknown cell(s) {bad}")
     if a.corner not in CORNERS:
@@ -222,25 +234,78 @@ def main():
                                     ("fall_transition", series(runs, f"{p}r->{o}f", "trans", n, cell))])
             L.append("    }")
         L.append("  }")
-    # the bias cell: no logic, its supply current only
-    if "si_bias" not in want:
-        L.append("}")
-        return write(a.out, L)
-    ib = [r["ibias"] for r in res["arc"] if r.get("corner") == a.corner and "ibias" in r]
-    if not ib:
-        die(f"no si_bias supply current at {a.corner}")
-    stats = json.load(open(os.path.join(a.stats_dir, "si_bias", "si_bias.stats.json")))
-    area = float(stats["width_um"]) * float(stats["height_um"])
-    pb = sum(ib) / len(ib) * vdd * 1e9
-    L += ["  cell (si_bias) {", f"    area : {area:.4f};", "    dont_touch : true;",
-          f"    /* supply current {pb / vdd * 1e-3:.2f} uA with the 20 uA reference drawn out of VBP */",
-          f"    cell_leakage_power : {pb:.2f};",
-          "    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
-          "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
-    L += pin_lines("VBP", "inout", "analog: the reference current (20 uA) is drawn out of this node; "
-                   "it is the VBP bias line of every abutting slice; no timing")
-    L += ["    }", "  }", "}"]
+    L += analog_cells(a, want, vdd)
+    L.append("}")
     write(a.out, L)
+
+
+def analog_cells(a, want, vdd):
+    """The analog cells (no logic function, no timing) from char/si_analog/analogchar.py:
+    power = the measured supply current x VDD; code inputs with their measured capacitance."""
+    want = [c for c in ANALOG if c in want]
+    if not want:
+        return []
+    if not a.analog or not os.path.exists(a.analog):
+        die(f"{a.analog}: analog-cell results missing (char/si_analog/analogchar.py)")
+    r = json.load(open(a.analog))
+    k = a.corner
+    if k not in r["bias"] or k not in r["cin"]:
+        die(f"{a.analog}: no analog-cell results at {k}")
+    i0 = r["iref"] * 1e6
+    iu = r["iu"] * 1e6
+    L = []
+    for cell in want:
+        stats = json.load(open(os.path.join(a.stats_dir, cell, f"{cell}.stats.json")))
+        L += [f"  cell ({cell}) {{", f"    area : {float(stats['width_um']) * float(stats['height_um']):.4f};",
+              "    dont_touch : true;"]
+        if cell == "si_bias":
+            p = r["bias"][k]["idd_nom"] * vdd * 1e9
+            L += [f"    /* supply current {p / vdd * 1e-3:.2f} uA with the {i0:g} uA reference drawn out of VBP "
+                  f"(VBP = {r['bias'][k]['vbp_nom']:.3f} V) */", f"    cell_leakage_power : {p:.2f};"]
+        elif cell == "si_cascode_bias":
+            c = r["cascode"][k]
+            p = c["idd_nom"] * vdd * 1e9
+            L += [f"    /* supply current {p / vdd * 1e-3:.2f} uA with {i0:g} uA drawn out of VBP and of VBPC "
+                  f"(VBP = {c['vbp_nom']:.3f} V, VBPC = {c['vbpc_nom']:.3f} V) */", f"    cell_leakage_power : {p:.2f};"]
+        else:
+            # the bank's current is set by all four bits: a half's power per own state is the
+            # mean over the other half's states of its own supply current (the full 16-code
+            # table is in reports/si_analog.md)
+            bits = BANK_BITS[cell]
+            side = "i_lo" if cell.endswith("_lo") else "i_hi"
+            shift = 0 if cell.endswith("_lo") else 2
+            rows = r["bank"][k]
+            per = {}
+            for row in rows:
+                own = (row["code"] >> shift) & 3
+                per.setdefault(own, []).append(row[side] * vdd * 1e9)
+            leak = {s: sum(v) / len(v) for s, v in per.items()}
+            L += [f"    /* supply current of this half with the bank's unit current Iu = {iu:g} uA into IREF; "
+                  "per own code state, mean over the other half's states */",
+                  f"    cell_leakage_power : {sum(leak.values()) / len(leak):.2f};"]
+            for st, pw in sorted(leak.items()):
+                when = "&".join(f"{'' if (st >> j) & 1 else '!'}{b}" for j, b in enumerate(bits))
+                L += ["    leakage_power () {", f'      when : "{when}";', f"      value : {pw:.2f};", "    }"]
+        L += ["    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+              "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
+        if cell == "si_bias":
+            L += pin_lines("VBP", "inout", f"analog: the reference current ({i0:g} uA) is drawn out of this node; "
+                           "it is the VBP bias line of every abutting slice; no timing") + ["    }"]
+        elif cell == "si_cascode_bias":
+            L += pin_lines("VBP", "inout", f"analog: reference current ({i0:g} uA) drawn out of this node; gate line "
+                           "of the M3 copies (Metal3 bias track 0); no timing") + ["    }"]
+            L += pin_lines("VBPC", "inout", f"analog: a second {i0:g} uA drawn out of this node; gate line of the "
+                           "cascode devices (Metal3 bias track 1); no timing") + ["    }"]
+        else:
+            L += pin_lines("IREF", "input", f"analog: the unit current Iu ({iu:g} uA nominal) into the bank's NMOS "
+                           "reference diode (si_dco_bank_lo), the mirror gate line (Metal3 track 2); no timing") + ["    }"]
+            for b in BANK_BITS[cell]:
+                L += pin_lines(b, "input", "code bit (CMOS levels): switches a binary-weighted branch; static, no timing",
+                               cap=r["cin"][k][b] * 1e12) + ["    }"]
+            L += pin_lines("VBP", "inout", "analog output: the VBP bias line, (2 + code) x Iu through the PMOS "
+                           "diodes, mirrored 1:1 into every slice's M3; no timing") + ["    }"]
+        L.append("  }")
+    return L
 
 
 def write(path, L):

@@ -22,12 +22,15 @@ kpex-check: $(KPEX_VENV)/.stamp $(BUILD)/cells/si_inv_f1/si_inv_f1.gds $(BUILD)/
 	    --gds $(BUILD)/cells/si_inv_f1/si_inv_f1.gds --magic $(BUILD)/extract/si_inv_f1/si_inv_f1.spice \
 	    --out $(BUILD)/char_si/kpex --report $(BUILD)/char_si/kpex/kpex_check.md
 
-# Liberty of the SI cells (inverters, NOR2/3, RS latch, V-I, I-V, bias) from the extracted
-# measurements of char/si_logic/libchar.py (rule for its results.json in char/si_logic/si_logic.mk)
+# Liberty of the SI cells (inverters, NOR2/3, RS latch, V-I, I-V; bias, cascode bias, DCO bank)
+# from the extracted measurements of char/si_logic/libchar.py and char/si_analog/analogchar.py
+# (rules for the results in char/si_logic/si_logic.mk and char/si_analog/si_analog.mk)
 SI_LIBS := $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib)
 all: $(SI_LIBS)
-lib/lib/budrift_si_%.lib: $(BUILD)/si_logic/lib/results.json char/si/liberty.py
-	@$(PY) char/si/liberty.py --results $< --stats-dir $(BUILD)/cells --corner $* --out $@
+lib/lib/budrift_si_%.lib: $(BUILD)/si_logic/lib/results.json $(BUILD)/si_analog/results.json char/si/liberty.py \
+                          char/si_analog/analogchar.py
+	@$(PY) char/si/liberty.py --results $< --analog $(BUILD)/si_analog/results.json \
+	    --stats-dir $(BUILD)/cells --corner $* --out $@
 	@echo "[si_lib] wrote $@"
 
 # behavioural Verilog of the SI slices, path delays from the tt Liberty

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """One-page datasheets (PDF) of the SI cells and their Markdown index.
 
-    datasheet.py --libdir lib/lib --results build/si_logic/lib/results.json --build build \
+    datasheet.py --libdir lib/lib --results build/si_logic/lib/results.json \
+                 --analog build/si_analog/results.json --build build \
                  --out build/datasheets_si --md reports/si_datasheets.md [--jobs N]
 
 Per cell, as the CMOS ones (char/cmos/datasheet.py): the layout rendered by KLayout
 (klayout.lay with the kit's sg13g2.lyp), the schematic (the hand-written CDL), the measured
 table at tt/ss/ff from the shipped lib/lib/budrift_si_{tt,ss,ff}.lib, and the key plot: the
 DC transfer at the three corners (libchar.py's dc runs on the extracted netlist).
+The analog cells (char/si_analog: bias, cascode bias, DCO bank halves) get their measured
+table and the bias line vs reference current, or the bank current vs code, instead.
 """
 import argparse
 import concurrent.futures as cf
@@ -25,13 +28,20 @@ import liberty   # noqa: E402  (the same reader the tests use)
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
 PT = 1                     # slew index of the table column (libchar SLEWS[1] = 0.15 ns)
 sys.path.insert(0, HERE)
-from libchar import LIB_CELLS as CELLS  # noqa: E402  (one list of the measured SI cells)
+from libchar import LIB_CELLS as LOGIC  # noqa: E402  (one list of the measured SI cells)
+sys.path.insert(0, os.path.join(ROOT, "char", "si_analog"))
+import analogchar  # noqa: E402  (the analog cells)
+CELLS = LOGIC + analogchar.CELLS
 DESC = {"si_inv_f1": "SI inverter, fanout 1", "si_inv_f2": "SI inverter, fanout 2",
         "si_inv_f3": "SI inverter, fanout 3", "si_nor2_f1": "SI NOR2", "si_nor3_f1": "SI NOR3",
         "si_nor2_f2": "SI NOR2, fanout 2", "si_nor3_f2": "SI NOR3, fanout 2",
         "si_latch_rs": "SI RS latch (S/R current inputs, Q/QB current outputs)",
         "si_vi": "V-I translator (CMOS voltage in, SI current out)",
-        "si_iv": "I-V translator (SI current in, CMOS voltage out)"}
+        "si_iv": "I-V translator (SI current in, CMOS voltage out)",
+        "si_bias": "bias cell: PMOS reference diode setting the VBP line",
+        "si_cascode_bias": "cascode bias cell: VBP and VBPC lines for cascoded current sources (thesis fig. 3.3b)",
+        "si_dco_bank_lo": "DCO bias bank, low half: reference diode, base branch, code bits B0 (x1) and B1 (x2)",
+        "si_dco_bank_hi": "DCO bias bank, high half: code bits B2 (x4) and B3 (x8)"}
 
 
 PINS = {}   # filled from cells/NAME/NAME.cell
@@ -105,7 +115,8 @@ def table_rows(name, nums):
     return cols, rows
 
 
-def page(name, stats, nums, dc, build, out_dir):
+def page(name, stats, cols, rows, note, plot, build, out_dir, subtitle):
+    """The one page: header, layout picture, CDL, the table, a note, and plot(ax)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.image as mpimg
@@ -116,7 +127,7 @@ def page(name, stats, nums, dc, build, out_dir):
     w, h = stats["width_um"], stats["height_um"]
     fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")
     fig.text(0.06, 0.948, f"IHP SG13G2 SI slice (LEF CLASS BLOCK) · {DESC[name]}", fontsize=8.5)
-    fig.text(0.06, 0.934, f"{w:g} × {h:g} µm = {w * h:.3f} µm² · bias 20 µA on VBP · pins: "
+    fig.text(0.06, 0.934, f"{w:g} × {h:g} µm = {w * h:.3f} µm² · {subtitle} · pins: "
              + ", ".join(PINS.get(name, [])), fontsize=7)
     ax = fig.add_axes([0.04, 0.725, 0.92, 0.18])
     ax.imshow(mpimg.imread(png))
@@ -126,33 +137,15 @@ def page(name, stats, nums, dc, build, out_dir):
     cdl = "\n".join(ln for ln in cdl.splitlines() if not ln.startswith("****"))
     fig.text(0.06, 0.71, "schematic (hand-written CDL)", fontsize=9, weight="bold")
     fig.text(0.06, 0.70, cdl, fontsize=5.6, family="monospace", va="top")
-    cols, rows = table_rows(name, nums)
     hgt = 0.0135 * (len(rows) + 1)
     axt = fig.add_axes([0.04, 0.525 - hgt, 0.92, hgt])
     axt.set_axis_off()
     t = axt.table(cellText=rows, colLabels=cols, cellLoc="center", bbox=[0, 0, 1, 1])
     t.auto_set_font_size(False)
     t.set_fontsize(6.5)
-    note = (f"ngspice on the Magic-extracted layout (char/si_logic/libchar.py), from lib/lib/budrift_si_*.lib: "
-            f"input slew {nums['tt']['slew']:g} ns (20–80 %),\ncurrent-mode driver and load (an si_inv_f1 input "
-            "per current output; si_iv drives tbuf_c50f + 50 fF); current pins: 50 % / 20–80 % of the 20 µA swing.")
-    if name == "si_latch_rs":
-        note += ("\nsetup/hold: S release vs R release after S = R = 1, bisection, 10 % push-out of the "
-                 "output delay (R slew as above).")
     fig.text(0.06, 0.515 - hgt, note, fontsize=6.5, va="top")
     axp = fig.add_axes([0.12, 0.05, 0.80, min(0.25, 0.40 - hgt)])
-    for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
-        d = dc.get(c)
-        if not d:
-            continue
-        xs = [x * (1 if d["xunit"] == "V" else 1e6) for x in d["x"]]
-        for j, (o, ys) in enumerate(d["y"].items()):
-            yy = [y * (1 if d["yunit"] == "V" else 1e6) for y in ys]
-            axp.plot(xs, yy, ["-", "--", ":"][j % 3], color=col, lw=1.2, label=f"{c} {o}")
-    axp.set_xlabel(f"{dc['tt']['sweep']}  [{'V' if dc['tt']['xunit'] == 'V' else 'µA'}]")
-    axp.set_ylabel(f"output [{'V' if dc['tt']['yunit'] == 'V' else 'µA'}]")
-    axp.set_title("DC transfer (extracted, tt / ss / ff)" +
-                  (": slow triangle, hysteresis" if name == "si_latch_rs" else ""), fontsize=9)
+    plot(axp)
     axp.grid(True, alpha=0.3)
     axp.legend(fontsize=6.5, ncol=3)
     pdf = os.path.join(out_dir, name + ".pdf")
@@ -161,18 +154,115 @@ def page(name, stats, nums, dc, build, out_dir):
     return pdf
 
 
-def one(name, libdir, results, build, out_dir):
+def logic_page(name, stats, nums, dc, build, out_dir):
+    cols, rows = table_rows(name, nums)
+    note = (f"ngspice on the Magic-extracted layout (char/si_logic/libchar.py), from lib/lib/budrift_si_*.lib: "
+            f"input slew {nums['tt']['slew']:g} ns (20–80 %),\ncurrent-mode driver and load (an si_inv_f1 input "
+            "per current output; si_iv drives tbuf_c50f + 50 fF); current pins: 50 % / 20–80 % of the 20 µA swing.")
+    if name == "si_latch_rs":
+        note += ("\nsetup/hold: S release vs R release after S = R = 1, bisection, 10 % push-out of the "
+                 "output delay (R slew as above).")
+
+    def plot(axp):
+        for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
+            d = dc.get(c)
+            if not d:
+                continue
+            xs = [x * (1 if d["xunit"] == "V" else 1e6) for x in d["x"]]
+            for j, (o, ys) in enumerate(d["y"].items()):
+                yy = [y * (1 if d["yunit"] == "V" else 1e6) for y in ys]
+                axp.plot(xs, yy, ["-", "--", ":"][j % 3], color=col, lw=1.2, label=f"{c} {o}")
+        axp.set_xlabel(f"{dc['tt']['sweep']}  [{'V' if dc['tt']['xunit'] == 'V' else 'µA'}]")
+        axp.set_ylabel(f"output [{'V' if dc['tt']['yunit'] == 'V' else 'µA'}]")
+        axp.set_title("DC transfer (extracted, tt / ss / ff)" +
+                      (": slow triangle, hysteresis" if name == "si_latch_rs" else ""), fontsize=9)
+    return page(name, stats, cols, rows, note, plot, build, out_dir, "bias 20 µA on VBP")
+
+
+def analog_rows(name, r, nums):
+    """Table of an analog cell at tt/ss/ff from char/si_analog's results."""
+    if name == "si_bias":
+        cols = ["corner", "VBP at 20 µA (V)", "I_DD (µA)", "plain M3 copy R_out (kΩ)"]
+        rows = [[f"{c} ({cond})", f"{r['bias'][c]['vbp_nom']:.3f}", f"{nums[c]['idd_ua']:.2f}",
+                 f"{r['rout'][c]['rout_plain'] / 1e3:.0f}"] for c, cond in CORNERS]
+    elif name == "si_cascode_bias":
+        cols = ["corner", "VBP (V)", "VBPC (V)", "I_DD (µA)", "R_out plain / cascoded (kΩ)"]
+        rows = [[f"{c} ({cond})", f"{r['cascode'][c]['vbp_nom']:.3f}", f"{r['cascode'][c]['vbpc_nom']:.3f}",
+                 f"{nums[c]['idd_ua']:.2f}",
+                 f"{r['rout'][c]['rout_plain'] / 1e3:.0f} / {r['rout'][c]['rout_cascode'] / 1e3:.0f}"]
+                for c, cond in CORNERS]
+    else:
+        bits = analogchar.BANK_BITS[name]
+        cols = ["corner", "I_bank code 0 / 15 (µA)", "step min / max (µA)", "I_DD this half (µA)"] + \
+               [f"C {b} (fF)" for b in bits]
+        rows = []
+        for c, cond in CORNERS:
+            b = r["bank"][c]
+            d = [y["i_bank"] - x["i_bank"] for x, y in zip(b, b[1:])]
+            rows.append([f"{c} ({cond})", f"{b[0]['i_bank'] * 1e6:.2f} / {b[15]['i_bank'] * 1e6:.2f}",
+                         f"{min(d) * 1e6:.2f} / {max(d) * 1e6:.2f}", f"{nums[c]['idd_ua']:.2f}"] +
+                        [f"{r['cin'][c][x] * 1e15:.2f}" for x in bits])
+    return cols, rows
+
+
+def analog_page(name, stats, nums, r, build, out_dir):
+    cols, rows = analog_rows(name, r, nums)
+    note = ("ngspice on the Magic-extracted layout (char/si_analog/analogchar.py, reports/si_analog.md); "
+            "I_DD from lib/lib/budrift_si_*.lib.\n")
+    if name.startswith("si_dco_bank"):
+        note += (f"The two halves abutted as in the DCO, unit current Iu = {r['iu'] * 1e6:g} µA into IREF; "
+                 "I_bank = current through the PMOS diodes, ideal (2 + code)·Iu;\nI_DD of this half: mean over "
+                 "its code states (Liberty leakage_power per state); C: charge of a 50 ps 0 → VDD ramp / VDD.")
+    else:
+        note += ("Reference current(s) drawn out of VBP (and VBPC), swept; R_out: a kit-model M3 copy (8.4/0.5) "
+                 "biased by the cell, over the SI node range 0.1–0.6 V.")
+
+    def plot(axp):
+        for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
+            if name.startswith("si_dco_bank"):
+                b = r["bank"][c]
+                axp.plot(range(16), [x["i_bank"] * 1e6 for x in b], "o-", ms=3, color=col, label=f"{c} I_bank")
+            else:
+                d = r["bias" if name == "si_bias" else "cascode"][c]
+                ua = [x * 1e6 for x in d["i"]]
+                axp.plot(ua, d["vbp"], color=col, label=f"{c} VBP")
+                if name == "si_cascode_bias":
+                    axp.plot(ua, d["vbpc"], "--", color=col, label=f"{c} VBPC")
+        if name.startswith("si_dco_bank"):
+            axp.plot(range(16), [(2 + k) * r["iu"] * 1e6 for k in range(16)], "k:", lw=1, label="ideal")
+            axp.set_xlabel("code (B3..B0)")
+            axp.set_ylabel("µA")
+            axp.set_title("bank current vs code (extracted, tt / ss / ff)", fontsize=9)
+        else:
+            axp.set_xlabel("reference current [µA]")
+            axp.set_ylabel("V")
+            axp.set_title("bias line vs reference current (extracted, tt / ss / ff)", fontsize=9)
+    sub = "analog cell, no logic function"
+    return page(name, stats, cols, rows, note, plot, build, out_dir, sub)
+
+
+def one(name, libdir, results, analog, build, out_dir):
     PINS[name] = cell_pins(name)
     cells = lib_cells(libdir)
-    nums = {c: numbers(cells[c][0], cells[c][1][name]) for c, _ in CORNERS}
     with open(os.path.join(build, "cells", name, name + ".stats.json")) as f:
         stats = json.load(f)
+    if name in analogchar.CELLS:
+        nums = {c: power(cells[c][0], cells[c][1][name]) for c, _ in CORNERS}
+        with open(analog) as f:
+            return analog_page(name, stats, nums, json.load(f), build, out_dir), stats, nums
+    nums = {c: numbers(cells[c][0], cells[c][1][name]) for c, _ in CORNERS}
     with open(results) as f:
         dc = {r["corner"]: r for r in json.load(f)["dc"] if r["cell"] == name and r.get("ok")}
-    return page(name, stats, nums, dc, build, out_dir), stats, nums
+    return logic_page(name, stats, nums, dc, build, out_dir), stats, nums
 
 
-def markdown(res, slew):
+def power(lib, cell):
+    vdd = float(lib.attrs["nom_voltage"])
+    p = float(cell.attrs["cell_leakage_power"])
+    return {"p_nw": p, "vdd": vdd, "idd_ua": p / vdd * 1e-3}
+
+
+def markdown(res, slew, analog):
     L = ["# Datasheets of the SI cells", "",
          "Generated by `char/si_logic/datasheet.py` (`make` builds them when matplotlib is in the venv); "
          "the one-page PDFs are in `build/datasheets_si/NAME.pdf` (not committed): KLayout layout picture, "
@@ -184,7 +274,7 @@ def markdown(res, slew):
          "| cell | size µm | area µm² | corner | arc | delay rise ps | delay fall ps | tran rise ps "
          "| tran fall ps | I_DD µA | setup / hold ps |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name in CELLS:
+    for name in LOGIC:
         pdf, st, nums = res[name]
         for c, _ in CORNERS:
             n = nums[c]
@@ -196,6 +286,16 @@ def markdown(res, slew):
                 L.append(f"| {head} | {c if k == 0 else ''} | {arc} | {ns(t.get('cell_rise'))} | "
                          f"{ns(t.get('cell_fall'))} | {ns(t.get('rise_transition'))} | "
                          f"{ns(t.get('fall_transition'))} | {idd} | {sh} |")
+    L += ["", "## Analog cells", "",
+          "No logic function and no timing: the bias cells and the DCO bank halves, measured by "
+          "`char/si_analog/analogchar.py` on their extracted netlists (full tables: [si_analog.md](si_analog.md)); "
+          "each page plots the bias line vs reference current, or the bank current vs code.", ""]
+    for name in analogchar.CELLS:
+        pdf, st, nums = res[name]
+        cols, rows = analog_rows(name, analog, nums)
+        L += [f"**{name}** ({st['width_um']:g}×{st['height_um']:g} µm = {st['width_um'] * st['height_um']:.3f} µm²): "
+              f"{DESC[name]}", "", "| " + " | ".join(cols) + " |", "|---" * len(cols) + "|"]
+        L += ["| " + " | ".join(r) + " |" for r in rows] + [""]
     return "\n".join(L) + "\n"
 
 
@@ -203,6 +303,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--libdir", required=True)
     ap.add_argument("--results", required=True)
+    ap.add_argument("--analog", required=True, help="char/si_analog results.json")
     ap.add_argument("--build", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--md", required=True)
@@ -210,13 +311,13 @@ def main(argv=None):
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
     with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {n: ex.submit(one, n, a.libdir, a.results, a.build, a.out) for n in CELLS}
+        futs = {n: ex.submit(one, n, a.libdir, a.results, a.analog, a.build, a.out) for n in CELLS}
         res = {}
         for n, f in futs.items():
             res[n] = f.result()
             print(f"[si_datasheet] {n}", flush=True)
     with open(a.md + ".tmp", "w") as f:
-        f.write(markdown(res, res[CELLS[0]][2]["tt"]["slew"]))
+        f.write(markdown(res, res[LOGIC[0]][2]["tt"]["slew"], json.load(open(a.analog))))
     os.replace(a.md + ".tmp", a.md)
     print(f"[si_datasheet] wrote {len(res)} datasheets in {a.out} and {a.md}")
     return 0

@@ -26,8 +26,10 @@ $(BUILD)/si_logic/lib/results.json: char/si_logic/libchar.py char/si_logic/bench
 si-datasheets: reports/si_datasheets.md
 all: reports/si_datasheets.md
 reports/si_datasheets.md: $(VENV)/.stamp $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib) $(BUILD)/si_logic/lib/results.json \
-                          char/si_logic/datasheet.py $(foreach c,$(SI_LIB_CELLS),cells/$(c)/$(c).cdl $(BUILD)/cells/$(c)/$(c).gds)
+                          $(BUILD)/si_analog/results.json char/si_logic/datasheet.py \
+                          $(foreach c,$(SI_LIB_CELLS) $(SI_ANALOG_CELLS),cells/$(c)/$(c).cdl $(BUILD)/cells/$(c)/$(c).gds)
 	@$(PY) char/si_logic/datasheet.py --libdir lib/lib --results $(BUILD)/si_logic/lib/results.json \
+	    --analog $(BUILD)/si_analog/results.json \
 	    --build $(BUILD) --out $(BUILD)/datasheets_si --md $@ --jobs $(NPROC)
 
 # what the SI Liberty holds, and the latch setup/hold found by bisection

@@ -733,13 +733,133 @@ library (budrift_si_ff) {
   cell (si_bias) {
     area : 31.4496;
     dont_touch : true;
-    /* supply current 20.02 uA with the 20 uA reference drawn out of VBP */
-    cell_leakage_power : 26424.73;
+    /* supply current 20.00 uA with the 20 uA reference drawn out of VBP (VBP = 0.835 V) */
+    cell_leakage_power : 26400.00;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {
       direction : inout;
       /* analog: the reference current (20 uA) is drawn out of this node; it is the VBP bias line of every abutting slice; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (si_cascode_bias) {
+    area : 70.1568;
+    dont_touch : true;
+    /* supply current 40.00 uA with 20 uA drawn out of VBP and of VBPC (VBP = 0.822 V, VBPC = 0.679 V) */
+    cell_leakage_power : 52800.00;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (VBP) {
+      direction : inout;
+      /* analog: reference current (20 uA) drawn out of this node; gate line of the M3 copies (Metal3 bias track 0); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBPC) {
+      direction : inout;
+      /* analog: a second 20 uA drawn out of this node; gate line of the cascode devices (Metal3 bias track 1); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (si_dco_bank_lo) {
+    area : 60.4800;
+    dont_touch : true;
+    /* supply current of this half with the bank's unit current Iu = 3 uA into IREF; per own code state, mean over the other half's states */
+    cell_leakage_power : 29065.05;
+    leakage_power () {
+      when : "!B0&!B1";
+      value : 24601.05;
+    }
+    leakage_power () {
+      when : "B0&!B1";
+      value : 27588.12;
+    }
+    leakage_power () {
+      when : "!B0&B1";
+      value : 30558.23;
+    }
+    leakage_power () {
+      when : "B0&B1";
+      value : 33512.79;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (IREF) {
+      direction : input;
+      /* analog: the unit current Iu (3 uA nominal) into the bank's NMOS reference diode (si_dco_bank_lo), the mirror gate line (Metal3 track 2); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B0) {
+      direction : input;
+      /* code bit (CMOS levels): switches a binary-weighted branch; static, no timing */
+      capacitance : 0.00231;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B1) {
+      direction : input;
+      /* code bit (CMOS levels): switches a binary-weighted branch; static, no timing */
+      capacitance : 0.00437;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog output: the VBP bias line, (2 + code) x Iu through the PMOS diodes, mirrored 1:1 into every slice's M3; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (si_dco_bank_hi) {
+    area : 130.6368;
+    dont_touch : true;
+    /* supply current of this half with the bank's unit current Iu = 3 uA into IREF; per own code state, mean over the other half's states */
+    cell_leakage_power : 14532.52;
+    leakage_power () {
+      when : "!B2&!B3";
+      value : 5571.46;
+    }
+    leakage_power () {
+      when : "B2&!B3";
+      value : 11629.98;
+    }
+    leakage_power () {
+      when : "!B2&B3";
+      value : 17555.01;
+    }
+    leakage_power () {
+      when : "B2&B3";
+      value : 23373.65;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (IREF) {
+      direction : input;
+      /* analog: the unit current Iu (3 uA nominal) into the bank's NMOS reference diode (si_dco_bank_lo), the mirror gate line (Metal3 track 2); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B2) {
+      direction : input;
+      /* code bit (CMOS levels): switches a binary-weighted branch; static, no timing */
+      capacitance : 0.00857;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B3) {
+      direction : input;
+      /* code bit (CMOS levels): switches a binary-weighted branch; static, no timing */
+      capacitance : 0.01689;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog output: the VBP bias line, (2 + code) x Iu through the PMOS diodes, mirrored 1:1 into every slice's M3; no timing */
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

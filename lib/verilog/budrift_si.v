@@ -10,6 +10,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module si_cascode_bias (VBP, VBPC);
+  inout VBP;
+  inout VBPC;
+endmodule
+`endcelldefine
+
+`celldefine
+module si_dco_bank_hi (IREF, B2, B3, VBP);
+  input IREF;
+  input B2;
+  input B3;
+  inout VBP;
+endmodule
+`endcelldefine
+
+`celldefine
+module si_dco_bank_lo (IREF, B0, B1, VBP);
+  input IREF;
+  input B0;
+  input B1;
+  inout VBP;
+endmodule
+`endcelldefine
+
+`celldefine
 module si_inv_f1 (IN, VBP, OUT);
   input IN;
   input VBP;

@@ -97,7 +97,7 @@ bang-bang phase detector beside a static-CMOS PFD, `reports/phase_detect.md`), `
 (a block routed in OpenROAD, `reports/block.md`), `usecases/tdc` (16-slice TDC delay line,
 DNL/INL from common-stop runs of the extracted line, `reports/tdc.md`), noise margin in
 `reports/si_cells.md`. Views: `lib/lef`, `lib/lib`
-(Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices), `lib/verilog`
+(Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices and the analog cells, which have no function or timing), `lib/verilog`
 (`budrift.v`, `budrift_si.v`, behavioural with specify delays from the tt Liberty), `lib/cdl`;
 one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `reports/si_datasheets.md`).
 
@@ -109,6 +109,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 | `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
+| `reports/si_analog.md` | the analog cells (si_bias, si_cascode_bias, DCO bank halves) on their extracted netlists: bias lines vs reference, cascoded vs plain M3 output resistance, bank current for all 16 codes, code-bit capacitance |
 
 The kit's own checks are the judges: a result is never filtered, a rule never
 waived. `make kpex-check` cross-checks one extraction against klayout-pex.
