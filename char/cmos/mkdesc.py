@@ -23,6 +23,7 @@ FUNCTIONS = {
     "inv": {"Y": "!A"},
     "buf": {"X": "A"},
     "nand2": {"Y": "!(A&B)"},
+    "nor2": {"Y": "!(A|B)"},
     "tiehi": {"HI": "1"},
     "tielo": {"LO": "0"},
     "tbuf_c50f": {"Y": "!A"},      # tapered buffer, three inverting stages

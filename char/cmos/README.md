@@ -43,7 +43,7 @@
   width_um × height_um of `build/cells/NAME/NAME.stats.json`; netlist =
   Magic-extracted `build/extract/NAME/NAME.spice`; the kit counterpart from
   the stats. Only the logic function is a table (`FUNCTIONS`, by family:
-  inv, buf, tiehi, tielo, tbuf_c50f); a new row cell with an output and no
+  inv, buf, nand2, nor2, tiehi, tielo, tbuf_c50f); a new row cell with an output and no
   entry stops make with one error line. Liberty extras (`cell_footprint`,
   `dont_use`/`dont_touch`, `is_filler_cell`, `is_decap_cell`) as the kit's.
 - A netlist with no devices (fill, tap: capacitors only) has leakage 0
