@@ -18,6 +18,15 @@ MN1 X mid VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 MP1 X mid VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
+* CMOS buffer, drive 4 (hand-written)
+.SUBCKT buf_x4 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 mid A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 mid A VDD VDD sg13_lv_pmos m=1 w=1.68u l=0.13u ng=2
+MN1 X mid VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4
+MP1 X mid VDD VDD sg13_lv_pmos m=1 w=4.48u l=0.13u ng=4
+.ENDS
+
 * Decoupling capacitor, 4 sites (hand-written)
 .SUBCKT decap_4 VDD VSS
 *.PININFO VDD:B VSS:B
@@ -61,6 +70,13 @@ MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
+* CMOS inverter, drive 4 (hand-written)
+.SUBCKT inv_x4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=4.48u l=0.13u ng=4
+.ENDS
+
 * CMOS 2-input NAND, drive 1 (hand-written)
 .SUBCKT nand2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
@@ -68,6 +84,15 @@ MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
+
+* CMOS 2-input NOR, drive 1 (hand-written)
+.SUBCKT nor2_x1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 Y B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y B p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
 ************************************************************************

@@ -127,6 +127,68 @@ MACRO buf_x2
   END
 END buf_x2
 
+MACRO buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN buf_x4 0 0 ;
+  SIZE 4.8 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE budrift_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 2.39 1.105 2.65 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.815 1.54 3.025 2.65 ;
+        RECT 2.815 2.39 3.025 3.86 ;
+        RECT 3.835 1.54 4.045 2.65 ;
+        RECT 3.835 2.39 4.045 3.86 ;
+        RECT 2.815 2.39 4.045 2.65 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 4.8 5.185 ;
+        RECT 0.8 2.95 0.96 5.04 ;
+        RECT 1.82 2.95 1.98 5.04 ;
+        RECT 2.33 2.92 2.49 5.04 ;
+        RECT 3.35 2.92 3.51 5.04 ;
+        RECT 4.37 2.92 4.53 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 4.8 0.145 ;
+        RECT 0.805 0 0.965 2.14 ;
+        RECT 2.33 0 2.49 2.14 ;
+        RECT 3.35 0 3.51 2.14 ;
+        RECT 4.37 0 4.53 2.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.285 2.39 1.495 3.55 ;
+      RECT 1.29 1.54 1.5 2.65 ;
+      RECT 1.285 2.39 2.635 2.65 ;
+  END
+END buf_x4
+
 MACRO decap_4
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -372,6 +434,59 @@ MACRO inv_x2
   END VSS
 END inv_x2
 
+MACRO inv_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_x4 0 0 ;
+  SIZE 3.36 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE budrift_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 2.39 1.105 2.65 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.285 1.54 1.495 2.65 ;
+        RECT 1.285 2.39 1.495 3.86 ;
+        RECT 2.305 1.54 2.515 2.65 ;
+        RECT 2.305 2.39 2.515 3.86 ;
+        RECT 1.285 2.39 2.515 2.65 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 3.36 5.185 ;
+        RECT 0.8 2.92 0.96 5.04 ;
+        RECT 1.82 2.92 1.98 5.04 ;
+        RECT 2.84 2.92 3 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 3.36 0.145 ;
+        RECT 0.8 0 0.96 2.14 ;
+        RECT 1.82 0 1.98 2.14 ;
+        RECT 2.84 0 3 2.14 ;
+    END
+  END VSS
+END inv_x4
+
 MACRO nand2_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -435,6 +550,70 @@ MACRO nand2_x1
       RECT 0.795 0.34 2.025 0.5 ;
   END
 END nand2_x1
+
+MACRO nor2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN nor2_x1 0 0 ;
+  SIZE 2.88 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE budrift_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.775 2.39 2.545 2.65 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 2.39 1.125 2.65 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.305 0.34 1.515 2.65 ;
+        RECT 1.305 2.39 1.515 3.86 ;
+        RECT 1.815 0.34 2.025 2.14 ;
+        RECT 1.305 2.39 1.515 2.65 ;
+        RECT 1.305 0.34 2.025 0.5 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.895 2.88 5.185 ;
+        RECT 2.35 2.92 2.51 5.04 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.145 2.88 0.145 ;
+        RECT 0.82 0 0.98 2.14 ;
+        RECT 2.35 0 2.51 2.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.795 2.92 1.005 4.7 ;
+      RECT 1.815 2.92 2.025 4.7 ;
+      RECT 0.795 4.54 2.025 4.7 ;
+  END
+END nor2_x1
 
 MACRO si_bias
   CLASS BLOCK ;

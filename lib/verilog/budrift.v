@@ -26,6 +26,17 @@ endmodule
 `endcelldefine
 
 `celldefine
+module buf_x4 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A => X) = (0.2461, 0.2139);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module decap_4 ();
 endmodule
 `endcelldefine
@@ -73,6 +84,17 @@ endmodule
 `endcelldefine
 
 `celldefine
+module inv_x4 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1698, 0.1614);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module nand2_x1 (Y, A, B);
   output Y;
   input A;
@@ -81,6 +103,19 @@ module nand2_x1 (Y, A, B);
   specify
     (A => Y) = (0.3580, 0.4407);
     (B => Y) = (0.3648, 0.4301);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module nor2_x1 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A | B);
+  specify
+    (A => Y) = (0.5310, 0.3291);
+    (B => Y) = (0.5475, 0.3230);
   endspecify
 endmodule
 `endcelldefine
