@@ -205,6 +205,9 @@ def main():
     for k in CORNERS:
         res["bias"][k].update(at_iref(res["bias"][k], ("vbp", "idd")))
         res["cascode"][k].update(at_iref(res["cascode"][k], ("vbp", "vbpc", "idd")))
+    # results arrive in completion order: write them in corner order (deterministic files)
+    for key in ("bias", "cascode", "rout", "bank", "cin"):
+        res[key] = {k: res[key][k] for k in CORNERS if k in res[key]}
     res["seconds"] = round(time.time() - t0, 1)
     tmp = a.json + ".tmp"
     with open(tmp, "w") as f:
