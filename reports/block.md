@@ -32,7 +32,7 @@ then checked with the kit's DRC (main + extra, density off) and LVS against the 
 | slice pins entered by the router, off-grid entries | 16 pins, 0 off grid |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (125 layout / 125 schematic devices) |
-| run times | OpenROAD 6.04 s, merge 0.23 s, DRC 33.29 s, LVS 6.88 s (DRC and LVS in parallel) |
+| run times | OpenROAD 4.89 s, merge 0.3 s, DRC 38.41 s, LVS 9.25 s (DRC and LVS in parallel) |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), the tap cells sit every 19.2 um in the two CMOS rows, and

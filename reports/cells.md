@@ -11,34 +11,34 @@ marks wiring that is the best z3 found within the tool's fixed resource limit, n
 
 | cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal | wire (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| buf_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_buf_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 58/193 | 0.16 | proven | 2.08 |
-| buf_x2 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_buf_2 9.07 (1.87x) | 0/0 | 0/0 | match | match | 62/212 | 0.19 | proven | 3.08 |
-| buf_x4 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_buf_4 14.52 (1.67x) | 0/0 | 0/0 | match | match | 85/321 | 0.34 | proven | 3.35 |
+| buf_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_buf_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 58/193 | 0.14 | proven | 2.08 |
+| buf_x2 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_buf_2 9.07 (1.87x) | 0/0 | 0/0 | match | match | 62/212 | 0.13 | proven | 3.08 |
+| buf_x4 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_buf_4 14.52 (1.67x) | 0/0 | 0/0 | match | match | 85/321 | 0.27 | proven | 3.35 |
 | decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 15/41 | 0.03 | fixed | 0.00 |
-| decap_8 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_decap_8 12.70 (1.52x) | 0/0 | 0/0 | match | match | 15/49 | 0.04 | fixed | 0.00 |
+| decap_8 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_decap_8 12.70 (1.52x) | 0/0 | 0/0 | match | match | 15/49 | 0.03 | fixed | 0.00 |
 | fill_1 | 0.48 x 5.04 | 1 | 2.42 | sg13g2_fill_1 1.81 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.03 | fixed | 0.00 |
 | fill_2 | 0.96 x 5.04 | 2 | 4.84 | sg13g2_fill_2 3.63 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.03 | fixed | 0.00 |
 | fill_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_fill_4 7.26 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.03 | fixed | 0.00 |
-| inv_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_1 5.44 (1.78x) | 0/0 | 0/0 | match | match | 33/95 | 0.09 | proven | 1.03 |
-| inv_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_inv_2 7.26 (1.67x) | 0/0 | 0/0 | match | match | 37/108 | 0.08 | proven | 1.03 |
+| inv_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_1 5.44 (1.78x) | 0/0 | 0/0 | match | match | 33/95 | 0.07 | proven | 1.03 |
+| inv_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_inv_2 7.26 (1.67x) | 0/0 | 0/0 | match | match | 37/108 | 0.06 | proven | 1.03 |
 | inv_x4 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_inv_4 10.89 (1.56x) | 0/0 | 0/0 | match | match | 45/140 | 0.11 | proven | 2.00 |
-| nand2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nand2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 62/202 | 0.23 | proven | 3.72 |
-| nor2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nor2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 62/204 | 0.22 | proven | 3.72 |
+| nand2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nand2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 62/202 | 0.18 | proven | 3.72 |
+| nor2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nor2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 62/204 | 0.19 | proven | 3.72 |
 | si_bias | 6.24 x 5.04 | 13 | 31.45 | none | 0/0 | 0/0 | match | match | 29/89 | 0.05 | proven | 4.14 |
-| si_cascode_bias | 13.92 x 5.04 | 29 | 70.16 | none | 0/0 | 0/0 | match | match | 83/309 | 0.19 | proven | 17.86 |
-| si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 0.80 | proven | 41.02 |
-| si_dco_bank_lo | 12.00 x 5.04 | 25 | 60.48 | none | 0/0 | 0/0 | match | match | 172/805 | 1.14 | proven | 14.14 |
-| si_inv_f1 | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 92/339 | 0.54 | proven | 8.55 |
-| si_inv_f2 | 12.96 x 5.04 | 27 | 65.32 | sg13g2_inv_1 5.44 (12.00x) | 0/0 | 0/0 | match | match | 154/712 | 2.10 | proven | 11.95 |
-| si_inv_f3 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_inv_1 5.44 (16.89x) | 0/0 | 0/0 | match | match | 226/1251 | 4.10 | proven | 16.09 (limit) |
-| si_iv | 9.60 x 5.04 | 20 | 48.38 | sg13g2_inv_1 5.44 (8.89x) | 0/0 | 0/0 | match | match | 85/304 | 0.51 | proven | 8.08 |
-| si_latch_rs | 14.88 x 5.04 | 31 | 75.00 | sg13g2_dlhq_1 30.84 (2.43x) | 0/0 | 0/0 | match | match | 349/2700 | 9.62 | proven | 18.00 (limit) |
-| si_nor2_f1 | 13.92 x 5.04 | 29 | 70.16 | sg13g2_nor2_1 7.26 (9.67x) | 0/0 | 0/0 | match | match | 158/849 | 4.43 | proven | 12.91 |
-| si_nor2_f2 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_nor2_1 7.26 (12.67x) | 0/0 | 0/0 | match | match | 333/1943 | 19.06 | proven | 29.92 (limit) |
-| si_nor3_f1 | 15.36 x 5.04 | 32 | 77.41 | sg13g2_nor3_1 9.07 (8.53x) | 0/0 | 0/0 | match | match | 225/1528 | 16.26 | proven | 18.04 (limit) |
-| si_nor3_f2 | 24.96 x 5.04 | 52 | 125.80 | sg13g2_nor3_1 9.07 (13.87x) | 0/0 | 0/0 | match | match | 529/3908 | 359.22 | fixed | 68.74 (limit) |
-| si_vi | 7.20 x 5.04 | 15 | 36.29 | sg13g2_inv_1 5.44 (6.67x) | 0/0 | 0/0 | match | match | 57/186 | 0.16 | proven | 5.62 |
+| si_cascode_bias | 13.92 x 5.04 | 29 | 70.16 | none | 0/0 | 0/0 | match | match | 83/309 | 0.20 | proven | 17.86 |
+| si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 0.73 | proven | 41.02 |
+| si_dco_bank_lo | 12.00 x 5.04 | 25 | 60.48 | none | 0/0 | 0/0 | match | match | 172/805 | 0.89 | proven | 14.14 |
+| si_inv_f1 | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 92/339 | 0.45 | proven | 8.55 |
+| si_inv_f2 | 12.96 x 5.04 | 27 | 65.32 | sg13g2_inv_1 5.44 (12.00x) | 0/0 | 0/0 | match | match | 154/712 | 1.74 | proven | 11.95 |
+| si_inv_f3 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_inv_1 5.44 (16.89x) | 0/0 | 0/0 | match | match | 226/1251 | 3.00 | proven | 16.09 (limit) |
+| si_iv | 9.60 x 5.04 | 20 | 48.38 | sg13g2_inv_1 5.44 (8.89x) | 0/0 | 0/0 | match | match | 85/304 | 0.37 | proven | 8.08 |
+| si_latch_rs | 14.88 x 5.04 | 31 | 75.00 | sg13g2_dlhq_1 30.84 (2.43x) | 0/0 | 0/0 | match | match | 349/2700 | 6.80 | proven | 18.00 (limit) |
+| si_nor2_f1 | 13.92 x 5.04 | 29 | 70.16 | sg13g2_nor2_1 7.26 (9.67x) | 0/0 | 0/0 | match | match | 158/849 | 3.46 | proven | 12.91 |
+| si_nor2_f2 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_nor2_1 7.26 (12.67x) | 0/0 | 0/0 | match | match | 333/1943 | 14.29 | proven | 29.92 (limit) |
+| si_nor3_f1 | 15.36 x 5.04 | 32 | 77.41 | sg13g2_nor3_1 9.07 (8.53x) | 0/0 | 0/0 | match | match | 225/1528 | 11.74 | proven | 18.04 (limit) |
+| si_nor3_f2 | 24.96 x 5.04 | 52 | 125.80 | sg13g2_nor3_1 9.07 (13.87x) | 0/0 | 0/0 | match | match | 529/3908 | 164.75 | fixed | 68.74 (limit) |
+| si_vi | 7.20 x 5.04 | 15 | 36.29 | sg13g2_inv_1 5.44 (6.67x) | 0/0 | 0/0 | match | match | 57/186 | 0.17 | proven | 5.62 |
 | tap | 0.96 x 5.04 | 2 | 4.84 | none | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 |
-| tbuf_c50f | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_4 14.52 (2.17x) | 0/0 | 0/0 | match | match | 106/377 | 0.51 | proven | 4.70 |
-| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 29/78 | 0.08 | proven | 0.54 |
-| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 32/92 | 0.08 | proven | 0.54 |
+| tbuf_c50f | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_4 14.52 (2.17x) | 0/0 | 0/0 | match | match | 106/377 | 0.40 | proven | 4.70 |
+| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 29/78 | 0.06 | proven | 0.54 |
+| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 32/92 | 0.07 | proven | 0.54 |
