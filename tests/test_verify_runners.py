@@ -192,6 +192,57 @@ def test_drc_klayout_crash_names_the_reason(tmp_path, work):
     assert_clean_error(r.returncode, r.stdout, r.stderr, "Signal number: 11", out)
 
 
+def _renamed(src, name, out, mutate=None):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    top.name = name
+    if mutate:
+        mutate(ly, top)
+    ly.write(str(out))
+    return out
+
+
+def test_drc_batch_attributes_each_violation_to_its_layout(tmp_path, work):
+    """One kit run for several layouts (verify/drc_batch.py): the clean ones stay clean,
+    the inverter with its Metal1 moved (M1.b) and an array with a Metal1 sliver drawn in
+    the ARRAY cell (between its instances) get their own violations -- the cells the
+    array holds do not inherit the array's."""
+    import klayout.db as kdb
+    cells = work["cells"]
+    bad = _renamed(work["dir"] / "inv_m1_space.gds", "inv_m1_space", tmp_path / "inv_m1_space.gds")
+
+    def sliver(ly, top):
+        top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, -2000, 100, -1900))    # 0.1 x 0.1 um: M1.a, M1.d
+    arr = _renamed(work["array"], "arr_bad", tmp_path / "arr_bad.gds", sliver)
+    cmd = runner("drc_batch.py", "--work", tmp_path / "w",
+                 "--cell", cells / "sg13g2_inv_1" / "sg13g2_inv_1.gds", "sg13g2_inv_1", tmp_path / "o_inv",
+                 "--cell", cells / "sg13g2_buf_1" / "sg13g2_buf_1.gds", "sg13g2_buf_1", tmp_path / "o_buf",
+                 "--cell", bad, "inv_m1_space", tmp_path / "o_bad",
+                 "--cell", arr, "arr_bad", tmp_path / "o_arr")
+    r = subprocess.run(cmd, env=env(), capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    got = {n: json.loads((tmp_path / n / "drc.json").read_text()) for n in ("o_inv", "o_buf", "o_bad", "o_arr")}
+    assert got["o_inv"]["total"] == 0 and got["o_buf"]["total"] == 0, got
+    assert got["o_bad"]["categories"].get("M1.b", 0) > 0 and "M1.a" not in got["o_bad"]["categories"], got["o_bad"]
+    assert got["o_arr"]["categories"].get("M1.a", 0) > 0 and "M1.b" not in got["o_arr"]["categories"], got["o_arr"]
+    assert all(g["batch"]["layouts"] == 4 for g in got.values())
+    assert (tmp_path / "w" / "gallery.gds").exists() and "DRC batch: 4 layouts" in r.stdout
+
+
+def test_drc_batch_same_name_different_cell_is_an_error(tmp_path, work):
+    """Two layouts whose cells share a name but not their content: one error line, exit 2,
+    no drc.json anywhere."""
+    cmd = runner("drc_batch.py", "--work", tmp_path / "w",
+                 "--cell", work["array"], "arr", tmp_path / "o1",             # holds the kit's sg13g2_inv_1
+                 "--cell", work["dir"] / "inv_m1_space.gds", "sg13g2_inv_1", tmp_path / "o2")
+    r = subprocess.run(cmd, env=env(), capture_output=True, text=True)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1, r.stdout + r.stderr
+    assert "cell 'sg13g2_inv_1' differs" in r.stderr, r.stderr
+    assert not (tmp_path / "o1").exists() and not (tmp_path / "o2").exists() and not (tmp_path / "w").exists()
+
+
 # ---------------------------------------------------------------- LVS
 def test_lvs_kit_inverter_matches_our_cdl_style(work):
     rc, so, se = work["jobs"]["lvs_good"].result()

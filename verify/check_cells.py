@@ -2,7 +2,9 @@
 """Run every check on every cell, in parallel on all cores, with progress.
 
 For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
-  build/verify/NAME/drc/drc.json        kit DRC, main + extra, density off
+  build/verify/NAME/drc/drc.json        kit DRC, main + extra, density off (the
+                                        cells checked in a few batched kit runs,
+                                        verify/drc_batch.py, build/verify/_drc_batch)
   build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL
                                         (cells without devices: the kit deck
                                         extracts no circuit, as for the kit's
@@ -58,8 +60,6 @@ def main():
         cdl = f"{ROOT}/cells/{c}/{c}.cdl"
         stats = json.load(open(f"{build}/cells/{c}/{c}.stats.json"))
         v = f"{build}/verify/{c}"
-        jobs.append((f"drc {c}", f"{v}/drc/drc.json", [gds],
-                     [PY, f"{ROOT}/verify/drc.py", "--gds", gds, "--top", c, "--out", f"{v}/drc"]))
         lef = f"{build}/cells/{c}/{c}.lef"
         jobs.append((f"pin-access {c}", f"{v}/pin_access.json", [gds, lef],
                      [PY, f"{ROOT}/verify/pin_access.py", "--gds", gds, "--lef", lef, "--top", c,
@@ -79,11 +79,31 @@ def main():
         v = f"{build}/verify/{c}"
         agds = f"{v}/array/{c}_array.gds"
         acdl = f"{v}/array/{c}_array.cdl"
-        wave2.append((f"array-drc {c}", f"{v}/array/drc/drc.json", [agds],
-                      [PY, f"{ROOT}/verify/drc.py", "--gds", agds, "--top", f"{c}_array", "--out", f"{v}/array/drc"]))
         wave2.append((f"array-lvs {c}", f"{v}/array/lvs/lvs.json", [agds, acdl],
                       [PY, f"{ROOT}/verify/lvs.py", "--gds", agds, "--cdl", acdl, "--top", f"{c}_array",
                        "--out", f"{v}/array/lvs"]))
+    # kit DRC: the cells alone, then the arrays, each in a few batched kit runs
+    # (verify/drc_batch.py: one run checks many layouts, GAP apart; ~11 s of a
+    # small cell's run is the decks' start-up, not its geometry)
+    n = max(1, min(a.jobs, len(cells)))
+    for wave, kind in ((jobs, "alone"), (wave2, "array")):
+        for k in range(n):
+            part = cells[k::n]
+            if not part:
+                continue
+            cargs, targets, sources = [], [], []
+            for c in part:
+                v = f"{build}/verify/{c}"
+                if kind == "alone":
+                    gds, top, out = f"{build}/cells/{c}/{c}.gds", c, f"{v}/drc"
+                else:
+                    gds, top, out = f"{v}/array/{c}_array.gds", f"{c}_array", f"{v}/array/drc"
+                cargs += ["--cell", gds, top, out]
+                targets.append(f"{out}/drc.json")
+                sources.append(gds)
+            wave.append((f"{'array-' if kind == 'array' else ''}drc batch {k + 1}/{n} ({','.join(part)})", targets,
+                         sources, [PY, f"{ROOT}/verify/drc_batch.py", "--work",
+                                   f"{build}/verify/_drc_batch/{kind}{k + 1}of{n}"] + cargs))
     lock = threading.Lock()
     done = [0]
     errors = []
@@ -93,11 +113,13 @@ def main():
 
     def run(job, total, retry=False):
         label, target, sources, argv = job
-        if not newer(target, *sources):
+        targets = target if isinstance(target, list) else [target]
+        if not any(newer(t, *sources) for t in targets):
             with lock:
                 done[0] += 1
             return
-        os.makedirs(os.path.dirname(target), exist_ok=True)
+        for t in targets:
+            os.makedirs(os.path.dirname(t), exist_ok=True)
         r = subprocess.run(argv, capture_output=True, text=True)
         if r.returncode not in (0, 1) and not retry:
             # the kit's KLayout run sometimes dies when many run at once: such a

@@ -105,7 +105,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 
 | output | what |
 |---|---|
-| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2x3 abutted, row-mirrored array with two neighbours; pin access (`verify/pin_access.py`) |
+| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2x3 abutted, row-mirrored array with two neighbours; pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout |
 | `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
