@@ -101,7 +101,8 @@ def main():
                 cargs += ["--cell", gds, top, out]
                 targets.append(f"{out}/drc.json")
                 sources.append(gds)
-            wave.append((f"{'array-' if kind == 'array' else ''}drc batch {k + 1}/{n} ({','.join(part)})", targets,
+            # first in its wave: the longest jobs start first, none is left alone at the end
+            wave.insert(k, (f"{'array-' if kind == 'array' else ''}drc batch {k + 1}/{n} ({','.join(part)})", targets,
                          sources, [PY, f"{ROOT}/verify/drc_batch.py", "--work",
                                    f"{build}/verify/_drc_batch/{kind}{k + 1}of{n}"] + cargs))
     lock = threading.Lock()
