@@ -49,13 +49,8 @@ OUT_RANGE = (0.1, 0.6)             # V: see rout_summary
 TRAMP, TGAP = 50e-12, 2e-9
 
 
-def head(corner, title):
-    lines, vdd = si_char.header(corner, title)
-    return lines, vdd
-
-
 def dc_deck(out, lib, corner, name, body, sweep, save):
-    L, vdd = head(corner, name)
+    L, vdd = si_char.header(corner, name)
     L += [ln.replace("$VDD", f"{vdd}") for ln in body]
     L += [f".dc {sweep}", ".control", "run", "wrdata data.txt " + " ".join(save), ".endc"]
     return si_char.write_deck(out, f"{name}_{corner}", L, lib, [c for c in lib if c in "\n".join(body)])
@@ -81,8 +76,7 @@ def rout_deck(out, lib, corner):
             sch.xline(lib, "CB", "si_cascode_bias", dict(VBP="cb", VBPC="cc", VDD="vdd", VSS="0")),
             f"XMS d1 pb vdd vdd {M3}", f"XMC1 n cb vdd vdd {M3}", f"XMC2 d2 cc n vdd {M3}",
             "VO o 0 0", "VS1 d1 o 0", "VS2 d2 o 0"]
-    L, vdd = head(corner, "rout")
-    return dc_deck(out, lib, corner, "rout", body, f"VO 0 {vdd} 0.01", ["i(VS1)", "i(VS2)"])
+    return dc_deck(out, lib, corner, "rout", body, f"VO 0 {CORNERS[corner][1]} 0.01", ["i(VS1)", "i(VS2)"])
 
 
 def bank_lines(lib, bits, iu=IU, lo="si_dco_bank_lo", hi="si_dco_bank_hi"):
@@ -94,7 +88,7 @@ def bank_lines(lib, bits, iu=IU, lo="si_dco_bank_lo", hi="si_dco_bank_hi"):
 
 def bank_deck(out, lib, corner, code, tag="bank", **kw):
     # one-point .dc of the (unused) reference supply: the operating point as wrdata columns
-    L, vdd = head(corner, f"{tag} code {code}")
+    vdd = CORNERS[corner][1]
     bits = ["$VDD" if (code >> k) & 1 else "0" for k in range(4)]
     body = bank_lines(lib, bits, **kw)
     return dc_deck(out, lib, corner, f"{tag}{code:02d}", body, f"VDDR {vdd} {vdd} 1",
@@ -102,7 +96,7 @@ def bank_deck(out, lib, corner, code, tag="bank", **kw):
 
 
 def cin_deck(out, lib, corner):
-    L, vdd = head(corner, "code-input capacitance")
+    L, vdd = si_char.header(corner, "code-input capacitance")
     bits = []
     for k in range(4):
         t0 = TGAP * (k + 0.5)
