@@ -363,3 +363,16 @@ def test_extract_missing_label_is_an_error(tmp_path, work):
                               "--top", "sg13g2_inv_1", "--cdl", cdl, "--out", out),
                        env=env(), capture_output=True, text=True)
     assert_clean_error(r.returncode, r.stdout, r.stderr, "CDL pin 'B'", out)
+
+
+def test_drc_batch_top_level_item_goes_to_the_layout_at_its_position():
+    """An item reported at the gallery top is attributed by the x of its geometry; one
+    in a cell's context to every layout holding that cell."""
+    sys.path.insert(0, str(VERIFY))
+    import drc_batch as db
+    placed, hier = {"a": (0, 10000), "b": (60000, 70000)}, {"a": {"a", "inv"}, "b": {"b", "inv"}}
+    items = [("M1.a", db.TOP, "edge-pair: (61.5,1;61.5,1.1)|(61.6,1.1;61.6,1)"),
+             ("M1.b", "inv", "edge-pair: (0.1,1;0.1,1.1)|(0.2,1.1;0.2,1)"),
+             ("M2.a", "a", "polygon: (1,1;1,2;2,2;2,1)")]
+    got = db.attribute(items, placed, hier, 0.001)
+    assert got == {"a": {"M1.b": 1, "M2.a": 1}, "b": {"M1.a": 1, "M1.b": 1}}, got

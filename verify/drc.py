@@ -54,7 +54,8 @@ def count_lyrdb(path):
     for item in items.findall("item"):
         cat = (item.findtext("category") or "").strip().strip("'\"")
         counts[cat] = counts.get(cat, 0) + 1
-        listed.append((cat, (item.findtext("cell") or "").strip(), item.findtext("values") or ""))
+        values = "\n".join((v.text or "") for v in item.iter("value"))   # e.g. "edge-pair: (x,y;x,y)/(...)"
+        listed.append((cat, (item.findtext("cell") or "").strip(), values))
     return root, counts, listed
 
 

@@ -105,12 +105,10 @@ _NUM = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
 def first_x_um(values):
-    """x of the first point of a report item's geometry (um, in its cell's frame)."""
-    for v in re.findall(r">([^<]*)<", values) or [values]:
-        nums = _NUM.findall(v.split(":", 1)[-1]) if ":" in v else _NUM.findall(v)
-        if nums:
-            return float(nums[0])
-    return None
+    """x of the first point of a report item's geometry ("kind: (x,y;...)", um, in
+    its cell's frame)."""
+    nums = _NUM.findall(values.split(":", 1)[-1])
+    return float(nums[0]) if nums else None
 
 
 def attribute(items, placed, hier, dbu):
