@@ -1,4 +1,5 @@
 #include "columns.hpp"
+#include <algorithm>
 #include <set>
 #include <tuple>
 
@@ -215,6 +216,21 @@ void orderPair(const Ctx& x, StackVars& v, int s, int t) {
     x.smt.assertThat(sx("=>", andAll({cond, sx("=", dx, x.G(need))}), andAll(match)));
     x.smt.assertThat(sx("=>", andAll({cond, sx("not", sx("=", dx, x.G(need)))}), sx(">=", dx, x.G(need + x.T.breakGap))));
   }
+}
+
+// "a is left of b" for two stacks that share a row (orderPair's o{s}_{t}, s < t)
+static std::string leftOf(int a, int b) {
+  std::string o = "o" + std::to_string(std::min(a, b)) + "_" + std::to_string(std::max(a, b));
+  return a < b ? o : sx("not", o);
+}
+
+void bareRunsAlone(const Ctx& x, const StackVars& v) {
+  for (const Merge& m : v.merges)
+    for (int s = 0; s < x.S(); ++s) {
+      const Stack& k = x.stacks[s];
+      if (s == m.l || s == m.r || !(m.half ? k.P : k.N)) continue;
+      x.smt.assertThat(sx("=>", m.on, sx("not", andAll({leftOf(m.l, s), leftOf(s, m.r)}))));
+    }
 }
 
 std::string bareColumn(const StackVars& v, int s, int half, int j) {

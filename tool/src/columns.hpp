@@ -48,6 +48,9 @@ std::string sameNet(const Cands& a, const Cands& b);
 // either a shared column (same net), a bare diffusion of a series net
 // (mg{l}_{r}_{half}, gates at least the poly space apart) or a diffusion break.
 void orderPair(const Ctx& x, StackVars& v, int s, int t);
+// A bare diffusion is drawn from one gate to the next: no other stack of its
+// row may sit between the two (after every orderPair)
+void bareRunsAlone(const Ctx& x, const StackVars& v);
 // the condition that column j of row `half` of stack s has no contact
 std::string bareColumn(const StackVars& v, int s, int half, int j);
 }  // namespace bd

@@ -15,6 +15,7 @@ CellModel::CellModel(const CellDesc& c_, const Rules& r_, int level_)
       orderPair(x, sv, s, t);
       polyPair(x, sv, poly, s, t);
     }
+  bareRunsAlone(x, sv);
   fixTieSides(x, sv);
   tracks = declareTrackElements(x, sv);
   trackNets = bd::trackNets(tracks.el);

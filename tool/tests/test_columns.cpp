@@ -25,6 +25,21 @@ static bool columnsAlone(const CellDesc& c, const Rules& r, const std::string& q
   return satisfiable(smt, "(assert " + query + ")\n");
 }
 
+// the frame, the stack variables, every pair's order and the bare-run rule
+static bool columnsAll(const CellDesc& c, const Rules& r, const std::string& query) {
+  Template T = makeTemplate(r);
+  Nets nets = netsOf(c);
+  Folding f = foldDevices(c, r, T);
+  Smt smt;
+  Frame fr = declareFrame(smt, c, T, f.stacks, r.grid);
+  Ctx x{smt, c, r, T, nets, f.stacks, fr, outerTracksFree(f.fingers, T), false, false, false};
+  StackVars v = declareStacks(x);
+  for (int s = 0; s < x.S(); ++s)
+    for (int t = s + 1; t < x.S(); ++t) orderPair(x, v, s, t);
+  bareRunsAlone(x, v);
+  return satisfiable(smt, "(assert " + query + ")\n");
+}
+
 int main() {
   Rules r = kitRules();
   // frame: a fixed width is asserted, the bounds hold every stack
@@ -88,6 +103,14 @@ int main() {
   // between shared (dx = sharedDx) and a break only a bare diffusion fits
   CHECK(!columnsAlone(ser, r, "(and (not mg0_1_0) (= (- x1 x0) " + num(sharedDx(M) + 1) + "))"));
   CHECK(columnsAlone(ser, r, "(= (- x1 x0) " + num(sharedDx(M) + 1) + ")"));
+  // ... but never over a third stack of its row: the run is drawn gate to gate, so MN2
+  // between them would sit on n1's diffusion (dlhq_x1 was drawn so before this rule)
+  CellDesc ser3 = parseCellText("cell ser3\npins A:input B:input C:input Y:output Z:output VDD:power VSS:ground\n"
+                                "nets n1\nnmos MN0 d=Y g=A s=n1 w=0.74 l=0.13\nnmos MN1 d=n1 g=B s=VSS w=0.74 l=0.13\n"
+                                "nmos MN2 d=Z g=C s=VSS w=0.74 l=0.13\n", "ser3.cell");
+  CHECK(columnsAll(ser3, r, "(and mg0_1_0 o0_2 o1_2)"));
+  CHECK(!columnsAll(ser3, r, "(and mg0_1_0 o0_2 (not o1_2))"));
+  CHECK(!columnsAll(ser3, r, "(and mg1_0_0 o1_2 (not o0_2))"));
   // the nand2's P row shares Y: there the N pair may run bare only at the shared pitch
   CHECK(columnsAlone(nd, r, "(and mg0_1_0 (= (- x1 x0) " + num(sharedDx(M)) + "))"));
   CHECK(!columnsAlone(nd, r, "(= (- x1 x0) " + num(bareDx) + ")"));
