@@ -8,7 +8,11 @@ char/cmos/kitlib.py).
    extraction, tanh input edges, the stated pass/fail criteria), so the
    tolerances are what such a comparison can hold, stated per quantity below.
 2. Structure: the ff / latch groups and the timing types the kit writes.
-3. Negatives: a flip-flop netlist with D and CLK swapped fails the sequence
+3. The Verilog model that char/cmos/verilog.py writes from that Liberty (ff / latch
+   state, edge paths, timing checks) gives, in Icarus, the same Q after every step
+   of the sequence check's stimulus as the extracted netlist in ngspice, at tt and
+   ss; a model clocked on the wrong edge does not.
+4. Negatives: a flip-flop netlist with D and CLK swapped fails the sequence
    check (and the characteriser refuses it); a copy of the Liberty with a
    setup value halved is caught by re-simulating that value; a latch whose
    hold value is set far below the measured one is caught the same way.
@@ -24,8 +28,14 @@ from conftest import BUILD, ROOT
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
 import characterize as ch   # noqa: E402
 import compare              # noqa: E402
+import json                 # noqa: E402
+import shutil               # noqa: E402
+import subprocess           # noqa: E402
 import liberty              # noqa: E402
 import sequential           # noqa: E402
+import verilog              # noqa: E402
+sys.path.append(os.path.join(ROOT, "char", "si"))   # after char/cmos: both hold a liberty.py
+import levels               # noqa: E402  (the library's logic levels)
 
 KIT_BENCH = os.path.join(BUILD, "synth", "kitlib", "kit_bench_tt.lib")
 KIT_WORK = os.path.join(BUILD, "synth", "kitlib")
@@ -260,3 +270,56 @@ def test_bad_sequential_entry_is_one_error_line(tmp_path):
     assert p.returncode == 2 and len(err) == 1 and err[0].startswith("characterize: error:"), p.stderr
     assert "sequential pins" in err[0]
     assert not (tmp_path / "out" / "lib").exists()
+
+
+SEQ_SLEW = 0.0186
+
+
+def icarus_sequence(model_text, name, c, tmp_path):
+    """Q (0/1/None) at each sample of the sequence check, from Icarus on a model."""
+    st, _, samples, _ = sequential.sequence_stimulus(c.inputs, c.seq, SEQ_SLEW)
+    outs = [o for o in (c.seq["q"], c.seq.get("qn")) if o]
+    (tmp_path / "model.v").write_text("`timescale 1ns/1ps\n" + model_text)
+    (tmp_path / "tb.v").write_text(verilog.sequence_testbench(name, c.inputs, outs, st.init, st.events(), samples))
+    exe = tmp_path / "tb.vvp"
+    p = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tmp_path / "model.v"), str(tmp_path / "tb.v")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    got = dict(ln.split() for ln in p.stdout.splitlines() if ln.startswith("S"))
+    return [int(got[f"S{k}"]) if got.get(f"S{k}") in ("0", "1") else None for k in range(len(samples))]
+
+
+def spice_sequence(c, corner, tmp_path):
+    """Q (0/1/None) at each sample of the sequence check on the extracted netlist."""
+    _, vdd, _, _ = ch.CORNERS[corner]
+    _, v = sequential.sequence_run(c, c.seq, corner, ch.deck_dir(str(tmp_path)), SEQ_SLEW)
+    n = len(sequential.sequence_steps(c.seq))
+    return [None if v.get(f"s{k}") is None else levels.voltage_bit(v[f"s{k}"], vdd) for k in range(n)]
+
+
+def kit_model(bench, name):
+    with open(os.path.join(KIT_WORK, name, name + ".json")) as f:
+        return verilog.module(json.load(f), bench[name])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", [FF, LATCH])
+def test_verilog_model_equals_extracted_sequence(bench, name, corner, tmp_path):
+    c = kit_cell(name)
+    spice = spice_sequence(c, corner, tmp_path / "spice")
+    model = icarus_sequence(kit_model(bench, name), name, c, tmp_path)
+    assert None not in spice and spice == model, (spice, model)
+    assert set(spice) == {0, 1}
+
+
+def test_model_on_the_wrong_edge_is_caught(bench, tmp_path):
+    """NEGATIVE: the flip-flop's model clocked on the falling edge differs from the
+    extracted netlist on the same stimulus."""
+    c = kit_cell(FF)
+    good = kit_model(bench, FF)
+    bad = good.replace("always @(posedge CLK", "always @(negedge CLK")
+    assert bad != good
+    spice = spice_sequence(c, "ss", tmp_path / "spice")
+    assert icarus_sequence(bad, FF, c, tmp_path) != spice

@@ -21,6 +21,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "verify"))
 import vcommon as vc  # noqa: E402  (the layout picture)
 import liberty   # noqa: E402
+import verilog   # noqa: E402  (the mid point of a table, as in the Verilog)
 
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
 PT = (3, 3)            # kit 7x7 mid point: 0.3294 ns, 0.0648 pF (as in the Verilog)
@@ -36,10 +37,16 @@ def lib_cells(libdir):
     return out
 
 
-def numbers(cell):
-    """Measured numbers of one Liberty cell group."""
+def numbers(cell, seq=None):
+    """Measured numbers of one Liberty cell group; of a flip-flop or latch the
+    clock (enable) to Q arc, and its timing checks at the mid point."""
     r = {"leak_pw": float(cell.attrs.get("cell_leakage_power", 0))}
     tabs = liberty.timing_tables(cell)
+    if seq:
+        clk = seq.get("clocked_on") or seq["enable"]
+        tabs = {key: t for key, t in tabs.items() if key[:2] == (seq["q"], clk)}
+        r["checks"] = {(pin, tt, kind): verilog.mid_point(t, verilog.MID_SLEW)[2]
+                       for (pin, rel, tt, kind), t in liberty.constraint_tables(cell).items()}
     for (o, i, k), (i1, i2, v) in tabs.items():
         r["slew"], r["load"] = i1[PT[0]], i2[PT[1]]
         r[k] = v[PT[0]][PT[1]]
@@ -102,6 +109,11 @@ def page(name, desc, nums, build, out_dir):
             "delay 50–50 %, transition 20–80 %, E int = Liberty internal energy per transition")
     if logic:
         note += f", at input slew {tt['slew']:g} ns and load {tt['load'] * 1e3:g} fF"
+    if "checks" in tt:
+        clk = desc["sequential"].get("clocked_on") or desc["sequential"]["enable"]
+        note += (f"; delays are {clk} to {desc['sequential']['q']}.\nTiming checks at tt (ps, mid point): "
+                 + ", ".join(f"{pin} {tt_.replace('_', ' ')} {kind.split('_')[0]} {v * 1e3:.0f}"
+                             for (pin, tt_, kind), v in sorted(tt["checks"].items())))
     fig.text(0.06, 0.465, note + ".", fontsize=7.5)
     if logic:
         axp = fig.add_axes([0.12, 0.06, 0.80, 0.26])
@@ -125,7 +137,7 @@ def one(name, desc_dir, libdir, build, out_dir):
     with open(os.path.join(desc_dir, name + ".json")) as f:
         desc = json.load(f)
     cells = lib_cells(libdir)
-    nums = {c: numbers(cells[c][name]) for c, _ in CORNERS}
+    nums = {c: numbers(cells[c][name], desc.get("sequential")) for c, _ in CORNERS}
     return page(name, desc, nums, build, out_dir), desc, nums
 
 

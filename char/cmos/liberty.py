@@ -179,3 +179,17 @@ def timing_tables(lib_cell):
                 for t in pg.find(kind):
                     out.setdefault((pin.args[0], rel, kind), table(t))
     return out
+
+
+def constraint_tables(lib_cell):
+    """{(pin, related_pin, timing_type, kind): (i1, i2, rows)} of a cell's timing
+    checks (setup/hold/recovery/removal/min_pulse_width; kind rise_ or fall_constraint)."""
+    out = {}
+    for pin in lib_cell.find("pin"):
+        for tg in pin.find("timing"):
+            rel = tg.attrs.get("related_pin", "").strip('"')
+            tt = tg.attrs.get("timing_type", "").strip('"')
+            for kind in ("rise_constraint", "fall_constraint"):
+                for t in tg.find(kind):
+                    out.setdefault((pin.args[0], rel, tt, kind), table(t))
+    return out

@@ -37,6 +37,7 @@ FUNCTIONS = {
 SEQUENTIAL = {
     "dfrbp": {"kind": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "RESET_B",
               "q": "Q", "qn": "Q_N"},
+    "dfrbpq": {"kind": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "RESET_B", "q": "Q"},
     "dlhq": {"kind": "latch", "enable": "GATE", "data_in": "D", "q": "Q"},
 }
 

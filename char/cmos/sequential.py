@@ -128,6 +128,16 @@ class Stim:
     def level(self, pin):
         return self.init[pin] + sum(1 if e[1] else -1 for e in self.edges[pin])
 
+    def events(self):
+        """[(t50, pin, level after the edge)] in time order (for a logic simulator)."""
+        out = []
+        for p, es in self.edges.items():
+            lvl = self.init[p]
+            for t0, rising, s, w in es:
+                lvl += 1 if rising else -1
+                out.append((t0 + ch.input_span(s, w) / 2, p, lvl))
+        return sorted(out)
+
     def n_edges(self, pin):
         return len(self.edges[pin])
 
@@ -275,13 +285,26 @@ def sequence_check(cell, seq, corner, wdir, slew):
     """Run the sequence; [(step, inputs, expected, measured)] of the steps
     whose Q is wrong (or not within GLITCH of a rail)."""
     _, vdd, _, _ = ch.CORNERS[corner]
+    expect, v = sequence_run(cell, seq, corner, wdir, slew)
+    bad = []
+    for k, (vec, e) in enumerate(zip(sequence_steps(seq), expect)):
+        got = v.get(f"s{k}")
+        if got is None or abs(got - e * vdd) > GLITCH * vdd:
+            bad.append((k, vec, e, got))
+    return bad
+
+
+def sequence_stimulus(inputs, seq, slew):
+    """The sequence check's stimulus, no simulation: (Stim, model Q per step,
+    sample time per step, end time).  After start() each step holds one input vector: the
+    data pin moves first, every other pin a quarter step later; Q is sampled
+    just before the step ends."""
     q0 = 0
     st, t = start(seq, "tanh", slew, q0)
     tw = 2 * ch.input_span(slew, "tanh") + 2e-9
-    prev = {p: st.level(p) for p in cell.inputs}
-    state, expect, meas = q0, [], []
-    for k, vec in enumerate(sequence_steps(seq)):
-        # data before clock within a step: the data pin moves first
+    prev = {p: st.level(p) for p in inputs}
+    state, expect, samples = q0, [], []
+    for vec in sequence_steps(seq):
         order = [data_pin(seq)] + [p for p in vec if p != data_pin(seq)]
         for j, p in enumerate(order):
             st.at(p, t + j * tw / 4, vec[p], slew)
@@ -289,16 +312,19 @@ def sequence_check(cell, seq, corner, wdir, slew):
         prev = dict(vec)
         t += tw
         expect.append(state)
-        meas.append(f"meas tran s{k} find v({ch.node(seq['q'])}) at={t - 0.05 * tw:.6g}")
+        samples.append(t - 0.05 * tw)
+    return st, expect, samples, t
+
+
+def sequence_run(cell, seq, corner, wdir, slew):
+    """The sequence on the netlist: (model Q per step, {"s<k>": Q voltage sampled
+    at the end of step k})."""
+    st, expect, samples, tend = sequence_stimulus(cell.inputs, seq, slew)
+    meas = [f"meas tran s{k} find v({ch.node(seq['q'])}) at={ts:.6g}" for k, ts in enumerate(samples)]
     loads = {o: 0.005 for o in cell.outputs}
     (v,) = run_points(cell, corner, f"{cell.name} sequence check {corner}",
-                      [(st, loads, t, meas)], os.path.join(wdir, "sequence.sp"))
-    bad = []
-    for k, (vec, e) in enumerate(zip(sequence_steps(seq), expect)):
-        got = v.get(f"s{k}")
-        if got is None or abs(got - e * vdd) > GLITCH * vdd:
-            bad.append((k, vec, e, got))
-    return bad
+                      [(st, loads, tend, meas)], os.path.join(wdir, "sequence.sp"))
+    return expect, v
 
 
 # ---------------------------------------------------------------- delay tables

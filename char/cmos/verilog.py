@@ -14,6 +14,7 @@ the file header.
 import argparse
 import glob
 import json
+import math
 import os
 import sys
 
@@ -23,6 +24,7 @@ import boolfn    # noqa: E402
 import liberty   # noqa: E402
 
 MID = 3     # 0-based index into the 7-point kit indices
+MID_SLEW, MID_LOAD = 0.3294, 0.0648     # ns, pF: those entries
 
 
 def vexpr(ast):
@@ -37,37 +39,143 @@ def vexpr(ast):
     return f"({vexpr(ast[1])} {op} {vexpr(ast[2])})"
 
 
-def mid_point(tab):
+def nearest(values, target):
+    """Index of the value closest to target on a log scale (the lower one on a tie)."""
+    return min(range(len(values)), key=lambda k: (abs(math.log(values[k] / target)), k))
+
+
+def mid_point(tab, second=None):
+    """(index_1, index_2, value) at the kit's mid point: the 7-point kit indices'
+    4th entries (0.3294 ns slew, 0.0648 pF load), or on a coarser table the points
+    nearest to them.  `second`: what index_2 holds, a load (default) or a slew
+    (constraint tables: related pin slew)."""
     i1, i2, v = tab
-    a, b = min(MID, len(i1) - 1), min(MID, len(i2) - 1)
+    if len(i1) == 7 and len(i2) == 7:
+        a, b = MID, MID
+    else:
+        a = nearest(i1, MID_SLEW)
+        b = 0 if i2 == [None] else nearest(i2, second or MID_LOAD)   # 1-D: a pulse width
     return i1[a], i2[b], v[a][b]
+
+
+def state_lines(seq):
+    """The stored state IQ (and IQN) of a flip-flop or latch, as the Liberty
+    ff/latch group names it: a flip-flop takes next_state at the rising clock
+    edge, an active-low clear forces 0; a latch follows data_in while enabled."""
+    if seq["kind"] == "ff":
+        c, d, r = seq["clocked_on"], seq["next_state"], seq.get("clear")
+        if r:
+            body = [f"  always @(posedge {c} or negedge {r})",
+                    f"    if (!{r}) IQ <= 1'b0;", f"    else IQ <= {d};"]
+        else:
+            body = [f"  always @(posedge {c}) IQ <= {d};"]
+    else:
+        e, d = seq["enable"], seq["data_in"]
+        body = [f"  always @({e} or {d})", f"    if ({e}) IQ <= {d};"]
+    return ["  reg IQ;", "  wire IQN = ~IQ;"] + body
+
+
+def comb_paths(tabs):
+    """(input => output) paths of a combinational cell: cell_rise, cell_fall."""
+    paths = []
+    for (o, i, kind) in sorted(tabs):
+        if kind != "cell_rise":
+            continue
+        _, _, r = mid_point(tabs[(o, i, "cell_rise")])
+        _, _, f = mid_point(tabs[(o, i, "cell_fall")])
+        paths.append(f"    ({i} => {o}) = ({r:.4f}, {f:.4f});")
+    return paths
+
+
+# Liberty timing check -> Verilog system task (worst of the rise/fall tables at
+# the mid point); the kit's sg13g2_stdcell.v writes the same checks
+CHECKS = {"setup_rising": "$setup({pin}, posedge {rel}, {v:.4f});",
+          "hold_rising": "$hold(posedge {rel}, {pin}, {v:.4f});",
+          "setup_falling": "$setup({pin}, negedge {rel}, {v:.4f});",
+          "hold_falling": "$hold(negedge {rel}, {pin}, {v:.4f});",
+          "recovery_rising": "$recovery(posedge {pin}, posedge {rel}, {v:.4f});",
+          "removal_rising": "$removal(posedge {pin}, posedge {rel}, {v:.4f});"}
+
+
+def seq_paths(seq, tabs, checks):
+    """Edge-sensitive paths (clock/enable to Q, clear to Q, a latch's D to Q)
+    and the timing checks of a flip-flop or latch."""
+    outs = [o for o in (seq["q"], seq.get("qn")) if o]
+    src = seq["next_state"] if seq["kind"] == "ff" else seq["data_in"]
+    edge_pin = seq["clocked_on"] if seq["kind"] == "ff" else seq["enable"]
+    paths = []
+    for o in outs:
+        pol = "" if o == seq["q"] else "-"
+        if (o, edge_pin, "cell_rise") in tabs:
+            _, _, r = mid_point(tabs[(o, edge_pin, "cell_rise")])
+            _, _, f = mid_point(tabs[(o, edge_pin, "cell_fall")])
+            paths.append(f"    (posedge {edge_pin} => ({o} {pol}: {src})) = ({r:.4f}, {f:.4f});")
+        r = seq.get("clear")
+        if r:
+            kind = "cell_fall" if o == seq["q"] else "cell_rise"
+            _, _, v = mid_point(tabs[(o, r, kind)])
+            val = "1'b0" if o == seq["q"] else "1'b1"
+            paths.append(f"    (negedge {r} => ({o} : {val})) = ({v:.4f}, {v:.4f});")
+        if seq["kind"] == "latch" and (o, src, "cell_rise") in tabs:
+            _, _, rr = mid_point(tabs[(o, src, "cell_rise")])
+            _, _, ff = mid_point(tabs[(o, src, "cell_fall")])
+            paths.append(f"    ({src} => {o}) = ({rr:.4f}, {ff:.4f});")
+    worst = {}
+    for (pin, rel, tt, kind), tab in checks.items():
+        worst[(pin, rel, tt)] = max(worst.get((pin, rel, tt), float("-inf")), mid_point(tab, MID_SLEW)[2])
+    for (pin, rel, tt), v in sorted(worst.items()):
+        if tt in CHECKS:
+            paths.append("    " + CHECKS[tt].format(pin=pin, rel=rel, v=v))
+        elif tt == "min_pulse_width":
+            for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                if (pin, rel, tt, kind) in checks:
+                    paths.append(f"    $width({edge} {pin}, {mid_point(checks[(pin, rel, tt, kind)], MID_SLEW)[2]:.4f});")
+    return paths
 
 
 def module(desc, libcell):
     name = desc["cell"]
     ins = [p for p, k in desc["pins"].items() if k == "input"]
     outs = [p for p, k in desc["pins"].items() if k == "output"]
+    seq = desc.get("sequential")
     ports = outs + ins
     L = ["`celldefine", f"module {name} ({', '.join(ports)});"]
     for o in outs:
         L.append(f"  output {o};")
     for i in ins:
         L.append(f"  input {i};")
+    if seq:
+        L += state_lines(seq)
     for o in outs:
         ast, _ = boolfn.parse(desc["functions"][o])
         L.append(f"  assign {o} = {vexpr(ast)};")
     paths = []
     if libcell is not None:
         tabs = liberty.timing_tables(libcell)
-        for (o, i, kind) in sorted(tabs):
-            if kind != "cell_rise":
-                continue
-            _, _, r = mid_point(tabs[(o, i, "cell_rise")])
-            _, _, f = mid_point(tabs[(o, i, "cell_fall")])
-            paths.append(f"    ({i} => {o}) = ({r:.4f}, {f:.4f});")
+        paths = seq_paths(seq, tabs, liberty.constraint_tables(libcell)) if seq else comb_paths(tabs)
     if paths:
         L += ["  specify", *paths, "  endspecify"]
     L += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def sequence_testbench(cell, ins, outs, init, events, samples):
+    """An Icarus testbench that drives a model with a stimulus (initial levels,
+    [(t50 s, pin, level)]) and prints "S<k> <q>" of the first output at each
+    sample time (s): the logic side of the sequence check of sequential.py."""
+    L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+         f"  {cell} dut ({', '.join(f'.{p}({p})' for p in outs + ins)});", "  initial begin"]
+    L += [f"    {p} = 1'b{init[p]};" for p in ins]
+    timed = sorted([(t, 0, f"{p} = 1'b{lvl};") for t, p, lvl in events]
+                   + [(t, 1, f'$display("S{k} %b", {outs[0]});') for k, t in enumerate(samples)])
+    now = 0.0
+    for t, _, stmt in timed:
+        ns = round(t * 1e9, 3)
+        if ns > now:
+            L.append(f"    #{ns - now:.3f};")
+            now = ns
+        L.append(f"    {stmt}")
+    L += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(L)
 
 
