@@ -165,8 +165,8 @@ module nor3_x1 (Y, A, B, C);
   input C;
   assign Y = ~((A | B) | C);
   specify
-    (A => Y) = (0.7283, 0.3257);
-    (B => Y) = (0.7446, 0.3225);
+    (A => Y) = (0.7284, 0.3257);
+    (B => Y) = (0.7447, 0.3225);
     (C => Y) = (0.7407, 0.3162);
   endspecify
 endmodule

@@ -42,23 +42,29 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | cell | LEF class | instances | placed by |
 |---|---|---|---|
+| `and2_x1` | - | 0 | MISSING |
+| `aoi21_x1` | - | 0 | MISSING |
 | `buf_x1` | CORE | 5 | global + detailed placement (netlist) |
 | `buf_x2` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x4` | CORE | 1 | global + detailed placement (netlist) |
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 12 | filler_placement |
-| `fill_2` | CORE | 16 | filler_placement |
+| `fill_1` | CORE | 10 | filler_placement |
+| `fill_2` | CORE | 17 | filler_placement |
 | `fill_4` | CORE | 110 | filler_placement |
 | `inv_x1` | CORE | 2 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `nand2_x1` | CORE | 1 | global + detailed placement (netlist) |
+| `nand2_x2` | - | 0 | MISSING |
 | `nand3_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `nor2_x1` | CORE | 1 | global + detailed placement (netlist) |
+| `nor2_x2` | - | 0 | MISSING |
 | `nor3_x1` | CORE | 1 | global + detailed placement (netlist) |
+| `oai21_x1` | - | 0 | MISSING |
+| `or2_x1` | - | 0 | MISSING |
 | `si_bias` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_cascode_bias` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_dco_bank_hi` | BLOCK | 1 | place_macro -exact (netlist) |
@@ -85,17 +91,17 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 205: 29 SI slices (CLASS BLOCK), 21 logic row cells, 155 tap/fill/decap |
+| instances | 204: 29 SI slices (CLASS BLOCK), 21 logic row cells, 154 tap/fill/decap |
 | die / core area | 3690.1 um2 / 3362.7 um2 |
 | utilisation (slices + logic cells) / core | 61.6 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 1712 um |
-| detailed-route violations (per iteration) | 0 (47, 16, 10, 0) |
+| routed signal wire length | 1717 um |
+| detailed-route violations (per iteration) | 0 (53, 15, 8, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 69 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 47 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 46 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (234 layout / 234 schematic devices) |
 
@@ -103,9 +109,9 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 5.673 ns | 0.054 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 5.588 ns | 0.099 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 5.677 ns | 0.072 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
+| ff | budrift_ff.lib, budrift_si_ff.lib | 5.673 ns | 0.055 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
+| ss | budrift_ss.lib, budrift_si_ss.lib | 5.587 ns | 0.099 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
+| tt | budrift_tt.lib, budrift_si_tt.lib | 5.676 ns | 0.072 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the
