@@ -29,8 +29,6 @@ sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
 import characterize as ch   # noqa: E402
 import compare              # noqa: E402
 import json                 # noqa: E402
-import shutil               # noqa: E402
-import subprocess           # noqa: E402
 import liberty              # noqa: E402
 import sequential           # noqa: E402
 import verilog              # noqa: E402
@@ -279,16 +277,7 @@ def icarus_sequence(model_text, name, c, tmp_path):
     """Q (0/1/None) at each sample of the sequence check, from Icarus on a model."""
     st, _, samples, _ = sequential.sequence_stimulus(c.inputs, c.seq, SEQ_SLEW)
     outs = [o for o in (c.seq["q"], c.seq.get("qn")) if o]
-    (tmp_path / "model.v").write_text("`timescale 1ns/1ps\n" + model_text)
-    (tmp_path / "tb.v").write_text(verilog.sequence_testbench(name, c.inputs, outs, st.init, st.events(), samples))
-    exe = tmp_path / "tb.vvp"
-    p = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tmp_path / "model.v"), str(tmp_path / "tb.v")],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=60)
-    assert p.returncode == 0, p.stdout + p.stderr
-    got = dict(ln.split() for ln in p.stdout.splitlines() if ln.startswith("S"))
-    return [int(got[f"S{k}"]) if got.get(f"S{k}") in ("0", "1") else None for k in range(len(samples))]
+    return verilog.run_sequence(model_text, name, c.inputs, outs, st.init, st.events(), samples, str(tmp_path))
 
 
 def spice_sequence(c, corner, tmp_path):

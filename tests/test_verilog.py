@@ -10,6 +10,11 @@
   EXTRACTED SPICE netlist at tt AND ss (issue 12: a typical and a slow corner;
   ngspice .op, one deck per cell and corner holding one instance per input state,
   output within 10 % of a rail: the voltage levels of char/si/levels.py);
+- flip-flops and latches (a "sequential" description): the model's Q after every
+  step of the sequence check's stimulus (char/cmos/sequential.py) equals the
+  model of the Liberty ff/latch group, and equals the EXTRACTED netlist's Q in
+  ngspice on the same stimulus at tt AND ss; each edge path of the model is the
+  tt Liberty's clock/enable-to-Q delay at the mid point;
 - NEGATIVE: a model copy with a wrong function (nand2_x1 as AND) fails at ss.
 """
 import itertools
@@ -29,6 +34,8 @@ import boolfn        # noqa: E402
 import characterize  # noqa: E402
 import liberty       # noqa: E402
 import mkdesc        # noqa: E402
+import sequential    # noqa: E402
+import verilog       # noqa: E402
 import levels        # noqa: E402  (char/si/levels.py: the library's logic levels)
 
 VLOG = os.path.join(ROOT, "lib", "verilog", "budrift.v")
@@ -37,6 +44,7 @@ BUILD = os.path.join(ROOT, "build")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MID_SLEW, MID_LOAD = 0.3294, 0.0648
 HOLD = 5.0     # ns per input state in the testbench
+SEQ_SLEW = 0.0186   # ns: the sequence check's edges (the smallest index slew)
 CORNERS = ["tt", "ss"]
 
 
@@ -97,6 +105,9 @@ def test_specify_from_tt_liberty(vtext):
         lib = liberty.parse(f.read()).one("library")
     for c in LOGIC:
         tabs = liberty.timing_tables(lib.one("cell", c))
+        if "sequential" in DESC[c]:
+            check_edge_paths(vtext, c, DESC[c]["sequential"], tabs)
+            continue
         sd = specify_delays(vtext, c)
         ins, outs = sig_pins(DESC[c], "input"), sig_pins(DESC[c], "output")
         assert set(sd) == {(i, o) for i in ins for o in outs}, c
@@ -105,6 +116,41 @@ def test_specify_from_tt_liberty(vtext):
             a, b = i1.index(MID_SLEW), i2.index(MID_LOAD)
             assert r == pytest.approx(v[a][b], abs=6e-5)
             assert f == pytest.approx(tabs[(o, i, "cell_fall")][2][a][b], abs=6e-5)
+
+
+def check_edge_paths(vtext, cell, seq, tabs):
+    """A flip-flop's / latch's (posedge CLK => (Q : D)) = (rise, fall) is the tt
+    Liberty's clock-to-Q (enable-to-Q) cell_rise / cell_fall at the mid point."""
+    m = re.search(r"module %s\b.*?endmodule" % cell, vtext, re.S)
+    clk = seq.get("clocked_on") or seq["enable"]
+    got = re.search(r"\(posedge %s => \(%s : \w+\)\) = \(([\d.]+), ([\d.]+)\);" % (clk, seq["q"]), m.group(0))
+    assert got, f"{cell}: no clock-to-Q path"
+    for kind, v in zip(("cell_rise", "cell_fall"), got.groups()):
+        i1, i2, rows = tabs[(seq["q"], clk, kind)]
+        assert float(v) == pytest.approx(rows[i1.index(MID_SLEW)][i2.index(MID_LOAD)], abs=6e-5), (cell, kind)
+
+
+def seq_model(cell, vtext, tmp_path):
+    """(Q of the shipped model after each step of the sequence check, the Liberty
+    state model's Q) on sequential.sequence_stimulus."""
+    d = DESC[cell]
+    seq, ins = d["sequential"], sig_pins(d, "input")
+    st, expect, samples, _ = sequential.sequence_stimulus(ins, seq, SEQ_SLEW)
+    outs = sig_pins(d, "output")
+    got = verilog.run_sequence(vtext, cell, ins, [seq["q"]] + [o for o in outs if o != seq["q"]],
+                               st.init, st.events(), samples, str(tmp_path / "icarus"))
+    return got, expect
+
+
+def seq_spice(cell, corner, tmp_path):
+    """Q (0/1/None, char/si/levels.py) of the EXTRACTED netlist after each step."""
+    import json
+    (tmp_path / f"{cell}.json").write_text(json.dumps(DESC[cell]))
+    c = characterize.Cell(os.path.join(tmp_path, f"{cell}.json"))
+    _, vdd, _, _ = characterize.CORNERS[corner]
+    _, v = sequential.sequence_run(c, c.seq, corner, characterize.deck_dir(str(tmp_path / "spice")), SEQ_SLEW)
+    return [None if v.get(f"s{k}") is None else levels.voltage_bit(v[f"s{k}"], vdd)
+            for k in range(len(sequential.sequence_steps(c.seq)))]
 
 
 def icarus_truth(cell, vtext, tmp_path):
@@ -162,6 +208,10 @@ def icarus_truth(cell, vtext, tmp_path):
 @pytest.mark.parametrize("cell", ROW)
 def test_icarus_truth_table_and_delays(cell, vtext, tmp_path):
     d = DESC[cell]
+    if "sequential" in d:
+        got, expect = seq_model(cell, vtext, tmp_path)
+        assert got == expect and set(expect) == {0, 1}, (got, expect)
+        return
     got, sets, edges = icarus_truth(cell, vtext, tmp_path)
     if not d["functions"]:
         assert got == {(): {}}
@@ -246,6 +296,10 @@ def test_model_matches_extracted_spice(cell, corner, vtext, tmp_path):
     """The shipped model's truth table equals the EXTRACTED netlist's at this corner
     (tt: mos_tt 1.20 V 25 C; ss: mos_ss 1.08 V 125 C, char/cmos/characterize.py CORNERS)."""
     import json
+    if "sequential" in DESC[cell]:
+        spice = seq_spice(cell, corner, tmp_path)
+        assert None not in spice and spice == seq_model(cell, vtext, tmp_path)[0], spice
+        return
     (tmp_path / f"{cell}.json").write_text(json.dumps(DESC[cell]))
     spice = spice_truth(cell, corner, tmp_path)
     model = model_truth(cell, vtext, tmp_path)

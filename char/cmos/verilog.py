@@ -179,6 +179,26 @@ def sequence_testbench(cell, ins, outs, init, events, samples):
     return "\n".join(L)
 
 
+def run_sequence(model_text, cell, ins, outs, init, events, samples, workdir):
+    """Q (0, 1 or None for x/z) of a model at each sample of a stimulus, by Icarus
+    (iverilog -gspecify: the specify path delays apply)."""
+    import subprocess
+    os.makedirs(workdir, exist_ok=True)
+    model, tb, exe = (os.path.join(workdir, n) for n in ("model.v", "tb.v", "tb.vvp"))
+    with open(model, "w") as f:
+        f.write("`timescale 1ns/1ps\n" + model_text)
+    with open(tb, "w") as f:
+        f.write(sequence_testbench(cell, ins, outs, init, events, samples))
+    p = subprocess.run(["iverilog", "-gspecify", "-o", exe, model, tb], capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(f"iverilog: {p.stderr.strip()}")
+    p = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, timeout=60)
+    if p.returncode:
+        raise RuntimeError(f"vvp: {p.stdout.strip()} {p.stderr.strip()}")
+    got = dict(ln.split() for ln in p.stdout.splitlines() if ln.startswith("S"))
+    return [int(got[f"S{k}"]) if got.get(f"S{k}") in ("0", "1") else None for k in range(len(samples))]
+
+
 def generate(lib_path, descs):
     with open(lib_path) as f:
         text = f.read()
