@@ -26,6 +26,10 @@ FUNCTIONS = {
     "nor2": {"Y": "!(A|B)"},
     "nand3": {"Y": "!(A&B&C)"},
     "nor3": {"Y": "!(A|B|C)"},
+    "and2": {"X": "A&B"},
+    "or2": {"X": "A|B"},
+    "aoi21": {"Y": "!((A1&A2)|B1)"},
+    "oai21": {"Y": "!((A1|A2)&B1)"},
     "tiehi": {"HI": "1"},
     "tielo": {"LO": "0"},
     "tbuf_c50f": {"Y": "!A"},      # tapered buffer, three inverting stages
