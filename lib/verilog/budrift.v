@@ -4,6 +4,34 @@
 `timescale 1ns/1ps
 
 `celldefine
+module and2_x1 (X, A, B);
+  output X;
+  input A;
+  input B;
+  assign X = (A & B);
+  specify
+    (A => X) = (0.3572, 0.3123);
+    (B => X) = (0.3598, 0.3260);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module aoi21_x1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1 & A2) | B1);
+  specify
+    (A1 => Y) = (0.5339, 0.4539);
+    (A2 => Y) = (0.5416, 0.4379);
+    (B1 => Y) = (0.4512, 0.3224);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module buf_x1 (X, A);
   output X;
   input A;
@@ -130,6 +158,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module nand2_x2 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.2449, 0.2917);
+    (B => Y) = (0.2521, 0.2835);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module nand3_x1 (Y, A, B, C);
   output Y;
   input A;
@@ -158,6 +199,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module nor2_x2 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = ~(A | B);
+  specify
+    (A => Y) = (0.3304, 0.2330);
+    (B => Y) = (0.3466, 0.2265);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module nor3_x1 (Y, A, B, C);
   output Y;
   input A;
@@ -168,6 +222,34 @@ module nor3_x1 (Y, A, B, C);
     (A => Y) = (0.7284, 0.3257);
     (B => Y) = (0.7447, 0.3225);
     (C => Y) = (0.7407, 0.3162);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module oai21_x1 (Y, A1, A2, B1);
+  output Y;
+  input A1;
+  input A2;
+  input B1;
+  assign Y = ~((A1 | A2) & B1);
+  specify
+    (A1 => Y) = (0.5495, 0.4456);
+    (A2 => Y) = (0.5687, 0.4372);
+    (B1 => Y) = (0.3589, 0.4416);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module or2_x1 (X, A, B);
+  output X;
+  input A;
+  input B;
+  assign X = (A | B);
+  specify
+    (A => X) = (0.3492, 0.3584);
+    (B => X) = (0.3352, 0.3596);
   endspecify
 endmodule
 `endcelldefine

@@ -100,7 +100,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 69 pins, 0 off grid |
-| OpenROAD warnings | DRT-0349 x10 |
+| OpenROAD warnings | DRT-0349 x10, ORD-2056 x1 |
 | Metal2 min-area patches in the merge (unpatched) | 46 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (234 layout / 234 schematic devices) |

@@ -15,6 +15,8 @@ EQUAL would mean an empty XOR.
 
 | cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal | wire (um) | kit XOR: closest, um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| and2_x1 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_and2_1 9.07 (2.13x) | 0/0 | 0/0 | match | match | 162/557 | 0.70 | proven | 4.16 | sg13g2_fill_8 10.93 |
+| aoi21_x1 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_a21oi_1 9.07 (2.13x) | 0/0 | 0/0 | match | match | 169/596 | 0.85 | proven | 5.11 | sg13g2_fill_8 11.12 |
 | buf_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_buf_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 58/193 | 0.17 | proven | 2.08 | sg13g2_nor4_1 8.27 |
 | buf_x2 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_buf_2 9.07 (1.87x) | 0/0 | 0/0 | match | match | 62/212 | 0.15 | proven | 3.08 | sg13g2_or3_1 9.98 |
 | buf_x4 | 4.32 x 5.04 | 9 | 21.77 | sg13g2_buf_4 14.52 (1.50x) | 0/0 | 0/0 | match | match | 148/478 | 1.43 | proven | 4.15 | sg13g2_nor3_2 14.25 |
@@ -29,9 +31,13 @@ EQUAL would mean an empty XOR.
 | inv_x4 | 3.36 x 5.04 | 7 | 16.93 | sg13g2_inv_4 10.89 (1.56x) | 0/0 | 0/0 | match | match | 45/140 | 0.12 | proven | 2.00 | sg13g2_or3_1 10.33 |
 | inv_x8 | 5.28 x 5.04 | 11 | 26.61 | sg13g2_inv_8 18.14 (1.47x) | 0/0 | 0/0 | match | match | 61/228 | 0.14 | proven | 4.04 | sg13g2_mux2_2 19.78 |
 | nand2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nand2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 64/202 | 0.17 | proven | 3.72 | sg13g2_nand2_2 8.30 |
+| nand2_x2 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_nand2_2 10.89 (2.22x) | 0/0 | 0/0 | match | match | 129/405 | 0.82 | proven | 6.73 | sg13g2_ebufn_2 15.85 |
 | nand3_x1 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_nand3_1 9.07 (2.13x) | 0/0 | 0/0 | match | match | 171/597 | 1.27 | proven | 5.04 | sg13g2_fill_8 10.52 |
 | nor2_x1 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_nor2_1 7.26 (2.00x) | 0/0 | 0/0 | match | match | 64/204 | 0.19 | proven | 3.72 | sg13g2_nand2_2 8.37 |
+| nor2_x2 | 4.32 x 5.04 | 9 | 21.77 | sg13g2_nor2_2 10.89 (2.00x) | 0/0 | 0/0 | match | match | 129/409 | 0.85 | proven | 5.62 | sg13g2_dlygate4sd3_1 14.64 |
 | nor3_x1 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_nor3_1 9.07 (2.13x) | 0/0 | 0/0 | match | match | 156/554 | 1.34 | proven | 4.83 | sg13g2_fill_8 11.23 |
+| oai21_x1 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_o21ai_1 9.07 (2.13x) | 0/0 | 0/0 | match | match | 169/596 | 0.82 | proven | 7.36 | sg13g2_buf_4 11.71 |
+| or2_x1 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_or2_1 9.07 (2.67x) | 0/0 | 0/0 | match | match | 162/559 | 0.80 | proven | 7.10 | sg13g2_ebufn_2 15.50 |
 | si_bias | 6.24 x 5.04 | 13 | 31.45 | none | 0/0 | 0/0 | match | match | 29/89 | 0.07 | proven | 4.14 | sg13g2_einvn_4 23.86 |
 | si_cascode_bias | 13.44 x 5.04 | 28 | 67.74 | none | 0/0 | 0/0 | match | match | 81/294 | 0.20 | proven | 17.78 | sg13g2_dfrbpq_2 49.34 |
 | si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 0.84 | proven | 41.02 | no kit cell this wide |

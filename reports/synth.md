@@ -35,26 +35,26 @@ kit counterparts join both libraries by themselves.
 
 | library | status | cells | cell area um2 | core area um2 | wire length um | worst delay ns (tt) | DRT violations | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | routed | 86 | 1229.0 | 2467.6 | 1864 | 0.777 | 0 | clean | Match |
-| kit | routed | 81 | 591.5 | 1192.1 | 1338 | 0.771 | 0 | – | – |
+| ours | routed | 53 | 914.5 | 1838.6 | 1472 | 0.658 | 0 | clean | Match |
+| kit | routed | 54 | 450.0 | 914.5 | 1021 | 0.626 | 0 | – | – |
 
-- ours cells: inv_x1 19, nand2_x1 25, nand3_x1 6, nor2_x1 27, nor3_x1 9
-- kit cells: sg13g2_inv_1 17, sg13g2_nand2_1 15, sg13g2_nand3_1 5, sg13g2_nor2_1 30, sg13g2_nor3_1 14
+- ours cells: and2_x1 4, aoi21_x1 13, inv_x1 1, nand2_x1 3, nand3_x1 4, nor2_x1 18, nor3_x1 8, oai21_x1 2
+- kit cells: sg13g2_a21oi_1 13, sg13g2_and2_1 5, sg13g2_inv_1 1, sg13g2_nand2_1 1, sg13g2_nand3_1 6, sg13g2_nor2_1 19, sg13g2_nor3_1 6, sg13g2_o21ai_1 2, sg13g2_or2_1 1
 
 ## counter4 (sequential)
 
 | library | status | cells | cell area um2 | core area um2 | wire length um | worst delay ns (tt) | DRT violations | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
 | ours | no flip-flop in the library | – | – | – | – | – | – | – | – |
-| kit | routed | 42 | 660.4 | 1324.5 | 846 | 0.993 | 0 | – | – |
+| kit | routed | 36 | 633.2 | 1273.7 | 865 | 0.990 | 0 | – | – |
 
-- kit cells: sg13g2_buf_1 3, sg13g2_dfrbp_1 8, sg13g2_inv_1 6, sg13g2_nand2_1 16, sg13g2_nand3_1 1, sg13g2_nor2_1 7, sg13g2_nor3_1 1
+- kit cells: sg13g2_a21oi_1 2, sg13g2_and2_1 3, sg13g2_buf_1 3, sg13g2_dfrbp_1 8, sg13g2_inv_1 4, sg13g2_nand2_1 3, sg13g2_nand3_1 1, sg13g2_nor2_1 9, sg13g2_o21ai_1 3
 
 ## Area ratio (acceptance, issue 13)
 
-therm2bin cell area, ours / kit: **2.08x** (bound 1.5x): **NOT met**.
+therm2bin cell area, ours / kit: **2.03x** (bound 1.5x): **NOT met**.
 
-Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1543.4 um2: **2.61x** the kit's.
+Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1543.4 um2: **3.43x** the kit's.
 
 counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset is issue 13's generator work).
 
