@@ -54,7 +54,8 @@ lib/lef/budrift.lef: layouts
 	@{ printf 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n'; \
 	   cat $(BUILD)/site.lef; for c in $(CELLS); do echo; cat $(BUILD)/cells/$$c/$$c.lef; done; \
 	   printf '\nEND LIBRARY\n'; } > $@.tmp && mv $@.tmp $@
-lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+# the tool-made cells' CDLs, then the cells assembled from them (char/si/cells.py ASSEMBLED_CDL)
+lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) usecases/tdc/si_tdc_slice.cdl
 	@mkdir -p $(dir $@)
 	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $^; do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
 

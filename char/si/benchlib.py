@@ -151,7 +151,10 @@ def header(corner, title, cells_inc=True):
 
 def bias(lib, vdd_net="vddb", cell="si_bias", i0=I0):
     """The bias line(s) from the extracted bias cell (the cell table's `bias`), the reference
-    i0 (default I0) drawn out of each line: si_bias makes VBP, si_cascode_bias VBP and VBPC."""
+    i0 (default I0) drawn out of each line: si_bias makes VBP, si_cascode_bias VBP and VBPC;
+    cell None: the reference alone, drawn out of the device under test's own diode."""
+    if cell is None:                # the cell under test carries its own bias diode (si_tdc_slice)
+        return [f"IREF vbp 0 {i0}"]
     if cell == "si_cascode_bias":
         return [f"IREF vbp 0 {i0}", f"IREFC vbpc 0 {i0}",
                 xline(lib, "BIAS", cell, dict(VBP="vbp", VBPC="vbpc", VDD=vdd_net, VSS="0"))]

@@ -27,8 +27,9 @@ MEASUREMENTS = {
     "bank": "analog.py: DCO bank current and VBP per code, code-input capacitance",
 }
 
-# kind -> (input pins carry current?, outputs carry current?, Liberty function or None)
-Kind = namedtuple("Kind", "current_in current_out function")
+# kind -> (input pins carry current?, outputs carry current?, Liberty function or None,
+#          the pins that carry CMOS voltages in a kind whose pins mix both (current_in/out None))
+Kind = namedtuple("Kind", "current_in current_out function voltage_pins", defaults=((),))
 KINDS = {
     "inv": Kind(True, True, "!IN"),
     "nor": Kind(True, True, "nor"),        # !(A|B|...) over the cell's inputs
@@ -37,6 +38,9 @@ KINDS = {
     "iv": Kind(True, False, "!IN"),
     "tbuf": Kind(False, False, None),      # CMOS row cell (its Liberty is budrift_*.lib)
     "chain": Kind(False, False, None),     # V-I -> 3 SI inverters -> I-V, a composite bench
+    # TDC slice: IN -> OUT an SI delay (current), D = IN sampled by a gated latch that is
+    # transparent while STOPN (CMOS) is high and holds once it falls; D is CMOS
+    "tdc_slice": Kind(None, None, None, ("STOPN", "D")),
     "bias": Kind(None, None, None),        # analog: no logic
     "bank": Kind(None, None, None),
 }
@@ -78,6 +82,11 @@ CELLS = {
                            "diode, base branch, code bits B0 (x1) and B1 (x2)", bias=None),
     "si_dco_bank_hi": cell("bank", ["B2", "B3"], [], ("bank",), "DCO bias bank, high half: code bits "
                            "B2 (x4) and B3 (x8)", bias=None),
+    # assembled by usecases/tdc/assemble.py from ten library cells, its own bias diode on VBP
+    # (bias=None: the benches draw I0 out of its VBP, as a line draws N x I0 out of N slices)
+    "si_tdc_slice": cell("tdc_slice", ["IN", "STOPN"], ["OUT", "D"], LOGIC + ("setup_hold",),
+                         "TDC slice: SI delay IN -> OUT (two inverting stages) and the thermometer bit D, "
+                         "IN sampled while STOPN is high, held once it falls; own bias diode", bias=None),
 }
 assert all(m in MEASUREMENTS for c in CELLS.values() for m in c.measure)
 assert all(c.kind in KINDS for c in CELLS.values())
@@ -88,12 +97,22 @@ def with_measure(m):
     return [n for n, c in CELLS.items() if m in c.measure]
 
 
-def current_out(name):
-    return KINDS[CELLS[name].kind].current_out
+def is_current(name, pin):
+    """Does this signal pin of the cell carry an SI current (else a CMOS voltage)?"""
+    c, k = CELLS[name], KINDS[CELLS[name].kind]
+    if pin in k.voltage_pins:
+        return False
+    return k.current_in is not False if pin in c.inputs else k.current_out is not False
 
 
-def voltage_in(name):
-    return KINDS[CELLS[name].kind].current_in is False
+def current_out(name, pin=None):
+    """The cell's (first) output, or `pin`, carries current."""
+    return is_current(name, pin or CELLS[name].outputs[0])
+
+
+def voltage_in(name, pin=None):
+    """The cell's (first) input, or `pin`, is a CMOS voltage."""
+    return not is_current(name, pin or CELLS[name].inputs[0])
 
 
 LIB_CELLS = with_measure("liberty")                            # logic cells of the SI Liberty
@@ -105,12 +124,24 @@ def alias(new, like):
     CELLS[new] = CELLS[like]
 
 
+# cells assembled by a use case from library cells (no .cell file): their hand-written CDL
+ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl"}
+
+
+def cdl_path(name):
+    """The hand-written CDL of a cell, relative to the repository root."""
+    return ASSEMBLED_CDL.get(name, f"cells/{name}/{name}.cdl")
+
+
 def layout_cells(measures):
     """The real cells (with a layout and an extracted netlist) any of the measurements
     applies to, in table order: what make's rules depend on."""
     return [n for n, c in CELLS.items() if c.kind != "chain" and c.measure & set(measures)]
 
 
-if __name__ == "__main__":        # make: `python3 char/si/cells.py ring truth` lists those cells
-    import sys
-    print(" ".join(layout_cells(sys.argv[1:])))
+if __name__ == "__main__":        # make: `python3 char/si/cells.py ring truth` lists those cells,
+    import sys                    # `... --cdl liberty` their hand-written CDLs
+    if sys.argv[1:2] == ["--cdl"]:
+        print(" ".join(cdl_path(c) for c in layout_cells(sys.argv[2:])))
+    else:
+        print(" ".join(layout_cells(sys.argv[1:])))

@@ -30,6 +30,12 @@ Conventions written into the file header:
 - si_latch_rs: an S/R latch (preset S, clear R; S = R = 1 gives Q = QB = 1) with
   non-sequential setup/hold of S against the falling (releasing) edge of R, found by
   bisection over the R slew (libchar.latch_setup_hold).
+- si_tdc_slice (kind tdc_slice, per-pin current/voltage): OUT = IN through the SI delay (current);
+  D (CMOS) = IQ of a latch with data IN, transparent while STOPN (CMOS) is high; arcs IN -> OUT,
+  IN -> D, STOPN rising -> D at two input slews of its own (template si_slew_si_tdc_slice);
+  setup/hold of IN rising against STOPN falling, scalar at one STOPN slew
+  (libchar.slice_setup_hold). Its VBP is inout: the slice carries its own bias diode, the
+  benches draw 20 uA out of it (no si_bias).
 
 Usage: liberty.py --results results.json --analog si_analog.json --stats-dir build/cells --corner tt --out FILE
 """
@@ -39,6 +45,7 @@ import os
 import sys
 
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
+TS_SLEW_NS = 0.15       # the STOPN slew of the TDC slice's setup/hold (libchar.TS_SLEW_STOP)
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import analog  # noqa: E402  (the analog cells' code bits)
@@ -82,26 +89,76 @@ def pin_lines(name, direction, comment, cap=None, function=None):
     return L
 
 
-def arc_lines(rel, sense, ttype, tabs):
-    L = ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};"]
+def arc_lines(rel, sense, ttype, tabs, template="si_slew"):
+    L = ["      timing () {", f'        related_pin : "{rel}";']
+    if sense:
+        L.append(f"        timing_sense : {sense};")
     if ttype:
         L.append(f"        timing_type : {ttype};")
     for kind, xs in tabs:
-        L.append(f"        {kind} (si_slew) {{ values ({vals(xs)}); }}")
+        L.append(f"        {kind} ({template}) {{ values ({vals(xs)}); }}")
     return L + ["      }"]
+
+
+def cell_slews(res, cell):
+    """The input slews a cell was measured at (a kind may have its own: libchar.SLEWS_KIND)."""
+    return res.get("cell_slews", {}).get(cell, res["slews"])
+
+
+def template(res, cell):
+    """The name of the cell's delay template: si_slew, or si_slew_CELL for slews of its own."""
+    return "si_slew" if cell_slews(res, cell) == res["slews"] else f"si_slew_{cell}"
 
 
 def collect(res, corner):
     """{cell: {slew_index: run}} of the arc runs of one corner."""
-    slews = res["slews"]
     out = {}
     for r in res["arc"]:
         if r.get("corner") != corner:
             continue
         if not r.get("ok") or "arcs" not in r:
             die(f"{r.get('cell')}@{corner} slew {r.get('slew')}: bench failed ({r.get('error', 'truth table')})")
-        out.setdefault(r["cell"], {})[slews.index(r["slew"])] = r
+        out.setdefault(r["cell"], {})[cell_slews(res, r["cell"]).index(r["slew"])] = r
     return out
+
+
+def tdc_slice_pins(cell, runs, n, tmpl, sh, corner):
+    """The pins of a TDC slice (kind tdc_slice): IN -> OUT the SI delay; D = IQ of a latch with
+    data IN, enabled while STOPN is high (transparent) and closing when STOPN falls; IN's
+    setup/hold against STOPN falling (scalar: one STOPN slew, IN rising: the start edge)."""
+    def tabs(key_r, key_f):
+        return [("cell_rise", series(runs, key_r, "arcs", n, cell)),
+                ("rise_transition", series(runs, key_r, "trans", n, cell)),
+                ("cell_fall", series(runs, key_f, "arcs", n, cell)),
+                ("fall_transition", series(runs, key_f, "trans", n, cell))]
+
+    L = ["    latch (IQ, IQN) {", '      enable : "STOPN";', '      data_in : "IN";', "    }"]
+    L += pin_lines("IN", "input", "current-mode input: logic 1 = 20 uA into the pin (the start edge of the "
+                   "delay line); the data of the sampling latch")
+    L.append(f"      /* IN rising vs STOPN falling (midpoints), STOPN slew {TS_SLEW_NS:g} ns; bisection: setup = D "
+             "takes IN within 110 % of its delay, hold = D keeps its value (libchar.slice_setup_hold); IN falling "
+             "is the line's reset, made with STOPN high: not checked */")
+    for side, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        r = sh.get(side)
+        if not r or "value" not in r or abs(r["slew"] * 1e9 - TS_SLEW_NS) > 1e-9:
+            die(f"{cell}@{corner}: no {side} of IN rising vs STOPN at slew {TS_SLEW_NS:g} ns "
+                f"({r.get('error', r.get('slew')) if r else 'not run'})")
+        L += ["      timing () {", '        related_pin : "STOPN";', f"        timing_type : {ttype};",
+              f'        rise_constraint (scalar) {{ values ("{r["value"] * 1e9:.4f}"); }}', "      }"]
+    L.append("    }")
+    cap = max(runs[i].get("cin", {}).get("STOPN", 0) for i in range(n)) * 1e12
+    L += pin_lines("STOPN", "input", "voltage input (CMOS levels), active low: the sampling latch is transparent "
+                   "while STOPN is high and holds D once it falls", cap=cap) + ["      clock : true;", "    }"]
+    L += pin_lines("VBP", "inout", "analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias "
+                   "current (20 uA per slice; a line of N slices: N x 20 uA) out of it; no timing") + ["    }"]
+    L += pin_lines("OUT", "output", "current-mode output: sources 20 uA (logic 1) into the next slice's IN",
+                   function="IN")
+    L += arc_lines("IN", "positive_unate", None, tabs("INr->OUTr", "INf->OUTf"), tmpl) + ["    }"]
+    L += pin_lines("D", "output", "voltage output (CMOS levels): the thermometer bit, IN sampled by STOPN",
+                   function="IQ")
+    L += arc_lines("IN", "positive_unate", None, tabs("INr->Dr", "INf->Df"), tmpl)
+    L += arc_lines("STOPN", None, "rising_edge", tabs("STOPNr->Dr", "STOPNr->Df"), tmpl)
+    return L + ["    }"]
 
 
 def series(runs, key, what, n, cell):
@@ -138,6 +195,7 @@ def main():
     n = len(slews)
     by = collect(res, a.corner)
     sh = {(r["side"], slews.index(r["slew"])): r for r in res.get("latch", []) if r["corner"] == a.corner}
+    slice_sh = {(r["cell"], r["side"]): r for r in res.get("slice_sh", []) if r["corner"] == a.corner}
     idx = vals([s * 1e9 for s in slews])
     L = [f"library (budrift_si_{a.corner}) {{",
          f'  comment : "Budrift SI cells, ngspice on Magic-extracted netlists, mos_{a.corner} {vdd} V {temp} C, '
@@ -161,9 +219,15 @@ def main():
          "  /* latch setup/hold vs the slew of the related (clocking) input */",
          "  lu_table_template (si_sh) {", "    variable_1 : related_pin_transition;",
          f"    index_1 ({idx});", "  }"]
+    for cell in CELLS:      # cells with input slews of their own (a template each)
+        if cell in want and template(res, cell) != "si_slew":
+            L += [f"  /* {cell}: delay/transition at {len(cell_slews(res, cell))} input slews (CI time) */",
+                  f"  lu_table_template ({template(res, cell)}) {{", "    variable_1 : input_net_transition;",
+                  f"    index_1 ({vals([s * 1e9 for s in cell_slews(res, cell)])});", "  }"]
     for cell, (ins, outs, fn, vpins) in CELLS.items():
         if cell not in want:
             continue
+        n = len(cell_slews(res, cell))
         runs = by.get(cell, {})
         if sorted(runs) != list(range(n)):
             die(f"{a.results}: {cell}@{a.corner}: measured slews {sorted(runs)} of {n}")
@@ -179,13 +243,18 @@ def main():
         cell_leak = sum(leak.values()) / len(leak)
         L += [f"  cell ({cell}) {{", f"    area : {area:.4f};", "    dont_touch : true;",
               f"    /* supply current {cell_leak / vdd * 1e-3:.2f} uA mean over the input states; ripple p-p {r0['idd']['pp'] * 1e6:.1f} uA "
-              f"at slew {slews[0] * 1e9:g} ns */",
+              f"at slew {cell_slews(res, cell)[0] * 1e9:g} ns"
+              + (", its own bias diode's 20 uA included" if ct.CELLS[cell].bias is None else "") + " */",
               f"    cell_leakage_power : {cell_leak:.2f};"]
         for s, p in sorted(leak.items()):
             when = "&".join(f"{'' if b else '!'}{x}" for x, b in zip(ins, s))
             L += ["    leakage_power () {", f'      when : "{when}";', f"      value : {p:.2f};", "    }"]
         L += ["    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
               "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
+        if ct.CELLS[cell].kind == "tdc_slice":
+            L += tdc_slice_pins(cell, runs, n, template(res, cell),
+                                {s: slice_sh.get((cell, s)) for s in ("setup", "hold")}, a.corner) + ["  }"]
+            continue
         if cell == "si_latch_rs":
             L += ["    latch (IQ, IQN) {", '      preset : "S";', '      clear : "R";',
                   "      clear_preset_var1 : H;", "      clear_preset_var2 : H;", "    }"]

@@ -31,6 +31,9 @@ import levels          # noqa: E402  (the SI logic levels, one definition)
 PROG = "logic.py"
 I0 = bl.I0
 WIN = 5e-9          # settling window per input combination
+# ... of a kind that settles slower: the TDC slice's bit D settles ~6 ns after IN (two SI
+# stages, a NOR, the latch and the I-V in series)
+WIN_KIND = {"tdc_slice": 8e-9}
 TEDGE = 50e-12
 CL_TBUF = 50e-15
 CORNERS = ("tt", "ss", "ff", "ss27")
@@ -40,6 +43,12 @@ def sequence(kind, n, nout=1, compact=False):
     """input vectors (tuples of 0/1) per window, and the expected outputs (or None).
     compact: only what the Liberty arcs need (each input alone up and down; the latch's
     reset, set, reset), no full truth table."""
+    if kind == "tdc_slice":
+        # (IN, STOPN) -> (OUT, D): OUT = IN; D follows IN while STOPN = 1 and holds once it
+        # falls; every arc once (IN up/down with the latch open, STOPN reopening onto a
+        # changed IN both ways) and IN moving under a closed latch both ways; compact = full
+        seq = [(0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1), (0, 1)]
+        return seq, [(0, 0), (1, 1), (1, 1), (0, 1), (0, 0), (0, 0), (1, 0), (1, 1), (0, 0)]
     if compact:
         if kind == "nor":
             seq = [(0,) * n]
@@ -71,7 +80,7 @@ def sequence(kind, n, nout=1, compact=False):
 def dut_lines(lib, cell, kind, ins, outs, nload):
     """The device under test (and, for si_iv, the tapered buffer it fronts) and the cells
     the deck must include (with its bias cell and the si_inv_f1 load)."""
-    used = {ct.CELLS[cell].bias, "si_inv_f1"}
+    used = {ct.CELLS[cell].bias, "si_inv_f1"} - {None}
     if kind == "chain":
         used |= {"si_vi", "si_iv"}
         L = [bl.xline(lib, "VI", "si_vi", dict(IN="in_VIN", OUT="c0", VBP="vbp", VDD="vdut", VSS="0"))]
@@ -95,7 +104,13 @@ def dut_lines(lib, cell, kind, ins, outs, nload):
     nets = {p: f"in_{p}" for p in ins}
     nets.update({o: f"out_{o}" for o in outs})
     nets.update(VBP="vbp", VBPC="vbpc", VDD="vdut", VSS="0")
-    return [bl.xline(lib, "DUT", cell, nets)], used | {cell}
+    L = [bl.xline(lib, "DUT", cell, nets)]
+    for o in outs:      # a CMOS output of a mixed cell: si_iv's load, the tapered buffer + 50 fF
+        if not ct.is_current(cell, o):
+            used.add("tbuf_c50f")
+            L += [bl.xline(lib, f"TB_{o}", "tbuf_c50f", dict(A=f"out_{o}", Y=f"ybuf_{o}", VDD="vddl", VSS="0")),
+                  f"CLTB_{o} ybuf_{o} 0 {CL_TBUF}"]
+    return L, used | {cell}
 
 
 def build_deck(lib, cell, corner, edge=TEDGE, nload=1, win=WIN, compact=False):
@@ -108,28 +123,25 @@ def build_deck(lib, cell, corner, edge=TEDGE, nload=1, win=WIN, compact=False):
     vdd = bl.CORNERS[corner][1]
     seq, exp = sequence(kind, len(ins), len(outs), compact)
     src = []
-    volt_in = ct.voltage_in(cell)
     for i, p in enumerate(ins):
         col = [v[i] for v in seq]
-        if volt_in:
+        if ct.voltage_in(cell, p):
             src.append(f"VIN_{p} in_{p} 0 " + bl.pwl([vdd * x for x in col], edge, win))
         else:
             src.append(f"IIN_{p} 0 in_{p} " + bl.pwl([I0 * x for x in col], edge, win))
     dut, used = dut_lines(lib, cell, kind, ins, outs, nload)
-    cur_out = ct.current_out(cell)
     loads = []
-    if cur_out:
-        for o in outs:  # each current output flows into extracted si_inv_f1 inputs
+    for o in outs:      # each current output flows into extracted si_inv_f1 inputs
+        if ct.current_out(cell, o):
             for n in range(nload):
                 loads += bl.current_load(lib, o, "" if n == 0 else str(n))
     sig = [f"v(in_{p})" for p in ins]   # input node voltage (the drive is the known PWL)
-    sig += [f"i(VM_{o})" if cur_out else f"v(out_{o})" for o in outs]
+    sig += [f"i(VM_{o})" if ct.current_out(cell, o) else f"v(out_{o})" for o in outs]
     sig.append("i(VDUT)")
     if kind == "iv":
         sig.append("v(ybuf)")
     sig.append("i(VDDB)")                     # the bias cell's own supply
-    if volt_in:
-        sig += [f"i(VIN_{p})" for p in ins]   # input charge -> pin capacitance
+    sig += [f"i(VIN_{p})" for p in ins if ct.voltage_in(cell, p)]   # input charge -> pin capacitance
     L, _ = bl.header(corner, f"logic bench {cell} (extracted)", cells_inc=False)
     L += bl.includes(lib, used) + bl.split_supplies(lib, vdd, c.bias) + src + dut + loads
     L += [f".tran 2p {len(seq) * win:.4g} 0 10p"] + bl.control(["run"], sig)
@@ -141,18 +153,18 @@ def delays(t, col, ys, seq, exp, settled, cell, vdd, edge, win):
     20-80 % output transition, and the input charge of voltage pins -> capacitance."""
     c = ct.CELLS[cell]
     ins, outs = c.inputs, c.outputs
-    volt_in, cur_out = ct.voltage_in(cell), ct.current_out(cell)
     arcs, trans, cin = {}, {}, {}
     for w in range(1, len(seq)):
         diff = [k for k in range(len(ins)) if seq[w][k] != seq[w - 1][k]]
         if len(diff) != 1:
             continue
         p = ins[diff[0]]
+        volt_in = ct.voltage_in(cell, p)
         tin = w * win + edge / 2
         for k, o in enumerate(outs):
             if exp[w] is None or exp[w - 1] is None or exp[w][k] == exp[w - 1][k]:
                 continue
-            lvl = I0 / 2 if cur_out else vdd / 2
+            lvl = I0 / 2 if ct.current_out(cell, o) else vdd / 2
             if volt_in:
                 tin = bl.crossing(t, col[f"v(in_{p})"], vdd / 2, w * win - 1e-12, w * win + edge + 1e-9) or tin
             tc = bl.crossing(t, ys[o], lvl, w * win, (w + 1) * win)
@@ -197,7 +209,6 @@ def run_one(lib, cell, corner, out, edge=TEDGE, nload=1, tag="", win=WIN, compac
     nin = len(ins)
     ys = {o: cols[nin + k] for k, o in enumerate(outs)}
     idd = cols[nin + len(outs)]
-    cur_out = ct.current_out(cell)
     rows, ok = [], True
     settled = {o: [] for o in outs}
     for w, (v, e) in enumerate(zip(seq, exp)):
@@ -206,7 +217,7 @@ def run_one(lib, cell, corner, out, edge=TEDGE, nload=1, tag="", win=WIN, compac
         for o in outs:
             m = bl.window_mean(t, ys[o], a, b)
             settled[o].append(m)
-            bit = levels.current_bit(m) if cur_out else levels.voltage_bit(m, vdd)
+            bit = levels.current_bit(m) if ct.current_out(cell, o) else levels.voltage_bit(m, vdd)
             got.append((bit, m))
         good = e is None or all(g[0] == x for g, x in zip(got, e))
         ok &= good
@@ -235,9 +246,11 @@ def bench_lib(extract, cells, overrides):
     """The netlists a logic bench of these cells includes (extracted, or the overrides)."""
     need = {"si_bias", "si_inv_f1"}             # the loads' bias and the loads
     for c in cells:
-        need |= {c, ct.CELLS[c].bias} | ({"si_vi", "si_iv"} if ct.CELLS[c].kind == "chain" else set()) \
-            | ({"tbuf_c50f"} if ct.CELLS[c].kind == "iv" else set())
-    need -= {"chain"}
+        kind = ct.CELLS[c].kind
+        need |= {c, ct.CELLS[c].bias} | ({"si_vi", "si_iv"} if kind == "chain" else set())
+        if kind == "iv" or ct.KINDS[kind].voltage_pins:       # a CMOS output drives tbuf_c50f
+            need.add("tbuf_c50f")
+    need -= {"chain", None}
     return bl.load_lib(extract, sorted(need - set(overrides)), overrides)
 
 
@@ -270,7 +283,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     jobs = [((c, k), (c, k)) for c in cells for k in corners]
     done = bl.run_jobs(jobs, a.jobs, "si_logic",
-                       fn=lambda ck: run_one(lib, ck[0], ck[1], str(out), a.edge, a.nload))
+                       fn=lambda ck: run_one(lib, ck[0], ck[1], str(out), a.edge, a.nload,
+                                             win=WIN_KIND.get(ct.CELLS[ck[0]].kind, WIN)))
     res = [done[key] for key, _ in jobs]
     bl.write_json(a.json or out / "results.json", res)
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not r["ok"]]

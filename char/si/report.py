@@ -24,6 +24,7 @@ import benchlib as bl  # noqa: E402
 import cells as ct     # noqa: E402  (the cell table)
 import levels          # noqa: E402  (the SI logic levels, one definition)
 import libchar         # noqa: E402  (the setup/hold method's constants)
+import logic           # noqa: E402  (the truth-table windows)
 import rings           # noqa: E402  (ring lengths)
 
 PROG = "report.py"
@@ -196,7 +197,8 @@ def logic_cells_table(build, names):
 
 
 def values(c, vals):
-    return ", ".join(f"{v*1e6:.2f} µA" if ct.current_out(c) else f"{v:.3f} V" for v in vals)
+    return ", ".join(f"{v*1e6:.2f} µA" if ct.current_out(c, o) else f"{v:.3f} V"
+                     for o, v in zip(ct.CELLS[c].outputs, vals))
 
 
 def logic_summary(by, names):
@@ -212,7 +214,7 @@ def logic_summary(by, names):
                 L.append(f"| {c} | {k} | FAIL ({r.get('error')}) | | | | |")
                 continue
             arcs = ", ".join(f"{n} {ps(v)}" for n, v in r["arcs"].items())
-            sw = "; ".join(f"{o} {lo*1e6:.2f}…{hi*1e6:.2f} µA" if ct.current_out(c) else f"{o} {lo:.3f}…{hi:.3f} V"
+            sw = "; ".join(f"{o} {lo*1e6:.2f}…{hi*1e6:.2f} µA" if ct.current_out(c, o) else f"{o} {lo:.3f}…{hi:.3f} V"
                            for o, (lo, hi) in r["swing"].items())
             if r.get("tbuf_swing"):
                 sw += f"; tbuf Y {r['tbuf_swing'][0]:.3f}…{r['tbuf_swing'][1]:.3f} V"
@@ -260,7 +262,11 @@ def logic_report(res, build):
          "20 µA reference (own supply); current outputs flow into an extracted `si_inv_f1` input on a "
          "separate load supply, so the supply current is the cell's own. Current inputs are ideal 0/20 µA "
          "sources with 50 ps edges; voltage inputs 0/VDD with 50 ps edges. Every input combination is held "
-         f"5 ns and sampled over its last 0.5 ns. Levels (char/si/levels.py): {levels.text()}. Delay: input step "
+         f"{logic.WIN * 1e9:g} ns (" + ", ".join(f"{c} {logic.WIN_KIND[ct.CELLS[c].kind] * 1e9:g} ns" for c in names
+                                        if ct.CELLS[c].kind in logic.WIN_KIND) + ") and sampled over its last 0.5 ns. "
+         "A cell with its own bias diode (si_tdc_slice) gets the 20 µA reference drawn out of its VBP instead of "
+         "an si_bias; its CMOS output D drives tbuf_c50f + 50 fF as si_iv does."
+         f" Levels (char/si/levels.py): {levels.text()}. Delay: input step "
          "midpoint (or input at VDD/2) to output at I/2 (or VDD/2), the worst over the arc's occurrences. Corners: "
          "tt 1.20 V 25 °C, ss 1.08 V 125 °C, ff 1.32 V −40 °C, and ss at 27 °C. The SI inverters' rings, noise "
          "margins and ripple are in [si_cells.md](si_cells.md).", ""]
@@ -293,7 +299,13 @@ def liberty_contents(slews):
         "(SI cells draw a near-constant current; the switching ripple is in reports/si_logic.md).",
         "- si_latch_rs: `latch (IQ, IQN)` with preset S, clear R (S = R = 1 gives Q = QB = 1), arcs S→Q (preset), "
         "S→QB (clear), R→Q (clear), R→QB (preset), and `non_seq_setup_falling` / `non_seq_hold_falling` of S "
-        "against R (table over the R slew).", ""]
+        "against R (table over the R slew).",
+        "- si_tdc_slice (assembled from ten library cells, `usecases/tdc/assemble.py`): OUT = IN (the SI delay, "
+        "current), D = `IQ` of `latch (IQ, IQN)` with `data_in` IN and `enable` STOPN (CMOS, transparent while "
+        "high); arcs IN→OUT, IN→D and STOPN→D (`rising_edge`) on a template of its own over "
+        + ", ".join(f"{x * 1e9:g}" for x in libchar.SLEWS_KIND["tdc_slice"]) + " ns (CI time); `setup_falling` / "
+        "`hold_falling` of IN rising against STOPN, scalar; VBP inout: its own bias diode, the benches draw 20 µA "
+        "out of it.", ""]
 
 
 def setup_hold_table(res, slews):
@@ -327,12 +339,41 @@ def setup_hold_table(res, slews):
     return L
 
 
+def slice_setup_hold_table(res):
+    """The TDC slice's sampling window (libchar.slice_setup_hold) per corner."""
+    LC = libchar
+    L = ["", "## si_tdc_slice setup / hold (IN against STOPN falling)", "",
+         f"Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN); STOPN falls (slew "
+         f"{LC.TS_SLEW_STOP * 1e9:g} ns) and IN rises (0 → 20 µA, {LC.SH_EDGE_S * 1e12:.0f} ps edge) at offset d = "
+         "t(IN) − t(STOPN) (midpoints). *Setup*: D must end 1 with its delay from IN ≤ "
+         f"{LC.SH_PUSH:.2f} × the delay at d = {LC.TS_SPAN[0] * 1e9:g} ns; *hold*: D must stay 0 (never crossing "
+         f"VDD/2). Bisection of d on [{LC.TS_SPAN[0] * 1e9:g}, {LC.TS_SPAN[1] * 1e9:g}] ns, {LC.TS_ITER} halvings, "
+         "both ends checked; one run serves both sides where they meet. setup = −(largest passing d), hold = "
+         "smallest passing d. IN falling (the line's reset, made with STOPN high) is not checked. Loads as in the "
+         "arc bench.", "",
+         "| corner | setup ps | hold ps | window ps | D delay at the far offset ps | bracket ps | runs |",
+         "|---|---|---|---|---|---|---|"]
+    by = {(r["cell"], r["corner"], r["side"]): r for r in res.get("slice_sh", [])}
+    for cell in [c for c in ct.LIB_CELLS if ct.CELLS[c].kind == "tdc_slice"]:
+        for c in bl.LIB_CORNERS:
+            su, ho = by.get((cell, c, "setup")), by.get((cell, c, "hold"))
+            if not su or not ho:
+                continue
+            if "value" not in su or "value" not in ho:
+                L.append(f"| {c} ({LIB_COND[c]}) | {su.get('error', '')} | {ho.get('error', '')} | | | | |")
+                continue
+            br = (LC.TS_SPAN[1] - LC.TS_SPAN[0]) / 2 ** LC.TS_ITER        # the last bracket's width
+            L.append(f"| {c} ({LIB_COND[c]}) | {ps(su['value'])} | {ps(ho['value'])} | "
+                     f"{ps(su['value'] + ho['value'])} | {ps(su['nominal_delay'])} | {ps(br)} | {su['runs']} |")
+    return L
+
+
 def liberty_report(res):
     slews = res["slews"]
     L = ["# Liberty of the SI cells — `lib/lib/budrift_si_{tt,ss,ff}.lib`", "",
          "Generated by `char/si/report.py liberty` from `char/si/libchar.py` runs (`make`), "
          "ngspice on the Magic-extracted netlists; the Liberty files are written by `char/si/liberty.py`.", ""]
-    L += liberty_contents(slews) + setup_hold_table(res, slews)
+    L += liberty_contents(slews) + setup_hold_table(res, slews) + slice_setup_hold_table(res)
     L += ["", "## Arcs at input slew " + f"{slews[1] * 1e9:g} ns (delay / transition, ps)", "",
           "| cell | corner | arc: delay / transition |", "|---|---|---|"]
     arc = {(r["cell"], r["corner"], r["slew"]): r for r in res["arc"]}

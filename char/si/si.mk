@@ -59,7 +59,8 @@ reports/si_analog.md reports/si_analog.png &: $(VENV)/.stamp $(SI_ANALOG_JSON) c
 # ---- views: Liberty at tt/ss/ff, Verilog (path delays from the tt Liberty), datasheets
 SI_LIBS := $(foreach k,tt ss ff,lib/lib/budrift_si_$(k).lib)
 all: $(SI_LIBS) lib/verilog/budrift_si.v
-lib/lib/budrift_si_%.lib: $(SI_LIB_JSON) $(SI_ANALOG_JSON) char/si/liberty.py char/si/cells.py char/si/analog.py
+lib/lib/budrift_si_%.lib: $(SI_LIB_JSON) $(SI_ANALOG_JSON) char/si/liberty.py char/si/cells.py char/si/analog.py \
+                          $(foreach c,$(SI_LIB_CELLS) $(SI_ANALOG_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 	@$(PY) char/si/liberty.py --results $< --analog $(SI_ANALOG_JSON) \
 	    --stats-dir $(BUILD)/cells --corner $* --out $@
 	@echo "[si_lib] wrote $@"
@@ -67,7 +68,8 @@ lib/verilog/budrift_si.v: lib/lib/budrift_si_tt.lib char/si/verilog_si.py char/c
 	@$(PY) char/si/verilog_si.py --lib $< --out $@
 # one-page SI datasheets (PDF in build/datasheets_si, not committed) and their index
 reports/si_datasheets.md: $(VENV)/.stamp $(SI_LIBS) $(SI_LIB_JSON) $(SI_ANALOG_JSON) char/si/si_datasheet.py \
-                          $(foreach c,$(SI_LIB_CELLS) $(SI_ANALOG_CELLS),cells/$(c)/$(c).cdl $(BUILD)/cells/$(c)/$(c).gds)
+                          $(shell python3 char/si/cells.py --cdl liberty bias bank) \
+                          $(foreach c,$(SI_LIB_CELLS) $(SI_ANALOG_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 	@$(PY) char/si/si_datasheet.py --libdir lib/lib --results $(SI_LIB_JSON) --analog $(SI_ANALOG_JSON) \
 	    --build $(BUILD) --out $(BUILD)/datasheets_si --md $@ --jobs $(NPROC)
 

@@ -31,6 +31,7 @@ sys.path.insert(0, HERE)
 import analog  # noqa: E402  (the bank's code bits)
 import cells as ct  # noqa: E402  (the cell table: the measured cells and their one-line descriptions)
 LOGIC = ct.LIB_CELLS
+SETUP_HOLD = ct.with_measure("setup_hold")
 ANALOG = ct.ANALOG_CELLS
 CELLS = LOGIC + ANALOG
 DESC = {n: ct.CELLS[n].desc for n in CELLS}
@@ -39,10 +40,21 @@ DESC = {n: ct.CELLS[n].desc for n in CELLS}
 PINS = {}   # filled from cells/NAME/NAME.cell
 
 
+PININFO_DIR = {"I": "input", "O": "output", "B": "inout"}
+
+
 def cell_pins(name):
+    """'PIN (direction)' from cells/NAME/NAME.cell, or, for a cell assembled from library cells,
+    from the *.PININFO line of its hand-written CDL."""
     import re
-    text = open(os.path.join(ROOT, "cells", name, name + ".cell")).read()
-    return [f"{p} ({d})" for p, d in (x.split(":") for x in re.search(r"^pins\s+(.*)$", text, re.M).group(1).split())]
+    cellf = os.path.join(ROOT, "cells", name, name + ".cell")
+    if os.path.exists(cellf):
+        text = open(cellf).read()
+        return [f"{p} ({d})" for p, d in (x.split(":") for x in re.search(r"^pins\s+(.*)$", text, re.M).group(1).split())]
+    text = open(os.path.join(ROOT, ct.cdl_path(name))).read()
+    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M).group(1).split()
+    supply = {"VDD": "power", "VSS": "ground"}
+    return [f"{p} ({supply.get(p) or PININFO_DIR[d]})" for p, d in (x.split(":") for x in info)]
 
 
 def floats(s):
@@ -59,25 +71,31 @@ def lib_cells(libdir):
 
 
 def numbers(lib, cell):
-    """Numbers of one Liberty cell at slew index PT: the first arc, power, setup/hold, C."""
+    """Numbers of one Liberty cell at the slew of si_slew's index PT (each table read at that
+    slew of its own template): every arc, power, setup/hold, C."""
     vdd = float(lib.attrs["nom_voltage"])
-    idx = floats(lib.one("lu_table_template", "si_slew").complex["index_1"][0][0])
-    r = {"slew": idx[PT], "p_nw": float(cell.attrs["cell_leakage_power"]), "vdd": vdd}
+    tmpl = {t.args[0]: floats(t.complex["index_1"][0][0]) for t in lib.find("lu_table_template")}
+    slew = tmpl["si_slew"][PT]
+    r = {"slew": slew, "p_nw": float(cell.attrs["cell_leakage_power"]), "vdd": vdd}
     r["idd_ua"] = r["p_nw"] / vdd * 1e-3
+
+    def at(g):
+        v = floats(g.complex["values"][0][0])
+        return v[0] if g.args[0] == "scalar" else v[tmpl[g.args[0]].index(slew)]
+
     for pin in cell.find("pin"):
         if "capacitance" in pin.attrs:
             r["cin_ff"] = float(pin.attrs["capacitance"]) * 1e3
         for tg in pin.find("timing"):
             rel = tg.attrs["related_pin"].strip('"')
             tt = tg.attrs.get("timing_type", "combinational")
-            if tt.startswith("non_seq"):
-                v = floats(tg.one("fall_constraint").complex["values"][0][0])
-                r["setup" if "setup" in tt else "hold"] = v[PT]
+            if tt.startswith("non_seq") or tt in ("setup_falling", "hold_falling"):
+                g = tg.one("fall_constraint" if tt.startswith("non_seq") else "rise_constraint")
+                r["setup" if "setup" in tt else "hold"] = at(g)
                 continue
             for g in tg.groups:
                 if g.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    r.setdefault("arcs", {}).setdefault(f"{rel}->{pin.args[0]}", {})[g.kind] = \
-                        floats(g.complex["values"][0][0])[PT]
+                    r.setdefault("arcs", {}).setdefault(f"{rel}->{pin.args[0]}", {})[g.kind] = at(g)
     return r
 
 
@@ -85,9 +103,44 @@ def ns(x):
     return "–" if x is None else f"{x * 1e3:.0f}"
 
 
+SLICE = {}     # TDC slice name -> its measured slice table (slice_rows), filled by one()
+
+
+def slice_rows(name, nums, results):
+    """The measured slice table of a TDC slice per corner: swing of OUT and D (settled levels of
+    libchar's arc run at the table slew), supply current (its bias diode's 20 uA included), the
+    bias current it needs, delays, setup/hold from the Liberty, and the rates they allow."""
+    runs = {r["corner"]: r for r in results["arc"]
+            if r["cell"] == name and abs(r["slew"] * 1e9 - nums["tt"]["slew"]) < 1e-6}
+    rows = []
+    for c, cond in CORNERS:
+        n, sw = nums[c], runs[c]["swing"]
+        a = n["arcs"]
+        io, idd = a["IN->OUT"], a["IN->D"]
+        rows.append([f"{c} ({cond})", f"{sw['OUT'][0] * 1e6:.1f} / {sw['OUT'][1] * 1e6:.1f}",
+                     f"{sw['D'][0]:.3f} / {sw['D'][1]:.3f}", f"{n['idd_ua']:.0f}", "20",
+                     f"{ns(io['cell_rise'])} / {ns(io['cell_fall'])}", f"{ns(idd['cell_rise'])} / {ns(idd['cell_fall'])}",
+                     f"{ns(a['STOPN->D']['cell_rise'])} / {ns(a['STOPN->D']['cell_fall'])}",
+                     f"{ns(n['setup'])} / {ns(n['hold'])}",
+                     f"{1e3 / (io['cell_rise'] + io['cell_fall']):.0f}",
+                     f"{1e3 / (idd['cell_rise'] + idd['cell_fall']):.0f}"])
+    cols = ["corner", "OUT swing 0 / 1 (µA)", "D swing 0 / 1 (V)", "I_DD (µA)", "bias (µA)",
+            "IN→OUT rise / fall (ps)", "IN→D rise / fall (ps)", "STOPN↑→D rise / fall (ps)",
+            "setup / hold (ps)", "max IN rate (MHz)", "max conversion rate (MHz)"]
+    return cols, rows
+
+
+def slice_note(cols_rows):
+    return ("Slice table: swing = settled levels in the arc bench; I_DD = mean supply current over the input states "
+            "(its own bias diode's 20 µA included);\nbias = the current to draw out of VBP per slice (a line of N: "
+            "N × 20 µA); setup/hold: IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns;\nmax IN rate = "
+            "1 / (IN→OUT rise + fall delay), max conversion rate = 1 / (IN→D rise + fall delay): derived from the "
+            "delays, not a toggling bench.")
+
+
 def table_rows(name, nums):
     cols = ["corner", "arc", "delay rise ps", "delay fall ps", "tran rise ps", "tran fall ps", "I_DD µA"]
-    extra = "si_latch_rs" == name
+    extra = name in SETUP_HOLD
     if extra:
         cols += ["setup ps", "hold ps"]
     if name == "si_vi":
@@ -125,7 +178,7 @@ def page(name, stats, cols, rows, note, plot, build, out_dir, subtitle):
     ax.imshow(mpimg.imread(png))
     ax.set_axis_off()
     ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
-    cdl = open(os.path.join(ROOT, "cells", name, name + ".cdl")).read().strip()
+    cdl = open(os.path.join(ROOT, ct.cdl_path(name))).read().strip()
     cdl = "\n".join(ln for ln in cdl.splitlines() if not ln.startswith("****"))
     fig.text(0.06, 0.71, "schematic (hand-written CDL)", fontsize=9, weight="bold")
     fig.text(0.06, 0.70, cdl, fontsize=5.6, family="monospace", va="top")
@@ -147,25 +200,33 @@ def page(name, stats, cols, rows, note, plot, build, out_dir, subtitle):
 
 
 def logic_page(name, stats, nums, dc, build, out_dir):
-    cols, rows = table_rows(name, nums)
+    cols, rows = SLICE[name] if name in SLICE else table_rows(name, nums)
     note = (f"ngspice on the Magic-extracted layout (char/si/libchar.py), from lib/lib/budrift_si_*.lib: "
             f"input slew {nums['tt']['slew']:g} ns (20–80 %),\ncurrent-mode driver and load (an si_inv_f1 input "
             "per current output; si_iv drives tbuf_c50f + 50 fF); current pins: 50 % / 20–80 % of the 20 µA swing.")
     if name == "si_latch_rs":
         note += ("\nsetup/hold: S release vs R release after S = R = 1, bisection, 10 % push-out of the "
                  "output delay (R slew as above).")
+    if name in SLICE:
+        note += "\n" + slice_note(SLICE[name])
 
     def plot(axp):
+        units = dc["tt"].get("yunits") or {o: dc["tt"]["yunit"] for o in dc["tt"]["y"]}
+        axv = axp.twinx() if len(set(units.values())) > 1 else None    # a mixed cell: volts on the right
         for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
             d = dc.get(c)
             if not d:
                 continue
             xs = [x * (1 if d["xunit"] == "V" else 1e6) for x in d["x"]]
             for j, (o, ys) in enumerate(d["y"].items()):
-                yy = [y * (1 if d["yunit"] == "V" else 1e6) for y in ys]
-                axp.plot(xs, yy, ["-", "--", ":"][j % 3], color=col, lw=1.2, label=f"{c} {o}")
+                yy = [y * (1 if units[o] == "V" else 1e6) for y in ys]
+                ax = axv if axv and units[o] == "V" else axp
+                ax.plot(xs, yy, ["-", "--", ":"][j % 3], color=col, lw=1.2, label=f"{c} {o}")
         axp.set_xlabel(f"{dc['tt']['sweep']}  [{'V' if dc['tt']['xunit'] == 'V' else 'µA'}]")
         axp.set_ylabel(f"output [{'V' if dc['tt']['yunit'] == 'V' else 'µA'}]")
+        if axv:
+            axv.set_ylabel("CMOS output [V]")
+            axv.legend(fontsize=6.5, loc="center right")
         axp.set_title("DC transfer (extracted, tt / ss / ff)" +
                       (": slow triangle, hysteresis" if name == "si_latch_rs" else ""), fontsize=9)
     return page(name, stats, cols, rows, note, plot, build, out_dir, "bias 20 µA on VBP")
@@ -244,7 +305,11 @@ def one(name, libdir, results, analog, build, out_dir):
             return analog_page(name, stats, nums, json.load(f), build, out_dir), stats, nums
     nums = {c: numbers(cells[c][0], cells[c][1][name]) for c, _ in CORNERS}
     with open(results) as f:
-        dc = {r["corner"]: r for r in json.load(f)["dc"] if r["cell"] == name and r.get("ok")}
+        res = json.load(f)
+    dc = {r["corner"]: r for r in res["dc"] if r["cell"] == name and r.get("ok")}
+    if ct.CELLS[name].kind == "tdc_slice":
+        SLICE[name] = slice_rows(name, nums, res)
+        nums["slice"] = SLICE[name]            # back to the parent process with the numbers
     return logic_page(name, stats, nums, dc, build, out_dir), stats, nums
 
 
@@ -278,6 +343,14 @@ def markdown(res, slew, analog):
                 L.append(f"| {head} | {c if k == 0 else ''} | {arc} | {ns(t.get('cell_rise'))} | "
                          f"{ns(t.get('cell_fall'))} | {ns(t.get('rise_transition'))} | "
                          f"{ns(t.get('fall_transition'))} | {idd} | {sh} |")
+    for name in LOGIC:
+        sl = res[name][2].get("slice")
+        if sl:
+            cols, rows = sl
+            L += ["", f"## {name}: the measured slice table", "", DESC[name] + ".", "",
+                  "| " + " | ".join(cols) + " |", "|---" * len(cols) + "|"]
+            L += ["| " + " | ".join(r) + " |" for r in rows]
+            L += ["", slice_note(sl).replace("\n", " ")]
     L += ["", "## Analog cells", "",
           "No logic function and no timing: the bias cells and the DCO bank halves, measured by "
           "`char/si/analog.py` on their extracted netlists (full tables: [si_analog.md](si_analog.md)); "

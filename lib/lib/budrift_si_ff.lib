@@ -37,6 +37,11 @@ library (budrift_si_ff) {
     variable_1 : related_pin_transition;
     index_1 ("0.0300, 0.1500, 0.4000, 1.0000");
   }
+  /* si_tdc_slice: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_tdc_slice) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -907,6 +912,103 @@ library (budrift_si_ff) {
         rise_transition (si_slew) { values ("0.5706, 0.5850, 0.6291, 0.7787"); }
         cell_fall (si_slew) { values ("0.1490, 0.1543, 0.1494, 0.0168"); }
         fall_transition (si_slew) { values ("0.0412, 0.0410, 0.0916, 0.2732"); }
+      }
+    }
+  }
+  cell (si_tdc_slice) {
+    area : 551.5776;
+    dont_touch : true;
+    /* supply current 260.66 uA mean over the input states; ripple p-p 158.9 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 344073.98;
+    leakage_power () {
+      when : "!IN&!STOPN";
+      value : 346368.60;
+    }
+    leakage_power () {
+      when : "!IN&STOPN";
+      value : 389738.14;
+    }
+    leakage_power () {
+      when : "IN&!STOPN";
+      value : 343521.19;
+    }
+    leakage_power () {
+      when : "IN&STOPN";
+      value : 296667.98;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      enable : "STOPN";
+      data_in : "IN";
+    }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (the start edge of the delay line); the data of the sampling latch */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns; bisection: setup = D takes IN within 110 % of its delay, hold = D keeps its value (libchar.slice_setup_hold); IN falling is the line's reset, made with STOPN high: not checked */
+      timing () {
+        related_pin : "STOPN";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("3.3125"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-2.9375"); }
+      }
+    }
+    pin (STOPN) {
+      direction : input;
+      /* voltage input (CMOS levels), active low: the sampling latch is transparent while STOPN is high and holds D once it falls */
+      capacitance : 0.01884;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA per slice; a line of N slices: N x 20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next slice's IN */
+      function : "IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("1.2767, 1.4574"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9987, 0.9744"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.2834, 1.4017"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.4027, 0.4095"); }
+      }
+    }
+    pin (D) {
+      direction : output;
+      /* voltage output (CMOS levels): the thermometer bit, IN sampled by STOPN */
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("5.3899, 5.5698"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9988, 0.9971"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("3.4868, 3.5977"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7051, 0.7042"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : rising_edge;
+        cell_rise (si_slew_si_tdc_slice) { values ("3.3825, 3.2775"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("1.0245, 1.0238"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.0930, 1.9769"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.6508, 0.6504"); }
       }
     }
   }

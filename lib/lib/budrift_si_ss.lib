@@ -37,6 +37,11 @@ library (budrift_si_ss) {
     variable_1 : related_pin_transition;
     index_1 ("0.0300, 0.1500, 0.4000, 1.0000");
   }
+  /* si_tdc_slice: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_tdc_slice) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -907,6 +912,103 @@ library (budrift_si_ss) {
         rise_transition (si_slew) { values ("0.5730, 0.5845, 0.6234, 0.7632"); }
         cell_fall (si_slew) { values ("0.1509, 0.1549, 0.1456, -0.0019"); }
         fall_transition (si_slew) { values ("0.0482, 0.0480, 0.1049, 0.3108"); }
+      }
+    }
+  }
+  cell (si_tdc_slice) {
+    area : 551.5776;
+    dont_touch : true;
+    /* supply current 251.81 uA mean over the input states; ripple p-p 156.5 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 271957.19;
+    leakage_power () {
+      when : "!IN&!STOPN";
+      value : 273471.63;
+    }
+    leakage_power () {
+      when : "!IN&STOPN";
+      value : 308605.50;
+    }
+    leakage_power () {
+      when : "IN&!STOPN";
+      value : 270363.86;
+    }
+    leakage_power () {
+      when : "IN&STOPN";
+      value : 235387.78;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      enable : "STOPN";
+      data_in : "IN";
+    }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (the start edge of the delay line); the data of the sampling latch */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns; bisection: setup = D takes IN within 110 % of its delay, hold = D keeps its value (libchar.slice_setup_hold); IN falling is the line's reset, made with STOPN high: not checked */
+      timing () {
+        related_pin : "STOPN";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("3.7500"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-3.5000"); }
+      }
+    }
+    pin (STOPN) {
+      direction : input;
+      /* voltage input (CMOS levels), active low: the sampling latch is transparent while STOPN is high and holds D once it falls */
+      capacitance : 0.01848;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA per slice; a line of N slices: N x 20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next slice's IN */
+      function : "IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("1.2889, 1.4445"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9635, 0.9310"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.3749, 1.4933"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.5194, 0.5273"); }
+      }
+    }
+    pin (D) {
+      direction : output;
+      /* voltage output (CMOS levels): the thermometer bit, IN sampled by STOPN */
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("5.7104, 5.8648"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.8564, 0.8479"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("4.4824, 4.5945"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.9753, 0.9745"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : rising_edge;
+        cell_rise (si_slew_si_tdc_slice) { values ("3.7107, 3.7810"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.8718, 0.8702"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.8390, 2.8930"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7930, 0.7910"); }
       }
     }
   }

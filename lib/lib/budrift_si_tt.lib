@@ -37,6 +37,11 @@ library (budrift_si_tt) {
     variable_1 : related_pin_transition;
     index_1 ("0.0300, 0.1500, 0.4000, 1.0000");
   }
+  /* si_tdc_slice: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_tdc_slice) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -907,6 +912,103 @@ library (budrift_si_tt) {
         rise_transition (si_slew) { values ("0.5584, 0.5723, 0.6123, 0.7519"); }
         cell_fall (si_slew) { values ("0.1508, 0.1555, 0.1481, 0.0059"); }
         fall_transition (si_slew) { values ("0.0443, 0.0442, 0.0968, 0.2920"); }
+      }
+    }
+  }
+  cell (si_tdc_slice) {
+    area : 551.5776;
+    dont_touch : true;
+    /* supply current 255.41 uA mean over the input states; ripple p-p 150.4 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 306488.07;
+    leakage_power () {
+      when : "!IN&!STOPN";
+      value : 308243.58;
+    }
+    leakage_power () {
+      when : "!IN&STOPN";
+      value : 347957.79;
+    }
+    leakage_power () {
+      when : "IN&!STOPN";
+      value : 305223.39;
+    }
+    leakage_power () {
+      when : "IN&STOPN";
+      value : 264527.53;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      enable : "STOPN";
+      data_in : "IN";
+    }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (the start edge of the delay line); the data of the sampling latch */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns; bisection: setup = D takes IN within 110 % of its delay, hold = D keeps its value (libchar.slice_setup_hold); IN falling is the line's reset, made with STOPN high: not checked */
+      timing () {
+        related_pin : "STOPN";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("3.5625"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-3.2500"); }
+      }
+    }
+    pin (STOPN) {
+      direction : input;
+      /* voltage input (CMOS levels), active low: the sampling latch is transparent while STOPN is high and holds D once it falls */
+      capacitance : 0.01866;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA per slice; a line of N slices: N x 20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next slice's IN */
+      function : "IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("1.2820, 1.4463"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9475, 0.9164"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.3537, 1.4691"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.4627, 0.4692"); }
+      }
+    }
+    pin (D) {
+      direction : output;
+      /* voltage output (CMOS levels): the thermometer bit, IN sampled by STOPN */
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_tdc_slice) { values ("5.5546, 5.7181"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9046, 0.9017"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("4.0048, 4.1131"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.8653, 0.8645"); }
+      }
+      timing () {
+        related_pin : "STOPN";
+        timing_type : rising_edge;
+        cell_rise (si_slew_si_tdc_slice) { values ("3.5456, 3.5277"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9245, 0.9232"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.4730, 2.4428"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7344, 0.7329"); }
       }
     }
   }

@@ -229,6 +229,28 @@ endmodule
 `endcelldefine
 
 `celldefine
+module si_tdc_slice (IN, STOPN, VBP, OUT, D);
+  input IN;
+  input STOPN;
+  inout VBP;
+  output OUT;
+  output D;
+  reg IQ, IQN;
+  always @* begin  // transparent while STOPN is high, holds once it falls
+    if (STOPN) begin IQ = IN; IQN = !IN; end
+  end
+  assign OUT = IN;
+  assign D = IQ;
+  specify
+    (IN => D) = (5.5546, 4.0048);
+    (STOPN => D) = (3.5456, 2.4730);
+    (IN => OUT) = (1.2820, 1.3537);
+    $setuphold(negedge STOPN, posedge IN, 3.5625, -3.2500);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module si_vi (IN, VBP, OUT);
   input IN;
   input VBP;

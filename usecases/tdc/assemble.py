@@ -311,6 +311,15 @@ def gds_options():
     return o
 
 
+def write_cell(ly, cell, path):
+    """cell and the cells under it, alone in one GDS (no time stamps)."""
+    o = gds_options()
+    o.select_cell(cell.cell_index())
+    tmp = Path(f"{path}.tmp.gds")
+    ly.write(str(tmp), o)
+    tmp.rename(path)
+
+
 def write_flat(ly, top, path):
     """the line flattened into one cell, for the R+C extraction of STOPN: Magic's extresist of
     the hierarchical line joins every slice boundary of a net into one node (no wire R between
@@ -421,7 +430,7 @@ def main():
     # write every view only now (no partial outputs on an error above)
     out.mkdir(parents=True, exist_ok=True)
     for f in ("si_tdc_line.gds", "si_tdc_line_flat.gds", "si_tdc_line.cdl", "si_tdc_line.json", "si_tdc_slice.cdl",
-              f"{base_name}.lef"):
+              f"{base_name}.lef", f"{base_name}.gds", f"{base_name}.stats.json"):
         (out / f).unlink(missing_ok=True)
     ly.write(str(out / "si_tdc_line.gds.tmp.gds"), gds_options())
     (out / "si_tdc_line.cdl").write_text("\n".join([lib, vcdl] + cdl + [line_cdl(a.slices, names)]))
@@ -432,6 +441,11 @@ def main():
         routed_nets_per_slice=sl[3], slice_cells=[c for _, c in base_roles], bias_diodes=a.slices if bias else 0,
         variant=dict(slice=var[0], role=var[1], cell=var[2].name) if var else None,
         slice_names=names), indent=1))
+    # the slice alone (with its library cells) and its size: the library cell's GDS and stats
+    write_cell(ly, sl[0], out / f"{base_name}.gds")
+    (out / f"{base_name}.stats.json").write_text(json.dumps(dict(
+        cell=base_name, width_um=round(sl[1] * DBU, 3), height_um=HEIGHT * DBU,
+        assembled_by="usecases/tdc/assemble.py", cells=[c for _, c in base_roles])) + "\n")
     (out / "si_tdc_line.gds.tmp.gds").rename(out / "si_tdc_line.gds")   # the slice cells are in it too
     write_flat(ly, top, out / "si_tdc_line_flat.gds")
     print(f"assemble: si_tdc_line = {a.slices} x {base_name} ({sl[1] * DBU:.2f} um, {sl[3]} routed nets), "

@@ -35,6 +35,21 @@ lib/lef/si_tdc_slice.lef: $(TDC)/layout/si_tdc_line.gds
 	@mkdir -p $(dir $@)
 	@cp $(TDC)/layout/si_tdc_slice.lef $@.tmp && mv $@.tmp $@
 
+# the slice as a library cell (issue 14): the slice alone (GDS with its library cells) and its size
+# beside the tool-made cells in build/cells, and its Magic extraction beside theirs in build/extract
+# (the char/si benches read it there, as every SI cell's)
+# (its LEF there as the tool's: the MACRO alone, for the block's LEF)
+$(BUILD)/cells/si_tdc_slice/si_tdc_slice.gds: $(TDC)/layout/si_tdc_line.gds
+	@mkdir -p $(dir $@)
+	@cp $(TDC)/layout/si_tdc_slice.stats.json $(dir $@)
+	@sed -n '/^MACRO si_tdc_slice/,/^END si_tdc_slice/p' $(TDC)/layout/si_tdc_slice.lef > $(dir $@)si_tdc_slice.lef
+	@cp $(TDC)/layout/si_tdc_slice.gds $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/si_tdc_slice/si_tdc_slice.stats.json $(BUILD)/cells/si_tdc_slice/si_tdc_slice.lef: \
+  $(BUILD)/cells/si_tdc_slice/si_tdc_slice.gds
+$(BUILD)/extract/si_tdc_slice/si_tdc_slice.spice: $(BUILD)/cells/si_tdc_slice/si_tdc_slice.gds $(TDC)/layout/si_tdc_line.gds $(EXTRACTOR)
+	@$(PY) verify/extract.py --gds $< --top si_tdc_slice --cdl $(TDC)/layout/si_tdc_slice.cdl --out $(dir $@) >/dev/null
+	@echo "[extract] si_tdc_slice"
+
 # kit DRC (main + extra, no density) of the slice alone and of the line (16 abutted slices);
 # LVS of the slice, the line and both negative-test lines
 $(TDC)/chk/drc_%.log: $(TDC)/layout/si_tdc_line.gds

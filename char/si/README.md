@@ -10,7 +10,7 @@ corners. `make` runs it through `si.mk`.
 | `levels.py` | the SI logic levels: the one definition. |
 | `rings.py` | "ring", "noise_margin", "ripple" cells: 11- and 5-stage rings, thesis noise margins and butterfly, supply ripple against the kit inverter (per ripple cell) → `build/char_si/ext/results.json`; `--pareto`: plain vs cascoded inverter at 10/20/40 µA × 4 corners (`make si-cascode`) → `build/char_si/pareto.json` |
 | `logic.py` | "truth" cells: truth tables, delays, swing, supply current at tt/ss/ff/ss27 → `build/si_logic/char/results.json` |
-| `libchar.py` | "liberty" and "setup_hold" cells: arcs vs input slew (logic.py's bench), DC transfer, latch setup/hold by bisection → `build/si_logic/lib/results.json` |
+| `libchar.py` | "liberty" and "setup_hold" cells: arcs vs input slew (logic.py's bench), DC transfer, latch setup/hold by bisection, the TDC slice's sampling window (IN vs STOPN falling) by bisection → `build/si_logic/lib/results.json` |
 | `analog.py` | "bias" and "bank" cells: bias lines, M3-copy output resistance, DCO bank per code, code-bit capacitance → `build/si_analog/results.json` |
 | `report.py` | the one report writer: `cells` → reports/si_cells.md, `logic` → si_logic.md, `liberty` → si_liberty.md, `analog` → si_analog.md (+ png), `pareto` → si_cascode.md (+ png) |
 | `liberty.py`, `verilog_si.py`, `si_datasheet.py` | the views: lib/lib/budrift_si_{tt,ss,ff}.lib, lib/verilog/budrift_si.v, the SI datasheets (reports/si_datasheets.md) |
@@ -35,3 +35,14 @@ one of the existing shapes, its input sequence in `logic.sequence`. A cascoded s
 pin) names `bias="si_cascode_bias"`: the benches then draw 20 µA out of VBP and VBPC each, and
 its Liberty cell gets the VBPC pin. `tests/test_si_cell_table.py`
 fails while a library `si_*` cell has no entry or an entry's pins differ from its .cell file.
+
+A kind may mix current and CMOS pins: `KINDS` names its CMOS pins (`voltage_pins`) and
+`cells.is_current(cell, pin)` is the one per-pin answer the benches, the Liberty writer and the
+tests use. The TDC slice `si_tdc_slice` (kind `tdc_slice`: IN/OUT current, STOPN/D CMOS) is
+such a cell, and one assembled from library cells (`usecases/tdc/assemble.py`): it has no
+.cell file; `ASSEMBLED_CDL` names its hand-written CDL, `usecases/tdc/tdc.mk` puts its GDS,
+LEF and size in `build/cells/si_tdc_slice/` and its Magic extraction in `build/extract/`, as
+every cell's. It carries its own bias diode (`bias=None`: the benches draw I0 out of its VBP),
+is benched with 8 ns windows (`logic.WIN_KIND`), at two input slews of its own
+(`libchar.SLEWS_KIND`, CI time), and its setup/hold is IN rising against STOPN falling
+(`libchar.slice_setup_hold`, scalar at one STOPN slew).
