@@ -60,9 +60,28 @@ def tables(cell):
 
 
 def cell_pins(name):
+    """{pin: direction} of the .cell file, or of an assembled cell's CDL *.PININFO."""
+    if name in ct.ASSEMBLED_CDL:
+        text = open(os.path.join(ROOT, ct.cdl_path(name))).read()
+        m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
+        supply = {"VDD": "power", "VSS": "ground"}
+        return {p: supply.get(p) or {"I": "input", "O": "output", "B": "inout"}[d]
+                for p, d in (x.split(":") for x in m.group(1).split())}
     text = open(os.path.join(ROOT, "cells", name, name + ".cell")).read()
     m = re.search(r"^pins\s+(.*)$", text, re.M)
     return dict(p.split(":") for p in m.group(1).split())
+
+
+# outputs that depend on only some inputs (the TDC slice: OUT = IN; D = IN latched by STOPN)
+RELATED = {"si_tdc_slice": {"OUT": {"IN"}, "D": {"IN", "STOPN"}}}
+
+
+def index_of(L, name):
+    """index_1 of the cell's delay template (si_slew, or one of its own)."""
+    cell = L.one("cell", name)
+    tmpl = next((g.args[0] for p in cell.find("pin") for tg in p.find("timing") for g in tg.groups
+                 if g.kind == "cell_rise"), "si_slew")
+    return floats(L.one("lu_table_template", tmpl).complex["index_1"][0][0])
 
 
 def run(cmd, tmp_path, timeout=120):
@@ -93,6 +112,31 @@ def test_sta_reads_and_times_si_liberty(tmp_path):
     (tmp_path / "all.tcl").write_text("".join(f"read_liberty {LIBS[c]}\n" for c in CORNERS) + "puts BUDRIFT-OK\n")
     out = run(["sta", "-no_init", "-exit", str(tmp_path / "all.tcl")], tmp_path)
     assert "BUDRIFT-OK" in out and not re.search(r"\b(Error|Warning)\b", out), out
+
+
+def test_sta_times_the_tdc_slice(tmp_path):
+    """OpenSTA times through the TDC slice (IN -> OUT, STOPN -> D) and checks the sampling:
+    IN against the closing (falling) edge of STOPN with the Liberty's setup time, at every
+    corner, with no warning."""
+    (tmp_path / "top.v").write_text(
+        "module top(start, stopn, vbp, d, nxt);\n input start, stopn; inout vbp; output d, nxt; wire o;\n"
+        " si_tdc_slice u0 (.IN(start), .STOPN(stopn), .OUT(o), .D(d), .VBP(vbp));\n"
+        " si_tdc_slice u1 (.IN(o), .STOPN(stopn), .OUT(nxt), .D(), .VBP(vbp));\nendmodule\n")
+    for c in CORNERS:
+        setup = liberty.floats(lib(c).one("cell", "si_tdc_slice").one("pin", "IN").find("timing")[0]
+                               .one("rise_constraint").complex["values"][0][0])[0]
+        (tmp_path / "s.tcl").write_text(
+            f"read_liberty {LIBS[c]}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name stop -period 20 [get_ports stopn]\n"
+            "set_input_delay 0 -clock stop [get_ports start]\nset_input_transition 0.15 [all_inputs]\n"
+            "report_checks -to [get_pins u1/IN] -path_delay max -format full -digits 4\n"
+            "report_checks -from [get_ports start] -to [get_ports nxt] -unconstrained -digits 4\n"
+            "puts BUDRIFT-OK\n")
+        out = run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], tmp_path)
+        bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
+        assert "BUDRIFT-OK" in out and not bad, out
+        assert re.search(rf"library setup time\s.*?{-setup:.4f}", out) or f"{setup:.4f}" in out, out
+        assert "u0/OUT" in out and "u1/OUT" in out, out      # the delay line through both slices
 
 
 def test_openroad_reads_si_liberty(tmp_path):
@@ -132,9 +176,10 @@ def test_si_liberty_structure(corner, vdd, temp):
             assert "analog" in vbpc[:vbpc.index("}")] and "timing (" not in vbpc[:vbpc.index("}")], name
         tabs = tables(cell)
         outs = [p for p, d in want.items() if d == "output"]
+        npts = len(index_of(L, name))
         for o in outs:
             rel = {k[1] for k in tabs if k[0] == o}
-            ins = {p for p, d in want.items() if d == "input" and p not in ("VBP", "VBPC")}
+            ins = RELATED.get(name, {}).get(o) or {p for p, d in want.items() if d == "input" and p not in ("VBP", "VBPC")}
             assert rel == ins, (name, o, rel)
             for i in ins:
                 kinds = {k[2] for k in tabs if k[:2] == (o, i)}
@@ -142,7 +187,7 @@ def test_si_liberty_structure(corner, vdd, temp):
                                  {"cell_rise", "rise_transition"}, {"cell_fall", "fall_transition"}), (name, o, i, kinds)
                 for k in kinds:
                     v = tabs[(o, i, k)]
-                    assert len(v) == 4 and all(x == x for x in v), (name, k)
+                    assert len(v) == npts and all(x == x for x in v), (name, k)
                     if "transition" in k:
                         assert all(x > 0 for x in v), (name, o, i, k, v)
     latch = got["si_latch_rs"]
@@ -152,6 +197,16 @@ def test_si_liberty_structure(corner, vdd, temp):
     su, ho = tabs[("S", "R", "non_seq_setup_falling")], tabs[("S", "R", "non_seq_hold_falling")]
     assert all(s + h > 0 for s, h in zip(su, ho)), (su, ho)               # a window, not a gap
     assert float(got["si_vi"].one("pin", "IN").attrs["capacitance"]) > 1e-4   # pF: a gate
+    sl = got["si_tdc_slice"]                   # the TDC slice: a D latch (data IN, enable STOPN)
+    lg = sl.one("latch")
+    assert lg.attrs["enable"].strip('"') == "STOPN" and lg.attrs["data_in"].strip('"') == "IN"
+    assert sl.one("pin", "D").attrs["function"].strip('"') == "IQ"
+    assert sl.one("pin", "OUT").attrs["function"].strip('"') == "IN"
+    assert float(sl.one("pin", "STOPN").attrs["capacitance"]) > 1e-4
+    checks = {tg.attrs["timing_type"]: liberty.floats(tg.one("rise_constraint").complex["values"][0][0])[0]
+              for tg in sl.one("pin", "IN").find("timing")}
+    assert set(checks) == {"setup_falling", "hold_falling"}
+    assert checks["setup_falling"] + checks["hold_falling"] > 0         # a window, not a gap
 
 
 @pytest.fixture(scope="module")
@@ -167,7 +222,8 @@ def test_si_liberty_numbers_are_the_measurements(res, corner):
     slews = res["slews"]
     idx = floats(lib(corner).one("lu_table_template", "si_slew").complex["index_1"][0][0])
     assert idx == pytest.approx([s * 1e9 for s in slews], abs=1e-4)
-    runs = {(r["cell"], slews.index(r["slew"])): r for r in res["arc"] if r["corner"] == corner}
+    runs = {(r["cell"], res.get("cell_slews", {}).get(r["cell"], slews).index(r["slew"])): r
+            for r in res["arc"] if r["corner"] == corner}
     for (cell, i), r in runs.items():
         tabs = tables(cells[cell])
         for key, d in r["arcs"].items():
@@ -181,11 +237,29 @@ def test_si_liberty_numbers_are_the_measurements(res, corner):
             k = ("S", "R", f"non_seq_{r['side']}_falling")
             assert lt[k][slews.index(r["slew"])] == pytest.approx(r["value"] * 1e9, abs=1e-4)
             assert len(r["steps"]) >= 9                 # found by bisection, not written in
+    sl = cells["si_tdc_slice"]
+    got = {tg.attrs["timing_type"].split("_")[0]: liberty.floats(tg.one("rise_constraint").complex["values"][0][0])[0]
+           for tg in sl.one("pin", "IN").find("timing")}
+    mine = [r for r in res["slice_sh"] if r["corner"] == corner and r["cell"] == "si_tdc_slice"]
+    assert {r["side"] for r in mine} == {"setup", "hold"}
+    for r in mine:
+        assert got[r["side"]] == pytest.approx(r["value"] * 1e9, abs=1e-4)
+        assert len(r["steps"]) >= 6
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_setup_hold_bisection_brackets(res, corner):
-    """Every setup/hold value sits between a passing and a failing offset within 10 ps."""
+    """Every setup/hold value sits between a passing and a failing offset within 10 ps (the
+    TDC slice's: within its bisection's last step, libchar TS_SPAN / 2^TS_ITER)."""
+    sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+    import libchar
+    step = (libchar.TS_SPAN[1] - libchar.TS_SPAN[0]) / 2 ** libchar.TS_ITER
+    for r in res["slice_sh"]:
+        if r["corner"] != corner:
+            continue
+        failing = [d for d, ok in r["steps"] if not ok] + [libchar.TS_SPAN[1 if r["side"] == "setup" else 0]]
+        assert min(abs(f - r["boundary"]) for f in failing) <= step * 1.001, r
+        assert r["boundary"] in [d for d, ok in r["steps"] if ok] + [libchar.TS_SPAN[0 if r["side"] == "setup" else 1]]
     for r in res["latch"]:
         if r["corner"] != corner:
             continue
@@ -208,6 +282,7 @@ def test_si_datasheets_index_and_pages():
         f = [x.strip() for x in row.split("|")]
         out, rel = f[5].split("->")[1], f[5].split("->")[0]
         tabs = tables(lib("tt").one("cell", name))
+        k = index_of(lib("tt"), name).index(index_of(lib("tt"), "si_inv_f1")[slew_i])   # that slew in its template
         for col, kind in ((6, "cell_rise"), (7, "cell_fall"), (8, "rise_transition"), (9, "fall_transition")):
             if f[col] != "–":
-                assert float(f[col]) == pytest.approx(tabs[(out, rel, kind)][slew_i] * 1e3, abs=0.5), (name, kind)
+                assert float(f[col]) == pytest.approx(tabs[(out, rel, kind)][k] * 1e3, abs=0.5), (name, kind)

@@ -27,7 +27,7 @@ import levels  # noqa: E402  (the SI logic levels, one definition)
 
 RES = Path(BUILD) / "si_logic" / "char" / "results.json"
 CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2",
-         "si_latch_rs", "si_vi", "si_iv", "tbuf_c50f", "chain"]
+         "si_latch_rs", "si_vi", "si_iv", "si_tdc_slice", "tbuf_c50f", "chain"]
 CORNERS = ["tt", "ss", "ff", "ss27"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 
@@ -50,19 +50,22 @@ def test_truth_table(res, cell, corner):
     assert all(v is not None and v > 0 for v in r["arcs"].values()), f"{cell}@{corner}: arc without delay {r['arcs']}"
 
 
-def swing(r, kind):
+def swing(r, cell):
     """(lowest 1, highest 0) over the defined windows of a bench result, and whether both
-    meet the SI levels. Current outputs in A, voltage outputs in V."""
-    ones, zeros = [], []
-    for row in r["rows"]:
-        for e, v in zip(row["exp"] or [], row["val"]):
-            (ones if e else zeros).append(v)
-    lo1, hi0 = min(ones), max(zeros)
-    if ct.KINDS[kind].current_out:
-        ok = levels.current_bit(lo1) == 1 and levels.current_bit(hi0) == 0
-    else:
-        ok = levels.voltage_bit(lo1, r["vdd"]) == 1 and levels.voltage_bit(hi0, r["vdd"]) == 0
-    return lo1, hi0, ok
+    meet the SI levels, per output (current outputs in A, voltage outputs in V: a cell may
+    have both); the values returned are those of the first output that misses, else of the
+    first output."""
+    per = []
+    for k, o in enumerate(ct.CELLS[cell].outputs):
+        ones = [row["val"][k] for row in r["rows"] if row["exp"] and row["exp"][k]]
+        zeros = [row["val"][k] for row in r["rows"] if row["exp"] and not row["exp"][k]]
+        lo1, hi0 = min(ones), max(zeros)
+        if ct.current_out(cell, o):
+            ok = levels.current_bit(lo1) == 1 and levels.current_bit(hi0) == 0
+        else:
+            ok = levels.voltage_bit(lo1, r["vdd"]) == 1 and levels.voltage_bit(hi0, r["vdd"]) == 0
+        per.append((lo1, hi0, ok))
+    return next((p for p in per if not p[2]), per[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -70,7 +73,7 @@ def swing(r, kind):
 def test_stated_swing(res, cell, corner):
     """Every defined output window reaches the SI levels (char/si/levels.py) at this corner."""
     r = res[(cell, corner)]
-    lo1, hi0, ok = swing(r, ct.CELLS[cell].kind)
+    lo1, hi0, ok = swing(r, cell)
     assert ok, f"{cell}@{corner}: lowest 1 = {lo1:.4g}, highest 0 = {hi0:.4g} miss the levels ({levels.text()})"
 
 
@@ -96,9 +99,9 @@ def test_resized_mirror_misses_the_swing(res, tmp_path):
                     "--json", str(js), "--no-fail"], capture_output=True, text=True, env=ENV, check=True)
     r = json.loads(js.read_text())[0]
     assert "rows" in r, r.get("error")
-    lo1, hi0, ok = swing(r, "inv")
+    lo1, hi0, ok = swing(r, "si_inv_f1")
     assert not ok and lo1 < levels.HI_I, (lo1, hi0)
-    assert swing(res[("si_inv_f1", "ss")], "inv")[2]
+    assert swing(res[("si_inv_f1", "ss")], "si_inv_f1")[2]
 
 
 def test_results_newer_than_netlists():

@@ -6,16 +6,20 @@ char/si/levels.py), at tt, ss AND ss 27 C (issue 12: a typical and a slow corner
 the SI slices' own slow point); the tapered buffer tbuf_c50f, benched there too, is held
 against its model in lib/verilog/budrift.v the same way. The path delays seen in Icarus
 equal the specify values. Negative: a model with a wrong function (NOR turned into OR)
-fails the comparison with the extracted SPICE truth table at every one of the corners."""
+fails the comparison with the extracted SPICE truth table at every one of the corners; the
+TDC slice (si_tdc_slice, issue 14: IN -> OUT delay, D = IN sampled while STOPN is high)
+benched on a copy of its extracted netlist whose STOP translators are tied high (the
+sampling never closes) fails the comparison with its model (the real netlist passes it)."""
 import json
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, PY, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
 import cells as ct  # noqa: E402  (the SI cell table: kind, inputs, outputs)
@@ -26,7 +30,7 @@ VLOG = os.path.join(ROOT, "lib", "verilog", "budrift_si.v")
 ROW_VLOG = os.path.join(ROOT, "lib", "verilog", "budrift.v")   # the row cells' models (tbuf_c50f)
 LIB = os.path.join(ROOT, "lib", "lib", "budrift_si_tt.lib")
 RES = os.path.join(BUILD, "si_logic", "char", "results.json")
-HOLD = 5           # ns per input vector: longer than every path delay
+HOLD = 10          # ns per input vector: longer than every path delay (si_tdc_slice IN -> D ~5.6 ns)
 CELLS = sorted(c for c in ct.with_measure("truth") if c.startswith("si_"))
 CORNERS = ["tt", "ss", "ss27"]
 ROW_CELLS = ["tbuf_c50f"]
@@ -75,7 +79,9 @@ def icarus(cell, vtext, vectors, tmp_path):
     ins, outs = ct.CELLS[cell].inputs, ct.CELLS[cell].outputs
     ports = modules(vtext)[cell].split(", ")
     L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};"]
-    conn = ", ".join(f".{p}({p})" if p in ins + outs else f".{p}(1'b1)" for p in ports)
+    ties = [p for p in ports if p not in ins + outs]       # VBP (an inout on the TDC slice): a net at 1
+    L += [f"  wire {p}_tie = 1'b1;" for p in ties]
+    conn = ", ".join(f".{p}({p})" if p in ins + outs else f".{p}({p}_tie)" for p in ports)
     L.append(f"  {cell} dut ({conn});")
     for o in outs:
         L.append(f'  always @({o}) $display("EDGE %f {o} %b", $realtime, {o});')
@@ -106,9 +112,8 @@ def icarus(cell, vtext, vectors, tmp_path):
 
 def measured_bits(cell, res, row):
     """The bench's measured output values as logic bits, by the SI levels (one definition)."""
-    if ct.current_out(cell):
-        return [levels.current_bit(v) for v in row["val"]]
-    return [levels.voltage_bit(v, res["vdd"]) for v in row["val"]]
+    return [levels.current_bit(v) if ct.current_out(cell, o) else levels.voltage_bit(v, res["vdd"])
+            for o, v in zip(ct.CELLS[cell].outputs, row["val"])]
 
 
 def mismatches(cell, vtext, spice, tmp_path):
@@ -163,3 +168,40 @@ def test_wrong_function_is_caught(vtext, all_spice, corner, tmp_path):
     at = {c: r for (c, k), r in all_spice.items() if k == corner}
     assert not mismatches("si_nor2_f1", vtext, at, tmp_path)
     assert mismatches("si_nor2_f1", bad, at, tmp_path)
+
+
+def tie_gates(text, net, to):
+    """The netlist text with every device gate on `net` moved to net `to` (the pin stays)."""
+    out, n = [], 0
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][:1] in "xX" and len(f) > 4 and f[2] == net:
+            f[2], n = to, n + 1
+            ln = " ".join(f)
+        out.append(ln)
+    return "\n".join(out) + "\n", n
+
+
+def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path):
+    """NEGATIVE: si_tdc_slice whose two STOP translators (the si_vi gates on STOPN) are tied
+    to VDD in a copy of the extracted netlist -- the sampling latch never closes, D follows IN
+    -- is benched at tt by the same truth-table bench (char/si/logic.py) and differs from the
+    si_tdc_slice model; the real slice matches it."""
+    src = (Path(BUILD) / "extract" / "si_tdc_slice" / "si_tdc_slice.spice").read_text()
+    bad, n = tie_gates(src, "STOPN", "VDD")
+    assert n == 2                                  # the two si_vi inputs
+    net = tmp_path / "si_tdc_slice_nostop.spice"
+    net.write_text(bad.replace(".subckt si_tdc_slice ", ".subckt si_tdc_slice_nostop "))
+    js = tmp_path / "res.json"
+    subprocess.run([PY, os.path.join(ROOT, "char", "si", "logic.py"), "--extract", os.path.join(BUILD, "extract"),
+                    "--netlist", f"si_tdc_slice_nostop={net}", "--as", "si_tdc_slice_nostop=si_tdc_slice",
+                    "--cells", "si_tdc_slice_nostop", "--corners", "tt", "--out", str(tmp_path / "bench"),
+                    "--json", str(js), "--no-fail"], capture_output=True, text=True, check=True,
+                   env=dict(os.environ, PDK="ihp-sg13g2"))
+    r = dict(json.loads(js.read_text())[0], cell="si_tdc_slice")
+    assert "rows" in r, r.get("error")
+    at = {c: x for (c, k), x in all_spice.items() if k == "tt"}
+    assert not mismatches("si_tdc_slice", vtext, at, tmp_path)
+    bad_rows = mismatches("si_tdc_slice", vtext, {"si_tdc_slice": r}, tmp_path)
+    # the rows where STOPN is low and IN has moved since it fell: D follows IN instead of holding
+    assert bad_rows and all(row[0][1] == 0 for row in bad_rows), bad_rows
