@@ -1,6 +1,6 @@
-"""Demo block (issues 9, 12): reads what `make` wrote in build/block/result.json
-(usecases/block/run.py) and checks the acceptance: every cell of the library is in
-the block, in its role (slices as exactly placed macros, row cells placed by the
+"""Demo block (issues 9, 12, 14): reads what `make` wrote in build/block/result.json
+(usecases/block/run.py) and checks the acceptance: every cell of the library (the
+assembled TDC slice si_tdc_slice included, with its Metal4 pins) is in the block, in its role (slices as exactly placed macros, row cells placed by the
 placer, taps/fill by the flow); OpenROAD detailed routing with 0 violations, no pin
 without access point, every slice pin entered on grid; kit DRC clean (main + extra,
 density off); LVS match against the CDL derived from the Verilog; OpenSTA times the
@@ -13,12 +13,14 @@ multi-rectangle and wide pins, so the test reads the router's own DEF with acces
 the same move in the cell's GDS+LEF is caught by verify/pin_access.py,
 tests/test_pin_access.py); a corner's Liberty without one of the block's cells; a
 Metal2 island that cannot be grown to its minimum area; two nets whose names differ
-only in case."""
+only in case; a duplicated library cell (the slice's GDS carries its cells) that differs
+from the library's."""
 import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 
 import klayout.db as kdb
 import pytest
@@ -27,7 +29,11 @@ from conftest import BUILD, PY, ROOT, TOOL, library_cells, load_module, shift_le
 
 RESULT = os.path.join(BUILD, "block", "result.json")
 BLOCK_DIR = os.path.join(ROOT, "usecases", "block")
-LIB_LEF = os.path.join(ROOT, "lib", "lef", "budrift.lef")
+# the shipped LEFs: the tool-made cells' and each assembled cell's (the TDC slice, issue 14)
+LIB_LEFS = sorted(os.path.join(ROOT, "lib", "lef", f) for f in os.listdir(os.path.join(ROOT, "lib", "lef"))
+                  if f.endswith(".lef"))
+sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+import cells as si_cells  # noqa: E402  (the cells assembled from library cells)
 LIB_DIR = os.path.join(ROOT, "lib", "lib")
 TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 netlist = load_module(os.path.join(BLOCK_DIR, "netlist.py"), "block_netlist")
@@ -40,19 +46,25 @@ def result():
     return json.load(open(RESULT))
 
 
-def lef_macros(path=LIB_LEF):
-    """{macro: (CLASS, [signal pins])} of the library's LEF."""
+def lef_macros(paths=LIB_LEFS):
+    """{macro: (CLASS, [signal pins])} of the library's LEFs."""
     out = {}
-    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", open(path).read(), re.S | re.M):
+    text = "".join(open(p).read() for p in paths)
+    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M):
         pins = [pm.group(1) for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(2), re.S | re.M)
                 if "USE SIGNAL" in pm.group(2)]
         out[m.group(1)] = (re.search(r"CLASS (\w+)", m.group(2)).group(1), pins)
     return out
 
 
+def all_cells(root=ROOT):
+    """The library's cells: the tool-made (cells/NAME/NAME.cell under root) and the assembled."""
+    return library_cells(root) + sorted(si_cells.ASSEMBLED_CDL)
+
+
 def cells_missing_from(block_instances, root=ROOT):
-    """Library cells (cells/NAME/NAME.cell under root) with no instance in the block."""
-    return sorted(set(library_cells(root)) - {i["master"] for i in block_instances})
+    """Library cells with no instance in the block."""
+    return sorted(set(all_cells(root)) - {i["master"] for i in block_instances})
 
 
 def block_verilog():
@@ -66,8 +78,8 @@ def test_flow_ran(result):
 
 
 def test_every_library_cell_is_in_the_block(result):
-    cells = library_cells()
-    assert len(cells) >= 31
+    cells = all_cells()
+    assert len(cells) >= 32 and "si_tdc_slice" in cells
     assert not cells_missing_from(result["flow"]["instances"]), cells_missing_from(result["flow"]["instances"])
     # and every cell of the shipped LEF is a cell of the library
     assert set(lef_macros()) == set(cells), set(lef_macros()) ^ set(cells)
@@ -237,3 +249,26 @@ def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
                if l.startswith("ACCESS OFFGRID") and l.split()[2].endswith("/IN")}
     # every si_inv_f1 instance's IN is entered off grid, or not at all (NoAp)
     assert f1 and (offgrid == f1 or sum(r["flow"]["noap"].values()) > 0), acc["stdout"]
+
+
+def test_duplicate_library_cells_are_joined_only_when_identical():
+    """The TDC slice's GDS carries its ten library cells: the block's reader loads them twice
+    (NAME$1). merge.merge_duplicate_cells joins an identical copy to the library cell (the
+    merged block LVS then pairs one cell with one CDL subcircuit). NEGATIVE: a copy with one
+    shape moved stops the merge."""
+    def layout(moved):
+        ly = kdb.Layout()
+        m1 = ly.layer(8, 0)
+        lib, dup, top = ly.create_cell("si_inv_f1"), ly.create_cell("si_inv_f1$1"), ly.create_cell("top")
+        lib.shapes(m1).insert(kdb.Box(0, 0, 160, 1000))
+        dup.shapes(m1).insert(kdb.Box(moved, 0, moved + 160, 1000))
+        top.insert(kdb.CellInstArray(lib.cell_index(), kdb.Trans()))
+        top.insert(kdb.CellInstArray(dup.cell_index(), kdb.Trans(5000, 0)))
+        return ly, top
+    ly, top = layout(0)
+    assert merge.merge_duplicate_cells(ly) == 1
+    assert sorted(c.name for c in ly.each_cell()) == ["si_inv_f1", "top"]
+    assert [ly.cell(i.cell_index).name for i in top.each_inst()] == ["si_inv_f1", "si_inv_f1"]
+    ly, _ = layout(5)
+    with pytest.raises(SystemExit, match=r"si_inv_f1\$1 differs"):
+        merge.merge_duplicate_cells(ly)

@@ -10,7 +10,9 @@ end of a Metal1 wire -- that lies on a Metal1 pin shape of a CLASS BLOCK
 instance of that net is an access point the router used (a Via1 counts
 whether the route reaches it on Metal1 or comes down to it on Metal2); it is
 on grid when x is on a Metal2 track (k * 0.48) and y on a Metal1 track
-(j * 0.42), the pitches from the kit's tech LEF.
+(j * 0.42), the pitches from the kit's tech LEF. A Metal4 pin (the TDC
+slice's IN, OUT, STOPN) likewise: a Metal4 point (a wire end, a Via3) on it,
+on grid on a Metal4 track (x) and a Metal3 track (y) (PIN_LAYERS).
 
 Usage: access.py --def D --lef L --tech-lef T [--out access.json]
 Prints one line per off-grid landing ("ACCESS OFFGRID inst/pin x y") and a
@@ -29,8 +31,15 @@ def lef_pitch(text, layer):
     return round(pitch * 1000), round(float(off.group(1)) * 1000) if off else 0
 
 
+# the pin layers whose landings are checked, and the tracks a landing must sit on: (the
+# layer whose pitch fixes x, the layer whose pitch fixes y). Metal1 pins (every slice) are
+# entered by a Via1 on a Metal2 track and a Metal1 track; Metal4 pins (the TDC slice's
+# IN/OUT/STOPN) on a Metal4 track and a Metal3 track.
+PIN_LAYERS = {"Metal1": ("Metal2", "Metal1"), "Metal4": ("Metal4", "Metal3")}
+
+
 def lef_macros(text):
-    """{macro: (class, (w,h) nm, {pin: [rects nm on Metal1]})}"""
+    """{macro: (class, (w,h) nm, {pin: [(layer, rect nm)] on the PIN_LAYERS})}"""
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M):
         body = m.group(2)
@@ -44,17 +53,17 @@ def lef_macros(text):
                 if lm:
                     layer = lm.group(1)
                 rm = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", line)
-                if rm and layer == "Metal1":
-                    rects.append(tuple(round(float(v) * 1000) for v in rm.groups()))
+                if rm and layer in PIN_LAYERS:
+                    rects.append((layer, tuple(round(float(v) * 1000) for v in rm.groups())))
             pins[pm.group(1)] = rects
         out[m.group(1)] = (cls, (w, h), pins)
     return out
 
 
-def metal1_points(stmt):
-    """Points of one routed DEF statement that lie on Metal1: points of a Metal1
-    wire and the points of every Via1 (which the statement may reach on Metal2,
-    going down). A via named ViaN... / viaN_... joins MetalN and MetalN+1."""
+def layer_points(stmt):
+    """[(layer, point)] of one routed DEF statement: the points of a wire on its layer and
+    the point of every via on both layers it joins (the statement may reach it from
+    either side). A via named ViaN... / viaN_... joins MetalN and MetalN+1."""
     tokens = re.findall(r"\(\s*(\*|-?\d+)\s+(\*|-?\d+)(?:\s+-?\d+)?\s*\)|([A-Za-z]\w*)", stmt)
     layer, last, out = None, None, []
     for x, y, word in tokens:
@@ -64,13 +73,11 @@ def metal1_points(stmt):
                 layer = word
             elif via and last is not None:
                 lo, hi = f"Metal{via.group(1)}", f"Metal{int(via.group(1)) + 1}"
-                if lo == "Metal1":
-                    out.append(last)
+                out += [(lo, last), (hi, last)]
                 layer = hi if layer == lo else lo
             continue
         last = (last[0] if x == "*" else int(x), last[1] if y == "*" else int(y)) if last else (int(x), int(y))
-        if layer == "Metal1":
-            out.append(last)
+        out.append((layer, last))
     return out
 
 
@@ -98,7 +105,7 @@ def main():
     ap.add_argument("--out")
     a = ap.parse_args()
     tech = open(a.tech_lef).read()
-    (m2p, m2o), (m1p, m1o) = lef_pitch(tech, "Metal2"), lef_pitch(tech, "Metal1")
+    grid = {pl: (lef_pitch(tech, xl), lef_pitch(tech, yl)) for pl, (xl, yl) in PIN_LAYERS.items()}
     macros = lef_macros(open(a.lef).read())
     d = open(a.def_file).read()
     comps = {}
@@ -118,19 +125,19 @@ def main():
             cls, (w, h), pins = macros[master]
             if cls != "BLOCK":
                 continue
-            shapes += [(inst, pin, place(r, x, y, orient, w, h)) for r in pins.get(pin, [])]
+            shapes += [(inst, pin, ly, place(r, x, y, orient, w, h)) for ly, r in pins.get(pin, [])]
         if not shapes:
             continue
         # routed statements: LAYER ( x y [ext] ) ( x y ) [VIA] ; a point counts
-        # when it is on Metal1 (a wire end, a Via1) and inside the pin's Metal1
+        # when it is on a pin's layer (a wire end, a via) and inside that pin shape
         for stmt in re.split(r"\b(?:ROUTED|NEW)\s+", text)[1:]:
-            pts = metal1_points(stmt)
-            for pt in pts:
-                for inst, pin, (x0, y0, x1, y1) in shapes:
-                    if x0 <= pt[0] <= x1 and y0 <= pt[1] <= y1 and (inst, pin, pt) not in seen:
+            for ly, pt in layer_points(stmt):
+                for inst, pin, pl, (x0, y0, x1, y1) in shapes:
+                    if pl == ly and x0 <= pt[0] <= x1 and y0 <= pt[1] <= y1 and (inst, pin, pt) not in seen:
                         seen.add((inst, pin, pt))
-                        on = (pt[0] - m2o) % m2p == 0 and (pt[1] - m1o) % m1p == 0
-                        landings.append({"inst": inst, "pin": pin, "x_um": pt[0] / 1000,
+                        (xp, xo), (yp, yo) = grid[pl]
+                        on = (pt[0] - xo) % xp == 0 and (pt[1] - yo) % yp == 0
+                        landings.append({"inst": inst, "pin": pin, "layer": pl, "x_um": pt[0] / 1000,
                                          "y_um": pt[1] / 1000, "on_grid": on})
     off = [l for l in landings if not l["on_grid"]]
     for l in off:

@@ -8,7 +8,10 @@ BLOCK_SRC := $(wildcard usecases/block/*.py usecases/block/*.tcl usecases/block/
 block: reports/block.md
 all: reports/block.md
 
-$(BUILD)/block/result.json: $(TOOL) $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds cells/$(c)/$(c).cdl) $(BLOCK_SRC)
+# the cells assembled from library cells (the TDC slice, usecases/tdc/tdc.mk): GDS, LEF and CDL
+BLOCK_ASSEMBLED := $(foreach x,gds lef,$(BUILD)/cells/si_tdc_slice/si_tdc_slice.$(x)) usecases/tdc/si_tdc_slice.cdl
+$(BUILD)/block/result.json: $(TOOL) $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds cells/$(c)/$(c).cdl) $(BLOCK_ASSEMBLED) \
+                            char/si/cells.py $(BLOCK_SRC)
 	@echo "[block] OpenROAD + OpenSTA + DRC + LVS"
 	@$(PY) usecases/block/run.py --tool $(TOOL) --out $(BUILD)/block
 

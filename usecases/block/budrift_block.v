@@ -28,14 +28,19 @@
 //      GNT1 = nor2_x1(REQ0, nand2_x1(busy_v, gnt2_n)) = !REQ0 & REQ1
 //      GNT2 = inv_x4(nand3_x1(nor3_x1(gnt2_n, REQ0, REQ1), busy_v, REQ2)) = !REQ0 & !REQ1 & REQ2
 //      (the CMOS cone re-derives the SI grant from the requests; same function as !gnt2_n)
+// 4. One TDC slice (si_tdc_slice, issue 14; its own bias diode on VBP: pin IBIAS_T, draw 20 uA):
+//      START -> buf_x1 -> si_vi -> IN (the V-I inverts: START falling starts the delay line)
+//      STOPN -> buf_x4 -> STOPN (D samples IN while STOPN is high, holds once it falls)
+//      D -> buf_x1 -> TDC_D;  OUT -> si_iv -> buf_x1 -> TDC_OUT (the I-V terminates the current)
 // tiehi/tielo give a 2-bit block ID; decap_8/decap_4 are the block's
 // decoupling budget (placed by the placer). Taps and fill are added by the flow.
-module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, CLK, UP, DN, GNT0, GNT1, GNT2, BUSY, ID0, ID1,
-                      IREF, IBIAS, IBIAS_C, IBIAS_CC);
+module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, START, STOPN, CLK, UP, DN, GNT0, GNT1, GNT2,
+                      BUSY, ID0, ID1, TDC_D, TDC_OUT, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T);
   input  EN;
   input  CODE0, CODE1, CODE2, CODE3;
   input  REF;
   input  REQ0, REQ1, REQ2;
+  input  START, STOPN;
   output CLK;
   output UP;
   output DN;
@@ -45,10 +50,12 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, CLK
   output BUSY;
   output ID0;
   output ID1;
+  output TDC_D, TDC_OUT;
   inout  IREF;
   inout  IBIAS;
   inout  IBIAS_C;
   inout  IBIAS_CC;
+  inout  IBIAS_T;
 
   // ---- 1. DCO ----------------------------------------------------------------
   wire en_b, en_i, r0, r1, r2, r3, r4, tap_i, clk_v, clk_n, vbp_dco;
@@ -110,6 +117,17 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, CLK
   nand3_x1        u_gnt2_nand (.A(g2_c), .B(busy_v), .C(REQ2), .Y(g2_n));
   inv_x4          u_gnt2_inv  (.A(g2_n), .Y(GNT2));
   buf_x8          u_busy_buf  (.A(busy_v), .X(BUSY));
+
+  // ---- 4. TDC slice ---------------------------------------------------------------
+  wire start_b, start_i, stop_b, slice_d, slice_o, slice_ov;
+
+  buf_x1          u_start_buf (.A(START), .X(start_b));
+  si_vi           u_tdc_vi    (.IN(start_b), .OUT(start_i), .VBP(IBIAS_T));
+  buf_x4          u_stop_buf  (.A(STOPN), .X(stop_b));
+  si_tdc_slice    u_tdc       (.IN(start_i), .STOPN(stop_b), .OUT(slice_o), .D(slice_d), .VBP(IBIAS_T));
+  si_iv           u_tdc_iv    (.IN(slice_o), .OUT(slice_ov), .VBP(IBIAS_T));
+  buf_x1          u_tdc_dbuf  (.A(slice_d), .X(TDC_D));
+  buf_x1          u_tdc_obuf  (.A(slice_ov), .X(TDC_OUT));
 
   // ---- block ID, decoupling ----------------------------------------------------
   tiehi           u_id1       (.HI(ID1));

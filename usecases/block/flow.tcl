@@ -34,10 +34,10 @@ proc um {v} { return [expr {int(round($v * 1000))}] }
 # core origin on the Metal2 x grid (k*0.48) and Metal1 y grid (j*0.42), so
 # every cell pin on its in-cell tracks stays on the block's tracks
 set sw 0.48 ; set rh 5.04
-# 258 sites hold the widest SI row; 10 more at each end keep a column free of
-# slices (macros) in every row, where the Metal4 supply straps join the rails
+# 263 sites hold the widest SI row (the TDC slice's); 10 more at each end keep a
+# column free of slices (macros) in every row, where the Metal4 supply straps join the rails
 set margin_sites 10
-set nsites [expr {258 + 2 * $margin_sites}] ; set nrows 5
+set nsites [expr {263 + 2 * $margin_sites}] ; set nrows 6
 # core origin: x on the Metal2 grid (4 sites of margin to the die edge),
 # y two Metal1 pitches up so the rails (0.145 over the row edge) stay in the
 # die; initialize_floorplan snaps rows to whole row heights, so the rows are
@@ -68,6 +68,7 @@ set si_rows {
   1 {u_arb_bias u_arb_vi1 u_arb_vi0 u_arb_fan u_arb_g1 u_arb_vi2 u_arb_g2 u_arb_idle u_arb_iv2 u_arb_ivk}
   3 {u_bank_lo u_bank_hi u_en_vi u_ring0 u_ring1 u_ring2 u_ring3 u_ring4 u_clk_iv}
   4 {u_pd_bias u_pd_s1 u_pd_s2 u_pd_r1 u_pd_r2 u_pd_vick u_pd_viref u_pd_latch u_pd_ivup u_pd_ivdn}
+  5 {u_tdc_vi u_tdc u_tdc_iv}
 }
 set planned {}
 set si_x0 [expr {$cx0 + $margin_sites * $sw}]
@@ -137,7 +138,8 @@ proc metal3_line_y {inst_name pin} {
   error "$inst_name/$pin has no Metal3 line"
 }
 set pin_w [expr {$si_x0 + 0.48}]
-foreach {bpin inst pin} {IBIAS u_arb_bias VBP IREF u_bank_lo IREF IBIAS_C u_pd_bias VBP IBIAS_CC u_pd_bias VBPC} {
+foreach {bpin inst pin} {IBIAS u_arb_bias VBP IREF u_bank_lo IREF IBIAS_C u_pd_bias VBP IBIAS_CC u_pd_bias VBPC
+                         IBIAS_T u_tdc_vi VBP} {
   set y [metal3_line_y $inst $pin]
   place_pin -pin_name $bpin -layer Metal3 -location "[expr {$pin_w / 2}] $y" -pin_size "$pin_w 0.2"
   puts "BIAS PIN $bpin on $inst/$pin y $y"

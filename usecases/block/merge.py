@@ -18,6 +18,9 @@ island along the layer's preferred direction (centred, then either way, then
 across), the first one that keeps the tech LEF's spacing to every other shape
 of that layer. An island that no candidate fixes is left for the DRC to report.
 
+A macro GDS that carries library cells of its own (the TDC slice) loads them a second
+time as NAME$1; identical copies are joined to NAME (merge_duplicate_cells).
+
 Usage: merge.py --def D --tech-lef T --lef L --top TOP --out OUT.gds GDS...
 """
 import argparse
@@ -122,6 +125,36 @@ def patch_min_area(ly, top, layers, gds):
     return patched, left
 
 
+def cell_content(ly, c):
+    """The shapes of a cell per layer and its instances (child name, placement), sorted."""
+    shapes = {str(ly.get_info(li)): sorted(str(x) for x in c.shapes(li).each()) for li in ly.layer_indexes()}
+    insts = sorted(f"{ly.cell(i.cell_index).name} {i}" for i in c.each_inst())
+    return {k: v for k, v in shapes.items() if v}, insts
+
+
+def merge_duplicate_cells(ly):
+    """A macro GDS that holds library cells of its own (the TDC slice and its ten cells) makes
+    the reader load those cells twice: the second copy comes as NAME$1. Every such copy that
+    is identical to NAME (the same shapes on every layer, the same instances) is replaced by
+    NAME, so the block has one cell per library cell, as LVS pairs each with its one CDL
+    subcircuit; a copy that differs stops the merge (exit 1). Returns the number replaced."""
+    n = 0
+    for c in list(ly.each_cell()):
+        m = re.fullmatch(r"(.+)\$\d+", c.name)
+        base = ly.cell(m.group(1)) if m else None
+        if base is None:
+            continue
+        if cell_content(ly, c) != cell_content(ly, base):
+            sys.exit(f"merge: {c.name} differs from the library cell {base.name}")
+        for pi in list(c.each_parent_cell()):
+            for inst in list(ly.cell(pi).each_inst()):
+                if inst.cell_index == c.cell_index():
+                    inst.cell_index = base.cell_index()
+        ly.prune_cell(c.cell_index(), -1)
+        n += 1
+    return n
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--def", dest="def_file", required=True)
@@ -162,11 +195,13 @@ def main():
         info = ly.get_info(li)
         if info.layer < 0:
             sys.exit(f"merge: unmapped layer {info} in the DEF")
+    merged = merge_duplicate_cells(ly)
     patched, left = patch_min_area(ly, top, tech_layers(a.tech_lef), net_layers(cfg.map_file))
     tmp = a.out + ".tmp.gds"
     ly.write(tmp)
     os.replace(tmp, a.out)
-    print(f"merged {a.top}: {top.child_instances()} instances of {len(masters)} cells, "
+    print(f"merged {a.top}: {top.child_instances()} instances of {len(masters)} cells "
+          f"({merged} duplicate library cells joined), "
           f"{patched} min-area patches ({left} islands left unpatched) -> {a.out}")
 
 

@@ -2,7 +2,8 @@
 """Block CDL for LVS, derived from the structural Verilog.
 
 Every Verilog instance becomes an X line whose pins follow the .SUBCKT pin
-order of the cell's hand-written CDL (cells/NAME/NAME.cdl), bound by name;
+order of the cell's hand-written CDL (cells/NAME/NAME.cdl; a cell assembled from
+library cells: its CDL named in char/si/cells.py ASSEMBLED_CDL), bound by name;
 VDD/VSS (not in the Verilog: global supplies) go to the block's VDD/VSS.
 The physical-only cells the flow added (taps, fill, decap: supply pins only)
 are taken from the routed DEF's COMPONENTS, so the LVS sees every device in
@@ -32,8 +33,15 @@ def parse_verilog(path):
     return top, ports, insts
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+import cells as si_cells  # noqa: E402  (where an assembled cell's hand CDL is: the TDC slice's)
+
+
 def subckt_pins(cells_dir, master):
     path = os.path.join(cells_dir, master, f"{master}.cdl")
+    if not os.path.exists(path) and master in si_cells.ASSEMBLED_CDL:
+        path = os.path.join(ROOT, si_cells.cdl_path(master))
     text = open(path).read()
     m = re.search(rf"^\.SUBCKT\s+{master}\s+([^\n]*)", text, re.M | re.I)
     if not m:

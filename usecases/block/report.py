@@ -13,6 +13,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "verify"))
 import vcommon as vc  # noqa: E402  (the layout picture)
+sys.path.insert(0, os.path.join(ROOT, "char", "si"))
+import cells as si_cells  # noqa: E402  (the cells assembled from library cells: the TDC slice)
 
 FLOW_ADDED = {"tap": "tapcell (every 19.2 um of row)", "fill_1": "filler_placement",
               "fill_2": "filler_placement", "fill_4": "filler_placement"}
@@ -37,12 +39,16 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
    CMOS: `GNT0` = `buf_x1`(REQ0), `GNT1` = `nor2_x1`(REQ0, `nand2_x1`(busy, gnt2_n)),
    `GNT2` = `inv_x4`(gnt2_n), `BUSY` = `buf_x1`(busy).
 
+4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
+   -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
+   OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
+
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), five rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), six rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices
@@ -135,7 +141,7 @@ def main():
     a = ap.parse_args()
     r = json.load(open(a.result))
     cells = sorted(d for d in os.listdir(os.path.join(ROOT, "cells"))
-                   if os.path.exists(os.path.join(ROOT, "cells", d, f"{d}.cell")))
+                   if os.path.exists(os.path.join(ROOT, "cells", d, f"{d}.cell"))) + sorted(si_cells.ASSEMBLED_CDL)
     lines = [f"# Demo block: {r['top']}", "", INTRO, "", "## Cells (every cell of the library)", ""]
     lines += cell_rows(r["flow"]["instances"], cells)
     lines += ["", "## Numbers", ""] + numbers(r)

@@ -5,7 +5,7 @@ The corners are the library's own: every lib/lib/budrift_C.lib that has its SI
 twin budrift_si_C.lib is corner C (tt, ss, ff). For each corner one `sta` run
 reads both Liberty files, links the routed netlist, reads the OpenRCX
 parasitics (SPEF) and the block's SDC, and reports the worst setup and hold
-slack and the worst setup path.
+slack and the worst setup path (of every path group, sorted by slack: the first).
 
 Usage: sta.py --netlist block_final.v --spef block.spef --sdc block.sdc --top T
               --lib-dir lib/lib --out sta.json
@@ -52,7 +52,7 @@ def script(corner, libs, a):
     lines += [f"read_verilog {{{os.path.abspath(a.netlist)}}}", f"link_design {a.top}",
               f"read_spef {{{os.path.abspath(a.spef)}}}", f"read_sdc {{{os.path.abspath(a.sdc)}}}",
               "report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4",
-              "report_checks -path_delay max -fields {input_pin} -digits 4"]
+              "report_checks -path_delay max -sort_by_slack -fields {input_pin} -digits 4"]
     return "\n".join(lines) + "\n"
 
 
@@ -76,6 +76,8 @@ def number(m):
 def parse_corner(text, libs):
     """The numbers of one corner's `sta` log."""
     path = text[text.find("Startpoint:"):] if "Startpoint:" in text else ""
+    nxt = path.find("Startpoint:", 1)         # the worst path only (one per path group, by slack)
+    path = path[:nxt] if nxt > 0 else path
     start = re.search(r"^Startpoint: (\S+)", path, re.M)
     end = re.search(r"^Endpoint: (\S+)", path, re.M)
     cells = re.findall(r"^\s*[-\d.]+\s+[-\d.]+\s+[\^v]\s+(\S+)/\S+ \((\w+)\)", path, re.M)

@@ -19,12 +19,16 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
    CMOS: `GNT0` = `buf_x1`(REQ0), `GNT1` = `nor2_x1`(REQ0, `nand2_x1`(busy, gnt2_n)),
    `GNT2` = `inv_x4`(gnt2_n), `BUSY` = `buf_x1`(busy).
 
+4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
+   -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
+   OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
+
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), five rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), six rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices
@@ -42,14 +46,14 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | cell | LEF class | instances | placed by |
 |---|---|---|---|
-| `buf_x1` | CORE | 5 | global + detailed placement (netlist) |
+| `buf_x1` | CORE | 8 | global + detailed placement (netlist) |
 | `buf_x2` | CORE | 2 | global + detailed placement (netlist) |
-| `buf_x4` | CORE | 1 | global + detailed placement (netlist) |
+| `buf_x4` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 12 | filler_placement |
-| `fill_2` | CORE | 16 | filler_placement |
+| `fill_1` | CORE | 18 | filler_placement |
+| `fill_2` | CORE | 20 | filler_placement |
 | `fill_4` | CORE | 110 | filler_placement |
 | `inv_x1` | CORE | 2 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
@@ -68,44 +72,45 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `si_inv_f2` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_inv_f2c` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_inv_f3` | BLOCK | 1 | place_macro -exact (netlist) |
-| `si_iv` | BLOCK | 5 | place_macro -exact (netlist) |
+| `si_iv` | BLOCK | 6 | place_macro -exact (netlist) |
 | `si_latch_rs` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor2_f1` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor2_f1c` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor2_f2` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor3_f1` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor3_f2` | BLOCK | 1 | place_macro -exact (netlist) |
-| `si_vi` | BLOCK | 6 | place_macro -exact (netlist) |
-| `tap` | CORE | 13 | tapcell (every 19.2 um of row) |
+| `si_vi` | BLOCK | 7 | place_macro -exact (netlist) |
+| `tap` | CORE | 15 | tapcell (every 19.2 um of row) |
 | `tbuf_c50f` | CORE | 1 | global + detailed placement (netlist) |
 | `tiehi` | CORE | 1 | global + detailed placement (netlist) |
 | `tielo` | CORE | 1 | global + detailed placement (netlist) |
+| `si_tdc_slice` | BLOCK | 1 | place_macro -exact (netlist) |
 
 ## Numbers
 
 | item | value |
 |---|---|
-| instances | 205: 29 SI slices (CLASS BLOCK), 21 logic row cells, 155 tap/fill/decap |
-| die / core area | 3690.1 um2 / 3362.7 um2 |
-| utilisation (slices + logic cells) / core | 61.6 % |
+| instances | 224: 32 SI slices (CLASS BLOCK), 25 logic row cells, 167 tap/fill/decap |
+| die / core area | 4458.6 um2 / 4107.8 um2 |
+| utilisation (slices + logic cells) / core | 67.5 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 1712 um |
-| detailed-route violations (per iteration) | 0 (47, 16, 10, 0) |
+| routed signal wire length | 2077 um |
+| detailed-route violations (per iteration) | 0 (59, 11, 5, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
-| slice pins entered by the router, off-grid entries | 69 pins, 0 off grid |
+| slice pins entered by the router, off-grid entries | 77 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 47 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 66 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (234 layout / 234 schematic devices) |
+| kit LVS | Match (307 layout / 307 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 5.673 ns | 0.054 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 5.588 ns | 0.099 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 5.677 ns | 0.072 ns | `REQ0` -> `GNT2`: si_vi -> si_inv_f3 -> si_nor2_f2 -> si_nor3_f2 -> si_nor3_f1 -> si_iv -> nand3_x1 -> inv_x4 |
+| ff | budrift_ff.lib, budrift_si_ff.lib | 1.400 ns | 0.063 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib | 0.921 ns | 0.116 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib | 1.179 ns | 0.084 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the
