@@ -85,8 +85,7 @@ CELLS = {
     # assembled by usecases/tdc/assemble.py from ten library cells, its own bias diode on VBP
     # (bias=None: the benches draw I0 out of its VBP, as a line draws N x I0 out of N slices)
     "si_tdc_slice": cell("tdc_slice", ["IN", "STOPN"], ["OUT", "D"], LOGIC + ("setup_hold",),
-                         "TDC slice: SI delay IN -> OUT (two inverting stages) and the thermometer bit D, "
-                         "IN sampled while STOPN is high, held once it falls; own bias diode", bias=None),
+                         "TDC slice: IN -> OUT delay, D = IN latched by STOPN, own bias diode", bias=None),
 }
 assert all(m in MEASUREMENTS for c in CELLS.values() for m in c.measure)
 assert all(c.kind in KINDS for c in CELLS.values())

@@ -124,18 +124,17 @@ def slice_rows(name, nums, results):
                      f"{ns(n['setup'])} / {ns(n['hold'])}",
                      f"{1e3 / (io['cell_rise'] + io['cell_fall']):.0f}",
                      f"{1e3 / (idd['cell_rise'] + idd['cell_fall']):.0f}"])
-    cols = ["corner", "OUT swing 0 / 1 (µA)", "D swing 0 / 1 (V)", "I_DD (µA)", "bias (µA)",
-            "IN→OUT rise / fall (ps)", "IN→D rise / fall (ps)", "STOPN↑→D rise / fall (ps)",
-            "setup / hold (ps)", "max IN rate (MHz)", "max conversion rate (MHz)"]
+    cols = ["corner", "OUT 0/1 µA", "D 0/1 V", "I_DD µA", "bias µA", "IN→OUT ps", "IN→D ps", "STOPN↑→D ps",
+            "setup/hold ps", "IN rate MHz", "conv. MHz"]
     return cols, rows
 
 
 def slice_note(cols_rows):
-    return ("Slice table: swing = settled levels in the arc bench; I_DD = mean supply current over the input states "
-            "(its own bias diode's 20 µA included);\nbias = the current to draw out of VBP per slice (a line of N: "
-            "N × 20 µA); setup/hold: IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns;\nmax IN rate = "
-            "1 / (IN→OUT rise + fall delay), max conversion rate = 1 / (IN→D rise + fall delay): derived from the "
-            "delays, not a toggling bench.")
+    return ("Slice table: delays rise / fall; swing = settled levels in the arc bench; I_DD = mean supply current over the input states "
+            "(its own bias diode's 20 µA\nincluded); bias = the current to draw out of VBP per slice (a line of N: "
+            "N × 20 µA); setup/hold: IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns;\nIN rate = the "
+            "maximum rate of IN, 1 / (IN→OUT rise + fall delay), conv. = the maximum conversion rate, 1 / (IN→D rise + "
+            "fall delay):\nderived from the delays, not a toggling bench.")
 
 
 def table_rows(name, nums):
