@@ -198,7 +198,9 @@ def main():
     merged = merge_duplicate_cells(ly)
     patched, left = patch_min_area(ly, top, tech_layers(a.tech_lef), net_layers(cfg.map_file))
     tmp = a.out + ".tmp.gds"
-    ly.write(tmp)
+    so = kdb.SaveLayoutOptions()
+    so.gds2_write_timestamps = False          # the same inputs give the same bytes
+    ly.write(tmp, so)
     os.replace(tmp, a.out)
     print(f"merged {a.top}: {top.child_instances()} instances of {len(masters)} cells "
           f"({merged} duplicate library cells joined), "
