@@ -122,7 +122,7 @@ def collect(res, corner):
     return out
 
 
-def tdc_slice_pins(cell, runs, n, tmpl, sh, corner):
+def tdc_slice_pins(cell, runs, n, tmpl, sh, corner, results):
     """The pins of a TDC slice (kind tdc_slice): IN -> OUT the SI delay; D = IQ of a latch with
     data IN, enabled while STOPN is high (transparent) and closing when STOPN falls; IN's
     setup/hold against STOPN falling (scalar: one STOPN slew, IN rising: the start edge)."""
@@ -141,7 +141,7 @@ def tdc_slice_pins(cell, runs, n, tmpl, sh, corner):
     for side, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
         r = sh.get(side)
         if not r or "value" not in r or abs(r["slew"] * 1e9 - TS_SLEW_NS) > 1e-9:
-            die(f"{cell}@{corner}: no {side} of IN rising vs STOPN at slew {TS_SLEW_NS:g} ns "
+            die(f"{results}: {cell}@{corner}: no {side} of IN rising vs STOPN at slew {TS_SLEW_NS:g} ns "
                 f"({r.get('error', r.get('slew')) if r else 'not run'})")
         L += ["      timing () {", '        related_pin : "STOPN";', f"        timing_type : {ttype};",
               f'        rise_constraint (scalar) {{ values ("{r["value"] * 1e9:.4f}"); }}', "      }"]
@@ -253,7 +253,7 @@ def main():
               "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
         if ct.CELLS[cell].kind == "tdc_slice":
             L += tdc_slice_pins(cell, runs, n, template(res, cell),
-                                {s: slice_sh.get((cell, s)) for s in ("setup", "hold")}, a.corner) + ["  }"]
+                                {s: slice_sh.get((cell, s)) for s in ("setup", "hold")}, a.corner, a.results) + ["  }"]
             continue
         if cell == "si_latch_rs":
             L += ["    latch (IQ, IQN) {", '      preset : "S";', '      clear : "R";',
