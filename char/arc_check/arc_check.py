@@ -74,7 +74,7 @@ SLEW_LINEAR = 0.6                       # 20-80 % of a linear edge, as a part of
 TANH_SLEW = 2 * math.atanh(0.6)         # 20-80 % of a tanh edge, in units of tau
 TANH_HALF_SPAN = 4                      # tanh edge centred 4 tau after its start
 # SI bench conditions (char/si/liberty.py docstring: the load the slices are used with)
-SI_VOLTAGE_PINS = {"si_vi": {"IN"}, "si_iv": {"OUT"}}
+SI_VOLTAGE_PINS = {"si_vi": {"IN"}, "si_iv": {"OUT"}, "si_tdc_slice": {"STOPN", "D"}}
 SI_LOAD_CELL, SI_BIAS_CELL, SI_CASCODE_BIAS_CELL = "si_inv_f1", "si_bias", "si_cascode_bias"
 SI_BIAS_PINS = {"VBP", "VBPC"}          # analog bias inputs of the slices, not logic inputs
 SI_LOAD_OUT_V = 0.5
@@ -111,6 +111,7 @@ class Arc:
     ibias: float = 0.0      # SI bias reference [A]
     sim: float = None       # re-simulated value, ns
     cascode: bool = False   # SI: a cascoded slice (VBPC pin), biased by si_cascode_bias
+    own_bias: bool = False  # SI: VBP inout (the cell's own bias diode): I drawn out of it, no si_bias
 
     @property
     def key(self):
@@ -191,6 +192,7 @@ def _cell_arc(cell, templates, si, vdd, temp, currents):
             if si:
                 arc.i0, arc.ibias = currents
                 arc.cascode = any(p.args[0] == "VBPC" for p in pins)
+                arc.own_bias = any(p.args[0] == "VBP" and p.attrs.get("direction") == "inout" for p in pins)
             if ttype in ("preset", "clear"):
                 latch = cell.one("latch")
                 arc.pre = latch.attrs["clear" if ttype == "preset" else "preset"]
@@ -268,8 +270,11 @@ def si_circuit(k, a, extract, nload=1):
     bias = dict(VBP=n["VBP"], VDD="vddb", VSS="0")
     if a.cascode:
         bias["VBPC"] = n["VBPC"]
-    xb, pb = instance(f"B{k}", SI_CASCODE_BIAS_CELL if a.cascode else SI_BIAS_CELL, bias, extract)
-    L, files = [f"* {k}: {a.cell} {a.label()}", x, xb, f"IREF{k} {n['VBP']} 0 {a.ibias:g}"], {path, pb}
+    L, files = [f"* {k}: {a.cell} {a.label()}", x, f"IREF{k} {n['VBP']} 0 {a.ibias:g}"], {path}
+    if not a.own_bias:
+        xb, pb = instance(f"B{k}", SI_CASCODE_BIAS_CELL if a.cascode else SI_BIAS_CELL, bias, extract)
+        L.insert(2, xb)
+        files.add(pb)
     if a.cascode:
         L.append(f"IREFC{k} {n['VBPC']} 0 {a.ibias:g}")
     edge = a.slew * 1e-9 / SLEW_LINEAR
