@@ -97,4 +97,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 196 ngspice decks on 2 workers, 156 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 196 ngspice decks on 2 workers, 169 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.

@@ -19,4 +19,4 @@ Negative tests: `tests/cases/tdc_m2/si_inv_f1_m2.cell/.cdl` (si_inv_f1 with the 
 W 3.0 -> 1.7 um, K 1.5 -> 0.85) as slice 8's first stage (DNL); the line without the slices' bias
 diodes (slice-delay spread).
 
-Open: Liberty, Verilog and the char/si entry of `si_tdc_slice` (issue 14); the ss/ff ramps are not in `make`.
+The slice is a library cell: Liberty tt/ss/ff, Verilog and datasheet from `char/si` (kind `tdc_slice`), in the every-cell block. Open: the ss/ff ramps are not in `make`; setup/hold of IN falling.
