@@ -9,7 +9,7 @@
 The ngspice runner (`run_ngspice`: kit .spiceinit beside the deck, PDK=ihp-sg13g2, one
 folder per deck), the corner table and the bias current come from char/si/benchlib.py, the
 SI bench library (imported as module `si_run`).  Every deck: `.lib cornerMOSlv.lib`, explicit `.temp`,
-`.option num_threads=1`, `.tran 5p TSTOP 0 200p` (maximum step 200 ps; checked in every run
+`.option num_threads=1 klu`, `.tran 5p TSTOP 0 200p` (maximum step 200 ps; checked in every run
 by repeating the tt edge run at a 50 ps maximum step: results.json `step_check`).
 
 Bench: the extracted line; the extracted si_bias with an ideal 20 uA reference drawn from
@@ -40,7 +40,8 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
            HALVINGS rounds of one common-stop run at the middle of every bracket (16 runs per
            round, in parallel).  T_c = bracket middle +- half its width; that uncertainty is
            carried into DNL/INL (dnl_unc, inl_unc) and the acceptance uses |DNL| + unc < 0.5.
-  Runs are batched BATCH per ngspice (`alter` of the stop sources between `tran`s).
+  Runs are batched BATCH per ngspice (`alter` of the stop sources between `tran`s); every run
+  after a line's edge run starts its operating point from the edge run's (.nodeset of every node).
 (A faster search that skews the stop per slice was tried and rejected: its transitions came
 out up to ~1 ns earlier than common-stop runs at the end of the line, so it is not the bench.)
 Transfer: W_c = T_{c+1} - T_c (c = 1..15), DNL_c = W_c / LSB - 1,
@@ -73,6 +74,9 @@ SETTLE = 6.5e-9          # after the last stop edge: latch + si_iv settle (D lag
 MAXSTEP = 200e-12
 FINE_STEP = 50e-12       # the check run
 HALVINGS = {"tt": 2, "neg": 0, "other": 1}   # bisection rounds on every ramp bracket (700 ps -> 175 ps at tt)
+# KLU: the sparse solver ngspice has built in (SPARSE 1.3 is its default); the same waveforms to
+# ~1e-8 V, the 40 ns edge run 8 % faster
+OPTIONS = ".option num_threads=1 klu"
 BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
 DNL_BOUND = 0.5
 SPREAD_BOUND = 0.10      # every slice delay within +-10 % of their mean (tt)
@@ -120,6 +124,7 @@ class Bench:
         self.slice_ext = Path(ext).parent.parent / f"ext_{self.slice}" / f"{self.slice}.spice"   # build/tdc/ext_<slice>
         self.lib, self.vdd, self.temp = CORNERS[corner]
         self.nrun, self.sim_s = 0, 0.0
+        self.nodeset = []       # the edge run's operating point: the start guess of every later run
 
     def bias(self):
         """the line's reference: N x I0 shared by the slices' own bias diodes; a line without
@@ -141,10 +146,11 @@ class Bench:
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
         L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {tag}",
-             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", ".option num_threads=1",
+             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS,
              f".include {self.ext}", f".include {EXTRACTED}/si_bias/si_bias.spice",
              f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice", f".include {EXTRACTED}/si_inv_f3/si_inv_f3.spice",
              f".include {EXTRACTED}/buf_x4/buf_x4.spice", f".include {self.slice_ext}", f"VDD vdd 0 {self.vdd}"]
+        L += self.nodeset
         L += self.bias() + [
              f"ISTART 0 s0 PULSE(0 {IB} {T0 if start else 1} 50p 50p 1 2)",
              f"XSTART s0 n0 vdd ds vbp vdd 0 {self.slice}",
@@ -184,7 +190,9 @@ class Bench:
     def edge(self):
         tstop = 40e-9
         for _ in range(3):
-            rows = self.run(f"edge_{tstop * 1e9:.0f}n", [(None, tstop)], [f"v(n{k})" for k in range(N + 1)] + ["v(vbp)"])[0]
+            tag = f"edge_{tstop * 1e9:.0f}n"
+            rows = self.run(tag, [(None, tstop)], [f"v(n{k})" for k in range(N + 1)] + ["v(vbp)"])[0]
+            self.nodeset = op_nodeset(self.out / f"{self.name}_{self.corner}_{tag}" / "ngspice.log")
             t = [r[0] for r in rows]
             cross = []
             for k in range(N + 1):
@@ -230,7 +238,7 @@ class Bench:
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
         L = [f"* Budrift usecases/tdc slice alone ({self.corner}: {self.lib} {self.vdd} V {self.temp} C)",
-             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", ".option num_threads=1",
+             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS,
              f".include {self.slice_ext}", f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice",
              f"VDD vdd 0 {self.vdd}", f"VDDS vdds 0 {self.vdd}", f"IREF vbp 0 {2 * IB}", f"IIN 0 in DC 0",
              f"ISTEP 0 s PULSE(0 {IB} 0.5n 50p 50p 5.5n 20n)",
@@ -280,6 +288,26 @@ class Bench:
             for f in [ex.submit(one, ci, idx) for ci, idx in enumerate(chunks)]:
                 f.result()
         return res
+
+
+def op_nodeset(log):
+    """.nodeset lines of every node of the operating point ngspice printed in `log` ("Initial
+    Transient Solution").  Every run of a bench starts from the same operating point (the stop
+    and start sources only move after T0); from this guess Newton finds it in ~25 iterations
+    instead of ~190 (a failed first Newton, then gmin stepping), and the same to ~1e-8 V."""
+    text = Path(log).read_text()
+    if "Initial Transient Solution" not in text:
+        raise RuntimeError(f"{log}: no operating point printed")
+    lines = text.split("Initial Transient Solution", 1)[1].splitlines()
+    start = next(k for k, ln in enumerate(lines) if ln.split()[:2] == ["Node", "Voltage"]) + 2
+    vals = []
+    for ln in lines[start:]:
+        f = ln.split()
+        if len(f) != 2:
+            break
+        if not f[0].endswith("#branch"):
+            vals.append(f"v({f[0]})={float(f[1]):.6g}")
+    return [".nodeset " + " ".join(vals[i:i + 8]) for i in range(0, len(vals), 8)]
 
 
 def stop_taps(netlist):
