@@ -16,8 +16,9 @@ Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
         Frequency: mean period between rising mid-swing crossings of v(N0)
         and, separately, of v(CLK) (the si_iv tap output, also its min/max
         over those periods: it must swing rail to rail)
-        after 1.2 periods (every whole period after that, at least 2; if fewer were seen on N0 or
-        on CLK the deck is rerun twice as long).  Average supply current: the integral of
+        after 1.2 periods (every whole period after that, at least 2, in a first run of 4.4
+        estimated periods at a maximum step of 3.8 / 600 of them; if fewer were seen on N0 or
+        on CLK the deck is rerun twice as long, at twice the step).  Average supply current: the integral of
         -i(VDD) over those whole periods / their duration.
   cut   the same at tt on the ring re-extracted after the x8 strap cut
         (negative test).
@@ -66,11 +67,18 @@ SPIKE_CODE = 5
 # a deck that shows too few periods is rerun longer)
 P0 = {"tt": 27e-9, "ss": 30e-9, "ss27": 34e-9, "tt_mm": 27e-9}
 NPER, SETTLE = 2, 1.2       # periods measured, periods skipped after the kick
+# the first run lasts SETTLE + NPER + MARGIN estimated periods: room for NPER + 1 whole periods on N0
+# and on CLK (which lags) while the estimate is up to ~6 % short; the maximum step stays
+# (SETTLE + NPER + 0.6) periods / 600, as when the first run was that long (0.6: a third of the
+# plain ring's first runs came back short and ran again twice as long, from the start)
+MARGIN, STEP_PERIODS = 1.2, (SETTLE + NPER + 0.6) / 600
+CUT_WEIGHT = 8              # the bank branch whose strap the negative test cuts (dco.mk: --cut S3)
 PUSH_CODES, PUSH_CORNERS, DV = (0, 8, 15), ("tt", "ss"), 0.05     # pushing: ends and mid code, +/- 50 mV
 # family -> the ring's pins before and after the code bits (the reference source drives "iref"),
-# the extra saved vector, the speed-up of P0
-FAMILY = {"plain": ("iref", "vbp n0 clk", ["v(clk)"], 1.0),
-          "cascode": ("irefl iref", "vbp vbpc n0", [], 0.55)}   # Iu into the cascoded bank's VBN
+# the extra saved vector, the speed-up of P0, the rise of the frequency per code step (the estimate
+# P0 * speed-up / (1 + rise * code); the cascoded ring's flattens at the top codes)
+FAMILY = {"plain": ("iref", "vbp n0 clk", ["v(clk)"], 1.0, 0.25),
+          "cascode": ("irefl iref", "vbp vbpc n0", [], 0.55, 0.18)}   # Iu into the cascoded bank's VBN
 
 
 def deck(d, corner, title, body, tstop, maxstep, save, seed=None, dv=0.0):
@@ -117,16 +125,18 @@ def osc(t, v, isup, t0):
     return r
 
 
-def code_job(out, ext, corner, code, tag, seed=None, family="plain", dv=0.0, with_clk=True):
+def code_job(out, ext, corner, code, tag, seed=None, family="plain", dv=0.0, with_clk=True, cut=0):
     """One code at one corner (VDD + dv); rerun longer until NPER periods are seen (on N0, and
-    on the CLK tap unless with_clk is False: the pushing bench needs N0 alone)."""
-    pest = P0[corner] * FAMILY[family][3] / (1 + 0.25 * code)
+    on the CLK tap unless with_clk is False: the pushing bench needs N0 alone).  cut: the weight
+    of a bank branch whose strap is cut (its current never flows: the estimate leaves it out)."""
+    _, _, _, speed, rise = FAMILY[family]
+    pest = P0[corner] * speed / (1 + rise * (code & ~cut))
     clk = with_clk and bool(FAMILY[family][2])
-    tstop = (SETTLE + NPER + 0.6) * pest
+    tstop, maxstep = (SETTLE + NPER + MARGIN) * pest, STEP_PERIODS * pest
     tsim = 0.0
     for attempt in range(4):
         d = deck(out / f"{tag}_{corner}_c{code:02d}", corner, f"extracted DCO code {code}",
-                 dco_lines(ext, code, family=family), tstop, tstop / 600,
+                 dco_lines(ext, code, family=family), tstop, maxstep,
                  ["i(VDD)", "v(n0)", "v(vbp)"] + (FAMILY[family][2] if clk else []), seed, dv)
         rows, dt = run_ngspice(d)
         tsim += dt
@@ -140,7 +150,7 @@ def code_job(out, ext, corner, code, tag, seed=None, family="plain", dv=0.0, wit
                      clk=dict(f=c["f"], vmin=c["vmin"], vmax=c["vmax"]) if c else None)
             if c or not clk or attempt == 3:      # CLK lags N0: if it shows too few periods, rerun longer too
                 return r
-        tstop *= 2
+        tstop, maxstep = 2 * tstop, 2 * maxstep
     return dict(f=None, sim_s=tsim, tstop=tstop, attempts=4)
 
 
@@ -275,7 +285,7 @@ def main():
         for code in range(16):               # slow (low) codes first
             for corner in RUN_CORNERS:
                 futs[ex.submit(code_job, out, ext, corner, code, "ring")] = ("codes", corner, code)
-            futs[ex.submit(code_job, out, extc, "tt", code, "cut")] = ("cut", "tt", code)
+            futs[ex.submit(code_job, out, extc, "tt", code, "cut", cut=CUT_WEIGHT)] = ("cut", "tt", code)
         for tag, cl in (("a", CL_A), ("b", CL_B)):
             futs[ex.submit(cmos_job, out, cl, tag, 94e6 * 100e-15 / cl)] = ("cmos", tag, cl)
         for fu in as_completed(futs):
