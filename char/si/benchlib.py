@@ -7,7 +7,8 @@
 - the deck header (corner section, .temp, one thread per ngspice), the bias from the
   extracted si_bias fed an ideal I0, the current-mode loads, input sources;
 - the ngspice runner (one folder per deck: deck.sp -> data.txt, ngspice.log) and the
-  parsers and waveform measurements of its wrdata output;
+  parsers and waveform measurements of its wrdata output (split_runs: the runs of a deck
+  that runs several transients, `alter`ing sources between them);
 - a thread pool that runs a set of benches and lets a finished one queue more.
 
 The use cases (usecases/tdc, dco, pd) and char/dc import their runner, corners and I0 here.
@@ -251,6 +252,19 @@ def run_ngspice(d, timeout=None):
         tail = " | ".join((d / "ngspice.log").read_text().strip().splitlines()[-3:])
         raise NgspiceError(f"ngspice produced no data in {d} (ngspice.log: {tail})")
     return read_data(d / "data.txt"), time.time() - t
+
+
+def split_runs(rows, n, d):
+    """The rows of the n transients one deck appended to its data.txt (`set appendwrite`;
+    time restarts at 0 in each). NgspiceError when there are not n."""
+    parts = [[]]
+    for r in rows:
+        if parts[-1] and r[0] < parts[-1][-1][0]:
+            parts.append([])
+        parts[-1].append(r)
+    if len(parts) != n:
+        raise NgspiceError(f"{d}: {len(parts)} runs in data.txt, expected {n} (see ngspice.log)")
+    return parts
 
 
 def run_jobs(jobs, workers, tag, fn=run_ngspice, on_result=None):

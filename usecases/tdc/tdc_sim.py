@@ -75,7 +75,9 @@ MAXSTEP = 200e-12
 FINE_STEP = 50e-12       # the check run
 HALVINGS = {"tt": 2, "neg": 0, "other": 1}   # bisection rounds on every ramp bracket (700 ps -> 175 ps at tt)
 # KLU: the sparse solver ngspice has built in (SPARSE 1.3 is its default); the same waveforms to
-# ~1e-8 V, the 40 ns edge run 8 % faster
+# ~1e-8 V, the 40 ns edge run 8 % faster.  A line deck without a start guess (.nodeset) skips the
+# plain Newton from zero, which never converges on the line (100 iterations, then gmin stepping
+# anyway): noopiter, 2.4 s less per 40 ns edge run, the same waveforms to ~1e-8 V.
 OPTIONS = ".option num_threads=1 klu"
 BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
 DNL_BOUND = 0.5
@@ -146,7 +148,7 @@ class Bench:
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
         L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {tag}",
-             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS,
+             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS + ("" if self.nodeset else " noopiter"),
              f".include {self.ext}", f".include {EXTRACTED}/si_bias/si_bias.spice",
              f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice", f".include {EXTRACTED}/si_inv_f3/si_inv_f3.spice",
              f".include {EXTRACTED}/buf_x4/buf_x4.spice", f".include {self.slice_ext}", f"VDD vdd 0 {self.vdd}"]
@@ -172,15 +174,7 @@ class Bench:
     def run(self, tag, runs, save, start=True):
         d = self.deck(tag, runs, save, start)
         cols, dt = self.pool.run(self.prio, si_run.run_ngspice, d)
-        parts, cur = [], []
-        for r in cols:                         # appended runs: time restarts at 0
-            if cur and r[0] < cur[-1][0]:
-                parts.append(cur)
-                cur = []
-            cur.append(r)
-        parts.append(cur)
-        if len(parts) != len(runs):
-            raise RuntimeError(f"{d}: {len(parts)} runs in data.txt, expected {len(runs)} (see ngspice.log)")
+        parts = si_run.split_runs(cols, len(runs), d)     # an NgspiceError is a RuntimeError
         self.nrun += len(runs)
         self.sim_s += dt
         self.log(f"{self.name} {self.corner} {tag}: {len(runs)} run(s) {dt:.1f} s")
