@@ -6,7 +6,8 @@
 
 Every deck: kit .spiceinit beside it in a folder of its own, `.lib cornerMOSlv.lib`,
 explicit `.temp`, `.option num_threads=1`, run by char/si's run_ngspice.
-One deck = one edge pair: clock A rises at T0, clock B at T0 + dt (dt > 0: A
+One run = one edge pair (the sweep runs BATCH of them per deck, the clocks altered between
+them): clock A rises at T0, clock B at T0 + dt (dt > 0: A
 leads, the right answer is UP; dt < 0: B leads, DN), both ideal 0..VDD
 sources with RISE edges, high for THIGH, then low again.
 
@@ -54,6 +55,7 @@ T0, RISE, CLOAD = 1.0e-9, 30e-12, 2e-15
 THIGH = {"si": 8e-9, "pfd": 3e-9}
 MAGS = [1e-9, 500e-12, 200e-12, 100e-12, 50e-12, 20e-12, 10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12]
 BISECT = 4
+BATCH = 14                 # edge pairs per ngspice deck in the sweep (half a detector-corner's sweep)
 SUBCKT = {"si": ("si_pd", "A B UP DN VBP VDD VSS"), "pfd": ("pfd", "A B UP DN VDD VSS")}
 
 
@@ -70,26 +72,37 @@ def tdc_lsb(path):
 
 
 # ------------------------------------------------------------------ decks
-def deck(d, corner, ext, kind, dt, maxstep):
+def clocks(kind, dt, vdd):
+    """The PWL points of clocks A and B for one edge pair."""
+    ta, tb = T0 + max(0.0, -dt), T0 + max(0.0, dt)
+    th = THIGH[kind]
+    return [f"0 0 {t:.6e} 0 {t + RISE:.6e} {vdd} {T0 + th:.6e} {vdd} {T0 + th + RISE:.6e} 0" for t in (ta, tb)]
+
+
+def deck(d, corner, ext, kind, dts, maxstep):
+    """One ngspice deck for the edge pairs dts, run one after another (`alter` of the clocks'
+    PWL between `tran`s: the netlist is read once; each run's data is the same as a deck of
+    its own, measured 0.0 apart)."""
     lib, vdd, temp = CORNERS[corner]
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
-    ta, tb = T0 + max(0.0, -dt), T0 + max(0.0, dt)
-    th = THIGH[kind]
-    tstop = T0 + abs(dt) + th + 1.0e-9
     name, pins = SUBCKT[kind]
-    L = [f"* Budrift usecases/pd: {kind} dt={dt:.4e} ({corner}: {lib} {vdd} V {temp} C)",
+    a, b = clocks(kind, dts[0], vdd)
+    L = [f"* Budrift usecases/pd: {kind} dt={', '.join(f'{dt:.4e}' for dt in dts)} ({corner}: {lib} {vdd} V {temp} C)",
          f".lib cornerMOSlv.lib {lib}", f".temp {temp}", ".option num_threads=1", f".include {ext}",
-         f"VDD vdd 0 {vdd}",
-         f"VA a 0 PWL(0 0 {ta:.6e} 0 {ta + RISE:.6e} {vdd} {T0 + th:.6e} {vdd} {T0 + th + RISE:.6e} 0)",
-         f"VB b 0 PWL(0 0 {tb:.6e} 0 {tb + RISE:.6e} {vdd} {T0 + th:.6e} {vdd} {T0 + th + RISE:.6e} 0)",
-         f"CU up 0 {CLOAD}", f"CD dn 0 {CLOAD}"]
+         f"VDD vdd 0 {vdd}", f"VA a 0 PWL({a})", f"VB b 0 PWL({b})", f"CU up 0 {CLOAD}", f"CD dn 0 {CLOAD}"]
     if kind == "si":
         L += [f"IREF vbp 0 {I0}", f"XPD a b up dn vbp vdd 0 {name}"]
     else:
         L += [f"XPD a b up dn vdd 0 {name}"]
-    L += [f".tran 1p {tstop:.4e} 0 {maxstep:.2e}", ".control", "run",
-          "wrdata data.txt i(VDD) v(up) v(dn)", ".endc", ".end"]
+    L += [".control", "set appendwrite"]
+    for i, dt in enumerate(dts):
+        if i:
+            a, b = clocks(kind, dt, vdd)
+            L += [f"alter @va[pwl] = [ {a} ]", f"alter @vb[pwl] = [ {b} ]"]
+        L += [f"tran 1p {T0 + abs(dt) + THIGH[kind] + 1.0e-9:.4e} 0 {maxstep:.2e}",
+              "wrdata data.txt i(VDD) v(up) v(dn)", "destroy all"]
+    L += [".endc", ".end"]
     (d / "deck.sp").write_text("\n".join(L) + "\n")
     return d
 
@@ -121,13 +134,16 @@ def analyse(rows, kind, corner, dt):
     return r
 
 
-def job(out, ext, kind, corner, dt, tag, maxstep=None):
+def job(out, ext, kind, corner, dts, tag, maxstep=None):
+    """The edge pairs dts in one deck (folder named after the first); [result per dt]."""
+    dt = dts[0]
     d = out / f"{tag}_{corner}_{'p' if dt > 0 else 'm'}{abs(dt) * 1e15:.0f}fs"
     ms = maxstep or (5e-12 if kind == "pfd" else 10e-12)
-    rows, sec = run_ngspice(deck(d, corner, ext, kind, dt, ms))
-    r = analyse(rows, kind, corner, dt)
-    r["sim_s"] = sec
-    return r
+    rows, sec = run_ngspice(deck(d, corner, ext, kind, dts, ms))
+    res = [analyse(p, kind, corner, x) for p, x in zip(benchlib.split_runs(rows, len(dts), d), dts)]
+    for r in res:
+        r["sim_s"] = sec / len(dts)
+    return res
 
 
 def main():
@@ -153,19 +169,17 @@ def main():
     futs = {}
     for kind in ("si", "pfd"):
         for c in CORNERS:
-            mags = sorted(set(MAGS + [lsb[c]]), reverse=True)
-            for m in mags:
-                for s in (1, -1):
-                    futs[(kind, c, s * m)] = ex.submit(job, out, ext[kind], kind, c, s * m, kind)
-    for m in (1e-9, lsb["tt"]):
-        for s in (1, -1):
-            futs[("neg", "tt", s * m)] = ex.submit(job, out, ext["si_swapped"], "si", "tt", s * m, "neg")
-    for (kind, c, dt), f in futs.items():
-        r = f.result()
-        if kind == "neg":
-            res["neg"][f"{dt:.4e}"] = r
-        else:
-            res["sweep"].setdefault(kind, {}).setdefault(c, {})[f"{dt:.4e}"] = r
+            dts = [s * m for m in sorted(set(MAGS + [lsb[c]]), reverse=True) for s in (1, -1)]
+            for k in range(0, len(dts), BATCH):
+                futs[(kind, c, tuple(dts[k:k + BATCH]))] = ex.submit(job, out, ext[kind], kind, c, dts[k:k + BATCH], kind)
+    neg = tuple(s * m for m in (1e-9, lsb["tt"]) for s in (1, -1))
+    futs[("neg", "tt", neg)] = ex.submit(job, out, ext["si_swapped"], "si", "tt", list(neg), "neg")
+    for (kind, c, dts), f in futs.items():
+        for dt, r in zip(dts, f.result()):
+            if kind == "neg":
+                res["neg"][f"{dt:.4e}"] = r
+            else:
+                res["sweep"].setdefault(kind, {}).setdefault(c, {})[f"{dt:.4e}"] = r
     print(f"[pd] sweep done ({time.time() - t_start:.1f} s)", flush=True)
 
     # bisection per detector, corner, sign (the searches run in parallel)
@@ -183,7 +197,7 @@ def main():
         steps = []
         for _ in range(BISECT):
             mid = math.sqrt(hi * lo)
-            r = job(out, ext[kind], kind, c, s * mid, f"{kind}_bis")
+            (r,) = job(out, ext[kind], kind, c, [s * mid], f"{kind}_bis")
             steps.append(r)
             if r["right"]:
                 hi = mid
