@@ -5,7 +5,8 @@
         --ext-cut build/dco/ext_cut/si_dco_ring.spice --out build/dco/sim --json build/dco/results.json [--jobs N]
 
 Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
-`.temp`, `.option num_threads=1`; decks run in parallel, one ngspice each):
+`.temp`, `.option num_threads=1`; decks run in parallel, one ngspice each; the first runs of
+a corner's codes share two decks, the code bits `alter`ed between their transients):
   code  the Magic-extracted si_dco_ring (10 si_inv_f1 + 1 si_inv_f2 stages, si_iv tap, bank) for every
         code 0..15 at tt (mos_tt 1.20 V 25 C), ss (mos_ss 1.08 V 125 C) and
         ss27 (mos_ss 1.08 V 27 C).  The bank's unit current Iu = 3 uA is an
@@ -81,9 +82,15 @@ FAMILY = {"plain": ("iref", "vbp n0 clk", ["v(clk)"], 1.0, 0.25),
           "cascode": ("irefl iref", "vbp vbpc n0", [], 0.55, 0.18)}   # Iu into the cascoded bank's VBN
 
 
-def deck(d, corner, title, body, tstop, maxstep, save, seed=None, dv=0.0):
-    lib, vdd, temp = CORNERS[corner]
-    vdd = round(vdd + dv, 4)
+def supply(corner, dv=0.0):
+    return round(CORNERS[corner][1] + dv, 4)
+
+
+def deck(d, corner, title, body, runs, save, seed=None, dv=0.0):
+    """runs: [(tstop, maxstep, alter lines)], one transient each in this ngspice (the netlist is
+    read once; `alter` lines change sources before their run), appended to data.txt."""
+    lib, _, temp = CORNERS[corner]
+    vdd = supply(corner, dv)
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
     L = [f"* Budrift usecases/dco: {title} ({corner}: {lib} {vdd} V {temp} C)",
@@ -91,14 +98,20 @@ def deck(d, corner, title, body, tstop, maxstep, save, seed=None, dv=0.0):
     if seed is not None:   # the mismatch sample: same seed, same netlist -> same draws per device
         L.append(f".option seed={seed}")
     L += [ln.replace("$VDD", f"{vdd}") for ln in body]
-    L += [f".tran 1p {tstop:.4e} 0 {maxstep:.3e}", ".control", "run",
-          "wrdata data.txt " + " ".join(save), ".endc", ".end"]
+    L += [".control", "set appendwrite"]
+    for tstop, maxstep, alters in runs:
+        L += alters + [f"tran 1p {tstop:.4e} 0 {maxstep:.3e}", "wrdata data.txt " + " ".join(save), "destroy all"]
+    L += [".endc", ".end"]
     (d / "deck.sp").write_text("\n".join(L) + "\n")
     return d
 
 
+def code_bits(code):
+    return [(code >> k) & 1 for k in range(4)]
+
+
 def dco_lines(ext, code, sup="vdd", pfx="", family="plain"):
-    bits = [(code >> k) & 1 for k in range(4)]
+    bits = code_bits(code)
     pre, mid = (" ".join(f"{pfx}{n}" for n in FAMILY[family][k].split()) for k in (0, 1))
     L = [f".include {ext}", f"V{pfx}DD {sup} 0 $VDD", f"I{pfx}REF {sup} {pfx}iref {IU:.3e}"]
     L += [f"V{pfx}B{k} {pfx}b{k} 0 {'$VDD' if b else 0}" for k, b in enumerate(bits)]
@@ -125,38 +138,69 @@ def osc(t, v, isup, t0):
     return r
 
 
-def code_job(out, ext, corner, code, tag, seed=None, family="plain", dv=0.0, with_clk=True, cut=0):
-    """One code at one corner (VDD + dv); rerun longer until NPER periods are seen (on N0, and
-    on the CLK tap unless with_clk is False: the pushing bench needs N0 alone).  cut: the weight
-    of a bank branch whose strap is cut (its current never flows: the estimate leaves it out)."""
+def estimate(corner, code, family, cut):
+    """The period estimate of a code (only sets the simulated time). cut: the weight of a bank
+    branch whose strap is cut (its current never flows: the estimate leaves it out)."""
     _, _, _, speed, rise = FAMILY[family]
-    pest = P0[corner] * speed / (1 + rise * (code & ~cut))
+    return P0[corner] * speed / (1 + rise * (code & ~cut))
+
+
+def measure(rows, corner, dv, pest, tstop, attempt, clk):
+    """The code's result from one run, or None when N0 (or CLK, which lags N0) shows fewer than
+    NPER whole periods after the settling (the deck must run longer)."""
+    t = [r[0] for r in rows]
+    t0 = SETTLE * pest if attempt == 0 else 0.35 * tstop
+    r = osc(t, [x[2] for x in rows], [x[1] for x in rows], t0)
+    if not r:
+        return None
+    # the I-V tap output CLK: same window rule, its own crossings
+    c = osc(t, [x[4] for x in rows], [x[1] for x in rows], t0) if clk else None
+    r.update(vbp=rows[-1][3], tstop=tstop, attempts=attempt + 1, vdd=CORNERS[corner][1] + dv,
+             clk=dict(f=c["f"], vmin=c["vmin"], vmax=c["vmax"]) if c else None)
+    return r if c or not clk else dict(r, short_clk=True)
+
+
+def codes_job(out, ext, corner, codes, tag, seed=None, family="plain", dv=0.0, with_clk=True, cut=0):
+    """{code: result} of codes at one corner (VDD + dv): the first runs of all codes in one
+    ngspice (the code bits altered between them), then each code whose run was too short alone,
+    twice as long, up to 3 more times (N0 and, unless with_clk is False, the CLK tap: the
+    pushing bench needs N0 alone)."""
     clk = with_clk and bool(FAMILY[family][2])
-    tstop, maxstep = (SETTLE + NPER + MARGIN) * pest, STEP_PERIODS * pest
-    tsim = 0.0
-    for attempt in range(4):
-        d = deck(out / f"{tag}_{corner}_c{code:02d}", corner, f"extracted DCO code {code}",
-                 dco_lines(ext, code, family=family), tstop, maxstep,
-                 ["i(VDD)", "v(n0)", "v(vbp)"] + (FAMILY[family][2] if clk else []), seed, dv)
-        rows, dt = run_ngspice(d)
-        tsim += dt
-        t = [r[0] for r in rows]
-        t0 = SETTLE * pest if attempt == 0 else 0.35 * tstop
-        r = osc(t, [x[2] for x in rows], [x[1] for x in rows], t0)
-        if r:
-            # the I-V tap output CLK: same window rule, its own crossings
-            c = osc(t, [x[4] for x in rows], [x[1] for x in rows], t0) if clk else None
-            r.update(vbp=rows[-1][3], tstop=tstop, sim_s=tsim, attempts=attempt + 1, vdd=CORNERS[corner][1] + dv,
-                     clk=dict(f=c["f"], vmin=c["vmin"], vmax=c["vmax"]) if c else None)
-            if c or not clk or attempt == 3:      # CLK lags N0: if it shows too few periods, rerun longer too
-                return r
-        tstop, maxstep = 2 * tstop, 2 * maxstep
-    return dict(f=None, sim_s=tsim, tstop=tstop, attempts=4)
+    save = ["i(VDD)", "v(n0)", "v(vbp)"] + (FAMILY[family][2] if clk else [])
+    vdd = supply(corner, dv)
+    pest = {c: estimate(corner, c, family, cut) for c in codes}
+    runs = [((SETTLE + NPER + MARGIN) * pest[c], STEP_PERIODS * pest[c],
+             [] if i == 0 else [f"alter @vb{k}[dc] = {vdd if b else 0}" for k, b in enumerate(code_bits(c))])
+            for i, c in enumerate(codes)]
+    d = deck(out / f"{tag}_{corner}_c{codes[0]:02d}x{len(codes)}", corner, f"extracted DCO codes {codes}",
+             dco_lines(ext, codes[0], family=family), runs, save, seed, dv)
+    rows, dt = run_ngspice(d)
+    res = {}
+    for c, part, (tstop, maxstep, _) in zip(codes, benchlib.split_runs(rows, len(codes), d), runs):
+        r = measure(part, corner, dv, pest[c], tstop, 0, clk)
+        tsim = dt / len(codes)
+        for attempt in range(1, 4):
+            if r and not r.get("short_clk"):
+                break
+            tstop, maxstep = 2 * tstop, 2 * maxstep
+            dd = deck(out / f"{tag}_{corner}_c{c:02d}", corner, f"extracted DCO code {c}",
+                      dco_lines(ext, c, family=family), [(tstop, maxstep, [])], save, seed, dv)
+            part, t1 = run_ngspice(dd)
+            tsim += t1
+            r = measure(part, corner, dv, pest[c], tstop, attempt, clk)
+        res[c] = dict(r, sim_s=tsim) if r else dict(f=None, sim_s=tsim, tstop=tstop, attempts=4)
+        res[c].pop("short_clk", None)
+    return res
+
+
+def code_groups(codes):
+    """codes split in two interleaved decks (slow and fast codes in each: the decks last alike)."""
+    return [tuple(codes[0::2]), tuple(codes[1::2])]
 
 
 def cmos_job(out, cl, tag, fguess):
     tstop = 6 / fguess
-    d = deck(out / f"cmos_{tag}", "tt", f"inv_1 ring CL={cl:.3e}", cmos_lines(cl), tstop, tstop / 3000,
+    d = deck(out / f"cmos_{tag}", "tt", f"inv_1 ring CL={cl:.3e}", cmos_lines(cl), [(tstop, tstop / 3000, [])],
              ["i(VDDC)", "v(c0)"])
     rows, dt = run_ngspice(d)
     t = [r[0] for r in rows]
@@ -169,7 +213,7 @@ def cmos_job(out, cl, tag, fguess):
 def spike_job(out, ext, cl, f):
     tstop = (SETTLE + NPER + 0.6) / f
     body = dco_lines(ext, SPIKE_CODE) + cmos_lines(cl)
-    d = deck(out / "spike_tt", "tt", "spike: DCO beside inv_1 ring", body, tstop, 5e-12,
+    d = deck(out / "spike_tt", "tt", "spike: DCO beside inv_1 ring", body, [(tstop, 5e-12, [])],
              ["i(VDD)", "v(n0)", "i(VDDC)", "v(c0)"])
     rows, dt = run_ngspice(d)
     t = [r[0] for r in rows]
@@ -184,15 +228,15 @@ def monte_carlo(a, out, ext, t_start):
     of samples whose frequency still rises strictly over all 16 codes."""
     res = {"corner": "tt_mm", "lib": CORNERS["tt_mm"][0], "samples": {}, "jobs": a.jobs}
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {ex.submit(code_job, out / f"mc{s:03d}", ext, "tt_mm", code, "ring", s): (s, code)
-                for s in range(1, a.mc + 1) for code in range(16)}
+        futs = {ex.submit(codes_job, out / f"mc{s:03d}", ext, "tt_mm", g, "ring", s): s
+                for s in range(1, a.mc + 1) for g in code_groups(range(16))}
         for n, fu in enumerate(as_completed(futs), 1):
-            s, code = futs[fu]
-            r = fu.result()
-            res["samples"].setdefault(s, {})[code] = r.get("f")
-            print(f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: "
-                  f"{r['f'] / 1e6:.2f} MHz" if r.get("f") else f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: no osc",
-                  flush=True)
+            s = futs[fu]
+            for code, r in fu.result().items():
+                res["samples"].setdefault(s, {})[code] = r.get("f")
+                print(f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: "
+                      f"{r['f'] / 1e6:.2f} MHz" if r.get("f") else f"[dco-mc] {n}/{len(futs)} sample {s} code {code}: no osc",
+                      flush=True)
     for s, fs in res["samples"].items():
         f = [fs[c] for c in range(16)]
         res["samples"][s] = {"f": f, "monotonic": all(x is not None for x in f) and
@@ -204,9 +248,10 @@ def monte_carlo(a, out, ext, t_start):
 
 
 def push_jobs(ex, out, ext, tag, family, corners=PUSH_CORNERS):
-    """Futures of the pushing bench: VDD -/+ DV at the pushing codes of the corners."""
-    return {ex.submit(code_job, out / f"{tag}_dv{dv:+.2f}", ext, c, code, tag, None, family, dv, False): (tag, c, code, dv)
-            for c in corners for code in PUSH_CODES for dv in (-DV, DV)}
+    """Futures of the pushing bench: VDD -/+ DV at the pushing codes of the corners (one deck per
+    corner and VDD)."""
+    return {ex.submit(codes_job, out / f"{tag}_dv{dv:+.2f}", ext, c, PUSH_CODES, tag, None, family, dv, False): (tag, c, dv)
+            for c in corners for dv in (-DV, DV)}
 
 
 def pushing(runs):
@@ -227,9 +272,9 @@ def main_cascode(a, out, ext, t_start):
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
         if a.family == "cascode":
-            for code in range(16):
-                for corner in RUN_CORNERS:
-                    futs[ex.submit(code_job, out, ext, corner, code, "ring", None, a.family)] = ("codes", corner, code, 0)
+            for corner in RUN_CORNERS:
+                for g in code_groups(range(16)):
+                    futs[ex.submit(codes_job, out, ext, corner, g, "ring", None, a.family)] = ("codes", corner, 0)
         futs.update(push_jobs(ex, out, ext, "push", a.family))
         if a.bypass:
             byp = out / "bypass" / "si_dco_ring.spice"
@@ -237,15 +282,15 @@ def main_cascode(a, out, ext, t_start):
             res["bypassed"] = benchlib.bypass_cascodes(ext, byp, "si_dco_ring")
             futs.update(push_jobs(ex, out, str(byp), "bypass", a.family, ("tt",)))
         for fu in as_completed(futs):
-            kind, c, code, dv = futs[fu]
-            r = fu.result()
-            sim_s += r["sim_s"]
-            if kind == "codes":
-                res["codes"][c][code] = r
-            else:
-                runs.setdefault(kind, {})[(c, code, dv)] = r.get("f")
-            fs = f"{r['f'] / 1e6:8.2f} MHz" if r.get("f") else "  no oscillation"
-            print(f"[dco-{a.family}] {kind:6s} {c:4s} code {code:2d} dv {dv:+.2f}: {fs} ({r['sim_s']:.1f} s)", flush=True)
+            kind, c, dv = futs[fu]
+            for code, r in fu.result().items():
+                sim_s += r["sim_s"]
+                if kind == "codes":
+                    res["codes"][c][code] = r
+                else:
+                    runs.setdefault(kind, {})[(c, code, dv)] = r.get("f")
+                fs = f"{r['f'] / 1e6:8.2f} MHz" if r.get("f") else "  no oscillation"
+                print(f"[dco-{a.family}] {kind:6s} {c:4s} code {code:2d} dv {dv:+.2f}: {fs} ({r['sim_s']:.1f} s)", flush=True)
     res["push"] = pushing(runs["push"])
     res["push_f"] = {f"{c}/{code}/{dv:+.2f}": f for (c, code, dv), f in runs["push"].items()}
     if a.bypass:
@@ -282,10 +327,10 @@ def main():
     CL_A, CL_B = 60e-15, 140e-15
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
-        for code in range(16):               # slow (low) codes first
+        for g in code_groups(range(16)):
             for corner in RUN_CORNERS:
-                futs[ex.submit(code_job, out, ext, corner, code, "ring")] = ("codes", corner, code)
-            futs[ex.submit(code_job, out, extc, "tt", code, "cut", cut=CUT_WEIGHT)] = ("cut", "tt", code)
+                futs[ex.submit(codes_job, out, ext, corner, g, "ring")] = ("codes", corner, None)
+            futs[ex.submit(codes_job, out, extc, "tt", g, "cut", cut=CUT_WEIGHT)] = ("cut", "tt", None)
         for tag, cl in (("a", CL_A), ("b", CL_B)):
             futs[ex.submit(cmos_job, out, cl, tag, 94e6 * 100e-15 / cl)] = ("cmos", tag, cl)
         for fu in as_completed(futs):
@@ -295,9 +340,10 @@ def main():
                 res.setdefault("cmos_pre", {})[x] = r
                 print(f"[dco] cmos pre {x}: CL={y:.2e} f={r['f'] / 1e6:.1f} MHz" if r else f"[dco] cmos pre {x}: no osc")
             else:
-                res[kind][x][y] = r
-                fs = f"{r['f'] / 1e6:8.2f} MHz" if r.get("f") else "  no oscillation"
-                print(f"[dco] {kind:5s} {x:4s} code {y:2d}: {fs}  ({r['sim_s']:.1f} s)", flush=True)
+                for code, rc in r.items():
+                    res[kind][x][code] = rc
+                    fs = f"{rc['f'] / 1e6:8.2f} MHz" if rc.get("f") else "  no oscillation"
+                    print(f"[dco] {kind:5s} {x:4s} code {code:2d}: {fs}  ({rc['sim_s']:.1f} s)", flush=True)
     # spike bench: inv_1 ring CL tuned to the DCO's tt frequency at SPIKE_CODE
     fsi = res["codes"]["tt"][SPIKE_CODE]["f"]
     pa, pb = res["cmos_pre"]["a"], res["cmos_pre"]["b"]
