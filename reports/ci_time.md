@@ -5,6 +5,69 @@ recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
 `taskset -c 0,1 bash .ci/run` (or cores 2,3) on the 8-core `chip` machine. Stages overlap (make runs
 two jobs at a time); CPU-min is what the two cores actually spent.
 
+## The ngspice savings of branch h-ci (TDC, DCO, phase detectors), measured recipe by recipe
+
+Each recipe run alone on `taskset -c 6,7` with the make rule's arguments (`--jobs 2`, as on 2
+cores), CPU = user + system of `/usr/bin/time`, before and after on the same build inputs; the
+machine's other 6 cores were busy with other sessions throughout (load average 4-13), so
+single figures carry a few % of noise.
+
+| change (commit on h-ci) | recipe | before CPU-s | after CPU-s | saved CPU-min | figures |
+|---|---|---|---|---|---|
+| TDC: KLU, the edge run's operating point as `.nodeset` of every later run of a line | `build/tdc/results.json` | 1114.6 | 873.9 | 4.0 | every code, bit and bracket identical; floats < 0.0004 ps apart |
+| TDC: `noopiter` for the decks without a start guess | same | 873.9 | 859.2 | 0.2 | identical |
+| DCO: first runs long enough for every code (no rerun from the start), the old step kept | the three `build/dco/*.json` | 528.6 | 418.2 | 1.8 | f <= 0.31 %, pushing <= 0.11 %/V; code-to-code rise >= 1.9 % |
+| DCO: a corner's first runs in two decks (code bits altered) | same | 418.2 | 325.2 | 1.6 | <= 3.2e-8 relative |
+| phase detectors: the sweep 14 edge pairs per deck | `build/pd/results.json` | 288.8 | 221.5 | 1.1 | identical (196 -> 37 decks) |
+| **total** | | 1932.0 | 1405.9 | **8.8** | |
+
+Where the TDC's time goes now (859 CPU-s alone): the 40-offset ramp ~340 s and the 2 x 16
+refinement runs ~310 s (each a full common-stop transient of the 2112-device line, step-limited
+by the 200 ps maximum step: 400 ps moves the taps by up to 160 ps, so it stays), the 6 edge runs
+~105 s, the 50 ps check run ~46 s, the negative line's window ~72 s; every deck still pays ~5 s
+to read the line (the kit's MOS subcircuits expanded 2432 times).
+
+## Run of 3212c22 (h-ci: the changes above), machine loaded
+
+`taskset -c 6,7` on a fresh clone of h-ci while other sessions kept the other six cores busy
+(load average ~8 throughout): every stage no commit touched took more CPU than in the 34dc46c
+run below (tests 5.6 vs 3.5 CPU-min, SI Liberty 12.3 vs 9.1, layouts 5.5 vs 4.1, synthesized
+blocks 1.3 vs 0.8, SI rings 8.5 vs 7.9), and the three changed recipes took 962 (TDC), 438
+(DCO) and 255 (PD) CPU-s here against 859, 325 and 221 alone. 761 passed, 0 skipped, views
+equal to the committed ones. GNU make reached the TDC lines' extractions only at 26-31 min (their
+layouts were ready at 3.9 min) and their simulation at 33.9 min: it (10 min wall, 2 workers)
+and the phase detectors are the last 12 minutes. Not changed here (no second run to prove it):
+a first `all:` prerequisite `$(BUILD)/tdc/results.json` in the top Makefile would make make -j
+walk the TDC chain first.
+
+CI run: 49.3 min wall on 2 cores (`.ci/run`, limit 60 min, goal < 50).
+
+| stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
+|---|---|---|---|---|---|
+| install (venv, z3-solver) | 0.0 | 0.4 | 0.4 | 0.4 | 0.3 |
+| tool (C++ build) | 0.4 | 0.8 | 0.5 | 0.5 | 0.8 |
+| layouts (z3 solves) | 0.8 | 5.3 | 4.5 | 6.0 | 5.5 |
+| Magic extraction | 2.3 | 10.2 | 7.9 | 0.4 | 0.4 |
+| CMOS Liberty (ngspice) | 2.7 | 27.2 | 24.4 | 12.9 | 12.9 |
+| other | 2.7 | 13.1 | 10.4 | 0.0 | 0.0 |
+| SI analog cells (ngspice) | 2.7 | 3.0 | 0.3 | 0.3 | 0.4 |
+| SI Liberty (ngspice) | 3.0 | 35.9 | 32.9 | 11.1 | 12.3 |
+| DCO use case | 3.1 | 37.5 | 34.5 | 9.2 | 8.6 |
+| phase-detector use case | 3.9 | 46.1 | 42.2 | 2.8 | 4.8 |
+| TDC use case | 3.9 | 43.9 | 40.0 | 12.0 | 17.2 |
+| kit cells on our benches (ngspice) | 4.3 | 10.2 | 5.9 | 5.9 | 6.6 |
+| kit DRC/LVS, arrays, pin access | 6.0 | 27.2 | 21.2 | 6.8 | 6.5 |
+| SI rings, DC, ripple (ngspice) | 13.1 | 27.4 | 14.3 | 8.6 | 8.5 |
+| SI truth tables (ngspice) | 21.7 | 24.4 | 2.7 | 2.7 | 2.9 |
+| datasheets | 27.2 | 37.7 | 10.5 | 0.4 | 0.4 |
+| synthesized blocks | 31.2 | 35.9 | 4.6 | 1.4 | 1.3 |
+| routed block | 35.9 | 37.7 | 1.8 | 1.6 | 1.1 |
+| tests (ctest + pytest) | 46.1 | 49.3 | 3.2 | 3.2 | 5.6 |
+
+CPU in all recipes: 96.3 min (user + system of every process make started).
+
+pytest, slowest files (s): test_verify_runners 68, test_char_seq 56, test_tool 45, test_si_logic 26, test_tap_rows 25, test_arc_check 23, test_damaged_copies 20, test_char_cmos 13
+
 ## Run of 34dc46c (+ inv_x8, buf_x8), the last code change of the session
 
 `taskset -c 0,1`; for its first 20 minutes another fresh-clone `.ci/run` of the same commit ran
