@@ -370,8 +370,8 @@ def main():
               "| ± | " + " | ".join(f"{neg['dnl_unc'][c - 1]:.2f}" for c in codes) + " |"]
     nb = res.get("nobias")
     L += ["", "## Open points", "",
-          "- `si_tdc_slice` has its layout, hand CDL, LEF and the slice table above; no Liberty, Verilog or `char/si` "
-          "entry yet (issue 14).",
+          "- `si_tdc_slice` is a library cell (Liberty tt/ss/ff, Verilog and datasheet from `char/si`, "
+          "`reports/si_liberty.md`); setup/hold of IN falling is not measured (issue 14).",
           ] + ([f"- The spread negative (the line without the slices' bias diodes) is outside the ±10 % bound by a small "
                 f"margin ({spread(nb['edge']['delays_ps'])[0] * 100:+.1f} % at slice 0); its VBP excursion "
                 f"({(nb['edge']['vbp_max'] - nb['edge']['vbp_min']) * 1e3:.1f} mV against "
