@@ -73,7 +73,8 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   single-finger devices of one row and no gate, as a nand2's `n1` (SI slices
   keep theirs contacted, so their characterised views stay as they are):
   KLayout's LVS sees one diffusion shared by the two gates, as in the
-  hand-written CDL. Declares the width `ns` and each stack's gate-contact
+  hand-written CDL. A bare run is drawn from one gate to the next, so no
+  other stack of that row may stand between the two (`bareRunsAlone`). Declares the width `ns` and each stack's gate-contact
   choices (`pl` side, `hp` present, `pd` outer track).
   With Metal2 it breaks the mirror and input-swap symmetries. Out:
   `Frame`, `StackVars`.
