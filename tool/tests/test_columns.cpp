@@ -12,8 +12,9 @@ static long sharedDx(const CellModel& M) {
   return (a.span + a.dGC + b.dGC) / M.r.grid;
 }
 
-// only the frame, the stack variables and the order of stacks 0 and 1
-static bool columnsAlone(const CellDesc& c, const Rules& r, const std::string& query) {
+// the frame and the stack variables, then the order of stacks 0 and 1 alone or
+// of every pair with the bare-run rule; is the query satisfiable?
+static bool columnsModel(const CellDesc& c, const Rules& r, const std::string& query, bool allPairs) {
   Template T = makeTemplate(r);
   Nets nets = netsOf(c);
   Folding f = foldDevices(c, r, T);
@@ -21,23 +22,18 @@ static bool columnsAlone(const CellDesc& c, const Rules& r, const std::string& q
   Frame fr = declareFrame(smt, c, T, f.stacks, r.grid);
   Ctx x{smt, c, r, T, nets, f.stacks, fr, outerTracksFree(f.fingers, T), false, false, false};
   StackVars v = declareStacks(x);
-  orderPair(x, v, 0, 1);
+  for (int s = 0; s < (allPairs ? x.S() : 1); ++s)
+    for (int t = s + 1; t < (allPairs ? x.S() : 2); ++t) orderPair(x, v, s, t);
+  if (allPairs) bareRunsAlone(x, v);
   return satisfiable(smt, "(assert " + query + ")\n");
 }
 
-// the frame, the stack variables, every pair's order and the bare-run rule
+static bool columnsAlone(const CellDesc& c, const Rules& r, const std::string& query) {
+  return columnsModel(c, r, query, false);
+}
+
 static bool columnsAll(const CellDesc& c, const Rules& r, const std::string& query) {
-  Template T = makeTemplate(r);
-  Nets nets = netsOf(c);
-  Folding f = foldDevices(c, r, T);
-  Smt smt;
-  Frame fr = declareFrame(smt, c, T, f.stacks, r.grid);
-  Ctx x{smt, c, r, T, nets, f.stacks, fr, outerTracksFree(f.fingers, T), false, false, false};
-  StackVars v = declareStacks(x);
-  for (int s = 0; s < x.S(); ++s)
-    for (int t = s + 1; t < x.S(); ++t) orderPair(x, v, s, t);
-  bareRunsAlone(x, v);
-  return satisfiable(smt, "(assert " + query + ")\n");
+  return columnsModel(c, r, query, true);
 }
 
 int main() {
