@@ -201,8 +201,10 @@ def test_sta_corner_without_a_cell_is_caught(tmp_path, result):
 
 
 def test_min_area_patch_and_what_it_cannot_fix():
-    """merge.py grows a lone Metal2 via pad to the tech LEF's AREA, and leaves a pad
-    boxed in by other Metal2 (no room either way) for the DRC to report."""
+    """merge.py grows a lone Metal2 via pad to the tech LEF's AREA, also a pad whose corner
+    already sits in a neighbour's square-cornered keepout (diagonal gap 0.27 um: only the
+    patch's new metal is checked; therm2bin had one), and leaves a pad boxed in by other
+    Metal2 (no room either way) for the DRC to report."""
     layers = merge.tech_layers(TECH_LEF)
     direction, area, rows = layers["Metal2"]
     ly = kdb.Layout()
@@ -211,11 +213,13 @@ def test_min_area_patch_and_what_it_cannot_fix():
     m2 = ly.layer(10, 0)
     top.shapes(m2).insert(kdb.Box(0, 0, 210, 290))                        # lone pad: patched
     top.shapes(m2).insert(kdb.Box(5000, 0, 5210, 290))                    # boxed-in pad
+    top.shapes(m2).insert(kdb.Box(10000, 0, 10210, 290))                  # pad by a wire's end:
+    top.shapes(m2).insert(kdb.Box(8800, -375, 9800, -175))                # grows up, not down
     for box in ((5000, 500, 5210, 1500), (5000, -1210, 5210, -210), (4500, -2000, 4790, 2000),
                 (5420, -2000, 5710, 2000)):
         top.shapes(m2).insert(kdb.Box(*box))
     patched, left = merge.patch_min_area(ly, top, {"Metal2": layers["Metal2"]}, {"Metal2": (10, 0)})
-    assert (patched, left) == (1, 1)
+    assert (patched, left) == (2, 1)
     small = [p for p in kdb.Region(top.begin_shapes_rec(m2)).merged().each() if p.area() * 1e-6 < area - 1e-9]
     assert len(small) == 1 and small[0].bbox().left == 5000
 

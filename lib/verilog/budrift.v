@@ -4,19 +4,6 @@
 `timescale 1ns/1ps
 
 `celldefine
-module and2_x1 (X, A, B);
-  output X;
-  input A;
-  input B;
-  assign X = (A & B);
-  specify
-    (A => X) = (0.3572, 0.3123);
-    (B => X) = (0.3598, 0.3260);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module aoi21_x1 (Y, A1, A2, B1);
   output Y;
   input A1;
@@ -158,19 +145,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module nand2_x2 (Y, A, B);
-  output Y;
-  input A;
-  input B;
-  assign Y = ~(A & B);
-  specify
-    (A => Y) = (0.2449, 0.2917);
-    (B => Y) = (0.2521, 0.2835);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module nand3_x1 (Y, A, B, C);
   output Y;
   input A;
@@ -194,19 +168,6 @@ module nor2_x1 (Y, A, B);
   specify
     (A => Y) = (0.5311, 0.3292);
     (B => Y) = (0.5475, 0.3230);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module nor2_x2 (Y, A, B);
-  output Y;
-  input A;
-  input B;
-  assign Y = ~(A | B);
-  specify
-    (A => Y) = (0.3304, 0.2330);
-    (B => Y) = (0.3466, 0.2265);
   endspecify
 endmodule
 `endcelldefine
@@ -237,19 +198,6 @@ module oai21_x1 (Y, A1, A2, B1);
     (A1 => Y) = (0.5495, 0.4456);
     (A2 => Y) = (0.5687, 0.4372);
     (B1 => Y) = (0.3589, 0.4416);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module or2_x1 (X, A, B);
-  output X;
-  input A;
-  input B;
-  assign X = (A | B);
-  specify
-    (A => X) = (0.3492, 0.3584);
-    (B => X) = (0.3352, 0.3596);
   endspecify
 endmodule
 `endcelldefine

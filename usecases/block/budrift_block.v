@@ -28,8 +28,8 @@
 //      GNT1 = nor2_x1(REQ0, nand2_x1(busy_v, gnt2_n)) = !REQ0 & REQ1
 //      GNT2 = inv_x4(nand3_x1(nor3_x1(gnt2_n, REQ0, REQ1), busy_v, REQ2)) = !REQ0 & !REQ1 & REQ2
 //      (the CMOS cone re-derives the SI grant from the requests; same function as !gnt2_n)
-//    Status: SOLO_N = nand2_x2(busy_v, aoi21_x1(REQ0, REQ1, and2_x1(or2_x1(REQ0, REQ1), REQ2)))
-//      = !(exactly one request); LOWGNT_N = oai21_x1(REQ1, REQ2, !REQ0); LOW_IDLE = nor2_x2(REQ1, REQ2)
+//    Status: SOLO_N = nand2_x1(busy_v, aoi21_x1(REQ0, REQ1, inv_x1(oai21_x1(REQ0, REQ1, REQ2))))
+//      = !(exactly one request)
 // 4. One TDC slice (si_tdc_slice, issue 14; its own bias diode on VBP: pin IBIAS_T, draw 20 uA):
 //      START -> buf_x1 -> si_vi -> IN (the V-I inverts: START falling starts the delay line)
 //      STOPN -> buf_x4 -> STOPN (D samples IN while STOPN is high, holds once it falls)
@@ -37,7 +37,7 @@
 // tiehi/tielo give a 2-bit block ID; decap_8/decap_4 are the block's
 // decoupling budget (placed by the placer). Taps and fill are added by the flow.
 module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, START, STOPN, CLK, UP, DN, GNT0, GNT1, GNT2,
-                      BUSY, SOLO_N, LOWGNT_N, LOW_IDLE, ID0, ID1, TDC_D, TDC_OUT, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T);
+                      BUSY, SOLO_N, ID0, ID1, TDC_D, TDC_OUT, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T);
   input  EN;
   input  CODE0, CODE1, CODE2, CODE3;
   input  REF;
@@ -50,7 +50,7 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   output GNT1;
   output GNT2;
   output BUSY;
-  output SOLO_N, LOWGNT_N, LOW_IDLE;
+  output SOLO_N;
   output ID0;
   output ID1;
   output TDC_D, TDC_OUT;
@@ -120,15 +120,12 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   nand3_x1        u_gnt2_nand (.A(g2_c), .B(busy_v), .C(REQ2), .Y(g2_n));
   inv_x4          u_gnt2_inv  (.A(g2_n), .Y(GNT2));
   buf_x8          u_busy_buf  (.A(busy_v), .X(BUSY));
-  // request status beside the grants (CMOS): SOLO_N = !(exactly one request),
-  // LOWGNT_N = !(a request below REQ0 and no REQ0), LOW_IDLE = !REQ1 & !REQ2
-  wire req01, two_w, multi_n;
-  or2_x1          u_req01     (.A(REQ0), .B(REQ1), .X(req01));
-  and2_x1         u_two_w     (.A(req01), .B(REQ2), .X(two_w));
-  aoi21_x1        u_multi     (.A1(REQ0), .A2(REQ1), .B1(two_w), .Y(multi_n));
-  nand2_x2        u_solo      (.A(busy_v), .B(multi_n), .Y(SOLO_N));
-  oai21_x1        u_lowgnt    (.A1(REQ1), .A2(REQ2), .B1(gnt0_n), .Y(LOWGNT_N));
-  nor2_x2         u_lowidle   (.A(REQ1), .B(REQ2), .Y(LOW_IDLE));
+  // request status beside the grants (CMOS): SOLO_N = !(exactly one request)
+  wire two_n, two, multi_n;
+  oai21_x1        u_two       (.A1(REQ0), .A2(REQ1), .B1(REQ2), .Y(two_n));
+  inv_x1          u_two_inv   (.A(two_n), .Y(two));
+  aoi21_x1        u_multi     (.A1(REQ0), .A2(REQ1), .B1(two), .Y(multi_n));
+  nand2_x1        u_solo      (.A(busy_v), .B(multi_n), .Y(SOLO_N));
 
   // ---- 4. TDC slice ---------------------------------------------------------------
   wire start_b, start_i, stop_b, slice_d, slice_o, slice_ov;

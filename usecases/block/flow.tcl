@@ -157,7 +157,7 @@ check_placement -verbose
 stamp placement
 
 # ---- routing ------------------------------------------------------------------
-set_routing_layers -signal Metal2-Metal4
+set_routing_layers -signal Metal1-Metal4
 global_route -verbose
 stamp global_route
 # two access points per pin: the router stops looking once a pin has two of the

@@ -114,8 +114,10 @@ def patch_min_area(ly, top, layers, gds):
         small = [p for p in metal.each() if p.area() * dbu * dbu < min_area - 1e-9]
         for poly in small:
             banned = keepout(metal - kdb.Region(poly), rows, dbu)
+            # only the patch's new metal must keep the spacing: the island itself is the
+            # router's and may already sit inside a neighbour's square-cornered keepout
             fix = next((c for c in patch_candidates(poly.bbox(), direction, min_area, dbu, grid)
-                        if (kdb.Region(c) & banned).is_empty()), None)
+                        if ((kdb.Region(c) - kdb.Region(poly)) & banned).is_empty()), None)
             if fix is None:
                 left += 1
                 continue

@@ -38,8 +38,8 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
    `si_inv_f3` (fan-out of REQ0), `si_nor2_f2`, `si_nor3_f2`, `si_nor3_f1`, 2 x `si_iv`;
    CMOS: `GNT0` = `inv_x8`(`inv_x1`(REQ0)), `GNT1` = `nor2_x1`(REQ0, `nand2_x1`(busy, gnt2_n)),
    `GNT2` = `inv_x4`(`nand3_x1`(`nor3_x1`(gnt2_n, REQ0, REQ1), busy, REQ2)), `BUSY` = `buf_x8`(busy);
-   status: `SOLO_N` = `nand2_x2`(busy, `aoi21_x1`(REQ0, REQ1, `and2_x1`(`or2_x1`(REQ0, REQ1), REQ2)))
-   (not exactly one request), `LOWGNT_N` = `oai21_x1`(REQ1, REQ2, !REQ0), `LOW_IDLE` = `nor2_x2`(REQ1, REQ2).
+   status: `SOLO_N` = `nand2_x1`(busy, `aoi21_x1`(REQ0, REQ1, `inv_x1`(`oai21_x1`(REQ0, REQ1, REQ2))))
+   (not exactly one request).
 
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;

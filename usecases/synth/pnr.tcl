@@ -76,7 +76,7 @@ global_placement -skip_io -density [expr {min(0.95, $::env(SYN_UTIL) + 0.05)}]
 detailed_placement
 filler_placement $::env(SYN_FILL)
 check_placement -verbose
-set_routing_layers -signal Metal2-Metal4
+set_routing_layers -signal Metal1-Metal4
 global_route
 pin_access -min_access_points 2
 detailed_route -output_drc $out/drt.rpt -verbose 1 -min_access_points 2

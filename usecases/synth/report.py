@@ -68,8 +68,8 @@ outputs 5 fF; worst delay = 10 ns - worst setup slack).
 - **kit**: the kit counterparts of our row cells and `sg13g2_dfrbp_1` / `sg13g2_dlhq_1`,
   each copied out of the kit GDS, extracted by Magic like ours and characterised by OUR
   characteriser at tt (`char/cmos/kitlib.py`: a built Liberty, never committed; for CI
-  time the two sequential cells on a 4x4 subset of the 7x7 delay grid and their constraints
-  at the fastest constraint slew only), the kit's LEFs, SITE `CoreSite` 0.48 x 3.78 um (no
+  time every kit cell on a 4x4 subset of the 7x7 delay grid, the same index values at 4 of
+  the 7 points, and the two sequential cells' constraints at the fastest constraint slew only), the kit's LEFs, SITE `CoreSite` 0.48 x 3.78 um (no
   tap cells: the kit's cells carry their ties).
 Areas are Liberty cell areas of the mapped netlist (Yosys `stat`), placed at the same
 utilisation; core area is the row area the flow made for them (ours adds its tap cells).

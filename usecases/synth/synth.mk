@@ -16,12 +16,13 @@ synth: reports/synth.md
 all: reports/synth.md
 
 # the kit counterparts of our row cells (and the kit's flip-flop and latch) on
-# our benches at tt; for cost (CI), the sequential cells' constraints at the kit's fastest
-# constraint slew only and their delays on a 4x4 subset of the 7x7 grid (the
-# characteriser itself takes the full grids: --seq-grid 4, --seq-delay-grid 7x7)
+# our benches at tt; for cost (CI), every kit cell's delays on a 4x4 subset of the 7x7 grid
+# (the same index values at 4 of the 7 points: STA interpolates between them) and the
+# sequential cells' constraints at the kit's fastest constraint slew only (the
+# characteriser itself takes the full grids: --grid 7x7, --seq-grid 4, --seq-delay-grid 7x7)
 $(KIT_BENCH): usecases/synth/synth.mk $(CMOS_DESC)/.stamp char/cmos/kitlib.py char/cmos/compare_kit.py char/cmos/sequential.py $(CMOS_CHAR_SRC)
 	@echo "[synth] kit cells on our benches (tt)"
-	@$(PY) char/cmos/kitlib.py --desc $(CMOS_DESC) --work $(SYNTH_OUT)/kitlib --out $@ --jobs $(NPROC) --seq-grid 1 --seq-delay-grid 4x4
+	@$(PY) char/cmos/kitlib.py --desc $(CMOS_DESC) --work $(SYNTH_OUT)/kitlib --out $@ --jobs $(NPROC) --grid 4x4 --seq-grid 1 --seq-delay-grid 4x4
 
 $(SYNTH_OUT)/result.json: $(KIT_BENCH) lib/lib/budrift_tt.lib $(SYNTH_SRC) \
                           $(foreach c,$(CMOS_ROW),$(BUILD)/cells/$(c)/$(c).gds cells/$(c)/$(c).cdl) \

@@ -7,11 +7,11 @@ is here. A row leaves only when a test measures the figure met.
 
 | figure | goal | measured now | where |
 |---|---|---|---|
-| row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | 1.50–2.67× (inv_x1 4 sites vs 3, nand2_x1/nor2_x1/buf_x1 6 vs 4, nand3_x1/nor3_x1/and2_x1/aoi21_x1/oai21_x1 8 vs 5, or2_x1 10 vs 5, nand2_x2 10 vs 6, nor2_x2 9 vs 6, buf_x4 9 vs 8, inv_x8 11 vs 10, buf_x8 16 vs 13, decap_8 8 vs 7): input pins reach Metal2 only on 0.77 um gap-track bars, and all N-P routing shares that one track | `reports/cells.md`, issue 13 |
+| row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | 1.50–2.13× (inv_x1 4 sites vs 3, nand2_x1/nor2_x1/buf_x1 6 vs 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 8 vs 5, buf_x4 9 vs 8, inv_x8 11 vs 10, buf_x8 16 vs 13, decap_8 8 vs 7): input pins reach Metal2 only on 0.77 um gap-track bars, and all N-P routing shares that one track | `reports/cells.md`, issue 13 |
 | si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; the solve takes 118 s on one core (`make bench`), 99–153 s in `make` on 2 cores | `reports/cells.md`, `make bench`, issue 13 |
 | solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, si_nor3_f2 118 s (width fixed, not proven); si_inv_f1c 19 and si_inv_f2c 34 sites fixed by hand: at the tool's proven 18/33 the VBPC stub leaves OUT/OUT1 no on-grid Metal2 access (`verify/pin_access.py` fails), so the tool's pin-access model misses the bias stub | `make bench`, issue 13 |
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none: a 14-T latch (dlhq_x1) and a 32-T reset flip-flop (dfrbpq_x1) are unsatisfiable in every routing model of the tool (levels 0-3; a level 4 with Metal2 stubs from gap-bar pieces to the row lines, branch h-ff, also unsat: the latch solves there only when GATE's pin-access constraint is dropped). Their earlier 14/27-site "solutions" ran bare diffusions across other stacks (fixed: bareRunsAlone). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
-| synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.03× (914.5 vs 450.0 µm²: ours 53 cells, the kit's counterparts 54; and2/aoi21/oai21/nand2/nand3/nor2/nor3/inv on both, or2 on the kit's; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
+| synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.07× (958.0 vs 462.7 µm²: 57 cells on both; aoi21/oai21/nand2/nand3/nor2/nor3/inv on both; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
 | timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice` has them (hand CDL in `lib/cdl/budrift.cdl`, LEF, Liberty tt/ss/ff and Verilog from ngspice on its extraction, datasheet), its model matches the extraction at tt/ss/ss27 and it is in the every-cell block (DRC clean, LVS match); its one-arc re-simulation within 10 % (`char/arc_check`, the slice's own diode biased by I drawn out of VBP); left for it: setup/hold of IN falling (only IN rising, the start edge, is measured). DCO stage, PD slice, PFD: layouts inside the use cases only | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `reports/si_datasheets.md`, issue 14 |
 | TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md`, issue 14 |

@@ -100,7 +100,7 @@ bank's reference).
 
 | kind | cells |
 |---|---|
-| CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 inv_x4 inv_x8 buf_x1 buf_x2 buf_x4 buf_x8 nand2_x1 nand2_x2 nor2_x1 nor2_x2 nand3_x1 nor3_x1 and2_x1 or2_x1 aoi21_x1 oai21_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
+| CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 inv_x4 inv_x8 buf_x1 buf_x2 buf_x4 buf_x8 nand2_x1 nor2_x1 nand3_x1 nor3_x1 aoi21_x1 oai21_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor2_f2 si_nor3_f1 si_nor3_f2 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
 | timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`) |

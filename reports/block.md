@@ -18,8 +18,8 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
    `si_inv_f3` (fan-out of REQ0), `si_nor2_f2`, `si_nor3_f2`, `si_nor3_f1`, 2 x `si_iv`;
    CMOS: `GNT0` = `inv_x8`(`inv_x1`(REQ0)), `GNT1` = `nor2_x1`(REQ0, `nand2_x1`(busy, gnt2_n)),
    `GNT2` = `inv_x4`(`nand3_x1`(`nor3_x1`(gnt2_n, REQ0, REQ1), busy, REQ2)), `BUSY` = `buf_x8`(busy);
-   status: `SOLO_N` = `nand2_x2`(busy, `aoi21_x1`(REQ0, REQ1, `and2_x1`(`or2_x1`(REQ0, REQ1), REQ2)))
-   (not exactly one request), `LOWGNT_N` = `oai21_x1`(REQ1, REQ2, !REQ0), `LOW_IDLE` = `nor2_x2`(REQ1, REQ2).
+   status: `SOLO_N` = `nand2_x1`(busy, `aoi21_x1`(REQ0, REQ1, `inv_x1`(`oai21_x1`(REQ0, REQ1, REQ2))))
+   (not exactly one request).
 
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
@@ -48,7 +48,6 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | cell | LEF class | instances | placed by |
 |---|---|---|---|
-| `and2_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `aoi21_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `buf_x1` | CORE | 8 | global + detailed placement (netlist) |
 | `buf_x2` | CORE | 2 | global + detailed placement (netlist) |
@@ -56,21 +55,18 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 15 | filler_placement |
-| `fill_2` | CORE | 23 | filler_placement |
-| `fill_4` | CORE | 96 | filler_placement |
-| `inv_x1` | CORE | 2 | global + detailed placement (netlist) |
+| `fill_1` | CORE | 22 | filler_placement |
+| `fill_2` | CORE | 27 | filler_placement |
+| `fill_4` | CORE | 99 | filler_placement |
+| `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x8` | CORE | 1 | global + detailed placement (netlist) |
-| `nand2_x1` | CORE | 1 | global + detailed placement (netlist) |
-| `nand2_x2` | CORE | 1 | global + detailed placement (netlist) |
+| `nand2_x1` | CORE | 2 | global + detailed placement (netlist) |
 | `nand3_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `nor2_x1` | CORE | 1 | global + detailed placement (netlist) |
-| `nor2_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `nor3_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `oai21_x1` | CORE | 1 | global + detailed placement (netlist) |
-| `or2_x1` | CORE | 1 | global + detailed placement (netlist) |
 | `si_bias` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_cascode_bias` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_dco_bank_hi` | BLOCK | 1 | place_macro -exact (netlist) |
@@ -98,27 +94,27 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 216: 32 SI slices (CLASS BLOCK), 31 logic row cells, 153 tap/fill/decap |
+| instances | 228: 32 SI slices (CLASS BLOCK), 29 logic row cells, 167 tap/fill/decap |
 | die / core area | 4458.6 um2 / 4107.8 um2 |
-| utilisation (slices + logic cells) / core | 70.6 % |
+| utilisation (slices + logic cells) / core | 69.0 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2445 um |
-| detailed-route violations (per iteration) | 0 (11, 2, 5, 0) |
+| routed signal wire length | 2326 um |
+| detailed-route violations (per iteration) | 0 (65, 13, 9, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 77 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 64 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 62 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (339 layout / 339 schematic devices) |
+| kit LVS | Match (325 layout / 325 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 1.401 ns | 0.045 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 0.923 ns | 0.081 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 1.181 ns | 0.060 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib | 1.394 ns | 0.073 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib | 0.911 ns | 0.133 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib | 1.172 ns | 0.096 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the

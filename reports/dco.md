@@ -19,10 +19,10 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 
 | check | verdict |
 |---|---|
-| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (21.43 s)` |
-| lvs bank | `LVS MATCH si_dco_bank: 12 devices (2.79 s)` |
-| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (12.11 s)` |
-| lvs ring | `LVS MATCH si_dco_ring: 61 devices (3.04 s)` |
+| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (21.48 s)` |
+| lvs bank | `LVS MATCH si_dco_bank: 12 devices (5.53 s)` |
+| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (23.25 s)` |
+| lvs ring | `LVS MATCH si_dco_ring: 61 devices (5.69 s)` |
 
 Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool
 (see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.
@@ -116,4 +116,4 @@ The DCO supply current includes the `si_iv` tap, whose CLK output swings rail to
 
 ![f vs code](dco.png)
 
-Simulation wall time 191 s on 2 jobs.
+Simulation wall time 165 s on 8 jobs.

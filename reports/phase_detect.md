@@ -10,9 +10,9 @@ Both detectors are one layout each, written by `usecases/pd/assemble.py`: the to
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_pd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm (channel to 6.40 µm) | 4 / 3 | DRC CLEAN si_pd: main=0 extra=0 total=0 (12.09 s) | LVS MATCH si_pd: 25 devices (4.26 s) |
-| `pfd` | 19 × nand2_x1, 6 × inv_x1 | 66.24 × 5.04 µm (channel to 8.50 µm) | 27 / 8 | DRC CLEAN pfd: main=0 extra=0 total=0 (12.47 s) | LVS MATCH pfd: 88 devices (4.25 s) |
-| `si_pd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_pd: 25 devices (7.51 s) |
+| `si_pd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm (channel to 6.40 µm) | 4 / 3 | DRC CLEAN si_pd: main=0 extra=0 total=0 (30.93 s) | LVS MATCH si_pd: 25 devices (5.87 s) |
+| `pfd` | 19 × nand2_x1, 6 × inv_x1 | 66.24 × 5.04 µm (channel to 8.50 µm) | 27 / 8 | DRC CLEAN pfd: main=0 extra=0 total=0 (35.05 s) | LVS MATCH pfd: 88 devices (5.96 s) |
+| `si_pd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_pd: 25 devices (14.31 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -97,4 +97,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 196 ngspice decks on 2 workers, 132 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 196 ngspice decks on 3 workers, 84 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.

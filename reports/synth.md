@@ -20,8 +20,8 @@ outputs 5 fF; worst delay = 10 ns - worst setup slack).
 - **kit**: the kit counterparts of our row cells and `sg13g2_dfrbp_1` / `sg13g2_dlhq_1`,
   each copied out of the kit GDS, extracted by Magic like ours and characterised by OUR
   characteriser at tt (`char/cmos/kitlib.py`: a built Liberty, never committed; for CI
-  time the two sequential cells on a 4x4 subset of the 7x7 delay grid and their constraints
-  at the fastest constraint slew only), the kit's LEFs, SITE `CoreSite` 0.48 x 3.78 um (no
+  time every kit cell on a 4x4 subset of the 7x7 delay grid, the same index values at 4 of
+  the 7 points, and the two sequential cells' constraints at the fastest constraint slew only), the kit's LEFs, SITE `CoreSite` 0.48 x 3.78 um (no
   tap cells: the kit's cells carry their ties).
 Areas are Liberty cell areas of the mapped netlist (Yosys `stat`), placed at the same
 utilisation; core area is the row area the flow made for them (ours adds its tap cells).
@@ -35,26 +35,26 @@ kit counterparts join both libraries by themselves.
 
 | library | status | cells | cell area um2 | core area um2 | wire length um | worst delay ns (tt) | DRT violations | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | routed | 53 | 914.5 | 1838.6 | 1472 | 0.658 | 0 | clean | Match |
-| kit | routed | 54 | 450.0 | 914.5 | 1021 | 0.626 | 0 | – | – |
+| ours | routed | 57 | 958.0 | 1937.8 | 1522 | 0.671 | 0 | clean | Match |
+| kit | routed | 57 | 462.7 | 929.0 | 1109 | 0.588 | 0 | – | – |
 
-- ours cells: and2_x1 4, aoi21_x1 13, inv_x1 1, nand2_x1 3, nand3_x1 4, nor2_x1 18, nor3_x1 8, oai21_x1 2
-- kit cells: sg13g2_a21oi_1 13, sg13g2_and2_1 5, sg13g2_inv_1 1, sg13g2_nand2_1 1, sg13g2_nand3_1 6, sg13g2_nor2_1 19, sg13g2_nor3_1 6, sg13g2_o21ai_1 2, sg13g2_or2_1 1
+- ours cells: aoi21_x1 13, inv_x1 4, nand2_x1 4, nand3_x1 4, nor2_x1 18, nor3_x1 11, oai21_x1 3
+- kit cells: sg13g2_a21oi_1 13, sg13g2_inv_1 4, sg13g2_nand2_1 4, sg13g2_nand3_1 4, sg13g2_nor2_1 18, sg13g2_nor3_1 11, sg13g2_o21ai_1 3
 
 ## counter4 (sequential)
 
 | library | status | cells | cell area um2 | core area um2 | wire length um | worst delay ns (tt) | DRT violations | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
 | ours | no flip-flop in the library | – | – | – | – | – | – | – | – |
-| kit | routed | 36 | 633.2 | 1273.7 | 865 | 0.990 | 0 | – | – |
+| kit | routed | 35 | 622.3 | 1257.4 | 823 | 0.974 | 0 | – | – |
 
-- kit cells: sg13g2_a21oi_1 2, sg13g2_and2_1 3, sg13g2_buf_1 3, sg13g2_dfrbp_1 8, sg13g2_inv_1 4, sg13g2_nand2_1 3, sg13g2_nand3_1 1, sg13g2_nor2_1 9, sg13g2_o21ai_1 3
+- kit cells: sg13g2_a21oi_1 4, sg13g2_buf_1 3, sg13g2_dfrbp_1 8, sg13g2_inv_1 5, sg13g2_nand2_1 2, sg13g2_nand3_1 1, sg13g2_nor2_1 9, sg13g2_nor3_1 1, sg13g2_o21ai_1 2
 
 ## Area ratio (acceptance, issue 13)
 
-therm2bin cell area, ours / kit: **2.03x** (bound 1.5x): **NOT met**.
+therm2bin cell area, ours / kit: **2.07x** (bound 1.5x): **NOT met**.
 
-Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1543.4 um2: **3.43x** the kit's.
+Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1543.4 um2: **3.34x** the kit's.
 
 counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset is issue 13's generator work).
 
