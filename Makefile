@@ -54,10 +54,14 @@ lib/lef/budrift.lef: layouts
 	@{ printf 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n'; \
 	   cat $(BUILD)/site.lef; for c in $(CELLS); do echo; cat $(BUILD)/cells/$$c/$$c.lef; done; \
 	   printf '\nEND LIBRARY\n'; } > $@.tmp && mv $@.tmp $@
+# the cell list: rewritten only when a cell is added or removed, so that a view made of
+# every cell is remade then too (a removed cell leaves no newer prerequisite behind)
+CELL_LIST := $(BUILD)/cells.list
+$(shell mkdir -p $(BUILD) && { echo '$(CELLS)' | cmp -s - $(CELL_LIST) || echo '$(CELLS)' > $(CELL_LIST); })
 # the tool-made cells' CDLs, then the cells assembled from them (char/si/cells.py ASSEMBLED_CDL)
-lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) usecases/tdc/si_tdc_slice.cdl
+lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) usecases/tdc/si_tdc_slice.cdl $(CELL_LIST)
 	@mkdir -p $(dir $@)
-	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $^; do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
+	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $(filter %.cdl,$^); do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
 
 # ---- checks: kit DRC/LVS, alone and in arrays -------------------------------
 verify: layouts

@@ -13,7 +13,7 @@ char_cmos: $(CMOS_LIBS) lib/verilog/budrift.v reports/compare_kit.md
 
 # cell descriptions: pins/directions/class from cells/NAME/NAME.cell, area
 # from the tool's stats JSON (written with the GDS), function from mkdesc.py
-$(CMOS_DESC)/.stamp: char/cmos/mkdesc.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cell $(BUILD)/cells/$(c)/$(c).gds)
+$(CMOS_DESC)/.stamp: char/cmos/mkdesc.py $(CELL_LIST) $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cell $(BUILD)/cells/$(c)/$(c).gds)
 	@$(PY) char/cmos/mkdesc.py --build $(BUILD) --out $(CMOS_DESC)
 	@touch $@
 

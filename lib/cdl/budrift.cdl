@@ -1,16 +1,5 @@
 * Budrift cells, hand-written CDL (concatenated by make)
 
-* CMOS 2-input AND, drive 1: nand2 + inverter (hand-written)
-.SUBCKT and2_x1 A B X VDD VSS
-*.PININFO A:I B:I X:O VDD:B VSS:B
-MN0 nx A n1 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MP0 nx A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MP1 nx B VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MN2 X nx VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP2 X nx VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-.ENDS
-
 * CMOS AND-OR-INVERT Y = !((A1 & A2) | B1), drive 1 (hand-written)
 .SUBCKT aoi21_x1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
@@ -124,15 +113,6 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS 2-input NAND, drive 2 (hand-written)
-.SUBCKT nand2_x2 A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
-MN0 Y A n1 VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
-MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
-MP1 Y B VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
-.ENDS
-
 * CMOS 3-input NAND, drive 1 (hand-written)
 .SUBCKT nand3_x1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
@@ -151,15 +131,6 @@ MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN1 Y B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y B p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-.ENDS
-
-* CMOS 2-input NOR, drive 2 (hand-written)
-.SUBCKT nor2_x2 A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
-MN1 Y B VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
-MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
-MP1 Y B p1 VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
 * CMOS 3-input NOR, drive 1 (hand-written)
@@ -182,17 +153,6 @@ MN2 Y B1 n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 p1 A1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y A2 p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2 Y B1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-.ENDS
-
-* CMOS 2-input OR, drive 1: nor2 + inverter (hand-written)
-.SUBCKT or2_x1 A B X VDD VSS
-*.PININFO A:I B:I X:O VDD:B VSS:B
-MN0 nx A VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
-MN1 nx B VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
-MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MP1 nx B p1 VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MN2 X nx VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP2 X nx VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
 ************************************************************************
