@@ -105,13 +105,20 @@ def test_sta_reads_and_times_si_liberty(tmp_path):
             "set_input_transition 0.15 [get_ports vin]\n"
             "report_checks -from [get_ports vin] -to [get_ports vout] -unconstrained -fields {slew}\n"
             "puts BUDRIFT-OK\n")
-        out = run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], tmp_path)
-        bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
-        assert "BUDRIFT-OK" in out and not bad, out
+        out = sta_clean(tmp_path / "s.tcl", tmp_path)
         assert "data arrival time" in out and "u3/Q" in out, out
     (tmp_path / "all.tcl").write_text("".join(f"read_liberty {LIBS[c]}\n" for c in CORNERS) + "puts BUDRIFT-OK\n")
     out = run(["sta", "-no_init", "-exit", str(tmp_path / "all.tcl")], tmp_path)
     assert "BUDRIFT-OK" in out and not re.search(r"\b(Error|Warning)\b", out), out
+
+
+def sta_clean(script, cwd):
+    """OpenSTA's output of a script that ends with `puts BUDRIFT-OK`: it ran to the end with
+    no error and no warning."""
+    out = run(["sta", "-no_init", "-exit", str(script)], cwd)
+    bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
+    assert "BUDRIFT-OK" in out and not bad, out
+    return out
 
 
 def test_sta_times_the_tdc_slice(tmp_path):
@@ -132,9 +139,7 @@ def test_sta_times_the_tdc_slice(tmp_path):
             "report_checks -to [get_pins u1/IN] -path_delay max -format full -digits 4\n"
             "report_checks -from [get_ports start] -to [get_ports nxt] -unconstrained -digits 4\n"
             "puts BUDRIFT-OK\n")
-        out = run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], tmp_path)
-        bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
-        assert "BUDRIFT-OK" in out and not bad, out
+        out = sta_clean(tmp_path / "s.tcl", tmp_path)
         assert re.search(rf"library setup time\s.*?{-setup:.4f}", out) or f"{setup:.4f}" in out, out
         assert "u0/OUT" in out and "u1/OUT" in out, out      # the delay line through both slices
 

@@ -5,6 +5,57 @@ recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
 `taskset -c 0,1 bash .ci/run` (or cores 2,3) on the 8-core `chip` machine. Stages overlap (make runs
 two jobs at a time); CPU-min is what the two cores actually spent.
 
+## Run of 18372ab (session 5: aoi21_x1/oai21_x1, the TDC slice's views, the h-ci savings), quiet machine
+
+`taskset -c 0,1` on a fresh clone, nothing else running on the machine. 803 passed, 1 failed, 0
+skipped: `test_views_committed` found the committed `lib/cdl/budrift.cdl` still holding the four
+row cells removed in that commit (make did not remake the concatenated CDL when a cell went away;
+fixed in 5144deb by a cell-list prerequisite, which adds no CPU). 5144deb was then run on a fresh
+clone on 8 cores (below) to see it green end to end; there was no time left for a second 2-core run.
+
+CI run of 18372ab: 42.6 min wall on 2 cores (`.ci/run`, limit 60 min, goal < 50).
+
+| stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
+|---|---|---|---|---|---|
+| install (venv, z3-solver) | 0.0 | 0.3 | 0.3 | 0.3 | 0.2 |
+| SI Liberty (ngspice) | 0.0 | 36.1 | 36.1 | 12.4 | 12.3 |
+| tool (C++ build) | 0.3 | 0.6 | 0.3 | 0.3 | 0.6 |
+| layouts (z3 solves) | 0.6 | 18.2 | 17.7 | 3.8 | 3.6 |
+| Magic extraction | 1.4 | 20.0 | 18.6 | 0.3 | 0.2 |
+| CMOS Liberty (ngspice) | 1.7 | 20.9 | 19.2 | 13.9 | 14.6 |
+| other | 1.7 | 10.5 | 8.9 | 0.0 | 0.0 |
+| SI analog cells (ngspice) | 1.7 | 1.8 | 0.1 | 0.1 | 0.2 |
+| TDC use case | 1.8 | 38.4 | 36.6 | 13.3 | 14.1 |
+| DCO use case | 1.8 | 37.9 | 36.0 | 6.8 | 6.6 |
+| phase-detector use case | 2.5 | 40.2 | 37.7 | 2.3 | 3.9 |
+| kit cells on our benches (ngspice) | 3.1 | 7.1 | 4.0 | 4.0 | 4.6 |
+| kit DRC/LVS, arrays, pin access | 4.1 | 20.0 | 15.8 | 6.0 | 5.6 |
+| SI rings, DC, ripple (ngspice) | 10.5 | 20.0 | 9.4 | 7.7 | 7.7 |
+| datasheets | 20.9 | 38.0 | 17.2 | 0.4 | 0.3 |
+| SI truth tables (ngspice) | 21.2 | 24.1 | 3.0 | 3.0 | 3.1 |
+| synthesized blocks | 34.9 | 37.9 | 2.9 | 1.2 | 0.8 |
+| routed block | 36.1 | 38.0 | 1.9 | 1.7 | 1.0 |
+| tests (ctest + pytest) | 40.2 | 42.6 | 2.5 | 2.5 | 4.5 |
+
+CPU in all recipes: 84.1 min (user + system of every process make started).
+
+pytest, slowest files (s): test_char_seq 61, test_verify_runners 50, test_tool 30, test_verilog_si 19, test_si_logic 18, test_arc_check 17, test_damaged_copies 13, test_tap_rows 13
+
+5144deb (the cell-list fix) on a fresh clone, `taskset -c 0-7 bash .ci/run`, quiet machine: 12.8 min
+wall on 8 cores, 804 passed, 0 skipped, views equal to the committed ones.
+
+Against 34dc46c (86.7 CPU-min, loaded): kit cells on our benches 7.6 → 4.6 (4x4 grid), TDC 17.0 →
+14.1 and DCO 8.2 → 6.6 (h-ci), CMOS Liberty 14.6 (two more cells), SI Liberty 12.3 (the slice's
+Liberty and setup/hold: +~5 min of the recipe's wall time).
+
+## Aborted run of 52986f8 (with and2_x1, or2_x1, nand2_x2, nor2_x2 as well), cores 2,3, other cores busy
+
+Stopped by hand at 52 min with the TDC simulation not yet started (it would have passed the
+60-minute limit): CMOS Liberty 23.3 CPU-min, kit cells on our benches 11.3, kit DRC/LVS 9.6, the SI
+Liberty still running. Measured per arc deck (one ngspice run of 49 points, tt, one core): inv_x1
+4.9 s, nand2_x1 10.9, or2_x1 10.3, and2_x1 11.5, nand2_x2 13.2, nor2_x2 13.1, aoi21_x1 14.3, buf_x8
+40.4 s. The four cells went out again (f7a7ad7 has them, solved and DRC/LVS clean).
+
 ## The ngspice savings of branch h-ci (TDC, DCO, phase detectors), measured recipe by recipe
 
 Each recipe run alone on `taskset -c 6,7` with the make rule's arguments (`--jobs 2`, as on 2
