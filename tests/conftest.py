@@ -90,9 +90,11 @@ def pytest_sessionstart(session):
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
-    """A skipped test fails the run: nothing may be skipped silently."""
+    """A skipped test fails the run: nothing may be skipped silently, an expected failure
+    (xfail, which reports as skipped) included: a figure not met goes on OPEN.md instead."""
     outcome = yield
     rep = outcome.get_result()
-    if rep.skipped and not hasattr(rep, "wasxfail"):
+    if rep.skipped:
+        what = "marked xfail" if hasattr(rep, "wasxfail") else "skipped"
         rep.outcome = "failed"
-        rep.longrepr = f"{item.nodeid}: skipped, which this suite does not allow ({rep.longrepr})"
+        rep.longrepr = f"{item.nodeid}: {what}, which this suite does not allow ({rep.longrepr})"

@@ -31,10 +31,13 @@ def test_a_skipped_test_fails_the_run(tmp_path):
                             "def test_skips(): pytest.skip('tool missing')\n"
                             "@pytest.mark.skipif(True, reason='r')\n"
                             "def test_marked(): pass\n"
+                            "@pytest.mark.xfail(reason='figure not met')\n"
+                            "def test_expected_to_fail(): assert False\n"
                             "def test_fine(): pass\n")
     p = run_pytest(tmp_path)
     assert p.returncode != 0, p.stdout
     assert "skipped, which this suite does not allow" in p.stdout
+    assert "marked xfail, which this suite does not allow" in p.stdout
     assert " skipped" not in p.stdout.splitlines()[-1], p.stdout.splitlines()[-1]
 
 
