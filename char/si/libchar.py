@@ -202,16 +202,11 @@ def latch_setup_hold(lib, cell, corner, k, side, out):
     if okb and db is not None and db <= SH_PUSH * dnom:
         res["error"] = f"the far side {bad:g} s also passes: no boundary in range"
         return res
-    for i in range(SH_ITER):
-        mid = (good + bad) / 2
-        okm, dm = sh_eval(lib, cell, corner, base, f"it{i}", mid, slew, side)
-        p = okm and dm is not None and dm <= SH_PUSH * dnom
-        res["steps"].append([mid, p, dm])
-        if p:
-            good = mid
-        else:
-            bad = mid
-    res["boundary"] = good
+    def step(d):
+        okm, dm = sh_eval(lib, cell, corner, base, f"it{len(res['steps'])}", d, slew, side)
+        return okm and dm is not None and dm <= SH_PUSH * dnom, dm
+
+    good = res["boundary"] = bisect(step, good, bad, SH_ITER, res["steps"])
     res["value"] = -good if side == "setup" else good
     return res
 
@@ -265,12 +260,12 @@ def slice_sh_eval(lib, cell, corner, out, name, d_off, rise):
 
 def bisect(evalf, good, bad, iters, steps):
     """The boundary between a passing offset `good` and a failing `bad` after `iters` halvings
-    (evalf(d) -> passes); every step appended to steps as [d, passes]."""
+    (evalf(d) -> (passes, *detail)); every step appended to steps as [d, passes, *detail]."""
     for _ in range(iters):
         mid = (good + bad) / 2
-        p = evalf(mid)
-        steps.append([mid, p])
-        good, bad = (mid, bad) if p else (good, mid)
+        r = evalf(mid)
+        steps.append([mid, *r])
+        good, bad = (mid, bad) if r[0] else (good, mid)
     return good
 
 
@@ -306,7 +301,7 @@ def slice_setup_hold(lib, cell, corner, edge, out):
         elif passes(near):
             res["error"] = f"the near offset {near:g} s also passes: no boundary in range"
         else:
-            res["boundary"] = bisect(passes, far, near, TS_ITER, res["steps"])
+            res["boundary"] = bisect(lambda d: (passes(d),), far, near, TS_ITER, res["steps"])
             res["value"] = -res["boundary"] if side == "setup" else res["boundary"]
         out_.append(res)
     out_[0]["runs"] = out_[1]["runs"] = len(memo)
