@@ -32,8 +32,7 @@ import json                 # noqa: E402
 import liberty              # noqa: E402
 import sequential           # noqa: E402
 import verilog              # noqa: E402
-sys.path.append(os.path.join(ROOT, "char", "si"))   # after char/cmos: both hold a liberty.py
-import levels               # noqa: E402  (the library's logic levels)
+import seqsim               # noqa: E402  (the sequence check in Icarus and in ngspice)
 
 KIT_BENCH = os.path.join(BUILD, "synth", "kitlib", "kit_bench_tt.lib")
 KIT_WORK = os.path.join(BUILD, "synth", "kitlib")
@@ -270,24 +269,6 @@ def test_bad_sequential_entry_is_one_error_line(tmp_path):
     assert not (tmp_path / "out" / "lib").exists()
 
 
-SEQ_SLEW = 0.0186
-
-
-def icarus_sequence(model_text, name, c, tmp_path):
-    """Q (0/1/None) at each sample of the sequence check, from Icarus on a model."""
-    st, _, samples, _ = sequential.sequence_stimulus(c.inputs, c.seq, SEQ_SLEW)
-    outs = [o for o in (c.seq["q"], c.seq.get("qn")) if o]
-    return verilog.run_sequence(model_text, name, c.inputs, outs, st.init, st.events(), samples, str(tmp_path))
-
-
-def spice_sequence(c, corner, tmp_path):
-    """Q (0/1/None) at each sample of the sequence check on the extracted netlist."""
-    _, vdd, _, _ = ch.CORNERS[corner]
-    _, v = sequential.sequence_run(c, c.seq, corner, ch.deck_dir(str(tmp_path)), SEQ_SLEW)
-    n = len(sequential.sequence_steps(c.seq))
-    return [None if v.get(f"s{k}") is None else levels.voltage_bit(v[f"s{k}"], vdd) for k in range(n)]
-
-
 def kit_model(bench, name):
     with open(os.path.join(KIT_WORK, name, name + ".json")) as f:
         return verilog.module(json.load(f), bench[name])
@@ -297,8 +278,8 @@ def kit_model(bench, name):
 @pytest.mark.parametrize("name", [FF, LATCH])
 def test_verilog_model_equals_extracted_sequence(bench, name, corner, tmp_path):
     c = kit_cell(name)
-    spice = spice_sequence(c, corner, tmp_path / "spice")
-    model = icarus_sequence(kit_model(bench, name), name, c, tmp_path)
+    spice = seqsim.spice_bits(c, corner, tmp_path / "spice")
+    model, _ = seqsim.model_bits(kit_model(bench, name), name, c.inputs, c.seq, tmp_path)
     assert None not in spice and spice == model, (spice, model)
     assert set(spice) == {0, 1}
 
@@ -310,5 +291,5 @@ def test_model_on_the_wrong_edge_is_caught(bench, tmp_path):
     good = kit_model(bench, FF)
     bad = good.replace("always @(posedge CLK", "always @(negedge CLK")
     assert bad != good
-    spice = spice_sequence(c, "ss", tmp_path / "spice")
-    assert icarus_sequence(bad, FF, c, tmp_path) != spice
+    spice = seqsim.spice_bits(c, "ss", tmp_path / "spice")
+    assert seqsim.model_bits(bad, FF, c.inputs, c.seq, tmp_path)[0] != spice

@@ -34,8 +34,7 @@ import boolfn        # noqa: E402
 import characterize  # noqa: E402
 import liberty       # noqa: E402
 import mkdesc        # noqa: E402
-import sequential    # noqa: E402
-import verilog       # noqa: E402
+import seqsim        # noqa: E402  (the sequence check in Icarus and in ngspice)
 import levels        # noqa: E402  (char/si/levels.py: the library's logic levels)
 
 VLOG = os.path.join(ROOT, "lib", "verilog", "budrift.v")
@@ -44,7 +43,6 @@ BUILD = os.path.join(ROOT, "build")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MID_SLEW, MID_LOAD = 0.3294, 0.0648
 HOLD = 5.0     # ns per input state in the testbench
-SEQ_SLEW = 0.0186   # ns: the sequence check's edges (the smallest index slew)
 CORNERS = ["tt", "ss"]
 
 
@@ -130,29 +128,6 @@ def check_edge_paths(vtext, cell, seq, tabs):
         assert float(v) == pytest.approx(rows[i1.index(MID_SLEW)][i2.index(MID_LOAD)], abs=6e-5), (cell, kind)
 
 
-def seq_model(cell, vtext, tmp_path):
-    """(Q of the shipped model after each step of the sequence check, the Liberty
-    state model's Q) on sequential.sequence_stimulus."""
-    d = DESC[cell]
-    seq, ins = d["sequential"], sig_pins(d, "input")
-    st, expect, samples, _ = sequential.sequence_stimulus(ins, seq, SEQ_SLEW)
-    outs = sig_pins(d, "output")
-    got = verilog.run_sequence(vtext, cell, ins, [seq["q"]] + [o for o in outs if o != seq["q"]],
-                               st.init, st.events(), samples, str(tmp_path / "icarus"))
-    return got, expect
-
-
-def seq_spice(cell, corner, tmp_path):
-    """Q (0/1/None, char/si/levels.py) of the EXTRACTED netlist after each step."""
-    import json
-    (tmp_path / f"{cell}.json").write_text(json.dumps(DESC[cell]))
-    c = characterize.Cell(os.path.join(tmp_path, f"{cell}.json"))
-    _, vdd, _, _ = characterize.CORNERS[corner]
-    _, v = sequential.sequence_run(c, c.seq, corner, characterize.deck_dir(str(tmp_path / "spice")), SEQ_SLEW)
-    return [None if v.get(f"s{k}") is None else levels.voltage_bit(v[f"s{k}"], vdd)
-            for k in range(len(sequential.sequence_steps(c.seq)))]
-
-
 def icarus_truth(cell, vtext, tmp_path):
     """Simulate the model over all input states (Gray order, so one input
     changes at a time); return ({bits: {out: v}}, [(t_in, t_out, out, edge)])."""
@@ -209,7 +184,7 @@ def icarus_truth(cell, vtext, tmp_path):
 def test_icarus_truth_table_and_delays(cell, vtext, tmp_path):
     d = DESC[cell]
     if "sequential" in d:
-        got, expect = seq_model(cell, vtext, tmp_path)
+        got, expect = seqsim.model_bits(vtext, cell, sig_pins(d, "input"), d["sequential"], tmp_path / "icarus")
         assert got == expect and set(expect) == {0, 1}, (got, expect)
         return
     got, sets, edges = icarus_truth(cell, vtext, tmp_path)
@@ -297,8 +272,11 @@ def test_model_matches_extracted_spice(cell, corner, vtext, tmp_path):
     (tt: mos_tt 1.20 V 25 C; ss: mos_ss 1.08 V 125 C, char/cmos/characterize.py CORNERS)."""
     import json
     if "sequential" in DESC[cell]:
-        spice = seq_spice(cell, corner, tmp_path)
-        assert None not in spice and spice == seq_model(cell, vtext, tmp_path)[0], spice
+        d = DESC[cell]
+        (tmp_path / f"{cell}.json").write_text(json.dumps(d))
+        spice = seqsim.spice_bits(characterize.Cell(str(tmp_path / f"{cell}.json")), corner, tmp_path / "spice")
+        model, _ = seqsim.model_bits(vtext, cell, sig_pins(d, "input"), d["sequential"], tmp_path / "icarus")
+        assert None not in spice and spice == model, spice
         return
     (tmp_path / f"{cell}.json").write_text(json.dumps(DESC[cell]))
     spice = spice_truth(cell, corner, tmp_path)
