@@ -16,6 +16,7 @@ import glob
 import json
 import math
 import os
+import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -182,7 +183,6 @@ def sequence_testbench(cell, ins, outs, init, events, samples):
 def run_sequence(model_text, cell, ins, outs, init, events, samples, workdir):
     """Q (0, 1 or None for x/z) of a model at each sample of a stimulus, by Icarus
     (iverilog -gspecify: the specify path delays apply)."""
-    import subprocess
     os.makedirs(workdir, exist_ok=True)
     model, tb, exe = (os.path.join(workdir, n) for n in ("model.v", "tb.v", "tb.vvp"))
     with open(model, "w") as f:
