@@ -5,8 +5,10 @@ For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
   build/verify/NAME/drc/drc.json        kit DRC, main + extra, density off (the
                                         cells checked in a few batched kit runs,
                                         verify/drc_batch.py, build/verify/_drc_batch)
-  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL
-                                        (cells without devices: the kit deck
+  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL (the cells
+                                        checked in a few batched kit runs,
+                                        verify/lvs_batch.py, build/verify/_lvs_batch;
+                                        cells without devices: the kit deck
                                         extracts no circuit, as for the kit's
                                         own fill; they are LVS-checked in the array)
   build/verify/NAME/array/...           the cell's tap row: 2 abutted rows, row 1
@@ -56,6 +58,26 @@ def tap_row(cell, cells, with_devices, tap):
     return [tap, cell] + neighbours(cell, cells, with_devices) + [tap]
 
 
+def batch_job(check, kind, part, k, n, build):
+    """The job of one kit DRC or LVS run (verify/drc_batch.py, verify/lvs_batch.py) of the
+    cells `part` alone (kind "alone") or of their arrays ("array"): (label, its
+    drc.json/lvs.json targets, sources, argv)."""
+    cargs, targets, sources = [], [], []
+    for c in part:
+        v = f"{build}/verify/{c}"
+        if kind == "alone":
+            gds, cdl, top, out = f"{build}/cells/{c}/{c}.gds", f"{ROOT}/cells/{c}/{c}.cdl", c, f"{v}/{check}"
+        else:
+            gds, cdl, top, out = (f"{v}/array/{c}_array.gds", f"{v}/array/{c}_array.cdl", f"{c}_array",
+                                  f"{v}/array/{check}")
+        cargs += ["--cell", gds] + ([cdl] if check == "lvs" else []) + [top, out]
+        targets.append(f"{out}/{check}.json")
+        sources += [gds] + ([cdl] if check == "lvs" else [])
+    label = f"{'array-' if kind == 'array' else ''}{check} batch {k + 1}/{n} ({','.join(part)})"
+    return (label, targets, sources, [PY, f"{ROOT}/verify/{check}_batch.py", "--work",
+                                      f"{build}/verify/_{check}_batch/{kind}{k + 1}of{n}"] + cargs)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cells", required=True)
@@ -72,16 +94,11 @@ def main():
                     if json.load(open(f"{build}/cells/{c}/{c}.stats.json"))["devices"]]
     for c in cells:
         gds = f"{build}/cells/{c}/{c}.gds"
-        cdl = f"{ROOT}/cells/{c}/{c}.cdl"
-        stats = json.load(open(f"{build}/cells/{c}/{c}.stats.json"))
         v = f"{build}/verify/{c}"
         lef = f"{build}/cells/{c}/{c}.lef"
         jobs.append((f"pin-access {c}", f"{v}/pin_access.json", [gds, lef],
                      [PY, f"{ROOT}/verify/pin_access.py", "--gds", gds, "--lef", lef, "--top", c,
                       "--out", f"{v}/pin_access.json"]))
-        if stats["devices"]:
-            jobs.append((f"lvs {c}", f"{v}/lvs/lvs.json", [gds, cdl],
-                         [PY, f"{ROOT}/verify/lvs.py", "--gds", gds, "--cdl", cdl, "--top", c, "--out", f"{v}/lvs"]))
         row = tap_row(c, cells, with_devices, a.tap)
         agds = f"{v}/array/{c}_array.gds"
         srcs = [f"{build}/cells/{x}/{x}.gds" for x in row] + [f"{ROOT}/cells/{x}/{x}.cdl" for x in row]
@@ -90,36 +107,16 @@ def main():
                       "--row1", "reverse", "--out", agds, "--top", f"{c}_array", "--cdl-dir", f"{ROOT}/cells"]))
     # arrays must exist before their checks: run in two waves
     wave2 = []
-    for c in cells:
-        v = f"{build}/verify/{c}"
-        agds = f"{v}/array/{c}_array.gds"
-        acdl = f"{v}/array/{c}_array.cdl"
-        wave2.append((f"array-lvs {c}", f"{v}/array/lvs/lvs.json", [agds, acdl],
-                      [PY, f"{ROOT}/verify/lvs.py", "--gds", agds, "--cdl", acdl, "--top", f"{c}_array",
-                       "--out", f"{v}/array/lvs"]))
-    # kit DRC: the cells alone, then the arrays, each in a few batched kit runs
-    # (verify/drc_batch.py: one run checks many layouts, GAP apart; ~11 s of a
-    # small cell's run is the decks' start-up, not its geometry)
+    # kit DRC and LVS: the cells alone, then the arrays, each in a few batched kit runs
+    # (verify/drc_batch.py, verify/lvs_batch.py: one run checks many layouts, GAP apart;
+    # ~11 s of a small cell's DRC run and ~4 CPU-s of its LVS run are the decks' start-up,
+    # not its geometry). LVS alone: the cells with devices (see the docstring).
     n = max(1, min(a.jobs, len(cells)))
     for wave, kind in ((jobs, "alone"), (wave2, "array")):
-        for k in range(n):
-            part = cells[k::n]
-            if not part:
-                continue
-            cargs, targets, sources = [], [], []
-            for c in part:
-                v = f"{build}/verify/{c}"
-                if kind == "alone":
-                    gds, top, out = f"{build}/cells/{c}/{c}.gds", c, f"{v}/drc"
-                else:
-                    gds, top, out = f"{v}/array/{c}_array.gds", f"{c}_array", f"{v}/array/drc"
-                cargs += ["--cell", gds, top, out]
-                targets.append(f"{out}/drc.json")
-                sources.append(gds)
-            # first in its wave: the longest jobs start first, none is left alone at the end
-            wave.insert(k, (f"{'array-' if kind == 'array' else ''}drc batch {k + 1}/{n} ({','.join(part)})", targets,
-                         sources, [PY, f"{ROOT}/verify/drc_batch.py", "--work",
-                                   f"{build}/verify/_drc_batch/{kind}{k + 1}of{n}"] + cargs))
+        lvs_cells = [c for c in cells if kind == "array" or c in with_devices]
+        # first in its wave (DRC, the longest, first): none is left alone at the end
+        wave[:0] = [batch_job(check, kind, of[k::n], k, n, build)
+                    for check, of in (("drc", cells), ("lvs", lvs_cells)) for k in range(n) if of[k::n]]
     lock = threading.Lock()
     done = [0]
     errors = []

@@ -61,9 +61,10 @@ def signature(cell):
     return h.hexdigest()
 
 
-def build_gallery(cells, path):
+def build_gallery(cells, path, decorate=None, top=TOP):
     """cells: [(gds, top)].  Writes the gallery; returns ({top: (x0, x1) dbu},
-    {top: cell names of its hierarchy}, dbu)."""
+    {top: cell names of its hierarchy}, dbu).  decorate(gallery cell, placed cell, its
+    Trans), when given, adds shapes at the gallery's top for each placed layout (LVS: its pins)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     opt = kdb.LoadLayoutOptions()
@@ -71,31 +72,34 @@ def build_gallery(cells, path):
     opt.cell_conflict_resolution = kdb.LoadLayoutOptions.SkipNewCell
     seen, placed, hier = {}, {}, {}
     gal, x = None, 0
-    for gds, top in cells:
-        src = vc.check_gds(gds, top)
+    for gds, name in cells:
+        src = vc.check_gds(gds, name)
         if gal is None:
             ly.dbu = src.dbu
-            gal = ly.create_cell(TOP)
+            gal = ly.create_cell(top)
         if abs(src.dbu - ly.dbu) > 1e-12:
             raise vc.VerifyError(f"{gds}: database unit {src.dbu} differs from the batch's {ly.dbu}")
-        if top in placed:
-            raise vc.VerifyError(f"{gds}: cell '{top}' is already a layout of this batch")
-        t = src.cell(top)
+        if name in placed:
+            raise vc.VerifyError(f"{gds}: cell '{name}' is already a layout of this batch")
+        t = src.cell(name)
         names = {src.cell(ci).name for ci in list(t.called_cells()) + [t.cell_index()]}
         for c in src.each_cell():
             n = c.name
-            if n == TOP:
-                raise vc.VerifyError(f"{gds}: holds a cell named '{TOP}' (the gallery's own name)")
+            if n == top:
+                raise vc.VerifyError(f"{gds}: holds a cell named '{top}' (the gallery's own name)")
             sig = signature(c)
             if n in seen and seen[n][0] != sig:
                 raise vc.VerifyError(f"{gds}: cell '{n}' differs from the cell of that name in {seen[n][1]}")
             seen.setdefault(n, (sig, gds))
         ly.read(str(gds), opt)
-        c = ly.cell(top)
+        c = ly.cell(name)
         box = c.bbox()
-        gal.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x - box.left, -box.bottom)))
-        placed[top] = (x, x + box.width())
-        hier[top] = names
+        trans = kdb.Trans(x - box.left, -box.bottom)
+        gal.insert(kdb.CellInstArray(c.cell_index(), trans))
+        if decorate:
+            decorate(gal, c, trans)
+        placed[name] = (x, x + box.width())
+        hier[name] = names
         x += box.width() + int(round(GAP_UM / ly.dbu))
     ly.write(str(path))
     return placed, hier, ly.dbu

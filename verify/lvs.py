@@ -56,6 +56,31 @@ def flat_devices(circuit, depth=0):
     return n
 
 
+def _name(o):
+    if o is None:
+        return None
+    return o.expanded_name() if hasattr(o, "expanded_name") else o.name()
+
+
+def pair_mismatches(xref, cp, cname):
+    """The net, device, pin and subcircuit pairs of circuit pair cp that do not match
+    (a device that matches with a parameter warning counts as a mismatch)."""
+    mismatches = []
+    for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                     ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+        for p in it:
+            s = str(p.status()).split(".")[-1]
+            if s not in ("Match", "MatchWithWarning"):
+                mismatches.append({"circuit": cname, "kind": kind,
+                                   "layout": _name(p.first()), "schematic": _name(p.second()),
+                                   "status": s})
+            elif s == "MatchWithWarning" and kind == "device":
+                mismatches.append({"circuit": cname, "kind": kind + "-parameters",
+                                   "layout": _name(p.first()), "schematic": _name(p.second()),
+                                   "status": s})
+    return mismatches
+
+
 def xref_report(lvsdb_path, top):
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
@@ -66,11 +91,6 @@ def xref_report(lvsdb_path, top):
     xref = lvs.xref()
     if xref is None:
         raise vc.VerifyError(f"{lvsdb_path}: lvsdb holds no cross reference (comparison did not run)")
-
-    def nm(o, attr="name"):
-        if o is None:
-            return None
-        return o.expanded_name() if hasattr(o, "expanded_name") else getattr(o, attr)()
 
     circuits, mismatches, top_status = [], [], None
     ldev = sdev = 0
@@ -85,65 +105,68 @@ def xref_report(lvsdb_path, top):
             top_status = st
             ldev = flat_devices(a)
             sdev = flat_devices(b)
-        for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
-                         ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
-            for p in it:
-                s = str(p.status()).split(".")[-1]
-                if s not in ("Match", "MatchWithWarning"):
-                    mismatches.append({"circuit": cname, "kind": kind,
-                                       "layout": nm(p.first()), "schematic": nm(p.second()),
-                                       "status": s})
-                elif s == "MatchWithWarning" and kind == "device":
-                    mismatches.append({"circuit": cname, "kind": kind + "-parameters",
-                                       "layout": nm(p.first()), "schematic": nm(p.second()),
-                                       "status": s})
+        mismatches += pair_mismatches(xref, cp, cname)
     return top_status, circuits, mismatches, ldev, sdev
 
 
-def run(args):
+def kit_lvs(gds, cdl, top, tmp, timeout, implicit_nets="", subject=None):
+    """Run the kit's LVS (deep mode) of gds/top against cdl inside the staging dir tmp (its
+    run dir is tmp/lvs_run). Returns (lvsdb path, the kit log's verdict (True: match), the
+    kit log text, seconds)."""
+    subject = subject or gds
     kit = vc.pdk_root()
     pyexe = vc.kit_python()
     run_lvs = kit / "libs.tech/klayout/tech/lvs/run_lvs.py"
     if not run_lvs.is_file():
         raise vc.VerifyError(f"{run_lvs}: kit LVS runner not found")
+    run_dir = tmp / "lvs_run"
+    run_dir.mkdir()
+    gds = vc.plain_path(gds, tmp, "layout.gds")
+    cmd = [pyexe, str(run_lvs), f"--layout={gds}", f"--netlist={Path(cdl).resolve()}",
+           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    if implicit_nets:
+        cmd.append(f"--implicit_nets={implicit_nets}")
+    proc, elapsed = vc.run_tool(cmd, "kit LVS", subject, timeout, env=vc.kit_env())
+    (run_dir / "run_lvs.out").write_text(proc.stdout)
+    if gds.name == "layout.gds" and gds.parent == tmp:     # plain_path's copy
+        gds.unlink()
+
+    lvsdb = run_dir / f"{gds.stem}.lvsdb"
+    log = run_dir / f"{gds.stem}.log"
+    logtext = log.read_text(errors="replace") if log.is_file() else ""
+    if proc.returncode != 0 or not lvsdb.is_file() or not logtext:
+        errs = [l for l in proc.stdout.splitlines() if "ERROR" in l]
+        why = (errs[0] if errs else (proc.stdout.strip().splitlines() or ["no output"])[-1]).strip()
+        raise vc.VerifyError(f"{subject}: kit LVS gave no result (exit {proc.returncode}): {why[:300]}")
+    if MATCH_LOG in logtext:
+        log_match = True
+    elif MISMATCH_LOG in logtext:
+        log_match = False
+    else:
+        raise vc.VerifyError(f"{log}: kit LVS log holds no comparison verdict")
+    return lvsdb, log_match, logtext, elapsed
+
+
+def log_notes(logtext):
+    """The kit log's ERROR/WARNING lines (the first 20)."""
+    return [l.split(" : ", 1)[-1].strip() for l in logtext.splitlines()
+            if re.search(r"\b(ERROR|WARNING)\b", l)][:20]
+
+
+def run(args):
     vc.check_gds(args.gds, args.top)
     check_cdl(args.cdl, args.top)
 
     with vc.staged(args.out) as tmp:
-        run_dir = tmp / "lvs_run"
-        run_dir.mkdir()
-        gds = vc.plain_path(args.gds, tmp, "layout.gds")
         cdl = Path(args.cdl).resolve()
-        cmd = [pyexe, str(run_lvs), f"--layout={gds}", f"--netlist={cdl}",
-               f"--topcell={args.top}", f"--run_dir={run_dir}", "--run_mode=deep"]
-        if args.implicit_nets:
-            cmd.append(f"--implicit_nets={args.implicit_nets}")
-        proc, elapsed = vc.run_tool(cmd, "kit LVS", args.gds, args.timeout, env=vc.kit_env())
-        (run_dir / "run_lvs.out").write_text(proc.stdout)
-        if gds.parent == tmp:
-            gds.unlink()
-
-        lvsdb = run_dir / f"{gds.stem}.lvsdb"
-        log = run_dir / f"{gds.stem}.log"
-        logtext = log.read_text(errors="replace") if log.is_file() else ""
-        if proc.returncode != 0 or not lvsdb.is_file() or not logtext:
-            errs = [l for l in proc.stdout.splitlines() if "ERROR" in l]
-            why = (errs[0] if errs else (proc.stdout.strip().splitlines() or ["no output"])[-1]).strip()
-            raise vc.VerifyError(f"{args.gds}: kit LVS gave no result (exit {proc.returncode}): {why[:300]}")
-        if MATCH_LOG in logtext:
-            log_match = True
-        elif MISMATCH_LOG in logtext:
-            log_match = False
-        else:
-            raise vc.VerifyError(f"{log}: kit LVS log holds no comparison verdict")
-
+        lvsdb, log_match, logtext, elapsed = kit_lvs(args.gds, cdl, args.top, tmp, args.timeout,
+                                                     args.implicit_nets)
         top_status, circuits, mismatches, ldev, sdev = xref_report(lvsdb, args.top)
         if top_status is None:
             raise vc.VerifyError(f"{lvsdb}: top circuit '{args.top}' not in the cross reference")
         xref_match = top_status in ("Match", "MatchWithWarning") and not any(
             c["status"] not in ("Match", "MatchWithWarning") for c in circuits)
-        notes = [l.split(" : ", 1)[-1].strip() for l in logtext.splitlines()
-                 if re.search(r"\b(ERROR|WARNING)\b", l)][:20]
+        notes = log_notes(logtext)
         # the log verdict also includes the deck's missing-top-port check,
         # so a clean cross reference with a failing log is a mismatch too
         match = log_match and xref_match
@@ -165,7 +188,7 @@ def run(args):
             "gds": str(Path(args.gds).resolve()),
             "cdl": str(cdl),
             "lvsdb": str(Path(args.out).resolve() / "lvs_run" / lvsdb.name),
-            "extracted": str(Path(args.out).resolve() / "lvs_run" / f"{gds.stem}_extracted.cir"),
+            "extracted": str(Path(args.out).resolve() / "lvs_run" / f"{lvsdb.stem}_extracted.cir"),
             "implicit_nets": args.implicit_nets,
             "seconds": round(elapsed, 2),
         }
@@ -185,14 +208,17 @@ def main(argv=None):
     ap.add_argument("--timeout", type=float, default=3600, help="seconds (default 3600)")
     args = ap.parse_args(argv)
     r = vc.cli(PROG, args.gds, run, args)
+    print(status_line(r))
+    return vc.EXIT_OK if r["match"] else vc.EXIT_FAIL
+
+
+def status_line(r):
     if r["match"]:
-        print(f"LVS MATCH {r['cell']}: {r['layout_devices']} devices ({r['seconds']} s)")
-        return vc.EXIT_OK
+        return f"LVS MATCH {r['cell']}: {r['layout_devices']} devices ({r['seconds']} s)"
     what = ", ".join(f"{m['kind']} {m['layout']}/{m['schematic']}:{m['status']}"
                      for m in r["mismatches"][:6]) or "; ".join(r["log_notes"][:3])
-    print(f"LVS MISMATCH {r['cell']}: layout {r['layout_devices']} vs schematic "
-          f"{r['schematic_devices']} devices; {what} ({r['seconds']} s)")
-    return vc.EXIT_FAIL
+    return (f"LVS MISMATCH {r['cell']}: layout {r['layout_devices']} vs schematic "
+            f"{r['schematic_devices']} devices; {what} ({r['seconds']} s)")
 
 
 if __name__ == "__main__":
