@@ -3,10 +3,12 @@
 (never the shipped file), and the same check passes on the undamaged cell in the
 same test, so each test can fail both ways.
 
-(b) the only contact of a node removed: verify/lvs.py against the hand CDL;
-(c) two inputs of an asymmetric cell swapped (labels only): verify/lvs.py;
+(b) the only contact of a node removed: the kit LVS against the hand CDL;
+(c) two inputs of an asymmetric cell swapped (labels only): the kit LVS;
 (d) a LEF pin moved off its shape (LEF only, GDS untouched): verify/pin_access.py.
-The LVS runs (2 good, 4 damaged) start together, once per session.
+The LVS is the one make runs on the cells (verify/check_cells.py): verify/lvs_batch.py,
+all six layouts (2 good, 4 damaged, each damaged copy renamed NAME_CASE with its CDL's
+.SUBCKT renamed alike) in one kit run, once per session; each is judged on its own.
 """
 import json
 import os
@@ -77,30 +79,44 @@ def swap_labels(cell, a, b, out):
     ly.write(str(out))
 
 
-def lvs_cmd(gds, cell, out):
-    return [PY, f"{ROOT}/verify/lvs.py", "--gds", str(gds), "--cdl", f"{ROOT}/cells/{cell}/{cell}.cdl",
-            "--top", cell, "--out", str(out)]
+def renamed_copy(gds_in, cell, name, out):
+    """The layout with its top cell renamed (two layouts of one batch must not share a name)."""
+    ly = kdb.Layout()
+    ly.read(str(gds_in))
+    ly.cell(cell).name = name
+    ly.write(str(out))
 
 
 @pytest.fixture(scope="session")
 def lvs_runs(tmp_path_factory):
-    """{(cell, case): (exit code, stdout+stderr, lvs.json or None, out dir)}, case in
-    good / no_contact / swapped; all six kit LVS runs in parallel."""
+    """{(cell, case): (exit code of its verdict, its status line, lvs.json, its top cell)},
+    case in good / no_contact / swapped; all six layouts in one batched kit LVS run."""
     d = tmp_path_factory.mktemp("damaged")
-    gds = {}
+    args, tops = [], {}
     for cell, on in CONTACT_ON.items():
-        gds[cell, "good"] = built(cell, "gds")
-        gds[cell, "no_contact"] = d / f"{cell}_no_contact.gds"
-        remove_only_contact(cell, on, gds[cell, "no_contact"])
-        gds[cell, "swapped"] = d / f"{cell}_swapped.gds"
-        swap_labels(cell, *SWAPS[cell], gds[cell, "swapped"])
-    procs = {k: subprocess.Popen(lvs_cmd(g, k[0], d / f"{k[0]}_{k[1]}"), env=ENV, text=True,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT) for k, g in gds.items()}
+        for case in ("good", "no_contact", "swapped"):
+            top = cell if case == "good" else f"{cell}_{case}"
+            gds, cdl = d / f"{top}.gds", d / f"{top}.cdl"
+            if case == "good":
+                gds = built(cell, "gds")
+            elif case == "no_contact":
+                remove_only_contact(cell, on, d / "tmp.gds")
+                renamed_copy(d / "tmp.gds", cell, top, gds)
+            else:
+                swap_labels(cell, *SWAPS[cell], d / "tmp.gds")
+                renamed_copy(d / "tmp.gds", cell, top, gds)
+            text = open(f"{ROOT}/cells/{cell}/{cell}.cdl").read()
+            cdl.write_text(text if case == "good" else re.sub(rf"(?im)^(\.SUBCKT\s+){cell}\b", rf"\g<1>{top}", text))
+            args += ["--cell", str(gds), str(cdl), top, str(d / top)]
+            tops[cell, case] = top
+    p = subprocess.run([PY, f"{ROOT}/verify/lvs_batch.py", "--work", str(d / "batch")] + args, env=ENV, text=True,
+                       capture_output=True, timeout=600)
+    assert p.returncode in (0, 1) and "LVS batch: 6 layouts in one kit run" in p.stdout, p.stdout + p.stderr
     runs = {}
-    for k, p in procs.items():
-        log = p.communicate(timeout=600)[0]
-        js = d / f"{k[0]}_{k[1]}" / "lvs.json"
-        runs[k] = (p.returncode, log, json.loads(js.read_text()) if js.exists() else None, d / f"{k[0]}_{k[1]}")
+    for k, top in tops.items():
+        res = json.loads((d / top / "lvs.json").read_text())
+        line = next(ln for ln in p.stdout.splitlines() if re.match(rf"LVS (MATCH|MISMATCH) {top}:", ln))
+        runs[k] = (0 if res["match"] else 1, line, res, top)
     return runs
 
 
@@ -109,27 +125,27 @@ def assert_lvs_match(run):
     assert rc == 0 and "LVS MATCH" in log and res["match"], log
 
 
-def top_pin_pairs(out, cell):
-    """{schematic pin name: layout pin name or None} of the top circuit in the run's lvsdb."""
+def top_pin_pairs(res, top):
+    """{schematic pin name: layout pin name or None} of circuit `top` in the run's lvsdb."""
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(next((out / "lvs_run").glob("*.lvsdb"))))
+    lvs.read(res["lvsdb"])
     xref = lvs.xref()
     pairs = {}
     for cp in xref.each_circuit_pair():
-        if cp.first() and cp.first().name.lower() == cell:
+        if cp.first() and cp.first().name.lower() == top.lower():
             for p in xref.each_pin_pair(cp):
                 if p.second():
                     pairs[p.second().expanded_name().upper()] = p.first().expanded_name().upper() if p.first() else None
     return pairs
 
 
-def assert_lvs_sees(run, cell):
+def assert_lvs_sees(run):
     """The damaged run is a mismatch for an electrical reason: either the netlists
     differ, or the compare (pairing nets by topology) ties a schematic pin to a
-    layout net of another name or to none, which the deck's top-port check flags."""
-    rc, log, res, out = run
+    layout net of another name or to none, which the port-label check flags."""
+    rc, log, res, top = run
     assert rc == 1 and "LVS MISMATCH" in log and res["mismatches"], log
-    crossed = {s: l for s, l in top_pin_pairs(out, cell).items() if s != l}
+    crossed = {s: l for s, l in top_pin_pairs(res, top).items() if s != l}
     assert res["status"] not in ("Match", "MatchWithWarning") or crossed, (res, crossed)
     return crossed
 
@@ -137,15 +153,15 @@ def assert_lvs_sees(run, cell):
 @pytest.mark.parametrize("cell", sorted(CONTACT_ON))
 def test_only_contact_of_a_node_removed_is_an_lvs_mismatch(lvs_runs, cell):
     assert_lvs_match(lvs_runs[cell, "good"])
-    assert_lvs_sees(lvs_runs[cell, "no_contact"], cell)
+    assert_lvs_sees(lvs_runs[cell, "no_contact"])
 
 
 @pytest.mark.parametrize("cell", sorted(SWAPS))
 def test_two_inputs_swapped_is_an_lvs_mismatch(lvs_runs, cell):
     a, b = SWAPS[cell]
     assert_lvs_match(lvs_runs[cell, "good"])
-    assert not {s: l for s, l in top_pin_pairs(lvs_runs[cell, "good"][3], cell).items() if s != l}
-    crossed = assert_lvs_sees(lvs_runs[cell, "swapped"], cell)
+    assert not {s: l for s, l in top_pin_pairs(lvs_runs[cell, "good"][2], cell).items() if s != l}
+    crossed = assert_lvs_sees(lvs_runs[cell, "swapped"])
     # where the netlists agree (nand2_x1), the compare did not treat the two inputs
     # as interchangeable: it paired the layout's "a" with the schematic's b
     assert not crossed or (crossed[a] == b and crossed[b] == a), crossed
