@@ -3,11 +3,12 @@
 
 For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
   build/verify/NAME/drc/drc.json        kit DRC, main + extra, density off (the
-                                        cells checked in a few batched kit runs,
-                                        verify/drc_batch.py, build/verify/_drc_batch)
-  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL (the cells
-                                        checked in a few batched kit runs,
-                                        verify/lvs_batch.py, build/verify/_lvs_batch;
+                                        cells and their arrays checked together in
+                                        a few batched kit runs, verify/drc_batch.py,
+                                        build/verify/_drc_batch)
+  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL (batched the
+                                        same way, verify/lvs_batch.py,
+                                        build/verify/_lvs_batch;
                                         cells without devices: the kit deck
                                         extracts no circuit, as for the kit's
                                         own fill; they are LVS-checked in the array)
@@ -58,12 +59,12 @@ def tap_row(cell, cells, with_devices, tap):
     return [tap, cell] + neighbours(cell, cells, with_devices) + [tap]
 
 
-def batch_job(check, kind, part, k, n, build):
+def batch_job(check, part, k, n, build):
     """The job of one kit DRC or LVS run (verify/drc_batch.py, verify/lvs_batch.py) of the
-    cells `part` alone (kind "alone") or of their arrays ("array"): (label, its
-    drc.json/lvs.json targets, sources, argv)."""
+    layouts `part`, [(cell, "alone" or "array")]: (label, their drc.json/lvs.json targets,
+    sources, argv)."""
     cargs, targets, sources = [], [], []
-    for c in part:
+    for c, kind in part:
         v = f"{build}/verify/{c}"
         if kind == "alone":
             gds, cdl, top, out = f"{build}/cells/{c}/{c}.gds", f"{ROOT}/cells/{c}/{c}.cdl", c, f"{v}/{check}"
@@ -73,9 +74,9 @@ def batch_job(check, kind, part, k, n, build):
         cargs += ["--cell", gds] + ([cdl] if check == "lvs" else []) + [top, out]
         targets.append(f"{out}/{check}.json")
         sources += [gds] + ([cdl] if check == "lvs" else [])
-    label = f"{'array-' if kind == 'array' else ''}{check} batch {k + 1}/{n} ({','.join(part)})"
+    label = f"{check} batch {k + 1}/{n} ({len(part)} layouts: {','.join(c if kd == 'alone' else c + '_array' for c, kd in part)})"
     return (label, targets, sources, [PY, f"{ROOT}/verify/{check}_batch.py", "--work",
-                                      f"{build}/verify/_{check}_batch/{kind}{k + 1}of{n}"] + cargs)
+                                      f"{build}/verify/_{check}_batch/{k + 1}of{n}"] + cargs)
 
 
 def main():
@@ -105,18 +106,16 @@ def main():
         jobs.append((f"array {c}", agds, srcs,
                      [PY, f"{ROOT}/verify/abut_array.py", "--gds-dir", f"{build}/cells", "--cells", ",".join(row),
                       "--row1", "reverse", "--out", agds, "--top", f"{c}_array", "--cdl-dir", f"{ROOT}/cells"]))
-    # arrays must exist before their checks: run in two waves
-    wave2 = []
-    # kit DRC and LVS: the cells alone, then the arrays, each in a few batched kit runs
+    # kit DRC and LVS once the arrays exist (second wave): the cells alone and their arrays
+    # together in a few batched kit runs, one DRC and one LVS run per two workers
     # (verify/drc_batch.py, verify/lvs_batch.py: one run checks many layouts, GAP apart;
-    # ~11 s of a small cell's DRC run and ~4 CPU-s of its LVS run are the decks' start-up,
-    # not its geometry). LVS alone: the cells with devices (see the docstring).
-    n = max(1, min(a.jobs, len(cells)))
-    for wave, kind in ((jobs, "alone"), (wave2, "array")):
-        lvs_cells = [c for c in cells if kind == "array" or c in with_devices]
-        # first in its wave (DRC, the longest, first): none is left alone at the end
-        wave[:0] = [batch_job(check, kind, of[k::n], k, n, build)
-                    for check, of in (("drc", cells), ("lvs", lvs_cells)) for k in range(n) if of[k::n]]
+    # ~15 CPU-s of a small cell's DRC run and ~4 CPU-s of its LVS run are the decks'
+    # start-up, not its geometry). LVS alone: the cells with devices (see the docstring).
+    n = max(1, a.jobs // 2)
+    wave2 = []
+    for check, alone in (("drc", cells), ("lvs", with_devices)):
+        layouts = [(c, "alone") for c in alone] + [(c, "array") for c in cells]
+        wave2 += [batch_job(check, layouts[k::n], k, n, build) for k in range(n) if layouts[k::n]]
     lock = threading.Lock()
     done = [0]
     errors = []
