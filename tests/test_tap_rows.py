@@ -81,6 +81,13 @@ def rows(tmp_path_factory):
                                    "--cdl", d / name / f"{name}.cdl", "--top", name, "--out", d / name / "lvs"],
                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
            for name in ("short", "notap")}
+    # the batched LVS make runs on the cells (verify/lvs_batch.py): the tapless copy beside inv_x1
+    lvs["batch"] = subprocess.Popen([PY, os.path.join(ROOT, "verify", "lvs_batch.py"), "--work", d / "lvs_batch",
+                                     "--cell", os.path.join(BUILD, "cells", "inv_x1", "inv_x1.gds"),
+                                     os.path.join(ROOT, "cells", "inv_x1", "inv_x1.cdl"), "inv_x1", d / "lvs_inv_x1",
+                                     "--cell", lib / "inv_notap" / "inv_notap.gds", lib / "inv_notap" / "inv_notap.cdl",
+                                     "inv_notap", d / "lvs_inv_notap"],
+                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     return {"dir": d, "specs": specs, "lvs": {k: finish(p) for k, p in lvs.items()}}
 
 
@@ -108,6 +115,18 @@ def test_tapless_row_without_taps_breaks_latchup(rows):
     assert c.get("LU.a", 0) > 0 and c.get("LU.b", 0) > 0, c
     rc, out, err = rows["lvs"]["notap"]
     assert rc == 1 and "LVS MISMATCH notap" in out, out + err   # floating wells: the LVS sees it too
+
+
+def test_tapless_cell_is_its_own_lvs_mismatch_in_a_batch(rows):
+    """In one batched kit LVS run (verify/lvs_batch.py, as check_cells runs it) the tapless
+    copy is a mismatch of its own: its bulks reach the gallery's one substrate and no rail
+    of its own, while inv_x1 beside it (whose taps tie that substrate) still matches."""
+    import json
+    rc, out, err = rows["lvs"]["batch"]
+    assert rc == 1, out + err
+    got = {c: json.load(open(rows["dir"] / f"lvs_{c}" / "lvs.json")) for c in ("inv_x1", "inv_notap")}
+    assert got["inv_x1"]["match"] is True and got["inv_notap"]["match"] is False, out
+    assert got["inv_notap"]["mismatches"] and "1 mismatched (inv_notap)" in out, out
 
 
 def test_check_cells_needs_the_tap_cell():
