@@ -5,6 +5,82 @@ recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
 `taskset -c 0,1 bash .ci/run` (or cores 2,3) on the 8-core `chip` machine. Stages overlap (make runs
 two jobs at a time); CPU-min is what the two cores actually spent.
 
+## Session 6 (branch h-ci): where the CPU goes, measured; the kit checks of the cells batched
+
+No fresh-clone 2-core run this time: the machine was shared at a load average of 45-65 on 8
+cores throughout (a 43-minute run would have taken hours). Every figure below is CPU (user +
+system), which load inflates far less than wall time; before and after were run side by side.
+
+**ngspice start-up is not where the time goes.** An ngspice with the kit's `.spiceinit` (the
+four OSDI models) reading `cornerMOSlv.lib mos_tt` with an empty circuit: 0.097 CPU-s (median of
+5; ngspice alone 0.005). A small SI bench (the latch setup/hold run: si_latch_rs, si_bias and
+two si_inv_f1 loads, 9.5 ns): 0.65 CPU-s a run, 0.20 of it start-up (the same deck with its
+analysis removed). A CMOS arc deck (nand2_x1 A->Y, tt, its 49 slew/load points in one process):
+6.3 CPU-s, ~0.1 of it start-up; saving only the five measured vectors instead of all: 6.44 vs
+6.34 CPU-s (no gain). ngspice's own account of that deck: 116k accepted and 11k rejected time
+points, 300k Newton iterations, half of the analysis in the device (PSP) loads. Processes per
+recipe in a full build: CMOS Liberty 135 (one per arc and corner with all its points, and one
+per cell and corner for leakage: not one per point), kit cells on our
+benches 196 (the kit flip-flop's and latch's bisection steps: 156), SI rings 70 (5.7 CPU-s
+each), SI truth tables 64, SI Liberty 501 (264 latch setup/hold bisection steps at 0.65 CPU-s,
+162 arc, 42 DC, 33 TDC-slice setup/hold), SI analog 79, TDC ~21 (each pays 4.66 CPU-s, median of
+3, to expand the 2432-device line, all of it ngspice's "subckt and param expansion" of the kit's
+MOS subcircuits, then runs up to 8 common-stop transients). Start-up over the whole build: ~3
+CPU-min of small benches (the SI Liberty's 501 runs ~1.7 of it, 264 of them bisection steps that
+depend on each other) and ~1.6 CPU-min of the TDC line's expansion. The ngspice recipes are
+simulation-bound at the accuracy settings they state.
+
+**KLayout start-up is.** The kit DRC of one small cell (inv_x1): 16.2 CPU-s; of its array: 20.3;
+the kit LVS of inv_x1: 3.9 CPU-s, of a gallery of six cells: 4.6 CPU-s. `make` ran 76 small LVS
+runs (36 cells with devices, 40 arrays) and 4-6 DRC galleries in `verify`.
+
+Changes: 207e146 `verify/lvs_batch.py` (the 76 kit LVS runs of the cells and their arrays as
+a few gallery runs, each layout judged on its own circuit pairs and the deck's pin-label check,
+as `drc_batch.py` does for DRC); 42852d7 (the cells alone and their arrays in the same DRC and
+LVS galleries, one of each per two workers: 1 + 1 at `--jobs 2`); 5ebe0ae (test_damaged_copies
+through `lvs_batch.py`, the check make runs); new negative tests (a wrong-width and a
+mislabelled inverter in a batch of five, the label damage also through lvs.py alone; the
+tapless inv_x1 copy batched beside inv_x1).
+
+| what | before | after |
+|---|---|---|
+| `verify` recipe (`check_cells.py --jobs 2`, 40 cells, the same built cells, the versions run side by side) | 552 CPU-s (42814e8) | 215 (207e146), **105** (42852d7) |
+| test_damaged_copies | 25.9 CPU-s | 6.8 CPU-s |
+| the new negative tests (three kit LVS runs) | | +~14 CPU-s |
+
+All 156 results of `verify` (80 drc.json, 76 lvs.json: match, status, device counts, number of
+mismatches, DRC totals and categories) are identical between 42814e8 and 42852d7. Scaled to the
+18372ab run's stage (5.6 CPU-min on a quiet machine, kit XOR and the report included), the
+kit DRC/LVS stage goes to ~1.1-1.5 CPU-min: **~4-4.5 CPU-min saved**, the tests ~0.1.
+
+Per stage (CPU-min, 2 cores; "before" is the 18372ab run below, "after" the stages changed here
+scaled by their measured ratio; every other stage is unchanged by this branch):
+
+| stage | before | after |
+|---|---|---|
+| kit DRC/LVS, arrays, pin access | 5.6 | ~1.1-1.5 |
+| tests (ctest + pytest) | 4.5 | ~4.4 |
+| all recipes | 84.1 | ~79.5 |
+
+**Not reached: the 25 CPU-min.** What run mechanics could still give, measured:
+- the use cases' own kit checks are single runs, mostly start-up: 7 DRC (tdc slice/line, dco
+  bank/ring/cascoded ring, pd si_pd/pfd: 100.6 CPU-s) and 10 LVS (46.4 CPU-s); one DRC and one
+  LVS gallery would be ~35 CPU-s: **~1.9 CPU-min**. Their top cells share names (three
+  si_tdc_line, two si_pd, two si_dco_ring of different content), so the batch runners need a
+  rename-on-load option first, and the rules live in dco.mk/pd.mk/tdc.mk (other owners).
+- the TDC: 68 % of the ramp's and the refinement's simulated time is the part before the stop,
+  the same in every run of a line (over the 40 ramp offsets 566 of 826 ns); continuing every run
+  from one saved state at its stop time would save **up to ~7 CPU-min**. ngspice-45 has `snsave` /
+  `snload`, but in a batch `.control` block `resume` after `stop when` did not continue (a
+  quick probe on the latch bench), so it needs ngspice driven interactively; and it changes
+  the method (a restart from a saved state), so it needs its own equivalence run.
+- a persistent ngspice per bisection chain (the SI latch and TDC-slice setup/hold): ~1 CPU-min.
+
+Coming costs to plan for: our own latch and flip-flop in the CMOS Liberty bring the
+sequential bisections the kit's two cells take on our benches (156 decks, most of the
+kit-cells stage's 4.6 CPU-min at one corner and one constraint slew) at three corners and the
+kit's four constraint slews.
+
 ## Run of 18372ab (session 5: aoi21_x1/oai21_x1, the TDC slice's views, the h-ci savings), quiet machine
 
 `taskset -c 0,1` on a fresh clone, nothing else running on the machine. 803 passed, 1 failed, 0
