@@ -11,10 +11,11 @@ How: the layouts are placed side by side, GAP apart (verify/drc_batch.py's galle
 kit's run_lvs.py compares the gallery once, in deep mode, through verify/lvs.py's
 kit_lvs -- the same command, deck and options as a single run.  Each layout becomes a
 subcircuit of the gallery: its pins are made by one copy, at the gallery top, of the pin
-shape under each of its top-level texts (the shape already there, so the geometry is
-unchanged), and the schematic is every layout's CDL (.SUBCKTs of one name must be the
-same) plus a gallery .SUBCKT with one instance per layout, each pin on its own net but
-VSS, which is one net (the deck joins the layouts' grounds through the one substrate).
+shape under each of its top-level texts that names a pin of its .SUBCKT (the shape
+already there, so the geometry is unchanged), and the schematic is every layout's CDL
+(.SUBCKTs of one name must be the same) plus a gallery .SUBCKT with one instance per
+layout, each pin on its own net but VSS, which is one net (the deck joins the layouts'
+grounds through the one substrate).
 
 A layout's verdict is taken from the cross reference: it matches when every circuit
 pair of its hierarchy (layout cells of its GDS, subcircuits its .SUBCKT calls) matches,
@@ -47,10 +48,19 @@ OK = ("Match", "MatchWithWarning")
 SUBSTRATE = "VSS"       # the ground pin: on the substrate, shared by every layout of a gallery
 
 
-def pin_taps(gallery, cell, trans):
-    """At the gallery top, per text name of the placed cell's own texts (x/25 or x/2):
-    a copy of the pin shape under the text (x/2, else x/0, searched in the cell's tree)
-    and the text of its gallery net (gallery_net).  The child's net then leaves the cell: a pin."""
+def pin_taps(pins):
+    """decorate() of the gallery (drc_batch.build_gallery): at the gallery top, per pin of
+    the placed layout's .SUBCKT (pins[top], matched by name but case) that one of its own
+    texts (x/25 or x/2) names: a copy of the pin shape under the text (x/2, else x/0,
+    searched in the layout's tree) and the text of its gallery net (gallery_net).  The
+    child's net then leaves the cell: a pin.  A text that names no pin (an internal net)
+    stays inside, as in a run of the layout alone."""
+    def decorate(gallery, cell, trans):
+        tap(gallery, cell, trans, {p.upper() for p in pins[cell.name]})
+    return decorate
+
+
+def tap(gallery, cell, trans, pins):
     import klayout.db as kdb
     ly = gallery.layout()
     done = set()
@@ -59,7 +69,7 @@ def pin_taps(gallery, cell, trans):
         if info.datatype not in (25, 2):
             continue
         for sh in cell.shapes(li).each():
-            if not sh.is_text() or sh.text.string in done:
+            if not sh.is_text() or sh.text.string in done or sh.text.string.upper() not in pins:
                 continue
             pos = kdb.Point(sh.text.x, sh.text.y)
             for dt in (2, 0):
@@ -177,9 +187,9 @@ def run(args):
     t0 = time.time()
     results = {}
     with vc.staged(work) as tmp:
+        sch_hier, pins = gallery_cdl([(c, t) for _, c, t in layouts], tmp / "gallery.cdl")
         _, lay_hier, _ = drc_batch.build_gallery([(g, t) for g, _, t in layouts], tmp / "gallery.gds",
-                                                 decorate=pin_taps, top=TOP)
-        sch_hier, _ = gallery_cdl([(c, t) for _, c, t in layouts], tmp / "gallery.cdl")
+                                                 decorate=pin_taps(pins), top=TOP)
         lvsdb, log_match, logtext, secs = lvs.kit_lvs(tmp / "gallery.gds", tmp / "gallery.cdl", TOP, tmp,
                                                       args.timeout, subject=f"{work}/gallery.gds")
         per, gal_status = verdicts(lvsdb, [t for *_, t in layouts], lay_hier, sch_hier)
