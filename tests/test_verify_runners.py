@@ -258,50 +258,60 @@ def test_lvs_wrong_width_is_a_mismatch(work):
     assert any(m["kind"] == "device-parameters" for m in r["mismatches"]), r["mismatches"]
 
 
-def _relabel(old, new):
+def _relabel(**names):
+    """Layout edit: every top-level text named a key gets the value as its name."""
     def mutate(ly, top):
         n = 0
         for li in ly.layer_indexes():
             for sh in top.shapes(li).each():
-                if sh.is_text() and sh.text.string == old:
+                if sh.is_text() and sh.text.string in names:
                     t = sh.text
-                    t.string = new
+                    t.string = names[t.string]
                     sh.text = t
                     n += 1
-        assert n >= 1
+        assert n >= len(names)
     return mutate
 
 
 def test_lvs_batch_reports_each_layout_alone(tmp_path, work):
     """One kit LVS run for several layouts (verify/lvs_batch.py): the kit inverter, buffer
-    and the array (which holds both) match; an inverter whose CDL has a wrong width and an
-    inverter whose A label says B are each a mismatch of their own (the label one by the
-    port check the kit deck makes on a single run's top, which lvs.py sees too)."""
+    and the array (which holds both) match; an inverter whose CDL has a wrong width, one whose
+    A label says B (no pin A) and one with its A and Y labels exchanged (the netlists agree,
+    the pins are misnamed: the port check the kit deck makes on a single run's top) are each
+    a mismatch of their own, as lvs.py finds them alone."""
     cells, d = work["cells"], work["dir"]
     inv, buf = (cells / c / f"{c}.gds" for c in ("sg13g2_inv_1", "sg13g2_buf_1"))
     wrong = _renamed(inv, "inv_w", tmp_path / "inv_w.gds")
     (tmp_path / "inv_w.cdl").write_text(INV_CDL.replace("sg13g2_inv_1", "inv_w").replace("w=0.74u", "w=0.60u"))
-    lbl = _renamed(inv, "inv_lbl", tmp_path / "inv_lbl.gds", _relabel("A", "B"))
-    (tmp_path / "inv_lbl.cdl").write_text(INV_CDL.replace("sg13g2_inv_1", "inv_lbl"))
+    bad = {"inv_lbl": _relabel(A="B"), "inv_swp": _relabel(A="Y", Y="A")}
+    for name, edit in bad.items():
+        _renamed(inv, name, tmp_path / f"{name}.gds", edit)
+        (tmp_path / f"{name}.cdl").write_text(INV_CDL.replace("sg13g2_inv_1", name))
     arr = work["array"]
     cmd = runner("lvs_batch.py", "--work", tmp_path / "w",
                  "--cell", inv, cells / "sg13g2_inv_1" / "sg13g2_inv_1.cdl", "sg13g2_inv_1", tmp_path / "o_inv",
                  "--cell", wrong, tmp_path / "inv_w.cdl", "inv_w", tmp_path / "o_w",
                  "--cell", buf, cells / "sg13g2_buf_1" / "sg13g2_buf_1.cdl", "sg13g2_buf_1", tmp_path / "o_buf",
-                 "--cell", lbl, tmp_path / "inv_lbl.cdl", "inv_lbl", tmp_path / "o_lbl",
+                 *[x for n in bad for x in ("--cell", tmp_path / f"{n}.gds", tmp_path / f"{n}.cdl", n, tmp_path / f"o_{n}")],
                  "--cell", arr, arr.with_suffix(".cdl"), "arr", tmp_path / "o_arr")
-    alone = subprocess.run(runner("lvs.py", "--gds", lbl, "--cdl", tmp_path / "inv_lbl.cdl", "--top", "inv_lbl",
-                                  "--out", tmp_path / "o_lbl_alone"), env=env(), capture_output=True, text=True)
+    alone = {n: subprocess.Popen(runner("lvs.py", "--gds", tmp_path / f"{n}.gds", "--cdl", tmp_path / f"{n}.cdl",
+                                        "--top", n, "--out", tmp_path / f"a_{n}"), env=env(), stdout=subprocess.PIPE,
+                                 stderr=subprocess.PIPE, text=True) for n in bad}
     r = subprocess.run(cmd, env=env(), capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
-    got = {n: json.loads((tmp_path / n / "lvs.json").read_text()) for n in ("o_inv", "o_w", "o_buf", "o_lbl", "o_arr")}
-    assert [n for n, g in got.items() if not g["match"]] == ["o_w", "o_lbl"], r.stdout
+    outs = ("o_inv", "o_w", "o_buf", "o_inv_lbl", "o_inv_swp", "o_arr")
+    got = {n: json.loads((tmp_path / n / "lvs.json").read_text()) for n in outs}
+    assert [n for n, g in got.items() if not g["match"]] == ["o_w", "o_inv_lbl", "o_inv_swp"], r.stdout
     assert any(m["kind"] == "device-parameters" for m in got["o_w"]["mismatches"]), got["o_w"]
-    assert [m["kind"] for m in got["o_lbl"]["mismatches"]] == ["top-level ports"], got["o_lbl"]
+    assert got["o_inv_lbl"]["status"] == "NoMatch" and {m["kind"] for m in got["o_inv_lbl"]["mismatches"]} == {"pin"}
+    assert got["o_inv_swp"]["status"] == "Match", got["o_inv_swp"]          # the netlists agree ...
+    assert [m["kind"] for m in got["o_inv_swp"]["mismatches"]] == ["top-level ports"]   # ... the pins are misnamed
     assert got["o_arr"]["layout_devices"] == got["o_arr"]["schematic_devices"] == 20
-    assert got["o_inv"]["layout_devices"] == 2 and all(g["batch"]["layouts"] == 5 for g in got.values())
-    assert "LVS batch: 5 layouts in one kit run, 2 mismatched (inv_w inv_lbl)" in r.stdout
-    assert alone.returncode == 1 and "LVS MISMATCH inv_lbl" in alone.stdout, alone.stdout + alone.stderr
+    assert got["o_inv"]["layout_devices"] == 2 and all(g["batch"]["layouts"] == 6 for g in got.values())
+    assert "LVS batch: 6 layouts in one kit run, 3 mismatched (inv_w inv_lbl inv_swp)" in r.stdout
+    for n, p in alone.items():
+        so, se = p.communicate(timeout=300)
+        assert p.returncode == 1 and f"LVS MISMATCH {n}" in so, so + se
 
 
 def test_lvs_batch_same_name_different_subckt_is_an_error(tmp_path, work):
