@@ -44,12 +44,17 @@ tapless inv_x1 copy batched beside inv_x1).
 
 | what | before | after |
 |---|---|---|
-| `verify` recipe (`check_cells.py --jobs 2`, 40 cells, the same built cells, the versions run side by side) | 552 CPU-s (42814e8) | 215 (207e146), **105** (42852d7) |
+| `verify` recipe (`check_cells.py --jobs 2`, 40 cells, the same built cells, the versions run side by side) | 552 CPU-s (42814e8) | 215 (207e146), **105** (42852d7); the final c17510d later, at a lower load: 95 |
 | test_damaged_copies | 25.9 CPU-s | 6.8 CPU-s |
 | the new negative tests (three kit LVS runs) | | +~14 CPU-s |
 
 All 156 results of `verify` (80 drc.json, 76 lvs.json: match, status, device counts, number of
-mismatches, DRC totals and categories) are identical between 42814e8 and 42852d7. Scaled to the
+mismatches, DRC totals and categories) are identical between 42814e8, 42852d7 and c17510d. A full
+`make all` of the branch (`NPROC=3`, loaded machine, verify still as in 207e146): 80.0 CPU-min
+without the tests (TDC 14.9, CMOS Liberty 13.9, SI Liberty 12.6, SI rings 6.7, DCO 6.7, kit cells
+on our benches 5.3, layouts 4.8, verify 4.4, PD 4.3, SI truth tables 2.9); after it
+test_views_committed and test_views_current pass (82): the views are byte-identical, and the
+regenerated reports differ from the committed ones in run times only. Scaled to the
 18372ab run's stage (5.6 CPU-min on a quiet machine, kit XOR and the report included), the
 kit DRC/LVS stage goes to ~1.1-1.5 CPU-min: **~4-4.5 CPU-min saved**, the tests ~0.1.
 
