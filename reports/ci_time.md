@@ -79,7 +79,11 @@ scaled by their measured ratio; every other stage is unchanged by this branch):
   `snload`, but in a batch `.control` block `resume` after `stop when` did not continue (a
   quick probe on the latch bench), so it needs ngspice driven interactively; and it changes
   the method (a restart from a saved state), so it needs its own equivalence run.
-- a persistent ngspice per bisection chain (the SI latch and TDC-slice setup/hold): ~1 CPU-min.
+- a persistent ngspice per bisection chain (the SI latch and TDC-slice setup/hold, ~300 runs):
+  ~1-1.3 CPU-min. Of a run's 0.2 CPU-s start-up, loading the four OSDI models is 0.007 (a bare
+  circuit with the kit's `.spiceinit`) and reading `cornerMOSlv.lib` 0.095; the rest is the
+  circuit's expansion. So the process would have to keep its circuit and `alter` the sources
+  between runs, driven step by step (`ngspice -p`), as the CMOS arc decks do in one batch.
 
 Coming costs to plan for: our own latch and flip-flop in the CMOS Liberty bring the
 sequential bisections the kit's two cells take on our benches (156 decks, most of the
