@@ -64,8 +64,8 @@ def test_cut_is_a_real_layout_edit():
         assert a.read().split("\n", 2)[2] != b.read().split("\n", 2)[2]
 
 
-@pytest.mark.parametrize("check,word", [("drc_bank", "DRC CLEAN"), ("drc_ring", "DRC CLEAN"),
-                                        ("lvs_bank", "LVS MATCH"), ("lvs_ring", "LVS MATCH")])
+@pytest.mark.parametrize("check,word", [("drc_stage", "DRC CLEAN"), ("drc_bank", "DRC CLEAN"), ("drc_ring", "DRC CLEAN"),
+                                        ("lvs_stage", "LVS MATCH"), ("lvs_bank", "LVS MATCH"), ("lvs_ring", "LVS MATCH")])
 def test_layout_clean(check, word):
     p = os.path.join(DCO, "chk", check + ".log")
     assert os.path.exists(p), f"{p} missing"
@@ -93,3 +93,80 @@ def test_clk_check_itself():
     assert not clk_ok(dict(good, clk=dict(f=1e8, vmin=0.01, vmax=0.9)))   # not up to VDD
     assert not clk_ok(dict(good, clk=dict(f=2e8, vmin=0.01, vmax=1.19)))  # wrong frequency
     assert not clk_ok(dict(good, clk=None))
+
+
+# ---- the DCO stage as a library cell (issue 14) -----------------------------------------------
+STAGES = 10        # si_dco_stage instances of the 11-stage ring (the last stage is si_inv_f2, the tap)
+
+
+def ring_layout():
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(os.path.join(DCO, "layout", "si_dco_ring.gds"))
+    return ly, ly.cell("si_dco_ring")
+
+
+def test_ring_is_built_from_abutted_stages():
+    """the ring's first ten stages are instances of the one library cell si_dco_stage side by side
+    (x = the bank's width + k * the stage's prBoundary width); the chain IN/OUT is Metal4 that
+    meets at each shared edge: one Metal4 polygon per joined pair, nothing drawn between them (the
+    ring's own Metal4 there is only the closing wire, low over the stages)."""
+    import klayout.db as kdb
+    ly, top = ring_layout()
+    st = ly.cell("si_dco_stage")
+    w = kdb.Region(st.begin_shapes_rec(ly.layer(189, 0))).bbox().width()
+    insts = sorted((i.trans.disp.x, i.trans.disp.y) for i in top.each_inst() if ly.cell(i.cell_index).name == "si_dco_stage")
+    wb = kdb.Region(ly.cell("si_dco_bank").begin_shapes_rec(ly.layer(189, 0))).bbox().width()
+    assert insts == [(wb + k * w, 0) for k in range(STAGES)]
+    m4 = kdb.Region(top.begin_shapes_rec(ly.layer(50, 0))).merged()
+    own = kdb.Region(top.shapes(ly.layer(50, 0)))
+    for k in range(1, STAGES):
+        x = wb + k * w                  # the edge between stage k-1 (OUT) and stage k (IN)
+        probe = kdb.Region(kdb.Box(x - 10, 2520 - 10, x + 10, 2520 + 10))
+        assert (m4 & probe).merged().count() == 1, f"chain broken at stage {k}"
+        assert (own & kdb.Region(kdb.Box(x - 1000, 1000, x + 1000, 5040))).is_empty(), f"wiring at stage {k}"
+
+
+def test_mirrored_stage_breaks_the_ring_in_lvs(tmp_path):
+    """NEGATIVE: the same ring with stage 5 mirrored in place (its OUT on the left, IN on the
+    right: rails and VBP still join, the chain does not) fails the kit LVS against the ring's CDL."""
+    import subprocess
+    import sys
+    import klayout.db as kdb
+    ly, top = ring_layout()
+    st = ly.cell("si_dco_stage")
+    w = kdb.Region(st.begin_shapes_rec(ly.layer(189, 0))).bbox().width()
+    inst = sorted((i for i in top.each_inst() if i.cell_index == st.cell_index()), key=lambda i: i.trans.disp.x)[5]
+    inst.trans = kdb.Trans(kdb.Trans.M90, inst.trans.disp.x + w, 0)
+    gds = tmp_path / "si_dco_ring_mirrored.gds"
+    ly.write(str(gds))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "verify", "lvs.py"), "--gds", str(gds),
+                        "--cdl", os.path.join(DCO, "layout", "si_dco_ring.cdl"), "--top", "si_dco_ring",
+                        "--out", str(tmp_path / "lvs")], capture_output=True, text=True, timeout=600)
+    last = (p.stdout + p.stderr).strip().splitlines()[-1]
+    assert p.returncode == 1 and last.startswith("LVS MISMATCH"), last
+
+
+def test_stage_lef_reads_clean_in_openroad(tmp_path):
+    """lib/lef/si_dco_stage.lef: OpenROAD reads it after the tech LEF with no warning or error: one
+    BLOCK macro of the stage's size with its five pins, IN and OUT on Metal4 at the two edges."""
+    import subprocess
+    lef = os.path.join(ROOT, "lib", "lef", "si_dco_stage.lef")
+    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    f = tmp_path / "r.tcl"
+    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster si_dco_stage]\n"
+                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n"
+                 "foreach t {IN OUT} { set b [lindex [[lindex [[$m findMTerm $t] getMPins] 0] getGeometry] 0]\n"
+                 "  puts \"P $t [[$b getTechLayer] getName] [$b xMin] [$b xMax]\" }\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
+                       timeout=120, cwd=tmp_path)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    ly, _ = ring_layout()
+    import klayout.db as kdb
+    w = kdb.Region(ly.cell("si_dco_stage").begin_shapes_rec(ly.layer(189, 0))).bbox().width()
+    assert f"M BLOCK {w} 5040 5" in out, out
+    pins = {ln.split()[1]: ln.split()[2:] for ln in out.splitlines() if ln.startswith("P ")}
+    assert pins["IN"][0] == "Metal4" and int(pins["IN"][1]) == 0, pins
+    assert pins["OUT"][0] == "Metal4" and int(pins["OUT"][2]) == w, pins

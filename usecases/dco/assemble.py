@@ -39,10 +39,17 @@ straps (S3 has 8 fingers; S2 has 4).  Written as OUT/si_dco_ring.gds as well
 (use another --out).
 """
 import argparse
+import importlib.util
+import json
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
+
+HERE = Path(__file__).resolve().parent
+_spec = importlib.util.spec_from_file_location("tdc_assemble", HERE.parent / "tdc" / "assemble.py")
+TDC = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(TDC)     # the slice assembler: Router, Cellinfo, LEF writer, pins, GDS writer
 
 DBU = 0.001
 M1, M1P, M1T = (8, 0), (8, 2), (8, 25)
@@ -90,40 +97,6 @@ def texts(ly, cell):
             if s.is_text():
                 out.append((s.text.string, (info.layer, 25), s.text.x, s.text.y))
     return out
-
-
-def pin_bar(ly, cell, name):
-    """The Metal1 pin bar of `name` on the gap track: a pin-layer (8/2) shape
-    crossing y = GAP_Y whose merged Metal1 polygon holds the text `name`, or,
-    failing that, holds no text at all (a pin whose text sits on another
-    Metal1 piece of the same net, joined through poly)."""
-    reg = kdb.Region(cell.shapes(ly.layer(*M1))).merged()
-    labs = [(n, kdb.Point(x, y)) for (n, l, x, y) in texts(ly, cell) if l == M1T]
-    own, free = [], []
-    for s in cell.shapes(ly.layer(*M1P)).each():
-        b = s.box if s.is_box() else s.polygon.bbox()
-        if not (b.bottom < GAP_Y < b.top and b.height() <= 300):
-            continue
-        poly = [p for p in reg.each() if p.bbox().contains(b.center()) and p.inside(b.center())]
-        names = {n for (n, q) in labs for p in poly if p.inside(q)}
-        if name in names:
-            own.append(b)
-        elif not names:
-            free.append(b)
-    boxes = own or free
-    if not boxes:
-        raise SystemExit(f"assemble: {cell.name}: pin {name} has no Metal1 bar on the gap track")
-    return max(boxes, key=lambda b: b.width())
-
-
-def access(bar, side):
-    """On-grid Metal2 access x on a gap-track bar: rightmost or leftmost track
-    with the Via1 endcap inside the bar."""
-    xs = [k * M2PITCH for k in range(bar.left // M2PITCH, bar.right // M2PITCH + 2)
-          if k * M2PITCH - PAD >= bar.left and k * M2PITCH + PAD <= bar.right]
-    if not xs:
-        raise SystemExit(f"assemble: no Metal2 access point on bar {bar}")
-    return max(xs) if side == "right" else min(xs)
 
 
 def via(top, ly, lay_via, lays_metal, x, y):
@@ -191,32 +164,6 @@ def low_link(lef):
         if y + WM // 2 + 210 <= GAP_Y - 130:
             return max(x for x, yy in po if yy == y), min(x for x, yy in pi if yy == y), y
     raise SystemExit(f"assemble: {lef}: OUT and IN share no on-grid Via1 row below the gap track")
-
-
-def grid_access(ly, cell, name):
-    """On-grid Via1 access (x on a Metal2 track k*0.48, y on a Metal1 track
-    j*0.42) inside the Metal1 polygon labelled `name`, with the kit's Via1
-    enclosure by Metal1 (V1.c 0.01 on all sides, V1.c1 ENC = 0.05 on two
-    opposite sides): the highest such point, leftmost on that row.  (The
-    labelled IN piece of si_inv_f2 is a 0.21 um wide leg: only the 0.01/0.05
-    enclosure fits; the Metal2 pad drawn on it keeps ENC on all sides.)"""
-    reg = kdb.Region(cell.shapes(ly.layer(*M1))).merged()
-    pts = [kdb.Point(x, y) for (n, l, x, y) in texts(ly, cell) if l == M1T and n == name]
-    polys = [p for p in reg.each() if any(p.inside(q) for q in pts)]
-    best = None
-    for p in polys:
-        pr, bb = kdb.Region(p), p.bbox()
-        for j in range(bb.bottom // M1PITCH, bb.top // M1PITCH + 1):
-            for k in range(bb.left // M2PITCH, bb.right // M2PITCH + 1):
-                x, y = k * M2PITCH, j * M1PITCH
-                h, e = VIA // 2, V1_C
-                fits = any((kdb.Region(kdb.Box(x - h - ex, y - h - ey, x + h + ex, y + h + ey)) - pr).is_empty()
-                           for ex, ey in ((e, ENC), (ENC, e)))
-                if fits and (best is None or (y, -x) > (best[1], -best[0])):
-                    best = (x, y)
-    if best is None:
-        raise SystemExit(f"assemble: {cell.name}: pin {name} has no on-grid Via1 access point")
-    return best
 
 
 def cut_strap(ly, cell):
@@ -302,6 +249,116 @@ def write_ring(a, out, ly, ring, bank, st, xs, wtot, vb, xvb, cut_info):
           + (f"; cut S3: {cut_info[0]} straps isolated" if cut_info else ""))
 
 
+# ------------------------------------------------------------------ the DCO stage (issue 14)
+STAGE_CELL = "si_dco_stage"
+STAGE_PINS = ["IN", "OUT", "VBP", "VDD", "VSS"]
+STAGE_CDL = HERE / "si_dco_stage.cdl"
+# the stage's delay chain: Metal4 at this height (a Metal3 routing track below the bias tracks:
+# the bank's IREF line is bias track 2, y = 4.20 um, the TDC slice's chain height, and the first
+# stage abuts the bank); the ring's closing wire: Metal4 at RET_Y over the stages
+T_CHAIN = 2520
+RET_Y = 420
+
+
+def build_stage(ly, inv):
+    """si_dco_stage: one si_inv_f1 (TDC.Cellinfo inv) with its IN on a Metal4 stub from the left
+    edge and its OUT on one to the right edge (stacked Via1/Via2/Via3 on the pins' on-grid access
+    points): N abutted stages are a chain with no wiring between them.  Returns (cell, LEF pins)."""
+    cell = ly.create_cell(STAGE_CELL)
+    cell.insert(kdb.CellInstArray(inv.cell.cell_index(), kdb.Trans(0, 0)))
+    w = inv.w
+    cell.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, w, TDC.HEIGHT))
+    rt = TDC.Router(cell, ly, inv.m2.merged())
+    xi = rt.route("IN", [inv.pins["IN"][0]], [T_CHAIN], via3=True)[0]
+    xo = rt.route("OUT", [inv.pins["OUT"][0]], [T_CHAIN], via3=True)[0]
+    h = TDC.WM4 // 2
+    if xi + TDC.PAD + 210 > xo - TDC.PAD:
+        raise SystemExit(f"assemble: {STAGE_CELL}: IN riser ({xi} nm) not left of the OUT riser ({xo} nm)")
+    pins = {"IN": ("INPUT", "SIGNAL", [("Metal4", kdb.Box(0, T_CHAIN - h, xi + TDC.PAD, T_CHAIN + h))]),
+            "OUT": ("OUTPUT", "SIGNAL", [("Metal4", kdb.Box(xo - TDC.PAD, T_CHAIN - h, w, T_CHAIN + h))]),
+            "VBP": ("INOUT", "ANALOG", [("Metal3", kdb.Box(0, TDC.T_VBP - 100, w, TDC.T_VBP + 100))]),
+            "VDD": ("INOUT", "POWER", [("Metal1", kdb.Box(0, TDC.HEIGHT - 145, w, TDC.HEIGHT + 145))]),
+            "VSS": ("INOUT", "GROUND", [("Metal1", kdb.Box(0, -145, w, 145))])}
+    for n in ("IN", "OUT"):
+        cell.shapes(ly.layer(*TDC.M4)).insert(pins[n][2][0][1])
+    TDC.pin_label(cell, ly, 50, "IN", kdb.Box(0, T_CHAIN - h, 200, T_CHAIN + h))
+    TDC.pin_label(cell, ly, 50, "OUT", kdb.Box(w - 200, T_CHAIN - h, w, T_CHAIN + h))
+    TDC.rails(cell, ly, w)
+    return cell, pins
+
+
+def write_stage(out, ly, cell, pins, cdl_dir):
+    """The stage's library views from the ring's build: GDS (with si_inv_f1), LEF, CDL (with
+    si_inv_f1's, for LVS and extraction), size."""
+    w = width(ly, cell)
+    TDC.write_cell(ly, cell, out / f"{STAGE_CELL}.gds")
+    (out / f"{STAGE_CELL}.lef").write_text(TDC.lef(ly, cell, w, pins, STAGE_PINS))
+    (out / f"{STAGE_CELL}.cdl").write_text(cdl_body(cdl_dir, ["si_inv_f1"]) + "\n" + STAGE_CDL.read_text())
+    (out / f"{STAGE_CELL}.stats.json").write_text(json.dumps(dict(
+        cell=STAGE_CELL, width_um=round(w * DBU, 3), height_um=TDC.HEIGHT * DBU,
+        assembled_by="usecases/dco/assemble.py", cells=["si_inv_f1"])) + "\n")
+
+
+def plain_ring(a, out, ly, ring, bank, wb, cut_info):
+    """bank | N-1 abutted si_dco_stage | si_inv_f2 (the last stage: OUT1 closes the ring, OUT2 is
+    the tap) | si_iv.  Drawn here: the last si_dco_stage's OUT Metal4 on to si_inv_f2's IN riser;
+    the closing wire si_inv_f2 OUT1 -> Metal4 at RET_Y back over the stages -> up into stage 0's IN
+    Metal4; the tap OUT2 -> si_iv IN (Metal2/Metal3, TDC.Router)."""
+    cdir, R = Path(a.cells), TDC.PA.rules()
+    info = {c: TDC.Cellinfo(ly, load(ly, TDC.need(cdir / c / f"{c}.gds")), TDC.need(str(cdir / c / f"{c}.lef")), R)
+            for c in ("si_inv_f1", "si_inv_f2", IV)}
+    stage, pins = build_stage(ly, info["si_inv_f1"])
+    ws, n = info["si_inv_f1"].w, a.stages
+    xs = [wb + k * ws for k in range(n - 1)]
+    x2 = xs[-1] + ws
+    xv = x2 + info["si_inv_f2"].w
+    wtot = xv + info[IV].w
+    for x in xs:
+        ring.insert(kdb.CellInstArray(stage.cell_index(), kdb.Trans(x, 0)))
+    obst = kdb.Region()
+    for c, x in (("si_inv_f2", x2), (IV, xv)):
+        ring.insert(kdb.CellInstArray(info[c].cell.cell_index(), kdb.Trans(x, 0)))
+        obst += info[c].m2.moved(x, 0)
+    ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, TDC.HEIGHT))
+    rt = TDC.Router(ring, ly, obst.merged())
+
+    def pts(c, x, pin):
+        return [(px + x, py) for (px, py) in info[c].pins[pin][0]]
+    h = TDC.WM4 // 2
+    m4 = ly.layer(*TDC.M4)
+    xr = rt.route("TAPIN", [pts("si_inv_f2", x2, "IN")], [T_CHAIN], via3=True)[0]
+    ring.shapes(m4).insert(kdb.Box(x2 - 200, T_CHAIN - h, xr + TDC.PAD, T_CHAIN + h))
+    xl = rt.route("LOOP", [pts("si_inv_f2", x2, "OUT1")], [RET_Y], via3=True)[0]
+    xin = xs[0] + 300           # the jog up into stage 0's IN Metal4 (its pin stub starts at the stage's edge)
+    ring.shapes(m4).insert(kdb.Box(xin - h, RET_Y - h, xl + TDC.PAD, RET_Y + h))
+    ring.shapes(m4).insert(kdb.Box(xin - h, RET_Y - h, xin + h, T_CHAIN + h))
+    rt.route("TAP", [pts("si_inv_f2", x2, "OUT2"), pts(IV, xv, "IN")], [420, 1260, 2520])
+    for (nm, l, x, y) in texts(ly, bank):
+        label(ring, ly, nm, l, x, y, bank, kdb.Trans(0, 0))
+    TDC.pin_label(ring, ly, 50, "N0", kdb.Box(xs[0], T_CHAIN - h, xs[0] + 200, T_CHAIN + h))
+    for (nm, l, x, y) in texts(ly, info[IV].cell):
+        if nm == "OUT":
+            label(ring, ly, "CLK", l, xv + x, y, info[IV].cell, kdb.Trans(xv, 0))
+    ly.write(str(out / "si_dco_ring.gds"), TDC.gds_options())
+    write_stage(out, ly, stage, pins, a.cdl_dir)
+    L = ["*" * 72,
+         f"* Budrift use case 1: si_dco_ring ({n}-stage SI ring + 4-bit bias bank + I-V tap)",
+         f"* written by usecases/dco/assemble.py; stages 0..{n - 2} are si_dco_stage (IN=Nk OUT=N(k+1)),",
+         f"* stage {n - 1} is si_inv_f2 (OUT1 closes the ring to N0, OUT2 = TAP into si_iv, OUT = CLK)",
+         "*" * 72,
+         ".SUBCKT si_dco_ring IREF B0 B1 B2 B3 VBP N0 CLK VDD VSS",
+         "*.PININFO IREF:I B0:I B1:I B2:I B3:I VBP:B N0:B CLK:O VDD:B VSS:B",
+         "XBANK IREF B0 B1 B2 B3 VBP VDD VSS si_dco_bank"]
+    L += [f"XS{k} N{k} N{k + 1} VBP VDD VSS {STAGE_CELL}" for k in range(n - 1)]
+    L += [f"XS{n - 1} N{n - 1} N0 TAP VBP VDD VSS si_inv_f2", f"XIV TAP CLK VBP VDD VSS {IV}", ".ENDS"]
+    lib = cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", "si_inv_f1", "si_inv_f2", IV])
+    (out / "si_dco_ring.cdl").write_text("\n".join([lib, STAGE_CDL.read_text(), "\n".join(L)]) + "\n")
+    print(f"assemble: si_dco_ring (plain) {n - 1} x {STAGE_CELL} + si_inv_f2 + I-V tap, {wtot * DBU:.2f} x 5.04 um"
+          + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
+
+
+
+
 def cdl_body(cdl_dir, names):
     out = []
     for n in names:
@@ -350,112 +407,25 @@ def main():
             raise SystemExit("assemble: only --cut S3 is implemented")
         cut_info = cut_strap(ly, hi)
     if not a.cut and a.family == "plain":
-        ly.write(str(out / "si_dco_bank.gds"))
+        ly.write(str(out / "si_dco_bank.gds"), TDC.gds_options())
         (out / "si_dco_bank.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank"]))
 
     # ---------------------------------------------------------------- ring
-    # bank | stage 0 .. N-2 (si_inv_f1) | stage N-1 (si_inv_f2) | si_iv
-    st = load(ly, cdir / f"{STAGE}/{STAGE}.gds")
     ring = ly.create_cell("si_dco_ring")
-    wb, ws = wlo + whi, width(ly, st)
+    wb = wlo + whi
     ring.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(0, 0)))
+    if TAP:       # bank | stage 0 .. N-2 (si_dco_stage) | stage N-1 (si_inv_f2) | si_iv
+        plain_ring(a, out, ly, ring, bank, wb, cut_info)
+        return
+    st = load(ly, cdir / f"{STAGE}/{STAGE}.gds")
+    ws = width(ly, st)
     if VBPC:      # the VBPC cell abuts the bank: IREF and VBP lines run through it
         vb = load(ly, Path(a.vbpc_cells) / VBPC / f"{VBPC}.gds")
         ring.insert(kdb.CellInstArray(vb.cell_index(), kdb.Trans(wb, 0)))
         xvb, wb = wb, wb + width(ly, vb)
-    xs = [wb + k * ws for k in range(a.stages)]      # xs[-1]: the si_inv_f2 stage (plain)
-    if TAP is None:
-        wtot = cascode_ring(ly, ring, st, xs, ws, cdir / STAGE / f"{STAGE}.lef")
-        write_ring(a, out, ly, ring, bank, st, xs, wtot, VBPC and vb, VBPC and xvb, cut_info)
-        return
-    tp = load(ly, cdir / f"{TAP}/{TAP}.gds")
-    iv = load(ly, cdir / f"{IV}/{IV}.gds")
-    wt, wi = width(ly, tp), width(ly, iv)
-    for x in xs[:-1]:
-        ring.insert(kdb.CellInstArray(st.cell_index(), kdb.Trans(x, 0)))
-    ring.insert(kdb.CellInstArray(tp.cell_index(), kdb.Trans(xs[-1], 0)))
-    xv = xs[-1] + wt
-    ring.insert(kdb.CellInstArray(iv.cell_index(), kdb.Trans(xv, 0)))
-    wtot = xv + wi
-    ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, 5040))
-    xo, xi, ly_ = access(pin_bar(ly, st, "OUT"), "right"), access(pin_bar(ly, st, "IN"), "left"), GAP_Y
-    if xo >= ws + xi:
-        raise SystemExit("assemble: OUT access point is right of the next IN's")
-    for k in range(a.stages - 2):
-        x1, x2 = xs[k] + xo, xs[k + 1] + xi
-        via(ring, ly, V1, [M2], x1, ly_)
-        via(ring, ly, V1, [M2], x2, ly_)
-        wire(ring, ly, M2, x1, ly_, x2, ly_)
-    # stage N-2 OUT -> si_inv_f2 IN: the IN gap-track bar of si_inv_f2 has no
-    # on-grid access (its right of the VBP stub anyway), so land on the labelled
-    # IN Metal1 piece at its on-grid access point: gap track, then Metal2 down
-    tix, tiy = grid_access(ly, tp, "IN")
-    x1, x2 = xs[-2] + xo, xs[-1] + tix
-    via(ring, ly, V1, [M2], x1, GAP_Y)
-    via(ring, ly, V1, [M2], x2, tiy)
-    wire(ring, ly, M2, x1, GAP_Y, x2, GAP_Y)
-    wire(ring, ly, M2, x2, GAP_Y, x2, tiy)
-    # closing wire: si_inv_f2 OUT1 -> stage 0 IN (Metal3 track LOOP_Y)
-    x1, x2 = xs[-1] + access(pin_bar(ly, tp, "OUT1"), "right"), xs[0] + xi
-    if x1 - PAD <= xs[-1] + tix + PAD + 210:
-        raise SystemExit("assemble: si_inv_f2 OUT1 access too close to its IN jumper")
-    via(ring, ly, V1, [M2], x1, GAP_Y)
-    via(ring, ly, V1, [M2], x2, GAP_Y)
-    wire(ring, ly, M2, x1, GAP_Y, x1, LOOP_Y)
-    wire(ring, ly, M2, x2, GAP_Y, x2, LOOP_Y)
-    via(ring, ly, V2, [M2, M3], x1, LOOP_Y)
-    via(ring, ly, V2, [M2, M3], x2, LOOP_Y)
-    wire(ring, ly, M3, x2, LOOP_Y, x1, LOOP_Y)
-    # tap: si_inv_f2 OUT2 -> si_iv IN.  The gap track between them is taken by
-    # the two cells' VBP Metal2 stubs, so: Via1 + Metal2 down to LOOP_Y, Via2,
-    # Metal3 (right of the closing wire's end), Via2, Metal2 up, Via1.
-    x3, x4 = xs[-1] + access(pin_bar(ly, tp, "OUT2"), "left"), xv + access(pin_bar(ly, iv, "IN"), "left")
-    if x3 - PAD <= x1 + PAD + 210:
-        raise SystemExit("assemble: tap jumper too close to the closing wire")
-    for x in (x3, x4):
-        via(ring, ly, V1, [M2], x, GAP_Y)
-        wire(ring, ly, M2, x, GAP_Y, x, LOOP_Y)
-        via(ring, ly, V2, [M2, M3], x, LOOP_Y)
-    wire(ring, ly, M3, x3, LOOP_Y, x4, LOOP_Y)
-    # top labels: bank pins, VBP, rails, ring node N0, tap output CLK
-    for (n, l, x, y) in texts(ly, bank):
-        label(ring, ly, n, l, x, y, bank, kdb.Trans(0, 0))
-    for (n, l, x, y) in texts(ly, st):
-        if n == "IN":
-            label(ring, ly, "N0", l, xs[0] + x, y, st, kdb.Trans(xs[0], 0))
-    for (n, l, x, y) in texts(ly, iv):
-        if n == "OUT":
-            label(ring, ly, "CLK", l, xv + x, y, iv, kdb.Trans(xv, 0))
-    if VBPC:
-        for (n, l, x, y) in texts(ly, vb):
-            if n == "VBPC":
-                label(ring, ly, "VBPC", l, xvb + x, y, vb, kdb.Trans(xvb, 0))
-    ly.write(str(out / "si_dco_ring.gds"))
-    pins = "IREF B0 B1 B2 B3 VBP " + ("VBPC " if VBPC else "") + "N0 CLK VDD VSS"
-    bnet = "VBP VBPC" if VBPC else "VBP"
-    n = a.stages
-    L = ["************************************************************************",
-         f"* Budrift use case 1: si_dco_ring ({n}-stage SI ring + 4-bit bias bank + I-V tap)",
-         "* written by usecases/dco/assemble.py; stage k: IN=Nk OUT=N(k+1), N0 closes;",
-         f"* stage {n - 1} is si_inv_f2 (OUT1 continues the ring, OUT2 = TAP into si_iv, OUT = CLK)",
-         "************************************************************************",
-         f".SUBCKT si_dco_ring {pins}",
-         "*.PININFO " + " ".join(f"{p}:{'I' if p[0] in 'IB' and p != 'VBP' else 'O' if p == 'CLK' else 'B'}"
-                                 for p in pins.split()),
-         "XBANK IREF B0 B1 B2 B3 VBP VDD VSS si_dco_bank"]
-    if VBPC:
-        L.append(f"XVB IREF VBP VBPC VDD VSS {VBPC}")
-    for k in range(n - 1):
-        L.append(f"XS{k} N{k} N{k + 1} {bnet} VDD VSS {STAGE}")
-    L.append(f"XS{n - 1} N{n - 1} N0 TAP {bnet} VDD VSS {TAP}")
-    L.append(f"XIV TAP CLK VBP VDD VSS {IV}")
-    L.append(".ENDS")
-    vcdl = [cdl_body(a.vbpc_cdl_dir, [VBPC])] if VBPC else []
-    (out / "si_dco_ring.cdl").write_text("\n".join([cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank",
-                                                                        STAGE, TAP, IV])] + vcdl)
-                                         + "\n" + "\n".join(L) + "\n")
-    print(f"assemble: si_dco_ring ({a.family}) {n} stages + I-V tap, {wtot * DBU:.2f} x 5.04 um"
-          + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
+    xs = [wb + k * ws for k in range(a.stages)]
+    wtot = cascode_ring(ly, ring, st, xs, ws, cdir / STAGE / f"{STAGE}.lef")
+    write_ring(a, out, ly, ring, bank, st, xs, wtot, VBPC and vb, VBPC and xvb, cut_info)
 
 
 if __name__ == "__main__":

@@ -2,17 +2,38 @@
 DCO      := $(BUILD)/dco
 DCO_CELLS := si_dco_bank_lo si_dco_bank_hi si_inv_f1 si_inv_f2 si_iv
 DCO_GDS  := $(foreach c,$(DCO_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+DCO_SRC  := usecases/dco/assemble.py usecases/tdc/assemble.py usecases/dco/si_dco_stage.cdl \
+            $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
 
 .PHONY: dco
-dco: reports/dco.md
-all: reports/dco.md
+dco: reports/dco.md lib/lef/si_dco_stage.lef
+all: reports/dco.md lib/lef/si_dco_stage.lef
 
-$(DCO)/layout/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
+# the ring: bank | 10 x si_dco_stage | si_inv_f2 | si_iv; the stage cell is built with it
+$(DCO)/layout/si_dco_ring.gds: $(DCO_SRC) $(DCO_GDS)
 	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout
-$(DCO)/layout_cut/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_GDS) $(wildcard cells/si_dco_bank*/*.cdl cells/si_inv_f1/*.cdl cells/si_inv_f2/*.cdl cells/si_iv/*.cdl)
+$(DCO)/layout_cut/si_dco_ring.gds: $(DCO_SRC) $(DCO_GDS)
 	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout_cut --cut S3
 
-# kit DRC (main+extra, no density) and LVS of the bank and the whole ring
+# the DCO stage as a library cell (issue 14), as the TDC slice (usecases/tdc/tdc.mk): its LEF
+# (CLASS BLOCK, edge pins), its GDS, LEF MACRO and size beside the tool-made cells in build/cells
+# and its Magic extraction beside theirs in build/extract (char/si benches it there)
+lib/lef/si_dco_stage.lef: $(DCO)/layout/si_dco_ring.gds
+	@mkdir -p $(dir $@)
+	@cp $(DCO)/layout/si_dco_stage.lef $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/si_dco_stage/si_dco_stage.gds: $(DCO)/layout/si_dco_ring.gds
+	@mkdir -p $(dir $@)
+	@cp $(DCO)/layout/si_dco_stage.stats.json $(dir $@)
+	@sed -n '/^MACRO si_dco_stage/,/^END si_dco_stage/p' $(DCO)/layout/si_dco_stage.lef > $(dir $@)si_dco_stage.lef
+	@cp $(DCO)/layout/si_dco_stage.gds $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/si_dco_stage/si_dco_stage.stats.json $(BUILD)/cells/si_dco_stage/si_dco_stage.lef: \
+  $(BUILD)/cells/si_dco_stage/si_dco_stage.gds
+$(BUILD)/extract/si_dco_stage/si_dco_stage.spice: $(BUILD)/cells/si_dco_stage/si_dco_stage.gds $(EXTRACTOR)
+	@$(PY) verify/extract.py --gds $< --top si_dco_stage --cdl $(DCO)/layout/si_dco_stage.cdl --out $(dir $@) >/dev/null
+	@echo "[extract] si_dco_stage"
+
+# kit DRC (main+extra, no density) and LVS of the stage alone, the bank and the whole ring
+# (the ring: ten stages abutted)
 $(DCO)/chk/drc_%.log: $(DCO)/layout/si_dco_ring.gds
 	@mkdir -p $(dir $@)
 	@$(PY) verify/drc.py --gds $(DCO)/layout/si_dco_$*.gds --top si_dco_$* --out $(DCO)/chk/drc_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
@@ -30,7 +51,7 @@ $(DCO)/results.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DC
 	  --out $(DCO)/sim --json $@ --jobs $(NPROC) > $(DCO)/run.log 2>&1 || { tail -n 20 $(DCO)/run.log; exit 1; }
 	@tail -n 2 $(DCO)/run.log
 
-DCO_CHK := $(foreach k,drc lvs,$(foreach c,bank ring,$(DCO)/chk/$(k)_$(c).log))
+DCO_CHK := $(foreach k,drc lvs,$(foreach c,stage bank ring,$(DCO)/chk/$(k)_$(c).log))
 reports/dco.md: usecases/dco/report.py $(DCO)/results.json $(DCO_CHK)
 	@$(PY) usecases/dco/report.py --json $(DCO)/results.json --chk $(DCO)/chk --out $@
 

@@ -54,18 +54,20 @@ def main():
          "**Magic-extracted (C) layout of the whole ring** (`build/dco/ext/si_dco_ring.spice`).", "",
          "## Layout", "",
          "`si_dco_ring` = `si_dco_bank` (= `si_dco_bank_lo` | `si_dco_bank_hi`, tool-generated blocks) + 11 abutting",
-         "stages (10 × `si_inv_f1`, the last one `si_inv_f2` with two outputs) + the I-V tap `si_iv`, one row,",
-         "151.68 × 5.04 µm, assembled by `usecases/dco/assemble.py` (klayout.db). Rails and",
-         "the Metal3 VBP line join by abutment; stage k OUT → stage k+1 IN by Metal2 jumpers on the gap track (Via1 on",
-         "the pins' on-grid access points; into `si_inv_f2` the jumper drops on Metal2 to the on-grid access of its",
-         "labelled IN leg); the closing wire `si_inv_f2` OUT1 → stage 0 IN runs on Metal3 (y = 1.26 µm); the tap",
-         "jumper `si_inv_f2` OUT2 → `si_iv` IN also runs on Metal3 at y = 1.26 µm (the gap track between them holds",
+         "stages (10 × the library cell `si_dco_stage`, the last one `si_inv_f2` with two outputs) + the I-V tap `si_iv`,",
+         "one row, 151.68 × 5.04 µm, assembled by `usecases/dco/assemble.py` (klayout.db). `si_dco_stage` (issue 14,",
+         "`lib/lef/si_dco_stage.lef`, hand CDL `usecases/dco/si_dco_stage.cdl`) is one `si_inv_f1` whose IN and OUT",
+         "reach the slice's left and right edges on Metal4 (y = 2.52 µm, stacked Via1/Via2/Via3 on the pins' on-grid",
+         "access points): ten abutted stages are the chain with no wiring between them; rails and the Metal3 VBP line",
+         "join by abutment. Drawn by the assembler: the last stage's OUT Metal4 on to `si_inv_f2`'s IN riser; the",
+         "closing wire `si_inv_f2` OUT1 → Metal4 at y = 0.42 µm back over the stages → up into stage 0's IN Metal4;",
+         "the tap `si_inv_f2` OUT2 → `si_iv` IN on Metal2/Metal3 (the TDC slice's router, `usecases/tdc/assemble.py`);",
          "the cells' VBP Metal2 stubs); `si_iv` OUT is the top pin **CLK** (full-swing CMOS clock). Bank: IREF unit current",
          f"Iu = {R['iu'] * 1e6:.0f} µA (ideal source, counted in the supply current) into an NMOS reference diode (L = 1 µm);",
          "base branch 2·Iu always on; branches ×1 ×2 ×4 ×8 each a mirror with an NMOS switch (gate Bk) in its source;",
          "all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2 + code)·Iu = 6…51 µA.", "",
          "| check | verdict |", "|---|---|"]
-    for n in ("drc_bank", "lvs_bank", "drc_ring", "lvs_ring"):
+    for n in ("drc_stage", "lvs_stage", "drc_bank", "lvs_bank", "drc_ring", "lvs_ring"):
         L.append(f"| {n.replace('_', ' ')} | `{verdict(a.chk, n)}` |")
     L += ["", "Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool",
           "(see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.", ""]

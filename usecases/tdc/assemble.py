@@ -254,8 +254,9 @@ def build_slice(ly, name, roles, info):
     return cell, w, d, len(rt.nets), pins
 
 
-def lef(ly, cell, w, pins):
-    """the slice's LEF: CLASS BLOCK, its edge pins, OBS = every other shape of Metal1..Metal3."""
+def lef(ly, cell, w, pins, order=SLICE_PINS):
+    """a slice's LEF: CLASS BLOCK, its edge pins (in `order`), OBS = every other shape of
+    Metal1..Metal3 (also the DCO stage's and the PD slice's: usecases/dco, usecases/pd)."""
     um = lambda v: f"{v * DBU:.3f}".rstrip("0").rstrip(".")  # noqa: E731
 
     def rect(b):
@@ -263,7 +264,7 @@ def lef(ly, cell, w, pins):
     L = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
          f"MACRO {cell.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
          f"  SIZE {um(w)} BY {um(HEIGHT)} ;", "  SYMMETRY X Y ;"]
-    for name in SLICE_PINS:
+    for name in order:
         d, use, rects = pins[name]
         L += [f"  PIN {name}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
