@@ -1,7 +1,7 @@
 """Use case 3 (issue 8): SI bang-bang phase detector beside the static-CMOS PFD.
 
 Reads what `make` built under build/pd/ (usecases/pd/pd.mk): the sign decisions
-of the Magic-extracted si_pd slice and pfd row at tt/ss/ff for leads and lags
+of the Magic-extracted si_bbpd slice and pfd row at tt/ss/ff for leads and lags
 from 1 ns down to one TDC LSB and below, and the same SI bench on the layout
 whose I-V translators have M1/M2 swapped (tests/cases/pd_si_iv_swapped).
 """
@@ -82,14 +82,14 @@ def test_swapped_case_is_si_iv_with_m1_m2_exchanged():
 def test_swapped_layout_is_a_real_variant():
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(os.path.join(PD, "layout_swapped", "si_pd.gds"))
+    ly.read(os.path.join(PD, "layout_swapped", "si_bbpd.gds"))
     assert ly.cell("si_iv_swapped") is not None and ly.cell("si_iv") is None
-    with open(os.path.join(PD, "ext", "si_pd.spice")) as a, open(os.path.join(PD, "ext_swapped", "si_pd.spice")) as b:
+    with open(os.path.join(PD, "ext", "si_bbpd.spice")) as a, open(os.path.join(PD, "ext_swapped", "si_bbpd.spice")) as b:
         assert a.read().split("\n", 2)[2] != b.read().split("\n", 2)[2]
 
 
-@pytest.mark.parametrize("check,word", [("drc_si_pd", "DRC CLEAN"), ("drc_pfd", "DRC CLEAN"),
-                                        ("lvs_si_pd", "LVS MATCH"), ("lvs_pfd", "LVS MATCH"),
+@pytest.mark.parametrize("check,word", [("drc_si_bbpd", "DRC CLEAN"), ("drc_pfd", "DRC CLEAN"),
+                                        ("lvs_si_bbpd", "LVS MATCH"), ("lvs_pfd", "LVS MATCH"),
                                         ("lvs_swapped", "LVS MATCH")])
 def test_layout_clean(check, word):
     p = os.path.join(PD, "chk", check + ".log")
@@ -119,3 +119,47 @@ def test_pfd_bench_check_itself():
     assert analyse(rows(200e-12, 100e-12), "pfd", "tt", 100e-12)["right"]
     assert not analyse(rows(200e-12, 100e-12), "pfd", "tt", -100e-12)["right"]
     assert not analyse(rows(110e-12, 100e-12), "pfd", "tt", 100e-12)["right"]     # dead zone: w < dt/4
+
+
+# ---- the SI bang-bang slice as a library cell (issue 14) ------------------------------------------
+def test_si_bbpd_is_a_slice_within_its_row():
+    """si_bbpd: the six library cells abutted in the netlist's order and every net routed inside the
+    row's 5.04 um (no channel above it, unlike the pfd row): its Metal2/Metal3 stay within the
+    cell's prBoundary. NEGATIVE: the pfd row, routed over a channel, fails the same check."""
+    import klayout.db as kdb
+    import netlists
+
+    def outside(path, top):
+        ly = kdb.Layout()
+        ly.read(path)
+        c = ly.cell(top)
+        bnd = kdb.Region(c.begin_shapes_rec(ly.layer(189, 0))).bbox()
+        wires = kdb.Region()
+        for la in ((10, 0), (30, 0)):
+            wires += kdb.Region(c.begin_shapes_rec(ly.layer(*la)))
+        return wires.bbox().top - bnd.top, [ly.cell(i.cell_index).name for i in sorted(c.each_inst(), key=lambda i: i.trans.disp.x)]
+    above, cells = outside(os.path.join(PD, "layout", "si_bbpd.gds"), "si_bbpd")
+    assert above <= 0, f"si_bbpd wiring {above} nm above its row"
+    assert cells == [c for _, c, _ in netlists.si_bbpd()[2]]
+    assert outside(os.path.join(PD, "layout", "pfd.gds"), "pfd")[0] > 0
+
+
+def test_si_bbpd_lef_reads_clean_in_openroad(tmp_path):
+    """lib/lef/si_bbpd.lef: OpenROAD reads it after the tech LEF with no warning or error: one BLOCK
+    macro of the slice's size with its seven pins."""
+    import subprocess
+    import klayout.db as kdb
+    lef = os.path.join(ROOT, "lib", "lef", "si_bbpd.lef")
+    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    f = tmp_path / "r.tcl"
+    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster si_bbpd]\n"
+                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
+                       timeout=120, cwd=tmp_path)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    ly = kdb.Layout()
+    ly.read(os.path.join(PD, "layout", "si_bbpd.gds"))
+    w = kdb.Region(ly.cell("si_bbpd").begin_shapes_rec(ly.layer(189, 0))).bbox().width()
+    assert f"M BLOCK {w} 5040 7" in out, out

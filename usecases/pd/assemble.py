@@ -52,6 +52,7 @@ _spec = importlib.util.spec_from_file_location("dco_assemble", ROOT / "usecases"
 dco = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(dco)            # the DCO assembler's helpers (load, width, texts, label)
 BND, M1T, load, width, texts, label = dco.BND, dco.M1T, dco.load, dco.width, dco.texts, dco.label
+TDC = dco.TDC                            # the slice assembler (usecases/tdc/assemble.py): Router, LEF, pins
 
 M2, V1, V2, M3 = (10, 0), (19, 0), (29, 0), (30, 0)
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
@@ -73,6 +74,92 @@ def cdl_pins(text, cell):
     return m.group(1).split()
 
 
+# ------------------------------------------------------------------ the SI bang-bang slice si_bbpd (issue 14)
+SLICE_CDL = HERE / "si_bbpd.cdl"
+LOCAL_TRACKS = [420, 1260, 2520]     # Metal3 routing tracks inside the slice, below the bias tracks (3.36 um up)
+
+
+def slice_cdl(roles):
+    """The hand-written si_bbpd with the cells of a variant (negative test) swapped in."""
+    text = SLICE_CDL.read_text()
+    return "\n".join(" ".join(ln.split()[:-1] + [roles[ln.split()[0]]]) if ln.split() and ln.split()[0] in roles
+                     else ln for ln in text.splitlines()) + "\n"
+
+
+def build_slice(ly, top_name, pins, inst, info, dirs):
+    """The slice: the cells of inst abutted in order, every net of two or more pins routed inside
+    the cell (TDC.Router: Via1 on an on-grid access point, Metal2 riser, Metal3 run on a local
+    track); each signal pin of the slice on its one cell pin's Metal1 (its LEF port rectangles).
+    Returns (cell, width, routed nets, LEF pins)."""
+    cell = ly.create_cell(top_name)
+    x, xs, obst = 0, [], kdb.Region()
+    for _, c, _ in inst:
+        cell.insert(kdb.CellInstArray(info[c].cell.cell_index(), kdb.Trans(x, 0)))
+        obst += info[c].m2.moved(x, 0)
+        xs.append(x)
+        x += info[c].w
+    w = x
+    cell.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, w, TDC.HEIGHT))
+    rt = TDC.Router(cell, ly, obst.merged())
+    conns = {}
+    for k, (_, c, nets) in enumerate(inst):
+        for p, n in nets.items():
+            if p in info[c].pins:
+                conns.setdefault(n, []).append((k, p))
+    lef_pins, routed = {}, 0
+    for n, cs in conns.items():
+        if len(cs) >= 2:
+            rt.route(n, [[(px + xs[k], py) for px, py in info[inst[k][1]].pins[p][0]] for k, p in cs], LOCAL_TRACKS)
+            routed += 1
+        elif n in pins:
+            k, p = cs[0]
+            rects = [kdb.Box(*r).moved(xs[k], 0) for r in info[inst[k][1]].pins[p][1]]
+            TDC.pin_label(cell, ly, 8, n, rects[0])
+            lef_pins[n] = (dirs[n], "SIGNAL", [("Metal1", r) for r in rects])
+    missing = [n for n in pins if n not in lef_pins and n not in ("VBP", "VDD", "VSS")]
+    if missing:
+        raise SystemExit(f"assemble: {top_name}: pins {missing} are on no single cell pin")
+    TDC.rails(cell, ly, w)
+    lef_pins["VBP"] = ("INOUT", "ANALOG", [("Metal3", kdb.Box(0, TDC.T_VBP - 100, w, TDC.T_VBP + 100))])
+    lef_pins["VDD"] = ("INOUT", "POWER", [("Metal1", kdb.Box(0, TDC.HEIGHT - 145, w, TDC.HEIGHT + 145))])
+    lef_pins["VSS"] = ("INOUT", "GROUND", [("Metal1", kdb.Box(0, -145, w, 145))])
+    return cell, w, routed, lef_pins
+
+
+def slice_main(a, out):
+    """--design si_bbpd: the slice as a library cell (GDS with its cells, LEF, CDL, size) and the
+    JSON summary the report reads; --swap: the same slice from the variant cell (negative test)."""
+    top_name, pins, inst = netlists.DESIGNS[a.design]()
+    swap = {}
+    if a.swap:
+        c, d = a.swap.split("=", 1)
+        swap[c] = Path(d)
+    roles = {name: (c + "_swapped" if c in swap else c) for name, c, _ in inst}
+    inst = [(name, roles[name], nets) for name, _, nets in inst]
+    R = TDC.PA.rules()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    info, cdls = {}, {}
+    for c in dict.fromkeys(roles.values()):
+        base = c[:-len("_swapped")] if c.endswith("_swapped") and c[:-8] in swap else None
+        d = Path(a.swap_cells) / c if base else Path(a.cells) / c
+        info[c] = TDC.Cellinfo(ly, load(ly, TDC.need(d / f"{c}.gds")), TDC.need(str(d / f"{c}.lef")), R)
+        cdls[c] = Path(TDC.need((swap[base] if base else Path(a.cdl_dir) / c) / f"{c}.cdl")).read_text()
+    cell, w, routed, lef_pins = build_slice(ly, top_name, pins, inst, info, netlists.PIN_DIRS)
+    lef_text = TDC.lef(ly, cell, w, lef_pins, pins)
+    TDC.write_cell(ly, cell, out / f"{top_name}.gds")
+    (out / f"{top_name}.lef").write_text(lef_text)
+    (out / f"{top_name}.cdl").write_text("\n".join(cdls.values()) + "\n" + slice_cdl(roles))
+    (out / f"{top_name}.stats.json").write_text(json.dumps(dict(
+        cell=top_name, width_um=round(w / 1000, 3), height_um=TDC.HEIGHT / 1000,
+        assembled_by="usecases/pd/assemble.py", cells=[c for _, c, _ in inst])) + "\n")
+    (out / f"{top_name}.json").write_text(json.dumps(dict(top=top_name, width_um=w / 1000, height_um=TDC.HEIGHT / 1000,
+                                                          cells=len(inst), nets_routed=routed, channel_tracks=0,
+                                                          swap=a.swap), indent=1))
+    print(f"assemble: {top_name}: {len(inst)} cells abutted, {w / 1000:.2f} x 5.04 um slice, "
+          f"{routed} nets routed inside" + (f" (swap {a.swap})" if a.swap else ""))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--design", required=True, choices=sorted(netlists.DESIGNS))
@@ -82,6 +169,10 @@ def main():
     ap.add_argument("--swap", default="", help="CELL=CASEDIR: CASEDIR/CELL_swapped.cdl (negative test)")
     ap.add_argument("--swap-cells", default="", help="the tool's output for the swapped cell: DIR/CELL_swapped/")
     a = ap.parse_args()
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    if a.design in netlists.SLICES:
+        return slice_main(a, out)
     R = kit_rules()
     top_name, pins, inst = netlists.DESIGNS[a.design]()
     swap = {}
@@ -89,8 +180,6 @@ def main():
         c, d = a.swap.split("=", 1)
         swap[c] = Path(d)
         inst = [(n, c + "_swapped" if cell == c else cell, nets) for n, cell, nets in inst]
-    out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
 
     ly = kdb.Layout()
     ly.dbu = 0.001

@@ -4,7 +4,7 @@ Each netlist is (top, pins, [(instance, cell, {cell pin: net})]) in row order
 (left to right); usecases/pd/assemble.py places the instances abutted in that
 order and routes every net with two or more connections.
 
-si_pd   SI bang-bang detector slice.  si_vi(A) -> S, si_vi(B) -> R: the V-I
+si_bbpd SI bang-bang detector slice (a library cell, issue 14: hand CDL usecases/pd/si_bbpd.cdl).  si_vi(A) -> S, si_vi(B) -> R: the V-I
         translators invert, so with both clocks low S = R = I_H (the latch's
         forbidden state: Q = QB = I_H, UP = DN = 0).  The first rising clock
         releases its input first and decides the latch: A first -> qbi = 1,
@@ -26,7 +26,7 @@ pfd     static-CMOS PFD from nand2_x1 and inv_x1 row cells.  Per clock X (A -> U
 """
 
 
-def si_pd():
+def si_bbpd():
     inst = [
         ("XVA", "si_vi", dict(IN="A", OUT="S", VBP="VBP", VDD="VDD", VSS="VSS")),
         ("XVB", "si_vi", dict(IN="B", OUT="R", VBP="VBP", VDD="VDD", VSS="VSS")),
@@ -35,7 +35,7 @@ def si_pd():
         ("XID", "si_iv", dict(IN="QB", OUT="DN", VBP="VBP", VDD="VDD", VSS="VSS")),
         ("XB", "si_bias", dict(VBP="VBP", VDD="VDD", VSS="VSS")),
     ]
-    return "si_pd", ["A", "B", "UP", "DN", "VBP", "VDD", "VSS"], inst
+    return "si_bbpd", ["A", "B", "UP", "DN", "VBP", "VDD", "VSS"], inst
 
 
 def _nand(name, a, b, y):
@@ -70,7 +70,9 @@ def pfd():
     return "pfd", ["A", "B", "UP", "DN", "VDD", "VSS"], inst
 
 
-DESIGNS = {"si_pd": si_pd, "pfd": pfd}
+DESIGNS = {"si_bbpd": si_bbpd, "pfd": pfd}
+SLICES = {"si_bbpd"}            # SI slices: routed inside the cell height (assemble.slice_main), a LEF block
+PIN_DIRS = {"A": "INPUT", "B": "INPUT", "UP": "OUTPUT", "DN": "OUTPUT"}
 
 
 def cdl_top(top, pins, inst, cdl_bodies):

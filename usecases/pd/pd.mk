@@ -10,20 +10,38 @@ PD_SWGDS := $(PD)/cells_swapped/si_iv_swapped/si_iv_swapped.gds
 PD_JOBS  := $(shell n=$(NPROC); echo $$(( n < 3 ? n : 3 )))
 PD_ASM    = $(PY) usecases/pd/assemble.py --cells $(BUILD)/cells
 
+PD_SRC   := usecases/pd/assemble.py usecases/pd/netlists.py usecases/pd/si_bbpd.cdl usecases/tdc/assemble.py usecases/dco/assemble.py
+
 .PHONY: pd
-pd: reports/phase_detect.md
-all: reports/phase_detect.md
+pd: reports/phase_detect.md lib/lef/si_bbpd.lef
+all: reports/phase_detect.md lib/lef/si_bbpd.lef
 
 $(PD_SWGDS): $(PD_CASE)/si_iv_swapped.cell $(TOOL)
 	@$(PD_TOOL)
 
-$(PD)/layout/si_pd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL)
-	@$(PD_ASM) --design si_pd --out $(dir $@)
-$(PD)/layout/pfd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL)
+$(PD)/layout/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
+	@$(PD_ASM) --design si_bbpd --out $(dir $@)
+$(PD)/layout/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design pfd --out $(dir $@)
 # negative test: both I-V translators replaced by the tool's si_iv_swapped (M1/M2 exchanged)
-$(PD)/layout_swapped/si_pd.gds: usecases/pd/assemble.py usecases/pd/netlists.py $(PD_GDS) $(PD_CDL) $(PD_SWGDS) $(PD_CASE)/si_iv_swapped.cdl
-	@$(PD_ASM) --design si_pd --swap si_iv=$(PD_CASE) --swap-cells $(PD)/cells_swapped --out $(dir $@)
+$(PD)/layout_swapped/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL) $(PD_SWGDS) $(PD_CASE)/si_iv_swapped.cdl
+	@$(PD_ASM) --design si_bbpd --swap si_iv=$(PD_CASE) --swap-cells $(PD)/cells_swapped --out $(dir $@)
+
+# the SI bang-bang slice as a library cell (issue 14), as the TDC slice (usecases/tdc/tdc.mk): its LEF
+# (CLASS BLOCK), its GDS, LEF MACRO and size in build/cells, its Magic extraction in build/extract
+lib/lef/si_bbpd.lef: $(PD)/layout/si_bbpd.gds
+	@mkdir -p $(dir $@)
+	@cp $(PD)/layout/si_bbpd.lef $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/si_bbpd/si_bbpd.gds: $(PD)/layout/si_bbpd.gds
+	@mkdir -p $(dir $@)
+	@cp $(PD)/layout/si_bbpd.stats.json $(dir $@)
+	@sed -n '/^MACRO si_bbpd/,/^END si_bbpd/p' $(PD)/layout/si_bbpd.lef > $(dir $@)si_bbpd.lef
+	@cp $< $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/si_bbpd/si_bbpd.stats.json $(BUILD)/cells/si_bbpd/si_bbpd.lef: $(BUILD)/cells/si_bbpd/si_bbpd.gds
+$(BUILD)/extract/si_bbpd/si_bbpd.spice: $(PD)/ext/si_bbpd.spice
+	@mkdir -p $(dir $@)
+	@cp $< $@.tmp && mv $@.tmp $@
+	@echo "[extract] si_bbpd"
 
 # kit DRC (main+extra, no density) and LVS of both detectors (LVS of the swapped variant too)
 $(PD)/chk/drc_%.log: $(PD)/layout/%.gds
@@ -32,23 +50,23 @@ $(PD)/chk/drc_%.log: $(PD)/layout/%.gds
 $(PD)/chk/lvs_%.log: $(PD)/layout/%.gds
 	@mkdir -p $(dir $@)
 	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/$*.cdl --top $* --out $(PD)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
-$(PD)/chk/lvs_swapped.log: $(PD)/layout_swapped/si_pd.gds
+$(PD)/chk/lvs_swapped.log: $(PD)/layout_swapped/si_bbpd.gds
 	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout_swapped/si_pd.cdl --top si_pd --out $(PD)/chk/lvs_swapped > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout_swapped/si_bbpd.cdl --top si_bbpd --out $(PD)/chk/lvs_swapped > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
 
 $(PD)/ext/%.spice: $(PD)/layout/%.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top $* --cdl $(PD)/layout/$*.cdl --out $(dir $@) >/dev/null
-$(PD)/ext_swapped/si_pd.spice: $(PD)/layout_swapped/si_pd.gds $(EXTRACTOR)
-	@$(PY) verify/extract.py --gds $< --top si_pd --cdl $(PD)/layout_swapped/si_pd.cdl --out $(dir $@) >/dev/null
+$(PD)/ext_swapped/si_bbpd.spice: $(PD)/layout_swapped/si_bbpd.gds $(EXTRACTOR)
+	@$(PY) verify/extract.py --gds $< --top si_bbpd --cdl $(PD)/layout_swapped/si_bbpd.cdl --out $(dir $@) >/dev/null
 
 # steps down to one TDC LSB: the LSB per corner the TDC measured on its extracted line
-$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_pd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_pd.spice $(BUILD)/tdc/results.json
+$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_bbpd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_bbpd.spice $(BUILD)/tdc/results.json
 	@echo "[pd] extracted phase detectors: tt/ss/ff sweeps + bisection on $(PD_JOBS) workers"
-	@$(PY) usecases/pd/pd_bench.py --si $(PD)/ext/si_pd.spice --pfd $(PD)/ext/pfd.spice \
-	  --si-swapped $(PD)/ext_swapped/si_pd.spice --tdc $(BUILD)/tdc/results.json --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
+	@$(PY) usecases/pd/pd_bench.py --si $(PD)/ext/si_bbpd.spice --pfd $(PD)/ext/pfd.spice \
+	  --si-swapped $(PD)/ext_swapped/si_bbpd.spice --tdc $(BUILD)/tdc/results.json --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
 	  || { tail -n 20 $(PD)/run.log; exit 1; }
 	@tail -n 1 $(PD)/run.log
 
-PD_CHK := $(PD)/chk/drc_si_pd.log $(PD)/chk/drc_pfd.log $(PD)/chk/lvs_si_pd.log $(PD)/chk/lvs_pfd.log $(PD)/chk/lvs_swapped.log
+PD_CHK := $(PD)/chk/drc_si_bbpd.log $(PD)/chk/drc_pfd.log $(PD)/chk/lvs_si_bbpd.log $(PD)/chk/lvs_pfd.log $(PD)/chk/lvs_swapped.log
 reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
 	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@

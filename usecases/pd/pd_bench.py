@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Budrift use case 3 (issue 8): ngspice benches for the EXTRACTED phase detectors.
 
-    .venv/bin/python usecases/pd/pd_bench.py --si build/pd/ext/si_pd.spice --pfd build/pd/ext/pfd.spice
-        --si-swapped build/pd/ext_swapped/si_pd.spice --out build/pd/sim --json build/pd/results.json [--jobs N]
+    .venv/bin/python usecases/pd/pd_bench.py --si build/pd/ext/si_bbpd.spice --pfd build/pd/ext/pfd.spice
+        --si-swapped build/pd/ext_swapped/si_bbpd.spice --out build/pd/sim --json build/pd/results.json [--jobs N]
 
 Every deck: kit .spiceinit beside it in a folder of its own, `.lib cornerMOSlv.lib`,
 explicit `.temp`, `.option num_threads=1`, run by char/si's run_ngspice.
@@ -11,7 +11,7 @@ them): clock A rises at T0, clock B at T0 + dt (dt > 0: A
 leads, the right answer is UP; dt < 0: B leads, DN), both ideal 0..VDD
 sources with RISE edges, high for THIGH, then low again.
 
-  si   the Magic-extracted si_pd slice (si_vi x2, si_latch_rs, si_iv x2, si_bias),
+  si   the Magic-extracted si_bbpd slice (si_vi x2, si_latch_rs, si_iv x2, si_bias),
        VBP from an ideal I0 = 20 uA drawn out of VBP (so it is counted in
        i(VDD)).  Decision: UP and DN sampled just before the clocks fall
        (T0 + THIGH - 50 ps): UP > VDD/2 > DN -> "UP", DN > VDD/2 > UP -> "DN",
@@ -56,7 +56,7 @@ THIGH = {"si": 8e-9, "pfd": 3e-9}
 MAGS = [1e-9, 500e-12, 200e-12, 100e-12, 50e-12, 20e-12, 10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12]
 BISECT = 4
 BATCH = 14                 # edge pairs per ngspice deck in the sweep (half a detector-corner's sweep)
-SUBCKT = {"si": ("si_pd", "A B UP DN VBP VDD VSS"), "pfd": ("pfd", "A B UP DN VDD VSS")}
+SUBCKT = {"si": ("si_bbpd", "A B UP DN VBP VDD VSS"), "pfd": ("pfd", "A B UP DN VDD VSS")}
 
 
 # ------------------------------------------------------------------ TDC LSB
