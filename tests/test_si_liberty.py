@@ -212,6 +212,12 @@ def test_si_liberty_structure(corner, vdd, temp):
               for tg in sl.one("pin", "IN").find("timing")}
     assert set(checks) == {"setup_falling", "hold_falling"}
     assert checks["setup_falling"] + checks["hold_falling"] > 0         # a window, not a gap
+    bb = got["si_bbpd"]                        # the bang-bang slice: IQ = A rose first
+    lg = bb.one("latch")
+    assert (lg.attrs["preset"].strip('"'), lg.attrs["clear"].strip('"')) == ("A & !B", "!A & B")
+    assert bb.one("pin", "UP").attrs["function"].strip('"') == "A & (!B | IQ)"
+    assert bb.one("pin", "DN").attrs["function"].strip('"') == "B & (!A | IQN)"
+    assert bb.one("pin", "VBP").attrs["direction"] == "inout"             # its own bias diode
 
 
 @pytest.fixture(scope="module")

@@ -27,7 +27,7 @@ import levels  # noqa: E402  (the SI logic levels, one definition)
 
 RES = Path(BUILD) / "si_logic" / "char" / "results.json"
 CELLS = ["si_inv_f1", "si_inv_f2", "si_inv_f3", "si_nor2_f1", "si_nor3_f1", "si_nor2_f2", "si_nor3_f2",
-         "si_latch_rs", "si_vi", "si_iv", "si_tdc_slice", "tbuf_c50f", "chain"]
+         "si_latch_rs", "si_vi", "si_iv", "si_tdc_slice", "si_dco_stage", "si_bbpd", "tbuf_c50f", "chain"]
 CORNERS = ["tt", "ss", "ff", "ss27"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 

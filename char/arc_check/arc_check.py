@@ -74,7 +74,7 @@ SLEW_LINEAR = 0.6                       # 20-80 % of a linear edge, as a part of
 TANH_SLEW = 2 * math.atanh(0.6)         # 20-80 % of a tanh edge, in units of tau
 TANH_HALF_SPAN = 4                      # tanh edge centred 4 tau after its start
 # SI bench conditions (char/si/liberty.py docstring: the load the slices are used with)
-SI_VOLTAGE_PINS = {"si_vi": {"IN"}, "si_iv": {"OUT"}, "si_tdc_slice": {"STOPN", "D"}}
+SI_VOLTAGE_PINS = {"si_vi": {"IN"}, "si_iv": {"OUT"}, "si_tdc_slice": {"STOPN", "D"}, "si_bbpd": {"A", "B", "UP", "DN"}}
 SI_LOAD_CELL, SI_BIAS_CELL, SI_CASCODE_BIAS_CELL = "si_inv_f1", "si_bias", "si_cascode_bias"
 SI_BIAS_PINS = {"VBP", "VBPC"}          # analog bias inputs of the slices, not logic inputs
 SI_LOAD_OUT_V = 0.5
@@ -150,14 +150,17 @@ def _bool(function, env):
     return int(bool(eval("".join(py), {"__builtins__": {}})))  # only 0/1, not/and/or, parentheses
 
 
-def _start_state(function, inputs, related, rise):
+def _start_state(function, inputs, related, rise, states=()):
     """Inputs before the edge: the first side assignment under which `related` changes the
-    output, with `related` at the value that gives the output's start level."""
+    output whatever the latch's state variables (states: a latch group's IQ, IQN) hold, with
+    `related` at the value that gives the output's start level."""
     others = [p for p in inputs if p != related]
     for bits in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, bits))
-        f0, f1 = _bool(function, {**env, related: 0}), _bool(function, {**env, related: 1})
-        if f0 != f1:
+        f = {(v, q): _bool(function, {**env, **dict.fromkeys(states, q), related: v})
+             for v in (0, 1) for q in (0, 1)}
+        f0, f1 = f[(0, 0)], f[(1, 0)]
+        if f0 != f1 and all(f[(0, q)] == f0 and f[(1, q)] == f1 for q in (0, 1)):
             env[related] = 0 if (f0 == 0) == rise else 1
             return env
     raise ArcError(f"function {function!r} does not depend on {related}")
@@ -198,7 +201,9 @@ def _cell_arc(cell, templates, si, vdd, temp, currents):
                 arc.pre = latch.attrs["clear" if ttype == "preset" else "preset"]
                 arc.start = {p: 0 for p in inputs}
             elif ttype == "combinational":
-                arc.start = _start_state(pin.attrs["function"], inputs, rel, rise)
+                latch = cell.find("latch")
+                states = [x.strip() for x in latch[0].args] if latch else []
+                arc.start = _start_state(pin.attrs["function"], inputs, rel, rise, states)
             else:
                 raise ArcError(f"{cell.args[0]}: timing_type {ttype} is not a delay arc")
             return arc

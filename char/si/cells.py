@@ -41,6 +41,9 @@ KINDS = {
     # TDC slice: IN -> OUT an SI delay (current), D = IN sampled by a gated latch that is
     # transparent while STOPN (CMOS) is high and holds once it falls; D is CMOS
     "tdc_slice": Kind(None, None, None, ("STOPN", "D")),
+    # bang-bang phase detector: clocks A, B (CMOS) decide a latch (the first to rise wins), UP / DN
+    # (CMOS) = which came first while both are high, both 0 while both are low (liberty.bbpd_pins)
+    "bbpd": Kind(False, False, None),
     "bias": Kind(None, None, None),        # analog: no logic
     "bank": Kind(None, None, None),
 }
@@ -86,6 +89,12 @@ CELLS = {
     # (bias=None: the benches draw I0 out of its VBP, as a line draws N x I0 out of N slices)
     "si_tdc_slice": cell("tdc_slice", ["IN", "STOPN"], ["OUT", "D"], LOGIC + ("setup_hold",),
                          "TDC slice: IN -> OUT delay, D = IN latched by STOPN, own bias diode", bias=None),
+    # assembled by usecases/dco/assemble.py: si_inv_f1 with IN/OUT on Metal4 to the slice's edges
+    "si_dco_stage": cell("inv", ["IN"], ["OUT"], LOGIC, "DCO ring stage: SI inverter, IN/OUT at the edges "
+                         "(abutted stages chain)"),
+    # assembled by usecases/pd/assemble.py from six library cells, its own bias diode on VBP
+    "si_bbpd": cell("bbpd", ["A", "B"], ["UP", "DN"], LOGIC, "bang-bang phase detector: UP = A rose first, "
+                    "DN = B rose first, own bias diode", bias=None),
 }
 assert all(m in MEASUREMENTS for c in CELLS.values() for m in c.measure)
 assert all(c.kind in KINDS for c in CELLS.values())
@@ -124,7 +133,8 @@ def alias(new, like):
 
 
 # cells assembled by a use case from library cells (no .cell file): their hand-written CDL
-ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl"}
+ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl", "si_dco_stage": "usecases/dco/si_dco_stage.cdl",
+                 "si_bbpd": "usecases/pd/si_bbpd.cdl"}
 
 
 def cdl_path(name):

@@ -40,7 +40,7 @@ SLEWS = [0.03e-9, 0.15e-9, 0.4e-9, 1.0e-9]         # input slew 20-80 % (Liberty
 # a kind with slews of its own (a Liberty template of its own): the TDC slice, ~75 ns of
 # transient per slew, gets two (CI time): 0.15 ns (a CMOS STOPN driver, the Verilog slew) and
 # 1.0 ns (IN from the previous slice's OUT: its transition is 0.5-0.9 ns)
-SLEWS_KIND = {"tdc_slice": [0.15e-9, 1.0e-9]}
+SLEWS_KIND = {"tdc_slice": [0.15e-9, 1.0e-9], "bbpd": [0.15e-9, 1.0e-9]}    # (the PD slice's clocks: CMOS)
 
 
 def slews_of(cell):
@@ -60,7 +60,8 @@ SH_ITER = 9             # bisection steps (3.5 ns / 2^9 = 7 ps)
 # state; at 3 ns the second edge of a window pair started unsettled and came out up to
 # 19 % fast (char/arc_check, which starts from the operating point, found it)
 DC_HELD = {"tdc_slice": {"STOPN": 1}}        # inputs held at 1 in the transfer bench (else 0)
-WIN_ARC = {"latch": 5e-9, "iv": 4e-9, "inv": 12e-9, "nor": 12e-9, "tdc_slice": logic.WIN_KIND["tdc_slice"]}
+WIN_ARC = {"latch": 5e-9, "iv": 4e-9, "inv": 12e-9, "nor": 12e-9, "tdc_slice": logic.WIN_KIND["tdc_slice"],
+           "bbpd": logic.WIN_KIND["bbpd"]}
 
 
 def head(lib, corner, cells, title):

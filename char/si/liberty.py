@@ -36,6 +36,11 @@ Conventions written into the file header:
   setup/hold of IN rising against STOPN falling, scalar at one STOPN slew
   (libchar.slice_setup_hold). Its VBP is inout: the slice carries its own bias diode, the
   benches draw 20 uA out of it (no si_bias).
+- si_dco_stage (kind inv): an SI inverter slice, written as every inverter.
+- si_bbpd (kind bbpd, CMOS pins): a latch group IQ (preset A & !B, clear !A & B: the first clock
+  to rise wins), UP = A & (!B | IQ), DN = B & (!A | IQN); arcs A -> UP and B -> DN both ways, the
+  other clock falling -> rise, at two input slews of its own (bbpd_pins). Own bias diode, as the
+  TDC slice's.
 
 Usage: liberty.py --results results.json --analog si_analog.json --stats-dir build/cells --corner tt --out FILE
 """
@@ -161,6 +166,30 @@ def tdc_slice_pins(cell, runs, n, tmpl, sh, corner, results):
     return L + ["    }"]
 
 
+def bbpd_pins(cell, runs, n, tmpl):
+    """The pins of a bang-bang phase-detector slice (kind bbpd): clocks A and B (CMOS) decide the
+    latch IQ = A rose first (preset while A & !B, clear while !A & B, held while both are high);
+    UP = A & (!B | IQ), DN = B & (!A | IQN): both 0 while both clocks are low.  A clock's own
+    output follows it both ways (positive unate); the other clock only makes it rise, by falling
+    (B falling after B won hands the decision to A: UP rises)."""
+    def tab(key, e):
+        return [(f"cell_{e}", series(runs, key, "arcs", n, cell)), (f"{e}_transition", series(runs, key, "trans", n, cell))]
+
+    L = ["    latch (IQ, IQN) {", '      preset : "A & !B";', '      clear : "!A & B";', "    }"]
+    for p in ("A", "B"):
+        cap = max(runs[i].get("cin", {}).get(p, 0) for i in range(n)) * 1e12
+        L += pin_lines(p, "input", "voltage input (CMOS levels): a clock; the first to rise decides UP / DN",
+                       cap=cap) + ["    }"]
+    L += pin_lines("VBP", "inout", "analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias "
+                   "current (20 uA) out of it; no timing") + ["    }"]
+    for o, own, other, iq in (("UP", "A", "B", "IQ"), ("DN", "B", "A", "IQN")):
+        L += pin_lines(o, "output", f"voltage output (CMOS levels): {own} rose first (valid while both clocks are "
+                       "high; 0 while both are low)", function=f"{own} & (!{other} | {iq})")
+        L += arc_lines(own, "positive_unate", None, tab(f"{own}r->{o}r", "rise") + tab(f"{own}f->{o}f", "fall"), tmpl)
+        L += arc_lines(other, "negative_unate", None, tab(f"{other}f->{o}r", "rise"), tmpl) + ["    }"]
+    return L
+
+
 def series(runs, key, what, n, cell):
     xs = []
     for i in range(n):
@@ -254,6 +283,9 @@ def main():
         if ct.CELLS[cell].kind == "tdc_slice":
             L += tdc_slice_pins(cell, runs, n, template(res, cell),
                                 {s: slice_sh.get((cell, s)) for s in ("setup", "hold")}, a.corner, a.results) + ["  }"]
+            continue
+        if ct.CELLS[cell].kind == "bbpd":
+            L += bbpd_pins(cell, runs, n, template(res, cell)) + ["  }"]
             continue
         if cell == "si_latch_rs":
             L += ["    latch (IQ, IQN) {", '      preset : "S";', '      clear : "R";',

@@ -33,7 +33,7 @@ I0 = bl.I0
 WIN = 5e-9          # settling window per input combination
 # ... of a kind that settles slower: the TDC slice's bit D settles ~6 ns after IN (two SI
 # stages, a NOR, the latch and the I-V in series)
-WIN_KIND = {"tdc_slice": 8e-9}
+WIN_KIND = {"tdc_slice": 8e-9, "bbpd": 8e-9}    # (the PD slice: the latch's decision, then si_iv)
 TEDGE = 50e-12
 CL_TBUF = 50e-15
 CORNERS = ("tt", "ss", "ff", "ss27")
@@ -49,6 +49,11 @@ def sequence(kind, n, nout=1, compact=False):
         # changed IN both ways) and IN moving under a closed latch both ways; compact = full
         seq = [(0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1), (0, 1)]
         return seq, [(0, 0), (1, 1), (1, 1), (0, 1), (0, 0), (0, 0), (1, 0), (1, 1), (0, 0)]
+    if kind == "bbpd":
+        # (A, B) -> (UP, DN): A first (UP), B rises (held), A falls (DN: clear), A rises (held),
+        # B falls (UP: preset), both low (0, 0), B alone up and down; every arc once; compact = full
+        seq = [(0, 0), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0)]
+        return seq, [(0, 0), (1, 0), (1, 0), (0, 1), (0, 1), (1, 0), (0, 0), (0, 1), (0, 0)]
     if compact:
         if kind == "nor":
             seq = [(0,) * n]
@@ -248,7 +253,7 @@ def bench_lib(extract, cells, overrides):
     for c in cells:
         kind = ct.CELLS[c].kind
         need |= {c, ct.CELLS[c].bias} | ({"si_vi", "si_iv"} if kind == "chain" else set())
-        if kind == "iv" or ct.KINDS[kind].voltage_pins:       # a CMOS output drives tbuf_c50f
+        if kind == "iv" or not all(ct.is_current(c, o) for o in ct.CELLS[c].outputs):   # a CMOS output drives tbuf_c50f
             need.add("tbuf_c50f")
     need -= {"chain", None}
     return bl.load_lib(extract, sorted(need - set(overrides)), overrides)

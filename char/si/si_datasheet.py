@@ -103,15 +103,69 @@ def ns(x):
     return "–" if x is None else f"{x * 1e3:.0f}"
 
 
-SLICE = {}     # TDC slice name -> its measured slice table (slice_rows), filled by one()
+SLICE = {}     # timing slice name -> its measured slice table (slice_rows), filled by one()
+
+
+def table_runs(name, nums, results):
+    """libchar's arc runs of the cell at the table slew, per corner."""
+    return {r["corner"]: r for r in results["arc"]
+            if r["cell"] == name and abs(r["slew"] * 1e9 - nums["tt"]["slew"]) < 1e-6}
+
+
+def stage_rows(name, nums, results):
+    """The measured slice table of a DCO stage (an SI inverter slice) per corner: swing of OUT
+    (settled levels of libchar's arc run at the table slew), supply current, the bias current
+    of the bench, IN -> OUT delays and the stage's maximum rate."""
+    runs = table_runs(name, nums, results)
+    rows = []
+    for c, cond in CORNERS:
+        n, sw = nums[c], runs[c]["swing"]
+        io = n["arcs"]["IN->OUT"]
+        rows.append([f"{c} ({cond})", f"{sw['OUT'][0] * 1e6:.1f} / {sw['OUT'][1] * 1e6:.1f}", f"{n['idd_ua']:.0f}", "20",
+                     f"{ns(io['cell_rise'])} / {ns(io['cell_fall'])}", f"{ns(io['rise_transition'])} / {ns(io['fall_transition'])}",
+                     f"{1e3 / (io['cell_rise'] + io['cell_fall']):.0f}"])
+    return ["corner", "OUT 0/1 µA", "I_DD µA", "bias µA", "IN→OUT ps", "OUT tran ps", "rate MHz"], rows
+
+
+def stage_note(cols_rows):
+    return ("Slice table: delays and transitions rise / fall (20–80 %); swing = settled levels in the arc bench; I_DD = mean "
+            "supply current over the input states;
+bias = the bench's stage current (in the DCO ring the bank sets "
+            "(2 + code) × 3 µA); rate = the maximum toggle rate of IN, 1 / (IN→OUT rise + fall delay):
+"
+            "derived from the delays (the ring's own frequencies: reports/dco.md).")
+
+
+def bbpd_rows(name, nums, results):
+    """The measured slice table of a bang-bang PD slice per corner: swing of UP and DN (settled
+    levels of libchar's arc run at the table slew), supply current (its bias diode's 20 uA
+    included), the bias current, the clock -> output delays and the clock rate they allow."""
+    runs = table_runs(name, nums, results)
+    rows = []
+    for c, cond in CORNERS:
+        n, sw = nums[c], runs[c]["swing"]
+        a = n["arcs"]
+        au, bd = a["A->UP"], a["B->DN"]
+        rows.append([f"{c} ({cond})", f"{sw['UP'][0]:.3f} / {sw['UP'][1]:.3f}", f"{sw['DN'][0]:.3f} / {sw['DN'][1]:.3f}",
+                     f"{n['idd_ua']:.0f}", "20", f"{ns(au['cell_rise'])} / {ns(au['cell_fall'])}",
+                     f"{ns(bd['cell_rise'])} / {ns(bd['cell_fall'])}", f"{ns(a['B->UP']['cell_rise'])}",
+                     f"{1e3 / max(au['cell_rise'] + au['cell_fall'], bd['cell_rise'] + bd['cell_fall']):.0f}"])
+    return ["corner", "UP 0/1 V", "DN 0/1 V", "I_DD µA", "bias µA", "A→UP ps", "B→DN ps", "B↓→UP↑ ps",
+            "clock MHz"], rows
+
+
+def bbpd_note(cols_rows):
+    return ("Slice table: delays rise / fall; swing = settled levels in the arc bench; I_DD = mean supply current over the input "
+            "states (its own bias diode's 20 µA\nincluded); bias = the current to draw out of VBP; B↓→UP↑: B falling after B "
+            "won hands the decision to A; clock = the highest clock rate,\n1 / (rise + fall delay) of the slower clock path, "
+            "derived from the delays. The smallest resolvable lead/lag: reports/phase_detect.md.")
 
 
 def slice_rows(name, nums, results):
     """The measured slice table of a TDC slice per corner: swing of OUT and D (settled levels of
     libchar's arc run at the table slew), supply current (its bias diode's 20 uA included), the
     bias current it needs, delays, setup/hold from the Liberty, and the rates they allow."""
-    runs = {r["corner"]: r for r in results["arc"]
-            if r["cell"] == name and abs(r["slew"] * 1e9 - nums["tt"]["slew"]) < 1e-6}
+    runs = table_runs(name, nums, results)
     rows = []
     for c, cond in CORNERS:
         n, sw = nums[c], runs[c]["swing"]
@@ -135,6 +189,15 @@ def slice_note(cols_rows):
             "N × 20 µA); setup/hold: IN rising vs STOPN falling (midpoints), STOPN slew 0.15 ns;\nIN rate = the "
             "maximum rate of IN, 1 / (IN→OUT rise + fall delay), conv. = the maximum conversion rate, 1 / (IN→D rise + "
             "fall delay):\nderived from the delays, not a toggling bench.")
+
+
+# the kinds of the timing slices (cells assembled from library cells, cells.ASSEMBLED_CDL) -> their
+# measured slice table and its note
+SLICE_TABLES = {"tdc_slice": (slice_rows, slice_note), "inv": (stage_rows, stage_note), "bbpd": (bbpd_rows, bbpd_note)}
+
+
+def table_note(name):
+    return SLICE_TABLES[ct.CELLS[name].kind][1](SLICE[name])
 
 
 def table_rows(name, nums):
@@ -207,7 +270,7 @@ def logic_page(name, stats, nums, dc, build, out_dir):
         note += ("\nsetup/hold: S release vs R release after S = R = 1, bisection, 10 % push-out of the "
                  "output delay (R slew as above).")
     if name in SLICE:
-        note += "\n" + slice_note(SLICE[name])
+        note += "\n" + table_note(name)
 
     def plot(axp):
         units = dc["tt"].get("yunits") or {o: dc["tt"]["yunit"] for o in dc["tt"]["y"]}
@@ -306,8 +369,8 @@ def one(name, libdir, results, analog, build, out_dir):
     with open(results) as f:
         res = json.load(f)
     dc = {r["corner"]: r for r in res["dc"] if r["cell"] == name and r.get("ok")}
-    if ct.CELLS[name].kind == "tdc_slice":
-        SLICE[name] = slice_rows(name, nums, res)
+    if name in ct.ASSEMBLED_CDL:
+        SLICE[name] = SLICE_TABLES[ct.CELLS[name].kind][0](name, nums, res)
         nums["slice"] = SLICE[name]            # back to the parent process with the numbers
     return logic_page(name, stats, nums, dc, build, out_dir), stats, nums
 
@@ -349,7 +412,7 @@ def markdown(res, slew, analog):
             L += ["", f"## {name}: the measured slice table", "", DESC[name] + ".", "",
                   "| " + " | ".join(cols) + " |", "|---" * len(cols) + "|"]
             L += ["| " + " | ".join(r) + " |" for r in rows]
-            L += ["", slice_note(sl).replace("\n", " ")]
+            L += ["", SLICE_TABLES[ct.CELLS[name].kind][1](sl).replace("\n", " ")]
     L += ["", "## Analog cells", "",
           "No logic function and no timing: the bias cells and the DCO bank halves, measured by "
           "`char/si/analog.py` on their extracted netlists (full tables: [si_analog.md](si_analog.md)); "

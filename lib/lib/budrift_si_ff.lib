@@ -42,6 +42,11 @@ library (budrift_si_ff) {
     variable_1 : input_net_transition;
     index_1 ("0.1500, 1.0000");
   }
+  /* si_bbpd: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_bbpd) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -1009,6 +1014,139 @@ library (budrift_si_ff) {
         rise_transition (si_slew_si_tdc_slice) { values ("1.0245, 1.0238"); }
         cell_fall (si_slew_si_tdc_slice) { values ("2.0930, 1.9769"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.6508, 0.6504"); }
+      }
+    }
+  }
+  cell (si_dco_stage) {
+    area : 45.9648;
+    dont_touch : true;
+    /* supply current 21.20 uA mean over the input states; ripple p-p 4.8 uA at slew 0.03 ns */
+    cell_leakage_power : 27978.43;
+    leakage_power () {
+      when : "!IN";
+      value : 27515.20;
+    }
+    leakage_power () {
+      when : "IN";
+      value : 28441.65;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.3715, 0.3977, 0.4726, 0.6560"); }
+        rise_transition (si_slew) { values ("0.8262, 0.8172, 0.8157, 0.8105"); }
+        cell_fall (si_slew) { values ("0.3830, 0.3931, 0.4296, 0.5117"); }
+        fall_transition (si_slew) { values ("0.1217, 0.1217, 0.1216, 0.2297"); }
+      }
+    }
+  }
+  cell (si_bbpd) {
+    area : 275.7888;
+    dont_touch : true;
+    /* supply current 138.70 uA mean over the input states; ripple p-p 114.2 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 183080.81;
+    leakage_power () {
+      when : "!A&!B";
+      value : 203047.82;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 176017.01;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 175824.95;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 177433.47;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      preset : "A & !B";
+      clear : "!A & B";
+    }
+    pin (A) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00240;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00240;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (UP) {
+      direction : output;
+      /* voltage output (CMOS levels): A rose first (valid while both clocks are high; 0 while both are low) */
+      function : "A & (!B | IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.8122, 1.7017"); }
+        rise_transition (si_slew_si_bbpd) { values ("1.0245, 1.0208"); }
+        cell_fall (si_slew_si_bbpd) { values ("1.9724, 2.0664"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.7221, 0.7217"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("2.9660, 3.0568"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9903, 0.9899"); }
+      }
+    }
+    pin (DN) {
+      direction : output;
+      /* voltage output (CMOS levels): B rose first (valid while both clocks are high; 0 while both are low) */
+      function : "B & (!A | IQN)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.7749, 1.6679"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8982, 0.8957"); }
+        cell_fall (si_slew_si_bbpd) { values ("1.8887, 1.9809"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.6551, 0.6549"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("2.8970, 2.9897"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8626, 0.8622"); }
       }
     }
   }

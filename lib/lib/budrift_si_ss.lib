@@ -42,6 +42,11 @@ library (budrift_si_ss) {
     variable_1 : input_net_transition;
     index_1 ("0.1500, 1.0000");
   }
+  /* si_bbpd: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_bbpd) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -1009,6 +1014,139 @@ library (budrift_si_ss) {
         rise_transition (si_slew_si_tdc_slice) { values ("0.8718, 0.8702"); }
         cell_fall (si_slew_si_tdc_slice) { values ("2.8390, 2.8930"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.7930, 0.7910"); }
+      }
+    }
+  }
+  cell (si_dco_stage) {
+    area : 45.9648;
+    dont_touch : true;
+    /* supply current 20.36 uA mean over the input states; ripple p-p 4.7 uA at slew 0.03 ns */
+    cell_leakage_power : 21991.46;
+    leakage_power () {
+      when : "!IN";
+      value : 21644.68;
+    }
+    leakage_power () {
+      when : "IN";
+      value : 22338.24;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.4809, 0.4873, 0.5228, 0.6638"); }
+        rise_transition (si_slew) { values ("0.8164, 0.8024, 0.7914, 0.7798"); }
+        cell_fall (si_slew) { values ("0.3786, 0.3876, 0.4216, 0.4935"); }
+        fall_transition (si_slew) { values ("0.1403, 0.1404, 0.1402, 0.2655"); }
+      }
+    }
+  }
+  cell (si_bbpd) {
+    area : 275.7888;
+    dont_touch : true;
+    /* supply current 134.07 uA mean over the input states; ripple p-p 99.1 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 144797.14;
+    leakage_power () {
+      when : "!A&!B";
+      value : 160788.95;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 139065.51;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 138868.65;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 140465.46;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      preset : "A & !B";
+      clear : "!A & B";
+    }
+    pin (A) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00222;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00223;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (UP) {
+      direction : output;
+      /* voltage output (CMOS levels): A rose first (valid while both clocks are high; 0 while both are low) */
+      function : "A & (!B | IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.3783, 1.4282"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8741, 0.8737"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.7742, 2.7033"); }
+        fall_transition (si_slew_si_bbpd) { values ("1.1750, 1.1727"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("3.4218, 3.3432"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8869, 0.8865"); }
+      }
+    }
+    pin (DN) {
+      direction : output;
+      /* voltage output (CMOS levels): B rose first (valid while both clocks are high; 0 while both are low) */
+      function : "B & (!A | IQN)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.4965, 1.5446"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.7546, 0.7527"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.6374, 2.5618"); }
+        fall_transition (si_slew_si_bbpd) { values ("1.0568, 1.0547"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("3.3230, 3.2495"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.7566, 0.7561"); }
       }
     }
   }

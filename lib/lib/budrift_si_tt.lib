@@ -42,6 +42,11 @@ library (budrift_si_tt) {
     variable_1 : input_net_transition;
     index_1 ("0.1500, 1.0000");
   }
+  /* si_bbpd: delay/transition at 2 input slews (CI time) */
+  lu_table_template (si_slew_si_bbpd) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1500, 1.0000");
+  }
   cell (si_inv_f1) {
     area : 45.9648;
     dont_touch : true;
@@ -1009,6 +1014,139 @@ library (budrift_si_tt) {
         rise_transition (si_slew_si_tdc_slice) { values ("0.9245, 0.9232"); }
         cell_fall (si_slew_si_tdc_slice) { values ("2.4730, 2.4428"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.7344, 0.7329"); }
+      }
+    }
+  }
+  cell (si_dco_stage) {
+    area : 45.9648;
+    dont_touch : true;
+    /* supply current 20.68 uA mean over the input states; ripple p-p 4.8 uA at slew 0.03 ns */
+    cell_leakage_power : 24819.18;
+    leakage_power () {
+      when : "!IN";
+      value : 24414.02;
+    }
+    leakage_power () {
+      when : "IN";
+      value : 25224.34;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (IN) {
+      direction : input;
+      /* current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0 */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : input;
+      /* analog bias: gate of the PMOS current sources, the Metal3 VBP line from si_bias (20 uA reference); no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      /* current-mode output: sources 20 uA (logic 1) into the next SI input */
+      function : "!IN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "IN";
+        timing_sense : negative_unate;
+        cell_rise (si_slew) { values ("0.4786, 0.4842, 0.5170, 0.6510"); }
+        rise_transition (si_slew) { values ("0.7958, 0.7845, 0.7731, 0.7393"); }
+        cell_fall (si_slew) { values ("0.3870, 0.3968, 0.4328, 0.5136"); }
+        fall_transition (si_slew) { values ("0.1327, 0.1327, 0.1327, 0.2436"); }
+      }
+    }
+  }
+  cell (si_bbpd) {
+    area : 275.7888;
+    dont_touch : true;
+    /* supply current 135.93 uA mean over the input states; ripple p-p 110.8 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 163111.81;
+    leakage_power () {
+      when : "!A&!B";
+      value : 180842.84;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 156808.91;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 156612.77;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 158182.71;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      preset : "A & !B";
+      clear : "!A & B";
+    }
+    pin (A) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00231;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      /* voltage input (CMOS levels): a clock; the first to rise decides UP / DN */
+      capacitance : 0.00232;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (VBP) {
+      direction : inout;
+      /* analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias current (20 uA) out of it; no timing */
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (UP) {
+      direction : output;
+      /* voltage output (CMOS levels): A rose first (valid while both clocks are high; 0 while both are low) */
+      function : "A & (!B | IQ)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.4698, 1.4432"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9326, 0.9292"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.3645, 2.3724"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.9050, 0.9042"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("3.2034, 3.2068"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9183, 0.9179"); }
+      }
+    }
+    pin (DN) {
+      direction : output;
+      /* voltage output (CMOS levels): B rose first (valid while both clocks are high; 0 while both are low) */
+      function : "B & (!A | IQN)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (si_slew_si_bbpd) { values ("1.5007, 1.4765"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8078, 0.8052"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.2687, 2.2738"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.8206, 0.8200"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (si_slew_si_bbpd) { values ("3.1230, 3.1296"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.7887, 0.7883"); }
       }
     }
   }

@@ -4,6 +4,30 @@
 `timescale 1ns/1ps
 
 `celldefine
+module si_bbpd (A, B, VBP, UP, DN);
+  input A;
+  input B;
+  inout VBP;
+  output UP;
+  output DN;
+  reg IQ, IQN;
+  always @* begin  // A & !B sets, !A & B resets, neither: hold
+    if (A & !B && !A & B) begin IQ = 1'b0; IQN = 1'b0; end
+    else if (A & !B) begin IQ = 1'b1; IQN = 1'b0; end
+    else if (!A & B) begin IQ = 1'b0; IQN = 1'b1; end
+  end
+  assign UP = A & (!B | IQ);
+  assign DN = B & (!A | IQN);
+  specify
+    (A => DN) = (3.1230, 3.1230);
+    (B => DN) = (1.5007, 2.2687);
+    (A => UP) = (1.4698, 2.3645);
+    (B => UP) = (3.2034, 3.2034);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module si_bias (VBP);
   inout VBP;
 endmodule
@@ -31,6 +55,18 @@ module si_dco_bank_lo (IREF, B0, B1, VBP);
   input B0;
   input B1;
   inout VBP;
+endmodule
+`endcelldefine
+
+`celldefine
+module si_dco_stage (IN, VBP, OUT);
+  input IN;
+  input VBP;
+  output OUT;
+  assign OUT = ~IN;
+  specify
+    (IN => OUT) = (0.4842, 0.3968);
+  endspecify
 endmodule
 `endcelldefine
 

@@ -103,7 +103,7 @@ bank's reference).
 | CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 inv_x4 inv_x8 buf_x1 buf_x2 buf_x4 buf_x8 nand2_x1 nor2_x1 nand3_x1 nor3_x1 aoi21_x1 oai21_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor2_f2 si_nor3_f1 si_nor3_f2 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
-| timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`) |
+| timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
 
 Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`; the cascoded ring of
 si_inv_f1c on a cascoded bank and the frequency pushing of both rings, `reports/dco_cascode.md`; `make dco-mc`

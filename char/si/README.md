@@ -45,4 +45,9 @@ LEF and size in `build/cells/si_tdc_slice/` and its Magic extraction in `build/e
 every cell's. It carries its own bias diode (`bias=None`: the benches draw I0 out of its VBP),
 is benched with 8 ns windows (`logic.WIN_KIND`), at two input slews of its own
 (`libchar.SLEWS_KIND`, CI time), and its setup/hold is IN rising against STOPN falling
-(`libchar.slice_setup_hold`, scalar at one STOPN slew).
+(`libchar.slice_setup_hold`, scalar at one STOPN slew). The other timing slices are assembled the
+same way: `si_dco_stage` (kind `inv`, `usecases/dco/assemble.py`: one si_inv_f1 with its IN/OUT on
+Metal4 at the slice's edges, benched as every inverter) and `si_bbpd` (kind `bbpd`,
+`usecases/pd/assemble.py`: CMOS clocks A/B, CMOS UP/DN; a latch group whose state is "A rose
+first", `liberty.bbpd_pins`; its own bias diode; two slews of its own and 8 ns windows). Their
+datasheets carry the measured slice table (`si_datasheet.SLICE_TABLES`, by kind).
