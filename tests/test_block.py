@@ -131,7 +131,10 @@ def test_pin_access(result):
     lef = lef_macros()
     slice_pins = sum(len(lef[i["master"]][1]) for i in result["flow"]["instances"] if i["class"] == "BLOCK")
     acc = result["access"]
-    assert acc["pins"] == slice_pins and acc["offgrid"] == 0, acc["stdout"]
+    # every slice pin is entered by the router, or joined to its neighbour's by abutment (the two
+    # DCO stages: u_ring1 OUT meets u_ring2 IN at their shared edge)
+    assert acc["pins"] + len(acc["abutted"]) == slice_pins and acc["offgrid"] == 0, acc["stdout"]
+    assert acc["abutted"] == ["u_ring1/OUT", "u_ring2/IN"], acc["abutted"]
 
 
 # warnings about the kit's tech LEF (LEF58 enclosure rules the router skips) and about

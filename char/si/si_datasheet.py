@@ -129,10 +129,8 @@ def stage_rows(name, nums, results):
 
 def stage_note(cols_rows):
     return ("Slice table: delays and transitions rise / fall (20–80 %); swing = settled levels in the arc bench; I_DD = mean "
-            "supply current over the input states;
-bias = the bench's stage current (in the DCO ring the bank sets "
-            "(2 + code) × 3 µA); rate = the maximum toggle rate of IN, 1 / (IN→OUT rise + fall delay):
-"
+            "supply current over the input states;\nbias = the bench's stage current (in the DCO ring the bank sets "
+            "(2 + code) × 3 µA); rate = the maximum toggle rate of IN, 1 / (IN→OUT rise + fall delay):\n"
             "derived from the delays (the ring's own frequencies: reports/dco.md).")
 
 

@@ -508,7 +508,7 @@ XBIAS VBP VDD VSS si_bias
 * IN/OUT: SI current (logic 1 = the bias current I into the next IN).
 ************************************************************************
 .SUBCKT si_dco_stage IN OUT VBP VDD VSS
-*.PININFO IN:I OUT:O VBP:B VDD:B VSS:B
+*.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
 XA IN OUT VBP VDD VSS si_inv_f1
 .ENDS
 

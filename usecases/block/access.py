@@ -12,7 +12,9 @@ whether the route reaches it on Metal1 or comes down to it on Metal2); it is
 on grid when x is on a Metal2 track (k * 0.48) and y on a Metal1 track
 (j * 0.42), the pitches from the kit's tech LEF. A Metal4 pin (the TDC
 slice's IN, OUT, STOPN) likewise: a Metal4 point (a wire end, a Via3) on it,
-on grid on a Metal4 track (x) and a Metal3 track (y) (PIN_LAYERS).
+on grid on a Metal4 track (x) and a Metal3 track (y) (PIN_LAYERS). A pin whose shape touches
+a pin shape of the same net on another slice (two abutted DCO stages: OUT meets IN at the
+shared edge) is joined by abutment; the router needs no landing there ("abutted" in the result).
 
 Usage: access.py --def D --lef L --tech-lef T [--out access.json]
 Prints one line per off-grid landing ("ACCESS OFFGRID inst/pin x y") and a
@@ -113,7 +115,7 @@ def main():
     for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", body, re.M):
         comps[m.group(1)] = (m.group(2), int(m.group(3)), int(m.group(4)), m.group(5))
     nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", d, re.S | re.M).group(1)
-    landings, seen = [], set()
+    landings, seen, abutted = [], set(), set()
     for nm in re.finditer(r"^\s*-\s+(\S+)(.*?);\s*$", nets, re.S | re.M):
         text = nm.group(2)
         conns = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", text.split("+")[0])
@@ -128,6 +130,10 @@ def main():
             shapes += [(inst, pin, ly, place(r, x, y, orient, w, h)) for ly, r in pins.get(pin, [])]
         if not shapes:
             continue
+        for i, (ia, pa, la, ra) in enumerate(shapes):
+            for ib, pb, lb, rb in shapes[i + 1:]:
+                if ia != ib and la == lb and ra[0] <= rb[2] and rb[0] <= ra[2] and ra[1] <= rb[3] and rb[1] <= ra[3]:
+                    abutted |= {(ia, pa), (ib, pb)}
         # routed statements: LAYER ( x y [ext] ) ( x y ) [VIA] ; a point counts
         # when it is on a pin's layer (a wire end, a via) and inside that pin shape
         for stmt in re.split(r"\b(?:ROUTED|NEW)\s+", text)[1:]:
@@ -143,10 +149,12 @@ def main():
     for l in off:
         print(f"ACCESS OFFGRID {l['inst']}/{l['pin']} {l['x_um']:.3f} {l['y_um']:.3f}")
     pins_landed = {(l["inst"], l["pin"]) for l in landings}
-    res = {"landings": landings, "pins": len(pins_landed), "offgrid": len(off)}
+    res = {"landings": landings, "pins": len(pins_landed), "offgrid": len(off),
+           "abutted": sorted(f"{i}/{p}" for i, p in abutted - pins_landed)}
     if a.out:
         json.dump(res, open(a.out, "w"), indent=1)
-    print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} Metal1 landings on {len(pins_landed)} slice pins, {len(off)} off grid")
+    print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} Metal1 landings on {len(pins_landed)} slice pins, "
+          f"{len(res['abutted'])} joined by abutment, {len(off)} off grid")
     sys.exit(0 if not off else 1)
 
 

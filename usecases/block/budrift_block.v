@@ -8,7 +8,8 @@
 // 1. DCO (bias from the 4-bit binary-weighted bank, reference current IREF):
 //      si_dco_bank_lo | si_dco_bank_hi set VBP = (2 + CODE) * Iu for the ring.
 //      EN -> buf_x2 -> si_vi (V-I) -> si_nor2_f1.B    (EN = 1: B = 0, ring runs)
-//      ring: si_nor2_f1 -> si_inv_f1 x3 -> si_inv_f2 (OUT1 closes the ring on A)
+//      ring: si_nor2_f1 -> si_dco_stage x2 (abutted: IN/OUT join at the edge) -> si_inv_f1
+//            -> si_inv_f2 (OUT1 closes the ring on A)
 //      si_inv_f2.OUT2 -> si_iv (I-V) -> inv_x2 -> tbuf_c50f -> CLK (50 fF pad)
 //      CODE3..0 -> buf_x1 -> bank switches B0..B3
 // 2. Bang-bang phase detector (cascode bias si_cascode_bias, pins IBIAS_C/IBIAS_CC):
@@ -34,10 +35,14 @@
 //      START -> buf_x1 -> si_vi -> IN (the V-I inverts: START falling starts the delay line)
 //      STOPN -> buf_x4 -> STOPN (D samples IN while STOPN is high, holds once it falls)
 //      D -> buf_x1 -> TDC_D;  OUT -> si_iv -> buf_x1 -> TDC_OUT (the I-V terminates the current)
+// 5. The SI bang-bang phase-detector slice (si_bbpd, issue 14; its own bias diode on VBP: pin
+//    IBIAS_B, draw 20 uA) on the same clocks as the cascoded detector of 2:
+//      clk_pd -> A, ref_b -> B (CMOS); UP -> buf_x1 -> BB_UP, DN -> buf_x1 -> BB_DN
 // tiehi/tielo give a 2-bit block ID; decap_8/decap_4 are the block's
 // decoupling budget (placed by the placer). Taps and fill are added by the flow.
 module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, START, STOPN, CLK, UP, DN, GNT0, GNT1, GNT2,
-                      BUSY, SOLO_N, ID0, ID1, TDC_D, TDC_OUT, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T);
+                      BUSY, SOLO_N, ID0, ID1, TDC_D, TDC_OUT, BB_UP, BB_DN, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T,
+                      IBIAS_B);
   input  EN;
   input  CODE0, CODE1, CODE2, CODE3;
   input  REF;
@@ -54,11 +59,13 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   output ID0;
   output ID1;
   output TDC_D, TDC_OUT;
+  output BB_UP, BB_DN;
   inout  IREF;
   inout  IBIAS;
   inout  IBIAS_C;
   inout  IBIAS_CC;
   inout  IBIAS_T;
+  inout  IBIAS_B;
 
   // ---- 1. DCO ----------------------------------------------------------------
   wire en_b, en_i, r0, r1, r2, r3, r4, tap_i, clk_v, clk_n, vbp_dco;
@@ -73,8 +80,8 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   buf_x2          u_en_buf    (.A(EN), .X(en_b));
   si_vi           u_en_vi     (.IN(en_b), .OUT(en_i), .VBP(vbp_dco));
   si_nor2_f1      u_ring0     (.A(r4), .B(en_i), .OUT(r0), .VBP(vbp_dco));
-  si_inv_f1       u_ring1     (.IN(r0), .OUT(r1), .VBP(vbp_dco));
-  si_inv_f1       u_ring2     (.IN(r1), .OUT(r2), .VBP(vbp_dco));
+  si_dco_stage    u_ring1     (.IN(r0), .OUT(r1), .VBP(vbp_dco));
+  si_dco_stage    u_ring2     (.IN(r1), .OUT(r2), .VBP(vbp_dco));
   si_inv_f1       u_ring3     (.IN(r2), .OUT(r3), .VBP(vbp_dco));
   si_inv_f2       u_ring4     (.IN(r3), .OUT1(r4), .OUT2(tap_i), .VBP(vbp_dco));
   si_iv           u_clk_iv    (.IN(tap_i), .OUT(clk_v), .VBP(vbp_dco));
@@ -137,6 +144,13 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   si_iv           u_tdc_iv    (.IN(slice_o), .OUT(slice_ov), .VBP(IBIAS_T));
   buf_x1          u_tdc_dbuf  (.A(slice_d), .X(TDC_D));
   buf_x1          u_tdc_obuf  (.A(slice_ov), .X(TDC_OUT));
+
+  // ---- 5. bang-bang phase-detector slice ------------------------------------------
+  wire bbpd_up, bbpd_dn;
+
+  si_bbpd         u_bbpd      (.A(clk_pd), .B(ref_b), .UP(bbpd_up), .DN(bbpd_dn), .VBP(IBIAS_B));
+  buf_x1          u_bb_upbuf  (.A(bbpd_up), .X(BB_UP));
+  buf_x1          u_bb_dnbuf  (.A(bbpd_dn), .X(BB_DN));
 
   // ---- block ID, decoupling ----------------------------------------------------
   tiehi           u_id1       (.HI(ID1));

@@ -37,7 +37,7 @@ set sw 0.48 ; set rh 5.04
 # 263 sites hold the widest SI row (the TDC slice's); 10 more at each end keep a
 # column free of slices (macros) in every row, where the Metal4 supply straps join the rails
 set margin_sites 10
-set nsites [expr {263 + 2 * $margin_sites}] ; set nrows 6
+set nsites [expr {263 + 2 * $margin_sites}] ; set nrows 7
 # core origin: x on the Metal2 grid (4 sites of margin to the die edge),
 # y two Metal1 pitches up so the rails (0.145 over the row edge) stay in the
 # die; initialize_floorplan snaps rows to whole row heights, so the rows are
@@ -69,6 +69,7 @@ set si_rows {
   3 {u_bank_lo u_bank_hi u_en_vi u_ring0 u_ring1 u_ring2 u_ring3 u_ring4 u_clk_iv}
   4 {u_pd_bias u_pd_s1 u_pd_s2 u_pd_r1 u_pd_r2 u_pd_vick u_pd_viref u_pd_latch u_pd_ivup u_pd_ivdn}
   5 {u_tdc_vi u_tdc u_tdc_iv}
+  6 {u_bbpd}
 }
 set planned {}
 set si_x0 [expr {$cx0 + $margin_sites * $sw}]
@@ -139,7 +140,7 @@ proc metal3_line_y {inst_name pin} {
 }
 set pin_w [expr {$si_x0 + 0.48}]
 foreach {bpin inst pin} {IBIAS u_arb_bias VBP IREF u_bank_lo IREF IBIAS_C u_pd_bias VBP IBIAS_CC u_pd_bias VBPC
-                         IBIAS_T u_tdc_vi VBP} {
+                         IBIAS_T u_tdc_vi VBP IBIAS_B u_bbpd VBP} {
   set y [metal3_line_y $inst $pin]
   place_pin -pin_name $bpin -layer Metal3 -location "[expr {$pin_w / 2}] $y" -pin_size "$pin_w 0.2"
   puts "BIAS PIN $bpin on $inst/$pin y $y"

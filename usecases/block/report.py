@@ -27,7 +27,8 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 
 1. **DCO** (bias from `si_dco_bank_lo` + `si_dco_bank_hi`, reference current `IREF`):
    `CODE0..3` -> `buf_x1` -> bank switches; `EN` -> `buf_x2` -> `si_vi` -> `si_nor2_f1`.B;
-   ring `si_nor2_f1` -> 3 x `si_inv_f1` -> `si_inv_f2` (OUT1 closes the ring, OUT2 -> `si_iv`
+   ring `si_nor2_f1` -> 2 x `si_dco_stage` (abutted: IN/OUT Metal4 pins join at the edge, issue 14)
+   -> `si_inv_f1` -> `si_inv_f2` (OUT1 closes the ring, OUT2 -> `si_iv`
    -> `inv_x2` -> `tbuf_c50f` -> `CLK`, 50 fF).
 2. **Bang-bang phase detector** (`si_cascode_bias`, pins `IBIAS_C`, `IBIAS_CC`): DCO clock
    -> `inv_x1` -> `si_vi` -> 2 x `si_inv_f1c` -> S, `REF` -> `buf_x1` -> `si_vi` -> `si_inv_f2c`
@@ -44,13 +45,15 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
    OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
+5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, a row of its own):
+   the detector's clocks (DCO clock via `inv_x1`, `REF` via `buf_x1`) -> A, B; UP/DN -> `buf_x1` -> `BB_UP`/`BB_DN`.
 
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), six rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), seven rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices

@@ -22,7 +22,7 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 | check | verdict |
 |---|---|
 | drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (42.62 s)` |
-| lvs stage | `LVS MATCH si_dco_stage: 4 devices (12.71 s)` |
+| lvs stage | `LVS MATCH si_dco_stage: 4 devices (3.96 s)` |
 | drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (42.87 s)` |
 | lvs bank | `LVS MATCH si_dco_bank: 12 devices (14.44 s)` |
 | drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (44.09 s)` |
