@@ -52,6 +52,22 @@ def shift_lef_pin(text, macro, pin, dx_nm, dy_nm):
     return text[:m.start(1)] + body + text[m.end(1):]
 
 
+def openroad_reads_lef(lef, macro, tmp_path, extra_tcl=""):
+    """OpenROAD's output after reading the kit's tech LEF and `lef` (no warning, no error) and
+    printing "M <type> <width> <height> <pins>" of MACRO `macro`, then running extra_tcl (the
+    master is $m)."""
+    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    f = tmp_path / "r.tcl"
+    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster {macro}]\n"
+                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n" + extra_tcl)
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
+                       timeout=120, cwd=tmp_path)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    return out
+
+
 def tech_pitch_nm(layer):
     """Routing pitch of `layer` from the kit's tech LEF (nm)."""
     import re

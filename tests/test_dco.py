@@ -10,7 +10,7 @@ import os
 
 import pytest
 
-from conftest import load_module
+from conftest import load_module, openroad_reads_lef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO = os.path.join(ROOT, "build", "dco")
@@ -150,19 +150,9 @@ def test_mirrored_stage_breaks_the_ring_in_lvs(tmp_path):
 def test_stage_lef_reads_clean_in_openroad(tmp_path):
     """lib/lef/si_dco_stage.lef: OpenROAD reads it after the tech LEF with no warning or error: one
     BLOCK macro of the stage's size with its five pins, IN and OUT on Metal4 at the two edges."""
-    import subprocess
-    lef = os.path.join(ROOT, "lib", "lef", "si_dco_stage.lef")
-    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
-    f = tmp_path / "r.tcl"
-    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster si_dco_stage]\n"
-                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n"
-                 "foreach t {IN OUT} { set b [lindex [[lindex [[$m findMTerm $t] getMPins] 0] getGeometry] 0]\n"
-                 "  puts \"P $t [[$b getTechLayer] getName] [$b xMin] [$b xMax]\" }\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
-                       timeout=120, cwd=tmp_path)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out
-    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    out = openroad_reads_lef(os.path.join(ROOT, "lib", "lef", "si_dco_stage.lef"), "si_dco_stage", tmp_path,
+                             "foreach t {IN OUT} { set b [lindex [[lindex [[$m findMTerm $t] getMPins] 0] getGeometry] 0]\n"
+                             "  puts \"P $t [[$b getTechLayer] getName] [$b xMin] [$b xMax]\" }\n")
     ly, _ = ring_layout()
     import klayout.db as kdb
     w = kdb.Region(ly.cell("si_dco_stage").begin_shapes_rec(ly.layer(189, 0))).bbox().width()

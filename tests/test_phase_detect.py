@@ -147,18 +147,9 @@ def test_si_bbpd_is_a_slice_within_its_row():
 def test_si_bbpd_lef_reads_clean_in_openroad(tmp_path):
     """lib/lef/si_bbpd.lef: OpenROAD reads it after the tech LEF with no warning or error: one BLOCK
     macro of the slice's size with its seven pins."""
-    import subprocess
     import klayout.db as kdb
-    lef = os.path.join(ROOT, "lib", "lef", "si_bbpd.lef")
-    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
-    f = tmp_path / "r.tcl"
-    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster si_bbpd]\n"
-                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
-                       timeout=120, cwd=tmp_path)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out
-    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    from conftest import openroad_reads_lef
+    out = openroad_reads_lef(os.path.join(ROOT, "lib", "lef", "si_bbpd.lef"), "si_bbpd", tmp_path)
     ly = kdb.Layout()
     ly.read(os.path.join(PD, "layout", "si_bbpd.gds"))
     w = kdb.Region(ly.cell("si_bbpd").begin_shapes_rec(ly.layer(189, 0))).bbox().width()

@@ -14,7 +14,7 @@ import sys
 
 import pytest
 
-from conftest import load_module
+from conftest import load_module, openroad_reads_lef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TDC = os.path.join(ROOT, "build", "tdc")
@@ -232,16 +232,6 @@ def test_stop_reaches_every_slice_from_one_source_with_small_skew(res):
 def test_slice_lef_reads_clean_in_openroad(tmp_path):
     """lib/lef/si_tdc_slice.lef: OpenROAD reads it after the tech LEF with no warning or error, and
     makes one BLOCK macro of the slice's size with its seven pins."""
-    import subprocess
-    lef = os.path.join(ROOT, "lib", "lef", "si_tdc_slice.lef")
-    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
-    f = tmp_path / "r.tcl"
-    f.write_text(f"read_lef {tech}\nread_lef {lef}\nset m [[lindex [[ord::get_db] getLibs] end] findMaster si_tdc_slice]\n"
-                 "puts \"M [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
-                       timeout=120, cwd=tmp_path)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out
-    assert not [ln for ln in out.splitlines() if "WARNING" in ln or "ERROR" in ln], out
+    out = openroad_reads_lef(os.path.join(ROOT, "lib", "lef", "si_tdc_slice.lef"), "si_tdc_slice", tmp_path)
     ly, _ = line_layout()
     assert f"M BLOCK {slice_width(ly)} 5040 7" in out, out
