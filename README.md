@@ -105,10 +105,10 @@ bank's reference).
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
 | timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
 
-Use cases: `usecases/dco` (quiet ring DCO with its I-V tap, `reports/dco.md`; the cascoded ring of
+Use cases: `usecases/dco` (quiet ring DCO of abutted `si_dco_stage` cells with its I-V tap, `reports/dco.md`; the cascoded ring of
 si_inv_f1c on a cascoded bank and the frequency pushing of both rings, `reports/dco_cascode.md`; `make dco-mc`
 runs its Monte Carlo with the kit's mismatch models, `reports/dco_mc.md`), `usecases/pd` (SI
-bang-bang phase detector beside a static-CMOS PFD, `reports/phase_detect.md`), `usecases/block`
+bang-bang phase detector `si_bbpd` beside a static-CMOS PFD, `reports/phase_detect.md`), `usecases/block`
 (a block that uses every cell of the library, placed and routed in OpenROAD and timed by OpenSTA
 at every Liberty corner, `reports/block.md`), `usecases/synth` (two Yosys-synthesized blocks
 on our library and on the kit's cells characterised by our benches, `make kit-lib`; area, wire
