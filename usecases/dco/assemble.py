@@ -4,21 +4,24 @@
     .venv/bin/python usecases/dco/assemble.py --cells build/dco/cells --out build/dco/layout [--stages 11]
                                               [--cut S3] [--family cascode]
 
-Reads the tool's GDS of si_dco_bank_lo, si_dco_bank_hi and si_inv_f1
-(DIR/NAME/NAME.gds) and writes, with klayout.db:
+Reads the tool's GDS (and LEF) of si_dco_bank_lo, si_dco_bank_hi, si_inv_f1, si_inv_f2 and
+si_iv (DIR/NAME/NAME.gds) and writes, with klayout.db:
 
   OUT/si_dco_bank.gds/.cdl  the 4-bit bank: si_dco_bank_lo | si_dco_bank_hi abutted
-  OUT/si_dco_ring.gds/.cdl  bank | stage 0 | ... | stage N-1, all abutted in one row
-                            (rails and the Metal3 VBP line joined by abutment)
+  OUT/si_dco_stage.gds/.lef/.cdl/.stats.json  the DCO stage, a library slice (issue 14): one
+                            si_inv_f1 whose IN and OUT reach the slice's left and right edges on
+                            Metal4 (y = T_CHAIN; stacked Via1/Via2/Via3 on the pins' on-grid
+                            access points, usecases/tdc/assemble.py's Router): abutted stages chain
+  OUT/si_dco_ring.gds/.cdl  bank | N-1 x si_dco_stage | si_inv_f2 | si_iv, all abutted in one
+                            row (rails, the Metal3 VBP line and the stage chain joined by abutment)
 
-Wiring drawn by this script (the only shapes not made by the tool):
-  * stage k OUT -> stage k+1 IN: a Metal2 jumper on the gap track (y = 6*0.42)
-    between the rightmost Metal2 access point of OUT and the leftmost of the
-    next IN (Via1 on each Metal1 pin bar, x on the Metal2 tracks k*0.48);
-  * the ring's closing wire, last OUT -> first IN: Via1 + Metal2 down to the
-    Metal3 track y = 3*0.42, Via2, Metal3 back along the row, Via2, Metal2, Via1.
-Top-level texts (with pin shapes under them) name IREF B0..B3 VBP VDD VSS and
-the ring node N0 (= stage 0 IN, the measured node).
+Wiring drawn at the ring's level (the only shapes not made by the tool or in the stage):
+  * the last stage's OUT Metal4 on to a stacked-via riser on si_inv_f2's IN;
+  * the closing wire si_inv_f2 OUT1 -> Metal4 at RET_Y back over the stages -> up into
+    stage 0's IN Metal4;
+  * the tap si_inv_f2 OUT2 -> si_iv IN on Metal2/Metal3 (the Router).
+Top-level texts (with pin shapes under them) name IREF B0..B3 VBP VDD VSS, the ring node N0
+(= stage 0 IN, the measured node) and CLK (si_iv OUT).
 
 --family cascode (issue 16): the ring from the cascoded slice si_inv_f1c (all N stages) on
 the cascoded bank si_dco_bank_loc | si_dco_bank_hic (usecases/dco/cells: the mirrors under
@@ -287,16 +290,16 @@ def build_stage(ly, inv):
     return cell, pins
 
 
-def write_stage(out, ly, cell, pins, cdl_dir):
-    """The stage's library views from the ring's build: GDS (with si_inv_f1), LEF, CDL (with
-    si_inv_f1's, for LVS and extraction), size."""
+def write_stage(out, ly, cell, pins, cdl_dir, inv):
+    """The stage's library views from the ring's build: GDS (with its SI inverter inv), LEF, CDL
+    (with inv's, for LVS and extraction), size."""
     w = width(ly, cell)
     TDC.write_cell(ly, cell, out / f"{STAGE_CELL}.gds")
     (out / f"{STAGE_CELL}.lef").write_text(TDC.lef(ly, cell, w, pins, STAGE_PINS))
-    (out / f"{STAGE_CELL}.cdl").write_text(cdl_body(cdl_dir, ["si_inv_f1"]) + "\n" + STAGE_CDL.read_text())
+    (out / f"{STAGE_CELL}.cdl").write_text(cdl_body(cdl_dir, [inv]) + "\n" + STAGE_CDL.read_text())
     (out / f"{STAGE_CELL}.stats.json").write_text(json.dumps(dict(
         cell=STAGE_CELL, width_um=round(w * DBU, 3), height_um=TDC.HEIGHT * DBU,
-        assembled_by="usecases/dco/assemble.py", cells=["si_inv_f1"])) + "\n")
+        assembled_by="usecases/dco/assemble.py", cells=[inv])) + "\n")
 
 
 def plain_ring(a, out, ly, ring, bank, wb, cut_info):
@@ -305,18 +308,19 @@ def plain_ring(a, out, ly, ring, bank, wb, cut_info):
     the closing wire si_inv_f2 OUT1 -> Metal4 at RET_Y back over the stages -> up into stage 0's IN
     Metal4; the tap OUT2 -> si_iv IN (Metal2/Metal3, TDC.Router)."""
     cdir, R = Path(a.cells), TDC.PA.rules()
+    inv, tap = FAMILIES["plain"][:2]      # the stage's SI inverter, the tap stage
     info = {c: TDC.Cellinfo(ly, load(ly, TDC.need(cdir / c / f"{c}.gds")), TDC.need(str(cdir / c / f"{c}.lef")), R)
-            for c in ("si_inv_f1", "si_inv_f2", IV)}
-    stage, pins = build_stage(ly, info["si_inv_f1"])
-    ws, n = info["si_inv_f1"].w, a.stages
+            for c in (inv, tap, IV)}
+    stage, pins = build_stage(ly, info[inv])
+    ws, n = info[inv].w, a.stages
     xs = [wb + k * ws for k in range(n - 1)]
     x2 = xs[-1] + ws
-    xv = x2 + info["si_inv_f2"].w
+    xv = x2 + info[tap].w
     wtot = xv + info[IV].w
     for x in xs:
         ring.insert(kdb.CellInstArray(stage.cell_index(), kdb.Trans(x, 0)))
     obst = kdb.Region()
-    for c, x in (("si_inv_f2", x2), (IV, xv)):
+    for c, x in ((tap, x2), (IV, xv)):
         ring.insert(kdb.CellInstArray(info[c].cell.cell_index(), kdb.Trans(x, 0)))
         obst += info[c].m2.moved(x, 0)
     ring.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, TDC.HEIGHT))
@@ -326,13 +330,13 @@ def plain_ring(a, out, ly, ring, bank, wb, cut_info):
         return [(px + x, py) for (px, py) in info[c].pins[pin][0]]
     h = TDC.WM4 // 2
     m4 = ly.layer(*TDC.M4)
-    xr = rt.route("TAPIN", [pts("si_inv_f2", x2, "IN")], [T_CHAIN], via3=True)[0]
+    xr = rt.route("TAPIN", [pts(tap, x2, "IN")], [T_CHAIN], via3=True)[0]
     ring.shapes(m4).insert(kdb.Box(x2 - 200, T_CHAIN - h, xr + TDC.PAD, T_CHAIN + h))
-    xl = rt.route("LOOP", [pts("si_inv_f2", x2, "OUT1")], [RET_Y], via3=True)[0]
+    xl = rt.route("LOOP", [pts(tap, x2, "OUT1")], [RET_Y], via3=True)[0]
     xin = xs[0] + 300           # the jog up into stage 0's IN Metal4 (its pin stub starts at the stage's edge)
     ring.shapes(m4).insert(kdb.Box(xin - h, RET_Y - h, xl + TDC.PAD, RET_Y + h))
     ring.shapes(m4).insert(kdb.Box(xin - h, RET_Y - h, xin + h, T_CHAIN + h))
-    rt.route("TAP", [pts("si_inv_f2", x2, "OUT2"), pts(IV, xv, "IN")], [420, 1260, 2520])
+    rt.route("TAP", [pts(tap, x2, "OUT2"), pts(IV, xv, "IN")], [420, 1260, 2520])
     for (nm, l, x, y) in texts(ly, bank):
         label(ring, ly, nm, l, x, y, bank, kdb.Trans(0, 0))
     TDC.pin_label(ring, ly, 50, "N0", kdb.Box(xs[0], T_CHAIN - h, xs[0] + 200, T_CHAIN + h))
@@ -340,7 +344,7 @@ def plain_ring(a, out, ly, ring, bank, wb, cut_info):
         if nm == "OUT":
             label(ring, ly, "CLK", l, xv + x, y, info[IV].cell, kdb.Trans(xv, 0))
     ly.write(str(out / "si_dco_ring.gds"), TDC.gds_options())
-    write_stage(out, ly, stage, pins, a.cdl_dir)
+    write_stage(out, ly, stage, pins, a.cdl_dir, inv)
     L = ["*" * 72,
          f"* Budrift use case 1: si_dco_ring ({n}-stage SI ring + 4-bit bias bank + I-V tap)",
          f"* written by usecases/dco/assemble.py; stages 0..{n - 2} are si_dco_stage (IN=Nk OUT=N(k+1)),",
@@ -350,8 +354,8 @@ def plain_ring(a, out, ly, ring, bank, wb, cut_info):
          "*.PININFO IREF:I B0:I B1:I B2:I B3:I VBP:B N0:B CLK:O VDD:B VSS:B",
          "XBANK IREF B0 B1 B2 B3 VBP VDD VSS si_dco_bank"]
     L += [f"XS{k} N{k} N{k + 1} VBP VDD VSS {STAGE_CELL}" for k in range(n - 1)]
-    L += [f"XS{n - 1} N{n - 1} N0 TAP VBP VDD VSS si_inv_f2", f"XIV TAP CLK VBP VDD VSS {IV}", ".ENDS"]
-    lib = cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", "si_inv_f1", "si_inv_f2", IV])
+    L += [f"XS{n - 1} N{n - 1} N0 TAP VBP VDD VSS {tap}", f"XIV TAP CLK VBP VDD VSS {IV}", ".ENDS"]
+    lib = cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", inv, tap, IV])
     (out / "si_dco_ring.cdl").write_text("\n".join([lib, STAGE_CDL.read_text(), "\n".join(L)]) + "\n")
     print(f"assemble: si_dco_ring (plain) {n - 1} x {STAGE_CELL} + si_inv_f2 + I-V tap, {wtot * DBU:.2f} x 5.04 um"
           + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
