@@ -88,8 +88,8 @@ def test_swapped_layout_is_a_real_variant():
         assert a.read().split("\n", 2)[2] != b.read().split("\n", 2)[2]
 
 
-@pytest.mark.parametrize("check,word", [("drc_si_bbpd", "DRC CLEAN"), ("drc_pfd", "DRC CLEAN"),
-                                        ("lvs_si_bbpd", "LVS MATCH"), ("lvs_pfd", "LVS MATCH"),
+@pytest.mark.parametrize("check,word", [("drc_si_bbpd", "DRC CLEAN"), ("drc_si_bbpd_pair", "DRC CLEAN"), ("drc_pfd", "DRC CLEAN"),
+                                        ("lvs_si_bbpd", "LVS MATCH"), ("lvs_si_bbpd_pair", "LVS MATCH"), ("lvs_pfd", "LVS MATCH"),
                                         ("lvs_swapped", "LVS MATCH")])
 def test_layout_clean(check, word):
     p = os.path.join(PD, "chk", check + ".log")

@@ -126,6 +126,27 @@ def build_slice(ly, top_name, pins, inst, info, dirs):
     return cell, w, routed, lef_pins
 
 
+def write_pair(ly, cell, w, name, pins, out):
+    """OUT/NAME_pair.gds/.cdl: two abutted slices (rails and VBP joined at the shared edge), the
+    second mirrored about its vertical axis (a slice abuts on either side): its signal pins as
+    NAME's pins with suffixes 0 and 1, for the kit DRC and LVS of the abutment."""
+    top = ly.create_cell(f"{name}_pair")
+    for k, t in enumerate((kdb.Trans(0, 0), kdb.Trans(kdb.Trans.M90, 2 * w, 0))):
+        top.insert(kdb.CellInstArray(cell.cell_index(), t))
+        for s in cell.shapes(ly.layer(8, 25)).each():
+            p = t * kdb.Point(s.text.x, s.text.y)
+            if s.text.string in pins and s.text.string not in ("VDD", "VSS", "VBP"):
+                TDC.pin_label(top, ly, 8, f"{s.text.string}{k}", kdb.Box(p.x - 50, p.y - 50, p.x + 50, p.y + 50))
+    top.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, 2 * w, TDC.HEIGHT))
+    TDC.rails(top, ly, 2 * w)
+    TDC.write_cell(ly, top, out / f"{name}_pair.gds")
+    sig = [p for p in pins if p not in ("VBP", "VDD", "VSS")]
+    cdl = (out / f"{name}.cdl").read_text()
+    (out / f"{name}_pair.cdl").write_text(cdl + "\n" + "\n".join(
+        [f".SUBCKT {name}_pair " + " ".join(f"{p}{k}" for k in (0, 1) for p in sig) + " VBP VDD VSS"]
+        + [f"X{k} " + " ".join(f"{p}{k}" for p in sig) + f" VBP VDD VSS {name}" for k in (0, 1)] + [".ENDS"]) + "\n")
+
+
 def slice_main(a, out):
     """--design si_bbpd: the slice as a library cell (GDS with its cells, LEF, CDL, size) and the
     JSON summary the report reads; --swap: the same slice from the variant cell (negative test)."""
@@ -156,6 +177,8 @@ def slice_main(a, out):
     (out / f"{top_name}.json").write_text(json.dumps(dict(top=top_name, width_um=w / 1000, height_um=TDC.HEIGHT / 1000,
                                                           cells=len(inst), nets_routed=routed, channel_tracks=0,
                                                           swap=a.swap), indent=1))
+    if not a.swap:
+        write_pair(ly, cell, w, top_name, pins, out)
     print(f"assemble: {top_name}: {len(inst)} cells abutted, {w / 1000:.2f} x 5.04 um slice, "
           f"{routed} nets routed inside" + (f" (swap {a.swap})" if a.swap else ""))
 

@@ -21,6 +21,8 @@ $(PD_SWGDS): $(PD_CASE)/si_iv_swapped.cell $(TOOL)
 
 $(PD)/layout/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design si_bbpd --out $(dir $@)
+# two abutted si_bbpd (the second mirrored), written with the slice: its abutment's DRC and LVS
+$(PD)/layout/si_bbpd_pair.gds $(PD)/layout/si_bbpd_pair.cdl: $(PD)/layout/si_bbpd.gds
 $(PD)/layout/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design pfd --out $(dir $@)
 # negative test: both I-V translators replaced by the tool's si_iv_swapped (M1/M2 exchanged)
@@ -67,6 +69,6 @@ $(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_bbpd.spice $(PD)/ext/pf
 	  || { tail -n 20 $(PD)/run.log; exit 1; }
 	@tail -n 1 $(PD)/run.log
 
-PD_CHK := $(PD)/chk/drc_si_bbpd.log $(PD)/chk/drc_pfd.log $(PD)/chk/lvs_si_bbpd.log $(PD)/chk/lvs_pfd.log $(PD)/chk/lvs_swapped.log
+PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k)_$(d).log)) $(PD)/chk/lvs_swapped.log
 reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
 	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@

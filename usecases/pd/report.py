@@ -92,6 +92,8 @@ def main():
         L.append(f"| `{d}` | {cells} | {j['width_um']:.2f} × 5.04 µm" + (f" (channel to {j['height_um']:.2f} µm)" if j["channel_tracks"] else "")
                  + " | "
                  f"{j['nets_routed']} / {j['channel_tracks']} | {verdict(a.chk, 'drc_' + d)} | {verdict(a.chk, 'lvs_' + d)} |")
+    L += [f"| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | {2 * lay['si_bbpd']['width_um']:.2f} × 5.04 µm | — | "
+          f"{verdict(a.chk, 'drc_si_bbpd_pair')} | {verdict(a.chk, 'lvs_si_bbpd_pair')} |"]
     L += [f"| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | "
           f"same | same | — | {verdict(a.chk, 'lvs_swapped')} |", "",
           "New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the "
