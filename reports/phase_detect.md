@@ -6,13 +6,14 @@ TDC LSB: TDC LSB per corner from build/tdc/results.json (mean slice delay of the
 
 ## Layouts
 
-Both detectors are one layout each, written by `usecases/pd/assemble.py`: the tool's cells abutted in one row in the order of `usecases/pd/netlists.py` (rails and the SI Metal3 VBP line joined by abutment), every multi-pin net routed by the script over the row: an on-grid Via1 access point per pin (the points of `verify/pin_access.py`), a Metal2 riser straight up, a Metal3 channel track above the row, Via2.
+Both detectors are one layout each, written by `usecases/pd/assemble.py` from the tool's cells abutted in one row in the order of `usecases/pd/netlists.py` (rails, and the SI Metal3 VBP line, joined by abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, hand CDL `usecases/pd/si_bbpd.cdl`, Liberty/Verilog/datasheet from `char/si`): its nets are routed inside the row by the TDC slice's router (`usecases/tdc/assemble.py`: an on-grid Via1 access point per pin, a Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` routes every multi-pin net over the row: a Metal2 riser straight up from an on-grid access point (`verify/pin_access.py`), a Metal3 channel track above the row, Via2.
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_pd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm (channel to 6.40 µm) | 4 / 3 | DRC CLEAN si_pd: main=0 extra=0 total=0 (30.93 s) | LVS MATCH si_pd: 25 devices (5.87 s) |
-| `pfd` | 19 × nand2_x1, 6 × inv_x1 | 66.24 × 5.04 µm (channel to 8.50 µm) | 27 / 8 | DRC CLEAN pfd: main=0 extra=0 total=0 (35.05 s) | LVS MATCH pfd: 88 devices (5.96 s) |
-| `si_pd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_pd: 25 devices (14.31 s) |
+| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (26.14 s) | LVS MATCH si_bbpd: 25 devices (10.69 s) |
+| `pfd` | 19 × nand2_x1, 6 × inv_x1 | 66.24 × 5.04 µm (channel to 8.50 µm) | 27 / 8 | DRC CLEAN pfd: main=0 extra=0 total=0 (36.06 s) | LVS MATCH pfd: 88 devices (13.28 s) |
+| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (27.38 s) | LVS MATCH si_bbpd_pair: 50 devices (10.07 s) |
+| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (8.98 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -28,9 +29,9 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 
 | detector | corner | right at ±1 LSB | smallest resolvable: lead / lag [ps] | smallest resolvable step [ps] | supply avg [µA] | spike: peak above avg / p-p [µA] |
 |---|---|---|---|---|---|---|
-| SI bang-bang (si_pd) | tt | yes | 0.10 / 7.38 | 7.38 | 150.4 | 170 / 196 |
-| SI bang-bang (si_pd) | ss | yes | 0.10 / 6.21 | 6.21 | 148.3 | 101 / 126 |
-| SI bang-bang (si_pd) | ff | yes | 0.10 / 25.15 | 25.15 | 153.5 | 229 / 257 |
+| SI bang-bang (si_bbpd) | tt | yes | 0.10 / 9.58 | 9.58 | 150.4 | 175 / 202 |
+| SI bang-bang (si_bbpd) | ss | yes | 0.10 / 8.05 | 8.05 | 148.3 | 104 / 130 |
+| SI bang-bang (si_bbpd) | ff | yes | 0.10 / 20.00 | 20.00 | 153.5 | 232 / 261 |
 | static-CMOS PFD (pfd) | tt | yes | 23.75 / 0.10 | 23.75 | 0.0 | 739 / 962 |
 | static-CMOS PFD (pfd) | ss | yes | 42.11 / 0.10 | 42.11 | 0.0 | 276 / 468 |
 | static-CMOS PFD (pfd) | ff | yes | 15.42 / 0.10 | 15.42 | 0.0 | 1252 / 1517 |
@@ -58,21 +59,21 @@ Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing
 | +100.0 | UP 1.20/0.04 | UP 1.08/0.05 | UP 1.32/0.04 |
 | +50.0 | UP 1.20/0.04 | UP 1.08/0.05 | UP 1.32/0.04 |
 | +20.0 | UP 1.20/0.04 | UP 1.08/0.05 | UP 1.32/0.04 |
-| +10.0 | UP 1.20/0.05 | UP 1.07/0.07 | UP 1.32/0.04 |
-| +5.0 | UP 1.20/0.05 | UP 1.06/0.13 | UP 1.32/0.04 |
-| +2.0 | UP 1.19/0.07 | UP 1.04/0.24 | UP 1.32/0.04 |
-| +1.0 | UP 1.19/0.08 | UP 1.03/0.29 | UP 1.32/0.04 |
-| +0.5 | UP 1.18/0.08 | UP 1.01/0.32 | UP 1.32/0.04 |
-| +0.2 | UP 1.18/0.09 | UP 1.01/0.34 | UP 1.32/0.04 |
-| +0.1 | UP 1.18/0.09 | UP 1.01/0.35 | UP 1.32/0.04 |
-| -0.1 | UP 1.18/0.09 ✗ | UP 1.00/0.36 ✗ | UP 1.32/0.04 ✗ |
-| -0.2 | UP 1.18/0.10 ✗ | UP 1.00/0.37 ✗ | UP 1.32/0.04 ✗ |
-| -0.5 | UP 1.17/0.11 ✗ | UP 0.99/0.39 ✗ | UP 1.32/0.04 ✗ |
-| -1.0 | UP 1.17/0.12 ✗ | UP 0.96/0.43 ✗ | UP 1.32/0.04 ✗ |
-| -2.0 | UP 1.15/0.17 ✗ | UP 0.90/0.51 ✗ | UP 1.32/0.04 ✗ |
-| -5.0 | UP 0.92/0.36 ✗ | none 0.63/0.80 ✗ | UP 1.31/0.04 ✗ |
-| -10.0 | DN 0.39/0.92 | DN 0.30/1.04 | UP 1.30/0.05 ✗ |
-| -20.0 | DN 0.05/1.20 | DN 0.07/1.08 | none 0.55/0.39 ✗ |
+| +10.0 | UP 1.20/0.04 | UP 1.08/0.06 | UP 1.32/0.04 |
+| +5.0 | UP 1.20/0.05 | UP 1.07/0.07 | UP 1.32/0.04 |
+| +2.0 | UP 1.20/0.05 | UP 1.07/0.12 | UP 1.32/0.04 |
+| +1.0 | UP 1.19/0.06 | UP 1.06/0.15 | UP 1.32/0.04 |
+| +0.5 | UP 1.19/0.06 | UP 1.06/0.17 | UP 1.32/0.04 |
+| +0.2 | UP 1.19/0.06 | UP 1.05/0.18 | UP 1.32/0.04 |
+| +0.1 | UP 1.19/0.06 | UP 1.05/0.19 | UP 1.32/0.04 |
+| -0.1 | UP 1.19/0.06 ✗ | UP 1.05/0.20 ✗ | UP 1.32/0.04 ✗ |
+| -0.2 | UP 1.19/0.06 ✗ | UP 1.05/0.20 ✗ | UP 1.32/0.04 ✗ |
+| -0.5 | UP 1.19/0.06 ✗ | UP 1.05/0.22 ✗ | UP 1.32/0.04 ✗ |
+| -1.0 | UP 1.19/0.07 ✗ | UP 1.04/0.25 ✗ | UP 1.32/0.04 ✗ |
+| -2.0 | UP 1.19/0.08 ✗ | UP 1.02/0.31 ✗ | UP 1.32/0.04 ✗ |
+| -5.0 | UP 1.13/0.19 ✗ | none 0.85/0.56 ✗ | UP 1.32/0.04 ✗ |
+| -10.0 | DN 0.50/0.76 | DN 0.38/1.01 | UP 1.30/0.05 ✗ |
+| -20.0 | DN 0.05/1.20 | DN 0.07/1.08 | DN 0.26/0.76 |
 | -50.0 | DN 0.04/1.20 | DN 0.05/1.08 | DN 0.04/1.32 |
 | -100.0 | DN 0.04/1.20 | DN 0.05/1.08 | DN 0.04/1.32 |
 | -200.0 | DN 0.04/1.20 | DN 0.05/1.08 | DN 0.04/1.32 |
@@ -97,4 +98,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 196 ngspice decks on 3 workers, 84 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 37 ngspice decks on 3 workers, 129 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
