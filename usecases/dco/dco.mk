@@ -75,3 +75,12 @@ reports/dco_cascode.md reports/dco_cascode.png &: $(VENV)/.stamp usecases/dco/ca
         $(DCO)/results_c.json $(DCO)/push_plain.json $(DCO)/chk_c/drc_ring.log $(DCO)/chk_c/lvs_ring.log
 	@cd usecases/dco && $(abspath $(PY)) cascode_report.py --dir $(abspath $(DCO)) --out $(abspath reports/dco_cascode.md) \
 	  --png $(abspath reports/dco_cascode.png)
+
+# where the cascoded ring's pushing comes from: the extracted stage under ideal to real bias (tt);
+# not part of `make`
+.PHONY: dco-push-budget
+dco-push-budget: reports/dco_push_budget.md
+reports/dco_push_budget.md: usecases/dco/push_budget.py usecases/dco/dco_bench.py $(BUILD)/extract/si_inv_f1c/si_inv_f1c.spice \
+        $(wildcard usecases/dco/cells/*/*.cdl) $(DCO)/push_plain.json
+	@$(PY) usecases/dco/push_budget.py --stage $(BUILD)/extract/si_inv_f1c/si_inv_f1c.spice --out $(DCO)/budget \
+	  --json $(DCO)/budget.json --report $@ --plain $(DCO)/push_plain.json --jobs $(NPROC)
