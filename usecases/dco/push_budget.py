@@ -23,6 +23,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -77,19 +78,24 @@ def stage_variant(text, kind, cell):
     return "\n".join(out) + "\n"
 
 
-def cdl_devices(path):
-    """A hand CDL as an ngspice netlist: M lines become kit subckt instances."""
+def cdl_devices(path, ammeters=()):
+    """A hand CDL as an ngspice netlist: M lines become kit subckt instances; a device named in
+    ammeters gets a 0 V source V<name> in its drain (its current: i(v.<instance>.v<name>))."""
     out = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("*") or not line.strip():
             continue
         if line[:1] in "Mm":
-            line = "X" + line[1:].replace(" m=1", "")
+            f = line.split()
+            if f[0] in ammeters:
+                out.append(f"V{f[0]} {f[1]}_am {f[1]} 0")
+                f[1] += "_am"
+            line = "X" + " ".join(f)[1:].replace(" m=1", "")
         out.append(line)
     return out
 
 
-def bias_lines(kind, code, iu, vsgv, vdd_nom, cdl_dir):
+def bias_lines(kind, code, iu, vsgv, vdd_nom, cdl_dir, ammeters=()):
     """The bias of the ring's VBP and VBPC lines."""
     ib = (2 + code) * iu
     if kind in ("ideal_source", "cascode_only"):
@@ -97,7 +103,7 @@ def bias_lines(kind, code, iu, vsgv, vdd_nom, cdl_dir):
     if kind == "ideal_bias":
         return [f"XCOPY vbp vbp vdd vdd sg13_lv_pmos {M3_COPY}", f"IB vbp 0 {ib:.4e}", f"VVBPC vdd vbpc {vsgv}"]
     bits = [(code >> k) & 1 for k in range(4)]
-    L = [ln for c in BIAS_CELLS for ln in cdl_devices(Path(cdl_dir) / c / f"{c}.cdl")]
+    L = [ln for c in BIAS_CELLS for ln in cdl_devices(Path(cdl_dir) / c / f"{c}.cdl", ammeters)]
     L += [f"IU vdd vbn {iu:.4e}"]
     if kind == "bits_fixed":
         L += [f"VBIT{k} b{k} 0 {vdd_nom * b}" for k, b in enumerate(bits)]
@@ -127,6 +133,36 @@ def ring_run(d, stage, cell, kind, code, iu, vsgv, dv, cdl_dir):
         if r and r["nper"] >= 3:
             return r["f"]
     return None
+
+
+def bias_dc(d, code, iu, kind, cdl_dir):
+    """DC of the bias cells alone at VDD -/+ DV: the bank current (through the VBP diodes MPD of
+    both halves) and the VBPC diode's (MPV), %/V each."""
+    vdd_nom = benchlib.CORNERS[CORNER][1]
+    body = ["VDD vdd 0 $VDD"] + bias_lines(kind, code, iu, None, vdd_nom, cdl_dir, ("MPD", "MPV"))
+    vals = []
+    for dv in (-DV, DV):
+        dd = deck(d / f"dv{dv:+.2f}", CORNER, f"bias cells DC code {code}", body, [], [], dv=dv)
+        text = (dd / "deck.sp").read_text().replace(".control\nset appendwrite\n",
+                ".control\nop\nprint i(v.xlo.vmpd) i(v.xhi.vmpd) i(v.xv.vmpv) > dc.txt\n")
+        (dd / "deck.sp").write_text(text)
+        _run_op(dd)
+        got = dict(re.findall(r"^(\S+)\s*=\s*([-+\d.e]+)", (dd / "dc.txt").read_text(), re.M))
+        # the 0 V sources sit in the diodes' drains: current from the drain into the line is positive
+        vals.append((float(got["i(v.xlo.vmpd)"]) + float(got["i(v.xhi.vmpd)"]), float(got["i(v.xv.vmpv)"])))
+    (b0, v0), (b1, v1) = vals
+    return dict(ibank=(b0 + b1) / 2, ibank_push=(b1 - b0) / (2 * DV) / ((b0 + b1) / 2) * 100,
+                ivbpc=(v0 + v1) / 2, ivbpc_push=(v1 - v0) / (2 * DV) / ((v0 + v1) / 2) * 100)
+
+
+def _run_op(d):
+    """ngspice on d/deck.sp for an operating point (print > dc.txt); NgspiceError without it."""
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(benchlib.KIT.parent))
+    (d / "dc.txt").unlink(missing_ok=True)
+    with open(d / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
+    if not (d / "dc.txt").exists():
+        raise benchlib.NgspiceError(f"ngspice wrote no dc.txt in {d} (see ngspice.log)")
 
 
 def main():
@@ -166,7 +202,10 @@ def main():
                 for dv in (-DV, DV):
                     d = out / f"{kind}_iu{iu * 1e6:.0f}_v{v or 0:.2f}_c{code:02d}_dv{dv:+.2f}"
                     futs[(kind, iu, v, code, dv)] = ex.submit(ring_run, d, stage, a.cell, kind, code, iu, v, dv, a.bias_cdl)
+        dcf = {(kind, iu, code): ex.submit(bias_dc, out / f"dc_{kind}_iu{iu * 1e6:.0f}_c{code:02d}", code, iu, kind, a.bias_cdl)
+               for kind in ("bias_cells", "bits_fixed") for iu in IUS for code in PUSH_CODES}
         f = {k: fu.result() for k, fu in futs.items()}
+        dc = {k: fu.result() for k, fu in dcf.items()}
     res = {"corner": CORNER, "dv": DV, "codes": list(PUSH_CODES), "rows": []}
     for kind, iu, v in cases:
         runs = {(CORNER, code, dv): f[(kind, iu, v, code, dv)] for code in PUSH_CODES for dv in (-DV, DV)}
@@ -175,6 +214,7 @@ def main():
                 if None not in (runs[(CORNER, code, DV)], runs[(CORNER, code, -DV)]) else None for code in PUSH_CODES}
         res["rows"].append(dict(kind=kind, iu=iu, vsgv=v, push={str(c): p[c] for c in PUSH_CODES},
                                 f={str(c): fmid[c] for c in PUSH_CODES}))
+    res["dc"] = [dict(kind=k, iu=iu, code=code, **v) for (k, iu, code), v in dc.items()]
     if a.plain and Path(a.plain).exists():
         res["plain"] = json.loads(Path(a.plain).read_text())["push"][CORNER]
     res["wall_s"] = time.time() - t0
@@ -238,6 +278,13 @@ def report(res):
     for r in res["rows"]:
         if r["kind"] == "ideal_bias":
             L.append(f"| {r['iu'] * 1e6:.0f} | {r['vsgv']:.2f} | " + " | ".join(fmt(r["push"][c]) for c in codes) + " |")
+    L += ["", "The bias cells alone (DC, the same schematic): the bank current (through the VBP diodes) and the "
+          "VBPC diode's current against VDD:", "",
+          "| Iu (µA) | code bits | code | I bank (µA) | I bank (%/V) | I VBPC diode (µA) | I VBPC diode (%/V) |",
+          "|---:|---|---:|---:|---:|---:|---:|"]
+    for r in sorted(res["dc"], key=lambda r: (-r["iu"], r["kind"], r["code"])):
+        L.append(f"| {r['iu'] * 1e6:.0f} | {'at VDD' if r['kind'] == 'bias_cells' else 'held at 1.20 V'} | {r['code']} | "
+                 f"{r['ibank'] * 1e6:.2f} | {r['ibank_push']:+.2f} | {r['ivbpc'] * 1e6:.2f} | {r['ivbpc_push']:+.2f} |")
     L += ["", f"Run: {res['wall_s']:.0f} s wall.", ""]
     return "\n".join(L)
 

@@ -32,4 +32,21 @@ Every ideal_bias run (VBPC = VDD − v):
 | 1 | 0.85 | +4.0 | +5.6 | +6.5 |
 | 1 | 0.90 | +4.1 | +6.0 | +7.3 |
 
-Run: 231 s wall.
+The bias cells alone (DC, the same schematic): the bank current (through the VBP diodes) and the VBPC diode's current against VDD:
+
+| Iu (µA) | code bits | code | I bank (µA) | I bank (%/V) | I VBPC diode (µA) | I VBPC diode (%/V) |
+|---:|---|---:|---:|---:|---:|---:|
+| 3 | at VDD | 0 | 6.00 | +1.99 | 11.15 | +3.57 |
+| 3 | at VDD | 8 | 28.88 | +4.99 | 11.15 | +3.57 |
+| 3 | at VDD | 15 | 48.26 | +5.42 | 11.15 | +3.57 |
+| 3 | held at 1.20 V | 0 | 6.00 | +1.99 | 11.15 | +3.57 |
+| 3 | held at 1.20 V | 8 | 28.88 | +2.20 | 11.15 | +3.57 |
+| 3 | held at 1.20 V | 15 | 48.27 | +2.37 | 11.15 | +3.57 |
+| 1 | at VDD | 0 | 2.01 | +2.44 | 3.74 | +3.04 |
+| 1 | at VDD | 8 | 9.78 | +4.13 | 3.74 | +3.04 |
+| 1 | at VDD | 15 | 16.35 | +4.40 | 3.74 | +3.04 |
+| 1 | held at 1.20 V | 0 | 2.01 | +2.44 | 3.74 | +3.04 |
+| 1 | held at 1.20 V | 8 | 9.78 | +2.75 | 3.74 | +3.04 |
+| 1 | held at 1.20 V | 15 | 16.35 | +2.90 | 3.74 | +3.04 |
+
+Run: 314 s wall.
