@@ -140,6 +140,49 @@ def bypass_cascodes(src, dst, top):
     return len(ren)
 
 
+
+# the experiments of the issue-16 budgets (usecases/dco/push_budget.py, char/si/ripple_budget.py)
+STAGE_VARIANTS = ("as_drawn", "ideal_source", "cascode_only", "bulk_apart", "no_c_to_vdd", "bulk_apart_no_c_to_vdd")
+
+
+def stage_variant(text, cell, kind):
+    """An extracted cascoded slice (one .subckt `cell`) with one part of it taken out:
+    ideal_source  every PMOS switched off (gate on VDD; its junctions stay on the nodes) and an
+                  ideal current, parameter ist, from VDD into OUT
+    cascode_only  M3 (the PMOS gated by VBP) switched off, ist into M3's drain (the cascode's source)
+    bulk_apart    every PMOS bulk on an extra last pin VNW (its junctions' currents leave VDD)
+    no_c_to_vdd   every extracted capacitor to VDD deleted
+    (bulk_apart_no_c_to_vdd: both; as_drawn: unchanged). ValueError when the slice has no M3-cascode node."""
+    if kind == "as_drawn":
+        return text
+    if kind not in STAGE_VARIANTS:
+        raise ValueError(f"unknown stage variant {kind}")
+    dev = [l.split() for l in text.splitlines() if l[:1] in "xX" and " sg13_lv_pmos" in l]
+    nc = {f[k] for f in dev if f[2] == "VBP" for k in (1, 3)} & {f[k] for f in dev if f[2] == "VBPC" for k in (1, 3)}
+    if len(nc) != 1:
+        raise ValueError(f"{cell}: no single M3-cascode node ({sorted(nc)})")
+    off = {"ideal_source": ("VBP", "VBPC"), "cascode_only": ("VBP",)}.get(kind, ())
+    src = {"ideal_source": "OUT", "cascode_only": nc.pop()}.get(kind)
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        low = line.lower()
+        if line[:1] in "xX" and " sg13_lv_pmos" in line:
+            if f[2] in off:
+                f[2] = "VDD"
+            if kind.startswith("bulk_apart"):
+                f[4] = "VNW"
+            line = " ".join(f)
+        elif line[:1] in "cC" and kind.endswith("no_c_to_vdd") and "VDD" in f[1:3]:
+            continue
+        elif low.startswith(".ends") and src:
+            out.append(f"IST VDD {src} {{ist}}")
+        elif low.startswith(f".subckt {cell.lower()} "):
+            line += " VNW" if kind.startswith("bulk_apart") else ""
+            line += " ist=1u" if src else ""
+        out.append(line)
+    return "\n".join(out) + "\n"
+
 # ------------------------------------------------------------------ deck parts
 def header(corner, title, cells_inc=True):
     """The deck's first lines and the corner's VDD. cells_inc: the cells come from the

@@ -100,3 +100,11 @@ $(SI_PARETO_JSON): char/si/rings.py $(SI_LIBPY) $(call SI_EXT,si_inv_f1 si_inv_f
 reports/si_cascode.md reports/si_cascode.png &: $(VENV)/.stamp $(SI_PARETO_JSON) $(SI_RINGS_JSON) char/si/report.py
 	@$(SI_REPORT) pareto --results $(SI_PARETO_JSON) --rings $(SI_RINGS_JSON) \
 	    --out reports/si_cascode.md --png reports/si_cascode.png
+
+# ---- issue 16: where the SI ring's supply ripple comes from (the ripple bench's ring, one part taken out
+# at a time); not in `all` (CI time): `make si-ripple-budget`
+.PHONY: si-ripple-budget
+si-ripple-budget: reports/si_ripple_budget.md
+reports/si_ripple_budget.md: char/si/ripple_budget.py $(SI_LIBPY) $(call SI_EXT,si_inv_f1c si_cascode_bias)
+	@$(PY) char/si/ripple_budget.py --extract $(BUILD)/extract --out $(BUILD)/char_si/ripple_budget \
+	    --json $(BUILD)/char_si/ripple_budget.json --report $@ --jobs $(NPROC)

@@ -43,41 +43,6 @@ BIAS_CELLS = ("si_dco_bank_loc", "si_dco_bank_hic", "si_dco_vbpc")
 KICK = "PULSE(0 20u 0.1n 20p 20p 0.2n 1)"
 
 
-def stage_nets(text):
-    """(M3's drain net, the subckt's first line) of the extracted stage: the net a PMOS gated by
-    VBP shares with a PMOS gated by VBPC."""
-    dev = [l.split() for l in text.splitlines() if l[:1] in "xX" and " sg13_lv_pmos" in l]
-    m3 = {f[k] for f in dev if f[2] == "VBP" for k in (1, 3)} - {"VDD"}
-    casc = {f[k] for f in dev if f[2] == "VBPC" for k in (1, 3)}
-    nc = m3 & casc
-    if len(nc) != 1:
-        raise ValueError(f"no single M3-cascode node in the stage ({sorted(nc)})")
-    return nc.pop()
-
-
-def stage_variant(text, kind, cell):
-    """The extracted stage with its sources replaced: 'ideal_source' (every PMOS off, an ideal
-    current parameter `ist` into OUT), 'cascode_only' (M3 off, `ist` into M3's drain), else as
-    extracted. Switching a PMOS off keeps its junctions on the nodes."""
-    if kind not in ("ideal_source", "cascode_only"):
-        return text
-    nc = stage_nets(text)
-    off = {"ideal_source": ("VBP", "VBPC"), "cascode_only": ("VBP",)}[kind]
-    into = "OUT" if kind == "ideal_source" else nc
-    out = []
-    for line in text.splitlines():
-        f = line.split()
-        if line[:1] in "xX" and " sg13_lv_pmos" in line and f[2] in off:
-            f[2] = "VDD"
-            line = " ".join(f)
-        if line.lower().startswith(".ends"):
-            out.append(f"IST VDD {into} {{ist}}")
-        if line.lower().startswith(f".subckt {cell.lower()} "):
-            line += " ist=1u"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def cdl_devices(path, ammeters=()):
     """A hand CDL as an ngspice netlist: M lines become kit subckt instances; a device named in
     ammeters gets a 0 V source V<name> in its drain (its current: i(v.<instance>.v<name>))."""
@@ -184,7 +149,7 @@ def main():
         stages = {}
         for kind in ("ideal_source", "cascode_only", "as_drawn"):
             p = out / f"stage_{kind}.spice"
-            p.write_text(stage_variant(text, kind, a.cell))
+            p.write_text(benchlib.stage_variant(text, a.cell, kind))
             stages[kind] = str(p)
     except (OSError, ValueError) as e:
         print(f"push_budget.py: error: {a.stage}: {e}", file=sys.stderr)
