@@ -118,10 +118,13 @@ def main():
           "",
           f"What the numbers say: with the same cascoded bank, shorting the cascodes gives "
           f"{worst(rc.get('push_bypass', {}), 'tt') or float('nan'):.1f} %/V at worst (tt), about what the cascodes give: "
-          "at the currents of the upper codes the 2.0/0.13 cascode (sized for the slice's 20 µA) and the fixed VBPC leave "
-          "M3 too little VSD, and what remains at the lower codes is common to both rings (the PMOS junctions on the ring "
-          "nodes sit in the NWell on VDD). The cascoded bank is there because the plain bank's mirrors have their drains "
-          "on VBP = VDD − VSG and follow VDD in both rings. OPEN.md holds the figure.", "",
+          "the upper codes' 28–51 µA leave M3 too little VSD under the cascode. `reports/dco_push_budget.md` "
+          "(`make dco-push-budget`) splits the figure on the extracted stage: its output node's VDD-biased junctions alone "
+          "are a floor at every code; even on ideal VDD-referenced bias at the best fixed VBPC the stage keeps most "
+          "of the upper codes' pushing (at 51 µA the cascode's VSG and the output's top leave M3 under 0.2 V of "
+          "1.2 V), and the bias cells here add the rest (the bank's current moves with VDD through the switches in "
+          "its mirrors' sources and its L = 0.5 µm cascodes). The cascoded bank is there because the plain bank's "
+          "mirrors have their drains on VBP = VDD − VSG and follow VDD in both rings. OPEN.md holds the figure.", "",
           f"Simulation: cascoded ring {rc['wall_s']:.0f} s wall, {rc['sim_s']:.0f} s of ngspice on {rc['jobs']} jobs; "
           f"plain ring's pushing {pp['wall_s']:.0f} s wall, {pp['sim_s']:.0f} s of ngspice.", "",
           "![cascoded DCO and pushing](dco_cascode.png)", ""]
