@@ -5,11 +5,12 @@
 *           VBP = drain of MP1 (low-voltage cascode diode).
 * Branch 2: MP2, diode of W/L = 1/8.4 of MP1 (1.0/0.5): VBPC low enough that the
 * cascoded slices' short cascode (2.0/0.13, issue 16) leaves M3 saturated at ss 27 C.
-* VSS is unused by devices but kept for the template's shared rails.
+* MCD: NMOS gate capacitor VBPC to VSS (the cascode gates' coupled charge returns to VSS).
 ************************************************************************
 .SUBCKT si_cascode_bias VBP VBPC VDD VSS
 *.PININFO VBP:B VBPC:B VDD:B VSS:B
 MP0 NC VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MP1 VBP VBPC NC VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 MP2 VBPC VBPC VDD VDD sg13_lv_pmos m=1 w=1u l=0.5u ng=1
+MCD VSS VBPC VSS VSS sg13_lv_nmos m=1 w=4.8u l=3u ng=3
 .ENDS

@@ -738,15 +738,15 @@ library (budrift_si_ff) {
   cell (si_inv_f1c) {
     area : 45.9648;
     dont_touch : true;
-    /* supply current 19.75 uA mean over the input states; ripple p-p 2.6 uA at slew 0.03 ns */
-    cell_leakage_power : 26074.52;
+    /* supply current 19.75 uA mean over the input states; ripple p-p 2.2 uA at slew 0.03 ns */
+    cell_leakage_power : 26074.46;
     leakage_power () {
       when : "!IN";
-      value : 25941.22;
+      value : 25941.30;
     }
     leakage_power () {
       when : "IN";
-      value : 26207.83;
+      value : 26207.62;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -777,25 +777,25 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0671, 0.1240, 0.2583, 0.5403"); }
-        rise_transition (si_slew) { values ("0.5060, 0.5288, 0.5904, 0.7876"); }
-        cell_fall (si_slew) { values ("0.1679, 0.1728, 0.1719, 0.0410"); }
-        fall_transition (si_slew) { values ("0.0410, 0.0407, 0.0790, 0.2298"); }
+        cell_rise (si_slew) { values ("0.0665, 0.1225, 0.2543, 0.5360"); }
+        rise_transition (si_slew) { values ("0.4973, 0.5209, 0.5850, 0.7890"); }
+        cell_fall (si_slew) { values ("0.1679, 0.1727, 0.1716, 0.0400"); }
+        fall_transition (si_slew) { values ("0.0407, 0.0405, 0.0785, 0.2278"); }
       }
     }
   }
   cell (si_inv_f2c) {
     area : 82.2528;
     dont_touch : true;
-    /* supply current 39.51 uA mean over the input states; ripple p-p 5.6 uA at slew 0.03 ns */
-    cell_leakage_power : 52148.98;
+    /* supply current 39.51 uA mean over the input states; ripple p-p 4.5 uA at slew 0.03 ns */
+    cell_leakage_power : 52148.46;
     leakage_power () {
       when : "!IN";
-      value : 51882.37;
+      value : 51883.09;
     }
     leakage_power () {
       when : "IN";
-      value : 52415.60;
+      value : 52413.84;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -826,10 +826,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0873, 0.1383, 0.2884, 0.5848"); }
-        rise_transition (si_slew) { values ("0.5714, 0.5850, 0.6361, 0.8055"); }
-        cell_fall (si_slew) { values ("0.2137, 0.2181, 0.2282, 0.1243"); }
-        fall_transition (si_slew) { values ("0.0556, 0.0556, 0.0829, 0.2167"); }
+        cell_rise (si_slew) { values ("0.0851, 0.1356, 0.2809, 0.5762"); }
+        rise_transition (si_slew) { values ("0.5562, 0.5711, 0.6262, 0.8070"); }
+        cell_fall (si_slew) { values ("0.2135, 0.2179, 0.2278, 0.1228"); }
+        fall_transition (si_slew) { values ("0.0551, 0.0550, 0.0821, 0.2137"); }
       }
     }
     pin (OUT2) {
@@ -841,29 +841,29 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0818, 0.1333, 0.2801, 0.5761"); }
-        rise_transition (si_slew) { values ("0.5623, 0.5773, 0.6301, 0.8043"); }
-        cell_fall (si_slew) { values ("0.2111, 0.2156, 0.2255, 0.1209"); }
-        fall_transition (si_slew) { values ("0.0564, 0.0563, 0.0839, 0.2172"); }
+        cell_rise (si_slew) { values ("0.0798, 0.1307, 0.2728, 0.5674"); }
+        rise_transition (si_slew) { values ("0.5466, 0.5628, 0.6196, 0.8058"); }
+        cell_fall (si_slew) { values ("0.2109, 0.2154, 0.2251, 0.1195"); }
+        fall_transition (si_slew) { values ("0.0558, 0.0558, 0.0831, 0.2142"); }
       }
     }
   }
   cell (si_nor2_f1c) {
     area : 55.6416;
     dont_touch : true;
-    /* supply current 19.79 uA mean over the input states; ripple p-p 2.5 uA at slew 0.03 ns */
-    cell_leakage_power : 26118.95;
+    /* supply current 19.79 uA mean over the input states; ripple p-p 2.2 uA at slew 0.03 ns */
+    cell_leakage_power : 26118.85;
     leakage_power () {
       when : "!A&!B";
-      value : 25941.22;
+      value : 25941.33;
     }
     leakage_power () {
       when : "!A&B";
-      value : 26207.82;
+      value : 26207.61;
     }
     leakage_power () {
       when : "A&!B";
-      value : 26207.82;
+      value : 26207.59;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -900,18 +900,18 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0985, 0.1539, 0.3167, 0.6088"); }
-        rise_transition (si_slew) { values ("0.5891, 0.6002, 0.6425, 0.7875"); }
-        cell_fall (si_slew) { values ("0.1729, 0.1777, 0.1794, 0.0561"); }
-        fall_transition (si_slew) { values ("0.0464, 0.0463, 0.0875, 0.2509"); }
+        cell_rise (si_slew) { values ("0.0969, 0.1516, 0.3124, 0.6047"); }
+        rise_transition (si_slew) { values ("0.5814, 0.5932, 0.6377, 0.7883"); }
+        cell_fall (si_slew) { values ("0.1729, 0.1776, 0.1792, 0.0551"); }
+        fall_transition (si_slew) { values ("0.0461, 0.0460, 0.0869, 0.2488"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0851, 0.1435, 0.3036, 0.5949"); }
-        rise_transition (si_slew) { values ("0.5706, 0.5850, 0.6291, 0.7787"); }
-        cell_fall (si_slew) { values ("0.1490, 0.1543, 0.1494, 0.0168"); }
-        fall_transition (si_slew) { values ("0.0412, 0.0410, 0.0916, 0.2732"); }
+        cell_rise (si_slew) { values ("0.0840, 0.1417, 0.2997, 0.5910"); }
+        rise_transition (si_slew) { values ("0.5630, 0.5780, 0.6242, 0.7795"); }
+        cell_fall (si_slew) { values ("0.1491, 0.1544, 0.1493, 0.0159"); }
+        fall_transition (si_slew) { values ("0.0411, 0.0409, 0.0909, 0.2709"); }
       }
     }
   }
@@ -1030,7 +1030,7 @@ library (budrift_si_ff) {
     area : 67.7376;
     dont_touch : true;
     /* supply current 40.00 uA with 20 uA drawn out of VBP and of VBPC (VBP = 0.830 V, VBPC = 0.552 V) */
-    cell_leakage_power : 52800.00;
+    cell_leakage_power : 52800.36;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {

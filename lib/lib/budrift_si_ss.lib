@@ -738,15 +738,15 @@ library (budrift_si_ss) {
   cell (si_inv_f1c) {
     area : 45.9648;
     dont_touch : true;
-    /* supply current 19.72 uA mean over the input states; ripple p-p 3.1 uA at slew 0.03 ns */
-    cell_leakage_power : 21298.07;
+    /* supply current 19.72 uA mean over the input states; ripple p-p 2.8 uA at slew 0.03 ns */
+    cell_leakage_power : 21298.05;
     leakage_power () {
       when : "!IN";
-      value : 21200.05;
+      value : 21200.08;
     }
     leakage_power () {
       when : "IN";
-      value : 21396.09;
+      value : 21396.02;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -777,25 +777,25 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0893, 0.1462, 0.3083, 0.5481"); }
-        rise_transition (si_slew) { values ("0.5119, 0.5328, 0.5927, 0.7875"); }
-        cell_fall (si_slew) { values ("0.1700, 0.1737, 0.1689, 0.0246"); }
-        fall_transition (si_slew) { values ("0.0478, 0.0478, 0.0910, 0.2646"); }
+        cell_rise (si_slew) { values ("0.0883, 0.1446, 0.3048, 0.5449"); }
+        rise_transition (si_slew) { values ("0.5047, 0.5262, 0.5883, 0.7896"); }
+        cell_fall (si_slew) { values ("0.1700, 0.1737, 0.1687, 0.0238"); }
+        fall_transition (si_slew) { values ("0.0476, 0.0476, 0.0905, 0.2627"); }
       }
     }
   }
   cell (si_inv_f2c) {
     area : 82.2528;
     dont_touch : true;
-    /* supply current 39.44 uA mean over the input states; ripple p-p 6.5 uA at slew 0.03 ns */
-    cell_leakage_power : 42596.12;
+    /* supply current 39.44 uA mean over the input states; ripple p-p 5.6 uA at slew 0.03 ns */
+    cell_leakage_power : 42595.88;
     leakage_power () {
       when : "!IN";
-      value : 42400.09;
+      value : 42400.42;
     }
     leakage_power () {
       when : "IN";
-      value : 42792.15;
+      value : 42791.34;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -826,10 +826,10 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1188, 0.1705, 0.3388, 0.5892"); }
-        rise_transition (si_slew) { values ("0.5783, 0.5901, 0.6391, 0.8025"); }
-        cell_fall (si_slew) { values ("0.2130, 0.2163, 0.2222, 0.1041"); }
-        fall_transition (si_slew) { values ("0.0637, 0.0638, 0.0953, 0.2503"); }
+        cell_rise (si_slew) { values ("0.1150, 0.1659, 0.3327, 0.5832"); }
+        rise_transition (si_slew) { values ("0.5663, 0.5792, 0.6316, 0.8054"); }
+        cell_fall (si_slew) { values ("0.2129, 0.2161, 0.2219, 0.1030"); }
+        fall_transition (si_slew) { values ("0.0632, 0.0633, 0.0946, 0.2477"); }
       }
     }
     pin (OUT2) {
@@ -841,29 +841,29 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1104, 0.1624, 0.3301, 0.5821"); }
-        rise_transition (si_slew) { values ("0.5703, 0.5836, 0.6342, 0.8021"); }
-        cell_fall (si_slew) { values ("0.2102, 0.2135, 0.2193, 0.1007"); }
-        fall_transition (si_slew) { values ("0.0646, 0.0646, 0.0965, 0.2511"); }
+        cell_rise (si_slew) { values ("0.1072, 0.1583, 0.3239, 0.5760"); }
+        rise_transition (si_slew) { values ("0.5580, 0.5722, 0.6264, 0.8049"); }
+        cell_fall (si_slew) { values ("0.2101, 0.2134, 0.2190, 0.0996"); }
+        fall_transition (si_slew) { values ("0.0641, 0.0641, 0.0958, 0.2485"); }
       }
     }
   }
   cell (si_nor2_f1c) {
     area : 55.6416;
     dont_touch : true;
-    /* supply current 19.75 uA mean over the input states; ripple p-p 3.0 uA at slew 0.03 ns */
-    cell_leakage_power : 21330.71;
+    /* supply current 19.75 uA mean over the input states; ripple p-p 2.7 uA at slew 0.03 ns */
+    cell_leakage_power : 21330.68;
     leakage_power () {
       when : "!A&!B";
-      value : 21200.05;
+      value : 21200.09;
     }
     leakage_power () {
       when : "!A&B";
-      value : 21396.04;
+      value : 21395.97;
     }
     leakage_power () {
       when : "A&!B";
-      value : 21396.04;
+      value : 21395.97;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -900,18 +900,18 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1652, 0.2197, 0.3733, 0.6110"); }
-        rise_transition (si_slew) { values ("0.5943, 0.6023, 0.6389, 0.7727"); }
-        cell_fall (si_slew) { values ("0.1756, 0.1791, 0.1770, 0.0400"); }
-        fall_transition (si_slew) { values ("0.0544, 0.0544, 0.1007, 0.2867"); }
+        cell_rise (si_slew) { values ("0.1593, 0.2137, 0.3691, 0.6079"); }
+        rise_transition (si_slew) { values ("0.5877, 0.5963, 0.6348, 0.7741"); }
+        cell_fall (si_slew) { values ("0.1756, 0.1791, 0.1768, 0.0392"); }
+        fall_transition (si_slew) { values ("0.0541, 0.0542, 0.1001, 0.2849"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1365, 0.1947, 0.3567, 0.5959"); }
-        rise_transition (si_slew) { values ("0.5730, 0.5845, 0.6234, 0.7632"); }
-        cell_fall (si_slew) { values ("0.1509, 0.1549, 0.1456, -0.0019"); }
-        fall_transition (si_slew) { values ("0.0482, 0.0480, 0.1049, 0.3108"); }
+        cell_rise (si_slew) { values ("0.1329, 0.1903, 0.3533, 0.5929"); }
+        rise_transition (si_slew) { values ("0.5666, 0.5786, 0.6195, 0.7647"); }
+        cell_fall (si_slew) { values ("0.1510, 0.1550, 0.1455, -0.0025"); }
+        fall_transition (si_slew) { values ("0.0481, 0.0479, 0.1044, 0.3088"); }
       }
     }
   }

@@ -738,15 +738,15 @@ library (budrift_si_tt) {
   cell (si_inv_f1c) {
     area : 45.9648;
     dont_touch : true;
-    /* supply current 19.74 uA mean over the input states; ripple p-p 2.9 uA at slew 0.03 ns */
-    cell_leakage_power : 23686.67;
+    /* supply current 19.74 uA mean over the input states; ripple p-p 2.5 uA at slew 0.03 ns */
+    cell_leakage_power : 23686.61;
     leakage_power () {
       when : "!IN";
-      value : 23574.46;
+      value : 23574.53;
     }
     leakage_power () {
       when : "IN";
-      value : 23798.88;
+      value : 23798.69;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -777,25 +777,25 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0790, 0.1377, 0.2991, 0.5440"); }
-        rise_transition (si_slew) { values ("0.4968, 0.5201, 0.5805, 0.7737"); }
-        cell_fall (si_slew) { values ("0.1703, 0.1747, 0.1718, 0.0332"); }
-        fall_transition (si_slew) { values ("0.0439, 0.0440, 0.0835, 0.2467"); }
+        cell_rise (si_slew) { values ("0.0780, 0.1361, 0.2945, 0.5401"); }
+        rise_transition (si_slew) { values ("0.4883, 0.5123, 0.5755, 0.7763"); }
+        cell_fall (si_slew) { values ("0.1703, 0.1747, 0.1716, 0.0323"); }
+        fall_transition (si_slew) { values ("0.0437, 0.0438, 0.0830, 0.2446"); }
       }
     }
   }
   cell (si_inv_f2c) {
     area : 82.2528;
     dont_touch : true;
-    /* supply current 39.48 uA mean over the input states; ripple p-p 6.0 uA at slew 0.03 ns */
-    cell_leakage_power : 47373.31;
+    /* supply current 39.48 uA mean over the input states; ripple p-p 4.9 uA at slew 0.03 ns */
+    cell_leakage_power : 47372.79;
     leakage_power () {
       when : "!IN";
-      value : 47148.89;
+      value : 47149.55;
     }
     leakage_power () {
       when : "IN";
-      value : 47597.73;
+      value : 47596.03;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -826,10 +826,10 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1053, 0.1588, 0.3314, 0.5865"); }
-        rise_transition (si_slew) { values ("0.5605, 0.5746, 0.6243, 0.7873"); }
-        cell_fall (si_slew) { values ("0.2152, 0.2190, 0.2272, 0.1157"); }
-        fall_transition (si_slew) { values ("0.0593, 0.0593, 0.0874, 0.2314"); }
+        cell_rise (si_slew) { values ("0.1012, 0.1539, 0.3230, 0.5787"); }
+        rise_transition (si_slew) { values ("0.5459, 0.5613, 0.6152, 0.7913"); }
+        cell_fall (si_slew) { values ("0.2150, 0.2189, 0.2268, 0.1143"); }
+        fall_transition (si_slew) { values ("0.0587, 0.0588, 0.0866, 0.2285"); }
       }
     }
     pin (OUT2) {
@@ -841,29 +841,29 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0978, 0.1515, 0.3222, 0.5791"); }
-        rise_transition (si_slew) { values ("0.5523, 0.5678, 0.6193, 0.7876"); }
-        cell_fall (si_slew) { values ("0.2126, 0.2165, 0.2245, 0.1124"); }
-        fall_transition (si_slew) { values ("0.0599, 0.0601, 0.0884, 0.2321"); }
+        cell_rise (si_slew) { values ("0.0946, 0.1473, 0.3139, 0.5713"); }
+        rise_transition (si_slew) { values ("0.5372, 0.5540, 0.6098, 0.7915"); }
+        cell_fall (si_slew) { values ("0.2124, 0.2164, 0.2241, 0.1111"); }
+        fall_transition (si_slew) { values ("0.0593, 0.0595, 0.0876, 0.2291"); }
       }
     }
   }
   cell (si_nor2_f1c) {
     area : 55.6416;
     dont_touch : true;
-    /* supply current 19.77 uA mean over the input states; ripple p-p 2.8 uA at slew 0.03 ns */
-    cell_leakage_power : 23724.06;
+    /* supply current 19.77 uA mean over the input states; ripple p-p 2.5 uA at slew 0.03 ns */
+    cell_leakage_power : 23723.96;
     leakage_power () {
       when : "!A&!B";
-      value : 23574.46;
+      value : 23574.56;
     }
     leakage_power () {
       when : "!A&B";
-      value : 23798.86;
+      value : 23798.67;
     }
     leakage_power () {
       when : "A&!B";
-      value : 23798.86;
+      value : 23798.65;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -900,18 +900,18 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1391, 0.1973, 0.3649, 0.6079"); }
-        rise_transition (si_slew) { values ("0.5774, 0.5879, 0.6259, 0.7595"); }
-        cell_fall (si_slew) { values ("0.1755, 0.1795, 0.1792, 0.0475"); }
-        fall_transition (si_slew) { values ("0.0498, 0.0500, 0.0923, 0.2677"); }
+        cell_rise (si_slew) { values ("0.1341, 0.1912, 0.3597, 0.6041"); }
+        rise_transition (si_slew) { values ("0.5697, 0.5810, 0.6214, 0.7615"); }
+        cell_fall (si_slew) { values ("0.1754, 0.1795, 0.1790, 0.0466"); }
+        fall_transition (si_slew) { values ("0.0495, 0.0497, 0.0917, 0.2657"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1163, 0.1771, 0.3498, 0.5937"); }
-        rise_transition (si_slew) { values ("0.5584, 0.5723, 0.6123, 0.7519"); }
-        cell_fall (si_slew) { values ("0.1508, 0.1555, 0.1481, 0.0059"); }
-        fall_transition (si_slew) { values ("0.0443, 0.0442, 0.0968, 0.2920"); }
+        cell_rise (si_slew) { values ("0.1131, 0.1730, 0.3458, 0.5901"); }
+        rise_transition (si_slew) { values ("0.5509, 0.5654, 0.6078, 0.7539"); }
+        cell_fall (si_slew) { values ("0.1509, 0.1556, 0.1480, 0.0052"); }
+        fall_transition (si_slew) { values ("0.0441, 0.0441, 0.0962, 0.2897"); }
       }
     }
   }
@@ -1030,7 +1030,7 @@ library (budrift_si_tt) {
     area : 67.7376;
     dont_touch : true;
     /* supply current 40.00 uA with 20 uA drawn out of VBP and of VBPC (VBP = 0.676 V, VBPC = 0.358 V) */
-    cell_leakage_power : 48000.00;
+    cell_leakage_power : 48000.02;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (VBP) {

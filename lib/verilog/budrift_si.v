@@ -54,7 +54,7 @@ module si_inv_f1c (IN, VBP, VBPC, OUT);
   output OUT;
   assign OUT = ~IN;
   specify
-    (IN => OUT) = (0.1377, 0.1747);
+    (IN => OUT) = (0.1361, 0.1747);
   endspecify
 endmodule
 `endcelldefine
@@ -84,8 +84,8 @@ module si_inv_f2c (IN, VBP, VBPC, OUT1, OUT2);
   assign OUT1 = ~IN;
   assign OUT2 = ~IN;
   specify
-    (IN => OUT1) = (0.1588, 0.2190);
-    (IN => OUT2) = (0.1515, 0.2165);
+    (IN => OUT1) = (0.1539, 0.2189);
+    (IN => OUT2) = (0.1473, 0.2164);
   endspecify
 endmodule
 `endcelldefine
@@ -167,8 +167,8 @@ module si_nor2_f1c (A, B, VBP, VBPC, OUT);
   output OUT;
   assign OUT = ~(A | B);
   specify
-    (A => OUT) = (0.1973, 0.1795);
-    (B => OUT) = (0.1771, 0.1555);
+    (A => OUT) = (0.1912, 0.1795);
+    (B => OUT) = (0.1730, 0.1556);
   endspecify
 endmodule
 `endcelldefine

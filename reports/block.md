@@ -98,7 +98,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | die / core area | 4458.6 um2 / 4107.8 um2 |
 | utilisation (slices + logic cells) / core | 69.0 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2326 um |
+| routed signal wire length | 2324 um |
 | detailed-route violations (per iteration) | 0 (65, 13, 9, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
@@ -106,7 +106,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | OpenROAD warnings | DRT-0349 x10 |
 | Metal2 min-area patches in the merge (unpatched) | 62 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (325 layout / 325 schematic devices) |
+| kit LVS | Match (326 layout / 326 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 

@@ -75,15 +75,15 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_iv | tt | INr->OUTf 685 / 620, INf->OUTr 923 / 1306 |
 | si_iv | ss | INr->OUTf 670 / 572, INf->OUTr 823 / 1146 |
 | si_iv | ff | INr->OUTf 671 / 645, INf->OUTr 1044 / 1488 |
-| si_inv_f1c | tt | INr->OUTf 175 / 44, INf->OUTr 138 / 520 |
-| si_inv_f1c | ss | INr->OUTf 174 / 48, INf->OUTr 146 / 533 |
-| si_inv_f1c | ff | INr->OUTf 173 / 41, INf->OUTr 124 / 529 |
-| si_inv_f2c | tt | INr->OUT1f 219 / 59, INr->OUT2f 217 / 60, INf->OUT1r 159 / 575, INf->OUT2r 152 / 568 |
-| si_inv_f2c | ss | INr->OUT1f 216 / 64, INr->OUT2f 214 / 65, INf->OUT1r 171 / 590, INf->OUT2r 162 / 584 |
-| si_inv_f2c | ff | INr->OUT1f 218 / 56, INr->OUT2f 216 / 56, INf->OUT1r 138 / 585, INf->OUT2r 133 / 577 |
-| si_nor2_f1c | tt | Ar->OUTf 180 / 50, Af->OUTr 197 / 588, Br->OUTf 156 / 44, Bf->OUTr 177 / 572 |
-| si_nor2_f1c | ss | Ar->OUTf 179 / 54, Af->OUTr 220 / 602, Br->OUTf 155 / 48, Bf->OUTr 195 / 585 |
-| si_nor2_f1c | ff | Ar->OUTf 178 / 46, Af->OUTr 154 / 600, Br->OUTf 154 / 41, Bf->OUTr 143 / 585 |
+| si_inv_f1c | tt | INr->OUTf 175 / 44, INf->OUTr 136 / 512 |
+| si_inv_f1c | ss | INr->OUTf 174 / 48, INf->OUTr 145 / 526 |
+| si_inv_f1c | ff | INr->OUTf 173 / 40, INf->OUTr 122 / 521 |
+| si_inv_f2c | tt | INr->OUT1f 219 / 59, INr->OUT2f 216 / 60, INf->OUT1r 154 / 561, INf->OUT2r 147 / 554 |
+| si_inv_f2c | ss | INr->OUT1f 216 / 63, INr->OUT2f 213 / 64, INf->OUT1r 166 / 579, INf->OUT2r 158 / 572 |
+| si_inv_f2c | ff | INr->OUT1f 218 / 55, INr->OUT2f 215 / 56, INf->OUT1r 136 / 571, INf->OUT2r 131 / 563 |
+| si_nor2_f1c | tt | Ar->OUTf 179 / 50, Af->OUTr 191 / 581, Br->OUTf 156 / 44, Bf->OUTr 173 / 565 |
+| si_nor2_f1c | ss | Ar->OUTf 179 / 54, Af->OUTr 214 / 596, Br->OUTf 155 / 48, Bf->OUTr 190 / 579 |
+| si_nor2_f1c | ff | Ar->OUTf 178 / 46, Af->OUTr 152 / 593, Br->OUTf 154 / 41, Bf->OUTr 142 / 578 |
 | si_tdc_slice | tt | INr->OUTr 1282 / 948, INr->Dr 5555 / 905, INf->OUTf 1354 / 463, STOPNr->Df 2473 / 734, STOPNr->Dr 3546 / 925, INf->Df 4005 / 865 |
 | si_tdc_slice | ss | INr->OUTr 1289 / 963, INr->Dr 5710 / 856, INf->OUTf 1375 / 519, STOPNr->Df 2839 / 793, STOPNr->Dr 3711 / 872, INf->Df 4482 / 975 |
 | si_tdc_slice | ff | INr->OUTr 1277 / 999, INr->Dr 5390 / 999, INf->OUTf 1283 / 403, STOPNr->Df 2093 / 651, STOPNr->Dr 3382 / 1024, INf->Df 3487 / 705 |
