@@ -537,8 +537,10 @@ def pareto_report(P, R, png):
          "seeing the small cascode's drain instead of M3's and from the smaller M1/M2/keeper (sizes: the fastest of a sweep "
          "of M1 0.5–1.0 µm at K = 1.5 on extracted rings at ss27; the keeper/M1 ratio, 1/3, sets the dead zone). "
          "`si_cascode_bias`'s VBPC diode is 1.0/0.5 (was 2.0/0.5), so that this short cascode leaves M3 saturated "
-         "(19.4 µA per stage at ss27 instead of 16.8). si_inv_f3c is not in the library: the tool proves it unsatisfiable "
-         "in all three routing models (OPEN.md).", "",
+         "(19.4 µA per stage at ss27 instead of 16.8); its NMOS gate 4.8/3.0 from VBPC to VSS returns the charge the "
+         "cascodes' gates take from their switching outputs to VSS (ring supply ripple: `reports/si_ripple_budget.md`). "
+         "si_inv_f3c is not in the library yet: the tool solves it at 45 sites, but the every-cell block has no room "
+         "for it (OPEN.md).", "",
          "## Acceptance (extracted, from the main bench)", "",
          "The cascoded DCO (monotonic over 16 codes, frequency pushing beside the plain DCO) is in "
          "`reports/dco_cascode.md`; the figures not met are rows of `OPEN.md`.", "",
