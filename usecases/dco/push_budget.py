@@ -152,8 +152,7 @@ def main():
             p.write_text(benchlib.stage_variant(text, a.cell, kind))
             stages[kind] = str(p)
     except (OSError, ValueError) as e:
-        print(f"push_budget.py: error: {a.stage}: {e}", file=sys.stderr)
-        raise SystemExit(2)
+        benchlib.die("push_budget.py", a.stage, e)
     cases = []     # (kind, iu, vsgv)
     for iu in IUS:
         cases += [("ideal_source", iu, None), ("cascode_only", iu, None)]
