@@ -202,7 +202,7 @@ class Cell:
                 raise CharError(f"{self.name}: function of {o} uses non-input {bad}")
             self.functions[o] = (d["functions"][o], ast, names)
         if self.seq:
-            self.functions = {o: d.get("functions", {}).get(o, "IQ" if o == self.seq["q"] else "IQN")
+            self.functions = {o: d.get("functions", {}).get(o, sequential.state_node(self.seq, o))
                               for o in self.outputs}
         self.subckt, sub_pins, self.n_devices = subckt_text(self.netlist, self.name)
         # bind by name (case-insensitive like SPICE)
@@ -891,6 +891,7 @@ def main(argv=None):
                     help="constraint slews of the sequential cells, from the kit's 4 (default 4)")
     ap.add_argument("--seq-delay-grid", type=parse_grid, default=(7, 7),
                     help="slews x loads of the sequential cells' delay tables (default 7x7)")
+    ap.add_argument("--lib-name", default="budrift", help="library name: OUT/lib/NAME_<corner>.lib (default budrift)")
     ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
     try:
@@ -907,7 +908,7 @@ def main(argv=None):
             cells.append(Cell(p, over.get(nm)))
         t = time.time()
         paths = characterize(cells, corners, a.out_dir, a.jobs, a.grid,
-                             a.load_scale, a.quiet, a.waveform, a.seq_grid, seq_dgrid=a.seq_delay_grid)
+                             a.load_scale, a.quiet, a.waveform, a.seq_grid, a.lib_name, a.seq_delay_grid)
         print(f"wrote {' '.join(paths)} in {time.time() - t:.1f} s "
               f"({a.jobs} jobs)")
     except (CharError, boolfn.FnError, liberty.LibertyError, OSError, KeyError,

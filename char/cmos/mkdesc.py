@@ -9,6 +9,8 @@ area); the netlist is the Magic-extracted build/extract/NAME/NAME.spice.
 Only the logic function is not in the .cell file: it comes from FUNCTIONS
 below, keyed by the cell family (name without the _xN drive suffix).
 Cells of class block (SI slices) are skipped.  --list prints the row cells.
+A CMOS cell assembled from row cells (ASSEMBLED: the PFD, usecases/pd) has no
+.cell file: its pins are in the table, its size in its stats.json, as a row cell's.
 """
 import argparse
 import json
@@ -82,6 +84,13 @@ def family(name):
     return re.sub(r"_(x?\d+)$", "", name)
 
 
+# CMOS cells assembled from row cells (not tool-made): pins and state model here
+ASSEMBLED = {
+    "pfd": {"pins": {"A": "input", "B": "input", "UP": "output", "DN": "output", "VDD": "power", "VSS": "ground"},
+            "sequential": {"kind": "pfd", "up_on": "A", "dn_on": "B", "up": "UP", "dn": "DN"}},
+}
+
+
 def row_cells(root=ROOT):
     out = []
     for n in sorted(os.listdir(os.path.join(root, "cells"))):
@@ -91,7 +100,27 @@ def row_cells(root=ROOT):
     return out
 
 
+def describe_assembled(name, build):
+    a = ASSEMBLED[name]
+    with open(os.path.join(build, "cells", name, name + ".stats.json")) as f:
+        st = json.load(f)
+    return {
+        "cell": name,
+        "netlist": os.path.abspath(os.path.join(build, "extract", name, name + ".spice")),
+        "area": round(st["width_um"] * st["height_um"], 6),
+        "width_um": st["width_um"],
+        "height_um": st["height_um"],
+        "kit": "",
+        "pins": a["pins"],
+        "functions": {},
+        "lib_attrs": {"cell_footprint": f'"{name}"'},
+        "sequential": a["sequential"],
+    }
+
+
 def describe(name, build, root=ROOT):
+    if name in ASSEMBLED:
+        return describe_assembled(name, build)
     c = read_cell(os.path.join(root, "cells", name, name + ".cell"))
     if c["class"] != "core":
         raise DescError(f"{name}: class {c['class']} is not a row cell")

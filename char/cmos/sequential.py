@@ -5,7 +5,15 @@ A description carries, besides pins and area,
     "sequential": {"kind": "ff", "clocked_on": "CLK", "next_state": "D",
                    "clear": "RESET_B", "q": "Q", "qn": "Q_N"}       (clear, qn optional)
     "sequential": {"kind": "latch", "enable": "GATE", "data_in": "D", "q": "Q"}
+    "sequential": {"kind": "pfd", "up_on": "A", "dn_on": "B", "up": "UP", "dn": "DN"}
 and "functions": {"Q": "IQ", "Q_N": "IQN"} as Liberty writes them.
+The phase-frequency detector (kind pfd) holds two state bits: a rising edge of
+up_on sets UP, one of dn_on sets DN, and when both would be high both are reset
+(the reset pulse, a few hundred ps, shows on the other output as a glitch that
+no Liberty model has: the datasheet says so).  Its Liberty is a statetable
+(IUP, IDN), its arcs rising_edge: up_on -> UP rise and DN fall (the reset),
+dn_on -> DN rise and UP fall.  It has no data pin, so no setup/hold; what it
+needs (the reset pulse, the glitch width) is measured by the PD use case.
 
 Every bench drives the inputs with the edges of characterize.py (tanh, 20-80 %
 = slew) and runs many points in one ngspice process (characterize.batch_deck).
@@ -53,14 +61,15 @@ SEGMENTS = 24
 def check_desc(cell, seq):
     """Validate the "sequential" entry against the cell's pins."""
     kind = seq.get("kind")
-    need = {"ff": ("clocked_on", "next_state", "q"), "latch": ("enable", "data_in", "q")}
+    need = {"ff": ("clocked_on", "next_state", "q"), "latch": ("enable", "data_in", "q"),
+            "pfd": ("up_on", "dn_on", "up", "dn")}
     if kind not in need:
-        raise ch.CharError(f"{cell.name}: sequential kind {kind!r} is not ff or latch")
+        raise ch.CharError(f"{cell.name}: sequential kind {kind!r} is not ff, latch or pfd")
     for k in need[kind]:
         if k not in seq:
             raise ch.CharError(f"{cell.name}: sequential entry has no {k}")
-    ins = [seq[k] for k in ("clocked_on", "next_state", "clear", "enable", "data_in") if k in seq]
-    outs = [seq[k] for k in ("q", "qn") if k in seq]
+    ins = [seq[k] for k in ("clocked_on", "next_state", "clear", "enable", "data_in", "up_on", "dn_on") if k in seq]
+    outs = [seq[k] for k in ("q", "qn", "up", "dn") if k in seq]
     if sorted(ins) != sorted(cell.inputs) or sorted(outs) != sorted(cell.outputs):
         raise ch.CharError(f"{cell.name}: sequential pins {ins} -> {outs} do not match the "
                            f"inputs {cell.inputs} and outputs {cell.outputs}")
@@ -68,11 +77,31 @@ def check_desc(cell, seq):
 
 
 def clock_pin(seq):
-    return seq["clocked_on"] if seq["kind"] == "ff" else seq["enable"]
+    return seq[{"ff": "clocked_on", "latch": "enable", "pfd": "up_on"}[seq["kind"]]]
 
 
 def data_pin(seq):
-    return seq["next_state"] if seq["kind"] == "ff" else seq["data_in"]
+    """the pin that moves first in a step of the sequence check (a PFD's has none: up_on)."""
+    return seq[{"ff": "next_state", "latch": "data_in", "pfd": "up_on"}[seq["kind"]]]
+
+
+def is_clock(seq, pin):
+    return pin == clock_pin(seq) or (seq["kind"] == "pfd" and pin == seq["dn_on"])
+
+
+def state_node(seq, out):
+    """The Liberty state variable an output shows: IQ/IQN of ff and latch groups, IUP/IDN of
+    the PFD's statetable."""
+    if seq["kind"] == "pfd":
+        return "IUP" if out == seq["up"] else "IDN"
+    return "IQ" if out == seq["q"] else "IQN"
+
+
+def state_levels(seq, state):
+    """{output: 0/1} of a stored state (a PFD's state is the pair (UP, DN); QN is not checked)."""
+    if seq["kind"] == "pfd":
+        return {seq["up"]: state[0], seq["dn"]: state[1]}
+    return {seq["q"]: state}
 
 
 # ---------------------------------------------------------------- stimulus
@@ -226,8 +255,15 @@ def start(seq, waveform, slew, q0):
     cell, with the clock inactive afterwards: FF by clear (q0 = 0) or clear +
     one clock, latch by a transparent enable.  Returns (stim, time).  slew is
     unused (kept for the callers' symmetry)."""
-    d, c = data_pin(seq), clock_pin(seq)
     tw = 1e-9
+    if seq["kind"] == "pfd":        # up_on then dn_on: UP set, then both reset; both low again
+        a, b = seq["up_on"], seq["dn_on"]
+        st, t = Stim({a: 0, b: 0}, waveform), 0.3e-9 + tw
+        for p, lvl in ((a, 1), (b, 1), (a, 0), (b, 0)):
+            st.at(p, t, lvl, SET_SLEW, "ramp")
+            t += tw
+        return st, t
+    d, c = data_pin(seq), clock_pin(seq)
     if seq["kind"] == "latch":
         st = Stim({c: 1, d: q0}, waveform)
         t = 0.3e-9 + tw
@@ -251,6 +287,13 @@ def start(seq, waveform, slew, q0):
 # ---------------------------------------------------------------- sequence check
 def model_step(seq, state, inputs, prev):
     """Stored value after inputs settle (rising clock edge from prev)."""
+    if seq["kind"] == "pfd":        # up_on's edge first (it moves first in a step), then dn_on's
+        up, dn = state
+        if inputs[seq["up_on"]] and not prev[seq["up_on"]]:
+            up, dn = (0, 0) if dn else (1, 0)
+        if inputs[seq["dn_on"]] and not prev[seq["dn_on"]]:
+            up, dn = (0, 0) if up else (0, 1)
+        return up, dn
     if seq["kind"] == "latch":
         return inputs[seq["data_in"]] if inputs[seq["enable"]] else state
     if "clear" in seq and not inputs[seq["clear"]]:
@@ -266,7 +309,12 @@ def sequence_steps(seq):
     clear / transparency; every vector is held one step."""
     d, c = data_pin(seq), clock_pin(seq)
     steps = []
-    if seq["kind"] == "ff":
+    if seq["kind"] == "pfd":        # UP set, reset by dn_on; DN set, reset by up_on; a held state; both at once
+        b = seq["dn_on"]
+        for av, bv in ((1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (0, 0),
+                       (1, 0), (1, 1), (0, 0), (0, 1), (0, 0), (0, 1), (1, 1), (0, 0), (1, 1), (0, 0)):
+            steps.append({c: av, b: bv})
+    elif seq["kind"] == "ff":
         r = seq.get("clear")
         base = {r: 1} if r else {}
         for dv, cv in ((1, 0), (1, 1), (0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (1, 0),
@@ -288,9 +336,11 @@ def sequence_check(cell, seq, corner, wdir, slew):
     expect, v = sequence_run(cell, seq, corner, wdir, slew)
     bad = []
     for k, (vec, e) in enumerate(zip(sequence_steps(seq), expect)):
-        got = v.get(f"s{k}")
-        if got is None or abs(got - e * vdd) > GLITCH * vdd:
-            bad.append((k, vec, e, got))
+        for o, lvl in state_levels(seq, e).items():
+            got = v.get(f"s{k}_{o.lower()}")
+            if got is None or abs(got - lvl * vdd) > GLITCH * vdd:
+                bad.append((k, vec, e, got))
+                break
     return bad
 
 
@@ -299,7 +349,7 @@ def sequence_stimulus(inputs, seq, slew):
     sample time per step, end time).  After start() each step holds one input vector: the
     data pin moves first, every other pin a quarter step later; Q is sampled
     just before the step ends."""
-    q0 = 0
+    q0 = (0, 0) if seq["kind"] == "pfd" else 0
     st, t = start(seq, "tanh", slew, q0)
     tw = 2 * ch.input_span(slew, "tanh") + 2e-9
     prev = {p: st.level(p) for p in inputs}
@@ -317,10 +367,11 @@ def sequence_stimulus(inputs, seq, slew):
 
 
 def sequence_run(cell, seq, corner, wdir, slew):
-    """The sequence on the netlist: (model Q per step, {"s<k>": Q voltage sampled
-    at the end of step k})."""
+    """The sequence on the netlist: (model state per step, {"s<k>_<out>": the output's voltage
+    sampled at the end of step k})."""
     st, expect, samples, tend = sequence_stimulus(cell.inputs, seq, slew)
-    meas = [f"meas tran s{k} find v({ch.node(seq['q'])}) at={ts:.6g}" for k, ts in enumerate(samples)]
+    meas = [f"meas tran s{k}_{o.lower()} find v({ch.node(o)}) at={ts:.6g}"
+            for k, ts in enumerate(samples) for o in state_levels(seq, expect[k])]
     loads = {o: 0.005 for o in cell.outputs}
     (v,) = run_points(cell, corner, f"{cell.name} sequence check {corner}",
                       [(st, loads, tend, meas)], os.path.join(wdir, "sequence.sp"))
@@ -351,11 +402,31 @@ def latch_events(seq):
             ("cn", g, 1, None, None)]
 
 
-def flip(direction, seq, out):
-    """Direction of out when Q moves in direction."""
+def pfd_events(seq):
+    """Events of the PFD delay bench after start() (both low, UP = DN = 0): the output that
+    moves is named; the other output of a reset event only glitches (not measured)."""
+    a, b, up, dn = seq["up_on"], seq["dn_on"], seq["up"], seq["dn"]
+    return [("ua", a, 1, up, "rise"), ("uf", a, 0, None, None), ("ub", b, 1, up, "fall"), ("bf", b, 0, None, None),
+            ("db", b, 1, dn, "rise"), ("df", b, 0, None, None), ("da", a, 1, dn, "fall"), ("af", a, 0, None, None)]
+
+
+def flip(direction, seq, out, mover=None):
+    """Direction of out when Q moves in direction (a PFD: the moving output's only)."""
+    if seq["kind"] == "pfd":
+        return direction if out == mover else None
     if out == seq["q"] or direction is None:
         return direction
     return "fall" if direction == "rise" else "rise"
+
+
+def event_state(seq, state, mover, qdir):
+    """The stored state after an event that moves mover in direction qdir."""
+    if seq["kind"] != "pfd":
+        return {"rise": 1, "fall": 0}.get(qdir, state)
+    if not qdir:
+        return state
+    lvl = 1 if qdir == "rise" else 0
+    return (lvl, state[1]) if mover == seq["up"] else (state[0], lvl)
 
 
 def windows(slew, load, moves):
@@ -372,50 +443,53 @@ def delay_point(cell, seq, corner, slew, load, scale=1.0):
     bench: every output carries load (one deck for Q and QN); scale
     lengthens every window (retry of a point that did not settle)."""
     _, vdd, _, _ = ch.CORNERS[corner]
-    st, t = start(seq, "tanh", slew, 0)
+    q = (0, 0) if seq["kind"] == "pfd" else 0
+    st, t = start(seq, "tanh", slew, q)
     span = ch.input_span(slew, "tanh")
-    meas, info, q = [], [], 0
-    for tag, pin, lvl, _, qdir in events_of(seq):
+    meas, info = [], []
+    for tag, pin, lvl, mover, qdir in events_of(seq):
         t0, T = t, windows(slew, load, qdir) * scale
         st.edge(pin, t0 + span / 2, bool(lvl), slew)
         din = "rise" if lvl else "fall"
+        outs = [o for o in cell.outputs if flip(qdir, seq, o, mover)]
         if qdir:
-            for o in cell.outputs:
-                meas += ch.edge_meas(f"{tag}_{o.lower()}", pin, o, t0, din, flip(qdir, seq, o), T, vdd, span, slew)
+            for o in outs:
+                meas += ch.edge_meas(f"{tag}_{o.lower()}", pin, o, t0, din, flip(qdir, seq, o, mover), T, vdd, span, slew)
         else:
             hs = slew * 1e-9 / 2
             meas += [f"meas tran qdd{tag} integ i(vsup_vdd) from={t0:.6g} to={t0 + T:.6g}",
                      f"meas tran qss{tag} integ i(vsup_vss) from={t0:.6g} to={t0 + T:.6g}",
                      f"meas tran qin{tag} integ i(vsig_{pin.lower()}) from={t0 + span / 2 - hs:.6g}"
                      f" to={t0 + span / 2 + hs:.6g}"]
-        q = {"rise": 1, "fall": 0}.get(qdir, q)
-        meas.append(f"meas tran vq{tag} find v({ch.node(seq['q'])}) at={t0 + T * 0.99:.6g}")
-        info.append((tag, pin, lvl, qdir, q))
+        q = event_state(seq, q, mover, qdir)
+        levels = state_levels(seq, q)
+        meas += [f"meas tran vq{tag}_{o.lower()} find v({ch.node(o)}) at={t0 + T * 0.99:.6g}" for o in levels]
+        info.append((tag, pin, lvl, qdir, {o.lower(): v for o, v in levels.items()}, [o.lower() for o in outs]))
         t += T
-    return st, {o: load for o in cell.outputs}, t, meas, dict(
-        events=info, vdd=vdd, outs=[o.lower() for o in cell.outputs], c_sw=len(cell.outputs) * load * 1e-12)
+    return st, {o: load for o in cell.outputs}, t, meas, dict(events=info, vdd=vdd, load=load * 1e-12)
 
 
 def event_numbers(v, info):
     """{tag: {energy, cin, delay_OUT, tran_OUT}} of one delay-bench point; None
     when a measurement failed or Q did not settle at its value in a window."""
     vdd, res = info["vdd"], {}
-    for tag, pin, lvl, qdir, q in info["events"]:
-        e = [f"{tag}_{o}" for o in info["outs"]] if qdir else [tag]
-        need = [f"vq{tag}"] + [f"{k}{x}" for x in e for k in ("qdd", "qss", "qin")]
+    for tag, pin, lvl, qdir, levels, outs in info["events"]:
+        e = [f"{tag}_{o}" for o in outs] if qdir else [tag]
+        need = [f"vq{tag}_{o}" for o in levels] + [f"{k}{x}" for x in e for k in ("qdd", "qss", "qin")]
         if qdir:
             need += [f"{k}{x}" for x in e for k in ("dly", "tr")]
-        if any(v.get(k) is None for k in need) or abs(v[f"vq{tag}"] - q * vdd) > ch.SETTLE_TOL * vdd:
+        if any(v.get(k) is None for k in need) or \
+                any(abs(v[f"vq{tag}_{o}"] - q * vdd) > ch.SETTLE_TOL * vdd for o, q in levels.items()):
             return None
-        # both outputs switch when Q moves: their load energy is not internal.
-        # No static part removed: leakage x window is below 1e-18 J here, while
-        # the supply current read at a window's end is nA-level solver noise
-        c_sw = info["c_sw"] if qdir else 0.0
+        # the outputs that switch when the state moves (Q and QN; a PFD's one): their load
+        # energy is not internal.  No static part removed: leakage x window is below 1e-18 J
+        # here, while the supply current read at a window's end is nA-level solver noise
+        c_sw = info["load"] * len(outs) if qdir else 0.0
         x = e[0]
         r = {"energy": (0.5 * vdd * (-v[f"qdd{x}"] + v[f"qss{x}"]) - 0.5 * c_sw * vdd * vdd) * 1e12,
              "cin": abs(v[f"qin{x}"]) / ((ch.SLEW_HI - ch.SLEW_LO) * vdd) * 1e12}
         if qdir:
-            for o in info["outs"]:
+            for o in outs:
                 r[f"delay_{o}"] = v[f"dly{tag}_{o}"] * 1e9
                 r[f"tran_{o}"] = v[f"tr{tag}_{o}"] * 1e9 / ch.SLEW_DERATE
         res[tag] = r
@@ -470,12 +544,12 @@ LATCH_PULSES = {"mpw_enable_high": ("enable", "rise_constraint", 1)}
 
 
 def constraint_kinds(seq):
-    kinds = FF_KINDS if seq["kind"] == "ff" else LATCH_KINDS
+    kinds = {"ff": FF_KINDS, "latch": LATCH_KINDS}.get(seq["kind"], {})
     return {k: v for k, v in kinds.items() if v[1] in seq}
 
 
 def pulse_kinds(seq):
-    kinds = FF_PULSES if seq["kind"] == "ff" else LATCH_PULSES
+    kinds = {"ff": FF_PULSES, "latch": LATCH_PULSES}.get(seq["kind"], {})
     return {k: v for k, v in kinds.items() if v[0] in seq}
 
 
@@ -636,7 +710,10 @@ def bisect_task(cell, seq, corner, kind, points, wdir, pulse=False):
 
 # ---------------------------------------------------------------- leakage
 def leak_states(cell, seq):
-    """[(inputs {pin: 0/1}, stored q)] that the cell can hold."""
+    """[(inputs {pin: 0/1}, stored q)] that the cell can hold (a PFD: its three states with
+    both inputs low)."""
+    if seq["kind"] == "pfd":
+        return [({p: 0 for p in cell.inputs}, q) for q in ((0, 0), (1, 0), (0, 1))]
     out = []
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
         ins = dict(zip(cell.inputs, bits))
@@ -655,7 +732,11 @@ def leak_point(cell, seq, ins, q, slew):
     st, t = start(seq, "tanh", slew, q)
     d, c = data_pin(seq), clock_pin(seq)
     dt = 1e-9
-    order = [(d, q), (c, ins[c]), (d, ins[d])] + [(p, ins[p]) for p in cell.inputs if p not in (d, c)]
+    if seq["kind"] == "pfd":        # one rising edge of the pin that sets the state, then the inputs
+        setter = [seq["up_on"]] if q[0] else [seq["dn_on"]] if q[1] else []
+        order = [(p, lvl) for p in setter for lvl in (1, 0)] + [(p, ins[p]) for p in cell.inputs]
+    else:
+        order = [(d, q), (c, ins[c]), (d, ins[d])] + [(p, ins[p]) for p in cell.inputs if p not in (d, c)]
     for p, lvl in order:
         if st.level(p) != lvl:
             t += dt
@@ -668,7 +749,7 @@ def leak_point(cell, seq, ins, q, slew):
     # solver's charge error (nA-level), the mean does not
     meas = [f"meas tran i_{s} avg i({s}) from={tend - 1e-6:.6g} to={tend:.6g}"
             for s in ["vsup_vdd"] + [f"vsig_{p.lower()}" for p in cell.inputs]]
-    meas.append(f"meas tran vq find v({ch.node(seq['q'])}) at={tend * 0.999:.6g}")
+    meas += [f"meas tran vq_{o.lower()} find v({ch.node(o)}) at={tend * 0.999:.6g}" for o in state_levels(seq, q)]
     return st, tend, meas
 
 
@@ -683,10 +764,12 @@ def leak_task(cell, seq, corner, slew, wdir):
                       [(st, loads, tend, meas) for st, tend, meas in built], path)
     out = []
     for (ins, q), v in zip(states, vals):
-        if v.get("vq") is None or abs(v["vq"] - q * vdd) > GLITCH * vdd:
-            raise ch.CharError(f"{path}: state {ins} Q={q} not held (Q = {v.get('vq')})")
+        for o, lvl in state_levels(seq, q).items():
+            got = v.get(f"vq_{o.lower()}")
+            if got is None or abs(got - lvl * vdd) > GLITCH * vdd:
+                raise ch.CharError(f"{path}: state {ins} {o}={lvl} not held ({o} = {got})")
         p = -(vdd * v["i_vsup_vdd"] + sum(vdd * ins[i] * v[f"i_vsig_{i.lower()}"] for i in cell.inputs))
-        env = dict(ins, **{seq["q"]: q})
+        env = dict(ins, **state_levels(seq, q))
         if "qn" in seq:
             env[seq["qn"]] = 1 - q
         out.append((ch.boolfn.when_string(env), p * 1e12))
@@ -788,20 +871,20 @@ class Tables:
 
 
 def events_of(seq):
-    return ff_events(seq) if seq["kind"] == "ff" else latch_events(seq)
+    return {"ff": ff_events, "latch": latch_events, "pfd": pfd_events}[seq["kind"]](seq)
 
 
 def out_arcs(seq, out):
     """[(related pin, timing_type, sense, {rise|fall: tag})] of one output."""
     arcs = {}
     for tag, pin, lvl, mover, qdir in events_of(seq):
-        if not qdir:
+        d = flip(qdir, seq, out, mover)
+        if not d:
             continue
-        d = flip(qdir, seq, out)
         if pin == seq.get("clear"):
             ttype = "clear" if out == seq["q"] else "preset"
             sense = "positive_unate" if out == seq["q"] else "negative_unate"
-        elif pin == data_pin(seq):
+        elif seq["kind"] == "latch" and pin == data_pin(seq):
             ttype, sense = "combinational", "positive_unate" if out == seq["q"] else "negative_unate"
         else:
             ttype, sense = "rising_edge", "non_unate"
@@ -821,7 +904,8 @@ def pin_events(seq, pin):
 def output_pin(t, out, fn):
     seq, ns, nl = t.seq, len(t.slews), len(t.loads)
     tm, pm = f"delay_{ns}x{nl}", f"energy_{ns}x{nl}"
-    L = [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{fn}";',
+    fkey = "state_function" if seq["kind"] == "pfd" else "function"      # a statetable's node
+    L = [f"    pin ({out}) {{", '      direction : "output";', f'      {fkey} : "{fn}";',
          '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
          f"      min_capacitance : {ch.fl(t.loads[0])};", f"      max_capacitance : {ch.fl(t.loads[-1])};"]
     arcs = out_arcs(seq, out)
@@ -834,7 +918,7 @@ def output_pin(t, out, fn):
                 L += table_lines("        ", f"cell_{d}", tm, t.slews, t.loads, t.grid(tags[d], f"delay_{o}"))
                 L += table_lines("        ", f"{d}_transition", tm, t.slews, t.loads, t.grid(tags[d], f"tran_{o}"))
         L.append("      }")
-    if out == seq["q"]:           # an event's whole energy (both outputs) sits on Q
+    if out == seq.get("q", out):   # an event's whole energy (both outputs) sits on Q (a PFD's on its mover)
         for pin, ttype, sense, tags in arcs:
             L += ["      internal_power () {", f'        related_pin : "{pin}";']
             for d in ("rise", "fall"):
@@ -873,7 +957,7 @@ def input_pin(t, pin):
     ev = pin_events(seq, pin)
     (rc, rlo, rhi), (fc, flo, fhi) = t.cin(ev["rise"]), t.cin(ev["fall"])
     L = [f"    pin ({pin}) {{", '      direction : "input";']
-    if pin == clock_pin(seq):
+    if is_clock(seq, pin):
         L.append("      clock : true;")
     L += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
           f"      max_transition : {ch.fl(t.slews[-1])};",
@@ -894,6 +978,18 @@ def input_pin(t, pin):
     return L + ["    }"]
 
 
+def pfd_statetable(seq):
+    """The PFD's two state bits (IUP, IDN) as a Liberty statetable: a rising edge (R) of
+    up_on sets IUP unless IDN is set, in which case both reset; the same for dn_on; both
+    edges at once reset both; no edge: no change (N)."""
+    rows = ["R ~R : L L : H L", "R ~R : H L : H L", "R ~R : L H : L L",
+            "~R R : L L : L H", "~R R : L H : L H", "~R R : H L : L L",
+            "R R : - - : L L", "~R ~R : - - : N N"]
+    L = [f'    statetable ("{seq["up_on"]} {seq["dn_on"]}", "IUP IDN") {{', '      table : "\\']
+    L += [f"        {r}" + (", \\" if k < len(rows) - 1 else '";') for k, r in enumerate(rows)]
+    return L + ["    }"]
+
+
 def liberty_cell(cell, corner, R, slews, loads, cslews):
     """Lines of one sequential cell's Liberty group."""
     t, seq = Tables(cell, corner, R, slews, loads, cslews), cell.seq
@@ -906,7 +1002,9 @@ def liberty_cell(cell, corner, R, slews, loads, cslews):
               '      related_pg_pin : "VDD";', "    }"]
     L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
           "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
-    if seq["kind"] == "ff":
+    if seq["kind"] == "pfd":
+        L += pfd_statetable(seq)
+    elif seq["kind"] == "ff":
         L += ["    ff (IQ,IQN) {"] + ([f'      clear : "!{seq["clear"]}";'] if "clear" in seq else []) + \
              [f'      clocked_on : "{seq["clocked_on"]}";', f'      next_state : "{seq["next_state"]}";', "    }"]
     else:

@@ -7,8 +7,12 @@
 Reads the tool's GDS + LEF of every cell the design uses (DIR/NAME/NAME.gds,
 .lef), places the instances of usecases/pd/netlists.py abutted in one row in
 netlist order (rails, and for SI slices the Metal3 VBP line, joined by
-abutment), and writes OUT/TOP.gds and OUT/TOP.cdl (hand-written cell CDLs +
-the top subcircuit).
+abutment), and writes OUT/TOP.gds, .lef, .stats.json and OUT/TOP.cdl (the cells'
+hand-written CDLs + the design's hand-written usecases/pd/TOP.cdl).
+
+pfd (issue 14) is a library cell: LEF CLASS BLOCK two rows high (10.08 um: its
+row of cells, VSS at 0 and VDD at 5.04 um, and the channel above the row), its
+signal pins A, B, UP, DN on their nets' Metal3 channel runs.
 
 Wiring drawn by this script (the only shapes not made by the tool): a channel
 router over the row.
@@ -23,8 +27,11 @@ router over the row.
     the kit's Metal3 space between segments), Via2 at each column.
   Via pads are the kit's enclosures: the endcap V1.c1/Vn.c1 along the wire,
   V1.c/Vn.c across it, so the pads are no wider than the wires.
-Top-level texts (with the child's pin shapes under them) name the design's
-pins on one connection each; VDD/VSS on the rails, VBP on the Metal3 line.
+Top-level texts name the design's pins (pfd: the signal pins on their Metal3
+runs, VDD/VSS on the rails with the child's pin shapes under them).
+
+--swap-pins P,Q (pfd negative test): a copy whose nets P and Q are exchanged in the
+layout (the hand CDL unchanged): its LVS must fail, its extraction the sequence check.
 
 --swap CELL=CASEDIR --swap-cells DIR (negative test): every instance of CELL
 becomes CELL_swapped, a tool-generated variant: GDS/LEF from DIR/CELL_swapped/
@@ -34,7 +41,6 @@ becomes CELL_swapped, a tool-generated variant: GDS/LEF from DIR/CELL_swapped/
 import argparse
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -55,6 +61,9 @@ BND, M1T, load, width, texts, label = dco.BND, dco.M1T, dco.load, dco.width, dco
 TDC = dco.TDC                            # the slice assembler (usecases/tdc/assemble.py): Router, LEF, pins
 
 M2, V1, V2, M3 = (10, 0), (19, 0), (29, 0), (30, 0)
+# the PFD cell (a LEF BLOCK): its row of cells and the Metal3 channel above it, two rows high so
+# that it sits on the block's rows (R0 or MX on an even row: VSS at 0, VDD shared at 5.04 um)
+CELL_H = 2 * 5040
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 
 
@@ -63,15 +72,8 @@ def kit_rules():
     um = lambda v: int(round(v * 1000))  # noqa: E731
     R = pin_access.rules()
     R.update(v2=um(r["Vn_a"]), v2_encl=um(r["Vn_c"]), v2_endcap=um(r["Vn_c1"]), v2_space=um(r["Vn_b"]),
-             m3_w=um(r["Mn_a"]), m3_s=um(r["Mn_b"]), m1_s=um(r["M1_b"]))
+             m3_w=um(r["Mn_a"]), m3_s=um(r["Mn_b"]), m1_s=um(r["M1_b"]), m3_area=r["Mn_d"])
     return R
-
-
-def cdl_pins(text, cell):
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise SystemExit(f"assemble: no .SUBCKT {cell}")
-    return m.group(1).split()
 
 
 # ------------------------------------------------------------------ the SI bang-bang slice si_bbpd (issue 14)
@@ -191,6 +193,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--swap", default="", help="CELL=CASEDIR: CASEDIR/CELL_swapped.cdl (negative test)")
     ap.add_argument("--swap-cells", default="", help="the tool's output for the swapped cell: DIR/CELL_swapped/")
+    ap.add_argument("--swap-pins", default="", help="P,Q: nets P and Q exchanged in the layout (negative test)")
     a = ap.parse_args()
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -203,6 +206,12 @@ def main():
         c, d = a.swap.split("=", 1)
         swap[c] = Path(d)
         inst = [(n, c + "_swapped" if cell == c else cell, nets) for n, cell, nets in inst]
+    if a.swap_pins:
+        p, q = a.swap_pins.split(",")
+        if p not in pins or q not in pins:
+            raise SystemExit(f"assemble: --swap-pins {a.swap_pins}: not two pins of {top_name} {pins}")
+        x = {p: q, q: p}
+        inst = [(n, cell, {k: x.get(v, v) for k, v in nets.items()}) for n, cell, nets in inst]
 
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -225,7 +234,7 @@ def main():
         top.insert(kdb.CellInstArray(cells[cell].cell_index(), kdb.Trans(x, 0)))
         x += width(ly, cells[cell])
     wtot = x
-    top.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, 5040))
+    top.shapes(ly.layer(*BND)).insert(kdb.Box(0, 0, wtot, CELL_H))
 
     # ---- connections: (net, instance index, pin)
     conns = {}
@@ -234,7 +243,8 @@ def main():
             if lefs[cell][p][1] in ("POWER", "GROUND") or n == "VBP":
                 continue
             conns.setdefault(n, []).append((k, p))
-    routed = {n: c for n, c in conns.items() if len(c) >= 2}
+    # every net of two or more pins, and a design pin on one cell pin (its run is the LEF pin)
+    routed = {n: c for n, c in conns.items() if len(c) >= 2 or n in pins}
 
     # ---- access points: per instance, a column per routed pin, clear upward
     top_y = 5040
@@ -297,10 +307,16 @@ def main():
 
     # ---- channel: left-edge track assignment
     pad3 = R["v2"] // 2 + R["v2_endcap"]
+    min_run = -(-int(R["m3_area"] * 1e6) // R["m3_w"])          # Mn.d: a one-pin run's length
+
+    def run_x(n):
+        gx = [point[q][0] for q in routed[n]]
+        lo, hi = min(gx) - pad3, max(gx) + pad3
+        grow = -(-max(0, min_run - (hi - lo)) // 10) * 5       # each side, on the 5 nm grid
+        return lo - grow, hi + grow
     segs = []
-    for n, c in routed.items():
-        gx = [point[q][0] for q in c]
-        segs.append((min(gx) - pad3, max(gx) + pad3, n))
+    for n in routed:
+        segs.append(run_x(n) + (n,))
     segs.sort()
     tracks = []                        # list of right ends
     track_of = {}
@@ -319,10 +335,12 @@ def main():
 
     v1h, v2h = R["v1"] // 2, R["v2"] // 2
     hw2, hw3 = R["m2_w"] // 2, R["m3_w"] // 2
+    runs = {}                          # net -> its Metal3 channel run
     for n, c in routed.items():
         ty = CH0 + track_of[n] * R["m1_pitch"]
         gx = [point[q][0] for q in c]
-        box(M3, min(gx) - pad3, ty - hw3, max(gx) + pad3, ty + hw3)
+        runs[n] = kdb.Box(run_x(n)[0], ty - hw3, run_x(n)[1], ty + hw3)
+        box(M3, runs[n].left, runs[n].bottom, runs[n].right, runs[n].top)
         for q in c:
             px, py = point[q]
             box(V1, px - v1h, py - v1h, px + v1h, py + v1h)
@@ -330,28 +348,42 @@ def main():
             # Metal2: from the Via1 landing (endcap below) to the Via2 landing (endcap above)
             box(M2, px - hw2, py - v1h - R["m2_endcap"], px + hw2, ty + v2h + R["v2_endcap"])
     ntr = len(tracks)
+    if CH0 + ntr * R["m1_pitch"] > CELL_H - R["m1_pitch"]:
+        raise SystemExit(f"assemble: {top_name}: {ntr} channel tracks do not fit below {CELL_H / 1000} um")
 
-    # ---- top-level labels
-    done = set()
+    # ---- pins: each signal pin on its net's Metal3 channel run (the block router reaches it by
+    # Via3 from Metal4, over the channel); VDD/VSS on the rails (the children's texts)
+    lef_pins = {}
+    for n in pins:
+        if n in runs:
+            TDC.pin_label(top, ly, 30, n, runs[n])
+            lef_pins[n] = (netlists.PIN_DIRS[n], "SIGNAL", [("Metal3", runs[n])])
+    done = set(lef_pins)
     for k, (name, cell, nets) in enumerate(inst):
         c = cells[cell]
         for (t, l, x, y) in texts(ly, c):
             n = nets.get(t)
-            if n is None or n not in pins or n in done:
+            if n is None or n not in ("VDD", "VSS") or n in done:
                 continue
             label(top, ly, n, l, xs[k] + x, y, c, kdb.Trans(xs[k], 0))
             done.add(n)
     missing = set(pins) - done
     if missing:
         raise SystemExit(f"assemble: no label for {sorted(missing)}")
-    ly.write(str(out / f"{top_name}.gds"))
-    bodies = {cell: cdl_pins(t, cell) for cell, t in cdls.items()}
-    (out / f"{top_name}.cdl").write_text("\n".join(cdls[c] for c in cdls) + "\n" + netlists.cdl_top(top_name, pins, inst, bodies))
-    info = dict(top=top_name, width_um=wtot / 1000, height_um=(CH0 + (ntr - 1) * R["m1_pitch"] + hw3) / 1000,
-                cells=len(inst), nets_routed=len(routed), channel_tracks=ntr, swap=a.swap)
+    lef_pins["VDD"] = ("INOUT", "POWER", [("Metal1", kdb.Box(0, TDC.HEIGHT - 145, wtot, TDC.HEIGHT + 145))])
+    lef_pins["VSS"] = ("INOUT", "GROUND", [("Metal1", kdb.Box(0, -145, wtot, 145))])
+    TDC.write_cell(ly, top, out / f"{top_name}.gds")
+    (out / f"{top_name}.lef").write_text(TDC.lef(ly, top, wtot, lef_pins, pins, height=CELL_H))
+    (out / f"{top_name}.cdl").write_text("\n".join(cdls[c] for c in cdls) + "\n" + Path(TDC.need(HERE / f"{top_name}.cdl")).read_text())
+    (out / f"{top_name}.stats.json").write_text(json.dumps(dict(
+        cell=top_name, width_um=round(wtot / 1000, 3), height_um=CELL_H / 1000,
+        assembled_by="usecases/pd/assemble.py", cells=[c for _, c, _ in inst])) + "\n")
+    info = dict(top=top_name, width_um=wtot / 1000, height_um=CELL_H / 1000,
+                channel_top_um=(CH0 + (ntr - 1) * R["m1_pitch"] + hw3) / 1000,
+                cells=len(inst), nets_routed=len(routed), channel_tracks=ntr, swap=a.swap, swap_pins=a.swap_pins)
     (out / f"{top_name}.json").write_text(json.dumps(info, indent=1))
     print(f"assemble: {top_name}: {len(inst)} cells, {wtot / 1000:.2f} x 5.04 um row, "
-          f"{len(routed)} nets on {ntr} Metal3 channel tracks" + (f" (swap {a.swap})" if a.swap else ""))
+          f"{len(routed)} nets on {ntr} Metal3 channel tracks, cell {wtot / 1000:.2f} x {CELL_H / 1000:.2f} um")
 
 
 if __name__ == "__main__":

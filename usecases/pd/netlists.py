@@ -22,7 +22,10 @@ pfd     static-CMOS PFD from nand2_x1 and inv_x1 row cells.  Per clock X (A -> U
         Our tool proves nand3_x1 unsatisfiable on the template (three series
         NMOS + three gate pins do not fit the Metal1 resources), so every
         NAND3(a, b, c) is NAND2(NOT(NAND2(a, b)), c), with the late/critical
-        input (CN, g4, Q) on the direct NAND2 input.  Reset: CN = NAND(UP, DN).
+        input (CN, g4, Q) on the direct NAND2 input.  Reset: CN = NAND(uq, dq) of the
+        flip-flops' own Q; the outputs are UP = NOT(uqn), DN = NOT(dqn), so the load on
+        UP/DN does not slow the reset loop (with Q itself as the output, 0.3 pF on DN
+        made the reset a runt that left DN set: char/cmos's delay bench at tt).
 """
 
 
@@ -60,13 +63,14 @@ def _dff(p, clk, q):
         _nand(f"X{p}G3", n("a3b"), n("g4"), n("g3")),
         _nand(f"X{p}AQ", n("g3"), "CN", n("aq")),
         _inv(f"X{p}IQ", n("aq"), n("aqb")),
-        _nand(f"X{p}QN", n("aqb"), q, n("qn")),
-        _nand(f"X{p}Q", n("g2"), n("qn"), q),
+        _nand(f"X{p}QN", n("aqb"), n("q"), n("qn")),
+        _nand(f"X{p}Q", n("g2"), n("qn"), n("q")),
+        _inv(f"X{p}O", n("qn"), q),
     ]
 
 
 def pfd():
-    inst = _dff("u", "A", "UP") + [_nand("XRST", "UP", "DN", "CN")] + _dff("d", "B", "DN")
+    inst = _dff("u", "A", "UP") + [_nand("XRST", "uq", "dq", "CN")] + _dff("d", "B", "DN")
     return "pfd", ["A", "B", "UP", "DN", "VDD", "VSS"], inst
 
 
@@ -74,12 +78,3 @@ DESIGNS = {"si_bbpd": si_bbpd, "pfd": pfd}
 SLICES = {"si_bbpd"}            # SI slices: routed inside the cell height (assemble.slice_main), a LEF block
 PIN_DIRS = {"A": "INPUT", "B": "INPUT", "UP": "OUTPUT", "DN": "OUTPUT"}
 
-
-def cdl_top(top, pins, inst, cdl_bodies):
-    L = ["*" * 72, f"* Budrift use case 3: {top} (written by usecases/pd/assemble.py from usecases/pd/netlists.py)",
-         "*" * 72, f".SUBCKT {top} {' '.join(pins)}"]
-    for name, cell, nets in inst:
-        order = cdl_bodies[cell]
-        L.append(f"{name} {' '.join(nets[p] for p in order)} {cell}")
-    L.append(".ENDS")
-    return "\n".join(L) + "\n"

@@ -10,11 +10,12 @@ PD_SWGDS := $(PD)/cells_swapped/si_iv_swapped/si_iv_swapped.gds
 PD_JOBS  := $(shell n=$(NPROC); echo $$(( n < 3 ? n : 3 )))
 PD_ASM    = $(PY) usecases/pd/assemble.py --cells $(BUILD)/cells
 
-PD_SRC   := usecases/pd/assemble.py usecases/pd/netlists.py usecases/pd/si_bbpd.cdl usecases/tdc/assemble.py usecases/dco/assemble.py
+PD_SRC   := usecases/pd/assemble.py usecases/pd/netlists.py usecases/pd/si_bbpd.cdl usecases/pd/pfd.cdl \
+            usecases/tdc/assemble.py usecases/dco/assemble.py
 
 .PHONY: pd
-pd: reports/phase_detect.md lib/lef/si_bbpd.lef
-all: reports/phase_detect.md lib/lef/si_bbpd.lef
+pd: reports/phase_detect.md lib/lef/si_bbpd.lef lib/lef/pfd.lef
+all: reports/phase_detect.md lib/lef/si_bbpd.lef lib/lef/pfd.lef
 
 $(PD_SWGDS): $(PD_CASE)/si_iv_swapped.cell $(TOOL)
 	@$(PD_TOOL)
@@ -25,6 +26,10 @@ $(PD)/layout/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 $(PD)/layout/si_bbpd_pair.gds $(PD)/layout/si_bbpd_pair.cdl: $(PD)/layout/si_bbpd.gds
 $(PD)/layout/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design pfd --out $(dir $@)
+$(PD)/layout/pfd.lef $(PD)/layout/pfd.cdl $(PD)/layout/pfd.stats.json: $(PD)/layout/pfd.gds
+# negative test: a copy of the PFD with its inputs A and B exchanged (LVS against the hand CDL must fail)
+$(PD)/layout_ab/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
+	@$(PD_ASM) --design pfd --swap-pins A,B --out $(dir $@) >/dev/null
 # negative test: both I-V translators replaced by the tool's si_iv_swapped (M1/M2 exchanged)
 $(PD)/layout_swapped/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL) $(PD_SWGDS) $(PD_CASE)/si_iv_swapped.cdl
 	@$(PD_ASM) --design si_bbpd --swap si_iv=$(PD_CASE) --swap-cells $(PD)/cells_swapped --out $(dir $@)
@@ -40,6 +45,20 @@ $(BUILD)/cells/si_bbpd/si_bbpd.gds: $(PD)/layout/si_bbpd.gds
 	@sed -n '/^MACRO si_bbpd/,/^END si_bbpd/p' $(PD)/layout/si_bbpd.lef > $(dir $@)si_bbpd.lef
 	@cp $< $@.tmp && mv $@.tmp $@
 $(BUILD)/cells/si_bbpd/si_bbpd.stats.json $(BUILD)/cells/si_bbpd/si_bbpd.lef: $(BUILD)/cells/si_bbpd/si_bbpd.gds
+# the PFD as a library cell (issue 14: CMOS, LEF CLASS BLOCK two rows high), the same way
+lib/lef/pfd.lef: $(PD)/layout/pfd.gds
+	@mkdir -p $(dir $@)
+	@cp $(PD)/layout/pfd.lef $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/pfd/pfd.gds: $(PD)/layout/pfd.gds
+	@mkdir -p $(dir $@)
+	@cp $(PD)/layout/pfd.stats.json $(dir $@)
+	@sed -n '/^MACRO pfd/,/^END pfd/p' $(PD)/layout/pfd.lef > $(dir $@)pfd.lef
+	@cp $< $@.tmp && mv $@.tmp $@
+$(BUILD)/cells/pfd/pfd.stats.json $(BUILD)/cells/pfd/pfd.lef: $(BUILD)/cells/pfd/pfd.gds
+$(BUILD)/extract/pfd/pfd.spice: $(PD)/ext/pfd.spice
+	@mkdir -p $(dir $@)
+	@cp $< $@.tmp && mv $@.tmp $@
+	@echo "[extract] pfd"
 $(BUILD)/extract/si_bbpd/si_bbpd.spice: $(PD)/ext/si_bbpd.spice
 	@mkdir -p $(dir $@)
 	@cp $< $@.tmp && mv $@.tmp $@
@@ -52,6 +71,11 @@ $(PD)/chk/drc_%.log: $(PD)/layout/%.gds
 $(PD)/chk/lvs_%.log: $(PD)/layout/%.gds
 	@mkdir -p $(dir $@)
 	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/$*.cdl --top $* --out $(PD)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+$(PD)/chk/lvs_pfd_ab.log: $(PD)/layout_ab/pfd.gds
+	@mkdir -p $(dir $@)
+	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/pfd.cdl --top pfd --out $(PD)/chk/lvs_pfd_ab > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+$(PD)/ext_ab/pfd.spice: $(PD)/layout_ab/pfd.gds $(EXTRACTOR)
+	@$(PY) verify/extract.py --gds $< --top pfd --cdl $(PD)/layout/pfd.cdl --out $(dir $@) >/dev/null
 $(PD)/chk/lvs_swapped.log: $(PD)/layout_swapped/si_bbpd.gds
 	@mkdir -p $(dir $@)
 	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout_swapped/si_bbpd.cdl --top si_bbpd --out $(PD)/chk/lvs_swapped > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
@@ -69,6 +93,7 @@ $(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_bbpd.spice $(PD)/ext/pf
 	  || { tail -n 20 $(PD)/run.log; exit 1; }
 	@tail -n 1 $(PD)/run.log
 
-PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k)_$(d).log)) $(PD)/chk/lvs_swapped.log
+PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k)_$(d).log)) $(PD)/chk/lvs_swapped.log \
+          $(PD)/chk/lvs_pfd_ab.log
 reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
 	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@

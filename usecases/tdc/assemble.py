@@ -254,16 +254,17 @@ def build_slice(ly, name, roles, info):
     return cell, w, d, len(rt.nets), pins
 
 
-def lef(ly, cell, w, pins, order=SLICE_PINS):
+def lef(ly, cell, w, pins, order=SLICE_PINS, height=HEIGHT):
     """a slice's LEF: CLASS BLOCK, its edge pins (in `order`), OBS = every other shape of
-    Metal1..Metal3 (also the DCO stage's and the PD slice's: usecases/dco, usecases/pd)."""
+    Metal1..Metal3 (also the DCO stage's, the PD slice's and the two-row PFD's: usecases/dco,
+    usecases/pd)."""
     um = lambda v: f"{v * DBU:.3f}".rstrip("0").rstrip(".")  # noqa: E731
 
     def rect(b):
         return f"RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;"
     L = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
          f"MACRO {cell.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
-         f"  SIZE {um(w)} BY {um(HEIGHT)} ;", "  SYMMETRY X Y ;"]
+         f"  SIZE {um(w)} BY {um(height)} ;", "  SYMMETRY X Y ;"]
     for name in order:
         d, use, rects = pins[name]
         L += [f"  PIN {name}", f"    DIRECTION {d} ;", f"    USE {use} ;"]
