@@ -59,7 +59,7 @@ lib/lef/budrift.lef: layouts
 CELL_LIST := $(BUILD)/cells.list
 $(shell mkdir -p $(BUILD) && { echo '$(CELLS)' | cmp -s - $(CELL_LIST) || echo '$(CELLS)' > $(CELL_LIST); })
 # the tool-made cells' CDLs, then the cells assembled from them (char/si/cells.py ASSEMBLED_CDL)
-ASSEMBLED_CDL := usecases/tdc/si_tdc_slice.cdl usecases/dco/si_dco_stage.cdl usecases/pd/si_bbpd.cdl
+ASSEMBLED_CDL := usecases/tdc/si_tdc_slice.cdl usecases/dco/si_dco_stage.cdl usecases/pd/si_bbpd.cdl usecases/pd/pfd.cdl
 lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) $(ASSEMBLED_CDL) $(CELL_LIST)
 	@mkdir -p $(dir $@)
 	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $(filter %.cdl,$^); do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@

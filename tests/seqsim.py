@@ -28,5 +28,6 @@ def spice_bits(cell, corner, workdir):
     """Q (0/1/None) of a characterize.Cell's netlist after each step, at this corner."""
     _, vdd, _, _ = ch.CORNERS[corner]
     _, v = sequential.sequence_run(cell, cell.seq, corner, ch.deck_dir(str(workdir)), SLEW)
-    return [None if v.get(f"s{k}") is None else levels.voltage_bit(v[f"s{k}"], vdd)
+    q = f"s{{}}_{cell.seq['q'].lower()}"
+    return [None if v.get(q.format(k)) is None else levels.voltage_bit(v[q.format(k)], vdd)
             for k in range(len(sequential.sequence_steps(cell.seq)))]

@@ -44,3 +44,23 @@ all: reports/datasheets.md
 reports/datasheets.md: $(VENV)/.stamp $(CMOS_LIBS) $(CMOS_DESC)/.stamp char/cmos/datasheet.py $(foreach c,$(CMOS_ROW),cells/$(c)/$(c).cdl)
 	@$(PY) char/cmos/datasheet.py --desc $(CMOS_DESC) --libdir lib/lib --build $(BUILD) \
 	    --out $(BUILD)/datasheets --md $@ --jobs $(NPROC)
+
+# the PFD (usecases/pd: a CMOS cell assembled from row cells, mkdesc.ASSEMBLED; sequential kind pfd):
+# its own Liberty and Verilog (budrift_pfd_*), 3x3 delay tables (slews and loads of the kit's
+# 7x7 ends and middle) to keep its share of CI small
+PFD_OUT  := $(BUILD)/char_pfd
+PFD_LIBS := lib/lib/budrift_pfd_tt.lib lib/lib/budrift_pfd_ss.lib lib/lib/budrift_pfd_ff.lib
+all: $(PFD_LIBS) lib/verilog/budrift_pfd.v
+char_cmos: $(PFD_LIBS) lib/verilog/budrift_pfd.v
+$(PFD_OUT)/desc/pfd.json: char/cmos/mkdesc.py $(BUILD)/cells/pfd/pfd.stats.json
+	@$(PY) char/cmos/mkdesc.py --build $(BUILD) --cells pfd --out $(dir $@)
+$(PFD_OUT)/lib.stamp: $(PFD_OUT)/desc/pfd.json $(CMOS_CHAR_SRC) $(BUILD)/extract/pfd/pfd.spice
+	@echo "[char_cmos] pfd x tt,ss,ff on $(NPROC) jobs"
+	@$(PY) char/cmos/characterize.py $< --corners tt,ss,ff --grid 3x3 --seq-delay-grid 3x3 --lib-name budrift_pfd \
+	    --out-dir $(PFD_OUT) --jobs $(NPROC) --quiet | sed 's/^/[char_cmos] /'; test $${PIPESTATUS[0]} -eq 0
+	@touch $@
+lib/lib/budrift_pfd_%.lib: $(PFD_OUT)/lib.stamp
+	@mkdir -p $(dir $@)
+	@cp $(PFD_OUT)/lib/budrift_pfd_$*.lib $@.tmp && mv $@.tmp $@
+lib/verilog/budrift_pfd.v: lib/lib/budrift_pfd_tt.lib $(PFD_OUT)/desc/pfd.json char/cmos/verilog.py
+	@$(PY) char/cmos/verilog.py --lib $< --desc $(PFD_OUT)/desc --out $@

@@ -87,7 +87,8 @@ def family(name):
 # CMOS cells assembled from row cells (not tool-made): pins and state model here
 ASSEMBLED = {
     "pfd": {"pins": {"A": "input", "B": "input", "UP": "output", "DN": "output", "VDD": "power", "VSS": "ground"},
-            "sequential": {"kind": "pfd", "up_on": "A", "dn_on": "B", "up": "UP", "dn": "DN"}},
+            "sequential": {"kind": "pfd", "up_on": "A", "dn_on": "B", "up": "UP", "dn": "DN"},
+            "functions": {"UP": "IUP", "DN": "IDN"}},
 }
 
 
@@ -112,7 +113,7 @@ def describe_assembled(name, build):
         "height_um": st["height_um"],
         "kit": "",
         "pins": a["pins"],
-        "functions": {},
+        "functions": a["functions"],
         "lib_attrs": {"cell_footprint": f'"{name}"'},
         "sequential": a["sequential"],
     }

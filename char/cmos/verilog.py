@@ -62,7 +62,17 @@ def mid_point(tab, second=None):
 def state_lines(seq):
     """The stored state IQ (and IQN) of a flip-flop or latch, as the Liberty
     ff/latch group names it: a flip-flop takes next_state at the rising clock
-    edge, an active-low clear forces 0; a latch follows data_in while enabled."""
+    edge, an active-low clear forces 0; a latch follows data_in while enabled.
+    A PFD's IUP/IDN (its statetable): a rising edge sets its own bit, or clears
+    both when the other is set; blocking assignments, so two edges in one time
+    step reset both, as the statetable's R R row says.  From the unknown power-up
+    state (x) an edge sets its own bit and clears the other: one edge of each
+    input leaves a known state, as in the circuit."""
+    if seq["kind"] == "pfd":
+        a, b = seq["up_on"], seq["dn_on"]
+        return ["  reg IUP, IDN;",
+                f"  always @(posedge {a}) if (IDN === 1'b1) {{IUP, IDN}} = 2'b00; else {{IUP, IDN}} = 2'b10;",
+                f"  always @(posedge {b}) if (IUP === 1'b1) {{IUP, IDN}} = 2'b00; else {{IUP, IDN}} = 2'b01;"]
     if seq["kind"] == "ff":
         c, d, r = seq["clocked_on"], seq["next_state"], seq.get("clear")
         if r:
@@ -100,7 +110,15 @@ CHECKS = {"setup_rising": "$setup({pin}, posedge {rel}, {v:.4f});",
 
 def seq_paths(seq, tabs, checks):
     """Edge-sensitive paths (clock/enable to Q, clear to Q, a latch's D to Q)
-    and the timing checks of a flip-flop or latch."""
+    and the timing checks of a flip-flop or latch (a PFD: each rising edge to the
+    output it sets and the one it resets)."""
+    if seq["kind"] == "pfd":
+        paths = []
+        for pin, o, kind, val in ((seq["up_on"], seq["up"], "cell_rise", "1'b1"), (seq["up_on"], seq["dn"], "cell_fall", "1'b0"),
+                                  (seq["dn_on"], seq["dn"], "cell_rise", "1'b1"), (seq["dn_on"], seq["up"], "cell_fall", "1'b0")):
+            _, _, v = mid_point(tabs[(o, pin, kind)])
+            paths.append(f"    (posedge {pin} => ({o} : {val})) = ({v:.4f}, {v:.4f});")
+        return paths
     outs = [o for o in (seq["q"], seq.get("qn")) if o]
     src = seq["next_state"] if seq["kind"] == "ff" else seq["data_in"]
     edge_pin = seq["clocked_on"] if seq["kind"] == "ff" else seq["enable"]

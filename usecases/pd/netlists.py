@@ -25,7 +25,10 @@ pfd     static-CMOS PFD from nand2_x1 and inv_x1 row cells.  Per clock X (A -> U
         input (CN, g4, Q) on the direct NAND2 input.  Reset: CN = NAND(uq, dq) of the
         flip-flops' own Q; the outputs are UP = NOT(uqn), DN = NOT(dqn), so the load on
         UP/DN does not slow the reset loop (with Q itself as the output, 0.3 pF on DN
-        made the reset a runt that left DN set: char/cmos's delay bench at tt).
+        made the reset a runt that left DN set: char/cmos's delay bench at tt).  Two
+        inverters delay CN: the clear must outlast the four gate delays a flip-flop needs to
+        settle cleared, and without them CN rose again after about five (the extraction
+        failed the sequence check at ss: UP stayed set).
 """
 
 
@@ -70,7 +73,8 @@ def _dff(p, clk, q):
 
 
 def pfd():
-    inst = _dff("u", "A", "UP") + [_nand("XRST", "uq", "dq", "CN")] + _dff("d", "B", "DN")
+    inst = _dff("u", "A", "UP") + [_nand("XRST", "uq", "dq", "rst"), _inv("XRD1", "rst", "rstb"),
+                                  _inv("XRD2", "rstb", "CN")] + _dff("d", "B", "DN")
     return "pfd", ["A", "B", "UP", "DN", "VDD", "VSS"], inst
 
 

@@ -97,3 +97,4 @@ PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k
           $(PD)/chk/lvs_pfd_ab.log
 reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
 	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@
+all: $(PD)/ext_ab/pfd.spice $(PD)/chk/lvs_pfd_ab.log

@@ -3,7 +3,8 @@
 * Static-CMOS phase-frequency detector (issue 14): two edge-triggered
 * D flip-flops with D tied high (6-NAND form, each NAND3 written as
 * NAND2(NOT(NAND2(a, b)), c)), clocked by A (-> UP) and B (-> DN), both
-* cleared (active-low CN) by CN = NAND(uq, dq) of their own Q; the outputs
+* cleared (active-low CN) by CN = NAND(uq, dq) of their own Q, delayed by
+* two inverters (the clear outlasts a flip-flop's settling); the outputs
 * UP = NOT(uqn), DN = NOT(dqn) keep the output load out of the reset loop.
 * UP rises on A's rising edge, DN on B's; when both are set both are reset.
 * Net prefix u: the UP flip-flop, d: the DN flip-flop.
@@ -23,7 +24,9 @@ XuIQ uaq uaqb VDD VSS inv_x1
 XuQN uaqb uq uqn VDD VSS nand2_x1
 XuQ ug2 uqn uq VDD VSS nand2_x1
 XuO uqn UP VDD VSS inv_x1
-XRST uq dq CN VDD VSS nand2_x1
+XRST uq dq rst VDD VSS nand2_x1
+XRD1 rst rstb VDD VSS inv_x1
+XRD2 rstb CN VDD VSS inv_x1
 XdG4 dg3 CN dg4 VDD VSS nand2_x1
 XdG1 dg4 dg2 dg1 VDD VSS nand2_x1
 XdA2 dg1 B da2 VDD VSS nand2_x1

@@ -1,0 +1,99 @@
+"""The static-CMOS PFD `pfd` as a library cell (issue 14): what `make` built under build/pd
+(usecases/pd/pd.mk), lib/lef/pfd.lef, lib/lib/budrift_pfd_*.lib and lib/verilog/budrift_pfd.v.
+
+1. Kit DRC clean and LVS match against the hand CDL usecases/pd/pfd.cdl; NEGATIVE: the copy
+   with A and B exchanged in the layout is an LVS mismatch.
+2. The LEF reads clean in OpenROAD: one BLOCK of the GDS's size, two rows high, 6 pins.
+3. OpenSTA reads each Liberty corner with no warning and finds the four rising-edge arcs
+   (A -> UP rise, A -> DN fall, B -> DN rise, B -> UP fall) from the statetable cell.
+4. The Verilog model in Icarus gives, after every step of the sequence check's stimulus,
+   the state the statetable gives, on both outputs; the extraction in ngspice gives the same
+   (at tt). NEGATIVE: the extraction of the A/B-swapped copy fails the sequence check.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT, openroad_reads_lef
+
+sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
+import characterize as ch   # noqa: E402
+import sequential           # noqa: E402
+import verilog              # noqa: E402
+
+PD = os.path.join(BUILD, "pd")
+DESC = os.path.join(BUILD, "char_pfd", "desc", "pfd.json")
+SLEW = 0.0186
+CORNERS = ("tt", "ss", "ff")
+
+
+def need(path):
+    if not os.path.exists(path):
+        pytest.fail(f"{path} missing: run make")
+    return path
+
+
+@pytest.mark.parametrize("log,word", [("drc_pfd", "DRC CLEAN"), ("lvs_pfd", "LVS MATCH"),
+                                      ("lvs_pfd_ab", "LVS MISMATCH")])
+def test_kit_drc_lvs_and_swapped_inputs_caught(log, word):
+    last = open(need(os.path.join(PD, "chk", f"{log}.log"))).read().strip().splitlines()[-1]
+    assert last.startswith(word), last
+
+
+def test_lef_reads_clean_in_openroad(tmp_path):
+    import klayout.db as kdb
+    out = openroad_reads_lef(os.path.join(ROOT, "lib", "lef", "pfd.lef"), "pfd", tmp_path)
+    ly = kdb.Layout()
+    ly.read(need(os.path.join(PD, "layout", "pfd.gds")))
+    bb = kdb.Region(ly.cell("pfd").begin_shapes_rec(ly.layer(189, 0))).bbox()
+    assert bb.height() == 2 * 5040, bb
+    assert f"M BLOCK {bb.width()} {bb.height()} 6" in out, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_the_statetable_cell(corner, tmp_path):
+    lib = os.path.join(ROOT, "lib", "lib", f"budrift_pfd_{corner}.lib")
+    assert "statetable" in open(need(lib)).read()
+    f = tmp_path / "r.tcl"
+    f.write_text(f"read_liberty {lib}\nreport_lib_cell budrift_pfd_{corner}/pfd\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True, timeout=60)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    arcs = re.findall(r"^ (\w+) -> (\w+)\n  Reg Clk to Q\n  \^ -> ([v^])", out, re.M)
+    assert sorted(arcs) == [("A", "DN", "v"), ("A", "UP", "^"), ("B", "DN", "^"), ("B", "UP", "v")], out
+
+
+def cell(netlist=None):
+    return ch.Cell(need(DESC), netlist)
+
+
+def model_states(tmp_path):
+    """[(UP, DN)] of the Verilog model after each step of the sequence check, and the
+    statetable's (sequential.model_step)."""
+    c = cell()
+    text = open(need(os.path.join(ROOT, "lib", "verilog", "budrift_pfd.v"))).read()
+    st, expect, samples, _ = sequential.sequence_stimulus(c.inputs, c.seq, SLEW)
+    bits = {o: verilog.run_sequence(text, "pfd", c.inputs, [o] + [p for p in c.outputs if p != o], st.init,
+                                    st.events(), samples, str(tmp_path / o)) for o in ("UP", "DN")}
+    return list(zip(bits["UP"], bits["DN"])), expect
+
+
+def test_verilog_model_follows_the_statetable(tmp_path):
+    got, expect = model_states(tmp_path)
+    assert got == [tuple(e) for e in expect]
+    assert {(1, 0), (0, 1), (0, 0)} <= set(got)     # the stimulus visits every state
+
+
+def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
+    """The extracted pfd passes the sequence check at tt; NEGATIVE: the extraction of the copy
+    with A and B exchanged in the layout does not (the characteriser would refuse it)."""
+    good = cell()
+    assert sequential.sequence_check(good, good.seq, "tt", ch.deck_dir(str(tmp_path / "good")), SLEW) == []
+    bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
+    wdir = ch.deck_dir(str(tmp_path / "bad"))
+    assert sequential.sequence_check(bad, bad.seq, "tt", wdir, SLEW)
+    with pytest.raises(ch.CharError, match="sequence check failed"):
+        sequential.check(bad, "tt", wdir, SLEW)
