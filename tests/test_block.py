@@ -161,8 +161,7 @@ def test_lvs_match(result):
 
 
 def library_corners():
-    return sorted(m.group(1) for f in os.listdir(LIB_DIR)
-                  for m in [re.fullmatch(r"budrift_(\w+)\.lib", f)] if m and not m.group(1).startswith("si_"))
+    return sorted(m.group(1) for f in os.listdir(LIB_DIR) for m in [re.fullmatch(r"budrift_([a-z0-9]+)\.lib", f)] if m)
 
 
 def test_sta_times_every_corner(result):
@@ -172,7 +171,7 @@ def test_sta_times_every_corner(result):
     lef = lef_macros()
     for c in corners:
         s = result["sta"][c]
-        assert s["libs"] == [f"budrift_{c}.lib", f"budrift_si_{c}.lib"]
+        assert s["libs"] == [f"budrift_{c}.lib", f"budrift_si_{c}.lib", f"budrift_pfd_{c}.lib"]
         assert not s["errors"] and not s["warnings"], (s["errors"], s["warnings"])
         assert s["setup_slack_ns"] >= 0 and s["hold_slack_ns"] >= 0, s
         assert s["path_slack_ns"] == s["setup_slack_ns"]

@@ -97,3 +97,18 @@ def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
     assert sequential.sequence_check(bad, bad.seq, "tt", wdir, SLEW)
     with pytest.raises(ch.CharError, match="sequence check failed"):
         sequential.check(bad, "tt", wdir, SLEW)
+
+
+def test_datasheet_page_and_index():
+    """The one-page datasheet (build/datasheets/pfd.pdf) and its index row per corner, whose
+    tt delays are the Liberty's at the kit's mid point."""
+    pdf = need(os.path.join(BUILD, "datasheets", "pfd.pdf"))
+    assert os.path.getsize(pdf) > 10000
+    md = open(need(os.path.join(ROOT, "reports", "datasheet_pfd.md"))).read()
+    rows = [ln for ln in md.splitlines() if re.search(r"\| (tt|ss|ff) \|", ln)]
+    assert len(rows) == 3, md
+    lib = open(os.path.join(ROOT, "lib", "lib", "budrift_pfd_tt.lib")).read()
+    up = lib[lib.index("pin (UP)"):lib.index("pin (DN)")]
+    rise = re.search(r"cell_rise \(delay_3x3\) \{.*?values \( \\\s*\"[^\"]*\", \\\s*\"([^\"]*)\"", up, re.S)
+    mid = float(rise.group(1).split(",")[1])          # slew 0.3294 ns, load 0.0648 pF
+    assert f"{mid * 1e3:.1f}" == rows[0].split("|")[6].strip(), (mid, rows[0])

@@ -136,7 +136,7 @@ def test_assembled_cells_ship_all_five_views():
     NEGATIVE: the shipped views with the slice's CDL dropped and its ss Liberty cell renamed
     are reported as missing exactly those."""
     assert ct.ASSEMBLED_CDL
-    for name in ct.ASSEMBLED_CDL:
+    for name in (n for n in ct.ASSEMBLED_CDL if n in ct.CELLS):      # the SI ones (pfd: tests/test_pfd.py)
         views = shipped_views(name)
         assert not missing_views(name, views), name
         pdf = os.path.join(ROOT, "build", "datasheets_si", f"{name}.pdf")

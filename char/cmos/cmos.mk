@@ -64,3 +64,8 @@ lib/lib/budrift_pfd_%.lib: $(PFD_OUT)/lib.stamp
 	@cp $(PFD_OUT)/lib/budrift_pfd_$*.lib $@.tmp && mv $@.tmp $@
 lib/verilog/budrift_pfd.v: lib/lib/budrift_pfd_tt.lib $(PFD_OUT)/desc/pfd.json char/cmos/verilog.py
 	@$(PY) char/cmos/verilog.py --lib $< --desc $(PFD_OUT)/desc --out $@
+all: reports/datasheet_pfd.md
+datasheets: reports/datasheet_pfd.md
+reports/datasheet_pfd.md: $(VENV)/.stamp $(PFD_LIBS) $(PFD_OUT)/desc/pfd.json char/cmos/datasheet.py usecases/pd/pfd.cdl $(BUILD)/cells/pfd/pfd.gds
+	@$(PY) char/cmos/datasheet.py --desc $(PFD_OUT)/desc --libdir lib/lib --lib-name budrift_pfd --build $(BUILD) \
+	    --out $(BUILD)/datasheets --md $@ --jobs 1

@@ -8,6 +8,8 @@ Per cell: the layout rendered by KLayout (klayout.lay LayoutView with the
 kit's sg13g2.lyp), the hand-written CDL (the schematic), the measured numbers
 at tt/ss/ff from the shipped Liberty files, and delay vs load at three
 corners (input slew 0.0966 ns).  The Markdown index repeats the numbers.
+The PFD (its own --lib-name budrift_pfd, 3x3 tables): delays of UP, rise from
+A's edge and fall from B's (the reset); DN is the mirror image.
 """
 import argparse
 import concurrent.futures as cf
@@ -24,14 +26,13 @@ import liberty   # noqa: E402
 import verilog   # noqa: E402  (the mid point of a table, as in the Verilog)
 
 CORNERS = [("tt", "1.20 V, 25 °C"), ("ss", "1.08 V, 125 °C"), ("ff", "1.32 V, −40 °C")]
-PT = (3, 3)            # kit 7x7 mid point: 0.3294 ns, 0.0648 pF (as in the Verilog)
-PLOT_SLEW = 1          # 0.0966 ns
+PLOT_SLEW = 1          # 0.0966 ns of the kit's 7x7 (0.3294 ns of a 3x3)
 
 
-def lib_cells(libdir):
+def lib_cells(libdir, lib_name="budrift"):
     out = {}
     for c, _ in CORNERS:
-        with open(os.path.join(libdir, f"budrift_{c}.lib")) as f:
+        with open(os.path.join(libdir, f"{lib_name}_{c}.lib")) as f:
             lib = liberty.parse(f.read()).one("library")
         out[c] = {g.args[0]: g for g in lib.find("cell")}
     return out
@@ -42,14 +43,18 @@ def numbers(cell, seq=None):
     clock (enable) to Q arc, and its timing checks at the mid point."""
     r = {"leak_pw": float(cell.attrs.get("cell_leakage_power", 0))}
     tabs = liberty.timing_tables(cell)
-    if seq:
+    if seq and seq["kind"] == "pfd":      # UP: rise from up_on's edge, fall from dn_on's (the reset)
+        tabs = {key: t for key, t in tabs.items() if key[0] == seq["up"]}
+    elif seq:
         clk = seq.get("clocked_on") or seq["enable"]
         tabs = {key: t for key, t in tabs.items() if key[:2] == (seq["q"], clk)}
         r["checks"] = {(pin, tt, kind): verilog.mid_point(t, verilog.MID_SLEW)[2]
                        for (pin, rel, tt, kind), t in liberty.constraint_tables(cell).items()}
     for (o, i, k), (i1, i2, v) in tabs.items():
-        r["slew"], r["load"] = i1[PT[0]], i2[PT[1]]
-        r[k] = v[PT[0]][PT[1]]
+        # the kit's 7x7 mid point 0.3294 ns, 0.0648 pF (as in the Verilog): in every grid we use
+        a, b = verilog.nearest(i1, verilog.MID_SLEW), verilog.nearest(i2, verilog.MID_LOAD)
+        r["slew"], r["load"] = i1[a], i2[b]
+        r[k] = v[a][b]
         r["tab_" + k] = (i1, i2, v)
     for p in cell.find("pin"):
         if p.attrs.get("direction", "").strip('"') == "input" and "capacitance" in p.attrs:
@@ -68,7 +73,7 @@ def page(name, desc, nums, build, out_dir):
     fn = ", ".join(f"{o} = {f}" for o, f in desc["functions"].items()) or "— (physical cell)"
     fig.text(0.06, 0.965, f"Budrift  {name}", fontsize=18, weight="bold")
     fig.text(0.06, 0.945,
-             f"IHP SG13G2 row cell · function {fn} · {desc['width_um']:g} × "
+             f"IHP SG13G2 {'CMOS block (assembled from row cells)' if desc.get('cdl') else 'row cell'} · function {fn} · {desc['width_um']:g} × "
              f"{desc['height_um']:g} µm = {desc['area']:.3f} µm² · kit counterpart "
              f"{desc.get('kit') or '—'}", fontsize=9)
     pins = ", ".join(f"{p} ({k})" for p, k in desc["pins"].items())
@@ -77,7 +82,7 @@ def page(name, desc, nums, build, out_dir):
     ax.imshow(mpimg.imread(png))
     ax.set_axis_off()
     ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
-    cdl = open(os.path.join(ROOT, "cells", name, name + ".cdl")).read().strip()
+    cdl = open(os.path.join(ROOT, desc.get("cdl", f"cells/{name}/{name}.cdl"))).read().strip()
     fig.text(0.48, 0.905, "schematic (hand-written CDL)", fontsize=9, weight="bold")
     fig.text(0.48, 0.895, cdl, fontsize=6.5, family="monospace", va="top")
     # table
@@ -109,6 +114,10 @@ def page(name, desc, nums, build, out_dir):
             "delay 50–50 %, transition 20–80 %, E int = Liberty internal energy per transition")
     if logic:
         note += f", at input slew {tt['slew']:g} ns and load {tt['load'] * 1e3:g} fF"
+    if desc.get("sequential", {}).get("kind") == "pfd":
+        s = desc["sequential"]
+        note += (f";\ndelay rise = {s['up_on']} to {s['up']}, fall = {s['dn_on']} to {s['up']} (the reset; "
+                 f"{s['dn']} is the mirror image); the reset pulse shows on the other output as a glitch")
     if "checks" in tt:
         clk = desc["sequential"].get("clocked_on") or desc["sequential"]["enable"]
         note += (f"; delays are {clk} to {desc['sequential']['q']}.\nTiming checks at tt (ps, mid point): "
@@ -133,10 +142,10 @@ def page(name, desc, nums, build, out_dir):
     return pdf
 
 
-def one(name, desc_dir, libdir, build, out_dir):
+def one(name, desc_dir, libdir, build, out_dir, lib_name="budrift"):
     with open(os.path.join(desc_dir, name + ".json")) as f:
         desc = json.load(f)
-    cells = lib_cells(libdir)
+    cells = lib_cells(libdir, lib_name)
     nums = {c: numbers(cells[c][name], desc.get("sequential")) for c, _ in CORNERS}
     return page(name, desc, nums, build, out_dir), desc, nums
 
@@ -176,11 +185,12 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--md", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--lib-name", default="budrift", help="Liberty files LIBDIR/NAME_<corner>.lib")
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
     names = sorted(f[:-5] for f in os.listdir(a.desc) if f.endswith(".json"))
     with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {n: ex.submit(one, n, a.desc, a.libdir, a.build, a.out) for n in names}
+        futs = {n: ex.submit(one, n, a.desc, a.libdir, a.build, a.out, a.lib_name) for n in names}
         results = {n: f.result() for n, f in futs.items()}
     with open(a.md + ".tmp", "w") as f:
         f.write(markdown(results))

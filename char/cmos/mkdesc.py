@@ -88,7 +88,7 @@ def family(name):
 ASSEMBLED = {
     "pfd": {"pins": {"A": "input", "B": "input", "UP": "output", "DN": "output", "VDD": "power", "VSS": "ground"},
             "sequential": {"kind": "pfd", "up_on": "A", "dn_on": "B", "up": "UP", "dn": "DN"},
-            "functions": {"UP": "IUP", "DN": "IDN"}},
+            "functions": {"UP": "IUP", "DN": "IDN"}, "cdl": "usecases/pd/pfd.cdl"},
 }
 
 
@@ -112,6 +112,7 @@ def describe_assembled(name, build):
         "width_um": st["width_um"],
         "height_um": st["height_um"],
         "kit": "",
+        "cdl": a["cdl"],
         "pins": a["pins"],
         "functions": a["functions"],
         "lib_attrs": {"cell_footprint": f'"{name}"'},

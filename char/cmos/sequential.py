@@ -351,7 +351,9 @@ def sequence_stimulus(inputs, seq, slew):
     just before the step ends."""
     q0 = (0, 0) if seq["kind"] == "pfd" else 0
     st, t = start(seq, "tanh", slew, q0)
-    tw = 2 * ch.input_span(slew, "tanh") + 2e-9
+    # a PFD's reset (the second edge sets the other flip-flop, which clears both through the
+    # reset NAND and its delay) takes 2 ns at ss: its steps are held longer
+    tw = 2 * ch.input_span(slew, "tanh") + (5e-9 if seq["kind"] == "pfd" else 2e-9)
     prev = {p: st.level(p) for p in inputs}
     state, expect, samples = q0, [], []
     for vec in sequence_steps(seq):

@@ -133,8 +133,9 @@ def alias(new, like):
 
 
 # cells assembled by a use case from library cells (no .cell file): their hand-written CDL
+# (pfd is CMOS: its Liberty comes from char/cmos, mkdesc.ASSEMBLED, not from this table)
 ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl", "si_dco_stage": "usecases/dco/si_dco_stage.cdl",
-                 "si_bbpd": "usecases/pd/si_bbpd.cdl"}
+                 "si_bbpd": "usecases/pd/si_bbpd.cdl", "pfd": "usecases/pd/pfd.cdl"}
 
 
 def cdl_path(name):

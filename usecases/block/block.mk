@@ -10,7 +10,7 @@ all: reports/block.md
 
 # the cells assembled from library cells (char/si/cells.py ASSEMBLED_CDL: the TDC slice, usecases/tdc/tdc.mk;
 # the DCO stage, usecases/dco/dco.mk; the bang-bang PD slice, usecases/pd/pd.mk): GDS, LEF and CDL
-BLOCK_ASSEMBLED := $(foreach c,si_tdc_slice si_dco_stage si_bbpd,$(foreach x,gds lef,$(BUILD)/cells/$(c)/$(c).$(x))) \
+BLOCK_ASSEMBLED := $(foreach c,si_tdc_slice si_dco_stage si_bbpd pfd,$(foreach x,gds lef,$(BUILD)/cells/$(c)/$(c).$(x))) \
                    $(ASSEMBLED_CDL)
 $(BUILD)/block/result.json: $(TOOL) $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds cells/$(c)/$(c).cdl) $(BLOCK_ASSEMBLED) \
                             char/si/cells.py $(BLOCK_SRC)

@@ -9,7 +9,7 @@ create_clock -name vclk -period 10
 # setup/hold of IN against STOPN falling and its STOPN -> D delay are timed on the routed block.
 create_clock -name stop -period 10 -waveform {5 10} [get_ports STOPN]
 set logic_in  [get_ports {EN CODE0 CODE1 CODE2 CODE3 REF REQ0 REQ1 REQ2 START}]
-set logic_out [get_ports {CLK UP DN GNT0 GNT1 GNT2 BUSY SOLO_N ID0 ID1 TDC_D TDC_OUT BB_UP BB_DN}]
+set logic_out [get_ports {CLK UP DN GNT0 GNT1 GNT2 BUSY SOLO_N ID0 ID1 TDC_D TDC_OUT BB_UP BB_DN PF_UP PF_DN}]
 set_input_delay 0 -clock vclk $logic_in
 set_input_transition 0.1 [concat $logic_in [get_ports STOPN]]
 set_output_delay 0 -clock vclk $logic_out

@@ -38,11 +38,13 @@
 // 5. The SI bang-bang phase-detector slice (si_bbpd, issue 14; its own bias diode on VBP: pin
 //    IBIAS_B, draw 20 uA) on the same clocks as the cascoded detector of 2:
 //      clk_pd -> A, ref_b -> B (CMOS); UP -> buf_x1 -> BB_UP, DN -> buf_x1 -> BB_DN
+// 6. The static-CMOS PFD (pfd, issue 14; a two-row block) on the same clocks:
+//      clk_pd -> A, ref_b -> B; UP -> buf_x1 -> PF_UP, DN -> buf_x1 -> PF_DN
 // tiehi/tielo give a 2-bit block ID; decap_8/decap_4 are the block's
 // decoupling budget (placed by the placer). Taps and fill are added by the flow.
 module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, START, STOPN, CLK, UP, DN, GNT0, GNT1, GNT2,
                       BUSY, SOLO_N, ID0, ID1, TDC_D, TDC_OUT, BB_UP, BB_DN, IREF, IBIAS, IBIAS_C, IBIAS_CC, IBIAS_T,
-                      IBIAS_B);
+                      IBIAS_B, PF_UP, PF_DN);
   input  EN;
   input  CODE0, CODE1, CODE2, CODE3;
   input  REF;
@@ -60,6 +62,7 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   output ID1;
   output TDC_D, TDC_OUT;
   output BB_UP, BB_DN;
+  output PF_UP, PF_DN;
   inout  IREF;
   inout  IBIAS;
   inout  IBIAS_C;
@@ -151,6 +154,12 @@ module budrift_block (EN, CODE0, CODE1, CODE2, CODE3, REF, REQ0, REQ1, REQ2, STA
   si_bbpd         u_bbpd      (.A(clk_pd), .B(ref_b), .UP(bbpd_up), .DN(bbpd_dn), .VBP(IBIAS_B));
   buf_x1          u_bb_upbuf  (.A(bbpd_up), .X(BB_UP));
   buf_x1          u_bb_dnbuf  (.A(bbpd_dn), .X(BB_DN));
+
+  // ---- 6. static-CMOS PFD ----------------------------------------------------
+  wire pfd_up, pfd_dn;
+  pfd             u_pfd       (.A(clk_pd), .B(ref_b), .UP(pfd_up), .DN(pfd_dn));
+  buf_x1          u_pf_upbuf  (.A(pfd_up), .X(PF_UP));
+  buf_x1          u_pf_dnbuf  (.A(pfd_dn), .X(PF_DN));
 
   // ---- block ID, decoupling ----------------------------------------------------
   tiehi           u_id1       (.HI(ID1));

@@ -34,10 +34,11 @@ proc um {v} { return [expr {int(round($v * 1000))}] }
 # core origin on the Metal2 x grid (k*0.48) and Metal1 y grid (j*0.42), so
 # every cell pin on its in-cell tracks stays on the block's tracks
 set sw 0.48 ; set rh 5.04
-# 263 sites hold the widest SI row (the TDC slice's); 10 more at each end keep a
-# column free of slices (macros) in every row, where the Metal4 supply straps join the rails
+# 270 sites hold the widest SI row (the PFD and si_bbpd side by side); 10 more at each end
+# keep a column free of slices (macros) in every row, where the Metal4 supply straps join the
+# rails; row 7 is the upper half of the two-row PFD (and row cells beside it)
 set margin_sites 10
-set nsites [expr {263 + 2 * $margin_sites}] ; set nrows 7
+set nsites [expr {270 + 2 * $margin_sites}] ; set nrows 8
 # core origin: x on the Metal2 grid (4 sites of margin to the die edge),
 # y two Metal1 pitches up so the rails (0.145 over the row edge) stay in the
 # die; initialize_floorplan snaps rows to whole row heights, so the rows are
@@ -62,14 +63,15 @@ $block setCoreArea [odb::new_Rect [um $cx0] [um $cy0] [um $cx1] [um $cy1]]
 tracks_from_tech_lef
 
 # ---- SI slices: one abutted row per bias domain, from the left core edge ----
-# row -> slices left to right; the first slice of each row carries the bias
+# row -> slices left to right (u_pfd, two rows high, R0 on row 6: its VDD rail on the row 6/7 boundary);
+# the first slice of each row carries the bias
 # line(s) whose block pin comes in from the left die edge (see I/O pins)
 set si_rows {
   1 {u_arb_bias u_arb_vi1 u_arb_vi0 u_arb_fan u_arb_g1 u_arb_vi2 u_arb_g2 u_arb_idle u_arb_iv2 u_arb_ivk}
   3 {u_bank_lo u_bank_hi u_en_vi u_ring0 u_ring1 u_ring2 u_ring3 u_ring4 u_clk_iv}
   4 {u_pd_bias u_pd_s1 u_pd_s2 u_pd_r1 u_pd_r2 u_pd_vick u_pd_viref u_pd_latch u_pd_ivup u_pd_ivdn}
   5 {u_tdc_vi u_tdc u_tdc_iv}
-  6 {u_bbpd}
+  6 {u_pfd u_bbpd}
 }
 set planned {}
 set si_x0 [expr {$cx0 + $margin_sites * $sw}]

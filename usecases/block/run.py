@@ -27,7 +27,7 @@ TECH_LEF = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 VERILOG = os.path.join(HERE, "budrift_block.v")
 LIB_DIR = os.path.join(ROOT, "lib", "lib")
 # placement and routing see the tt models; OpenSTA (sta.py) times every corner
-LIBS = [os.path.join(LIB_DIR, f) for f in ("budrift_tt.lib", "budrift_si_tt.lib")]
+LIBS = [os.path.join(LIB_DIR, f) for f in ("budrift_tt.lib", "budrift_si_tt.lib", "budrift_pfd_tt.lib")]
 RCX_RULES = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/ihp-sg13g2/IHP_rcx_patterns.rules")
 # row cells the flow adds (taps, fill) besides the Verilog's masters
 PHYSICAL = ["tap", "fill_1", "fill_2", "fill_4"]

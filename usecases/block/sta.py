@@ -32,15 +32,17 @@ def fail(path, msg):
 
 
 def corners(lib_dir):
-    """{corner: [row-cell lib, SI lib]} from the file names."""
+    """{corner: [row-cell lib, SI lib, other libs of the corner (the PFD's budrift_pfd_C.lib)]}
+    from the file names: budrift_C.lib is corner C, budrift_X_C.lib its twins."""
     out = {}
     for path in sorted(glob.glob(os.path.join(lib_dir, "budrift_*.lib"))):
-        m = re.fullmatch(r"budrift_(\w+)\.lib", os.path.basename(path))
-        if m and not m.group(1).startswith("si_"):
+        m = re.fullmatch(r"budrift_([a-z0-9]+)\.lib", os.path.basename(path))
+        if m:
             si = os.path.join(lib_dir, f"budrift_si_{m.group(1)}.lib")
             if not os.path.exists(si):
                 fail(si, f"corner {m.group(1)} has no SI Liberty")
-            out[m.group(1)] = [path, si]
+            more = sorted(p for p in glob.glob(os.path.join(lib_dir, f"budrift_*_{m.group(1)}.lib")) if p != si)
+            out[m.group(1)] = [path, si] + more
     if not out:
         fail(lib_dir, "no budrift_<corner>.lib")
     return out

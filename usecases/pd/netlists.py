@@ -73,8 +73,10 @@ def _dff(p, clk, q):
 
 
 def pfd():
+    # the DN flip-flop in reverse order: the row is the UP half, the reset, the UP half's mirror
+    # image (A and B paths of equal length: a lopsided row gave a 65 ps offset at tt)
     inst = _dff("u", "A", "UP") + [_nand("XRST", "uq", "dq", "rst"), _inv("XRD1", "rst", "rstb"),
-                                  _inv("XRD2", "rstb", "CN")] + _dff("d", "B", "DN")
+                                  _inv("XRD2", "rstb", "CN")] + _dff("d", "B", "DN")[::-1]
     return "pfd", ["A", "B", "UP", "DN", "VDD", "VSS"], inst
 
 

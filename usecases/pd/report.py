@@ -7,7 +7,12 @@ build/pd/results.json, the layout summaries and the DRC/LVS verdict logs.
 """
 import argparse
 import json
+import sys
+from collections import Counter
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlists  # noqa: E402
 
 CORNERS = {"tt": "tt (mos_tt, 1.20 V, 25 °C)", "ss": "ss (mos_ss, 1.08 V, 125 °C)",
            "ff": "ff (mos_ff, 1.32 V, −40 °C)"}
@@ -81,21 +86,28 @@ def main():
           "abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, hand CDL "
           "`usecases/pd/si_bbpd.cdl`, Liberty/Verilog/datasheet from `char/si`): its nets are routed inside the "
           "row by the TDC slice's router (`usecases/tdc/assemble.py`: an on-grid Via1 access point per pin, a "
-          "Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` routes every multi-pin net over "
-          "the row: a Metal2 riser straight up from an on-grid access point (`verify/pin_access.py`), a Metal3 "
-          "channel track above the row, Via2.", "",
+          "Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` is a library cell too (issue 14: "
+          "LEF CLASS BLOCK `lib/lef/pfd.lef` two rows high, hand CDL `usecases/pd/pfd.cdl`, Liberty/Verilog from "
+          "`char/cmos`): it routes every multi-pin net, and each of its pins, over the row: a Metal2 riser straight "
+          "up from an on-grid access point (`verify/pin_access.py`), a Metal3 channel track above the row, Via2; "
+          "its pins A, B, UP, DN are their nets' Metal3 runs.", "",
           "| layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |",
           "|---|---|---|---|---|---|"]
+    pfd_cells = Counter(c for _, c, _ in netlists.pfd()[2])
     for d, cells in (("si_bbpd", "si_vi ×2, si_latch_rs, si_iv ×2, si_bias"),
-                     ("pfd", "19 × nand2_x1, 6 × inv_x1")):
+                     ("pfd", ", ".join(f"{n} × {c}" for c, n in sorted(pfd_cells.items(), key=lambda x: -x[1])))):
         j = lay[d]
-        L.append(f"| `{d}` | {cells} | {j['width_um']:.2f} × 5.04 µm" + (f" (channel to {j['height_um']:.2f} µm)" if j["channel_tracks"] else "")
+        L.append(f"| `{d}` | {cells} | {j['width_um']:.2f} × 5.04 µm" + (
+                 f" (channel to {j['channel_top_um']:.2f} µm; cell {j['width_um']:.2f} × {j['height_um']:.2f} µm)"
+                 if j["channel_tracks"] else "")
                  + " | "
                  f"{j['nets_routed']} / {j['channel_tracks']} | {verdict(a.chk, 'drc_' + d)} | {verdict(a.chk, 'lvs_' + d)} |")
     L += [f"| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | {2 * lay['si_bbpd']['width_um']:.2f} × 5.04 µm | — | "
           f"{verdict(a.chk, 'drc_si_bbpd_pair')} | {verdict(a.chk, 'lvs_si_bbpd_pair')} |"]
     L += [f"| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | "
-          f"same | same | — | {verdict(a.chk, 'lvs_swapped')} |", "",
+          f"same | same | — | {verdict(a.chk, 'lvs_swapped')} |",
+          f"| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | "
+          f"same | same | — | {verdict(a.chk, 'lvs_pfd_ab')} |", "",
           "New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the "
           "2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, "
           "three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the "
