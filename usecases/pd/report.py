@@ -139,7 +139,8 @@ def main():
                      f"{sp['ipk'] * 1e6:.0f} / {sp['ipp'] * 1e6:.0f} |")
     L += ["", "0.10 ps means right down to the smallest step tried (0.1 ps). "
           "The asymmetry between lead and lag is the detector's systematic offset (the layouts are not "
-          "mirror-symmetric: the A and B paths sit at different places in the row).", ""]
+          "mirror-symmetric: the SI slice's A and B paths sit at different places in the row; the PFD's DN "
+          "half is its UP half in reverse order, but the cells in it are not mirrored).", ""]
     L += ["### Dead zone of the PFD", "",
           "| corner | dead zone (step below which w has the wrong sign or is under a quarter of the step) [ps] | w at +1 ps / −1 ps [ps] | "
           "w at ±1 LSB [ps] | max v(UP), v(DN) at +1 LSB [V] |", "|---|---|---|---|---|"]

@@ -104,6 +104,7 @@ bank's reference).
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor2_f2 si_nor3_f1 si_nor3_f2 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
 | timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
+| CMOS block assembled from row cells (LEF CLASS BLOCK, two rows high; hand CDL; issue 14) | pfd (static phase-frequency detector: two 6-NAND flip-flops of nand2_x1/inv_x1, a delayed reset, Metal3 channel above its row; `usecases/pd`; Liberty `lib/lib/budrift_pfd_*.lib` as a statetable, `lib/verilog/budrift_pfd.v`) |
 
 Use cases: `usecases/dco` (quiet ring DCO of abutted `si_dco_stage` cells with its I-V tap, `reports/dco.md`; the cascoded ring of
 si_inv_f1c on a cascoded bank and the frequency pushing of both rings, `reports/dco_cascode.md`; `make dco-mc`

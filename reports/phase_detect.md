@@ -6,14 +6,15 @@ TDC LSB: TDC LSB per corner from build/tdc/results.json (mean slice delay of the
 
 ## Layouts
 
-Both detectors are one layout each, written by `usecases/pd/assemble.py` from the tool's cells abutted in one row in the order of `usecases/pd/netlists.py` (rails, and the SI Metal3 VBP line, joined by abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, hand CDL `usecases/pd/si_bbpd.cdl`, Liberty/Verilog/datasheet from `char/si`): its nets are routed inside the row by the TDC slice's router (`usecases/tdc/assemble.py`: an on-grid Via1 access point per pin, a Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` routes every multi-pin net over the row: a Metal2 riser straight up from an on-grid access point (`verify/pin_access.py`), a Metal3 channel track above the row, Via2.
+Both detectors are one layout each, written by `usecases/pd/assemble.py` from the tool's cells abutted in one row in the order of `usecases/pd/netlists.py` (rails, and the SI Metal3 VBP line, joined by abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, hand CDL `usecases/pd/si_bbpd.cdl`, Liberty/Verilog/datasheet from `char/si`): its nets are routed inside the row by the TDC slice's router (`usecases/tdc/assemble.py`: an on-grid Via1 access point per pin, a Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` is a library cell too (issue 14: LEF CLASS BLOCK `lib/lef/pfd.lef` two rows high, hand CDL `usecases/pd/pfd.cdl`, Liberty/Verilog from `char/cmos`): it routes every multi-pin net, and each of its pins, over the row: a Metal2 riser straight up from an on-grid access point (`verify/pin_access.py`), a Metal3 channel track above the row, Via2; its pins A, B, UP, DN are their nets' Metal3 runs.
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (26.14 s) | LVS MATCH si_bbpd: 25 devices (10.69 s) |
-| `pfd` | 19 × nand2_x1, 6 × inv_x1 | 66.24 × 5.04 µm (channel to 8.50 µm) | 27 / 8 | DRC CLEAN pfd: main=0 extra=0 total=0 (36.06 s) | LVS MATCH pfd: 88 devices (13.28 s) |
-| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (27.38 s) | LVS MATCH si_bbpd_pair: 50 devices (10.07 s) |
-| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (8.98 s) |
+| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (27.51 s) | LVS MATCH si_bbpd: 25 devices (9.17 s) |
+| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 73.92 × 5.04 µm (channel to 8.08 µm; cell 73.92 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (26.08 s) | LVS MATCH pfd: 96 devices (12.23 s) |
+| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (28.38 s) | LVS MATCH si_bbpd_pair: 50 devices (9.16 s) |
+| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (8.49 s) |
+| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but the deck's port-name check failed (missing or differently named pin label) (9.71 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -32,19 +33,19 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 | SI bang-bang (si_bbpd) | tt | yes | 0.10 / 9.58 | 9.58 | 150.4 | 175 / 202 |
 | SI bang-bang (si_bbpd) | ss | yes | 0.10 / 8.05 | 8.05 | 148.3 | 104 / 130 |
 | SI bang-bang (si_bbpd) | ff | yes | 0.10 / 20.00 | 20.00 | 153.5 | 232 / 261 |
-| static-CMOS PFD (pfd) | tt | yes | 23.75 / 0.10 | 23.75 | 0.0 | 739 / 962 |
-| static-CMOS PFD (pfd) | ss | yes | 42.11 / 0.10 | 42.11 | 0.0 | 276 / 468 |
-| static-CMOS PFD (pfd) | ff | yes | 15.42 / 0.10 | 15.42 | 0.0 | 1252 / 1517 |
+| static-CMOS PFD (pfd) | tt | yes | 0.10 / 5.45 | 5.45 | 0.0 | 760 / 986 |
+| static-CMOS PFD (pfd) | ss | yes | 0.10 / 8.41 | 8.41 | 0.0 | 314 / 509 |
+| static-CMOS PFD (pfd) | ff | yes | 0.10 / 3.76 | 3.76 | 0.0 | 1291 / 1559 |
 
-0.10 ps means right down to the smallest step tried (0.1 ps). The asymmetry between lead and lag is the detector's systematic offset (the layouts are not mirror-symmetric: the A and B paths sit at different places in the row).
+0.10 ps means right down to the smallest step tried (0.1 ps). The asymmetry between lead and lag is the detector's systematic offset (the layouts are not mirror-symmetric: the SI slice's A and B paths sit at different places in the row; the PFD's DN half is its UP half in reverse order, but the cells in it are not mirrored).
 
 ### Dead zone of the PFD
 
 | corner | dead zone (step below which w has the wrong sign or is under a quarter of the step) [ps] | w at +1 ps / −1 ps [ps] | w at ±1 LSB [ps] | max v(UP), v(DN) at +1 LSB [V] |
 |---|---|---|---|---|
-| tt | 23.75 | -16.07 / -18.06 | 1403.5 / -1438.0 | 1.29, 1.34 |
-| ss | 42.11 | -29.38 / -31.33 | 1438.5 / -1505.1 | 1.16, 1.21 |
-| ff | 15.42 | -10.29 / -12.23 | 1359.6 / -1382.4 | 1.41, 1.46 |
+| tt | 5.45 | 5.38 / 3.22 | 1434.5 / -1412.5 | 1.28, 1.27 |
+| ss | 8.41 | 7.76 / 5.64 | 1494.0 / -1457.2 | 1.15, 1.15 |
+| ff | 3.76 | 3.94 / 1.88 | 1379.1 / -1365.9 | 1.40, 1.39 |
 
 Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing pulses of equal width at dt = 0), so the PFD has no dead zone in the classic sense; what limits it is the offset between the A and B paths, shown as the w at ±1 ps. (The output maxima above VDD are the ideal 30 ps clock edges coupling through the gate-drain capacitances into the 2 fF output loads.)
 
@@ -98,4 +99,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 37 ngspice decks on 3 workers, 129 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 49 ngspice decks on 2 workers, 372 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
