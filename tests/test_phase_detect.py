@@ -124,8 +124,9 @@ def test_pfd_bench_check_itself():
 # ---- the SI bang-bang slice as a library cell (issue 14) ------------------------------------------
 def test_si_bbpd_is_a_slice_within_its_row():
     """si_bbpd: the six library cells abutted in the netlist's order and every net routed inside the
-    row's 5.04 um (no channel above it, unlike the pfd row): its Metal2/Metal3 stay within the
-    cell's prBoundary. NEGATIVE: the pfd row, routed over a channel, fails the same check."""
+    row's 5.04 um (no channel above it, unlike the pfd row): its Metal2/Metal3 stay within its row
+    of cells (their prBoundaries). NEGATIVE: the pfd, routed over a channel above its row (inside
+    its own two-row prBoundary), fails the same check."""
     import klayout.db as kdb
     import netlists
 
@@ -133,11 +134,11 @@ def test_si_bbpd_is_a_slice_within_its_row():
         ly = kdb.Layout()
         ly.read(path)
         c = ly.cell(top)
-        bnd = kdb.Region(c.begin_shapes_rec(ly.layer(189, 0))).bbox()
+        row_top = max(i.bbox_per_layer(ly.layer(189, 0)).top for i in c.each_inst())
         wires = kdb.Region()
         for la in ((10, 0), (30, 0)):
             wires += kdb.Region(c.begin_shapes_rec(ly.layer(*la)))
-        return wires.bbox().top - bnd.top, [ly.cell(i.cell_index).name for i in sorted(c.each_inst(), key=lambda i: i.trans.disp.x)]
+        return wires.bbox().top - row_top, [ly.cell(i.cell_index).name for i in sorted(c.each_inst(), key=lambda i: i.trans.disp.x)]
     above, cells = outside(os.path.join(PD, "layout", "si_bbpd.gds"), "si_bbpd")
     assert above <= 0, f"si_bbpd wiring {above} nm above its row"
     assert cells == [c for _, c, _ in netlists.si_bbpd()[2]]

@@ -32,7 +32,7 @@ MACRO pfd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 31.8 6.2 32.52 6.4 ;
+        RECT 32.015 6.2 32.785 6.4 ;
     END
   END UP
   PIN DN
@@ -40,7 +40,7 @@ MACRO pfd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.44 5.78 41.16 5.98 ;
+        RECT 40.655 5.78 41.425 5.98 ;
     END
   END DN
   PIN VDD

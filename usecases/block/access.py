@@ -12,7 +12,8 @@ whether the route reaches it on Metal1 or comes down to it on Metal2); it is
 on grid when x is on a Metal2 track (k * 0.48) and y on a Metal1 track
 (j * 0.42), the pitches from the kit's tech LEF. A Metal4 pin (the TDC
 slice's IN, OUT, STOPN) likewise: a Metal4 point (a wire end, a Via3) on it,
-on grid on a Metal4 track (x) and a Metal3 track (y) (PIN_LAYERS). A pin whose shape touches
+on grid on a Metal4 track (x) and a Metal3 track (y); a Metal3 pin (the PFD's) the same
+with a Metal3 point (PIN_LAYERS). A pin whose shape touches
 a pin shape of the same net on another slice (two abutted DCO stages: OUT meets IN at the
 shared edge) is joined by abutment; the router needs no landing there ("abutted" in the result).
 
@@ -36,8 +37,9 @@ def lef_pitch(text, layer):
 # the pin layers whose landings are checked, and the tracks a landing must sit on: (the
 # layer whose pitch fixes x, the layer whose pitch fixes y). Metal1 pins (every slice) are
 # entered by a Via1 on a Metal2 track and a Metal1 track; Metal4 pins (the TDC slice's
-# IN/OUT/STOPN) on a Metal4 track and a Metal3 track.
-PIN_LAYERS = {"Metal1": ("Metal2", "Metal1"), "Metal4": ("Metal4", "Metal3")}
+# IN/OUT/STOPN) and Metal3 pins (the PFD's A/B/UP/DN, its channel runs: a Via3 from Metal4)
+# on a Metal4 track and a Metal3 track.
+PIN_LAYERS = {"Metal1": ("Metal2", "Metal1"), "Metal3": ("Metal4", "Metal3"), "Metal4": ("Metal4", "Metal3")}
 
 
 def lef_macros(text):
@@ -49,6 +51,8 @@ def lef_macros(text):
         w, h = (round(float(v) * 1000) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body).groups())
         pins = {}
         for pm in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.S | re.M):
+            if "USE SIGNAL" not in pm.group(2):      # bias lines and rails: joined by abutment, not routed
+                continue
             layer, rects = None, []
             for line in pm.group(2).splitlines():
                 lm = re.match(r"\s*LAYER (\S+)", line)
@@ -153,7 +157,7 @@ def main():
            "abutted": sorted(f"{i}/{p}" for i, p in abutted - pins_landed)}
     if a.out:
         json.dump(res, open(a.out, "w"), indent=1)
-    print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} Metal1 landings on {len(pins_landed)} slice pins, "
+    print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} landings on {len(pins_landed)} slice pins, "
           f"{len(res['abutted'])} joined by abutment, {len(off)} off grid")
     sys.exit(0 if not off else 1)
 

@@ -63,7 +63,7 @@ $block setCoreArea [odb::new_Rect [um $cx0] [um $cy0] [um $cx1] [um $cy1]]
 tracks_from_tech_lef
 
 # ---- SI slices: one abutted row per bias domain, from the left core edge ----
-# row -> slices left to right (u_pfd, two rows high, R0 on row 6: its VDD rail on the row 6/7 boundary);
+# row -> slices left to right (u_pfd, two rows high, R0 on row 6 after si_bbpd: its VDD rail on the row 6/7 boundary);
 # the first slice of each row carries the bias
 # line(s) whose block pin comes in from the left die edge (see I/O pins)
 set si_rows {
@@ -71,7 +71,7 @@ set si_rows {
   3 {u_bank_lo u_bank_hi u_en_vi u_ring0 u_ring1 u_ring2 u_ring3 u_ring4 u_clk_iv}
   4 {u_pd_bias u_pd_s1 u_pd_s2 u_pd_r1 u_pd_r2 u_pd_vick u_pd_viref u_pd_latch u_pd_ivup u_pd_ivdn}
   5 {u_tdc_vi u_tdc u_tdc_iv}
-  6 {u_pfd u_bbpd}
+  6 {u_bbpd u_pfd}
 }
 set planned {}
 set si_x0 [expr {$cx0 + $margin_sites * $sw}]
@@ -151,7 +151,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude "left:*" -exclude "rig
 stamp floorplan
 
 # ---- placement of the row cells ---------------------------------------------
-global_placement -skip_io -density 0.5
+# density 0.4: with the two-row PFD the free area is in a few wide strips; at 0.5 (and 0.6,
+# 0.7) RePlAce's overflow stalled at 0.23 and it diverged (GPL-0305)
+global_placement -skip_io -density 0.4
 detailed_placement
 # decap cells are instances of the netlist (the block's decoupling budget,
 # placed by the placer above); the rest of the rows is filled with fill cells

@@ -311,7 +311,9 @@ def main():
 
     def run_x(n):
         gx = [point[q][0] for q in routed[n]]
-        lo, hi = min(gx) - pad3, max(gx) + pad3
+        # a pin's run spans two Metal2 (= Metal4) tracks: the block router wants two on-track
+        # access points per pin (flow.tcl -min_access_points 2), or it takes off-track ones
+        lo, hi = min(gx) - pad3, max(max(gx), min(gx) + R["m2_pitch"] * (n in pins)) + pad3
         grow = -(-max(0, min_run - (hi - lo)) // 10) * 5       # each side, on the 5 nm grid
         return lo - grow, hi + grow
     segs = []
