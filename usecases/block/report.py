@@ -45,15 +45,17 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
    OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
-5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, a row of its own):
+5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, first in row 6):
    the detector's clocks (DCO clock via `inv_x1`, `REF` via `buf_x1`) -> A, B; UP/DN -> `buf_x1` -> `BB_UP`/`BB_DN`.
+6. **Static-CMOS PFD** (`pfd`, issue 14; a CMOS block two rows high, R0 on rows 6-7 after `si_bbpd`; its
+   pins are Metal3 runs of its channel): the same clocks -> A, B; UP/DN -> `buf_x1` -> `PF_UP`/`PF_DN`.
 
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), seven rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), eight rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices

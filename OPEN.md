@@ -13,7 +13,7 @@ is here. A row leaves only when a test measures the figure met.
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none: a 14-T latch (dlhq_x1) and a 32-T reset flip-flop (dfrbpq_x1) are unsatisfiable in every routing model of the tool (levels 0-3; a level 4 with Metal2 stubs from gap-bar pieces to the row lines, branch h-ff, also unsat: the latch solves there only when GATE's pin-access constraint is dropped). Their earlier 14/27-site "solutions" ran bare diffusions across other stacks (fixed: bareRunsAlone). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
 | synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.07× (958.0 vs 462.7 µm²: 57 cells on both; aoi21/oai21/nand2/nand3/nor2/nor3/inv on both; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
-| timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice`, `si_dco_stage` and `si_bbpd` have them (hand CDL in `lib/cdl/budrift.cdl`, LEF CLASS BLOCK, Liberty tt/ss/ff and Verilog from ngspice on their extraction, datasheets with the measured slice table), their models match the extraction at tt/ss/ss27, each arc re-simulates within 10 % (`char/arc_check`), all three are in the every-cell block (DRT 0, DRC clean, LVS match); the DCO ring is 10 abutted `si_dco_stage` + the `si_inv_f2` tap stage + `si_iv` + the bank (monotonic at tt/ss/ss27), the PD use case's SI detector is `si_bbpd` (right sign at ±1 LSB at tt/ss/ff). `pfd` is a cell (branch h-pfd): 19 nand2_x1 + 10 inv_x1 from the tool's current GDS (outputs buffered, the reset delayed by two inverters), Metal3 channel above the row, LEF CLASS BLOCK 73.92 × 10.08 µm (two rows), hand CDL `usecases/pd/pfd.cdl`, kit DRC clean, LVS match (96 devices; the A/B-swapped copy a mismatch), Liberty `lib/lib/budrift_pfd_{tt,ss,ff}.lib` (statetable, 3×3 tables, char/cmos on the Magic extraction; OpenSTA reads it), Verilog `lib/verilog/budrift_pfd.v` (Icarus = statetable on the sequence check; the swapped-input extraction fails it). Left: `pfd` not yet in the every-cell block (no DRT/merged-GDS figure) and no datasheet; setup/hold of `si_tdc_slice`'s IN falling (only IN rising, the start edge, is measured) | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `tests/test_pfd.py`, `reports/si_datasheets.md`, issue 14 |
+| timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice`, `si_dco_stage` and `si_bbpd` have them (hand CDL in `lib/cdl/budrift.cdl`, LEF CLASS BLOCK, Liberty tt/ss/ff and Verilog from ngspice on their extraction, datasheets with the measured slice table), their models match the extraction at tt/ss/ss27, each arc re-simulates within 10 % (`char/arc_check`), all three are in the every-cell block (DRT 0, DRC clean, LVS match); the DCO ring is 10 abutted `si_dco_stage` + the `si_inv_f2` tap stage + `si_iv` + the bank (monotonic at tt/ss/ss27), the PD use case's SI detector is `si_bbpd` (right sign at ±1 LSB at tt/ss/ff). `pfd` is a cell too: 19 nand2_x1 + 10 inv_x1 from the tool's current GDS (outputs buffered, the reset delayed by two inverters, the DN half the UP half's mirror order), Metal3 channel above the row, LEF CLASS BLOCK 73.92 × 10.08 µm (two rows), hand CDL `usecases/pd/pfd.cdl`, kit DRC clean, LVS match (96 devices; the A/B-swapped copy a mismatch), Liberty `lib/lib/budrift_pfd_{tt,ss,ff}.lib` (a statetable; 3×3 tables from char/cmos on the Magic extraction; OpenSTA reads it), Verilog `lib/verilog/budrift_pfd.v` (Icarus = statetable on the sequence check; the swapped-input extraction fails it), datasheet `reports/datasheet_pfd.md`, in the every-cell block (rows 6-7; DRT 0, DRC clean, LVS match), the PD use case's PFD (right sign at ±1 LSB at tt/ss/ff). Left: setup/hold of `si_tdc_slice`'s IN falling (only IN rising, the start edge, is measured) | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `tests/test_pfd.py`, `reports/si_datasheets.md`, issue 14 |
 | TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md`, issue 14 |
 | SI ring supply ripple | ≥ 100× below a ring of sg13g2_inv_1 at equal frequency (tt) | 87× | `reports/si_cells.md`, issue 16 |
 | cascoded SI ring supply ripple | si_inv_f1c ring ≥ 150× below a ring of sg13g2_inv_1 at equal frequency (tt) | 77× (1.68 µA p-p at 196 MHz; si_inv_f1 87×). Hand experiments on the extracted cell, not in `make`: an ideal 1 pF from VBPC to the bias supply gives 1.09 µA, deleting every extracted cap to VDD 1.39 µA; M3's drain junction, a 2× longer cascode and a finer time step change nothing | `reports/si_cells.md`, `reports/si_cascode.md`, issue 16 |

@@ -11,10 +11,10 @@ Both detectors are one layout each, written by `usecases/pd/assemble.py` from th
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
 | `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (27.51 s) | LVS MATCH si_bbpd: 25 devices (9.17 s) |
-| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 73.92 × 5.04 µm (channel to 8.08 µm; cell 73.92 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (26.08 s) | LVS MATCH pfd: 96 devices (12.23 s) |
+| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 73.92 × 5.04 µm (channel to 8.08 µm; cell 73.92 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (10.04 s) | LVS MATCH pfd: 96 devices (3.27 s) |
 | `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (28.38 s) | LVS MATCH si_bbpd_pair: 50 devices (9.16 s) |
 | `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (8.49 s) |
-| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but the deck's port-name check failed (missing or differently named pin label) (9.71 s) |
+| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but the deck's port-name check failed (missing or differently named pin label) (3.24 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -35,7 +35,7 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 | SI bang-bang (si_bbpd) | ff | yes | 0.10 / 20.00 | 20.00 | 153.5 | 232 / 261 |
 | static-CMOS PFD (pfd) | tt | yes | 0.10 / 5.45 | 5.45 | 0.0 | 760 / 986 |
 | static-CMOS PFD (pfd) | ss | yes | 0.10 / 8.41 | 8.41 | 0.0 | 314 / 509 |
-| static-CMOS PFD (pfd) | ff | yes | 0.10 / 3.76 | 3.76 | 0.0 | 1291 / 1559 |
+| static-CMOS PFD (pfd) | ff | yes | 0.10 / 3.76 | 3.76 | 0.0 | 1291 / 1558 |
 
 0.10 ps means right down to the smallest step tried (0.1 ps). The asymmetry between lead and lag is the detector's systematic offset (the layouts are not mirror-symmetric: the SI slice's A and B paths sit at different places in the row; the PFD's DN half is its UP half in reverse order, but the cells in it are not mirrored).
 
@@ -43,9 +43,9 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 
 | corner | dead zone (step below which w has the wrong sign or is under a quarter of the step) [ps] | w at +1 ps / −1 ps [ps] | w at ±1 LSB [ps] | max v(UP), v(DN) at +1 LSB [V] |
 |---|---|---|---|---|
-| tt | 5.45 | 5.38 / 3.22 | 1434.5 / -1412.5 | 1.28, 1.27 |
-| ss | 8.41 | 7.76 / 5.64 | 1494.0 / -1457.2 | 1.15, 1.15 |
-| ff | 3.76 | 3.94 / 1.88 | 1379.1 / -1365.9 | 1.40, 1.39 |
+| tt | 5.45 | 5.42 / 3.26 | 1434.5 / -1412.4 | 1.28, 1.27 |
+| ss | 8.41 | 7.82 / 5.70 | 1494.1 / -1457.2 | 1.15, 1.15 |
+| ff | 3.76 | 3.97 / 1.91 | 1379.1 / -1365.9 | 1.40, 1.40 |
 
 Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing pulses of equal width at dt = 0), so the PFD has no dead zone in the classic sense; what limits it is the offset between the A and B paths, shown as the w at ±1 ps. (The output maxima above VDD are the ideal 30 ps clock edges coupling through the gate-drain capacitances into the 2 fF output loads.)
 
@@ -99,4 +99,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 49 ngspice decks on 2 workers, 372 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 49 ngspice decks on 2 workers, 160 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
