@@ -65,19 +65,19 @@ library (budrift_pfd_ff) {
   cell (pfd) {
     area : 745.114;
     cell_footprint : "pfd";
-    cell_leakage_power : 5027.17;
+    cell_leakage_power : 5027.28;
     leakage_power () {
       value : 5129.46;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 4925.8;
+      value : 4925.54;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 5026.25;
+      value : 5026.84;
       when : "!A&!B&!UP&DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.367377, 0.493917, 0.90537", \
-            "0.433061, 0.5596, 0.971038", \
-            "0.622623, 0.74917, 1.1607" \
+            "0.367493, 0.494005, 0.905502", \
+            "0.433175, 0.559688, 0.971114", \
+            "0.622741, 0.749251, 1.16078" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0239818, 0.178873, 0.780479", \
-            "0.0239556, 0.178892, 0.779988", \
-            "0.0239783, 0.178872, 0.780208" \
+            "0.0240595, 0.178955, 0.780222", \
+            "0.0240223, 0.17899, 0.780483", \
+            "0.024043, 0.178985, 0.780283" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.61335, 0.721161, 1.06446", \
-            "0.67836, 0.786077, 1.12927", \
-            "0.8616, 0.969272, 1.31228" \
+            "0.613515, 0.721251, 1.06453", \
+            "0.678525, 0.786167, 1.12934", \
+            "0.861768, 0.969363, 1.31236" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0175498, 0.143239, 0.617993", \
-            "0.017565, 0.143251, 0.618003", \
-            "0.0175852, 0.143276, 0.618003" \
+            "0.0175989, 0.143257, 0.61806", \
+            "0.0176162, 0.143273, 0.618056", \
+            "0.0176379, 0.143299, 0.618058" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.132288, 0.133168, 0.133563", \
-            "0.13149, 0.132344, 0.132725", \
-            "0.166896, 0.167706, 0.168029" \
+            "0.132318, 0.133199, 0.133589", \
+            "0.13152, 0.132375, 0.132748", \
+            "0.166926, 0.167736, 0.168054" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.584493, 0.66525, 0.679606", \
-            "0.583723, 0.664413, 0.678696", \
-            "0.617976, 0.698626, 0.712814" \
+            "0.584563, 0.665294, 0.679639", \
+            "0.583792, 0.664457, 0.678728", \
+            "0.618045, 0.698669, 0.712847" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.362476, 0.4888, 0.900174", \
-            "0.427782, 0.554123, 0.965348", \
-            "0.611331, 0.737656, 1.14894" \
+            "0.362586, 0.488863, 0.900223", \
+            "0.427892, 0.554185, 0.9654", \
+            "0.611441, 0.737715, 1.14898" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0239721, 0.17865, 0.780276", \
-            "0.023944, 0.178687, 0.779707", \
-            "0.023935, 0.178659, 0.77993" \
+            "0.0240443, 0.178712, 0.780128", \
+            "0.024017, 0.178696, 0.779804", \
+            "0.0240083, 0.178729, 0.779978" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.60632, 0.715403, 1.05962", \
-            "0.672082, 0.781152, 1.12532", \
-            "0.860954, 0.970013, 1.31411" \
+            "0.606418, 0.715431, 1.05967", \
+            "0.67218, 0.781181, 1.12537", \
+            "0.861054, 0.970041, 1.31415" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0171503, 0.144948, 0.618553", \
-            "0.0171621, 0.144969, 0.618562", \
-            "0.0171765, 0.144991, 0.618531" \
+            "0.017214, 0.144997, 0.61863", \
+            "0.0172208, 0.145012, 0.618607", \
+            "0.0172303, 0.145039, 0.618616" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.133264, 0.133995, 0.134108", \
-            "0.132702, 0.133437, 0.133544", \
-            "0.167632, 0.168368, 0.168493" \
+            "0.133282, 0.13401, 0.134109", \
+            "0.13272, 0.133453, 0.133553", \
+            "0.167649, 0.168384, 0.168501" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.579304, 0.662664, 0.678455", \
-            "0.578329, 0.661596, 0.677316", \
-            "0.613143, 0.696271, 0.711889" \
+            "0.579363, 0.6627, 0.678485", \
+            "0.578388, 0.661632, 0.677347", \
+            "0.613203, 0.696305, 0.71192" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0133597;
+      capacitance : 0.0133595;
       rise_capacitance : 0.0137895;
-      rise_capacitance_range (0.0108774, 0.0156984);
-      fall_capacitance : 0.0129299;
-      fall_capacitance_range (0.0107817, 0.0148352);
+      rise_capacitance_range (0.0108774, 0.0156982);
+      fall_capacitance : 0.0129295;
+      fall_capacitance_range (0.0107815, 0.0148273);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.039334, 0.0393429, 0.0636055" \
+            "0.0393338, 0.0393428, 0.0636053" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0132688;
+      capacitance : 0.0132689;
       rise_capacitance : 0.0136849;
-      rise_capacitance_range (0.0110445, 0.0163341);
-      fall_capacitance : 0.0128527;
-      fall_capacitance_range (0.0110266, 0.0145532);
+      rise_capacitance_range (0.0110445, 0.0163338);
+      fall_capacitance : 0.0128528;
+      fall_capacitance_range (0.0110265, 0.0145533);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0874612, 0.0876084, 0.110447" \
+            "0.0874611, 0.0876085, 0.110447" \
           );
         }
       }

@@ -65,14 +65,14 @@ library (budrift_pfd_ss) {
   cell (pfd) {
     area : 745.114;
     cell_footprint : "pfd";
-    cell_leakage_power : 10789.8;
+    cell_leakage_power : 10789.9;
     leakage_power () {
-      value : 11025.4;
+      value : 11025.6;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 10661;
+      value : 10660.9;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.899809, 1.20404, 2.18412", \
-            "1.01058, 1.31482, 2.32655", \
-            "1.39628, 1.70051, 2.7161" \
+            "0.900089, 1.20425, 2.18429", \
+            "1.01086, 1.31503, 2.32672", \
+            "1.39656, 1.70073, 2.71633" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0552266, 0.430077, 1.88099", \
-            "0.0552401, 0.430135, 1.88096", \
-            "0.0552404, 0.430076, 1.88107" \
+            "0.0553799, 0.430327, 1.8812", \
+            "0.0553889, 0.430281, 1.8812", \
+            "0.0553958, 0.430355, 1.88117" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "1.51757, 1.78432, 2.64531", \
-            "1.62913, 1.8956, 2.75622", \
-            "2.00256, 2.26881, 3.12869" \
+            "1.51799, 1.78455, 2.6455", \
+            "1.62955, 1.89583, 2.75641", \
+            "2.00297, 2.26903, 3.12888" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0419438, 0.347388, 1.49731", \
-            "0.0419892, 0.34743, 1.49732", \
-            "0.0420706, 0.347509, 1.49733" \
+            "0.042067, 0.347444, 1.49745", \
+            "0.0421124, 0.347487, 1.49743", \
+            "0.0421872, 0.347564, 1.49748" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0870037, 0.0877492, 0.0993103", \
-            "0.0855837, 0.0862921, 0.102437", \
-            "0.0879851, 0.0886325, 0.105244" \
+            "0.087025, 0.0877707, 0.0993298", \
+            "0.0856052, 0.0863137, 0.10246", \
+            "0.0880063, 0.088654, 0.105267" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.377139, 0.436154, 0.445823", \
-            "0.378782, 0.434366, 0.443947", \
-            "0.38046, 0.435945, 0.445392" \
+            "0.377184, 0.436184, 0.445846", \
+            "0.37883, 0.434396, 0.443969", \
+            "0.380508, 0.435974, 0.445415" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.996615, 1.29996, 2.31508", \
-            "1.00005, 1.30387, 2.31902", \
-            "1.3746, 1.67837, 2.69349" \
+            "0.996879, 1.30012, 2.31523", \
+            "1.00032, 1.30403, 2.31916", \
+            "1.37487, 1.67852, 2.69362" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.055218, 0.429562, 1.88061", \
-            "0.0551551, 0.429656, 1.88038", \
-            "0.0551427, 0.42937, 1.88059" \
+            "0.0553732, 0.429648, 1.88075", \
+            "0.0553247, 0.429757, 1.88065", \
+            "0.0553447, 0.429849, 1.88076" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "1.49079, 1.76151, 2.62428", \
-            "1.6021, 1.87275, 2.7354", \
-            "1.98606, 2.25666, 3.119" \
+            "1.49104, 1.76159, 2.62441", \
+            "1.60234, 1.87283, 2.73553", \
+            "1.98631, 2.25674, 3.11913" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0410067, 0.35213, 1.49874", \
-            "0.0409994, 0.352191, 1.49873", \
-            "0.0410762, 0.352301, 1.49863" \
+            "0.0411085, 0.352247, 1.49892", \
+            "0.0411564, 0.352308, 1.49889", \
+            "0.0411775, 0.352417, 1.49894" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.100337, 0.100855, 0.100992", \
-            "0.0855662, 0.0861706, 0.0863198", \
-            "0.0874599, 0.0880663, 0.0882071" \
+            "0.10035, 0.100867, 0.100999", \
+            "0.0855787, 0.0861816, 0.0863263", \
+            "0.0874723, 0.0880773, 0.0882136" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.374727, 0.432939, 0.443147", \
-            "0.374909, 0.431546, 0.441695", \
-            "0.376673, 0.433124, 0.44312" \
+            "0.374768, 0.432963, 0.443167", \
+            "0.37495, 0.43157, 0.441716", \
+            "0.376713, 0.433148, 0.443142" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_ss) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0116886;
-      rise_capacitance : 0.0118806;
-      rise_capacitance_range (0.00952522, 0.0137287);
-      fall_capacitance : 0.0114967;
-      fall_capacitance_range (0.00954523, 0.0135309);
+      capacitance : 0.0116892;
+      rise_capacitance : 0.0118807;
+      rise_capacitance_range (0.00952485, 0.0137288);
+      fall_capacitance : 0.0114977;
+      fall_capacitance_range (0.00954483, 0.0135309);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0258209, 0.0251295, 0.0271742" \
+            "0.0258211, 0.0251295, 0.0271742" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_ss) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0116984;
-      rise_capacitance : 0.0120796;
-      rise_capacitance_range (0.00971921, 0.0137734);
-      fall_capacitance : 0.0113173;
-      fall_capacitance_range (0.00981472, 0.0134512);
+      capacitance : 0.0116986;
+      rise_capacitance : 0.0120795;
+      rise_capacitance_range (0.00972014, 0.0137735);
+      fall_capacitance : 0.0113177;
+      fall_capacitance_range (0.00981469, 0.0134513);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0466076, 0.0568795, 0.0586305" \
+            "0.0466115, 0.0568796, 0.0586307" \
           );
         }
       }

@@ -65,19 +65,19 @@ library (budrift_pfd_tt) {
   cell (pfd) {
     area : 745.114;
     cell_footprint : "pfd";
-    cell_leakage_power : 2511;
+    cell_leakage_power : 2510.77;
     leakage_power () {
-      value : 2585.64;
+      value : 2585.36;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 2469.81;
+      value : 2469.27;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 2477.54;
+      value : 2477.69;
       when : "!A&!B&!UP&DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.552314, 0.746744, 1.39403", \
-            "0.641631, 0.836059, 1.48431", \
-            "0.91002, 1.10446, 1.75266" \
+            "0.552488, 0.74688, 1.39426", \
+            "0.641806, 0.83619, 1.48441", \
+            "0.91019, 1.1046, 1.75278" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0349624, 0.277591, 1.2165", \
-            "0.034952, 0.277613, 1.2165", \
-            "0.0349554, 0.277684, 1.21651" \
+            "0.0350698, 0.277733, 1.2168", \
+            "0.0350464, 0.27772, 1.21657", \
+            "0.0350637, 0.277693, 1.21656" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.9313, 1.09359, 1.60776", \
-            "1.02038, 1.18254, 1.69656", \
-            "1.27912, 1.44117, 1.95478" \
+            "0.931555, 1.09372, 1.60788", \
+            "1.02064, 1.18268, 1.69667", \
+            "1.27937, 1.4413, 1.9549" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0262918, 0.210044, 0.90228", \
-            "0.0263112, 0.210068, 0.902272", \
-            "0.0263579, 0.210118, 0.902281" \
+            "0.0263642, 0.210076, 0.902351", \
+            "0.0263838, 0.2101, 0.902342", \
+            "0.0264297, 0.21015, 0.902342" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.107809, 0.108665, 0.109593", \
-            "0.105908, 0.106733, 0.107883", \
-            "0.114773, 0.115547, 0.116618" \
+            "0.107835, 0.108691, 0.109615", \
+            "0.105933, 0.106759, 0.107903", \
+            "0.114798, 0.115573, 0.116639" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.474554, 0.540814, 0.551842", \
-            "0.472642, 0.538834, 0.549799", \
-            "0.480616, 0.546744, 0.557588" \
+            "0.474612, 0.54085, 0.551869", \
+            "0.472701, 0.53887, 0.549826", \
+            "0.480674, 0.54678, 0.557615" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.544749, 0.738928, 1.38685", \
-            "0.63446, 0.828679, 1.47666", \
-            "0.893963, 1.08814, 1.73612" \
+            "0.544915, 0.73903, 1.38694", \
+            "0.634627, 0.828779, 1.4767", \
+            "0.894129, 1.08825, 1.73621" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0349538, 0.277411, 1.21631", \
-            "0.0349537, 0.277286, 1.2164", \
-            "0.0349358, 0.277275, 1.21625" \
+            "0.0350644, 0.277522, 1.21644", \
+            "0.0350628, 0.277393, 1.21629", \
+            "0.035045, 0.277415, 1.21614" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.917546, 1.08229, 1.59779", \
-            "1.00718, 1.17191, 1.68738", \
-            "1.27425, 1.43894, 1.95421" \
+            "0.917698, 1.08233, 1.59786", \
+            "1.00733, 1.17196, 1.68745", \
+            "1.2744, 1.43899, 1.95428" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0257046, 0.212993, 0.903145", \
-            "0.0257123, 0.213031, 0.903138", \
-            "0.0257423, 0.213088, 0.903152" \
+            "0.0257801, 0.213062, 0.903273", \
+            "0.0257844, 0.2131, 0.903278", \
+            "0.0258208, 0.213154, 0.903275" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.108832, 0.109542, 0.109627", \
-            "0.106539, 0.107259, 0.107352", \
-            "0.114979, 0.1157, 0.115785" \
+            "0.108847, 0.109556, 0.109635", \
+            "0.106554, 0.107272, 0.10736", \
+            "0.114994, 0.115714, 0.115792" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.470011, 0.538087, 0.550007", \
-            "0.468012, 0.535985, 0.54785", \
-            "0.476263, 0.544086, 0.555824" \
+            "0.47006, 0.538116, 0.550032", \
+            "0.468061, 0.536014, 0.547876", \
+            "0.476312, 0.544115, 0.55585" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0126119;
-      rise_capacitance : 0.012916;
-      rise_capacitance_range (0.0101179, 0.0147604);
-      fall_capacitance : 0.0123077;
-      fall_capacitance_range (0.0100958, 0.0142471);
+      capacitance : 0.0126121;
+      rise_capacitance : 0.0129161;
+      rise_capacitance_range (0.0101176, 0.0147606);
+      fall_capacitance : 0.012308;
+      fall_capacitance_range (0.0100918, 0.0142547);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0322112, 0.0311338, 0.0374909" \
+            "0.0322112, 0.0311338, 0.0374908" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0124222;
-      rise_capacitance : 0.0127592;
-      rise_capacitance_range (0.010302, 0.0150131);
-      fall_capacitance : 0.0120851;
-      fall_capacitance_range (0.0103603, 0.0139812);
+      capacitance : 0.0124218;
+      rise_capacitance : 0.0127589;
+      rise_capacitance_range (0.0103018, 0.0150129);
+      fall_capacitance : 0.0120846;
+      fall_capacitance_range (0.0103556, 0.0139749);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0708433, 0.070559, 0.076455" \
+            "0.0708433, 0.0705591, 0.0764544" \
           );
         }
       }

@@ -15,10 +15,10 @@ module pfd (UP, DN, A, B);
   assign UP = IUP;
   assign DN = IDN;
   specify
-    (posedge A => (UP : 1'b1)) = (0.8361, 0.8361);
-    (posedge A => (DN : 1'b0)) = (1.1719, 1.1719);
-    (posedge B => (DN : 1'b1)) = (0.8287, 0.8287);
-    (posedge B => (UP : 1'b0)) = (1.1825, 1.1825);
+    (posedge A => (UP : 1'b1)) = (0.8362, 0.8362);
+    (posedge A => (DN : 1'b0)) = (1.1720, 1.1720);
+    (posedge B => (DN : 1'b1)) = (0.8288, 0.8288);
+    (posedge B => (UP : 1'b0)) = (1.1827, 1.1827);
   endspecify
 endmodule
 `endcelldefine

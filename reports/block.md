@@ -25,15 +25,17 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
    OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
-5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, a row of its own):
+5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, first in row 6):
    the detector's clocks (DCO clock via `inv_x1`, `REF` via `buf_x1`) -> A, B; UP/DN -> `buf_x1` -> `BB_UP`/`BB_DN`.
+6. **Static-CMOS PFD** (`pfd`, issue 14; a CMOS block two rows high, R0 on rows 6-7 after `si_bbpd`; its
+   pins are Metal3 runs of its channel): the same clocks -> A, B; UP/DN -> `buf_x1` -> `PF_UP`/`PF_DN`.
 
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), seven rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), eight rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices
@@ -52,15 +54,15 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | cell | LEF class | instances | placed by |
 |---|---|---|---|
 | `aoi21_x1` | CORE | 1 | global + detailed placement (netlist) |
-| `buf_x1` | CORE | 10 | global + detailed placement (netlist) |
+| `buf_x1` | CORE | 12 | global + detailed placement (netlist) |
 | `buf_x2` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x4` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 23 | filler_placement |
-| `fill_2` | CORE | 32 | filler_placement |
-| `fill_4` | CORE | 134 | filler_placement |
+| `fill_1` | CORE | 18 | filler_placement |
+| `fill_2` | CORE | 30 | filler_placement |
+| `fill_4` | CORE | 141 | filler_placement |
 | `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
@@ -91,6 +93,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `tbuf_c50f` | CORE | 1 | global + detailed placement (netlist) |
 | `tiehi` | CORE | 1 | global + detailed placement (netlist) |
 | `tielo` | CORE | 1 | global + detailed placement (netlist) |
+| `pfd` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_bbpd` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_dco_stage` | BLOCK | 2 | place_macro -exact (netlist) |
 | `si_tdc_slice` | BLOCK | 1 | place_macro -exact (netlist) |
@@ -99,27 +102,27 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 275: 33 SI slices (CLASS BLOCK), 31 logic row cells, 211 tap/fill/decap |
-| die / core area | 5162.6 um2 / 4792.4 um2 |
-| utilisation (slices + logic cells) / core | 65.5 % |
+| instances | 278: 34 SI slices (CLASS BLOCK), 33 logic row cells, 211 tap/fill/decap |
+| die / core area | 6007.7 um2 / 5612.5 um2 |
+| utilisation (slices + logic cells) / core | 69.7 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2651 um |
-| detailed-route violations (per iteration) | 0 (26, 7, 5, 0) |
+| routed signal wire length | 2902 um |
+| detailed-route violations (per iteration) | 0 (73, 24, 4, 1, 1, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
-| slice pins entered by the router, off-grid entries | 79 pins, 0 off grid |
+| slice pins entered by the router, off-grid entries | 83 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 74 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 65 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (358 layout / 358 schematic devices) |
+| kit LVS | Match (462 layout / 462 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 1.400 ns | 0.065 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 0.921 ns | 0.117 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 1.180 ns | 0.085 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.399 ns | 0.062 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.920 ns | 0.113 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.179 ns | 0.082 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the
