@@ -82,8 +82,10 @@ static int imageOf(const std::vector<Stack>& stacks, int s, const std::string& p
   return -1;
 }
 
-// The Metal2 models are mirror-symmetric (a solution flipped left to right
-// is one too, of the same width and wiring), so one pair of stacks in a row
+// The models are mirror-symmetric (a solution flipped left to right is one
+// too, of the same width and wiring: every constraint is on distances between
+// things or from the cell edges, and the Metal2 tracks are the site boundaries,
+// which the flip maps onto themselves), so one pair of stacks in a row
 // may keep its order: z3 need not search both mirror images. Tied gates fix
 // their strap's side, which breaks that symmetry: not for those cells.
 //
@@ -92,7 +94,8 @@ static int imageOf(const std::vector<Stack>& stacks, int s, const std::string& p
 // will: the stacks that carry them keep the pins' order. The mirror pair is
 // then taken among stacks that touch none of those pins, so that both
 // orderings hold at once (mirror first, then sort the pins).
-void breakSymmetry(const Ctx& x, const StackVars& v) {
+std::vector<std::string> symmetryBreaks(const Ctx& x, const StackVars& v) {
+  std::vector<std::string> out;
   const auto& stacks = x.stacks;
   const int S = x.S();
   auto centre = [&](int s) { return sx("+", sx("*", "2", v.X[s]), x.G(stacks[s].span)); };
@@ -111,7 +114,7 @@ void breakSymmetry(const Ctx& x, const StackVars& v) {
     int t = s + 1;
     while (t < S && (touches(t) || !((stacks[s].N && stacks[t].N) || (stacks[s].P && stacks[t].P)))) ++t;
     if (t < S) {
-      x.smt.assertThat(sx("<", centre(s), centre(t)));
+      out.push_back(sx("<", centre(s), centre(t)));
       break;
     }
   }
@@ -125,9 +128,10 @@ void breakSymmetry(const Ctx& x, const StackVars& v) {
     for (int t : chain) ok &= t >= 0;
     for (size_t i = 0; ok && i + 1 < chain.size(); ++i) {
       bool row = (stacks[chain[i]].N && stacks[chain[i + 1]].N) || (stacks[chain[i]].P && stacks[chain[i + 1]].P);
-      x.smt.assertThat(sx(row ? "<" : "<=", centre(chain[i]), centre(chain[i + 1])));
+      out.push_back(sx(row ? "<" : "<=", centre(chain[i]), centre(chain[i + 1])));
     }
   }
+  return out;
 }
 
 // column j (0..nf) of a device alternates source and drain; flip=false: the

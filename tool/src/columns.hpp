@@ -33,9 +33,10 @@ StackVars declareStacks(const Ctx& x);
 // Input pins that the devices treat alike (swapping two maps the device list
 // onto itself), grouped in classes of two or more, in pin order.
 std::vector<std::vector<std::string>> alikeInputs(const CellDesc& c);
-// With Metal2 (mirror-symmetric models): one pair of stacks keeps its order,
-// and stacks gated by alike pins keep the pins' order.
-void breakSymmetry(const Ctx& x, const StackVars& v);
+// Symmetry-breaking assertions (the models are mirror-symmetric): one pair of
+// stacks keeps its order, and stacks gated by alike pins keep the pins' order.
+// Each keeps at least one solution of every width and wiring.
+std::vector<std::string> symmetryBreaks(const Ctx& x, const StackVars& v);
 
 // The nets of column j (0..nf) of finger f, flipped when `flip`
 Cands colNet(const Nets& nets, const Finger* f, const std::string& flip, int j);

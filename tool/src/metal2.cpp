@@ -113,12 +113,31 @@ std::string clearOfLine(const Ctx& x, const Line& ln, const std::string& at) {
   return andAll(v);
 }
 
+std::string biasStubVar(size_t i) { return "kbias" + std::to_string(i); }
+
+std::pair<int, int> biasStubY(const Ctx& x, size_t i) {
+  int viaExt = std::max(x.r.v1_w, x.r.v2_w) / 2 + x.r.v2_endcap;
+  return {x.T.yMid - viaExt, x.T.biasY + x.c.biasTracks[i] * x.r.m3_pitch + viaExt};
+}
+
+std::string clearOfStub(const Ctx& x, size_t i, const std::string& at) {
+  std::string kx = x.siteX(biasStubVar(i));
+  int reach = biasStubHalf(x.r) + x.r.m2_w / 2 + x.r.m2_s;
+  return sx("or", sx(">=", sx("-", at, kx), x.G(reach)), sx(">=", sx("-", kx, at), x.G(reach)));
+}
+
+bool landingNearStub(const Ctx& x, size_t i, int y) {
+  auto [y0, y1] = biasStubY(x, i);
+  int half = x.T.m2ViaExt + x.r.m2_s;  // the landing's Metal2 over its Via1, and the space
+  return y - half < y1 && y + half > y0;
+}
+
 std::vector<std::string> declareBiasStubs(const Ctx& x, const GapBars& gap, const std::set<int>& nets) {
   std::vector<std::string> kb;
   for (size_t i = 0; i < x.c.biases.size(); ++i) {
     int n = x.nets.of(x.c.biases[i]);
     if (!nets.count(n)) throw Error(x.c.path + ": bias net '" + x.c.biases[i] + "' drives no gate");
-    kb.push_back(x.smt.intVar("kbias" + std::to_string(i), 0, x.f.maxSites));
+    kb.push_back(x.smt.intVar(biasStubVar(i), 0, x.f.maxSites));
     x.smt.assertThat(sx("<=", gap.LO.at(n), sx("-", x.siteX(kb[i]), x.G(x.T.viaHalf))));
     x.smt.assertThat(sx(">=", gap.HI.at(n), sx("+", x.siteX(kb[i]), x.G(x.T.viaHalf))));
     x.smt.assertThat(gap.PRES.at(n));
@@ -130,9 +149,9 @@ std::vector<std::string> declareBiasStubs(const Ctx& x, const GapBars& gap, cons
 int biasStubHalf(const Rules& r) { return std::max(r.m2_w, r.v1_w + 2 * r.v2_encl) / 2; }
 
 void metal2Spacing(const Ctx& x, const Jumpers& J, const std::vector<std::string>& biasStubs, const Line& lnP) {
-  int stubHalf = biasStubHalf(x.r), viaExt = std::max(x.r.v1_w, x.r.v2_w) / 2 + x.r.v2_endcap;
+  int stubHalf = biasStubHalf(x.r);
   for (size_t i = 0; i < biasStubs.size(); ++i) {  // a stub runs from the gap up to its Metal3 track
-    int stubTop = x.T.biasY + x.c.biasTracks[i] * x.r.m3_pitch + viaExt;
+    int stubTop = biasStubY(x, i).second;
     if (x.T.m2YP - x.T.m2Half - x.r.m2_s >= stubTop) continue;  // below the P-row line
     const std::string& k = biasStubs[i];
     for (auto& [n, lo] : lnP.MLO)

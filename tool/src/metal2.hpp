@@ -45,4 +45,13 @@ std::vector<std::string> declareBiasStubs(const Ctx& x, const GapBars& gap, cons
 void metal2Spacing(const Ctx& x, const Jumpers& J, const std::vector<std::string>& biasStubs, const Line& lnP);
 // half width of a bias stub
 int biasStubHalf(const Rules& r);
+// the Metal2 track variable of bias stub i (declared by declareBiasStubs; named
+// earlier by pin access, whose refinement keeps its landings clear of it)
+std::string biasStubVar(size_t i);
+// the y-extent (nm) of bias stub i's Metal2: from its Via1 on the gap bar to its Via2
+std::pair<int, int> biasStubY(const Ctx& x, size_t i);
+// a Via1 landing at y (a Metal1 track) comes within the Metal2 space of stub i's y-extent
+bool landingNearStub(const Ctx& x, size_t i, int y);
+// a Via1 landing at x (grid units) keeps the Metal2 space from stub i in x
+std::string clearOfStub(const Ctx& x, size_t i, const std::string& at);
 }  // namespace bd

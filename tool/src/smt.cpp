@@ -28,6 +28,7 @@ std::string sumAll(const std::vector<std::string>& v) { return fold("+", v, "0")
 
 std::string Smt::intVar(const std::string& n, long lo, long hi) {
   decl_ << "(declare-const " << n << " Int)\n";
+  names_.insert(n);
   ++nInt_;
   assertThat(sx("<=", num(lo), n));
   assertThat(sx("<=", n, num(hi)));
@@ -35,6 +36,7 @@ std::string Smt::intVar(const std::string& n, long lo, long hi) {
 }
 std::string Smt::boolVar(const std::string& n) {
   decl_ << "(declare-const " << n << " Bool)\n";
+  names_.insert(n);
   ++nBool_;
   return n;
 }
@@ -42,12 +44,34 @@ void Smt::assertThat(const std::string& e) {
   body_ << "(assert " << e << ")\n";
   ++nAssert_;
 }
-std::string Smt::text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit) const {
+void Smt::assertForWidth(const std::string& e) { width_ << "(assert " << e << ")\n"; }
+void Smt::assertRefinement(const std::string& e) { refine_ << "(assert " << e << ")\n"; }
+std::string Smt::compose(const std::string& extra, const std::vector<std::string>& minimize, long rlimit,
+                         bool forWidth, bool refined, const std::string& check) const {
   std::string t = "(set-option :produce-models true)\n";
   if (rlimit) t += "(set-option :rlimit " + std::to_string(rlimit) + ")\n";
-  t += "(set-logic QF_LIA)\n" + decl_.str() + body_.str() + extra;
+  t += "(set-logic QF_LIA)\n" + decl_.str() + body_.str() + (refined ? refine_.str() : "") +
+       (forWidth ? width_.str() : "") + extra;
   for (auto& m : minimize) t += "(minimize " + m + ")\n";
-  return t + "(check-sat)\n(get-model)\n";
+  return t + check + "\n(get-model)\n";
+}
+std::string Smt::text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit,
+                      bool refined) const {
+  return compose(extra, minimize, rlimit, false, refined, "(check-sat)");
+}
+std::string Smt::widthText(const std::string& extra, const std::vector<std::string>& minimize, bool refined) const {
+  return compose(extra, minimize, 0, true, refined, "(check-sat)");
+}
+std::string Smt::proofText(const std::string& extra, bool refined) const {
+  return compose(extra, {}, 0, true, refined, "(check-sat-using (using-params smt :arith.solver 2))");
+}
+std::string Smt::checkText(const std::map<std::string, long>& ints, const std::map<std::string, bool>& bools) const {
+  std::string fix;
+  for (auto& [n, v] : ints)
+    if (names_.count(n)) fix += "(assert (= " + n + " " + num(v) + "))\n";
+  for (auto& [n, v] : bools)
+    if (names_.count(n)) fix += "(assert " + (v ? n : sx("not", n)) + ")\n";
+  return compose(fix, {}, 0, false, true, "(check-sat)");
 }
 
 long Model::i(const std::string& n) const {

@@ -2,6 +2,7 @@
 // arithmetic (QF_LIA); z3 comes from the z3-solver wheel (its `z3` binary).
 #pragma once
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -13,14 +14,40 @@ class Smt {
   std::string intVar(const std::string& name, long lo, long hi);
   std::string boolVar(const std::string& name);
   void assertThat(const std::string& expr);
+  // Assertions that keep at least one solution of every width (symmetry
+  // breaking, symmetry.hpp): only in the width search and its proof, never in
+  // the wiring problem, whose text (and so the drawn cell) they leave as it was.
+  void assertForWidth(const std::string& expr);
+  // Assertions every answer must meet that join the problem only when an answer
+  // without them fails them (solve.hpp): the bias stubs' Metal2 against pin
+  // access, which leaves most cells' answers (and drawn layouts) as they were.
+  void assertRefinement(const std::string& expr);
+  bool hasRefinements() const { return !refine_.str().empty(); }
   // The whole problem, ready for z3: `extra` assertions, then the objectives
-  // (minimised in order), an optional deterministic resource limit.
-  std::string text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit = 0) const;
+  // (minimised in order), an optional deterministic resource limit; `refined`:
+  // with the refinements.
+  std::string text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit = 0,
+                   bool refined = false) const;
+  // The width search: the problem with the width-only assertions.
+  std::string widthText(const std::string& extra, const std::vector<std::string>& minimize, bool refined) const;
+  // A width proof (`extra` bounds the width): the problem with the width-only
+  // assertions, checked by z3's SMT core alone with its second arithmetic
+  // solver. Measured on the slices' proofs (one core, loaded machine): 7-10x
+  // faster than z3's default QF_LIA strategy (si_latch_rs 11.4 -> 1.4 s,
+  // si_nor2_f2 16.6 -> 4.5 s), and faster than the core with the default
+  // arithmetic solver (3.2, 7.1 s).
+  std::string proofText(const std::string& extra, bool refined) const;
+  // Whether answer m meets the refinements: the problem with them, every value
+  // of m fixed (a satisfiable file: it does).
+  std::string checkText(const std::map<std::string, long>& ints, const std::map<std::string, bool>& bools) const;
   int vars() const { return nInt_ + nBool_; }
   int asserts() const { return nAssert_; }
 
  private:
-  std::ostringstream decl_, body_;
+  std::string compose(const std::string& extra, const std::vector<std::string>& minimize, long rlimit, bool forWidth,
+                      bool refined, const std::string& check) const;
+  std::ostringstream decl_, body_, width_, refine_;
+  std::set<std::string> names_;  // declared
   int nInt_ = 0, nBool_ = 0, nAssert_ = 0;
 };
 

@@ -4,32 +4,58 @@
 
 namespace bd {
 
-Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
-                const PlaceOptions& o, int level, PlaceStats& st) {
-  st.vars = smt.vars();
-  st.asserts = smt.asserts();
+// The width (z3's optimum), its proof (one site less, unsatisfiable) and the
+// wiring at that width; `refined`: with the problem's refinements. Adds the
+// times to st.
+static Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire,
+                       const CellDesc& c, const PlaceOptions& o, int level, bool refined, PlaceStats& st) {
   std::string smtPath = o.smtDir + "/" + c.name + ".smt2";
-  writeFileAtomic(smtPath, smt.text("", {ns}));
+  writeFileAtomic(smtPath, smt.widthText("", {ns}, refined));
   Model m = runZ3(o.z3, smtPath, o.timeout);
-  st.seconds = m.seconds;
+  st.seconds += m.seconds;
   if (!m.sat && !m.unknown && level < kLastLevel) throw Unsat(c.path + ": unsatisfiable with Metal1 alone");
   if (!m.sat) throw Error(c.path + ": unsatisfiable: the cell does not fit the template (see " + smtPath + ")");
   st.sites = (int)m.i("ns");
+  st.provenMinimal = false;
   if (o.prove && !c.sites && st.sites > 1) {
     std::string proofPath = o.smtDir + "/" + c.name + ".minimal.smt2";
-    writeFileAtomic(proofPath, smt.text("(assert (<= ns " + std::to_string(st.sites - 1) + "))\n", {}));
+    writeFileAtomic(proofPath, smt.proofText("(assert (<= ns " + std::to_string(st.sites - 1) + "))\n", refined));
     Model pm = runZ3(o.z3, proofPath, o.timeout);
-    st.proofSeconds = pm.seconds;
+    st.proofSeconds += pm.seconds;
     st.provenMinimal = !pm.sat && !pm.unknown;
   }
   std::string wirePath = o.smtDir + "/" + c.name + ".wire.smt2";
-  writeFileAtomic(wirePath, smt.text("(assert (= ns " + std::to_string(st.sites) + "))\n", {sumAll(wire)}, o.rlimit));
+  writeFileAtomic(wirePath, smt.text("(assert (= ns " + std::to_string(st.sites) + "))\n", {sumAll(wire)}, o.rlimit,
+                                     refined));
   Model wm = runZ3(o.z3, wirePath, o.timeout);
   st.seconds += wm.seconds;
+  st.wireOptimal = false;
   if (wm.ints.count("ns")) {
     m = wm;
     st.wireOptimal = wm.sat;
   }
   return m;
+}
+
+// whether answer m meets the refinements: one z3 run with its values fixed
+// (NAME.check.smt2, satisfiable if it does)
+static bool meetsRefinements(const Smt& smt, const Model& m, const CellDesc& c, const PlaceOptions& o,
+                             PlaceStats& st) {
+  std::string path = o.smtDir + "/" + c.name + ".check.smt2";
+  writeFileAtomic(path, smt.checkText(m.ints, m.bools));
+  Model r = runZ3(o.z3, path, o.timeout);
+  st.seconds += r.seconds;
+  return r.sat;
+}
+
+Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
+                const PlaceOptions& o, int level, PlaceStats& st) {
+  st.vars = smt.vars();
+  st.asserts = smt.asserts();
+  st.seconds = st.proofSeconds = 0;
+  Model m = solvePass(smt, ns, wire, c, o, level, false, st);
+  if (!smt.hasRefinements() || meetsRefinements(smt, m, c, o, st)) return m;
+  st.refined = true;
+  return solvePass(smt, ns, wire, c, o, level, true, st);
 }
 }  // namespace bd

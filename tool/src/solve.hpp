@@ -1,8 +1,15 @@
 // Stage 7, solving: the model's text goes to z3 three times. 1. the narrowest
 // width (z3 proves the optimum); 2. the same problem with one site less, kept
-// as a separate unsatisfiable file (the proof of minimality); 3. at that width
-// the shortest wiring z3 finds within a fixed resource limit (deterministic,
-// unlike a time limit), or the width solution if it finds none.
+// as a separate unsatisfiable file (the proof of minimality), checked by z3's
+// SMT core alone (Smt::proofText); 3. at that width the shortest wiring z3
+// finds within a fixed resource limit (deterministic, unlike a time limit), or
+// the width solution if it finds none. The width search and its proof carry
+// the width-only symmetry breaks (Smt::assertForWidth); the wiring does not.
+// Then, if the model has refinements (Smt::assertRefinement) and the answer
+// fails them (NAME.check.smt2), all three again with them: the answer always
+// meets them, and the proof is of the problem the answer was found in (without
+// the refinements the proof is of a weaker problem, so it holds for the
+// refined one as well).
 #pragma once
 #include "celldesc.hpp"
 #include "smt.hpp"
@@ -17,6 +24,7 @@ struct PlaceStats {
   int sites = 0;
   bool provenMinimal = false;
   bool wireOptimal = false;  // false: best wiring within the resource limit
+  bool refined = false;      // the first answer failed the refinements: solved again with them
   long wirelength = 0;
   int metal2 = 0;  // 0: Metal1 alone; 1: Metal2 jumpers (Metal1 alone unsatisfiable); 2: and the N-row Metal2 line;
                    // 3: and the P-row Metal2 line

@@ -1,6 +1,7 @@
 #include "tracks.hpp"
 #include "metal2.hpp"
 #include <cstdlib>
+#include <set>
 
 namespace bd {
 
@@ -160,29 +161,81 @@ static std::string strapLandings(const Ctx& x, const Elem& e, const Jumpers& J, 
   return orAll(spans);
 }
 
+// At least two of the landings whose conditions are `conds` can be used.
+static std::string twoOf(const std::vector<std::string>& conds) {
+  int free = 0;
+  for (auto& c : conds) free += c == "true";
+  if (free >= 2) return "true";
+  std::set<std::string> pairs;
+  for (size_t i = 0; i < conds.size(); ++i)
+    for (size_t j = i + 1; j < conds.size(); ++j) pairs.insert(andAll({conds[i], conds[j]}));
+  return orAll(std::vector<std::string>(pairs.begin(), pairs.end()));
+}
+
+// strapLandings, with the bias stubs: each landing keeps clear of every Metal2
+// that can come near its height (the jumpers, the row's line, the stubs); for
+// the pin-access refinement of a cell with bias lines
+static std::string strapLandingsByStubs(const Ctx& x, const Elem& e, const Jumpers& J, const Line& lnN, const Line& lnP) {
+  const Template& T = x.T;
+  const Line& ln = e.outer ? lnP : lnN;
+  bool line = e.outer ? x.lineP : x.line;
+  int lineY = e.outer ? T.m2YP : T.m2Y;
+  std::vector<std::string> spans;
+  for (int gp = 0; gp < 2; ++gp)
+    for (int ot = 0; ot < 2; ++ot) {
+      int lo = e.cBot, hi = e.cTop;
+      if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
+      else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
+      std::vector<std::string> conds;
+      for (int y = 0; y <= T.H; y += x.r.m1_pitch)
+        if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) {
+          std::vector<std::string> c;
+          if (x.metal2 && std::abs(y - T.yMid) < T.m2Clear) c.push_back(clearOfJumpers(x, J, e.col));
+          if (line && std::abs(y - lineY) < T.m2Clear) c.push_back(clearOfLine(x, ln, e.col));
+          for (size_t i = 0; i < x.c.biases.size(); ++i)
+            if (landingNearStub(x, i, y)) c.push_back(clearOfStub(x, i, e.col));
+          conds.push_back(andAll(c));
+        }
+      if (conds.size() < 2) continue;
+      std::string sel = andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)});
+      spans.push_back(andAll({sel, twoOf(conds)}));
+    }
+  return orAll(spans);
+}
+
 // a signal pin offers two Metal2 access points: a strap on a Metal2 track,
-// or a bar that covers two Metal2 tracks
+// or a bar that covers two Metal2 tracks. In a cell with bias lines, also
+// the refinement that a strap's landings keep clear of the bias stubs (a
+// bar's landings on the gap track are another net's bar away from them).
 static void pinAccess(const Ctx& x, const std::vector<Elem>& el, int n, const GapBars& gb, const Jumpers& J,
                       const Line& ln, const Line& lnP) {
   const Template& T = x.T;
   const int g = x.g();
-  std::vector<std::string> ok;
+  std::vector<std::string> ok, okByStubs;
   for (auto& e : el)
     if (e.strap)
       for (auto& [id, cond] : e.cand)
-        if (id == n)
-          ok.push_back(andAll({e.active, cond, sx("=", sx("mod", e.col, num(T.site / g)), "0"), strapLandings(x, e, J, ln, lnP)}));
+        if (id == n) {
+          std::string onTrack = sx("=", sx("mod", e.col, num(T.site / g)), "0");
+          ok.push_back(andAll({e.active, cond, onTrack, strapLandings(x, e, J, ln, lnP)}));
+          if (!x.c.biases.empty()) okByStubs.push_back(andAll({e.active, cond, onTrack, strapLandingsByStubs(x, e, J, ln, lnP)}));
+        }
   std::string k = x.smt.intVar("k" + std::to_string(n), 0, x.f.maxSites);
   std::string x0 = x.siteX(k), x1 = x.siteX(sx("+", k, "1"));
   const std::string &LO = gb.LO.at(n), &HI = gb.HI.at(n);
+  std::string bar;
   if (!x.metal2)
-    ok.push_back(andAll({sx("<=", LO, sx("-", x0, x.G(T.viaHalf))), sx(">=", HI, sx("+", x1, x.G(T.viaHalf)))}));
+    bar = andAll({sx("<=", LO, sx("-", x0, x.G(T.viaHalf))), sx(">=", HI, sx("+", x1, x.G(T.viaHalf)))});
   else  // on either piece, the landings clear of every jumper
-    ok.push_back(andAll({sx("or", andAll({sx("<=", LO, sx("-", x0, x.G(T.viaHalf))), sx(">=", HI, sx("+", x1, x.G(T.viaHalf)))}),
-                                andAll({J.PRES2.at(n), sx("<=", J.LO2.at(n), sx("-", x0, x.G(T.viaHalf))),
-                                        sx(">=", J.HI2.at(n), sx("+", x1, x.G(T.viaHalf)))})),
-                         clearOfJumpers(x, J, x0), clearOfJumpers(x, J, x1)}));
+    bar = andAll({sx("or", andAll({sx("<=", LO, sx("-", x0, x.G(T.viaHalf))), sx(">=", HI, sx("+", x1, x.G(T.viaHalf)))}),
+                         andAll({J.PRES2.at(n), sx("<=", J.LO2.at(n), sx("-", x0, x.G(T.viaHalf))),
+                                 sx(">=", J.HI2.at(n), sx("+", x1, x.G(T.viaHalf)))})),
+                  clearOfJumpers(x, J, x0), clearOfJumpers(x, J, x1)});
+  ok.push_back(bar);
   x.smt.assertThat(orAll(ok));
+  if (x.c.biases.empty()) return;
+  okByStubs.push_back(bar);
+  x.smt.assertRefinement(orAll(okByStubs));
 }
 
 // net n's gap bar spans its elements on the gap track (with jumpers: those
