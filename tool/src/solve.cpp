@@ -4,11 +4,8 @@
 
 namespace bd {
 
-// The width (z3's optimum), its proof (one site less, unsatisfiable) and the
-// wiring at that width; `refined`: with the problem's refinements. Adds the
-// times to st.
-static Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire,
-                       const CellDesc& c, const PlaceOptions& o, int level, bool refined, PlaceStats& st) {
+Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
+                const PlaceOptions& o, int level, bool refined, PlaceStats& st) {
   std::string smtPath = o.smtDir + "/" + c.name + ".smt2";
   writeFileAtomic(smtPath, smt.widthText("", {ns}, refined));
   Model m = runZ3(o.z3, smtPath, o.timeout);

@@ -47,4 +47,8 @@ struct PlaceOptions {
 // is unsatisfiable below kLastLevel (the caller tries the next model), Error at kLastLevel.
 Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
                 const PlaceOptions& o, int level, PlaceStats& st);
+// One pass of solveCell: the width, its proof and the wiring (the answer to
+// draw); `refined`: with the problem's refinements. Adds the times to st.
+Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
+                const PlaceOptions& o, int level, bool refined, PlaceStats& st);
 }  // namespace bd
