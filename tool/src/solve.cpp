@@ -5,7 +5,7 @@
 namespace bd {
 
 Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
-                const PlaceOptions& o, int level, bool refined, PlaceStats& st) {
+                const PlaceOptions& o, int level, bool refined, int provenFrom, PlaceStats& st) {
   std::string smtPath = o.smtDir + "/" + c.name + ".smt2";
   writeFileAtomic(smtPath, smt.widthText("", {ns}, refined));
   Model m = runZ3(o.z3, smtPath, o.timeout);
@@ -14,7 +14,9 @@ Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::st
   if (!m.sat) throw Error(c.path + ": unsatisfiable: the cell does not fit the template (see " + smtPath + ")");
   st.sites = (int)m.i("ns");
   st.provenMinimal = false;
-  if (o.prove && !c.sites && st.sites > 1) {
+  if (o.prove && !c.sites && st.sites > 1 && st.sites <= provenFrom) {
+    st.provenMinimal = true;  // one site less is unsat without the refinements: so with them
+  } else if (o.prove && !c.sites && st.sites > 1) {
     std::string proofPath = o.smtDir + "/" + c.name + ".minimal.smt2";
     writeFileAtomic(proofPath, smt.proofText("(assert (<= ns " + std::to_string(st.sites - 1) + "))\n", refined));
     Model pm = runZ3(o.z3, proofPath, o.timeout);
@@ -50,9 +52,9 @@ Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::st
   st.vars = smt.vars();
   st.asserts = smt.asserts();
   st.seconds = st.proofSeconds = 0;
-  Model m = solvePass(smt, ns, wire, c, o, level, false, st);
+  Model m = solvePass(smt, ns, wire, c, o, level, false, 0, st);
   if (!smt.hasRefinements() || meetsRefinements(smt, m, c, o, st)) return m;
   st.refined = true;
-  return solvePass(smt, ns, wire, c, o, level, true, st);
+  return solvePass(smt, ns, wire, c, o, level, true, st.provenMinimal ? st.sites : 0, st);
 }
 }  // namespace bd

@@ -7,9 +7,9 @@
 // the width-only symmetry breaks (Smt::assertForWidth); the wiring does not.
 // Then, if the model has refinements (Smt::assertRefinement) and the answer
 // fails them (NAME.check.smt2), all three again with them: the answer always
-// meets them, and the proof is of the problem the answer was found in (without
-// the refinements the proof is of a weaker problem, so it holds for the
-// refined one as well).
+// meets them. At the first pass's width the first proof stands (without the
+// refinements it is the proof for a weaker problem, so it holds for the
+// refined one as well); a wider refined answer gets its own proof.
 #pragma once
 #include "celldesc.hpp"
 #include "smt.hpp"
@@ -48,7 +48,9 @@ struct PlaceOptions {
 Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
                 const PlaceOptions& o, int level, PlaceStats& st);
 // One pass of solveCell: the width, its proof and the wiring (the answer to
-// draw); `refined`: with the problem's refinements. Adds the times to st.
+// draw); `refined`: with the problem's refinements; a width up to `provenFrom`
+// is minimal already (a pass without them proved one site less unsat, and
+// wrote the proof file). Adds the times to st.
 Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::string>& wire, const CellDesc& c,
-                const PlaceOptions& o, int level, bool refined, PlaceStats& st);
+                const PlaceOptions& o, int level, bool refined, int provenFrom, PlaceStats& st);
 }  // namespace bd

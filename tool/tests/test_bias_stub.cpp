@@ -79,7 +79,7 @@ int main() {
   // OUT keeps fewer than two landings, and the check file is unsatisfiable
   CellModel M(c, r, st.metal2);
   PlaceStats fs;
-  Model first = solvePass(M.smt, M.frame.ns, M.wire, c, o, st.metal2, false, fs);
+  Model first = solvePass(M.smt, M.frame.ns, M.wire, c, o, st.metal2, false, 0, fs);
   CHECK(landings(drawCell(M, first, fs.sites), "OUT", r, T) < 2);
   bd::writeFileAtomic(dir + "/check.smt2", M.smt.checkText(first.ints, first.bools));
   CHECK(!runZ3(o.z3, dir + "/check.smt2", 300).sat);

@@ -87,8 +87,9 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   contact reaches (`sg`, `sl`; a bare column has no strap), one bar per net
   on the gap track (`lo`, `hi`)
   and on each outer track (`llo`, `lhi`), the Metal1 minimum area and space,
-  and pin access (`k`: a strap on a Metal2 track or a bar over two). In: the
-  stack variables (and Metal2 for pin access near it). Out: `TrackElems`,
+  and pin access (`k`: a strap on a Metal2 track or a bar over two; in a cell
+  with bias lines also the refinement that a strap's landings keep clear of
+  the bias stubs). In: the stack variables (and Metal2 for pin access near it). Out: `TrackElems`,
   `GapBars`, `OuterBars`.
 - **Metal2** (`metal2.cpp`). Used only when z3 proves the Metal1 model
   unsatisfiable. Level 1: a net's gap bar may be two pieces (`glo`, `ghi`)
@@ -107,11 +108,24 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   contact directly or over bridges; ranks (`rg`, `rl`, `rm`, `rp`, `d`) that
   fall towards the root rule out cycles.
 - **Solving** (`solve.cpp`). Writes `NAME.smt2` (minimise `ns`),
-  `NAME.minimal.smt2` (one site less, must be unsat: the width proof) and
-  `NAME.wire.smt2` (at that width, minimise the bar lengths within a fixed z3
-  resource limit). Unsat below the last level (3) makes `place` try the next
-  level (the failed file is kept as `NAME.levelN.smt2`); the levels below
-  give the same `.smt2` text as before level 3 existed.
+  `NAME.minimal.smt2` (one site less, must be unsat: the width proof, checked
+  by z3's SMT core with its second arithmetic solver, 3-10x faster on the
+  slices' proofs than z3's default QF_LIA strategy) and `NAME.wire.smt2` (at
+  that width, minimise the bar lengths within a fixed z3 resource limit).
+  The width search and its proof also hold the width-only assertions
+  (`Smt::assertForWidth`): at level 0, for a cell with alike inputs, the
+  symmetry breaks that the Metal2 levels have in the model itself (each keeps
+  a solution of every width, `columns.hpp`), so the wiring problem and the
+  drawn cell stay as they were. A cell with bias lines has refinements
+  (`Smt::assertRefinement`): a signal strap's Via1 landings keep clear of the
+  bias stubs' Metal2. They join the problem only when the first answer fails
+  them (`NAME.check.smt2`, the answer's values fixed, is unsat); then all
+  files are solved again with them, so the answer always meets them; at the
+  first answer's width its proof stands (one site less is unsat even without
+  the refinements), a wider answer gets its own. Unsat below the last level (3)
+  makes `place` try the next level (the failed file is kept as
+  `NAME.levelN.smt2`); the levels below give the same `.smt2` text as before
+  level 3 existed.
 - **Drawing** (`draw.cpp`). Reads the model back into shapes: rails, wells,
   implant and ties, diffusion (trimmed where a neighbour's diffusion is
   shorter, run on to the neighbour's gate over a bare series net), contacts
