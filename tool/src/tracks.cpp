@@ -1,6 +1,7 @@
 #include "tracks.hpp"
 #include "metal2.hpp"
 #include <cstdlib>
+#include <iterator>
 #include <set>
 
 namespace bd {
@@ -161,15 +162,20 @@ static std::string strapLandings(const Ctx& x, const Elem& e, const Jumpers& J, 
   return orAll(spans);
 }
 
-// At least two of the landings whose conditions are `conds` can be used.
+// At least two of the landings whose conditions are `conds` can be used
+// (landings with the same condition counted together, so the term stays short).
 static std::string twoOf(const std::vector<std::string>& conds) {
-  int free = 0;
-  for (auto& c : conds) free += c == "true";
-  if (free >= 2) return "true";
-  std::set<std::string> pairs;
-  for (size_t i = 0; i < conds.size(); ++i)
-    for (size_t j = i + 1; j < conds.size(); ++j) pairs.insert(andAll({conds[i], conds[j]}));
-  return orAll(std::vector<std::string>(pairs.begin(), pairs.end()));
+  std::map<std::string, int> count;
+  for (auto& c : conds) ++count[c];
+  if (count["true"] >= 2) return "true";
+  std::vector<std::string> ways;
+  for (auto& [c, k] : count)
+    if (k >= 2) ways.push_back(c);  // two landings of the same condition
+  for (auto a = count.begin(); a != count.end(); ++a)
+    for (auto b = std::next(a); b != count.end(); ++b)
+      if (a->second && b->second)
+        ways.push_back(a->first == "true" ? b->first : b->first == "true" ? a->first : andAll({a->first, b->first}));
+  return orAll(ways);
 }
 
 // strapLandings, with the bias stubs: each landing keeps clear of every Metal2
