@@ -63,11 +63,16 @@ int main() {
   std::string skew = cells::kPar;
   skew.replace(skew.find("w=0.74"), 6, "w=0.84");
   CHECK(alikeInputs(parseCellText(skew, "p.cell")).empty());
-  // symmetry is broken only with Metal2 (level 0 stays the plain model): the
-  // stacks of A and B keep the pins' order
+  // symmetry is broken in the model only with Metal2 (level 0 stays the plain
+  // model): the stacks of A and B keep the pins' order; at level 0 the break is
+  // in the width search and its proof only, and only for a cell with alike inputs
   CellModel P0(par, r, 0), P1(par, r, 1);
   const std::string order = "(< (+ (* 2 x0) 0) (+ (* 2 x1) 0))";
   CHECK(P0.smt.text("", {}).find(order) == std::string::npos && P1.smt.text("", {}).find(order) != std::string::npos);
+  CHECK(P0.smt.widthText("", {}, false).find(order) != std::string::npos);
+  CHECK(P0.smt.proofText("(assert (<= ns 3))\n", false).find(order) != std::string::npos);
+  CellModel I0(parseCellText(cells::kInv, "inv.cell"), r, 0);
+  CHECK(I0.smt.widthText("", {}, false) == I0.smt.text("", {}));
   // no series net between two stacks: the pair keeps the former assertions (one pitch for
   // both rows), so such cells write the same model text and solve as before
   const std::string pitch = "(assert (=> o0_1 (>= (- x1 x0) " + num(sharedDx(P0)) + ")))";
