@@ -296,7 +296,7 @@ library (budrift_si_ff) {
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 28417.63;
+      value : 28417.65;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -333,26 +333,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5386, 0.5433, 0.5699, 0.6960"); }
-        rise_transition (si_slew) { values ("0.9412, 0.9163, 0.8798, 0.8151"); }
-        cell_fall (si_slew) { values ("0.3159, 0.3280, 0.3701, 0.4645"); }
-        fall_transition (si_slew) { values ("0.1508, 0.1507, 0.1542, 0.3326"); }
+        cell_rise (si_slew) { values ("0.5525, 0.5573, 0.5837, 0.7074"); }
+        rise_transition (si_slew) { values ("0.9447, 0.9178, 0.8796, 0.8137"); }
+        cell_fall (si_slew) { values ("0.3482, 0.3597, 0.3994, 0.4969"); }
+        fall_transition (si_slew) { values ("0.1565, 0.1564, 0.1574, 0.3171"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5401, 0.5449, 0.5716, 0.6973"); }
-        rise_transition (si_slew) { values ("0.9407, 0.9155, 0.8790, 0.8146"); }
-        cell_fall (si_slew) { values ("0.3223, 0.3344, 0.3759, 0.4710"); }
-        fall_transition (si_slew) { values ("0.1518, 0.1517, 0.1546, 0.3290"); }
+        cell_rise (si_slew) { values ("0.5442, 0.5491, 0.5754, 0.7003"); }
+        rise_transition (si_slew) { values ("0.9430, 0.9173, 0.8799, 0.8140"); }
+        cell_fall (si_slew) { values ("0.3243, 0.3363, 0.3777, 0.4732"); }
+        fall_transition (si_slew) { values ("0.1527, 0.1526, 0.1553, 0.3289"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5470, 0.5519, 0.5787, 0.7034"); }
-        rise_transition (si_slew) { values ("0.9400, 0.9138, 0.8769, 0.8131"); }
-        cell_fall (si_slew) { values ("0.3465, 0.3580, 0.3978, 0.4949"); }
-        fall_transition (si_slew) { values ("0.1555, 0.1554, 0.1564, 0.3166"); }
+        cell_rise (si_slew) { values ("0.5428, 0.5476, 0.5739, 0.6991"); }
+        rise_transition (si_slew) { values ("0.9430, 0.9175, 0.8802, 0.8142"); }
+        cell_fall (si_slew) { values ("0.3194, 0.3314, 0.3732, 0.4682"); }
+        fall_transition (si_slew) { values ("0.1518, 0.1517, 0.1549, 0.3314"); }
       }
     }
   }
@@ -443,23 +443,23 @@ library (budrift_si_ff) {
   cell (si_nor3_f2) {
     area : 125.7984;
     dont_touch : true;
-    /* supply current 42.74 uA mean over the input states; ripple p-p 10.9 uA at slew 0.03 ns */
-    cell_leakage_power : 56420.52;
+    /* supply current 42.74 uA mean over the input states; ripple p-p 11.1 uA at slew 0.03 ns */
+    cell_leakage_power : 56420.55;
     leakage_power () {
       when : "!A&!B&!C";
       value : 55030.34;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 56884.05;
+      value : 56883.90;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 56883.85;
+      value : 56883.91;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 56883.85;
+      value : 56884.03;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -496,26 +496,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7915, 0.7959, 0.8198, 0.9272"); }
-        rise_transition (si_slew) { values ("1.2495, 1.2119, 1.1271, 0.9614"); }
-        cell_fall (si_slew) { values ("0.5753, 0.5835, 0.6158, 0.7195"); }
-        fall_transition (si_slew) { values ("0.2118, 0.2118, 0.2119, 0.2644"); }
+        cell_rise (si_slew) { values ("0.8360, 0.8402, 0.8630, 0.9646"); }
+        rise_transition (si_slew) { values ("1.2768, 1.2407, 1.1439, 0.9640"); }
+        cell_fall (si_slew) { values ("0.6158, 0.6238, 0.6551, 0.7582"); }
+        fall_transition (si_slew) { values ("0.2256, 0.2256, 0.2257, 0.2650"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7881, 0.7925, 0.8166, 0.9246"); }
-        rise_transition (si_slew) { values ("1.2432, 1.2062, 1.1227, 0.9601"); }
-        cell_fall (si_slew) { values ("0.5813, 0.5896, 0.6216, 0.7250"); }
-        fall_transition (si_slew) { values ("0.2110, 0.2111, 0.2112, 0.2615"); }
+        cell_rise (si_slew) { values ("0.8112, 0.8154, 0.8386, 0.9427"); }
+        rise_transition (si_slew) { values ("1.2604, 1.2227, 1.1319, 0.9588"); }
+        cell_fall (si_slew) { values ("0.5667, 0.5751, 0.6076, 0.7117"); }
+        fall_transition (si_slew) { values ("0.2130, 0.2130, 0.2131, 0.2693"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.8189, 0.8232, 0.8464, 0.9507"); }
-        rise_transition (si_slew) { values ("1.2685, 1.2316, 1.1395, 0.9648"); }
-        cell_fall (si_slew) { values ("0.6095, 0.6175, 0.6489, 0.7520"); }
-        fall_transition (si_slew) { values ("0.2221, 0.2220, 0.2221, 0.2631"); }
+        cell_rise (si_slew) { values ("0.8094, 0.8137, 0.8371, 0.9416"); }
+        rise_transition (si_slew) { values ("1.2542, 1.2175, 1.1277, 0.9575"); }
+        cell_fall (si_slew) { values ("0.5828, 0.5910, 0.6230, 0.7266"); }
+        fall_transition (si_slew) { values ("0.2150, 0.2150, 0.2151, 0.2655"); }
       }
     }
     pin (OUT2) {
@@ -527,26 +527,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7386, 0.7433, 0.7689, 0.8859"); }
-        rise_transition (si_slew) { values ("1.1937, 1.1576, 1.0863, 0.9413"); }
-        cell_fall (si_slew) { values ("0.5637, 0.5719, 0.6043, 0.7079"); }
-        fall_transition (si_slew) { values ("0.2043, 0.2043, 0.2042, 0.2590"); }
+        cell_rise (si_slew) { values ("0.7488, 0.7535, 0.7790, 0.8958"); }
+        rise_transition (si_slew) { values ("1.2108, 1.1746, 1.1024, 0.9562"); }
+        cell_fall (si_slew) { values ("0.5999, 0.6079, 0.6393, 0.7425"); }
+        fall_transition (si_slew) { values ("0.2119, 0.2119, 0.2119, 0.2546"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7302, 0.7350, 0.7609, 0.8794"); }
-        rise_transition (si_slew) { values ("1.1784, 1.1434, 1.0742, 0.9343"); }
-        cell_fall (si_slew) { values ("0.5681, 0.5764, 0.6085, 0.7120"); }
-        fall_transition (si_slew) { values ("0.2049, 0.2048, 0.2048, 0.2577"); }
+        cell_rise (si_slew) { values ("0.7170, 0.7219, 0.7481, 0.8699"); }
+        rise_transition (si_slew) { values ("1.1745, 1.1399, 1.0737, 0.9381"); }
+        cell_fall (si_slew) { values ("0.5487, 0.5572, 0.5898, 0.6937"); }
+        fall_transition (si_slew) { values ("0.2006, 0.2005, 0.2004, 0.2600"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7717, 0.7763, 0.8009, 0.9131"); }
-        rise_transition (si_slew) { values ("1.2270, 1.1900, 1.1110, 0.9542"); }
-        cell_fall (si_slew) { values ("0.5996, 0.6077, 0.6392, 0.7423"); }
-        fall_transition (si_slew) { values ("0.2134, 0.2134, 0.2134, 0.2567"); }
+        cell_rise (si_slew) { values ("0.7156, 0.7206, 0.7470, 0.8691"); }
+        rise_transition (si_slew) { values ("1.1708, 1.1367, 1.0714, 0.9385"); }
+        cell_fall (si_slew) { values ("0.5649, 0.5732, 0.6054, 0.7088"); }
+        fall_transition (si_slew) { values ("0.2029, 0.2029, 0.2028, 0.2567"); }
       }
     }
   }
@@ -736,7 +736,7 @@ library (budrift_si_ff) {
     }
   }
   cell (si_inv_f1c) {
-    area : 45.9648;
+    area : 43.5456;
     dont_touch : true;
     /* supply current 19.75 uA mean over the input states; ripple p-p 2.6 uA at slew 0.03 ns */
     cell_leakage_power : 26074.52;
@@ -777,17 +777,17 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0671, 0.1240, 0.2583, 0.5403"); }
-        rise_transition (si_slew) { values ("0.5060, 0.5288, 0.5904, 0.7876"); }
-        cell_fall (si_slew) { values ("0.1679, 0.1728, 0.1719, 0.0410"); }
-        fall_transition (si_slew) { values ("0.0410, 0.0407, 0.0790, 0.2298"); }
+        cell_rise (si_slew) { values ("0.0671, 0.1242, 0.2588, 0.5410"); }
+        rise_transition (si_slew) { values ("0.5068, 0.5295, 0.5908, 0.7873"); }
+        cell_fall (si_slew) { values ("0.1669, 0.1718, 0.1706, 0.0395"); }
+        fall_transition (si_slew) { values ("0.0408, 0.0406, 0.0793, 0.2312"); }
       }
     }
   }
   cell (si_inv_f2c) {
-    area : 82.2528;
+    area : 79.8336;
     dont_touch : true;
-    /* supply current 39.51 uA mean over the input states; ripple p-p 5.6 uA at slew 0.03 ns */
+    /* supply current 39.51 uA mean over the input states; ripple p-p 4.6 uA at slew 0.03 ns */
     cell_leakage_power : 52148.98;
     leakage_power () {
       when : "!IN";
@@ -826,10 +826,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0873, 0.1383, 0.2884, 0.5848"); }
-        rise_transition (si_slew) { values ("0.5714, 0.5850, 0.6361, 0.8055"); }
-        cell_fall (si_slew) { values ("0.2137, 0.2181, 0.2282, 0.1243"); }
-        fall_transition (si_slew) { values ("0.0556, 0.0556, 0.0829, 0.2167"); }
+        cell_rise (si_slew) { values ("0.1142, 0.1612, 0.3200, 0.6198"); }
+        rise_transition (si_slew) { values ("0.6153, 0.6220, 0.6656, 0.8159"); }
+        cell_fall (si_slew) { values ("0.2570, 0.2610, 0.2757, 0.1935"); }
+        fall_transition (si_slew) { values ("0.0663, 0.0663, 0.0834, 0.2048"); }
       }
     }
     pin (OUT2) {
@@ -841,10 +841,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0818, 0.1333, 0.2801, 0.5761"); }
-        rise_transition (si_slew) { values ("0.5623, 0.5773, 0.6301, 0.8043"); }
-        cell_fall (si_slew) { values ("0.2111, 0.2156, 0.2255, 0.1209"); }
-        fall_transition (si_slew) { values ("0.0564, 0.0563, 0.0839, 0.2172"); }
+        cell_rise (si_slew) { values ("0.0845, 0.1330, 0.2733, 0.5703"); }
+        rise_transition (si_slew) { values ("0.5724, 0.5871, 0.6439, 0.8298"); }
+        cell_fall (si_slew) { values ("0.2494, 0.2536, 0.2678, 0.1823"); }
+        fall_transition (si_slew) { values ("0.0644, 0.0644, 0.0821, 0.1990"); }
       }
     }
   }
