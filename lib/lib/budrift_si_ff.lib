@@ -736,7 +736,7 @@ library (budrift_si_ff) {
     }
   }
   cell (si_inv_f1c) {
-    area : 43.5456;
+    area : 45.9648;
     dont_touch : true;
     /* supply current 19.75 uA mean over the input states; ripple p-p 2.6 uA at slew 0.03 ns */
     cell_leakage_power : 26074.52;
@@ -777,10 +777,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0671, 0.1242, 0.2588, 0.5410"); }
-        rise_transition (si_slew) { values ("0.5068, 0.5295, 0.5908, 0.7873"); }
-        cell_fall (si_slew) { values ("0.1669, 0.1718, 0.1706, 0.0395"); }
-        fall_transition (si_slew) { values ("0.0408, 0.0406, 0.0793, 0.2312"); }
+        cell_rise (si_slew) { values ("0.0671, 0.1240, 0.2583, 0.5403"); }
+        rise_transition (si_slew) { values ("0.5060, 0.5288, 0.5904, 0.7876"); }
+        cell_fall (si_slew) { values ("0.1679, 0.1728, 0.1719, 0.0410"); }
+        fall_transition (si_slew) { values ("0.0410, 0.0407, 0.0790, 0.2298"); }
       }
     }
   }

@@ -736,7 +736,7 @@ library (budrift_si_ss) {
     }
   }
   cell (si_inv_f1c) {
-    area : 43.5456;
+    area : 45.9648;
     dont_touch : true;
     /* supply current 19.72 uA mean over the input states; ripple p-p 3.1 uA at slew 0.03 ns */
     cell_leakage_power : 21298.07;
@@ -777,10 +777,10 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0894, 0.1464, 0.3089, 0.5486"); }
-        rise_transition (si_slew) { values ("0.5125, 0.5334, 0.5930, 0.7869"); }
-        cell_fall (si_slew) { values ("0.1690, 0.1726, 0.1676, 0.0228"); }
-        fall_transition (si_slew) { values ("0.0475, 0.0476, 0.0913, 0.2661"); }
+        cell_rise (si_slew) { values ("0.0893, 0.1462, 0.3083, 0.5481"); }
+        rise_transition (si_slew) { values ("0.5119, 0.5328, 0.5927, 0.7875"); }
+        cell_fall (si_slew) { values ("0.1700, 0.1737, 0.1689, 0.0246"); }
+        fall_transition (si_slew) { values ("0.0478, 0.0478, 0.0910, 0.2646"); }
       }
     }
   }

@@ -736,7 +736,7 @@ library (budrift_si_tt) {
     }
   }
   cell (si_inv_f1c) {
-    area : 43.5456;
+    area : 45.9648;
     dont_touch : true;
     /* supply current 19.74 uA mean over the input states; ripple p-p 2.9 uA at slew 0.03 ns */
     cell_leakage_power : 23686.67;
@@ -777,10 +777,10 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0790, 0.1379, 0.2997, 0.5446"); }
-        rise_transition (si_slew) { values ("0.4975, 0.5207, 0.5808, 0.7731"); }
-        cell_fall (si_slew) { values ("0.1693, 0.1736, 0.1705, 0.0314"); }
-        fall_transition (si_slew) { values ("0.0437, 0.0438, 0.0838, 0.2482"); }
+        cell_rise (si_slew) { values ("0.0790, 0.1377, 0.2991, 0.5440"); }
+        rise_transition (si_slew) { values ("0.4968, 0.5201, 0.5805, 0.7737"); }
+        cell_fall (si_slew) { values ("0.1703, 0.1747, 0.1718, 0.0332"); }
+        fall_transition (si_slew) { values ("0.0439, 0.0440, 0.0835, 0.2467"); }
       }
     }
   }

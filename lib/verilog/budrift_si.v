@@ -54,7 +54,7 @@ module si_inv_f1c (IN, VBP, VBPC, OUT);
   output OUT;
   assign OUT = ~IN;
   specify
-    (IN => OUT) = (0.1379, 0.1736);
+    (IN => OUT) = (0.1377, 0.1747);
   endspecify
 endmodule
 `endcelldefine

@@ -39,7 +39,7 @@ EQUAL would mean an empty XOR.
 | si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 2.16 | proven | 41.02 | no kit cell this wide |
 | si_dco_bank_lo | 12.00 x 5.04 | 25 | 60.48 | none | 0/0 | 0/0 | match | match | 172/805 | 3.36 | proven | 14.14 | sg13g2_ebufn_8 50.48 |
 | si_inv_f1 | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 92/339 | 1.21 | proven | 8.55 | sg13g2_dllr_1 35.01 |
-| si_inv_f1c | 8.64 x 5.04 | 18 | 43.55 | sg13g2_inv_1 5.44 (8.00x) | 0/0 | 0/0 | match | match | 164/593 | 8.45 | proven | 11.32 | sg13g2_dlhr_1 32.97 |
+| si_inv_f1c | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 164/594 | 4.47 | fixed | 11.09 | sg13g2_dllr_1 33.97 |
 | si_inv_f2 | 12.96 x 5.04 | 27 | 65.32 | sg13g2_inv_1 5.44 (12.00x) | 0/0 | 0/0 | match | match | 154/712 | 5.79 | proven | 11.95 | sg13g2_dfrbpq_1 51.52 |
 | si_inv_f2c | 15.84 x 5.04 | 33 | 79.83 | sg13g2_inv_1 5.44 (14.67x) | 0/0 | 0/0 | match | match | 276/1236 | 42.17 | proven | 27.22 (limit) | no kit cell this wide |
 | si_inv_f3 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_inv_1 5.44 (16.89x) | 0/0 | 0/0 | match | match | 226/1251 | 8.66 | proven | 16.09 (limit) | sg13g2_sdfrbp_1 74.44 |

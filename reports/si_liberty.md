@@ -75,9 +75,9 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_iv | tt | INr->OUTf 685 / 620, INf->OUTr 923 / 1306 |
 | si_iv | ss | INr->OUTf 670 / 572, INf->OUTr 823 / 1146 |
 | si_iv | ff | INr->OUTf 671 / 645, INf->OUTr 1044 / 1488 |
-| si_inv_f1c | tt | INr->OUTf 174 / 44, INf->OUTr 138 / 521 |
-| si_inv_f1c | ss | INr->OUTf 173 / 48, INf->OUTr 146 / 533 |
-| si_inv_f1c | ff | INr->OUTf 172 / 41, INf->OUTr 124 / 530 |
+| si_inv_f1c | tt | INr->OUTf 175 / 44, INf->OUTr 138 / 520 |
+| si_inv_f1c | ss | INr->OUTf 174 / 48, INf->OUTr 146 / 533 |
+| si_inv_f1c | ff | INr->OUTf 173 / 41, INf->OUTr 124 / 529 |
 | si_inv_f2c | tt | INr->OUT1f 263 / 71, INr->OUT2f 256 / 69, INf->OUT1r 199 / 612, INf->OUT2r 149 / 580 |
 | si_inv_f2c | ss | INr->OUT1f 261 / 77, INr->OUT2f 252 / 74, INf->OUT1r 220 / 631, INf->OUT2r 160 / 597 |
 | si_inv_f2c | ff | INr->OUT1f 261 / 66, INr->OUT2f 254 / 64, INf->OUT1r 161 / 622, INf->OUT2r 133 / 587 |
