@@ -124,6 +124,19 @@ std::set<int> trackNets(const std::vector<Elem>& el) {
   return t6;
 }
 
+// The Metal1 track heights where a Via1 with its endcaps fits in strap e, for
+// a choice of its tracks (gp: it reaches the gap, ot: its outer track)
+static std::vector<int> strapTrackYs(const Ctx& x, const Elem& e, int gp, int ot) {
+  const Template& T = x.T;
+  int lo = e.cBot, hi = e.cTop;
+  if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
+  else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
+  std::vector<int> ys;
+  for (int y = 0; y <= T.H; y += x.r.m1_pitch)
+    if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) ys.push_back(y);
+  return ys;
+}
+
 // A strap offers a Metal2 access point where a Via1 with its endcaps fits at
 // two Metal1 track heights within it, for each choice of tracks (gp: reaches
 // the gap, ot: reaches the outer track); near Metal2 only clear of it.
@@ -135,19 +148,15 @@ static std::string strapLandings(const Ctx& x, const Elem& e, const Jumpers& J, 
   std::vector<std::string> spans;
   for (int gp = 0; gp < 2; ++gp)
     for (int ot = 0; ot < 2; ++ot) {
-      int lo = e.cBot, hi = e.cTop;
-      if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
-      else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
       // tracks clear of all Metal2 whatever its x, near the gap (clear
       // of the jumpers only where none runs), near the row's line
       int tracks = 0, nf = 0, ng = 0, nl = 0;
-      for (int y = 0; y <= T.H; y += x.r.m1_pitch)
-        if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) {
-          ++tracks;
-          if (x.metal2 && std::abs(y - T.yMid) < T.m2Clear) ++ng;
-          else if (line && std::abs(y - lineY) < T.m2Clear) ++nl;
-          else ++nf;
-        }
+      for (int y : strapTrackYs(x, e, gp, ot)) {
+        ++tracks;
+        if (x.metal2 && std::abs(y - T.yMid) < T.m2Clear) ++ng;
+        else if (line && std::abs(y - lineY) < T.m2Clear) ++nl;
+        else ++nf;
+      }
       std::string sel = andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)});
       if (tracks >= 2 && (!x.metal2 || nf >= 2))
         spans.push_back(sel);
@@ -189,19 +198,15 @@ static std::string strapLandingsByStubs(const Ctx& x, const Elem& e, const Jumpe
   std::vector<std::string> spans;
   for (int gp = 0; gp < 2; ++gp)
     for (int ot = 0; ot < 2; ++ot) {
-      int lo = e.cBot, hi = e.cTop;
-      if (e.outer == 0) { if (ot) lo = T.lowY - T.lowHalf; if (gp) hi = T.yMid + T.barHalf; }
-      else { if (gp) lo = T.yMid - T.barHalf; if (ot) hi = T.highY + T.lowHalf; }
       std::vector<std::string> conds;
-      for (int y = 0; y <= T.H; y += x.r.m1_pitch)
-        if (y - T.viaHalf >= lo && y + T.viaHalf <= hi) {
-          std::vector<std::string> c;
-          if (x.metal2 && std::abs(y - T.yMid) < T.m2Clear) c.push_back(clearOfJumpers(x, J, e.col));
-          if (line && std::abs(y - lineY) < T.m2Clear) c.push_back(clearOfLine(x, ln, e.col));
-          for (size_t i = 0; i < x.c.biases.size(); ++i)
-            if (landingNearStub(x, i, y)) c.push_back(clearOfStub(x, i, e.col));
-          conds.push_back(andAll(c));
-        }
+      for (int y : strapTrackYs(x, e, gp, ot)) {
+        std::vector<std::string> c;
+        if (x.metal2 && std::abs(y - T.yMid) < T.m2Clear) c.push_back(clearOfJumpers(x, J, e.col));
+        if (line && std::abs(y - lineY) < T.m2Clear) c.push_back(clearOfLine(x, ln, e.col));
+        for (size_t i = 0; i < x.c.biases.size(); ++i)
+          if (landingNearStub(x, i, y)) c.push_back(clearOfStub(x, i, e.col));
+        conds.push_back(andAll(c));
+      }
       if (conds.size() < 2) continue;
       std::string sel = andAll({gp ? e.onGap : sx("not", e.onGap), ot ? e.onLow : sx("not", e.onLow)});
       spans.push_back(andAll({sel, twoOf(conds)}));

@@ -65,9 +65,7 @@ int main() {
   Rules r = kitRules();
   Template T = makeTemplate(r);
   std::string dir = scratchDir("stub");
-  PlaceOptions o;
-  o.z3 = z3Path();
-  o.smtDir = dir;
+  PlaceOptions o = scratchOptions(dir);
   CellDesc c = parseCellText(kInvF1c, "f1c.cell");
   // the tool's answer: every logic pin two landings, the width proven
   PlaceStats st;

@@ -41,9 +41,7 @@ int main() {
   Rules r = kitRules();
   Template T = makeTemplate(r);
   std::string dir = scratchDir("sd");
-  PlaceOptions o;
-  o.z3 = z3Path();
-  o.smtDir = dir;
+  PlaceOptions o = scratchOptions(dir);
   CellDesc inv = parseCellText(cells::kInv, "inv.cell");
   PlaceStats st;
   CellLayout L = placeModel(inv, r, o, st, 0);

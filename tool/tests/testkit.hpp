@@ -8,6 +8,7 @@
 #include "model.hpp"
 #include "rules.hpp"
 #include "smt.hpp"
+#include "solve.hpp"
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -41,6 +42,14 @@ inline std::string scratchDir(const std::string& tag) {
   auto d = std::filesystem::temp_directory_path() / ("budrift_" + tag + "_" + std::to_string(getpid()));
   std::filesystem::create_directories(d);
   return d.string();
+}
+
+// The tool's options for a solve into the scratch folder `dir`
+inline bd::PlaceOptions scratchOptions(const std::string& dir) {
+  bd::PlaceOptions o;
+  o.z3 = z3Path();
+  o.smtDir = dir;
+  return o;
 }
 
 // Is the problem satisfiable with `extra` assertions added? (no objective)
