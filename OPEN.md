@@ -8,7 +8,7 @@ is here. A row leaves only when a test measures the figure met.
 | figure | goal | measured now | where |
 |---|---|---|---|
 | row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | 1.50–2.13× (inv_x1 4 sites vs 3, nand2_x1/nor2_x1/buf_x1 6 vs 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 8 vs 5, buf_x4 9 vs 8, inv_x8 11 vs 10, buf_x8 16 vs 13, decap_8 8 vs 7): input pins reach Metal2 only on 0.77 um gap-track bars, and all N-P routing shares that one track | `reports/cells.md`, issue 13 |
-| si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; not searched: one satisfiability check at <= 52 sites (z3's SMT core, arithmetic solver 2, the solver that now proves the other widths) gave no answer in 87 CPU-s (loaded machine), at <= 50 neither; the fixed-width solve took 380 s wall in `make` (4 jobs, load ~50) | `reports/cells.md`, `make bench`, issue 13 |
+| si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; not searched: one satisfiability check at <= 52 sites (z3's SMT core, arithmetic solver 2, the solver that now proves the other widths) gave no answer in 87 CPU-s (loaded machine), at <= 50 neither; the fixed-width solve took 337-380 s wall in `make` (4 jobs, load ~50; solved twice: its first answer fails the pin-access refinement) | `reports/cells.md`, `make bench`, issue 13 |
 | solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | over 10 s: si_nor2_f2 (22 CPU-s: z3's width optimum ~14, its proof 4.5), si_inv_f2c (16 CPU-s: its first answer fails the bias-stub pin-access refinement and is solved again), si_nor3_f2 (row above); si_latch_rs 8.7, si_nor3_f1 5.7, si_nor2_f1c 5.6 CPU-s (was 20.8, 26.1, 13.4). si_inv_f1c 19 sites by hand: the tool's 18 is proven and pin-access clean (it now knows the bias stubs), but leaves OUT and IN no common on-grid Via1 row below the gap, where the cascoded DCO ring chains its stages (`usecases/dco/assemble.py` fails on it); si_inv_f2c's 33 is the tool's. CPU-s of the tool and its z3 runs, `verify/bench.py` one cell at a time on a machine at load ~50 (wall 2-4x that; the row's earlier figures, si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, were wall on a quieter one) | `make bench`, issue 13 |
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none: a 14-T latch (dlhq_x1) and a 32-T reset flip-flop (dfrbpq_x1) are unsatisfiable in every routing model of the tool (levels 0-3; a level 4 with Metal2 stubs from gap-bar pieces to the row lines, branch h-ff, also unsat: the latch solves there only when GATE's pin-access constraint is dropped). Their earlier 14/27-site "solutions" ran bare diffusions across other stacks (fixed: bareRunsAlone). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
 | synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.07× (958.0 vs 462.7 µm²: 57 cells on both; aoi21/oai21/nand2/nand3/nor2/nor3/inv on both; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
