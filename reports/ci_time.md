@@ -7,9 +7,44 @@ two jobs at a time); CPU-min is what the two cores actually spent.
 
 ## Session 6 (branch h-ci): where the CPU goes, measured; the kit checks of the cells batched
 
-No fresh-clone 2-core run this time: the machine was shared at a load average of 45-65 on 8
-cores throughout (a 43-minute run would have taken hours). Every figure below is CPU (user +
-system), which load inflates far less than wall time; before and after were run side by side.
+A fresh-clone 2-core run of c17510d (the code of this section) at the end, `taskset -c 0,1`,
+while the machine's load average fell from ~30 to ~8 (it was 45-65 during the measurements
+below, so every figure is CPU, user + system, which load inflates far less than wall time;
+before and after were run side by side). 806 passed, 1 failed: test_library's
+`test_width_is_proven_minimal_and_fast[nand3_x1]`, z3's wall time of nand3_x1's solve 4.47 +
+0.67 s against its 5 s bound on the loaded cores (the layouts are untouched here).
+
+CI run: 47.9 min wall on 2 cores (`.ci/run`, limit 60 min, goal < 50).
+
+| stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
+|---|---|---|---|---|---|
+| install (venv, z3-solver) | 0.0 | 0.7 | 0.7 | 0.7 | 0.3 |
+| SI Liberty (ngspice) | 0.0 | 39.8 | 39.8 | 13.5 | 11.7 |
+| tool (C++ build) | 0.7 | 2.0 | 1.2 | 1.2 | 0.8 |
+| layouts (z3 solves) | 2.0 | 20.2 | 18.3 | 7.1 | 4.7 |
+| Magic extraction | 3.9 | 22.3 | 18.4 | 0.5 | 0.3 |
+| CMOS Liberty (ngspice) | 4.4 | 39.6 | 35.3 | 15.7 | 13.9 |
+| other | 4.4 | 12.5 | 8.2 | 0.0 | 0.0 |
+| SI analog cells (ngspice) | 4.4 | 4.6 | 0.2 | 0.2 | 0.3 |
+| TDC use case | 4.6 | 43.9 | 39.3 | 13.7 | 13.7 |
+| DCO use case | 4.7 | 41.0 | 36.3 | 8.4 | 6.2 |
+| phase-detector use case | 5.7 | 45.5 | 39.8 | 2.5 | 3.8 |
+| kit cells on our benches (ngspice) | 6.6 | 12.2 | 5.5 | 5.5 | 5.7 |
+| kit DRC/LVS, arrays, pin access | 7.9 | 22.3 | 14.3 | 2.9 | 1.8 |
+| SI rings, DC, ripple (ngspice) | 12.5 | 22.3 | 9.7 | 7.7 | 6.8 |
+| SI truth tables (ngspice) | 25.8 | 29.1 | 3.3 | 3.3 | 2.8 |
+| datasheets | 39.6 | 42.1 | 2.4 | 0.4 | 0.3 |
+| routed block | 39.8 | 42.1 | 2.2 | 1.1 | 0.7 |
+| synthesized blocks | 41.0 | 42.1 | 1.1 | 0.9 | 0.8 |
+| tests (ctest + pytest) | 45.5 | 47.8 | 2.3 | 2.3 | 4.3 |
+
+CPU in all recipes: 78.7 min (user + system of every process make started).
+
+pytest, slowest files (s): test_verify_runners 57, test_char_seq 52, test_tool 23, test_tap_rows 17, test_arc_check 17, test_si_logic 16, test_verilog_si 13, test_block 11
+
+Against the 18372ab run below (84.1 CPU-min, quiet): kit DRC/LVS 5.6 -> 1.8 CPU-min, tests 4.5 ->
+4.3; the other stages move by load only (TDC 14.1 -> 13.7, CMOS Liberty 14.6 -> 13.9, SI
+Liberty 12.3 -> 11.7, kit cells on our benches 4.6 -> 5.7).
 
 **ngspice start-up is not where the time goes.** An ngspice with the kit's `.spiceinit` (the
 four OSDI models) reading `cornerMOSlv.lib mos_tt` with an empty circuit: 0.097 CPU-s (median of
@@ -54,18 +89,9 @@ mismatches, DRC totals and categories) are identical between 42814e8, 42852d7 an
 without the tests (TDC 14.9, CMOS Liberty 13.9, SI Liberty 12.6, SI rings 6.7, DCO 6.7, kit cells
 on our benches 5.3, layouts 4.8, verify 4.4, PD 4.3, SI truth tables 2.9); after it
 test_views_committed and test_views_current pass (82): the views are byte-identical, and the
-regenerated reports differ from the committed ones in run times only. Scaled to the
-18372ab run's stage (5.6 CPU-min on a quiet machine, kit XOR and the report included), the
-kit DRC/LVS stage goes to ~1.1-1.5 CPU-min: **~4-4.5 CPU-min saved**, the tests ~0.1.
-
-Per stage (CPU-min, 2 cores; "before" is the 18372ab run below, "after" the stages changed here
-scaled by their measured ratio; every other stage is unchanged by this branch):
-
-| stage | before | after |
-|---|---|---|
-| kit DRC/LVS, arrays, pin access | 5.6 | ~1.1-1.5 |
-| tests (ctest + pytest) | 4.5 | ~4.4 |
-| all recipes | 84.1 | ~79.5 |
+regenerated reports differ from the committed ones in run times only. In the fresh-clone run
+above the stage took 1.8 CPU-min (`verify` itself 105 CPU-s) against 5.6 in the 18372ab run:
+**~3.8 CPU-min saved** (before on a quiet machine, after on a loaded one), the tests ~0.2.
 
 **Not reached: the 25 CPU-min.** What run mechanics could still give, measured:
 - the use cases' own kit checks are single runs, mostly start-up: 7 DRC (tdc slice/line, dco
