@@ -73,8 +73,9 @@ Changes: 207e146 `verify/lvs_batch.py` (the 76 kit LVS runs of the cells and the
 a few gallery runs, each layout judged on its own circuit pairs and the deck's pin-label check,
 as `drc_batch.py` does for DRC); 42852d7 (the cells alone and their arrays in the same DRC and
 LVS galleries, one of each per two workers: 1 + 1 at `--jobs 2`); 5ebe0ae (test_damaged_copies
-through `lvs_batch.py`, the check make runs); new negative tests (a wrong-width and a
-mislabelled inverter in a batch of five, the label damage also through lvs.py alone; the
+through `lvs_batch.py`, the check make runs); new negative tests (in a batch of six, an
+inverter with a wrong width in its CDL, one whose A label says B and one with A and Y
+exchanged are each a mismatch of their own, the label damages also through lvs.py alone; the
 tapless inv_x1 copy batched beside inv_x1).
 
 | what | before | after |
