@@ -71,7 +71,7 @@ def main(cells, out):
         "array: two abutted, row-mirrored rows, each tap | cell | two neighbours | tap (row 1",
         "reversed), so every cell, tapless or not, sits between tap cells (LU.a/LU.b checked there);",
         "KLayout LVS of the kit against the hand-written CDL. Kit area from the kit's sg13g2_stdcell.lef (kit rows are 3.78 um high,",
-        "ours 5.04 um). SMT size is declared variables / assertions; solve time is z3's wall time",
+        "ours 5.04 um). SMT size is declared variables / assertions; solve time is z3's CPU time (user + system)",
         "for width and wiring; 'proven' means the same problem with one site less is unsatisfiable.",
         "Wire is the bar length on the horizontal tracks (Metal1, and Metal2 jumpers/lines where the cell needs them), minimised at that width; '(limit)'",
         "marks wiring that is the best z3 found within the tool's fixed resource limit, not a proven minimum.",
@@ -79,7 +79,7 @@ def main(cells, out):
         "(XOR area in um2 inside the kit cell's box, its VSS or VDD rail on ours; verify/kit_xor.py);",
         "EQUAL would mean an empty XOR.",
         "",
-        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (s) | width minimal | wire (um) | kit XOR: closest, um2 |",
+        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (CPU s) | width minimal | wire (um) | kit XOR: closest, um2 |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows
     tmp = out + ".tmp"

@@ -1,7 +1,7 @@
 #include "smt.hpp"
 #include "error.hpp"
 #include <array>
-#include <chrono>
+#include <sys/resource.h>
 #include <cstdio>
 #include <vector>
 
@@ -116,9 +116,18 @@ Model parseZ3Output(const std::string& out, const std::string& what) {
   return m;
 }
 
+// user + system seconds of every child process that has been waited for
+static double childCpuSeconds() {
+  rusage ru{};
+  getrusage(RUSAGE_CHILDREN, &ru);
+  return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
+}
+
 Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
   std::string cmd = "'" + z3 + "' -smt2 -T:" + std::to_string(timeoutSec) + " '" + path + "' 2>&1";
-  auto t0 = std::chrono::steady_clock::now();
+  // z3's own CPU time (user + system of the finished child), not wall time: the
+  // 5 s bound of the tests must not depend on what else the machine runs
+  double cpu0 = childCpuSeconds();
   FILE* p = popen(cmd.c_str(), "r");
   if (!p) fail(path, "cannot start z3 (" + z3 + ")");
   std::string out;
@@ -126,12 +135,12 @@ Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
   size_t n;
   while ((n = fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
   int rc = pclose(p);
-  auto t1 = std::chrono::steady_clock::now();
+  double cpu1 = childCpuSeconds();
   if (out.find("timeout") == 0) fail(path, "z3 timed out after " + std::to_string(timeoutSec) + " s");
   if (rc != 0 && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0 && out.rfind("unknown", 0) != 0)
     fail(path, "z3 failed (" + z3 + "): " + out.substr(0, 200));
   Model m = parseZ3Output(out, path);
-  m.seconds = std::chrono::duration<double>(t1 - t0).count();
+  m.seconds = cpu1 - cpu0;
   return m;
 }
 }  // namespace bd

@@ -65,7 +65,7 @@ struct Model {
   bool unknown = false;  // resource limit hit: the model is the best found, not proven optimal
   std::map<std::string, long> ints;
   std::map<std::string, bool> bools;
-  double seconds = 0;
+  double seconds = 0;   // z3 CPU seconds (user + system)
   long i(const std::string& n) const;
   bool b(const std::string& n) const;
 };
