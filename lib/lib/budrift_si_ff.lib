@@ -301,7 +301,7 @@ library (budrift_si_ff) {
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 28417.63;
+      value : 28417.65;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -338,26 +338,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5386, 0.5433, 0.5699, 0.6960"); }
-        rise_transition (si_slew) { values ("0.9412, 0.9163, 0.8798, 0.8151"); }
-        cell_fall (si_slew) { values ("0.3159, 0.3280, 0.3701, 0.4645"); }
-        fall_transition (si_slew) { values ("0.1508, 0.1507, 0.1542, 0.3326"); }
+        cell_rise (si_slew) { values ("0.5525, 0.5573, 0.5837, 0.7074"); }
+        rise_transition (si_slew) { values ("0.9447, 0.9178, 0.8796, 0.8137"); }
+        cell_fall (si_slew) { values ("0.3482, 0.3597, 0.3994, 0.4969"); }
+        fall_transition (si_slew) { values ("0.1565, 0.1564, 0.1574, 0.3171"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5401, 0.5449, 0.5716, 0.6973"); }
-        rise_transition (si_slew) { values ("0.9407, 0.9155, 0.8790, 0.8146"); }
-        cell_fall (si_slew) { values ("0.3223, 0.3344, 0.3759, 0.4710"); }
-        fall_transition (si_slew) { values ("0.1518, 0.1517, 0.1546, 0.3290"); }
+        cell_rise (si_slew) { values ("0.5442, 0.5491, 0.5754, 0.7003"); }
+        rise_transition (si_slew) { values ("0.9430, 0.9173, 0.8799, 0.8140"); }
+        cell_fall (si_slew) { values ("0.3243, 0.3363, 0.3777, 0.4732"); }
+        fall_transition (si_slew) { values ("0.1527, 0.1526, 0.1553, 0.3289"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5470, 0.5519, 0.5787, 0.7034"); }
-        rise_transition (si_slew) { values ("0.9400, 0.9138, 0.8769, 0.8131"); }
-        cell_fall (si_slew) { values ("0.3465, 0.3580, 0.3978, 0.4949"); }
-        fall_transition (si_slew) { values ("0.1555, 0.1554, 0.1564, 0.3166"); }
+        cell_rise (si_slew) { values ("0.5428, 0.5476, 0.5739, 0.6991"); }
+        rise_transition (si_slew) { values ("0.9430, 0.9175, 0.8802, 0.8142"); }
+        cell_fall (si_slew) { values ("0.3194, 0.3314, 0.3732, 0.4682"); }
+        fall_transition (si_slew) { values ("0.1518, 0.1517, 0.1549, 0.3314"); }
       }
     }
   }
@@ -448,23 +448,23 @@ library (budrift_si_ff) {
   cell (si_nor3_f2) {
     area : 125.7984;
     dont_touch : true;
-    /* supply current 42.74 uA mean over the input states; ripple p-p 10.9 uA at slew 0.03 ns */
-    cell_leakage_power : 56420.52;
+    /* supply current 42.74 uA mean over the input states; ripple p-p 11.1 uA at slew 0.03 ns */
+    cell_leakage_power : 56420.55;
     leakage_power () {
       when : "!A&!B&!C";
       value : 55030.34;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 56884.05;
+      value : 56883.90;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 56883.85;
+      value : 56883.91;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 56883.85;
+      value : 56884.03;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -501,26 +501,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7915, 0.7959, 0.8198, 0.9272"); }
-        rise_transition (si_slew) { values ("1.2495, 1.2119, 1.1271, 0.9614"); }
-        cell_fall (si_slew) { values ("0.5753, 0.5835, 0.6158, 0.7195"); }
-        fall_transition (si_slew) { values ("0.2118, 0.2118, 0.2119, 0.2644"); }
+        cell_rise (si_slew) { values ("0.8360, 0.8402, 0.8630, 0.9646"); }
+        rise_transition (si_slew) { values ("1.2768, 1.2407, 1.1439, 0.9640"); }
+        cell_fall (si_slew) { values ("0.6158, 0.6238, 0.6551, 0.7582"); }
+        fall_transition (si_slew) { values ("0.2256, 0.2256, 0.2257, 0.2650"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7881, 0.7925, 0.8166, 0.9246"); }
-        rise_transition (si_slew) { values ("1.2432, 1.2062, 1.1227, 0.9601"); }
-        cell_fall (si_slew) { values ("0.5813, 0.5896, 0.6216, 0.7250"); }
-        fall_transition (si_slew) { values ("0.2110, 0.2111, 0.2112, 0.2615"); }
+        cell_rise (si_slew) { values ("0.8112, 0.8154, 0.8386, 0.9427"); }
+        rise_transition (si_slew) { values ("1.2604, 1.2227, 1.1319, 0.9588"); }
+        cell_fall (si_slew) { values ("0.5667, 0.5751, 0.6076, 0.7117"); }
+        fall_transition (si_slew) { values ("0.2130, 0.2130, 0.2131, 0.2693"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.8189, 0.8232, 0.8464, 0.9507"); }
-        rise_transition (si_slew) { values ("1.2685, 1.2316, 1.1395, 0.9648"); }
-        cell_fall (si_slew) { values ("0.6095, 0.6175, 0.6489, 0.7520"); }
-        fall_transition (si_slew) { values ("0.2221, 0.2220, 0.2221, 0.2631"); }
+        cell_rise (si_slew) { values ("0.8094, 0.8137, 0.8371, 0.9416"); }
+        rise_transition (si_slew) { values ("1.2542, 1.2175, 1.1277, 0.9575"); }
+        cell_fall (si_slew) { values ("0.5828, 0.5910, 0.6230, 0.7266"); }
+        fall_transition (si_slew) { values ("0.2150, 0.2150, 0.2151, 0.2655"); }
       }
     }
     pin (OUT2) {
@@ -532,26 +532,26 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7386, 0.7433, 0.7689, 0.8859"); }
-        rise_transition (si_slew) { values ("1.1937, 1.1576, 1.0863, 0.9413"); }
-        cell_fall (si_slew) { values ("0.5637, 0.5719, 0.6043, 0.7079"); }
-        fall_transition (si_slew) { values ("0.2043, 0.2043, 0.2042, 0.2590"); }
+        cell_rise (si_slew) { values ("0.7488, 0.7535, 0.7790, 0.8958"); }
+        rise_transition (si_slew) { values ("1.2108, 1.1746, 1.1024, 0.9562"); }
+        cell_fall (si_slew) { values ("0.5999, 0.6079, 0.6393, 0.7425"); }
+        fall_transition (si_slew) { values ("0.2119, 0.2119, 0.2119, 0.2546"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7302, 0.7350, 0.7609, 0.8794"); }
-        rise_transition (si_slew) { values ("1.1784, 1.1434, 1.0742, 0.9343"); }
-        cell_fall (si_slew) { values ("0.5681, 0.5764, 0.6085, 0.7120"); }
-        fall_transition (si_slew) { values ("0.2049, 0.2048, 0.2048, 0.2577"); }
+        cell_rise (si_slew) { values ("0.7170, 0.7219, 0.7481, 0.8699"); }
+        rise_transition (si_slew) { values ("1.1745, 1.1399, 1.0737, 0.9381"); }
+        cell_fall (si_slew) { values ("0.5487, 0.5572, 0.5898, 0.6937"); }
+        fall_transition (si_slew) { values ("0.2006, 0.2005, 0.2004, 0.2600"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7717, 0.7763, 0.8009, 0.9131"); }
-        rise_transition (si_slew) { values ("1.2270, 1.1900, 1.1110, 0.9542"); }
-        cell_fall (si_slew) { values ("0.5996, 0.6077, 0.6392, 0.7423"); }
-        fall_transition (si_slew) { values ("0.2134, 0.2134, 0.2134, 0.2567"); }
+        cell_rise (si_slew) { values ("0.7156, 0.7206, 0.7470, 0.8691"); }
+        rise_transition (si_slew) { values ("1.1708, 1.1367, 1.0714, 0.9385"); }
+        cell_fall (si_slew) { values ("0.5649, 0.5732, 0.6054, 0.7088"); }
+        fall_transition (si_slew) { values ("0.2029, 0.2029, 0.2028, 0.2567"); }
       }
     }
   }
@@ -790,17 +790,17 @@ library (budrift_si_ff) {
     }
   }
   cell (si_inv_f2c) {
-    area : 82.2528;
+    area : 79.8336;
     dont_touch : true;
-    /* supply current 39.51 uA mean over the input states; ripple p-p 4.5 uA at slew 0.03 ns */
+    /* supply current 39.51 uA mean over the input states; ripple p-p 3.5 uA at slew 0.03 ns */
     cell_leakage_power : 52148.46;
     leakage_power () {
       when : "!IN";
-      value : 51883.09;
+      value : 51883.08;
     }
     leakage_power () {
       when : "IN";
-      value : 52413.84;
+      value : 52413.85;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -831,10 +831,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0851, 0.1356, 0.2809, 0.5762"); }
-        rise_transition (si_slew) { values ("0.5562, 0.5711, 0.6262, 0.8070"); }
-        cell_fall (si_slew) { values ("0.2135, 0.2179, 0.2278, 0.1228"); }
-        fall_transition (si_slew) { values ("0.0551, 0.0550, 0.0821, 0.2137"); }
+        cell_rise (si_slew) { values ("0.1102, 0.1569, 0.3122, 0.6117"); }
+        rise_transition (si_slew) { values ("0.6017, 0.6097, 0.6569, 0.8177"); }
+        cell_fall (si_slew) { values ("0.2567, 0.2607, 0.2753, 0.1921"); }
+        fall_transition (si_slew) { values ("0.0657, 0.0656, 0.0827, 0.2024"); }
       }
     }
     pin (OUT2) {
@@ -846,10 +846,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0798, 0.1307, 0.2728, 0.5674"); }
-        rise_transition (si_slew) { values ("0.5466, 0.5628, 0.6196, 0.8058"); }
-        cell_fall (si_slew) { values ("0.2109, 0.2154, 0.2251, 0.1195"); }
-        fall_transition (si_slew) { values ("0.0558, 0.0558, 0.0831, 0.2142"); }
+        cell_rise (si_slew) { values ("0.0825, 0.1305, 0.2663, 0.5617"); }
+        rise_transition (si_slew) { values ("0.5561, 0.5722, 0.6332, 0.8314"); }
+        cell_fall (si_slew) { values ("0.2492, 0.2533, 0.2674, 0.1809"); }
+        fall_transition (si_slew) { values ("0.0638, 0.0638, 0.0814, 0.1966"); }
       }
     }
   }

@@ -285,23 +285,23 @@ library (budrift_si_ss) {
   cell (si_nor3_f1) {
     area : 77.4144;
     dont_touch : true;
-    /* supply current 20.50 uA mean over the input states; ripple p-p 4.5 uA at slew 0.03 ns */
-    cell_leakage_power : 22142.43;
+    /* supply current 20.50 uA mean over the input states; ripple p-p 4.4 uA at slew 0.03 ns */
+    cell_leakage_power : 22142.45;
     leakage_power () {
       when : "!A&!B&!C";
       value : 21644.68;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 22308.39;
+      value : 22308.34;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 22308.31;
+      value : 22308.34;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 22308.32;
+      value : 22308.45;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -338,26 +338,26 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5493, 0.5526, 0.5747, 0.6756"); }
-        rise_transition (si_slew) { values ("0.9104, 0.8798, 0.8332, 0.7857"); }
-        cell_fall (si_slew) { values ("0.3193, 0.3300, 0.3702, 0.4581"); }
-        fall_transition (si_slew) { values ("0.1848, 0.1847, 0.1885, 0.3884"); }
+        cell_rise (si_slew) { values ("0.5636, 0.5671, 0.5889, 0.6888"); }
+        rise_transition (si_slew) { values ("0.9168, 0.8848, 0.8359, 0.7877"); }
+        cell_fall (si_slew) { values ("0.3528, 0.3630, 0.4004, 0.4918"); }
+        fall_transition (si_slew) { values ("0.1919, 0.1918, 0.1929, 0.3713"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5512, 0.5545, 0.5766, 0.6774"); }
-        rise_transition (si_slew) { values ("0.9106, 0.8801, 0.8332, 0.7859"); }
-        cell_fall (si_slew) { values ("0.3259, 0.3366, 0.3761, 0.4648"); }
-        fall_transition (si_slew) { values ("0.1861, 0.1860, 0.1892, 0.3846"); }
+        cell_rise (si_slew) { values ("0.5546, 0.5580, 0.5799, 0.6802"); }
+        rise_transition (si_slew) { values ("0.9128, 0.8818, 0.8339, 0.7855"); }
+        cell_fall (si_slew) { values ("0.3280, 0.3385, 0.3779, 0.4671"); }
+        fall_transition (si_slew) { values ("0.1871, 0.1871, 0.1900, 0.3844"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5592, 0.5626, 0.5846, 0.6850"); }
-        rise_transition (si_slew) { values ("0.9125, 0.8813, 0.8337, 0.7871"); }
-        cell_fall (si_slew) { values ("0.3510, 0.3612, 0.3987, 0.4898"); }
-        fall_transition (si_slew) { values ("0.1906, 0.1905, 0.1916, 0.3709"); }
+        cell_rise (si_slew) { values ("0.5530, 0.5563, 0.5782, 0.6786"); }
+        rise_transition (si_slew) { values ("0.9123, 0.8812, 0.8337, 0.7852"); }
+        cell_fall (si_slew) { values ("0.3229, 0.3336, 0.3734, 0.4620"); }
+        fall_transition (si_slew) { values ("0.1862, 0.1861, 0.1896, 0.3872"); }
       }
     }
   }
@@ -448,23 +448,23 @@ library (budrift_si_ss) {
   cell (si_nor3_f2) {
     area : 125.7984;
     dont_touch : true;
-    /* supply current 41.05 uA mean over the input states; ripple p-p 9.9 uA at slew 0.03 ns */
-    cell_leakage_power : 44331.62;
+    /* supply current 41.05 uA mean over the input states; ripple p-p 10.2 uA at slew 0.03 ns */
+    cell_leakage_power : 44331.72;
     leakage_power () {
       when : "!A&!B&!C";
       value : 43289.20;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 44679.54;
+      value : 44679.12;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 44678.90;
+      value : 44679.07;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 44678.86;
+      value : 44679.49;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -501,26 +501,26 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7973, 0.8012, 0.8237, 0.9278"); }
-        rise_transition (si_slew) { values ("1.2198, 1.1836, 1.0820, 0.9367"); }
-        cell_fall (si_slew) { values ("0.5663, 0.5735, 0.6031, 0.6997"); }
-        fall_transition (si_slew) { values ("0.2422, 0.2423, 0.2424, 0.3025"); }
+        cell_rise (si_slew) { values ("0.8441, 0.8477, 0.8691, 0.9676"); }
+        rise_transition (si_slew) { values ("1.2507, 1.2158, 1.1030, 0.9453"); }
+        cell_fall (si_slew) { values ("0.6082, 0.6151, 0.6438, 0.7405"); }
+        fall_transition (si_slew) { values ("0.2593, 0.2594, 0.2595, 0.3047"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7944, 0.7983, 0.8209, 0.9254"); }
-        rise_transition (si_slew) { values ("1.2139, 1.1782, 1.0779, 0.9352"); }
-        cell_fall (si_slew) { values ("0.5699, 0.5771, 0.6066, 0.7029"); }
-        fall_transition (si_slew) { values ("0.2409, 0.2410, 0.2412, 0.3000"); }
+        cell_rise (si_slew) { values ("0.8173, 0.8210, 0.8428, 0.9435"); }
+        rise_transition (si_slew) { values ("1.2311, 1.1946, 1.0866, 0.9347"); }
+        cell_fall (si_slew) { values ("0.5552, 0.5625, 0.5924, 0.6894"); }
+        fall_transition (si_slew) { values ("0.2436, 0.2437, 0.2439, 0.3089"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.8244, 0.8281, 0.8500, 0.9514"); }
-        rise_transition (si_slew) { values ("1.2398, 1.2042, 1.0957, 0.9427"); }
-        cell_fall (si_slew) { values ("0.5985, 0.6055, 0.6344, 0.7310"); }
-        fall_transition (si_slew) { values ("0.2540, 0.2540, 0.2541, 0.3024"); }
+        cell_rise (si_slew) { values ("0.8171, 0.8208, 0.8427, 0.9436"); }
+        rise_transition (si_slew) { values ("1.2272, 1.1917, 1.0850, 0.9353"); }
+        cell_fall (si_slew) { values ("0.5717, 0.5789, 0.6084, 0.7051"); }
+        fall_transition (si_slew) { values ("0.2462, 0.2462, 0.2464, 0.3048"); }
       }
     }
     pin (OUT2) {
@@ -532,26 +532,26 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7527, 0.7569, 0.7808, 0.8925"); }
-        rise_transition (si_slew) { values ("1.1693, 1.1332, 1.0446, 0.9141"); }
-        cell_fall (si_slew) { values ("0.5556, 0.5628, 0.5925, 0.6890"); }
-        fall_transition (si_slew) { values ("0.2352, 0.2351, 0.2351, 0.2980"); }
+        cell_rise (si_slew) { values ("0.7651, 0.7693, 0.7931, 0.9050"); }
+        rise_transition (si_slew) { values ("1.1884, 1.1535, 1.0624, 0.9300"); }
+        cell_fall (si_slew) { values ("0.5928, 0.5997, 0.6286, 0.7251"); }
+        fall_transition (si_slew) { values ("0.2444, 0.2444, 0.2444, 0.2933"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7446, 0.7488, 0.7730, 0.8858"); }
-        rise_transition (si_slew) { values ("1.1542, 1.1187, 1.0327, 0.9063"); }
-        cell_fall (si_slew) { values ("0.5571, 0.5643, 0.5939, 0.6902"); }
-        fall_transition (si_slew) { values ("0.2354, 0.2354, 0.2353, 0.2973"); }
+        cell_rise (si_slew) { values ("0.7315, 0.7357, 0.7603, 0.8764"); }
+        rise_transition (si_slew) { values ("1.1483, 1.1116, 1.0297, 0.9069"); }
+        cell_fall (si_slew) { values ("0.5372, 0.5446, 0.5748, 0.6711"); }
+        fall_transition (si_slew) { values ("0.2302, 0.2302, 0.2301, 0.3001"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7855, 0.7895, 0.8126, 0.9204"); }
-        rise_transition (si_slew) { values ("1.2034, 1.1678, 1.0699, 0.9292"); }
-        cell_fall (si_slew) { values ("0.5900, 0.5970, 0.6260, 0.7225"); }
-        fall_transition (si_slew) { values ("0.2453, 0.2454, 0.2455, 0.2960"); }
+        cell_rise (si_slew) { values ("0.7316, 0.7359, 0.7607, 0.8767"); }
+        rise_transition (si_slew) { values ("1.1465, 1.1109, 1.0295, 0.9089"); }
+        cell_fall (si_slew) { values ("0.5539, 0.5611, 0.5908, 0.6871"); }
+        fall_transition (si_slew) { values ("0.2331, 0.2331, 0.2331, 0.2962"); }
       }
     }
   }
@@ -790,13 +790,13 @@ library (budrift_si_ss) {
     }
   }
   cell (si_inv_f2c) {
-    area : 82.2528;
+    area : 79.8336;
     dont_touch : true;
-    /* supply current 39.44 uA mean over the input states; ripple p-p 5.6 uA at slew 0.03 ns */
+    /* supply current 39.44 uA mean over the input states; ripple p-p 4.4 uA at slew 0.03 ns */
     cell_leakage_power : 42595.88;
     leakage_power () {
       when : "!IN";
-      value : 42400.42;
+      value : 42400.41;
     }
     leakage_power () {
       when : "IN";
@@ -831,10 +831,10 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1150, 0.1659, 0.3327, 0.5832"); }
-        rise_transition (si_slew) { values ("0.5663, 0.5792, 0.6316, 0.8054"); }
-        cell_fall (si_slew) { values ("0.2129, 0.2161, 0.2219, 0.1030"); }
-        fall_transition (si_slew) { values ("0.0632, 0.0633, 0.0946, 0.2477"); }
+        cell_rise (si_slew) { values ("0.1630, 0.2100, 0.3682, 0.6177"); }
+        rise_transition (si_slew) { values ("0.6158, 0.6212, 0.6643, 0.8152"); }
+        cell_fall (si_slew) { values ("0.2575, 0.2604, 0.2715, 0.1758"); }
+        fall_transition (si_slew) { values ("0.0760, 0.0760, 0.0956, 0.2343"); }
       }
     }
     pin (OUT2) {
@@ -846,10 +846,10 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1072, 0.1583, 0.3239, 0.5760"); }
-        rise_transition (si_slew) { values ("0.5580, 0.5722, 0.6264, 0.8049"); }
-        cell_fall (si_slew) { values ("0.2101, 0.2134, 0.2190, 0.0996"); }
-        fall_transition (si_slew) { values ("0.0641, 0.0641, 0.0958, 0.2485"); }
+        cell_rise (si_slew) { values ("0.1090, 0.1564, 0.3166, 0.5754"); }
+        rise_transition (si_slew) { values ("0.5712, 0.5853, 0.6448, 0.8355"); }
+        cell_fall (si_slew) { values ("0.2491, 0.2521, 0.2627, 0.1635"); }
+        fall_transition (si_slew) { values ("0.0735, 0.0735, 0.0939, 0.2278"); }
       }
     }
   }

@@ -286,22 +286,22 @@ library (budrift_si_tt) {
     area : 77.4144;
     dont_touch : true;
     /* supply current 20.83 uA mean over the input states; ripple p-p 4.5 uA at slew 0.03 ns */
-    cell_leakage_power : 24997.37;
+    cell_leakage_power : 24997.39;
     leakage_power () {
       when : "!A&!B&!C";
       value : 24414.02;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 25191.84;
+      value : 25191.83;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 25191.81;
+      value : 25191.82;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 25191.81;
+      value : 25191.88;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -338,26 +338,26 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5503, 0.5533, 0.5739, 0.6706"); }
-        rise_transition (si_slew) { values ("0.8923, 0.8638, 0.8159, 0.7388"); }
-        cell_fall (si_slew) { values ("0.3200, 0.3318, 0.3735, 0.4670"); }
-        fall_transition (si_slew) { values ("0.1710, 0.1709, 0.1735, 0.3590"); }
+        cell_rise (si_slew) { values ("0.5634, 0.5665, 0.5870, 0.6827"); }
+        rise_transition (si_slew) { values ("0.8965, 0.8662, 0.8163, 0.7387"); }
+        cell_fall (si_slew) { values ("0.3537, 0.3648, 0.4040, 0.5007"); }
+        fall_transition (si_slew) { values ("0.1773, 0.1772, 0.1777, 0.3423"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5519, 0.5549, 0.5756, 0.6721"); }
-        rise_transition (si_slew) { values ("0.8921, 0.8633, 0.8154, 0.7386"); }
-        cell_fall (si_slew) { values ("0.3268, 0.3384, 0.3795, 0.4738"); }
-        fall_transition (si_slew) { values ("0.1721, 0.1720, 0.1740, 0.3552"); }
+        cell_rise (si_slew) { values ("0.5553, 0.5583, 0.5788, 0.6749"); }
+        rise_transition (si_slew) { values ("0.8943, 0.8648, 0.8159, 0.7380"); }
+        cell_fall (si_slew) { values ("0.3288, 0.3403, 0.3813, 0.4760"); }
+        fall_transition (si_slew) { values ("0.1731, 0.1731, 0.1749, 0.3550"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.5589, 0.5620, 0.5828, 0.6789"); }
-        rise_transition (si_slew) { values ("0.8924, 0.8628, 0.8141, 0.7384"); }
-        cell_fall (si_slew) { values ("0.3519, 0.3630, 0.4023, 0.4987"); }
-        fall_transition (si_slew) { values ("0.1761, 0.1761, 0.1766, 0.3419"); }
+        cell_rise (si_slew) { values ("0.5539, 0.5569, 0.5774, 0.6736"); }
+        rise_transition (si_slew) { values ("0.8941, 0.8649, 0.8160, 0.7380"); }
+        cell_fall (si_slew) { values ("0.3237, 0.3354, 0.3768, 0.4708"); }
+        fall_transition (si_slew) { values ("0.1722, 0.1721, 0.1744, 0.3578"); }
       }
     }
   }
@@ -448,23 +448,23 @@ library (budrift_si_tt) {
   cell (si_nor3_f2) {
     area : 125.7984;
     dont_touch : true;
-    /* supply current 41.70 uA mean over the input states; ripple p-p 10.4 uA at slew 0.03 ns */
-    cell_leakage_power : 50045.58;
+    /* supply current 41.70 uA mean over the input states; ripple p-p 10.7 uA at slew 0.03 ns */
+    cell_leakage_power : 50045.62;
     leakage_power () {
       when : "!A&!B&!C";
       value : 48827.98;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 50451.80;
+      value : 50451.37;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 50451.25;
+      value : 50451.39;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 50451.29;
+      value : 50451.75;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -501,26 +501,26 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7922, 0.7956, 0.8163, 0.9150"); }
-        rise_transition (si_slew) { values ("1.1947, 1.1550, 1.0510, 0.8700"); }
-        cell_fall (si_slew) { values ("0.5780, 0.5860, 0.6176, 0.7201"); }
-        fall_transition (si_slew) { values ("0.2285, 0.2285, 0.2286, 0.2774"); }
+        cell_rise (si_slew) { values ("0.8362, 0.8395, 0.8592, 0.9524"); }
+        rise_transition (si_slew) { values ("1.2222, 1.1838, 1.0667, 0.8736"); }
+        cell_fall (si_slew) { values ("0.6198, 0.6274, 0.6582, 0.7601"); }
+        fall_transition (si_slew) { values ("0.2437, 0.2438, 0.2439, 0.2798"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7892, 0.7926, 0.8135, 0.9126"); }
-        rise_transition (si_slew) { values ("1.1888, 1.1497, 1.0471, 0.8688"); }
-        cell_fall (si_slew) { values ("0.5834, 0.5912, 0.6227, 0.7249"); }
-        fall_transition (si_slew) { values ("0.2275, 0.2275, 0.2276, 0.2746"); }
+        cell_rise (si_slew) { values ("0.8113, 0.8145, 0.8346, 0.9300"); }
+        rise_transition (si_slew) { values ("1.2057, 1.1655, 1.0546, 0.8671"); }
+        cell_fall (si_slew) { values ("0.5679, 0.5761, 0.6080, 0.7109"); }
+        fall_transition (si_slew) { values ("0.2298, 0.2297, 0.2298, 0.2830"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.8187, 0.8220, 0.8422, 0.9381"); }
-        rise_transition (si_slew) { values ("1.2133, 1.1741, 1.0623, 0.8735"); }
-        cell_fall (si_slew) { values ("0.6121, 0.6197, 0.6506, 0.7527"); }
-        fall_transition (si_slew) { values ("0.2394, 0.2395, 0.2396, 0.2775"); }
+        cell_rise (si_slew) { values ("0.8103, 0.8136, 0.8339, 0.9295"); }
+        rise_transition (si_slew) { values ("1.2005, 1.1614, 1.0517, 0.8668"); }
+        cell_fall (si_slew) { values ("0.5847, 0.5926, 0.6241, 0.7265"); }
+        fall_transition (si_slew) { values ("0.2319, 0.2320, 0.2321, 0.2789"); }
       }
     }
     pin (OUT2) {
@@ -532,26 +532,26 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7454, 0.7491, 0.7713, 0.8783"); }
-        rise_transition (si_slew) { values ("1.1429, 1.1035, 1.0148, 0.8508"); }
-        cell_fall (si_slew) { values ("0.5674, 0.5753, 0.6070, 0.7094"); }
-        fall_transition (si_slew) { values ("0.2214, 0.2213, 0.2213, 0.2727"); }
+        cell_rise (si_slew) { values ("0.7566, 0.7604, 0.7826, 0.8898"); }
+        rise_transition (si_slew) { values ("1.1605, 1.1221, 1.0311, 0.8655"); }
+        cell_fall (si_slew) { values ("0.6049, 0.6125, 0.6433, 0.7453"); }
+        fall_transition (si_slew) { values ("0.2298, 0.2298, 0.2298, 0.2685"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7374, 0.7413, 0.7638, 0.8719"); }
-        rise_transition (si_slew) { values ("1.1280, 1.0896, 1.0034, 0.8440"); }
-        cell_fall (si_slew) { values ("0.5708, 0.5787, 0.6103, 0.7126"); }
-        fall_transition (si_slew) { values ("0.2217, 0.2218, 0.2217, 0.2714"); }
+        cell_rise (si_slew) { values ("0.7251, 0.7290, 0.7518, 0.8632"); }
+        rise_transition (si_slew) { values ("1.1236, 1.0855, 1.0026, 0.8468"); }
+        cell_fall (si_slew) { values ("0.5507, 0.5589, 0.5909, 0.6935"); }
+        fall_transition (si_slew) { values ("0.2171, 0.2172, 0.2170, 0.2742"); }
       }
       timing () {
         related_pin : "C";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.7774, 0.7810, 0.8024, 0.9054"); }
-        rise_transition (si_slew) { values ("1.1758, 1.1367, 1.0380, 0.8634"); }
-        cell_fall (si_slew) { values ("0.6034, 0.6110, 0.6419, 0.7440"); }
-        fall_transition (si_slew) { values ("0.2311, 0.2311, 0.2311, 0.2707"); }
+        cell_rise (si_slew) { values ("0.7245, 0.7284, 0.7514, 0.8629"); }
+        rise_transition (si_slew) { values ("1.1209, 1.0833, 1.0013, 0.8481"); }
+        cell_fall (si_slew) { values ("0.5676, 0.5756, 0.6072, 0.7094"); }
+        fall_transition (si_slew) { values ("0.2197, 0.2197, 0.2196, 0.2707"); }
       }
     }
   }
@@ -790,17 +790,17 @@ library (budrift_si_tt) {
     }
   }
   cell (si_inv_f2c) {
-    area : 82.2528;
+    area : 79.8336;
     dont_touch : true;
-    /* supply current 39.48 uA mean over the input states; ripple p-p 4.9 uA at slew 0.03 ns */
+    /* supply current 39.48 uA mean over the input states; ripple p-p 3.8 uA at slew 0.03 ns */
     cell_leakage_power : 47372.79;
     leakage_power () {
       when : "!IN";
-      value : 47149.55;
+      value : 47149.53;
     }
     leakage_power () {
       when : "IN";
-      value : 47596.03;
+      value : 47596.04;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -831,10 +831,10 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.1012, 0.1539, 0.3230, 0.5787"); }
-        rise_transition (si_slew) { values ("0.5459, 0.5613, 0.6152, 0.7913"); }
-        cell_fall (si_slew) { values ("0.2150, 0.2189, 0.2268, 0.1143"); }
-        fall_transition (si_slew) { values ("0.0587, 0.0588, 0.0866, 0.2285"); }
+        cell_rise (si_slew) { values ("0.1404, 0.1895, 0.3574, 0.6125"); }
+        rise_transition (si_slew) { values ("0.5919, 0.6001, 0.6449, 0.7970"); }
+        cell_fall (si_slew) { values ("0.2594, 0.2630, 0.2758, 0.1865"); }
+        fall_transition (si_slew) { values ("0.0701, 0.0703, 0.0872, 0.2153"); }
       }
     }
     pin (OUT2) {
@@ -846,10 +846,10 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.0946, 0.1473, 0.3139, 0.5713"); }
-        rise_transition (si_slew) { values ("0.5372, 0.5540, 0.6098, 0.7915"); }
-        cell_fall (si_slew) { values ("0.2124, 0.2164, 0.2241, 0.1111"); }
-        fall_transition (si_slew) { values ("0.0593, 0.0595, 0.0876, 0.2291"); }
+        cell_rise (si_slew) { values ("0.0964, 0.1455, 0.3056, 0.5699"); }
+        rise_transition (si_slew) { values ("0.5483, 0.5652, 0.6261, 0.8207"); }
+        cell_fall (si_slew) { values ("0.2517, 0.2554, 0.2678, 0.1753"); }
+        fall_transition (si_slew) { values ("0.0682, 0.0682, 0.0857, 0.2092"); }
       }
     }
   }

@@ -120,8 +120,8 @@ module si_inv_f2c (IN, VBP, VBPC, OUT1, OUT2);
   assign OUT1 = ~IN;
   assign OUT2 = ~IN;
   specify
-    (IN => OUT1) = (0.1539, 0.2189);
-    (IN => OUT2) = (0.1473, 0.2164);
+    (IN => OUT1) = (0.1895, 0.2630);
+    (IN => OUT2) = (0.1455, 0.2554);
   endspecify
 endmodule
 `endcelldefine
@@ -236,9 +236,9 @@ module si_nor3_f1 (A, B, C, VBP, OUT);
   output OUT;
   assign OUT = ~((A | B) | C);
   specify
-    (A => OUT) = (0.5533, 0.3318);
-    (B => OUT) = (0.5549, 0.3384);
-    (C => OUT) = (0.5620, 0.3630);
+    (A => OUT) = (0.5665, 0.3648);
+    (B => OUT) = (0.5583, 0.3403);
+    (C => OUT) = (0.5569, 0.3354);
   endspecify
 endmodule
 `endcelldefine
@@ -254,12 +254,12 @@ module si_nor3_f2 (A, B, C, VBP, OUT1, OUT2);
   assign OUT1 = ~((A | B) | C);
   assign OUT2 = ~((A | B) | C);
   specify
-    (A => OUT1) = (0.7956, 0.5860);
-    (B => OUT1) = (0.7926, 0.5912);
-    (C => OUT1) = (0.8220, 0.6197);
-    (A => OUT2) = (0.7491, 0.5753);
-    (B => OUT2) = (0.7413, 0.5787);
-    (C => OUT2) = (0.7810, 0.6110);
+    (A => OUT1) = (0.8395, 0.6274);
+    (B => OUT1) = (0.8145, 0.5761);
+    (C => OUT1) = (0.8136, 0.5926);
+    (A => OUT2) = (0.7604, 0.6125);
+    (B => OUT2) = (0.7290, 0.5589);
+    (C => OUT2) = (0.7284, 0.5756);
   endspecify
 endmodule
 `endcelldefine

@@ -60,9 +60,9 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 18 | filler_placement |
-| `fill_2` | CORE | 30 | filler_placement |
-| `fill_4` | CORE | 141 | filler_placement |
+| `fill_1` | CORE | 19 | filler_placement |
+| `fill_2` | CORE | 32 | filler_placement |
+| `fill_4` | CORE | 140 | filler_placement |
 | `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
@@ -102,27 +102,27 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 278: 34 SI slices (CLASS BLOCK), 33 logic row cells, 211 tap/fill/decap |
+| instances | 280: 34 SI slices (CLASS BLOCK), 33 logic row cells, 213 tap/fill/decap |
 | die / core area | 6007.7 um2 / 5612.5 um2 |
 | utilisation (slices + logic cells) / core | 69.7 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2902 um |
-| detailed-route violations (per iteration) | 0 (73, 24, 4, 1, 1, 0) |
+| routed signal wire length | 2931 um |
+| detailed-route violations (per iteration) | 0 (94, 23, 12, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 83 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 65 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 63 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (462 layout / 462 schematic devices) |
+| kit LVS | Match (463 layout / 463 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.399 ns | 0.062 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.920 ns | 0.113 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.179 ns | 0.082 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.392 ns | 0.063 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.907 ns | 0.115 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.169 ns | 0.083 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the

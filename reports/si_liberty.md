@@ -57,15 +57,15 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_nor2_f1 | tt | Ar->OUTf 405 / 152, Af->OUTr 583 / 874, Br->OUTf 390 / 150, Bf->OUTr 581 / 876 |
 | si_nor2_f1 | ss | Ar->OUTf 397 / 161, Af->OUTr 589 / 898, Br->OUTf 381 / 159, Bf->OUTr 586 / 899 |
 | si_nor2_f1 | ff | Ar->OUTf 402 / 139, Af->OUTr 557 / 909, Br->OUTf 387 / 137, Bf->OUTr 555 / 913 |
-| si_nor3_f1 | tt | Ar->OUTf 332 / 171, Af->OUTr 553 / 864, Br->OUTf 338 / 172, Bf->OUTr 555 / 863, Cr->OUTf 363 / 176, Cf->OUTr 562 / 863 |
-| si_nor3_f1 | ss | Ar->OUTf 330 / 185, Af->OUTr 553 / 880, Br->OUTf 337 / 186, Bf->OUTr 555 / 880, Cr->OUTf 361 / 191, Cf->OUTr 563 / 881 |
-| si_nor3_f1 | ff | Ar->OUTf 328 / 151, Af->OUTr 543 / 916, Br->OUTf 334 / 152, Bf->OUTr 545 / 915, Cr->OUTf 358 / 155, Cf->OUTr 552 / 914 |
+| si_nor3_f1 | tt | Ar->OUTf 365 / 177, Af->OUTr 566 / 866, Br->OUTf 340 / 173, Bf->OUTr 558 / 865, Cr->OUTf 335 / 172, Cf->OUTr 557 / 865 |
+| si_nor3_f1 | ss | Ar->OUTf 363 / 192, Af->OUTr 567 / 885, Br->OUTf 339 / 187, Bf->OUTr 558 / 882, Cr->OUTf 334 / 186, Cf->OUTr 556 / 881 |
+| si_nor3_f1 | ff | Ar->OUTf 360 / 156, Af->OUTr 557 / 918, Br->OUTf 336 / 153, Bf->OUTr 549 / 917, Cr->OUTf 331 / 152, Cf->OUTr 548 / 918 |
 | si_nor2_f2 | tt | Ar->OUT1f 559 / 202, Ar->OUT2f 549 / 198, Af->OUT1r 696 / 1046, Af->OUT2r 647 / 1000, Br->OUT1f 571 / 204, Br->OUT2f 560 / 200, Bf->OUT1r 696 / 1047, Bf->OUT2r 647 / 1001 |
 | si_nor2_f2 | ss | Ar->OUT1f 545 / 214, Ar->OUT2f 533 / 209, Af->OUT1r 698 / 1066, Af->OUT2r 650 / 1019, Br->OUT1f 556 / 216, Br->OUT2f 544 / 211, Bf->OUT1r 698 / 1068, Bf->OUT2r 651 / 1021 |
 | si_nor2_f2 | ff | Ar->OUT1f 558 / 188, Ar->OUT2f 546 / 183, Af->OUT1r 691 / 1100, Af->OUT2r 634 / 1052, Br->OUT1f 569 / 190, Br->OUT2f 557 / 185, Bf->OUT1r 691 / 1100, Bf->OUT2r 634 / 1053 |
-| si_nor3_f2 | tt | Ar->OUT1f 586 / 228, Ar->OUT2f 575 / 221, Af->OUT1r 796 / 1155, Af->OUT2r 749 / 1103, Br->OUT1f 591 / 228, Br->OUT2f 579 / 222, Bf->OUT1r 793 / 1150, Bf->OUT2r 741 / 1090, Cr->OUT1f 620 / 239, Cr->OUT2f 611 / 231, Cf->OUT1r 822 / 1174, Cf->OUT2r 781 / 1137 |
-| si_nor3_f2 | ss | Ar->OUT1f 574 / 242, Ar->OUT2f 563 / 235, Af->OUT1r 801 / 1184, Af->OUT2r 757 / 1133, Br->OUT1f 577 / 241, Br->OUT2f 564 / 235, Bf->OUT1r 798 / 1178, Bf->OUT2r 749 / 1119, Cr->OUT1f 605 / 254, Cr->OUT2f 597 / 245, Cf->OUT1r 828 / 1204, Cf->OUT2r 790 / 1168 |
-| si_nor3_f2 | ff | Ar->OUT1f 584 / 212, Ar->OUT2f 572 / 204, Af->OUT1r 796 / 1212, Af->OUT2r 743 / 1158, Br->OUT1f 590 / 211, Br->OUT2f 576 / 205, Bf->OUT1r 793 / 1206, Bf->OUT2r 735 / 1143, Cr->OUT1f 617 / 222, Cr->OUT2f 608 / 213, Cf->OUT1r 823 / 1232, Cf->OUT2r 776 / 1190 |
+| si_nor3_f2 | tt | Ar->OUT1f 627 / 244, Ar->OUT2f 613 / 230, Af->OUT1r 839 / 1184, Af->OUT2r 760 / 1122, Br->OUT1f 576 / 230, Br->OUT2f 559 / 217, Bf->OUT1r 815 / 1166, Bf->OUT2r 729 / 1086, Cr->OUT1f 593 / 232, Cr->OUT2f 576 / 220, Cf->OUT1r 814 / 1161, Cf->OUT2r 728 / 1083 |
+| si_nor3_f2 | ss | Ar->OUT1f 615 / 259, Ar->OUT2f 600 / 244, Af->OUT1r 848 / 1216, Af->OUT2r 769 / 1154, Br->OUT1f 563 / 244, Br->OUT2f 545 / 230, Bf->OUT1r 821 / 1195, Bf->OUT2r 736 / 1112, Cr->OUT1f 579 / 246, Cr->OUT2f 561 / 233, Cf->OUT1r 821 / 1192, Cf->OUT2r 736 / 1111 |
+| si_nor3_f2 | ff | Ar->OUT1f 624 / 226, Ar->OUT2f 608 / 212, Af->OUT1r 840 / 1241, Af->OUT2r 753 / 1175, Br->OUT1f 575 / 213, Br->OUT2f 557 / 201, Bf->OUT1r 815 / 1223, Bf->OUT2r 722 / 1140, Cr->OUT1f 591 / 215, Cr->OUT2f 573 / 203, Cf->OUT1r 814 / 1218, Cf->OUT2r 721 / 1137 |
 | si_latch_rs | tt | Sr->Qr 1388 / 1625, Sr->QBf 1983 / 562, Rr->Qf 1899 / 557, Rr->QBr 1366 / 1588 |
 | si_latch_rs | ss | Sr->Qr 1728 / 1671, Sr->QBf 2157 / 662, Rr->Qf 2075 / 656, Rr->QBr 1708 / 1592 |
 | si_latch_rs | ff | Sr->Qr 1050 / 1360, Sr->QBf 1768 / 510, Rr->Qf 1685 / 504, Rr->QBr 1026 / 1346 |
@@ -78,9 +78,9 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_inv_f1c | tt | INr->OUTf 175 / 44, INf->OUTr 136 / 512 |
 | si_inv_f1c | ss | INr->OUTf 174 / 48, INf->OUTr 145 / 526 |
 | si_inv_f1c | ff | INr->OUTf 173 / 40, INf->OUTr 122 / 521 |
-| si_inv_f2c | tt | INr->OUT1f 219 / 59, INr->OUT2f 216 / 60, INf->OUT1r 154 / 561, INf->OUT2r 147 / 554 |
-| si_inv_f2c | ss | INr->OUT1f 216 / 63, INr->OUT2f 213 / 64, INf->OUT1r 166 / 579, INf->OUT2r 158 / 572 |
-| si_inv_f2c | ff | INr->OUT1f 218 / 55, INr->OUT2f 215 / 56, INf->OUT1r 136 / 571, INf->OUT2r 131 / 563 |
+| si_inv_f2c | tt | INr->OUT1f 263 / 70, INr->OUT2f 255 / 68, INf->OUT1r 190 / 600, INf->OUT2r 145 / 565 |
+| si_inv_f2c | ss | INr->OUT1f 260 / 76, INr->OUT2f 252 / 74, INf->OUT1r 210 / 621, INf->OUT2r 156 / 585 |
+| si_inv_f2c | ff | INr->OUT1f 261 / 66, INr->OUT2f 253 / 64, INf->OUT1r 157 / 610, INf->OUT2r 131 / 572 |
 | si_nor2_f1c | tt | Ar->OUTf 179 / 50, Af->OUTr 191 / 581, Br->OUTf 156 / 44, Bf->OUTr 173 / 565 |
 | si_nor2_f1c | ss | Ar->OUTf 179 / 54, Af->OUTr 214 / 596, Br->OUTf 155 / 48, Bf->OUTr 190 / 579 |
 | si_nor2_f1c | ff | Ar->OUTf 178 / 46, Af->OUTr 152 / 593, Br->OUTf 154 / 41, Bf->OUTr 142 / 578 |
