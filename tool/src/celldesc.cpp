@@ -94,9 +94,9 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
       if (c.sites <= 0) throw Error(where + "sites must be a positive integer");
     } else if (k == "routing") {
       need(2);
-      static const std::map<std::string, int> lv{{"metal1", 0}, {"jumpers", 1}, {"line", 2}, {"lines", 3}};
+      static const std::map<std::string, int> lv{{"metal1", 0}, {"jumpers", 1}, {"line", 2}, {"lines", 3}, {"band", 4}};
       auto it = lv.find(tok[1]);
-      if (it == lv.end()) throw Error(where + "routing must be metal1, jumpers, line or lines");
+      if (it == lv.end()) throw Error(where + "routing must be metal1, jumpers, line, lines or band");
       c.routing = it->second;
     } else if (k == "taps") {
       need(2);

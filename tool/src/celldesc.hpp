@@ -16,7 +16,9 @@
 //                                  known to fail or known to give a wider cell where
 //                                  Metal2 pays (jumpers: Metal2 jumpers over the gap
 //                                  track; line: and a Metal2 line across the N row;
-//                                  lines: and one across the P row)
+//                                  lines: and one across the P row). band: the band
+//                                  model alone (rows against the rails, routing on the
+//                                  Metal1 tracks between them; band.hpp)
 //   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
 #pragma once
 #include <string>
@@ -45,7 +47,7 @@ struct CellDesc {
   std::vector<Mos> devices;
   int sites = 0;                  // 0: let the solver minimise
   bool taps = true;
-  int routing = 0;                // first routing model: 0 Metal1, 1 jumpers, 2 and the N-row line, 3 and the P-row line
+  int routing = 0;                // first routing model: 0 Metal1, 1 jumpers, 2 and the N-row line, 3 and the P-row line, 4 band
   bool isPin(const std::string& n) const;
   bool isRail(const std::string& n) const { return n == "VDD" || n == "VSS"; }
   std::string pinDir(const std::string& n) const;

@@ -36,6 +36,11 @@ StackVars declareStacks(const Ctx& x) {
     // columns stay inside the cell
     x.smt.assertThat(sx(">=", sx("-", v.X[s], x.G(k.dGC)), x.G(x.T.edge)));
     x.smt.assertThat(sx("<=", sx("+", v.X[s], x.G(k.span + k.dGC + x.T.edge)), x.f.Wg));
+    if (x.T.hug) {  // the band's gate contact: in the band, so anywhere near its gates
+      v.CX.push_back(x.xVar("cx" + i));
+      x.smt.assertThat(sx(">=", v.CX[s], sx("-", v.X[s], x.G(x.T.site))));
+      x.smt.assertThat(sx("<=", v.CX[s], sx("+", v.X[s], x.G(k.span + x.T.site))));
+    }
   }
   return v;
 }

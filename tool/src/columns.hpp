@@ -19,11 +19,13 @@ Frame declareFrame(Smt& smt, const CellDesc& c, const Template& T, const std::ve
 //   PL  gate contact left of the stack;  HP  it has a gate contact (or tie)
 //   PD  the contact sits on the outer track of its row;  HG, HL  HP and not PD, HP and PD
 //   D   its rank in the gate's connection tree (see connect.hpp)
+//   CX  band model only (empty otherwise): the gate contact's x, anywhere
+//       from one site left of the stack to one site right of it
 // A bare diffusion: in row `half` stack l sits left of stack r and their
 // facing columns are one diffusion of a series net, no contact (variable `on`)
 struct Merge { int l, r, half; std::string on; };
 struct StackVars {
-  std::vector<std::string> X, FN, FP, PL, HP, PD, HG, HL, D;
+  std::vector<std::string> X, FN, FP, PL, HP, PD, HG, HL, D, CX;
   std::vector<Merge> merges;
   // (s, half, column) -> the merges that leave that column bare
   std::map<std::tuple<int, int, int>, std::vector<std::string>> bare;

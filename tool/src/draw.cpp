@@ -1,12 +1,14 @@
 #include "draw.hpp"
 #include "error.hpp"
 #include <algorithm>
+#include <climits>
 
 namespace bd {
 
 namespace {
 // a column's half (N or P): its net, its contacts' y-range and its strap's tracks
-struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, outer = false, via = false; };
+// (band: the band track its strap ends on, the highest of an N column's stacks, the lowest of a P column's)
+struct ColHalf { int net = -1, y0 = 0, y1 = 0; bool gap = false, outer = false, via = false; int band = -1; };
 using Columns = std::map<int, std::pair<ColHalf, ColHalf>>;  // x -> N half, P half
 struct Act { int s, half, x, y0, y1; };                      // one finger's diffusion
 
@@ -51,6 +53,14 @@ static bool bare(const Draw& d, int s, int half, int j) {
   return false;
 }
 
+// the band track the strap of column j of row `half` of stack s ends on (-1: a rail
+// column; a column that may be either keeps its track variable, read only for a signal)
+static int bandEnd(const Draw& d, int s, int half, int j) {
+  for (auto& b : d.M.band.straps)
+    if (b.s == s && b.half == half && b.j == j) return (int)d.m.i(b.bt);
+  return -1;
+}
+
 // Stack s's fingers into acts and its columns into cols; returns the y-range
 // of its gate lines (over its rows, with the gate endcap)
 static std::pair<int, int> stackColumns(const Draw& d, int s, Columns& cols, std::vector<Act>& acts) {
@@ -64,7 +74,7 @@ static std::pair<int, int> stackColumns(const Draw& d, int s, Columns& cols, std
     const Finger* f = half ? k.P : k.N;
     if (!f) continue;
     bool flip = d.m.b(half ? M.sv.FP[s] : M.sv.FN[s]);
-    int y0 = half ? T.pActBot : T.nActTop - f->w, y1 = half ? T.pActBot + f->w : T.nActTop;
+    auto [y0, y1] = fingerY(T, half, f->w);
     acts.push_back({s, half, x, y0, y1});
     if (half) yHi = y1 + r.gat_endcap; else yLo = y0 - r.gat_endcap;
     for (int j = 0; j <= k.nf; ++j) {
@@ -84,6 +94,8 @@ static std::pair<int, int> stackColumns(const Draw& d, int s, Columns& cols, std
       else { ch.gap |= d.m.b(tr->second.first); ch.outer |= d.m.b(tr->second.second); }
       auto tv = M.tracks.strapVias.find({s, half, j});
       if (tv != M.tracks.strapVias.end()) ch.via |= d.m.b(tv->second);
+      int be = bandEnd(d, s, half, j);
+      if (be >= 0) ch.band = ch.band < 0 ? be : half ? std::min(ch.band, be) : std::max(ch.band, be);
     }
   }
   return {yLo, yHi};
@@ -91,8 +103,20 @@ static std::pair<int, int> stackColumns(const Draw& d, int s, Columns& cols, std
 
 // the gate contact of stack s (at its gate x, on the gap or outer track), with
 // its pad poly, and for a tied gate the strap to the rail
+// band model: the contact at CX on its band track, the pad poly from the gate lines to it
+static void drawBandContact(const Draw& d, int s, int x) {
+  const Stack& k = d.M.fold.stacks[s];
+  const Rules& r = d.r;
+  int cx = d.xs(d.M.sv.CX[s]), yc = d.T.bandY[d.m.i(d.M.band.contacts[s].gt)];
+  int reach = k.cntHalf + k.cntEncl;
+  int lo = std::min(cx - reach, x - k.L / 2), hi = std::max(cx + reach, x + k.span + k.L / 2);
+  d.L.add(kGatPoly, {lo, yc - d.T.padBandHalf, hi, yc + d.T.padBandHalf});
+  d.L.add(kCont, {cx - r.cnt_w / 2, yc - r.cnt_w / 2, cx + r.cnt_w / 2, yc + r.cnt_w / 2});
+}
+
 static void drawGateContact(const Draw& d, int s, int x) {
   const CellModel& M = d.M;
+  if (d.T.hug) return drawBandContact(d, s, x);
   const Stack& k = M.fold.stacks[s];
   const Rules& r = d.r;
   const Template& T = d.T;
@@ -114,6 +138,39 @@ static void drawGateContact(const Draw& d, int s, int x) {
   if (k.tie < 0) d.L.add(kMetal1, {cx - r.cnt_w / 2, 0, cx + r.cnt_w / 2, T.yMid + T.barHalf}, "VSS");
 }
 
+// band model: the y-range of stack s's pad (if it has one)
+static std::pair<int, int> bandPadY(const Draw& d, int s) {
+  if (!d.m.b(d.M.sv.HP[s])) return {INT_MAX, INT_MIN};
+  int yc = d.T.bandY[d.m.i(d.M.band.contacts[s].gt)];
+  return {yc - d.T.padBandHalf, yc + d.T.padBandHalf};
+}
+
+// band model: a gap bridge's y-range, stretched over the pads of its two
+// stacks (a pad a track beside a bridge of its gate would leave a poly notch
+// narrower than Gat.b; the model keeps other gates clear of the whole band)
+static std::pair<int, int> bandBridgeY(const Draw& d, int l, int rr) {
+  const auto& st = d.M.fold.stacks;
+  auto [y0, y1] = polyYRange(gapBridgeY(st[l], st[rr]), d.T, d.r);
+  for (int s : {l, rr}) {
+    auto [p0, p1] = bandPadY(d, s);
+    y0 = std::min(y0, p0);
+    y1 = std::max(y1, p1);
+  }
+  return {y0, y1};
+}
+
+// band model: the y-range stack s's lines must reach (its pad, its bridges)
+static std::pair<int, int> bandPolyY(const Draw& d, int s) {
+  auto [y0, y1] = bandPadY(d, s);
+  for (auto& [key, br] : d.M.poly.BR)
+    if ((key.first == s || key.second == s) && d.m.b(br)) {
+      auto [b0, b1] = bandBridgeY(d, key.first, key.second);
+      y0 = std::min(y0, b0);
+      y1 = std::max(y1, b1);
+    }
+  return {y0, y1};
+}
+
 // the gate lines of stack s, the poly joining its fingers, its gate contact
 static void drawGate(const Draw& d, int s, int yLo, int yHi) {
   const CellModel& M = d.M;
@@ -125,8 +182,13 @@ static void drawGate(const Draw& d, int s, int yLo, int yHi) {
     if ((key.first == s || key.second == s) && d.m.b(br)) outer = true;
   if (outer && outerOf(k) == 0) yLo = std::min(yLo, T.lowY - T.padBandHalf);  // to the contact or bridge beside the row
   if (outer && outerOf(k) == 1) yHi = std::max(yHi, T.highY + T.padBandHalf);
+  if (T.hug) {  // band: the lines run on to the contact's track and the bridges
+    auto [b0, b1] = bandPolyY(d, s);
+    yLo = std::min(yLo, b0);
+    yHi = std::max(yHi, b1);
+  }
   for (int i = 0; i < k.nf; ++i) d.L.add(kGatPoly, {x + 2 * i * k.dGC - k.L / 2, yLo, x + 2 * i * k.dGC + k.L / 2, yHi});
-  if (k.nf > 1) {  // the fingers of a device are joined by poly between the rows
+  if (k.nf > 1 && !(T.hug && d.m.b(M.sv.HP[s]))) {  // (a band pad spans the fingers itself)  // the fingers of a device are joined by poly between the rows
     auto [y0, y1] = polyYRange(k.N && k.P ? kBridgeNP : k.N ? kBridgeN : kBridgeP, T, d.r);
     d.L.add(kGatPoly, {x - k.L / 2, y0, x + k.span + k.L / 2, y1});
   }
@@ -175,7 +237,7 @@ static void drawBridges(const Draw& d) {
       if (d.m.b(br)) {
         const Stack &a = M.fold.stacks[key.first], &b = M.fold.stacks[key.second];
         PolyY by = brs == &M.poly.BRL ? (outerOf(a) ? kBridgeHigh : kBridgeLow) : gapBridgeY(a, b);
-        auto [y0, y1] = polyYRange(by, d.T, d.r);
+        auto [y0, y1] = d.T.hug ? bandBridgeY(d, key.first, key.second) : polyYRange(by, d.T, d.r);
         // from the outer gate edges: no inner corner narrower than the poly width
         d.L.add(kGatPoly, {d.xs(M.sv.X[key.first]) - a.L / 2, y0, d.xs(M.sv.X[key.second]) + b.span + b.L / 2, y1});
       }
@@ -192,6 +254,11 @@ static void drawStrap(const Draw& d, int x, int half, const ColHalf& ch, int bot
   } else {
     int y0 = half ? (ch.gap ? T.yMid - T.barHalf : bot) : (ch.outer ? T.lowY - T.lowHalf : bot);
     int y1 = half ? (ch.outer ? T.highY + T.lowHalf : top) : (ch.gap ? T.yMid + T.barHalf : top);
+    if (T.hug) {  // band: from the contacts to the band track the strap ends on
+      if (ch.band < 0) throw Error(d.M.c.path + ": internal: a band strap without a track");
+      if (half) y0 = T.bandY[ch.band] - T.bandHalf;
+      else y1 = T.bandY[ch.band] + T.bandHalf;
+    }
     int yl = half ? T.m2YP : T.m2Y;
     if (ch.via) {  // the strap carries the Via1 to its row's Metal2 line
       y0 = std::min(y0, yl - T.viaHalf);
@@ -218,11 +285,31 @@ static void drawColumns(const Draw& d, const Columns& cols) {
   }
 }
 
+// band model: the bars on the band tracks and the links between them
+static void drawBandBars(const Draw& d) {
+  const BandRouting& B = d.M.band;
+  const Template& T = d.T;
+  for (auto& [key, lo] : B.LO) {
+    auto [n, t] = key;
+    int x0 = d.xs(lo), x1 = d.xs(B.HI.at(key));
+    if (d.m.b(B.PRES.at(key)) && x1 > x0)
+      d.L.add(kMetal1, {x0, T.bandY[t] - T.bandHalf, x1, T.bandY[t] + T.bandHalf}, d.M.nets.name[n]);
+  }
+  const int lh = linkHalf(d.r);
+  for (auto& [key, lk] : B.LINK)
+    if (d.m.b(lk)) {
+      auto [n, t] = key;
+      int lx = d.xs(B.LX.at(key));
+      d.L.add(kMetal1, {lx - lh, T.bandY[t] - T.bandHalf, lx + lh, T.bandY[t + 1] + T.bandHalf}, d.M.nets.name[n]);
+    }
+}
+
 // gap bars, second pieces with their jumpers, bias stubs and lines, outer bars, the rows' Metal2 lines
 static void drawBars(const Draw& d) {
   const CellModel& M = d.M;
   const Rules& r = d.r;
   const Template& T = d.T;
+  if (T.hug) return drawBandBars(d);
   for (int n : M.trackNets)
     if (d.m.i(M.gap.HI.at(n)) > d.m.i(M.gap.LO.at(n)))
       d.L.add(kMetal1, {d.xs(M.gap.LO.at(n)), T.yMid - T.barHalf, d.xs(M.gap.HI.at(n)), T.yMid + T.barHalf}, M.nets.name[n]);
@@ -310,9 +397,11 @@ CellLayout drawCell(const CellModel& M, const Model& m, int sites) {
 long wireLength(const CellModel& M, const Model& m) {
   const int g = M.r.grid;
   long w = 0;
+  for (auto& [key, lo] : M.band.LO) w += (m.i(M.band.HI.at(key)) - m.i(lo)) * g;
   for (auto* ln : {&M.line, &M.lineP})
     for (auto& [n, lo] : ln->MLO) w += (m.i(ln->MHI.at(n)) - m.i(lo)) * g;
-  for (int n : M.trackNets) w += (m.i(M.gap.HI.at(n)) - m.i(M.gap.LO.at(n))) * g;
+  if (!M.T.hug)
+    for (int n : M.trackNets) w += (m.i(M.gap.HI.at(n)) - m.i(M.gap.LO.at(n))) * g;
   for (int n : M.jumpers.nets)
     w += (m.i(M.jumpers.HI2.at(n)) - m.i(M.jumpers.LO2.at(n)) + m.i(M.jumpers.JHI.at(n)) - m.i(M.jumpers.JLO.at(n))) * g;
   for (int o = 0; o < 2; ++o)

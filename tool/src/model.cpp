@@ -1,14 +1,18 @@
 #include "model.hpp"
+#include "band.hpp"
+#include "error.hpp"
 
 namespace bd {
 
 CellModel::CellModel(const CellDesc& c_, const Rules& r_, int level_)
-    : c(c_), r(r_), level(level_), T(makeTemplate(r_)), nets(netsOf(c_)), fold(foldDevices(c_, r_, T)),
+    : c(c_), r(r_), level(level_), T(rowTemplate(c_, r_, level_)), nets(netsOf(c_)), fold(foldDevices(c_, r_, T)),
       frame(declareFrame(smt, c_, T, fold.stacks, r_.grid)),
-      x{smt, c_, r_, T, nets, fold.stacks, frame, outerTracksFree(fold.fingers, T), level_ >= 1, level_ >= 2, level_ >= 3} {
+      x{smt, c_, r_, T, nets, fold.stacks, frame,
+        T.hug ? std::array<bool, 2>{false, false} : outerTracksFree(fold.fingers, T),
+        level_ >= 1 && !T.hug, level_ >= 2 && !T.hug, level_ >= 3 && !T.hug} {
   // the emission order below is the order of the .smt2 text
   sv = declareStacks(x);
-  if (x.metal2) breakSymmetry(x, sv);
+  if (x.metal2 || T.hug) breakSymmetry(x, sv);
   poly = declarePoly(x, sv);
   for (int s = 0; s < x.S(); ++s)
     for (int t = s + 1; t < x.S(); ++t) {
@@ -17,6 +21,10 @@ CellModel::CellModel(const CellDesc& c_, const Rules& r_, int level_)
     }
   bareRunsAlone(x, sv);
   fixTieSides(x, sv);
+  if (T.hug) {
+    buildBand();
+    return;
+  }
   tracks = declareTrackElements(x, sv);
   trackNets = bd::trackNets(tracks.el);
   jumpers = declareJumpers(x, tracks.el, trackNets);
@@ -28,5 +36,16 @@ CellModel::CellModel(const CellDesc& c_, const Rules& r_, int level_)
   connectNets(x, sv, poly, gap, outer, line, lineP, trackNets);
   if (x.metal2) metal2Spacing(x, jumpers, biasStubs, lineP);
   metal1Spacing(x, gap, jumpers, tracks, outer, trackNets);
+}
+
+// the band model's routing stages (bandtracks.hpp, bandconnect.hpp)
+void CellModel::buildBand() {
+  if (!c.biases.empty()) throw Error(c.path + ": the band model has no bias lines (SI slices use the gap model)");
+  band = declareBandElements(x, sv);
+  trackNets = band.nets;
+  declareBandBars(x, band, wire);
+  bandPinAccess(x, band);
+  connectBand(x, sv, poly, band);
+  bandSpacing(x, band);
 }
 }  // namespace bd

@@ -6,8 +6,9 @@ namespace bd {
 std::pair<int, int> polyYRange(PolyY y, const Template& T, const Rules& r) {
   switch (y) {
     // a line includes the bridge that joins the fingers of its device
-    case kLineN: return {0, std::max(T.nActTop + r.gat_endcap, T.nActTop + r.gat_to_act + r.gat_w)};
-    case kLineP: return {std::min(T.pActBot - r.gat_endcap, T.pActBot - r.gat_to_act - r.gat_w), T.H};
+    // (in the band model a line runs on to its contact, anywhere in the band)
+    case kLineN: return {0, std::max({T.nActTop + r.gat_endcap, T.nActTop + r.gat_to_act + r.gat_w, T.hug ? T.padHi : 0})};
+    case kLineP: return {std::min({T.pActBot - r.gat_endcap, T.pActBot - r.gat_to_act - r.gat_w, T.hug ? T.padLo : T.H}), T.H};
     case kLineNP: return {0, T.H};
     case kBridgeN: return {T.nActTop + r.gat_to_act, T.nActTop + r.gat_to_act + r.gat_w};
     case kBridgeP: return {T.pActBot - r.gat_to_act - r.gat_w, T.pActBot - r.gat_to_act};
@@ -15,6 +16,7 @@ std::pair<int, int> polyYRange(PolyY y, const Template& T, const Rules& r) {
     case kBridgeLow: return {T.lowY - r.gat_w / 2, T.lowY + r.gat_w / 2};
     case kPadHigh: return {T.highY - T.padBandHalf, T.highY + T.padBandHalf};
     case kBridgeHigh: return {T.highY - r.gat_w / 2, T.highY + r.gat_w / 2};
+    case kPad: return {T.padLo, T.padHi};
     default: return {T.yMid - T.padBandHalf, T.yMid + T.padBandHalf};
   }
 }
@@ -44,6 +46,11 @@ Poly declarePoly(const Ctx& x, const StackVars& v) {
     p.lHi[s] = sx("+", v.X[s], x.G(k.span + k.L / 2));
     p.pLo[s] = sx("ite", v.PL[s], sx("-", v.X[s], reach), p.lLo[s]);
     p.pHi[s] = sx("ite", v.PL[s], p.lHi[s], sx("+", sx("+", v.X[s], x.G(k.span)), reach));
+    if (!v.CX.empty()) {  // band model: the pad reaches from the lines to the contact's poly enclosure
+      std::string cLo = sx("-", v.CX[s], x.G(k.cntHalf + k.cntEncl)), cHi = sx("+", v.CX[s], x.G(k.cntHalf + k.cntEncl));
+      p.pLo[s] = sx("ite", sx("<", cLo, p.lLo[s]), cLo, p.lLo[s]);
+      p.pHi[s] = sx("ite", sx(">", cHi, p.lHi[s]), cHi, p.lHi[s]);
+    }
     int half = roundUp(x.r.gat_s / 2, x.g());
     x.smt.assertThat(sx(">=", p.lLo[s], x.G(half)));
     x.smt.assertThat(sx("<=", sx("+", p.lHi[s], x.G(half)), x.f.Wg));

@@ -19,9 +19,10 @@ struct PlaceStats {
   bool wireOptimal = false;  // false: best wiring within the resource limit
   long wirelength = 0;
   int metal2 = 0;  // 0: Metal1 alone; 1: Metal2 jumpers (Metal1 alone unsatisfiable); 2: and the N-row Metal2 line;
-                   // 3: and the P-row Metal2 line
+                   // 3: and the P-row Metal2 line; 4: the band model (Metal1 alone)
 };
-constexpr int kLastLevel = 3;  // the richest routing model
+constexpr int kLastLevel = 3;  // the richest routing model of the gap template
+constexpr int kBandLevel = 4;  // the band model (band.hpp, bandtracks.hpp): tried alone, never after another
 
 struct PlaceOptions {
   std::string z3;       // path of the z3 binary

@@ -63,6 +63,8 @@ Template makeTemplate(const Rules& r) {
   t.m2Y = (t.yMid - std::max(viaExt, t.m2Half) - r.m2_s - t.m2Half) / r.m1_pitch * r.m1_pitch;
   if (t.m2Y - t.viaHalf < t.nActBotMin) throw Error(r.jsonPath + ": no Metal1 track in the N row for the Metal2 line");
   t.m2YP = t.H - t.m2Y;
+  t.padLo = t.yMid - t.padBandHalf;
+  t.padHi = t.yMid + t.padBandHalf;
   // the bar in the gap must clear the row straps by the Metal1 space
   int nStrapTop = t.nActTop - r.cnt_act_encl + r.m1_endcap;
   if (t.yMid - t.barHalf - nStrapTop < r.m1_s)
@@ -70,6 +72,11 @@ Template makeTemplate(const Rules& r) {
   if (t.yMid - t.padBandHalf - t.nActTop < r.gat_to_act || t.yMid - r.cnt_w / 2 - t.nActTop < r.cnt_gat_to_act)
     throw Error(r.jsonPath + ": the gap between the N and P rows is too small for a gate contact");
   return t;
+}
+
+std::pair<int, int> fingerY(const Template& T, bool pmos, int w) {
+  if (T.hug) return pmos ? std::make_pair(T.pActTopMax - w, T.pActTopMax) : std::make_pair(T.nActBotMin, T.nActBotMin + w);
+  return pmos ? std::make_pair(T.pActBot, T.pActBot + w) : std::make_pair(T.nActTop - w, T.nActTop);
 }
 
 ContactColumn contactColumn(int y0, int y1, const Rules& r, const Template& T) {

@@ -4,6 +4,8 @@
 // tracks. Every number comes from the kit's rules (see tool/README.md).
 #pragma once
 #include "rules.hpp"
+#include <utility>
+#include <vector>
 
 namespace bd {
 
@@ -38,8 +40,19 @@ struct Template {
   int m2Y;
   // at level 3 its mirror across the P row (the same Metal2 space from the gap)
   int m2YP;
+  // The y-range of the gate-contact pads (poly): the gap track's, or the band's
+  int padLo, padHi;
+  // Row placement. false: the rows hang from the gap (N fingers up to nActTop,
+  // P fingers from pActBot). true (the band model, band.hpp): every finger
+  // sits against its rail, nActTop / pActBot are the tallest fingers' inner
+  // edges and the Metal1 tracks between them (bandY, bottom up) form the band
+  bool hug = false;
+  std::vector<int> bandY;
+  int bandHalf = 0;  // half height of a band bar (a Via1 with its side enclosure)
 };
 Template makeTemplate(const Rules& r);
+// The y-range (y0, y1) of a finger of width w in its row
+std::pair<int, int> fingerY(const Template& T, bool pmos, int w);
 
 // The contacts of a diffusion column from y0 to y1: how many, where the first
 // one starts (c0) and the length of the row of contacts (span)

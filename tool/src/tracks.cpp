@@ -56,7 +56,7 @@ static void strapElements(const Ctx& x, const StackVars& v, int s, TrackElems& t
       if (e.cand.empty()) continue;
       e.col = colx;
       {  // the strap's y-extent for each choice of tracks, for pin access
-        int y0 = half ? T.pActBot : T.nActTop - f->w, y1 = half ? T.pActBot + f->w : T.nActTop;
+        auto [y0, y1] = fingerY(T, half, f->w);
         ContactColumn cc = contactColumn(y0, y1, x.r, T);
         e.cBot = cc.c0 - x.r.m1_endcap;
         e.cTop = cc.c0 + cc.span + x.r.m1_endcap;

@@ -78,7 +78,7 @@ int main() {
   // routing: the four models by name (lines: both rows' Metal2 lines), nothing else
   CHECK(parseCellText("cell x\npins VDD:power VSS:ground\nrouting lines\n", "x.cell").routing == 3);
   CHECK(parseCellText("cell x\npins VDD:power VSS:ground\nrouting line\n", "x.cell").routing == 2);
-  CHECK(bad("cell x\npins VDD:power VSS:ground\nrouting wires\n", "routing must be metal1, jumpers, line or lines"));
+  CHECK(bad("cell x\npins VDD:power VSS:ground\nrouting wires\n", "routing must be metal1, jumpers, line, lines or band"));
   CHECK(bad("cell x\npins VDD:power VSS:ground\nnmos M d=VSS g=VDD s=VSS w=0.123 l=0.13\n", "grid"));
   CHECK(bad("cell x\npins A:sideways VDD:power VSS:ground\n", "unknown direction"));
   CHECK(bad("pins VDD:power VSS:ground\n", "no 'cell NAME'"));
