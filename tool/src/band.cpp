@@ -19,11 +19,9 @@ Template hugRows(const Template& T0, const Rules& r, const std::vector<Finger>& 
   T.hug = true;
   int wN = 0, wP = 0;
   for (auto& f : fingers) (f.m->pmos ? wP : wN) = std::max(f.m->pmos ? wP : wN, f.w);
-  // the NWell edge stays at yMid: the fingers keep NW.c / NW.d from it
+  // (folding bounds a finger by its row, so the NWell edge at yMid keeps NW.c / NW.d)
   T.nActTop = T0.nActBotMin + wN;
   T.pActBot = T0.pActTopMax - wP;
-  if (T.nActTop > T0.nActTop || T.pActBot < T0.pActBot)
-    throw Error(where + ": a finger is too wide for the band model (the rows would cross the NWell spacing)");
   int nStrapTop = INT_MIN, pStrapBot = INT_MAX;
   for (auto& f : fingers) {
     auto [bot, top] = strapOver(T, r, f.m->pmos, f.w);

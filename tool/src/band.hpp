@@ -9,8 +9,8 @@ namespace bd {
 // The template with the rows against the rails: nActTop / pActBot become the
 // tallest fingers' inner edges, bandY the Metal1 tracks whose bar clears every
 // row strap by the Metal1 space and whose gate pad clears the diffusion
-// (Gat.d, Cnt.e). Throws Error (naming the cell) when a finger reaches past
-// the NWell edge's spacing or fewer than two band tracks remain.
+// (Gat.d, Cnt.e). Throws Error (naming the cell) when fewer than two band
+// tracks remain.
 Template hugRows(const Template& T, const Rules& r, const std::vector<Finger>& fingers, const std::string& where);
 // The template a cell is modelled in at `level` (kBandLevel: hugRows)
 Template rowTemplate(const CellDesc& c, const Rules& r, int level);

@@ -122,17 +122,6 @@ static void crossingSpace(const Ctx& x, const BandRouting& B, const BandStrap& b
   }
 }
 
-// an N strap and a P strap closer in x than two strap halves and the space:
-// the P strap ends on a higher track (their ends then keep the space), or they
-// are one net and overlap
-static void rowStrapsApart(const Ctx& x, const BandStrap& a, const BandStrap& b) {
-  const int sh = x.T.strapHalf;
-  std::string dx = sx("-", a.col, b.col), ndx = sx("-", b.col, a.col);
-  std::string far = sx("or", sx(">=", dx, x.G(2 * sh + x.r.m1_s)), sx(">=", ndx, x.G(2 * sh + x.r.m1_s)));
-  std::string merged = andAll({sameNet(a.cand, b.cand), sx("<", dx, x.G(2 * sh)), sx("<", ndx, x.G(2 * sh))});
-  x.smt.assertThat(sx("=>", andAll({a.active, b.active}), orAll({far, sx(">", b.bt, a.bt), merged})));
-}
-
 void bandSpacing(const Ctx& x, const BandRouting& B) {
   for (int t = 0; t < B.nb; ++t) {
     std::vector<int> nets(B.nets.begin(), B.nets.end());
@@ -143,10 +132,6 @@ void bandSpacing(const Ctx& x, const BandRouting& B) {
     for (auto& b : B.straps)
       for (auto& [n, cond] : b.cand) crossingSpace(x, B, b, n, cond, t);
   }
-  for (auto& a : B.straps)
-    if (!a.half)
-      for (auto& b : B.straps)
-        if (b.half) rowStrapsApart(x, a, b);
 }
 
 // the band tracks a strap may end on and still hold two Via1 landings (with

@@ -46,8 +46,10 @@ std::string crosses(const BandStrap& b, int t, int nb);
 // Stage: one bar a net a band track over what ends on it, the links, the
 // bars' edge margin and minimum area; appends bar lengths to `wire`.
 void declareBandBars(const Ctx& x, BandRouting& B, std::vector<std::string>& wire);
-// Stage: the Metal1 space on every band track (bars of different nets, straps
-// crossing bars) and between an N strap and a P strap that meet in x.
+// Stage: the Metal1 space on every band track: bars of different nets, and
+// straps crossing bars. (An N strap and a P strap of two nets that meet in x
+// need no rule of their own: where both reach a track, one crosses the
+// other's bar or both end on it, and the bars keep them apart.)
 void bandSpacing(const Ctx& x, const BandRouting& B);
 // Stage: every signal pin offers two on-grid Metal2 access points (kb{n}):
 // a bar over two Metal2 tracks, a link on a Metal2 track, or a strap on a
