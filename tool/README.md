@@ -111,7 +111,8 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   `NAME.wire.smt2` (at that width, minimise the bar lengths within a fixed z3
   resource limit). Unsat below the last level (3) makes `place` try the next
   level (the failed file is kept as `NAME.levelN.smt2`); the levels below
-  give the same `.smt2` text as before level 3 existed.
+  give the same `.smt2` text as before level 3 existed. `routing band`
+  (`kBandLevel`, the band model below) is tried alone: unsat there is an error.
 - **Drawing** (`draw.cpp`). Reads the model back into shapes: rails, wells,
   implant and ties, diffusion (trimmed where a neighbour's diffusion is
   shorter, run on to the neighbour's gate over a bare series net), contacts
@@ -119,22 +120,77 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   bars, jumpers, line and bias stubs, pin shapes and labels. `gds.cpp` and
   `lef.cpp` write them out.
 
-## Why row cells are still wider than the kit's
+## The band model (`routing band`: the row cells)
 
-Measured with z3 on this model (unsat cores): an input pin reaches Metal2 only
-on a gap-track bar over two Metal2 tracks (at least 0.77 um), and every N-to-P
-connection also needs the gap track, the one track between the rows. inv_x1 at
-3 sites (1.44 um) would need A's bar from 0.335 to 1.105 um, all of the gap
-track inside the cell, so Y cannot cross; in nand2_x1 with Metal1 alone a
-bare n1 is unsatisfiable at any width (the P row shares Y at the contacted
-pitch, the two input bars and Y's link take the gap track), and with both
-Metal2 lines it is possible but the cell stays 6 sites. The low and high tracks
-cannot take a Via1: their bar is one Metal1 width (0.16 um) and a Via1 needs
-V1.a + 2 V1.c = 0.21 um, which beside a rail leaves 0.17 um < M1.b.
-The kit frees a band of tracks between the rows instead: its diffusions hug
-the rails, so gate contacts, N-to-P links and vertical pin stubs (a gate
-contact with Metal1 on a Metal2 track over two Metal1 tracks: two access
-points) share four or five tracks. That is the next model: a row-placement
-choice in the template (fingers against the rail when narrow) and the track
-stage over a set of band tracks instead of the one gap track.
+The gap template above has one track between the rows, so an input pin
+reached Metal2 only on a gap bar over two Metal2 tracks (at least 0.77 um)
+and every N-to-P connection shared that track: inv_x1 needed 4 sites, nand2_x1
+6. The band model places the rows the other way (`band.cpp`, `hugRows`):
+every finger sits against its rail, so the Metal1 tracks between the
+tallest N finger and the tallest P finger are free. For the kit's inv_1
+sizes (N 0.74 um, P 1.12 um):
 
+```
+ y (um)  Metal1 track
+ 5.04  12 ============ VDD rail ============
+ 4.56     +------+  +------+  P fingers: top at the row limit (pActTopMax)
+          | P    |  | P    |  VDD columns run up to the rail
+ 3.44     +--||--+  +--||--+  the tallest P finger's bottom (T.pActBot)
+                ||       ||    P straps run down to a band track of their choice
+ 2.94   7 - - - - - - - - - - -  band track 3  \
+ 2.52   6 - - - - - - - - - - -  band track 2   |  one bar a net a track (bars
+ 2.10   5 - - - - - - - - - - -  band track 1   |  0.21 um high: a Via1 fits),
+ 1.68   4 - - - - - - - - - - -  band track 0  /   gate contacts, links
+                ||       ||    N straps run up to a band track of their choice
+ 1.22     +--||--+  +--||--+  the tallest N finger's top (T.nActTop)
+          | N    |  | N    |  VSS columns run down to the rail
+ 0.48     +------+  +------+  N fingers: bottom at the row limit (nActBotMin)
+ 0.00   0 ============ VSS rail ============
+```
+
+A band track is a Metal1 track whose 0.21 um bar keeps the Metal1 space to
+every row strap's end over its contacts and whose gate pad keeps Gat.d and
+Cnt.e from the diffusion (`T.bandY`, bottom up; two at least, or the cell is
+refused). Adjacent band tracks hold bars 0.21 um apart (> M1.b). The NWell
+edge stays at mid-height. The stages (after folding, columns and poly, which
+are shared with the gap model):
+
+- **Row placement** (`band.cpp`). Decides the finger heights (`fingerY`:
+  against the rail), the band tracks and the pads' y-range (`padLo..padHi`,
+  the whole band: the poly stage keeps other gates clear of a pad on any
+  band track). Pure, no SMT.
+- **Band elements** (`bandtracks.cpp`, `declareBandElements`). Decides which
+  band track each non-rail strap ends on (`bt{s}_{half}_{j}`: an N strap
+  crosses the tracks below its end, a P strap those above) and each gate
+  contact's track and x (`gt{s}`, `cx{s}`: anywhere from a site left of its
+  gates to a site right of them; the pad poly runs from the gate lines to it).
+- **Band bars and links** (`declareBandBars`). One bar a net a band track
+  (`blo`, `bhi`, `bp{n}_{t}`) spans what ends on it; a link (`lk{n}_{t}` at
+  `lx{n}_{t}`, 0.29 um wide: a Via1 with its endcaps) joins a net's bars on
+  tracks t and t+1; a bar that no strap ends on and no link touches keeps the
+  Metal1 minimum area alone.
+- **Band space** (`bandSpacing`). On every band track: bars of different nets
+  keep M1.b; a strap crossing a track lies inside its net's bar there or keeps
+  M1.b from it, and keeps M1.b from every other net's bar.
+- **Band pin access** (`bandPinAccess`). Every signal pin offers two Via1
+  landings on Metal2 tracks: a bar over two Metal2 tracks, a *pin stub* (a
+  link on a Metal2 track: landings on both its tracks, the kit's way of a
+  gate contact with Metal1 over two tracks), or a strap on a Metal2 track
+  whose extent holds two landings.
+- **Band connectivity** (`bandconnect.cpp`). A net's lowest bar is its root;
+  every other bar joins one of lower rank (`rb{n}_{t}`) through a strap that
+  reaches both tracks (ending on one, inside the bar on the other) or a link.
+  Every gate has its contact or a bridge from a stack of lower rank.
+- **Drawing** (`draw.cpp`, `T.hug`). Straps end on their band track's bar
+  edge, the gate pad spans its lines and contact, lines of one-row stacks run
+  on to their pad and bridges, a bridge stretches over the pads of its two
+  stacks (a pad one track from a bridge of its gate would leave a poly notch
+  narrower than Gat.b), and a pad replaces the join of a multi-finger gate.
+
+The band model uses Metal1 only, no ties and no bias lines (SI slices and
+tie cells stay on the gap model; their layouts are unchanged). Measured
+(`make`, `reports/cells.md`): the 14 row cells on it (inv_x1/x2/x4/x8,
+buf_x1/x2/x4/x8, nand2/nor2/nand3/nor3/aoi21/oai21_x1) are as wide in sites
+as their kit cells, each kit DRC clean alone and in its array, LVS match, two
+or more access points a pin. The decaps (tied gates) and tbuf_c50f stay on the
+gap model.
