@@ -42,7 +42,7 @@ BandRouting declareBandElements(const Ctx& x, const StackVars& v) {
       if (half ? k.P : k.N)
         for (int j = 0; j <= k.nf; ++j) bandStrap(x, v, s, half, j, B);
     if (k.tie) throw Error(x.c.path + ": gate tied to " + k.gate + ": the band model has no tie straps (use the gap model)");
-    B.contacts.push_back({s, x.nets.of(k.gate), v.HP[s], v.CX[s], x.smt.intVar("gt" + std::to_string(s), 0, B.nb - 1)});
+    B.contacts.push_back({s, x.nets.of(k.gate), v.HP[s], v.CX[s], x.smt.intVar(gateTrack(s), 0, B.nb - 1)});
   }
   for (auto& b : B.straps)
     for (auto& cn : b.cand) B.nets.insert(cn.first);

@@ -120,6 +120,9 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
         else if (key == "nf") {
           try { m.nf = std::stoi(val); } catch (...) { m.nf = 0; }
           if (m.nf < 1) throw Error(where + "nf must be a positive integer");
+        } else if (key == "alone") {
+          if (val != "yes" && val != "no") throw Error(where + "alone must be yes or no");
+          m.alone = val == "yes";
         } else throw Error(where + "unknown device parameter '" + key + "'");
       }
       if (m.d.empty() || m.g.empty() || m.s.empty() || !m.w || !m.l)

@@ -19,7 +19,10 @@
 //                                  lines: and one across the P row). band: the band
 //                                  model alone (rows against the rails, routing on the
 //                                  Metal1 tracks between them; band.hpp)
-//   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K]
+//   nmos|pmos NAME d=N g=N s=N w=UM l=UM [nf=K] [alone=yes]
+//                                  alone: never paired with a device of the other row
+//                                  (a transmission gate's halves: each its own stack,
+//                                  which the band model may stand one above the other)
 #pragma once
 #include <string>
 #include <vector>
@@ -32,6 +35,7 @@ struct Mos {
   bool pmos = false;
   std::string d, g, s;
   int w = 0, l = 0, nf = 1;  // nm; w is the total width of all fingers
+  bool alone = false;        // never paired with a device of the other row
   int line = 0;
 };
 struct CellDesc {

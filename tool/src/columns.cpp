@@ -45,6 +45,8 @@ StackVars declareStacks(const Ctx& x) {
   return v;
 }
 
+std::string gateTrack(int s) { return "gt" + std::to_string(s); }
+
 static std::string swapped(const std::string& n, const std::string& p, const std::string& q) {
   return n == p ? q : n == q ? p : n;
 }

@@ -31,6 +31,10 @@ struct StackVars {
   std::map<std::tuple<int, int, int>, std::vector<std::string>> bare;
 };
 StackVars declareStacks(const Ctx& x);
+// Band model: the name of stack s's gate-contact track gt{s} (declared by the
+// band tracks stage; the poly stage names it before, which the .smt2 allows:
+// every declaration precedes every assertion)
+std::string gateTrack(int s);
 
 // Input pins that the devices treat alike (swapping two maps the device list
 // onto itself), grouped in classes of two or more, in pin order.

@@ -41,7 +41,8 @@ static std::vector<Finger> fingersOf(const CellDesc& c, const Rules& r, const Te
 }
 
 // Each N finger takes the first free P finger with the same gate, length and
-// finger count (never a rail gate); the P fingers left over stand alone.
+// finger count (never a rail gate, never a device marked alone); the P
+// fingers left over stand alone.
 static std::vector<Stack> pairByGate(const CellDesc& c, const std::vector<Finger>& fingers) {
   std::vector<Stack> stacks;
   std::vector<const Finger*> ns, ps;
@@ -51,7 +52,8 @@ static std::vector<Stack> pairByGate(const CellDesc& c, const std::vector<Finger
     Stack s;
     s.N = n; s.gate = n->m->g; s.L = n->m->l;
     for (size_t j = 0; j < ps.size(); ++j)
-      if (!pUsed[j] && ps[j]->m->g == s.gate && ps[j]->m->l == s.L && ps[j]->nf == n->nf && !c.isRail(s.gate)) {
+      if (!pUsed[j] && ps[j]->m->g == s.gate && ps[j]->m->l == s.L && ps[j]->nf == n->nf && !c.isRail(s.gate) &&
+          !n->m->alone && !ps[j]->m->alone) {
         pUsed[j] = true; s.P = ps[j]; break;
       }
     stacks.push_back(s);

@@ -102,6 +102,35 @@ static std::vector<std::string> declareBridges(const Ctx& x, const StackVars& v,
   return bridged;
 }
 
+// the bridge variables of stack s (declareBridges names them br{l}_{r} for
+// both directions of every pair of stacks of one gate)
+static std::vector<std::string> bridgesOf(const Ctx& x, int s) {
+  std::vector<std::string> br;
+  for (int u = 0; u < x.S(); ++u)
+    if (u != s && x.stacks[u].gate == x.stacks[s].gate)
+      for (auto [l, r] : {std::make_pair(s, u), std::make_pair(u, s)})
+        br.push_back("br" + std::to_string(l) + "_" + std::to_string(r));
+  return br;
+}
+
+// Band model: an N-only stack and a P-only stack of two gates may stand one above the
+// other (a split gate, as a transmission gate's): their lines end at their
+// pads, so they need no space in x when both have their contact, the P pad
+// enough band tracks above the N pad to keep the poly space, and neither is
+// bridged (a bridge would run its lines on to the bridge). "false" otherwise.
+static std::string splitGate(const Ctx& x, const StackVars& v, int s, int t) {
+  const Stack &a = x.stacks[s], &b = x.stacks[t];
+  bool aN = a.N && !a.P, aP = a.P && !a.N, bN = b.N && !b.P, bP = b.P && !b.N;
+  if (!x.T.hug || a.gate == b.gate || !((aN && bP) || (aP && bN))) return "false";
+  int n = aN ? s : t, pp = aN ? t : s;
+  int k = 1;  // band tracks between the pads' centres: two pad halves and the poly space
+  while (k * x.r.m1_pitch < 2 * x.T.padBandHalf + x.r.gat_s) ++k;
+  std::vector<std::string> c{v.HP[n], v.HP[pp], sx(">=", gateTrack(pp), sx("+", gateTrack(n), num(k)))};
+  for (int u : {n, pp})
+    for (auto& br : bridgesOf(x, u)) c.push_back(sx("not", br));
+  return andAll(c);
+}
+
 // gate poly: different gates keep the poly space; the same gate may
 // instead be joined by a poly bridge
 void polyPair(const Ctx& x, const StackVars& v, Poly& p, int s, int t) {
@@ -110,6 +139,8 @@ void polyPair(const Ctx& x, const StackVars& v, Poly& p, int s, int t) {
   if (a.gate == b.gate) bridged = declareBridges(x, v, p, s, t);
   auto clash = [&](PolyY ya, PolyY yb) { return polyYClash(ya, yb, x.T, x.r); };
   std::string apart = sx("not", orAll(bridged));
+  std::string split = splitGate(x, v, s, t);
+  if (split != "false") apart = andAll({apart, sx("not", split)});
   if (clash(lineType(a), lineType(b))) x.smt.assertThat(sx("=>", apart, sep(x, p.lLo[s], p.lHi[s], p.lLo[t], p.lHi[t])));
   for (bool os : {false, true}) {
     const std::string &hs = os ? v.HL[s] : v.HG[s], &ht = os ? v.HL[t] : v.HG[t];
