@@ -99,10 +99,35 @@ static void checkDrawn(const Rules& r, const char* text, const char* name, int s
   std::filesystem::remove_all(dir);
 }
 
+// alone=yes keeps a device out of the N/P pairing; the band model then lets an N-only
+// and a P-only stack of two gates stand one above the other only with their pads two
+// band tracks apart (a split gate, as a transmission gate's)
+static void checkSplitGate(const Rules& r) {
+  const std::string tg = "cell tg\npins A:input B:input Y:output VDD:power VSS:ground\n"
+                         "nmos MN0 d=Y g=A s=VSS w=0.42 l=0.13\npmos MP0 d=Y g=B s=VDD w=0.64 l=0.13\n"
+                         "nmos MN1 d=Y g=B s=VSS w=0.42 l=0.13 alone=yes\npmos MP1 d=Y g=B s=VDD w=0.64 l=0.13 alone=yes\n";
+  CellDesc c = parseCellText(tg, "tg.cell");
+  Folding f = foldDevices(c, r, makeTemplate(r));
+  // MN0/MP0 have two gates (no pair); MN1/MP1 share B but stand alone: four stacks
+  CHECK(f.stacks.size() == 4);
+  for (auto& k : f.stacks) CHECK(!(k.N && k.P));
+  std::string paired = tg;
+  paired.erase(paired.find(" alone=yes"), 10);
+  paired.erase(paired.find(" alone=yes"), 10);
+  CHECK(foldDevices(parseCellText(paired, "tg.cell"), r, makeTemplate(r)).stacks.size() == 3);
+  // stacks 0 (MN0, gate A) and 2 (MP0, gate B): one above the other
+  CellModel M(c, r, kBandLevel);
+  std::string over = "(= x0 x2) hp0 hp2 ";
+  CHECK(satisfiable(M, "(assert (and " + over + "(= gt2 (+ gt0 2))))\n"));
+  CHECK(!satisfiable(M, "(assert (and " + over + "(= gt2 (+ gt0 1))))\n"));
+  CHECK(!satisfiable(M, "(assert (and " + over + "(< gt2 gt0)))\n"));
+}
+
 int main() {
   Rules r = kitRules();
   checkRows(r);
   checkRefusals(r);
+  checkSplitGate(r);
   checkDrawn(r, cells::kInv, "inv", 3);      // the kit's inv_1: 3 sites
   checkDrawn(r, cells::kNand2, "nand2", 4);  // the kit's nand2_1: 4 sites
   return finish("test_band");
