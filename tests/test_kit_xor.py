@@ -15,7 +15,7 @@ CELLS = library_cells()
 XOR = os.path.join(ROOT, "verify", "kit_xor.py")
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_LEF = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-OURS, KIT = "inv_x1", "sg13g2_buf_1"          # both 1.92 um wide
+OURS, KIT = "inv_x2", "sg13g2_buf_1"          # both 1.92 um wide
 kit_xor = load_module(XOR, "kit_xor_test")
 
 

@@ -107,11 +107,13 @@ def test_unknown_rule_override_is_refused(tmp_path):
 
 
 def test_perturbed_metal1_space_gives_drc_violation(tmp_path):
-    """Metal1 space shrunk by one grid step in the tool's input: the kit DRC must see it."""
-    r = run_tool(INV, tmp_path / "cell", "--rule", "M1_b=0.175")
+    """Metal1 space shrunk by one grid step in the tool's input: the kit DRC must see it
+    (nand2_x1: its band bars sit at the Metal1 space; the band inverter has no Metal1 at it)."""
+    nand2 = os.path.join(ROOT, "cells", "nand2_x1", "nand2_x1.cell")
+    r = run_tool(nand2, tmp_path / "cell", "--rule", "M1_b=0.175")
     assert r.returncode == 0, r.stderr
-    d = subprocess.run([PY, f"{ROOT}/verify/drc.py", "--gds", str(tmp_path / "cell" / "inv_x1.gds"),
-                        "--top", "inv_x1", "--out", str(tmp_path / "drc")], capture_output=True, text=True)
+    d = subprocess.run([PY, f"{ROOT}/verify/drc.py", "--gds", str(tmp_path / "cell" / "nand2_x1.gds"),
+                        "--top", "nand2_x1", "--out", str(tmp_path / "drc")], capture_output=True, text=True)
     assert d.returncode == 1, d.stdout + d.stderr
     res = json.load(open(tmp_path / "drc" / "drc.json"))
     assert res["categories"].get("M1.b", 0) > 0

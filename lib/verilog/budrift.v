@@ -11,9 +11,9 @@ module aoi21_x1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.5339, 0.4539);
-    (A2 => Y) = (0.5416, 0.4379);
-    (B1 => Y) = (0.4512, 0.3224);
+    (A1 => Y) = (0.5333, 0.4535);
+    (A2 => Y) = (0.5409, 0.4374);
+    (B1 => Y) = (0.4511, 0.3225);
   endspecify
 endmodule
 `endcelldefine
@@ -24,7 +24,7 @@ module buf_x1 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.3279, 0.2992);
+    (A => X) = (0.3319, 0.3037);
   endspecify
 endmodule
 `endcelldefine
@@ -35,7 +35,7 @@ module buf_x2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.2492, 0.2445);
+    (A => X) = (0.2518, 0.2476);
   endspecify
 endmodule
 `endcelldefine
@@ -46,7 +46,7 @@ module buf_x4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.2492, 0.2167);
+    (A => X) = (0.2518, 0.2192);
   endspecify
 endmodule
 `endcelldefine
@@ -57,7 +57,7 @@ module buf_x8 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.1877, 0.1948);
+    (A => X) = (0.1917, 0.1992);
   endspecify
 endmodule
 `endcelldefine
@@ -93,7 +93,7 @@ module inv_x1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.3533, 0.3188);
+    (A => Y) = (0.3541, 0.3195);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module inv_x2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2406, 0.2230);
+    (A => Y) = (0.2412, 0.2235);
   endspecify
 endmodule
 `endcelldefine
@@ -115,7 +115,7 @@ module inv_x4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1699, 0.1614);
+    (A => Y) = (0.1703, 0.1618);
   endspecify
 endmodule
 `endcelldefine
@@ -126,7 +126,7 @@ module inv_x8 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1228, 0.1197);
+    (A => Y) = (0.1233, 0.1202);
   endspecify
 endmodule
 `endcelldefine
@@ -138,8 +138,8 @@ module nand2_x1 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.3581, 0.4408);
-    (B => Y) = (0.3648, 0.4302);
+    (A => Y) = (0.3572, 0.4398);
+    (B => Y) = (0.3616, 0.4246);
   endspecify
 endmodule
 `endcelldefine
@@ -152,9 +152,9 @@ module nand3_x1 (Y, A, B, C);
   input C;
   assign Y = ~((A & B) & C);
   specify
-    (A => Y) = (0.3601, 0.5623);
-    (B => Y) = (0.3664, 0.5625);
-    (C => Y) = (0.3702, 0.5484);
+    (A => Y) = (0.3614, 0.5658);
+    (B => Y) = (0.3649, 0.5591);
+    (C => Y) = (0.3690, 0.5450);
   endspecify
 endmodule
 `endcelldefine
@@ -166,8 +166,8 @@ module nor2_x1 (Y, A, B);
   input B;
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.5311, 0.3292);
-    (B => Y) = (0.5475, 0.3230);
+    (A => Y) = (0.5259, 0.3270);
+    (B => Y) = (0.5465, 0.3222);
   endspecify
 endmodule
 `endcelldefine
@@ -180,9 +180,9 @@ module nor3_x1 (Y, A, B, C);
   input C;
   assign Y = ~((A | B) | C);
   specify
-    (A => Y) = (0.7284, 0.3257);
-    (B => Y) = (0.7447, 0.3225);
-    (C => Y) = (0.7407, 0.3162);
+    (A => Y) = (0.7250, 0.3246);
+    (B => Y) = (0.7405, 0.3210);
+    (C => Y) = (0.7461, 0.3172);
   endspecify
 endmodule
 `endcelldefine
@@ -195,9 +195,9 @@ module oai21_x1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 | A2) & B1);
   specify
-    (A1 => Y) = (0.5495, 0.4456);
-    (A2 => Y) = (0.5687, 0.4372);
-    (B1 => Y) = (0.3589, 0.4416);
+    (A1 => Y) = (0.5395, 0.4374);
+    (A2 => Y) = (0.5611, 0.4302);
+    (B1 => Y) = (0.3574, 0.4397);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ is here. A row leaves only when a test measures the figure met.
 
 | figure | goal | measured now | where |
 |---|---|---|---|
-| row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | 1.50–2.13× (inv_x1 4 sites vs 3, nand2_x1/nor2_x1/buf_x1 6 vs 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 8 vs 5, buf_x4 9 vs 8, inv_x8 11 vs 10, buf_x8 16 vs 13, decap_8 8 vs 7): input pins reach Metal2 only on 0.77 um gap-track bars, and all N-P routing shares that one track | `reports/cells.md`, issue 13 |
+| row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | met for the 14 cells on the band model (`routing band`, tool/README.md: inv_x1 3, inv_x2 4, inv_x4 6, inv_x8 10, buf_x1 4, buf_x2 5, buf_x4 8, buf_x8 13, nand2_x1/nor2_x1 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 5 sites = the kit's; `tests/test_row_width.py`). Not met: decap_8 8 sites vs the kit's 7 (tied gates: the band model has no tie straps, so the decaps stay on the gap model), tbuf_c50f 13 vs sg13g2_buf_4's 8 (a three-stage tapered buffer on the gap model) | `reports/cells.md`, `tests/test_row_width.py`, issue 13 |
 | si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; the solve takes 118 s on one core (`make bench`), 99–153 s in `make` on 2 cores | `reports/cells.md`, `make bench`, issue 13 |
 | solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, si_nor3_f2 118 s (width fixed, not proven); si_inv_f1c 19 and si_inv_f2c 34 sites fixed by hand: at the tool's proven 18/33 the VBPC stub leaves OUT/OUT1 no on-grid Metal2 access (`verify/pin_access.py` fails), so the tool's pin-access model misses the bias stub | `make bench`, issue 13 |
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none: a 14-T latch (dlhq_x1) and a 32-T reset flip-flop (dfrbpq_x1) are unsatisfiable in every routing model of the tool (levels 0-3; a level 4 with Metal2 stubs from gap-bar pieces to the row lines, branch h-ff, also unsat: the latch solves there only when GATE's pin-access constraint is dropped). Their earlier 14/27-site "solutions" ran bare diffusions across other stacks (fixed: bareRunsAlone). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
