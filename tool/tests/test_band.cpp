@@ -123,11 +123,23 @@ static void checkSplitGate(const Rules& r) {
   CHECK(!satisfiable(M, "(assert (and " + over + "(< gt2 gt0)))\n"));
 }
 
+// the D latch (tests/data/dlhq_x1.cell): its transmission gate's halves and the keeper's
+// stand alone, the rest pair by gate; its fingers leave five band tracks
+static void checkLatch(const Rules& r) {
+  CellDesc c = parseCell(std::string(BUDRIFT_TEST_DATA) + "/dlhq_x1.cell");
+  Folding f = foldDevices(c, r, makeTemplate(r));
+  int alone = 0;
+  for (auto& k : f.stacks) alone += !(k.N && k.P);
+  CHECK(f.stacks.size() == 9 && alone == 4);
+  CHECK(hugRows(makeTemplate(r), r, f.fingers, c.path).bandY.size() == 5);
+}
+
 int main() {
   Rules r = kitRules();
   checkRows(r);
   checkRefusals(r);
   checkSplitGate(r);
+  checkLatch(r);
   checkDrawn(r, cells::kInv, "inv", 3);      // the kit's inv_1: 3 sites
   checkDrawn(r, cells::kNand2, "nand2", 4);  // the kit's nand2_1: 4 sites
   return finish("test_band");

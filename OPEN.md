@@ -10,7 +10,7 @@ is here. A row leaves only when a test measures the figure met.
 | row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | met for the 14 cells on the band model (`routing band`, tool/README.md: inv_x1 3, inv_x2 4, inv_x4 6, inv_x8 10, buf_x1 4, buf_x2 5, buf_x4 8, buf_x8 13, nand2_x1/nor2_x1 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 5 sites = the kit's; `tests/test_row_width.py`). Not met: decap_8 8 sites vs the kit's 7 (tied gates: the band model has no tie straps, so the decaps stay on the gap model), tbuf_c50f 13 vs sg13g2_buf_4's 8 (a three-stage tapered buffer on the gap model) | `reports/cells.md`, `tests/test_row_width.py`, issue 13 |
 | si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; the solve takes 118 s on one core (`make bench`), 99–153 s in `make` on 2 cores | `reports/cells.md`, `make bench`, issue 13 |
 | solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, si_nor3_f2 118 s (width fixed, not proven); si_inv_f1c 19 and si_inv_f2c 34 sites fixed by hand: at the tool's proven 18/33 the VBPC stub leaves OUT/OUT1 no on-grid Metal2 access (`verify/pin_access.py` fails), so the tool's pin-access model misses the bias stub | `make bench`, issue 13 |
-| sequential row cells | a D latch and a D flip-flop with reset among the row cells | none: a 14-T latch (dlhq_x1) and a 32-T reset flip-flop (dfrbpq_x1) are unsatisfiable in every routing model of the tool (levels 0-3; a level 4 with Metal2 stubs from gap-bar pieces to the row lines, branch h-ff, also unsat: the latch solves there only when GATE's pin-access constraint is dropped). Their earlier 14/27-site "solutions" ran bare diffusions across other stacks (fixed: bareRunsAlone). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
+| sequential row cells | a D latch and a D flip-flop with reset among the row cells | none in the library yet. Band model (tool/README.md): a 14-T latch (tool/tests/data/dlhq_x1.cell, hand CDL beside it) is unsatisfiable with its devices paired by gate (unsat core: the rank constraints of D and of M; dropping either makes it satisfiable: Metal1 routing in the band is planar, and the pairing puts the transmission gate's NMOS (D) under the keeper's PMOS, so D must cross M); with the transmission gate's and the keeper's halves unpaired (`alone=yes`, split gates one above the other, as the kit draws them) it routes at 24 sites (fixed; kit dlhq_1 17): kit DRC 0, LVS match, pin access D:19 GATE:2 Q:10, 187 s to solve at that width; the width minimisation did not end in 15 min on a loaded machine (z3 found 24 sites under a bound of 30). Not yet: arrays, Liberty (its CPU cost unmeasured), the 25-T reset flip-flop (dfrbpq_x1). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
 | synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.07× (958.0 vs 462.7 µm²: 57 cells on both; aoi21/oai21/nand2/nand3/nor2/nor3/inv on both; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
 | timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice` has them (hand CDL in `lib/cdl/budrift.cdl`, LEF, Liberty tt/ss/ff and Verilog from ngspice on its extraction, datasheet), its model matches the extraction at tt/ss/ss27 and it is in the every-cell block (DRC clean, LVS match); its one-arc re-simulation within 10 % (`char/arc_check`, the slice's own diode biased by I drawn out of VBP); left for it: setup/hold of IN falling (only IN rising, the start edge, is measured). DCO stage, PD slice, PFD: layouts inside the use cases only | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `reports/si_datasheets.md`, issue 14 |

@@ -187,6 +187,16 @@ are shared with the gap model):
   stacks (a pad one track from a bridge of its gate would leave a poly notch
   narrower than Gat.b), and a pad replaces the join of a multi-finger gate.
 
+A device marked `alone=yes` in the cell file is never paired with one of the
+other row (folding). The band model lets an N-only and a P-only stack of two
+gates stand one above the other (a *split gate*, as the kit draws a
+transmission gate) when both have their contact, the P pad at least two band
+tracks above the N pad (two pad halves and Gat.b) and neither is bridged
+(`splitGate` in `poly.cpp`): their lines end at their pads. Metal1 routing in
+the band is planar, so a latch whose transmission gate is paired with its
+keeper by gate needs a crossing it cannot have (`tool/tests/data/dlhq_x1.cell`
+with the pairing: unsatisfiable); split, it routes (24 sites, see OPEN.md).
+
 The band model uses Metal1 only, no ties and no bias lines (SI slices and
 tie cells stay on the gap model; their layouts are unchanged). Measured
 (`make`, `reports/cells.md`): the 14 row cells on it (inv_x1/x2/x4/x8,
