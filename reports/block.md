@@ -55,9 +55,9 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 22 | filler_placement |
-| `fill_2` | CORE | 27 | filler_placement |
-| `fill_4` | CORE | 99 | filler_placement |
+| `fill_1` | CORE | 21 | filler_placement |
+| `fill_2` | CORE | 22 | filler_placement |
+| `fill_4` | CORE | 114 | filler_placement |
 | `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
@@ -94,17 +94,17 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 228: 32 SI slices (CLASS BLOCK), 29 logic row cells, 167 tap/fill/decap |
+| instances | 237: 32 SI slices (CLASS BLOCK), 29 logic row cells, 176 tap/fill/decap |
 | die / core area | 4458.6 um2 / 4107.8 um2 |
-| utilisation (slices + logic cells) / core | 69.0 % |
+| utilisation (slices + logic cells) / core | 66.1 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2326 um |
-| detailed-route violations (per iteration) | 0 (65, 13, 9, 0) |
+| routed signal wire length | 2112 um |
+| detailed-route violations (per iteration) | 0 (59, 3, 4, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 77 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 62 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 63 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (325 layout / 325 schematic devices) |
 
@@ -112,9 +112,9 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 1.394 ns | 0.073 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 0.911 ns | 0.133 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 1.172 ns | 0.096 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib | 1.387 ns | 0.064 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib | 0.896 ns | 0.115 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib | 1.162 ns | 0.084 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the
