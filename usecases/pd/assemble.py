@@ -185,6 +185,118 @@ def slice_main(a, out):
           f"{routed} nets routed inside" + (f" (swap {a.swap})" if a.swap else ""))
 
 
+# ------------------------------------------------------------------ the PFD's access to the channel
+class Access:
+    """A pin's way up to the channel: Via1 at (x, y); straight up on column x, or (dogleg) a Metal2
+    stub down to Metal3 track `jog`, a Metal3 jog to column `col` and the riser from there."""
+
+    def __init__(self, x, y, col, jog=None):
+        self.x, self.y, self.col, self.jog = x, y, col, jog
+
+    def spans(self, top):
+        """(column, y from, y to) of its Metal2."""
+        if self.jog is None:
+            return [(self.x, self.y, top)]
+        return [(self.x, self.jog, self.y), (self.col, self.jog, top)]
+
+
+class ColumnUse:
+    """Metal2 columns of the row: the y-spans taken on each, and the Metal3 jogs on each track."""
+
+    def __init__(self, R):
+        self.R, self.cols, self.jogs = R, {}, {}
+
+    def free(self, a, top):
+        gap = self.R["v1"] + 2 * self.R["m2_endcap"] + self.R["m2_s"]
+        for col, y0, y1 in a.spans(top):
+            if any(y0 < b1 + gap and b0 < y1 + gap for b0, b1 in self.cols.get(col, [])):
+                return False
+        if a.jog is not None:
+            lo, hi = jog_x(a, self.R)
+            if any(lo < h + self.R["m3_s"] and l < hi + self.R["m3_s"] for l, h in self.jogs.get(a.jog, [])):
+                return False
+        return True
+
+    def take(self, a, top, sign=1):
+        for col, y0, y1 in a.spans(top):
+            (self.cols.setdefault(col, []).append if sign > 0 else self.cols[col].remove)((y0, y1))
+        if a.jog is not None:
+            (self.jogs.setdefault(a.jog, []).append if sign > 0 else self.jogs[a.jog].remove)(jog_x(a, self.R))
+
+
+def jog_x(a, R):
+    """The Metal3 jog's x extent: Via2 pads at both ends, at least Mn.d long."""
+    pad = R["v2"] // 2 + R["v2_endcap"]
+    lo, hi = min(a.x, a.col) - pad, max(a.x, a.col) + pad
+    grow = -(-max(0, -(-int(R["m3_area"] * 1e6) // R["m3_w"]) - (hi - lo)) // 10) * 5
+    return lo - grow, hi + grow
+
+
+def clear(m2_all, v1_all, x, y0, y1, R, v1_from=None, v1_to=None):
+    """Metal2 on column x from y0 to y1 keeps Mn.b from the cells' Metal2, and no foreign Via1
+    sits under it (checked from v1_from to v1_to: not at the pin's own Via1 landing)."""
+    h = R["m2_w"] // 2
+    col = kdb.Region(kdb.Box(x - h, y0, x + h, y1))
+    colv = kdb.Region(kdb.Box(x - h, y0 if v1_from is None else v1_from, x + h, y1 if v1_to is None else v1_to))
+    return (m2_all.sized(R["m2_s"] - 1) & col).is_empty() and (v1_all.sized(R["m2_s"]) & colv).is_empty()
+
+
+def access_options(pts, doglegs, m2_all, v1_all, R, wtot, top_y):
+    """A pin's Access candidates: straight risers, then (doglegs) a jog one to three columns aside
+    on a Metal3 track one or two pitches below the point."""
+    p1, p2 = R["m1_pitch"], R["m2_pitch"]
+    for x, y in pts:
+        if clear(m2_all, v1_all, x, y, top_y + 2000, R, v1_from=y + R["v1"]):
+            yield Access(x, y, x)
+    for x, y in pts if doglegs else ():
+        for ty in (y - p1, y - 2 * p1):
+            if ty < p1 or not clear(m2_all, v1_all, x, ty - p1, y, R, v1_to=y - R["v1"]):
+                continue
+            for d in (1, -1, 2, -2, 3, -3):
+                col = x + d * p2
+                if 0 < col < wtot and clear(m2_all, v1_all, col, ty - p1, top_y + 2000, R):
+                    yield Access(x, y, col, ty)
+
+
+def assign(want, opts, occ, top=10 ** 9):
+    """Backtracking: one Access per pin, no two sharing Metal2 or a Metal3 jog (occ holds the row's)."""
+    chosen = {}
+
+    def go(i):
+        if i == len(want):
+            return True
+        for a in opts[want[i]]:
+            if occ.free(a, top):
+                occ.take(a, top)
+                chosen[want[i]] = a
+                if go(i + 1):
+                    return True
+                occ.take(a, top, -1)
+                del chosen[want[i]]
+        return False
+    return dict(chosen) if go(0) else None
+
+
+def draw_access(box, a, ty, R):
+    """Via1, Metal2 (and the dogleg's stub, Via2s and Metal3 jog) from a pin up to channel track ty."""
+    v1h, v2h, hw2, hw3 = R["v1"] // 2, R["v2"] // 2, R["m2_w"] // 2, R["m3_w"] // 2
+    box(V1, a.x - v1h, a.y - v1h, a.x + v1h, a.y + v1h)
+    box(V2, a.col - v2h, ty - v2h, a.col + v2h, ty + v2h)
+    if a.jog is None:      # Metal2: from the Via1 landing (endcap below) to the Via2 landing (endcap above)
+        box(M2, a.x - hw2, a.y - v1h - R["m2_endcap"], a.x + hw2, ty + v2h + R["v2_endcap"])
+        return
+    lo = a.jog - v2h - R["v2_endcap"]
+    hi = a.y + v1h + R["m2_endcap"]
+    min_len = -(-int(R["m3_area"] * 1e6) // R["m2_w"])          # Mn.d of the stub (same rule on Metal2)
+    lo = min(lo, (hi - min_len) // 5 * 5)
+    box(M2, a.x - hw2, lo, a.x + hw2, hi)
+    box(V2, a.x - v2h, a.jog - v2h, a.x + v2h, a.jog + v2h)
+    jl, jh = jog_x(a, R)
+    box(M3, jl, a.jog - hw3, jh, a.jog + hw3)
+    box(V2, a.col - v2h, a.jog - v2h, a.col + v2h, a.jog + v2h)
+    box(M2, a.col - hw2, a.jog - v2h - R["v2_endcap"], a.col + hw2, ty + v2h + R["v2_endcap"])
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--design", required=True, choices=sorted(netlists.DESIGNS))
@@ -246,11 +358,16 @@ def main():
     # every net of two or more pins, and a design pin on one cell pin (its run is the LEF pin)
     routed = {n: c for n, c in conns.items() if len(c) >= 2 or n in pins}
 
-    # ---- access points: per instance, a column per routed pin, clear upward
+    # ---- access points: per instance, a column per routed pin, clear upward; where a cell's pins
+    # share their only Metal2 column (a band cell's pin stubs: nand2_x1's A above its Y), the lower
+    # pin takes a dogleg: a Metal2 stub down to a Metal3 track inside the row, a Metal3 jog to a
+    # free column and its riser from there (the row cells have no Metal3 of their own)
     top_y = 5040
     CH0 = 13 * R["m1_pitch"]              # first channel track (Metal3 pitch = Metal1 pitch 0.42)
-    used_cols = set()
-    point = {}                            # (k, pin) -> (x, y) in top coordinates
+    m2_all = kdb.Region(top.begin_shapes_rec(ly.layer(*M2)))
+    v1_all = kdb.Region(top.begin_shapes_rec(ly.layer(*V1)))
+    occ = ColumnUse(R)
+    point = {}                            # (k, pin) -> Access (Via1 point, riser column, dogleg track)
     pa_cache = {}
     for k, (name, cell, nets) in enumerate(inst):
         want = [p for p in nets if any((k, p) in c for c in routed.values())]
@@ -258,59 +375,28 @@ def main():
             continue
         c = cells[cell]
         if cell not in pa_cache:
-            m2 = kdb.Region(c.begin_shapes_rec(ly.layer(*M2)))
-            v1 = kdb.Region(c.begin_shapes_rec(ly.layer(*V1)))
-            cand = {}
-            for p in lefs[cell]:
-                if lefs[cell][p][1] in ("POWER", "GROUND"):
-                    continue
-                _, pts = pin_access.access_points(ly, c, p, lefs[cell][p][2], R)
-                ok = []
-                for (px, py) in pts:
-                    h = R["m2_w"] // 2
-                    col = kdb.Region(kdb.Box(px - h, py, px + h, top_y + 2000))
-                    if not (m2.sized(R["m2_s"] - 1) & col).is_empty():
-                        continue
-                    colv = kdb.Region(kdb.Box(px - h, py + R["v1"], px + h, top_y + 2000))
-                    if not (v1.sized(R["m2_s"]) & colv).is_empty():   # no foreign Via1 under our Metal2
-                        continue
-                    ok.append((px, py))
-                cand[p] = sorted(ok, key=lambda q: (-q[1], q[0]))   # highest first
-            pa_cache[cell] = cand
-        cand = pa_cache[cell]
-
-        # backtracking: distinct columns inside the cell (and in the whole row),
-        # and no other chosen point of this cell below/above in the same column
-        def solve(i, chosen):
-            if i == len(want):
-                return dict(chosen)
-            p = want[i]
-            for (px, py) in cand.get(p, []):
-                gx = xs[k] + px
-                if gx in used_cols or any(gx == xs[k] + q[0] for q in chosen.values()):
-                    continue
-                # the chosen column must not cross another pin's Metal1 access pad (only Via1 matters: Metal2
-                # over Metal1 is fine); and Via1 pads of neighbours in adjacent columns keep Mn.b by pitch
-                chosen[p] = (px, py)
-                r = solve(i + 1, chosen)
-                if r:
-                    return r
-                del chosen[p]
-            return None
-        sol = solve(0, {})
+            pa_cache[cell] = {p: sorted(pin_access.access_points(ly, c, p, lefs[cell][p][2], R)[1],
+                                        key=lambda q: (-q[1], q[0]))      # highest first
+                              for p in lefs[cell] if lefs[cell][p][1] not in ("POWER", "GROUND")}
+        pts = {p: [(xs[k] + px, py) for px, py in pa_cache[cell].get(p, [])] for p in want}
+        sol = None
+        for doglegs in (False, True):
+            opts = {p: list(access_options(pts[p], doglegs, m2_all, v1_all, R, wtot, top_y)) for p in want}
+            sol = assign(want, opts, occ)
+            if sol is not None:
+                break
         if sol is None:
             raise SystemExit(f"assemble: {name} ({cell}): no column assignment for pins {want}: "
-                             + ", ".join(f"{p}:{len(cand.get(p, []))}" for p in want))
-        for p, (px, py) in sol.items():
-            point[(k, p)] = (xs[k] + px, py)
-            used_cols.add(xs[k] + px)
+                             + ", ".join(f"{p}:{len(pts[p])}" for p in want))
+        for p, acc in sol.items():
+            point[(k, p)] = acc
 
     # ---- channel: left-edge track assignment
     pad3 = R["v2"] // 2 + R["v2_endcap"]
     min_run = -(-int(R["m3_area"] * 1e6) // R["m3_w"])          # Mn.d: a one-pin run's length
 
     def run_x(n):
-        gx = [point[q][0] for q in routed[n]]
+        gx = [point[q].col for q in routed[n]]
         # a pin's run spans two Metal2 (= Metal4) tracks: the block router wants two on-track
         # access points per pin (flow.tcl -min_access_points 2), or it takes off-track ones
         lo, hi = min(gx) - pad3, max(max(gx), min(gx) + R["m2_pitch"] * (n in pins)) + pad3
@@ -340,15 +426,10 @@ def main():
     runs = {}                          # net -> its Metal3 channel run
     for n, c in routed.items():
         ty = CH0 + track_of[n] * R["m1_pitch"]
-        gx = [point[q][0] for q in c]
         runs[n] = kdb.Box(run_x(n)[0], ty - hw3, run_x(n)[1], ty + hw3)
         box(M3, runs[n].left, runs[n].bottom, runs[n].right, runs[n].top)
         for q in c:
-            px, py = point[q]
-            box(V1, px - v1h, py - v1h, px + v1h, py + v1h)
-            box(V2, px - v2h, ty - v2h, px + v2h, ty + v2h)
-            # Metal2: from the Via1 landing (endcap below) to the Via2 landing (endcap above)
-            box(M2, px - hw2, py - v1h - R["m2_endcap"], px + hw2, ty + v2h + R["v2_endcap"])
+            draw_access(box, point[q], ty, R)
     ntr = len(tracks)
     if CH0 + ntr * R["m1_pitch"] > CELL_H - R["m1_pitch"]:
         raise SystemExit(f"assemble: {top_name}: {ntr} channel tracks do not fit below {CELL_H / 1000} um")
