@@ -14,7 +14,15 @@ import pytest
 from conftest import BUILD, PY, ROOT, load_module, run_tool
 
 check_cells = load_module(os.path.join(ROOT, "verify", "check_cells.py"), "check_cells_taprow")
-LONG = 24          # 24 x 1.92 um of tapless inverters: the middle ones are ~23 um from a tap
+LU_REACH_UM = 20   # rule LU.a/LU.b: every Activ within 20 um of a tie
+
+
+def long_row_count():
+    """How many tapless inverters make the long row: the middle ones ~3 um beyond the LU reach
+    from either tap, whatever inv_x1's width (it was 1.92 um, the band model made it 1.44)."""
+    import json
+    w = json.load(open(os.path.join(BUILD, "cells", "inv_x1", "inv_x1.stats.json")))["width_um"]
+    return int(2 * (LU_REACH_UM + 3) / w) + 1
 
 
 def flatten_cell(gds, name, out):
@@ -62,7 +70,7 @@ def rows(tmp_path_factory):
     specs = {
         # exactly the spec check_cells gives a cell (no other device cell here: tap | CELL | tap)
         "short": check_cells.tap_row("inv_notap", ["inv_notap", "tap"], ["inv_notap"], "tap"),
-        "long": ["tap"] + ["inv_notap"] * LONG + ["tap"],
+        "long": ["tap"] + ["inv_notap"] * long_row_count() + ["tap"],
         "notap": ["inv_notap"] * 3,
     }
     batch = []
