@@ -9,14 +9,14 @@ MACRO pfd
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pfd 0 0 ;
-  SIZE 73.92 BY 10.08 ;
+  SIZE 50.88 BY 10.08 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.095 7.46 14.065 7.66 ;
+        RECT 5.135 6.62 10.705 6.82 ;
     END
   END A
   PIN B
@@ -24,7 +24,7 @@ MACRO pfd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.935 7.04 65.905 7.24 ;
+        RECT 41.135 5.36 46.705 5.56 ;
     END
   END B
   PIN UP
@@ -32,7 +32,7 @@ MACRO pfd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.015 6.2 32.785 6.4 ;
+        RECT 22.415 6.62 23.185 6.82 ;
     END
   END UP
   PIN DN
@@ -40,7 +40,7 @@ MACRO pfd
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.655 5.78 41.425 5.98 ;
+        RECT 28.655 6.62 29.425 6.82 ;
     END
   END DN
   PIN VDD
@@ -49,7 +49,7 @@ MACRO pfd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.895 73.92 5.185 ;
+        RECT 0 4.895 50.88 5.185 ;
     END
   END VDD
   PIN VSS
@@ -58,366 +58,385 @@ MACRO pfd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.145 73.92 0.145 ;
+        RECT 0 -0.145 50.88 0.145 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.37 0.145 0.53 2.14 ;
-      RECT 3.25 0.145 3.41 2.14 ;
-      RECT 6.13 0.145 6.29 2.14 ;
-      RECT 9.55 0.145 9.71 2.14 ;
-      RECT 10.93 0.145 11.09 2.14 ;
-      RECT 13.81 0.145 13.97 2.14 ;
-      RECT 17.23 0.145 17.39 2.14 ;
-      RECT 18.61 0.145 18.77 2.14 ;
-      RECT 21.49 0.145 21.65 2.14 ;
-      RECT 24.91 0.145 25.07 2.14 ;
-      RECT 26.29 0.145 26.45 2.14 ;
-      RECT 29.17 0.145 29.33 2.14 ;
-      RECT 32.59 0.145 32.75 2.14 ;
-      RECT 33.97 0.145 34.13 2.14 ;
-      RECT 37.39 0.145 37.55 2.14 ;
-      RECT 39.31 0.145 39.47 2.14 ;
-      RECT 41.23 0.145 41.39 2.14 ;
-      RECT 42.61 0.145 42.77 2.14 ;
-      RECT 45.49 0.145 45.65 2.14 ;
-      RECT 48.91 0.145 49.07 2.14 ;
-      RECT 50.29 0.145 50.45 2.14 ;
-      RECT 53.17 0.145 53.33 2.14 ;
-      RECT 56.59 0.145 56.75 2.14 ;
-      RECT 57.97 0.145 58.13 2.14 ;
-      RECT 60.85 0.145 61.01 2.14 ;
-      RECT 64.27 0.145 64.43 2.14 ;
-      RECT 65.65 0.145 65.81 2.14 ;
-      RECT 68.53 0.145 68.69 2.14 ;
-      RECT 71.41 0.145 71.57 2.14 ;
-      RECT 0.855 0.34 2.085 0.5 ;
-      RECT 3.735 0.34 4.965 0.5 ;
-      RECT 6.615 0.34 7.845 0.5 ;
-      RECT 11.415 0.34 12.645 0.5 ;
-      RECT 14.295 0.34 15.525 0.5 ;
-      RECT 19.095 0.34 20.325 0.5 ;
-      RECT 21.975 0.34 23.205 0.5 ;
-      RECT 26.775 0.34 28.005 0.5 ;
-      RECT 29.655 0.34 30.885 0.5 ;
-      RECT 34.455 0.34 35.685 0.5 ;
-      RECT 43.095 0.34 44.325 0.5 ;
-      RECT 45.975 0.34 47.205 0.5 ;
-      RECT 50.775 0.34 52.005 0.5 ;
-      RECT 53.655 0.34 54.885 0.5 ;
-      RECT 58.455 0.34 59.685 0.5 ;
-      RECT 61.335 0.34 62.565 0.5 ;
-      RECT 66.135 0.34 67.365 0.5 ;
-      RECT 69.015 0.34 70.245 0.5 ;
-      RECT 71.895 0.34 73.125 0.5 ;
-      RECT 0.855 0.5 1.065 2.14 ;
-      RECT 1.875 0.5 2.085 2.14 ;
-      RECT 3.735 0.5 3.945 2.14 ;
-      RECT 4.755 0.5 4.965 2.14 ;
-      RECT 6.615 0.5 6.825 2.14 ;
-      RECT 7.635 0.5 7.845 2.14 ;
-      RECT 11.415 0.5 11.625 2.14 ;
-      RECT 12.435 0.5 12.645 2.14 ;
-      RECT 14.295 0.5 14.505 2.14 ;
-      RECT 15.315 0.5 15.525 2.14 ;
-      RECT 19.095 0.5 19.305 2.14 ;
-      RECT 20.115 0.5 20.325 2.14 ;
-      RECT 21.975 0.5 22.185 2.14 ;
-      RECT 22.995 0.5 23.205 2.14 ;
-      RECT 26.775 0.5 26.985 2.14 ;
-      RECT 27.795 0.5 28.005 2.14 ;
-      RECT 29.655 0.5 29.865 2.14 ;
-      RECT 30.675 0.5 30.885 2.14 ;
-      RECT 34.455 0.5 34.665 2.14 ;
-      RECT 35.475 0.5 35.685 2.14 ;
-      RECT 43.095 0.5 43.305 2.14 ;
-      RECT 44.115 0.5 44.325 2.14 ;
-      RECT 45.975 0.5 46.185 2.14 ;
-      RECT 46.995 0.5 47.205 2.14 ;
-      RECT 50.775 0.5 50.985 2.14 ;
-      RECT 51.795 0.5 52.005 2.14 ;
-      RECT 53.655 0.5 53.865 2.14 ;
-      RECT 54.675 0.5 54.885 2.14 ;
-      RECT 58.455 0.5 58.665 2.14 ;
-      RECT 59.475 0.5 59.685 2.14 ;
-      RECT 61.335 0.5 61.545 2.14 ;
-      RECT 62.355 0.5 62.565 2.14 ;
-      RECT 66.135 0.5 66.345 2.14 ;
-      RECT 67.155 0.5 67.365 2.14 ;
-      RECT 69.015 0.5 69.225 2.14 ;
-      RECT 70.035 0.5 70.245 2.14 ;
-      RECT 71.895 0.5 72.105 2.14 ;
-      RECT 72.915 0.5 73.125 2.14 ;
-      RECT 1.365 1.54 1.575 4.54 ;
-      RECT 4.245 1.54 4.455 4.54 ;
-      RECT 7.125 1.54 7.335 4.54 ;
-      RECT 9.015 1.54 9.225 3.86 ;
-      RECT 11.925 1.54 12.135 4.54 ;
-      RECT 14.805 1.54 15.015 4.54 ;
-      RECT 16.695 1.54 16.905 3.86 ;
-      RECT 19.605 1.54 19.815 4.54 ;
-      RECT 22.485 1.54 22.695 4.54 ;
-      RECT 24.375 1.54 24.585 3.86 ;
-      RECT 27.285 1.54 27.495 4.54 ;
-      RECT 30.165 1.54 30.375 4.54 ;
-      RECT 32.055 1.54 32.265 3.86 ;
-      RECT 34.965 1.54 35.175 4.54 ;
-      RECT 36.855 1.54 37.065 3.86 ;
-      RECT 38.775 1.54 38.985 3.86 ;
-      RECT 40.695 1.54 40.905 3.86 ;
-      RECT 43.605 1.54 43.815 4.54 ;
-      RECT 46.485 1.54 46.695 4.54 ;
-      RECT 48.375 1.54 48.585 3.86 ;
-      RECT 51.285 1.54 51.495 4.54 ;
-      RECT 54.165 1.54 54.375 4.54 ;
-      RECT 56.055 1.54 56.265 3.86 ;
-      RECT 58.965 1.54 59.175 4.54 ;
-      RECT 61.845 1.54 62.055 4.54 ;
-      RECT 63.735 1.54 63.945 3.86 ;
-      RECT 66.645 1.54 66.855 4.54 ;
-      RECT 69.525 1.54 69.735 4.54 ;
-      RECT 72.405 1.54 72.615 4.54 ;
-      RECT 0.335 2.39 1.105 2.65 ;
-      RECT 1.755 2.39 2.545 2.65 ;
-      RECT 3.215 2.39 3.985 2.65 ;
-      RECT 4.635 2.39 5.425 2.65 ;
-      RECT 6.095 2.39 6.865 2.65 ;
-      RECT 7.515 2.39 8.305 2.65 ;
-      RECT 9.405 2.39 10.225 2.65 ;
-      RECT 10.895 2.39 11.665 2.65 ;
-      RECT 12.315 2.39 13.105 2.65 ;
-      RECT 13.775 2.39 14.545 2.65 ;
-      RECT 15.195 2.39 15.985 2.65 ;
-      RECT 17.085 2.39 17.905 2.65 ;
-      RECT 18.575 2.39 19.345 2.65 ;
-      RECT 19.995 2.39 20.785 2.65 ;
-      RECT 21.455 2.39 22.225 2.65 ;
-      RECT 22.875 2.39 23.665 2.65 ;
-      RECT 24.765 2.39 25.585 2.65 ;
-      RECT 26.255 2.39 27.025 2.65 ;
-      RECT 27.675 2.39 28.465 2.65 ;
-      RECT 29.135 2.39 29.905 2.65 ;
-      RECT 30.555 2.39 31.345 2.65 ;
-      RECT 32.445 2.39 33.265 2.65 ;
-      RECT 33.935 2.39 34.705 2.65 ;
-      RECT 35.355 2.39 36.145 2.65 ;
-      RECT 37.245 2.39 38.065 2.65 ;
-      RECT 39.165 2.39 39.985 2.65 ;
-      RECT 41.085 2.39 41.905 2.65 ;
-      RECT 42.575 2.39 43.345 2.65 ;
-      RECT 43.995 2.39 44.785 2.65 ;
-      RECT 45.455 2.39 46.225 2.65 ;
-      RECT 46.875 2.39 47.665 2.65 ;
-      RECT 48.765 2.39 49.585 2.65 ;
-      RECT 50.255 2.39 51.025 2.65 ;
-      RECT 51.675 2.39 52.465 2.65 ;
-      RECT 53.135 2.39 53.905 2.65 ;
-      RECT 54.555 2.39 55.345 2.65 ;
-      RECT 56.445 2.39 57.265 2.65 ;
-      RECT 57.935 2.39 58.705 2.65 ;
-      RECT 59.355 2.39 60.145 2.65 ;
-      RECT 60.815 2.39 61.585 2.65 ;
-      RECT 62.235 2.39 63.025 2.65 ;
-      RECT 64.125 2.39 64.945 2.65 ;
-      RECT 65.615 2.39 66.385 2.65 ;
-      RECT 67.035 2.39 67.825 2.65 ;
-      RECT 68.495 2.39 69.265 2.65 ;
-      RECT 69.915 2.39 70.705 2.65 ;
-      RECT 71.375 2.39 72.145 2.65 ;
-      RECT 72.795 2.39 73.585 2.65 ;
-      RECT 0.37 2.92 0.53 4.895 ;
-      RECT 0.855 2.92 1.065 4.54 ;
-      RECT 1.9 2.92 2.06 4.895 ;
-      RECT 3.25 2.92 3.41 4.895 ;
-      RECT 3.735 2.92 3.945 4.54 ;
-      RECT 4.78 2.92 4.94 4.895 ;
-      RECT 6.13 2.92 6.29 4.895 ;
-      RECT 6.615 2.92 6.825 4.54 ;
-      RECT 7.66 2.92 7.82 4.895 ;
-      RECT 9.55 2.92 9.71 4.895 ;
-      RECT 10.93 2.92 11.09 4.895 ;
-      RECT 11.415 2.92 11.625 4.54 ;
-      RECT 12.46 2.92 12.62 4.895 ;
-      RECT 13.81 2.92 13.97 4.895 ;
-      RECT 14.295 2.92 14.505 4.54 ;
-      RECT 15.34 2.92 15.5 4.895 ;
-      RECT 17.23 2.92 17.39 4.895 ;
-      RECT 18.61 2.92 18.77 4.895 ;
-      RECT 19.095 2.92 19.305 4.54 ;
-      RECT 20.14 2.92 20.3 4.895 ;
-      RECT 21.49 2.92 21.65 4.895 ;
-      RECT 21.975 2.92 22.185 4.54 ;
-      RECT 23.02 2.92 23.18 4.895 ;
-      RECT 24.91 2.92 25.07 4.895 ;
-      RECT 26.29 2.92 26.45 4.895 ;
-      RECT 26.775 2.92 26.985 4.54 ;
-      RECT 27.82 2.92 27.98 4.895 ;
-      RECT 29.17 2.92 29.33 4.895 ;
-      RECT 29.655 2.92 29.865 4.54 ;
-      RECT 30.7 2.92 30.86 4.895 ;
-      RECT 32.59 2.92 32.75 4.895 ;
-      RECT 33.97 2.92 34.13 4.895 ;
-      RECT 34.455 2.92 34.665 4.54 ;
-      RECT 35.5 2.92 35.66 4.895 ;
-      RECT 37.39 2.92 37.55 4.895 ;
-      RECT 39.31 2.92 39.47 4.895 ;
-      RECT 41.23 2.92 41.39 4.895 ;
-      RECT 42.61 2.92 42.77 4.895 ;
-      RECT 43.095 2.92 43.305 4.54 ;
-      RECT 44.14 2.92 44.3 4.895 ;
-      RECT 45.49 2.92 45.65 4.895 ;
-      RECT 45.975 2.92 46.185 4.54 ;
-      RECT 47.02 2.92 47.18 4.895 ;
-      RECT 48.91 2.92 49.07 4.895 ;
-      RECT 50.29 2.92 50.45 4.895 ;
-      RECT 50.775 2.92 50.985 4.54 ;
-      RECT 51.82 2.92 51.98 4.895 ;
-      RECT 53.17 2.92 53.33 4.895 ;
-      RECT 53.655 2.92 53.865 4.54 ;
-      RECT 54.7 2.92 54.86 4.895 ;
-      RECT 56.59 2.92 56.75 4.895 ;
-      RECT 57.97 2.92 58.13 4.895 ;
-      RECT 58.455 2.92 58.665 4.54 ;
-      RECT 59.5 2.92 59.66 4.895 ;
-      RECT 60.85 2.92 61.01 4.895 ;
-      RECT 61.335 2.92 61.545 4.54 ;
-      RECT 62.38 2.92 62.54 4.895 ;
-      RECT 64.27 2.92 64.43 4.895 ;
-      RECT 65.65 2.92 65.81 4.895 ;
-      RECT 66.135 2.92 66.345 4.54 ;
-      RECT 67.18 2.92 67.34 4.895 ;
-      RECT 68.53 2.92 68.69 4.895 ;
-      RECT 69.015 2.92 69.225 4.54 ;
-      RECT 70.06 2.92 70.22 4.895 ;
-      RECT 71.41 2.92 71.57 4.895 ;
-      RECT 71.895 2.92 72.105 4.54 ;
-      RECT 72.94 2.92 73.1 4.895 ;
-      RECT 0.855 4.54 1.575 4.7 ;
-      RECT 3.735 4.54 4.455 4.7 ;
-      RECT 6.615 4.54 7.335 4.7 ;
-      RECT 11.415 4.54 12.135 4.7 ;
-      RECT 14.295 4.54 15.015 4.7 ;
-      RECT 19.095 4.54 19.815 4.7 ;
-      RECT 21.975 4.54 22.695 4.7 ;
-      RECT 26.775 4.54 27.495 4.7 ;
-      RECT 29.655 4.54 30.375 4.7 ;
-      RECT 34.455 4.54 35.175 4.7 ;
-      RECT 43.095 4.54 43.815 4.7 ;
-      RECT 45.975 4.54 46.695 4.7 ;
-      RECT 50.775 4.54 51.495 4.7 ;
-      RECT 53.655 4.54 54.375 4.7 ;
-      RECT 58.455 4.54 59.175 4.7 ;
-      RECT 61.335 4.54 62.055 4.7 ;
-      RECT 66.135 4.54 66.855 4.7 ;
-      RECT 69.015 4.54 69.735 4.7 ;
-      RECT 71.895 4.54 72.615 4.7 ;
+      RECT 1.42 0.145 1.58 1.15 ;
+      RECT 3.34 0.145 3.5 1.15 ;
+      RECT 5.26 0.145 5.42 1.15 ;
+      RECT 6.13 0.145 6.29 1.15 ;
+      RECT 8.62 0.145 8.78 1.15 ;
+      RECT 10.54 0.145 10.7 1.15 ;
+      RECT 11.41 0.145 11.57 1.15 ;
+      RECT 13.9 0.145 14.06 1.15 ;
+      RECT 15.82 0.145 15.98 1.15 ;
+      RECT 16.69 0.145 16.85 1.15 ;
+      RECT 19.18 0.145 19.34 1.15 ;
+      RECT 21.1 0.145 21.26 1.15 ;
+      RECT 21.97 0.145 22.13 1.15 ;
+      RECT 24.46 0.145 24.62 1.15 ;
+      RECT 25.33 0.145 25.49 1.15 ;
+      RECT 26.77 0.145 26.93 1.15 ;
+      RECT 28.21 0.145 28.37 1.15 ;
+      RECT 30.7 0.145 30.86 1.15 ;
+      RECT 32.62 0.145 32.78 1.15 ;
+      RECT 33.49 0.145 33.65 1.15 ;
+      RECT 35.98 0.145 36.14 1.15 ;
+      RECT 37.9 0.145 38.06 1.15 ;
+      RECT 38.77 0.145 38.93 1.15 ;
+      RECT 41.26 0.145 41.42 1.15 ;
+      RECT 43.18 0.145 43.34 1.15 ;
+      RECT 44.05 0.145 44.21 1.15 ;
+      RECT 46.54 0.145 46.7 1.15 ;
+      RECT 48.46 0.145 48.62 1.15 ;
+      RECT 50.38 0.145 50.54 1.15 ;
+      RECT 0.375 0.55 0.585 1.575 ;
+      RECT 2.295 0.55 2.505 1.575 ;
+      RECT 4.215 0.55 4.425 1.575 ;
+      RECT 6.615 0.55 6.825 4.47 ;
+      RECT 7.575 0.55 7.785 1.575 ;
+      RECT 9.495 0.55 9.705 1.575 ;
+      RECT 11.895 0.55 12.105 4.47 ;
+      RECT 12.855 0.55 13.065 1.575 ;
+      RECT 14.775 0.55 14.985 1.575 ;
+      RECT 17.175 0.55 17.385 4.47 ;
+      RECT 18.135 0.55 18.345 1.575 ;
+      RECT 20.055 0.55 20.265 1.575 ;
+      RECT 22.455 0.55 22.665 4.47 ;
+      RECT 23.415 0.55 23.625 1.575 ;
+      RECT 25.815 0.55 26.025 4.47 ;
+      RECT 27.255 0.55 27.465 4.47 ;
+      RECT 28.695 0.55 28.905 4.47 ;
+      RECT 29.655 0.55 29.865 1.575 ;
+      RECT 31.575 0.55 31.785 1.575 ;
+      RECT 33.975 0.55 34.185 4.47 ;
+      RECT 34.935 0.55 35.145 1.575 ;
+      RECT 36.855 0.55 37.065 1.575 ;
+      RECT 39.255 0.55 39.465 4.47 ;
+      RECT 40.215 0.55 40.425 1.575 ;
+      RECT 42.135 0.55 42.345 1.575 ;
+      RECT 44.535 0.55 44.745 4.47 ;
+      RECT 45.495 0.55 45.705 1.575 ;
+      RECT 47.415 0.55 47.625 1.575 ;
+      RECT 49.335 0.55 49.545 1.575 ;
+      RECT 0.375 1.575 1.095 1.785 ;
+      RECT 2.295 1.575 3.015 1.785 ;
+      RECT 4.215 1.575 4.935 1.785 ;
+      RECT 6.095 1.575 6.385 2.205 ;
+      RECT 7.575 1.575 8.295 1.785 ;
+      RECT 9.495 1.575 10.215 1.785 ;
+      RECT 11.375 1.575 11.665 2.205 ;
+      RECT 12.855 1.575 13.575 1.785 ;
+      RECT 14.775 1.575 15.495 1.785 ;
+      RECT 16.655 1.575 16.945 2.205 ;
+      RECT 18.135 1.575 18.855 1.785 ;
+      RECT 20.055 1.575 20.775 1.785 ;
+      RECT 21.935 1.575 22.225 2.205 ;
+      RECT 23.415 1.575 24.135 1.785 ;
+      RECT 25.295 1.575 25.585 2.205 ;
+      RECT 26.735 1.575 27.025 2.205 ;
+      RECT 28.175 1.575 28.465 2.205 ;
+      RECT 29.655 1.575 30.375 1.785 ;
+      RECT 31.575 1.575 32.295 1.785 ;
+      RECT 33.455 1.575 33.745 2.205 ;
+      RECT 34.935 1.575 35.655 1.785 ;
+      RECT 36.855 1.575 37.575 1.785 ;
+      RECT 38.735 1.575 39.025 2.205 ;
+      RECT 40.215 1.575 40.935 1.785 ;
+      RECT 42.135 1.575 42.855 1.785 ;
+      RECT 44.015 1.575 44.305 2.205 ;
+      RECT 45.495 1.575 46.215 1.785 ;
+      RECT 47.415 1.575 48.135 1.785 ;
+      RECT 49.335 1.575 50.055 1.785 ;
+      RECT 0.885 1.785 1.095 4.47 ;
+      RECT 2.805 1.785 3.015 4.47 ;
+      RECT 4.725 1.785 4.935 4.47 ;
+      RECT 8.085 1.785 8.295 4.47 ;
+      RECT 10.005 1.785 10.215 4.47 ;
+      RECT 13.365 1.785 13.575 4.47 ;
+      RECT 15.285 1.785 15.495 4.47 ;
+      RECT 18.645 1.785 18.855 4.47 ;
+      RECT 20.565 1.785 20.775 4.47 ;
+      RECT 23.925 1.785 24.135 4.47 ;
+      RECT 30.165 1.785 30.375 4.47 ;
+      RECT 32.085 1.785 32.295 4.47 ;
+      RECT 35.445 1.785 35.655 4.47 ;
+      RECT 37.365 1.785 37.575 4.47 ;
+      RECT 40.725 1.785 40.935 4.47 ;
+      RECT 42.645 1.785 42.855 4.47 ;
+      RECT 46.005 1.785 46.215 4.47 ;
+      RECT 47.925 1.785 48.135 4.47 ;
+      RECT 49.845 1.785 50.055 4.47 ;
+      RECT 0.335 1.995 0.625 2.415 ;
+      RECT 1.29 1.995 1.585 2.205 ;
+      RECT 2.255 1.995 2.545 2.415 ;
+      RECT 3.21 1.995 3.505 2.205 ;
+      RECT 4.175 1.995 4.465 2.415 ;
+      RECT 5.13 1.995 5.425 2.205 ;
+      RECT 7.535 1.995 7.825 2.415 ;
+      RECT 8.49 1.995 8.785 2.205 ;
+      RECT 9.455 1.995 9.745 2.415 ;
+      RECT 10.41 1.995 10.705 2.205 ;
+      RECT 12.815 1.995 13.105 2.415 ;
+      RECT 13.77 1.995 14.065 2.205 ;
+      RECT 14.735 1.995 15.025 2.415 ;
+      RECT 15.69 1.995 15.985 2.205 ;
+      RECT 18.095 1.995 18.385 2.415 ;
+      RECT 19.05 1.995 19.345 2.205 ;
+      RECT 20.015 1.995 20.305 2.415 ;
+      RECT 20.97 1.995 21.265 2.205 ;
+      RECT 23.375 1.995 23.665 2.415 ;
+      RECT 24.33 1.995 24.625 2.205 ;
+      RECT 29.615 1.995 29.905 2.415 ;
+      RECT 30.57 1.995 30.865 2.205 ;
+      RECT 31.535 1.995 31.825 2.415 ;
+      RECT 32.49 1.995 32.785 2.205 ;
+      RECT 34.895 1.995 35.185 2.415 ;
+      RECT 35.85 1.995 36.145 2.205 ;
+      RECT 36.815 1.995 37.105 2.415 ;
+      RECT 37.77 1.995 38.065 2.205 ;
+      RECT 40.175 1.995 40.465 2.415 ;
+      RECT 41.13 1.995 41.425 2.205 ;
+      RECT 42.095 1.995 42.385 2.415 ;
+      RECT 43.05 1.995 43.345 2.205 ;
+      RECT 45.455 1.995 45.745 2.415 ;
+      RECT 46.41 1.995 46.705 2.205 ;
+      RECT 47.375 1.995 47.665 2.415 ;
+      RECT 48.33 1.995 48.625 2.205 ;
+      RECT 49.295 1.995 49.585 2.415 ;
+      RECT 50.25 1.995 50.545 2.205 ;
+      RECT 1.295 2.205 1.585 2.625 ;
+      RECT 3.215 2.205 3.505 2.625 ;
+      RECT 5.135 2.205 5.425 2.625 ;
+      RECT 8.495 2.205 8.785 2.625 ;
+      RECT 10.415 2.205 10.705 2.625 ;
+      RECT 13.775 2.205 14.065 2.625 ;
+      RECT 15.695 2.205 15.985 2.625 ;
+      RECT 19.055 2.205 19.345 2.625 ;
+      RECT 20.975 2.205 21.265 2.625 ;
+      RECT 24.335 2.205 24.625 2.625 ;
+      RECT 30.575 2.205 30.865 2.625 ;
+      RECT 32.495 2.205 32.785 2.625 ;
+      RECT 35.855 2.205 36.145 2.625 ;
+      RECT 37.775 2.205 38.065 2.625 ;
+      RECT 41.135 2.205 41.425 2.625 ;
+      RECT 43.055 2.205 43.345 2.625 ;
+      RECT 46.415 2.205 46.705 2.625 ;
+      RECT 48.335 2.205 48.625 2.625 ;
+      RECT 50.255 2.205 50.545 2.625 ;
+      RECT 0.33 2.415 0.625 2.625 ;
+      RECT 2.25 2.415 2.545 2.625 ;
+      RECT 4.17 2.415 4.465 2.625 ;
+      RECT 7.53 2.415 7.825 2.625 ;
+      RECT 9.45 2.415 9.745 2.625 ;
+      RECT 12.81 2.415 13.105 2.625 ;
+      RECT 14.73 2.415 15.025 2.625 ;
+      RECT 18.09 2.415 18.385 2.625 ;
+      RECT 20.01 2.415 20.305 2.625 ;
+      RECT 23.37 2.415 23.665 2.625 ;
+      RECT 29.61 2.415 29.905 2.625 ;
+      RECT 31.53 2.415 31.825 2.625 ;
+      RECT 34.89 2.415 35.185 2.625 ;
+      RECT 36.81 2.415 37.105 2.625 ;
+      RECT 40.17 2.415 40.465 2.625 ;
+      RECT 42.09 2.415 42.385 2.625 ;
+      RECT 45.45 2.415 45.745 2.625 ;
+      RECT 47.37 2.415 47.665 2.625 ;
+      RECT 49.29 2.415 49.585 2.625 ;
+      RECT 0.4 3.53 0.56 4.895 ;
+      RECT 1.42 3.53 1.58 4.895 ;
+      RECT 2.32 3.53 2.48 4.895 ;
+      RECT 3.34 3.53 3.5 4.895 ;
+      RECT 4.24 3.53 4.4 4.895 ;
+      RECT 5.26 3.53 5.42 4.895 ;
+      RECT 6.13 3.53 6.29 4.895 ;
+      RECT 7.6 3.53 7.76 4.895 ;
+      RECT 8.62 3.53 8.78 4.895 ;
+      RECT 9.52 3.53 9.68 4.895 ;
+      RECT 10.54 3.53 10.7 4.895 ;
+      RECT 11.41 3.53 11.57 4.895 ;
+      RECT 12.88 3.53 13.04 4.895 ;
+      RECT 13.9 3.53 14.06 4.895 ;
+      RECT 14.8 3.53 14.96 4.895 ;
+      RECT 15.82 3.53 15.98 4.895 ;
+      RECT 16.69 3.53 16.85 4.895 ;
+      RECT 18.16 3.53 18.32 4.895 ;
+      RECT 19.18 3.53 19.34 4.895 ;
+      RECT 20.08 3.53 20.24 4.895 ;
+      RECT 21.1 3.53 21.26 4.895 ;
+      RECT 21.97 3.53 22.13 4.895 ;
+      RECT 23.44 3.53 23.6 4.895 ;
+      RECT 24.46 3.53 24.62 4.895 ;
+      RECT 25.33 3.53 25.49 4.895 ;
+      RECT 26.77 3.53 26.93 4.895 ;
+      RECT 28.21 3.53 28.37 4.895 ;
+      RECT 29.68 3.53 29.84 4.895 ;
+      RECT 30.7 3.53 30.86 4.895 ;
+      RECT 31.6 3.53 31.76 4.895 ;
+      RECT 32.62 3.53 32.78 4.895 ;
+      RECT 33.49 3.53 33.65 4.895 ;
+      RECT 34.96 3.53 35.12 4.895 ;
+      RECT 35.98 3.53 36.14 4.895 ;
+      RECT 36.88 3.53 37.04 4.895 ;
+      RECT 37.9 3.53 38.06 4.895 ;
+      RECT 38.77 3.53 38.93 4.895 ;
+      RECT 40.24 3.53 40.4 4.895 ;
+      RECT 41.26 3.53 41.42 4.895 ;
+      RECT 42.16 3.53 42.32 4.895 ;
+      RECT 43.18 3.53 43.34 4.895 ;
+      RECT 44.05 3.53 44.21 4.895 ;
+      RECT 45.52 3.53 45.68 4.895 ;
+      RECT 46.54 3.53 46.7 4.895 ;
+      RECT 47.44 3.53 47.6 4.895 ;
+      RECT 48.46 3.53 48.62 4.895 ;
+      RECT 49.36 3.53 49.52 4.895 ;
+      RECT 50.38 3.53 50.54 4.895 ;
     LAYER Metal2 ;
+      RECT 0.38 0.685 0.58 1.405 ;
+      RECT 2.3 0.685 2.5 1.405 ;
+      RECT 4.22 0.685 4.42 1.405 ;
+      RECT 7.58 0.685 7.78 1.405 ;
+      RECT 9.5 0.685 9.7 1.405 ;
+      RECT 12.86 0.685 13.06 1.405 ;
+      RECT 14.78 0.685 14.98 1.405 ;
+      RECT 18.14 0.685 18.34 1.405 ;
+      RECT 20.06 0.685 20.26 1.405 ;
+      RECT 23.42 0.685 23.62 1.405 ;
+      RECT 29.66 0.685 29.86 1.405 ;
+      RECT 31.58 0.685 31.78 1.405 ;
+      RECT 34.94 0.685 35.14 1.405 ;
+      RECT 36.86 0.685 37.06 1.405 ;
+      RECT 40.22 0.685 40.42 1.405 ;
+      RECT 42.14 0.685 42.34 1.405 ;
+      RECT 45.5 0.685 45.7 1.405 ;
+      RECT 47.42 0.685 47.62 1.405 ;
+      RECT 49.34 0.685 49.54 1.405 ;
+      RECT 0.86 0.695 1.06 6.025 ;
+      RECT 2.78 0.695 2.98 6.865 ;
+      RECT 4.7 0.695 4.9 7.705 ;
+      RECT 8.06 0.695 8.26 7.285 ;
+      RECT 9.98 0.695 10.18 7.705 ;
+      RECT 13.34 0.695 13.54 5.605 ;
+      RECT 15.26 0.695 15.46 6.025 ;
+      RECT 18.62 0.695 18.82 6.025 ;
+      RECT 20.54 0.695 20.74 5.605 ;
+      RECT 23.9 0.695 24.1 6.025 ;
+      RECT 30.14 0.695 30.34 5.605 ;
+      RECT 32.06 0.695 32.26 6.025 ;
+      RECT 35.42 0.695 35.62 5.605 ;
+      RECT 37.34 0.695 37.54 6.025 ;
+      RECT 40.7 0.695 40.9 7.705 ;
+      RECT 42.62 0.695 42.82 7.285 ;
+      RECT 45.98 0.695 46.18 8.125 ;
+      RECT 47.9 0.695 48.1 7.705 ;
+      RECT 49.82 0.695 50.02 6.865 ;
+      RECT 6.14 1.955 6.34 7.705 ;
+      RECT 11.42 1.955 11.62 7.705 ;
+      RECT 16.7 1.955 16.9 6.025 ;
+      RECT 21.98 1.955 22.18 6.025 ;
+      RECT 25.34 1.955 25.54 6.025 ;
+      RECT 26.78 1.955 26.98 6.865 ;
+      RECT 28.22 1.955 28.42 6.025 ;
+      RECT 33.5 1.955 33.7 5.605 ;
+      RECT 38.78 1.955 38.98 7.705 ;
+      RECT 44.06 1.955 44.26 8.125 ;
       RECT 0.38 2.375 0.58 5.605 ;
-      RECT 1.82 2.375 2.02 6.445 ;
-      RECT 3.26 2.375 3.46 6.865 ;
-      RECT 4.7 2.375 4.9 6.025 ;
-      RECT 6.14 2.375 6.34 7.705 ;
-      RECT 7.58 2.375 7.78 7.285 ;
-      RECT 9.5 2.375 9.7 8.125 ;
-      RECT 10.94 2.375 11.14 5.605 ;
-      RECT 12.38 2.375 12.58 7.285 ;
-      RECT 13.82 2.375 14.02 7.705 ;
-      RECT 15.26 2.375 15.46 6.865 ;
-      RECT 17.18 2.375 17.38 7.285 ;
-      RECT 18.62 2.375 18.82 6.025 ;
-      RECT 20.06 2.375 20.26 7.705 ;
-      RECT 21.5 2.375 21.7 5.605 ;
-      RECT 22.94 2.375 23.14 6.445 ;
-      RECT 24.86 2.375 25.06 6.025 ;
-      RECT 26.3 2.375 26.5 6.025 ;
-      RECT 27.74 2.375 27.94 6.445 ;
-      RECT 29.18 2.375 29.38 7.285 ;
-      RECT 30.62 2.375 30.82 6.865 ;
-      RECT 32.54 2.375 32.74 7.285 ;
-      RECT 33.98 2.375 34.18 6.445 ;
-      RECT 35.42 2.375 35.62 6.025 ;
-      RECT 37.34 2.375 37.54 6.865 ;
-      RECT 39.26 2.375 39.46 6.025 ;
-      RECT 41.18 2.375 41.38 6.865 ;
-      RECT 42.62 2.375 42.82 6.865 ;
-      RECT 44.06 2.375 44.26 6.025 ;
-      RECT 45.5 2.375 45.7 6.445 ;
-      RECT 46.94 2.375 47.14 6.445 ;
-      RECT 48.86 2.375 49.06 6.865 ;
-      RECT 50.3 2.375 50.5 5.605 ;
-      RECT 51.74 2.375 51.94 6.445 ;
-      RECT 53.18 2.375 53.38 6.865 ;
-      RECT 54.62 2.375 54.82 7.285 ;
-      RECT 56.54 2.375 56.74 7.705 ;
-      RECT 57.98 2.375 58.18 7.285 ;
-      RECT 59.42 2.375 59.62 6.025 ;
-      RECT 60.86 2.375 61.06 5.605 ;
-      RECT 62.3 2.375 62.5 7.705 ;
-      RECT 64.22 2.375 64.42 8.125 ;
-      RECT 65.66 2.375 65.86 7.285 ;
-      RECT 67.1 2.375 67.3 7.285 ;
-      RECT 68.54 2.375 68.74 6.025 ;
-      RECT 69.98 2.375 70.18 6.865 ;
-      RECT 71.42 2.375 71.62 5.605 ;
-      RECT 72.86 2.375 73.06 6.445 ;
-      RECT 9.02 3.215 9.22 7.285 ;
-      RECT 16.7 3.215 16.9 7.705 ;
-      RECT 24.38 3.215 24.58 6.445 ;
-      RECT 32.06 3.215 32.26 6.445 ;
-      RECT 36.86 3.215 37.06 6.025 ;
-      RECT 38.78 3.215 38.98 5.605 ;
-      RECT 40.7 3.215 40.9 6.025 ;
-      RECT 48.38 3.215 48.58 6.445 ;
-      RECT 56.06 3.215 56.26 7.285 ;
-      RECT 63.74 3.215 63.94 7.705 ;
-      RECT 0.86 4.055 1.06 6.025 ;
-      RECT 3.74 4.055 3.94 7.285 ;
+      RECT 1.34 2.375 1.54 6.445 ;
+      RECT 2.3 2.375 2.5 6.025 ;
+      RECT 3.26 2.375 3.46 7.285 ;
+      RECT 4.22 2.375 4.42 6.865 ;
+      RECT 5.18 2.375 5.38 6.865 ;
+      RECT 7.58 2.375 7.78 8.125 ;
+      RECT 8.54 2.375 8.74 6.445 ;
+      RECT 9.5 2.375 9.7 7.285 ;
+      RECT 10.46 2.375 10.66 6.865 ;
+      RECT 12.86 2.375 13.06 6.865 ;
+      RECT 13.82 2.375 14.02 6.025 ;
+      RECT 14.78 2.375 14.98 5.605 ;
+      RECT 15.74 2.375 15.94 6.445 ;
+      RECT 18.14 2.375 18.34 5.605 ;
+      RECT 19.1 2.375 19.3 5.605 ;
+      RECT 20.06 2.375 20.26 7.285 ;
+      RECT 21.02 2.375 21.22 6.025 ;
+      RECT 23.42 2.375 23.62 5.605 ;
+      RECT 24.38 2.375 24.58 5.605 ;
+      RECT 29.66 2.375 29.86 7.285 ;
+      RECT 30.62 2.375 30.82 6.025 ;
+      RECT 31.58 2.375 31.78 6.865 ;
+      RECT 32.54 2.375 32.74 5.605 ;
+      RECT 34.94 2.375 35.14 6.025 ;
+      RECT 35.9 2.375 36.1 6.445 ;
+      RECT 36.86 2.375 37.06 5.605 ;
+      RECT 37.82 2.375 38.02 6.865 ;
+      RECT 40.22 2.375 40.42 7.285 ;
+      RECT 41.18 2.375 41.38 5.605 ;
+      RECT 42.14 2.375 42.34 7.705 ;
+      RECT 43.1 2.375 43.3 6.445 ;
+      RECT 45.5 2.375 45.7 7.705 ;
+      RECT 46.46 2.375 46.66 5.605 ;
+      RECT 47.42 2.375 47.62 6.865 ;
+      RECT 48.38 2.375 48.58 7.285 ;
+      RECT 49.34 2.375 49.54 6.025 ;
+      RECT 50.3 2.375 50.5 6.445 ;
       RECT 6.62 4.055 6.82 8.125 ;
-      RECT 11.42 4.055 11.62 6.865 ;
-      RECT 14.3 4.055 14.5 7.285 ;
-      RECT 19.1 4.055 19.3 6.445 ;
-      RECT 21.98 4.055 22.18 6.025 ;
-      RECT 26.78 4.055 26.98 7.285 ;
-      RECT 29.66 4.055 29.86 6.025 ;
-      RECT 34.46 4.055 34.66 6.865 ;
-      RECT 43.1 4.055 43.3 6.445 ;
-      RECT 45.98 4.055 46.18 6.865 ;
-      RECT 50.78 4.055 50.98 6.865 ;
-      RECT 53.66 4.055 53.86 6.445 ;
-      RECT 58.46 4.055 58.66 7.705 ;
-      RECT 61.34 4.055 61.54 6.025 ;
-      RECT 66.14 4.055 66.34 8.125 ;
-      RECT 69.02 4.055 69.22 7.285 ;
-      RECT 71.9 4.055 72.1 6.865 ;
+      RECT 11.9 4.055 12.1 6.865 ;
+      RECT 17.18 4.055 17.38 5.605 ;
+      RECT 22.46 4.055 22.66 6.865 ;
+      RECT 25.82 4.055 26.02 6.865 ;
+      RECT 27.26 4.055 27.46 6.445 ;
+      RECT 28.7 4.055 28.9 6.865 ;
+      RECT 33.98 4.055 34.18 6.865 ;
+      RECT 39.26 4.055 39.46 5.605 ;
+      RECT 44.54 4.055 44.74 7.705 ;
     LAYER Metal3 ;
-      RECT 0.335 5.36 71.665 5.56 ;
-      RECT 0.815 5.78 18.865 5.98 ;
-      RECT 21.935 5.78 25.105 5.98 ;
-      RECT 26.255 5.78 35.665 5.98 ;
-      RECT 36.815 5.78 39.505 5.98 ;
-      RECT 44.015 5.78 68.785 5.98 ;
-      RECT 1.775 6.2 23.185 6.4 ;
-      RECT 24.335 6.2 27.985 6.4 ;
-      RECT 33.935 6.2 45.745 6.4 ;
-      RECT 46.895 6.2 48.625 6.4 ;
-      RECT 51.695 6.2 73.105 6.4 ;
-      RECT 3.215 6.62 30.865 6.82 ;
-      RECT 34.415 6.62 37.585 6.82 ;
-      RECT 41.135 6.62 46.225 6.82 ;
-      RECT 48.815 6.62 51.025 6.82 ;
-      RECT 53.135 6.62 72.145 6.82 ;
-      RECT 3.695 7.04 7.825 7.24 ;
-      RECT 8.975 7.04 12.625 7.24 ;
-      RECT 14.255 7.04 17.425 7.24 ;
-      RECT 26.735 7.04 32.785 7.24 ;
-      RECT 54.575 7.04 56.305 7.24 ;
-      RECT 67.055 7.04 69.265 7.24 ;
-      RECT 16.655 7.46 20.305 7.66 ;
-      RECT 56.495 7.46 58.705 7.66 ;
-      RECT 62.255 7.46 63.985 7.66 ;
-      RECT 6.575 7.88 9.745 8.08 ;
-      RECT 64.175 7.88 66.385 8.08 ;
+      RECT 0.335 0.74 1.105 0.94 ;
+      RECT 2.255 0.74 3.025 0.94 ;
+      RECT 4.175 0.74 4.945 0.94 ;
+      RECT 7.535 0.74 8.305 0.94 ;
+      RECT 9.455 0.74 10.225 0.94 ;
+      RECT 12.815 0.74 13.585 0.94 ;
+      RECT 14.735 0.74 15.505 0.94 ;
+      RECT 18.095 0.74 18.865 0.94 ;
+      RECT 20.015 0.74 20.785 0.94 ;
+      RECT 23.375 0.74 24.145 0.94 ;
+      RECT 29.615 0.74 30.385 0.94 ;
+      RECT 31.535 0.74 32.305 0.94 ;
+      RECT 34.895 0.74 35.665 0.94 ;
+      RECT 36.815 0.74 37.585 0.94 ;
+      RECT 40.175 0.74 40.945 0.94 ;
+      RECT 42.095 0.74 42.865 0.94 ;
+      RECT 45.455 0.74 46.225 0.94 ;
+      RECT 47.375 0.74 48.145 0.94 ;
+      RECT 49.295 0.74 50.065 0.94 ;
+      RECT 0.335 5.36 15.025 5.56 ;
+      RECT 17.135 5.36 18.385 5.56 ;
+      RECT 19.055 5.36 23.665 5.56 ;
+      RECT 24.335 5.36 32.785 5.56 ;
+      RECT 33.455 5.36 35.665 5.56 ;
+      RECT 36.815 5.36 39.505 5.56 ;
+      RECT 0.815 5.78 14.065 5.98 ;
+      RECT 15.215 5.78 16.945 5.98 ;
+      RECT 18.575 5.78 22.225 5.98 ;
+      RECT 23.855 5.78 25.585 5.98 ;
+      RECT 28.175 5.78 32.305 5.98 ;
+      RECT 34.895 5.78 49.585 5.98 ;
+      RECT 1.295 6.2 50.545 6.4 ;
+      RECT 2.735 6.62 4.465 6.82 ;
+      RECT 11.855 6.62 13.105 6.82 ;
+      RECT 25.775 6.62 27.025 6.82 ;
+      RECT 31.535 6.62 34.225 6.82 ;
+      RECT 37.775 6.62 50.065 6.82 ;
+      RECT 3.215 7.04 20.305 7.24 ;
+      RECT 29.615 7.04 48.625 7.24 ;
+      RECT 4.655 7.46 6.385 7.66 ;
+      RECT 9.935 7.46 11.665 7.66 ;
+      RECT 38.735 7.46 40.945 7.66 ;
+      RECT 42.095 7.46 44.785 7.66 ;
+      RECT 45.455 7.46 48.145 7.66 ;
+      RECT 6.575 7.88 7.825 8.08 ;
+      RECT 44.015 7.88 46.225 8.08 ;
   END
 END pfd
 

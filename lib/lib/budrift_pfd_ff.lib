@@ -63,21 +63,21 @@ library (budrift_pfd_ff) {
     index_1 ("0.0186, 0.3294, 2.5074");
   }
   cell (pfd) {
-    area : 745.114;
+    area : 512.87;
     cell_footprint : "pfd";
-    cell_leakage_power : 5027.28;
+    cell_leakage_power : 4911.25;
     leakage_power () {
-      value : 5129.46;
+      value : 5000.4;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 4925.54;
+      value : 4813.13;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 5026.84;
+      value : 4920.21;
       when : "!A&!B&!UP&DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.367493, 0.494005, 0.905502", \
-            "0.433175, 0.559688, 0.971114", \
-            "0.622741, 0.749251, 1.16078" \
+            "0.37747, 0.506412, 0.91771", \
+            "0.44574, 0.57468, 0.985993", \
+            "0.642432, 0.771373, 1.18277" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0240595, 0.178955, 0.780222", \
-            "0.0240223, 0.17899, 0.780483", \
-            "0.024043, 0.178985, 0.780283" \
+            "0.0251351, 0.179104, 0.77975", \
+            "0.0251437, 0.17912, 0.779856", \
+            "0.0251378, 0.179097, 0.779689" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.613515, 0.721251, 1.06453", \
-            "0.678525, 0.786167, 1.12934", \
-            "0.861768, 0.969363, 1.31236" \
+            "0.639975, 0.751836, 1.09266", \
+            "0.708481, 0.820255, 1.161", \
+            "0.909609, 1.02135, 1.36199" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0175989, 0.143257, 0.61806", \
-            "0.0176162, 0.143273, 0.618056", \
-            "0.0176379, 0.143299, 0.618058" \
+            "0.0182815, 0.145821, 0.615071", \
+            "0.0182829, 0.145836, 0.615059", \
+            "0.0182967, 0.145849, 0.615058" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.132318, 0.133199, 0.133589", \
-            "0.13152, 0.132375, 0.132748", \
-            "0.166926, 0.167736, 0.168054" \
+            "0.133426, 0.134121, 0.134394", \
+            "0.133289, 0.133969, 0.134229", \
+            "0.168452, 0.169105, 0.169341" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.584563, 0.665294, 0.679639", \
-            "0.583792, 0.664457, 0.678728", \
-            "0.618045, 0.698669, 0.712847" \
+            "0.61602, 0.699058, 0.714538", \
+            "0.615945, 0.698935, 0.71435", \
+            "0.652971, 0.735917, 0.751248" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.362586, 0.488863, 0.900223", \
-            "0.427892, 0.554185, 0.9654", \
-            "0.611441, 0.737715, 1.14898" \
+            "0.398238, 0.528543, 0.940407", \
+            "0.466988, 0.597304, 1.00906", \
+            "0.668356, 0.798645, 1.21039" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0240443, 0.178712, 0.780128", \
-            "0.024017, 0.178696, 0.779804", \
-            "0.0240083, 0.178729, 0.779978" \
+            "0.02599, 0.179597, 0.779907", \
+            "0.0259829, 0.179531, 0.779992", \
+            "0.0259517, 0.179544, 0.779642" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.606418, 0.715431, 1.05967", \
-            "0.67218, 0.781181, 1.12537", \
-            "0.861054, 0.970041, 1.31415" \
+            "0.633423, 0.745954, 1.08634", \
+            "0.701806, 0.81432, 1.15462", \
+            "0.898064, 1.01057, 1.35085" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.017214, 0.144997, 0.61863", \
-            "0.0172208, 0.145012, 0.618607", \
-            "0.0172303, 0.145039, 0.618616" \
+            "0.0189212, 0.146316, 0.614425", \
+            "0.0189315, 0.146327, 0.614405", \
+            "0.0189451, 0.146347, 0.614404" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.133282, 0.13401, 0.134109", \
-            "0.13272, 0.133453, 0.133553", \
-            "0.167649, 0.168384, 0.168501" \
+            "0.138491, 0.139158, 0.139503", \
+            "0.138423, 0.139089, 0.139423", \
+            "0.17399, 0.174651, 0.17498" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_ff) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.579363, 0.6627, 0.678485", \
-            "0.578388, 0.661632, 0.677347", \
-            "0.613203, 0.696305, 0.71192" \
+            "0.6013, 0.682693, 0.697047", \
+            "0.601104, 0.682461, 0.696813", \
+            "0.635709, 0.716999, 0.73129" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0133595;
-      rise_capacitance : 0.0137895;
-      rise_capacitance_range (0.0108774, 0.0156982);
-      fall_capacitance : 0.0129295;
-      fall_capacitance_range (0.0107815, 0.0148273);
+      capacitance : 0.0151691;
+      rise_capacitance : 0.0157203;
+      rise_capacitance_range (0.0118451, 0.0183264);
+      fall_capacitance : 0.0146179;
+      fall_capacitance_range (0.01159, 0.0181442);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0393338, 0.0393428, 0.0636053" \
+            "0.0361689, 0.0368637, 0.061549" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0132689;
-      rise_capacitance : 0.0136849;
-      rise_capacitance_range (0.0110445, 0.0163338);
-      fall_capacitance : 0.0128528;
-      fall_capacitance_range (0.0110265, 0.0145533);
+      capacitance : 0.0127958;
+      rise_capacitance : 0.0132219;
+      rise_capacitance_range (0.0104925, 0.015522);
+      fall_capacitance : 0.0123697;
+      fall_capacitance_range (0.010137, 0.015322);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0874611, 0.0876085, 0.110447" \
+            "0.090626, 0.0915157, 0.114852" \
           );
         }
       }

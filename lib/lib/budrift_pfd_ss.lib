@@ -63,21 +63,21 @@ library (budrift_pfd_ss) {
     index_1 ("0.0186, 0.3294, 2.5074");
   }
   cell (pfd) {
-    area : 745.114;
+    area : 512.87;
     cell_footprint : "pfd";
-    cell_leakage_power : 10789.9;
+    cell_leakage_power : 10697.8;
     leakage_power () {
-      value : 11025.6;
+      value : 10915.6;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 10660.9;
+      value : 10582.3;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 10683.2;
+      value : 10595.5;
       when : "!A&!B&!UP&DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.900089, 1.20425, 2.18429", \
-            "1.01086, 1.31503, 2.32672", \
-            "1.39656, 1.70073, 2.71633" \
+            "0.937087, 1.24719, 2.22154", \
+            "1.04976, 1.35987, 2.37068", \
+            "1.45315, 1.76324, 2.77852" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0553799, 0.430327, 1.8812", \
-            "0.0553889, 0.430281, 1.8812", \
-            "0.0553958, 0.430355, 1.88117" \
+            "0.0587304, 0.429881, 1.87988", \
+            "0.0587506, 0.42991, 1.87989", \
+            "0.0587577, 0.430033, 1.87982" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "1.51799, 1.78455, 2.6455", \
-            "1.62955, 1.89583, 2.75641", \
-            "2.00297, 2.26903, 3.12888" \
+            "1.59151, 1.86944, 2.72317", \
+            "1.70543, 1.98313, 2.83661", \
+            "2.11359, 2.39113, 3.24411" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.042067, 0.347444, 1.49745", \
-            "0.0421124, 0.347487, 1.49743", \
-            "0.0421872, 0.347564, 1.49748" \
+            "0.0439573, 0.354251, 1.48922", \
+            "0.0439736, 0.354292, 1.48923", \
+            "0.0440384, 0.354372, 1.48922" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.087025, 0.0877707, 0.0993298", \
-            "0.0856052, 0.0863137, 0.10246", \
-            "0.0880063, 0.088654, 0.105267" \
+            "0.0890307, 0.089663, 0.104216", \
+            "0.0877165, 0.0883258, 0.108169", \
+            "0.090241, 0.0908071, 0.111224" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.377184, 0.436184, 0.445846", \
-            "0.37883, 0.434396, 0.443969", \
-            "0.380508, 0.435974, 0.445415" \
+            "0.389519, 0.460656, 0.471099", \
+            "0.402281, 0.459496, 0.469875", \
+            "0.404845, 0.461973, 0.472229" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.996879, 1.30012, 2.31523", \
-            "1.00032, 1.30403, 2.31916", \
-            "1.37487, 1.67852, 2.69362" \
+            "1.13491, 1.44746, 2.4637", \
+            "1.1031, 1.41619, 2.43248", \
+            "1.51226, 1.82527, 2.84149" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0553732, 0.429648, 1.88075", \
-            "0.0553247, 0.429757, 1.88065", \
-            "0.0553447, 0.429849, 1.88076" \
+            "0.0608132, 0.430711, 1.88008", \
+            "0.0608296, 0.430639, 1.87995", \
+            "0.0608122, 0.430599, 1.88013" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "1.49104, 1.76159, 2.62441", \
-            "1.60234, 1.87283, 2.73553", \
-            "1.98631, 2.25674, 3.11913" \
+            "1.57195, 1.85141, 2.70369", \
+            "1.68502, 1.9644, 2.81642", \
+            "2.08749, 2.36684, 3.21866" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0411085, 0.352247, 1.49892", \
-            "0.0411564, 0.352308, 1.49889", \
-            "0.0411775, 0.352417, 1.49894" \
+            "0.0455785, 0.355447, 1.48744", \
+            "0.0455942, 0.355496, 1.48745", \
+            "0.0456365, 0.355569, 1.48743" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.10035, 0.100867, 0.100999", \
-            "0.0855787, 0.0861816, 0.0863263", \
-            "0.0874723, 0.0880773, 0.0882136" \
+            "0.110208, 0.110722, 0.111006", \
+            "0.0902452, 0.0908296, 0.0911283", \
+            "0.0924248, 0.0930048, 0.0932846" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_ss) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.374768, 0.432963, 0.443167", \
-            "0.37495, 0.43157, 0.441716", \
-            "0.376713, 0.433148, 0.443142" \
+            "0.386491, 0.449711, 0.458794", \
+            "0.392825, 0.447892, 0.456928", \
+            "0.394988, 0.449961, 0.45894" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_ss) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0116892;
-      rise_capacitance : 0.0118807;
-      rise_capacitance_range (0.00952485, 0.0137288);
-      fall_capacitance : 0.0114977;
-      fall_capacitance_range (0.00954483, 0.0135309);
+      capacitance : 0.0133309;
+      rise_capacitance : 0.0137452;
+      rise_capacitance_range (0.0103749, 0.0175358);
+      fall_capacitance : 0.0129167;
+      fall_capacitance_range (0.0103884, 0.0170606);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0258211, 0.0251295, 0.0271742" \
+            "0.0240083, 0.0232348, 0.0255382" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_ss) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0116986;
-      rise_capacitance : 0.0120795;
-      rise_capacitance_range (0.00972014, 0.0137735);
-      fall_capacitance : 0.0113177;
-      fall_capacitance_range (0.00981469, 0.0134513);
+      capacitance : 0.0110191;
+      rise_capacitance : 0.0111302;
+      rise_capacitance_range (0.00907736, 0.0129577);
+      fall_capacitance : 0.010908;
+      fall_capacitance_range (0.00904998, 0.0141071);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0466115, 0.0568796, 0.0586307" \
+            "0.0558289, 0.0595641, 0.0618544" \
           );
         }
       }

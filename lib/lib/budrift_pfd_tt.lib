@@ -63,21 +63,21 @@ library (budrift_pfd_tt) {
     index_1 ("0.0186, 0.3294, 2.5074");
   }
   cell (pfd) {
-    area : 745.114;
+    area : 512.87;
     cell_footprint : "pfd";
-    cell_leakage_power : 2510.77;
+    cell_leakage_power : 2388.2;
     leakage_power () {
-      value : 2585.36;
+      value : 2447.93;
       when : "!A&!B&!UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 2469.27;
+      value : 2352.87;
       when : "!A&!B&UP&!DN";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 2477.69;
+      value : 2363.8;
       when : "!A&!B&!UP&DN";
       related_pg_pin : "VDD";
     }
@@ -115,18 +115,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.552488, 0.74688, 1.39426", \
-            "0.641806, 0.83619, 1.48441", \
-            "0.91019, 1.1046, 1.75278" \
+            "0.570812, 0.768667, 1.41565", \
+            "0.662658, 0.860515, 1.50848", \
+            "0.943111, 1.14096, 1.7889" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0350698, 0.277733, 1.2168", \
-            "0.0350464, 0.27772, 1.21657", \
-            "0.0350637, 0.277693, 1.21656" \
+            "0.0369233, 0.277606, 1.21599", \
+            "0.0369646, 0.277567, 1.21589", \
+            "0.0369493, 0.277601, 1.21596" \
           );
         }
       }
@@ -138,18 +138,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.931555, 1.09372, 1.60788", \
-            "1.02064, 1.18268, 1.69667", \
-            "1.27937, 1.4413, 1.9549" \
+            "0.973918, 1.14317, 1.65306", \
+            "1.06615, 1.23529, 1.74506", \
+            "1.35171, 1.52077, 2.0303" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0263642, 0.210076, 0.902351", \
-            "0.0263838, 0.2101, 0.902342", \
-            "0.0264297, 0.21015, 0.902342" \
+            "0.0275008, 0.214362, 0.897222", \
+            "0.0275097, 0.21439, 0.897216", \
+            "0.0275338, 0.214429, 0.897222" \
           );
         }
       }
@@ -159,9 +159,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.107835, 0.108691, 0.109615", \
-            "0.105933, 0.106759, 0.107903", \
-            "0.114798, 0.115573, 0.116639" \
+            "0.109277, 0.110005, 0.11097", \
+            "0.107702, 0.108412, 0.109648", \
+            "0.116595, 0.117272, 0.118457" \
           );
         }
       }
@@ -171,9 +171,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.474612, 0.54085, 0.551869", \
-            "0.472701, 0.53887, 0.549826", \
-            "0.480674, 0.54678, 0.557615" \
+            "0.501559, 0.569807, 0.581737", \
+            "0.500152, 0.568348, 0.580222", \
+            "0.509867, 0.578016, 0.589787" \
           );
         }
       }
@@ -193,18 +193,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.544915, 0.73903, 1.38694", \
-            "0.634627, 0.828779, 1.4767", \
-            "0.894129, 1.08825, 1.73621" \
+            "0.602339, 0.802028, 1.4507", \
+            "0.695081, 0.894789, 1.54342", \
+            "0.981192, 1.18087, 1.82945" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0350644, 0.277522, 1.21644", \
-            "0.0350628, 0.277393, 1.21629", \
-            "0.035045, 0.277415, 1.21614" \
+            "0.0382366, 0.278156, 1.21609", \
+            "0.0382185, 0.278158, 1.21583", \
+            "0.0382316, 0.278169, 1.21603" \
           );
         }
       }
@@ -216,18 +216,18 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.917698, 1.08233, 1.59786", \
-            "1.00733, 1.17196, 1.68745", \
-            "1.2744, 1.43899, 1.95428" \
+            "0.962654, 1.13298, 1.64201", \
+            "1.05476, 1.22506, 1.73397", \
+            "1.33448, 1.50477, 2.01357" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.0257801, 0.213062, 0.903273", \
-            "0.0257844, 0.2131, 0.903278", \
-            "0.0258208, 0.213154, 0.903275" \
+            "0.0284872, 0.215175, 0.896042", \
+            "0.0285, 0.215197, 0.896046", \
+            "0.0285237, 0.215238, 0.896017" \
           );
         }
       }
@@ -237,9 +237,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.108847, 0.109556, 0.109635", \
-            "0.106554, 0.107272, 0.10736", \
-            "0.114994, 0.115714, 0.115792" \
+            "0.113898, 0.114579, 0.114862", \
+            "0.1117, 0.112385, 0.112666", \
+            "0.120549, 0.12123, 0.12149" \
           );
         }
       }
@@ -249,9 +249,9 @@ library (budrift_pfd_tt) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.001, 0.0648, 0.3");
           values ( \
-            "0.47006, 0.538116, 0.550032", \
-            "0.468061, 0.536014, 0.547876", \
-            "0.476312, 0.544115, 0.55585" \
+            "0.489875, 0.556136, 0.566843", \
+            "0.488263, 0.554478, 0.565183", \
+            "0.496709, 0.562855, 0.573497" \
           );
         }
       }
@@ -262,16 +262,16 @@ library (budrift_pfd_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0126121;
-      rise_capacitance : 0.0129161;
-      rise_capacitance_range (0.0101176, 0.0147606);
-      fall_capacitance : 0.012308;
-      fall_capacitance_range (0.0100918, 0.0142547);
+      capacitance : 0.0143186;
+      rise_capacitance : 0.0148822;
+      rise_capacitance_range (0.0110182, 0.0180876);
+      fall_capacitance : 0.0137551;
+      fall_capacitance_range (0.0109257, 0.0175722);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0322112, 0.0311338, 0.0374908" \
+            "0.0296285, 0.0289522, 0.0356511" \
           );
         }
       }
@@ -282,16 +282,16 @@ library (budrift_pfd_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0124218;
-      rise_capacitance : 0.0127589;
-      rise_capacitance_range (0.0103018, 0.0150129);
-      fall_capacitance : 0.0120846;
-      fall_capacitance_range (0.0103556, 0.0139749);
+      capacitance : 0.0117588;
+      rise_capacitance : 0.0118855;
+      rise_capacitance_range (0.00970078, 0.0131927);
+      fall_capacitance : 0.0116322;
+      fall_capacitance_range (0.00954167, 0.0147399);
       internal_power () {
         fall_power (passive_energy_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0708433, 0.0705591, 0.0764544" \
+            "0.0733295, 0.0737711, 0.0803194" \
           );
         }
       }

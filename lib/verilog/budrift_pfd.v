@@ -15,10 +15,10 @@ module pfd (UP, DN, A, B);
   assign UP = IUP;
   assign DN = IDN;
   specify
-    (posedge A => (UP : 1'b1)) = (0.8362, 0.8362);
-    (posedge A => (DN : 1'b0)) = (1.1720, 1.1720);
-    (posedge B => (DN : 1'b1)) = (0.8288, 0.8288);
-    (posedge B => (UP : 1'b0)) = (1.1827, 1.1827);
+    (posedge A => (UP : 1'b1)) = (0.8605, 0.8605);
+    (posedge A => (DN : 1'b0)) = (1.2251, 1.2251);
+    (posedge B => (DN : 1'b1)) = (0.8948, 0.8948);
+    (posedge B => (UP : 1'b0)) = (1.2353, 1.2353);
   endspecify
 endmodule
 `endcelldefine

@@ -73,11 +73,11 @@ outputs 5 fF; worst delay = 10 ns - worst setup slack).
   tap cells: the kit's cells carry their ties).
 Areas are Liberty cell areas of the mapped netlist (Yosys `stat`), placed at the same
 utilisation; core area is the row area the flow made for them (ours adds its tap cells).
-Both libraries offer the same functions today (inv, buf, nand2, nor2, ties; the kit's
-counterparts of ours), so Yosys maps therm2bin to the same cells on both and the area
-ratio is the cells' own: our rows are 5.04 um high against 3.78 um, and our cells are
-wider in sites (`reports/cells.md`). New row cells of ours (nand3, aoi21, ...) and their
-kit counterparts join both libraries by themselves."""
+Both libraries offer the same functions (our row cells and the kit's counterparts of them),
+so Yosys maps therm2bin to the same cells on both and the area ratio is the cells' own: our
+rows are 5.04 um high against 3.78 um (1.33x), and our cells are as wide in sites as the
+kit's or, where not, listed in `OPEN.md` (`reports/cells.md`). New row cells of ours and
+their kit counterparts join both libraries by themselves."""
 
 
 def main():

@@ -11,7 +11,6 @@ is here. A row leaves only when a test measures the figure met.
 | si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; not searched: one satisfiability check at <= 52 sites (z3's SMT core, arithmetic solver 2, the solver that now proves the other widths) gave no answer in 87 CPU-s (loaded machine), at <= 50 neither; the fixed-width solve took 337-380 s wall in `make` (4 jobs, load ~50; solved twice: its first answer fails the pin-access refinement) | `reports/cells.md`, `make bench`, issue 13 |
 | solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | over 10 s: si_nor2_f2 (22 CPU-s: z3's width optimum ~14, its proof 4.5), si_inv_f2c (16 CPU-s: its first answer fails the bias-stub pin-access refinement and is solved again), si_nor3_f2 (row above); si_latch_rs 8.7, si_nor3_f1 5.7, si_nor2_f1c 5.6 CPU-s (was 20.8, 26.1, 13.4). si_inv_f1c 19 sites by hand: the tool's 18 is proven and pin-access clean (it now knows the bias stubs), but leaves OUT and IN no common on-grid Via1 row below the gap, where the cascoded DCO ring chains its stages (`usecases/dco/assemble.py` fails on it); si_inv_f2c's 33 is the tool's. CPU-s of the tool and its z3 runs, `verify/bench.py` one cell at a time on a machine at load ~50 (wall 2-4x that; the row's earlier figures, si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, were wall on a quieter one) | `make bench`, issue 13 |
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none in the library yet. Band model (tool/README.md): a 14-T latch (tool/tests/data/dlhq_x1.cell, hand CDL beside it) is unsatisfiable with its devices paired by gate (unsat core: the rank constraints of D and of M; dropping either makes it satisfiable: Metal1 routing in the band is planar, and the pairing puts the transmission gate's NMOS (D) under the keeper's PMOS, so D must cross M); with the transmission gate's and the keeper's halves unpaired (`alone=yes`, split gates one above the other, as the kit draws them) it routes at 24 sites (fixed; kit dlhq_1 17): kit DRC 0, LVS match, pin access D:19 GATE:2 Q:10, 187 s to solve at that width; the width minimisation did not end in 15 min on a loaded machine (z3 found 24 sites under a bound of 30). Not yet: arrays, Liberty (its CPU cost unmeasured), the 25-T reset flip-flop (dfrbpq_x1). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
-| synthesized block area vs the kit | therm2bin (tests/cases/synth) on our full library within 1.5× the cell area of the same block on the kit's, same flow and utilisation | 2.07× (958.0 vs 462.7 µm²: 57 cells on both; aoi21/oai21/nand2/nand3/nor2/nor3/inv on both; the ratio follows the cells' widths, row above; the kit library restricted to our cells' counterparts) | `reports/synth.md`, `tests/test_synth.py`, issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
 | timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice`, `si_dco_stage` and `si_bbpd` have them (hand CDL in `lib/cdl/budrift.cdl`, LEF CLASS BLOCK, Liberty tt/ss/ff and Verilog from ngspice on their extraction, datasheets with the measured slice table), their models match the extraction at tt/ss/ss27, each arc re-simulates within 10 % (`char/arc_check`), all three are in the every-cell block (DRT 0, DRC clean, LVS match); the DCO ring is 10 abutted `si_dco_stage` + the `si_inv_f2` tap stage + `si_iv` + the bank (monotonic at tt/ss/ss27), the PD use case's SI detector is `si_bbpd` (right sign at ±1 LSB at tt/ss/ff). `pfd` is a cell too: 19 nand2_x1 + 10 inv_x1 from the tool's current GDS (outputs buffered, the reset delayed by two inverters, the DN half the UP half's mirror order), Metal3 channel above the row (pins whose only Metal2 column is taken reach it by a Metal3 dogleg inside the row), LEF CLASS BLOCK 50.88 × 10.08 µm (two rows), hand CDL `usecases/pd/pfd.cdl`, kit DRC clean, LVS match (96 devices; the A/B-swapped copy a mismatch), Liberty `lib/lib/budrift_pfd_{tt,ss,ff}.lib` (a statetable; 3×3 tables from char/cmos on the Magic extraction; OpenSTA reads it), Verilog `lib/verilog/budrift_pfd.v` (Icarus = statetable on the sequence check; the swapped-input extraction fails it), datasheet `reports/datasheet_pfd.md`, in the every-cell block (rows 6-7; DRT 0, DRC clean, LVS match), the PD use case's PFD (right sign at ±1 LSB at tt/ss/ff). Left: setup/hold of `si_tdc_slice`'s IN falling (only IN rising, the start edge, is measured) | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `tests/test_pfd.py`, `reports/si_datasheets.md`, issue 14 |
 | TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md`, issue 14 |

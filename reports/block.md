@@ -7,7 +7,8 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 
 1. **DCO** (bias from `si_dco_bank_lo` + `si_dco_bank_hi`, reference current `IREF`):
    `CODE0..3` -> `buf_x1` -> bank switches; `EN` -> `buf_x2` -> `si_vi` -> `si_nor2_f1`.B;
-   ring `si_nor2_f1` -> 3 x `si_inv_f1` -> `si_inv_f2` (OUT1 closes the ring, OUT2 -> `si_iv`
+   ring `si_nor2_f1` -> 2 x `si_dco_stage` (abutted: IN/OUT Metal4 pins join at the edge, issue 14)
+   -> `si_inv_f1` -> `si_inv_f2` (OUT1 closes the ring, OUT2 -> `si_iv`
    -> `inv_x2` -> `tbuf_c50f` -> `CLK`, 50 fF).
 2. **Bang-bang phase detector** (`si_cascode_bias`, pins `IBIAS_C`, `IBIAS_CC`): DCO clock
    -> `inv_x1` -> `si_vi` -> 2 x `si_inv_f1c` -> S, `REF` -> `buf_x1` -> `si_vi` -> `si_inv_f2c`
@@ -24,13 +25,17 @@ arbiter, each in its own bias domain (one abutted row of slices sharing its Meta
 4. **TDC slice** (`si_tdc_slice`, issue 14; its own bias diode, pin `IBIAS_T`): `START` -> `buf_x1`
    -> `si_vi` -> IN; `STOPN` -> `buf_x4` -> STOPN (Metal4 bar); D -> `buf_x1` -> `TDC_D`;
    OUT -> `si_iv` -> `buf_x1` -> `TDC_OUT` (its IN, OUT and STOPN are Metal4 pins).
+5. **Bang-bang PD slice** (`si_bbpd`, issue 14; its own bias diode, pin `IBIAS_B`, first in row 6):
+   the detector's clocks (DCO clock via `inv_x1`, `REF` via `buf_x1`) -> A, B; UP/DN -> `buf_x1` -> `BB_UP`/`BB_DN`.
+6. **Static-CMOS PFD** (`pfd`, issue 14; a CMOS block two rows high, R0 on rows 6-7 after `si_bbpd`; its
+   pins are Metal3 runs of its channel): the same clocks -> A, B; UP/DN -> `buf_x1` -> `PF_UP`/`PF_DN`.
 
 `tiehi`/`tielo` give a 2-bit block ID; 2 x `decap_8` + 2 x `decap_4` are the netlist's
 decoupling budget; taps and fill are added by the flow.
 
 Flow: plain OpenROAD Tcl (`usecases/block/flow.tcl`): kit tech LEF + our LEF, our SITE,
 tracks made from the tech LEF pitches (Metal1/3 horizontal 0.42, Metal2/4 vertical 0.48,
-offset 0), six rows (R0/MX alternating); the slices of each domain abutted in one row with
+offset 0), eight rows (R0/MX alternating); the slices of each domain abutted in one row with
 `place_macro -exact` (row orientation, so rails and bias lines meet), 4.8 um from the core
 edge; the bias pins are Metal3 rectangles from the left die edge onto the lines; `cut_rows`,
 `tapcell`, Metal1 followpins + one Metal4 VDD/VSS strap pair in each end column (free of slices
@@ -49,15 +54,15 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | cell | LEF class | instances | placed by |
 |---|---|---|---|
 | `aoi21_x1` | CORE | 1 | global + detailed placement (netlist) |
-| `buf_x1` | CORE | 8 | global + detailed placement (netlist) |
+| `buf_x1` | CORE | 12 | global + detailed placement (netlist) |
 | `buf_x2` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x4` | CORE | 2 | global + detailed placement (netlist) |
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 21 | filler_placement |
-| `fill_2` | CORE | 22 | filler_placement |
-| `fill_4` | CORE | 114 | filler_placement |
+| `fill_1` | CORE | 12 | filler_placement |
+| `fill_2` | CORE | 30 | filler_placement |
+| `fill_4` | CORE | 180 | filler_placement |
 | `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
 | `inv_x2` | CORE | 1 | global + detailed placement (netlist) |
 | `inv_x4` | CORE | 1 | global + detailed placement (netlist) |
@@ -71,7 +76,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `si_cascode_bias` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_dco_bank_hi` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_dco_bank_lo` | BLOCK | 1 | place_macro -exact (netlist) |
-| `si_inv_f1` | BLOCK | 3 | place_macro -exact (netlist) |
+| `si_inv_f1` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_inv_f1c` | BLOCK | 2 | place_macro -exact (netlist) |
 | `si_inv_f2` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_inv_f2c` | BLOCK | 1 | place_macro -exact (netlist) |
@@ -84,37 +89,40 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `si_nor3_f1` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_nor3_f2` | BLOCK | 1 | place_macro -exact (netlist) |
 | `si_vi` | BLOCK | 7 | place_macro -exact (netlist) |
-| `tap` | CORE | 15 | tapcell (every 19.2 um of row) |
+| `tap` | CORE | 20 | tapcell (every 19.2 um of row) |
 | `tbuf_c50f` | CORE | 1 | global + detailed placement (netlist) |
 | `tiehi` | CORE | 1 | global + detailed placement (netlist) |
 | `tielo` | CORE | 1 | global + detailed placement (netlist) |
+| `pfd` | BLOCK | 1 | place_macro -exact (netlist) |
+| `si_bbpd` | BLOCK | 1 | place_macro -exact (netlist) |
+| `si_dco_stage` | BLOCK | 2 | place_macro -exact (netlist) |
 | `si_tdc_slice` | BLOCK | 1 | place_macro -exact (netlist) |
 
 ## Numbers
 
 | item | value |
 |---|---|
-| instances | 237: 32 SI slices (CLASS BLOCK), 29 logic row cells, 176 tap/fill/decap |
-| die / core area | 4458.6 um2 / 4107.8 um2 |
-| utilisation (slices + logic cells) / core | 66.1 % |
+| instances | 313: 34 SI slices (CLASS BLOCK), 33 logic row cells, 246 tap/fill/decap |
+| die / core area | 6007.7 um2 / 5612.5 um2 |
+| utilisation (slices + logic cells) / core | 63.1 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2112 um |
-| detailed-route violations (per iteration) | 0 (59, 3, 4, 0) |
+| routed signal wire length | 2836 um |
+| detailed-route violations (per iteration) | 0 (107, 29, 11, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
-| slice pins entered by the router, off-grid entries | 77 pins, 0 off grid |
+| slice pins entered by the router, off-grid entries | 83 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 63 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 73 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
-| kit LVS | Match (325 layout / 325 schematic devices) |
+| kit LVS | Match (463 layout / 463 schematic devices) |
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF, `usecases/block/block.sdc`)
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib | 1.387 ns | 0.064 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib | 0.896 ns | 0.115 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib | 1.162 ns | 0.084 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.397 ns | 0.059 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.916 ns | 0.107 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.176 ns | 0.078 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the

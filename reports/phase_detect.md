@@ -10,11 +10,11 @@ Both detectors are one layout each, written by `usecases/pd/assemble.py` from th
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (47.25 s) | LVS MATCH si_bbpd: 25 devices (15.03 s) |
-| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 73.92 × 5.04 µm (channel to 8.08 µm; cell 73.92 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (46.73 s) | LVS MATCH pfd: 96 devices (15.4 s) |
-| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (62.4 s) | LVS MATCH si_bbpd_pair: 50 devices (17.9 s) |
-| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (15.48 s) |
-| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but the deck's port-name check failed (missing or differently named pin label) (15.97 s) |
+| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (77.19 s) | LVS MATCH si_bbpd: 25 devices (20.98 s) |
+| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 50.88 × 5.04 µm (channel to 8.08 µm; cell 50.88 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (69.39 s) | LVS MATCH pfd: 96 devices (19.69 s) |
+| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (76.6 s) | LVS MATCH si_bbpd_pair: 50 devices (18.07 s) |
+| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (28.54 s) |
+| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but the deck's port-name check failed (missing or differently named pin label) (27.54 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -33,9 +33,9 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 | SI bang-bang (si_bbpd) | tt | yes | 0.10 / 9.58 | 9.58 | 150.4 | 175 / 202 |
 | SI bang-bang (si_bbpd) | ss | yes | 0.10 / 8.05 | 8.05 | 148.3 | 104 / 130 |
 | SI bang-bang (si_bbpd) | ff | yes | 0.10 / 20.00 | 20.00 | 153.5 | 232 / 261 |
-| static-CMOS PFD (pfd) | tt | yes | 0.10 / 5.45 | 5.45 | 0.0 | 760 / 986 |
-| static-CMOS PFD (pfd) | ss | yes | 0.10 / 8.41 | 8.41 | 0.0 | 314 / 509 |
-| static-CMOS PFD (pfd) | ff | yes | 0.10 / 3.76 | 3.76 | 0.0 | 1291 / 1558 |
+| static-CMOS PFD (pfd) | tt | yes | 0.10 / 16.10 | 16.10 | 0.0 | 756 / 1011 |
+| static-CMOS PFD (pfd) | ss | yes | 0.10 / 23.75 | 23.75 | 0.0 | 320 / 539 |
+| static-CMOS PFD (pfd) | ff | yes | 0.10 / 11.39 | 11.39 | 0.0 | 1293 / 1595 |
 
 0.10 ps means right down to the smallest step tried (0.1 ps). The asymmetry between lead and lag is the detector's systematic offset (the layouts are not mirror-symmetric: the SI slice's A and B paths sit at different places in the row; the PFD's DN half is its UP half in reverse order, but the cells in it are not mirrored).
 
@@ -43,9 +43,9 @@ One transient per step: clock A rises at 1.0 ns, clock B at that + dt (ideal sou
 
 | corner | dead zone (step below which w has the wrong sign or is under a quarter of the step) [ps] | w at +1 ps / −1 ps [ps] | w at ±1 LSB [ps] | max v(UP), v(DN) at +1 LSB [V] |
 |---|---|---|---|---|
-| tt | 5.45 | 5.42 / 3.26 | 1434.5 / -1412.4 | 1.28, 1.27 |
-| ss | 8.41 | 7.82 / 5.70 | 1494.1 / -1457.2 | 1.15, 1.15 |
-| ff | 3.76 | 3.97 / 1.91 | 1379.1 / -1365.9 | 1.40, 1.40 |
+| tt | 16.10 | 14.38 / 12.23 | 1437.7 / -1411.8 | 1.27, 1.26 |
+| ss | 23.75 | 20.74 / 18.55 | 1496.6 / -1458.9 | 1.14, 1.14 |
+| ff | 11.39 | 10.39 / 8.24 | 1382.5 / -1364.1 | 1.39, 1.38 |
 
 Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing pulses of equal width at dt = 0), so the PFD has no dead zone in the classic sense; what limits it is the offset between the A and B paths, shown as the w at ±1 ps. (The output maxima above VDD are the ideal 30 ps clock edges coupling through the gate-drain capacitances into the 2 fF output loads.)
 
@@ -99,4 +99,4 @@ The swapped detector gives no right answer on these steps: with K = 1/3 the tran
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 37 ngspice decks on 3 workers, 381 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 49 ngspice decks on 3 workers, 65 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.

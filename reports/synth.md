@@ -35,7 +35,7 @@ kit counterparts join both libraries by themselves.
 
 | library | status | cells | cell area um2 | core area um2 | wire length um | worst delay ns (tt) | DRT violations | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | routed | 57 | 958.0 | 1937.8 | 1522 | 0.671 | 0 | clean | Match |
+| ours | routed | 57 | 616.9 | 1236.2 | 1240 | 0.641 | 0 | clean | Match |
 | kit | routed | 57 | 462.7 | 929.0 | 1109 | 0.588 | 0 | – | – |
 
 - ours cells: aoi21_x1 13, inv_x1 4, nand2_x1 4, nand3_x1 4, nor2_x1 18, nor3_x1 11, oai21_x1 3
@@ -52,9 +52,9 @@ kit counterparts join both libraries by themselves.
 
 ## Area ratio (acceptance, issue 13)
 
-therm2bin cell area, ours / kit: **2.07x** (bound 1.5x): **NOT met**.
+therm2bin cell area, ours / kit: **1.33x** (bound 1.5x): **met**.
 
-Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1543.4 um2: **3.34x** the kit's.
+Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1069.3 um2: **2.31x** the kit's.
 
 counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset is issue 13's generator work).
 
