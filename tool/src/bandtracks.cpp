@@ -41,12 +41,12 @@ BandRouting declareBandElements(const Ctx& x, const StackVars& v) {
     for (int half = 0; half < 2; ++half)
       if (half ? k.P : k.N)
         for (int j = 0; j <= k.nf; ++j) bandStrap(x, v, s, half, j, B);
-    if (k.tie) throw Error(x.c.path + ": gate tied to " + k.gate + ": the band model has no tie straps (use the gap model)");
-    B.contacts.push_back({s, x.nets.of(k.gate), v.HP[s], v.CX[s], x.smt.intVar(gateTrack(s), 0, B.nb - 1)});
+    B.contacts.push_back({s, x.nets.of(k.gate), v.HP[s], v.CX[s], x.smt.intVar(gateTrack(s), 0, B.nb - 1), k.tie});
   }
   for (auto& b : B.straps)
     for (auto& cn : b.cand) B.nets.insert(cn.first);
-  for (auto& c : B.contacts) B.nets.insert(c.net);
+  for (auto& c : B.contacts)
+    if (!c.tie) B.nets.insert(c.net);
   return B;
 }
 

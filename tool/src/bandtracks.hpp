@@ -26,19 +26,20 @@ struct BandStrap {
   std::string active, col, bt;  // bt: the band track it ends on (int term)
   int cBot, cTop;               // its extent over the contacts
 };
-struct BandContact { int s, net; std::string on, cx, gt; };
+// a gate contact; tie: +1 / -1 for a gate tied to VDD / VSS (its tie strap,
+// bandties.hpp, is its only Metal1: no bar, its net not among `nets`)
+struct BandContact { int s, net; std::string on, cx, gt; int tie = 0; };
 
 struct BandRouting {
   int nb = 0;  // band tracks
   std::vector<BandStrap> straps;
   std::vector<BandContact> contacts;
-  std::set<int> nets;  // nets with a strap or a gate contact
+  std::set<int> nets;  // nets with a strap or a gate contact (not a tied one)
   // (net, track) -> bar lo, hi, present; link t..t+1 present, its x
   std::map<std::pair<int, int>, std::string> LO, HI, PRES, LINK, LX;
 };
 
 // Stage: the straps and gate contacts with their band-track choices.
-// Throws Error for a tied gate (the band model has no tie straps).
 BandRouting declareBandElements(const Ctx& x, const StackVars& v);
 // The conditions that strap b ends on / crosses / reaches band track t
 std::string endsOn(const BandStrap& b, int t);

@@ -1,4 +1,5 @@
 #include "draw.hpp"
+#include "bandties.hpp"
 #include "error.hpp"
 #include <algorithm>
 #include <climits>
@@ -112,6 +113,10 @@ static void drawBandContact(const Draw& d, int s, int x) {
   int lo = std::min(cx - reach, x - k.L / 2), hi = std::max(cx + reach, x + k.span + k.L / 2);
   d.L.add(kGatPoly, {lo, yc - d.T.padBandHalf, hi, yc + d.T.padBandHalf});
   d.L.add(kCont, {cx - r.cnt_w / 2, yc - r.cnt_w / 2, cx + r.cnt_w / 2, yc + r.cnt_w / 2});
+  if (k.tie) {  // its tie strap to the rail (bandties.hpp)
+    auto [y0, y1] = tieStrapY(d.T, r, k.tie, d.m.i(d.M.band.contacts[s].gt));
+    d.L.add(kMetal1, {cx - r.cnt_w / 2, y0, cx + r.cnt_w / 2, y1}, k.gate);
+  }
 }
 
 static void drawGateContact(const Draw& d, int s, int x) {

@@ -1,5 +1,6 @@
 #include "model.hpp"
 #include "band.hpp"
+#include "bandties.hpp"
 #include "error.hpp"
 
 namespace bd {
@@ -58,5 +59,6 @@ void CellModel::buildBand() {
   bandPinAccess(x, band);
   connectBand(x, sv, poly, band);
   bandSpacing(x, band);
+  bandTieSpace(x, sv, band);
 }
 }  // namespace bd

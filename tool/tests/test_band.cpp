@@ -10,10 +10,6 @@
 
 using namespace bd;
 
-static const char* const kTied =
-    "cell tie\npins Y:output VDD:power VSS:ground\n"
-    "nmos MN0 d=Y g=VDD s=VSS w=0.74 l=0.13\n";
-
 // the band of the inverter: against the rails, between the strap ends
 static void checkRows(const Rules& r) {
   CellDesc inv = parseCellText(cells::kInv, "inv.cell");
@@ -56,8 +52,6 @@ static void checkRefusals(const Rules& r) {
   std::string tight = "cell t\npins A:input Y:output VDD:power VSS:ground\n"
                       "nmos MN0 d=Y g=A s=VSS w=1.4 l=0.13\npmos MP0 d=Y g=A s=VDD w=1.6 l=0.13\n";
   CHECK(throwsError([&] { CellModel M(parseCellText(tight, "t.cell"), r, kBandLevel); }, "fewer than two Metal1 tracks"));
-  // a tied gate has no strap in the band
-  CHECK(throwsError([&] { CellModel M(parseCellText(kTied, "tie.cell"), r, kBandLevel); }, "no tie straps"));
   // routing band in a cell file selects the model
   CHECK(parseCellText(std::string(cells::kInv) + "routing band\n", "inv.cell").routing == kBandLevel);
 }

@@ -191,6 +191,14 @@ are shared with the gap model):
   link on a Metal2 track: landings on both its tracks, the kit's way of a
   gate contact with Metal1 over two tracks), or a strap on a Metal2 track
   whose extent holds two landings.
+- **Band ties** (`bandties.cpp`, `bandTieSpace`). A gate tied to a rail (a
+  decap's) has its contact on a band track and a tie strap, as wide as the
+  contact, from it straight to that rail: a VDD tie up across the band and
+  the P row, a VSS tie down across the N row (the kit's decaps run theirs
+  over a rail column of the far row). The rails have no bars in the band, so
+  a tie strap only keeps the Metal1 space: from every bar it comes near, from
+  every non-rail strap, from a rail column or tie strap of the other rail; a
+  rail column or tie strap of its own net it overlaps or keeps the space from.
 - **Band connectivity** (`bandconnect.cpp`). A net's lowest bar is its root;
   every other bar joins one of lower rank (`rb{n}_{t}`) through a strap that
   reaches both tracks (ending on one, inside the bar on the other) or a link.
@@ -211,8 +219,8 @@ the band is planar, so a latch whose transmission gate is paired with its
 keeper by gate needs a crossing it cannot have (`tool/tests/data/dlhq_x1.cell`
 with the pairing: unsatisfiable); split, it routes (24 sites, see OPEN.md).
 
-The band model uses Metal1 only, no ties and no bias lines (SI slices and
-tie cells stay on the gap model; their layouts are unchanged). Measured
+The band model uses Metal1 only and no bias lines (SI slices and the tie
+cells stay on the gap model; their layouts are unchanged). Measured
 (`make`, `reports/cells.md`): the 14 row cells on it (inv_x1/x2/x4/x8,
 buf_x1/x2/x4/x8, nand2/nor2/nand3/nor3/aoi21/oai21_x1) are as wide in sites
 as their kit cells, each kit DRC clean alone and in its array, LVS match, two
