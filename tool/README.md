@@ -224,5 +224,7 @@ cells stay on the gap model; their layouts are unchanged). Measured
 (`make`, `reports/cells.md`): the 14 row cells on it (inv_x1/x2/x4/x8,
 buf_x1/x2/x4/x8, nand2/nor2/nand3/nor3/aoi21/oai21_x1) are as wide in sites
 as their kit cells, each kit DRC clean alone and in its array, LVS match, two
-or more access points a pin. The decaps (tied gates) and tbuf_c50f stay on the
-gap model.
+or more access points a pin. decap_8 (tied gates) is 5 sites on it (8 on the
+gap model, the kit's 7); tbuf_c50f 12 (13 on the gap model; the kit's buf_4 8,
+which its devices cannot fit: see its .cell and OPEN.md). decap_4 stays on the
+gap model (4 sites, the kit's).
