@@ -213,7 +213,7 @@ module tbuf_c50f (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2559, 0.2480);
+    (A => Y) = (0.2605, 0.2523);
   endspecify
 endmodule
 `endcelldefine
