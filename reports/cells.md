@@ -21,7 +21,7 @@ EQUAL would mean an empty XOR.
 | buf_x4 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_buf_4 14.52 (1.33x) | 0/0 | 0/0 | match | match | 115/511 | 1.51 | proven | 3.54 (limit) | sg13g2_fill_8 9.46 |
 | buf_x8 | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_8 23.59 (1.33x) | 0/0 | 0/0 | match | match | 114/634 | 1.58 | proven | 6.91 (limit) | sg13g2_buf_8 16.45 |
 | decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 15/41 | 0.04 | fixed | 0.00 | sg13g2_fill_4 5.17 |
-| decap_8 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_decap_8 12.70 (1.52x) | 0/0 | 0/0 | match | match | 15/49 | 0.05 | fixed | 0.00 | sg13g2_fill_8 9.92 |
+| decap_8 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_decap_8 12.70 (0.95x) | 0/0 | 0/0 | match | match | 19/79 | 0.06 | proven | 0.00 | sg13g2_or2_1 6.70 |
 | fill_1 | 0.48 x 5.04 | 1 | 2.42 | sg13g2_fill_1 1.81 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.05 | fixed | 0.00 | sg13g2_fill_1 0.37 |
 | fill_2 | 0.96 x 5.04 | 2 | 4.84 | sg13g2_fill_2 3.63 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_2 1.30 |
 | fill_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_fill_4 7.26 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_4 3.54 |
@@ -52,6 +52,6 @@ EQUAL would mean an empty XOR.
 | si_nor3_f2 | 24.96 x 5.04 | 52 | 125.80 | sg13g2_nor3_1 9.07 (13.87x) | 0/0 | 0/0 | match | match | 529/3908 | 231.23 | fixed | 59.85 (limit) | no kit cell this wide |
 | si_vi | 7.20 x 5.04 | 15 | 36.29 | sg13g2_inv_1 5.44 (6.67x) | 0/0 | 0/0 | match | match | 57/186 | 0.17 | proven | 5.62 | sg13g2_lgcp_1 25.66 |
 | tap | 0.96 x 5.04 | 2 | 4.84 | none | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_2 1.30 |
-| tbuf_c50f | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_4 14.52 (2.17x) | 0/0 | 0/0 | match | match | 106/377 | 0.37 | proven | 4.70 | sg13g2_buf_8 21.26 |
+| tbuf_c50f | 5.76 x 5.04 | 12 | 29.03 | sg13g2_buf_4 14.52 (2.00x) | 0/0 | 0/0 | match | match | 108/452 | 1.03 | proven | 4.24 | sg13g2_nor4_2 17.39 |
 | tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 29/78 | 0.06 | proven | 0.54 | sg13g2_inv_1 2.22 |
 | tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 32/92 | 0.07 | proven | 0.54 | sg13g2_inv_1 2.66 |
