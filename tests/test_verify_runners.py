@@ -242,6 +242,32 @@ def test_drc_batch_same_name_different_cell_is_an_error(tmp_path, work):
     assert not (tmp_path / "o1").exists() and not (tmp_path / "o2").exists() and not (tmp_path / "w").exists()
 
 
+
+def test_drc_batch_rename_checks_cells_of_one_name_each_alone(tmp_path, work):
+    """--rename (the use cases' batches: a line and its negative-test copy share cell names):
+    the kit inverter, its copy of the same name with Metal1 moved (M1.b) and the array that
+    holds the clean one go in one kit run; only the moved copy has violations, each drc.json
+    and --logs line names the layout's own top, and a batch that fails writes its error line
+    to every log and no drc.json."""
+    inv = work["cells"] / "sg13g2_inv_1" / "sg13g2_inv_1.gds"
+    outs = [tmp_path / o for o in ("o_inv", "o_bad", "o_arr")]
+    cmd = runner("drc_batch.py", "--work", tmp_path / "w", "--rename", "--logs",
+                 "--cell", inv, "sg13g2_inv_1", outs[0],
+                 "--cell", work["dir"] / "inv_m1_space.gds", "sg13g2_inv_1", outs[1],
+                 "--cell", work["array"], "arr", outs[2])
+    r = subprocess.run(cmd, env=env(), capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    got = [json.loads((o / "drc.json").read_text()) for o in outs]
+    assert [g["total"] == 0 for g in got] == [True, False, True], got
+    assert got[1]["categories"].get("M1.b", 0) > 0 and [g["cell"] for g in got] == ["sg13g2_inv_1"] * 2 + ["arr"]
+    logs = [Path(f"{o}.log").read_text().strip() for o in outs]
+    assert [ln.split()[:3] for ln in logs] == [["DRC", "CLEAN", "sg13g2_inv_1:"], ["DRC", "VIOLATIONS", "sg13g2_inv_1:"],
+                                               ["DRC", "CLEAN", "arr:"]], logs
+    cmd[cmd.index(str(inv))] = str(tmp_path / "nope.gds")
+    r = subprocess.run(cmd, env=env(), capture_output=True, text=True)
+    assert r.returncode == 2 and "nope.gds" in r.stderr, r.stdout + r.stderr
+    assert all(Path(f"{o}.log").read_text().startswith("drc_batch.py: error:") for o in outs)
+
 # ---------------------------------------------------------------- LVS
 def test_lvs_kit_inverter_matches_our_cdl_style(work):
     rc, so, se = work["jobs"]["lvs_good"].result()
@@ -326,6 +352,34 @@ def test_lvs_batch_same_name_different_subckt_is_an_error(tmp_path, work):
     assert ".SUBCKT sg13g2_inv_1 differs" in r.stderr, r.stderr
     assert not (tmp_path / "o1").exists() and not (tmp_path / "o2").exists() and not (tmp_path / "w").exists()
 
+
+
+def test_lvs_batch_rename_compares_layouts_of_one_name_each_alone(tmp_path, work):
+    """--rename: the kit inverter against its CDL, the same layout against the CDL of the same
+    name with a wrong width, a copy of the same name with its A and Y labels exchanged (the
+    use cases' A/B-swapped PFD) and the array that holds the inverter, in one kit run: the
+    wrong width and the exchanged labels are each a mismatch of their own, the others match,
+    and every lvs.json names its own cells (no gallery suffix)."""
+    cells, d = work["cells"], work["dir"]
+    inv, cdl = cells / "sg13g2_inv_1" / "sg13g2_inv_1.gds", cells / "sg13g2_inv_1" / "sg13g2_inv_1.cdl"
+    swp = _renamed(inv, "sg13g2_inv_1", tmp_path / "inv_swp.gds", _relabel(A="Y", Y="A"))
+    outs = [tmp_path / o for o in ("o_inv", "o_w", "o_swp", "o_arr")]
+    r = subprocess.run(runner("lvs_batch.py", "--work", tmp_path / "w", "--rename", "--logs",
+                              "--cell", inv, cdl, "sg13g2_inv_1", outs[0],
+                              "--cell", inv, d / "inv_wrong_w.cdl", "sg13g2_inv_1", outs[1],
+                              "--cell", swp, cdl, "sg13g2_inv_1", outs[2],
+                              "--cell", work["array"], work["array"].with_suffix(".cdl"), "arr", outs[3]),
+                       env=env(), capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    got = [json.loads((o / "lvs.json").read_text()) for o in outs]
+    assert [g["match"] for g in got] == [True, False, False, True], r.stdout
+    assert any(m["kind"] == "device-parameters" for m in got[1]["mismatches"]), got[1]
+    assert [m["kind"] for m in got[2]["mismatches"]] == ["top-level ports"], got[2]
+    assert got[3]["layout_devices"] == got[3]["schematic_devices"] == 20
+    assert "__b" not in json.dumps(got), got
+    assert [Path(f"{o}.log").read_text().split()[:3] for o in outs] == [
+        ["LVS", "MATCH", "sg13g2_inv_1:"], ["LVS", "MISMATCH", "sg13g2_inv_1:"], ["LVS", "MISMATCH", "sg13g2_inv_1:"],
+        ["LVS", "MATCH", "arr:"]]
 
 def test_lvs_bad_inputs(tmp_path, work):
     out = tmp_path / "o"

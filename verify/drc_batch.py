@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The kit's DRC (main + extra, density off) for many layouts in ONE kit run.
 
-    .venv/bin/python verify/drc_batch.py --work DIR --cell GDS TOP OUT [--cell GDS TOP OUT ...]
+    .venv/bin/python verify/drc_batch.py --work DIR [--rename] [--logs] --cell GDS TOP OUT [--cell ...]
 
 Why: a kit DRC run of a small cell is ~11 s, nearly all of it the two KLayout decks
 starting and walking their ~300 rules; the geometry of a cell costs almost nothing.
@@ -22,10 +22,15 @@ Attribution of each violation (never fewer than the truth):
     the first point of its geometry;
   - anything else: to every layout of the batch.
 Cells of the same name in two layouts must be the same cell (compared by bbox,
-shapes per layer and instances); otherwise the batch stops with an error.
+shapes per layer and instances); otherwise the batch stops with an error.  With
+--rename, every cell of the k-th layout is read as NAME__bK instead (tag()), so
+layouts whose cells share names but not content (a line and its negative-test copy)
+go in one batch, each checked alone; its drc.json names its own cells.
 
 Outputs: OUT/drc.json per layout, as verify/drc.py writes it (plus "batch"), and
 DIR/drc_run (the gallery's merged report).  One line per layout, then a summary.
+With --logs also OUT.log per layout: that line (verify/drc.py's last line for the
+layout), or on an error the error line (the make rules of the use cases read them).
 Exit: 0 all clean, 1 some violation, 2 input/tool error (one line on stderr,
 no drc.json written).
 """
@@ -61,10 +66,16 @@ def signature(cell):
     return h.hexdigest()
 
 
-def build_gallery(cells, path, decorate=None, top=TOP):
-    """cells: [(gds, top)].  Writes the gallery; returns ({top: (x0, x1) dbu},
-    {top: cell names of its hierarchy}, dbu).  decorate(gallery cell, placed cell, its
-    Trans), when given, adds shapes at the gallery's top for each placed layout (LVS: its pins)."""
+def tag(k, rename):
+    """The suffix of the k-th layout's cell names in a --rename batch ('' without)."""
+    return f"__b{k}" if rename else ""
+
+
+def build_gallery(cells, path, decorate=None, top=TOP, rename=False):
+    """cells: [(gds, top)].  Writes the gallery; returns ({name: (x0, x1) dbu},
+    {name: cell names of its hierarchy}, dbu), name = the layout's top as read
+    (top + tag(k, rename)).  decorate(gallery cell, placed cell, its Trans), when given,
+    adds shapes at the gallery's top for each placed layout (LVS: its pins)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     opt = kdb.LoadLayoutOptions()
@@ -72,26 +83,33 @@ def build_gallery(cells, path, decorate=None, top=TOP):
     opt.cell_conflict_resolution = kdb.LoadLayoutOptions.SkipNewCell
     seen, placed, hier = {}, {}, {}
     gal, x = None, 0
-    for gds, name in cells:
+    for k, (gds, name) in enumerate(cells):
         src = vc.check_gds(gds, name)
         if gal is None:
             ly.dbu = src.dbu
             gal = ly.create_cell(top)
         if abs(src.dbu - ly.dbu) > 1e-12:
             raise vc.VerifyError(f"{gds}: database unit {src.dbu} differs from the batch's {ly.dbu}")
+        if any(c.name == top for c in src.each_cell()):
+            raise vc.VerifyError(f"{gds}: holds a cell named '{top}' (the gallery's own name)")
+        read = gds
+        if rename:                      # every cell of this layout its own: no name is shared
+            for c in src.each_cell():
+                c.name = c.name + tag(k, rename)
+            name = name + tag(k, rename)
+            read = Path(path).with_name(f"{Path(path).stem}_layout{k}.gds")
+            src.write(str(read))
         if name in placed:
             raise vc.VerifyError(f"{gds}: cell '{name}' is already a layout of this batch")
         t = src.cell(name)
         names = {src.cell(ci).name for ci in list(t.called_cells()) + [t.cell_index()]}
-        for c in src.each_cell():
+        for c in ([] if rename else src.each_cell()):
             n = c.name
-            if n == top:
-                raise vc.VerifyError(f"{gds}: holds a cell named '{top}' (the gallery's own name)")
             sig = signature(c)
             if n in seen and seen[n][0] != sig:
                 raise vc.VerifyError(f"{gds}: cell '{n}' differs from the cell of that name in {seen[n][1]}")
             seen.setdefault(n, (sig, gds))
-        ly.read(str(gds), opt)
+        ly.read(str(read), opt)
         c = ly.cell(name)
         box = c.bbox()
         trans = kdb.Trans(x - box.left, -box.bottom)
@@ -140,12 +158,13 @@ def run(args):
     t0 = time.time()
     results = {}
     with vc.staged(work) as tmp:
-        placed, hier, dbu = build_gallery(cells, tmp / "gallery.gds")
+        placed, hier, dbu = build_gallery(cells, tmp / "gallery.gds", rename=args.rename)
         k = drc.kit_drc(tmp / "gallery.gds", TOP, tmp, args.timeout, subject=f"{work}/gallery.gds")
         per = attribute(k["items"], placed, hier, dbu)
         report = Path(work).resolve() / "drc_run" / k["report"].name
-        for gds, top, out in args.cell:
-            results[out] = drc.summary(top, per[top], k["extra_names"], gds, report, k["seconds"], k["generator"],
+        for i, (gds, top, out) in enumerate(args.cell):
+            results[out] = drc.summary(top, per[top + tag(i, args.rename)], k["extra_names"], gds, report,
+                                       k["seconds"], k["generator"],
                                        batch={"gallery": str(Path(work).resolve() / "gallery.gds"),
                                               "layouts": len(cells), "gap_um": GAP_UM})
     # every layout's drc.json only once the gallery has its result
@@ -160,15 +179,26 @@ def main(argv=None):
     ap.add_argument("--work", required=True, help="folder for the gallery and its kit run")
     ap.add_argument("--cell", nargs=3, action="append", required=True, metavar=("GDS", "TOP", "OUT"),
                     help="a layout, its top cell and the folder for its drc.json (repeat)")
+    ap.add_argument("--rename", action="store_true",
+                    help="read each layout's cells under its own names (layouts whose cells share names)")
+    ap.add_argument("--logs", action="store_true", help="also write OUT.log: the layout's status line")
     ap.add_argument("--timeout", type=float, default=3600)
     args = ap.parse_args(argv)
-    results, secs = vc.cli(PROG, args.work, run, args)
-    for r in results.values():
+    logs = logs_of(args)
+    results, secs = vc.cli(PROG, args.work, run, args, logs=logs)
+    for k, r in enumerate(results.values()):     # in --cell order
         print(drc.status_line(r))
+        if logs:
+            vc.write_log(logs[k], drc.status_line(r))
     bad = [r["cell"] for r in results.values() if r["total"]]
     print(f"DRC batch: {len(results)} layouts in one kit run, {len(bad)} with violations"
           + (f" ({' '.join(bad)})" if bad else "") + f" ({secs:.1f} s)")
     return vc.EXIT_FAIL if bad else vc.EXIT_OK
+
+
+def logs_of(args):
+    """The OUT.log files of --logs (none without)."""
+    return [f"{c[-1].rstrip('/')}.log" for c in args.cell] if args.logs else []
 
 
 if __name__ == "__main__":

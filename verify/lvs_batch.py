@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The kit's LVS for many layouts in ONE kit run, each layout's verdict its own.
 
-    .venv/bin/python verify/lvs_batch.py --work DIR --cell GDS CDL TOP OUT [--cell ...]
+    .venv/bin/python verify/lvs_batch.py --work DIR [--rename] [--logs] --cell GDS CDL TOP OUT [--cell ...]
 
 Why: a kit LVS run of a small cell is ~4 CPU-s, nearly all of it KLayout starting and
 the deck deriving its ~100 layers; the cell's own geometry costs almost nothing.
@@ -25,8 +25,14 @@ shared by two layouts counts for both.  A gallery top that does not match while 
 layout does is a mismatch of every layout (never fewer than the truth), and a kit log
 verdict that disagrees with the cross reference is an error.
 
+With --rename, the k-th layout's cells and its CDL's .SUBCKTs (and the calls to them)
+are read as NAME__bK (drc_batch.tag), so layouts whose cells or subcircuits share names
+but not content (a detector and its copy with two inputs exchanged, against the same CDL)
+go in one batch, each compared alone; its lvs.json names its own cells.
+
 Outputs: OUT/lvs.json per layout, as verify/lvs.py writes it (plus "batch"), and
-DIR/lvs_run (the gallery's kit run).  One line per layout, then a summary.
+DIR/lvs_run (the gallery's kit run).  One line per layout, then a summary; with --logs
+also OUT.log per layout (drc_batch.py's).
 Exit: 0 all match, 1 some mismatch, 2 input/tool error (one line on stderr, no lvs.json
 written).
 """
@@ -95,13 +101,33 @@ def subckt_text(name, pins, body):
     return "\n".join([f".SUBCKT {name} {' '.join(pins)}".rstrip()] + body + [".ENDS"])
 
 
-def gallery_cdl(layouts, path):
+def renamed(subckts, suffix):
+    """{name: (pins, body)} of one CDL with every .SUBCKT named name+suffix, and every call
+    (X line) of one of them too; calls of anything else (kit devices) are kept."""
+    if not suffix:
+        return subckts
+    own = {n.lower() for n in subckts}
+
+    def call(ln):
+        w = ln.split()
+        if not (w and w[0][0] in "xX"):
+            return ln
+        i = max(j for j, t in enumerate(w) if "=" not in t)
+        if i > 0 and w[i].lower() in own:
+            w[i] += suffix
+        return " ".join(w)
+    return {n + suffix: (pins, [call(ln) for ln in body]) for n, (pins, body) in subckts.items()}
+
+
+def gallery_cdl(layouts, path, rename=False):
     """layouts: [(cdl, top)].  Writes every .SUBCKT once and the gallery's; returns
-    ({top: subckt names its .SUBCKT calls, itself included}, {top: its pins})."""
+    ({name: subckt names its .SUBCKT calls, itself included}, {name: its pins}), name =
+    the layout's top as read (top + drc_batch.tag(k, rename))."""
     subs, origin = {}, {}
-    for cdl, top in layouts:
+    for k, (cdl, top) in enumerate(layouts):
         lvs.check_cdl(cdl, top)
-        for name, (pins, body) in vc.parse_subckts(vc.check_text_file(cdl, "CDL netlist")).items():
+        own = vc.parse_subckts(vc.check_text_file(cdl, "CDL netlist"))
+        for name, (pins, body) in renamed(own, drc_batch.tag(k, rename)).items():
             key = name.lower()
             norm = (tuple(pins), tuple(" ".join(ln.split()) for ln in body))
             if key in subs and subs[key][1] != norm:
@@ -121,6 +147,7 @@ def gallery_cdl(layouts, path):
 
     hier, pins, inst = {}, {}, []
     for k, (cdl, top) in enumerate(layouts):
+        top = top + drc_batch.tag(k, rename)
         name, p, _ = subs[top.lower()][0]
         hier[top], pins[top] = calls(top.lower(), set()), p
         inst.append(f"X{k} " + " ".join(gallery_net(top, q) for q in p) + f" {name}")
@@ -179,6 +206,19 @@ def verdicts(lvsdb, tops, lay_hier, sch_hier):
     return out, gal_status
 
 
+def untagged(obj, suffix):
+    """A layout's verdict with its cells' own names (the --rename suffix taken off)."""
+    if not suffix:
+        return obj
+    if isinstance(obj, str):
+        return obj.replace(suffix, "")
+    if isinstance(obj, dict):
+        return {k: untagged(v, suffix) for k, v in obj.items()}
+    if isinstance(obj, list):
+        return [untagged(v, suffix) for v in obj]
+    return obj
+
+
 def run(args):
     work = Path(args.work)
     layouts = [(gds, cdl, top) for gds, cdl, top, _ in args.cell]
@@ -186,13 +226,14 @@ def run(args):
         raise vc.VerifyError("two layouts of the batch share an output directory")
     t0 = time.time()
     results = {}
+    names = [t + drc_batch.tag(k, args.rename) for k, (*_, t) in enumerate(layouts)]
     with vc.staged(work) as tmp:
-        sch_hier, pins = gallery_cdl([(c, t) for _, c, t in layouts], tmp / "gallery.cdl")
+        sch_hier, pins = gallery_cdl([(c, t) for _, c, t in layouts], tmp / "gallery.cdl", args.rename)
         _, lay_hier, _ = drc_batch.build_gallery([(g, t) for g, _, t in layouts], tmp / "gallery.gds",
-                                                 decorate=pin_taps(pins), top=TOP)
+                                                 decorate=pin_taps(pins), top=TOP, rename=args.rename)
         lvsdb, log_match, logtext, secs = lvs.kit_lvs(tmp / "gallery.gds", tmp / "gallery.cdl", TOP, tmp,
                                                       args.timeout, subject=f"{work}/gallery.gds")
-        per, gal_status = verdicts(lvsdb, [t for *_, t in layouts], lay_hier, sch_hier)
+        per, gal_status = verdicts(lvsdb, names, lay_hier, sch_hier)
         all_match = all(r["match"] for r in per.values())
         if all_match and gal_status not in OK:
             for r in per.values():      # the gallery's own fault: nobody's, so everybody's
@@ -203,8 +244,8 @@ def run(args):
             raise vc.VerifyError(f"{lvsdb}: the kit log says {'match' if log_match else 'mismatch'} "
                                  f"and the cross reference does not")
         run_dir = Path(work).resolve() / "lvs_run"
-        for gds, cdl, top, out in args.cell:
-            r = per[top]
+        for k, (gds, cdl, top, out) in enumerate(args.cell):
+            r = untagged(per[names[k]], drc_batch.tag(k, args.rename))
             results[out] = {
                 "cell": top, "match": r["match"], "status": r["status"],
                 "log_verdict": "match" if log_match else "mismatch",
@@ -226,11 +267,17 @@ def main(argv=None):
     ap.add_argument("--work", required=True, help="folder for the gallery and its kit run")
     ap.add_argument("--cell", nargs=4, action="append", required=True, metavar=("GDS", "CDL", "TOP", "OUT"),
                     help="a layout, its CDL, its top cell and the folder for its lvs.json (repeat)")
+    ap.add_argument("--rename", action="store_true",
+                    help="read each layout's cells and CDL under its own names (layouts whose cells share names)")
+    ap.add_argument("--logs", action="store_true", help="also write OUT.log: the layout's status line")
     ap.add_argument("--timeout", type=float, default=3600)
     args = ap.parse_args(argv)
-    results, secs = vc.cli(PROG, args.work, run, args)
-    for r in results.values():
+    logs = drc_batch.logs_of(args)
+    results, secs = vc.cli(PROG, args.work, run, args, logs=logs)
+    for k, r in enumerate(results.values()):     # in --cell order
         print(lvs.status_line(r))
+        if logs:
+            vc.write_log(logs[k], lvs.status_line(r))
     bad = [r["cell"] for r in results.values() if not r["match"]]
     print(f"LVS batch: {len(results)} layouts in one kit run, {len(bad)} mismatched"
           + (f" ({' '.join(bad)})" if bad else "") + f" ({secs:.1f} s)")

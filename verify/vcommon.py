@@ -151,16 +151,27 @@ def run_tool(cmd, what, subject, timeout, **kw):
     return proc, time.time() - t0
 
 
-def cli(prog, subject, run, args):
+def cli(prog, subject, run, args, logs=()):
     """Call run(args) the way every runner's main does: a VerifyError or any internal
     error ends as one line on stderr with exit 2 (never a traceback with exit 1,
-    which would read as "violations")."""
+    which would read as "violations"), and as the last line of each of `logs` (a batch's
+    per-layout logs: every layout of a failed batch has no verdict)."""
     try:
         return run(args)
     except VerifyError as e:
-        die(prog, str(e))
+        msg = str(e)
     except Exception as e:
-        die(prog, f"{subject}: internal error {type(e).__name__}: {e}")
+        msg = f"{subject}: internal error {type(e).__name__}: {e}"
+    for log in logs:
+        write_log(log, f"{prog}: error: {msg}")
+    die(prog, msg)
+
+
+def write_log(path, line):
+    """A verdict log (a make target): one line, written whole or not at all."""
+    tmp = f"{path}.tmp"
+    Path(tmp).write_text(line + "\n")
+    os.replace(tmp, path)
 
 
 def render_png(gds, png, width, height):

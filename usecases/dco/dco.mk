@@ -33,13 +33,22 @@ $(BUILD)/extract/si_dco_stage/si_dco_stage.spice: $(BUILD)/cells/si_dco_stage/si
 	@echo "[extract] si_dco_stage"
 
 # kit DRC (main+extra, no density) and LVS of the stage alone, the bank and the whole ring
-# (the ring: ten stages abutted)
-$(DCO)/chk/drc_%.log: $(DCO)/layout/si_dco_ring.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/drc.py --gds $(DCO)/layout/si_dco_$*.gds --top si_dco_$* --out $(DCO)/chk/drc_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
-$(DCO)/chk/lvs_%.log: $(DCO)/layout/si_dco_ring.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $(DCO)/layout/si_dco_$*.gds --cdl $(DCO)/layout/si_dco_$*.cdl --top si_dco_$* --out $(DCO)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+# (the ring: ten stages abutted), and of the cascoded ring (issue 16): one kit DRC run and one
+# kit LVS run, each layout judged alone (verify/drc_batch.py, verify/lvs_batch.py; --rename:
+# both rings are si_dco_ring), a log each
+DCO_DRC := $(foreach c,stage bank ring,--cell $(DCO)/layout/si_dco_$(c).gds si_dco_$(c) $(DCO)/chk/drc_$(c)) \
+           --cell $(DCO)/layout_c/si_dco_ring.gds si_dco_ring $(DCO)/chk_c/drc_ring
+DCO_LVS := $(foreach c,stage bank ring,--cell $(DCO)/layout/si_dco_$(c).gds $(DCO)/layout/si_dco_$(c).cdl si_dco_$(c) $(DCO)/chk/lvs_$(c)) \
+           --cell $(DCO)/layout_c/si_dco_ring.gds $(DCO)/layout_c/si_dco_ring.cdl si_dco_ring $(DCO)/chk_c/lvs_ring
+DCO_CHK_GDS := $(DCO)/layout/si_dco_ring.gds $(DCO)/layout_c/si_dco_ring.gds
+$(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_DRC))) &: $(DCO_CHK_GDS)
+	@mkdir -p $(DCO)/chk $(DCO)/chk_c
+	@$(PY) verify/drc_batch.py --rename --logs --work $(DCO)/chk/drc_batch $(DCO_DRC) > $(DCO)/chk/drc_batch.log 2>&1; \
+	 tail -n 1 $(DCO)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_DRC))) >/dev/null
+$(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS))) &: $(DCO_CHK_GDS)
+	@mkdir -p $(DCO)/chk $(DCO)/chk_c
+	@$(PY) verify/lvs_batch.py --rename --logs --work $(DCO)/chk/lvs_batch $(DCO_LVS) > $(DCO)/chk/lvs_batch.log 2>&1; \
+	 tail -n 1 $(DCO)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS))) >/dev/null
 
 $(DCO)/ext/si_dco_ring.spice: $(DCO)/layout/si_dco_ring.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout/si_dco_ring.cdl --out $(dir $@) >/dev/null
@@ -75,12 +84,6 @@ $(DCO)/cells/%.gds: $(TOOL) usecases/dco/cells/%.cell
 	@$(TOOL) --cell usecases/dco/cells/$*.cell --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3
 $(DCO)/layout_c/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_C_GDS) $(wildcard cells/si_inv_f1c/*.cdl usecases/dco/cells/*/*.cdl)
 	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout_c --family cascode --vbpc-cells $(DCO)/cells
-$(DCO)/chk_c/drc_ring.log: $(DCO)/layout_c/si_dco_ring.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/drc.py --gds $< --top si_dco_ring --out $(DCO)/chk_c/drc_ring > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
-$(DCO)/chk_c/lvs_ring.log: $(DCO)/layout_c/si_dco_ring.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $< --cdl $(DCO)/layout_c/si_dco_ring.cdl --top si_dco_ring --out $(DCO)/chk_c/lvs_ring > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
 $(DCO)/ext_c/si_dco_ring.spice: $(DCO)/layout_c/si_dco_ring.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout_c/si_dco_ring.cdl --out $(dir $@) >/dev/null
 # the cascoded ring's codes at tt/ss/ss27, its pushing and the bypassed copy's; the plain ring's pushing

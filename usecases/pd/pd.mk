@@ -64,21 +64,23 @@ $(BUILD)/extract/si_bbpd/si_bbpd.spice: $(PD)/ext/si_bbpd.spice
 	@cp $< $@.tmp && mv $@.tmp $@
 	@echo "[extract] si_bbpd"
 
-# kit DRC (main+extra, no density) and LVS of both detectors (LVS of the swapped variant too)
-$(PD)/chk/drc_%.log: $(PD)/layout/%.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/drc.py --gds $< --top $* --out $(PD)/chk/drc_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
-$(PD)/chk/lvs_%.log: $(PD)/layout/%.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/$*.cdl --top $* --out $(PD)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
-$(PD)/chk/lvs_pfd_ab.log: $(PD)/layout_ab/pfd.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout/pfd.cdl --top pfd --out $(PD)/chk/lvs_pfd_ab > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+# kit DRC (main+extra, no density) and LVS of both detectors (LVS of the negative copies too):
+# one kit DRC run and one kit LVS run for all, each layout judged alone (verify/drc_batch.py,
+# verify/lvs_batch.py; --rename: the copies' cells share the detectors' names), a log each
+PD_DRC := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(d) $(PD)/chk/drc_$(d))
+PD_LVS := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(PD)/layout/$(d).cdl $(d) $(PD)/chk/lvs_$(d)) \
+          --cell $(PD)/layout_ab/pfd.gds $(PD)/layout/pfd.cdl pfd $(PD)/chk/lvs_pfd_ab \
+          --cell $(PD)/layout_swapped/si_bbpd.gds $(PD)/layout_swapped/si_bbpd.cdl si_bbpd $(PD)/chk/lvs_swapped
+$(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) &: $(filter %.gds,$(PD_DRC))
+	@mkdir -p $(PD)/chk
+	@$(PY) verify/drc_batch.py --logs --work $(PD)/chk/drc_batch $(PD_DRC) > $(PD)/chk/drc_batch.log 2>&1; \
+	 tail -n 1 $(PD)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) >/dev/null
+$(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) &: $(filter %.gds,$(PD_LVS))
+	@mkdir -p $(PD)/chk
+	@$(PY) verify/lvs_batch.py --rename --logs --work $(PD)/chk/lvs_batch $(PD_LVS) > $(PD)/chk/lvs_batch.log 2>&1; \
+	 tail -n 1 $(PD)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) >/dev/null
 $(PD)/ext_ab/pfd.spice: $(PD)/layout_ab/pfd.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top pfd --cdl $(PD)/layout/pfd.cdl --out $(dir $@) >/dev/null
-$(PD)/chk/lvs_swapped.log: $(PD)/layout_swapped/si_bbpd.gds
-	@mkdir -p $(dir $@)
-	@$(PY) verify/lvs.py --gds $< --cdl $(PD)/layout_swapped/si_bbpd.cdl --top si_bbpd --out $(PD)/chk/lvs_swapped > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
 
 $(PD)/ext/%.spice: $(PD)/layout/%.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top $* --cdl $(PD)/layout/$*.cdl --out $(dir $@) >/dev/null

@@ -51,20 +51,24 @@ $(BUILD)/extract/si_tdc_slice/si_tdc_slice.spice: $(BUILD)/cells/si_tdc_slice/si
 	@echo "[extract] si_tdc_slice"
 
 # kit DRC (main + extra, no density) of the slice alone and of the line (16 abutted slices);
-# LVS of the slice, the line and both negative-test lines
-$(TDC)/chk/drc_%.log: $(TDC)/layout/si_tdc_line.gds
-	@mkdir -p $(dir $@)
+# LVS of the slice, the line and both negative-test lines: one kit DRC run and one kit LVS run,
+# each layout judged alone (verify/drc_batch.py, verify/lvs_batch.py; --rename: the three lines'
+# cells share names), a log each
+TDC_DRC := $(foreach c,slice line,--cell $(TDC)/layout/si_tdc_line.gds si_tdc_$(c) $(TDC)/chk/drc_$(c))
+TDC_LVS := --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_slice.cdl si_tdc_slice $(TDC)/chk/lvs_slice \
+           --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_line \
+           $(foreach v,m2 nobias,--cell $(TDC)/layout_$(v)/si_tdc_line.gds $(TDC)/layout_$(v)/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_$(v))
+$(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) &: $(TDC)/layout/si_tdc_line.gds
+	@mkdir -p $(TDC)/chk
 	@# exit 2 = the kit run produced no report (seen intermittently under load): one retry; violations (exit 1) are never retried
-	@t=$(if $(filter slice,$*),si_tdc_slice,si_tdc_line); \
-	 $(PY) verify/drc.py --gds $< --top $$t --out $(TDC)/chk/drc_$* > $@.tmp 2>&1; rc=$$?; \
-	 if [ $$rc = 2 ]; then cat $@.tmp > $@.try1; $(PY) verify/drc.py --gds $< --top $$t --out $(TDC)/chk/drc_$* > $@.tmp 2>&1; fi; \
-	 tail -n 1 $@.tmp; mv $@.tmp $@
-$(TDC)/chk/lvs_%.log: $(TDC)/layout/si_tdc_line.gds $(TDC)/layout_m2/si_tdc_line.gds $(TDC)/layout_nobias/si_tdc_line.gds
-	@mkdir -p $(dir $@)
-	@case $* in slice) d=layout t=si_tdc_slice;; line) d=layout t=si_tdc_line;; *) d=layout_$* t=si_tdc_line;; esac; \
-	 c=$$([ $$t = si_tdc_slice ] && echo si_tdc_slice || echo si_tdc_line); \
-	 $(PY) verify/lvs.py --gds $(TDC)/$$d/si_tdc_line.gds --cdl $(TDC)/$$d/$$c.cdl --top $$t \
-	   --out $(TDC)/chk/lvs_$* > $@.tmp 2>&1; tail -n 1 $@.tmp; mv $@.tmp $@
+	@$(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; \
+	 if [ $$? = 2 ]; then mv $(TDC)/chk/drc_batch.log $(TDC)/chk/drc_batch.try1; \
+	   $(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; fi; \
+	 tail -n 1 $(TDC)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) >/dev/null
+$(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) &: $(sort $(filter %.gds,$(TDC_LVS)))
+	@mkdir -p $(TDC)/chk
+	@$(PY) verify/lvs_batch.py --rename --logs --work $(TDC)/chk/lvs_batch $(TDC_LVS) > $(TDC)/chk/lvs_batch.log 2>&1; \
+	 tail -n 1 $(TDC)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) >/dev/null
 
 # Magic C extraction: the three lines, and the slices alone (the bench's start and next slice)
 TDC_EXTRACT = $(PY) verify/extract.py --gds $< --top $(1) --cdl $(dir $<)$(2).cdl --out $(dir $@) >/dev/null
