@@ -12,6 +12,7 @@
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -88,15 +89,37 @@ def test_verilog_model_follows_the_statetable(tmp_path):
 
 
 def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
-    """The extracted pfd passes the sequence check at tt; NEGATIVE: the extraction of the copy
-    with A and B exchanged in the layout does not (the characteriser would refuse it)."""
+    """The extracted pfd passes the sequence check at tt: read from the run the characteriser
+    made (build/char_pfd/work/tt, the same deck byte for byte, judged here); NEGATIVE: the
+    extraction of the copy with A and B exchanged in the layout, run here, does not (the
+    characteriser refuses it)."""
     good = cell()
-    assert sequential.sequence_check(good, good.seq, "tt", ch.deck_dir(str(tmp_path / "good")), SLEW) == []
+    made = os.path.join(BUILD, "char_pfd", "work", "tt", "pfd")
+    assert sequential.sequence_check_made(good, good.seq, "tt", made, SLEW) == []
     bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
-    wdir = ch.deck_dir(str(tmp_path / "bad"))
-    assert sequential.sequence_check(bad, bad.seq, "tt", wdir, SLEW)
     with pytest.raises(ch.CharError, match="sequence check failed"):
-        sequential.check(bad, "tt", wdir, SLEW)
+        sequential.check(bad, "tt", ch.deck_dir(str(tmp_path / "bad")), SLEW)
+
+
+def test_a_made_sequence_run_is_judged_on_its_own_deck_only(tmp_path):
+    """NEGATIVE of reading make's run: the A/B-swapped netlist is not the deck make ran (an
+    error, not a pass), and a made run whose outputs are wrong fails the check."""
+    made = os.path.join(BUILD, "char_pfd", "work", "tt", "pfd")
+    bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
+    with pytest.raises(ch.CharError, match="not the sequence deck"):
+        sequential.sequence_check_made(bad, bad.seq, "tt", made, SLEW)
+    good = cell()
+    wrong = tmp_path / "wrong"
+    wrong.mkdir()
+    shutil.copy(need(os.path.join(made, "sequence.sp")), wrong / "sequence.sp")
+    log = open(need(os.path.join(made, "sequence.log"))).read()
+    vdd = ch.CORNERS["tt"][1]
+    # every sampled output reads as the opposite rail
+    flipped = re.sub(r"^(\s*s\d+_\w+\s*=\s*)(\S+)", lambda m: f"{m.group(1)}{vdd - float(m.group(2)):.6e}",
+                     log, flags=re.M)
+    assert flipped != log
+    (wrong / "sequence.log").write_text(flipped)
+    assert sequential.sequence_check_made(good, good.seq, "tt", str(wrong), SLEW)
 
 
 def test_datasheet_page_and_index():

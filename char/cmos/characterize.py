@@ -497,6 +497,11 @@ def run_batch(path, deck, n_points):
     with open(path, "w") as f:
         f.write(deck)
     _, log = run_ngspice(path, meas_may_fail=True)
+    return batch_values(log, n_points, path)
+
+
+def batch_values(log, n_points, path):
+    """[{name: value}] per point of a batch deck's ngspice log (path: the deck, for the error)."""
     parts = re.split(r"^%s (\d+)\s*$" % POINT_MARK, log, flags=re.M)
     got = {int(k): parse_values(text) for k, text in zip(parts[1::2], parts[2::2])}
     if sorted(got) != list(range(n_points)):

@@ -234,14 +234,18 @@ def base_netlist(cell, corner, title, stim, loads, counts):
     return "\n".join(L)
 
 
-def run_points(cell, corner, title, points, path):
-    """points: [(stim, loads, tend, meas)] -> [{name: value}], one ngspice run."""
+def points_deck(cell, corner, title, points):
+    """points: [(stim, loads, tend, meas)] -> the text of their one batch deck."""
     _, vdd, _, _ = ch.CORNERS[corner]
     counts = {p: max(1, max(st.n_edges(p) for st, _, _, _ in points)) for p in cell.inputs}
     runs = [(run_cmds(cell, st, ld, te, vdd, counts), meas) for st, ld, te, meas in points]
     st, ld, _, _ = points[0]
-    deck = ch.batch_deck(base_netlist(cell, corner, title, st, ld, counts), runs)
-    return ch.run_batch(path, deck, len(points))
+    return ch.batch_deck(base_netlist(cell, corner, title, st, ld, counts), runs)
+
+
+def run_points(cell, corner, title, points, path):
+    """points: [(stim, loads, tend, meas)] -> [{name: value}], one ngspice run."""
+    return ch.run_batch(path, points_deck(cell, corner, title, points), len(points))
 
 
 # ---------------------------------------------------------------- state setting
@@ -332,8 +336,14 @@ def sequence_steps(seq):
 def sequence_check(cell, seq, corner, wdir, slew):
     """Run the sequence; [(step, inputs, expected, measured)] of the steps
     whose Q is wrong (or not within GLITCH of a rail)."""
-    _, vdd, _, _ = ch.CORNERS[corner]
     expect, v = sequence_run(cell, seq, corner, wdir, slew)
+    return sequence_wrong(seq, corner, expect, v)
+
+
+def sequence_wrong(seq, corner, expect, v):
+    """The steps of a sequence run (model state per step, its measured values) whose Q is
+    wrong: sequence_check's verdict, also on a run already made (tests read make's)."""
+    _, vdd, _, _ = ch.CORNERS[corner]
     bad = []
     for k, (vec, e) in enumerate(zip(sequence_steps(seq), expect)):
         for o, lvl in state_levels(seq, e).items():
@@ -368,16 +378,43 @@ def sequence_stimulus(inputs, seq, slew):
     return st, expect, samples, t
 
 
-def sequence_run(cell, seq, corner, wdir, slew):
-    """The sequence on the netlist: (model state per step, {"s<k>_<out>": the output's voltage
-    sampled at the end of step k})."""
+def sequence_points(cell, seq, slew):
+    """The sequence check's one point for run_points / points_deck, and the model state per step."""
     st, expect, samples, tend = sequence_stimulus(cell.inputs, seq, slew)
     meas = [f"meas tran s{k}_{o.lower()} find v({ch.node(o)}) at={ts:.6g}"
             for k, ts in enumerate(samples) for o in state_levels(seq, expect[k])]
     loads = {o: 0.005 for o in cell.outputs}
-    (v,) = run_points(cell, corner, f"{cell.name} sequence check {corner}",
-                      [(st, loads, tend, meas)], os.path.join(wdir, "sequence.sp"))
+    return [(st, loads, tend, meas)], expect
+
+
+def sequence_title(cell, corner):
+    return f"{cell.name} sequence check {corner}"
+
+
+def sequence_run(cell, seq, corner, wdir, slew):
+    """The sequence on the netlist: (model state per step, {"s<k>_<out>": the output's voltage
+    sampled at the end of step k}), run as wdir/sequence.sp."""
+    points, expect = sequence_points(cell, seq, slew)
+    (v,) = run_points(cell, corner, sequence_title(cell, corner), points, os.path.join(wdir, "sequence.sp"))
     return expect, v
+
+
+def sequence_check_made(cell, seq, corner, wdir, slew):
+    """sequence_check's verdict read from the run already made in wdir (the characteriser's,
+    which checks every cell before measuring it): its deck must be, byte for byte, the one
+    sequence_check would run now (the same netlist, corner and stimulus), else CharError."""
+    path = os.path.join(wdir, "sequence.sp")
+    points, expect = sequence_points(cell, seq, slew)
+    deck = points_deck(cell, corner, sequence_title(cell, corner), points)
+    for f in (path, path[:-3] + ".log"):
+        if not os.path.exists(f):
+            raise ch.CharError(f"{f}: no sequence run here (run make)")
+    with open(path) as f:
+        if f.read() != deck:
+            raise ch.CharError(f"{path}: not the sequence deck of this netlist, corner and slew (run make)")
+    with open(path[:-3] + ".log") as f:
+        (v,) = ch.batch_values(f.read(), 1, path)
+    return sequence_wrong(seq, corner, expect, v)
 
 
 # ---------------------------------------------------------------- delay tables
