@@ -24,10 +24,14 @@ def model_bits(model_text, name, inputs, seq, workdir):
     return got, expect
 
 
-def spice_bits(cell, corner, workdir):
-    """Q (0/1/None) of a characterize.Cell's netlist after each step, at this corner."""
+def spice_bits(cell, corner, workdir, made=None):
+    """Q (0/1/None) of a characterize.Cell's netlist after each step, at this corner: run in
+    workdir, or read from the characteriser's run of the same deck in made (sequence_run_made)."""
     _, vdd, _, _ = ch.CORNERS[corner]
-    _, v = sequential.sequence_run(cell, cell.seq, corner, ch.deck_dir(str(workdir)), SLEW)
+    if made:
+        _, v = sequential.sequence_run_made(cell, cell.seq, corner, made, SLEW)
+    else:
+        _, v = sequential.sequence_run(cell, cell.seq, corner, ch.deck_dir(str(workdir)), SLEW)
     q = f"s{{}}_{cell.seq['q'].lower()}"
     return [None if v.get(q.format(k)) is None else levels.voltage_bit(v[q.format(k)], vdd)
             for k in range(len(sequential.sequence_steps(cell.seq)))]

@@ -167,10 +167,19 @@ def kit_cell(name, netlist=None):
     return ch.Cell(os.path.join(KIT_WORK, name, name + ".json"), netlist)
 
 
-def test_sequence_check_passes_the_kit_cells(tmp_path):
+def made_run(name, corner):
+    """The characteriser's work folder of a kit cell at a corner, where make ran its sequence
+    check (tt only: the bench Liberty's corner), else None (the test runs it)."""
+    d = os.path.join(KIT_WORK, "work", corner, name)
+    return d if corner == "tt" else None
+
+
+def test_sequence_check_passes_the_kit_cells():
+    """Read from the characteriser's own run at tt (the same deck byte for byte, judged here;
+    sequential.sequence_run_made); its negative: test_pfd's made-run test."""
     for n in (FF, LATCH):
         c = kit_cell(n)
-        assert sequential.sequence_check(c, c.seq, "tt", ch.deck_dir(str(tmp_path / n)), 0.0186) == []
+        assert sequential.sequence_check_made(c, c.seq, "tt", made_run(n, "tt"), 0.0186) == []
 
 
 def test_d_and_clk_swapped_fail_the_sequence_check(tmp_path):
@@ -186,9 +195,7 @@ def test_d_and_clk_swapped_fail_the_sequence_check(tmp_path):
     bad.write_text(head + "\n" + body[:m.end()] + inner)
     c = kit_cell(FF, str(bad))
     wdir = ch.deck_dir(str(tmp_path / "w"))
-    fails = sequential.sequence_check(c, c.seq, "tt", wdir, 0.0186)
-    assert fails, "a flip-flop with D and CLK swapped passed the sequence check"
-    with pytest.raises(ch.CharError, match="sequence check failed"):
+    with pytest.raises(ch.CharError, match="sequence check failed"):      # the check fails: one run
         sequential.check(c, "tt", wdir, 0.0186)
 
 
@@ -274,22 +281,36 @@ def kit_model(bench, name):
         return verilog.module(json.load(f), bench[name])
 
 
+@pytest.fixture(scope="module")
+def spice_bits(tmp_path_factory):
+    """seqsim.spice_bits of a kit cell at a corner, run (or read, made_run) once per module:
+    the flip-flop at ss is both the model check's and the wrong-edge negative's."""
+    memo = {}
+
+    def get(name, corner):
+        if (name, corner) not in memo:
+            memo[name, corner] = seqsim.spice_bits(kit_cell(name), corner, tmp_path_factory.mktemp("spice"),
+                                                   made_run(name, corner))
+        return memo[name, corner]
+    return get
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("name", [FF, LATCH])
-def test_verilog_model_equals_extracted_sequence(bench, name, corner, tmp_path):
+def test_verilog_model_equals_extracted_sequence(bench, spice_bits, name, corner, tmp_path):
     c = kit_cell(name)
-    spice = seqsim.spice_bits(c, corner, tmp_path / "spice")
+    spice = spice_bits(name, corner)
     model, _ = seqsim.model_bits(kit_model(bench, name), name, c.inputs, c.seq, tmp_path)
     assert None not in spice and spice == model, (spice, model)
     assert set(spice) == {0, 1}
 
 
-def test_model_on_the_wrong_edge_is_caught(bench, tmp_path):
+def test_model_on_the_wrong_edge_is_caught(bench, spice_bits, tmp_path):
     """NEGATIVE: the flip-flop's model clocked on the falling edge differs from the
     extracted netlist on the same stimulus."""
     c = kit_cell(FF)
     good = kit_model(bench, FF)
     bad = good.replace("always @(posedge CLK", "always @(negedge CLK")
     assert bad != good
-    spice = seqsim.spice_bits(c, "ss", tmp_path / "spice")
+    spice = spice_bits(FF, "ss")
     assert seqsim.model_bits(bad, FF, c.inputs, c.seq, tmp_path)[0] != spice

@@ -102,8 +102,9 @@ def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
 
 
 def test_a_made_sequence_run_is_judged_on_its_own_deck_only(tmp_path):
-    """NEGATIVE of reading make's run: the A/B-swapped netlist is not the deck make ran (an
-    error, not a pass), and a made run whose outputs are wrong fails the check."""
+    """NEGATIVE of reading make's run (sequential.sequence_run_made, here and in
+    test_char_seq): the A/B-swapped netlist is not the deck make ran (an error, not a pass),
+    and a made run whose outputs are wrong fails the check."""
     made = os.path.join(BUILD, "char_pfd", "work", "tt", "pfd")
     bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
     with pytest.raises(ch.CharError, match="not the sequence deck"):

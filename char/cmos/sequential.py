@@ -399,10 +399,10 @@ def sequence_run(cell, seq, corner, wdir, slew):
     return expect, v
 
 
-def sequence_check_made(cell, seq, corner, wdir, slew):
-    """sequence_check's verdict read from the run already made in wdir (the characteriser's,
-    which checks every cell before measuring it): its deck must be, byte for byte, the one
-    sequence_check would run now (the same netlist, corner and stimulus), else CharError."""
+def sequence_run_made(cell, seq, corner, wdir, slew):
+    """sequence_run's result read from the run already made in wdir (the characteriser's,
+    which checks every sequential cell before measuring it): its deck must be, byte for byte,
+    the one sequence_run would run now (the same netlist, corner and stimulus), else CharError."""
     path = os.path.join(wdir, "sequence.sp")
     points, expect = sequence_points(cell, seq, slew)
     deck = points_deck(cell, corner, sequence_title(cell, corner), points)
@@ -414,7 +414,12 @@ def sequence_check_made(cell, seq, corner, wdir, slew):
             raise ch.CharError(f"{path}: not the sequence deck of this netlist, corner and slew (run make)")
     with open(path[:-3] + ".log") as f:
         (v,) = ch.batch_values(f.read(), 1, path)
-    return sequence_wrong(seq, corner, expect, v)
+    return expect, v
+
+
+def sequence_check_made(cell, seq, corner, wdir, slew):
+    """sequence_check's verdict on the run already made in wdir (sequence_run_made)."""
+    return sequence_wrong(seq, corner, *sequence_run_made(cell, seq, corner, wdir, slew))
 
 
 # ---------------------------------------------------------------- delay tables
