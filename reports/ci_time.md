@@ -5,6 +5,47 @@ recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
 `taskset -c 0,1 bash .ci/run` (or cores 2,3) on the 8-core `chip` machine. Stages overlap (make runs
 two jobs at a time); CPU-min is what the two cores actually spent.
 
+## Session 7 (branch h-ci2): the use cases' kit checks batched, tests read make's sequence runs
+
+Measured on the build of integ (1365810) copied with its timestamps, `taskset -c 2-7`, CPU =
+user + system (`/usr/bin/time`, or pytest's durations of one-process ngspice tests); the
+machine's other two cores were busy. No fresh-clone CI run here (the lead's).
+
+| change (commit) | what | before CPU-s | after CPU-s | saved CPU-s |
+|---|---|---|---|---|
+| 5af4297 | the use cases' kit DRC/LVS (tdc.mk, dco.mk, pd.mk): 9 DRC + 13 LVS single runs -> one `drc_batch.py` and one `lvs_batch.py` run per use case (the cascoded ring in the DCO's) | 135.6 (22 runs, `-P6`) | 48.2 (6 runs, `make -j6`) | 87 |
+| 5af4297 | two new tests (`--rename` DRC and LVS batches with their negatives) | | +~18 | -18 |
+| 63f20a9 | test_pfd: the extracted pfd's tt sequence check read from the characteriser's run; the A/B-swapped negative simulated once instead of twice | 89.3 | 30.0 | 59 |
+| c84c100 | test_char_seq: the kit flip-flop's and latch's tt sequence runs read from the characteriser's; the D/CLK-swapped negative once; the flip-flop's ss run shared by two tests | ~34 | 15.8 | ~18 |
+| **total** | | | | **~146 (2.4 CPU-min)** |
+
+Same results: the 22 verdicts of the use cases' checks and their device counts are those of
+the single runs on the same layouts (the A/B-swapped pfd still a mismatch by its pin labels,
+the si_iv-swapped si_bbpd and the M2/no-bias lines still matches, as the reports state). The
+batch runners' new `--rename` reads each layout's cells (and its CDL's .SUBCKTs and their
+calls) as NAME__bK, so the three si_tdc_line, the two si_dco_ring and the two pfd/si_bbpd go in
+one gallery each judged alone; every json and log names the layout's own cells. `--logs` writes
+OUT.log per layout (the single runner's last line; on a failed batch the error line in every
+log). A test reading make's sequence run (`sequential.sequence_run_made`) first requires the
+deck in make's work folder to be byte for byte the deck the check writes now, and judges make's
+log with the same code (`sequence_wrong`); its negative (test_pfd): the swapped netlist is
+refused as not make's deck, and a made log with flipped outputs fails. The characteriser's
+decks are unchanged (the refactor only splits deck building from running), so the Liberty is too;
+but `char/cmos/sequential.py` and `characterize.py` are prerequisites of the CMOS Liberty rules:
+an incremental `make` after this merge re-characterises (a fresh clone does anyway).
+
+Not done, measured:
+- the PFD's characterisation per corner (tt, ngspice alone on one core): sequence check 29.6,
+  delay deck (9 points, 683 ns simulated at <= 50 ps steps on the 96-device extraction) 116.1,
+  leakage 14.1 CPU-s: ~160 a corner, ~480 for three. Fewer points or longer steps change the
+  Liberty's bytes: a quality comparison and regenerated views, not a run-mechanics change.
+- the TDC ramp's shared start: ngspice-45 in batch does continue after `stop when time > t`
+  once the stop is removed (`delete all`, then `resume`: the earlier blocker was the condition
+  firing again at once); `snsave` works, `snload` needs `remcirc` first. On a toy RC the
+  continued run, with a source altered before `resume`, gave 0.6128518 V where a plain run gives
+  0.6130627 (0.03 %): the restart moves floats, so it needs the TDC's own equivalence run (codes,
+  brackets, DNL/INL) before it can replace the plain runs (~7 CPU-min at stake).
+
 ## Session 6 (branch h-ci): where the CPU goes, measured; the kit checks of the cells batched
 
 A fresh-clone 2-core run of c17510d (the code of this section) at the end, `taskset -c 0,1`,
