@@ -126,7 +126,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 
 | output | what |
 |---|---|
-| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2-row, row-mirrored array where it sits between tap cells beside two device cells (tap, CELL, n1, n2, tap); the XOR of Activ, GatPoly and Metal1 against every kit cell of its width (`verify/kit_xor.py`); pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout; the LVSs likewise (`verify/lvs_batch.py`: each layout a subcircuit of one gallery, its pins tapped at the top, its verdict from its own circuit pairs and the deck's pin-label check) |
+| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2-row, row-mirrored array where it sits between tap cells beside two device cells (tap, CELL, n1, n2, tap); the XOR of Activ, GatPoly and Metal1 against every kit cell of its width (`verify/kit_xor.py`); pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout; the LVSs likewise (`verify/lvs_batch.py`: each layout a subcircuit of one gallery, its pins tapped at the top, its verdict from its own circuit pairs and the deck's pin-label check); the use cases' kit checks (`usecases/*/*.mk`) likewise, one DRC and one LVS gallery per use case, with `--rename` where a line and its negative-test copy share cell names |
 | `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
