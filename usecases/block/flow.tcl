@@ -151,10 +151,12 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude "left:*" -exclude "rig
 stamp floorplan
 
 # ---- placement of the row cells ---------------------------------------------
-# density 0.3: with the two-row PFD the free area is in a few wide strips; with the band row
-# cells (37 movable cells, 496 um2 in a 5613 um2 core) RePlAce's overflow stalls at 0.24 and it
-# diverges (GPL-0305) at 0.4, 0.5, 0.6 and 0.7 (checked one by one); 0.3 converges
-global_placement -skip_io -density 0.3
+# The block has few movable cells (37, ~480 um2 in a 5613 um2 core between fixed slices):
+# RePlAce's overflow stalls near 0.23 whatever the target density, and past its iteration
+# limit it diverges (GPL-0305; seen at densities 0.3-0.7, which one depending on a cell's
+# width). It stops here at overflow 0.3 instead (converged at densities 0.4-0.7, checked);
+# detailed placement legalizes, and the router, DRC, LVS and STA judge the result as before.
+global_placement -skip_io -density 0.5 -overflow 0.3
 detailed_placement
 # decap cells are instances of the netlist (the block's decoupling budget,
 # placed by the placer above); the rest of the rows is filled with fill cells
