@@ -700,15 +700,15 @@ library (budrift_si_ff) {
   cell (si_iv) {
     area : 48.3840;
     dont_touch : true;
-    /* supply current 12.22 uA mean over the input states; ripple p-p 35.5 uA at slew 0.03 ns */
-    cell_leakage_power : 16126.52;
+    /* supply current 12.25 uA mean over the input states; ripple p-p 35.4 uA at slew 0.03 ns */
+    cell_leakage_power : 16164.75;
     leakage_power () {
       when : "!IN";
-      value : 3676.29;
+      value : 3752.58;
     }
     leakage_power () {
       when : "IN";
-      value : 28576.74;
+      value : 28576.92;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -733,10 +733,10 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("1.0260, 1.0443, 1.1141, 1.3400"); }
-        rise_transition (si_slew) { values ("1.4907, 1.4884, 1.4812, 1.4598"); }
-        cell_fall (si_slew) { values ("0.6713, 0.6712, 0.6712, 0.6954"); }
-        fall_transition (si_slew) { values ("0.6451, 0.6451, 0.6442, 0.7432"); }
+        cell_rise (si_slew) { values ("1.0338, 1.0520, 1.1217, 1.3472"); }
+        rise_transition (si_slew) { values ("1.5058, 1.5034, 1.4959, 1.4705"); }
+        cell_fall (si_slew) { values ("0.6742, 0.6741, 0.6742, 0.6986"); }
+        fall_transition (si_slew) { values ("0.6530, 0.6529, 0.6520, 0.7505"); }
       }
     }
   }
@@ -923,23 +923,23 @@ library (budrift_si_ff) {
   cell (si_tdc_slice) {
     area : 551.5776;
     dont_touch : true;
-    /* supply current 260.66 uA mean over the input states; ripple p-p 158.9 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 344073.98;
+    /* supply current 260.65 uA mean over the input states; ripple p-p 158.8 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 344061.10;
     leakage_power () {
       when : "!IN&!STOPN";
-      value : 346368.60;
+      value : 346368.68;
     }
     leakage_power () {
       when : "!IN&STOPN";
-      value : 389738.14;
+      value : 389750.23;
     }
     leakage_power () {
       when : "IN&!STOPN";
-      value : 343521.19;
+      value : 343518.66;
     }
     leakage_power () {
       when : "IN&STOPN";
-      value : 296667.98;
+      value : 296606.82;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -989,7 +989,7 @@ library (budrift_si_ff) {
         timing_sense : positive_unate;
         cell_rise (si_slew_si_tdc_slice) { values ("1.2767, 1.4574"); }
         rise_transition (si_slew_si_tdc_slice) { values ("0.9987, 0.9744"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("1.2834, 1.4017"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.2836, 1.4019"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.4027, 0.4095"); }
       }
     }
@@ -1002,18 +1002,18 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "IN";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_tdc_slice) { values ("5.3899, 5.5698"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("0.9988, 0.9971"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("3.4868, 3.5977"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.7051, 0.7042"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("5.3965, 5.5764"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("1.0129, 1.0110"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("3.4907, 3.6015"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7127, 0.7118"); }
       }
       timing () {
         related_pin : "STOPN";
         timing_type : rising_edge;
-        cell_rise (si_slew_si_tdc_slice) { values ("3.3825, 3.2775"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("1.0245, 1.0238"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("2.0930, 1.9769"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.6508, 0.6504"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("3.3891, 3.2841"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("1.0388, 1.0381"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.0963, 1.9803"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.6576, 0.6573"); }
       }
     }
   }
@@ -1063,23 +1063,23 @@ library (budrift_si_ff) {
   cell (si_bbpd) {
     area : 275.7888;
     dont_touch : true;
-    /* supply current 138.70 uA mean over the input states; ripple p-p 114.2 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 183080.81;
+    /* supply current 138.69 uA mean over the input states; ripple p-p 114.2 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 183074.16;
     leakage_power () {
       when : "!A&!B";
-      value : 203047.82;
+      value : 203049.57;
     }
     leakage_power () {
       when : "!A&B";
-      value : 176017.01;
+      value : 176004.38;
     }
     leakage_power () {
       when : "A&!B";
-      value : 175824.95;
+      value : 175809.24;
     }
     leakage_power () {
       when : "A&B";
-      value : 177433.47;
+      value : 177433.45;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -1116,16 +1116,16 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.8122, 1.7017"); }
-        rise_transition (si_slew_si_bbpd) { values ("1.0245, 1.0208"); }
-        cell_fall (si_slew_si_bbpd) { values ("1.9724, 2.0664"); }
-        fall_transition (si_slew_si_bbpd) { values ("0.7221, 0.7217"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.8182, 1.7076"); }
+        rise_transition (si_slew_si_bbpd) { values ("1.0387, 1.0349"); }
+        cell_fall (si_slew_si_bbpd) { values ("1.9756, 2.0696"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.7293, 0.7290"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("2.9660, 3.0568"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.9903, 0.9899"); }
+        cell_rise (si_slew_si_bbpd) { values ("2.9720, 3.0628"); }
+        rise_transition (si_slew_si_bbpd) { values ("1.0037, 1.0032"); }
       }
     }
     pin (DN) {
@@ -1137,16 +1137,16 @@ library (budrift_si_ff) {
       timing () {
         related_pin : "B";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.7749, 1.6679"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.8982, 0.8957"); }
-        cell_fall (si_slew_si_bbpd) { values ("1.8887, 1.9809"); }
-        fall_transition (si_slew_si_bbpd) { values ("0.6551, 0.6549"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.7808, 1.6738"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9119, 0.9093"); }
+        cell_fall (si_slew_si_bbpd) { values ("1.8921, 1.9843"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.6625, 0.6624"); }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("2.8970, 2.9897"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.8626, 0.8622"); }
+        cell_rise (si_slew_si_bbpd) { values ("2.9030, 2.9957"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8754, 0.8749"); }
       }
     }
   }

@@ -700,15 +700,15 @@ library (budrift_si_ss) {
   cell (si_iv) {
     area : 48.3840;
     dont_touch : true;
-    /* supply current 11.22 uA mean over the input states; ripple p-p 34.5 uA at slew 0.03 ns */
-    cell_leakage_power : 12118.29;
+    /* supply current 11.23 uA mean over the input states; ripple p-p 34.5 uA at slew 0.03 ns */
+    cell_leakage_power : 12130.17;
     leakage_power () {
       when : "!IN";
-      value : 1765.37;
+      value : 1788.86;
     }
     leakage_power () {
       when : "IN";
-      value : 22471.22;
+      value : 22471.49;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -733,10 +733,10 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.8060, 0.8227, 0.8904, 1.1172"); }
-        rise_transition (si_slew) { values ("1.1472, 1.1462, 1.1462, 1.2105"); }
-        cell_fall (si_slew) { values ("0.6699, 0.6698, 0.6697, 0.6962"); }
-        fall_transition (si_slew) { values ("0.5724, 0.5724, 0.5719, 0.6654"); }
+        cell_rise (si_slew) { values ("0.8119, 0.8286, 0.8960, 1.1224"); }
+        rise_transition (si_slew) { values ("1.1613, 1.1604, 1.1603, 1.2234"); }
+        cell_fall (si_slew) { values ("0.6724, 0.6723, 0.6721, 0.6989"); }
+        fall_transition (si_slew) { values ("0.5794, 0.5794, 0.5789, 0.6718"); }
       }
     }
   }
@@ -923,23 +923,23 @@ library (budrift_si_ss) {
   cell (si_tdc_slice) {
     area : 551.5776;
     dont_touch : true;
-    /* supply current 251.81 uA mean over the input states; ripple p-p 156.5 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 271957.19;
+    /* supply current 251.82 uA mean over the input states; ripple p-p 156.6 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 271962.05;
     leakage_power () {
       when : "!IN&!STOPN";
-      value : 273471.63;
+      value : 273471.72;
     }
     leakage_power () {
       when : "!IN&STOPN";
-      value : 308605.50;
+      value : 308613.85;
     }
     leakage_power () {
       when : "IN&!STOPN";
-      value : 270363.86;
+      value : 270361.66;
     }
     leakage_power () {
       when : "IN&STOPN";
-      value : 235387.78;
+      value : 235400.96;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -989,7 +989,7 @@ library (budrift_si_ss) {
         timing_sense : positive_unate;
         cell_rise (si_slew_si_tdc_slice) { values ("1.2889, 1.4445"); }
         rise_transition (si_slew_si_tdc_slice) { values ("0.9635, 0.9310"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("1.3749, 1.4933"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.3750, 1.4935"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.5194, 0.5273"); }
       }
     }
@@ -1002,18 +1002,18 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "IN";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_tdc_slice) { values ("5.7104, 5.8648"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("0.8564, 0.8479"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("4.4824, 4.5945"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.9753, 0.9745"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("5.7153, 5.8698"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.8677, 0.8582"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("4.4868, 4.5989"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.9823, 0.9816"); }
       }
       timing () {
         related_pin : "STOPN";
         timing_type : rising_edge;
-        cell_rise (si_slew_si_tdc_slice) { values ("3.7107, 3.7810"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("0.8718, 0.8702"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("2.8390, 2.8930"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.7930, 0.7910"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("3.7158, 3.7860"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.8832, 0.8815"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.8424, 2.8965"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7994, 0.7973"); }
       }
     }
   }
@@ -1064,22 +1064,22 @@ library (budrift_si_ss) {
     area : 275.7888;
     dont_touch : true;
     /* supply current 134.07 uA mean over the input states; ripple p-p 99.1 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 144797.14;
+    cell_leakage_power : 144792.88;
     leakage_power () {
       when : "!A&!B";
-      value : 160788.95;
+      value : 160793.02;
     }
     leakage_power () {
       when : "!A&B";
-      value : 139065.51;
+      value : 139055.96;
     }
     leakage_power () {
       when : "A&!B";
-      value : 138868.65;
+      value : 138857.12;
     }
     leakage_power () {
       when : "A&B";
-      value : 140465.46;
+      value : 140465.41;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -1116,16 +1116,16 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.3783, 1.4282"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.8741, 0.8737"); }
-        cell_fall (si_slew_si_bbpd) { values ("2.7742, 2.7033"); }
-        fall_transition (si_slew_si_bbpd) { values ("1.1750, 1.1727"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.3828, 1.4327"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8854, 0.8849"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.7785, 2.7075"); }
+        fall_transition (si_slew_si_bbpd) { values ("1.1863, 1.1839"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("3.4218, 3.3432"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.8869, 0.8865"); }
+        cell_rise (si_slew_si_bbpd) { values ("3.4265, 3.3479"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8976, 0.8972"); }
       }
     }
     pin (DN) {
@@ -1137,16 +1137,16 @@ library (budrift_si_ss) {
       timing () {
         related_pin : "B";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.4965, 1.5446"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.7546, 0.7527"); }
-        cell_fall (si_slew_si_bbpd) { values ("2.6374, 2.5618"); }
-        fall_transition (si_slew_si_bbpd) { values ("1.0568, 1.0547"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.5010, 1.5491"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.7654, 0.7634"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.6419, 2.5663"); }
+        fall_transition (si_slew_si_bbpd) { values ("1.0677, 1.0656"); }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("3.3230, 3.2495"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.7566, 0.7561"); }
+        cell_rise (si_slew_si_bbpd) { values ("3.3277, 3.2542"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.7668, 0.7663"); }
       }
     }
   }

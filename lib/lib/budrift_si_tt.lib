@@ -700,15 +700,15 @@ library (budrift_si_tt) {
   cell (si_iv) {
     area : 48.3840;
     dont_touch : true;
-    /* supply current 11.58 uA mean over the input states; ripple p-p 35.2 uA at slew 0.03 ns */
-    cell_leakage_power : 13900.01;
+    /* supply current 11.60 uA mean over the input states; ripple p-p 35.1 uA at slew 0.03 ns */
+    cell_leakage_power : 13921.35;
     leakage_power () {
       when : "!IN";
-      value : 2417.09;
+      value : 2459.53;
     }
     leakage_power () {
       when : "IN";
-      value : 25382.93;
+      value : 25383.17;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -733,10 +733,10 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : negative_unate;
-        cell_rise (si_slew) { values ("0.9056, 0.9228, 0.9900, 1.2132"); }
-        rise_transition (si_slew) { values ("1.3075, 1.3060, 1.3029, 1.3372"); }
-        cell_fall (si_slew) { values ("0.6854, 0.6853, 0.6851, 0.7092"); }
-        fall_transition (si_slew) { values ("0.6197, 0.6197, 0.6191, 0.7056"); }
+        cell_rise (si_slew) { values ("0.9123, 0.9294, 0.9965, 1.2193"); }
+        rise_transition (si_slew) { values ("1.3217, 1.3202, 1.3170, 1.3495"); }
+        cell_fall (si_slew) { values ("0.6880, 0.6879, 0.6877, 0.7120"); }
+        fall_transition (si_slew) { values ("0.6278, 0.6278, 0.6272, 0.7131"); }
       }
     }
   }
@@ -923,23 +923,23 @@ library (budrift_si_tt) {
   cell (si_tdc_slice) {
     area : 551.5776;
     dont_touch : true;
-    /* supply current 255.41 uA mean over the input states; ripple p-p 150.4 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 306488.07;
+    /* supply current 255.40 uA mean over the input states; ripple p-p 150.5 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 306483.62;
     leakage_power () {
       when : "!IN&!STOPN";
-      value : 308243.58;
+      value : 308243.70;
     }
     leakage_power () {
       when : "!IN&STOPN";
-      value : 347957.79;
+      value : 347968.46;
     }
     leakage_power () {
       when : "IN&!STOPN";
-      value : 305223.39;
+      value : 305220.96;
     }
     leakage_power () {
       when : "IN&STOPN";
-      value : 264527.53;
+      value : 264501.35;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -989,7 +989,7 @@ library (budrift_si_tt) {
         timing_sense : positive_unate;
         cell_rise (si_slew_si_tdc_slice) { values ("1.2820, 1.4463"); }
         rise_transition (si_slew_si_tdc_slice) { values ("0.9475, 0.9164"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("1.3537, 1.4691"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("1.3538, 1.4692"); }
         fall_transition (si_slew_si_tdc_slice) { values ("0.4627, 0.4692"); }
       }
     }
@@ -1002,18 +1002,18 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "IN";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_tdc_slice) { values ("5.5546, 5.7181"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("0.9046, 0.9017"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("4.0048, 4.1131"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.8653, 0.8645"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("5.5602, 5.7237"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9179, 0.9147"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("4.0090, 4.1174"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.8737, 0.8729"); }
       }
       timing () {
         related_pin : "STOPN";
         timing_type : rising_edge;
-        cell_rise (si_slew_si_tdc_slice) { values ("3.5456, 3.5277"); }
-        rise_transition (si_slew_si_tdc_slice) { values ("0.9245, 0.9232"); }
-        cell_fall (si_slew_si_tdc_slice) { values ("2.4730, 2.4428"); }
-        fall_transition (si_slew_si_tdc_slice) { values ("0.7344, 0.7329"); }
+        cell_rise (si_slew_si_tdc_slice) { values ("3.5513, 3.5334"); }
+        rise_transition (si_slew_si_tdc_slice) { values ("0.9380, 0.9367"); }
+        cell_fall (si_slew_si_tdc_slice) { values ("2.4764, 2.4463"); }
+        fall_transition (si_slew_si_tdc_slice) { values ("0.7413, 0.7398"); }
       }
     }
   }
@@ -1063,23 +1063,23 @@ library (budrift_si_tt) {
   cell (si_bbpd) {
     area : 275.7888;
     dont_touch : true;
-    /* supply current 135.93 uA mean over the input states; ripple p-p 110.8 uA at slew 0.15 ns, its own bias diode's 20 uA included */
-    cell_leakage_power : 163111.81;
+    /* supply current 135.92 uA mean over the input states; ripple p-p 110.8 uA at slew 0.15 ns, its own bias diode's 20 uA included */
+    cell_leakage_power : 163106.42;
     leakage_power () {
       when : "!A&!B";
-      value : 180842.84;
+      value : 180845.54;
     }
     leakage_power () {
       when : "!A&B";
-      value : 156808.91;
+      value : 156798.04;
     }
     leakage_power () {
       when : "A&!B";
-      value : 156612.77;
+      value : 156599.40;
     }
     leakage_power () {
       when : "A&B";
-      value : 158182.71;
+      value : 158182.68;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -1116,16 +1116,16 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.4698, 1.4432"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.9326, 0.9292"); }
-        cell_fall (si_slew_si_bbpd) { values ("2.3645, 2.3724"); }
-        fall_transition (si_slew_si_bbpd) { values ("0.9050, 0.9042"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.4750, 1.4483"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9458, 0.9423"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.3677, 2.3756"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.9142, 0.9134"); }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("3.2034, 3.2068"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.9183, 0.9179"); }
+        cell_rise (si_slew_si_bbpd) { values ("3.2087, 3.2121"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.9308, 0.9304"); }
       }
     }
     pin (DN) {
@@ -1137,16 +1137,16 @@ library (budrift_si_tt) {
       timing () {
         related_pin : "B";
         timing_sense : positive_unate;
-        cell_rise (si_slew_si_bbpd) { values ("1.5007, 1.4765"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.8078, 0.8052"); }
-        cell_fall (si_slew_si_bbpd) { values ("2.2687, 2.2738"); }
-        fall_transition (si_slew_si_bbpd) { values ("0.8206, 0.8200"); }
+        cell_rise (si_slew_si_bbpd) { values ("1.5059, 1.4816"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8206, 0.8179"); }
+        cell_fall (si_slew_si_bbpd) { values ("2.2722, 2.2772"); }
+        fall_transition (si_slew_si_bbpd) { values ("0.8301, 0.8296"); }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (si_slew_si_bbpd) { values ("3.1230, 3.1296"); }
-        rise_transition (si_slew_si_bbpd) { values ("0.7887, 0.7883"); }
+        cell_rise (si_slew_si_bbpd) { values ("3.1283, 3.1348"); }
+        rise_transition (si_slew_si_bbpd) { values ("0.8008, 0.8003"); }
       }
     }
   }

@@ -19,10 +19,10 @@ module si_bbpd (A, B, VBP, UP, DN);
   assign UP = A & (!B | IQ);
   assign DN = B & (!A | IQN);
   specify
-    (A => DN) = (3.1230, 3.1230);
-    (B => DN) = (1.5007, 2.2687);
-    (A => UP) = (1.4698, 2.3645);
-    (B => UP) = (3.2034, 3.2034);
+    (A => DN) = (3.1283, 3.1283);
+    (B => DN) = (1.5059, 2.2722);
+    (A => UP) = (1.4750, 2.3677);
+    (B => UP) = (3.2087, 3.2087);
   endspecify
 endmodule
 `endcelldefine
@@ -151,7 +151,7 @@ module si_iv (IN, VBP, OUT);
   output OUT;
   assign OUT = ~IN;
   specify
-    (IN => OUT) = (0.9228, 0.6853);
+    (IN => OUT) = (0.9294, 0.6879);
   endspecify
 endmodule
 `endcelldefine
@@ -278,9 +278,9 @@ module si_tdc_slice (IN, STOPN, VBP, OUT, D);
   assign OUT = IN;
   assign D = IQ;
   specify
-    (IN => D) = (5.5546, 4.0048);
-    (STOPN => D) = (3.5456, 2.4730);
-    (IN => OUT) = (1.2820, 1.3537);
+    (IN => D) = (5.5602, 4.0090);
+    (STOPN => D) = (3.5513, 2.4764);
+    (IN => OUT) = (1.2820, 1.3538);
     $setuphold(negedge STOPN, posedge IN, 3.5625, -3.2500);
   endspecify
 endmodule

@@ -60,7 +60,7 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 | `buf_x8` | CORE | 1 | global + detailed placement (netlist) |
 | `decap_4` | CORE | 2 | global + detailed placement (netlist) |
 | `decap_8` | CORE | 2 | global + detailed placement (netlist) |
-| `fill_1` | CORE | 12 | filler_placement |
+| `fill_1` | CORE | 19 | filler_placement |
 | `fill_2` | CORE | 30 | filler_placement |
 | `fill_4` | CORE | 180 | filler_placement |
 | `inv_x1` | CORE | 3 | global + detailed placement (netlist) |
@@ -102,17 +102,17 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | item | value |
 |---|---|
-| instances | 313: 34 SI slices (CLASS BLOCK), 33 logic row cells, 246 tap/fill/decap |
+| instances | 320: 34 SI slices (CLASS BLOCK), 33 logic row cells, 253 tap/fill/decap |
 | die / core area | 6007.7 um2 / 5612.5 um2 |
 | utilisation (slices + logic cells) / core | 63.1 % |
 | utilisation incl. taps, decap, fill | 100.0 % |
-| routed signal wire length | 2836 um |
-| detailed-route violations (per iteration) | 0 (107, 29, 11, 0) |
+| routed signal wire length | 2756 um |
+| detailed-route violations (per iteration) | 0 (77, 10, 3, 0) |
 | pin access (`#...NoAp`) | stdCellPinNoAp=0, macroNoAp=0 |
 | DRT-0419 / DRT-0418 / DRT-0073 | 0 / 0 / 0 |
 | slice pins entered by the router, off-grid entries | 83 pins, 0 off grid |
 | OpenROAD warnings | DRT-0349 x10 |
-| Metal2 min-area patches in the merge (unpatched) | 73 (0) |
+| Metal2 min-area patches in the merge (unpatched) | 68 (0) |
 | kit DRC main / extra (density off) | 0 / 0 (clean) |
 | kit LVS | Match (463 layout / 463 schematic devices) |
 
@@ -120,9 +120,9 @@ block CDL (derived from the Verilog; taps/fill from the routed DEF).
 
 | corner | Liberty | worst setup slack | worst hold slack | worst setup path |
 |---|---|---|---|---|
-| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.397 ns | 0.059 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.916 ns | 0.107 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
-| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.176 ns | 0.078 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ff | budrift_ff.lib, budrift_si_ff.lib, budrift_pfd_ff.lib | 1.377 ns | 0.057 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| ss | budrift_ss.lib, budrift_si_ss.lib, budrift_pfd_ss.lib | 0.884 ns | 0.103 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
+| tt | budrift_tt.lib, budrift_si_tt.lib, budrift_pfd_tt.lib | 1.151 ns | 0.075 ns | `u_tdc` -> `TDC_D`: si_tdc_slice -> buf_x1 |
 
 Latch-up (LU.a/LU.b): every cell of ours with devices carries its substrate and NWell ties
 under its rails (slices included), taps sit every 19.2 um in every row segment, and the

@@ -37,9 +37,9 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 
 | corner | setup ps | hold ps | window ps | D delay at the far offset ps | bracket ps | runs |
 |---|---|---|---|---|---|---|
-| tt (1.20 V 25 °C) | 3562 | -3250 | 312 | 5542 | 62 | 13 |
-| ss (1.08 V 125 °C) | 3750 | -3500 | 250 | 5690 | 62 | 9 |
-| ff (1.32 V −40 °C) | 3312 | -2938 | 375 | 5378 | 62 | 11 |
+| tt (1.20 V 25 °C) | 3562 | -3250 | 312 | 5547 | 62 | 13 |
+| ss (1.08 V 125 °C) | 3750 | -3500 | 250 | 5695 | 62 | 9 |
+| ff (1.32 V −40 °C) | 3312 | -2938 | 375 | 5385 | 62 | 11 |
 
 ## Arcs at input slew 0.15 ns (delay / transition, ps)
 
@@ -72,9 +72,9 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_vi | tt | INr->OUTf 3 / 20, INf->OUTr 32 / 605 |
 | si_vi | ss | INr->OUTf 19 / 26, INf->OUTr 22 / 605 |
 | si_vi | ff | INr->OUTf -12 / 17, INf->OUTr 39 / 593 |
-| si_iv | tt | INr->OUTf 685 / 620, INf->OUTr 923 / 1306 |
-| si_iv | ss | INr->OUTf 670 / 572, INf->OUTr 823 / 1146 |
-| si_iv | ff | INr->OUTf 671 / 645, INf->OUTr 1044 / 1488 |
+| si_iv | tt | INr->OUTf 688 / 628, INf->OUTr 929 / 1320 |
+| si_iv | ss | INr->OUTf 672 / 579, INf->OUTr 829 / 1160 |
+| si_iv | ff | INr->OUTf 674 / 653, INf->OUTr 1052 / 1503 |
 | si_inv_f1c | tt | INr->OUTf 175 / 44, INf->OUTr 136 / 512 |
 | si_inv_f1c | ss | INr->OUTf 174 / 48, INf->OUTr 145 / 526 |
 | si_inv_f1c | ff | INr->OUTf 173 / 40, INf->OUTr 122 / 521 |
@@ -84,12 +84,12 @@ Method (`libchar.slice_setup_hold`): the slice settled with STOPN high (D = IN);
 | si_nor2_f1c | tt | Ar->OUTf 179 / 50, Af->OUTr 191 / 581, Br->OUTf 156 / 44, Bf->OUTr 173 / 565 |
 | si_nor2_f1c | ss | Ar->OUTf 179 / 54, Af->OUTr 214 / 596, Br->OUTf 155 / 48, Bf->OUTr 190 / 579 |
 | si_nor2_f1c | ff | Ar->OUTf 178 / 46, Af->OUTr 152 / 593, Br->OUTf 154 / 41, Bf->OUTr 142 / 578 |
-| si_tdc_slice | tt | INr->OUTr 1282 / 948, INr->Dr 5555 / 905, INf->OUTf 1354 / 463, STOPNr->Df 2473 / 734, STOPNr->Dr 3546 / 925, INf->Df 4005 / 865 |
-| si_tdc_slice | ss | INr->OUTr 1289 / 963, INr->Dr 5710 / 856, INf->OUTf 1375 / 519, STOPNr->Df 2839 / 793, STOPNr->Dr 3711 / 872, INf->Df 4482 / 975 |
-| si_tdc_slice | ff | INr->OUTr 1277 / 999, INr->Dr 5390 / 999, INf->OUTf 1283 / 403, STOPNr->Df 2093 / 651, STOPNr->Dr 3382 / 1024, INf->Df 3487 / 705 |
+| si_tdc_slice | tt | INr->OUTr 1282 / 948, INr->Dr 5560 / 918, INf->OUTf 1354 / 463, STOPNr->Df 2476 / 741, STOPNr->Dr 3551 / 938, INf->Df 4009 / 874 |
+| si_tdc_slice | ss | INr->OUTr 1289 / 963, INr->Dr 5715 / 868, INf->OUTf 1375 / 519, STOPNr->Df 2842 / 799, STOPNr->Dr 3716 / 883, INf->Df 4487 / 982 |
+| si_tdc_slice | ff | INr->OUTr 1277 / 999, INr->Dr 5396 / 1013, INf->OUTf 1284 / 403, STOPNr->Df 2096 / 658, STOPNr->Dr 3389 / 1039, INf->Df 3491 / 713 |
 | si_dco_stage | tt | INr->OUTf 397 / 133, INf->OUTr 484 / 785 |
 | si_dco_stage | ss | INr->OUTf 388 / 140, INf->OUTr 487 / 802 |
 | si_dco_stage | ff | INr->OUTf 393 / 122, INf->OUTr 398 / 817 |
-| si_bbpd | tt | Ar->UPr 1470 / 933, Af->UPf 2365 / 905, Af->DNr 3123 / 789, Bf->UPr 3203 / 918, Bf->DNf 2269 / 821, Br->DNr 1501 / 808 |
-| si_bbpd | ss | Ar->UPr 1378 / 874, Af->UPf 2774 / 1175, Af->DNr 3323 / 757, Bf->UPr 3422 / 887, Bf->DNf 2637 / 1057, Br->DNr 1496 / 755 |
-| si_bbpd | ff | Ar->UPr 1812 / 1025, Af->UPf 1972 / 722, Af->DNr 2897 / 863, Bf->UPr 2966 / 990, Bf->DNf 1889 / 655, Br->DNr 1775 / 898 |
+| si_bbpd | tt | Ar->UPr 1475 / 946, Af->UPf 2368 / 914, Af->DNr 3128 / 801, Bf->UPr 3209 / 931, Bf->DNf 2272 / 830, Br->DNr 1506 / 821 |
+| si_bbpd | ss | Ar->UPr 1383 / 885, Af->UPf 2778 / 1186, Af->DNr 3328 / 767, Bf->UPr 3427 / 898, Bf->DNf 2642 / 1068, Br->DNr 1501 / 765 |
+| si_bbpd | ff | Ar->UPr 1818 / 1039, Af->UPf 1976 / 729, Af->DNr 2903 / 875, Bf->UPr 2972 / 1004, Bf->DNf 1892 / 663, Br->DNr 1781 / 912 |
