@@ -80,9 +80,14 @@ model is proven unsatisfiable, the tool tries three richer ones in turn (each ke
 `NAME.levelN.smt2`): Metal2 jumpers joining two Metal1 pieces of a gap-track bar,
 then also one Metal2 line per net across the N row, then one across the P row too;
 `routing metal1|jumpers|line|lines` in a `.cell` names the first model to try
-(si_nor2_f2 needs jumpers, si_nor3_f2 the line, a nand3 both lines), or one where
-Metal2 pays (buf_x4: 9 sites with both lines, 10 with Metal1 alone). Metal2 inside a
-cell is an OBS in its LEF. Multi-finger devices are one stack with shared inner
+(si_nor2_f2 needs jumpers, si_nor3_f2 the line), or `routing band`: the row cells'
+model, tried alone (tool/README.md): narrow fingers against their rails free the Metal1
+tracks between the rows, where straps, gate contacts (tied gates with a strap to their
+rail), bars and links share the band, and a link on a Metal2 track is a pin stub with
+two access points, as in the kit's cells; every row cell with a kit counterpart is on it,
+at the kit's width in sites (tbuf_c50f aside: `OPEN.md`). `alone=yes` on a device keeps it
+out of the N/P pairing (a transmission gate's halves). Metal2 inside a cell is an OBS in
+its LEF. Multi-finger devices are one stack with shared inner
 columns; an N-only and a P-only stack may sit above one another. In a row cell a
 series net (only the junction of two single-finger devices of one row, as nand2's n1) may be
 a bare diffusion between the two gates: no contact, the gates the GatPoly space
