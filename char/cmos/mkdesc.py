@@ -101,8 +101,8 @@ def row_cells(root=ROOT):
     return out
 
 
-def describe_assembled(name, build):
-    a = ASSEMBLED[name]
+def entry(name, build, kit, **rest):
+    """A cell's description: its extracted netlist and size (from the build), then `rest`."""
     with open(os.path.join(build, "cells", name, name + ".stats.json")) as f:
         st = json.load(f)
     return {
@@ -111,13 +111,15 @@ def describe_assembled(name, build):
         "area": round(st["width_um"] * st["height_um"], 6),
         "width_um": st["width_um"],
         "height_um": st["height_um"],
-        "kit": "",
-        "cdl": a["cdl"],
-        "pins": a["pins"],
-        "functions": a["functions"],
-        "lib_attrs": {"cell_footprint": f'"{name}"'},
-        "sequential": a["sequential"],
+        "kit": st.get("kit") or kit,
+        **rest,
     }
+
+
+def describe_assembled(name, build):
+    a = ASSEMBLED[name]
+    return entry(name, build, "", cdl=a["cdl"], pins=a["pins"], functions=a["functions"],
+                 lib_attrs={"cell_footprint": f'"{name}"'}, sequential=a["sequential"])
 
 
 def describe(name, build, root=ROOT):
@@ -126,8 +128,6 @@ def describe(name, build, root=ROOT):
     c = read_cell(os.path.join(root, "cells", name, name + ".cell"))
     if c["class"] != "core":
         raise DescError(f"{name}: class {c['class']} is not a row cell")
-    with open(os.path.join(build, "cells", name, name + ".stats.json")) as f:
-        st = json.load(f)
     outs = [p for p, k in c["pins"].items() if k == "output"]
     fam = family(name)
     # the entry's pins that the cell has (a flip-flop without Q_N or reset)
@@ -138,18 +138,9 @@ def describe(name, build, root=ROOT):
     missing = [o for o in outs if o not in fns]
     if missing:
         raise DescError(f"{name}: no function for output(s) {missing} in mkdesc.FUNCTIONS")
-    return {
-        "cell": name,
-        "netlist": os.path.abspath(os.path.join(build, "extract", name, name + ".spice")),
-        "area": round(st["width_um"] * st["height_um"], 6),
-        "width_um": st["width_um"],
-        "height_um": st["height_um"],
-        "kit": st.get("kit") or c.get("kit", ""),
-        "pins": c["pins"],
-        "functions": {o: fns[o] for o in outs},
-        "lib_attrs": dict({"cell_footprint": f'"{fam}"'}, **LIB_ATTRS.get(fam, {})),
-        **({"sequential": seq} if seq else {}),
-    }
+    return entry(name, build, c.get("kit", ""), pins=c["pins"], functions={o: fns[o] for o in outs},
+                 lib_attrs=dict({"cell_footprint": f'"{fam}"'}, **LIB_ATTRS.get(fam, {})),
+                 **({"sequential": seq} if seq else {}))
 
 
 def main(argv=None):
