@@ -23,6 +23,7 @@ STAGES = [
     ("reports/cells.md", "kit DRC/LVS, arrays, pin access"),
     ("build/extract", "Magic extraction"),
     ("build/char_cmos", "CMOS Liberty (ngspice)"),
+    ("build/char_pfd", "CMOS Liberty (ngspice)"),
     ("lib/lib/budrift_tt", "CMOS Liberty (ngspice)"),
     ("lib/lib/budrift_ss", "CMOS Liberty (ngspice)"),
     ("lib/lib/budrift_ff", "CMOS Liberty (ngspice)"),

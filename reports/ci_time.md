@@ -5,7 +5,48 @@ recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
 `taskset -c 0,1 bash .ci/run` (or cores 2,3) on the 8-core `chip` machine. Stages overlap (make runs
 two jobs at a time); CPU-min is what the two cores actually spent.
 
-## Session 7 (branch h-ci2): the use cases' kit checks batched, tests read make's sequence runs
+## Session 6: fresh-clone runs of the merged work (band row cells, si_dco_stage, si_bbpd, pfd, batched kit checks)
+
+`taskset -c 0,1 bash .ci/run` on a fresh clone of fc0a9b5, while a 6-core run of the same commit
+(and later of b7b4259, a description-builder refactor whose descriptions are byte-identical) used
+cores 2-7; no helper was running. **44.8 min, 857 passed, 0 failed, 0 skipped**, 87.9 CPU-min. The
+6-core runs: 16.2 min (fc0a9b5) and 16.6 min (b7b4259), 857 passed each.
+
+CI run of fc0a9b5: 44.8 min wall on 2 cores (`.ci/run`, limit 60 min, goal < 50).
+
+| stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
+|---|---|---|---|---|---|
+| install (venv, z3-solver) | 0.0 | 0.2 | 0.2 | 0.2 | 0.2 |
+| SI Liberty (ngspice) | 0.0 | 34.3 | 34.3 | 12.7 | 13.2 |
+| tool (C++ build) | 0.2 | 0.6 | 0.4 | 0.4 | 0.8 |
+| layouts (z3 solves) | 0.6 | 14.7 | 14.1 | 6.6 | 5.2 |
+| Magic extraction | 1.4 | 15.2 | 13.8 | 0.3 | 0.3 |
+| CMOS Liberty (ngspice) | 1.6 | 34.0 | 32.4 | 11.8 | 13.0 |
+| phase-detector use case | 1.6 | 41.4 | 39.8 | 2.2 | 3.9 |
+| other | 1.6 | 34.3 | 32.7 | 9.5 | 8.6 |
+| SI analog cells (ngspice) | 1.6 | 1.9 | 0.2 | 0.2 | 0.2 |
+| TDC use case | 1.9 | 39.6 | 37.7 | 10.4 | 13.2 |
+| DCO use case | 1.9 | 35.8 | 34.0 | 5.9 | 5.5 |
+| kit cells on our benches (ngspice) | 2.9 | 6.6 | 3.8 | 3.8 | 5.0 |
+| kit DRC/LVS, arrays, pin access | 6.6 | 15.1 | 8.5 | 1.5 | 1.1 |
+| SI rings, DC, ripple (ngspice) | 8.5 | 15.1 | 6.6 | 6.2 | 6.1 |
+| SI truth tables (ngspice) | 18.4 | 21.3 | 2.9 | 2.9 | 3.3 |
+| datasheets | 34.0 | 36.8 | 2.8 | 0.4 | 0.4 |
+| routed block | 34.3 | 36.8 | 2.5 | 1.5 | 0.8 |
+| synthesized blocks | 35.8 | 36.8 | 1.0 | 0.8 | 0.7 |
+| tests (ctest + pytest) | 41.4 | 44.8 | 3.4 | 3.4 | 6.3 |
+
+CPU in all recipes: 87.9 min (user + system of every process make started).
+
+pytest, slowest files (s): test_verify_runners 103, test_pfd 41, test_verilog_si 35, test_tool 33, test_arc_check 22, test_tap_rows 21, test_si_logic 19, test_char_seq 16
+
+Against 18372ab (84.1 CPU-min, 42.6 min): kit DRC/LVS 5.6 -> 1.1 CPU-min (batched kit LVS of the
+cells, branch h-ci), the use cases' single kit runs batched (h-ci2: ~1.5 CPU-min, in "other" and the
+use-case rows), tests 4.5 -> 6.3 (more tests: 804 -> 857; test_pfd, test_verify_runners' batch
+negatives); new: the pfd's characterisation (8.6 CPU-min at three corners: build/char_pfd/lib.stamp; "other" in the table above, `.ci/stage_times.py` now counts it as CMOS Liberty) and
+si_dco_stage/si_bbpd in the SI Liberty. Headroom to the 50-min goal: ~5 min of wall, ~10 CPU-min.
+
+## Session 6, branch h-ci2: the use cases' kit checks batched, tests read make's sequence runs
 
 Measured on the build of integ (1365810) copied with its timestamps, `taskset -c 2-7`, CPU =
 user + system (`/usr/bin/time`, or pytest's durations of one-process ngspice tests); the
@@ -46,7 +87,7 @@ Not done, measured:
   0.6130627 (0.03 %): the restart moves floats, so it needs the TDC's own equivalence run (codes,
   brackets, DNL/INL) before it can replace the plain runs (~7 CPU-min at stake).
 
-## Session 6 (branch h-ci): where the CPU goes, measured; the kit checks of the cells batched
+## Session 6, branch h-ci: where the CPU goes, measured; the kit checks of the cells batched
 
 A fresh-clone 2-core run of c17510d (the code of this section) at the end, `taskset -c 0,1`,
 while the machine's load average fell from ~30 to ~8 (it was 45-65 during the measurements
