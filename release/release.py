@@ -6,13 +6,17 @@ access and the routed block), as one folder of shipped views.
 
 Refuses (one line, exit 1, nothing written) while the open-figures list holds a row.
 Otherwise writes, into a temporary folder renamed at the end:
-  gds/budrift.gds       every cell's layout (build/cells/NAME/NAME.gds), one library
+  gds/budrift.gds       every cell's layout (build/cells/NAME/NAME.gds), one library; the cells
+                        assembled from library cells (char/si/cells.py ASSEMBLED_CDL) hold
+                        those cells once (usecases/block/merge.py merge_duplicate_cells)
   lef/ lib/ verilog/ cdl/   the shipped views, copied from lib/
   datasheets/NAME.pdf   one page per cell
   reports/              the reports of the released use cases and the cell table
   README.md             the cell table and what was measured where
 """
 import argparse
+import importlib.util
+import json
 import os
 import re
 import shutil
@@ -35,9 +39,22 @@ def open_rows(text):
     return [[c.strip() for c in re.split(r"(?<!\\)\|", r.strip()[1:-1])] for r in rows[2:]]
 
 
+def load(root, rel, name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(root, rel))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def assembled_cells(root):
+    """The cells a use case assembles from library cells (no .cell file of their own)."""
+    return sorted(load(root, "char/si/cells.py", "si_cells").ASSEMBLED_CDL)
+
+
 def library_cells(root):
     cells = os.path.join(root, "cells")
-    return sorted(d for d in os.listdir(cells) if os.path.exists(os.path.join(cells, d, d + ".cell")))
+    return sorted(d for d in os.listdir(cells) if os.path.exists(os.path.join(cells, d, d + ".cell"))) + \
+        assembled_cells(root)
 
 
 def need(path):
@@ -54,13 +71,22 @@ def merge_gds(root, cells, out):
         src = kdb.Layout()
         src.read(need(os.path.join(root, "build", "cells", c, f"{c}.gds")))
         lib.create_cell(c).copy_tree(src.cell(c))
+    # an assembled cell brings its library cells again (NAME$1): one cell each, or stop
+    try:
+        load(root, "usecases/block/merge.py", "block_merge").merge_duplicate_cells(lib)
+    except SystemExit as e:               # a copy that differs from its library cell
+        raise ReleaseError(f"{out}: {e}")
     lib.write(out)
 
 
 def cell_table(root):
-    """The cell table of reports/cells.md (first table), as it is."""
+    """The cell table of reports/cells.md (first table), as it is, and the assembled cells."""
     text = open(need(os.path.join(root, "reports", "cells.md"))).read()
-    return "\n".join(ln for ln in text.splitlines() if ln.startswith("|"))
+    rows = ["| cell | size (um) | assembled from |", "|---|---|---|"]
+    for c in assembled_cells(root):
+        st = json.load(open(need(os.path.join(root, "build", "cells", c, f"{c}.stats.json"))))
+        rows.append(f"| {c} | {st['width_um']:.2f} x {st['height_um']:.2f} | {', '.join(dict.fromkeys(st['cells']))} |")
+    return "\n".join(ln for ln in text.splitlines() if ln.startswith("|")) + "\n\n" + "\n".join(rows)
 
 
 def write_release(root, cells, out):

@@ -8,7 +8,9 @@ import shutil
 import subprocess
 import sys
 
-from conftest import ROOT, TOOLS, load_module
+import pytest
+
+from conftest import BUILD, ROOT, TOOLS, load_module
 
 RELEASE = load_module(os.path.join(ROOT, "release", "release.py"), "release_script")
 open_rows = RELEASE.open_rows
@@ -122,3 +124,37 @@ def test_release_with_an_empty_list_ships_every_cell(tmp_path):
               "cdl/budrift.cdl", "reports/dco.md", "reports/block.md"):
         src = os.path.join(ROOT, f if f.startswith("reports/") else "lib/" + f)
         assert (out / f).read_bytes() == open(src, "rb").read(), f
+
+
+def test_release_gds_refuses_an_assembled_cell_with_a_differing_library_cell(tmp_path):
+    """NEGATIVE: an assembled cell whose copy of a library cell differs from that cell (a shape
+    moved) stops the release's GDS (one error naming the copy); an identical copy is folded."""
+    import klayout.db as kdb
+    root = tmp_path / "root"
+    (root / "usecases").mkdir(parents=True)
+    os.symlink(os.path.join(ROOT, "usecases", "block"), root / "usecases" / "block")
+    src = os.path.join(BUILD, "cells", "inv_x1", "inv_x1.gds")
+    (root / "build" / "cells" / "inv_x1").mkdir(parents=True)
+    shutil.copy(src, root / "build" / "cells" / "inv_x1" / "inv_x1.gds")
+
+    def stage(name, damage):
+        ly = kdb.Layout()
+        ly.read(src)
+        inv = ly.cell("inv_x1")
+        if damage:
+            li = ly.layer(8, 0)
+            first = next(iter(inv.shapes(li).each()))
+            inv.shapes(li).transform(first, kdb.Trans(5, 0))
+        top = ly.create_cell(name)
+        top.insert(kdb.CellInstArray(inv.cell_index(), kdb.Trans(0, 0)))
+        (root / "build" / "cells" / name).mkdir(parents=True)
+        ly.write(str(root / "build" / "cells" / name / f"{name}.gds"))
+    stage("good_stage", False)
+    stage("bad_stage", True)
+    RELEASE.merge_gds(str(root), ["inv_x1", "good_stage"], str(tmp_path / "ok.gds"))
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "ok.gds"))
+    assert sorted(c.name for c in ly.each_cell()) == ["good_stage", "inv_x1"]
+    with pytest.raises(RELEASE.ReleaseError, match=r"inv_x1\$1 differs from the library cell inv_x1"):
+        RELEASE.merge_gds(str(root), ["inv_x1", "bad_stage"], str(tmp_path / "bad.gds"))
+    assert not (tmp_path / "bad.gds").exists()
