@@ -10,7 +10,9 @@ two jobs at a time); CPU-min is what the two cores actually spent.
 `taskset -c 0,1 bash .ci/run` on a fresh clone of fc0a9b5, while a 6-core run of the same commit
 (and later of b7b4259, a description-builder refactor whose descriptions are byte-identical) used
 cores 2-7; no helper was running. **44.8 min, 857 passed, 0 failed, 0 skipped**, 87.9 CPU-min. The
-6-core runs: 16.2 min (fc0a9b5) and 16.6 min (b7b4259), 857 passed each.
+6-core runs: 16.2 min (fc0a9b5) and 16.6 min (b7b4259), 857 passed each. The session's last code
+commit, 51c6b69 (the release ships the assembled cells, one more test), on a fresh clone on 8 cores:
+13.8 min, 858 passed, 0 skipped.
 
 CI run of fc0a9b5: 44.8 min wall on 2 cores (`.ci/run`, limit 60 min, goal < 50).
 
