@@ -224,12 +224,21 @@ class ColumnUse:
             (self.jogs.setdefault(a.jog, []).append if sign > 0 else self.jogs[a.jog].remove)(jog_x(a, self.R))
 
 
+def min_length(R, width):
+    """The length a wire of this width needs for the minimum area Mn.d (Metal2 and Metal3 alike)."""
+    return -(-int(R["m3_area"] * 1e6) // width)
+
+
+def grown(lo, hi, length):
+    """(lo, hi) grown on both sides, on the 5 nm grid, to at least `length`."""
+    grow = -(-max(0, length - (hi - lo)) // 10) * 5
+    return lo - grow, hi + grow
+
+
 def jog_x(a, R):
     """The Metal3 jog's x extent: Via2 pads at both ends, at least Mn.d long."""
     pad = R["v2"] // 2 + R["v2_endcap"]
-    lo, hi = min(a.x, a.col) - pad, max(a.x, a.col) + pad
-    grow = -(-max(0, -(-int(R["m3_area"] * 1e6) // R["m3_w"]) - (hi - lo)) // 10) * 5
-    return lo - grow, hi + grow
+    return grown(min(a.x, a.col) - pad, max(a.x, a.col) + pad, min_length(R, R["m3_w"]))
 
 
 def clear(m2_all, v1_all, x, y0, y1, R, v1_from=None, v1_to=None):
@@ -287,8 +296,7 @@ def draw_access(box, a, ty, R):
         return
     lo = a.jog - v2h - R["v2_endcap"]
     hi = a.y + v1h + R["m2_endcap"]
-    min_len = -(-int(R["m3_area"] * 1e6) // R["m2_w"])          # Mn.d of the stub (same rule on Metal2)
-    lo = min(lo, (hi - min_len) // 5 * 5)
+    lo = min(lo, (hi - min_length(R, R["m2_w"])) // 5 * 5)          # Mn.d of the stub
     box(M2, a.x - hw2, lo, a.x + hw2, hi)
     box(V2, a.x - v2h, a.jog - v2h, a.x + v2h, a.jog + v2h)
     jl, jh = jog_x(a, R)
@@ -393,15 +401,13 @@ def main():
 
     # ---- channel: left-edge track assignment
     pad3 = R["v2"] // 2 + R["v2_endcap"]
-    min_run = -(-int(R["m3_area"] * 1e6) // R["m3_w"])          # Mn.d: a one-pin run's length
 
     def run_x(n):
         gx = [point[q].col for q in routed[n]]
         # a pin's run spans two Metal2 (= Metal4) tracks: the block router wants two on-track
         # access points per pin (flow.tcl -min_access_points 2), or it takes off-track ones
         lo, hi = min(gx) - pad3, max(max(gx), min(gx) + R["m2_pitch"] * (n in pins)) + pad3
-        grow = -(-max(0, min_run - (hi - lo)) // 10) * 5       # each side, on the 5 nm grid
-        return lo - grow, hi + grow
+        return grown(lo, hi, min_length(R, R["m3_w"]))             # Mn.d: a one-pin run's length
     segs = []
     for n in routed:
         segs.append(run_x(n) + (n,))
