@@ -8,6 +8,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
+import planted
 from conftest import PY, ROOT, TOOL, run_tool
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
@@ -101,22 +102,42 @@ def test_missing_pdk_root_is_a_clear_error(tmp_path):
     assert not list(tmp_path.glob("*.gds"))
 
 
-def test_unknown_rule_override_is_refused(tmp_path):
-    r = run_tool(INV, tmp_path, "--rule", "M1_zz=0.1")
-    assert r.returncode != 0 and "M1_zz" in r.stderr and "sg13g2_tech_mod.json" in r.stderr
+def test_no_option_changes_a_kit_rule(tmp_path):
+    """The tool reads every rule value from the kit and takes none on its command line: an
+    option that would set one is refused with the usage, and nothing is written."""
+    r = run_tool(INV, tmp_path, "--rule", "M1_b=0.175")
+    assert r.returncode == 2 and r.stderr.startswith("usage: budrift"), r.stderr
+    assert not list(tmp_path.glob("*"))
 
 
-def test_perturbed_metal1_space_gives_drc_violation(tmp_path):
-    """Metal1 space shrunk by one grid step in the tool's input: the kit DRC must see it
-    (nand2_x1: its band bars sit at the Metal1 space; the band inverter has no Metal1 at it)."""
-    nand2 = os.path.join(ROOT, "cells", "nand2_x1", "nand2_x1.cell")
-    r = run_tool(nand2, tmp_path / "cell", "--rule", "M1_b=0.175")
-    assert r.returncode == 0, r.stderr
-    d = subprocess.run([PY, f"{ROOT}/verify/drc.py", "--gds", str(tmp_path / "cell" / "nand2_x1.gds"),
-                        "--top", "nand2_x1", "--out", str(tmp_path / "drc")], capture_output=True, text=True)
+SPACE_CUT_CELL = "buf_x1"     # its gap-track bar is a whole Metal1 island at exactly M1.b from the next
+
+
+def test_metal1_space_one_step_under_the_rule_is_a_drc_violation(tmp_path):
+    """The CI contract's spacing cut below the rule: a copy of a built cell with one Metal1
+    island moved one grid step towards a neighbour at exactly M1.b (tests/patches/m1_space_cut.py,
+    its pin shape with it). The kit DRC reports M1.b and nothing else; the built cell itself, at
+    exactly M1.b, is clean (tests/test_library.py judges every built cell)."""
+    gds = os.path.join(ROOT, "build", "cells", SPACE_CUT_CELL, f"{SPACE_CUT_CELL}.gds")
+    bad, said = planted.damage("m1_space_cut.py", gds, tmp_path / f"{SPACE_CUT_CELL}.gds")
+    print(said)
+    assert "space 0.180 -> 0.175 um" in said, said
+    d = subprocess.run([PY, f"{ROOT}/verify/drc.py", "--gds", str(bad), "--top", SPACE_CUT_CELL,
+                        "--out", str(tmp_path / "drc")], capture_output=True, text=True)
     assert d.returncode == 1, d.stdout + d.stderr
-    res = json.load(open(tmp_path / "drc" / "drc.json"))
-    assert res["categories"].get("M1.b", 0) > 0
+    cats = json.load(open(tmp_path / "drc" / "drc.json"))["categories"]
+    print(f"kit DRC on the cut copy: {cats}")
+    assert cats.get("M1.b", 0) > 0 and set(cats) == {"M1.b"}, cats
+
+
+def test_space_cut_refuses_a_cell_with_nothing_at_the_rule(tmp_path):
+    """The planted bug's own input check: inv_x1 has no Metal1 island at exactly M1.b from
+    another, so the script stops with one line and writes nothing (never a copy left unharmed)."""
+    gds = os.path.join(ROOT, "build", "cells", "inv_x1", "inv_x1.gds")
+    r = subprocess.run([PY, str(planted.patch_file("m1_space_cut.py")), gds, str(tmp_path / "x.gds")],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "no whole Metal1 island at exactly M1.b" in r.stderr, r.stderr
+    assert not (tmp_path / "x.gds").exists()
 
 
 def test_wrong_width_in_cdl_gives_lvs_mismatch(tmp_path):

@@ -24,7 +24,7 @@ Attribution of each violation (never fewer than the truth):
 Cells of the same name in two layouts must be the same cell (compared by bbox,
 shapes per layer and instances); otherwise the batch stops with an error.  With
 --rename, every cell of the k-th layout is read as NAME__bK instead (tag()), so
-layouts whose cells share names but not content (a line and its negative-test copy)
+layouts whose cells share names but not content (the plain and the cascoded DCO ring)
 go in one batch, each checked alone; its drc.json names its own cells.
 
 Outputs: OUT/drc.json per layout, as verify/drc.py writes it (plus "batch"), and

@@ -14,14 +14,13 @@
 using namespace bd;
 
 static void usage() {
-  std::cerr << "usage: budrift --cell cells/NAME/NAME.cell --out DIR --z3 Z3 [--rule KEY=VALUE_UM]... [--no-prove]\n"
+  std::cerr << "usage: budrift --cell cells/NAME/NAME.cell --out DIR --z3 Z3 [--no-prove]\n"
                "       budrift --site-lef FILE\n"
                "PDK_ROOT must point at the folder that holds ihp-sg13g2.\n";
 }
 
 int main(int argc, char** argv) {
   std::string cellPath, outDir, z3 = "z3", siteLef;
-  std::map<std::string, double> overrides;
   bool prove = true, printRules = false, dumpShapes = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
@@ -36,17 +35,11 @@ int main(int argc, char** argv) {
     else if (a == "--no-prove") prove = false;
     else if (a == "--print-rules") printRules = true;
     else if (a == "--dump-shapes") dumpShapes = true;
-    else if (a == "--rule") {
-      std::string kv = next();
-      auto eq = kv.find('=');
-      if (eq == std::string::npos) { std::cerr << "budrift: error: --rule wants KEY=VALUE\n"; return 2; }
-      overrides[kv.substr(0, eq)] = std::atof(kv.c_str() + eq + 1);
-    } else { usage(); return 2; }
+    else { usage(); return 2; }
   }
   try {
     const char* pdk = std::getenv("PDK_ROOT");
-    Rules rules = loadRules(pdk ? pdk : "", overrides);
-    for (auto& [k, v] : overrides) std::cerr << "budrift: note: rule " << k << " overridden to " << v << " um\n";
+    Rules rules = loadRules(pdk ? pdk : "");
     Template t = makeTemplate(rules);
     if (printRules) {  // for the rule-reader test: every value the tool uses, in um
       std::cout << "{\"template_height\": " << um(t.H) << ", \"site\": " << um(t.site);

@@ -82,16 +82,12 @@ struct Src {
 };
 }  // namespace
 
-Rules loadRules(const std::string& pdkRoot, const std::map<std::string, double>& overrides) {
+Rules loadRules(const std::string& pdkRoot) {
   if (pdkRoot.empty()) throw Error("PDK_ROOT: not set (point it at the folder holding ihp-sg13g2)");
   Rules r;
   r.jsonPath = pdkRoot + "/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
   r.lefPath = pdkRoot + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
   r.raw = readDrcRulesJson(r.jsonPath);
-  for (auto& [k, v] : overrides) {
-    if (!r.raw.count(k)) fail(r.jsonPath, "cannot override unknown rule " + k);
-    r.raw[k] = v;
-  }
   auto lef = readTechLef(r.lefPath);
   Src d{r.raw, r.jsonPath, r.used}, l{lef, r.lefPath, r.used};
   r.grid = d.nm("grid");

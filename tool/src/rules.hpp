@@ -32,10 +32,8 @@ struct Rules {
 };
 
 // Reads rules from <pdkRoot>/ihp-sg13g2/... ; throws Error naming the file on
-// a missing file or value. Overrides ("M1_b=0.175") perturb values for the
-// negative tests; they are reported, never silent.
-Rules loadRules(const std::string& pdkRoot,
-                const std::map<std::string, double>& overrides = {});
+// a missing file or value.
+Rules loadRules(const std::string& pdkRoot);
 // Lower-level readers, exposed for the unit tests.
 std::map<std::string, double> readDrcRulesJson(const std::string& path);
 std::map<std::string, double> readTechLef(const std::string& path);  // "Metal1.PITCH" etc.
