@@ -114,3 +114,15 @@ def pytest_runtest_makereport(item, call):
         what = "marked xfail" if hasattr(rep, "wasxfail") else "skipped"
         rep.outcome = "failed"
         rep.longrepr = f"{item.nodeid}: {what}, which this suite does not allow ({rep.longrepr})"
+
+
+def pytest_terminal_summary(terminalreporter):
+    """The planted bugs' verdicts, one line each, at the end of the run: a test that applies a
+    planted bug (tests/patches/) records what its check said with
+    record_property("planted", "FILE: verdict, margin"); the reports leave them to the tests."""
+    lines = sorted({v for key in ("passed", "failed") for rep in terminalreporter.stats.get(key, [])
+                    for k, v in getattr(rep, "user_properties", []) if k == "planted"})
+    if lines:
+        terminalreporter.write_sep("=", f"planted bugs: {len(lines)} verdicts")
+        for ln in lines:
+            terminalreporter.write_line(ln)

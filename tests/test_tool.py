@@ -113,7 +113,7 @@ def test_no_option_changes_a_kit_rule(tmp_path):
 SPACE_CUT_CELL = "buf_x1"     # its gap-track bar is a whole Metal1 island at exactly M1.b from the next
 
 
-def test_metal1_space_one_step_under_the_rule_is_a_drc_violation(tmp_path):
+def test_metal1_space_one_step_under_the_rule_is_a_drc_violation(tmp_path, record_property):
     """The CI contract's spacing cut below the rule: a copy of a built cell with one Metal1
     island moved one grid step towards a neighbour at exactly M1.b (tests/patches/m1_space_cut.py,
     its pin shape with it). The kit DRC reports M1.b and nothing else; the built cell itself, at
@@ -126,7 +126,7 @@ def test_metal1_space_one_step_under_the_rule_is_a_drc_violation(tmp_path):
                         "--out", str(tmp_path / "drc")], capture_output=True, text=True)
     assert d.returncode == 1, d.stdout + d.stderr
     cats = json.load(open(tmp_path / "drc" / "drc.json"))["categories"]
-    print(f"kit DRC on the cut copy: {cats}")
+    record_property("planted", f"m1_space_cut.py ({SPACE_CUT_CELL}, space 0.175 um, M1.b 0.180): kit DRC {cats}")
     assert cats.get("M1.b", 0) > 0 and set(cats) == {"M1.b"}, cats
 
 
