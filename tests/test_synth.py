@@ -7,8 +7,9 @@ builds build/synth/result.json and reports/synth.md).
   ours has one the flow records "no flip-flop in the library" (an open figure).
 - ACCEPTANCE: therm2bin on our full library within 1.5x the cell area of the same
   block on the kit's; while it is not met, OPEN.md must hold the row (and it must
-  leave once met). NEGATIVE: ours restricted to inv + buf + nand2 maps a larger
-  block, and the same check judges its ratio.
+  leave once met). NEGATIVE (tests/patches/synth_lib_inv_buf_nand2.py): a copy of our
+  Liberty restricted to inv + buf + nand2 maps a larger block (the product's Yosys step
+  on the copy), and the same check judges its ratio.
 """
 import json
 import os
@@ -17,6 +18,7 @@ import sys
 
 import pytest
 
+import planted
 from conftest import BUILD, ROOT, load_module
 
 RESULT = os.path.join(BUILD, "synth", "result.json")
@@ -81,13 +83,22 @@ def test_area_ratio_acceptance_or_open_row(res):
         assert OPEN_ROW in open_figures(), f"ratio {ratio:.2f} > {REPORT.BOUND}: OPEN.md must hold '{OPEN_ROW}'"
 
 
-def test_restricted_library_makes_the_ratio_worse(res):
-    """NEGATIVE: our library with every cell but inv, buf, nand2 (and ties) dont_use."""
-    full, neg = REPORT.area_ratio(res), REPORT.restricted_ratio(res)
-    used = set(res["restricted"]["synth"]["by_type"])
+def test_restricted_library_makes_the_ratio_worse(res, tmp_path):
+    """NEGATIVE: our tt Liberty copied with every logic cell but inv, buf, nand2 (ties kept)
+    dont_use (tests/patches/synth_lib_inv_buf_nand2.py); the product's synthesis step (Yosys
+    only) maps therm2bin on the copy, and the area check must judge its ratio to the kit's
+    block worse than the full library's and past the bound."""
+    lib_copy, marked = planted.damage("synth_lib_inv_buf_nand2.py", RUN.OUR_LIB, tmp_path / "budrift_tt.lib")
+    neg_lib = RUN.library("ours", None, None, BUILD, our_lib=str(lib_copy))
+    _, stat = RUN.synthesize("therm2bin", neg_lib, str(tmp_path / "therm2bin"))
+    used = set(stat["by_type"])
     assert {re.sub(r"_x\d+$", "", c) for c in used} <= {"inv", "buf", "nand2", "tiehi", "tielo"}, used
+    full = REPORT.area_ratio(res)
+    neg = stat["area"] / REPORT.run_of(res, "therm2bin", "kit")["synth"]["area"]
+    print(f"{marked.strip()}\ntherm2bin on ours restricted to inv + buf + nand2: {stat['cells']} cells, "
+          f"{stat['area']:.1f} um2, ratio {neg:.3f} (full library {full:.3f}, bound {REPORT.BOUND})")
     assert neg > full, f"restricted {neg:.3f} not worse than full {full:.3f}"
-    assert neg > REPORT.BOUND, "the restricted library passes the area bound"
+    assert neg > REPORT.BOUND, f"the restricted library passes the area bound: {neg:.3f} <= {REPORT.BOUND}"
 
 
 def test_report_written(res):

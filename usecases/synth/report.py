@@ -26,10 +26,6 @@ def area_ratio(res, design="therm2bin"):
     return run_of(res, design, "ours")["synth"]["area"] / run_of(res, design, "kit")["synth"]["area"]
 
 
-def restricted_ratio(res):
-    return res["restricted"]["synth"]["area"] / run_of(res, "therm2bin", "kit")["synth"]["area"]
-
-
 def row(r):
     if r["status"] != "routed":
         return f"| {r['library']} | {r['status']} | – | – | – | – | – | – | – | – |"
@@ -106,13 +102,10 @@ def main():
                 by = ", ".join(f"{k} {v}" for k, v in sorted(r["synth"]["by_type"].items()))
                 L.append(f"- {lib} cells: {by}")
         L.append("")
-    ratio, neg = area_ratio(res), restricted_ratio(res)
+    ratio = area_ratio(res)
     met = "met" if ratio <= BOUND else "NOT met"
     L += ["## Area ratio (acceptance, issue 13)", "",
-          f"therm2bin cell area, ours / kit: **{ratio:.2f}x** (bound {BOUND}x): **{met}**.", "",
-          f"Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; "
-          f"`-dont_use` on the rest) maps therm2bin to {res['restricted']['synth']['cells']} cells, "
-          f"{res['restricted']['synth']['area']:.1f} um2: **{neg:.2f}x** the kit's.", ""]
+          f"therm2bin cell area, ours / kit: **{ratio:.2f}x** (bound {BOUND}x): **{met}**.", ""]
     seq = run_of(res, "counter4", "ours")
     if seq["status"] != "routed":
         L += [f"counter4 on ours: **{seq['status']}** (an open figure: the library's D flip-flop "

@@ -16,8 +16,6 @@ merged (usecases/block/merge.py), and checked by the kit's DRC (main + extra,
 density off) and LVS (against the CDL derived from the Yosys netlist,
 usecases/block/netlist.py). A sequential design on a library without a
 flip-flop is not mapped: the flow says so in one line and records it.
-One more Yosys run maps the combinational design on ours restricted to
-inv + nand2 (the negative of the area-ratio check).
 
 Usage: run.py --out build/synth --kit-lib build/synth/kitlib/kit_bench_tt.lib
               --kit-gds-dir build/synth/kitlib [--jobs N]
@@ -43,6 +41,7 @@ KIT_REF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell")
 TECH_LEF = os.path.join(KIT_REF, "lef", "sg13g2_tech.lef")
 RCX_RULES = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/ihp-sg13g2/IHP_rcx_patterns.rules")
 CASES = os.path.join(ROOT, "tests", "cases", "synth")
+OUR_LIB = os.path.join(ROOT, "lib", "lib", "budrift_tt.lib")
 DESIGNS = {"therm2bin": "combinational", "counter4": "sequential"}
 UTIL = 0.5
 PERIOD_NS = 10.0
@@ -92,10 +91,10 @@ def pick_cell(cells, want):
     return best
 
 
-def library(name, kit_lib, kit_gds_dir, build):
-    """Inputs of one library's flow."""
+def library(name, kit_lib, kit_gds_dir, build, our_lib=OUR_LIB):
+    """Inputs of one library's flow (ours from the Liberty our_lib)."""
     if name == "ours":
-        lib = os.path.join(ROOT, "lib", "lib", "budrift_tt.lib")
+        lib = our_lib
         cells = lib_cells(lib)
         return dict(name="ours", lib=lib, cells=cells, lefs=[os.path.join(ROOT, "lib", "lef", "budrift.lef")],
                     site="budrift_site", rail_w=0.29, tap="tap",
@@ -128,15 +127,6 @@ def kit_cell_gds(name, gds_dir):
         out.write(path + ".tmp.gds")
         os.replace(path + ".tmp.gds", path)
     return path
-
-
-def restricted(lib, keep):
-    """The library with every cell outside the families keep made dont_use."""
-    fam = lambda n: re.sub(r"_(x?\d+)$", "", n)   # noqa: E731
-    extra = sorted(n for n in lib["cells"] if fam(n) not in keep and not lib["cells"][n]["dont_use"]
-                   and lib["cells"][n]["functions"] and lib["cells"][n]["functions"] != {}
-                   and all(f not in ("0", "1") for f in lib["cells"][n]["functions"].values()))
-    return dict(lib, dont_use=lib["dont_use"] + extra, name=lib["name"] + "_" + "+".join(keep))
 
 
 # ---------------------------------------------------------------- Yosys
@@ -284,14 +274,10 @@ def main():
         with ThreadPoolExecutor(a.jobs) as ex:
             futs = [ex.submit(one_flow, d, lib, a.build, o) for d, lib, o in jobs]
             runs = [f.result() for f in futs]
-        # the negative of the area check: ours restricted to inv + nand2 (Yosys only)
-        neg = restricted(libs[0], ("inv", "nand2", "tiehi", "tielo", "buf"))
-        _, neg_stat = synthesize("therm2bin", neg, os.path.join(a.out, "therm2bin", "ours_inv_nand2"))
     except FlowError as e:
         print(f"synth: error: {e}", file=sys.stderr)
         return 2
-    res = {"util": UTIL, "period_ns": PERIOD_NS, "runs": runs,
-           "restricted": {"library": neg["name"], "dont_use": neg["dont_use"], "synth": neg_stat}}
+    res = {"util": UTIL, "period_ns": PERIOD_NS, "runs": runs}
     tmp = os.path.join(a.out, "result.json.tmp")
     with open(tmp, "w") as f:
         json.dump(res, f, indent=1)

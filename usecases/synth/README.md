@@ -18,4 +18,3 @@
   is merged with the kit cells' own GDS for its picture only.
 - A sequential design on a library with no cell holding an `ff` group is not mapped: one line
   `synth: counter4 on ours: no flip-flop in the library (...)` and the status in the result.
-- Negative of the area check: therm2bin mapped on ours restricted to inv + buf + nand2.
