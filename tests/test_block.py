@@ -7,7 +7,8 @@ density off); LVS match against the CDL derived from the Verilog; OpenSTA times 
 routed block at every Liberty corner of the library.
 
 Negatives: a cell added to the library but not to the block; si_inv_f1.IN moved half
-a Metal1 pitch off its track in the block's LEF (issue 9: the router enters that pin
+a Metal1 pitch off its track in a copy of the cell's LEF (tests/patches/si_inv_f1_in_off_grid.py,
+routed by run.py --cells-dir; issue 9: the router enters that pin
 off grid; OpenROAD 26Q2 prints no DRT-0419 for it, it skips the centre test for
 multi-rectangle and wide pins, so the test reads the router's own DEF with access.py;
 the same move in the cell's GDS+LEF is caught by verify/pin_access.py,
@@ -25,7 +26,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import BUILD, PY, ROOT, TOOL, library_cells, load_module, shift_lef_pin, tech_pitch_nm
+from conftest import BUILD, PY, ROOT, TOOL, library_cells, load_module
+from planted import damage
 
 RESULT = os.path.join(BUILD, "block", "result.json")
 BLOCK_DIR = os.path.join(ROOT, "usecases", "block")
@@ -240,12 +242,22 @@ def test_case_clash_in_the_netlist_is_refused(tmp_path):
 
 
 def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
-    lef = os.path.join(BUILD, "block", "cells.lef")
-    bad = tmp_path / "cells.lef"
-    bad.write_text(shift_lef_pin(open(lef).read(), "si_inv_f1", "IN", 0, tech_pitch_nm("Metal1") // 2))
+    """NEGATIVE (tests/patches/si_inv_f1_in_off_grid.py): a copy of the built cells' LEFs with
+    si_inv_f1.IN half a Metal1 pitch off its track; the product's flow routes the block from
+    that copy (--cells-dir, --route-only) and its access check must see every si_inv_f1 IN
+    entered off grid (or not at all)."""
+    cells = tmp_path / "cells"
+    built = os.path.join(BUILD, "cells")
+    for c in sorted(os.listdir(built)):
+        lef = os.path.join(built, c, f"{c}.lef")
+        if os.path.exists(lef) and c != "si_inv_f1":
+            os.makedirs(cells / c)
+            shutil.copy(lef, cells / c)
+    _, moved = damage("si_inv_f1_in_off_grid.py", os.path.join(built, "si_inv_f1", "si_inv_f1.lef"),
+                      cells / "si_inv_f1" / "si_inv_f1.lef")
     out = tmp_path / "route"
     p = subprocess.run([PY, f"{ROOT}/usecases/block/run.py", "--tool", TOOL, "--out", str(out),
-                        "--lef", str(bad), "--route-only"], capture_output=True, text=True)
+                        "--cells-dir", str(cells), "--route-only"], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     r = json.load(open(out / "result.json"))
     assert r["flow"]["done"], r["flow"]
@@ -253,6 +265,8 @@ def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
     f1 = {i["name"] for i in result["flow"]["instances"] if i["master"] == "si_inv_f1"}
     offgrid = {l.split()[2].split("/")[0] for l in acc["stdout"].splitlines()
                if l.startswith("ACCESS OFFGRID") and l.split()[2].endswith("/IN")}
+    print(f"{moved.strip()}; si_inv_f1 instances {sorted(f1)}, IN entered off grid {sorted(offgrid)}, "
+          f"off-grid landings {acc['offgrid']}, NoAp {r['flow']['noap']}")
     # every si_inv_f1 instance's IN is entered off grid, or not at all (NoAp)
     assert f1 and (offgrid == f1 or sum(r["flow"]["noap"].values()) > 0), acc["stdout"]
 

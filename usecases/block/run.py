@@ -6,7 +6,7 @@ every Liberty corner (sta.py), the GDS merge (merge.py), the block CDL
 (verify/drc.py, verify/lvs.py, run in parallel).
 Writes OUT/result.json with every number the report and the test read.
 
-Usage: run.py --tool build/tool/budrift --out build/block [--lef-only L]
+Usage: run.py --tool build/tool/budrift --out build/block [--cells-dir build/cells] [--route-only]
 Exit 0 when the flow ran (whatever the verdicts: the test judges them), 2 on a
 tool error.
 """
@@ -114,13 +114,13 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--tool", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--cells-dir", default=os.path.join(ROOT, "build", "cells"))
-    ap.add_argument("--lef", help="route with this LEF instead of writing ours (negative test)")
+    ap.add_argument("--cells-dir", default=os.path.join(ROOT, "build", "cells"),
+                    help="the built cells (NAME/NAME.lef, NAME.gds) the block's LEF and GDS are made of")
     ap.add_argument("--route-only", action="store_true", help="stop after OpenROAD and the access check")
     a = ap.parse_args()
     os.makedirs(a.out, exist_ok=True)
     res = {"top": TOP, "times_s": {}}
-    lef = a.lef or write_lef(a.tool, a.out, a.cells_dir)
+    lef = write_lef(a.tool, a.out, a.cells_dir)
     p, res["times_s"]["openroad"] = openroad(lef, a.out)
     res["openroad_rc"] = p.returncode
     res["flow"] = parse_flow(a.out) if os.path.exists(os.path.join(a.out, "metrics.txt")) else {"done": False}
