@@ -54,8 +54,6 @@ their kit counterparts join both libraries by themselves.
 
 therm2bin cell area, ours / kit: **1.33x** (bound 1.5x): **met**.
 
-Negative (`tests/test_synth.py`): ours restricted to inv + buf + nand2 (+ tie cells; `-dont_use` on the rest) maps therm2bin to 123 cells, 1069.3 um2: **2.31x** the kit's.
-
 counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset is issue 13's generator work).
 
 ![therm2bin on ours](synth_therm2bin_ours.png)
