@@ -241,7 +241,7 @@ def test_case_clash_in_the_netlist_is_refused(tmp_path):
     assert not (tmp_path / "b.cdl").exists()
 
 
-def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
+def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result, record_property):
     """NEGATIVE (tests/patches/si_inv_f1_in_off_grid.py): a copy of the built cells' LEFs with
     si_inv_f1.IN half a Metal1 pitch off its track; the product's flow routes the block from
     that copy (--cells-dir, --route-only) and its access check must see every si_inv_f1 IN
@@ -253,7 +253,7 @@ def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
         if os.path.exists(lef) and c != "si_inv_f1":
             os.makedirs(cells / c)
             shutil.copy(lef, cells / c)
-    _, moved = damage("si_inv_f1_in_off_grid.py", os.path.join(built, "si_inv_f1", "si_inv_f1.lef"),
+    damage("si_inv_f1_in_off_grid.py", os.path.join(built, "si_inv_f1", "si_inv_f1.lef"),
                       cells / "si_inv_f1" / "si_inv_f1.lef")
     out = tmp_path / "route"
     p = subprocess.run([PY, f"{ROOT}/usecases/block/run.py", "--tool", TOOL, "--out", str(out),
@@ -265,8 +265,8 @@ def test_pin_moved_off_grid_is_caught_in_the_routed_block(tmp_path, result):
     f1 = {i["name"] for i in result["flow"]["instances"] if i["master"] == "si_inv_f1"}
     offgrid = {l.split()[2].split("/")[0] for l in acc["stdout"].splitlines()
                if l.startswith("ACCESS OFFGRID") and l.split()[2].endswith("/IN")}
-    print(f"{moved.strip()}; si_inv_f1 instances {sorted(f1)}, IN entered off grid {sorted(offgrid)}, "
-          f"off-grid landings {acc['offgrid']}, NoAp {r['flow']['noap']}")
+    record_property("planted", f"si_inv_f1_in_off_grid.py: si_inv_f1 instances {sorted(f1)}, IN entered off grid "
+                    f"{sorted(offgrid)}, off-grid landings {acc['offgrid']}, NoAp {sum(r['flow']['noap'].values())}")
     # every si_inv_f1 instance's IN is entered off grid, or not at all (NoAp)
     assert f1 and (offgrid == f1 or sum(r["flow"]["noap"].values()) > 0), acc["stdout"]
 

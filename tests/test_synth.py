@@ -83,20 +83,20 @@ def test_area_ratio_acceptance_or_open_row(res):
         assert OPEN_ROW in open_figures(), f"ratio {ratio:.2f} > {REPORT.BOUND}: OPEN.md must hold '{OPEN_ROW}'"
 
 
-def test_restricted_library_makes_the_ratio_worse(res, tmp_path):
+def test_restricted_library_makes_the_ratio_worse(res, tmp_path, record_property):
     """NEGATIVE: our tt Liberty copied with every logic cell but inv, buf, nand2 (ties kept)
     dont_use (tests/patches/synth_lib_inv_buf_nand2.py); the product's synthesis step (Yosys
     only) maps therm2bin on the copy, and the area check must judge its ratio to the kit's
     block worse than the full library's and past the bound."""
-    lib_copy, marked = planted.damage("synth_lib_inv_buf_nand2.py", RUN.OUR_LIB, tmp_path / "budrift_tt.lib")
+    lib_copy, _ = planted.damage("synth_lib_inv_buf_nand2.py", RUN.OUR_LIB, tmp_path / "budrift_tt.lib")
     neg_lib = RUN.library("ours", None, None, BUILD, our_lib=str(lib_copy))
     _, stat = RUN.synthesize("therm2bin", neg_lib, str(tmp_path / "therm2bin"))
     used = set(stat["by_type"])
     assert {re.sub(r"_x\d+$", "", c) for c in used} <= {"inv", "buf", "nand2", "tiehi", "tielo"}, used
     full = REPORT.area_ratio(res)
     neg = stat["area"] / REPORT.run_of(res, "therm2bin", "kit")["synth"]["area"]
-    print(f"{marked.strip()}\ntherm2bin on ours restricted to inv + buf + nand2: {stat['cells']} cells, "
-          f"{stat['area']:.1f} um2, ratio {neg:.3f} (full library {full:.3f}, bound {REPORT.BOUND})")
+    record_property("planted", f"synth_lib_inv_buf_nand2.py: therm2bin on inv + buf + nand2 {stat['cells']} cells, "
+                    f"{stat['area']:.1f} um2, ratio {neg:.3f} to the kit's (full library {full:.3f}, bound {REPORT.BOUND})")
     assert neg > full, f"restricted {neg:.3f} not worse than full {full:.3f}"
     assert neg > REPORT.BOUND, f"the restricted library passes the area bound: {neg:.3f} <= {REPORT.BOUND}"
 
