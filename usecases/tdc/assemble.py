@@ -2,10 +2,7 @@
 """Budrift use case 2 (issues 7, 14): the TDC slice si_tdc_slice as one cell, and the line
 si_tdc_line as N abutted slices and nothing else.
 
-    .venv/bin/python usecases/tdc/assemble.py --cells build/cells --out build/tdc/layout
-        [--slices 16] [--variant K:ROLE:CELLDIR --variant-cdl F]  (negative test: slice K is a
-                                          slice whose cell ROLE (A or INV) is CELLDIR/NAME/NAME.gds)
-        [--no-bias]                       (negative test: slices without their bias diode)
+    .venv/bin/python usecases/tdc/assemble.py --cells build/cells --out build/tdc/layout [--slices 16]
 
 One slice (left to right, all tool-made library cells abutted; rails and the Metal3 VBP
 line join by abutment).  The delay path is TWO inverting SI stages, so a slice is
@@ -202,12 +199,6 @@ def rails(cell, ly, w):
     pin_label(cell, ly, 30, "VBP", kdb.Box(0, T_VBP - 100, w, T_VBP + 100))
 
 
-def slice_roles(bias, variant):
-    """the (role, cell name) list of one slice; variant (ROLE, NAME) swaps one cell."""
-    roles = [(r, c) for r, c in SLICE if bias or r != "BIAS"]
-    return [(r, variant[1] if variant and r == variant[0] else c) for r, c in roles]
-
-
 def build_slice(ly, name, roles, info):
     """the slice cell: the library cells abutted left to right, routed; returns (cell, width, D rect)."""
     cell = ly.create_cell(name)
@@ -342,26 +333,6 @@ def write_flat(ly, top, path):
     tmp.rename(path)
 
 
-def slice_cdl(name, roles):
-    """the slice's CDL: the hand-written si_tdc_slice, renamed and with its cells swapped for a variant."""
-    text = Path(need(SLICE_CDL)).read_text()
-    i = text.lower().index(".subckt si_tdc_slice ")
-    j = text.lower().index(".ends", i) + len(".ends")
-    lines = []
-    cells = dict(roles)
-    for ln in text[i:j].splitlines():
-        w = ln.split()
-        if w and w[0].upper().startswith("X"):
-            role = w[0][1:]
-            if role not in cells:
-                continue                 # a role this variant drops (--no-bias)
-            ln = " ".join(w[:-1] + [cells[role]])
-        elif w and w[0].lower() == ".subckt":
-            ln = " ".join([w[0], name] + w[2:])
-        lines.append(ln)
-    return text if name == "si_tdc_slice" else "\n".join(lines) + "\n"
-
-
 def line_cdl(n, names):
     pins = " ".join([f"N{k}" for k in range(n + 1)] + ["STOPN"] + [f"D{k}" for k in range(n)] + ["VBP", "VDD", "VSS"])
     L = ["*" * 72, f"* Budrift use case 2: si_tdc_line ({n} abutted TDC slices), written by usecases/tdc/assemble.py",
@@ -370,32 +341,15 @@ def line_cdl(n, names):
     return "\n".join(L + [".ENDS"]) + "\n"
 
 
-def parse_variant(a):
-    """--variant K:ROLE:DIR -> (K, ROLE, DIR) or None."""
-    if not a.variant:
-        return None
-    f = a.variant.split(":", 2)
-    if len(f) != 3 or not f[0].isdigit() or not 0 <= int(f[0]) < a.slices or f[1] not in ("A", "INV"):
-        die(f"--variant {a.variant}: expected K:ROLE:DIR with 0 <= K < {a.slices}, ROLE A or INV")
-    if not a.variant_cdl:
-        die("--variant needs --variant-cdl")
-    return int(f[0]), f[1], Path(f[2])
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", required=True, help="DIR with NAME/NAME.gds and .lef")
     ap.add_argument("--cdl-dir", default=str(ROOT / "cells"))
     ap.add_argument("--out", required=True)
     ap.add_argument("--slices", type=int, default=16)
-    ap.add_argument("--variant", default="", metavar="K:ROLE:DIR",
-                    help="slice K's cell ROLE (A or INV) is DIR/NAME.gds/.lef, NAME = the folder's name")
-    ap.add_argument("--variant-cdl", default="", help="hand CDL of the variant cell (.SUBCKT NAME)")
-    ap.add_argument("--no-bias", action="store_true", help="slices without their si_bias diode (negative test)")
     a = ap.parse_args()
     if a.slices < 2:
         die(f"--slices {a.slices}: need at least 2")
-    var = parse_variant(a)
     R = PA.rules()
     out = Path(a.out)
     ly = kdb.Layout()
@@ -405,53 +359,34 @@ def main():
         if c not in info:
             d = Path(a.cells) / c
             info[c] = Cellinfo(ly, load(ly, need(d / f"{c}.gds")), need(str(d / f"{c}.lef")), R)
-    vcdl = ""
-    if var:
-        vk, vrole, d = var
-        vname = d.name
-        info[vname] = Cellinfo(ly, load(ly, need(d / f"{vname}.gds"), vname), need(str(d / f"{vname}.lef")), R)
-        vcdl = Path(need(a.variant_cdl)).read_text()
-        if f".SUBCKT {vname} ".lower() not in vcdl.lower():
-            die(f"{a.variant_cdl}: no .SUBCKT {vname}")
-        base = info[dict(SLICE)[vrole]]
-        if set(info[vname].pins) != set(base.pins):
-            die(f"{vname}: pins {sorted(info[vname].pins)} differ from {dict(SLICE)[vrole]}'s {sorted(base.pins)}")
-    bias = not a.no_bias
-    base_name = "si_tdc_slice" if bias else "si_tdc_slice_nobias"
-    base_roles = slice_roles(bias, None)
-    sl = build_slice(ly, base_name, base_roles, info)
-    slices, names, cdl = [sl] * a.slices, [base_name] * a.slices, [slice_cdl(base_name, base_roles)]
-    if var:
-        vr = slice_roles(bias, (vrole, vname))
-        vs_name = f"si_tdc_slice_{vname}"
-        slices[vk], names[vk] = build_slice(ly, vs_name, vr, info), vs_name
-        cdl.append(slice_cdl(vs_name, vr))     # (its width may differ: the line abuts by each slice's width)
+    name = "si_tdc_slice"
+    sl = build_slice(ly, name, SLICE, info)
+    slices, names, cdl = [sl] * a.slices, [name] * a.slices, [Path(need(SLICE_CDL)).read_text()]
     top, x = build_line(ly, slices, a.slices)
     lib = "\n".join(Path(need(Path(a.cdl_dir, c, f"{c}.cdl"))).read_text() for c in sorted({c for _, c in SLICE}))
     lef_text = lef(ly, sl[0], sl[1], sl[4])
     # write every view only now (no partial outputs on an error above)
     out.mkdir(parents=True, exist_ok=True)
     for f in ("si_tdc_line.gds", "si_tdc_line_flat.gds", "si_tdc_line.cdl", "si_tdc_line.json", "si_tdc_slice.cdl",
-              f"{base_name}.lef", f"{base_name}.gds", f"{base_name}.stats.json"):
+              f"{name}.lef", f"{name}.gds", f"{name}.stats.json"):
         (out / f).unlink(missing_ok=True)
     ly.write(str(out / "si_tdc_line.gds.tmp.gds"), gds_options())
-    (out / "si_tdc_line.cdl").write_text("\n".join([lib, vcdl] + cdl + [line_cdl(a.slices, names)]))
-    (out / "si_tdc_slice.cdl").write_text("\n".join([lib, vcdl] + cdl))
-    (out / f"{base_name}.lef").write_text(lef_text)
+    (out / "si_tdc_line.cdl").write_text("\n".join([lib] + cdl + [line_cdl(a.slices, names)]))
+    (out / "si_tdc_slice.cdl").write_text("\n".join([lib] + cdl))
+    (out / f"{name}.lef").write_text(lef_text)
     (out / "si_tdc_line.json").write_text(json.dumps(dict(
-        slices=a.slices, slice_cell=base_name, slice_um=sl[1] * DBU, line_um=[x * DBU, HEIGHT * DBU],
-        routed_nets_per_slice=sl[3], slice_cells=[c for _, c in base_roles], bias_diodes=a.slices if bias else 0,
-        variant=dict(slice=var[0], role=var[1], cell=var[2].name) if var else None,
+        slices=a.slices, slice_cell=name, slice_um=sl[1] * DBU, line_um=[x * DBU, HEIGHT * DBU],
+        routed_nets_per_slice=sl[3], slice_cells=[c for _, c in SLICE], bias_diodes=a.slices,
         slice_names=names), indent=1))
     # the slice alone (with its library cells) and its size: the library cell's GDS and stats
-    write_cell(ly, sl[0], out / f"{base_name}.gds")
-    (out / f"{base_name}.stats.json").write_text(json.dumps(dict(
-        cell=base_name, width_um=round(sl[1] * DBU, 3), height_um=HEIGHT * DBU,
-        assembled_by="usecases/tdc/assemble.py", cells=[c for _, c in base_roles])) + "\n")
+    write_cell(ly, sl[0], out / f"{name}.gds")
+    (out / f"{name}.stats.json").write_text(json.dumps(dict(
+        cell=name, width_um=round(sl[1] * DBU, 3), height_um=HEIGHT * DBU,
+        assembled_by="usecases/tdc/assemble.py", cells=[c for _, c in SLICE])) + "\n")
     (out / "si_tdc_line.gds.tmp.gds").rename(out / "si_tdc_line.gds")   # the slice cells are in it too
     write_flat(ly, top, out / "si_tdc_line_flat.gds")
-    print(f"assemble: si_tdc_line = {a.slices} x {base_name} ({sl[1] * DBU:.2f} um, {sl[3]} routed nets), "
-          f"line {x * DBU:.2f} x {HEIGHT * DBU:.2f} um" + (f"; slice {var[0]} = {names[var[0]]}" if var else ""))
+    print(f"assemble: si_tdc_line = {a.slices} x {name} ({sl[1] * DBU:.2f} um, {sl[3]} routed nets), "
+          f"line {x * DBU:.2f} x {HEIGHT * DBU:.2f} um")
 
 
 if __name__ == "__main__":

@@ -36,11 +36,6 @@ def dnl_fails(r):
     return r is not None and any(x is not None and abs(x) - u >= DNL_BOUND for x, u in zip(r["dnl"], r["dnl_unc"]))
 
 
-def nan(xs):
-    """None (a code the negative line's ramp window does not measure) as NaN for the plots"""
-    return [float("nan") if x is None else x for x in xs]
-
-
 def last_line(p):
     p = Path(p)
     if not p.is_file():
@@ -78,9 +73,6 @@ def plot(res, png):
     for c, r in sampled(res).items():
         ax[1].errorbar(range(1, N), r["dnl"], yerr=r["dnl_unc"], fmt="o-", ms=3, capsize=2, label=c)
         ax[2].plot(range(1, N + 1), r["inl"], "o-", ms=3, label=c)
-    if res.get("neg"):
-        ax[1].errorbar(range(1, N), nan(res["neg"]["dnl"]), yerr=nan(res["neg"]["dnl_unc"]), fmt="x--", color="grey", capsize=2,
-                       label="negative test (tt)")
     for a_, t in ((ax[1], "DNL"), (ax[2], "INL")):
         a_.set_xlabel("code")
         a_.set_ylabel(f"{t} (LSB)")
@@ -135,33 +127,28 @@ def built_section(B, L0):
         f"- **Kit DRC** (main + extra rule sets, density off): the slice alone `{last_line(B / 'chk/drc_slice.log')}`; "
         f"the line of abutted slices `{last_line(B / 'chk/drc_line.log')}`",
         f"- **Kit LVS** (hierarchical, against the hand-written slice CDL): the slice `{last_line(B / 'chk/lvs_slice.log')}`; "
-        f"the line `{last_line(B / 'chk/lvs_line.log')}`; the M2 negative-test line `{last_line(B / 'chk/lvs_m2.log')}`; "
-        f"the line without bias diodes `{last_line(B / 'chk/lvs_nobias.log')}`",
+        f"the line `{last_line(B / 'chk/lvs_line.log')}`",
         f"- **Extraction**: Magic (`verify/extract.py`, C only, cthresh 0, flat): the line "
-        f"{ndev(B / 'ext/si_tdc_line.spice')} devices (M2 negative line {ndev(B / 'ext_m2/si_tdc_line.spice')}, "
-        f"line without bias diodes {ndev(B / 'ext_nobias/si_tdc_line.spice')}), the slice alone "
+        f"{ndev(B / 'ext/si_tdc_line.spice')} devices, the slice alone "
         f"{ndev(B / 'ext_si_tdc_slice/si_tdc_slice.spice')}. All simulations below use these extracted netlists; "
         "`si_bias`, `si_inv_f1`, `si_inv_f3` and `buf_x4` of the bench are the Magic-extracted library cells."]
 
 
 def bias_section(res):
-    """slice-delay spread of the line and of the line without the slices' bias diodes."""
-    tt, nb = res["corners"]["tt"], res.get("nobias")
+    """slice-delay spread of the line."""
+    tt = res["corners"]["tt"]
     L = ["## The bias holds along the line", "",
          "Each slice carries its own 1:1 PMOS bias diode (`si_bias`) on the Metal3 VBP line; the line's reference "
          "(N x I0, drawn from VBP at the line's end) is shared by the diodes spread along it, so the M3 gates of every "
          "slice see a low-impedance bias in their own slice. Acceptance: every slice delay within ±10 % of the mean "
-         "(tt, extracted line, edge run). Negative: the same line with the diodes removed from the slices "
-         "(`assemble.py --no-bias`, `si_tdc_slice_nobias`) and one `si_bias` at the end with I0, as before issue 14.", "",
+         "(tt, extracted line, edge run).", "",
          "| line (tt, extracted) | LSB (ps) | slice delay min..max (ps) | spread vs mean | VBP during the run (V) | within ±10 % |",
          "|---|---|---|---|---|---|"]
-    for name, r in (("16 slices with their own bias diode", tt), ("negative: no diode in the slices, one si_bias", nb)):
-        if r is None:
-            continue
-        d, e = r["edge"]["delays_ps"], r["edge"]
-        lo, hi = spread(d)
-        L.append(f"| {name} | {r['lsb_ps']:.1f} | {min(d):.0f}..{max(d):.0f} | {lo * 100:+.1f} % / {hi * 100:+.1f} % | "
-                 f"{e['vbp_min']:.4f}..{e['vbp_max']:.4f} | {'**yes**' if spread_ok(d) else '**NO**'} |")
+    d, e = tt["edge"]["delays_ps"], tt["edge"]
+    lo, hi = spread(d)
+    L.append(f"| 16 slices with their own bias diode | {tt['lsb_ps']:.1f} | {min(d):.0f}..{max(d):.0f} | "
+             f"{lo * 100:+.1f} % / {hi * 100:+.1f} % | {e['vbp_min']:.4f}..{e['vbp_max']:.4f} | "
+             f"{'**yes**' if spread_ok(d) else '**NO**'} |")
     return L + [""]
 
 
@@ -229,15 +216,11 @@ def main():
         die(f"{a.json}: missing (run make build/tdc/results.json)")
     res = json.loads(Path(a.json).read_text())
     B = Path(a.build)
-    lay = {}
-    for d in ("layout", "layout_m2", "layout_nobias"):
-        p = B / d / "si_tdc_line.json"
-        if not p.is_file():
-            die(f"{p}: missing")
-        lay[d] = json.loads(p.read_text())
+    p = B / "layout" / "si_tdc_line.json"
+    if not p.is_file():
+        die(f"{p}: missing")
+    L0 = json.loads(p.read_text())
     tt = res["corners"]["tt"]
-    neg = res.get("neg")
-    L0 = lay["layout"]
     sc = res["step_check"]
     rp = res["ramp"]
     L = ["# Use case 2: the TDC delay line (issues 7, 14)", "",
@@ -249,7 +232,7 @@ def main():
          f"- Corners: " + ", ".join(f"{c} = `{r['corner']['lib']}` {r['corner']['vdd']:.2f} V {r['corner']['temp']} °C"
                                     for c, r in res["corners"].items()) + ". Deck per run folder with the kit `.spiceinit`, "
          f"`.option num_threads=1`, `.tran 5p TSTOP 0 {res['maxstep_ps']:.0f}p`.",
-         f"- Bias: the slices' own `si_bias` diodes with an ideal {res['ib_uA']:.0f} uA x {res['bias_diodes']} reference "
+         f"- Bias: the slices' own `si_bias` diodes with an ideal {res['ib_uA']:.0f} uA x {res['iref_uA'] / res['ib_uA']:.0f} reference "
          "drawn from VBP (16 slices + the bench's start slice). Start: an ideal "
          f"0 -> {res['ib_uA']:.0f} uA step (50 ps) at T0 = {res['t0_ns']:.1f} ns into an extracted `si_tdc_slice` (the "
          "start slice) whose OUT drives N0, so slice 0 sees the edge of a real slice with its Metal4 wire; N16 drives "
@@ -263,13 +246,11 @@ def main():
          f"- **Ramp** (`tests/cases/tdc_ramp.txt`): {rp['n']} offsets 0 .. {rp['max_lsb']:.2f} LSB (at the tt LSB) in "
          f"steps of {rp['step_lsb']:.2f} LSB; every offset is one transient of the extracted line with its one STOPN "
          "source (common stop, as the TDC is used), giving the thermometer code per offset. Run "
-         "at " + ", ".join(sampled(res)) + " (extended by the same step if code 16 is not reached) and, on the negative-test "
-         "line at tt, its window around the modified slice (`tests/cases/tdc_ramp_neg.txt`); the other corners get the edge run only (LSB and the delay line's own DNL/INL; "
+         "at " + ", ".join(sampled(res)) + " (extended by the same step if code 16 is not reached); the other corners get the edge run only (LSB and the delay line's own DNL/INL; "
          "`make TDC_RAMP_CORNERS=tt,ss,ff` adds their ramps, ~2 x 57 transients).",
          "- **Code transitions** T_c (c = 1..16: the offset where bit c-1 sets, i.e. the code becomes >= c): bracketed by "
          "the ramp (last offset with the bit 0, first with it 1), then refined by common-stop runs at the middle of every "
-         f"bracket, {res['halvings']['tt']} rounds at tt ({res['halvings']['neg']} on the negative line, "
-         f"{res['halvings']['other']} at ss/ff when ramped), 16 runs per round in parallel. T_c = bracket middle ± half its width; "
+         f"bracket, {res['halvings']['tt']} rounds at tt ({res['halvings']['other']} at ss/ff when ramped), 16 runs per round in parallel. T_c = bracket middle ± half its width; "
          "that uncertainty is carried into DNL/INL. W_c = T_(c+1) - T_c, DNL_c = W_c / LSB - 1 (c = 1..15), "
          "INL_c = (T_c - T_1) / LSB - (c - 1) (c = 1..16). **Pass** = |DNL_c| + its uncertainty < 0.5 LSB at every code.",
          f"- **Why this bench**: a ramp refined by bisection one offset at a time was ~160 transients of ~25 s. Here "
@@ -286,9 +267,7 @@ def main():
          "than common-stop runs at the far end of the line. "
          f"Whole simulation step: {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice on {res['jobs']} workers "
          f"(on 2 cores that is at least {res['sim_s'] / 2 / 60:.1f} min); "
-         + ", ".join(f"{c} {r['runs']} runs" for c, r in res["corners"].items())
-         + (f", negative line {neg['runs']} runs" if neg else "")
-         + (f", line without bias diodes {res['nobias']['runs']} run, STOP skew 1 run" if res.get("nobias") else "") + ".",
+         + ", ".join(f"{c} {r['runs']} runs" for c, r in res["corners"].items()) + ", STOP skew 1 run.",
          "", "## Results", "",
          "| corner | LSB (ps) | slice delay min..max (ps) | T_1 (ns) | T_16 (ns) | T_c ± (ps) | max abs DNL (LSB) | "
          "max abs INL (LSB) | DNL < 0.5 at every code | runs | bubbles | unresolved bits | non-monotonic bits |",
@@ -335,49 +314,19 @@ def main():
     L += ["### Ramp at tt: thermometer code per offset", "",
           f"Bubble errors (a 0 below a 1 in one thermometer word): **{tt['bubbles']}** in the {tt['runs'] - 1} tt code "
           "runs (" + ", ".join(f"{c} {r['bubbles']}" for c, r in sampled(res).items())
-          + (f", negative line {neg['bubbles']}" if neg else "") + f"); unresolved bits at tt: {tt['unresolved']}; "
+          + f"); unresolved bits at tt: {tt['unresolved']}; "
           f"codes seen on the tt ramp {rp['codes_seen'][0]}..{rp['codes_seen'][-1]}.", "",
           "| offset (ps) | offset (LSB) | bits D0..D15 | code | bubbles |", "|---|---|---|---|---|"]
     for p in tt["points"]:
         if p["on_ramp"]:
             L.append(f"| {p['offset_ps']:.0f} | {p['offset_ps'] / tt['lsb_ps']:.2f} | `{''.join(map(str, p['bits']))}` | "
                      f"{p['code']} | {p['bubbles']} |")
-    if neg:
-        ln = lay["layout_m2"]
-        v = ln["variant"]
-        dn, d0 = neg["edge"]["delays_ps"], tt["edge"]["delays_ps"]
-        worst = max((i for i in range(N - 1) if neg["dnl"][i] is not None), key=lambda i: abs(neg["dnl"][i]))
-        codes = [c + 1 for c in range(N - 1) if neg["dnl"][c] is not None]
-        L += ["", "## Negative test: one slice's M2 (mirror) resized", "",
-              f"Slice {v['slice']}'s first delay stage is `{v['cell']}` (`tests/cases/tdc_m2/{v['cell']}.cell`: "
-              "`si_inv_f1` with the mirror M2 = MN1 resized from W = 3.0 um, 3 fingers, K = 1.5 to W = 1.7 um, "
-              "2 fingers, K = 0.85), generated by the tool, assembled into its own line (LVS above), extracted "
-              "and run through the same edge run and common-stop runs at tt, on the window of the ramp around the "
-              f"modified slice (`tests/cases/tdc_ramp_neg.txt`, {sum(p['on_ramp'] for p in neg['points'])} offsets; "
-              f"codes {codes[0]}..{codes[-1]} get a DNL; no refinement round: the failure is far outside the bracket "
-              "uncertainty).", "",
-              f"- Delay change (edge run, extracted, tt): slice {v['slice']} {d0[v['slice']]:.0f} -> {dn[v['slice']]:.0f} ps "
-              f"({dn[v['slice']] - d0[v['slice']]:+.0f} ps); the slow edge also slows the next slices: "
-              + ", ".join(f"slice {k} {dn[k] - d0[k]:+.0f} ps" for k in range(v['slice'] + 1, min(N, v['slice'] + 3)))
-              + f"; the whole line {neg['edge']['cross_ps'][-1] - tt['edge']['cross_ps'][-1]:+.0f} ps "
-              f"({(neg['edge']['cross_ps'][-1] - tt['edge']['cross_ps'][-1]) / tt['lsb_ps']:+.2f} LSB of the nominal line). "
-              f"LSB of the modified line {neg['lsb_ps']:.1f} ps.",
-              f"- max |DNL| = **{neg['max_abs_dnl']:.3f} LSB** (code {worst + 1}: DNL {neg['dnl'][worst]:+.3f} "
-              f"± {neg['dnl_unc'][worst]:.3f}): the DNL bound "
-              f"**{'FAILS beyond the uncertainty, as required' if dnl_fails(neg) else 'is not failed beyond doubt (BAD: the test cannot see the resize)'}**.", "",
-              "| code | " + " | ".join(str(c) for c in codes) + " |", "|---|" + "---|" * len(codes),
-              "| DNL | " + " | ".join(f"{neg['dnl'][c - 1]:+.2f}" for c in codes) + " |",
-              "| ± | " + " | ".join(f"{neg['dnl_unc'][c - 1]:.2f}" for c in codes) + " |"]
-    nb = res.get("nobias")
     L += ["", "## Open points", "",
           "- `si_tdc_slice` is a library cell (Liberty tt/ss/ff, Verilog and datasheet from `char/si`, "
           "`reports/si_liberty.md`); setup/hold of IN falling is not measured (issue 14).",
-          ] + ([f"- The spread negative (the line without the slices' bias diodes) is outside the ±10 % bound by a small "
-                f"margin ({spread(nb['edge']['delays_ps'])[0] * 100:+.1f} % at slice 0); its VBP excursion "
-                f"({(nb['edge']['vbp_max'] - nb['edge']['vbp_min']) * 1e3:.1f} mV against "
-                f"{(tt['edge']['vbp_max'] - tt['edge']['vbp_min']) * 1e3:.1f} mV) is what the test also checks."] if nb else []) + [
+          ] + [
           f"- CI time: the code DNL needs full common-stop transients of the {ndev(B / 'ext/si_tdc_line.spice')}-device "
-          "extracted line; tt + the negative line are in `make`, the ramps at ss and ff only with "
+          "extracted line; the tt ramp is in `make`, the ramps at ss and ff only with "
           "`make TDC_RAMP_CORNERS=tt,ss,ff` (by default ss and ff get the edge run: LSB and the delay line's DNL/INL).", ""]
     Path(a.out).write_text("\n".join(L))
 

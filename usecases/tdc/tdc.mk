@@ -4,10 +4,6 @@ TDC       := $(BUILD)/tdc
 TDC_CELLS := si_inv_f1 si_inv_f3 si_nor2_f1 si_latch_rs si_iv si_vi si_bias
 TDC_GDS   := $(foreach c,$(TDC_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 TDC_CDL   := $(foreach c,$(TDC_CELLS),cells/$(c)/$(c).cdl) usecases/tdc/si_tdc_slice.cdl
-# negative tests: slice 8's first stage is si_inv_f1 with its mirror M2 resized (tests/cases/tdc_m2);
-# the line whose slices have no bias diode of their own (one si_bias at the end, as before issue 14)
-TDC_NEG      := 8:A
-TDC_NEG_CELL := tests/cases/tdc_m2/si_inv_f1_m2
 # corners: an edge run (LSB, slice delays, delay-line DNL/INL) at each of TDC_CORNERS; the
 # common-stop ramp + refinement (code DNL/INL) at TDC_RAMP_CORNERS (tt is the acceptance; adding
 # ss,ff costs ~2 x 57 more transients, ~8 more minutes on 2 cores)
@@ -19,16 +15,9 @@ TDC_ASSEMBLE = $(PY) usecases/tdc/assemble.py --cells $(BUILD)/cells --out $(dir
 tdc: reports/tdc.md lib/lef/si_tdc_slice.lef
 all: reports/tdc.md lib/lef/si_tdc_slice.lef
 
-$(TDC)/variant/si_inv_f1_m2/si_inv_f1_m2.gds: $(TDC_NEG_CELL).cell $(TOOL)
-	@$(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
-
 # the slice cell is built with its line (the line's GDS holds si_tdc_slice; its CDL is the hand-written one)
 $(TDC)/layout/si_tdc_line.gds: usecases/tdc/assemble.py $(TDC_GDS) $(TDC_CDL)
 	@$(TDC_ASSEMBLE)
-$(TDC)/layout_m2/si_tdc_line.gds: usecases/tdc/assemble.py $(TDC_GDS) $(TDC_CDL) $(TDC)/variant/si_inv_f1_m2/si_inv_f1_m2.gds $(TDC_NEG_CELL).cdl
-	@$(TDC_ASSEMBLE) --variant $(TDC_NEG):$(TDC)/variant/si_inv_f1_m2 --variant-cdl $(TDC_NEG_CELL).cdl
-$(TDC)/layout_nobias/si_tdc_line.gds: usecases/tdc/assemble.py $(TDC_GDS) $(TDC_CDL)
-	@$(TDC_ASSEMBLE) --no-bias
 
 # the slice's LEF (CLASS BLOCK, edge pins), written by assemble.py with the line
 lib/lef/si_tdc_slice.lef: $(TDC)/layout/si_tdc_line.gds
@@ -50,14 +39,12 @@ $(BUILD)/extract/si_tdc_slice/si_tdc_slice.spice: $(BUILD)/cells/si_tdc_slice/si
 	@$(PY) verify/extract.py --gds $< --top si_tdc_slice --cdl $(TDC)/layout/si_tdc_slice.cdl --out $(dir $@) >/dev/null
 	@echo "[extract] si_tdc_slice"
 
-# kit DRC (main + extra, no density) of the slice alone and of the line (16 abutted slices);
-# LVS of the slice, the line and both negative-test lines: one kit DRC run and one kit LVS run,
-# each layout judged alone (verify/drc_batch.py, verify/lvs_batch.py; --rename: the three lines'
-# cells share names), a log each
+# kit DRC (main + extra, no density) and LVS of the slice alone and of the line (16 abutted
+# slices): one kit DRC run and one kit LVS run, each layout judged alone (verify/drc_batch.py,
+# verify/lvs_batch.py), a log each
 TDC_DRC := $(foreach c,slice line,--cell $(TDC)/layout/si_tdc_line.gds si_tdc_$(c) $(TDC)/chk/drc_$(c))
 TDC_LVS := --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_slice.cdl si_tdc_slice $(TDC)/chk/lvs_slice \
-           --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_line \
-           $(foreach v,m2 nobias,--cell $(TDC)/layout_$(v)/si_tdc_line.gds $(TDC)/layout_$(v)/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_$(v))
+           --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_line
 $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) &: $(TDC)/layout/si_tdc_line.gds
 	@mkdir -p $(TDC)/chk
 	@# exit 2 = the kit run produced no report (seen intermittently under load): one retry; violations (exit 1) are never retried
@@ -67,21 +54,15 @@ $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) &: $(TDC)/layout/si_tdc_line
 	 tail -n 1 $(TDC)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) >/dev/null
 $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) &: $(sort $(filter %.gds,$(TDC_LVS)))
 	@mkdir -p $(TDC)/chk
-	@$(PY) verify/lvs_batch.py --rename --logs --work $(TDC)/chk/lvs_batch $(TDC_LVS) > $(TDC)/chk/lvs_batch.log 2>&1; \
+	@$(PY) verify/lvs_batch.py --logs --work $(TDC)/chk/lvs_batch $(TDC_LVS) > $(TDC)/chk/lvs_batch.log 2>&1; \
 	 tail -n 1 $(TDC)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) >/dev/null
 
-# Magic C extraction: the three lines, and the slices alone (the bench's start and next slice)
+# Magic C extraction: the line, and the slice alone (the bench's start slice)
 TDC_EXTRACT = $(PY) verify/extract.py --gds $< --top $(1) --cdl $(dir $<)$(2).cdl --out $(dir $@) >/dev/null
 $(TDC)/ext/si_tdc_line.spice: $(TDC)/layout/si_tdc_line.gds $(EXTRACTOR)
 	@$(call TDC_EXTRACT,si_tdc_line,si_tdc_line)
-$(TDC)/ext_m2/si_tdc_line.spice: $(TDC)/layout_m2/si_tdc_line.gds $(EXTRACTOR)
-	@$(call TDC_EXTRACT,si_tdc_line,si_tdc_line)
-$(TDC)/ext_nobias/si_tdc_line.spice: $(TDC)/layout_nobias/si_tdc_line.gds $(EXTRACTOR)
-	@$(call TDC_EXTRACT,si_tdc_line,si_tdc_line)
 $(TDC)/ext_si_tdc_slice/si_tdc_slice.spice: $(TDC)/layout/si_tdc_line.gds $(EXTRACTOR)
 	@$(call TDC_EXTRACT,si_tdc_slice,si_tdc_slice)
-$(TDC)/ext_si_tdc_slice_nobias/si_tdc_slice_nobias.spice: $(TDC)/layout_nobias/si_tdc_line.gds $(EXTRACTOR)
-	@$(call TDC_EXTRACT,si_tdc_slice_nobias,si_tdc_slice)
 
 # STOPN's resistance: the flattened line (Magic's R of the hierarchical line joins the slice
 # boundaries into one node), R of STOPN only (extresist include), C of everything
@@ -89,18 +70,15 @@ $(TDC)/ext_rc/si_tdc_line.spice: $(TDC)/layout/si_tdc_line.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $(TDC)/layout/si_tdc_line_flat.gds --top si_tdc_line --cdl $(TDC)/layout/si_tdc_line.cdl \
 	  --rc --rc-nets STOPN --out $(dir $@) >/dev/null
 
-TDC_EXT := $(TDC)/ext/si_tdc_line.spice $(TDC)/ext_rc/si_tdc_line.spice $(TDC)/ext_m2/si_tdc_line.spice $(TDC)/ext_nobias/si_tdc_line.spice \
-  $(TDC)/ext_si_tdc_slice/si_tdc_slice.spice $(TDC)/ext_si_tdc_slice_nobias/si_tdc_slice_nobias.spice \
+TDC_EXT := $(TDC)/ext/si_tdc_line.spice $(TDC)/ext_rc/si_tdc_line.spice $(TDC)/ext_si_tdc_slice/si_tdc_slice.spice \
   $(foreach c,si_bias si_inv_f1 si_inv_f3 buf_x4,$(BUILD)/extract/$(c)/$(c).spice)
-$(TDC)/results.json: usecases/tdc/tdc_sim.py char/si/benchlib.py tests/cases/tdc_ramp.txt tests/cases/tdc_ramp_neg.txt $(TDC_EXT)
-	@echo "[tdc] extracted 16-slice line: edge runs, transitions, ramp (tt), ss, ff, STOP skew, negative tests on $(NPROC) workers"
+$(TDC)/results.json: usecases/tdc/tdc_sim.py char/si/benchlib.py tests/cases/tdc_ramp.txt $(TDC_EXT)
+	@echo "[tdc] extracted 16-slice line: edge runs, transitions, ramp (tt), ss, ff, STOP skew on $(NPROC) workers"
 	@rm -rf $(TDC)/sim
-	@set -o pipefail; $(PY) usecases/tdc/tdc_sim.py --ext $(TDC)/ext/si_tdc_line.spice \
-	  --ext-neg $(TDC)/ext_m2/si_tdc_line.spice --neg-note "slice $(TDC_NEG) = $(TDC_NEG_CELL)" \
-	  --ext-nobias $(TDC)/ext_nobias/si_tdc_line.spice --ext-rc $(TDC)/ext_rc/si_tdc_line.spice \
-	  --ramp tests/cases/tdc_ramp.txt --neg-ramp tests/cases/tdc_ramp_neg.txt --corners $(TDC_CORNERS) --ramp-corners $(TDC_RAMP_CORNERS) --out $(TDC)/sim --json $@ --jobs $(NPROC) 2>&1 | tee $(TDC)/run.log
+	@set -o pipefail; $(PY) usecases/tdc/tdc_sim.py --ext $(TDC)/ext/si_tdc_line.spice --ext-rc $(TDC)/ext_rc/si_tdc_line.spice \
+	  --ramp tests/cases/tdc_ramp.txt --corners $(TDC_CORNERS) --ramp-corners $(TDC_RAMP_CORNERS) --out $(TDC)/sim --json $@ --jobs $(NPROC) 2>&1 | tee $(TDC)/run.log
 
-TDC_CHK := $(foreach c,drc_slice drc_line lvs_slice lvs_line lvs_m2 lvs_nobias,$(TDC)/chk/$(c).log)
+TDC_CHK := $(foreach c,drc_slice drc_line lvs_slice lvs_line,$(TDC)/chk/$(c).log)
 reports/tdc.md: usecases/tdc/report.py $(TDC)/results.json $(TDC_CHK)
 	@$(PY) usecases/tdc/report.py --json $(TDC)/results.json --build $(TDC) --out $@ --png reports/tdc.png
 	@echo "wrote $@"

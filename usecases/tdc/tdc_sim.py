@@ -2,18 +2,20 @@
 """Budrift use case 2 (issue 7): ngspice benches of the EXTRACTED 16-slice TDC line.
 
     .venv/bin/python usecases/tdc/tdc_sim.py --ext build/tdc/ext/si_tdc_line.spice
-        [--ext-neg build/tdc/ext_m2/si_tdc_line.spice --neg-ramp tests/cases/tdc_ramp_neg.txt]
-        --ramp tests/cases/tdc_ramp.txt
-        --out build/tdc/sim --json build/tdc/results.json [--corners tt,ss,ff] [--ramp-corners tt] [--jobs N]
+        --ext-rc build/tdc/ext_rc/si_tdc_line.spice --ramp tests/cases/tdc_ramp.txt [--slice SPICE]
+        --out build/tdc/sim --json build/tdc/results.json [--corners tt,ss,ff] [--ramp-corners tt]
+        [--ramp-window] [--benches ramp,step,skew,slice] [--iref UA] [--jobs N]
 
 The ngspice runner (`run_ngspice`: kit .spiceinit beside the deck, PDK=ihp-sg13g2, one
 folder per deck), the corner table and the bias current come from char/si/benchlib.py, the
 SI bench library (imported as module `si_run`).  Every deck: `.lib cornerMOSlv.lib`, explicit `.temp`,
-`.option num_threads=1 klu`, `.tran 5p TSTOP 0 200p` (maximum step 200 ps; checked in every run
-by repeating the tt edge run at a 50 ps maximum step: results.json `step_check`).
+`.option num_threads=1 klu`, `.tran 5p TSTOP 0 200p` (maximum step 200 ps; checked by repeating
+the tt edge run at a 50 ps maximum step: the step bench).
 
-Bench: the extracted line; the extracted si_bias with an ideal 20 uA reference drawn from
-VBP; start = an ideal 0 -> 20 uA step (50 ps) at T0 into a start buffer of two extracted
+Bench: the extracted line (--ext, subcircuit si_tdc_line); an ideal reference current drawn
+from VBP (--iref, default 17 x 20 uA: one I0 for each slice's bias diode and the start slice's);
+the bench's start slice is the extracted slice (--slice, default ext_si_tdc_slice/si_tdc_slice.spice
+in the folder above the line's); start = an ideal 0 -> 20 uA step (50 ps) at T0 into a start buffer of two extracted
 si_inv_f1 stages that drives N0 (so slice 0 sees the edge of a real stage); N16 loaded by
 an extracted si_inv_f1 (the next slice's first stage) and its output by an NMOS diode.
 Stop = at T0 + offset an ideal 0 -> 20 uA step (50 ps) into every STS<k> and STR<k>
@@ -29,10 +31,10 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
            DNL_k = d_k / LSB - 1 and INL_k = (t(N<k>) - t(N0)) / LSB - k (no sampler).  Every
            corner of --corners (tt, ss, ff).
   The ramp and the refinement run at the corners of --ramp-corners (default tt: ss and ff
-  add ~2 x 57 runs, `make TDC_RAMP_CORNERS=tt,ss,ff`) and at tt on the negative-test line,
-  which runs --neg-ramp: a window of the ramp around its modified slice (no extension, no
-  refinement); its transitions, DNL and INL are those of the bits that switch inside the
-  window (None elsewhere), INL counted from the first of them.
+  add ~2 x 57 runs, `make TDC_RAMP_CORNERS=tt,ss,ff`).  With --ramp-window the ramp file is a
+  window of offsets around some codes: it runs as given (no extension, no refinement); its
+  transitions, DNL and INL are those of the bits that switch inside it (None elsewhere), INL
+  counted from the first of them.
   ramp     every offset of tests/cases/tdc_ramp.txt (extended by its step until code 16 is seen):
            the thermometer code per offset; bubbles and unresolved bits counted.
   refine   code transition T_c (c = 1..16) = the offset at which bit c-1 sets.  Its bracket is
@@ -40,6 +42,10 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
            HALVINGS rounds of one common-stop run at the middle of every bracket (16 runs per
            round, in parallel).  T_c = bracket middle +- half its width; that uncertainty is
            carried into DNL/INL (dnl_unc, inl_unc) and the acceptance uses |DNL| + unc < 0.5.
+  step     the tt edge run again at a 50 ps maximum step (results.json `step_check`).
+  skew     STOPN alone on the flat line extracted with STOPN's resistance (--ext-rc).
+  slice    the slice table: the extracted slice alone, DC and one transient, every corner.
+  --benches names those run besides the edge runs (default all four: ramp,step,skew,slice).
   Runs are batched BATCH per ngspice (`alter` of the stop sources between `tran`s); every run
   after a line's edge run starts its operating point from the edge run's (.nodeset of every node).
 (A faster search that skews the stop per slice was tried and rejected: its transitions came
@@ -73,12 +79,13 @@ T0 = 0.5e-9
 SETTLE = 6.5e-9          # after the last stop edge: latch + si_iv settle (D lags N by ~5 ns at tt)
 MAXSTEP = 200e-12
 FINE_STEP = 50e-12       # the check run
-HALVINGS = {"tt": 2, "neg": 0, "other": 1}   # bisection rounds on every ramp bracket (700 ps -> 175 ps at tt)
+HALVINGS = {"tt": 2, "other": 1}   # bisection rounds on every ramp bracket (700 ps -> 175 ps at tt)
 # KLU: the sparse solver ngspice has built in (SPARSE 1.3 is its default); the same waveforms to
 # ~1e-8 V, the 40 ns edge run 8 % faster.  A line deck without a start guess (.nodeset) skips the
 # plain Newton from zero, which never converges on the line (100 iterations, then gmin stepping
 # anyway): noopiter, 2.4 s less per 40 ns edge run, the same waveforms to ~1e-8 V.
 OPTIONS = ".option num_threads=1 klu"
+BENCHES = ("ramp", "step", "skew", "slice")
 BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
 DNL_BOUND = 0.5
 SPREAD_BOUND = 0.10      # every slice delay within +-10 % of their mean (tt)
@@ -118,22 +125,18 @@ class Slots:
 class Bench:
     """One extracted line at one corner; every run goes through si_run.run_ngspice."""
 
-    def __init__(self, name, ext, corner, out, pool, log, maxstep=MAXSTEP, prio=0, bias=True):
+    def __init__(self, name, ext, corner, out, pool, log, slice_ext, maxstep=MAXSTEP, prio=0, iref=IB * (N + 1)):
         self.name, self.ext, self.corner, self.out, self.pool, self.log = name, ext, corner, out, pool, log
-        self.maxstep, self.prio = maxstep, prio
-        self.bias_diodes = N + 1 if bias else 0           # the line's slices and the bench's start slice
-        self.slice = "si_tdc_slice" if bias else "si_tdc_slice_nobias"
-        self.slice_ext = Path(ext).parent.parent / f"ext_{self.slice}" / f"{self.slice}.spice"   # build/tdc/ext_<slice>
+        self.maxstep, self.prio, self.iref = maxstep, prio, iref
+        self.slice_ext, self.slice = slice_ext, subckt_name(slice_ext)     # the start slice
         self.lib, self.vdd, self.temp = CORNERS[corner]
         self.nrun, self.sim_s = 0, 0.0
         self.nodeset = []       # the edge run's operating point: the start guess of every later run
 
     def bias(self):
-        """the line's reference: N x I0 shared by the slices' own bias diodes; a line without
-        them (the negative test) gets one extracted si_bias at its end and I0, as before."""
-        if self.bias_diodes:
-            return [f"IREF vbp 0 {IB * self.bias_diodes:.6e}"]
-        return ["XB vbp vdd 0 si_bias", f"IREF vbp 0 {IB}"]
+        """the line's reference, drawn from VBP: (N + 1) x I0 by default, shared by the bias
+        diodes of the line's slices and of the start slice."""
+        return [f"IREF vbp 0 {self.iref:.6e}"]
 
     def stop(self, t):
         """STOPN's one source: an ideal VDD -> 0 step (50 ps) at T0 + t into the extracted
@@ -149,8 +152,7 @@ class Bench:
         (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
         L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {tag}",
              f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS + ("" if self.nodeset else " noopiter"),
-             f".include {self.ext}", f".include {EXTRACTED}/si_bias/si_bias.spice",
-             f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice", f".include {EXTRACTED}/si_inv_f3/si_inv_f3.spice",
+             f".include {self.ext}", f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice", f".include {EXTRACTED}/si_inv_f3/si_inv_f3.spice",
              f".include {EXTRACTED}/buf_x4/buf_x4.spice", f".include {self.slice_ext}", f"VDD vdd 0 {self.vdd}"]
         L += self.nodeset
         L += self.bias() + [
@@ -284,6 +286,13 @@ class Bench:
         return res
 
 
+def subckt_name(netlist):
+    m = re.search(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{netlist}: no .subckt in it")
+    return m.group(1)
+
+
 def op_nodeset(log):
     """.nodeset lines of every node of the operating point ngspice printed in `log` ("Initial
     Transient Solution").  Every run of a bench starts from the same operating point (the stop
@@ -387,17 +396,21 @@ def read_ramp(path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--ext", required=True)
-    ap.add_argument("--ext-neg", default="", help="extracted line with the modified slice (negative test)")
-    ap.add_argument("--neg-note", default="", help="what the negative line changes (copied to the JSON)")
-    ap.add_argument("--ext-rc", required=True, help="the flat line extracted with STOPN's resistance (the STOP skew)")
-    ap.add_argument("--ext-nobias", default="", help="extracted line whose slices have no bias diode (negative test)")
-    ap.add_argument("--ramp", required=True)
-    ap.add_argument("--neg-ramp", default="", help="the window of the ramp the negative-test line runs")
+    ap.add_argument("--slice", default="", help="the extracted slice: the start slice of every bench and the slice "
+                    "bench (default ext_si_tdc_slice/si_tdc_slice.spice in the folder above --ext's)")
+    ap.add_argument("--ext-rc", default="", help="the flat line extracted with STOPN's resistance (the skew bench)")
+    ap.add_argument("--ramp", default="", help="offsets file of the ramp bench (ps, one a line)")
+    ap.add_argument("--ramp-window", action="store_true",
+                    help="the ramp is a window around some codes: run as given, no extension to code 16, no refinement")
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--corners", default="tt,ss,ff", help="corners with an edge run (LSB, slice delays)")
     ap.add_argument("--ramp-corners", default="tt",
                     help="corners that also get the common-stop ramp + refinement (code DNL/INL); must include tt")
+    ap.add_argument("--benches", default=",".join(BENCHES),
+                    help=f"benches besides the edge runs: some of {','.join(BENCHES)}, or none (default all)")
+    ap.add_argument("--iref", type=float, default=IB * (N + 1) * 1e6,
+                    help="uA drawn from VBP (default (N + 1) x I0: the slices' and the start slice's bias diodes)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
     t0 = time.time()
@@ -405,16 +418,25 @@ def main():
     for c in corners:
         if c not in CORNERS:
             die(f"--corners: unknown corner '{c}' (have {', '.join(CORNERS)})")
-    rcorners = a.ramp_corners.split(",")
-    if "tt" not in rcorners or not set(rcorners) <= set(corners):
+    if "tt" not in corners:
+        die(f"--corners {a.corners}: must include tt")
+    benches = [] if a.benches == "none" else a.benches.split(",")
+    for x in benches:
+        if x not in BENCHES:
+            die(f"--benches: unknown bench '{x}' (have {', '.join(BENCHES)}, or none)")
+    rcorners = a.ramp_corners.split(",") if "ramp" in benches else []
+    if rcorners and ("tt" not in rcorners or not set(rcorners) <= set(corners)):
         die(f"--ramp-corners {a.ramp_corners}: must include tt and be among --corners {a.corners}")
-    ramp = read_ramp(a.ramp)
-    neg_ramp = read_ramp(a.neg_ramp) if a.neg_ramp else ramp
-    lines = [a.ext, a.ext_rc] + [x for x in (a.ext_neg, a.ext_nobias) if x]
-    slices = [Path(a.ext).parent.parent / "ext_si_tdc_slice/si_tdc_slice.spice"]
-    if a.ext_nobias:
-        slices.append(Path(a.ext_nobias).parent.parent / "ext_si_tdc_slice_nobias/si_tdc_slice_nobias.spice")
-    for p in lines + slices + [EXTRACTED / f"{c}/{c}.spice" for c in ("si_bias", "si_inv_f1", "si_inv_f3", "buf_x4")]:
+    if "skew" in benches and not a.ext_rc:
+        die("the skew bench needs --ext-rc")
+    if not a.iref > 0:
+        die(f"--iref {a.iref}: need > 0 uA")
+    if "ramp" in benches and not a.ramp:
+        die("the ramp bench needs --ramp")
+    ramp = read_ramp(a.ramp) if "ramp" in benches else []
+    lines = [a.ext] + ([a.ext_rc] if "skew" in benches else [])
+    slice_ext = (Path(a.slice) if a.slice else Path(a.ext).parent.parent / "ext_si_tdc_slice/si_tdc_slice.spice").resolve()
+    for p in lines + [slice_ext] + [EXTRACTED / f"{c}/{c}.spice" for c in ("si_inv_f1", "si_inv_f3", "buf_x4")]:
         if not Path(p).is_file():
             die(f"{p}: missing")
         if ".subckt" not in Path(p).read_text().lower():
@@ -432,19 +454,19 @@ def main():
     streams = [("line", str(Path(a.ext).resolve()), c,
                 None if c not in rcorners else HALVINGS["tt" if c == "tt" else "other"], 0 if c == "tt" else 2)
                for c in corners]
-    if a.ext_neg:
-        streams.insert(1, ("neg", str(Path(a.ext_neg).resolve()), "tt", HALVINGS["neg"], 1))
-    if a.ext_nobias:
-        streams.append(("nobias", str(Path(a.ext_nobias).resolve()), "tt", None, 1))
-    res = {"corners": {}, "neg": None, "nobias": None, "jobs": a.jobs, "halvings": HALVINGS, "maxstep_ps": MAXSTEP * 1e12,
-           "settle_ns": SETTLE * 1e9, "t0_ns": T0 * 1e9, "ib_uA": IB * 1e6, "neg_note": a.neg_note, "bias_diodes": N + 1}
+    window = a.ramp_window
+    res = {"corners": {}, "jobs": a.jobs, "benches": benches, "halvings": {"tt": 0, "other": 0} if window else HALVINGS,
+           "ramp_window": window, "maxstep_ps": MAXSTEP * 1e12, "settle_ns": SETTLE * 1e9, "t0_ns": T0 * 1e9,
+           "ib_uA": IB * 1e6, "iref_uA": a.iref}
     fine_box = {}
     side_box = {}
 
     def stream(name, ext, corner, halvings, prio):
-        offsets, window = (neg_ramp, bool(a.neg_ramp)) if name == "neg" else (ramp, False)
+        offsets = ramp
+        if window and halvings is not None:
+            halvings = 0                           # a window: its own runs only
         ts = time.time()
-        b = Bench(name, ext, corner, out, pool, log, prio=prio, bias=name != "nobias")
+        b = Bench(name, ext, corner, out, pool, log, slice_ext, prio=prio, iref=a.iref * 1e-6)
         e = b.edge()
         log(f"{name} {corner}: LSB {e['lsb_ps']:.1f} ps (slice delays {min(e['delays_ps']):.0f}..{max(e['delays_ps']):.0f} ps)")
         lsb = e["lsb_ps"]
@@ -495,62 +517,60 @@ def main():
         return r
 
     def fine_stream():                     # the time-step check: the tt edge run at a finer maximum step
-        b = Bench("fine", str(Path(a.ext).resolve()), "tt", out, pool, log, maxstep=FINE_STEP, prio=9)
+        b = Bench("fine", str(Path(a.ext).resolve()), "tt", out, pool, log, slice_ext, maxstep=FINE_STEP, prio=9)
         fine_box["fine"] = dict(b.edge(), maxstep_ps=FINE_STEP * 1e12, sim_s=b.sim_s)
 
     def slice_stream(corner):              # the slice table: the extracted slice alone, DC
-        b = Bench("slice", str(Path(a.ext).resolve()), corner, out, pool, log, prio=3)
+        b = Bench("slice", str(Path(a.ext).resolve()), corner, out, pool, log, slice_ext, prio=3)
         side_box[f"slice_{corner}"] = dict(b.slice_dc(), sim_s=b.sim_s)
 
     def skew_stream():                     # STOP alone: its arrival at every sampler (flat line, STOPN's R + all C)
-        b = Bench("skew", str(Path(a.ext_rc).resolve()), "tt", out, pool, log, prio=3)
+        b = Bench("skew", str(Path(a.ext_rc).resolve()), "tt", out, pool, log, slice_ext, prio=3)
         r_stopn = sum(1 for ln in Path(a.ext_rc).read_text().splitlines() if ln[:1] in "rR" and "STOPN" in ln)
         side_box["skew"] = dict(b.skew(stop_taps(a.ext_rc)), sim_s=b.sim_s, r_count=r_stopn)
 
     try:
         with ThreadPoolExecutor(max_workers=len(streams) + 1) as sx:
             futs = {(n, c): sx.submit(stream, n, e, c, h, p) for n, e, c, h, p in streams}
-            side = [sx.submit(fine_stream), sx.submit(skew_stream)] + [sx.submit(slice_stream, c) for c in corners]
+            side = (([sx.submit(fine_stream)] if "step" in benches else [])
+                    + ([sx.submit(skew_stream)] if "skew" in benches else [])
+                    + ([sx.submit(slice_stream, c) for c in corners] if "slice" in benches else []))
             got = {k: f.result() for k, f in futs.items()}
             for f in side:
                 f.result()
     except RuntimeError as e:
         die(str(e))
     for (n, c), r in got.items():
-        if n == "line":
-            res["corners"][c] = r
-        else:
-            res[n] = r
+        res["corners"][c] = r
     tt = res["corners"]["tt"]
-    tt_ok = all(abs(x) + u < DNL_BOUND for x, u in zip(tt["dnl"], tt["dnl_unc"]))
-    res["acceptance"] = dict(bound=DNL_BOUND, tt_pass=tt_ok,
-                             neg_fails=(None if res["neg"] is None else
-                                        any(abs(x) - u >= DNL_BOUND for x, u in zip(res["neg"]["dnl"], res["neg"]["dnl_unc"])
-                                            if x is not None)))
-    res["acceptance"].update(spread_bound=SPREAD_BOUND, spread_pass=spread(tt["edge"]["delays_ps"]) < SPREAD_BOUND,
-                             nobias_spread_fails=(None if res["nobias"] is None else
-                                                  spread(res["nobias"]["edge"]["delays_ps"]) >= SPREAD_BOUND))
-    sk = side_box["skew"]
-    res["skew"] = dict(sk, skew_lsb=sk["skew_ps"] / tt["lsb_ps"])
-    log(f"STOP skew over the 16 samplers (tt): {sk['skew_ps']:.1f} ps = {res['skew']['skew_lsb']:.4f} LSB; "
-        f"slice-delay spread {spread(tt['edge']['delays_ps']) * 100:.1f} % of the mean")
-    rp = [p for p in tt["points"] if p["on_ramp"]]
-    res["ramp"] = dict(n=len(rp), max_lsb=max(ramp) / tt["lsb_ps"],
-                       step_lsb=max(y - x for x, y in zip(ramp, ramp[1:])) / tt["lsb_ps"],
-                       codes_seen=sorted({p["code"] for p in rp}), bubbles=sum(p["bubbles"] for p in rp))
-    fine, coarse = fine_box["fine"], tt["edge"]
-    res["step_check"] = dict(maxstep_ps=MAXSTEP * 1e12, fine_maxstep_ps=FINE_STEP * 1e12, fine_lsb_ps=fine["lsb_ps"],
-                             max_tap_diff_ps=max(abs(x - y) for x, y in zip(fine["cross_ps"], coarse["cross_ps"])),
-                             max_delay_diff_ps=max(abs(x - y) for x, y in zip(fine["delays_ps"], coarse["delays_ps"])),
-                             lsb_diff_ps=coarse["lsb_ps"] - fine["lsb_ps"], fine_delays_ps=fine["delays_ps"])
-    log(f"time-step check at tt: slice delays at {MAXSTEP * 1e12:.0f} ps vs {FINE_STEP * 1e12:.0f} ps max step differ by "
-        f"<= {res['step_check']['max_delay_diff_ps']:.1f} ps")
+    res["acceptance"] = dict(spread_bound=SPREAD_BOUND, spread_pass=spread(tt["edge"]["delays_ps"]) < SPREAD_BOUND)
+    log(f"slice-delay spread at tt {spread(tt['edge']['delays_ps']) * 100:.1f} % of the mean")
+    if tt["sampled"]:
+        tt_ok = all(x is not None and abs(x) + u < DNL_BOUND for x, u in zip(tt["dnl"], tt["dnl_unc"]))
+        res["acceptance"].update(bound=DNL_BOUND, tt_pass=tt_ok)
+        rp = [p for p in tt["points"] if p["on_ramp"]]
+        res["ramp"] = dict(n=len(rp), max_lsb=max(ramp) / tt["lsb_ps"],
+                           step_lsb=max(y - x for x, y in zip(ramp, ramp[1:])) / tt["lsb_ps"],
+                           codes_seen=sorted({p["code"] for p in rp}), bubbles=sum(p["bubbles"] for p in rp))
+        log(f"tt: DNL < {DNL_BOUND} LSB at every code (incl. the +-uncertainty): {'PASS' if tt_ok else 'FAIL'}")
+    if "skew" in benches:
+        sk = side_box["skew"]
+        res["skew"] = dict(sk, skew_lsb=sk["skew_ps"] / tt["lsb_ps"])
+        log(f"STOP skew over the 16 samplers (tt): {sk['skew_ps']:.1f} ps = {res['skew']['skew_lsb']:.4f} LSB")
+    if "step" in benches:
+        fine, coarse = fine_box["fine"], tt["edge"]
+        res["step_check"] = dict(maxstep_ps=MAXSTEP * 1e12, fine_maxstep_ps=FINE_STEP * 1e12, fine_lsb_ps=fine["lsb_ps"],
+                                 max_tap_diff_ps=max(abs(x - y) for x, y in zip(fine["cross_ps"], coarse["cross_ps"])),
+                                 max_delay_diff_ps=max(abs(x - y) for x, y in zip(fine["delays_ps"], coarse["delays_ps"])),
+                                 lsb_diff_ps=coarse["lsb_ps"] - fine["lsb_ps"], fine_delays_ps=fine["delays_ps"])
+        log(f"time-step check at tt: slice delays at {MAXSTEP * 1e12:.0f} ps vs {FINE_STEP * 1e12:.0f} ps max step "
+            f"differ by <= {res['step_check']['max_delay_diff_ps']:.1f} ps")
+    if "slice" in benches:
+        res["slice_dc"] = {c: side_box[f"slice_{c}"] for c in corners}
     res["wall_s"] = time.time() - t0
-    res["slice_dc"] = {c: side_box[f"slice_{c}"] for c in corners}
-    res["sim_s"] = sum(r["sim_s"] for r in got.values()) + fine["sim_s"] + sum(r["sim_s"] for r in side_box.values())
+    res["sim_s"] = (sum(r["sim_s"] for r in got.values()) + sum(r["sim_s"] for r in fine_box.values())
+                    + sum(r["sim_s"] for r in side_box.values()))
     Path(a.json).write_text(json.dumps(res, indent=1))
-    log(f"tt: DNL < {DNL_BOUND} LSB at every code (incl. the +-uncertainty): {'PASS' if tt_ok else 'FAIL'}; "
-        f"negative line fails the bound: {res['acceptance']['neg_fails']}")
     log(f"wrote {a.json} ({res['wall_s']:.1f} s wall, {res['sim_s']:.1f} s of ngspice on {a.jobs} workers)")
 
 

@@ -5,18 +5,14 @@ checks it (`tests/test_tdc.py`). Outputs under `build/tdc/`, the report in `repo
 
 | file | what |
 |---|---|
-| `assemble.py` | the slice cell `si_tdc_slice` (hierarchical: `si_inv_f1` + `si_inv_f3` delay stages, sampler `si_nor2_f1` x2 + `si_inv_f1` -> `si_latch_rs` -> `si_iv`, two `si_vi` for STOP, its own `si_bias` diode; routed on Metal2/Metal3) and the line `si_tdc_line` = 16 abutted slices and nothing else; the slice's LEF, the line's CDL, a flat copy of the line (for the R of STOPN) and a JSON summary. `--variant K:ROLE:DIR --variant-cdl F` puts a tool-made variant cell into slice K (negative test); `--no-bias` builds slices without their bias diode (negative test). |
+| `assemble.py` | the slice cell `si_tdc_slice` (hierarchical: `si_inv_f1` + `si_inv_f3` delay stages, sampler `si_nor2_f1` x2 + `si_inv_f1` -> `si_latch_rs` -> `si_iv`, two `si_vi` for STOP, its own `si_bias` diode; routed on Metal2/Metal3) and the line `si_tdc_line` = 16 abutted slices and nothing else; the slice's LEF, the line's CDL, a flat copy of the line (for the R of STOPN) and a JSON summary. |
 | `si_tdc_slice.cdl` | the hand-written CDL of the slice |
-| `tdc_sim.py` | ngspice benches on the Magic-extracted line (runner, corners and bias current imported from `char/si/benchlib.py` as `si_run`): edge run (LSB = mean slice delay, slice-delay spread), the common-stop ramp of `tests/cases/tdc_ramp.txt` with the one STOPN source, refinement of the 16 code transitions, DNL/INL with their uncertainty, at tt/ss/ff and on the negative-test lines; the STOP skew on the line extracted with STOPN's resistance; the slice table (the slice alone); a time-step check. |
+| `tdc_sim.py` | ngspice benches on the Magic-extracted line (runner, corners and bias current imported from `char/si/benchlib.py` as `si_run`): edge run (LSB = mean slice delay, slice-delay spread), the common-stop ramp of `tests/cases/tdc_ramp.txt` with the one STOPN source, refinement of the 16 code transitions, DNL/INL with their uncertainty, at tt/ss/ff (`--ramp-window`: a window of offsets around some codes, run as given); the STOP skew on the line extracted with STOPN's resistance; the slice table (the slice alone); a time-step check. |
 | `report.py` | `reports/tdc.md` (with the slice datasheet) and the plot from `build/tdc/results.json` |
-| `tdc.mk` | the make fragment: variant cell (tool) -> three lines -> kit DRC (slice, line) + LVS (slice, three lines) -> Magic extraction (lines, slices, flat line with STOPN's R) -> `results.json` -> report |
+| `tdc.mk` | the make fragment: the line -> kit DRC + LVS (slice, line) -> Magic extraction (line, slice, flat line with STOPN's R) -> `results.json` -> report |
 
 Slice edges (a line is N abutted slices): delay chain IN/OUT on Metal4 (y 4.05..4.35 um), STOPN a Metal4 line
 (y 2.12..2.92 um, CMOS, active low), VBP the Metal3 bias track (y 3.36 um), VDD/VSS the Metal1 rails; D (Metal1)
 is the thermometer bit. The line's bias reference is N x I0 (each slice's diode carries I0).
-
-Negative tests: `tests/cases/tdc_m2/si_inv_f1_m2.cell/.cdl` (si_inv_f1 with the mirror M2 resized,
-W 3.0 -> 1.7 um, K 1.5 -> 0.85) as slice 8's first stage (DNL); the line without the slices' bias
-diodes (slice-delay spread).
 
 The slice is a library cell: Liberty tt/ss/ff, Verilog and datasheet from `char/si` (kind `tdc_slice`), in the every-cell block. Open: the ss/ff ramps are not in `make`; setup/hold of IN falling.
