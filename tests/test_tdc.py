@@ -5,8 +5,8 @@ Reads what `make` built under build/tdc/ (usecases/tdc/tdc.mk): the whole-line k
 logs, the Magic-extracted line, and build/tdc/results.json (usecases/tdc/tdc_sim.py): per
 corner the LSB (mean slice delay on the extracted line), the thermometer code of every
 common-stop run of the ramp in tests/cases/tdc_ramp.txt, the code transitions with their
-uncertainty, DNL and INL. The planted bugs these checks must catch are in test_tdc_slice8_m2.py
-(DNL) and test_tdc_no_bias_diode.py (slice-delay spread).
+uncertainty, DNL and INL. The planted bugs the DNL and the slice-delay spread checks must catch
+are built and run in test_tdc_planted.py.
 """
 import json
 import os
