@@ -50,18 +50,19 @@ def cpu_s():
 
 def run(cmd):
     r = subprocess.run([str(x) for x in cmd], capture_output=True, text=True, env=ENV)
-    assert r.returncode == 0, f"{cmd[1] if len(cmd) > 1 else cmd[0]}: exit {r.returncode}\n{r.stdout[-3000:]}{r.stderr[-3000:]}"
+    assert r.returncode == 0, f"{' '.join(map(str, cmd[:3]))}: exit {r.returncode}\n{r.stdout[-3000:]}{r.stderr[-3000:]}"
     return r.stdout
 
 
 def start(cmd, log):
-    return subprocess.Popen([str(x) for x in cmd], stdout=open(log, "w"), stderr=subprocess.STDOUT, env=ENV), log
+    with open(log, "w") as f:
+        return subprocess.Popen([str(x) for x in cmd], stdout=f, stderr=subprocess.STDOUT, env=ENV), log
 
 
 def wait(job):
     p, log = job
     rc = p.wait()
-    assert rc == 0, f"{p.args[1]}: exit {rc}\n{open(log).read()[-3000:]}"
+    assert rc == 0, f"{' '.join(p.args[:2])}: exit {rc}\n{open(log).read()[-3000:]}"
 
 
 def assemble(tree, cells, cdl_dir, out):
