@@ -169,7 +169,7 @@ def test_m2_bench_ran_the_window_once(lines):
     assert tt["runs"] == 1 + len(window_offsets())
 
 
-def test_resized_m2_fails_the_dnl_bound(lines):
+def test_resized_m2_fails_the_dnl_bound(lines, record_property):
     """the acceptance check (|DNL| + its uncertainty < 0.5 LSB at every code) fails on the damaged
     line, and beyond doubt: |DNL| - its uncertainty >= 0.5 LSB at a code of the window."""
     neg, tt0 = lines["tt"]["m2"], product_tt()
@@ -177,8 +177,9 @@ def test_resized_m2_fails_the_dnl_bound(lines):
     assert codes, "the window measured no DNL"
     worst = max(codes, key=lambda c: abs(neg["dnl"][c]) - neg["dnl_unc"][c])
     margin = abs(neg["dnl"][worst]) - neg["dnl_unc"][worst] - DNL_BOUND
-    print(f"\ntdc_slice8_m2: code {worst + 1} DNL {neg['dnl'][worst]:+.4f} +- {neg['dnl_unc'][worst]:.4f} LSB "
-          f"(LSB {neg['lsb_ps']:.1f} ps): |DNL| - unc - {DNL_BOUND} = {margin:+.4f} LSB; fails beyond doubt: {dnl_fails(neg)}")
+    record_property("planted", f"tdc_slice8_m2.diff: code {worst + 1} DNL {neg['dnl'][worst]:+.4f} +- {neg['dnl_unc'][worst]:.4f} LSB "
+          f"(LSB {neg['lsb_ps']:.1f} ps): |DNL| - unc - {DNL_BOUND} = {margin:+.4f} LSB; fails beyond doubt: "
+                    f"{dnl_fails(neg)}")
     assert not dnl_ok(neg)
     assert dnl_fails(neg), f"max |DNL| {neg['max_abs_dnl']:.3f} does not fail the bound beyond doubt"
     # the delay really changed, and only from slice 8 on
@@ -204,16 +205,16 @@ def test_nobias_bench_ran_the_edge_run_once(lines):
     assert lines["res"]["nobias"]["iref_uA"] == I0_UA
 
 
-def test_line_without_the_slice_bias_diodes_fails_the_spread(lines):
+def test_line_without_the_slice_bias_diodes_fails_the_spread(lines, record_property):
     """every slice delay within +-10 % of their mean (tt, edge run) fails on the damaged line."""
     tt, tt0 = lines["tt"]["nobias"], product_tt()
     d = tt["edge"]["delays_ps"]
     lo, hi = spread(d)
     worst = max(range(N), key=lambda k: abs(d[k] / (sum(d) / N) - 1))
     margin = max(-lo, hi) - SPREAD_BOUND
-    print(f"\ntdc_no_bias_diode: slice {worst} {d[worst]:.1f} ps against the mean {sum(d) / N:.1f} ps: "
-          f"{lo * 100:+.3f} % / {hi * 100:+.3f} %, bound +-{SPREAD_BOUND * 100:.0f} %: margin {margin * 100:+.3f} %; "
-          f"VBP {tt['edge']['vbp_min']:.4f}..{tt['edge']['vbp_max']:.4f} V")
+    record_property("planted", f"tdc_no_bias_diode.diff: slice {worst} {d[worst]:.1f} ps against the mean {sum(d) / N:.1f} ps: "
+                    f"{lo * 100:+.3f} % / {hi * 100:+.3f} %, bound +-{SPREAD_BOUND * 100:.0f} %: margin {margin * 100:+.3f} %; "
+                    f"VBP {tt['edge']['vbp_min']:.4f}..{tt['edge']['vbp_max']:.4f} V")
     assert not spread_ok(d)
     # the bias line really moves more without the diodes (what they are for)
     e, e0 = tt["edge"], tt0["edge"]
