@@ -177,9 +177,9 @@ def test_resized_m2_fails_the_dnl_bound(lines, record_property):
     assert codes, "the window measured no DNL"
     worst = max(codes, key=lambda c: abs(neg["dnl"][c]) - neg["dnl_unc"][c])
     margin = abs(neg["dnl"][worst]) - neg["dnl_unc"][worst] - DNL_BOUND
-    record_property("planted", f"tdc_slice8_m2.diff: code {worst + 1} DNL {neg['dnl'][worst]:+.4f} +- {neg['dnl_unc'][worst]:.4f} LSB "
-          f"(LSB {neg['lsb_ps']:.1f} ps): |DNL| - unc - {DNL_BOUND} = {margin:+.4f} LSB; fails beyond doubt: "
-                    f"{dnl_fails(neg)}")
+    record_property("planted", f"tdc_slice8_m2.diff: code {worst + 1} DNL {neg['dnl'][worst]:+.4f} "
+                    f"+- {neg['dnl_unc'][worst]:.4f} LSB (LSB {neg['lsb_ps']:.1f} ps): |DNL| - unc - {DNL_BOUND} = "
+                    f"{margin:+.4f} LSB; fails beyond doubt: {dnl_fails(neg)}")
     assert not dnl_ok(neg)
     assert dnl_fails(neg), f"max |DNL| {neg['max_abs_dnl']:.3f} does not fail the bound beyond doubt"
     # the delay really changed, and only from slice 8 on
