@@ -31,10 +31,10 @@ past it is stopped with one line), writes where the time went to `build/ci/times
 | folder | what |
 |---|---|
 | `tool/` | C++17 generator: rule reader (kit JSON + tech LEF), template, SMT writer, z3 runner, placer, GDS and LEF writers, unit tests |
-| `cells/NAME/` | `NAME.cell` (the description the tool reads) and the hand-written `NAME.cdl` |
+| `cells/NAME/` | `NAME.cell` (the description the tool reads) and `NAME.cdl`, the CDL written as source |
 | `verify/` | kit DRC/LVS runners, the tap-row array builder, Magic extraction, the check driver and the cell report |
 | `char/` | ngspice benches and characterisation: `cmos/` (row-cell Liberty, flip-flops and latches: `sequential.py`), `si/` (the one SI characteriser: its cell table `cells.py`, bench library, measurements, reports; `char/si/README.md`), `dc/` (cells with no logic), `arc_check/` (the independent arc re-simulation) |
-| `tests/` | pytest suites (`tests/cases` for stimulus data) |
+| `tests/` | pytest suites (`tests/cases` for stimulus data, `tests/patches` for the planted bugs: below) |
 | `lib/` | shipped views: `lef/budrift.lef` (SITE + macros), `cdl/budrift.cdl` |
 | `reports/` | generated Markdown reports |
 
@@ -131,7 +131,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 
 | output | what |
 |---|---|
-| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2-row, row-mirrored array where it sits between tap cells beside two device cells (tap, CELL, n1, n2, tap); the XOR of Activ, GatPoly and Metal1 against every kit cell of its width (`verify/kit_xor.py`); pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout; the LVSs likewise (`verify/lvs_batch.py`: each layout a subcircuit of one gallery, its pins tapped at the top, its verdict from its own circuit pairs and the deck's pin-label check); the use cases' kit checks (`usecases/*/*.mk`) likewise, one DRC and one LVS gallery per use case, with `--rename` where a line and its negative-test copy share cell names |
+| `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2-row, row-mirrored array where it sits between tap cells beside two device cells (tap, CELL, n1, n2, tap); the XOR of Activ, GatPoly and Metal1 against every kit cell of its width (`verify/kit_xor.py`); pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout; the LVSs likewise (`verify/lvs_batch.py`: each layout a subcircuit of one gallery, its pins tapped at the top, its verdict from its own circuit pairs and the deck's pin-label check); the use cases' kit checks (`usecases/*/*.mk`) likewise, one DRC and one LVS gallery per use case, with `--rename` where two layouts share cell names (the plain and the cascoded DCO ring) |
 | `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
@@ -145,18 +145,30 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 The kit's own checks are the judges: a result is never filtered, a rule never
 waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 and on the kit's sg13g2_inv_1.
 
-## The user's CI contract, item by item (`make test`)
+## The CI contract, item by item (`make test`)
 
 | item | where it is checked |
 |---|---|
 | every cell rebuilt from source | `make` (the tool, every layout, every view) on a fresh clone |
 | kit DRC (`--no_density`) zero on each cell, between tap cells, in an abutment array | `tests/test_library.py`, `tests/test_tap_rows.py` (a tapless row that breaks LU.a/LU.b is caught) |
-| kit LVS against a hand-written CDL | `tests/test_library.py` |
+| kit LVS against a CDL written as source | `tests/test_library.py` |
 | extracted netlist = Verilog model at tt and ss (SI also ss 27 °C), SI swing | `tests/test_verilog.py`, `tests/test_verilog_si.py`, `tests/test_si_logic.py` (levels: `char/si/levels.py`) |
 | stated DC test of the cells with no logic | `tests/test_dc_cells.py`, `tests/test_si_analog.py` |
 | OpenSTA reads every Liberty; OpenROAD routes a block of every cell; merged GDS DRC/LVS | `tests/test_block.py`, `tests/test_char_cmos.py`, `tests/test_si_liberty.py` |
 | committed LEF, Liberty, Verilog, CDL equal the regenerated ones | `tests/test_views_committed.py` (against git's committed blobs) |
 | one arc a cell re-simulated within 10 % of the committed Liberty | `tests/test_arc_check.py` (`char/arc_check/`, a bench of its own) |
 | no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1) | `tests/test_kit_xor.py` |
-| damaged copies caught: spacing cut, only contact removed, inputs swapped, inner node cut, LEF pin off its shape, Liberty delay halved | `tests/test_verify_runners.py`, `tests/test_damaged_copies.py`, `tests/test_si_logic.py`, `tests/test_arc_check.py` |
+| damaged copies caught: spacing cut, only contact removed, inputs swapped, inner node cut, LEF pin off its shape, Liberty delay halved | `tests/test_tool.py` (the spacing cut: `tests/patches/m1_space_cut.py`), `tests/test_verify_runners.py`, `tests/test_damaged_copies.py`, `tests/test_si_logic.py`, `tests/test_arc_check.py` |
 | within 60 minutes; nothing skipped; the open-figures list printed | `.ci/run`, `tests/conftest.py`, `tests/test_ci_rules.py` |
+
+## Planted bugs
+
+A bug planted for a negative test is a file under `tests/patches/` that the test applies to a
+copy in its own temporary folder (`tests/planted.py`); the product has no option, flag or code
+path for it, and `make` builds no damaged variant. A `NAME.diff` is a unified diff of files of
+the tree (a `.cell`, a CDL, a script), applied with `patch -p1` to a copy of them; a `NAME.py`
+is a short script that damages a copy of a built layout, LEF, Liberty or netlist. The first
+lines of each say that it is a deliberate test bug, what it breaks and which check must fail.
+Each test that applies one records its verdict and margin, and `make test` prints them at the
+end of the run ("planted bugs: N verdicts"); the reports carry none. `tests/test_planted_bugs.py`
+scans the product for the switches these files replaced and refuses a patch without its header.
