@@ -1,14 +1,17 @@
 """The static-CMOS PFD `pfd` as a library cell (issue 14): what `make` built under build/pd
 (usecases/pd/pd.mk), lib/lef/pfd.lef, lib/lib/budrift_pfd_*.lib and lib/verilog/budrift_pfd.v.
 
-1. Kit DRC clean and LVS match against the hand CDL usecases/pd/pfd.cdl; NEGATIVE: the copy
-   with A and B exchanged in the layout is an LVS mismatch.
+1. Kit DRC clean and LVS match against its CDL (usecases/pd/pfd.cdl with its cells'); NEGATIVE:
+   the copy with A and B exchanged in the layout is an LVS mismatch.
 2. The LEF reads clean in OpenROAD: one BLOCK of the GDS's size, two rows high, 6 pins.
 3. OpenSTA reads each Liberty corner with no warning and finds the four rising-edge arcs
    (A -> UP rise, A -> DN fall, B -> DN rise, B -> UP fall) from the statetable cell.
 4. The Verilog model in Icarus gives, after every step of the sequence check's stimulus,
    the state the statetable gives, on both outputs; the extraction in ngspice gives the same
    (at tt). NEGATIVE: the extraction of the A/B-swapped copy fails the sequence check.
+
+The A/B-swapped copy (tests/patches/pfd_inputs_swapped.py on a copy of build/pd/layout/pfd.gds),
+its kit LVS and its Magic extraction are made once for this file, in a temporary folder.
 """
 import os
 import re
@@ -18,7 +21,8 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, openroad_reads_lef
+import planted
+from conftest import BUILD, PY, ROOT, openroad_reads_lef
 
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
 import characterize as ch   # noqa: E402
@@ -29,6 +33,7 @@ PD = os.path.join(BUILD, "pd")
 DESC = os.path.join(BUILD, "char_pfd", "desc", "pfd.json")
 SLEW = 0.0186
 CORNERS = ("tt", "ss", "ff")
+ENV = dict(os.environ, PDK="ihp-sg13g2")
 
 
 def need(path):
@@ -37,11 +42,33 @@ def need(path):
     return path
 
 
-@pytest.mark.parametrize("log,word", [("drc_pfd", "DRC CLEAN"), ("lvs_pfd", "LVS MATCH"),
-                                      ("lvs_pfd_ab", "LVS MISMATCH")])
-def test_kit_drc_lvs_and_swapped_inputs_caught(log, word):
+@pytest.fixture(scope="module")
+def swapped_ab(tmp_path_factory):
+    """The A/B-swapped copy of the built pfd, its kit LVS against the pfd's CDL (verify/lvs_batch.py,
+    the runner make's pfd LVS uses) and its Magic extraction (verify/extract.py, as make's)."""
+    d = tmp_path_factory.mktemp("pfd_ab")
+    gds, said = planted.damage("pfd_inputs_swapped.py", need(os.path.join(PD, "layout", "pfd.gds")), d / "pfd.gds")
+    cdl = need(os.path.join(PD, "layout", "pfd.cdl"))
+    p = subprocess.run([PY, os.path.join(ROOT, "verify", "lvs_batch.py"), "--logs", "--work", str(d / "lvs_batch"),
+                        "--cell", str(gds), cdl, "pfd", str(d / "lvs")], capture_output=True, text=True, env=ENV)
+    assert p.returncode in (0, 1) and (d / "lvs.log").exists(), f"lvs_batch: {p.stdout}{p.stderr}"
+    p = subprocess.run([PY, os.path.join(ROOT, "verify", "extract.py"), "--gds", str(gds), "--top", "pfd", "--cdl", cdl,
+                        "--out", str(d / "ext")], capture_output=True, text=True, env=ENV)
+    assert p.returncode == 0, f"extract: {p.stdout}{p.stderr}"
+    return dict(damage=said.strip(), lvs=(d / "lvs.log").read_text().strip().splitlines()[-1],
+                ext=str(d / "ext" / "pfd.spice"))
+
+
+@pytest.mark.parametrize("log,word", [("drc_pfd", "DRC CLEAN"), ("lvs_pfd", "LVS MATCH")])
+def test_kit_drc_lvs(log, word):
     last = open(need(os.path.join(PD, "chk", f"{log}.log"))).read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+def test_swapped_inputs_caught_by_lvs(swapped_ab):
+    """NEGATIVE: the copy with A and B exchanged, against the CDL the pfd matches, is a mismatch."""
+    print(f"\n{swapped_ab['damage']}\nA/B-swapped pfd: {swapped_ab['lvs']}")
+    assert swapped_ab["lvs"].startswith("LVS MISMATCH"), swapped_ab["lvs"]
 
 
 def test_lef_reads_clean_in_openroad(tmp_path):
@@ -88,7 +115,7 @@ def test_verilog_model_follows_the_statetable(tmp_path):
     assert {(1, 0), (0, 1), (0, 0)} <= set(got)     # the stimulus visits every state
 
 
-def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
+def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path, swapped_ab):
     """The extracted pfd passes the sequence check at tt: read from the run the characteriser
     made (build/char_pfd/work/tt, the same deck byte for byte, judged here); NEGATIVE: the
     extraction of the copy with A and B exchanged in the layout, run here, does not (the
@@ -96,17 +123,18 @@ def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path):
     good = cell()
     made = os.path.join(BUILD, "char_pfd", "work", "tt", "pfd")
     assert sequential.sequence_check_made(good, good.seq, "tt", made, SLEW) == []
-    bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
-    with pytest.raises(ch.CharError, match="sequence check failed"):
+    bad = cell(swapped_ab["ext"])
+    with pytest.raises(ch.CharError, match="sequence check failed") as e:
         sequential.check(bad, "tt", ch.deck_dir(str(tmp_path / "bad")), SLEW)
+    print(f"\nA/B-swapped pfd, tt: {e.value}")
 
 
-def test_a_made_sequence_run_is_judged_on_its_own_deck_only(tmp_path):
+def test_a_made_sequence_run_is_judged_on_its_own_deck_only(tmp_path, swapped_ab):
     """NEGATIVE of reading make's run (sequential.sequence_run_made, here and in
     test_char_seq): the A/B-swapped netlist is not the deck make ran (an error, not a pass),
     and a made run whose outputs are wrong fails the check."""
     made = os.path.join(BUILD, "char_pfd", "work", "tt", "pfd")
-    bad = cell(need(os.path.join(PD, "ext_ab", "pfd.spice")))
+    bad = cell(swapped_ab["ext"])
     with pytest.raises(ch.CharError, match="not the sequence deck"):
         sequential.sequence_check_made(bad, bad.seq, "tt", made, SLEW)
     good = cell()

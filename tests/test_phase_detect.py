@@ -2,19 +2,30 @@
 
 Reads what `make` built under build/pd/ (usecases/pd/pd.mk): the sign decisions
 of the Magic-extracted si_bbpd slice and pfd row at tt/ss/ff for leads and lags
-from 1 ns down to one TDC LSB and below, and the same SI bench on the layout
-whose I-V translators have M1/M2 swapped (tests/cases/pd_si_iv_swapped).
+from 1 ns down to one TDC LSB and below.
+
+NEGATIVE (tests/patches/si_iv_m1_m2_swapped.diff, built once for this file): si_iv with
+its M1/M2 sizes exchanged, made by the tool into a copy of the slice's cells, si_bbpd
+assembled from that copy by usecases/pd/assemble.py, its kit LVS against its own CDL,
+its extraction, and the product's SI bench on it at tt: no right sign at +/-1 LSB or 1 ns.
 """
 import json
 import os
 import re
+import shutil
+import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+import planted
+from conftest import PY, TOOL, Z3
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PD = os.path.join(ROOT, "build", "pd")
-CASE = os.path.join(ROOT, "tests", "cases", "pd_si_iv_swapped")
+ENV = dict(os.environ, PDK="ihp-sg13g2")
+SWAP = "si_iv_m1_m2_swapped.diff"
 sys.path.insert(0, os.path.join(ROOT, "usecases", "pd"))
 
 
@@ -52,45 +63,107 @@ def test_smallest_step_is_below_one_lsb(res):
             assert v is not None and v <= res["lsb"][c], (kind, c, v)
 
 
-def test_swapped_mirror_fails_the_same_bench(res):
-    """NEGATIVE: si_iv with M1/M2 swapped (K = 1/3) must not give the right sign at +/-1 LSB (or 1 ns)."""
+def run(cmd, what):
+    p = subprocess.run([str(c) for c in cmd], capture_output=True, text=True, env=ENV)
+    assert p.returncode == 0, f"{what}: exit {p.returncode}\n{p.stdout}{p.stderr}"
+    return p
+
+
+@pytest.fixture(scope="module")
+def swapped(tmp_path_factory):
+    """si_bbpd built with the patched si_iv, in a temporary folder: the patched .cell/.cdl
+    (beside the other cells' sources), the tool's si_iv in a copy of the slice's built cells,
+    the slice assembled from them, its kit LVS (verify/lvs_batch.py, as make runs the slice's)
+    and its Magic extraction (verify/extract.py, as make's)."""
+    import netlists
+    d = tmp_path_factory.mktemp("si_iv_swapped")
+    cells = sorted({c for _, c, _ in netlists.si_bbpd()[2]})
+    src = planted.copy_and_patch(SWAP, d / "src", *[f"cells/{c}" for c in cells if c != "si_iv"])
+    for c in cells:
+        if c != "si_iv":
+            shutil.copytree(os.path.join(ROOT, "build", "cells", c), d / "cells" / c)
+    run([TOOL, "--cell", src / "cells/si_iv/si_iv.cell", "--out", d / "cells/si_iv", "--z3", Z3], "tool on si_iv")
+    run([PY, f"{ROOT}/usecases/pd/assemble.py", "--design", "si_bbpd", "--cells", d / "cells",
+         "--cdl-dir", src / "cells", "--out", d / "layout"], "assemble si_bbpd")
+    gds, cdl = d / "layout/si_bbpd.gds", d / "layout/si_bbpd.cdl"
+    p = subprocess.run([str(c) for c in (PY, f"{ROOT}/verify/lvs_batch.py", "--logs", "--work", d / "lvs_batch",
+                                         "--cell", gds, cdl, "si_bbpd", d / "lvs")],
+                       capture_output=True, text=True, env=ENV)
+    assert p.returncode in (0, 1) and (d / "lvs.log").exists(), f"lvs_batch: {p.stdout}{p.stderr}"
+    run([PY, f"{ROOT}/verify/extract.py", "--gds", gds, "--top", "si_bbpd", "--cdl", cdl, "--out", d / "ext"],
+        "extract si_bbpd")
+    return dict(dir=d, src=src, gds=gds, ext=d / "ext/si_bbpd.spice",
+                lvs=(d / "lvs.log").read_text().strip().splitlines()[-1])
+
+
+def nmos(text):
+    d = {}
+    for ln in text.splitlines():
+        m = re.match(r"\s*nmos\s+(\S+)\s+d=(\S+)\s+g=(\S+)\s+s=(\S+)\s+w=(\S+)", ln)
+        if m:
+            d[m.group(1)] = (m.group(2), m.group(3), m.group(4), float(m.group(5)))
+    return d
+
+
+def test_patch_exchanges_m1_m2_of_si_iv(swapped):
+    """The patched si_iv: same name, same topology, the MN0/MN1 sizes exchanged (K reversed),
+    in its CDL alike."""
+    cell = (swapped["src"] / "cells/si_iv/si_iv.cell").read_text()
+    a, b = nmos(Path(ROOT, "cells/si_iv/si_iv.cell").read_text()), nmos(cell)
+    assert re.search(r"^cell si_iv$", cell, re.M)
+    assert a["MN0"][:3] == b["MN0"][:3] and a["MN1"][:3] == b["MN1"][:3]       # same topology
+    assert (a["MN0"][3], a["MN1"][3]) == (b["MN1"][3], b["MN0"][3])             # sizes exchanged
+    assert a["MN1"][3] / a["MN0"][3] > 1 > b["MN1"][3] / b["MN0"][3]             # K reversed
+    cdl = (swapped["src"] / "cells/si_iv/si_iv.cdl").read_text()
+    w = dict(re.findall(r"^(MN[01]) .* w=(\S+)u", cdl, re.M))
+    assert ".SUBCKT si_iv " in cdl and (float(w["MN0"]), float(w["MN1"])) == (b["MN0"][3], b["MN1"][3]), w
+
+
+def test_swapped_slice_is_a_real_variant(swapped):
+    """The copy's kit LVS matches its own CDL (a real circuit: the tool's si_iv of the patched
+    .cell), its si_iv differs from the built one and its extraction from make's si_bbpd."""
+    import klayout.db as kdb
+    print(f"\nsi_iv M1/M2 swapped si_bbpd: {swapped['lvs']}")
+    assert swapped["lvs"].startswith("LVS MATCH"), swapped["lvs"]
+
+    lys = []
+
+    def shapes(path):
+        lys.append(kdb.Layout())          # kept: a Region of a layout's layer reads the layout
+        lys[-1].read(str(path))
+        c = lys[-1].cell("si_iv")
+        assert c is not None, f"{path}: no cell si_iv"
+        return {str(lys[-1].get_info(li)): kdb.Region(c.begin_shapes_rec(li)) for li in lys[-1].layer_indexes()}
+    a, b = shapes(swapped["gds"]), shapes(os.path.join(ROOT, "build", "cells", "si_iv", "si_iv.gds"))
+    differ = [k for k in sorted(set(a) | set(b)) if not (a.get(k, kdb.Region()) ^ b.get(k, kdb.Region())).is_empty()]
+    print(f"si_iv layers that differ from the built cell: {differ}")
+    assert differ
+    with open(os.path.join(PD, "ext", "si_bbpd.spice")) as a:
+        assert a.read().split("\n", 2)[2] != swapped["ext"].read_text().split("\n", 2)[2]
+
+
+def test_swapped_mirror_fails_the_same_bench(res, swapped):
+    """NEGATIVE: the product's SI bench (pd_bench.job: the sweep's deck and decision) at tt on
+    the swapped slice's extraction, +/-1 ns and +/-1 LSB in one deck: no step gives the right
+    sign; make's sweep of the built slice is right at those steps."""
+    import pd_bench
     lsb = res["lsb"]["tt"]
-    neg = {float(k): r for k, r in res["neg"].items()}
-    for dt in (lsb, -lsb, 1e-9, -1e-9):
-        r = next(r for k, r in neg.items() if k == pytest.approx(dt))
-        assert not r["right"], f"swapped variant still right at {dt * 1e12:+.0f} ps: {r}"
-    # and the same check on the good layout passes at those steps (it is the same bench)
+    dts = [s * m for m in (1e-9, lsb) for s in (1, -1)]
+    got = pd_bench.job(swapped["dir"] / "sim", str(swapped["ext"]), "si", "tt", dts, "si_iv_swapped")
+    half = pd_bench.CORNERS["tt"][1] / 2
+    for r in got:
+        # how far the outputs are from a right decision (> 0: wrong by that much)
+        lead, lag = (r["up"], r["dn"]) if r["dt"] > 0 else (r["dn"], r["up"])
+        print(f"si_iv M1/M2 swapped, tt, dt {r['dt'] * 1e12:+.0f} ps: {r['decision']} "
+              f"(UP {r['up']:.4f} V, DN {r['dn']:.4f} V; {max(half - lead, lag - half):+.4f} V from right)")
+    right = [(r["dt"], r["decision"]) for r in got if r["right"]]
+    assert not right, f"swapped variant still right at (dt, decision) {right}"
     for m in (lsb, 1e-9):
         assert all(r["right"] for r in steps(res, "si", "tt", m))
 
 
-def test_swapped_case_is_si_iv_with_m1_m2_exchanged():
-    def devs(path):
-        d = {}
-        for ln in open(path):
-            m = re.match(r"\s*nmos\s+(\S+)\s+d=(\S+)\s+g=(\S+)\s+s=(\S+)\s+w=(\S+)", ln)
-            if m:
-                d[m.group(1)] = (m.group(2), m.group(3), m.group(4), float(m.group(5)))
-        return d
-    a = devs(os.path.join(ROOT, "cells", "si_iv", "si_iv.cell"))
-    b = devs(os.path.join(CASE, "si_iv_swapped.cell"))
-    assert a["MN0"][:3] == b["MN0"][:3] and a["MN1"][:3] == b["MN1"][:3]       # same topology
-    assert (a["MN0"][3], a["MN1"][3]) == (b["MN1"][3], b["MN0"][3])             # sizes exchanged
-    assert a["MN1"][3] / a["MN0"][3] > 1 > b["MN1"][3] / b["MN0"][3]             # K reversed
-
-
-def test_swapped_layout_is_a_real_variant():
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(os.path.join(PD, "layout_swapped", "si_bbpd.gds"))
-    assert ly.cell("si_iv_swapped") is not None and ly.cell("si_iv") is None
-    with open(os.path.join(PD, "ext", "si_bbpd.spice")) as a, open(os.path.join(PD, "ext_swapped", "si_bbpd.spice")) as b:
-        assert a.read().split("\n", 2)[2] != b.read().split("\n", 2)[2]
-
-
 @pytest.mark.parametrize("check,word", [("drc_si_bbpd", "DRC CLEAN"), ("drc_si_bbpd_pair", "DRC CLEAN"), ("drc_pfd", "DRC CLEAN"),
-                                        ("lvs_si_bbpd", "LVS MATCH"), ("lvs_si_bbpd_pair", "LVS MATCH"), ("lvs_pfd", "LVS MATCH"),
-                                        ("lvs_swapped", "LVS MATCH")])
+                                        ("lvs_si_bbpd", "LVS MATCH"), ("lvs_si_bbpd_pair", "LVS MATCH"), ("lvs_pfd", "LVS MATCH")])
 def test_layout_clean(check, word):
     p = os.path.join(PD, "chk", check + ".log")
     assert os.path.exists(p), f"{p} missing"

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Budrift use case 3 (issue 8): assemble a phase detector as ONE layout.
 
-    .venv/bin/python usecases/pd/assemble.py --design si_pd|pfd --cells build/pd/cells --out build/pd/layout
-                                             [--swap si_iv=tests/cases/pd_si_iv_swapped --swap-cells build/pd/cells_swapped]
+    .venv/bin/python usecases/pd/assemble.py --design si_bbpd|pfd --cells build/cells --out build/pd/layout
+                                             [--cdl-dir cells]
 
 Reads the tool's GDS + LEF of every cell the design uses (DIR/NAME/NAME.gds,
-.lef), places the instances of usecases/pd/netlists.py abutted in one row in
-netlist order (rails, and for SI slices the Metal3 VBP line, joined by
-abutment), and writes OUT/TOP.gds, .lef, .stats.json and OUT/TOP.cdl (the cells'
-hand-written CDLs + the design's hand-written usecases/pd/TOP.cdl).
+.lef; their CDLs from --cdl-dir, default cells/NAME/NAME.cdl), places the
+instances of usecases/pd/netlists.py abutted in one row in netlist order
+(rails, and for SI slices the Metal3 VBP line, joined by abutment), and writes
+OUT/TOP.gds, .lef, .stats.json and OUT/TOP.cdl (the cells' CDLs + the design's
+CDL usecases/pd/TOP.cdl, both written as source).
 
 pfd (issue 14) is a library cell: LEF CLASS BLOCK two rows high (10.08 um: its
 row of cells, VSS at 0 and VDD at 5.04 um, and the channel above the row), its
@@ -29,14 +30,6 @@ router over the row.
   V1.c/Vn.c across it, so the pads are no wider than the wires.
 Top-level texts name the design's pins (pfd: the signal pins on their Metal3
 runs, VDD/VSS on the rails with the child's pin shapes under them).
-
---swap-pins P,Q (pfd negative test): a copy whose nets P and Q are exchanged in the
-layout (the hand CDL unchanged): its LVS must fail, its extraction the sequence check.
-
---swap CELL=CASEDIR --swap-cells DIR (negative test): every instance of CELL
-becomes CELL_swapped, a tool-generated variant: GDS/LEF from DIR/CELL_swapped/
-(the tool run on CASEDIR/CELL_swapped.cell), CDL CASEDIR/CELL_swapped.cdl
-(e.g. tests/cases/pd_si_iv_swapped).
 """
 import argparse
 import json
@@ -79,13 +72,6 @@ def kit_rules():
 # ------------------------------------------------------------------ the SI bang-bang slice si_bbpd (issue 14)
 SLICE_CDL = HERE / "si_bbpd.cdl"
 LOCAL_TRACKS = [420, 1260, 2520]     # Metal3 routing tracks inside the slice, below the bias tracks (3.36 um up)
-
-
-def slice_cdl(roles):
-    """The hand-written si_bbpd with the cells of a variant (negative test) swapped in."""
-    text = SLICE_CDL.read_text()
-    return "\n".join(" ".join(ln.split()[:-1] + [roles[ln.split()[0]]]) if ln.split() and ln.split()[0] in roles
-                     else ln for ln in text.splitlines()) + "\n"
 
 
 def build_slice(ly, top_name, pins, inst, info, dirs):
@@ -151,38 +137,30 @@ def write_pair(ly, cell, w, name, pins, out):
 
 def slice_main(a, out):
     """--design si_bbpd: the slice as a library cell (GDS with its cells, LEF, CDL, size) and the
-    JSON summary the report reads; --swap: the same slice from the variant cell (negative test)."""
+    JSON summary the report reads."""
     top_name, pins, inst = netlists.DESIGNS[a.design]()
-    swap = {}
-    if a.swap:
-        c, d = a.swap.split("=", 1)
-        swap[c] = Path(d)
-    roles = {name: (c + "_swapped" if c in swap else c) for name, c, _ in inst}
-    inst = [(name, roles[name], nets) for name, _, nets in inst]
     R = TDC.PA.rules()
     ly = kdb.Layout()
     ly.dbu = 0.001
     info, cdls = {}, {}
-    for c in dict.fromkeys(roles.values()):
-        base = c[:-len("_swapped")] if c.endswith("_swapped") and c[:-8] in swap else None
-        d = Path(a.swap_cells) / c if base else Path(a.cells) / c
+    for c in dict.fromkeys(c for _, c, _ in inst):
+        d = Path(a.cells) / c
         info[c] = TDC.Cellinfo(ly, load(ly, TDC.need(d / f"{c}.gds")), TDC.need(str(d / f"{c}.lef")), R)
-        cdls[c] = Path(TDC.need((swap[base] if base else Path(a.cdl_dir) / c) / f"{c}.cdl")).read_text()
+        cdls[c] = Path(TDC.need(Path(a.cdl_dir) / c / f"{c}.cdl")).read_text()
     cell, w, routed, lef_pins = build_slice(ly, top_name, pins, inst, info, netlists.PIN_DIRS)
     lef_text = TDC.lef(ly, cell, w, lef_pins, pins)
     TDC.write_cell(ly, cell, out / f"{top_name}.gds")
     (out / f"{top_name}.lef").write_text(lef_text)
-    (out / f"{top_name}.cdl").write_text("\n".join(cdls.values()) + "\n" + slice_cdl(roles))
+    (out / f"{top_name}.cdl").write_text("\n".join(cdls.values()) + "\n" + SLICE_CDL.read_text())
     (out / f"{top_name}.stats.json").write_text(json.dumps(dict(
         cell=top_name, width_um=round(w / 1000, 3), height_um=TDC.HEIGHT / 1000,
         assembled_by="usecases/pd/assemble.py", cells=[c for _, c, _ in inst])) + "\n")
     (out / f"{top_name}.json").write_text(json.dumps(dict(top=top_name, width_um=w / 1000, height_um=TDC.HEIGHT / 1000,
-                                                          cells=len(inst), nets_routed=routed, channel_tracks=0,
-                                                          swap=a.swap), indent=1))
-    if not a.swap:
-        write_pair(ly, cell, w, top_name, pins, out)
+                                                          cells=len(inst), nets_routed=routed, channel_tracks=0),
+                                          indent=1))
+    write_pair(ly, cell, w, top_name, pins, out)
     print(f"assemble: {top_name}: {len(inst)} cells abutted, {w / 1000:.2f} x 5.04 um slice, "
-          f"{routed} nets routed inside" + (f" (swap {a.swap})" if a.swap else ""))
+          f"{routed} nets routed inside")
 
 
 # ------------------------------------------------------------------ the PFD's access to the channel
@@ -308,12 +286,9 @@ def draw_access(box, a, ty, R):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--design", required=True, choices=sorted(netlists.DESIGNS))
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--cdl-dir", default=str(ROOT / "cells"))
+    ap.add_argument("--cells", required=True, help="the tool's cells: DIR/NAME/NAME.gds and .lef")
+    ap.add_argument("--cdl-dir", default=str(ROOT / "cells"), help="the cells' CDLs: DIR/NAME/NAME.cdl")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--swap", default="", help="CELL=CASEDIR: CASEDIR/CELL_swapped.cdl (negative test)")
-    ap.add_argument("--swap-cells", default="", help="the tool's output for the swapped cell: DIR/CELL_swapped/")
-    ap.add_argument("--swap-pins", default="", help="P,Q: nets P and Q exchanged in the layout (negative test)")
     a = ap.parse_args()
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -321,17 +296,6 @@ def main():
         return slice_main(a, out)
     R = kit_rules()
     top_name, pins, inst = netlists.DESIGNS[a.design]()
-    swap = {}
-    if a.swap:
-        c, d = a.swap.split("=", 1)
-        swap[c] = Path(d)
-        inst = [(n, c + "_swapped" if cell == c else cell, nets) for n, cell, nets in inst]
-    if a.swap_pins:
-        p, q = a.swap_pins.split(",")
-        if p not in pins or q not in pins:
-            raise SystemExit(f"assemble: --swap-pins {a.swap_pins}: not two pins of {top_name} {pins}")
-        x = {p: q, q: p}
-        inst = [(n, cell, {k: x.get(v, v) for k, v in nets.items()}) for n, cell, nets in inst]
 
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -339,12 +303,10 @@ def main():
     for _, cell, _ in inst:
         if cell in cells:
             continue
-        base = cell[:-len("_swapped")] if cell.endswith("_swapped") and cell[:-8] in swap else None
-        d = Path(a.swap_cells) / cell if base else Path(a.cells) / cell
+        d = Path(a.cells) / cell
         cells[cell] = load(ly, d / f"{cell}.gds")
         lefs[cell] = pin_access.lef_pins(str(d / f"{cell}.lef"), cell)
-        cdl_src = (Path(swap[base]) if base else Path(a.cdl_dir) / cell) / f"{cell}.cdl"
-        cdls[cell] = cdl_src.read_text()
+        cdls[cell] = (Path(a.cdl_dir) / cell / f"{cell}.cdl").read_text()
     top = ly.create_cell(top_name)
 
     # ---- placement: abutted row
@@ -469,7 +431,7 @@ def main():
         assembled_by="usecases/pd/assemble.py", cells=[c for _, c, _ in inst])) + "\n")
     info = dict(top=top_name, width_um=wtot / 1000, height_um=CELL_H / 1000,
                 channel_top_um=(CH0 + (ntr - 1) * R["m1_pitch"] + hw3) / 1000,
-                cells=len(inst), nets_routed=len(routed), channel_tracks=ntr, swap=a.swap, swap_pins=a.swap_pins)
+                cells=len(inst), nets_routed=len(routed), channel_tracks=ntr)
     (out / f"{top_name}.json").write_text(json.dumps(info, indent=1))
     print(f"assemble: {top_name}: {len(inst)} cells, {wtot / 1000:.2f} x 5.04 um row, "
           f"{len(routed)} nets on {ntr} Metal3 channel tracks, cell {wtot / 1000:.2f} x {CELL_H / 1000:.2f} um")

@@ -1,12 +1,9 @@
 # Budrift use case 3 (issue 8): the SI bang-bang phase detector and the static-CMOS PFD.
-# Outputs under build/pd/.  (Included by the top Makefile; uses PY, TOOL, VENV, BUILD, NPROC.)
+# Outputs under build/pd/.  (Included by the top Makefile; uses PY, BUILD, NPROC, EXTRACTOR.)
 PD       := $(BUILD)/pd
-PD_TOOL   = $(TOOL) --cell $< --out $(dir $@) --z3 $(abspath $(VENV))/bin/z3 >/dev/null
 PD_CELLS := si_vi si_latch_rs si_iv si_bias nand2_x1 inv_x1
 PD_GDS   := $(foreach c,$(PD_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 PD_CDL   := $(foreach c,$(PD_CELLS),cells/$(c)/$(c).cdl)
-PD_CASE  := tests/cases/pd_si_iv_swapped
-PD_SWGDS := $(PD)/cells_swapped/si_iv_swapped/si_iv_swapped.gds
 PD_JOBS  := $(shell n=$(NPROC); echo $$(( n < 3 ? n : 3 )))
 PD_ASM    = $(PY) usecases/pd/assemble.py --cells $(BUILD)/cells
 
@@ -17,9 +14,6 @@ PD_SRC   := usecases/pd/assemble.py usecases/pd/netlists.py usecases/pd/si_bbpd.
 pd: reports/phase_detect.md lib/lef/si_bbpd.lef lib/lef/pfd.lef
 all: reports/phase_detect.md lib/lef/si_bbpd.lef lib/lef/pfd.lef
 
-$(PD_SWGDS): $(PD_CASE)/si_iv_swapped.cell $(TOOL)
-	@$(PD_TOOL)
-
 $(PD)/layout/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design si_bbpd --out $(dir $@)
 # two abutted si_bbpd (the second mirrored), written with the slice: its abutment's DRC and LVS
@@ -27,12 +21,6 @@ $(PD)/layout/si_bbpd_pair.gds $(PD)/layout/si_bbpd_pair.cdl: $(PD)/layout/si_bbp
 $(PD)/layout/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
 	@$(PD_ASM) --design pfd --out $(dir $@)
 $(PD)/layout/pfd.lef $(PD)/layout/pfd.cdl $(PD)/layout/pfd.stats.json: $(PD)/layout/pfd.gds
-# negative test: a copy of the PFD with its inputs A and B exchanged (LVS against the hand CDL must fail)
-$(PD)/layout_ab/pfd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL)
-	@$(PD_ASM) --design pfd --swap-pins A,B --out $(dir $@) >/dev/null
-# negative test: both I-V translators replaced by the tool's si_iv_swapped (M1/M2 exchanged)
-$(PD)/layout_swapped/si_bbpd.gds: $(PD_SRC) $(PD_GDS) $(PD_CDL) $(PD_SWGDS) $(PD_CASE)/si_iv_swapped.cdl
-	@$(PD_ASM) --design si_bbpd --swap si_iv=$(PD_CASE) --swap-cells $(PD)/cells_swapped --out $(dir $@)
 
 # the SI bang-bang slice as a library cell (issue 14), as the TDC slice (usecases/tdc/tdc.mk): its LEF
 # (CLASS BLOCK), its GDS, LEF MACRO and size in build/cells, its Magic extraction in build/extract
@@ -64,39 +52,30 @@ $(BUILD)/extract/si_bbpd/si_bbpd.spice: $(PD)/ext/si_bbpd.spice
 	@cp $< $@.tmp && mv $@.tmp $@
 	@echo "[extract] si_bbpd"
 
-# kit DRC (main+extra, no density) and LVS of both detectors (LVS of the negative copies too):
-# one kit DRC run and one kit LVS run for all, each layout judged alone (verify/drc_batch.py,
-# verify/lvs_batch.py; --rename: the copies' cells share the detectors' names), a log each
+# kit DRC (main+extra, no density) and LVS of both detectors and the slice pair: one kit DRC run
+# and one kit LVS run for all, each layout judged alone (verify/drc_batch.py, verify/lvs_batch.py),
+# a log each
 PD_DRC := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(d) $(PD)/chk/drc_$(d))
-PD_LVS := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(PD)/layout/$(d).cdl $(d) $(PD)/chk/lvs_$(d)) \
-          --cell $(PD)/layout_ab/pfd.gds $(PD)/layout/pfd.cdl pfd $(PD)/chk/lvs_pfd_ab \
-          --cell $(PD)/layout_swapped/si_bbpd.gds $(PD)/layout_swapped/si_bbpd.cdl si_bbpd $(PD)/chk/lvs_swapped
+PD_LVS := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(PD)/layout/$(d).cdl $(d) $(PD)/chk/lvs_$(d))
 $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) &: $(filter %.gds,$(PD_DRC))
 	@mkdir -p $(PD)/chk
 	@$(PY) verify/drc_batch.py --logs --work $(PD)/chk/drc_batch $(PD_DRC) > $(PD)/chk/drc_batch.log 2>&1; \
 	 tail -n 1 $(PD)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) >/dev/null
 $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) &: $(filter %.gds,$(PD_LVS))
 	@mkdir -p $(PD)/chk
-	@$(PY) verify/lvs_batch.py --rename --logs --work $(PD)/chk/lvs_batch $(PD_LVS) > $(PD)/chk/lvs_batch.log 2>&1; \
+	@$(PY) verify/lvs_batch.py --logs --work $(PD)/chk/lvs_batch $(PD_LVS) > $(PD)/chk/lvs_batch.log 2>&1; \
 	 tail -n 1 $(PD)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) >/dev/null
-$(PD)/ext_ab/pfd.spice: $(PD)/layout_ab/pfd.gds $(EXTRACTOR)
-	@$(PY) verify/extract.py --gds $< --top pfd --cdl $(PD)/layout/pfd.cdl --out $(dir $@) >/dev/null
-
 $(PD)/ext/%.spice: $(PD)/layout/%.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top $* --cdl $(PD)/layout/$*.cdl --out $(dir $@) >/dev/null
-$(PD)/ext_swapped/si_bbpd.spice: $(PD)/layout_swapped/si_bbpd.gds $(EXTRACTOR)
-	@$(PY) verify/extract.py --gds $< --top si_bbpd --cdl $(PD)/layout_swapped/si_bbpd.cdl --out $(dir $@) >/dev/null
 
 # steps down to one TDC LSB: the LSB per corner the TDC measured on its extracted line
-$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_bbpd.spice $(PD)/ext/pfd.spice $(PD)/ext_swapped/si_bbpd.spice $(BUILD)/tdc/results.json
+$(PD)/results.json: usecases/pd/pd_bench.py $(PD)/ext/si_bbpd.spice $(PD)/ext/pfd.spice $(BUILD)/tdc/results.json
 	@echo "[pd] extracted phase detectors: tt/ss/ff sweeps + bisection on $(PD_JOBS) workers"
 	@$(PY) usecases/pd/pd_bench.py --si $(PD)/ext/si_bbpd.spice --pfd $(PD)/ext/pfd.spice \
-	  --si-swapped $(PD)/ext_swapped/si_bbpd.spice --tdc $(BUILD)/tdc/results.json --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
+	  --tdc $(BUILD)/tdc/results.json --out $(PD)/sim --json $@ --jobs $(PD_JOBS) > $(PD)/run.log 2>&1 \
 	  || { tail -n 20 $(PD)/run.log; exit 1; }
 	@tail -n 1 $(PD)/run.log
 
-PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k)_$(d).log)) $(PD)/chk/lvs_swapped.log \
-          $(PD)/chk/lvs_pfd_ab.log
+PD_CHK := $(foreach k,drc lvs,$(foreach d,si_bbpd si_bbpd_pair pfd,$(PD)/chk/$(k)_$(d).log))
 reports/phase_detect.md: usecases/pd/report.py $(PD)/results.json $(PD_CHK)
 	@$(PY) usecases/pd/report.py --json $(PD)/results.json --chk $(PD)/chk --layout $(PD)/layout --out $@
-all: $(PD)/ext_ab/pfd.spice $(PD)/chk/lvs_pfd_ab.log

@@ -2,7 +2,7 @@
 """Budrift use case 3 (issue 8): ngspice benches for the EXTRACTED phase detectors.
 
     .venv/bin/python usecases/pd/pd_bench.py --si build/pd/ext/si_bbpd.spice --pfd build/pd/ext/pfd.spice
-        --si-swapped build/pd/ext_swapped/si_bbpd.spice --out build/pd/sim --json build/pd/results.json [--jobs N]
+        --tdc build/tdc/results.json --out build/pd/sim --json build/pd/results.json [--jobs N]
 
 Every deck: kit .spiceinit beside it in a folder of its own, `.lib cornerMOSlv.lib`,
 explicit `.temp`, `.option num_threads=1`, run by char/si's run_ngspice.
@@ -27,8 +27,6 @@ bisection (BISECT halvings in log scale) between the smallest |dt| of the
 unbroken right run and the next smaller one that failed: the smallest
 resolvable step.  Supply current: i(VDD) of the dt = +LSB run, peak above the
 pre-edge average and peak-to-peak over the event (maxstep 5 ps).
-Negative: the si bench at tt on the slice whose I-V translators have M1/M2
-swapped (tests/cases/pd_si_iv_swapped).
 
 The TDC LSB per corner is the one the TDC measured on its extracted line
 (--tdc build/tdc/results.json, written by usecases/tdc before this runs).
@@ -150,7 +148,6 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--si", required=True)
     ap.add_argument("--pfd", required=True)
-    ap.add_argument("--si-swapped", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=2)
@@ -158,12 +155,11 @@ def main():
     a = ap.parse_args()
     t_start = time.time()
     out = Path(a.out).resolve()
-    ext = {"si": str(Path(a.si).resolve()), "pfd": str(Path(a.pfd).resolve()),
-           "si_swapped": str(Path(a.si_swapped).resolve())}
+    ext = {"si": str(Path(a.si).resolve()), "pfd": str(Path(a.pfd).resolve())}
     lsb, lsb_src = tdc_lsb(a.tdc)
     print(f"[pd] {lsb_src}: " + ", ".join(f"{c} {v * 1e12:.1f} ps" for c, v in lsb.items()), flush=True)
     res = {"lsb": lsb, "lsb_source": lsb_src, "corners": {c: list(v) for c, v in CORNERS.items()},
-           "sweep": {}, "bisect": {}, "resolvable": {}, "spike": {}, "neg": {},
+           "sweep": {}, "bisect": {}, "resolvable": {}, "spike": {},
            "t0": T0, "rise": RISE, "thigh": THIGH, "cload": CLOAD, "bisect_steps": BISECT}
     ex = ThreadPoolExecutor(max_workers=a.jobs)
     futs = {}
@@ -172,14 +168,9 @@ def main():
             dts = [s * m for m in sorted(set(MAGS + [lsb[c]]), reverse=True) for s in (1, -1)]
             for k in range(0, len(dts), BATCH):
                 futs[(kind, c, tuple(dts[k:k + BATCH]))] = ex.submit(job, out, ext[kind], kind, c, dts[k:k + BATCH], kind)
-    neg = tuple(s * m for m in (1e-9, lsb["tt"]) for s in (1, -1))
-    futs[("neg", "tt", neg)] = ex.submit(job, out, ext["si_swapped"], "si", "tt", list(neg), "neg")
     for (kind, c, dts), f in futs.items():
         for dt, r in zip(dts, f.result()):
-            if kind == "neg":
-                res["neg"][f"{dt:.4e}"] = r
-            else:
-                res["sweep"].setdefault(kind, {}).setdefault(c, {})[f"{dt:.4e}"] = r
+            res["sweep"].setdefault(kind, {}).setdefault(c, {})[f"{dt:.4e}"] = r
     print(f"[pd] sweep done ({time.time() - t_start:.1f} s)", flush=True)
 
     # bisection per detector, corner, sign (the searches run in parallel)
@@ -225,9 +216,6 @@ def main():
     for c in CORNERS:
         dz = res["resolvable"]["pfd"][c]
         res.setdefault("deadzone", {})[c] = dz
-    res["neg_right_all"] = all(r["right"] for r in res["neg"].values())
-    print("[pd] negative (si_iv M1/M2 swapped, tt): " + ", ".join(
-        f"{float(k) * 1e12:+.0f} ps -> {r['decision']}" for k, r in res["neg"].items()), flush=True)
     res["wall_s"] = time.time() - t_start
     res["jobs"] = a.jobs
     res["ndecks"] = sum(1 for _ in out.glob("*/deck.sp"))

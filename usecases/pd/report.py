@@ -46,8 +46,6 @@ def plot(res, path):
         sw = res["sweep"]["si"][c]
         pts = sorted((float(k), r["up"] - r["dn"]) for k, r in sw.items())
         ax[1].plot([p[0] * 1e12 for p in pts], [p[1] for p in pts], "o-", ms=3, label=c)
-    pts = sorted((float(k), r["up"] - r["dn"]) for k, r in res["neg"].items())
-    ax[1].plot([p[0] * 1e12 for p in pts], [p[1] for p in pts], "kx", label="tt, si_iv M1/M2 swapped")
     for a in ax:
         a.set_xscale("symlog", linthresh=1)
         a.axhline(0, color="gray", lw=0.5)
@@ -103,11 +101,7 @@ def main():
                  + " | "
                  f"{j['nets_routed']} / {j['channel_tracks']} | {verdict(a.chk, 'drc_' + d)} | {verdict(a.chk, 'lvs_' + d)} |")
     L += [f"| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | {2 * lay['si_bbpd']['width_um']:.2f} × 5.04 µm | — | "
-          f"{verdict(a.chk, 'drc_si_bbpd_pair')} | {verdict(a.chk, 'lvs_si_bbpd_pair')} |"]
-    L += [f"| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | "
-          f"same | same | — | {verdict(a.chk, 'lvs_swapped')} |",
-          f"| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | "
-          f"same | same | — | {verdict(a.chk, 'lvs_pfd_ab')} |", "",
+          f"{verdict(a.chk, 'drc_si_bbpd_pair')} | {verdict(a.chk, 'lvs_si_bbpd_pair')} |", "",
           "New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the "
           "2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, "
           "three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the "
@@ -164,19 +158,6 @@ def main():
             row.append("—" if r is None else f"{r['decision']} {r['up']:.2f}/{r['dn']:.2f}" + ("" if r["right"] else " ✗"))
         L.append(f"| {k * 1e12:+.1f} | " + " | ".join(row) + " |")
     L += ["", "(✗ = wrong or no decision; LSB rows differ per corner when the LSB does.)", ""]
-    neg = res["neg"]
-    L += ["## Negative test", "",
-          "The same SI bench at tt on the layout whose two I-V translators are the tool-generated "
-          "`si_iv_swapped` (`tests/cases/pd_si_iv_swapped`: the input mirror's M1 diode and M2 mirror "
-          "exchanged, K = 1/3 instead of 3; LVS-matched against its own CDL, re-extracted):", "",
-          "| dt [ps] | decision | v(UP) / v(DN) [V] | right |", "|---|---|---|---|"]
-    for k, r in sorted(neg.items(), key=lambda kv: -float(kv[0])):
-        L.append(f"| {float(k) * 1e12:+.1f} | {r['decision']} | {r['up']:.2f} / {r['dn']:.2f} | {'yes' if r['right'] else 'no'} |")
-    L += ["", f"The swapped detector gives {'a right answer somewhere (the negative test FAILS)' if res['neg_right_all'] else 'no right answer on these steps'}: "
-          "with K = 1/3 the translator's mirror sinks only a third of its PMOS source, so both outputs "
-          "stay high whatever the latch decided. (Swapping the latch's own S/R input mirrors instead, tried "
-          "on the schematic, still decides right at 200 ps: the latch cross branches run at I/6, so even "
-          "the reversed mirror over-drives them; that swap would not make the test fail.)", ""]
     L += ["![PFD net correction and SI decision vs dt](phase_detect.png)", "",
           f"Run: {res['ndecks']} ngspice decks on {res['jobs']} workers, {res['wall_s']:.0f} s wall "
           "(`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`."]
