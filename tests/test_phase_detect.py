@@ -145,7 +145,11 @@ def test_swapped_slice_is_a_real_variant(swapped):
 def test_swapped_mirror_fails_the_same_bench(res, swapped):
     """NEGATIVE: the product's SI bench (pd_bench.job: the sweep's deck and decision) at tt on
     the swapped slice's extraction, +/-1 ns and +/-1 LSB in one deck: no step gives the right
-    sign; make's sweep of the built slice is right at those steps."""
+    sign; make's sweep of the built slice is right at those steps. With K = 1/3 the translator's
+    mirror sinks only a third of its PMOS source, so both outputs stay high whatever the latch
+    decided. (Swapping the latch's own S/R input mirrors instead, tried on the schematic, still
+    decides right at 200 ps: the latch's cross branches run at I/6, so even the reversed mirror
+    over-drives them; that swap would not make this test fail.)"""
     import pd_bench
     lsb = res["lsb"]["tt"]
     dts = [s * m for m in (1e-9, lsb) for s in (1, -1)]

@@ -10,11 +10,9 @@ Both detectors are one layout each, written by `usecases/pd/assemble.py` from th
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (31.27 s) | LVS MATCH si_bbpd: 25 devices (9.46 s) |
-| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 50.88 × 5.04 µm (channel to 8.08 µm; cell 50.88 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (31.27 s) | LVS MATCH pfd: 96 devices (9.46 s) |
-| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (31.27 s) | LVS MATCH si_bbpd_pair: 50 devices (9.46 s) |
-| `si_bbpd` negative variant | si_iv → si_iv_swapped (tool output of `tests/cases/pd_si_iv_swapped`) | same | same | — | LVS MATCH si_bbpd: 25 devices (9.46 s) |
-| `pfd` negative copy | A and B exchanged in the layout (`--swap-pins A,B`), LVS against the hand CDL | same | same | — | LVS MISMATCH pfd: layout 96 vs schematic 96 devices; top-level ports None/None:netlists agree but a pin's layout net is not labelled with the pin's name (9.46 s) |
+| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (49.78 s) | LVS MATCH si_bbpd: 25 devices (7.3 s) |
+| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 50.88 × 5.04 µm (channel to 8.08 µm; cell 50.88 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (49.78 s) | LVS MATCH pfd: 96 devices (7.3 s) |
+| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (49.78 s) | LVS MATCH si_bbpd_pair: 50 devices (7.3 s) |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -84,19 +82,6 @@ Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing
 
 (✗ = wrong or no decision; LSB rows differ per corner when the LSB does.)
 
-## Negative test
-
-The same SI bench at tt on the layout whose two I-V translators are the tool-generated `si_iv_swapped` (`tests/cases/pd_si_iv_swapped`: the input mirror's M1 diode and M2 mirror exchanged, K = 1/3 instead of 3; LVS-matched against its own CDL, re-extracted):
-
-| dt [ps] | decision | v(UP) / v(DN) [V] | right |
-|---|---|---|---|
-| +1419.7 | none | 1.20 / 1.14 | no |
-| +1000.0 | none | 1.20 / 1.14 | no |
-| -1000.0 | none | 1.14 / 1.20 | no |
-| -1419.7 | none | 1.14 / 1.20 | no |
-
-The swapped detector gives no right answer on these steps: with K = 1/3 the translator's mirror sinks only a third of its PMOS source, so both outputs stay high whatever the latch decided. (Swapping the latch's own S/R input mirrors instead, tried on the schematic, still decides right at 200 ps: the latch cross branches run at I/6, so even the reversed mirror over-drives them; that swap would not make the test fail.)
-
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 49 ngspice decks on 3 workers, 188 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 36 ngspice decks on 2 workers, 260 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
