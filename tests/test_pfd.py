@@ -65,9 +65,9 @@ def test_kit_drc_lvs(log, word):
     assert last.startswith(word), last
 
 
-def test_swapped_inputs_caught_by_lvs(swapped_ab):
+def test_swapped_inputs_caught_by_lvs(swapped_ab, record_property):
     """NEGATIVE: the copy with A and B exchanged, against the CDL the pfd matches, is a mismatch."""
-    print(f"\n{swapped_ab['damage']}\nA/B-swapped pfd: {swapped_ab['lvs']}")
+    record_property("planted", f"pfd_inputs_swapped.py: kit LVS {swapped_ab['lvs']}")
     assert swapped_ab["lvs"].startswith("LVS MISMATCH"), swapped_ab["lvs"]
 
 
@@ -115,7 +115,7 @@ def test_verilog_model_follows_the_statetable(tmp_path):
     assert {(1, 0), (0, 1), (0, 0)} <= set(got)     # the stimulus visits every state
 
 
-def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path, swapped_ab):
+def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path, swapped_ab, record_property):
     """The extracted pfd passes the sequence check at tt: read from the run the characteriser
     made (build/char_pfd/work/tt, the same deck byte for byte, judged here); NEGATIVE: the
     extraction of the copy with A and B exchanged in the layout, run here, does not (the
@@ -126,7 +126,7 @@ def test_extraction_passes_and_swapped_inputs_fail_the_sequence_check(tmp_path, 
     bad = cell(swapped_ab["ext"])
     with pytest.raises(ch.CharError, match="sequence check failed") as e:
         sequential.check(bad, "tt", ch.deck_dir(str(tmp_path / "bad")), SLEW)
-    print(f"\nA/B-swapped pfd, tt: {e.value}")
+    record_property("planted", f"pfd_inputs_swapped.py: sequence check at tt: {str(e.value).splitlines()[0][:160]}")
 
 
 def test_a_made_sequence_run_is_judged_on_its_own_deck_only(tmp_path, swapped_ab):

@@ -142,7 +142,7 @@ def test_swapped_slice_is_a_real_variant(swapped):
         assert a.read().split("\n", 2)[2] != swapped["ext"].read_text().split("\n", 2)[2]
 
 
-def test_swapped_mirror_fails_the_same_bench(res, swapped):
+def test_swapped_mirror_fails_the_same_bench(res, swapped, record_property):
     """NEGATIVE: the product's SI bench (pd_bench.job: the sweep's deck and decision) at tt on
     the swapped slice's extraction, +/-1 ns and +/-1 LSB in one deck: no step gives the right
     sign; make's sweep of the built slice is right at those steps. With K = 1/3 the translator's
@@ -161,6 +161,10 @@ def test_swapped_mirror_fails_the_same_bench(res, swapped):
         print(f"si_iv M1/M2 swapped, tt, dt {r['dt'] * 1e12:+.0f} ps: {r['decision']} "
               f"(UP {r['up']:.4f} V, DN {r['dn']:.4f} V; {max(half - lead, lag - half):+.4f} V from right)")
     right = [(r["dt"], r["decision"]) for r in got if r["right"]]
+    worst = min(max(half - (r["up"] if r["dt"] > 0 else r["dn"]), (r["dn"] if r["dt"] > 0 else r["up"]) - half)
+                for r in got)
+    record_property("planted", f"si_iv_m1_m2_swapped.diff: si_bbpd at tt, {len(got)} steps (+/-1 ns, +/-1 LSB), "
+                    f"{len(right)} right; the nearest output {worst:+.4f} V from a right decision")
     assert not right, f"swapped variant still right at (dt, decision) {right}"
     for m in (lsb, 1e-9):
         assert all(r["right"] for r in steps(res, "si", "tt", m))
