@@ -10,9 +10,10 @@ batched decks (family x corner) in parallel.
 NEGATIVE:
 - a Liberty delay halved: in a copy of the committed text, the very value the check reads is
   halved, one cell at a time, for every CMOS and SI cell; the check flags exactly that arc.
-- the bench with every load doubled (a capacitor twice the index value; two si_inv_f1 inputs
-  per SI output) differs from the committed tables beyond the tolerance for the CMOS inverter
-  and the SI inverter: the bench measures its load.
+- a copy of the check with every bench load doubled (tests/patches/arc_check_load_doubled.diff:
+  a capacitor twice the index value; two si_inv_f1 inputs per SI output) differs from the
+  committed tables beyond the tolerance for the CMOS inverter and the SI inverter: the bench
+  measures its load.
 """
 import os
 import re
@@ -21,7 +22,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT, BUILD
+import planted
+from conftest import ROOT, BUILD, load_module
 
 sys.path.insert(0, os.path.join(ROOT, "char", "arc_check"))
 import arc_check  # noqa: E402
@@ -75,6 +77,17 @@ def test_arcs_within_10pct_of_committed_liberty(checked, path):
         "\n".join(arc_check.report(bad, corner_of(path)))
 
 
+def compare_with(arcs_sim, arcs_lib):
+    """Copy the simulated values onto the arcs the check's rule reads from another Liberty text
+    (the same arcs at the same points): the bench result does not depend on the table values."""
+    sims = {a.key: a for a in arcs_sim}
+    for a in arcs_lib:
+        s = sims.get(a.key)
+        assert s is not None and (s.slew, s.load) == (a.slew, a.load), f"{a.cell}: arc {a.label()} was not simulated"
+        a.sim = s.sim
+    return arcs_lib
+
+
 def halve(text, arc):
     """The Liberty text with the value the check reads for `arc` halved (cell, output pin,
     timing group of the related pin, table, middle point), everything else unchanged."""
@@ -104,7 +117,7 @@ def test_halved_delay_is_caught(checked, path):
     for arc in sims:
         damaged = halve(text, arc)
         _, arcs = arc_check.select_arcs(damaged)
-        arcs = arc_check.compare_with(sims, arcs)
+        arcs = compare_with(sims, arcs)
         hit = next(a for a in arcs if a.key == arc.key)
         assert hit.value == pytest.approx(arc.value / 2, rel=1e-5), (arc.cell, hit.value, arc.value)
         flagged = {a.key for a in arc_check.failures(arcs)}
@@ -115,17 +128,21 @@ def test_halved_delay_is_caught(checked, path):
 
 
 def test_doubled_bench_load_is_caught(checked, tmp_path):
-    """NEGATIVE: the same bench with every load doubled moves the CMOS and the SI inverter's
-    arc beyond the tolerance (the check sees its load, not only the input edge)."""
+    """NEGATIVE (tests/patches/arc_check_load_doubled.diff): a copy of the check whose bench has
+    every load doubled moves the CMOS and the SI inverter's arc beyond the tolerance (the check
+    sees its load, not only the input edge)."""
+    bug = planted.copy_and_patch("arc_check_load_doubled.diff", tmp_path / "bug", "char/cmos/liberty.py")
+    doubled_check = load_module(bug / "char" / "arc_check" / "arc_check.py", "arc_check_load_doubled")
     pick = {"inv_x1", "si_inv_f1"}
     jobs = []
     for path in ("lib/lib/budrift_tt.lib", "lib/lib/budrift_si_tt.lib"):
-        _, arcs = arc_check.select_arcs(committed(path))
+        _, arcs = doubled_check.select_arcs(committed(path))
         jobs.append(("tt", os.path.basename(path)[:-4], [a for a in arcs if a.cell in pick]))
-    arc_check.simulate(jobs, EXTRACT, str(tmp_path), 2, nload=2)
+    doubled_check.simulate(jobs, EXTRACT, str(tmp_path / "sim"), 2)
     doubled = [a for _, _, arcs in jobs for a in arcs]
     assert {a.cell for a in doubled} == pick
     normal = {a.key: a for p in ("lib/lib/budrift_tt.lib", "lib/lib/budrift_si_tt.lib") for a in checked[p]}
+    print("\n".join(arc_check.report([normal[a.key] for a in doubled] + doubled, "tt")))
     for a in doubled:
         assert not arc_check.failures([normal[a.key]]), arc_check.report([normal[a.key]], "tt")
         assert a in arc_check.failures([a]), arc_check.report([a], "tt")

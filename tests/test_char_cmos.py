@@ -2,7 +2,8 @@
 
 1. The flow itself, on the kit's sg13g2_inv_1 (kit netlist) with a reduced
    2x3 table at tt: OpenSTA reads it, load monotonicity, closeness to the
-   kit's own Liberty, a bench with the load doubled is caught.  The batch
+   kit's own Liberty; a copy of the characteriser with the bench load doubled
+   (tests/patches/characterize_load_doubled.diff) is caught.  The batch
    runner (many points per ngspice run): a point gives the same numbers
    alone or in a batch, and one that does not settle is re-run with its
    window doubled.  The time step control against a 20x finer step.
@@ -27,6 +28,7 @@ import characterize  # noqa: E402
 import compare       # noqa: E402
 import liberty       # noqa: E402
 import mkdesc        # noqa: E402
+import planted       # noqa: E402  (tests/planted.py: the planted bugs, applied to copies)
 
 SHIPPED = {c: os.path.join(ROOT, "lib", "lib", f"budrift_{c}.lib") for c in ("tt", "ss", "ff")}
 BUILD = os.path.join(ROOT, "build")
@@ -45,8 +47,9 @@ REG_RTOL, REG_ATOL = 0.05, 0.002
 
 
 
-def run_flow(out_dir, cells, *extra, corners="tt"):
-    cmd = [sys.executable, os.path.join(CHAR, "characterize.py"),
+def run_flow(out_dir, cells, *extra, corners="tt", char=CHAR):
+    """Liberty of `cells` at tt from characterize.py in folder `char` (default the checkout's)."""
+    cmd = [sys.executable, os.path.join(char, "characterize.py"),
            *[os.path.join(CELLS, c + ".json") for c in cells],
            "--corners", corners, "--out-dir", str(out_dir), "--quiet",
            "--jobs", str(os.cpu_count() or 1), *extra]
@@ -60,7 +63,10 @@ def run_flow(out_dir, cells, *extra, corners="tt"):
 def libs(tmp_path_factory):
     d = tmp_path_factory.mktemp("char_cmos")
     normal = run_flow(d / "normal", ["sg13g2_inv_1"], "--grid", GRID)
-    doubled = run_flow(d / "doubled", ["sg13g2_inv_1"], "--grid", GRID, "--load-scale", "2")
+    # the planted bug: a patched copy of characterize.py beside copies of the modules it imports
+    bug = planted.copy_and_patch("characterize_load_doubled.diff", d / "bug", *(
+        f"char/cmos/{m}.py" for m in ("boolfn", "liberty", "sequential")))
+    doubled = run_flow(d / "doubled", ["sg13g2_inv_1"], "--grid", GRID, char=bug / "char" / "cmos")
     return normal, doubled
 
 
@@ -139,16 +145,22 @@ def test_close_to_kit(libs):
 
 
 def test_doubled_load_is_caught(libs):
-    """NEGATIVE: the bench load doubled must fail both the regression check
-    against the normal run and the closeness check against the kit."""
+    """NEGATIVE (tests/patches/characterize_load_doubled.diff): the characteriser with its
+    bench load doubled must fail both the regression check against the normal run and the
+    closeness check against the kit."""
     normal, doubled = libs
     a, b = inv_cell(normal), inv_cell(doubled)
     # sanity: the normal run passes its own regression check
     assert all(r[3] == 0 for r in compare.compare_cell(a, a, rtol=REG_RTOL, atol=REG_ATOL))
     reg = compare.compare_cell(b, a, rtol=REG_RTOL, atol=REG_ATOL)
-    assert sum(r[3] for r in reg) >= 8, reg      # most load>min points of 4 tables
     kit = compare.load_cells(KIT_LIB, ["sg13g2_inv_1"])["sg13g2_inv_1"]
-    assert sum(r[3] for r in compare.compare_cell(b, kit, rtol=KIT_RTOL, atol=KIT_ATOL)) > 0
+    near = compare.compare_cell(b, kit, rtol=KIT_RTOL, atol=KIT_ATOL)
+    worst = lambda rows: max(abs(r[2][0]) for r in rows)   # noqa: E731  (largest relative difference)
+    print(f"doubled load: {sum(r[3] for r in reg)} of {sum(r[4] for r in reg)} points beyond the regression "
+          f"bound (worst {100 * worst(reg):.1f} %), {sum(r[3] for r in near)} of {sum(r[4] for r in near)} "
+          f"beyond the kit bound (worst {100 * worst(near):.1f} %)")
+    assert sum(r[3] for r in reg) >= 8, reg      # most load>min points of 4 tables
+    assert sum(r[3] for r in near) > 0, near
 
 
 def batch_points():
@@ -164,7 +176,7 @@ def batch_points():
 def measure(tmp_path, name, points):
     cell = characterize.Cell(os.path.join(CELLS, "sg13g2_inv_1.json"))
     wdir = characterize.deck_dir(str(tmp_path / name))
-    res = characterize.measure_arc(cell, "tt", cell.arcs()[0], points, 1.0, wdir, "arc", "tanh")
+    res = characterize.measure_arc(cell, "tt", cell.arcs()[0], points, wdir, "arc", "tanh")
     return res, sorted(f for f in os.listdir(wdir) if f.endswith(".sp"))
 
 
@@ -195,7 +207,7 @@ def step_point(tmp_path, name, si, li, edit):
     i1, i2 = characterize.kit_indices()
     s, c = i1[si], i2[li]
     pts = [(s, c, characterize.first_window(s, c, "tanh"))]
-    deck, infos = characterize.arc_deck(cell, "tt", cell.arcs()[0], pts, 1.0, "tanh")
+    deck, infos = characterize.arc_deck(cell, "tt", cell.arcs()[0], pts, "tanh")
     wdir = characterize.deck_dir(str(tmp_path / name))
     (v,) = characterize.run_batch(os.path.join(wdir, "p.sp"), edit(deck, s), 1)
     assert characterize.settled(v, infos[0])

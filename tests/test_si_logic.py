@@ -1,14 +1,16 @@
 """Issue 4: SI logic and interface cells. Every cell passes its EXTRACTED truth table at
 tt, ss, ff and ss 27 C (make built build/si_logic/char/results.json); negative tests: a CDL
-with an input left unconnected fails LVS, and the truth-table bench on a NOR3 whose input-C
-branch is removed (tests/cases/si_nor3_f1_nobranch, generated and extracted here) fails.
+with an input left unconnected fails LVS, and the truth-table bench on a copy of si_nor3_f1
+whose input-C branch is removed (tests/patches/si_nor3_f1_nobranch.diff, its layout generated
+and extracted here) fails.
 
 Issue 12, the stated swing: at every corner every output of every SI cell reaches the SI
 logic levels of char/si/levels.py (the one definition: a current 1 above 0.7 I, a 0 below
 0.2 I, I = 20 uA; a voltage 1 above 0.9 VDD, a 0 below 0.1 VDD) in every window of its
 truth-table sequence where the cell's function defines the output. Negative: si_inv_f1
 with its M3 current source (the PMOS fingers on VBP) drawn at 0.6 of its width in a copy
-of the extracted netlist delivers a 1 of about 0.6 I and fails the swing check."""
+of the extracted netlist (tests/patches/si_inv_f1_m3_small.py) delivers a 1 of about 0.6 I
+and fails the swing check."""
 import json
 import os
 import re
@@ -19,6 +21,7 @@ from pathlib import Path
 
 import pytest
 
+import planted
 from conftest import BUILD, PY, ROOT, run_tool
 
 sys.path.append(os.path.join(ROOT, "char", "si"))
@@ -78,28 +81,23 @@ def test_stated_swing(res, cell, corner):
 
 
 def test_resized_mirror_misses_the_swing(res, tmp_path):
-    """NEGATIVE: si_inv_f1 whose M3 (PMOS fingers with gate VBP) is drawn at 0.6 of its width in
-    a copy of the extracted netlist: its 1 falls to about 0.6 I, below 0.7 I; the swing check
-    fails at ss (the real cell passes it in the same results)."""
-    src = (Path(BUILD) / "extract" / "si_inv_f1" / "si_inv_f1.spice").read_text()
-    out, n = [], 0
-    for ln in src.splitlines():
-        f = ln.split()
-        if f and f[0].upper().startswith("X") and "sg13_lv_pmos" in ln and f[2] == "VBP":
-            ln = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * 0.6:g}u", ln)
-            n += 1
-        out.append(ln)
-    assert n >= 1
-    bad = tmp_path / "si_inv_f1_m3small.spice"
-    bad.write_text("\n".join(out).replace(".subckt si_inv_f1 ", ".subckt si_inv_f1_m3small ") + "\n")
+    """NEGATIVE (tests/patches/si_inv_f1_m3_small.py): si_inv_f1 whose M3 (PMOS fingers with
+    gate VBP) is drawn at 0.6 of its width in a copy of the extracted netlist, benched as
+    si_inv_f1: its 1 falls to about 0.6 I, below 0.7 I; the swing check fails at ss (the real
+    cell passes it in the same results)."""
+    bad, n = planted.damage("si_inv_f1_m3_small.py", Path(BUILD) / "extract" / "si_inv_f1" / "si_inv_f1.spice",
+                            tmp_path / "si_inv_f1.spice")
+    assert int(n) >= 1
     js = tmp_path / "res.json"
     subprocess.run([PY, str(Path(ROOT) / "char" / "si" / "logic.py"), "--extract", str(Path(BUILD) / "extract"),
-                    "--netlist", f"si_inv_f1_m3small={bad}", "--as", "si_inv_f1_m3small=si_inv_f1",
-                    "--cells", "si_inv_f1_m3small", "--corners", "ss", "--out", str(tmp_path / "bench"),
-                    "--json", str(js), "--no-fail"], capture_output=True, text=True, env=ENV, check=True)
+                    "--netlist", f"si_inv_f1={bad}", "--cells", "si_inv_f1", "--corners", "ss",
+                    "--out", str(tmp_path / "bench"), "--json", str(js), "--no-fail"],
+                   capture_output=True, text=True, env=ENV, check=True)
     r = json.loads(js.read_text())[0]
     assert "rows" in r, r.get("error")
     lo1, hi0, ok = swing(r, "si_inv_f1")
+    print(f"si_inv_f1 with M3 at 0.6 W, ss: lowest 1 = {lo1 / levels.I0:.3f} I, highest 0 = {hi0 / levels.I0:.3f} I "
+          f"({levels.text()}): {'passes' if ok else 'fails'} the swing check")
     assert not ok and lo1 < levels.HI_I, (lo1, hi0)
     assert swing(res[("si_inv_f1", "ss")], "si_inv_f1")[2]
 
@@ -128,8 +126,11 @@ def test_lvs_rejects_unconnected_input(tmp_path):
 
 
 def test_nor3_without_branch_fails_truth_table(tmp_path):
-    case = Path(ROOT) / "tests" / "cases" / "si_nor3_f1_nobranch"
-    name = "si_nor3_f1_nobranch"
+    """NEGATIVE (tests/patches/si_nor3_f1_nobranch.diff): a copy of si_nor3_f1 (same name) without
+    the output mirror of input C, laid out, extracted and benched as si_nor3_f1: its truth table
+    fails exactly where C alone is high."""
+    name = "si_nor3_f1"
+    case = planted.copy_and_patch("si_nor3_f1_nobranch.diff", tmp_path / "src") / "cells" / name
     t = run_tool(str(case / f"{name}.cell"), tmp_path / "cell", "--no-prove", env=ENV)
     assert t.returncode == 0, t.stderr
     x = subprocess.run([PY, str(Path(ROOT) / "verify" / "extract.py"), "--gds", str(tmp_path / "cell" / f"{name}.gds"),
@@ -138,11 +139,14 @@ def test_nor3_without_branch_fails_truth_table(tmp_path):
     assert x.returncode == 0, x.stderr
     js = tmp_path / "res.json"
     b = subprocess.run([PY, str(Path(ROOT) / "char" / "si" / "logic.py"), "--extract", str(Path(BUILD) / "extract"),
-                        "--netlist", f"{name}={tmp_path / 'ext' / (name + '.spice')}", "--as", f"{name}=si_nor3_f1",
+                        "--netlist", f"{name}={tmp_path / 'ext' / (name + '.spice')}",
                         "--cells", name, "--corners", "tt", "--out", str(tmp_path / "bench"), "--json", str(js)],
                        capture_output=True, text=True, env=ENV)
     r = json.loads(js.read_text())[0]
     assert "rows" in r, r.get("error")
+    print("si_nor3_f1 without MNC1, tt: " + "; ".join(
+        f"{''.join(map(str, x['in']))} -> {x['got'][0]} ({x['val'][0] / levels.I0:.3f} I{'' if x['pass'] else ', FAIL'})"
+        for x in r["rows"]))
     assert b.returncode != 0 and not r["ok"], "the truth-table bench did not catch the removed branch"
     # exactly the rows where C alone is high fail (OUT stays high)
     failing = [tuple(x["in"]) for x in r["rows"] if not x["pass"]]

@@ -1,8 +1,9 @@
 """Use case 4 (issue 3): noise margins of the EXTRACTED SI inverter.
 
 NMH > 0 and NML > 0 at ss (thesis sec. 3.2 definitions) on the Magic-extracted
-si_inv_f1, and the negative test: the same DC bench on a layout variant with
-M1 and M2 swapped (K = 1/1.5, tests/cases/si_inv_f1_swapped) must FAIL the check.
+si_inv_f1, and the negative test: the same DC bench on the layout of a copy of
+si_inv_f1 with M1 and M2 swapped (K = 1/1.5, tests/patches/si_inv_f1_swapped.diff)
+must FAIL the check.
 """
 import math
 import os
@@ -13,15 +14,20 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, PY, ROOT, Z3, run_tool
+import planted
+from conftest import BUILD, PY, ROOT, run_tool
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
 import benchlib as bl  # noqa: E402
-import cells as ct  # noqa: E402  (the SI cell table)
 import rings  # noqa: E402
 
 EXT = Path(BUILD) / "extract"
-CASE = Path(ROOT) / "tests" / "cases" / "si_inv_f1_swapped"
+SWAPPED = "si_inv_f1_swapped.diff"      # tests/patches/: si_inv_f1 (same name) with M1 and M2 swapped
+
+
+def swapped_copy(dst):
+    """The folder holding the patched copy's si_inv_f1.cell and si_inv_f1.cdl."""
+    return planted.copy_and_patch(SWAPPED, dst) / "cells" / "si_inv_f1"
 
 
 def need(p):
@@ -50,10 +56,10 @@ def _body(path):
     return [l for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
 
 
-def test_swapped_case_is_si_inv_f1_with_m1_m2_exchanged():
+def test_swapped_case_is_si_inv_f1_with_m1_m2_exchanged(tmp_path):
     """Keep the negative case honest: only MN0/MN1 sizes differ from the real cell."""
     ref = _body(Path(ROOT) / "cells/si_inv_f1/si_inv_f1.cell")
-    sw = _body(CASE / "si_inv_f1_swapped.cell")
+    sw = _body(swapped_copy(tmp_path) / "si_inv_f1.cell")
     size = lambda l: re.findall(r"\b(w|nf)=(\S+)", l)
     rd = {l.split()[1]: l for l in ref if l.startswith(("nmos", "pmos"))}
     sd = {l.split()[1]: l for l in sw if l.startswith(("nmos", "pmos"))}
@@ -61,22 +67,26 @@ def test_swapped_case_is_si_inv_f1_with_m1_m2_exchanged():
     assert size(sd["MN0"]) == size(rd["MN1"]) and size(sd["MN1"]) == size(rd["MN0"])
     for k in set(rd) - {"MN0", "MN1"}:
         assert sd[k] == rd[k]
-    assert [l for l in sw if not l.startswith(("nmos", "pmos", "cell"))] == \
-           [l for l in ref if not l.startswith(("nmos", "pmos", "cell"))]
+    assert [l for l in sw if not l.startswith(("nmos", "pmos"))] == \
+           [l for l in ref if not l.startswith(("nmos", "pmos"))]
 
 
-def test_swapped_variant_fails_noise_margin(tmp_path, monkeypatch):
+def test_swapped_variant_fails_noise_margin(tmp_path):
+    """NEGATIVE: the patched copy of si_inv_f1 laid out by the tool, extracted, and benched as
+    si_inv_f1 in the noise-margin DC bench at ss."""
     need(EXT / "si_bias" / "si_bias.spice")
-    gen = run_tool(str(CASE / "si_inv_f1_swapped.cell"), tmp_path / "gds")
+    case = swapped_copy(tmp_path / "src")
+    gen = run_tool(str(case / "si_inv_f1.cell"), tmp_path / "gds")
     assert gen.returncode == 0, gen.stderr
     ext = tmp_path / "ext"
     p = subprocess.run([PY, os.path.join(ROOT, "verify/extract.py"), "--gds",
-                        str(tmp_path / "gds" / "si_inv_f1_swapped.gds"), "--top", "si_inv_f1_swapped",
-                        "--cdl", str(CASE / "si_inv_f1_swapped.cdl"), "--out", str(ext)],
+                        str(tmp_path / "gds" / "si_inv_f1.gds"), "--top", "si_inv_f1",
+                        "--cdl", str(case / "si_inv_f1.cdl"), "--out", str(ext)],
                        capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0, p.stdout + p.stderr
-    lib = bl.load_lib(EXT, ["si_bias"], {"si_inv_f1_swapped": ext / "si_inv_f1_swapped.spice"})
-    monkeypatch.setitem(ct.CELLS, "si_inv_f1_swapped", ct.CELLS["si_inv_f1"])   # benched as the cell it varies
-    r = rings.nm_measure(lib, "ss", "si_inv_f1_swapped", tmp_path / "sim", step=bl.I0 / 40)
+    lib = bl.load_lib(EXT, ["si_bias"], {"si_inv_f1": ext / "si_inv_f1.spice"})
+    r = rings.nm_measure(lib, "ss", "si_inv_f1", tmp_path / "sim", step=bl.I0 / 40)
+    print("si_inv_f1 with M1/M2 swapped, ss: " + ", ".join(
+        f"{k} {r[k] / bl.I0:.3f} I" for k in ("IIL", "IIH", "IOH", "IOL", "NMH", "NML") if r.get(k) is not None))
     assert math.isfinite(r["IOH"]) and math.isfinite(r["IOL"])
     assert not rings.nm_ok(r), f"swapped K=1/1.5 variant passed the noise-margin check: {r}"

@@ -248,7 +248,7 @@ def linear_pwl(t0, width, v0, v1, pre=None):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
 
 
-def cmos_circuit(k, a, extract, nload=1):
+def cmos_circuit(k, a, extract):
     """Lines of one CMOS DUT and its measurement; returns (lines, files, edge-midpoint time)."""
     n = {p: f"k{k}_{p}" for p in a.inputs + a.outputs}
     n.update(VDD="vdd", VSS="0")
@@ -259,13 +259,13 @@ def cmos_circuit(k, a, extract, nload=1):
     v1 = a.vdd - v0
     L = [f"* {k}: {a.cell} {a.label()}", x,
          f"B{k} {n[a.related]} 0 V = {v0:g} + {v1 - v0:g} * 0.5 * (1 + tanh((time - {tc:.6g}) / {tau:.6g}))",
-         f"C{k} {n[a.out]} 0 {a.load * nload:g}p"]
+         f"C{k} {n[a.out]} 0 {a.load:g}p"]
     L += [f"V{k}_{p} {n[p]} 0 {a.vdd * a.start[p]:g}" for p in a.inputs if p != a.related]
     L.append(f".meas tran t{k} when v({n[a.out]})={a.vdd / 2:g} {a.table[5:]}=1 td={T_START[False]:g}")
     return L, {path}, tc
 
 
-def si_circuit(k, a, extract, nload=1):
+def si_circuit(k, a, extract):
     n = {p: f"k{k}_{p}" for p in a.inputs + a.outputs}
     n.update(VBP=f"k{k}_vbp", VDD="vdd", VSS="0")
     vpins = SI_VOLTAGE_PINS.get(a.cell, set())
@@ -294,31 +294,28 @@ def si_circuit(k, a, extract, nload=1):
             wave = f"{v0:g}"
         L.append(f"V{k}_{p} {n[p]} 0 {wave}" if p in vpins else f"I{k}_{p} 0 {n[p]} {wave}")
     for o in a.outputs:
-        L += [] if o in vpins else [f"VM{k}_{o} {n[o]} {n[o]}_ld 0"]
-        for j in range(nload):
-            y = f"{n[o]}_{j}"
-            if o in vpins:
-                cell, cap = SI_VOUT_LOAD
-                xl, pl = instance(f"L{k}_{o}_{j}", cell, dict(A=n[o], Y=f"{y}y", VDD="vddl", VSS="0"), extract)
-                L += [xl, f"C{k}_{o}_{j} {y}y 0 {cap:g}"]
-            else:
-                xl, pl = instance(f"L{k}_{o}_{j}", SI_LOAD_CELL, dict(IN=f"{n[o]}_ld", OUT=f"{y}lo", VBP=n["VBP"],
-                                                                   VDD="vddl", VSS="0"), extract)
-                L += [xl, f"VL{k}_{o}_{j} {y}lo 0 {SI_LOAD_OUT_V:g}"]
-            files.add(pl)
+        if o in vpins:          # the tapered buffer and its capacitor
+            cell, cap = SI_VOUT_LOAD
+            xl, pl = instance(f"L{k}_{o}", cell, dict(A=n[o], Y=f"{n[o]}_y", VDD="vddl", VSS="0"), extract)
+            L += [xl, f"C{k}_{o} {n[o]}_y 0 {cap:g}"]
+        else:                   # an ammeter into one si_inv_f1 input, that load's output held
+            xl, pl = instance(f"L{k}_{o}", SI_LOAD_CELL, dict(IN=f"{n[o]}_ld", OUT=f"{n[o]}_lo", VBP=n["VBP"],
+                                                             VDD="vddl", VSS="0"), extract)
+            L += [f"VM{k}_{o} {n[o]} {n[o]}_ld 0", xl, f"VL{k}_{o} {n[o]}_lo 0 {SI_LOAD_OUT_V:g}"]
+        files.add(pl)
     probe, level = (f"v({n[a.out]})", a.vdd / 2) if a.out in vpins else (f"i(VM{k}_{a.out})", a.i0 / 2)
     L.append(f".meas tran t{k} when {probe}={level:g} {a.table[5:]}=1 td={T_START[True]:g}")
     return L, files, T_START[True] + edge / 2
 
 
-def deck(arcs, corner, extract, title, nload=1):
+def deck(arcs, corner, extract, title):
     """One ngspice deck holding every arc's circuit; returns (text, {k: input 50 % time})."""
     si = arcs[0].si
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     vdd = arcs[0].vdd
     body, files, t_in = [], set(), {}
     for k, a in enumerate(arcs):
-        L, f, t_in[k] = (si_circuit if si else cmos_circuit)(k, a, extract, nload)
+        L, f, t_in[k] = (si_circuit if si else cmos_circuit)(k, a, extract)
         body += L
         files |= f
     edge = max((a.slew * 1e-9 / SLEW_LINEAR) if si else 2 * TANH_HALF_SPAN * a.slew * 1e-9 / TANH_SLEW for a in arcs)
@@ -355,12 +352,11 @@ def cpu_of_children():
     return r.children_user + r.children_system
 
 
-def simulate(jobs, extract, out, njobs, nload=1):
-    """jobs: [(corner, title, arcs)]. Fills every arc's .sim (ns; None: no crossing).
-    nload 2 doubles every bench load (the negative test's bench)."""
+def simulate(jobs, extract, out, njobs):
+    """jobs: [(corner, title, arcs)]. Fills every arc's .sim (ns; None: no crossing)."""
     def one(job):
         corner, title, arcs = job
-        text, t_in = deck(arcs, corner, extract, title, nload)
+        text, t_in = deck(arcs, corner, extract, title)
         vals, _ = run_deck(os.path.join(out, f"{title}_{corner}"), "arcs", text)
         for k, a in enumerate(arcs):
             a.sim = None if str(k) not in vals else (vals[str(k)] - t_in[k]) * 1e9
@@ -375,18 +371,6 @@ def off(a):
 
 def failures(arcs, tolerance=TOLERANCE):
     return [a for a in arcs if off(a) is None or abs(off(a)) > tolerance]
-
-
-def compare_with(arcs_sim, arcs_lib):
-    """Copy the simulated values onto the arcs read from another Liberty text (same rule, e.g. a
-    damaged copy): the bench result does not depend on the table values."""
-    sims = {a.key: a for a in arcs_sim}
-    for a in arcs_lib:
-        s = sims.get(a.key)
-        if s is None or (s.slew, s.load) != (a.slew, a.load):
-            raise ArcError(f"{a.cell}: arc {a.label()} was not simulated")
-        a.sim = s.sim
-    return arcs_lib
 
 
 def report(arcs, corner, tolerance=TOLERANCE):

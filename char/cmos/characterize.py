@@ -3,7 +3,7 @@
 
     characterize.py CELL.json [CELL.json ...] --corners tt,ss,ff
                     --out-dir build/char_cmos [--jobs N] [--grid 7x7]
-                    [--netlist CELL=path.spice] [--load-scale 1.0]
+                    [--netlist CELL=path.spice]
 
 CELL.json describes one cell:
     {"cell": "inv_x1",
@@ -401,13 +401,13 @@ def batch_deck(netlist, points):
     return "\n".join(L) + "\n"
 
 
-def arc_point(arc, vdd, slew, load, load_scale, window, waveform):
+def arc_point(arc, vdd, slew, load, window, waveform):
     """(run, meas) commands and the numbers to read them back, of one
     (slew, load) point: the input rises at t0 and falls at t1."""
     pin, out, _, sense, _ = arc
     tm = pulse_times(slew, window, waveform)
     out_r1 = sense == "positive"            # edge 1: input rises
-    run = pulse_run(pin, out, slew, load * load_scale, tm, vdd, waveform)
+    run = pulse_run(pin, out, slew, load, tm, vdd, waveform)
     vo = f"v({node(out)})"
     d1o, d2o = ("rise", "fall") if out_r1 else ("fall", "rise")
     meas = []
@@ -418,24 +418,24 @@ def arc_point(arc, vdd, slew, load, load_scale, window, waveform):
         meas.append(f"meas tran idd_{k} find i(vsup_vdd) at={t:.6g}")
         meas.append(f"meas tran iss_{k} find i(vsup_vss) at={t:.6g}")
         meas.append(f"meas tran vo_{k} find {vo} at={t:.6g}")
-    info = dict(T=tm["T"], vdd=vdd, out_r1=out_r1, load=load * load_scale * 1e-12)
+    info = dict(T=tm["T"], vdd=vdd, out_r1=out_r1, load=load * 1e-12)
     return (run, meas), info
 
 
-def arc_deck(cell, corner, arc, points, load_scale, waveform):
+def arc_deck(cell, corner, arc, points, waveform):
     """Deck of one arc running points [(slew, load, window)]; returns the deck
     text and the read-back numbers of every point."""
     pin, out, side, sense, _ = arc
     _, vdd, _, _ = CORNERS[corner]
     runs, infos = [], []
     for slew, load, window in points:
-        cmds, info = arc_point(arc, vdd, slew, load, load_scale, window, waveform)
+        cmds, info = arc_point(arc, vdd, slew, load, window, waveform)
         runs.append(cmds)
         infos.append(info)
     s0, l0, w0 = points[0]
     title = (f"{cell.name} {pin}->{out} {sense} {corner} {len(points)} (slew, load) "
-             f"points ({waveform}) load x{load_scale}")
-    net = pulse_netlist(cell, corner, title, pin, side, out, s0, l0 * load_scale,
+             f"points ({waveform})")
+    net = pulse_netlist(cell, corner, title, pin, side, out, s0, l0,
                         pulse_times(s0, w0, waveform), waveform)
     return batch_deck(net, runs), infos
 
@@ -566,14 +566,14 @@ def first_window(slew, load, waveform):
     return tr_full + max(2e-9, 2 * tr_full) + 30e-3 * load * 1e-6 + 1e-9
 
 
-def measure_arc(cell, corner, arc, points, load_scale, wdir, tag, waveform):
+def measure_arc(cell, corner, arc, points, wdir, tag, waveform):
     """Liberty numbers of one arc at points {key: (slew, load, window)}, one
     ngspice run for all; a point that does not settle (or whose meas fails)
     runs again with its window doubled, up to MAX_RETRIES times."""
     todo, res = dict(points), {}
     for attempt in range(MAX_RETRIES + 1):
         keys = list(todo)
-        deck, infos = arc_deck(cell, corner, arc, [todo[k] for k in keys], load_scale, waveform)
+        deck, infos = arc_deck(cell, corner, arc, [todo[k] for k in keys], waveform)
         path = os.path.join(wdir, tag + (f"_retry{attempt}" if attempt else "") + ".sp")
         for k, v, info in zip(keys, run_batch(path, deck, len(keys)), infos):
             if settled(v, info):
@@ -605,12 +605,12 @@ def leak_task(cell, corner, wdir):
     return {("leak", corner, cell.name, b): v for b, v in zip(bits, vals)}
 
 
-def arc_task(cell, corner, ai, arc, slews, loads, load_scale, wdir, waveform):
+def arc_task(cell, corner, ai, arc, slews, loads, wdir, waveform):
     """{("tran", corner, cell, arc index, slew index, load index): numbers}."""
     points = {(si, li): (s, ld, first_window(s, ld, waveform))
               for si, s in enumerate(slews) for li, ld in enumerate(loads)}
     tag = f"arc{ai}_{arc[0]}_{arc[1]}_{arc[3][:3]}"
-    res = measure_arc(cell, corner, arc, points, load_scale, wdir, tag, waveform)
+    res = measure_arc(cell, corner, arc, points, wdir, tag, waveform)
     return {("tran", corner, cell.name, ai, si, li): r for (si, li), r in res.items()}
 
 
@@ -640,7 +640,7 @@ def run_tasks(tasks, jobs, quiet):
     return results
 
 
-def characterize(cells, corners, out_dir, jobs, grid, load_scale=1.0, quiet=False,
+def characterize(cells, corners, out_dir, jobs, grid, quiet=False,
                  waveform="tanh", seq_grid=4, lib_name="budrift", seq_dgrid=(7, 7)):
     i1_all, i2_all = kit_indices()
     slews, loads = pick(i1_all, grid[0]), pick(i2_all, grid[1])
@@ -659,8 +659,7 @@ def characterize(cells, corners, out_dir, jobs, grid, load_scale=1.0, quiet=Fals
                 continue
             for ai, arc in enumerate(cell.arcs()):
                 tasks.append((f"{corner} {cell.name} {arc[0]}->{arc[1]} {arc[3]}", arc_task,
-                              (cell, corner, ai, arc, slews, loads, load_scale, wdir,
-                               waveform)))
+                              (cell, corner, ai, arc, slews, loads, wdir, waveform)))
     results = run_tasks(tasks, jobs, quiet)
     global WAVEFORM_NOTE
     WAVEFORM_NOTE = f"{waveform} input edges"
@@ -886,9 +885,6 @@ def main(argv=None):
                     help="slews x loads taken from the kit's 7x7 indices (default 7x7)")
     ap.add_argument("--netlist", action="append", default=[],
                     help="CELL=path: use this netlist instead of the description's")
-    ap.add_argument("--load-scale", type=float, default=1.0,
-                    help="multiply the bench load (tables keep nominal indices); "
-                         "for the regression test only")
     ap.add_argument("--waveform", choices=("tanh", "ramp"), default="tanh",
                     help="input edge shape (default tanh: S-curve with tails, "
                          "20-80 %% = slew; ramp: linear)")
@@ -913,7 +909,7 @@ def main(argv=None):
             cells.append(Cell(p, over.get(nm)))
         t = time.time()
         paths = characterize(cells, corners, a.out_dir, a.jobs, a.grid,
-                             a.load_scale, a.quiet, a.waveform, a.seq_grid, a.lib_name, a.seq_delay_grid)
+                             a.quiet, a.waveform, a.seq_grid, a.lib_name, a.seq_delay_grid)
         print(f"wrote {' '.join(paths)} in {time.time() - t:.1f} s "
               f"({a.jobs} jobs)")
     except (CharError, boolfn.FnError, liberty.LibertyError, OSError, KeyError,

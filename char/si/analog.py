@@ -159,7 +159,7 @@ def load_lib(extract, overrides=None):
 
 
 def measure_bank(lib, out, corners, jobs, tag="bank", **kw):
-    """{corner: [16 rows]} of the bank bench (also the negative test's entry)."""
+    """{corner: [16 rows]} of the bank bench on the bank halves that lib holds (load_lib)."""
     decks = [((k, code), bank_deck(out, lib, k, code, tag=tag, **kw)) for k in corners for code in range(16)]
     done = bl.run_jobs(decks, jobs, "si_analog")
     return {k: [bank_result(done[(k, code)][0], k, code) for code in range(16)] for k in corners}

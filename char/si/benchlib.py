@@ -83,7 +83,7 @@ def read_subckts(path):
 
 def load_lib(extract, cells, overrides=None):
     """{name: Subckt} of the extracted cells (build/extract/NAME/NAME.spice), and of the
-    overrides {name: path} (a damaged copy, a negative-test variant) on top."""
+    overrides {name: path}: another netlist of that cell (its .subckt NAME) in its place."""
     lib = {}
     for c in cells:
         p = Path(extract) / c / f"{c}.spice"
@@ -211,13 +211,12 @@ def split_supplies(lib, vdd, bias_cell="si_bias"):
     return [f"VDDB vddb 0 {vdd}", f"VDDL vddl 0 {vdd}", f"VDUT vdut 0 {vdd}"] + bias(lib, "vddb", bias_cell)
 
 
-def current_load(lib, o, copy=""):
+def current_load(lib, o):
     """A current output into an extracted si_inv_f1 input (0 V ammeter VM_o); the load's own
-    output into a fixed 0.5 V. copy: a suffix for the 2nd.. load of a doubled-load bench."""
-    L = [] if copy else [f"VM_{o} out_{o} ld_{o} 0"]
-    return L + [xline(lib, f"LD_{o}{copy}", "si_inv_f1",
-                      dict(IN=f"ld_{o}", OUT=f"ldo_{o}{copy}", VBP="vbp", VDD="vddl", VSS="0")),
-                f"VLL_{o}{copy} ldo_{o}{copy} 0 0.5"]
+    output into a fixed 0.5 V."""
+    return [f"VM_{o} out_{o} ld_{o} 0",
+            xline(lib, f"LD_{o}", "si_inv_f1", dict(IN=f"ld_{o}", OUT=f"ldo_{o}", VBP="vbp", VDD="vddl", VSS="0")),
+            f"VLL_{o} ldo_{o} 0 0.5"]
 
 
 def stage_nets(lib, cell, inp, out):

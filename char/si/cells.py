@@ -127,11 +127,6 @@ LIB_CELLS = with_measure("liberty")                            # logic cells of 
 ANALOG_CELLS = [n for n, c in CELLS.items() if c.kind in ("bias", "bank")]
 
 
-def alias(new, like):
-    """Bench the cell `new` (a damaged copy, a negative-test variant) as the entry `like`."""
-    CELLS[new] = CELLS[like]
-
-
 # cells assembled by a use case from library cells (no .cell file): their hand-written CDL
 # (pfd is CMOS: its Liberty comes from char/cmos, mkdesc.ASSEMBLED, not from this table)
 ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl", "si_dco_stage": "usecases/dco/si_dco_stage.cdl",

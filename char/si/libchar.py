@@ -3,7 +3,7 @@
 datasheets say about the cell table's "liberty" cells, on the EXTRACTED netlists.
 
     python char/si/libchar.py --extract build/extract --out build/si_logic/lib \
-        [--cells a,b] [--corners tt,ss,ff] [--nload 1] [--no-dc] [--no-latch] [--jobs N] [--json F]
+        [--cells a,b] [--corners tt,ss,ff] [--netlist NAME=path.spice] [--no-dc] [--no-latch] [--jobs N] [--json F]
 
 Four kinds of jobs, all in parallel on --jobs workers (one ngspice each, progress printed):
 
@@ -22,7 +22,7 @@ Four kinds of jobs, all in parallel on --jobs workers (one ngspice each, progres
          (slice_setup_hold), at one STOPN slew.
 A kind may have slews of its own (SLEWS_KIND: the TDC slice, two).
 
---nload 2 doubles every bench load (the negative test's bench). Results as JSON.
+Results as JSON.
 """
 import argparse
 import os
@@ -97,7 +97,7 @@ def dc_deck(lib, cell, corner):
         L += [bl.xline(lib, "TB", "tbuf_c50f", dict(A="out_OUT", Y="ybuf", VDD="vddl", VSS="0")),
               f"CLY ybuf 0 {logic.CL_TBUF}"]
     else:           # current outputs into si_inv_f1 inputs; a mixed cell's CMOS output: dut_lines' buffer
-        L += logic.dut_lines(lib, cell, kind, ins, outs, 1)[0][1:]
+        L += logic.dut_lines(lib, cell, kind, ins, outs)[0][1:]
         for o in outs:
             L += bl.current_load(lib, o) if ct.current_out(cell, o) else []
     ys = [f"i(VM_{o})" if ct.current_out(cell, o) else f"v(out_{o})" for o in outs]
@@ -237,7 +237,7 @@ def slice_sh_deck(lib, cell, corner, d_off, rise):
     t_stop = TS_T0 + max(0.0, -d_off) + es / 2
     t_in = t_stop + d_off
     i0, i1 = (0.0, I0) if rise else (I0, 0.0)
-    dut, _ = logic.dut_lines(lib, cell, c.kind, c.inputs, c.outputs, 1)
+    dut, _ = logic.dut_lines(lib, cell, c.kind, c.inputs, c.outputs)
     L += dut + bl.current_load(lib, "OUT")
     L += [f"IIN_IN 0 in_IN PWL(0 {i0:g} {t_in - SH_EDGE_S / 2:.6g} {i0:g} {t_in + SH_EDGE_S / 2:.6g} {i1:g})",
           f"VIN_STOPN in_STOPN 0 PWL(0 {vdd:g} {t_stop - es / 2:.6g} {vdd:g} {t_stop + es / 2:.6g} 0)"]
@@ -309,11 +309,11 @@ def slice_setup_hold(lib, cell, corner, edge, out):
     return out_
 
 
-def arc_run(lib, cell, corner, i, out, nload):
+def arc_run(lib, cell, corner, i, out):
     """The truth-table bench at the cell's input slew slews_of(cell)[i], compact sequence,
     settled windows."""
     slew = slews_of(cell)[i]
-    r = logic.run_one(lib, cell, corner, str(Path(out) / "arc"), edge=slew / 0.6, nload=nload, tag=f"_s{i}",
+    r = logic.run_one(lib, cell, corner, str(Path(out) / "arc"), edge=slew / 0.6, tag=f"_s{i}",
                       win=WIN_ARC.get(ct.CELLS[cell].kind, 3e-9), compact=True)
     r["slew"] = slew
     return r
@@ -341,7 +341,6 @@ def main():
     ap.add_argument("--cells", default=",".join(ct.LIB_CELLS))
     ap.add_argument("--corners", default=",".join(bl.LIB_CORNERS))
     ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice")
-    ap.add_argument("--nload", type=int, default=1)
     ap.add_argument("--no-dc", action="store_true")
     ap.add_argument("--no-latch", action="store_true")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -361,7 +360,7 @@ def main():
     def run(job):
         kind, p = job
         if kind == "arc":
-            return arc_run(lib, *p, out, a.nload)
+            return arc_run(lib, *p, out)
         if kind == "latch":
             return latch_setup_hold(lib, *p, out)
         if kind == "slice_sh":
@@ -373,7 +372,7 @@ def main():
         done = bl.run_jobs(jobs, a.jobs, "si_lib", fn=run)
     except bl.NgspiceError as e:
         bl.die(PROG, a.out, e)
-    res = {"slews": SLEWS, "nload": a.nload, "arc": [], "latch": [], "slice_sh": [], "dc": [],
+    res = {"slews": SLEWS, "arc": [], "latch": [], "slice_sh": [], "dc": [],
            "cell_slews": {c: slews_of(c) for c in cells if slews_of(c) != SLEWS}}
     for key, _ in jobs:                         # in job order: the same file every run
         res[key[0]] += done[key] if key[0] == "slice_sh" else [done[key]]

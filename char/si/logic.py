@@ -3,8 +3,8 @@
 interface cells (the cell table's "truth" cells).
 
     python char/si/logic.py --extract build/extract --out build/si_logic/char \
-        [--corners tt,ss,ff,ss27] [--cells a,b] [--netlist NAME=path.spice] [--as NEW=LIKE]
-        [--jobs N] [--json F] [--no-fail] [--edge S] [--nload N]
+        [--corners tt,ss,ff,ss27] [--cells a,b] [--netlist NAME=path.spice]
+        [--jobs N] [--json F] [--no-fail] [--edge S]
 
 Every cell is bound by PIN NAME to its extracted .subckt (Magic, C only). The bias line
 VBP comes from the extracted si_bias fed by an ideal 20 uA reference drawn out of VBP, on
@@ -82,7 +82,7 @@ def sequence(kind, n, nout=1, compact=False):
     return seq, [(1 - v[0],) * nout for v in seq]
 
 
-def dut_lines(lib, cell, kind, ins, outs, nload):
+def dut_lines(lib, cell, kind, ins, outs):
     """The device under test (and, for si_iv, the tapered buffer it fronts) and the cells
     the deck must include (with its bias cell and the si_inv_f1 load)."""
     used = {ct.CELLS[cell].bias, "si_inv_f1"} - {None}
@@ -92,20 +92,17 @@ def dut_lines(lib, cell, kind, ins, outs, nload):
         for k in range(3):
             L.append(bl.xline(lib, f"I{k}", "si_inv_f1", dict(IN=f"c{k}", OUT=f"c{k+1}", VBP="vbp", VDD="vdut", VSS="0")))
         L.append(bl.xline(lib, "IV", "si_iv", dict(IN="c3", OUT="out_OUT", VBP="vbp", VDD="vdut", VSS="0")))
-        return L + [f"CLOUT out_OUT 0 {2 * nload}f"], used
+        return L + ["CLOUT out_OUT 0 2f"], used
     if kind == "iv":
         used |= {cell, "tbuf_c50f"}
         L = [bl.xline(lib, "DUT", cell, dict(IN="in_IN", OUT="out_OUT", VBP="vbp", VDD="vdut", VSS="0"))]
         # its load: the tapered buffer it fronts (on the load supply) driving 50 fF
-        for n in range(nload):
-            tb = "TB" if n == 0 else f"TB{n}"
-            yb = "ybuf" if n == 0 else f"ybuf{n}"
-            L += [bl.xline(lib, tb, "tbuf_c50f", dict(A="out_OUT", Y=yb, VDD="vddl", VSS="0")),
-                  f"CL{tb} {yb} 0 {CL_TBUF}"]
+        L += [bl.xline(lib, "TB", "tbuf_c50f", dict(A="out_OUT", Y="ybuf", VDD="vddl", VSS="0")),
+              f"CLTB ybuf 0 {CL_TBUF}"]
         return L, used
     if kind == "tbuf":
         return [bl.xline(lib, "DUT", cell, dict(A="in_A", Y="out_Y", VDD="vdut", VSS="0")),
-                f"CLY out_Y 0 {CL_TBUF * nload}"], used | {cell}
+                f"CLY out_Y 0 {CL_TBUF}"], used | {cell}
     nets = {p: f"in_{p}" for p in ins}
     nets.update({o: f"out_{o}" for o in outs})
     nets.update(VBP="vbp", VBPC="vbpc", VDD="vdut", VSS="0")
@@ -118,10 +115,10 @@ def dut_lines(lib, cell, kind, ins, outs, nload):
     return L, used | {cell}
 
 
-def build_deck(lib, cell, corner, edge=TEDGE, nload=1, win=WIN, compact=False):
-    """edge: input edge time 0-100 % (linear; 20-80 % slew = 0.6 edge); nload: loads per
-    output (current outputs: extracted si_inv_f1 inputs in parallel; si_iv: tapered buffers;
-    voltage outputs: nload x the load capacitor) -- nload=2 is the doubled-load bench.
+def build_deck(lib, cell, corner, edge=TEDGE, win=WIN, compact=False):
+    """edge: input edge time 0-100 % (linear; 20-80 % slew = 0.6 edge). Loads: an extracted
+    si_inv_f1 input per current output; si_iv (and a mixed cell's CMOS output) the tapered
+    buffer with 50 fF; tbuf_c50f 50 fF; the chain 2 fF.
     Returns (sequence, expected outputs, saved signals, deck lines)."""
     c = ct.CELLS[cell]
     kind, ins, outs = c.kind, c.inputs, c.outputs
@@ -134,12 +131,11 @@ def build_deck(lib, cell, corner, edge=TEDGE, nload=1, win=WIN, compact=False):
             src.append(f"VIN_{p} in_{p} 0 " + bl.pwl([vdd * x for x in col], edge, win))
         else:
             src.append(f"IIN_{p} 0 in_{p} " + bl.pwl([I0 * x for x in col], edge, win))
-    dut, used = dut_lines(lib, cell, kind, ins, outs, nload)
+    dut, used = dut_lines(lib, cell, kind, ins, outs)
     loads = []
-    for o in outs:      # each current output flows into extracted si_inv_f1 inputs
+    for o in outs:      # each current output flows into an extracted si_inv_f1 input
         if ct.current_out(cell, o):
-            for n in range(nload):
-                loads += bl.current_load(lib, o, "" if n == 0 else str(n))
+            loads += bl.current_load(lib, o)
     sig = [f"v(in_{p})" for p in ins]   # input node voltage (the drive is the known PWL)
     sig += [f"i(VM_{o})" if ct.current_out(cell, o) else f"v(out_{o})" for o in outs]
     sig.append("i(VDUT)")
@@ -194,13 +190,13 @@ def delays(t, col, ys, seq, exp, settled, cell, vdd, edge, win):
     return arcs, trans, cin
 
 
-def run_one(lib, cell, corner, out, edge=TEDGE, nload=1, tag="", win=WIN, compact=False):
+def run_one(lib, cell, corner, out, edge=TEDGE, tag="", win=WIN, compact=False):
     """One bench run of a cell at a corner: {"cell", "corner", "ok", "rows", "arcs", ...},
     or {"ok": False, "error"} when ngspice gave no data."""
     c = ct.CELLS[cell]
     ins, outs = c.inputs, c.outputs
     vdd = bl.CORNERS[corner][1]
-    seq, exp, sig, L = build_deck(lib, cell, corner, edge, nload, win, compact)
+    seq, exp, sig, L = build_deck(lib, cell, corner, edge, win, compact)
     # one folder per run: threads copying .spiceinit into a shared folder truncated it
     # under another thread's starting ngspice (seen in CI as "ngspice produced no data")
     d = bl.write_deck(out, f"{cell}_{corner}{tag}", L)
@@ -230,7 +226,7 @@ def run_one(lib, cell, corner, out, edge=TEDGE, nload=1, tag="", win=WIN, compac
                      "got": [g[0] for g in got], "val": [g[1] for g in got], "pass": good,
                      "idd": -bl.window_mean(t, idd, a, b)})
     arcs, trans, cin = delays(t, col, ys, seq, exp, settled, cell, vdd, edge, win)
-    res.update(ok=ok, rows=rows, arcs=arcs, trans=trans, edge=edge, nload=nload)
+    res.update(ok=ok, rows=rows, arcs=arcs, trans=trans, edge=edge)
     if cin:
         res["cin"] = cin
     # swing (per output: min/max of settled levels), supply current
@@ -266,16 +262,12 @@ def main():
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--cells", default=",".join(ct.with_measure("truth")))
     ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice (replaces the extracted one)")
-    ap.add_argument("--as", dest="alias", default=None, help="CELL=KIND-CELL: bench CELL as if it were KIND-CELL")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--json", default=None)
     ap.add_argument("--no-fail", action="store_true", help="exit 0 even when a truth table fails")
     ap.add_argument("--edge", type=float, default=TEDGE, help="input edge 0-100 %% in s (default 50 ps)")
-    ap.add_argument("--nload", type=int, default=1, help="loads per output (2: the doubled-load bench)")
     a = ap.parse_args()
     over = dict(x.split("=", 1) for x in a.netlist)
-    if a.alias:
-        ct.alias(*a.alias.split("="))
     cells, corners = a.cells.split(","), a.corners.split(",")
     for given, known in ((cells, ct.CELLS), (corners, bl.CORNERS)):
         if set(given) - set(known):
@@ -288,7 +280,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     jobs = [((c, k), (c, k)) for c in cells for k in corners]
     done = bl.run_jobs(jobs, a.jobs, "si_logic",
-                       fn=lambda ck: run_one(lib, ck[0], ck[1], str(out), a.edge, a.nload,
+                       fn=lambda ck: run_one(lib, ck[0], ck[1], str(out), a.edge,
                                              win=WIN_KIND.get(ct.CELLS[ck[0]].kind, WIN)))
     res = [done[key] for key, _ in jobs]
     bl.write_json(a.json or out / "results.json", res)

@@ -107,8 +107,7 @@ def noise_margin_table(D):
         L += ["", "Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirrored I_BC(I_AB); "
               "side of the largest square in the smaller lobe. Measured vs thesis: the keeper (MN2, gate OUT) makes "
               "I_IL > 0 instead of the thesis's 0, and the output cannot sink current (I_OL ≥ 0, thesis −0.5 I), so "
-              "NML is far below the thesis value while NMH exceeds it. The negative test (M1/M2 swapped, K = 1/1.5, "
-              "`tests/test_si_noise_margin.py`) makes the check fail.", ""]
+              "NML is far below the thesis value while NMH exceeds it.", ""]
     return L
 
 

@@ -1,17 +1,0 @@
-************************************************************************
-* Budrift SI cell: si_nor3_f1_nobranch
-* SI NOR3 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
-* per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
-************************************************************************
-.SUBCKT si_nor3_f1_nobranch A B C OUT VBP VDD VSS
-*.PININFO A:I B:I C:I OUT:O VBP:I VDD:B VSS:B
-MNDA A A VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
-MNA1 OUT A VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
-MNKA A OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
-MNDB B B VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
-MNB1 OUT B VSS VSS sg13_lv_nmos m=1 w=2.1u l=0.13u ng=2
-MNKB B OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
-MNDC C C VSS VSS sg13_lv_nmos m=1 w=1.4u l=0.13u ng=1
-MNKC C OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
-MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
-.ENDS
