@@ -9,7 +9,8 @@ views built from them (Liberty entries, Verilog modules, datasheets).
   Verilog has a port-only module per cell, a datasheet page exists per cell;
 - NEGATIVE: the bank with its x8 branch's switch removed from the extracted netlist is
   no longer monotonic; the cascode cell with its VBPC diode drawn as wide as the cascode
-  loses the cascode's output resistance. Both are caught by the same checks.
+  loses the cascode's output resistance. Both are caught by the same checks (the damaged
+  copies: tests/patches/si_dco_bank_hi_no_x8_switch.py, si_cascode_bias_vbpc_diode_wide.py).
 """
 import json
 import os
@@ -18,6 +19,7 @@ import sys
 
 import pytest
 
+import planted
 from conftest import BUILD, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
@@ -125,20 +127,13 @@ def test_liberty_and_verilog_and_datasheets(res):
 def test_bank_without_x8_switch_is_not_monotonic(tmp_path):
     """NEGATIVE: the extracted si_dco_bank_hi with the devices gated by B3 (the x8 branch's
     switch) removed: codes 8..15 fall back to 0..7 and the monotonic check fails."""
-    src = os.path.join(EXT, "si_dco_bank_hi", "si_dco_bank_hi.spice")
-    kept, cut = [], 0
-    for ln in open(src).read().splitlines():
-        f = ln.split()
-        if f and f[0].upper().startswith("X") and "sg13_lv_nmos" in ln and f[2] == "B3":
-            cut += 1
-            continue
-        kept.append(ln)
-    assert cut >= 1
-    bad = tmp_path / "si_dco_bank_hi.spice"
-    bad.write_text("\n".join(kept) + "\n")
+    bad, cut = planted.damage("si_dco_bank_hi_no_x8_switch.py", os.path.join(EXT, "si_dco_bank_hi", "si_dco_bank_hi.spice"),
+                              tmp_path / "si_dco_bank_hi.spice")
+    assert int(cut) >= 1
     lib = ac.load_lib(EXT, {"si_dco_bank_hi": str(bad)})
     rows = ac.measure_bank(lib, str(tmp_path / "sim"), ["tt"], os.cpu_count() or 1, tag="cut")["tt"]
     ok, lo, hi = bank_monotonic(rows)
+    print(f"bank without the x8 switch, tt: steps {lo / ac.IU:.3f} .. {hi / ac.IU:.3f} Iu, monotonic {ok}")
     assert not ok and lo < 0, (lo, hi)
 
 
@@ -146,19 +141,12 @@ def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path):
     """NEGATIVE: si_cascode_bias with its VBPC diode (MP2, 2/0.5) drawn at the cascode's
     width (8.4/0.5) in the extracted netlist: VBPC sits too high, the M3 copy under the
     cascode leaves saturation, and the cascode check fails (current and R_out)."""
-    src = open(os.path.join(EXT, "si_cascode_bias", "si_cascode_bias.spice")).read()
-    out, n = [], 0
-    for ln in src.splitlines():
-        f = ln.split()
-        # the diode fingers: gate VBPC, drain/source VBPC and VDD
-        if f and f[0].upper().startswith("X") and len(f) > 4 and f[2] == "VBPC" and {f[1], f[3]} == {"VBPC", "VDD"}:
-            ln = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * 8.4 / 2:g}u", ln)
-            n += 1
-        out.append(ln)
-    assert n >= 1
-    bad = tmp_path / "si_cascode_bias.spice"
-    bad.write_text("\n".join(out) + "\n")
+    bad, n = planted.damage("si_cascode_bias_vbpc_diode_wide.py",
+                            os.path.join(EXT, "si_cascode_bias", "si_cascode_bias.spice"), tmp_path / "si_cascode_bias.spice")
+    assert int(n) >= 1
     lib = ac.load_lib(EXT, {"si_cascode_bias": str(bad)})
     cols, _ = bl.run_ngspice(ac.rout_deck(str(tmp_path), lib, "tt"))
     o = ac.rout_result(cols, ac.CORNERS["tt"][1])
+    print(f"VBPC diode at the cascode's width, tt: cascoded copy {o['i_lo_cascode'] / ac.I0:.3f} .. "
+          f"{o['i_hi_cascode'] / ac.I0:.3f} I, R_out {o['rout_cascode'] / o['rout_plain']:.2f}x the plain copy's")
     assert not cascode_ok(o, ac.I0), o

@@ -46,7 +46,7 @@ Recomputed from the thesis equations for K = 1.5 (compared only): I_IL = 0.000 I
 | ff | 0.338 I | 0.531 I | 1.040 I | 0.221 I | **0.509 I** | **0.117 I** | 0.000 I | 0.532 | 0.078 | yes | 0.112 I |
 | ss27 | 0.312 I | 0.512 I | 0.988 I | 0.207 I | **0.476 I** | **0.105 I** | 0.000 I | 0.605 | 0.101 | yes | 0.107 I |
 
-Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirrored I_BC(I_AB); side of the largest square in the smaller lobe. Measured vs thesis: the keeper (MN2, gate OUT) makes I_IL > 0 instead of the thesis's 0, and the output cannot sink current (I_OL ≥ 0, thesis −0.5 I), so NML is far below the thesis value while NMH exceeds it. The negative test (M1/M2 swapped, K = 1/1.5, `tests/test_si_noise_margin.py`) makes the check fail.
+Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirrored I_BC(I_AB); side of the largest square in the smaller lobe. Measured vs thesis: the keeper (MN2, gate OUT) makes I_IL > 0 instead of the thesis's 0, and the output cannot sink current (I_OL ≥ 0, thesis −0.5 I), so NML is far below the thesis value while NMH exceeds it.
 
 ## Noise margin (use case 4) — extracted si_inv_f1c
 
@@ -61,7 +61,7 @@ Recomputed from the thesis equations for K = 1.5 (compared only): I_IL = 0.000 I
 | ff | 0.278 I | 0.486 I | 0.980 I | 0.169 I | **0.494 I** | **0.109 I** | 0.000 I | 0.593 | 0.076 | yes | 0.116 I |
 | ss27 | 0.217 I | 0.485 I | 0.961 I | 0.137 I | **0.476 I** | **0.080 I** | 0.001 I | 0.672 | 0.087 | yes | 0.111 I |
 
-Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirrored I_BC(I_AB); side of the largest square in the smaller lobe. Measured vs thesis: the keeper (MN2, gate OUT) makes I_IL > 0 instead of the thesis's 0, and the output cannot sink current (I_OL ≥ 0, thesis −0.5 I), so NML is far below the thesis value while NMH exceeds it. The negative test (M1/M2 swapped, K = 1/1.5, `tests/test_si_noise_margin.py`) makes the check fail.
+Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirrored I_BC(I_AB); side of the largest square in the smaller lobe. Measured vs thesis: the keeper (MN2, gate OUT) makes I_IL > 0 instead of the thesis's 0, and the output cannot sink current (I_OL ≥ 0, thesis −0.5 I), so NML is far below the thesis value while NMH exceeds it.
 
 ## Supply-current ripple: SI ring vs sg13g2_inv_1 ring (tt, one bench run per SI cell)
 
