@@ -190,12 +190,12 @@ def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path):
     src = (Path(BUILD) / "extract" / "si_tdc_slice" / "si_tdc_slice.spice").read_text()
     bad, n = tie_gates(src, "STOPN", "VDD")
     assert n == 2                                  # the two si_vi inputs
-    net = tmp_path / "si_tdc_slice_nostop.spice"
-    net.write_text(bad.replace(".subckt si_tdc_slice ", ".subckt si_tdc_slice_nostop "))
+    net = tmp_path / "si_tdc_slice.spice"         # the copy keeps the cell's name: benched as the cell
+    net.write_text(bad)
     js = tmp_path / "res.json"
     subprocess.run([PY, os.path.join(ROOT, "char", "si", "logic.py"), "--extract", os.path.join(BUILD, "extract"),
-                    "--netlist", f"si_tdc_slice_nostop={net}", "--as", "si_tdc_slice_nostop=si_tdc_slice",
-                    "--cells", "si_tdc_slice_nostop", "--corners", "tt", "--out", str(tmp_path / "bench"),
+                    "--netlist", f"si_tdc_slice={net}",
+                    "--cells", "si_tdc_slice", "--corners", "tt", "--out", str(tmp_path / "bench"),
                     "--json", str(js), "--no-fail"], capture_output=True, text=True, check=True,
                    env=dict(os.environ, PDK="ihp-sg13g2"))
     r = dict(json.loads(js.read_text())[0], cell="si_tdc_slice")
@@ -204,4 +204,5 @@ def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path):
     assert not mismatches("si_tdc_slice", vtext, at, tmp_path)
     bad_rows = mismatches("si_tdc_slice", vtext, {"si_tdc_slice": r}, tmp_path)
     # the rows where STOPN is low and IN has moved since it fell: D follows IN instead of holding
+    print(f"si_tdc_slice with its sampling cut, tt: {len(bad_rows)} rows differ from the model: {bad_rows}")
     assert bad_rows and all(row[0][1] == 0 for row in bad_rows), bad_rows
