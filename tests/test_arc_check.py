@@ -127,7 +127,7 @@ def test_halved_delay_is_caught(checked, path):
     assert any(not bad for bad in before.values())
 
 
-def test_doubled_bench_load_is_caught(checked, tmp_path):
+def test_doubled_bench_load_is_caught(checked, tmp_path, record_property):
     """NEGATIVE (tests/patches/arc_check_load_doubled.diff): a copy of the check whose bench has
     every load doubled moves the CMOS and the SI inverter's arc beyond the tolerance (the check
     sees its load, not only the input edge)."""
@@ -142,7 +142,8 @@ def test_doubled_bench_load_is_caught(checked, tmp_path):
     doubled = [a for _, _, arcs in jobs for a in arcs]
     assert {a.cell for a in doubled} == pick
     normal = {a.key: a for p in ("lib/lib/budrift_tt.lib", "lib/lib/budrift_si_tt.lib") for a in checked[p]}
-    print("\n".join(arc_check.report([normal[a.key] for a in doubled] + doubled, "tt")))
+    record_property("planted", "arc_check_load_doubled.diff: " + "; ".join(
+        " ".join(ln.split()) for ln in arc_check.report(doubled, "tt")))
     for a in doubled:
         assert not arc_check.failures([normal[a.key]]), arc_check.report([normal[a.key]], "tt")
         assert a in arc_check.failures([a]), arc_check.report([a], "tt")

@@ -144,7 +144,7 @@ def test_close_to_kit(libs):
         assert fails == 0, (key, worst)
 
 
-def test_doubled_load_is_caught(libs):
+def test_doubled_load_is_caught(libs, record_property):
     """NEGATIVE (tests/patches/characterize_load_doubled.diff): the characteriser with its
     bench load doubled must fail both the regression check against the normal run and the
     closeness check against the kit."""
@@ -156,7 +156,7 @@ def test_doubled_load_is_caught(libs):
     kit = compare.load_cells(KIT_LIB, ["sg13g2_inv_1"])["sg13g2_inv_1"]
     near = compare.compare_cell(b, kit, rtol=KIT_RTOL, atol=KIT_ATOL)
     worst = lambda rows: max(abs(r[2][0]) for r in rows)   # noqa: E731  (largest relative difference)
-    print(f"doubled load: {sum(r[3] for r in reg)} of {sum(r[4] for r in reg)} points beyond the regression "
+    record_property("planted", f"characterize_load_doubled.diff: {sum(r[3] for r in reg)} of {sum(r[4] for r in reg)} points beyond the regression "
           f"bound (worst {100 * worst(reg):.1f} %), {sum(r[3] for r in near)} of {sum(r[4] for r in near)} "
           f"beyond the kit bound (worst {100 * worst(near):.1f} %)")
     assert sum(r[3] for r in reg) >= 8, reg      # most load>min points of 4 tables

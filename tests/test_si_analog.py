@@ -124,7 +124,7 @@ def test_liberty_and_verilog_and_datasheets(res):
 
 
 # ------------------------------------------------------------------ negatives
-def test_bank_without_x8_switch_is_not_monotonic(tmp_path):
+def test_bank_without_x8_switch_is_not_monotonic(tmp_path, record_property):
     """NEGATIVE: the extracted si_dco_bank_hi with the devices gated by B3 (the x8 branch's
     switch) removed: codes 8..15 fall back to 0..7 and the monotonic check fails."""
     bad, cut = planted.damage("si_dco_bank_hi_no_x8_switch.py", os.path.join(EXT, "si_dco_bank_hi", "si_dco_bank_hi.spice"),
@@ -133,11 +133,11 @@ def test_bank_without_x8_switch_is_not_monotonic(tmp_path):
     lib = ac.load_lib(EXT, {"si_dco_bank_hi": str(bad)})
     rows = ac.measure_bank(lib, str(tmp_path / "sim"), ["tt"], os.cpu_count() or 1, tag="cut")["tt"]
     ok, lo, hi = bank_monotonic(rows)
-    print(f"bank without the x8 switch, tt: steps {lo / ac.IU:.3f} .. {hi / ac.IU:.3f} Iu, monotonic {ok}")
+    record_property("planted", f"si_dco_bank_hi_no_x8_switch.py: bank without the x8 switch, tt: steps {lo / ac.IU:.3f} .. {hi / ac.IU:.3f} Iu, monotonic {ok}")
     assert not ok and lo < 0, (lo, hi)
 
 
-def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path):
+def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path, record_property):
     """NEGATIVE: si_cascode_bias with its VBPC diode (MP2, 2/0.5) drawn at the cascode's
     width (8.4/0.5) in the extracted netlist: VBPC sits too high, the M3 copy under the
     cascode leaves saturation, and the cascode check fails (current and R_out)."""
@@ -147,6 +147,6 @@ def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path):
     lib = ac.load_lib(EXT, {"si_cascode_bias": str(bad)})
     cols, _ = bl.run_ngspice(ac.rout_deck(str(tmp_path), lib, "tt"))
     o = ac.rout_result(cols, ac.CORNERS["tt"][1])
-    print(f"VBPC diode at the cascode's width, tt: cascoded copy {o['i_lo_cascode'] / ac.I0:.3f} .. "
+    record_property("planted", f"si_cascode_bias_vbpc_diode_wide.py: VBPC diode at the cascode's width, tt: cascoded copy {o['i_lo_cascode'] / ac.I0:.3f} .. "
           f"{o['i_hi_cascode'] / ac.I0:.3f} I, R_out {o['rout_cascode'] / o['rout_plain']:.2f}x the plain copy's")
     assert not cascode_ok(o, ac.I0), o

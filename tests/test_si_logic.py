@@ -80,7 +80,7 @@ def test_stated_swing(res, cell, corner):
     assert ok, f"{cell}@{corner}: lowest 1 = {lo1:.4g}, highest 0 = {hi0:.4g} miss the levels ({levels.text()})"
 
 
-def test_resized_mirror_misses_the_swing(res, tmp_path):
+def test_resized_mirror_misses_the_swing(res, tmp_path, record_property):
     """NEGATIVE (tests/patches/si_inv_f1_m3_small.py): si_inv_f1 whose M3 (PMOS fingers with
     gate VBP) is drawn at 0.6 of its width in a copy of the extracted netlist, benched as
     si_inv_f1: its 1 falls to about 0.6 I, below 0.7 I; the swing check fails at ss (the real
@@ -96,7 +96,7 @@ def test_resized_mirror_misses_the_swing(res, tmp_path):
     r = json.loads(js.read_text())[0]
     assert "rows" in r, r.get("error")
     lo1, hi0, ok = swing(r, "si_inv_f1")
-    print(f"si_inv_f1 with M3 at 0.6 W, ss: lowest 1 = {lo1 / levels.I0:.3f} I, highest 0 = {hi0 / levels.I0:.3f} I "
+    record_property("planted", f"si_inv_f1_m3_small.py: si_inv_f1 with M3 at 0.6 W, ss: lowest 1 = {lo1 / levels.I0:.3f} I, highest 0 = {hi0 / levels.I0:.3f} I "
           f"({levels.text()}): {'passes' if ok else 'fails'} the swing check")
     assert not ok and lo1 < levels.HI_I, (lo1, hi0)
     assert swing(res[("si_inv_f1", "ss")], "si_inv_f1")[2]
@@ -125,7 +125,7 @@ def test_lvs_rejects_unconnected_input(tmp_path):
     assert r.returncode != 0 and "LVS MISMATCH" in r.stdout, r.stdout + r.stderr
 
 
-def test_nor3_without_branch_fails_truth_table(tmp_path):
+def test_nor3_without_branch_fails_truth_table(tmp_path, record_property):
     """NEGATIVE (tests/patches/si_nor3_f1_nobranch.diff): a copy of si_nor3_f1 (same name) without
     the output mirror of input C, laid out, extracted and benched as si_nor3_f1: its truth table
     fails exactly where C alone is high."""
@@ -144,7 +144,7 @@ def test_nor3_without_branch_fails_truth_table(tmp_path):
                        capture_output=True, text=True, env=ENV)
     r = json.loads(js.read_text())[0]
     assert "rows" in r, r.get("error")
-    print("si_nor3_f1 without MNC1, tt: " + "; ".join(
+    record_property("planted", "si_nor3_f1_nobranch.diff: si_nor3_f1 without MNC1, tt: " + "; ".join(
         f"{''.join(map(str, x['in']))} -> {x['got'][0]} ({x['val'][0] / levels.I0:.3f} I{'' if x['pass'] else ', FAIL'})"
         for x in r["rows"]))
     assert b.returncode != 0 and not r["ok"], "the truth-table bench did not catch the removed branch"

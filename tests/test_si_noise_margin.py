@@ -71,7 +71,7 @@ def test_swapped_case_is_si_inv_f1_with_m1_m2_exchanged(tmp_path):
            [l for l in ref if not l.startswith(("nmos", "pmos"))]
 
 
-def test_swapped_variant_fails_noise_margin(tmp_path):
+def test_swapped_variant_fails_noise_margin(tmp_path, record_property):
     """NEGATIVE: the patched copy of si_inv_f1 laid out by the tool, extracted, and benched as
     si_inv_f1 in the noise-margin DC bench at ss."""
     need(EXT / "si_bias" / "si_bias.spice")
@@ -86,7 +86,7 @@ def test_swapped_variant_fails_noise_margin(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     lib = bl.load_lib(EXT, ["si_bias"], {"si_inv_f1": ext / "si_inv_f1.spice"})
     r = rings.nm_measure(lib, "ss", "si_inv_f1", tmp_path / "sim", step=bl.I0 / 40)
-    print("si_inv_f1 with M1/M2 swapped, ss: " + ", ".join(
+    record_property("planted", "si_inv_f1_swapped.diff: si_inv_f1 with M1/M2 swapped, ss: " + ", ".join(
         f"{k} {r[k] / bl.I0:.3f} I" for k in ("IIL", "IIH", "IOH", "IOL", "NMH", "NML") if r.get(k) is not None))
     assert math.isfinite(r["IOH"]) and math.isfinite(r["IOL"])
     assert not rings.nm_ok(r), f"swapped K=1/1.5 variant passed the noise-margin check: {r}"

@@ -182,7 +182,7 @@ def tie_gates(text, net, to):
     return "\n".join(out) + "\n", n
 
 
-def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path):
+def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path, record_property):
     """NEGATIVE: si_tdc_slice whose two STOP translators (the si_vi gates on STOPN) are tied
     to VDD in a copy of the extracted netlist -- the sampling latch never closes, D follows IN
     -- is benched at tt by the same truth-table bench (char/si/logic.py) and differs from the
@@ -204,5 +204,5 @@ def test_slice_with_its_sampling_cut_is_caught(vtext, all_spice, tmp_path):
     assert not mismatches("si_tdc_slice", vtext, at, tmp_path)
     bad_rows = mismatches("si_tdc_slice", vtext, {"si_tdc_slice": r}, tmp_path)
     # the rows where STOPN is low and IN has moved since it fell: D follows IN instead of holding
-    print(f"si_tdc_slice with its sampling cut, tt: {len(bad_rows)} rows differ from the model: {bad_rows}")
+    record_property("planted", f"si_tdc_slice with its sampling cut, tt: {len(bad_rows)} rows differ from the model: {bad_rows}")
     assert bad_rows and all(row[0][1] == 0 for row in bad_rows), bad_rows
