@@ -1,16 +1,19 @@
 """Use case 1 (issue 6): the quiet ring DCO, from the EXTRACTED whole-ring layout.
 
 Reads what `make` built under build/dco/ (usecases/dco/dco.mk): the per-code
-frequencies of the Magic-extracted si_dco_ring at tt, ss (125 C) and ss27, and
-the same at tt for the ring whose x8-branch strap was cut in the layout
-(usecases/dco/assemble.py --cut S3, re-extracted).
+frequencies of the Magic-extracted si_dco_ring at tt, ss (125 C) and ss27.  The negative:
+a copy of the built ring with the x8 branch's strap cut (tests/patches/dco_strap_cut.py),
+extracted (verify/extract.py) and benched at tt over the 16 codes (usecases/dco/dco_bench.py)
+once per module, in the test's own folder.
 """
 import json
 import os
+import subprocess
 
 import pytest
 
-from conftest import load_module, openroad_reads_lef
+import planted
+from conftest import PY, load_module, openroad_reads_lef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO = os.path.join(ROOT, "build", "dco")
@@ -44,23 +47,68 @@ def test_frequency_rises_strictly_over_16_codes(res, corner):
     assert monotonic(fs), f"{corner}: f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}"
 
 
-def test_cut_strap_breaks_monotonicity(res):
-    """NEGATIVE: the layout with the x8 strap cut must fail the same check."""
-    assert os.path.exists(os.path.join(DCO, "layout_cut", "si_dco_ring.gds"))
-    fs = freqs(res["cut"]["tt"])
-    assert not monotonic(fs), "cutting the x8 strap did not break monotonicity"
+def run(cmd, what):
+    """Run a product script on the negative's copy; a failure fails the test with its output."""
+    p = subprocess.run([str(c) for c in cmd], capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert p.returncode == 0, f"{what}: exit {p.returncode}\n{p.stdout[-3000:]}{p.stderr[-3000:]}"
+    return p.stdout
 
 
-def test_cut_is_a_real_layout_edit():
+@pytest.fixture(scope="module")
+def cut(tmp_path_factory):
+    """The ring with the x8 strap cut: tests/patches/dco_strap_cut.py on a copy of the built
+    ring, extracted against the ring's CDL, every code benched at tt (the product's bench, the
+    code bench alone). Runs once for the tests below."""
+    src = os.path.join(DCO, "layout", "si_dco_ring.gds")
+    cdl = os.path.join(DCO, "layout", "si_dco_ring.cdl")
+    for p in (src, cdl, os.path.join(DCO, "ext", "si_dco_ring.spice")):
+        if not os.path.exists(p):
+            pytest.fail(f"{p} missing: run make (target reports/dco.md)")
+    d = tmp_path_factory.mktemp("dco_strap_cut")
+    gds, said = planted.damage("dco_strap_cut.py", src, d / "layout" / "si_dco_ring.gds")
+    run([PY, os.path.join(ROOT, "verify", "extract.py"), "--gds", gds, "--top", "si_dco_ring", "--cdl", cdl,
+         "--out", d / "ext"], "verify/extract.py on the cut ring")
+    run([PY, os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--ext", d / "ext" / "si_dco_ring.spice",
+         "--corners", "tt", "--codes-only", "--out", d / "sim", "--json", d / "results.json",
+         "--jobs", len(os.sched_getaffinity(0))], "dco_bench.py on the cut ring")
+    with open(d / "results.json") as f:
+        return dict(gds=gds, said=said.strip(), ext=d / "ext" / "si_dco_ring.spice", res=json.load(f))
+
+
+def test_cut_strap_breaks_monotonicity(cut):
+    """NEGATIVE: the ring with the x8 strap cut fails the check the real ring passes at tt; the
+    margin is the largest fall of f from one code to the next."""
+    fs = freqs(cut["res"]["codes"]["tt"])
+    ok = monotonic(fs)
+    drops = [(a - b, k) for k, (a, b) in enumerate(zip(fs, fs[1:])) if None not in (a, b)]
+    drop, at = max(drops) if drops else (None, None)
+    print(f"\n{cut['said']}\ncut ring at tt, f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}\n"
+          f"strictly monotonic: {'yes' if ok else 'no'}; largest fall "
+          + (f"{drop / 1e6:.2f} MHz (code {at} -> {at + 1})" if drop is not None else "none (codes missing)"))
+    assert not ok, "cutting the x8 strap did not break monotonicity"
+
+
+def test_cut_is_a_real_layout_edit(cut):
+    """The cut isolates the 8 straps of the x8 branch; the copy differs from the built ring in
+    si_dco_bank_hi's Metal1 only (less of it), and its extraction differs from the ring's."""
     import klayout.db as kdb
-    area = []
-    for d in ("layout", "layout_cut"):
+    lys = []
+    for p in (os.path.join(DCO, "layout", "si_dco_ring.gds"), cut["gds"]):
         ly = kdb.Layout()
-        ly.read(os.path.join(DCO, d, "si_dco_ring.gds"))
-        top = ly.cell("si_dco_ring")
-        area.append(kdb.Region(top.begin_shapes_rec(ly.layer(8, 0))).merged().area())
-    assert area[1] < area[0]
-    with open(os.path.join(DCO, "ext", "si_dco_ring.spice")) as a, open(os.path.join(DCO, "ext_cut", "si_dco_ring.spice")) as b:
+        ly.read(str(p))
+        lys.append(ly)
+    changed = []
+    for c in lys[0].each_cell():
+        for li in lys[0].layer_indexes():
+            info = lys[0].get_info(li)
+            a = kdb.Region(c.shapes(li))
+            b = kdb.Region(lys[1].cell(c.name).shapes(lys[1].layer(info)))
+            if not (a ^ b).is_empty():
+                changed.append((c.name, info.layer, info.datatype, a.merged().area() - b.merged().area()))
+    assert cut["said"].startswith("dco_strap_cut: si_dco_bank_hi: 8 straps isolated"), cut["said"]   # S3, not S2
+    assert [x[:3] for x in changed] == [("si_dco_bank_hi", 8, 0)], changed
+    assert changed[0][3] > 0, changed
+    with open(os.path.join(DCO, "ext", "si_dco_ring.spice")) as a, open(cut["ext"]) as b:
         assert a.read().split("\n", 2)[2] != b.read().split("\n", 2)[2]
 
 

@@ -2,20 +2,23 @@
 
 From the main bench (`make`: build/char_si/ext/results.json, char/si/rings.py): the cascoded
 si_inv_f1c's 11-stage ring delay at 20 uA, ss 27 C, within DELAY_GOAL_PS, and its thesis
-noise margins positive at every corner. Negative: the same ring bench on a copy of the
-extracted si_inv_f1c whose cascode is shorted (benchlib.bypass_cascodes: M3's drain back on
-the output node) misses the delay goal. From the cascoded DCO (`make`: build/dco/results_c.json,
-usecases/dco): strictly monotonic over 16 codes at tt/ss/ss27; the bypass helper shorts every
-cascode of the extracted ring and nothing else.
+noise margins positive at every corner. From the cascoded DCO (`make`: build/dco/results_c.json,
+usecases/dco): strictly monotonic over 16 codes at tt/ss/ss27.
+Negatives, on copies whose cascodes are shorted (tests/patches/cascodes_bypassed.py: M3's drain
+back on the output node): the same ring bench on the extracted si_inv_f1c misses the delay
+goal; the extracted cascoded DCO ring has every cascode shorted and nothing else, and its
+pushing at tt (the product's pushing bench, once per module) fails the issue-16 pushing goal.
 """
 import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, load_module
+import planted
+from conftest import BUILD, PY, ROOT, load_module
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
 import benchlib as bl  # noqa: E402
@@ -27,6 +30,23 @@ EXT = Path(BUILD) / "extract"
 DCO = Path(BUILD) / "dco"
 DELAY_GOAL_PS = load_module(os.path.join(ROOT, "char", "si", "report.py"), "si_report").DELAY_GOAL_PS
 _dco = load_module(os.path.join(ROOT, "usecases", "dco", "report.py"), "dco_report_c")
+
+
+def _cascode_report():
+    """usecases/dco/cascode_report.py (the pushing check), which imports the plain DCO report as
+    `report` (char/si, on sys.path here, has a report.py of its own)."""
+    saved = sys.modules.get("report")
+    sys.modules["report"] = _dco
+    try:
+        return load_module(os.path.join(ROOT, "usecases", "dco", "cascode_report.py"), "dco_cascode_report")
+    finally:
+        if saved is None:
+            sys.modules.pop("report")
+        else:
+            sys.modules["report"] = saved
+
+
+_casc = _cascode_report()
 
 
 def need(p):
@@ -61,18 +81,22 @@ def test_cascoded_inverter_noise_margins(res, corner):
 
 
 def test_delay_check_fails_with_cascode_bypassed(tmp_path, monkeypatch):
-    """NEGATIVE: si_inv_f1c with its cascode shorted in a copy of the extracted netlist."""
+    """NEGATIVE: si_inv_f1c with its cascode shorted in a copy of the extracted netlist
+    (tests/patches/cascodes_bypassed.py)."""
     need(EXT / "si_cascode_bias" / "si_cascode_bias.spice")
-    byp = tmp_path / "si_inv_f1c_bypassed.spice"
     text = need(EXT / "si_inv_f1c" / "si_inv_f1c.spice").read_text().replace("si_inv_f1c", "si_inv_f1c_bypassed")
     (tmp_path / "src.spice").write_text(text)
-    assert bl.bypass_cascodes(tmp_path / "src.spice", byp, "si_inv_f1c_bypassed") == 1
+    byp, said = planted.damage("cascodes_bypassed.py", tmp_path / "src.spice", tmp_path / "si_inv_f1c_bypassed.spice",
+                               "si_inv_f1c_bypassed")
+    assert shorted(said) == 1, said
     lib = bl.load_lib(EXT, ["si_cascode_bias"], {"si_inv_f1c_bypassed": byp})
     monkeypatch.setitem(ct.CELLS, "si_inv_f1c_bypassed", ct.CELLS["si_inv_f1c"])
     rows, _ = bl.run_ngspice(rings.ring_deck(tmp_path, lib, "ss27", "si_inv_f1c_bypassed", rings.NRING,
                                              rings.T11, "ring11_bypassed"))
     g = rings.ring_result(rows, rings.NRING)["si"]
     assert g is not None, "the bypassed ring must still oscillate (the check must judge a delay)"
+    print(f"\nsi_inv_f1c, cascode shorted: 11-stage ring t_pd at ss27 = {g['tpd'] * 1e12:.1f} ps, goal <= "
+          f"{DELAY_GOAL_PS} ps: {'met' if delay_ok(g) else 'missed'} (by {g['tpd'] * 1e12 - DELAY_GOAL_PS:+.1f} ps)")
     assert not delay_ok(g), f"bypassed cascode still meets the delay goal: {g['tpd'] * 1e12:.0f} ps"
 
 
@@ -87,11 +111,53 @@ def test_cascoded_dco_rises_strictly_over_16_codes(dco, corner):
     assert _dco.monotonic(fs), f"{corner}: f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}"
 
 
-def test_bypass_shorts_every_cascode_of_the_ring(tmp_path):
+def shorted(said):
+    """The number of cascodes tests/patches/cascodes_bypassed.py says it shorted."""
+    f = said.split()
+    assert f[:3] == ["cascodes_bypassed:", "cascodes", "shorted:"] and len(f) == 4, said
+    return int(f[3])
+
+
+@pytest.fixture(scope="module")
+def ring_bypassed(tmp_path_factory):
+    """A copy of the extracted cascoded ring with every cascode shorted (tests/patches/cascodes_bypassed.py)."""
     ext = need(DCO / "ext_c" / "si_dco_ring.spice")
-    dst = tmp_path / "bypassed.spice"
-    assert bl.bypass_cascodes(ext, dst, "si_dco_ring") == 11          # one per stage
+    d = tmp_path_factory.mktemp("dco_cascodes_bypassed")
+    dst, said = planted.damage("cascodes_bypassed.py", ext, d / "si_dco_ring.spice", "si_dco_ring")
+    return dict(src=Path(ext), path=dst, n=shorted(said), dir=d)
+
+
+@pytest.fixture(scope="module")
+def push_bypassed(ring_bypassed):
+    """The product's pushing bench on the bypassed copy at tt (codes 0, 8, 15; VDD -/+ 50 mV), once."""
+    d = ring_bypassed["dir"]
+    p = subprocess.run([str(PY), os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--family", "cascode",
+                        "--push-only", "--corners", "tt", "--ext", str(ring_bypassed["path"]), "--out", str(d / "sim"),
+                        "--json", str(d / "push.json"), "--jobs", str(len(os.sched_getaffinity(0)))],
+                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert p.returncode == 0, f"dco_bench.py on the bypassed ring: exit {p.returncode}\n{p.stdout[-3000:]}{p.stderr[-3000:]}"
+    return json.loads((d / "push.json").read_text())["push"]
+
+
+def test_bypass_shorts_every_cascode_of_the_ring(ring_bypassed):
+    ext, dst = ring_bypassed["src"], ring_bypassed["path"]
+    assert ring_bypassed["n"] == 11          # one per stage
     pmos = [l.split() for l in dst.read_text().splitlines() if l[:1] == "X" and " sg13_lv_pmos" in l]
     left = [f for f in pmos if f[2] == "VBPC" and "VBPC" not in (f[1], f[3]) and f[1] != f[3]]
     assert not left, f"cascodes not shorted: {left[:2]}"
     assert len(pmos) == len([l for l in Path(ext).read_text().splitlines() if l[:1] == "X" and " sg13_lv_pmos" in l])
+
+
+def test_pushing_goal_fails_with_cascodes_bypassed(dco, push_bypassed):
+    """NEGATIVE: the issue-16 pushing check (plain over cascoded worst df/dVDD at tt >= PUSH_GOAL,
+    usecases/dco/cascode_report.py) on the bypassed copy of the cascoded ring fails. Printed beside
+    it: the real cascoded ring's figures (build/dco/results_c.json) and its ratio."""
+    plain = json.loads(need(DCO / "push_plain.json").read_text())["push"]
+    fig = lambda push: {k: round(v, 1) if v is not None else None for k, v in push.get("tt", {}).items()}
+    r_byp, r_real = _casc.push_ratio(plain, push_bypassed), _casc.push_ratio(plain, dco["push"])
+    print(f"\npushing at tt (%/V, codes 0/8/15): plain {fig(plain)}, cascoded {fig(dco['push'])}, "
+          f"cascodes bypassed {fig(push_bypassed)}\nplain/bypassed = {r_byp and round(r_byp, 2)}x, "
+          f"plain/cascoded = {r_real and round(r_real, 2)}x, goal >= {_casc.PUSH_GOAL:g}x")
+    assert r_byp is not None, f"a pushing run of the bypassed copy did not oscillate: {push_bypassed}"
+    assert push_bypassed["tt"] != dco["push"]["tt"], "the bench gave the real ring's figures: not the copy?"
+    assert r_byp < _casc.PUSH_GOAL, f"the bypassed copy meets the pushing goal: {r_byp:.2f}x"

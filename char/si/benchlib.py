@@ -117,30 +117,6 @@ def includes(lib, cells):
     return [f".include {Path(lib[c].path).resolve()}" for c in sorted(set(cells))]
 
 
-def bypass_cascodes(src, dst, top):
-    """Copy of an extracted netlist with every cascode of .subckt `top` shorted (the negative
-    tests of issue 16): a cascode is a PMOS gated by VBPC with neither channel end on VBPC (a
-    VBPC diode has one); its M3-side end (a channel end of a PMOS gated by VBP) is renamed to
-    its output end in every device and capacitor line, so M3 drives the output directly.
-    Returns the number of cascodes shorted."""
-    lines = Path(src).read_text().splitlines()
-    start = next(k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
-    dev = [l.split() for l in lines[start:] if l[:1] in "xX" and " sg13_lv_pmos" in l]
-    m3 = {f[k] for f in dev if f[2] == "VBP" for k in (1, 3)}
-    ren = {}
-    for f in dev:
-        d, g, s = f[1], f[2], f[3]
-        if g == "VBPC" and "VBPC" not in (d, s):
-            nc, o = (s, d) if s in m3 else (d, s)
-            ren[nc] = o
-    if not ren:
-        raise KeyError(f"{src}: no cascode (PMOS gated by VBPC) in {top}")
-    out = [" ".join(ren.get(x, x) for x in l.split()) if l[:1] in "xXcCrR" else l for l in lines]
-    Path(dst).write_text("\n".join(out) + "\n")
-    return len(ren)
-
-
-
 # the experiments of the issue-16 budgets (usecases/dco/push_budget.py, char/si/ripple_budget.py)
 STAGE_VARIANTS = ("as_drawn", "ideal_source", "cascode_only", "bulk_apart", "no_c_to_vdd", "bulk_apart_no_c_to_vdd")
 

@@ -2,7 +2,7 @@
 """Budrift use case 1 (issue 6): assemble the quiet ring DCO as ONE layout.
 
     .venv/bin/python usecases/dco/assemble.py --cells build/dco/cells --out build/dco/layout [--stages 11]
-                                              [--cut S3] [--family cascode]
+                                              [--family cascode]
 
 Reads the tool's GDS (and LEF) of si_dco_bank_lo, si_dco_bank_hi, si_inv_f1, si_inv_f2 and
 si_iv (DIR/NAME/NAME.gds) and writes, with klayout.db:
@@ -32,14 +32,6 @@ between the bank and stage 0; top pins IREF VBN B0..B3 VBP VBPC N0 VDD VSS. No I
 The slices' VBPC Metal2 stub stands on the gap track right of OUT, so stage k OUT -> stage
 k+1 IN is a Metal2 jumper on a lower Metal1 track (low_link); the closing wire is the same
 Metal3 run at y = 1.26 um, reached by Metal2 from that track.
-
---cut S3 (negative test): a real layout edit of the copy of si_dco_bank_hi in
-this layout: the Metal1 bar on the gap track that joins the straps of the
-x8 branch net S3 (mirror MN3 sources to switch MS3 drains) is removed between
-the straps, so every strap is left on its own.  The net is found from the
-geometry: the unlabelled Metal1 polygon of si_dco_bank_hi with the most
-straps (S3 has 8 fingers; S2 has 4).  Written as OUT/si_dco_ring.gds as well
-(use another --out).
 """
 import argparse
 import importlib.util
@@ -169,37 +161,6 @@ def low_link(lef):
     raise SystemExit(f"assemble: {lef}: OUT and IN share no on-grid Via1 row below the gap track")
 
 
-def cut_strap(ly, cell):
-    """Remove the gap-track Metal1 bar of the most-strapped unlabelled net."""
-    li = ly.layer(*M1)
-    reg = kdb.Region(cell.shapes(li)).merged()
-    lab = [kdb.Point(x, y) for (_, l, x, y) in texts(ly, cell) if l == M1T]
-    best, nbest = None, 0
-    for p in reg.each():
-        if any(p.inside(q) for q in lab):
-            continue
-        pr = kdb.Region(p)
-        bar = pr & kdb.Region(kdb.Box(p.bbox().left, GAP_Y - 130, p.bbox().right, GAP_Y + 130))
-        straps = (pr - bar).merged()
-        if straps.count() > nbest:
-            best, nbest = p, straps.count()
-    if best is None or nbest < 2:
-        raise SystemExit("assemble: no strapped unlabelled Metal1 net to cut")
-    pr = kdb.Region(best)
-    bb = best.bbox()
-    band = kdb.Region(kdb.Box(bb.left, GAP_Y - 130, bb.right, GAP_Y + 130)) & pr
-    straps = (pr - band).merged()
-    keep = kdb.Region()
-    for s in straps.each():
-        sb = s.bbox()
-        keep.insert(kdb.Box(sb.left, GAP_Y - 200, sb.right, GAP_Y + 200))
-    cut = band - keep
-    new = kdb.Region(cell.shapes(li)) - cut
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(new.merged())
-    return nbest, cut.area() * DBU * DBU
-
-
 def cascode_ring(ly, ring, st, xs, ws, lef):
     """Stages of the cascoded ring, their low links and the Metal3 closing wire; the width."""
     for x in xs:
@@ -222,7 +183,7 @@ def cascode_ring(ly, ring, st, xs, ws, lef):
     return wtot
 
 
-def write_ring(a, out, ly, ring, bank, st, xs, wtot, vb, xvb, cut_info):
+def write_ring(a, out, ly, ring, bank, st, xs, wtot, vb, xvb):
     """Labels, GDS and CDL of the cascoded ring (no I-V tap): pins IREF VBN B0..B3 VBP VBPC N0 VDD VSS."""
     STAGE, _, VBPC = FAMILIES[a.family]
     blo, bhi, bname = BANKS[a.family]
@@ -248,8 +209,7 @@ def write_ring(a, out, ly, ring, bank, st, xs, wtot, vb, xvb, cut_info):
     L.append(".ENDS")
     body = [cdl_body(a.cdl_dir, [STAGE]), cdl_body(a.vbpc_cdl_dir, [blo, bhi, bname, VBPC])]
     (out / "si_dco_ring.cdl").write_text("\n".join(body) + "\n" + "\n".join(L) + "\n")
-    print(f"assemble: si_dco_ring ({a.family}) {n} stages, {wtot * DBU:.2f} x 5.04 um"
-          + (f"; cut S3: {cut_info[0]} straps isolated" if cut_info else ""))
+    print(f"assemble: si_dco_ring ({a.family}) {n} stages, {wtot * DBU:.2f} x 5.04 um")
 
 
 # ------------------------------------------------------------------ the DCO stage (issue 14)
@@ -302,7 +262,7 @@ def write_stage(out, ly, cell, pins, cdl_dir, inv):
         assembled_by="usecases/dco/assemble.py", cells=[inv])) + "\n")
 
 
-def plain_ring(a, out, ly, ring, bank, wb, cut_info):
+def plain_ring(a, out, ly, ring, bank, wb):
     """bank | N-1 abutted si_dco_stage | si_inv_f2 (the last stage: OUT1 closes the ring, OUT2 is
     the tap) | si_iv.  Drawn here: the last si_dco_stage's OUT Metal4 on to si_inv_f2's IN riser;
     the closing wire si_inv_f2 OUT1 -> Metal4 at RET_Y back over the stages -> up into stage 0's IN
@@ -357,8 +317,7 @@ def plain_ring(a, out, ly, ring, bank, wb, cut_info):
     L += [f"XS{n - 1} N{n - 1} N0 TAP VBP VDD VSS {tap}", f"XIV TAP CLK VBP VDD VSS {IV}", ".ENDS"]
     lib = cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank", inv, tap, IV])
     (out / "si_dco_ring.cdl").write_text("\n".join([lib, STAGE_CDL.read_text(), "\n".join(L)]) + "\n")
-    print(f"assemble: si_dco_ring (plain) {n - 1} x {STAGE_CELL} + si_inv_f2 + I-V tap, {wtot * DBU:.2f} x 5.04 um"
-          + (f"; cut S3: {cut_info[0]} straps isolated, {cut_info[1]:.3f} um2 of Metal1 removed" if cut_info else ""))
+    print(f"assemble: si_dco_ring (plain) {n - 1} x {STAGE_CELL} + si_inv_f2 + I-V tap, {wtot * DBU:.2f} x 5.04 um")
 
 
 
@@ -376,7 +335,6 @@ def main():
     ap.add_argument("--cdl-dir", default=str(Path(__file__).resolve().parents[2] / "cells"))
     ap.add_argument("--out", required=True)
     ap.add_argument("--stages", type=int, default=11)
-    ap.add_argument("--cut", default="", help="S3: cut the strap of the x8 branch (negative test)")
     ap.add_argument("--family", default="plain", choices=sorted(FAMILIES))
     ap.add_argument("--vbpc-cells", default="", help="folder of the VBPC cell's GDS (DIR/NAME/NAME.gds)")
     ap.add_argument("--vbpc-cdl-dir", default=str(Path(__file__).resolve().parent / "cells"))
@@ -405,12 +363,7 @@ def main():
             if n in ("VDD", "VSS", "VBP", "IREF", "VBN") and child is hi:
                 continue
             label(bank, ly, n, l, x + dx, y, child, kdb.Trans(dx, 0))
-    cut_info = None
-    if a.cut:
-        if a.cut != "S3":
-            raise SystemExit("assemble: only --cut S3 is implemented")
-        cut_info = cut_strap(ly, hi)
-    if not a.cut and a.family == "plain":
+    if a.family == "plain":
         ly.write(str(out / "si_dco_bank.gds"), TDC.gds_options())
         (out / "si_dco_bank.cdl").write_text(cdl_body(a.cdl_dir, ["si_dco_bank_lo", "si_dco_bank_hi", "si_dco_bank"]))
 
@@ -419,7 +372,7 @@ def main():
     wb = wlo + whi
     ring.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(0, 0)))
     if TAP:       # bank | stage 0 .. N-2 (si_dco_stage) | stage N-1 (si_inv_f2) | si_iv
-        plain_ring(a, out, ly, ring, bank, wb, cut_info)
+        plain_ring(a, out, ly, ring, bank, wb)
         return
     st = load(ly, cdir / f"{STAGE}/{STAGE}.gds")
     ws = width(ly, st)
@@ -429,7 +382,7 @@ def main():
         xvb, wb = wb, wb + width(ly, vb)
     xs = [wb + k * ws for k in range(a.stages)]
     wtot = cascode_ring(ly, ring, st, xs, ws, cdir / STAGE / f"{STAGE}.lef")
-    write_ring(a, out, ly, ring, bank, st, xs, wtot, VBPC and vb, VBPC and xvb, cut_info)
+    write_ring(a, out, ly, ring, bank, st, xs, wtot, VBPC and vb, VBPC and xvb)
 
 
 if __name__ == "__main__":

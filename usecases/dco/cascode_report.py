@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Issue 16: write reports/dco_cascode.md (+ reports/dco_cascode.png): the cascoded ring DCO
 (assemble.py --family cascode) per code at tt/ss/ss27 and the frequency pushing df/dVDD of
-the plain and the cascoded ring, with the cascode-bypassed copy (negative), from
-build/dco/results_c.json, build/dco/push_plain.json, build/dco/results.json (the plain ring's
-codes) and the cascoded ring's DRC/LVS logs.
+the plain and the cascoded ring, from build/dco/results_c.json, build/dco/push_plain.json,
+build/dco/results.json (the plain ring's codes) and the cascoded ring's DRC/LVS logs.
 
     .venv/bin/python usecases/dco/cascode_report.py --dir build/dco --out reports/dco_cascode.md --png reports/dco_cascode.png
 """
@@ -47,7 +46,6 @@ def push_table(pp, rc):
     L = ["| ring | corner | " + " | ".join(f"code {k} (%/V)" for k in (0, 8, 15)) + " | worst (%/V) |",
          "|---|---|---:|---:|---:|---:|"]
     rows = [("plain (si_inv_f1)", pp["push"]), ("cascoded (si_inv_f1c)", rc["push"])]
-    rows += [("cascodes bypassed (copy of the extracted cascoded ring)", rc["push_bypass"])] if "push_bypass" in rc else []
     for name, push in rows:
         for c in push:
             v = push[c]
@@ -64,8 +62,7 @@ def plot(pp, rc, png):
     for c, st in (("tt", "-"), ("ss", "--"), ("ss27", ":")):
         ax[0].plot(range(16), [f / 1e6 for f in freqs(rc["codes"][c])], st, marker="o", ms=3, label=f"cascoded {c}")
     ax[0].set_xlabel("code"); ax[0].set_ylabel("f (MHz)"); ax[0].legend(fontsize=7); ax[0].grid(alpha=.3)
-    for name, push, m in (("plain", pp["push"], "s"), ("cascoded", rc["push"], "o"),
-                          ("bypassed", rc.get("push_bypass", {}), "x")):
+    for name, push, m in (("plain", pp["push"], "s"), ("cascoded", rc["push"], "o")):
         for c, st in (("tt", "-"), ("ss", "--")):
             if c in push:
                 ks = sorted(push[c], key=int)
@@ -108,17 +105,13 @@ def main():
     L += ["", "## Frequency pushing df/dVDD", "",
           f"**Bench:** the code deck with VDD (ring, bank, IREF's source and code-bit highs) at VDD − {rc['dv'] * 1e3:.0f} mV and "
           f"VDD + {rc['dv'] * 1e3:.0f} mV; df/dVDD = (f₊ − f₋)/(2·ΔV)/f₀ in %/V with f₀ = (f₊ + f₋)/2, codes 0, 8 (mid) "
-          "and 15, tt and ss. "
-          "Negative: `dco_bench.py --bypass` writes a copy of the extracted cascoded ring in which every cascode "
-          "(a PMOS gated by VBPC, neither end on VBPC) is shorted drain to source, so each M3 drives its output directly. "
-          "(Tying a cascode's gate to its source, the brief's wording, switches the PMOS off and stops the ring.)", ""]
+          "and 15, tt and ss.", ""]
     L += push_table(pp, rc)
     L += ["", f"Worst pushing at tt: plain {worst(pp['push'], 'tt'):.1f} %/V, cascoded {worst(rc['push'], 'tt'):.1f} %/V: "
           f"ratio plain/cascoded = **{r:.2f}×** (goal ≥ {PUSH_GOAL:g}×): **{'met' if r and r >= PUSH_GOAL else 'NOT met'}**.",
           "",
-          f"What the numbers say: with the same cascoded bank, shorting the cascodes gives "
-          f"{worst(rc.get('push_bypass', {}), 'tt') or float('nan'):.1f} %/V at worst (tt), about what the cascodes give: "
-          "the upper codes' 28–51 µA leave M3 too little VSD under the cascode. `reports/dco_push_budget.md` "
+          "What the numbers say: the upper codes' 28–51 µA leave M3 too little VSD under the cascode. "
+          "`reports/dco_push_budget.md` "
           "(`make dco-push-budget`) splits the figure on the extracted stage: its output node's VDD-biased junctions alone "
           "are a floor at every code; even on ideal VDD-referenced bias at the best fixed VBPC the stage keeps most "
           "of the upper codes' pushing (at 51 µA the cascode's VSG and the output's top leave M3 under 0.2 V of "

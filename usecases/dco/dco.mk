@@ -12,8 +12,6 @@ all: reports/dco.md lib/lef/si_dco_stage.lef
 # the ring: bank | 10 x si_dco_stage | si_inv_f2 | si_iv; the stage cell is built with it
 $(DCO)/layout/si_dco_ring.gds: $(DCO_SRC) $(DCO_GDS)
 	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout
-$(DCO)/layout_cut/si_dco_ring.gds: $(DCO_SRC) $(DCO_GDS)
-	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout_cut --cut S3
 
 # the DCO stage as a library cell (issue 14), as the TDC slice (usecases/tdc/tdc.mk): its LEF
 # (CLASS BLOCK, edge pins), its GDS, LEF MACRO and size beside the tool-made cells in build/cells
@@ -52,11 +50,9 @@ $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS))) &: $(DCO_CHK_GDS)
 
 $(DCO)/ext/si_dco_ring.spice: $(DCO)/layout/si_dco_ring.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout/si_dco_ring.cdl --out $(dir $@) >/dev/null
-$(DCO)/ext_cut/si_dco_ring.spice: $(DCO)/layout_cut/si_dco_ring.gds $(EXTRACTOR)
-	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout_cut/si_dco_ring.cdl --out $(dir $@) >/dev/null
 
-$(DCO)/results.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
-	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
+$(DCO)/results.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice
+	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice \
 	  --out $(DCO)/sim --json $@ --jobs $(NPROC) > $(DCO)/run.log 2>&1 || { tail -n 20 $(DCO)/run.log; exit 1; }
 	@tail -n 2 $(DCO)/run.log
 
@@ -69,8 +65,8 @@ reports/dco.md: usecases/dco/report.py $(DCO)/results.json $(DCO_CHK)
 DCO_MC ?= 20
 .PHONY: dco-mc
 dco-mc: reports/dco_mc.md
-$(DCO)/mc.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice $(DCO)/ext_cut/si_dco_ring.spice
-	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice --ext-cut $(DCO)/ext_cut/si_dco_ring.spice \
+$(DCO)/mc.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice
+	@$(PY) usecases/dco/dco_bench.py --ext $(DCO)/ext/si_dco_ring.spice \
 	  --out $(DCO)/mc --json $@.tmp --jobs $(NPROC) --mc $(DCO_MC) && mv $@.tmp $@
 reports/dco_mc.md: usecases/dco/mc_report.py usecases/dco/report.py $(DCO)/mc.json
 	@cd usecases/dco && $(abspath $(PY)) mc_report.py --json $(abspath $(DCO)/mc.json) --out $(abspath $@)
@@ -86,9 +82,9 @@ $(DCO)/layout_c/si_dco_ring.gds: usecases/dco/assemble.py $(DCO_C_GDS) $(wildcar
 	@$(PY) usecases/dco/assemble.py --cells $(BUILD)/cells --out $(DCO)/layout_c --family cascode --vbpc-cells $(DCO)/cells
 $(DCO)/ext_c/si_dco_ring.spice: $(DCO)/layout_c/si_dco_ring.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout_c/si_dco_ring.cdl --out $(dir $@) >/dev/null
-# the cascoded ring's codes at tt/ss/ss27, its pushing and the bypassed copy's; the plain ring's pushing
+# the cascoded ring's codes at tt/ss/ss27 and its pushing; the plain ring's pushing
 $(DCO)/results_c.json: usecases/dco/dco_bench.py $(DCO)/ext_c/si_dco_ring.spice
-	@$(PY) usecases/dco/dco_bench.py --family cascode --bypass --ext $(DCO)/ext_c/si_dco_ring.spice --out $(DCO)/sim_c \
+	@$(PY) usecases/dco/dco_bench.py --family cascode --ext $(DCO)/ext_c/si_dco_ring.spice --out $(DCO)/sim_c \
 	  --json $@.tmp --jobs $(NPROC) > $(DCO)/run_c.log 2>&1 && mv $@.tmp $@ || { tail -n 20 $(DCO)/run_c.log; exit 1; }
 	@tail -n 2 $(DCO)/run_c.log
 $(DCO)/push_plain.json: usecases/dco/dco_bench.py $(DCO)/ext/si_dco_ring.spice

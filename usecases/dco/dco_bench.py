@@ -2,7 +2,7 @@
 """Budrift use case 1 (issue 6): ngspice driver for the EXTRACTED ring DCO.
 
     .venv/bin/python usecases/dco/dco_bench.py --ext build/dco/ext/si_dco_ring.spice
-        --ext-cut build/dco/ext_cut/si_dco_ring.spice --out build/dco/sim --json build/dco/results.json [--jobs N]
+        --out build/dco/sim --json build/dco/results.json [--jobs N] [--corners tt,ss] [--codes-only]
 
 Benches (every deck: kit .spiceinit beside it, `.lib cornerMOSlv.lib`, explicit
 `.temp`, `.option num_threads=1`; decks run in parallel, one ngspice each; the first runs of
@@ -20,9 +20,8 @@ a corner's codes share two decks, the code bits `alter`ed between their transien
         after 1.2 periods (every whole period after that, at least 2, in a first run of 4.4
         estimated periods at a maximum step of 3.8 / 600 of them; if fewer were seen on N0 or
         on CLK the deck is rerun twice as long, at twice the step).  Average supply current: the integral of
-        -i(VDD) over those whole periods / their duration.
-  cut   the same at tt on the ring re-extracted after the x8 strap cut
-        (negative test).
+        -i(VDD) over those whole periods / their duration.  --corners: the code bench at those corners
+        only; --codes-only: the code bench alone (no cmos and spike benches).
   cmos  two pre-runs of an 11-stage sg13g2_inv_1 ring (kit netlist) with a
         load CL per node, then the spike bench: the extracted DCO at code 5
         (21 uA, the stage's design bias) and the inv_1 ring with CL tuned
@@ -32,12 +31,10 @@ a corner's codes share two decks, the code bits `alter`ed between their transien
 
     dco_bench.py --family cascode --ext build/dco/ext_c/si_dco_ring.spice --out ... --json ...
   (issue 16) the cascoded ring (assemble.py --family cascode: VBPC pin, no CLK tap): every
-        code at tt/ss/ss27, then the pushing bench; --bypass also writes a copy of the
-        extracted netlist with every cascode shorted drain to source (bypass_cascodes) and
-        runs the pushing bench on it at tt (negative test).
-    dco_bench.py --push-only --ext build/dco/ext/si_dco_ring.spice ...  the pushing bench alone.
+        code at tt/ss/ss27, then the pushing bench.
+    dco_bench.py [--family cascode] --push-only --ext build/dco/ext/si_dco_ring.spice ...  the pushing bench alone.
   push  frequency pushing: the same code deck with VDD (ring, bank and IREF's source) at
-        VDD -/+ DV, codes PUSH_CODES at PUSH_CORNERS; df/dVDD = (f+ - f-) / (2 DV) / f0 in %/V,
+        VDD -/+ DV, codes PUSH_CODES at PUSH_CORNERS (or --corners); df/dVDD = (f+ - f-) / (2 DV) / f0 in %/V,
         f0 = (f+ + f-) / 2 (no third run; equal to f(VDD) to second order in DV).
 """
 import argparse
@@ -73,7 +70,6 @@ NPER, SETTLE = 2, 1.2       # periods measured, periods skipped after the kick
 # (SETTLE + NPER + 0.6) periods / 600, as when the first run was that long (0.6: a third of the
 # plain ring's first runs came back short and ran again twice as long, from the start)
 MARGIN, STEP_PERIODS = 1.2, (SETTLE + NPER + 0.6) / 600
-CUT_WEIGHT = 8              # the bank branch whose strap the negative test cuts (dco.mk: --cut S3)
 PUSH_CODES, PUSH_CORNERS, DV = (0, 8, 15), ("tt", "ss"), 0.05     # pushing: ends and mid code, +/- 50 mV
 # family -> the ring's pins before and after the code bits (the reference source drives "iref"),
 # the extra saved vector, the speed-up of P0, the rise of the frequency per code step (the estimate
@@ -138,11 +134,10 @@ def osc(t, v, isup, t0):
     return r
 
 
-def estimate(corner, code, family, cut):
-    """The period estimate of a code (only sets the simulated time). cut: the weight of a bank
-    branch whose strap is cut (its current never flows: the estimate leaves it out)."""
+def estimate(corner, code, family):
+    """The period estimate of a code (only sets the simulated time)."""
     _, _, _, speed, rise = FAMILY[family]
-    return P0[corner] * speed / (1 + rise * (code & ~cut))
+    return P0[corner] * speed / (1 + rise * code)
 
 
 def measure(rows, corner, dv, pest, tstop, attempt, clk):
@@ -160,7 +155,7 @@ def measure(rows, corner, dv, pest, tstop, attempt, clk):
     return r if c or not clk else dict(r, short_clk=True)
 
 
-def codes_job(out, ext, corner, codes, tag, seed=None, family="plain", dv=0.0, with_clk=True, cut=0):
+def codes_job(out, ext, corner, codes, tag, seed=None, family="plain", dv=0.0, with_clk=True):
     """{code: result} of codes at one corner (VDD + dv): the first runs of all codes in one
     ngspice (the code bits altered between them), then each code whose run was too short alone,
     twice as long, up to 3 more times (N0 and, unless with_clk is False, the CLK tap: the
@@ -168,7 +163,7 @@ def codes_job(out, ext, corner, codes, tag, seed=None, family="plain", dv=0.0, w
     clk = with_clk and bool(FAMILY[family][2])
     save = ["i(VDD)", "v(n0)", "v(vbp)"] + (FAMILY[family][2] if clk else [])
     vdd = supply(corner, dv)
-    pest = {c: estimate(corner, c, family, cut) for c in codes}
+    pest = {c: estimate(corner, c, family) for c in codes}
     runs = [((SETTLE + NPER + MARGIN) * pest[c], STEP_PERIODS * pest[c],
              [] if i == 0 else [f"alter @vb{k}[dc] = {vdd if b else 0}" for k, b in enumerate(code_bits(c))])
             for i, c in enumerate(codes)]
@@ -265,22 +260,17 @@ def pushing(runs):
 
 
 def main_cascode(a, out, ext, t_start):
-    """Issue 16: the cascoded ring's codes at every corner, its pushing, and (--bypass) the
-    pushing of the copy whose cascodes are shorted."""
+    """Issue 16: the cascoded ring's codes at every corner (unless --push-only) and the pushing
+    bench (the plain or the cascoded ring)."""
     res = {"family": a.family, "codes": {c: {} for c in RUN_CORNERS}, "iu": IU, "stages": NSTAGE, "dv": DV}
     runs, sim_s = {}, 0.0
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
-        if a.family == "cascode":
-            for corner in RUN_CORNERS:
+        if a.family == "cascode" and not a.push_only:
+            for corner in a.corners or RUN_CORNERS:
                 for g in code_groups(range(16)):
                     futs[ex.submit(codes_job, out, ext, corner, g, "ring", None, a.family)] = ("codes", corner, 0)
-        futs.update(push_jobs(ex, out, ext, "push", a.family))
-        if a.bypass:
-            byp = out / "bypass" / "si_dco_ring.spice"
-            byp.parent.mkdir(parents=True, exist_ok=True)
-            res["bypassed"] = benchlib.bypass_cascodes(ext, byp, "si_dco_ring")
-            futs.update(push_jobs(ex, out, str(byp), "bypass", a.family, ("tt",)))
+        futs.update(push_jobs(ex, out, ext, "push", a.family, a.corners or PUSH_CORNERS))
         for fu in as_completed(futs):
             kind, c, dv = futs[fu]
             for code, r in fu.result().items():
@@ -293,45 +283,48 @@ def main_cascode(a, out, ext, t_start):
                 print(f"[dco-{a.family}] {kind:6s} {c:4s} code {code:2d} dv {dv:+.2f}: {fs} ({r['sim_s']:.1f} s)", flush=True)
     res["push"] = pushing(runs["push"])
     res["push_f"] = {f"{c}/{code}/{dv:+.2f}": f for (c, code, dv), f in runs["push"].items()}
-    if a.bypass:
-        res["push_bypass"] = pushing(runs["bypass"])
     res["sim_s"] = sim_s             # ngspice seconds of every run (CI time)
     res["wall_s"], res["jobs"] = time.time() - t_start, a.jobs
     Path(a.json).write_text(json.dumps(res, indent=1))
-    print(f"[dco-{a.family}] pushing (%/V): {res['push']}" + (f"; bypassed: {res['push_bypass']}" if a.bypass else ""))
+    print(f"[dco-{a.family}] pushing (%/V): {res['push']}")
     print(f"[dco-{a.family}] wrote {a.json} ({res['wall_s']:.1f} s wall, {a.jobs} jobs)")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--ext", required=True)
-    ap.add_argument("--ext-cut", default=None)
     ap.add_argument("--family", default="plain", choices=sorted(FAMILY))
     ap.add_argument("--push-only", action="store_true", help="the pushing bench alone")
-    ap.add_argument("--bypass", action="store_true", help="also the pushing of the cascode-bypassed copy")
+    ap.add_argument("--codes-only", action="store_true", help="the code bench alone (no cmos and spike benches)")
+    ap.add_argument("--corners", default=None, type=lambda s: tuple(s.split(",")),
+                    help="comma-separated corners of the benches run (default: tt,ss,ss27 for the codes, "
+                         "tt,ss for the pushing)")
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--mc", type=int, default=0, help="Monte Carlo: N mismatch samples x 16 codes at tt")
     a = ap.parse_args()
+    bad = [c for c in a.corners or () if c not in RUN_CORNERS]
+    if bad:
+        ap.error(f"--corners: unknown corner(s) {','.join(bad)} (known: {','.join(RUN_CORNERS)})")
     t_start = time.time()
     out = Path(a.out).resolve()
     ext = str(Path(a.ext).resolve())
     if a.family == "cascode" or a.push_only:
         return main_cascode(a, out, ext, t_start)
-    extc = str(Path(a.ext_cut).resolve())
     if a.mc:
         return monte_carlo(a, out, ext, t_start)
-    res = {"codes": {c: {} for c in RUN_CORNERS}, "cut": {"tt": {}}, "iu": IU, "stages": NSTAGE,
-           "kick": KICK, "nper": NPER}
+    corners = a.corners or RUN_CORNERS
+    if "tt" not in corners and not a.codes_only:
+        ap.error("the spike bench is at tt: add tt to --corners or give --codes-only")
+    res = {"codes": {c: {} for c in corners}, "iu": IU, "stages": NSTAGE, "kick": KICK, "nper": NPER}
     CL_A, CL_B = 60e-15, 140e-15
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
         for g in code_groups(range(16)):
-            for corner in RUN_CORNERS:
+            for corner in corners:
                 futs[ex.submit(codes_job, out, ext, corner, g, "ring")] = ("codes", corner, None)
-            futs[ex.submit(codes_job, out, extc, "tt", g, "cut", cut=CUT_WEIGHT)] = ("cut", "tt", None)
-        for tag, cl in (("a", CL_A), ("b", CL_B)):
+        for tag, cl in () if a.codes_only else (("a", CL_A), ("b", CL_B)):
             futs[ex.submit(cmos_job, out, cl, tag, 94e6 * 100e-15 / cl)] = ("cmos", tag, cl)
         for fu in as_completed(futs):
             kind, x, y = futs[fu]
@@ -344,17 +337,18 @@ def main():
                     res[kind][x][code] = rc
                     fs = f"{rc['f'] / 1e6:8.2f} MHz" if rc.get("f") else "  no oscillation"
                     print(f"[dco] {kind:5s} {x:4s} code {code:2d}: {fs}  ({rc['sim_s']:.1f} s)", flush=True)
-    # spike bench: inv_1 ring CL tuned to the DCO's tt frequency at SPIKE_CODE
-    fsi = res["codes"]["tt"][SPIKE_CODE]["f"]
-    pa, pb = res["cmos_pre"]["a"], res["cmos_pre"]["b"]
-    # period is linear in CL: per = p0 + k*CL
-    k = (pb["per"] - pa["per"]) / (CL_B - CL_A)
-    cl = CL_A + (1 / fsi - pa["per"]) / k
-    res["spike"] = spike_job(out, ext, cl, fsi)
-    sp = res["spike"]
-    print(f"[dco] spike: DCO f={sp['si']['f'] / 1e6:.2f} MHz ipp={sp['si']['ipp'] * 1e6:.2f} uA; "
-          f"inv_1 CL={cl * 1e15:.1f} fF f={sp['cmos']['f'] / 1e6:.2f} MHz ipp={sp['cmos']['ipp'] * 1e6:.1f} uA "
-          f"({sp['sim_s']:.1f} s)")
+    if not a.codes_only:
+        # spike bench: inv_1 ring CL tuned to the DCO's tt frequency at SPIKE_CODE
+        fsi = res["codes"]["tt"][SPIKE_CODE]["f"]
+        pa, pb = res["cmos_pre"]["a"], res["cmos_pre"]["b"]
+        # period is linear in CL: per = p0 + k*CL
+        k = (pb["per"] - pa["per"]) / (CL_B - CL_A)
+        cl = CL_A + (1 / fsi - pa["per"]) / k
+        res["spike"] = spike_job(out, ext, cl, fsi)
+        sp = res["spike"]
+        print(f"[dco] spike: DCO f={sp['si']['f'] / 1e6:.2f} MHz ipp={sp['si']['ipp'] * 1e6:.2f} uA; "
+              f"inv_1 CL={cl * 1e15:.1f} fF f={sp['cmos']['f'] / 1e6:.2f} MHz ipp={sp['cmos']['ipp'] * 1e6:.1f} uA "
+              f"({sp['sim_s']:.1f} s)")
     res["wall_s"] = time.time() - t_start
     res["jobs"] = a.jobs
     Path(a.json).write_text(json.dumps(res, indent=1))

@@ -113,14 +113,6 @@ def main():
         L.append("| " + " | ".join(row) + " |")
     L += ["", "CLK full swing at the ring frequency for all 16 codes at every corner: "
           + ("**yes**." if not bad else "**NO** (" + ", ".join(bad) + ")."), ""]
-    fc = freqs(R["cut"]["tt"])
-    L += ["", "## Negative test: strap of the ×8 branch cut", "",
-          "`assemble.py --cut S3` removes (klayout.db edit of the layout) the Metal1 gap-track bar that joins the 8 straps",
-          "of net S3 (mirror MN3 sources ↔ switch MS3 drains) in `si_dco_bank_hi`; re-extracted and simulated at tt:", "",
-          "| code | " + " | ".join(str(c) for c in range(16)) + " |", "|---|" + "---:|" * 16,
-          "| f cut (MHz) | " + " | ".join(f"{f / 1e6:.1f}" if f else "—" for f in fc) + " |", "",
-          f"Strictly monotonic: **{'yes' if monotonic(fc) else 'no'}** — "
-          + ("the check fails, as it must." if not monotonic(fc) else "THE NEGATIVE TEST DOES NOT BREAK MONOTONICITY (open)."), ""]
     sp = R.get("spike")
     if sp and sp.get("si") and sp.get("cmos"):
         si, cm = sp["si"], sp["cmos"]
@@ -142,7 +134,6 @@ def main():
         for k in CORNERS:
             fs = freqs(R["codes"][k])
             ax.plot([c for c in range(16) if fs[c]], [f / 1e6 for f in fs if f], "o-", ms=3, label=k)
-        ax.plot([c for c in range(16) if fc[c]], [f / 1e6 for f in fc if f], "x--", ms=4, label="tt, x8 strap cut")
         ax.set_xlabel("code")
         ax.set_ylabel("f (MHz)")
         ax.set_title("si_dco_ring (extracted), 11 stages, f on N0")
