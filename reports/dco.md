@@ -21,12 +21,12 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 
 | check | verdict |
 |---|---|
-| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (72.0 s)` |
-| lvs stage | `LVS MATCH si_dco_stage: 4 devices (14.43 s)` |
-| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (72.0 s)` |
-| lvs bank | `LVS MATCH si_dco_bank: 12 devices (14.43 s)` |
-| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (72.0 s)` |
-| lvs ring | `LVS MATCH si_dco_ring: 61 devices (14.43 s)` |
+| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (51.33 s)` |
+| lvs stage | `LVS MATCH si_dco_stage: 4 devices (11.87 s)` |
+| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (51.33 s)` |
+| lvs bank | `LVS MATCH si_dco_bank: 12 devices (11.87 s)` |
+| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (51.33 s)` |
+| lvs ring | `LVS MATCH si_dco_ring: 61 devices (11.87 s)` |
 
 Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool
 (see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.
@@ -89,18 +89,6 @@ Full swing = min ≤ 0.1·VDD and max ≥ 0.9·VDD, and f CLK within 1 % of f N0
 
 CLK full swing at the ring frequency for all 16 codes at every corner: **yes**.
 
-
-## Negative test: strap of the ×8 branch cut
-
-`assemble.py --cut S3` removes (klayout.db edit of the layout) the Metal1 gap-track bar that joins the 8 straps
-of net S3 (mirror MN3 sources ↔ switch MS3 drains) in `si_dco_bank_hi`; re-extracted and simulated at tt:
-
-| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| f cut (MHz) | 37.1 | 50.2 | 62.0 | 73.0 | 83.4 | 93.4 | 102.9 | 112.0 | 37.1 | 50.2 | 62.0 | 73.0 | 83.4 | 93.4 | 102.9 | 112.0 |
-
-Strictly monotonic: **no** — the check fails, as it must.
-
 ## Supply-current spike beside an sg13g2_inv_1 ring (compared only)
 
 Same transient (tt, maxstep 5 ps), separate supplies: the extracted DCO at code 5
@@ -120,4 +108,4 @@ The DCO supply current includes the `si_iv` tap, whose CLK output swings rail to
 
 ![f vs code](dco.png)
 
-Simulation wall time 124 s on 8 jobs.
+Simulation wall time 291 s on 2 jobs.
