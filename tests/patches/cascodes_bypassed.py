@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # A deliberate test bug: every cascode of an extracted SI netlist is shorted drain to source in a
-# copy, so each M3 (the PMOS gated by VBP) drives its output directly. It breaks what the cascode
-# gives: si_inv_f1c's ring must then miss the delay goal at ss27, and the cascoded DCO ring's
-# pushing check (plain/cascoded df/dVDD >= 5x at tt) must fail on it (tests/test_si_cascode.py).
+# copy, so each M3 (the PMOS gated by VBP) drives its output directly and the cascode is gone.
+# Checks that must fail (tests/test_si_cascode.py): si_inv_f1c's 11-stage ring delay goal at ss27,
+# and on the cascoded DCO ring the pushing goal (plain ring's worst df/dVDD at tt >= 5x the ring's).
 """python cascodes_bypassed.py SRC.spice DST.spice TOP
 
 A cascode is a PMOS gated by VBPC with neither channel end on VBPC (a VBPC diode has one), in

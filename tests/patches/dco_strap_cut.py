@@ -8,8 +8,8 @@
 Reads the built ring (build/dco/layout/si_dco_ring.gds, which holds si_dco_bank_hi) and writes
 DST with si_dco_bank_hi's Metal1 edited: the net is found from the geometry, the unlabelled
 Metal1 polygon with the most straps off the gap track (S3 has 8 fingers, S2 has 4); its bar on
-the gap track is removed between the straps, each strap keeping a 0.40 um stub, so every strap
-is left on its own. Prints the straps isolated and the Metal1 area removed."""
+the gap track is removed between the straps (each strap keeps the piece across its own width),
+so every strap is left on its own. Prints the straps isolated and the Metal1 area removed."""
 import sys
 
 import klayout.db as kdb
