@@ -75,16 +75,16 @@ def cut(tmp_path_factory):
         return dict(gds=gds, said=said.strip(), ext=d / "ext" / "si_dco_ring.spice", res=json.load(f))
 
 
-def test_cut_strap_breaks_monotonicity(cut):
+def test_cut_strap_breaks_monotonicity(cut, record_property):
     """NEGATIVE: the ring with the x8 strap cut fails the check the real ring passes at tt; the
     margin is the largest fall of f from one code to the next."""
     fs = freqs(cut["res"]["codes"]["tt"])
     ok = monotonic(fs)
     drops = [(a - b, k) for k, (a, b) in enumerate(zip(fs, fs[1:])) if None not in (a, b)]
     drop, at = max(drops) if drops else (None, None)
-    print(f"\n{cut['said']}\ncut ring at tt, f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}\n"
-          f"strictly monotonic: {'yes' if ok else 'no'}; largest fall "
-          + (f"{drop / 1e6:.2f} MHz (code {at} -> {at + 1})" if drop is not None else "none (codes missing)"))
+    print(f"\n{cut['said']}\ncut ring at tt, f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}")
+    record_property("planted", f"dco_strap_cut.py: ring at tt strictly monotonic: {'yes' if ok else 'no'}; largest fall "
+                    + (f"{drop / 1e6:.2f} MHz (code {at} -> {at + 1})" if drop is not None else "none (codes missing)"))
     assert not ok, "cutting the x8 strap did not break monotonicity"
 
 

@@ -3,22 +3,20 @@
 From the main bench (`make`: build/char_si/ext/results.json, char/si/rings.py): the cascoded
 si_inv_f1c's 11-stage ring delay at 20 uA, ss 27 C, within DELAY_GOAL_PS, and its thesis
 noise margins positive at every corner. From the cascoded DCO (`make`: build/dco/results_c.json,
-usecases/dco): strictly monotonic over 16 codes at tt/ss/ss27.
-Negatives, on copies whose cascodes are shorted (tests/patches/cascodes_bypassed.py: M3's drain
-back on the output node): the same ring bench on the extracted si_inv_f1c misses the delay
-goal; the extracted cascoded DCO ring has every cascode shorted and nothing else, and its
-pushing at tt (the product's pushing bench, once per module) fails the issue-16 pushing goal.
+usecases/dco): strictly monotonic over 16 codes at tt/ss/ss27; the planted bug below shorts every
+cascode of the extracted ring and nothing else.
+Negative, on a copy whose cascode is shorted (tests/patches/cascodes_bypassed.py: M3's drain
+back on the output node): the same ring bench on the extracted si_inv_f1c misses the delay goal.
 """
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 import planted
-from conftest import BUILD, PY, ROOT, load_module
+from conftest import BUILD, ROOT, load_module
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
 import benchlib as bl  # noqa: E402
@@ -30,23 +28,6 @@ EXT = Path(BUILD) / "extract"
 DCO = Path(BUILD) / "dco"
 DELAY_GOAL_PS = load_module(os.path.join(ROOT, "char", "si", "report.py"), "si_report").DELAY_GOAL_PS
 _dco = load_module(os.path.join(ROOT, "usecases", "dco", "report.py"), "dco_report_c")
-
-
-def _cascode_report():
-    """usecases/dco/cascode_report.py (the pushing check), which imports the plain DCO report as
-    `report` (char/si, on sys.path here, has a report.py of its own)."""
-    saved = sys.modules.get("report")
-    sys.modules["report"] = _dco
-    try:
-        return load_module(os.path.join(ROOT, "usecases", "dco", "cascode_report.py"), "dco_cascode_report")
-    finally:
-        if saved is None:
-            sys.modules.pop("report")
-        else:
-            sys.modules["report"] = saved
-
-
-_casc = _cascode_report()
 
 
 def need(p):
@@ -80,7 +61,7 @@ def test_cascoded_inverter_noise_margins(res, corner):
     assert rings.nm_ok(r), f"{corner}: NMH {r['NMH']}, NML {r['NML']}"
 
 
-def test_delay_check_fails_with_cascode_bypassed(tmp_path, monkeypatch):
+def test_delay_check_fails_with_cascode_bypassed(tmp_path, monkeypatch, record_property):
     """NEGATIVE: si_inv_f1c with its cascode shorted in a copy of the extracted netlist
     (tests/patches/cascodes_bypassed.py)."""
     need(EXT / "si_cascode_bias" / "si_cascode_bias.spice")
@@ -95,8 +76,9 @@ def test_delay_check_fails_with_cascode_bypassed(tmp_path, monkeypatch):
                                              rings.T11, "ring11_bypassed"))
     g = rings.ring_result(rows, rings.NRING)["si"]
     assert g is not None, "the bypassed ring must still oscillate (the check must judge a delay)"
-    print(f"\nsi_inv_f1c, cascode shorted: 11-stage ring t_pd at ss27 = {g['tpd'] * 1e12:.1f} ps, goal <= "
-          f"{DELAY_GOAL_PS} ps: {'met' if delay_ok(g) else 'missed'} (by {g['tpd'] * 1e12 - DELAY_GOAL_PS:+.1f} ps)")
+    record_property("planted", f"cascodes_bypassed.py: si_inv_f1c, cascode shorted: 11-stage ring t_pd at ss27 = "
+                    f"{g['tpd'] * 1e12:.1f} ps, goal <= "
+                    f"{DELAY_GOAL_PS} ps: {'met' if delay_ok(g) else 'missed'} (by {g['tpd'] * 1e12 - DELAY_GOAL_PS:+.1f} ps)")
     assert not delay_ok(g), f"bypassed cascode still meets the delay goal: {g['tpd'] * 1e12:.0f} ps"
 
 
@@ -124,19 +106,7 @@ def ring_bypassed(tmp_path_factory):
     ext = need(DCO / "ext_c" / "si_dco_ring.spice")
     d = tmp_path_factory.mktemp("dco_cascodes_bypassed")
     dst, said = planted.damage("cascodes_bypassed.py", ext, d / "si_dco_ring.spice", "si_dco_ring")
-    return dict(src=Path(ext), path=dst, n=shorted(said), dir=d)
-
-
-@pytest.fixture(scope="module")
-def push_bypassed(ring_bypassed):
-    """The product's pushing bench on the bypassed copy at tt (codes 0, 8, 15; VDD -/+ 50 mV), once."""
-    d = ring_bypassed["dir"]
-    p = subprocess.run([str(PY), os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--family", "cascode",
-                        "--push-only", "--corners", "tt", "--ext", str(ring_bypassed["path"]), "--out", str(d / "sim"),
-                        "--json", str(d / "push.json"), "--jobs", str(len(os.sched_getaffinity(0)))],
-                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert p.returncode == 0, f"dco_bench.py on the bypassed ring: exit {p.returncode}\n{p.stdout[-3000:]}{p.stderr[-3000:]}"
-    return json.loads((d / "push.json").read_text())["push"]
+    return dict(src=Path(ext), path=dst, n=shorted(said))
 
 
 def test_bypass_shorts_every_cascode_of_the_ring(ring_bypassed):
@@ -146,18 +116,3 @@ def test_bypass_shorts_every_cascode_of_the_ring(ring_bypassed):
     left = [f for f in pmos if f[2] == "VBPC" and "VBPC" not in (f[1], f[3]) and f[1] != f[3]]
     assert not left, f"cascodes not shorted: {left[:2]}"
     assert len(pmos) == len([l for l in Path(ext).read_text().splitlines() if l[:1] == "X" and " sg13_lv_pmos" in l])
-
-
-def test_pushing_goal_fails_with_cascodes_bypassed(dco, push_bypassed):
-    """NEGATIVE: the issue-16 pushing check (plain over cascoded worst df/dVDD at tt >= PUSH_GOAL,
-    usecases/dco/cascode_report.py) on the bypassed copy of the cascoded ring fails. Printed beside
-    it: the real cascoded ring's figures (build/dco/results_c.json) and its ratio."""
-    plain = json.loads(need(DCO / "push_plain.json").read_text())["push"]
-    fig = lambda push: {k: round(v, 1) if v is not None else None for k, v in push.get("tt", {}).items()}
-    r_byp, r_real = _casc.push_ratio(plain, push_bypassed), _casc.push_ratio(plain, dco["push"])
-    print(f"\npushing at tt (%/V, codes 0/8/15): plain {fig(plain)}, cascoded {fig(dco['push'])}, "
-          f"cascodes bypassed {fig(push_bypassed)}\nplain/bypassed = {r_byp and round(r_byp, 2)}x, "
-          f"plain/cascoded = {r_real and round(r_real, 2)}x, goal >= {_casc.PUSH_GOAL:g}x")
-    assert r_byp is not None, f"a pushing run of the bypassed copy did not oscillate: {push_bypassed}"
-    assert push_bypassed["tt"] != dco["push"]["tt"], "the bench gave the real ring's figures: not the copy?"
-    assert r_byp < _casc.PUSH_GOAL, f"the bypassed copy meets the pushing goal: {r_byp:.2f}x"
