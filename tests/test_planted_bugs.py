@@ -144,3 +144,43 @@ def test_copy_and_patch_changes_only_the_copy(tmp_path):
     after = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout
     assert after == before
+
+
+DAMAGED = re.compile(r"(^|/)(layout_(cut|ab|swapped|m2|nobias)|ext_(cut|ab|swapped|m2|nobias)|cells_swapped|variant)(/|$)"
+                     r"|swapped|_nobias|_m2\.|_cut\.")
+
+
+def damaged_variants(build):
+    """Files under a build folder that look like a damaged variant (the folders and names the
+    damaged layouts had when make built them), and PFD layouts that are not one and the same."""
+    build = Path(build)
+    found = sorted(str(p.relative_to(build)) for p in build.rglob("*")
+                   if p.is_file() and DAMAGED.search(str(p.relative_to(build))))
+    pfds = sorted(build.rglob("pfd.gds"))
+    if len({p.read_bytes() for p in pfds}) > 1:
+        found.append("pfd.gds: " + ", ".join(str(p.relative_to(build)) for p in pfds) + " differ")
+    return found
+
+
+def test_make_built_no_damaged_variant():
+    """make's build folder holds no damaged variant: no cut ring, no swapped PFD or detector,
+    no M2-resized or bias-less TDC line (the tests make theirs in their own folders)."""
+    build = ROOT / "build"
+    assert (build / "pd" / "layout" / "pfd.gds").is_file(), "make has not built the PFD"
+    assert damaged_variants(build) == []
+
+
+@pytest.mark.parametrize("rel", ["dco/layout_cut/si_dco_ring.gds", "pd/layout_ab/pfd.gds",
+                                 "pd/cells_swapped/si_iv_swapped/si_iv_swapped.gds", "tdc/ext_nobias/si_tdc_line.spice",
+                                 "tdc/variant/si_inv_f1_m2/si_inv_f1_m2.gds", "cells/pfd/pfd.gds"])
+def test_a_damaged_variant_in_a_scratch_build_is_found(tmp_path, rel):
+    """NEGATIVE: a scratch build folder with one PFD layout is clean; one more file that make
+    used to build as a damaged variant (or a second, different pfd.gds) is found."""
+    (tmp_path / "pd/layout").mkdir(parents=True)
+    (tmp_path / "pd/layout/pfd.gds").write_bytes(b"pfd")
+    (tmp_path / "dco/layout").mkdir(parents=True)
+    (tmp_path / "dco/layout/si_dco_ring.gds").write_bytes(b"ring")
+    assert damaged_variants(tmp_path) == []
+    (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / rel).write_bytes(b"other")
+    assert damaged_variants(tmp_path), rel
