@@ -56,12 +56,34 @@ def test_cell_sits_between_tap_cells(cell):
     assert load("verify", cell, "array", "lvs", "lvs.json")["layout_devices"] > 0
 
 
+# The row cells' 5 s goal as a count, so that the verdict does not depend on the machine's
+# load: z3's resource count (:rlimit-count, which the tool records for every z3 run) of the
+# solve, the wiring and the proof together. 5 s at 17 M units/s, the median rate of the row
+# cells' runs on the chip machine, one cell at a time on an idle core (15 cells, 0.7-4.0 s,
+# 11.6-23.7 M units/s, measured when this bound was set). Slices: see make bench.
+ROW_SOLVE_RLIMIT = 85_000_000
+
+
+def solve_within_goal(stats):
+    return int(stats["solve_rlimit"]) + int(stats["proof_rlimit"]) <= ROW_SOLVE_RLIMIT
+
+
+def test_solve_goal_is_a_count_just_past_which_a_cell_fails():
+    at = {"solve_rlimit": ROW_SOLVE_RLIMIT - 1000, "proof_rlimit": 1000}
+    assert solve_within_goal(at)
+    for past in ({"solve_rlimit": ROW_SOLVE_RLIMIT + 1, "proof_rlimit": 0},
+                 {"solve_rlimit": ROW_SOLVE_RLIMIT, "proof_rlimit": 1}):
+        assert not solve_within_goal(past), past
+    with pytest.raises(KeyError):                 # a stats file without the counts is no pass
+        solve_within_goal({"solve_s": 1.0, "proof_s": 0.1})
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_width_is_proven_minimal_and_fast(cell):
     s = load("cells", cell, f"{cell}.stats.json")
     assert s["fixed_width"] or s["proven_minimal"]
-    if s["class"] == "core":  # the 5 s goal of the row cells (slices: see make bench)
-        assert float(s["solve_s"]) + float(s["proof_s"]) < 5.0
+    if s["class"] == "core":
+        assert solve_within_goal(s), f"{cell}: z3 count {s['solve_rlimit'] + s['proof_rlimit']} > {ROW_SOLVE_RLIMIT}"
     assert float(s["width_um"]) == pytest.approx(s["sites"] * 0.48)
     assert float(s["height_um"]) == pytest.approx(5.04)
 

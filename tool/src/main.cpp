@@ -72,6 +72,7 @@ int main(int argc, char** argv) {
        << ", \"width_um\": " << um(L.width) << ", \"height_um\": " << um(L.height)
        << ", \"smt_vars\": " << st.vars << ", \"smt_asserts\": " << st.asserts
        << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
+       << ", \"solve_rlimit\": " << st.rlimit << ", \"proof_rlimit\": " << st.proofRlimit
        << ", \"fixed_width\": " << (c.sites ? "true" : "false")
        << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
        << ", \"metal2_level\": " << st.metal2 << ", \"wire_um\": " << um(st.wirelength) << ", \"wire_optimal\": " << (st.wireOptimal ? "true" : "false") << ", \"devices\": " << c.devices.size()

@@ -8,15 +8,18 @@ namespace bd {
 
 CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, PlaceStats& st) {
   double before = 0;
+  long long beforeRlimit = 0;
   for (int level = c.routing;; ++level) {
     try {
       CellLayout L = placeModel(c, r, o, st, level);
       st.seconds += before;
+      st.rlimit += beforeRlimit;
       return L;
     } catch (const Unsat&) {
       // this model cannot route the cell: keep its file, try the next one
       std::string base = o.smtDir + "/" + c.name;
       before += st.seconds;
+      beforeRlimit += st.rlimit;
       std::rename((base + ".smt2").c_str(), (base + ".level" + std::to_string(level) + ".smt2").c_str());
     }
   }

@@ -124,7 +124,7 @@ static double childCpuSeconds() {
 }
 
 Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
-  std::string cmd = "'" + z3 + "' -smt2 -T:" + std::to_string(timeoutSec) + " '" + path + "' 2>&1";
+  std::string cmd = "'" + z3 + "' -smt2 -st -T:" + std::to_string(timeoutSec) + " '" + path + "' 2>&1";
   // z3's own CPU time (user + system of the finished child), not wall time: the
   // 5 s bound of the tests must not depend on what else the machine runs
   double cpu0 = childCpuSeconds();
@@ -141,6 +141,10 @@ Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
     fail(path, "z3 failed (" + z3 + "): " + out.substr(0, 200));
   Model m = parseZ3Output(out, path);
   m.seconds = cpu1 - cpu0;
+  // -st ends the output with z3's statistics; its resource count is what the tests bound
+  auto at = out.find(":rlimit-count");
+  if (at == std::string::npos) fail(path, "z3 printed no :rlimit-count (-st): " + out.substr(0, 200));
+  m.rlimit = std::stoll(out.substr(at + 13));
   return m;
 }
 }  // namespace bd

@@ -66,6 +66,7 @@ struct Model {
   std::map<std::string, long> ints;
   std::map<std::string, bool> bools;
   double seconds = 0;   // z3 CPU seconds (user + system)
+  long long rlimit = 0; // z3's resource count (:rlimit-count of -st): the same on every machine and load
   long i(const std::string& n) const;
   bool b(const std::string& n) const;
 };

@@ -10,6 +10,7 @@ Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::st
   writeFileAtomic(smtPath, smt.widthText("", {ns}, refined));
   Model m = runZ3(o.z3, smtPath, o.timeout);
   st.seconds += m.seconds;
+  st.rlimit += m.rlimit;
   if (!m.sat && !m.unknown && level < kLastLevel) throw Unsat(c.path + ": unsatisfiable with Metal1 alone");
   if (!m.sat) throw Error(c.path + ": unsatisfiable: the cell does not fit the template (see " + smtPath + ")");
   st.sites = (int)m.i("ns");
@@ -21,6 +22,7 @@ Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::st
     writeFileAtomic(proofPath, smt.proofText("(assert (<= ns " + std::to_string(st.sites - 1) + "))\n", refined));
     Model pm = runZ3(o.z3, proofPath, o.timeout);
     st.proofSeconds += pm.seconds;
+    st.proofRlimit += pm.rlimit;
     st.provenMinimal = !pm.sat && !pm.unknown;
   }
   std::string wirePath = o.smtDir + "/" + c.name + ".wire.smt2";
@@ -28,6 +30,7 @@ Model solvePass(const Smt& smt, const std::string& ns, const std::vector<std::st
                                      refined));
   Model wm = runZ3(o.z3, wirePath, o.timeout);
   st.seconds += wm.seconds;
+  st.rlimit += wm.rlimit;
   st.wireOptimal = false;
   if (wm.ints.count("ns")) {
     m = wm;
@@ -44,6 +47,7 @@ static bool meetsRefinements(const Smt& smt, const Model& m, const CellDesc& c, 
   writeFileAtomic(path, smt.checkText(m.ints, m.bools));
   Model r = runZ3(o.z3, path, o.timeout);
   st.seconds += r.seconds;
+  st.rlimit += r.rlimit;
   return r.sat;
 }
 
@@ -52,6 +56,7 @@ Model solveCell(const Smt& smt, const std::string& ns, const std::vector<std::st
   st.vars = smt.vars();
   st.asserts = smt.asserts();
   st.seconds = st.proofSeconds = 0;
+  st.rlimit = st.proofRlimit = 0;
   Model m = solvePass(smt, ns, wire, c, o, level, false, 0, st);
   if (!smt.hasRefinements() || meetsRefinements(smt, m, c, o, st)) return m;
   st.refined = true;

@@ -21,6 +21,7 @@ namespace bd {
 struct PlaceStats {
   int vars = 0, asserts = 0;
   double seconds = 0, proofSeconds = 0;
+  long long rlimit = 0, proofRlimit = 0;  // z3's resource counts of the same runs
   int sites = 0;
   bool provenMinimal = false;
   bool wireOptimal = false;  // false: best wiring within the resource limit
