@@ -60,7 +60,7 @@ def test_cell_sits_between_tap_cells(cell):
 # load: z3's resource count (:rlimit-count, which the tool records for every z3 run) of the
 # solve, the wiring and the proof together. 5 s at 17 M units/s, the median rate of the row
 # cells' runs on the chip machine, one cell at a time on an idle core (15 cells, 0.7-4.0 s,
-# 11.6-23.7 M units/s, measured when this bound was set). Slices: see make bench.
+# 11.6-23.7 M units/s: b773eba's tool, `taskset -c 5 budrift` one cell after another). Slices: make bench.
 ROW_SOLVE_RLIMIT = 85_000_000
 
 
