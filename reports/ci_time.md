@@ -66,3 +66,6 @@ The stage table of the stopped run (`.ci/stage_times.py` on its recipe times; th
 | datasheets | 31.3 | 31.8 | 0.5 | 0.5 | 0.3 |
 | synthesized blocks | 33.1 | 34.3 | 1.3 | 1.3 | 1.1 |
 | SI truth tables (ngspice) | 40.7 | 45.7 | 5.1 | 5.1 | 5.1 |
+
+The same commit on 8 cores, alone on the machine (fresh clone of b773eba, `bash .ci/run`, empty HOME):
+**green, 25.4 min, 881 passed, 0 failed, 0 skipped**; the tests took their stage after make.
