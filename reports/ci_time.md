@@ -34,16 +34,16 @@ Over the same run, z3 on aoi21_x1 took 4.0 CPU-s on an idle core and 6.0–7.0 C
 
 | stage | this run (CPU-min) | reference (CPU-min) | what left make |
 |---|---|---|---|
-| TDC | 16.9 (finished) | 16.9 | the M2-resized and bias-less lines |
-| DCO | 4.7 (finished) | 6.0 | the cut ring and the bypassed copy |
+| TDC | 16.9 (finished) | 16.9 | the benches of `tests/patches/tdc_slice8_m2.diff` and `tdc_no_bias_diode.diff` |
+| DCO | 4.7 (finished) | 6.0 | the benches of `tests/patches/dco_strap_cut.py` and `cascodes_bypassed.py` |
 
 The tests took on what make dropped. Each planted bug runs once, in its own temporary folder. The measured CPU-s per bug on 2 idle cores:
 
 | planted bug | CPU-s in the test | CPU-s it cost in make |
 |---|---|---|
-| TDC lines | 195–205 | about 190 |
-| DCO cut ring | 107 | 56–65 |
-| PD copies | about 19 | about 9 |
+| `tdc_slice8_m2.diff`, `tdc_no_bias_diode.diff` | 195–205 | about 190 |
+| `dco_strap_cut.py` | 107 | 56–65 |
+| `pfd_inputs_swapped.py` | about 19 | about 9 |
 
 **Not measured for lack of time:** a fair figure, which needs 7b78aff and this work run side by side on the same machine and day.
 
