@@ -5,12 +5,19 @@ ifdef BUDRIFT_TIMES
 SHELL = $(CURDIR)/.ci/timed-shell $(BUDRIFT_TIMES) target=$@
 endif
 .DELETE_ON_ERROR:
+# the kit: the shell's PDK (an image may set another kit's) is not read; `make PDK=...`
+# on the command line wins, and preflight.sh refuses any kit but ihp-sg13g2
 export PDK := ihp-sg13g2
 NPROC := $(shell nproc)
 MAKEFLAGS += -j$(NPROC) --no-print-directory
 
-ifeq ($(strip $(PDK_ROOT)),)
-$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+# every tool, kit file and setting the build and tests need, checked before anything is
+# built or written (`make clean` alone skips it); one line per missing thing, exit 2
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+PREFLIGHT := $(shell PDK='$(PDK)' bash preflight.sh 2>&1)
+ifneq ($(PREFLIGHT),)
+$(error $(PREFLIGHT))
+endif
 endif
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2

@@ -16,6 +16,7 @@ import xml.etree.ElementTree as ET
 
 # target prefix -> stage, first match wins (targets as make names them)
 STAGES = [
+    ("ci/", "Debian packages and preflight"),
     (".venv/", "install (venv, z3-solver)"),
     ("build/tool/", "tool (C++ build)"),
     ("build/cells/", "layouts (z3 solves)"),

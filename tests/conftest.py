@@ -76,32 +76,39 @@ def tech_pitch_nm(layer):
     return round(float(re.search(r"^\s*PITCH\s+([\d.]+)", block, re.M).group(1)) * 1000)
 
 
-# Every tool and kit file the suites call.  A missing one is an error of the run, never a
-# skip (the open-figures rule: nothing is skipped); checked once, before any test runs.
-TOOLS = ["ngspice", "magic", "openroad", "sta", "iverilog", "vvp", "yosys", "klayout"]
-KIT_FILES = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-             "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
-             "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-             "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py",
-             "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py",
-             "ihp-sg13g2/libs.tech/ngspice/.spiceinit"]
+PREFLIGHT = os.path.join(ROOT, "preflight.sh")
 
 
-def missing_prerequisites():
-    miss = [f"command {t}" for t in TOOLS if not shutil.which(t)]
-    pdk = os.environ.get("PDK_ROOT", "")
-    if not pdk:
-        miss.append("PDK_ROOT (not set)")
-    miss += [f"kit file $PDK_ROOT/{f}" for f in KIT_FILES if not os.path.exists(os.path.join(pdk, f))]
-    if not os.environ.get("PYTHON_EXE") or not os.path.exists(os.environ["PYTHON_EXE"]):
-        miss.append("$PYTHON_EXE (the Python with the klayout module)")
-    return miss
+def preflight(env=None, cwd=None):
+    """preflight.sh's verdict: every tool, kit file and setting the build and the suites call
+    (the one list: make and .ci/run run the same script)."""
+    return subprocess.run(["bash", PREFLIGHT], capture_output=True, text=True, env=env, cwd=cwd, timeout=120)
+
+
+def path_without(command, bin_dir):
+    """A PATH that holds every command of this PATH but `command`: bin_dir gets a link to the
+    first of each name on PATH (so the rest resolves as before)."""
+    os.makedirs(bin_dir, exist_ok=True)
+    for d in os.environ["PATH"].split(os.pathsep):
+        if not os.path.isdir(d):
+            continue
+        for name in os.listdir(d):
+            f = os.path.join(d, name)
+            link = os.path.join(bin_dir, name)
+            if name != command and os.access(f, os.X_OK) and not os.path.isdir(f) and not os.path.lexists(link):
+                os.symlink(f, link)
+    assert not shutil.which(command, path=str(bin_dir)), command
+    return str(bin_dir)
 
 
 def pytest_sessionstart(session):
-    miss = missing_prerequisites()
-    if miss:
-        raise pytest.UsageError("budrift tests: missing " + ", ".join(miss))
+    """A missing tool or kit file is an error of the run, never a skip (nothing is skipped:
+    a figure not met goes on OPEN.md); checked once, before any test runs.  The suites run
+    every tool with PDK=ihp-sg13g2, so the check does too."""
+    p = preflight(env=dict(os.environ, PDK="ihp-sg13g2"))
+    if p.returncode != 0:
+        lines = p.stderr.strip().splitlines() or [f"preflight.sh exited {p.returncode} and said nothing"]
+        raise pytest.UsageError("budrift tests: " + "; ".join(lines))
 
 
 @pytest.hookimpl(hookwrapper=True)

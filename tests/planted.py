@@ -4,7 +4,7 @@ no option, flag or code path for it.
 
 Two kinds, by their ending:
   NAME.diff  a unified diff of files of the tree (paths a/PATH and b/PATH from the repository
-             root), applied with `patch -p1` to a copy of those files: source code, a `.cell`
+             root), applied with `git apply` to a copy of those files: source code, a `.cell`
              description, a CDL (`copy_and_patch`)
   NAME.py    a short klayout.db script that damages a copy of a built layout or netlist:
              `python NAME.py IN OUT [ARG ...]` (`damage`)
@@ -61,12 +61,13 @@ def copy_tree(dst, *paths):
 
 def copy_and_patch(name, dst, *extra):
     """Copy the files the diff tests/patches/NAME changes (and the `extra` files or folders)
-    from the checkout into dst, then apply the diff there with `patch -p1`. A diff that no
-    longer applies fails the test (it is never skipped). Returns dst as a Path."""
+    from the checkout into dst, then apply the diff there with `git apply` (git, which the
+    tests call anyway, outside any repository: dst's parents are not searched for one). A
+    diff that no longer applies fails the test (it is never skipped). Returns dst as a Path."""
     p = patch_file(name)
     dst = copy_tree(dst, *extra, *files_of_diff(p))
-    r = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-d", str(dst),
-                        "-i", str(p)], capture_output=True, text=True)
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(Path(dst).resolve().parent))
+    r = subprocess.run(["git", "apply", "-p1", str(p)], cwd=dst, env=env, capture_output=True, text=True)
     assert r.returncode == 0, f"{name} does not apply to the checkout's files:\n{r.stdout}{r.stderr}"
     return dst
 

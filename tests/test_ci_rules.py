@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, TOOLS, load_module
+from conftest import BUILD, ROOT, load_module, path_without
 
 RELEASE = load_module(os.path.join(ROOT, "release", "release.py"), "release_script")
 open_rows = RELEASE.open_rows
@@ -19,12 +19,16 @@ CONFTEST = os.path.join(ROOT, "tests", "conftest.py")
 
 
 def scratch_suite(tmp_path, body):
-    shutil.copy(CONFTEST, tmp_path / "conftest.py")
-    (tmp_path / "test_scratch.py").write_text(body)
+    """tmp_path/tests: this folder's conftest.py and one test file; tmp_path stands for the
+    checkout (the conftest finds preflight.sh one level up)."""
+    (tmp_path / "tests").mkdir()
+    shutil.copy(CONFTEST, tmp_path / "tests" / "conftest.py")
+    shutil.copy(os.path.join(ROOT, "preflight.sh"), tmp_path / "preflight.sh")
+    (tmp_path / "tests" / "test_scratch.py").write_text(body)
 
 
 def run_pytest(tmp_path, env=None):
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path / "tests")],
                           capture_output=True, text=True, cwd=tmp_path, env=env)
 
 
@@ -46,15 +50,11 @@ def test_a_skipped_test_fails_the_run(tmp_path):
 def test_a_missing_tool_is_an_error(tmp_path):
     """PATH holds every tool but openroad: the run stops before any test, naming it."""
     scratch_suite(tmp_path, "def test_fine(): pass\n")
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    for t in TOOLS:
-        if t != "openroad":
-            os.symlink(shutil.which(t), bin_dir / t)
-    env = dict(os.environ, PATH=str(bin_dir))
+    env = dict(os.environ, PATH=path_without("openroad", tmp_path / "bin"))
     p = run_pytest(tmp_path, env)
     assert p.returncode != 0
-    assert "missing command openroad" in p.stdout + p.stderr, p.stdout + p.stderr
+    assert "openroad is not on PATH" in p.stdout + p.stderr, p.stdout + p.stderr
+    assert "1 passed" not in p.stdout, p.stdout
 
 
 def test_open_figures_list_rows_are_complete():
@@ -64,11 +64,14 @@ def test_open_figures_list_rows_are_complete():
 
 
 def fake_make(tmp_path, body):
-    """A `make` on PATH that stands in for the real one in .ci/run."""
+    """A `make` (and apt-get) on PATH that stand in for the real ones in .ci/run."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     (bin_dir / "make").write_text("#!/bin/bash\n" + body + "\n")
     (bin_dir / "make").chmod(0o755)
+    # and an apt-get that installs nothing (tests/test_preflight.py covers the install)
+    (bin_dir / "apt-get").write_text("#!/bin/bash\nexit 0\n")
+    (bin_dir / "apt-get").chmod(0o755)
     return dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", BUDRIFT_CI_DIR=str(tmp_path / "ci"))
 
 

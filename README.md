@@ -13,18 +13,33 @@ make test     # builds what is missing, then runs the tool's unit tests and the 
 ```
 
 `PDK_ROOT` must point at the folder holding `ihp-sg13g2` (the Makefile sets
-`PDK=ihp-sg13g2` itself). Other targets: `make bench` (per-cell solve time and
-the whole-library time), `make release` (the first release, `build/release/budrift-0.1/`;
-it refuses while `OPEN.md` holds a row), `make clean`.
-Needs on the machine: g++/cmake, python3, KLayout's Python (`$PYTHON_EXE`) for
-the kit's DRC/LVS scripts, Magic, ngspice, OpenROAD, OpenSTA, Yosys and Icarus (all on
-the `chip` image). A missing tool stops `make test` with one line naming it: no test is
-ever skipped (a skipped test fails the run).
+`PDK=ihp-sg13g2` itself and does not read the shell's `PDK`, which an image may set to
+another kit; `make PDK=...` with any other kit is refused). Other targets: `make bench`
+(per-cell solve time and the whole-library time), `make release` (the first release,
+`build/release/budrift-0.1/`; it refuses while `OPEN.md` holds a row), `make clean`.
 
-CI (`.ci/run`) runs `make test` on a fresh clone under the user's 60-minute limit (a run
-past it is stopped with one line), writes where the time went to `build/ci/times.md`
-(the 2-core rehearsal is in `reports/ci_time.md`) and prints the open-figures list,
-`OPEN.md`, at the end of every run. `OPEN.md` is the one list of figures not yet met.
+## Set-up
+
+`preflight.sh` checks everything below before anything is built: `make` runs it first,
+`.ci/run` after its install, the test suite at its start. It names each missing thing on one
+line and exits 2; no test is ever skipped for a missing tool (a skipped test fails the run).
+
+- **Debian packages**, which `.ci/run` installs (`apt-get update`, then `apt-get install -y
+  --no-install-recommends`; as root, or with sudo): `make cmake g++ git python3
+  python3-venv`. `make` then makes `.venv` with the Python packages of `requirements.txt`
+  (z3-solver, which gives the tool its z3, pytest, pytest-xdist, klayout, matplotlib).
+- **Expected on the machine** (the `chip` image has them; Debian's versions differ or are
+  absent): `ngspice`, `magic`, `klayout`, `openroad`, `sta`, `yosys`, `iverilog` and `vvp`
+  on PATH; `$PYTHON_EXE`, a Python with the `klayout` module, for the kit's `run_drc.py` and
+  `run_lvs.py`; the flow's RC rules `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`
+  (`FLOW_HOME` defaults to `/opt/orfs/flow`); the kit under `$PDK_ROOT/ihp-sg13g2`.
+- Nothing reads the home folder: `.ci/run` passes with an empty `HOME`.
+
+CI (`.ci/run`) installs the packages, runs the preflight, then `make test` on a fresh clone
+within the specification's 60 minutes for the whole run (a run past it is stopped with one
+line), writes where the time went to `build/ci/times.md` (the 2-core run is in
+`reports/ci_time.md`) and prints the open list, `OPEN.md`, at the end of every run.
+`OPEN.md` is the one list of figures not yet met.
 
 ## Layout of the repository
 
@@ -166,7 +181,7 @@ waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 an
 A bug planted for a negative test is a file under `tests/patches/` that the test applies to a
 copy in its own temporary folder (`tests/planted.py`); the product has no option, flag or code
 path for it, and `make` builds no damaged variant. A `NAME.diff` is a unified diff of files of
-the tree (a `.cell`, a CDL, a script), applied with `patch -p1` to a copy of them; a `NAME.py`
+the tree (a `.cell`, a CDL, a script), applied with `git apply` to a copy of them; a `NAME.py`
 is a short script that damages a copy of a built layout, LEF, Liberty or netlist. The first
 lines of each say that it is a deliberate test bug, what it breaks and which check must fail.
 Each test that applies one records its verdict and margin, and `make test` prints them at the
