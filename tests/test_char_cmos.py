@@ -357,3 +357,46 @@ def test_corner_order():
                 continue
             for a, b, c in zip(*(sum(t[x][key][2], []) for x in ("ff", "tt", "ss"))):
                 assert a < b < c, (name, key)
+
+
+# ------------------------------------------------------------------ one run folder per task
+def shared_run_folders(top):
+    """Folders under `top` whose decks (.sp) belong to more than one task: a task's folder is
+    named by its task and holds only decks whose names start with that name (a deck and its
+    retries); a cell's own folder (work/CORNER/CELL) holds only its serial sequence check."""
+    bad = []
+    for d, _, files in os.walk(top):
+        decks = [f for f in files if f.endswith(".sp")]
+        name = os.path.basename(d)
+        if decks and not all(f.startswith(name) or f.startswith("sequence") for f in decks):
+            bad.append((os.path.relpath(d, top), sorted(decks)))
+    return bad
+
+
+def test_each_task_runs_in_its_own_folder():
+    """make's characterisation runs (our row cells, the PFD, the kit cells on our benches and
+    the kit comparison) keep each parallel task's decks apart."""
+    tops = [os.path.join(BUILD, d) for d in ("char_cmos/work", "char_pfd/work", "char_cmos/kit/bench",
+                                             "synth/kitlib/work")]
+    for top in tops:
+        assert os.path.isdir(top), f"{top}: make did not run there"
+        decks = [f for _, _, fs in os.walk(top) for f in fs if f.endswith(".sp")]
+        assert decks, f"{top}: no deck"
+        assert shared_run_folders(top) == [], top
+
+
+def test_a_shared_run_folder_is_found(tmp_path):
+    """The check's negative: a leakage deck beside an arc's decks in one folder is caught,
+    the same decks in folders of their own are not."""
+    shared = tmp_path / "shared" / "tt" / "inv_x1" / "arc0"
+    shared.mkdir(parents=True)
+    for f in ("arc0_A_Y_pos.sp", "arc0_A_Y_pos_retry1.sp", "leak.sp"):
+        (shared / f).write_text("* deck\n")
+    assert shared_run_folders(tmp_path / "shared") == [("tt/inv_x1/arc0", ["arc0_A_Y_pos.sp",
+                                                                             "arc0_A_Y_pos_retry1.sp", "leak.sp"])]
+    apart = tmp_path / "apart" / "tt" / "inv_x1"
+    for sub, f in (("arc0", "arc0_A_Y_pos.sp"), ("leak", "leak.sp")):
+        (apart / sub).mkdir(parents=True)
+        (apart / sub / f).write_text("* deck\n")
+    (apart / "sequence.sp").write_text("* deck\n")
+    assert shared_run_folders(tmp_path / "apart") == []

@@ -654,12 +654,15 @@ def characterize(cells, corners, out_dir, jobs, grid, quiet=False,
                 sequential.check(cell, corner, wdir, slews[0])
                 tasks += sequential.tasks(cell, corner, wdir, *sgrid)
                 continue
-            tasks.append((f"{corner} {cell.name} leakage", leak_task, (cell, corner, wdir)))
+            # one run folder per task: a cell's tasks run in parallel
+            tasks.append((f"{corner} {cell.name} leakage", leak_task,
+                          (cell, corner, deck_dir(os.path.join(wdir, "leak")))))
             if cell.kind != "logic":
                 continue
             for ai, arc in enumerate(cell.arcs()):
                 tasks.append((f"{corner} {cell.name} {arc[0]}->{arc[1]} {arc[3]}", arc_task,
-                              (cell, corner, ai, arc, slews, loads, wdir, waveform)))
+                              (cell, corner, ai, arc, slews, loads, deck_dir(os.path.join(wdir, f"arc{ai}")),
+                               waveform)))
     results = run_tasks(tasks, jobs, quiet)
     global WAVEFORM_NOTE
     WAVEFORM_NOTE = f"{waveform} input edges"

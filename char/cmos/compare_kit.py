@@ -228,9 +228,9 @@ def main(argv=None):
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
         for ours, oc, kit, kc in pairs:
             for who, c in (("ours", oc), ("kit", kc)):
-                wdir = ch.deck_dir(os.path.abspath(os.path.join(a.work, "bench", c.name)))
-                jobs[(c.name, "leak")] = ex.submit(leakage, c, wdir)
-                jobs[(c.name, "bench")] = ex.submit(bench, c, pts, wdir)
+                wdir = os.path.abspath(os.path.join(a.work, "bench", c.name))   # a run folder per task
+                jobs[(c.name, "leak")] = ex.submit(leakage, c, ch.deck_dir(os.path.join(wdir, "leak")))
+                jobs[(c.name, "bench")] = ex.submit(bench, c, pts, ch.deck_dir(os.path.join(wdir, "bench")))
         res = {}                    # (netlist, "leak") and (netlist, point index)
         for (name, what), f in jobs.items():
             if what == "leak":

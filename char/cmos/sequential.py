@@ -833,14 +833,18 @@ def check(cell, corner, wdir, slew):
 def tasks(cell, corner, wdir, slews, loads, cslews):
     """[(label, fn, args)] of one sequential cell at one corner."""
     seq, out = cell.seq, []
-    out.append((f"{corner} {cell.name} delays", delay_task, (cell, seq, corner, slews, loads, wdir)))
+
+    def run_dir(name):              # one run folder per task: a cell's tasks run in parallel
+        return ch.deck_dir(os.path.join(wdir, name))
+    out.append((f"{corner} {cell.name} delays", delay_task, (cell, seq, corner, slews, loads, run_dir("delay"))))
     pts = {(ci, ri): (sc, sr) for ci, sc in enumerate(cslews) for ri, sr in enumerate(cslews)}
     for kind in constraint_kinds(seq):
-        out.append((f"{corner} {cell.name} {kind}", bisect_task, (cell, seq, corner, kind, pts, wdir)))
+        out.append((f"{corner} {cell.name} {kind}", bisect_task, (cell, seq, corner, kind, pts, run_dir(kind))))
     one = {(ci, 0): (s, s) for ci, s in enumerate(cslews)}
     for kind in pulse_kinds(seq):
-        out.append((f"{corner} {cell.name} {kind}", bisect_task, (cell, seq, corner, kind, one, wdir, True)))
-    out.append((f"{corner} {cell.name} leakage", leak_task, (cell, seq, corner, slews[0], wdir)))
+        out.append((f"{corner} {cell.name} {kind}", bisect_task,
+                    (cell, seq, corner, kind, one, run_dir(kind), True)))
+    out.append((f"{corner} {cell.name} leakage", leak_task, (cell, seq, corner, slews[0], run_dir("leak"))))
     return out
 
 
