@@ -545,3 +545,29 @@ def test_extract_parasitics_in_one_order():
     assert len(set(names[:-1])) == len(par)     # no element keeps a name another one gets
     assert canon(par[:-1]) != want
     assert canon([l.replace("0.10207f", "0.10208f") for l in par]) != want
+
+
+# ------------------------------------------------- the checkers' exit policy (vcommon.cli)
+@pytest.mark.parametrize("exc,line", [
+    (lambda: RuntimeError("Stream has unknown format\n  in Layout.read"),
+     "x: error: SUBJ: internal error RuntimeError: Stream has unknown format | in Layout.read"),
+    (lambda: FileNotFoundError(2, "No such file or directory", "/no/such.json"),
+     "x: error: /no/such.json: No such file or directory"),
+    (lambda: UnicodeDecodeError("utf-8", b"\xff", 0, 1, "invalid start byte"),
+     "x: error: SUBJ: internal error UnicodeDecodeError: 'utf-8' codec can't decode byte 0xff in position 0: "
+     "invalid start byte"),
+])
+def test_cli_turns_any_error_into_one_line_and_exit_2(capsys, exc, line):
+    """Whatever a checker's run raises ends as exit 2 and one stderr line (a multi-line
+    message joined), never a traceback with exit 1 (which reads as a miss); a file it cannot
+    read names itself; a verdict passes through."""
+    sys.path.insert(0, str(VERIFY))
+    import vcommon as vc
+
+    def run(_):
+        raise exc()
+    with pytest.raises(SystemExit) as e:
+        vc.cli("x", "SUBJ", run, None)
+    assert e.value.code == 2
+    assert capsys.readouterr().err.splitlines() == [line]
+    assert vc.cli("x", "SUBJ", lambda _: 1, None) == 1

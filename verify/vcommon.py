@@ -9,6 +9,8 @@ Error policy: bad input or a tool failure ends with ONE line on stderr
 ("<runner>: error: <file>: <problem>") and exit code 2; outputs are built in
 a temporary directory beside the output directory and moved into place only
 when the run has a result, so a failed run leaves no partial outputs.
+The checkers outside verify/ (char/arc_check, char/si/logic.py, usecases/block/sta.py,
+release/release.py) follow the same policy through `cli`: exit 1 is a miss, and only that.
 """
 import json
 import os
@@ -28,8 +30,13 @@ class VerifyError(Exception):
     """A problem with an input file or a tool; message names the file."""
 
 
+def one_line(msg):
+    """A message as one line (a tool's message may have several)."""
+    return " | ".join(s.strip() for s in str(msg).splitlines() if s.strip())
+
+
 def die(prog, msg):
-    print(f"{prog}: error: {msg}", file=sys.stderr)
+    print(f"{prog}: error: {one_line(msg)}", file=sys.stderr)
     sys.exit(EXIT_ERROR)
 
 
@@ -152,18 +159,20 @@ def run_tool(cmd, what, subject, timeout, **kw):
 
 
 def cli(prog, subject, run, args, logs=()):
-    """Call run(args) the way every runner's main does: a VerifyError or any internal
-    error ends as one line on stderr with exit 2 (never a traceback with exit 1,
-    which would read as "violations"), and as the last line of each of `logs` (a batch's
-    per-layout logs: every layout of a failed batch has no verdict)."""
+    """Call run(args) the way every checker's main does: a VerifyError, a file it cannot
+    read or any internal error ends as one line on stderr with exit 2 (never a traceback
+    with exit 1, which would read as "violations"), and as the last line of each of `logs`
+    (a batch's per-layout logs: every layout of a failed batch has no verdict)."""
     try:
         return run(args)
     except VerifyError as e:
         msg = str(e)
+    except OSError as e:            # a file it cannot read or write names itself
+        msg = f"{e.filename}: {e.strerror or e}" if e.filename else f"{subject}: {type(e).__name__}: {e}"
     except Exception as e:
         msg = f"{subject}: internal error {type(e).__name__}: {e}"
     for log in logs:
-        write_log(log, f"{prog}: error: {msg}")
+        write_log(log, f"{prog}: error: {one_line(msg)}")
     die(prog, msg)
 
 
