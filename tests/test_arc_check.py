@@ -14,7 +14,14 @@ NEGATIVE:
   a capacitor twice the index value; two si_inv_f1 inputs per SI output) differs from the
   committed tables beyond the tolerance for the CMOS inverter and the SI inverter: the bench
   measures its load.
+
+Exit codes (no build needed): 1 is a miss and only that. A Liberty cut in half, a netlist that
+is no text, an ngspice that reports nothing for a measurement and an internal error (a copy
+of the check with tests/patches/arc_check_internal_error.diff) each end with exit 2, one
+error line naming the file and no --json; an ngspice that reports every measurement failed
+is a miss (exit 1).
 """
+import json
 import os
 import re
 import subprocess
@@ -131,7 +138,8 @@ def test_doubled_bench_load_is_caught(checked, tmp_path, record_property):
     """NEGATIVE (tests/patches/arc_check_load_doubled.diff): a copy of the check whose bench has
     every load doubled moves the CMOS and the SI inverter's arc beyond the tolerance (the check
     sees its load, not only the input edge)."""
-    bug = planted.copy_and_patch("arc_check_load_doubled.diff", tmp_path / "bug", "char/cmos/liberty.py")
+    bug = planted.copy_and_patch("arc_check_load_doubled.diff", tmp_path / "bug", "char/cmos/liberty.py",
+                                 "verify/vcommon.py")
     doubled_check = load_module(bug / "char" / "arc_check" / "arc_check.py", "arc_check_load_doubled")
     pick = {"inv_x1", "si_inv_f1"}
     jobs = []
@@ -150,3 +158,105 @@ def test_doubled_bench_load_is_caught(checked, tmp_path, record_property):
         # a larger capacitor is slower; two SI diode loads in parallel take the current at a
         # lower node voltage, so the output swings less and the current crosses I/2 sooner
         assert (a.sim > normal[a.key].sim) != a.si, (a.cell, a.sim, normal[a.key].sim)
+
+
+# ------------------------------------------------------------------ exit codes
+ARC_CHECK = os.path.join(ROOT, "char", "arc_check", "arc_check.py")
+
+
+def run_arc_check(tmp_path, lib, extract, script=ARC_CHECK, path_first=None):
+    """The check as make would run it, on one tt Liberty; (process, its --json path)."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if path_first:                          # a stand-in ngspice ahead of the real one
+        env["PATH"] = f"{path_first}:{env['PATH']}"
+    out = tmp_path / "arcs.json"
+    p = subprocess.run([sys.executable, str(script), "--extract", str(extract), "--out", str(tmp_path / "work"),
+                        "--lib", f"tt={lib}", "--jobs", "1", "--json", str(out)],
+                       capture_output=True, text=True, env=env, timeout=300)
+    return p, out
+
+
+def assert_cannot_judge(p, out, names):
+    """Exit 2 (not 1, a miss), exactly one stderr line `arc_check: error: ...` naming `names`,
+    no --json and no temporary file beside it."""
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("arc_check: error: ") and names in err[0], p.stderr
+    assert not out.exists() and not list(out.parent.glob(f"{out.name}*.tmp")), "output written"
+
+
+def committed_lib(tmp_path, text=None):
+    lib = tmp_path / "budrift_tt.lib"
+    lib.write_text(committed("lib/lib/budrift_tt.lib") if text is None else text)
+    return lib
+
+
+def cdl_extract(tmp_path, arcs):
+    """A stand-in extract folder: every arc cell's hand CDL as NAME/NAME.spice (the pins the
+    bench binds; nothing is simulated with it)."""
+    ext = tmp_path / "extract"
+    for a in arcs:
+        (ext / a.cell).mkdir(parents=True, exist_ok=True)
+        (ext / a.cell / f"{a.cell}.spice").write_text(open(os.path.join(ROOT, "cells", a.cell, f"{a.cell}.cdl")).read())
+    return ext
+
+
+def fake_ngspice(tmp_path, body):
+    """A `ngspice` script (called as `ngspice -b arcs.sp` in the deck's folder)."""
+    d = tmp_path / "bin"
+    d.mkdir()
+    (d / "ngspice").write_text("#!/bin/sh\n" + body + "\n")
+    (d / "ngspice").chmod(0o755)
+    return d
+
+
+def test_liberty_cut_in_half_is_an_error_not_a_miss(tmp_path):
+    text = committed("lib/lib/budrift_tt.lib")
+    lib = committed_lib(tmp_path, text[:len(text) // 2])
+    p, out = run_arc_check(tmp_path, lib, tmp_path / "extract")
+    assert_cannot_judge(p, out, str(lib))
+
+
+def test_unreadable_netlist_is_an_error_not_a_miss(tmp_path):
+    lib = committed_lib(tmp_path)
+    _, arcs = arc_check.select_arcs(lib.read_text())
+    ext = tmp_path / "extract"
+    for a in arcs:
+        (ext / a.cell).mkdir(parents=True, exist_ok=True)
+        (ext / a.cell / f"{a.cell}.spice").write_bytes(b"\xff\xfe\x00 not a netlist \x80\x81")
+    p, out = run_arc_check(tmp_path, lib, ext)
+    assert_cannot_judge(p, out, f"{ext}/{arcs[0].cell}/{arcs[0].cell}.spice: not a text netlist")
+
+
+def test_ngspice_reporting_nothing_is_an_error_not_a_miss(tmp_path):
+    """An ngspice that exits 0 and reports no measurement: the check cannot judge (it used to
+    read every arc as `no crossing`, exit 1)."""
+    lib = committed_lib(tmp_path)
+    _, arcs = arc_check.select_arcs(lib.read_text())
+    ngspice = fake_ngspice(tmp_path, "echo 'Circuit: * arc_check'; exit 0")
+    p, out = run_arc_check(tmp_path, lib, cdl_extract(tmp_path, arcs), path_first=ngspice)
+    assert_cannot_judge(p, out, f"{tmp_path / 'work'}/budrift_tt_tt/arcs.log: ngspice reported nothing for "
+                                f"measurement t0 ({arcs[0].cell})")
+
+
+def test_every_measurement_failed_is_a_miss(tmp_path):
+    """The other side: an ngspice that says every measurement failed (no crossing) is a miss,
+    exit 1, with the verdicts in --json."""
+    lib = committed_lib(tmp_path)
+    _, arcs = arc_check.select_arcs(lib.read_text())
+    ngspice = fake_ngspice(tmp_path, "grep -i '^[.]meas' \"$2\" | sed 's/$/ failed!/'; exit 0")
+    p, out = run_arc_check(tmp_path, lib, cdl_extract(tmp_path, arcs), path_first=ngspice)
+    assert p.returncode == 1 and p.stderr == "", (p.returncode, p.stdout[-2000:], p.stderr)
+    got = json.load(open(out))
+    assert len(got) == len(arcs) and all(r["sim"] is None for r in got)
+    assert p.stdout.count("no crossing") == len(arcs)
+
+
+def test_internal_error_exits_2_not_1(tmp_path):
+    """A copy of the check with a deliberate IndexError in its deck writer
+    (tests/patches/arc_check_internal_error.diff) stops with exit 2 and one line."""
+    bug = planted.copy_and_patch("arc_check_internal_error.diff", tmp_path / "bug", "char/cmos/liberty.py",
+                                 "verify/vcommon.py")
+    p, out = run_arc_check(tmp_path, committed_lib(tmp_path), tmp_path / "extract",
+                           script=bug / "char" / "arc_check" / "arc_check.py")
+    assert_cannot_judge(p, out, f"{tmp_path / 'work'}: internal error IndexError")

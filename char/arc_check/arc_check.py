@@ -47,7 +47,10 @@ The bench measures what each Liberty's header says its tables are:
   latch's pre-pulse ends 3 ns before the edge (a longer hold moves its delay < 0.5 %).
 
 Exit 0 when every arc is within --tolerance (relative) of its table value, 1 when one is
-not; bad input: one line `arc_check: error: FILE: problem` on stderr, exit 2.
+not (an arc whose measurement ngspice reports failed has no crossing: it is not). Exit 2,
+with one line `arc_check: error: FILE: problem` on stderr and no --json written, when it
+cannot judge: an input it cannot read, an ngspice run that fails or leaves a measurement
+unreported, an internal error (verify/vcommon.py cli).
 """
 import argparse
 import itertools
@@ -58,14 +61,15 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "cmos"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "verify"))
 import liberty  # noqa: E402  (the repository's Liberty reader)
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 PROG = "arc_check"
 SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
@@ -86,8 +90,8 @@ T_AFTER = {False: 3e-9, True: 4.5e-9}   # simulated after the edge
 TMAX = 10e-12                           # largest time step (5 ps changes no delay by more than 0.3 ps)
 
 
-class ArcError(Exception):
-    pass
+class ArcError(vc.VerifyError):
+    """A problem with an input or an ngspice run; the message starts with its file."""
 
 
 @dataclass
@@ -147,7 +151,10 @@ def _bool(function, env):
             py.append({"!": " not ", "&": " and ", "|": " or "}.get(t, t))
         else:
             raise ArcError(f"function {function!r}: cannot evaluate {t!r}")
-    return int(bool(eval("".join(py), {"__builtins__": {}})))  # only 0/1, not/and/or, parentheses
+    try:
+        return int(bool(eval("".join(py), {"__builtins__": {}})))  # only 0/1, not/and/or, parentheses
+    except SyntaxError:
+        raise ArcError(f"function {function!r}: not a Boolean expression")
 
 
 def _start_state(function, inputs, related, rise, states=()):
@@ -230,6 +237,8 @@ def subckt_pins(path, cell):
                     return t[2:]
     except OSError as e:
         raise ArcError(f"{path}: {e.strerror}")
+    except UnicodeDecodeError:
+        raise ArcError(f"{path}: not a text netlist")
     raise ArcError(f"{path}: no .subckt {cell}")
 
 
@@ -342,9 +351,15 @@ def run_deck(workdir, name, text):
     if p.returncode != 0:
         why = next((ln.strip() for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)), "")
         raise ArcError(f"{workdir}/{name}.sp: ngspice exit {p.returncode} ({why})")
-    vals = {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^\s*t(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-    return vals, log
+    vals = {}
+    for m in re.finditer(r"^\s*t(\d+)\s*=\s*(\S+)", log, re.M):
+        try:
+            vals[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise ArcError(f"{workdir}/{name}.log: unparsed measurement line '{m.group(0).strip()}'")
+    # ngspice's own word that a measurement found no crossing (`.meas tran tK ... failed!`)
+    failed = set(re.findall(r"^\s*\.meas\s+tran\s+t(\d+)\b.*\bfailed!", log, re.M | re.I))
+    return vals, failed
 
 
 def cpu_of_children():
@@ -357,9 +372,15 @@ def simulate(jobs, extract, out, njobs):
     def one(job):
         corner, title, arcs = job
         text, t_in = deck(arcs, corner, extract, title)
-        vals, _ = run_deck(os.path.join(out, f"{title}_{corner}"), "arcs", text)
+        work = os.path.join(out, f"{title}_{corner}")
+        vals, failed = run_deck(work, "arcs", text)
         for k, a in enumerate(arcs):
-            a.sim = None if str(k) not in vals else (vals[str(k)] - t_in[k]) * 1e9
+            if str(k) in vals:
+                a.sim = (vals[str(k)] - t_in[k]) * 1e9
+            elif str(k) in failed:
+                a.sim = None
+            else:               # no value and no failure: the run cannot be judged
+                raise ArcError(f"{work}/arcs.log: ngspice reported nothing for measurement t{k} ({a.cell})")
     with ThreadPoolExecutor(njobs) as ex:
         list(ex.map(one, jobs))
 
@@ -385,25 +406,41 @@ def report(arcs, corner, tolerance=TOLERANCE):
 
 
 # ------------------------------------------------------------------ command line
-def die(path, msg):
-    print(f"{PROG}: error: {path}: {msg}", file=sys.stderr)
-    sys.exit(2)
-
-
 def load(spec):
     corner, _, path = spec.partition("=")
     if corner not in SECTION or not path:
-        die(spec, "give --lib CORNER=FILE with CORNER one of " + ", ".join(SECTION))
+        raise ArcError(f"{spec}: give --lib CORNER=FILE with CORNER one of " + ", ".join(SECTION))
     try:
         with open(path) as f:
             name, arcs = select_arcs(f.read())
-    except (OSError, liberty.LibertyError, ArcError, KeyError, ValueError) as e:
-        die(path, f"{type(e).__name__}: {e}")
+    except Exception as e:          # whatever a damaged file trips in the reader: name the file
+        raise ArcError(f"{path}: {type(e).__name__}: {e}")
     if not name.endswith("_" + corner):
-        die(path, f"library {name} is not a {corner} library")
+        raise ArcError(f"{path}: library {name} is not a {corner} library")
     if not arcs:
-        die(path, "no cell with a timing arc")
+        raise ArcError(f"{path}: no cell with a timing arc")
     return corner, name, arcs
+
+
+def run(a):
+    if not os.environ.get("PDK_ROOT"):
+        raise ArcError("PDK_ROOT: not set")
+    jobs = [load(s) for s in a.lib]
+    t0, c0 = time.time(), cpu_of_children()
+    simulate(jobs, a.extract, a.out, a.jobs)
+    bad = []
+    for corner, name, arcs in jobs:
+        print("\n".join(report(arcs, corner, a.tolerance)))
+        bad += failures(arcs, a.tolerance)
+    print(f"{PROG}: {sum(len(j[2]) for j in jobs)} arcs in {len(jobs)} decks, {time.time() - t0:.1f} s wall, "
+          f"{cpu_of_children() - c0:.1f} s ngspice CPU, beyond {100 * a.tolerance:g} %: {len(bad)}")
+    if a.json:
+        text = json.dumps([dict(asdict(x), corner=c) for c, _, arcs in jobs for x in arcs], indent=1)
+        tmp = f"{a.json}.tmp"
+        with open(tmp, "w") as f:
+            f.write(text)
+        os.replace(tmp, a.json)
+    return 1 if bad else 0
 
 
 def main():
@@ -415,28 +452,7 @@ def main():
     ap.add_argument("--tolerance", type=float, default=TOLERANCE)
     ap.add_argument("--json", help="write every arc and its result here")
     a = ap.parse_args()
-    if not os.environ.get("PDK_ROOT"):
-        die("PDK_ROOT", "not set")
-    jobs = [load(s) for s in a.lib]
-    t0, c0 = time.time(), cpu_of_children()
-    try:
-        simulate(jobs, a.extract, a.out, a.jobs)
-    except ArcError as e:           # its message starts with the file it is about
-        print(f"{PROG}: error: {e}", file=sys.stderr)
-        return 2
-    bad = []
-    for corner, name, arcs in jobs:
-        print("\n".join(report(arcs, corner, a.tolerance)))
-        bad += failures(arcs, a.tolerance)
-    print(f"{PROG}: {sum(len(j[2]) for j in jobs)} arcs in {len(jobs)} decks, {time.time() - t0:.1f} s wall, "
-          f"{cpu_of_children() - c0:.1f} s ngspice CPU, beyond {100 * a.tolerance:g} %: {len(bad)}")
-    if a.json:
-        tmp = tempfile.NamedTemporaryFile("w", dir=os.path.dirname(os.path.abspath(a.json)) or ".",
-                                          delete=False, suffix=".tmp")
-        json.dump([dict(asdict(x), corner=c) for c, _, arcs in jobs for x in arcs], tmp, indent=1)
-        tmp.close()
-        os.replace(tmp.name, a.json)
-    return 1 if bad else 0
+    return vc.cli(PROG, a.out, run, a)
 
 
 if __name__ == "__main__":
