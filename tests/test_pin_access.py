@@ -2,7 +2,13 @@
 solver's output (GDS shapes, pin label and LEF ports together) is caught, for a
 row cell and for an SI slice (the demo block's macro): 0.1 um off the Metal2 grid
 in x, and half a Metal1 pitch off its track in y (the move the block test also
-routes in OpenROAD, tests/test_block.py)."""
+routes in OpenROAD, tests/test_block.py).
+
+Exit codes (no build needed, on the kit's sg13g2_inv_1, whose input A offers one point: a
+miss, exit 1): a layout that is no GDS and a kit rule JSON that is empty give exit 2, one
+error line naming the file and no --out."""
+import json
+import os
 import subprocess
 
 import klayout.db as kdb
@@ -55,3 +61,60 @@ def test_pin_moved_off_grid_is_caught(tmp_path, cell, pin, axis):
     bad = pin_access(cell, *shift_pin(cell, pin, dx, dy, tmp_path))
     assert bad.returncode == 1, bad.stdout + bad.stderr
     assert f"below 2: {pin}:" in bad.stdout, bad.stdout
+
+
+# ------------------------------------------------------------------ exit codes
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT_LEF = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def kit_inv(tmp_path):
+    """The kit's sg13g2_inv_1 alone in a GDS of its own."""
+    src = kdb.Layout()
+    src.read(f"{KIT}/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell("sg13g2_inv_1").copy_tree(src.cell("sg13g2_inv_1"))
+    ly.write(str(tmp_path / "inv.gds"))
+    return tmp_path / "inv.gds"
+
+
+def pin_access_out(gds, out, env=None):
+    return subprocess.run([PY, f"{ROOT}/verify/pin_access.py", "--top", "sg13g2_inv_1", "--gds", str(gds),
+                           "--lef", KIT_LEF, "--out", str(out)], capture_output=True, text=True, env=env)
+
+
+def assert_cannot_judge(r, out, names):
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 2, (r.returncode, r.stdout, r.stderr)
+    assert len(err) == 1 and err[0].startswith("pin_access: error: ") and names in err[0], r.stderr
+    assert not out.exists() and not os.path.exists(f"{out}.tmp"), "output written"
+
+
+def test_kit_inverter_is_a_miss(tmp_path):
+    """The inputs of the error cases below, undamaged, are judged: A has one point, exit 1."""
+    out = tmp_path / "pa.json"
+    r = pin_access_out(kit_inv(tmp_path), out)
+    assert r.returncode == 1 and "PIN ACCESS FAIL sg13g2_inv_1" in r.stdout and r.stderr == "", r.stdout + r.stderr
+    assert json.load(open(out))["pins"]["A"]["count"] == 1
+
+
+def test_garbled_gds_is_an_error_not_a_miss(tmp_path):
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(kit_inv(tmp_path).read_bytes()[:40])           # a GDS cut after its header
+    out = tmp_path / "pa.json"
+    assert_cannot_judge(pin_access_out(junk, out), out, f"{junk}: unreadable layout")
+
+
+def test_empty_rule_json_is_an_error_not_a_miss(tmp_path):
+    """A kit whose rule JSON is empty (PDK_ROOT at a copy of the two files pin_access reads)."""
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    rules = kit / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    tech = kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    for f in (rules, tech):
+        f.parent.mkdir(parents=True)
+    rules.write_text("")
+    tech.write_text(open(f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read())
+    out = tmp_path / "pa.json"
+    r = pin_access_out(kit_inv(tmp_path), out, env=dict(os.environ, PDK_ROOT=str(tmp_path / "pdk")))
+    assert_cannot_judge(r, out, f"{rules}: not the kit's rule JSON")

@@ -72,7 +72,8 @@ def assemble(tree, cells, cdl_dir, out):
 
 
 def build_m2(d):
-    tree = planted.copy_and_patch("tdc_slice8_m2.diff", d / "tree", "verify/pin_access.py", "usecases/tdc/si_tdc_slice.cdl")
+    tree = planted.copy_and_patch("tdc_slice8_m2.diff", d / "tree", "verify/pin_access.py", "verify/vcommon.py",
+                                  "usecases/tdc/si_tdc_slice.cdl")
     shutil.copy(tree / "cells/si_inv_f1/si_inv_f1.cell", d / f"{M2}.cell")     # the tool wants it named as its cell
     cells, cdl = d / "cells", d / "cdl"
     cells.mkdir()
@@ -86,7 +87,7 @@ def build_m2(d):
 
 
 def build_nobias(d):
-    tree = planted.copy_and_patch("tdc_no_bias_diode.diff", d / "tree", "verify/pin_access.py")
+    tree = planted.copy_and_patch("tdc_no_bias_diode.diff", d / "tree", "verify/pin_access.py", "verify/vcommon.py")
     return assemble(tree, BUILD / "cells", ROOT / "cells", d / "layout")
 
 

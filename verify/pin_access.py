@@ -20,7 +20,8 @@ moved by any offset fails, named with the pin and the offset in um.
 
 Usage: pin_access.py --gds G --lef L --top T [--out result.json] [--min 2]
 Exit 0: every logic pin has >= min points and its port on its own shapes;
-1: some pin has fewer points or a port off its shapes; 2: error.
+1: some pin has fewer points or a port off its shapes; 2: it cannot judge (an input it
+cannot read, an internal error: one line on stderr, no --out; verify/vcommon.py cli).
 Run with the project venv python (klayout.db).
 """
 import argparse
@@ -31,12 +32,16 @@ import sys
 
 import klayout.db as kdb
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vcommon as vc  # noqa: E402
+
+PROG = "pin_access"
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 
 
 def fail(msg):
-    print(f"pin_access: error: {msg}", file=sys.stderr)
-    sys.exit(2)
+    # a bad input's one line, also for the assemblers that call rules() and lef_pins()
+    vc.die(PROG, msg)
 
 
 def rules():
@@ -44,7 +49,10 @@ def rules():
     lef = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     if not os.path.exists(path) or not os.path.exists(lef):
         fail(f"{path}: kit rule files not found (is PDK_ROOT set?)")
-    r = json.load(open(path))["drc_rules"]
+    try:
+        r = json.load(open(path))["drc_rules"]
+    except (ValueError, KeyError, TypeError) as e:
+        fail(f"{path}: not the kit's rule JSON ({type(e).__name__}: {e})")
     text = open(lef).read()
 
     def pitch(layer):
@@ -167,22 +175,10 @@ def access_points(ly, top, pin, rects, R):
     return metal, pts
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--gds", required=True)
-    ap.add_argument("--lef", required=True)
-    ap.add_argument("--top", required=True)
-    ap.add_argument("--out")
-    ap.add_argument("--min", type=int, default=2)
-    a = ap.parse_args()
+def run(a):
     R = rules()
-    if not os.path.exists(a.gds):
-        fail(f"{a.gds}: GDS file does not exist")
-    ly = kdb.Layout()
-    ly.read(a.gds)
+    ly = vc.check_gds(a.gds, a.top)
     top = ly.cell(a.top)
-    if top is None:
-        fail(f"{a.gds}: no cell {a.top}")
     pins = lef_pins(a.lef, a.top)
     result, bad, off = {"cell": a.top, "pins": {}}, [], []
     for name, (direction, use, rects) in sorted(pins.items()):
@@ -208,8 +204,19 @@ def main():
     counts = ", ".join(f"{n}:{p['count']}" for n, p in result["pins"].items())
     print(f"PIN ACCESS {'OK' if result['ok'] else 'FAIL'} {a.top}: {counts}"
           + (f" (below {a.min}: {' '.join(bad)})" if bad else "") + "".join(f"; {e}" for e in off))
-    sys.exit(0 if result["ok"] else 1)
+    return 0 if result["ok"] else 1
+
+
+def main():
+    ap = argparse.ArgumentParser(prog=PROG)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out")
+    ap.add_argument("--min", type=int, default=2)
+    a = ap.parse_args()
+    return vc.cli(PROG, a.gds, run, a)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
