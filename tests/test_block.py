@@ -15,7 +15,12 @@ the same move in the cell's GDS+LEF is caught by verify/pin_access.py,
 tests/test_pin_access.py); a corner's Liberty without one of the block's cells; a
 Metal2 island that cannot be grown to its minimum area; two nets whose names differ
 only in case; a duplicated library cell (the slice's GDS carries its cells) that differs
-from the library's."""
+from the library's.
+
+sta.py's exit codes (no build needed, on the block's source netlist and SDC): a corner's Liberty
+cut in half, a netlist cut inside its module and an `sta` killed by a signal are not the block's
+fault: exit 2, one error line naming the file, no sta.json (run.py stops on 2; an exit 1 it
+files as the block's timing)."""
 import json
 import os
 import re
@@ -202,6 +207,83 @@ def test_sta_corner_without_a_cell_is_caught(tmp_path, result):
     # fails every corner that warns
     assert any("si_nor3_f1 not found" in w for w in r["ss"]["warnings"]), r["ss"]
     assert not r["tt"]["warnings"] and not r["tt"]["errors"] and r["tt"]["path_slack_ns"] is not None
+
+
+# a parasitics file OpenSTA reads (one net, no parasitics): the block's own netlist and SDC
+# time with it, no build needed
+SPEF_ONE_NET = """*SPEF "IEEE 1481-1998"
+*DESIGN "budrift_block"
+*DATE "x"
+*VENDOR "x"
+*PROGRAM "x"
+*VERSION "x"
+*DESIGN_FLOW "x"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET EN 0
+*CONN
+*P EN I
+*END
+"""
+
+
+def sta_on(tmp_path, libs, netlist=os.path.join(BLOCK_DIR, "budrift_block.v"), env=None):
+    """sta.py on the block's source netlist and SDC, SPEF_ONE_NET, the Liberty folder `libs`."""
+    (tmp_path / "b.spef").write_text(SPEF_ONE_NET)
+    out = tmp_path / "sta.json"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/sta.py", "--netlist", str(netlist), "--spef", str(tmp_path / "b.spef"),
+                        "--sdc", f"{BLOCK_DIR}/block.sdc", "--top", "budrift_block", "--lib-dir", str(libs),
+                        "--out", str(out)], capture_output=True, text=True, env=env, timeout=300)
+    return p, out
+
+
+def assert_sta_cannot_judge(p, out, names):
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert len(err) == 1 and err[0].startswith("sta.py: error: ") and all(n in err[0] for n in names), p.stderr
+    assert not out.exists() and not os.path.exists(f"{out}.tmp"), "sta.json written"
+
+
+def test_sta_times_the_stand_in_block(tmp_path):
+    """The inputs of the cases below, undamaged, are timed at every corner (exit 0)."""
+    p, out = sta_on(tmp_path, LIB_DIR)
+    assert p.returncode == 0 and p.stderr == "", p.stdout + p.stderr
+    assert all(c["setup_slack_ns"] is not None for c in json.load(open(out))["corners"].values())
+
+
+def test_sta_liberty_cut_in_half_is_an_error_not_a_miss(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(LIB_DIR, libs)
+    bad = libs / "budrift_si_ss.lib"
+    text = bad.read_text()
+    bad.write_text(text[:len(text) // 2])
+    p, out = sta_on(tmp_path, libs)
+    assert_sta_cannot_judge(p, out, ["sta at corner ss stopped: Error", str(bad)])
+
+
+def test_sta_garbled_netlist_is_an_error_not_a_miss(tmp_path):
+    v = tmp_path / "b.v"
+    text = open(os.path.join(BLOCK_DIR, "budrift_block.v")).read()
+    v.write_text(text[:len(text) // 2])                                         # cut inside the module
+    assert "module budrift_block" in v.read_text() and "endmodule" not in v.read_text()
+    p, out = sta_on(tmp_path, LIB_DIR, netlist=v)
+    assert_sta_cannot_judge(p, out, [f"{v}: sta at corner ff stopped: Error"])
+
+
+def test_sta_killed_is_an_error_not_a_miss(tmp_path):
+    """An `sta` that dies by a signal (a crash) leaves no timing to judge."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "sta").write_text("#!/bin/sh\necho 'OpenSTA'\nkill -SEGV $$\n")
+    (bin_dir / "sta").chmod(0o755)
+    p, out = sta_on(tmp_path, LIB_DIR, env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    assert_sta_cannot_judge(p, out, ["sta at corner ff stopped: killed by signal 11"])
 
 
 def test_min_area_patch_and_what_it_cannot_fix():

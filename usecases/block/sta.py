@@ -11,8 +11,10 @@ Usage: sta.py --netlist block_final.v --spef block.spef --sdc block.sdc --top T
               --lib-dir lib/lib --out sta.json
 sta.json: {"corners": {C: {"libs": [...], "setup_slack_ns", "hold_slack_ns",
 "path_slack_ns", "startpoint", "endpoint", "path": [instance (master)...],
-"errors", "warnings", "report"}}, "logs": {C: sta log}}. Exit 0 when every corner reported a path, 1 otherwise,
-2 on bad input.
+"errors", "warnings", "report"}}, "logs": {C: sta log}}. Exit 0 when every corner reported a path with no
+error and no warning, 1 otherwise. Exit 2, one line on stderr and no sta.json, when it cannot judge: an input
+missing, an `sta` run that stops (exit not 0: a Liberty, netlist, SPEF or SDC it cannot read, or killed), which
+read as a corner's fault before, an `sta` that cannot be started, an internal error (verify/vcommon.py cli).
 """
 import argparse
 import glob
@@ -23,12 +25,15 @@ import subprocess
 import sys
 import tempfile
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
+
 PROG = "sta.py"
 
 
 def fail(path, msg):
-    print(f"{PROG}: error: {path}: {msg}", file=sys.stderr)
-    sys.exit(2)
+    raise vc.VerifyError(f"{path}: {msg}")
 
 
 def corners(lib_dir):
@@ -68,7 +73,14 @@ def run_corner(corner, libs, a):
         p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", f.name], capture_output=True, text=True)
     finally:
         os.unlink(f.name)
-    return p.stdout + p.stderr
+    log = p.stdout + p.stderr
+    # sta -exit ends 0 after the script, also with warnings; not 0: it stopped on an input it
+    # could not read (its first Error names it) or was killed, and timed nothing
+    if p.returncode != 0:
+        why = (f"killed by signal {-p.returncode}" if p.returncode < 0 else
+               next((ln for ln in log.splitlines() if ln.startswith("Error")), f"exit {p.returncode}"))
+        fail(a.netlist, f"sta at corner {corner} stopped: {why}")
+    return log
 
 
 def number(m):
@@ -97,11 +109,7 @@ def parse_corner(text, libs):
     }
 
 
-def main():
-    ap = argparse.ArgumentParser(prog=PROG)
-    for k in ("--netlist", "--spef", "--sdc", "--top", "--lib-dir", "--out"):
-        ap.add_argument(k, required=True)
-    a = ap.parse_args()
+def run(a):
     for path in (a.netlist, a.spef, a.sdc):
         if not os.path.isfile(path):
             fail(path, "not found")
@@ -116,8 +124,16 @@ def main():
              for c in res["corners"].values())
     for c, r in res["corners"].items():
         print(f"sta {c}: setup {r['setup_slack_ns']} ns, hold {r['hold_slack_ns']} ns, {r['startpoint']} -> {r['endpoint']}")
-    sys.exit(0 if ok else 1)
+    return 0 if ok else 1
+
+
+def main():
+    ap = argparse.ArgumentParser(prog=PROG)
+    for k in ("--netlist", "--spef", "--sdc", "--top", "--lib-dir", "--out"):
+        ap.add_argument(k, required=True)
+    a = ap.parse_args()
+    return vc.cli(PROG, a.netlist, run, a)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
