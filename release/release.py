@@ -4,7 +4,10 @@ access and the routed block), as one folder of shipped views.
 
     release.py --open OPEN.md --root . --out build/release/budrift-0.1
 
-Refuses (one line, exit 1, nothing written) while the open-figures list holds a row.
+Refuses (one line, exit 1, nothing written) while the open-figures list holds a row, or when a
+cell assembled from library cells carries a copy that differs from its library cell. Exit 2
+(one line, nothing written) when it cannot judge: an input it cannot read (a build output
+missing, a list that is no text) or an internal error (verify/vcommon.py cli).
 Otherwise writes, into a temporary folder renamed at the end:
   gds/budrift.gds       every cell's layout (build/cells/NAME/NAME.gds), one library; the cells
                         assembled from library cells (char/si/cells.py ASSEMBLED_CDL) hold
@@ -23,13 +26,16 @@ import shutil
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
+
 PROG = "release"
 REPORTS = ["cells.md", "dco.md", "dco.png", "block.md", "block.png", "compare_kit.md", "si_cells.md",
            "si_analog.md", "si_liberty.md"]
 
 
 class ReleaseError(Exception):
-    pass
+    """A refusal (exit 1); an input it cannot read is a vcommon.VerifyError (exit 2)."""
 
 
 def open_rows(text):
@@ -59,7 +65,7 @@ def library_cells(root):
 
 def need(path):
     if not os.path.exists(path):
-        raise ReleaseError(f"{path}: missing (run make first)")
+        raise vc.VerifyError(f"{path}: missing (run make first)")
     return path
 
 
@@ -99,7 +105,7 @@ def write_release(root, cells, out):
         pdfs = [p for p in (os.path.join(root, "build", d, f"{c}.pdf") for d in ("datasheets", "datasheets_si"))
                 if os.path.exists(p)]
         if not pdfs:
-            raise ReleaseError(f"build/datasheets*/{c}.pdf: missing (run make first)")
+            raise vc.VerifyError(f"build/datasheets*/{c}.pdf: missing (run make first)")
         shutil.copy(pdfs[0], os.path.join(out, "datasheets", f"{c}.pdf"))
     os.makedirs(os.path.join(out, "reports"))
     for r in REPORTS:
@@ -118,8 +124,8 @@ def write_release(root, cells, out):
 
 
 def release(args):
-    open_list = need(args.open)
-    rows = open_rows(open(open_list).read())
+    open_list = args.open
+    rows = open_rows(vc.check_text_file(open_list, "open-figures list"))
     if rows:
         raise ReleaseError(f"{open_list}: {len(rows)} open figure(s), first '{rows[0][0]}': "
                            "no release while the list holds a row")
@@ -138,12 +144,7 @@ def release(args):
     return len(cells)
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
-    ap.add_argument("--open", required=True, help="the open-figures list (OPEN.md)")
-    ap.add_argument("--root", default=".", help="the repository")
-    ap.add_argument("--out", required=True)
-    args = ap.parse_args(argv)
+def run(args):
     try:
         n = release(args)
     except ReleaseError as e:
@@ -151,6 +152,15 @@ def main(argv=None):
         return 1
     print(f"{PROG}: wrote {args.out} ({n} cells)")
     return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
+    ap.add_argument("--open", required=True, help="the open-figures list (OPEN.md)")
+    ap.add_argument("--root", default=".", help="the repository")
+    ap.add_argument("--out", required=True)
+    args = ap.parse_args(argv)
+    return vc.cli(PROG, args.out, run, args)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """The CI rules themselves (issue 12): nothing is skipped (shown on a scratch suite that
 carries this folder's conftest.py), a missing tool is an error, CI stops at its time
 limit with one line, the open-figures list is printed at the end of every run, and
-`make release` refuses while that list holds a row."""
+`make release` refuses while that list holds a row (exit 1), and stops with exit 2 when it
+cannot read an input: a list that is no text, a build output missing (no build needed)."""
 import os
 import re
 import shutil
@@ -103,11 +104,43 @@ def test_release_refuses_while_figures_are_open(tmp_path):
     assert len(err) == 1 and "no release while the list holds a row" in err[0], p.stderr
 
 
-def test_release_with_an_empty_list_ships_every_cell(tmp_path):
+def empty_open_list(tmp_path):
     text = open(os.path.join(ROOT, "OPEN.md")).read()
-    table_start = text.index("| figure |")
     empty = tmp_path / "OPEN.md"
-    empty.write_text(text[:table_start] + "| figure | goal | measured now | where |\n|---|---|---|---|\n")
+    empty.write_text(text[:text.index("| figure |")] + "| figure | goal | measured now | where |\n|---|---|---|---|\n")
+    return empty
+
+
+def release_cannot_judge(tmp_path, open_list, root, names):
+    """release.py stops with exit 2 (not 1, a refusal), one line naming `names`, nothing written."""
+    out = tmp_path / "rel" / "budrift-0.1"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "release", "release.py"), "--open", str(open_list),
+                        "--root", str(root), "--out", str(out)], capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert len(err) == 1 and err[0].startswith("release: error: ") and names in err[0], p.stderr
+    assert not out.exists() and not (out.parent.exists() and os.listdir(out.parent)), "something written"
+
+
+def test_release_open_list_that_is_no_text_is_an_error_not_a_refusal(tmp_path):
+    bad = tmp_path / "OPEN.md"
+    bad.write_bytes(b"| figure |\xff\xfe\x00\x80")
+    release_cannot_judge(tmp_path, bad, ROOT, f"{bad}: open-figures list is not a text file")
+
+
+def test_release_missing_build_output_is_an_error_not_a_refusal(tmp_path):
+    """A repository copy without its build folder: the first cell's layout is missing."""
+    root = tmp_path / "root"
+    shutil.copytree(os.path.join(ROOT, "cells"), root / "cells")
+    (root / "char" / "si").mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "char", "si", "cells.py"), root / "char" / "si" / "cells.py")
+    first = RELEASE.library_cells(str(root))[0]
+    release_cannot_judge(tmp_path, empty_open_list(tmp_path), root,
+                         f"{root}/build/cells/{first}/{first}.gds: missing (run make first)")
+
+
+def test_release_with_an_empty_list_ships_every_cell(tmp_path):
+    empty = empty_open_list(tmp_path)
     out = tmp_path / "rel" / "budrift-0.1"
     p = subprocess.run([sys.executable, os.path.join(ROOT, "release", "release.py"), "--open", str(empty),
                         "--root", ROOT, "--out", str(out)], capture_output=True, text=True)
