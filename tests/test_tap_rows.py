@@ -142,3 +142,14 @@ def test_check_cells_needs_the_tap_cell():
                        capture_output=True, text=True)
     assert r.returncode == 2 and r.stderr.strip().splitlines() == [
         "check_cells: error: --cells: the tap cell 'tap' is not among the cells"]
+
+
+def test_check_cells_unreadable_input_is_one_line_exit_2():
+    """A cell whose build output check_cells reads first (its stats.json) is missing: exit 2 and
+    one line naming that file (it was a traceback with exit 1); no check is started."""
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "verify", "check_cells.py"), "--cells", "nosuchcell,tap"],
+                       capture_output=True, text=True, timeout=60)
+    stats = os.path.join(BUILD, "cells", "nosuchcell", "nosuchcell.stats.json")
+    assert r.returncode == 2 and r.stderr.strip().splitlines() == [
+        f"check_cells: error: {stats}: No such file or directory"], r.stderr
+    assert r.stdout == "" and not os.path.exists(os.path.join(BUILD, "verify", "nosuchcell"))

@@ -21,7 +21,9 @@ For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
                                         tapless cell are checked here) and LVS
 A check is re-run only when its inputs are newer than its result.
 Usage: check_cells.py --cells a,b,c [--jobs N] [--tap TAPCELL]
-Exit 0 when every check ran (clean or not: the tests judge), 2 on a tool error.
+Exit 0 when every check ran (clean or not: the tests judge); 2, with one line on stderr, when
+a check could not run (after its retry), an input cannot be read or on an internal error
+(verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -34,6 +36,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PY = sys.executable
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402
 
 
 def newer(target, *sources):
@@ -79,16 +83,10 @@ def batch_job(check, part, k, n, build):
                                       f"{build}/verify/_{check}_batch/{k + 1}of{n}"] + cargs)
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--cells", required=True)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
-    ap.add_argument("--tap", default="tap", help="the tap cell that bounds every array row")
-    a = ap.parse_args()
+def check_all(a):
     cells = a.cells.split(",")
     if a.tap not in cells:
-        print(f"check_cells: error: --cells: the tap cell '{a.tap}' is not among the cells", file=sys.stderr)
-        sys.exit(2)
+        raise vc.VerifyError(f"--cells: the tap cell '{a.tap}' is not among the cells")
     build = os.path.join(ROOT, "build")
     jobs = []  # (label, target, sources, argv)
     with_devices = [c for c in cells
@@ -160,10 +158,18 @@ def main():
             done[0] = 0
             run(j, 1, retry=True)
     if errors:
-        for e in errors:
-            print("check_cells: error: " + e, file=sys.stderr)
-        sys.exit(2)
+        raise vc.VerifyError(f"{len(errors)} check(s) could not run: " + "; ".join(errors))
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--tap", default="tap", help="the tap cell that bounds every array row")
+    a = ap.parse_args()
+    return vc.cli("check_cells", os.path.join(ROOT, "build"), check_all, a)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
