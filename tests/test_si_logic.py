@@ -10,7 +10,11 @@ logic levels of char/si/levels.py (the one definition: a current 1 above 0.7 I, 
 truth-table sequence where the cell's function defines the output. Negative: si_inv_f1
 with its M3 current source (the PMOS fingers on VBP) drawn at 0.6 of its width in a copy
 of the extracted netlist (tests/patches/si_inv_f1_m3_small.py) delivers a 1 of about 0.6 I
-and fails the swing check."""
+and fails the swing check.
+
+Exit codes of logic.py (no build needed): 1 is a failing truth table and only that; a
+netlist that is no text and an ngspice that gives no data (with or without --no-fail) end
+with exit 2, one error line naming the file, and no JSON."""
 import json
 import os
 import re
@@ -122,7 +126,7 @@ def test_lvs_rejects_unconnected_input(tmp_path):
     assert good.returncode == 0 and "LVS MATCH" in good.stdout, good.stdout + good.stderr
     r = subprocess.run(lvs + ["--cdl", str(tmp_path / "bad.cdl"), "--out", str(tmp_path / "b")],
                        capture_output=True, text=True, env=ENV)
-    assert r.returncode != 0 and "LVS MISMATCH" in r.stdout, r.stdout + r.stderr
+    assert r.returncode == 1 and "LVS MISMATCH" in r.stdout, r.stdout + r.stderr
 
 
 def test_nor3_without_branch_fails_truth_table(tmp_path, record_property):
@@ -147,7 +151,49 @@ def test_nor3_without_branch_fails_truth_table(tmp_path, record_property):
     record_property("planted", "si_nor3_f1_nobranch.diff: si_nor3_f1 without MNC1, tt: " + "; ".join(
         f"{''.join(map(str, x['in']))} -> {x['got'][0]} ({x['val'][0] / levels.I0:.3f} I{'' if x['pass'] else ', FAIL'})"
         for x in r["rows"]))
-    assert b.returncode != 0 and not r["ok"], "the truth-table bench did not catch the removed branch"
+    assert b.returncode == 1 and not r["ok"], "the truth-table bench did not catch the removed branch"
     # exactly the rows where C alone is high fail (OUT stays high)
     failing = [tuple(x["in"]) for x in r["rows"] if not x["pass"]]
     assert failing == [(0, 0, 1)], failing
+
+
+# ------------------------------------------------------------------ exit codes of logic.py
+def logic_on(tmp_path, extract, *extra, env=ENV):
+    js = tmp_path / "res.json"
+    p = subprocess.run([PY, str(Path(ROOT) / "char" / "si" / "logic.py"), "--extract", str(extract), "--cells", "si_inv_f1",
+                        "--corners", "tt", "--jobs", "1", "--out", str(tmp_path / "bench"), "--json", str(js), *extra],
+                       capture_output=True, text=True, env=env, timeout=300)
+    return p, js
+
+
+def assert_logic_cannot_judge(p, js, names):
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("logic.py: error: ") and names in err[0], p.stderr
+    assert not js.exists() and not Path(f"{js}.tmp").exists(), "results written"
+
+
+def test_logic_unreadable_netlist_is_an_error_not_a_miss(tmp_path):
+    ext = tmp_path / "extract"
+    for c in ("si_bias", "si_inv_f1"):          # what the bench of si_inv_f1 reads
+        (ext / c).mkdir(parents=True)
+        (ext / c / f"{c}.spice").write_bytes(b"\xff\xfe\x00 not a netlist \x80")
+    p, js = logic_on(tmp_path, ext)
+    assert_logic_cannot_judge(p, js, f"{ext}/si_bias/si_bias.spice: not a text netlist")
+
+
+@pytest.mark.parametrize("no_fail", [False, True])
+def test_logic_ngspice_without_data_is_an_error_not_a_miss(tmp_path, no_fail):
+    """An ngspice that crashes (no data): before, a truth table that failed (exit 1, or 0 with
+    --no-fail, and a results file holding the error)."""
+    ext = tmp_path / "extract"
+    for c in ("si_bias", "si_inv_f1"):          # the hand CDLs stand in: nothing is simulated
+        (ext / c).mkdir(parents=True)
+        shutil.copy(Path(ROOT) / "cells" / c / f"{c}.cdl", ext / c / f"{c}.spice")
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text("#!/bin/sh\necho 'Segmentation fault'\nexit 139\n")
+    (bin_dir / "ngspice").chmod(0o755)
+    p, js = logic_on(tmp_path, ext, *(["--no-fail"] if no_fail else []),
+                     env=dict(ENV, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    assert_logic_cannot_judge(p, js, f"si_inv_f1@tt: ngspice produced no data in {tmp_path / 'bench' / 'si_inv_f1_tt'}")

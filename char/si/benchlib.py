@@ -51,8 +51,12 @@ class Subckt:
 
 
 def read_subckts(path):
-    """All .SUBCKTs of a CDL/SPICE file, MOS lines turned into X calls."""
-    lines, out = Path(path).read_text().splitlines(), []
+    """All .SUBCKTs of a CDL/SPICE file, MOS lines turned into X calls. KeyError (what
+    load_lib's callers catch as a bad netlist) for a file that is no text."""
+    try:
+        lines, out = Path(path).read_text().splitlines(), []
+    except UnicodeDecodeError:
+        raise KeyError(f"{path}: not a text netlist")
     for ln in lines:                       # join '+' continuations
         if ln.startswith("+") and out:
             out[-1] += " " + ln[1:]
@@ -64,6 +68,8 @@ def read_subckts(path):
         low = s.lower()
         if low.startswith(".subckt"):
             f = s.split()
+            if len(f) < 2:
+                raise KeyError(f"{path}: .subckt without a name")
             cur = [f[1], [p for p in f[2:] if "=" not in p], [s]]
             continue
         if cur is None:

@@ -17,6 +17,10 @@ Delays: from the input step midpoint (ideal current sources, linear edges: 50 ps
 default, --edge for the Liberty runs) or the input voltage crossing VDD/2, to the output
 crossing I/2 (current) or VDD/2 (voltage). Results as JSON (a list, one run per
 cell and corner); libchar.py runs the same bench for the Liberty arcs.
+
+Exit 0 when every truth table passes (or --no-fail), 1 when one fails. Exit 2, one line on
+stderr and no JSON, when it cannot judge: an input it cannot read, an ngspice run that gives
+no data, an internal error (verify/vcommon.py cli); --no-fail does not cover these.
 """
 import argparse
 import os
@@ -24,9 +28,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
 import benchlib as bl  # noqa: E402
 import cells as ct     # noqa: E402  (the cell table)
 import levels          # noqa: E402  (the SI logic levels, one definition)
+import vcommon as vc   # noqa: E402  (the checkers' exit policy)
 
 PROG = "logic.py"
 I0 = bl.I0
@@ -255,18 +261,7 @@ def bench_lib(extract, cells, overrides):
     return bl.load_lib(extract, sorted(need - set(overrides)), overrides)
 
 
-def main():
-    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
-    ap.add_argument("--extract", required=True)
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--corners", default=",".join(CORNERS))
-    ap.add_argument("--cells", default=",".join(ct.with_measure("truth")))
-    ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice (replaces the extracted one)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
-    ap.add_argument("--json", default=None)
-    ap.add_argument("--no-fail", action="store_true", help="exit 0 even when a truth table fails")
-    ap.add_argument("--edge", type=float, default=TEDGE, help="input edge 0-100 %% in s (default 50 ps)")
-    a = ap.parse_args()
+def run(a):
     over = dict(x.split("=", 1) for x in a.netlist)
     cells, corners = a.cells.split(","), a.corners.split(",")
     for given, known in ((cells, ct.CELLS), (corners, bl.CORNERS)):
@@ -283,10 +278,29 @@ def main():
                        fn=lambda ck: run_one(lib, ck[0], ck[1], str(out), a.edge,
                                              win=WIN_KIND.get(ct.CELLS[ck[0]].kind, WIN)))
     res = [done[key] for key, _ in jobs]
+    broken = [r for r in res if "error" in r]       # ngspice gave no data: no truth table to judge
+    if broken:
+        more = f" (and {len(broken) - 1} more runs)" if len(broken) > 1 else ""
+        raise vc.VerifyError(f"{broken[0]['cell']}@{broken[0]['corner']}: {broken[0]['error']}{more}")
     bl.write_json(a.json or out / "results.json", res)
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not r["ok"]]
     print(f"si_logic bench: {len(res)} runs, failing: {bad or 'none'}")
     return 1 if bad and not a.no_fail else 0
+
+
+def main():
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
+    ap.add_argument("--extract", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--cells", default=",".join(ct.with_measure("truth")))
+    ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice (replaces the extracted one)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--json", default=None)
+    ap.add_argument("--no-fail", action="store_true", help="exit 0 even when a truth table fails")
+    ap.add_argument("--edge", type=float, default=TEDGE, help="input edge 0-100 %% in s (default 50 ps)")
+    a = ap.parse_args()
+    return vc.cli(PROG, a.out, run, a)
 
 
 if __name__ == "__main__":
