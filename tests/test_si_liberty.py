@@ -10,6 +10,8 @@
 - The numbers are the measurements make took (build/si_logic/lib/results.json, char/si/libchar.py).
 - One arc per cell re-simulated against the committed tables, with an independent bench,
   and its negatives: tests/test_arc_check.py.
+- libchar.py's exit codes (no build needed): an ngspice that gives no data and a netlist that
+  is no text end with exit 2, one error line, no JSON (exit 1 is a measurement that failed).
 """
 import json
 import os
@@ -297,3 +299,43 @@ def test_si_datasheets_index_and_pages():
         for col, kind in ((6, "cell_rise"), (7, "cell_fall"), (8, "rise_transition"), (9, "fall_transition")):
             if f[col] != "–":
                 assert float(f[col]) == pytest.approx(tabs[(out, rel, kind)][k] * 1e3, abs=0.5), (name, kind)
+
+
+# ------------------------------------------------------------------ exit codes of libchar.py
+def libchar_on(tmp_path, *extra, ngspice=None, cdl=True):
+    """libchar.py on si_inv_f1's arcs at tt, the hand CDLs (or binary files) standing in for the
+    extracted netlists; ngspice: the body of a stand-in ngspice script."""
+    ext = tmp_path / "extract"
+    for c in ("si_bias", "si_inv_f1"):          # what the bench of si_inv_f1 reads
+        (ext / c).mkdir(parents=True)
+        if cdl:
+            shutil.copy(os.path.join(ROOT, "cells", c, f"{c}.cdl"), ext / c / f"{c}.spice")
+        else:
+            (ext / c / f"{c}.spice").write_bytes(b"\xff\xfe\x00 not a netlist \x80")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if ngspice:
+        (tmp_path / "bin").mkdir()
+        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
+        (tmp_path / "bin" / "ngspice").chmod(0o755)
+        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+    js = tmp_path / "res.json"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "libchar.py"), "--extract", str(ext),
+                        "--cells", "si_inv_f1", "--corners", "tt", "--no-dc", "--no-latch", "--jobs", "1",
+                        "--out", str(tmp_path / "bench"), "--json", str(js), *extra],
+                       capture_output=True, text=True, env=env, timeout=300)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("libchar.py: error: "), p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "results written"
+    return err[0]
+
+
+def test_libchar_ngspice_without_data_is_an_error_not_a_miss(tmp_path):
+    """An ngspice that crashes: before, every arc a failed measurement (exit 1) in a results file."""
+    line = libchar_on(tmp_path, ngspice="echo 'Segmentation fault'; exit 139")
+    assert "si_inv_f1@tt: ngspice produced no data in " + str(tmp_path / "bench" / "arc") in line, line
+
+
+def test_libchar_unreadable_netlist_is_an_error_not_a_miss(tmp_path):
+    line = libchar_on(tmp_path, cdl=False)
+    assert f"{tmp_path / 'extract' / 'si_bias' / 'si_bias.spice'}: not a text netlist" in line, line

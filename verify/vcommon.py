@@ -9,8 +9,9 @@ Error policy: bad input or a tool failure ends with ONE line on stderr
 ("<runner>: error: <file>: <problem>") and exit code 2; outputs are built in
 a temporary directory beside the output directory and moved into place only
 when the run has a result, so a failed run leaves no partial outputs.
-The checkers outside verify/ (char/arc_check, char/si/logic.py, usecases/block/sta.py,
-release/release.py) follow the same policy through `cli`: exit 1 is a miss, and only that.
+The checkers outside verify/ (char/arc_check, char/si/logic.py, char/si/libchar.py,
+usecases/block/sta.py, release/release.py) follow the same policy through `cli`: exit 1 is a
+miss, and only that.
 """
 import json
 import os

@@ -22,7 +22,10 @@ Four kinds of jobs, all in parallel on --jobs workers (one ngspice each, progres
          (slice_setup_hold), at one STOPN slew.
 A kind may have slews of its own (SLEWS_KIND: the TDC slice, two).
 
-Results as JSON.
+Results as JSON. Exit 0 when every job measured what it measures, 1 when one failed to (a
+latch or slice with no boundary in range, a truth table wrong at a slew). Exit 2, one line on
+stderr and no JSON, when it cannot judge: an input it cannot read, an ngspice run that gives
+no data, an internal error (verify/vcommon.py cli).
 """
 import argparse
 import os
@@ -30,10 +33,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
 import benchlib as bl  # noqa: E402
 import cells as ct     # noqa: E402  (the cell table)
 import levels          # noqa: E402  (the SI logic levels: the latch's final state)
 import logic           # noqa: E402  (the truth-table bench, run per slew for the arcs)
+import vcommon as vc   # noqa: E402  (the checkers' exit policy)
 
 PROG = "libchar.py"
 SLEWS = [0.03e-9, 0.15e-9, 0.4e-9, 1.0e-9]         # input slew 20-80 % (Liberty index_1)
@@ -334,18 +339,7 @@ def job_list(cells, corners, dc=True, latch=True):
     return jobs
 
 
-def main():
-    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
-    ap.add_argument("--extract", required=True)
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--cells", default=",".join(ct.LIB_CELLS))
-    ap.add_argument("--corners", default=",".join(bl.LIB_CORNERS))
-    ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice")
-    ap.add_argument("--no-dc", action="store_true")
-    ap.add_argument("--no-latch", action="store_true")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
-    ap.add_argument("--json", default=None)
-    a = ap.parse_args()
+def measure(a):
     cells, corners = a.cells.split(","), a.corners.split(",")
     for given, known in ((cells, ct.LIB_CELLS), (corners, bl.CORNERS)):
         if set(given) - set(known):
@@ -376,10 +370,31 @@ def main():
            "cell_slews": {c: slews_of(c) for c in cells if slews_of(c) != SLEWS}}
     for key, _ in jobs:                         # in job order: the same file every run
         res[key[0]] += done[key] if key[0] == "slice_sh" else [done[key]]
+    # an arc's or a transfer curve's error is ngspice's giving no data (logic.run_one, dc_run):
+    # nothing measured to judge; the bisections' errors are their measurements
+    broken = [r for kind in ("arc", "dc") for r in res[kind] if "error" in r]
+    if broken:
+        more = f" (and {len(broken) - 1} more runs)" if len(broken) > 1 else ""
+        raise vc.VerifyError(f"{broken[0]['cell']}@{broken[0]['corner']}: {broken[0]['error']}{more}")
     bl.write_json(a.json or out / "results.json", res, indent=0)
     bad = [r for kind in ("arc", "latch", "slice_sh", "dc") for r in res[kind] if r.get("error") or r.get("ok") is False]
     print(f"[si_lib] {len(jobs)} jobs, failing: {len(bad)}")
     return 1 if bad else 0
+
+
+def main():
+    ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n")[0])
+    ap.add_argument("--extract", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--cells", default=",".join(ct.LIB_CELLS))
+    ap.add_argument("--corners", default=",".join(bl.LIB_CORNERS))
+    ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice")
+    ap.add_argument("--no-dc", action="store_true")
+    ap.add_argument("--no-latch", action="store_true")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--json", default=None)
+    a = ap.parse_args()
+    return vc.cli(PROG, a.out, measure, a)
 
 
 if __name__ == "__main__":
