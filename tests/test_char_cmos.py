@@ -65,7 +65,7 @@ def libs(tmp_path_factory):
     normal = run_flow(d / "normal", ["sg13g2_inv_1"], "--grid", GRID)
     # the planted bug: a patched copy of characterize.py beside copies of the modules it imports
     bug = planted.copy_and_patch("characterize_load_doubled.diff", d / "bug", *(
-        f"char/cmos/{m}.py" for m in ("boolfn", "liberty", "sequential")))
+        f"char/cmos/{m}.py" for m in ("boolfn", "liberty", "sequential")), "verify/vcommon.py")
     doubled = run_flow(d / "doubled", ["sg13g2_inv_1"], "--grid", GRID, char=bug / "char" / "cmos")
     return normal, doubled
 
@@ -258,10 +258,80 @@ def test_bad_corner_one_line_error(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(CHAR, "characterize.py"),
                         os.path.join(CELLS, "sg13g2_inv_1.json"), "--corners", "tt,typ",
                         "--out-dir", str(tmp_path)], capture_output=True, text=True)
-    assert p.returncode != 0
+    assert p.returncode == 2
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and "corner" in lines[0] and "typ" in lines[0], p.stderr
     assert not (tmp_path / "lib").exists()
+
+
+# ---------------------------------------------------------------- exit codes (no build needed)
+def assert_one_error(p, prog, names):
+    """Exit 2 (an error, never 1), exactly one stderr line `PROG: error: ...` naming `names`."""
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith(f"{prog}: error: ") and names in err[0], p.stderr
+
+
+def garbled_json(path):
+    path.write_text('{"cell": "sg13g2_inv_1", "area": ')          # cut inside the object
+    return path
+
+
+def test_unreadable_description_is_one_line_exit_2(tmp_path):
+    """A cell description cut short: before, the error line did not say which file."""
+    bad = garbled_json(tmp_path / "inv.json")
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "characterize.py"), str(bad), "--corners", "tt",
+                        "--out-dir", str(tmp_path / "out")], capture_output=True, text=True)
+    assert_one_error(p, "characterize", f"{bad}: not a cell description")
+    assert not (tmp_path / "out").exists()
+
+
+def test_netlist_that_is_no_text_is_one_line_exit_2(tmp_path):
+    """A netlist of binary bytes in place of the kit's: before, a traceback with exit 1."""
+    bad = tmp_path / "inv.spice"
+    bad.write_bytes(b"\xff\xfe\x00 not a netlist \x80\x81")
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "characterize.py"), os.path.join(CELLS, "sg13g2_inv_1.json"),
+                        "--netlist", f"sg13g2_inv_1={bad}", "--corners", "tt", "--out-dir", str(tmp_path / "out")],
+                       capture_output=True, text=True)
+    assert_one_error(p, "characterize", f"{bad}: not a text netlist")
+    assert not (tmp_path / "out").exists()
+
+
+def test_internal_error_exits_2_not_1(tmp_path):
+    """A copy of the characteriser with a deliberate IndexError in its grid picker
+    (tests/patches/characterize_internal_error.diff): exit 2, one line, no Liberty."""
+    bug = planted.copy_and_patch("characterize_internal_error.diff", tmp_path / "bug", *(
+        f"char/cmos/{m}.py" for m in ("boolfn", "liberty", "sequential")), "verify/vcommon.py")
+    out = tmp_path / "out"
+    p = subprocess.run([sys.executable, str(bug / "char" / "cmos" / "characterize.py"),
+                        os.path.join(CELLS, "sg13g2_inv_1.json"), "--corners", "tt", "--grid", GRID,
+                        "--out-dir", str(out)], capture_output=True, text=True, env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+    assert_one_error(p, "characterize", f"{out}: internal error IndexError")
+    assert not (out / "lib").exists()
+
+
+def test_compare_kit_unreadable_description_is_one_line_exit_2(tmp_path):
+    """compare_kit.py on a description folder whose inv_x1 is cut short: before, a traceback
+    with exit 1."""
+    (tmp_path / "desc").mkdir()
+    bad = garbled_json(tmp_path / "desc" / "inv_x1.json")
+    md = tmp_path / "compare_kit.md"
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "compare_kit.py"), "--desc", str(tmp_path / "desc"),
+                        "--work", str(tmp_path / "work"), "--md", str(md), "--cells", "inv_x1", "--jobs", "1"],
+                       capture_output=True, text=True)
+    assert_one_error(p, "compare_kit", f"{bad}: not a cell description")
+    assert not md.exists() and not os.path.exists(f"{md}.tmp")
+
+
+def test_kitlib_unreadable_description_is_one_line_exit_2(tmp_path):
+    (tmp_path / "desc").mkdir()
+    bad = garbled_json(tmp_path / "desc" / "inv_x1.json")
+    out = tmp_path / "kit_bench_tt.lib"
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "kitlib.py"), "--desc", str(tmp_path / "desc"),
+                        "--work", str(tmp_path / "work"), "--out", str(out), "--jobs", "1"],
+                       capture_output=True, text=True)
+    assert_one_error(p, "kitlib", f"{bad}: not a cell description")
+    assert not out.exists()
 
 
 def test_tie_and_physical_cells(tmp_path):

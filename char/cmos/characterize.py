@@ -21,6 +21,10 @@ atomically.  Decks and ngspice logs go to --out-dir/work/<corner>/<cell>/.
 Conventions are the kit's (sg13g2_stdcell_*.lib header): delay thresholds 50 %,
 slew 20-80 % with slew_derate_from_library 1, the index values of the kit's
 sg13g2_inv_1 tables; time ns, capacitance pF, leakage pW, energy pJ.
+
+Exit 0 when every corner's Liberty is written. Exit 2, one line on stderr and no Liberty
+written, on an input it cannot read (a cell description, a netlist), an ngspice run that
+fails or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import concurrent.futures as cf
@@ -38,8 +42,10 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "verify"))
 import boolfn    # noqa: E402
 import liberty   # noqa: E402
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 # sequential.py imports this module by name: run as a script, it must find
 # this very module (one CharError, one set of benches), not a second copy
 sys.modules.setdefault("characterize", sys.modules[__name__])
@@ -64,8 +70,8 @@ KIT_LIB_REL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_2
 KIT_NGSPICE_REL = "ihp-sg13g2/libs.tech/ngspice"
 
 
-class CharError(Exception):
-    pass
+class CharError(vc.VerifyError):
+    """A bad input or a failed ngspice run; the message names the file (exit 2)."""
 
 
 def pdk_root():
@@ -109,8 +115,11 @@ def pick(values, n):
 # ---------------------------------------------------------------- netlists
 def read_subckts(path):
     """{name_lower: (name, [pins], [body lines])} with '+' continuations joined."""
-    with open(path) as f:
-        raw = f.read().splitlines()
+    try:
+        with open(path) as f:
+            raw = f.read().splitlines()
+    except UnicodeDecodeError:
+        raise CharError(f"{path}: not a text netlist")
     lines = []
     for ln in raw:
         if ln.startswith("+") and lines:
@@ -123,6 +132,8 @@ def read_subckts(path):
         low = s.lower()
         if low.startswith(".subckt"):
             tok = s.split()
+            if len(tok) < 2:
+                raise CharError(f"{path}: .subckt without a name")
             pins = [t for t in tok[2:] if "=" not in t]
             cur = (tok[1], pins, [])
             subs[tok[1].lower()] = cur
@@ -164,10 +175,25 @@ def subckt_text(path, name):
 
 
 # ---------------------------------------------------------------- cells
+def read_desc(path, need=("cell", "area", "pins")):
+    """A cell description (JSON object) holding the keys `need`; CharError naming the file
+    for one that is no JSON object or lacks one."""
+    try:
+        with open(path) as f:
+            d = json.load(f)
+    except ValueError as e:             # not JSON, or not text
+        raise CharError(f"{path}: not a cell description ({type(e).__name__}: {e})")
+    if not isinstance(d, dict):
+        raise CharError(f"{path}: not a cell description (a JSON {type(d).__name__})")
+    miss = [k for k in need if k not in d]
+    if miss:
+        raise CharError(f"{path}: cell description without {', '.join(miss)}")
+    return d
+
+
 class Cell:
     def __init__(self, desc_path, netlist_override=None):
-        with open(desc_path) as f:
-            d = json.load(f)
+        d = read_desc(desc_path)
         self.name = d["cell"]
         self.area = float(d["area"])
         self.pins = d["pins"]
@@ -196,7 +222,10 @@ class Cell:
         for o in (self.outputs if not self.seq else []):
             if o not in d.get("functions", {}):
                 raise CharError(f"{self.name}: output {o} has no function")
-            ast, names = boolfn.parse(d["functions"][o])
+            try:
+                ast, names = boolfn.parse(d["functions"][o])
+            except boolfn.FnError as e:
+                raise CharError(f"{desc_path}: output {o}: {e}")
             bad = [n for n in names if n not in self.inputs]
             if bad:
                 raise CharError(f"{self.name}: function of {o} uses non-input {bad}")
@@ -895,27 +924,22 @@ def main(argv=None):
     ap.add_argument("--lib-name", default="budrift", help="library name: OUT/lib/NAME_<corner>.lib (default budrift)")
     ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
-    try:
-        corners = [c.strip() for c in a.corners.split(",") if c.strip()]
-        bad = [c for c in corners if c not in CORNERS]
-        if bad or not corners:
-            raise CharError(f"unknown corner {','.join(bad) or '(none)'}: "
-                            f"use {', '.join(CORNERS)}")
-        over = dict(x.split("=", 1) for x in a.netlist)
-        cells = []
-        for p in a.cells:
-            with open(p) as f:
-                nm = json.load(f)["cell"]
-            cells.append(Cell(p, over.get(nm)))
-        t = time.time()
-        paths = characterize(cells, corners, a.out_dir, a.jobs, a.grid,
-                             a.quiet, a.waveform, a.seq_grid, a.lib_name, a.seq_delay_grid)
-        print(f"wrote {' '.join(paths)} in {time.time() - t:.1f} s "
-              f"({a.jobs} jobs)")
-    except (CharError, boolfn.FnError, liberty.LibertyError, OSError, KeyError,
-            json.JSONDecodeError) as e:
-        print(f"characterize: error: {e}", file=sys.stderr)
-        return 2
+    return vc.cli("characterize", a.out_dir, run, a)
+
+
+def run(a):
+    corners = [c.strip() for c in a.corners.split(",") if c.strip()]
+    bad = [c for c in corners if c not in CORNERS]
+    if bad or not corners:
+        raise CharError(f"unknown corner {','.join(bad) or '(none)'}: "
+                        f"use {', '.join(CORNERS)}")
+    over = dict(x.split("=", 1) for x in a.netlist)
+    cells = [Cell(p, over.get(read_desc(p)["cell"])) for p in a.cells]
+    t = time.time()
+    paths = characterize(cells, corners, a.out_dir, a.jobs, a.grid,
+                         a.quiet, a.waveform, a.seq_grid, a.lib_name, a.seq_delay_grid)
+    print(f"wrote {' '.join(paths)} in {time.time() - t:.1f} s "
+          f"({a.jobs} jobs)")
     return 0
 
 

@@ -19,6 +19,9 @@ output transition (mean of rise and fall, static part removed, load charge
 included), internal energy as in Liberty (1/2 V (Q_VDD + Q_VSS) - 1/2 C V^2,
 mean of rise and fall), leakage (mean over input states, .op), peak supply
 current (max |i(VDD)| over both edges), input capacitance (Liberty of ours).
+
+Exit 0 with the report written; exit 2, one line on stderr and no report, on an input it
+cannot read, a tool run that fails or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import concurrent.futures as cf
@@ -36,6 +39,7 @@ import characterize as ch   # noqa: E402
 import compare              # noqa: E402
 import liberty              # noqa: E402
 import mkdesc               # noqa: E402
+import vcommon as vc        # noqa: E402  (the checkers' exit policy; characterize put verify/ on the path)
 
 KIT_REF = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 POINTS = [(1, 1), (3, 3)]          # (slew index, load index) into the kit 7x7
@@ -204,22 +208,14 @@ def kit_lib_numbers(name, slew, load):
     return r
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--desc", required=True)
-    ap.add_argument("--work", required=True)
-    ap.add_argument("--md", required=True)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    ap.add_argument("--cells", default=",".join(LOGIC))
-    a = ap.parse_args(argv)
+def compare_md(a):
     t_start = time.time()
     i1, i2 = ch.kit_indices()
     pts = [(i1[s], i2[l]) for s, l in POINTS]
     py = sys.executable
     pairs = []
     for n in a.cells.split(","):
-        with open(os.path.join(a.desc, n + ".json")) as f:
-            ours = json.load(f)
+        ours = ch.read_desc(os.path.join(a.desc, n + ".json"), ("cell", "kit", "functions"))
         kit = ours["kit"]
         net = extract_kit(kit, a.work, py)
         kd = kit_desc(ours, kit, net, a.work)
@@ -295,9 +291,16 @@ def main(argv=None):
     return 0
 
 
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--desc", required=True)
+    ap.add_argument("--work", required=True)
+    ap.add_argument("--md", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--cells", default=",".join(LOGIC))
+    a = ap.parse_args(argv)
+    return vc.cli("compare_kit", a.md, compare_md, a)
+
+
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ch.CharError, OSError, KeyError) as e:
-        print(f"compare_kit: error: {e}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(main())

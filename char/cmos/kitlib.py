@@ -13,6 +13,10 @@ come from the kit CDL, its area from the kit LEF, and its logic -- only the
 logic -- from the kit's Liberty (function, ff/latch groups).  Then
 characterize.py measures it at tt on the same benches as our cells, so blocks
 synthesized on both libraries are compared with one method.
+
+Exit 0 with the Liberty written; exit 2, one line on stderr and no Liberty, on an input it
+cannot read (a description, the kit's Liberty), a tool run that fails or an internal error
+(verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -24,6 +28,7 @@ sys.path.insert(0, HERE)
 import characterize as ch   # noqa: E402
 import compare_kit          # noqa: E402
 import liberty              # noqa: E402
+import vcommon as vc        # noqa: E402  (the checkers' exit policy; characterize put verify/ on the path)
 
 SEQUENTIAL = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
 CORNER = "tt"
@@ -34,8 +39,7 @@ def kit_cells(desc_dir):
     names = set()
     for f in sorted(os.listdir(desc_dir)):
         if f.endswith(".json"):
-            with open(os.path.join(desc_dir, f)) as fh:
-                d = json.load(fh)
+            d = ch.read_desc(os.path.join(desc_dir, f), ())
             if d.get("functions") and d.get("kit"):
                 names.add(d["kit"])
     return sorted(names) + [n for n in SEQUENTIAL if n not in names]
@@ -95,17 +99,17 @@ def main(argv=None):
     ap.add_argument("--seq-grid", type=int, choices=range(1, 5), default=4)
     ap.add_argument("--seq-delay-grid", type=ch.parse_grid, default=(7, 7))
     a = ap.parse_args(argv)
-    try:
-        os.makedirs(a.work, exist_ok=True)
-        cells = [ch.Cell(describe(n, a.work)) for n in kit_cells(a.desc)]
-        (path,) = ch.characterize(cells, [CORNER], a.work, a.jobs, a.grid, quiet=True,
-                                  seq_grid=a.seq_grid, lib_name="kit_bench", seq_dgrid=a.seq_delay_grid)
-        os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-        os.replace(path, a.out)
-        print(f"wrote {a.out}: {len(cells)} kit cells at {CORNER} on our benches")
-    except (ch.CharError, liberty.LibertyError, OSError, KeyError) as e:
-        print(f"kitlib: error: {e}", file=sys.stderr)
-        return 2
+    return vc.cli("kitlib", a.out, kit_liberty, a)
+
+
+def kit_liberty(a):
+    os.makedirs(a.work, exist_ok=True)
+    cells = [ch.Cell(describe(n, a.work)) for n in kit_cells(a.desc)]
+    (path,) = ch.characterize(cells, [CORNER], a.work, a.jobs, a.grid, quiet=True,
+                              seq_grid=a.seq_grid, lib_name="kit_bench", seq_dgrid=a.seq_delay_grid)
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    os.replace(path, a.out)
+    print(f"wrote {a.out}: {len(cells)} kit cells at {CORNER} on our benches")
     return 0
 
 
