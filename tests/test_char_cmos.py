@@ -334,6 +334,30 @@ def test_kitlib_unreadable_description_is_one_line_exit_2(tmp_path):
     assert not out.exists()
 
 
+def compare_run(tmp_path, ours, *extra):
+    md = tmp_path / "cmp.md"
+    p = subprocess.run([sys.executable, os.path.join(CHAR, "compare.py"), str(ours), KIT_LIB, "--map",
+                        "inv_x1=sg13g2_inv_1", "--check", "--md", str(md), *extra], capture_output=True, text=True)
+    return p, md
+
+
+def test_compare_check_miss_is_1_and_error_is_2(tmp_path):
+    """compare.py --check: our inv_x1 against the kit's sg13g2_inv_1 at 5 % is a miss (exit 1),
+    at 1000 % it passes (exit 0); the same Liberty cut in half is an error (exit 2, one line,
+    no --md), which ended in a traceback with exit 1 before, a miss's code."""
+    p, md = compare_run(tmp_path, SHIPPED["tt"])
+    assert p.returncode == 1 and p.stderr == "" and md.exists(), p.stdout[-2000:] + p.stderr
+    p, _ = compare_run(tmp_path, SHIPPED["tt"], "--rtol", "10")
+    assert p.returncode == 0 and p.stderr == "", p.stdout[-2000:] + p.stderr
+    md.unlink()
+    text = open(SHIPPED["tt"]).read()
+    cut = tmp_path / "budrift_tt.lib"
+    cut.write_text(text[:len(text) // 2])
+    p, md = compare_run(tmp_path, cut)
+    assert_one_error(p, "compare", f"{cut}: not a Liberty of these cells")
+    assert not md.exists()
+
+
 def test_tie_and_physical_cells(tmp_path):
     lib = run_flow(tmp_path, ["sg13g2_tiehi", "sg13g2_fill_1", "sg13g2_decap_4"])
     cells = compare.load_cells(lib)

@@ -7,31 +7,40 @@
 Tables are compared at the index points present in OURS (the reference is
 interpolated bilinearly if its indices differ).  A point fails when
 |ours - ref| > atol + rtol * |ref|.  Exit status 1 when any point fails and
---check is given.  The report always lists mean/max relative difference per
-(cell, arc, table) and the input capacitance and leakage.
+--check is given (a miss), else 0.  The report always lists mean/max relative difference per
+(cell, arc, table) and the input capacitance and leakage.  Exit 2, one line on stderr and no
+--md, when it cannot compare: a Liberty it cannot read, a cell of --map that is not in it, an
+internal error (verify/vcommon.py cli).
 """
 import argparse
 import bisect
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "verify"))
 import liberty  # noqa: E402
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def load_cells(path, names=None):
-    with open(path) as f:
-        text = f.read()
+    """{name: cell group} of a Liberty (every cell, or `names`); VerifyError naming the file
+    for a Liberty that does not parse or lacks one of `names`."""
+    text = vc.check_text_file(path, "Liberty")
     out = {}
-    if names is None:
-        lib = liberty.parse(text).groups[0]
-        for c in lib.find("cell"):
-            out[c.args[0]] = c
-    else:
-        for n in names:
-            out[n] = liberty.parse(liberty.cell_block(text, n)).one("cell")
+    try:
+        if names is None:
+            lib = liberty.parse(text).groups[0]
+            for c in lib.find("cell"):
+                out[c.args[0]] = c
+        else:
+            for n in names:
+                out[n] = liberty.parse(liberty.cell_block(text, n)).one("cell")
+    except (liberty.LibertyError, KeyError, IndexError) as e:
+        raise vc.VerifyError(f"{path}: not a Liberty of these cells ({type(e).__name__}: {e})")
     return out
 
 
@@ -84,6 +93,9 @@ def pin_caps(cell):
 def report(ours_path, ref_path, pairs, rtol, atol):
     ours = load_cells(ours_path)
     ref = load_cells(ref_path, [r for _, r in pairs])
+    missing = sorted({o for o, _ in pairs} - set(ours))
+    if missing:
+        raise vc.VerifyError(f"{ours_path}: no cell {', '.join(missing)}")
     lines = [f"Ours: `{ours_path}`  \nReference: `{ref_path}`  \n"
              f"Tolerance for 'fail': |d| > {atol} + {rtol:.0%}·|ref|\n",
              "| cell | arc | table | mean abs diff | worst diff (at slew, load: ours vs ref) | points beyond tol |",
@@ -117,6 +129,10 @@ def main(argv=None):
     ap.add_argument("--md")
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
+    return vc.cli("compare", a.ours, compare, a)
+
+
+def compare(a):
     if a.map:
         pairs = [tuple(m.split("=", 1)) for m in a.map]
     else:
@@ -124,8 +140,9 @@ def main(argv=None):
     text, fails = report(a.ours, a.ref, pairs, a.rtol, a.atol)
     print(text)
     if a.md:
-        with open(a.md, "w") as f:
+        with open(a.md + ".tmp", "w") as f:
             f.write(text)
+        os.replace(a.md + ".tmp", a.md)
     return 1 if (a.check and fails) else 0
 
 
