@@ -19,6 +19,9 @@ NEGATIVE (damaged copies of the extracted netlists, one bench run at ss): a fill
 resistor between the rails, a tiehi and a tielo whose output pin is cut from the driving
 device; a si_bias with half its diode fingers removed (its copy carries about 2 I).
 Each fails exactly its statement.
+
+dc_bench.py's exit codes (no build needed, on the cells' hand CDLs): a netlist that is no text
+and an ngspice that prints no value end with exit 2, one error line naming the file, no results.
 """
 import json
 import os
@@ -149,3 +152,52 @@ def test_si_bias_with_half_its_diode_is_caught(tmp_path):
     cols, _ = bl.run_ngspice(ac.rout_deck(str(tmp_path), lib, "ss"))
     lo, hi, ok = dc.bias_copy(ac.rout_result(cols, ac.CORNERS["ss"][1]), ac.I0)
     assert not ok and lo > 1.5 * ac.I0, (lo, hi)
+
+
+# ------------------------------------------------------------------ exit codes (no build needed)
+def dc_bench_on(tmp_path, bad=None, ngspice=None):
+    """dc_bench.py at ss on the cells' hand CDLs (--netlist, in place of the extracted ones;
+    bad: {cell: bytes} in place of its CDL); ngspice: the body of a stand-in ngspice script.
+    Returns (process, the --json path)."""
+    args = []
+    for c in dc.CELLS:
+        path = tmp_path / f"{c}.spice"
+        path.write_bytes((bad or {}).get(c) or (Path(ROOT) / "cells" / c / f"{c}.cdl").read_bytes())
+        args += ["--netlist", f"{c}={path}"]
+    env = dict(ENV)
+    if ngspice:
+        (tmp_path / "bin").mkdir()
+        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
+        (tmp_path / "bin" / "ngspice").chmod(0o755)
+        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+    js = tmp_path / "res.json"
+    p = subprocess.run([PY, str(Path(ROOT) / "char" / "dc" / "dc_bench.py"), "--extract", str(tmp_path / "none"),
+                        "--out", str(tmp_path / "sim"), "--json", str(js), "--corners", "ss", "--jobs", "1"] + args,
+                       capture_output=True, text=True, env=env, timeout=300)
+    return p, js
+
+
+def assert_dc_cannot_judge(p, js, names):
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("dc_bench.py: error: ") and names in err[0], p.stderr
+    assert not js.exists() and not Path(f"{js}.tmp").exists(), "results written"
+
+
+def test_dc_bench_runs_on_the_hand_netlists(tmp_path):
+    """The inputs of the error cases below, undamaged, are measured (exit 0, results written)."""
+    p, js = dc_bench_on(tmp_path)
+    assert p.returncode == 0 and p.stderr == "", p.stdout[-2000:] + p.stderr
+    assert set(dc.CELLS) <= set(json.loads(js.read_text())["cells"]["ss"])
+
+
+def test_dc_bench_netlist_that_is_no_text_is_an_error(tmp_path):
+    """A netlist of binary bytes: before, a traceback with exit 1."""
+    p, js = dc_bench_on(tmp_path, bad={"fill_1": b"\xff\xfe\x00 not a netlist \x80"})
+    assert_dc_cannot_judge(p, js, f"{tmp_path / 'fill_1.spice'}: not a text netlist")
+
+
+def test_dc_bench_ngspice_printing_nothing_is_an_error(tmp_path):
+    """An ngspice that runs and prints no value: before, a traceback (KeyError) with exit 1."""
+    p, js = dc_bench_on(tmp_path, ngspice="echo 'Circuit: DC tests'; exit 0")
+    assert_dc_cannot_judge(p, js, f"{tmp_path / 'sim' / 'dc_ss' / 'deck.sp'}: ngspice printed no value for leak_tap")

@@ -11,6 +11,10 @@ current is that cell's alone): `.op` for the leakage and the tie levels, then a 
 why that bound) are STATEMENTS below; `judge` applies them, the tests and
 reports/dc_cells.md (char/dc/report.py) use both. The si_bias statement is judged on the
 si_analog measurements (char/si/analog.py's rout bench), see BIAS_COPY_TOL.
+
+Exit 0 with the results written (the tests and the report judge them). Exit 2, one line on
+stderr and no results, on an input it cannot read, an ngspice run that fails or prints no
+value for a measurement, or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -24,10 +28,12 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.append(str(ROOT / "char" / "si"))
 sys.path.append(str(ROOT / "char" / "cmos"))
+sys.path.append(str(ROOT / "verify"))
 import benchlib as sch  # noqa: E402  (char/si's bench library: corners, netlist reader (CDL MOS
 #                                      lines -> X calls), deck header and writer)
 import characterize     # noqa: E402  (run_ngspice: runs a deck, returns its printed values)
 import levels           # noqa: E402  (the library's logic levels, for the tie statement)
+import vcommon as vc    # noqa: E402  (the checkers' exit policy)
 
 PROG = "dc_bench.py"
 KIT_MODELS = sch.KIT / "libs.tech" / "ngspice" / "models"
@@ -87,7 +93,7 @@ STATEMENTS = {
 
 
 def fail(path, problem):
-    sys.exit(f"{PROG}: error: {path}: {problem}")
+    raise vc.VerifyError(f"{path}: {problem}")
 
 
 # ------------------------------------------------------------------ kit oxide
@@ -138,7 +144,10 @@ def load(extract, overrides):
         path = Path(overrides.get(c, Path(extract) / c / f"{c}.spice"))
         if not path.exists():
             fail(path, "netlist missing (run make extract)")
-        subs = sch.read_subckts(path)
+        try:
+            subs = sch.read_subckts(path)
+        except KeyError as e:              # benchlib's bad netlist (no text, a nameless .subckt): names it
+            raise vc.VerifyError(e.args[0])
         if c not in subs:
             fail(path, f"no .subckt {c}")
         want = {"VDD", "VSS"} | ({TIE_CELLS[c][0]} if c in TIE_CELLS else set())
@@ -186,15 +195,20 @@ def measure(lib, out, corner):
         vals, _ = characterize.run_ngspice(str(d / "deck.sp"))
     except characterize.CharError as e:
         fail(d / "deck.sp", str(e).splitlines()[0])
+
+    def val(name):                         # a value ngspice did not print: nothing measured to judge
+        if vals.get(name) is None:
+            fail(d / "deck.sp", f"ngspice printed no value for {name}")
+        return vals[name]
     vdd = sch.CORNERS[corner][1]
     res = {"vdd": vdd}
     for c in RAIL_CELLS:
-        res[c] = {"leak": vals[f"leak_{c}"]}
+        res[c] = {"leak": val(f"leak_{c}")}
     for c in DECAP_CELLS:
-        res[c] = {"leak": vals[f"leak_{c}"], "cap": vals[f"cap_{c}"], "leak_cdl": vals[f"leak_{c}_cdl"],
-                  "cap_cdl": vals[f"cap_{c}_cdl"], "cox_wl": cox_area(lib[f"{c}_cdl"], corner)}
+        res[c] = {"leak": val(f"leak_{c}"), "cap": val(f"cap_{c}"), "leak_cdl": val(f"leak_{c}_cdl"),
+                  "cap_cdl": val(f"cap_{c}_cdl"), "cox_wl": cox_area(lib[f"{c}_cdl"], corner)}
     for c, (_, rail) in TIE_CELLS.items():
-        res[c] = {"level": vals[f"level_{c}"], "rail": rail * vdd}
+        res[c] = {"level": val(f"level_{c}"), "rail": rail * vdd}
     return res
 
 
@@ -228,6 +242,10 @@ def main():
     ap.add_argument("--netlist", action="append", default=[], help="NAME=path.spice (replaces the extracted one)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args()
+    return vc.cli(PROG, a.out, run, a)
+
+
+def run(a):
     over = {}
     for x in a.netlist:
         name, sep, path = x.partition("=")
