@@ -11,10 +11,14 @@ views built from them (Liberty entries, Verilog modules, datasheets).
   no longer monotonic; the cascode cell with its VBPC diode drawn as wide as the cascode
   loses the cascode's output resistance. Both are caught by the same checks (the damaged
   copies: tests/patches/si_dco_bank_hi_no_x8_switch.py, si_cascode_bias_vbpc_diode_wide.py).
+- analog.py's exit codes (no build needed, on the cells' hand CDLs): ngspice data that is no
+  numbers, or one column where the bench saves several, ends with exit 2, one error line, no
+  results (char/si/rings.py the same: tests/test_si_noise_margin.py).
 """
 import json
 import os
 import re
+import subprocess
 import sys
 
 import pytest
@@ -150,3 +154,41 @@ def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path, record_property):
     record_property("planted", f"si_cascode_bias_vbpc_diode_wide.py: VBPC diode at the cascode's width, tt: cascoded copy {o['i_lo_cascode'] / ac.I0:.3f} .. "
           f"{o['i_hi_cascode'] / ac.I0:.3f} I, R_out {o['rout_cascode'] / o['rout_plain']:.2f}x the plain copy's")
     assert not cascode_ok(o, ac.I0), o
+
+
+# ------------------------------------------------------------------ exit codes (no build needed)
+def si_script_on(tmp_path, script, cells, data, *extra):
+    """char/si/SCRIPT on the cells' hand CDLs (standing in for the extracted netlists, in
+    tmp_path/extract) with a stand-in ngspice that writes `data` as its data.txt. Returns
+    (process, the --json path)."""
+    ext = tmp_path / "extract"
+    for c in cells:
+        (ext / c).mkdir(parents=True, exist_ok=True)
+        (ext / c / f"{c}.spice").write_bytes(open(os.path.join(ROOT, "cells", c, f"{c}.cdl"), "rb").read())
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "bin" / "ngspice").write_text(f"#!/bin/sh\nprintf '{data}' > data.txt\n")
+    (tmp_path / "bin" / "ngspice").chmod(0o755)
+    env = dict(os.environ, PDK="ihp-sg13g2", PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    js = tmp_path / "res.json"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", script), "--extract", str(ext),
+                        "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1", *extra],
+                       capture_output=True, text=True, env=env, timeout=300)
+    return p, js
+
+
+def assert_si_cannot_judge(p, js, prog, names):
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith(f"{prog}: error: ") and names in err[0], p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "results written"
+
+
+@pytest.mark.parametrize("data,names", [
+    # data that is no numbers: before, a traceback (ValueError) with exit 1
+    ("0.0 1.0\\n1e-12 nan-x\\n", "/data.txt: line 2: not numbers (1e-12 nan-x)"),
+    # one column where the bench saves several: an internal error (IndexError), exit 1 before
+    ("0.0\\n1e-12\\n", "internal error IndexError"),
+], ids=["no_numbers", "one_column"])
+def test_analog_unreadable_ngspice_data_is_an_error(tmp_path, data, names):
+    p, js = si_script_on(tmp_path, "analog.py", ac.CELLS, data)
+    assert_si_cannot_judge(p, js, "analog.py", names)

@@ -4,6 +4,10 @@ NMH > 0 and NML > 0 at ss (thesis sec. 3.2 definitions) on the Magic-extracted
 si_inv_f1, and the negative test: the same DC bench on the layout of a copy of
 si_inv_f1 with M1 and M2 swapped (K = 1/1.5, tests/patches/si_inv_f1_swapped.diff)
 must FAIL the check.
+
+rings.py's exit codes (no build needed, on the cells' hand CDLs): ngspice data that is no
+numbers, or one column where the benches save several, ends with exit 2, one error line, no
+results.
 """
 import math
 import os
@@ -90,3 +94,36 @@ def test_swapped_variant_fails_noise_margin(tmp_path, record_property):
         f"{k} {r[k] / bl.I0:.3f} I" for k in ("IIL", "IIH", "IOH", "IOL", "NMH", "NML") if r.get(k) is not None))
     assert math.isfinite(r["IOH"]) and math.isfinite(r["IOL"])
     assert not rings.nm_ok(r), f"swapped K=1/1.5 variant passed the noise-margin check: {r}"
+
+
+# ------------------------------------------------------------------ rings.py's exit codes (no build needed)
+RING_CELLS = sorted({c for m in ("ring", "noise_margin", "ripple") for c in rings.ct.with_measure(m)}
+                    | {rings.ct.CELLS[c].bias for m in ("ring", "noise_margin", "ripple")
+                       for c in rings.ct.with_measure(m)})
+
+
+@pytest.mark.parametrize("data,names", [
+    # data that is no numbers: before, a traceback (ValueError) with exit 1
+    ("0.0 1.0\\n1e-12 nan-x\\n", "/data.txt: line 2: not numbers (1e-12 nan-x)"),
+    # one column where the bench saves several: an internal error, exit 1 before
+    ("0.0\\n1e-12\\n", "internal error "),
+], ids=["no_numbers", "one_column"])
+def test_rings_unreadable_ngspice_data_is_an_error(tmp_path, data, names):
+    """rings.py on the cells' hand CDLs (for the extracted and the R+C netlists) with a
+    stand-in ngspice that writes `data`: exit 2, one error line, no results."""
+    ext = tmp_path / "extract"
+    for c in RING_CELLS:
+        (ext / c).mkdir(parents=True)
+        (ext / c / f"{c}.spice").write_bytes((Path(ROOT) / "cells" / c / f"{c}.cdl").read_bytes())
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "bin" / "ngspice").write_text(f"#!/bin/sh\nprintf '{data}' > data.txt\n")
+    (tmp_path / "bin" / "ngspice").chmod(0o755)
+    js = tmp_path / "res.json"
+    p = subprocess.run([PY, os.path.join(ROOT, "char", "si", "rings.py"), "--extract", str(ext), "--rc", str(ext),
+                        "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"], capture_output=True,
+                       text=True, timeout=300,
+                       env=dict(os.environ, PDK="ihp-sg13g2", PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}"))
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("rings.py: error: ") and names in err[0], p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "results written"

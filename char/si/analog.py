@@ -23,6 +23,10 @@ explicit .temp, .option num_threads=1, one ngspice per worker):
            diodes (the sum of the halves' supply currents), VBP, and per half its supply.
   cin      the bank's code inputs B0..B3, each ramped 0 -> VDD in 50 ps in turn (tt, ss,
            ff): input capacitance = the charge the source delivered / VDD.
+
+Exit 0 with the results written (the tests and the Liberty judge them). Exit 2, one line on
+stderr and no results, on an input it cannot read, an ngspice run that gives no data (or data
+that is no numbers) or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import os
@@ -33,6 +37,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 import cells as ct     # noqa: E402  (the cell table)
+import vcommon as vc   # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 PROG = "analog.py"
 CORNERS = bl.CORNERS
@@ -192,6 +197,10 @@ def main():
     ap.add_argument("--json", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args()
+    return vc.cli(PROG, a.out, run, a)
+
+
+def run(a):
     for c in CELLS:
         p = Path(a.extract) / c / f"{c}.spice"
         if not p.exists():
@@ -214,7 +223,8 @@ def main():
     res["seconds"] = round(time.time() - t0, 1)
     bl.write_json(a.json, res)
     print(f"[si_analog] wrote {a.json} ({res['seconds']} s wall, {len(jobs)} decks on {a.jobs} workers)")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

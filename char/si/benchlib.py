@@ -12,6 +12,9 @@
 - a thread pool that runs a set of benches and lets a finished one queue more.
 
 The use cases (usecases/tdc, dco, pd) and char/dc import their runner, corners and I0 here.
+An ngspice run that gives no data, or data that is no numbers, is an NgspiceError: a
+vcommon.VerifyError (verify/vcommon.py, standard library only too), so a script under
+vcommon.cli ends with exit 2 and its one line.
 """
 import json
 import os
@@ -25,6 +28,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -40,8 +45,9 @@ I0 = 20e-6                            # nominal bias current per branch (referen
 DIODE = "sg13_lv_nmos w=2u l=0.13u ng=2"     # = M1 of an SI input (terminates a spare output)
 
 
-class NgspiceError(RuntimeError):
-    pass
+class NgspiceError(vc.VerifyError, RuntimeError):
+    """ngspice gave no data, or data that is no numbers: a tool run that failed (exit 2 under
+    vcommon.cli); a RuntimeError too, as the use cases catch it."""
 
 
 # ------------------------------------------------------------------ netlists
@@ -252,11 +258,18 @@ def write_deck(out, name, lines, lib=None, cells=()):
 
 def read_data(path):
     """Rows [x, y1, y2, ...] of a wrdata file (it writes x before every vector)."""
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError:
+        raise NgspiceError(f"{path}: not text")
     rows = []
-    for ln in Path(path).read_text().split("\n"):
+    for n, ln in enumerate(text.split("\n"), 1):
         f = ln.split()
         if f and re.match(r"^[-+0-9.]", f[0]):
-            v = [float(x) for x in f]
+            try:
+                v = [float(x) for x in f]
+            except ValueError:
+                raise NgspiceError(f"{path}: line {n}: not numbers ({ln.strip()[:60]})")
             rows.append([v[0]] + v[1::2])
     return rows
 

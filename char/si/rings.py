@@ -30,6 +30,10 @@ Results as JSON (report.py cells writes reports/si_cells.md from it).
   (t_pd, swing, supply current average and I_pp) and the DC transfer (both directions, step
   I/100: NMH, NML); the cell's area from the tool's stats (build/cells). report.py pareto
   writes reports/si_cascode.md from it.
+
+Exit 0 with the results written (the tests and reports judge them). Exit 2, one line on stderr
+and no results, on an input it cannot read, an ngspice run that gives no data (or data that is
+no numbers) or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -41,6 +45,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib as bl  # noqa: E402
 import cells as ct     # noqa: E402  (the cell table)
+import vcommon as vc   # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 PROG = "rings.py"
 CORNERS = bl.CORNERS
@@ -408,6 +413,10 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--pareto", action="store_true", help="the plain vs cascoded Pareto (needs --json)")
     a = ap.parse_args()
+    return vc.cli(PROG, a.out, run, a)
+
+
+def run(a):
     t_start = time.time()
     if a.pareto:
         if not a.json:
@@ -432,7 +441,8 @@ def main():
     js = a.json or out / "results.json"
     bl.write_json(js, data)
     print(f"[char_si] done: {data['wall']:.1f}s wall, {data['simtime']:.1f}s of ngspice; wrote {js}", flush=True)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
