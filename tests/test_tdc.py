@@ -7,9 +7,13 @@ corner the LSB (mean slice delay on the extracted line), the thermometer code of
 common-stop run of the ramp in tests/cases/tdc_ramp.txt, the code transitions with their
 uncertainty, DNL and INL. The planted bugs the DNL and the slice-delay spread checks must catch
 are built and run in test_tdc_planted.py.
+
+tdc_sim.py's exit codes (no build needed): a ramp file with a word among its offsets and a line
+netlist that is no text end with exit 2, one error line naming the file, nothing written.
 """
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -194,3 +198,32 @@ def test_slice_lef_reads_clean_in_openroad(tmp_path):
     out = openroad_reads_lef(os.path.join(ROOT, "lib", "lef", "si_tdc_slice.lef"), "si_tdc_slice", tmp_path)
     ly, _ = line_layout()
     assert f"M BLOCK {slice_width(ly)} 5040 7" in out, out
+
+
+# ------------------------------------------------------------------ tdc_sim.py's exit codes (no build needed)
+def tdc_sim_on(tmp_path, ext, ramp):
+    js = tmp_path / "results.json"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "usecases", "tdc", "tdc_sim.py"), "--ext", str(ext),
+                        "--ramp", str(ramp), "--benches", "ramp", "--corners", "tt", "--out", str(tmp_path / "sim"),
+                        "--json", str(js), "--jobs", "1"], capture_output=True, text=True,
+                       env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("tdc_sim: error: "), p.stderr
+    assert not js.exists() and not (tmp_path / "sim").exists(), "something written"
+    return err[0]
+
+
+def test_tdc_sim_garbled_ramp_is_an_error(tmp_path):
+    """A ramp file with a word among its offsets: exit 2 (it was 1, the code of a miss)."""
+    ramp = tmp_path / "ramp.txt"
+    ramp.write_text("0\n100\nabc\n")
+    assert f"{ramp}:3: 'abc' is not an offset in ps" in tdc_sim_on(tmp_path, tmp_path / "line.spice", ramp)
+
+
+def test_tdc_sim_netlist_that_is_no_text_is_an_error(tmp_path):
+    """A line netlist of binary bytes: exit 2 with one line (it was a traceback with exit 1)."""
+    ext = tmp_path / "line.spice"
+    ext.write_bytes(b"\xff\xfe\x00 .subckt si_tdc_line \x80")
+    line = tdc_sim_on(tmp_path, ext, os.path.join(ROOT, "tests", "cases", "tdc_ramp.txt"))
+    assert f"{ext}: netlist is not a text file" in line, line

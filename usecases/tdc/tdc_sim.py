@@ -52,12 +52,14 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
 out up to ~1 ns earlier than common-stop runs at the end of the line, so it is not the bench.)
 Transfer: W_c = T_{c+1} - T_c (c = 1..15), DNL_c = W_c / LSB - 1,
 INL_c = (T_c - T_1) / LSB - (c - 1) (c = 1..16).
-Bad input: one line `tdc_sim: error: ...`, exit 1, the JSON is not written.
+Exit 0 with the JSON written (the tests and the report judge it). Exit 2, one line
+`tdc_sim: error: ...` on stderr and no JSON, on an input it cannot read, a bench that cannot
+measure (an ngspice run that gives no data, an edge that does not reach the line's end) or an
+internal error (verify/vcommon.py cli).
 """
 import argparse
 import heapq
 import importlib.util
-import json
 import math
 import re
 import sys
@@ -71,6 +73,8 @@ ROOT = Path(__file__).resolve().parents[2]
 _spec = importlib.util.spec_from_file_location("si_run", ROOT / "char/si/benchlib.py")
 si_run = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(si_run)
+sys.path.insert(0, str(ROOT / "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 CORNERS = {k: si_run.CORNERS[k] for k in ("tt", "ss", "ff")}
 IB = si_run.I0
@@ -93,8 +97,7 @@ EXTRACTED = ROOT / "build" / "extract"
 
 
 def die(msg):
-    print(f"tdc_sim: error: {msg}", file=sys.stderr)
-    raise SystemExit(1)
+    raise vc.VerifyError(msg)
 
 
 class Slots:
@@ -413,6 +416,10 @@ def main():
                     help="uA drawn from VBP (default (N + 1) x I0: the slices' and the start slice's bias diodes)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
+    return vc.cli("tdc_sim", a.ext, run, a)
+
+
+def run(a):
     t0 = time.time()
     corners = a.corners.split(",")
     for c in corners:
@@ -439,7 +446,7 @@ def main():
     for p in lines + [slice_ext] + [EXTRACTED / f"{c}/{c}.spice" for c in ("si_inv_f1", "si_inv_f3", "buf_x4")]:
         if not Path(p).is_file():
             die(f"{p}: missing")
-        if ".subckt" not in Path(p).read_text().lower():
+        if ".subckt" not in vc.check_text_file(p, "netlist").lower():
             die(f"{p}: no .subckt in it")
     if a.jobs < 1:
         die(f"--jobs {a.jobs}: need >= 1")
@@ -570,9 +577,9 @@ def main():
     res["wall_s"] = time.time() - t0
     res["sim_s"] = (sum(r["sim_s"] for r in got.values()) + sum(r["sim_s"] for r in fine_box.values())
                     + sum(r["sim_s"] for r in side_box.values()))
-    Path(a.json).write_text(json.dumps(res, indent=1))
+    si_run.write_json(a.json, res, indent=1)     # through a temporary file: whole or not at all
     log(f"wrote {a.json} ({res['wall_s']:.1f} s wall, {res['sim_s']:.1f} s of ngspice on {a.jobs} workers)")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
