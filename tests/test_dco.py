@@ -5,6 +5,9 @@ frequencies of the Magic-extracted si_dco_ring at tt, ss (125 C) and ss27.  The 
 a copy of the built ring with the x8 branch's strap cut (tests/patches/dco_strap_cut.py),
 extracted (verify/extract.py) and benched at tt over the 16 codes (usecases/dco/dco_bench.py)
 once per module, in the test's own folder.
+
+dco_bench.py's exit codes (no build needed): an ngspice killed by a signal and a missing
+netlist end with exit 2, one error line, no JSON.
 """
 import json
 import os
@@ -208,3 +211,37 @@ def test_stage_lef_reads_clean_in_openroad(tmp_path):
     pins = {ln.split()[1]: ln.split()[2:] for ln in out.splitlines() if ln.startswith("P ")}
     assert pins["IN"][0] == "Metal4" and int(pins["IN"][1]) == 0, pins
     assert pins["OUT"][0] == "Metal4" and int(pins["OUT"][2]) == w, pins
+
+
+# ------------------------------------------------------------------ dco_bench.py's exit codes (no build needed)
+def dco_bench_on(tmp_path, ext, ngspice=None):
+    """dco_bench.py --codes-only at tt on `ext`; ngspice: the body of a stand-in ngspice script.
+    Asserts exit 2, one error line and no JSON; returns the line."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if ngspice:
+        (tmp_path / "bin").mkdir()
+        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
+        (tmp_path / "bin" / "ngspice").chmod(0o755)
+        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+    js = tmp_path / "results.json"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--ext", str(ext), "--codes-only",
+                        "--corners", "tt", "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"],
+                       capture_output=True, text=True, env=env, timeout=300)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("dco_bench.py: error: "), p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "JSON written"
+    return err[0]
+
+
+def test_dco_bench_crashing_ngspice_is_an_error(tmp_path):
+    """An ngspice killed by a signal leaves no data: before, a traceback with exit 1."""
+    ext = tmp_path / "si_dco_ring.spice"
+    ext.write_text(".subckt si_dco_ring IREF B0 B1 B2 B3 VBP N0 CLK VDD VSS\n.ends\n")
+    line = dco_bench_on(tmp_path, ext, ngspice="echo 'Segmentation fault'; kill -SEGV $$")
+    assert f"ngspice produced no data in {tmp_path / 'sim' / 'ring_tt_c'}" in line, line
+
+
+def test_dco_bench_missing_netlist_is_an_error(tmp_path):
+    ext = tmp_path / "si_dco_ring.spice"
+    assert f"{ext}: netlist does not exist" in dco_bench_on(tmp_path, ext)

@@ -8,6 +8,9 @@ NEGATIVE (tests/patches/si_iv_m1_m2_swapped.diff, built once for this file): si_
 its M1/M2 sizes exchanged, made by the tool into a copy of the slice's cells, si_bbpd
 assembled from that copy by usecases/pd/assemble.py, its kit LVS against its own CDL,
 its extraction, and the product's SI bench on it at tt: no right sign at +/-1 LSB or 1 ns.
+
+pd_bench.py's exit codes (no build needed): a TDC results file cut short and an ngspice killed
+by a signal end with exit 2, one error line, no JSON.
 """
 import json
 import os
@@ -236,3 +239,41 @@ def test_si_bbpd_lef_reads_clean_in_openroad(tmp_path):
     ly.read(os.path.join(PD, "layout", "si_bbpd.gds"))
     w = kdb.Region(ly.cell("si_bbpd").begin_shapes_rec(ly.layer(189, 0))).bbox().width()
     assert f"M BLOCK {w} 5040 7" in out, out
+
+
+# ------------------------------------------------------------------ pd_bench.py's exit codes (no build needed)
+def pd_bench_on(tmp_path, tdc, ngspice=None):
+    """pd_bench.py on stand-in netlists; tdc: the --tdc results text; ngspice: the body of a
+    stand-in ngspice script. Asserts exit 2, one error line and no JSON; returns the line."""
+    for n in ("si_bbpd", "pfd"):
+        (tmp_path / f"{n}.spice").write_text(f".subckt {n} A B UP DN VDD VSS\n.ends\n")
+    (tmp_path / "tdc.json").write_text(tdc)
+    env = dict(ENV)
+    if ngspice:
+        (tmp_path / "bin").mkdir()
+        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
+        (tmp_path / "bin" / "ngspice").chmod(0o755)
+        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+    js = tmp_path / "results.json"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "pd", "pd_bench.py"), "--si", str(tmp_path / "si_bbpd.spice"),
+                        "--pfd", str(tmp_path / "pfd.spice"), "--tdc", str(tmp_path / "tdc.json"),
+                        "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"],
+                       capture_output=True, text=True, env=env, timeout=300)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("pd_bench.py: error: "), p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "JSON written"
+    return err[0]
+
+
+def test_pd_bench_garbled_tdc_results_is_an_error(tmp_path):
+    """A TDC results file cut short: it was exit 1 (sys.exit with the message), a miss's code."""
+    line = pd_bench_on(tmp_path, '{"corners": {"tt": {"lsb_ps": ')
+    assert f"{tmp_path / 'tdc.json'}: no TDC LSB per corner (JSONDecodeError" in line, line
+
+
+def test_pd_bench_crashing_ngspice_is_an_error(tmp_path):
+    """An ngspice killed by a signal leaves no data: before, a traceback with exit 1."""
+    tdc = json.dumps({"corners": {c: {"lsb_ps": 60.0} for c in ("tt", "ss", "ff")}})
+    line = pd_bench_on(tmp_path, tdc, ngspice="echo 'Segmentation fault'; kill -SEGV $$")
+    assert f"ngspice produced no data in {tmp_path / 'sim'}/" in line, line

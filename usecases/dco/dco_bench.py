@@ -36,9 +36,12 @@ a corner's codes share two decks, the code bits `alter`ed between their transien
   push  frequency pushing: the same code deck with VDD (ring, bank and IREF's source) at
         VDD -/+ DV, codes PUSH_CODES at PUSH_CORNERS (or --corners); df/dVDD = (f+ - f-) / (2 DV) / f0 in %/V,
         f0 = (f+ + f-) / 2 (no third run; equal to f(VDD) to second order in DV).
+
+Exit 0 with the JSON written (the tests and the reports judge it). Exit 2, one line on stderr
+and no JSON, on an input it cannot read, an ngspice run that gives no data or an internal error
+(verify/vcommon.py cli).
 """
 import argparse
-import json
 import os
 import shutil
 import sys
@@ -48,6 +51,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "char" / "si"))
 import benchlib  # noqa: E402  (char/si's bench library: the one ngspice runner and ring analysis)
+import vcommon as vc  # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 run_ngspice = benchlib.run_ngspice
 
@@ -238,7 +242,7 @@ def monte_carlo(a, out, ext, t_start):
                              all(b > a_ for a_, b in zip(f, f[1:]))}
     res["fraction_monotonic"] = sum(v["monotonic"] for v in res["samples"].values()) / a.mc
     res["wall_s"] = time.time() - t_start
-    Path(a.json).write_text(json.dumps(res, indent=1))
+    benchlib.write_json(a.json, res)            # through a temporary file: whole or not at all
     print(f"[dco-mc] {res['fraction_monotonic'] * 100:.0f} % of {a.mc} samples monotonic; wrote {a.json}")
 
 
@@ -285,7 +289,7 @@ def main_cascode(a, out, ext, t_start):
     res["push_f"] = {f"{c}/{code}/{dv:+.2f}": f for (c, code, dv), f in runs["push"].items()}
     res["sim_s"] = sim_s             # ngspice seconds of every run (CI time)
     res["wall_s"], res["jobs"] = time.time() - t_start, a.jobs
-    Path(a.json).write_text(json.dumps(res, indent=1))
+    benchlib.write_json(a.json, res)            # through a temporary file: whole or not at all
     print(f"[dco-{a.family}] pushing (%/V): {res['push']}")
     print(f"[dco-{a.family}] wrote {a.json} ({res['wall_s']:.1f} s wall, {a.jobs} jobs)")
 
@@ -307,7 +311,12 @@ def main():
     bad = [c for c in a.corners or () if c not in RUN_CORNERS]
     if bad:
         ap.error(f"--corners: unknown corner(s) {','.join(bad)} (known: {','.join(RUN_CORNERS)})")
+    return vc.cli("dco_bench.py", a.out, run, a)
+
+
+def run(a):
     t_start = time.time()
+    vc.check_text_file(a.ext, "netlist")
     out = Path(a.out).resolve()
     ext = str(Path(a.ext).resolve())
     if a.family == "cascode" or a.push_only:
@@ -316,7 +325,7 @@ def main():
         return monte_carlo(a, out, ext, t_start)
     corners = a.corners or RUN_CORNERS
     if "tt" not in corners and not a.codes_only:
-        ap.error("the spike bench is at tt: add tt to --corners or give --codes-only")
+        raise vc.VerifyError("--corners: the spike bench is at tt: add tt to --corners or give --codes-only")
     res = {"codes": {c: {} for c in corners}, "iu": IU, "stages": NSTAGE, "kick": KICK, "nper": NPER}
     CL_A, CL_B = 60e-15, 140e-15
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
@@ -351,9 +360,9 @@ def main():
               f"({sp['sim_s']:.1f} s)")
     res["wall_s"] = time.time() - t_start
     res["jobs"] = a.jobs
-    Path(a.json).write_text(json.dumps(res, indent=1))
+    benchlib.write_json(a.json, res)            # through a temporary file: whole or not at all
     print(f"[dco] wrote {a.json} ({res['wall_s']:.1f} s wall, {a.jobs} jobs)")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

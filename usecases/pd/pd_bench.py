@@ -30,6 +30,10 @@ pre-edge average and peak-to-peak over the event (maxstep 5 ps).
 
 The TDC LSB per corner is the one the TDC measured on its extracted line
 (--tdc build/tdc/results.json, written by usecases/tdc before this runs).
+
+Exit 0 with the JSON written (the tests and the report judge it). Exit 2, one line on stderr
+and no JSON, on an input it cannot read, an ngspice run that gives no data or an internal
+error (verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -44,6 +48,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char" / "si"))
 import benchlib  # noqa: E402  (char/si's bench library: the one ngspice runner; CORNERS, I0)
+import vcommon as vc  # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 run_ngspice = benchlib.run_ngspice
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -65,8 +70,8 @@ def tdc_lsb(path):
         cs = json.load(open(path))["corners"]
         return ({c: cs[c]["lsb_ps"] * 1e-12 for c in CORNERS},
                 f"TDC LSB per corner from {path} (mean slice delay of the extracted 16-slice line)")
-    except (OSError, ValueError, KeyError) as e:
-        sys.exit(f"pd_bench.py: error: {path}: no TDC LSB per corner ({type(e).__name__}: {e})")
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise vc.VerifyError(f"{path}: no TDC LSB per corner ({type(e).__name__}: {e})")
 
 
 # ------------------------------------------------------------------ decks
@@ -153,7 +158,13 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--tdc", required=True, help="build/tdc/results.json (the TDC LSB per corner)")
     a = ap.parse_args()
+    return vc.cli("pd_bench.py", a.out, run, a)
+
+
+def run(a):
     t_start = time.time()
+    for path in (a.si, a.pfd):
+        vc.check_text_file(path, "netlist")
     out = Path(a.out).resolve()
     ext = {"si": str(Path(a.si).resolve()), "pfd": str(Path(a.pfd).resolve())}
     lsb, lsb_src = tdc_lsb(a.tdc)
@@ -219,9 +230,9 @@ def main():
     res["wall_s"] = time.time() - t_start
     res["jobs"] = a.jobs
     res["ndecks"] = sum(1 for _ in out.glob("*/deck.sp"))
-    Path(a.json).write_text(json.dumps(res, indent=1))
+    benchlib.write_json(a.json, res)            # through a temporary file: whole or not at all
     print(f"[pd] wrote {a.json} ({res['wall_s']:.1f} s wall, {a.jobs} jobs)")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
