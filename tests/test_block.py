@@ -20,7 +20,11 @@ from the library's.
 sta.py's exit codes (no build needed, on the block's source netlist and SDC): a corner's Liberty
 cut in half, a netlist cut inside its module and an `sta` killed by a signal are not the block's
 fault: exit 2, one error line naming the file, no sta.json (run.py stops on 2; an exit 1 it
-files as the block's timing)."""
+files as the block's timing).
+
+The other steps' exit codes (no build needed): access.py 0 for a landing on grid, 1 for one off
+it, 2 for a DEF without its COMPONENTS; run.py stops with 2 when access.py stops, and does not
+read the access.json an earlier run left."""
 import json
 import os
 import re
@@ -374,3 +378,89 @@ def test_duplicate_library_cells_are_joined_only_when_identical():
     ly, _ = layout(5)
     with pytest.raises(SystemExit, match=r"si_inv_f1\$1 differs"):
         merge.merge_duplicate_cells(ly)
+
+
+# ------------------------------------------------------------------ exit codes of the flow's steps (no build needed)
+# a routed DEF of one CLASS BLOCK macro whose Metal1 pin A is entered by a Metal1 wire at (x, y)
+ACCESS_LEF = """MACRO blk
+  CLASS BLOCK ;
+  SIZE 10 BY 5.04 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.0 1.0 2.0 2.0 ;
+    END
+  END A
+END blk
+"""
+
+
+def access_def(x, y):
+    return ("COMPONENTS 1 ;\n - u1 blk + PLACED ( 0 0 ) N ;\nEND COMPONENTS\n"
+            f"NETS 1 ;\n - n1 ( u1 A )\n  + ROUTED Metal1 ( {x} {y} ) ( 5000 {y} ) ;\nEND NETS\n")
+
+
+def access_on(tmp_path, def_text):
+    (tmp_path / "b.lef").write_text(ACCESS_LEF)
+    (tmp_path / "b.def").write_text(def_text)
+    out = tmp_path / "access.json"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/access.py", "--def", str(tmp_path / "b.def"), "--lef", str(tmp_path / "b.lef"),
+                        "--tech-lef", TECH_LEF, "--out", str(out)], capture_output=True, text=True)
+    return p, out
+
+
+def assert_step_error(p, prog, names, *outputs):
+    """Exit 2 (never 1, a miss), exactly one stderr line `PROG: error: ...` naming `names`,
+    none of `outputs` written."""
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith(f"{prog}: error: ") and names in err[0], p.stderr
+    for o in outputs:
+        assert not os.path.exists(o) and not os.path.exists(f"{o}.tmp"), f"{o} written"
+
+
+def test_access_verdicts_and_an_unreadable_def(tmp_path):
+    """access.py: a landing on the Metal2 x Metal1 grid is 0, one off it 1 (a miss); a DEF
+    without its COMPONENTS is 2 with one line and no --out (a traceback with exit 1 before)."""
+    tech = open(TECH_LEF).read()
+    access = load_module(f"{BLOCK_DIR}/access.py", "block_access")
+    (xp, xo), (yp, yo) = access.lef_pitch(tech, "Metal2"), access.lef_pitch(tech, "Metal1")
+    x, y = xo + xp * (1000 // xp + 1), yo + yp * (1000 // yp + 1)         # on grid, on the pin
+    assert 1000 <= x <= 2000 and 1000 <= y <= 2000
+    p, out = access_on(tmp_path, access_def(x, y))
+    assert p.returncode == 0 and "ACCESS OK: 1 landings" in p.stdout, p.stdout + p.stderr
+    assert json.load(open(out))["offgrid"] == 0
+    p, out = access_on(tmp_path, access_def(x + 5, y))
+    assert p.returncode == 1 and "ACCESS OFFGRID u1/A" in p.stdout and p.stderr == "", p.stdout + p.stderr
+    assert json.load(open(out))["offgrid"] == 1
+    out.unlink()
+    p, out = access_on(tmp_path, access_def(x, y).replace("COMPONENTS", "COMPS"))
+    assert_step_error(p, "access", f"{tmp_path / 'b.def'}: no COMPONENTS section", out)
+
+
+def test_run_does_not_read_an_earlier_access_result(tmp_path):
+    """run.py --route-only with stand-ins for the tool and OpenROAD (a routed DEF that is no
+    DEF): access.py stops (exit 2), so run.py stops with exit 2 and one line, and writes no
+    result.json; before, it read the access.json an earlier run left in OUT as this run's."""
+    run_py = load_module(f"{BLOCK_DIR}/run.py", "block_run")
+    bin_dir, cells, out = tmp_path / "bin", tmp_path / "cells", tmp_path / "block"
+    bin_dir.mkdir()
+    (bin_dir / "tool").write_text('#!/bin/sh\necho "SITE site" > "$2"\n')
+    (bin_dir / "openroad").write_text('#!/bin/sh\n: > "$BLK_OUT/metrics.txt"\necho "not a DEF" > "$BLK_OUT/block.def"\n'
+                                      'echo "FLOW DONE"\n')       # run.py keeps its output as flow.log
+    for f in ("tool", "openroad"):
+        (bin_dir / f).chmod(0o755)
+    for c in run_py.masters():
+        (cells / c).mkdir(parents=True)
+        (cells / c / f"{c}.lef").write_text("")
+    out.mkdir()
+    (out / "access.json").write_text(json.dumps({"landings": [], "pins": 0, "offgrid": 0, "abutted": []}))
+    p = subprocess.run([PY, f"{BLOCK_DIR}/run.py", "--tool", str(bin_dir / "tool"), "--out", str(out),
+                        "--cells-dir", str(cells), "--route-only"], capture_output=True, text=True,
+                       env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    assert_step_error(p, "run", f"{out / 'access.json'}: access.py failed (exit 2)", out / "result.json")
+    assert f"{out / 'block.def'}: no COMPONENTS section" in p.stderr
+    assert not (out / "access.json").exists()
+

@@ -19,12 +19,19 @@ shared edge) is joined by abutment; the router needs no landing there ("abutted"
 
 Usage: access.py --def D --lef L --tech-lef T [--out access.json]
 Prints one line per off-grid landing ("ACCESS OFFGRID inst/pin x y") and a
-summary; exit 0 when every landing is on grid, 1 otherwise.
+summary; exit 0 when every landing is on grid, 1 otherwise. Exit 2, one line on stderr and
+no --out, on an input it cannot read or an internal error (verify/vcommon.py cli); --out is
+written through a temporary file.
 """
 import argparse
 import json
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                                "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 
 def lef_pitch(text, layer):
@@ -98,7 +105,7 @@ def place(rect, x, y, orient, w, h):
     elif orient == "S":
         pts = [(w - x0, h - y0), (w - x1, h - y1)]
     else:
-        sys.exit(f"access: orientation {orient} not handled")
+        raise vc.VerifyError(f"DEF orientation {orient} not handled")
     xs, ys = [p[0] + x for p in pts], [p[1] + y for p in pts]
     return min(xs), min(ys), max(xs), max(ys)
 
@@ -110,15 +117,27 @@ def main():
     ap.add_argument("--tech-lef", required=True)
     ap.add_argument("--out")
     a = ap.parse_args()
-    tech = open(a.tech_lef).read()
+    return vc.cli("access", a.def_file, check, a)
+
+
+def section(text, name, path):
+    """The body of a DEF section (COMPONENTS, NETS); VerifyError naming the file without one."""
+    m = re.search(rf"^{name} \d+ ;(.*?)^END {name}", text, re.S | re.M)
+    if not m:
+        raise vc.VerifyError(f"{path}: no {name} section")
+    return m.group(1)
+
+
+def check(a):
+    tech = vc.check_text_file(a.tech_lef, "tech LEF")
     grid = {pl: (lef_pitch(tech, xl), lef_pitch(tech, yl)) for pl, (xl, yl) in PIN_LAYERS.items()}
-    macros = lef_macros(open(a.lef).read())
-    d = open(a.def_file).read()
+    macros = lef_macros(vc.check_text_file(a.lef, "LEF"))
+    d = vc.check_text_file(a.def_file, "DEF")
     comps = {}
-    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", d, re.S | re.M).group(1)
+    body = section(d, "COMPONENTS", a.def_file)
     for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", body, re.M):
         comps[m.group(1)] = (m.group(2), int(m.group(3)), int(m.group(4)), m.group(5))
-    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", d, re.S | re.M).group(1)
+    nets = section(d, "NETS", a.def_file)
     landings, seen, abutted = [], set(), set()
     for nm in re.finditer(r"^\s*-\s+(\S+)(.*?);\s*$", nets, re.S | re.M):
         text = nm.group(2)
@@ -155,12 +174,14 @@ def main():
     pins_landed = {(l["inst"], l["pin"]) for l in landings}
     res = {"landings": landings, "pins": len(pins_landed), "offgrid": len(off),
            "abutted": sorted(f"{i}/{p}" for i, p in abutted - pins_landed)}
-    if a.out:
-        json.dump(res, open(a.out, "w"), indent=1)
+    if a.out:                           # whole or not at all: run.py reads it as this run's
+        with open(f"{a.out}.tmp", "w") as f:
+            json.dump(res, f, indent=1)
+        os.replace(f"{a.out}.tmp", a.out)
     print(f"ACCESS {'OK' if not off else 'FAIL'}: {len(landings)} landings on {len(pins_landed)} slice pins, "
           f"{len(res['abutted'])} joined by abutment, {len(off)} off grid")
-    sys.exit(0 if not off else 1)
+    return 0 if not off else 1
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

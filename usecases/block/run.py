@@ -7,8 +7,10 @@ every Liberty corner (sta.py), the GDS merge (merge.py), the block CDL
 Writes OUT/result.json with every number the report and the test read.
 
 Usage: run.py --tool build/tool/budrift --out build/block [--cells-dir build/cells] [--route-only]
-Exit 0 when the flow ran (whatever the verdicts: the test judges them), 2 on a
-tool error.
+Exit 0 when the flow ran (whatever the verdicts: the test judges them). Exit 2, one line on
+stderr and no result.json, on a tool error (a step that stops: the tool's site LEF, access.py,
+sta.py, merge.py, netlist.py, the kit DRC or LVS runner with no verdict), an input it cannot
+read or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import collections
@@ -32,6 +34,8 @@ RCX_RULES = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platfor
 # row cells the flow adds (taps, fill) besides the Verilog's masters
 PHYSICAL = ["tap", "fill_1", "fill_2", "fill_4"]
 PY = sys.executable
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 
 def verilog_top():
@@ -61,7 +65,7 @@ def write_lef(tool, out, cells_dir):
     site = os.path.join(out, "site.lef")
     p, _ = sh([tool, "--site-lef", site])
     if p.returncode:
-        sys.exit(f"run: {tool} --site-lef failed: {p.stderr.strip()}")
+        raise vc.VerifyError(f"{tool} --site-lef failed: {p.stderr.strip()}")
     parts = ['VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n',
              open(site).read()]
     for c in masters():
@@ -110,6 +114,14 @@ def parse_flow(out):
     }
 
 
+def write_result(out, res):
+    """OUT/result.json, whole or not at all."""
+    tmp = os.path.join(out, "result.json.tmp")
+    with open(tmp, "w") as f:
+        json.dump(res, f, indent=1)
+    os.replace(tmp, os.path.join(out, "result.json"))
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--tool", required=True)
@@ -118,6 +130,10 @@ def main():
                     help="the built cells (NAME/NAME.lef, NAME.gds) the block's LEF and GDS are made of")
     ap.add_argument("--route-only", action="store_true", help="stop after OpenROAD and the access check")
     a = ap.parse_args()
+    return vc.cli("run", a.out, flow, a)
+
+
+def flow(a):
     os.makedirs(a.out, exist_ok=True)
     res = {"top": TOP, "times_s": {}}
     lef = write_lef(a.tool, a.out, a.cells_dir)
@@ -125,18 +141,23 @@ def main():
     res["openroad_rc"] = p.returncode
     res["flow"] = parse_flow(a.out) if os.path.exists(os.path.join(a.out, "metrics.txt")) else {"done": False}
     if res["flow"].get("done"):
+        acc = os.path.join(a.out, "access.json")
+        if os.path.exists(acc):         # OUT is not cleared: never read an earlier run's
+            os.unlink(acc)
         p, _ = sh([PY, os.path.join(HERE, "access.py"), "--def", os.path.join(a.out, "block.def"),
-                   "--lef", lef, "--tech-lef", TECH_LEF, "--out", os.path.join(a.out, "access.json")])
-        res["access"] = json.load(open(os.path.join(a.out, "access.json")))
+                   "--lef", lef, "--tech-lef", TECH_LEF, "--out", acc])
+        if p.returncode not in (0, 1):  # 0 on grid, 1 off grid: a verdict; else none
+            raise vc.VerifyError(f"{acc}: access.py failed (exit {p.returncode}): {p.stderr.strip()}")
+        res["access"] = json.load(open(acc))
         res["access"]["stdout"] = p.stdout
     if a.route_only or not res["flow"].get("done"):
-        json.dump(res, open(os.path.join(a.out, "result.json"), "w"), indent=1)
-        return
+        write_result(a.out, res)
+        return 0
     p, res["times_s"]["sta"] = sh([PY, os.path.join(HERE, "sta.py"), "--netlist", os.path.join(a.out, "block_final.v"),
                                    "--spef", os.path.join(a.out, "block.spef"), "--sdc", os.path.join(HERE, "block.sdc"),
                                    "--top", TOP, "--lib-dir", LIB_DIR, "--out", os.path.join(a.out, "sta.json")])
-    if p.returncode == 2:
-        sys.exit(f"run: sta failed: {p.stderr.strip()}")
+    if p.returncode not in (0, 1):      # 0/1: sta.py's verdict; 2 (or a signal): no timing
+        raise vc.VerifyError(f"sta.py failed (exit {p.returncode}): {p.stderr.strip()}")
     res["sta_rc"] = p.returncode
     res["sta"] = {c: {k: v for k, v in r.items() if k != "report"}
                   for c, r in json.load(open(os.path.join(a.out, "sta.json")))["corners"].items()}
@@ -146,13 +167,13 @@ def main():
     p, res["times_s"]["merge"] = sh([PY, os.path.join(HERE, "merge.py"), "--def", os.path.join(a.out, "block.def"),
                                      "--tech-lef", TECH_LEF, "--lef", lef, "--top", TOP, "--out", gds] + cell_gds)
     if p.returncode:
-        sys.exit(f"run: merge failed: {p.stdout}{p.stderr}")
+        raise vc.VerifyError(f"{gds}: merge.py failed (exit {p.returncode}): {p.stdout}{p.stderr}")
     patches = re.search(r"(\d+) min-area patches \((\d+) islands left unpatched\)", p.stdout)
     res["min_area_patches"], res["min_area_unpatched"] = int(patches.group(1)), int(patches.group(2))
     p, _ = sh([PY, os.path.join(HERE, "netlist.py"), "--verilog", VERILOG, "--def", os.path.join(a.out, "block.def"),
                "--cells-dir", os.path.join(ROOT, "cells"), "--out", cdl])
     if p.returncode:
-        sys.exit(f"run: netlist failed: {p.stdout}{p.stderr}")
+        raise vc.VerifyError(f"{cdl}: netlist.py failed (exit {p.returncode}): {p.stdout}{p.stderr}")
     drc_dir, lvs_dir = os.path.join(a.out, "drc"), os.path.join(a.out, "lvs")
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(sh, [PY, os.path.join(ROOT, "verify", "drc.py"), "--gds", gds, "--top", TOP, "--out", drc_dir],
@@ -161,17 +182,20 @@ def main():
                             "--out", lvs_dir], os.path.join(a.out, "lvs.log"))
         (pd, res["times_s"]["drc"]), (pl, res["times_s"]["lvs"]) = fd.result(), fl.result()
     res["drc_rc"], res["lvs_rc"] = pd.returncode, pl.returncode
+    for what, q, log in (("drc.py", pd, "drc.log"), ("lvs.py", pl, "lvs.log")):
+        if q.returncode not in (0, 1):  # 0 clean, 1 violations: a verdict; 2 (or a signal): its json is not this run's
+            raise vc.VerifyError(f"{os.path.join(a.out, log)}: {what} failed (exit {q.returncode}): "
+                                 f"{q.stderr.strip()}")
     res["drc"] = json.load(open(os.path.join(drc_dir, "drc.json"))) if os.path.exists(os.path.join(drc_dir, "drc.json")) else None
     res["lvs"] = json.load(open(os.path.join(lvs_dir, "lvs.json"))) if os.path.exists(os.path.join(lvs_dir, "lvs.json")) else None
     if res["lvs"]:
         res["lvs"].pop("circuits", None)
     res["gds"], res["cdl"] = gds, cdl
-    tmp = os.path.join(a.out, "result.json.tmp")
-    json.dump(res, open(tmp, "w"), indent=1)
-    os.replace(tmp, os.path.join(a.out, "result.json"))
+    write_result(a.out, res)
     print(f"block {TOP}: DRT violations {res['flow']['drt_violations']}, NoAp {res['flow']['noap']}, "
           f"DRC {'clean' if res['drc_rc'] == 0 else 'FAIL'}, LVS {'match' if res['lvs_rc'] == 0 else 'FAIL'}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
