@@ -24,7 +24,8 @@ files as the block's timing).
 
 The other steps' exit codes (no build needed): access.py 0 for a landing on grid, 1 for one off
 it, 2 for a DEF without its COMPONENTS; run.py stops with 2 when access.py stops, and does not
-read the access.json an earlier run left."""
+read the access.json an earlier run left; netlist.py and merge.py give 2 with one line for a
+DEF they cannot read and for a net-name clash."""
 import json
 import os
 import re
@@ -323,7 +324,9 @@ def test_case_clash_in_the_netlist_is_refused(tmp_path):
     p = subprocess.run([PY, f"{BLOCK_DIR}/netlist.py", "--verilog", str(v), "--def", str(d),
                         "--cells-dir", f"{ROOT}/cells", "--out", str(tmp_path / "b.cdl")],
                        capture_output=True, text=True)
-    assert p.returncode != 0 and "differ only in case" in p.stdout + p.stderr
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("netlist: error: ") \
+        and "differ only in case" in err[0], p.stdout + p.stderr
     assert not (tmp_path / "b.cdl").exists()
 
 
@@ -376,7 +379,7 @@ def test_duplicate_library_cells_are_joined_only_when_identical():
     assert sorted(c.name for c in ly.each_cell()) == ["si_inv_f1", "top"]
     assert [ly.cell(i.cell_index).name for i in top.each_inst()] == ["si_inv_f1", "si_inv_f1"]
     ly, _ = layout(5)
-    with pytest.raises(SystemExit, match=r"si_inv_f1\$1 differs"):
+    with pytest.raises(merge.vc.VerifyError, match=r"si_inv_f1\$1 differs"):
         merge.merge_duplicate_cells(ly)
 
 
@@ -464,3 +467,23 @@ def test_run_does_not_read_an_earlier_access_result(tmp_path):
     assert f"{out / 'block.def'}: no COMPONENTS section" in p.stderr
     assert not (out / "access.json").exists()
 
+
+def test_netlist_unreadable_def_is_an_error(tmp_path):
+    d = tmp_path / "b.def"
+    d.write_text("not a DEF\n")
+    cdl = tmp_path / "b.cdl"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/netlist.py", "--verilog", f"{BLOCK_DIR}/budrift_block.v", "--def", str(d),
+                        "--cells-dir", f"{ROOT}/cells", "--out", str(cdl)], capture_output=True, text=True)
+    assert_step_error(p, "netlist", f"{d}: no COMPONENTS section", cdl)
+
+
+def test_merge_unreadable_def_is_an_error(tmp_path):
+    """merge.py on a DEF that is no DEF: exit 2, one line, no GDS (a traceback with exit 1 before)."""
+    d = tmp_path / "b.def"
+    d.write_text("VERSION 5.8 ;\nDESIGN b ;\nCOMPONENTS 1 ;\n - u1 ( garbled\n")
+    (tmp_path / "b.lef").write_text(ACCESS_LEF)
+    gds = tmp_path / "b.gds"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/merge.py", "--def", str(d), "--tech-lef", TECH_LEF, "--lef",
+                        str(tmp_path / "b.lef"), "--top", "b", "--out", str(gds), str(tmp_path / "blk.gds")],
+                       capture_output=True, text=True)
+    assert_step_error(p, "merge", f"{d}: unreadable DEF", gds)

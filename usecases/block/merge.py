@@ -7,7 +7,8 @@ maps LEF/DEF layers to GDS with the kit's own map file
 Via2 29/0, Metal3 30/0, Via3 49/0, Metal4 50/0, pin labels x/25), and takes
 every macro's layout from our cell GDS (macro_resolution_mode 2: never LEF
 geometry, always the FOREIGN cell). Every placed master must resolve to a
-cell of our GDS that holds shapes; otherwise exit 1.
+cell of our GDS that holds shapes; otherwise exit 2 with one line on stderr and no GDS, as
+for an input it cannot read or an internal error (verify/vcommon.py cli).
 
 Min-area patches: OpenROAD 26Q2's detailed router leaves the intermediate pad
 of a stacked via (Via1 + Via2 at one point: a lone 0.21 x 0.29 Metal2 pad)
@@ -30,6 +31,10 @@ import re
 import sys
 
 import klayout.db as kdb
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                                "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 
@@ -139,7 +144,7 @@ def merge_duplicate_cells(ly):
     the reader load those cells twice: the second copy comes as NAME$1. Every such copy that
     is identical to NAME (the same shapes on every layer, the same instances) is replaced by
     NAME, so the block has one cell per library cell, as LVS pairs each with its one CDL
-    subcircuit; a copy that differs stops the merge (exit 1). Returns the number replaced."""
+    subcircuit; a copy that differs stops the merge (VerifyError). Returns the number replaced."""
     n = 0
     for c in list(ly.each_cell()):
         m = re.fullmatch(r"(.+)\$\d+", c.name)
@@ -147,7 +152,7 @@ def merge_duplicate_cells(ly):
         if base is None:
             continue
         if cell_content(ly, c) != cell_content(ly, base):
-            sys.exit(f"merge: {c.name} differs from the library cell {base.name}")
+            raise vc.VerifyError(f"{c.name} differs from the library cell {base.name}")
         for pi in list(c.each_parent_cell()):
             for inst in list(ly.cell(pi).each_inst()):
                 if inst.cell_index == c.cell_index():
@@ -166,6 +171,10 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("gds", nargs="+")
     a = ap.parse_args()
+    return vc.cli("merge", a.def_file, merge, a)
+
+
+def merge(a):
     cfg = kdb.LEFDEFReaderConfiguration()
     cfg.map_file = f"{KIT}/libs.tech/klayout/tech/sg13g2.map"
     cfg.lef_files = [os.path.abspath(a.tech_lef), os.path.abspath(a.lef)]
@@ -176,10 +185,13 @@ def main():
     opt = kdb.LoadLayoutOptions()
     opt.lefdef_config = cfg
     ly = kdb.Layout()
-    ly.read(a.def_file, opt)
+    try:
+        ly.read(a.def_file, opt)
+    except RuntimeError as e:           # KLayout's reader: a long text, its first line names the problem
+        raise vc.VerifyError(f"{a.def_file}: unreadable DEF (or its LEF): {str(e).strip().splitlines()[0]}")
     top = ly.cell(a.top)
     if top is None:
-        sys.exit(f"merge: no top cell {a.top} in {a.def_file}")
+        raise vc.VerifyError(f"{a.def_file}: no top cell {a.top}")
     ours = {os.path.splitext(os.path.basename(g))[0] for g in a.gds}
     bad = []
     masters = set()
@@ -191,12 +203,12 @@ def main():
         if c.name not in ours or c.bbox().empty():
             bad.append(c.name)
     if bad:
-        sys.exit(f"merge: masters without our GDS: {sorted(set(bad))}")
+        raise vc.VerifyError(f"{a.def_file}: masters without our GDS: {sorted(set(bad))}")
     # nothing else than kit GDS layers may remain
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if info.layer < 0:
-            sys.exit(f"merge: unmapped layer {info} in the DEF")
+            raise vc.VerifyError(f"{a.def_file}: unmapped layer {info} in the DEF")
     merged = merge_duplicate_cells(ly)
     patched, left = patch_min_area(ly, top, tech_layers(a.tech_lef), net_layers(cfg.map_file))
     tmp = a.out + ".tmp.gds"
@@ -207,7 +219,8 @@ def main():
     print(f"merged {a.top}: {top.child_instances()} instances of {len(masters)} cells "
           f"({merged} duplicate library cells joined), "
           f"{patched} min-area patches ({left} islands left unpatched) -> {a.out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
