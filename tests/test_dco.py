@@ -7,7 +7,8 @@ extracted (verify/extract.py) and benched at tt over the 16 codes (usecases/dco/
 once per module, in the test's own folder.
 
 dco_bench.py's exit codes (no build needed): an ngspice killed by a signal and a missing
-netlist end with exit 2, one error line, no JSON.
+netlist end with exit 2, one error line, no JSON; assemble.py without its stage cells ends with
+exit 2, one line and no view written (the bank is assembled first).
 """
 import json
 import os
@@ -245,3 +246,25 @@ def test_dco_bench_crashing_ngspice_is_an_error(tmp_path):
 def test_dco_bench_missing_netlist_is_an_error(tmp_path):
     ext = tmp_path / "si_dco_ring.spice"
     assert f"{ext}: netlist does not exist" in dco_bench_on(tmp_path, ext)
+
+
+def test_assemble_writes_nothing_when_it_stops(tmp_path):
+    """usecases/dco/assemble.py with the bank halves (stand-ins: a boundary box each) but no
+    stage cells: it stops at the ring (exit 2, one line) and leaves no view, where it wrote the
+    bank's GDS and CDL and ended in exit 1."""
+    import klayout.db as kdb
+    cells = tmp_path / "cells"
+    for name in ("si_dco_bank_lo", "si_dco_bank_hi"):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        ly.create_cell(name).shapes(ly.layer(189, 0)).insert(kdb.Box(0, 0, 4800, 5040))
+        (cells / name).mkdir(parents=True)
+        ly.write(str(cells / name / f"{name}.gds"))
+    out = tmp_path / "layout"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "assemble.py"), "--cells", str(cells),
+                        "--out", str(out)], capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0] == f"assemble: error: {cells / 'si_inv_f1' / 'si_inv_f1.gds'}: missing", p.stderr
+    assert not out.exists(), sorted(os.listdir(out))
+    assert not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]

@@ -10,7 +10,8 @@ assembled from that copy by usecases/pd/assemble.py, its kit LVS against its own
 its extraction, and the product's SI bench on it at tt: no right sign at +/-1 LSB or 1 ns.
 
 pd_bench.py's exit codes (no build needed): a TDC results file cut short and an ngspice killed
-by a signal end with exit 2, one error line, no JSON.
+by a signal end with exit 2, one error line, no JSON; assemble.py on a cell layout that is no GDS
+ends with exit 2, one line, nothing written.
 """
 import json
 import os
@@ -277,3 +278,18 @@ def test_pd_bench_crashing_ngspice_is_an_error(tmp_path):
     tdc = json.dumps({"corners": {c: {"lsb_ps": 60.0} for c in ("tt", "ss", "ff")}})
     line = pd_bench_on(tmp_path, tdc, ngspice="echo 'Segmentation fault'; kill -SEGV $$")
     assert f"ngspice produced no data in {tmp_path / 'sim'}/" in line, line
+
+
+def test_assemble_unreadable_cell_layout_is_an_error(tmp_path):
+    """usecases/pd/assemble.py --design si_bbpd on a cell folder whose si_vi GDS is no GDS:
+    exit 2 with one line (a traceback with exit 1 before), nothing written."""
+    bad = tmp_path / "cells" / "si_vi" / "si_vi.gds"
+    bad.parent.mkdir(parents=True)
+    bad.write_bytes(b"\x00\x06\x00\x02 not a layout")
+    out = tmp_path / "layout"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "pd", "assemble.py"), "--design", "si_bbpd", "--cells",
+                        str(tmp_path / "cells"), "--out", str(out)], capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith(f"assemble: error: {bad}: unreadable layout"), p.stderr
+    assert not out.exists() and not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]

@@ -9,7 +9,8 @@ uncertainty, DNL and INL. The planted bugs the DNL and the slice-delay spread ch
 are built and run in test_tdc_planted.py.
 
 tdc_sim.py's exit codes (no build needed): a ramp file with a word among its offsets and a line
-netlist that is no text end with exit 2, one error line naming the file, nothing written.
+netlist that is no text end with exit 2, one error line naming the file, nothing written; so does
+assemble.py on a cell layout that is no GDS.
 """
 import json
 import os
@@ -227,3 +228,25 @@ def test_tdc_sim_netlist_that_is_no_text_is_an_error(tmp_path):
     ext.write_bytes(b"\xff\xfe\x00 .subckt si_tdc_line \x80")
     line = tdc_sim_on(tmp_path, ext, os.path.join(ROOT, "tests", "cases", "tdc_ramp.txt"))
     assert f"{ext}: netlist is not a text file" in line, line
+
+
+def assert_assembler_stopped(p, out, names):
+    """Exit 2 (never 1), one stderr line `assemble: error: ...` naming `names`; nothing in --out
+    and no staging folder left beside it."""
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("assemble: error: ") and names in err[0], p.stderr
+    assert not out.exists(), sorted(os.listdir(out))
+    assert not [f for f in os.listdir(out.parent) if f.startswith(f".{out.name}.tmp")]
+
+
+def test_assemble_unreadable_cell_layout_is_an_error(tmp_path):
+    """usecases/tdc/assemble.py on a cell folder whose si_inv_f1 GDS is no GDS: exit 2 with one
+    line (a traceback with exit 1 before), nothing written."""
+    bad = tmp_path / "cells" / "si_inv_f1" / "si_inv_f1.gds"
+    bad.parent.mkdir(parents=True)
+    bad.write_bytes(b"\x00\x06\x00\x02 not a layout")
+    out = tmp_path / "layout"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "usecases", "tdc", "assemble.py"), "--cells",
+                        str(tmp_path / "cells"), "--out", str(out)], capture_output=True, text=True)
+    assert_assembler_stopped(p, out, f"{bad}: unreadable layout")

@@ -32,6 +32,10 @@ between the bank and stage 0; top pins IREF VBN B0..B3 VBP VBPC N0 VDD VSS. No I
 The slices' VBPC Metal2 stub stands on the gap track right of OUT, so stage k OUT -> stage
 k+1 IN is a Metal2 jumper on a lower Metal1 track (low_link); the closing wire is the same
 Metal3 run at y = 1.26 um, reached by Metal2 from that track.
+
+Every view is written into a folder beside --out and moved into it only when all are written.
+Exit 0 then; exit 2, one line on stderr and nothing written, on an input it cannot read, a
+ring it cannot wire or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import importlib.util
@@ -45,6 +49,7 @@ HERE = Path(__file__).resolve().parent
 _spec = importlib.util.spec_from_file_location("tdc_assemble", HERE.parent / "tdc" / "assemble.py")
 TDC = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(TDC)     # the slice assembler: Router, Cellinfo, LEF writer, pins, GDS writer
+vc = TDC.vc                       # verify/vcommon.py: the checkers' exit policy
 
 DBU = 0.001
 M1, M1P, M1T = (8, 0), (8, 2), (8, 25)
@@ -69,8 +74,7 @@ IV = "si_iv"         # I-V translator slice abutted right of the ring: OUT = top
 
 def load(ly, path):
     """Read a cell GDS into ly, return its top cell (names are unique per cell)."""
-    tmp = kdb.Layout()
-    tmp.read(str(path))
+    tmp = vc.check_gds(path, None)      # a layout it cannot read names itself
     top = tmp.top_cell()
     c = ly.create_cell(top.name)
     c.copy_tree(top)
@@ -158,7 +162,7 @@ def low_link(lef):
     for y in sorted({y for _, y in po} & {y for _, y in pi}, reverse=True):
         if y + WM // 2 + 210 <= GAP_Y - 130:
             return max(x for x, yy in po if yy == y), min(x for x, yy in pi if yy == y), y
-    raise SystemExit(f"assemble: {lef}: OUT and IN share no on-grid Via1 row below the gap track")
+    raise vc.VerifyError(f"{lef}: OUT and IN share no on-grid Via1 row below the gap track")
 
 
 def cascode_ring(ly, ring, st, xs, ws, lef):
@@ -167,7 +171,7 @@ def cascode_ring(ly, ring, st, xs, ws, lef):
         ring.insert(kdb.CellInstArray(st.cell_index(), kdb.Trans(x, 0)))
     xo, xi, y = low_link(lef)
     if xo >= ws + xi:
-        raise SystemExit("assemble: OUT access point is right of the next IN's")
+        raise vc.VerifyError(f"{lef}: OUT access point is right of the next IN's")
     for k in range(len(xs) - 1):
         via(ring, ly, V1, [M2], xs[k] + xo, y)
         via(ring, ly, V1, [M2], xs[k + 1] + xi, y)
@@ -236,7 +240,7 @@ def build_stage(ly, inv):
     xo = rt.route("OUT", [inv.pins["OUT"][0]], [T_CHAIN], via3=True)[0]
     h = TDC.WM4 // 2
     if xi + TDC.PAD + 210 > xo - TDC.PAD:
-        raise SystemExit(f"assemble: {STAGE_CELL}: IN riser ({xi} nm) not left of the OUT riser ({xo} nm)")
+        raise vc.VerifyError(f"{STAGE_CELL}: IN riser ({xi} nm) not left of the OUT riser ({xo} nm)")
     pins = {"IN": ("INPUT", "SIGNAL", [("Metal4", kdb.Box(0, T_CHAIN - h, xi + TDC.PAD, T_CHAIN + h))]),
             "OUT": ("OUTPUT", "SIGNAL", [("Metal4", kdb.Box(xo - TDC.PAD, T_CHAIN - h, w, T_CHAIN + h))]),
             "VBP": ("INOUT", "ANALOG", [("Metal3", kdb.Box(0, TDC.T_VBP - 100, w, TDC.T_VBP + 100))]),
@@ -339,10 +343,18 @@ def main():
     ap.add_argument("--vbpc-cells", default="", help="folder of the VBPC cell's GDS (DIR/NAME/NAME.gds)")
     ap.add_argument("--vbpc-cdl-dir", default=str(Path(__file__).resolve().parent / "cells"))
     a = ap.parse_args()
+    return vc.cli("assemble", a.out, run, a)
+
+
+def run(a):
+    with vc.staged(a.out) as out:       # every view, or none
+        assemble(a, Path(out))
+    return 0
+
+
+def assemble(a, out):
     if a.stages < 3 or a.stages % 2 == 0:
-        raise SystemExit("assemble: --stages must be odd and >= 3")
-    out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
+        raise vc.VerifyError("--stages must be odd and >= 3")
     cdir = Path(a.cells)
     STAGE, TAP, VBPC = FAMILIES[a.family]
 
@@ -386,4 +398,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

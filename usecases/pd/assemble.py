@@ -30,6 +30,10 @@ router over the row.
   V1.c/Vn.c across it, so the pads are no wider than the wires.
 Top-level texts name the design's pins (pfd: the signal pins on their Metal3
 runs, VDD/VSS on the rails with the child's pin shapes under them).
+
+Every view is written into a folder beside --out and moved into it only when all are written.
+Exit 0 then; exit 2, one line on stderr and nothing written, on an input it cannot read, a
+design it cannot route or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -52,6 +56,7 @@ dco = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(dco)            # the DCO assembler's helpers (load, width, texts, label)
 BND, M1T, load, width, texts, label = dco.BND, dco.M1T, dco.load, dco.width, dco.texts, dco.label
 TDC = dco.TDC                            # the slice assembler (usecases/tdc/assemble.py): Router, LEF, pins
+vc = TDC.vc                              # verify/vcommon.py: the checkers' exit policy
 
 M2, V1, V2, M3 = (10, 0), (19, 0), (29, 0), (30, 0)
 # the PFD cell (a LEF BLOCK): its row of cells and the Metal3 channel above it, two rows high so
@@ -106,7 +111,7 @@ def build_slice(ly, top_name, pins, inst, info, dirs):
             lef_pins[n] = (dirs[n], "SIGNAL", [("Metal1", r) for r in rects])
     missing = [n for n in pins if n not in lef_pins and n not in ("VBP", "VDD", "VSS")]
     if missing:
-        raise SystemExit(f"assemble: {top_name}: pins {missing} are on no single cell pin")
+        raise vc.VerifyError(f"{top_name}: pins {missing} are on no single cell pin")
     TDC.rails(cell, ly, w)
     lef_pins["VBP"] = ("INOUT", "ANALOG", [("Metal3", kdb.Box(0, TDC.T_VBP - 100, w, TDC.T_VBP + 100))])
     lef_pins["VDD"] = ("INOUT", "POWER", [("Metal1", kdb.Box(0, TDC.HEIGHT - 145, w, TDC.HEIGHT + 145))])
@@ -290,8 +295,16 @@ def main():
     ap.add_argument("--cdl-dir", default=str(ROOT / "cells"), help="the cells' CDLs: DIR/NAME/NAME.cdl")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
-    out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
+    return vc.cli("assemble", a.out, run, a)
+
+
+def run(a):
+    with vc.staged(a.out) as out:       # every view, or none
+        assemble(a, Path(out))
+    return 0
+
+
+def assemble(a, out):
     if a.design in netlists.SLICES:
         return slice_main(a, out)
     R = kit_rules()
@@ -356,8 +369,8 @@ def main():
             if sol is not None:
                 break
         if sol is None:
-            raise SystemExit(f"assemble: {name} ({cell}): no column assignment for pins {want}: "
-                             + ", ".join(f"{p}:{len(pts[p])}" for p in want))
+            raise vc.VerifyError(f"{name} ({cell}): no column assignment for pins {want}: "
+                                 + ", ".join(f"{p}:{len(pts[p])}" for p in want))
         for p, acc in sol.items():
             point[(k, p)] = acc
 
@@ -400,7 +413,7 @@ def main():
             draw_access(box, point[q], ty, R)
     ntr = len(tracks)
     if CH0 + ntr * R["m1_pitch"] > CELL_H - R["m1_pitch"]:
-        raise SystemExit(f"assemble: {top_name}: {ntr} channel tracks do not fit below {CELL_H / 1000} um")
+        raise vc.VerifyError(f"{top_name}: {ntr} channel tracks do not fit below {CELL_H / 1000} um")
 
     # ---- pins: each signal pin on its net's Metal3 channel run (the block router reaches it by
     # Via3 from Metal4, over the channel); VDD/VSS on the rails (the children's texts)
@@ -420,7 +433,7 @@ def main():
             done.add(n)
     missing = set(pins) - done
     if missing:
-        raise SystemExit(f"assemble: no label for {sorted(missing)}")
+        raise vc.VerifyError(f"no label for {sorted(missing)}")
     lef_pins["VDD"] = ("INOUT", "POWER", [("Metal1", kdb.Box(0, TDC.HEIGHT - 145, wtot, TDC.HEIGHT + 145))])
     lef_pins["VSS"] = ("INOUT", "GROUND", [("Metal1", kdb.Box(0, -145, wtot, 145))])
     TDC.write_cell(ly, top, out / f"{top_name}.gds")
@@ -438,4 +451,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -34,6 +34,10 @@ Wiring drawn here (only shapes not made by the tool): for each net, at each pin 
 Via1 access point (verify/pin_access.py), a Metal2 riser on that Metal2 track to a Metal3
 routing track (y = 0.42, 1.26, 2.52 or 4.20 um), Via2, and a Metal3 run between the risers.
 Tracks are assigned greedily so that runs on one track do not overlap; riser x are all distinct.
+
+Every view is written into a folder beside --out and moved into it only when all are written.
+Exit 0 then; exit 2, one line on stderr and nothing written, on an input it cannot read, a
+slice it cannot route or an internal error (verify/vcommon.py cli).
 """
 import argparse
 import json
@@ -45,6 +49,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "verify"))
 import pin_access as PA  # noqa: E402
+import vcommon as vc      # noqa: E402  (the checkers' exit policy; verify/ is on the path for pin_access)
 
 DBU = 0.001
 M1, M2, V1, V2, M3, V3, M4 = (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -71,8 +76,7 @@ SLICE_CDL = ROOT / "usecases" / "tdc" / "si_tdc_slice.cdl"
 
 
 def load(ly, path, name=None):
-    tmp = kdb.Layout()
-    tmp.read(str(path))
+    tmp = vc.check_gds(path, None)      # a layout it cannot read names itself
     top = tmp.top_cell()
     c = ly.create_cell(name or top.name)
     c.copy_tree(top)
@@ -152,10 +156,10 @@ class Router:
             cost = sum(abs(c[1] - yt) for c in choice)
             if best is None or cost < best[0]:
                 best = (cost, yt, choice, x0, x1)
-        if best is None:
-            for yt in tracks:
-                print(name, yt, [[p for p in pts if self.riser_ok(p[0], p[1], yt)] for pts in ends], self.runs[yt], file=sys.stderr)
-            die(f"no route for net {name}")
+        if best is None:                # per track: each pin's legal riser points and the runs there
+            die(f"no route for net {name}: " + "; ".join(
+                f"track {yt}: points {[[p for p in pts if self.riser_ok(p[0], p[1], yt)] for pts in ends]} "
+                f"runs {self.runs[yt]}" for yt in tracks))
         _, yt, choice, x0, x1 = best
         self.runs[yt].append((x0, x1))
         t, ly = self.top, self.ly
@@ -176,8 +180,7 @@ class Router:
 
 
 def die(msg):
-    print(f"assemble: error: {msg}", file=sys.stderr)
-    raise SystemExit(1)
+    raise vc.VerifyError(msg)
 
 
 def need(path):
@@ -348,10 +351,19 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--slices", type=int, default=16)
     a = ap.parse_args()
+    return vc.cli("assemble", a.out, run, a)
+
+
+def run(a):
+    with vc.staged(a.out) as out:       # every view, or none
+        assemble(a, Path(out))
+    return 0
+
+
+def assemble(a, out):
     if a.slices < 2:
         die(f"--slices {a.slices}: need at least 2")
     R = PA.rules()
-    out = Path(a.out)
     ly = kdb.Layout()
     ly.dbu = DBU
     info = {}
@@ -390,4 +402,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
