@@ -1,4 +1,5 @@
-"""The C++ tool: rule reader, GDS writer, determinism, errors, negative checks."""
+"""The C++ tool: rule reader, GDS writer, determinism, errors, negative checks. `make bench`
+(verify/bench.py) on a tool that fails: exit 2 with one line (no build needed)."""
 import json
 import os
 import re
@@ -150,3 +151,21 @@ def test_wrong_width_in_cdl_gives_lvs_mismatch(tmp_path):
                         "--top", "inv_x1", "--out", str(tmp_path / "lvs")], capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     assert json.load(open(tmp_path / "lvs" / "lvs.json"))["match"] is False
+
+
+# ------------------------------------------------------------------ verify/bench.py's exit codes (no build needed)
+@pytest.mark.parametrize("body,names", [
+    # a tool killed by a signal: exit 1 before, a miss's code (bench has none)
+    ("kill -SEGV $$", "cells/inv_x1/inv_x1.cell: {tool} failed (exit -11)"),
+    # a tool that ends 0 and writes nothing: a traceback with exit 1 before
+    ("exit 0", "inv_x1/inv_x1.stats.json: No such file or directory"),
+], ids=["killed", "silent"])
+def test_bench_tool_failure_is_one_line_exit_2(tmp_path, body, names):
+    tool = tmp_path / "budrift"
+    tool.write_text("#!/bin/sh\n" + body + "\n")
+    tool.chmod(0o755)
+    p = subprocess.run([PY, f"{ROOT}/verify/bench.py", "--tool", str(tool), "--z3", "z3", "inv_x1"],
+                       capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert len(err) == 1 and err[0].startswith("bench: error: ") and names.format(tool=tool) in err[0], p.stderr
