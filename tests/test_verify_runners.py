@@ -571,3 +571,30 @@ def test_cli_turns_any_error_into_one_line_and_exit_2(capsys, exc, line):
     assert e.value.code == 2
     assert capsys.readouterr().err.splitlines() == [line]
     assert vc.cli("x", "SUBJ", lambda _: 1, None) == 1
+
+
+# a finished kit run's result of one layout, per batch runner (what its status line reads)
+BATCH_RESULT = {"drc_batch": {"cell": "x", "categories": {}, "total": 0, "main": 0, "extra": 0, "seconds": 1.0},
+                "lvs_batch": {"cell": "x", "match": True, "layout_devices": 2, "seconds": 1.0}}
+
+
+@pytest.mark.parametrize("script", sorted(BATCH_RESULT))
+def test_batch_log_it_cannot_write_is_one_line_exit_2(tmp_path, capsys, monkeypatch, script):
+    """The batch runners write each layout's status line (--logs) after the kit run: a log they
+    cannot write is exit 2 with one line, like any error of the run (a traceback with exit 1
+    before), and the log keeps no earlier run's verdict. The kit run stands in (its result)."""
+    sys.path.insert(0, str(VERIFY))
+    import importlib
+    mod = importlib.import_module(script)
+    out = tmp_path / "x"
+    monkeypatch.setattr(mod, "run", lambda args: ({str(out): BATCH_RESULT[script]}, 1.0))
+    log = Path(f"{out}.log")
+    log.write_text("DRC CLEAN x: main=0 extra=0 total=0 (1.0 s)\n")      # an earlier run's verdict
+    Path(f"{log}.tmp").mkdir()                                           # where the new one is written
+    cell = ["a.gds", "x", str(out)] if script == "drc_batch" else ["a.gds", "a.cdl", "x", str(out)]
+    with pytest.raises(SystemExit) as e:
+        mod.main(["--work", str(tmp_path / "work"), "--logs", "--cell", *cell])
+    assert e.value.code == 2
+    err = capsys.readouterr().err.splitlines()
+    assert err == [f"{script}.py: error: {log}.tmp: Is a directory"], err
+    assert not log.exists()

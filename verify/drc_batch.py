@@ -184,8 +184,14 @@ def main(argv=None):
     ap.add_argument("--logs", action="store_true", help="also write OUT.log: the layout's status line")
     ap.add_argument("--timeout", type=float, default=3600)
     args = ap.parse_args(argv)
+    return vc.cli(PROG, args.work, batch, args, logs=logs_of(args))
+
+
+def batch(args):
+    """The kit run, then each layout's status line (and log) and the batch's verdict, all under
+    vcommon.cli: an error writing a log is exit 2 with one line too, not a traceback."""
+    results, secs = run(args)
     logs = logs_of(args)
-    results, secs = vc.cli(PROG, args.work, run, args, logs=logs)
     for k, r in enumerate(results.values()):     # in --cell order
         print(drc.status_line(r))
         if logs:

@@ -13,6 +13,7 @@ The checkers outside verify/ (char/arc_check, char/si/logic.py, char/si/libchar.
 usecases/block/sta.py, release/release.py) follow the same policy through `cli`: exit 1 is a
 miss, and only that.
 """
+import contextlib
 import json
 import os
 import re
@@ -173,7 +174,11 @@ def cli(prog, subject, run, args, logs=()):
     except Exception as e:
         msg = f"{subject}: internal error {type(e).__name__}: {e}"
     for log in logs:
-        write_log(log, f"{prog}: error: {one_line(msg)}")
+        try:
+            write_log(log, f"{prog}: error: {one_line(msg)}")
+        except OSError:             # (the error may be this log's): at least no earlier verdict in it
+            with contextlib.suppress(OSError):
+                os.unlink(log)
     die(prog, msg)
 
 
