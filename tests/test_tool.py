@@ -169,3 +169,17 @@ def test_bench_tool_failure_is_one_line_exit_2(tmp_path, body, names):
     err = p.stderr.strip().splitlines()
     assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
     assert len(err) == 1 and err[0].startswith("bench: error: ") and names.format(tool=tool) in err[0], p.stderr
+
+
+def test_unexpected_exception_is_one_line_exit_2(tmp_path):
+    """An exception that is not the tool's own error (here std::invalid_argument, from a z3
+    whose model holds a value that is no number) ends with one line `budrift: internal
+    error: ...` and exit 2 (it aborted, exit 134), and no GDS/LEF; bad input keeps exit 1."""
+    z3 = tmp_path / "z3"
+    z3.write_text("#!/bin/sh\necho sat\necho '(model (define-fun ns () Int x))'\necho ' :rlimit-count 5)'\n")
+    z3.chmod(0o755)
+    out = tmp_path / "out"
+    r = subprocess.run([TOOL, "--cell", INV, "--out", str(out), "--z3", str(z3)], capture_output=True, text=True)
+    assert r.returncode == 2, (r.returncode, r.stderr)
+    assert r.stderr.splitlines() == ["budrift: internal error: stol"], r.stderr
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))

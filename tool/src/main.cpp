@@ -7,6 +7,7 @@
 #include "rules.hpp"
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <iostream>
 #include <sstream>
 #include <filesystem>
@@ -93,6 +94,15 @@ int main(int argc, char** argv) {
   } catch (const Error& e) {
     std::cerr << "budrift: error: " << e.what() << "\n";
     return 1;
+  } catch (const std::exception& e) {  // not a bd::Error: a fault of the tool, no input at fault
+    std::string what = e.what();
+    for (char& ch : what)
+      if (ch == '\n') ch = ' ';        // one line
+    std::cerr << "budrift: internal error: " << what << "\n";
+    return 2;
+  } catch (...) {
+    std::cerr << "budrift: internal error: unknown exception\n";
+    return 2;
   }
   return 0;
 }

@@ -69,7 +69,9 @@ width in sites, then the wire length, and proves the width minimal by
 showing that one site less is unsatisfiable. The `.smt2` files stay in
 `build/cells/NAME/`. Every signal pin offers two on-grid Metal2 access points
 (a strap on a Metal2 track, or a bar across two of them).
-Bad input gives one line `budrift: error: FILE: problem`, exit 1, and no GDS/LEF.
+Bad input gives one line `budrift: error: FILE: problem`, exit 1, and no GDS/LEF; an error
+the tool does not expect (an exception that is not its own) one line `budrift: internal error: ...`,
+exit 2.
 
 Routing resources inside a cell: Metal1 bars on three horizontal tracks (the
 gap track between the rows at 2.52 um, a low track under the N row and a high
