@@ -10,8 +10,12 @@ Error policy: bad input or a tool failure ends with ONE line on stderr
 a temporary directory beside the output directory and moved into place only
 when the run has a result, so a failed run leaves no partial outputs.
 The checkers outside verify/ (char/arc_check, char/si/logic.py, char/si/libchar.py,
-usecases/block/sta.py, release/release.py) follow the same policy through `cli`: exit 1 is a
-miss, and only that.
+usecases/block/sta.py, usecases/block/access.py, char/cmos/compare.py --check,
+release/release.py) follow the same policy through `cli`: exit 1 is a miss, and only that.
+So do the scripts make judges by their exit code that have no miss, and never exit 1:
+char/cmos (characterize, compare_kit, kitlib), char/dc/dc_bench.py, char/si (rings, analog),
+the use cases' benches (tdc_sim, dco_bench, pd_bench), assemblers (usecases/tdc, dco, pd
+assemble.py) and block flow (usecases/block run, netlist, merge), verify/bench.py.
 """
 import contextlib
 import json
