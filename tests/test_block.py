@@ -445,8 +445,9 @@ def test_access_verdicts_and_an_unreadable_def(tmp_path):
 
 def test_run_does_not_read_an_earlier_access_result(tmp_path):
     """run.py --route-only with stand-ins for the tool and OpenROAD (a routed DEF that is no
-    DEF): access.py stops (exit 2), so run.py stops with exit 2 and one line, and writes no
-    result.json; before, it read the access.json an earlier run left in OUT as this run's."""
+    DEF): access.py stops (exit 2), so run.py stops with exit 2 and one line, and leaves no
+    result.json; before, it read the access.json an earlier run left in OUT as this run's
+    (and an earlier result.json stayed)."""
     run_py = load_module(f"{BLOCK_DIR}/run.py", "block_run")
     bin_dir, cells, out = tmp_path / "bin", tmp_path / "cells", tmp_path / "block"
     bin_dir.mkdir()
@@ -458,8 +459,9 @@ def test_run_does_not_read_an_earlier_access_result(tmp_path):
     for c in run_py.masters():
         (cells / c).mkdir(parents=True)
         (cells / c / f"{c}.lef").write_text("")
-    out.mkdir()
+    out.mkdir()                         # an earlier run's results
     (out / "access.json").write_text(json.dumps({"landings": [], "pins": 0, "offgrid": 0, "abutted": []}))
+    (out / "result.json").write_text(json.dumps({"top": "budrift_block", "flow": {"done": True}}))
     p = subprocess.run([PY, f"{BLOCK_DIR}/run.py", "--tool", str(bin_dir / "tool"), "--out", str(out),
                         "--cells-dir", str(cells), "--route-only"], capture_output=True, text=True,
                        env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))

@@ -135,6 +135,9 @@ def main():
 
 def flow(a):
     os.makedirs(a.out, exist_ok=True)
+    for f in ("result.json", "access.json"):      # OUT is not cleared: no earlier run's result is
+        if os.path.exists(os.path.join(a.out, f)):  # left to read as this one's, by us or by make
+            os.unlink(os.path.join(a.out, f))
     res = {"top": TOP, "times_s": {}}
     lef = write_lef(a.tool, a.out, a.cells_dir)
     p, res["times_s"]["openroad"] = openroad(lef, a.out)
@@ -142,8 +145,6 @@ def flow(a):
     res["flow"] = parse_flow(a.out) if os.path.exists(os.path.join(a.out, "metrics.txt")) else {"done": False}
     if res["flow"].get("done"):
         acc = os.path.join(a.out, "access.json")
-        if os.path.exists(acc):         # OUT is not cleared: never read an earlier run's
-            os.unlink(acc)
         p, _ = sh([PY, os.path.join(HERE, "access.py"), "--def", os.path.join(a.out, "block.def"),
                    "--lef", lef, "--tech-lef", TECH_LEF, "--out", acc])
         if p.returncode not in (0, 1):  # 0 on grid, 1 off grid: a verdict; else none
