@@ -15,7 +15,17 @@ the same move in the cell's GDS+LEF is caught by verify/pin_access.py,
 tests/test_pin_access.py); a corner's Liberty without one of the block's cells; a
 Metal2 island that cannot be grown to its minimum area; two nets whose names differ
 only in case; a duplicated library cell (the slice's GDS carries its cells) that differs
-from the library's."""
+from the library's.
+
+sta.py's exit codes (no build needed, on the block's source netlist and SDC): a corner's Liberty
+cut in half, a netlist cut inside its module and an `sta` killed by a signal are not the block's
+fault: exit 2, one error line naming the file, no sta.json (run.py stops on 2; an exit 1 it
+files as the block's timing).
+
+The other steps' exit codes (no build needed): access.py 0 for a landing on grid, 1 for one off
+it, 2 for a DEF without its COMPONENTS; run.py stops with 2 when access.py stops, and does not
+read the access.json an earlier run left; netlist.py and merge.py give 2 with one line for a
+DEF they cannot read and for a net-name clash."""
 import json
 import os
 import re
@@ -204,6 +214,83 @@ def test_sta_corner_without_a_cell_is_caught(tmp_path, result):
     assert not r["tt"]["warnings"] and not r["tt"]["errors"] and r["tt"]["path_slack_ns"] is not None
 
 
+# a parasitics file OpenSTA reads (one net, no parasitics): the block's own netlist and SDC
+# time with it, no build needed
+SPEF_ONE_NET = """*SPEF "IEEE 1481-1998"
+*DESIGN "budrift_block"
+*DATE "x"
+*VENDOR "x"
+*PROGRAM "x"
+*VERSION "x"
+*DESIGN_FLOW "x"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET EN 0
+*CONN
+*P EN I
+*END
+"""
+
+
+def sta_on(tmp_path, libs, netlist=os.path.join(BLOCK_DIR, "budrift_block.v"), env=None):
+    """sta.py on the block's source netlist and SDC, SPEF_ONE_NET, the Liberty folder `libs`."""
+    (tmp_path / "b.spef").write_text(SPEF_ONE_NET)
+    out = tmp_path / "sta.json"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/sta.py", "--netlist", str(netlist), "--spef", str(tmp_path / "b.spef"),
+                        "--sdc", f"{BLOCK_DIR}/block.sdc", "--top", "budrift_block", "--lib-dir", str(libs),
+                        "--out", str(out)], capture_output=True, text=True, env=env, timeout=300)
+    return p, out
+
+
+def assert_sta_cannot_judge(p, out, names):
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert len(err) == 1 and err[0].startswith("sta.py: error: ") and all(n in err[0] for n in names), p.stderr
+    assert not out.exists() and not os.path.exists(f"{out}.tmp"), "sta.json written"
+
+
+def test_sta_times_the_stand_in_block(tmp_path):
+    """The inputs of the cases below, undamaged, are timed at every corner (exit 0)."""
+    p, out = sta_on(tmp_path, LIB_DIR)
+    assert p.returncode == 0 and p.stderr == "", p.stdout + p.stderr
+    assert all(c["setup_slack_ns"] is not None for c in json.load(open(out))["corners"].values())
+
+
+def test_sta_liberty_cut_in_half_is_an_error_not_a_miss(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(LIB_DIR, libs)
+    bad = libs / "budrift_si_ss.lib"
+    text = bad.read_text()
+    bad.write_text(text[:len(text) // 2])
+    p, out = sta_on(tmp_path, libs)
+    assert_sta_cannot_judge(p, out, ["sta at corner ss stopped: Error", str(bad)])
+
+
+def test_sta_garbled_netlist_is_an_error_not_a_miss(tmp_path):
+    v = tmp_path / "b.v"
+    text = open(os.path.join(BLOCK_DIR, "budrift_block.v")).read()
+    v.write_text(text[:len(text) // 2])                                         # cut inside the module
+    assert "module budrift_block" in v.read_text() and "endmodule" not in v.read_text()
+    p, out = sta_on(tmp_path, LIB_DIR, netlist=v)
+    assert_sta_cannot_judge(p, out, [f"{v}: sta at corner ff stopped: Error"])
+
+
+def test_sta_killed_is_an_error_not_a_miss(tmp_path):
+    """An `sta` that dies by a signal (a crash) leaves no timing to judge."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "sta").write_text("#!/bin/sh\necho 'OpenSTA'\nkill -SEGV $$\n")
+    (bin_dir / "sta").chmod(0o755)
+    p, out = sta_on(tmp_path, LIB_DIR, env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    assert_sta_cannot_judge(p, out, ["sta at corner ff stopped: killed by signal 11"])
+
+
 def test_min_area_patch_and_what_it_cannot_fix():
     """merge.py grows a lone Metal2 via pad to the tech LEF's AREA, also a pad whose corner
     already sits in a neighbour's square-cornered keepout (diagonal gap 0.27 um: only the
@@ -237,7 +324,9 @@ def test_case_clash_in_the_netlist_is_refused(tmp_path):
     p = subprocess.run([PY, f"{BLOCK_DIR}/netlist.py", "--verilog", str(v), "--def", str(d),
                         "--cells-dir", f"{ROOT}/cells", "--out", str(tmp_path / "b.cdl")],
                        capture_output=True, text=True)
-    assert p.returncode != 0 and "differ only in case" in p.stdout + p.stderr
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("netlist: error: ") \
+        and "differ only in case" in err[0], p.stdout + p.stderr
     assert not (tmp_path / "b.cdl").exists()
 
 
@@ -290,5 +379,113 @@ def test_duplicate_library_cells_are_joined_only_when_identical():
     assert sorted(c.name for c in ly.each_cell()) == ["si_inv_f1", "top"]
     assert [ly.cell(i.cell_index).name for i in top.each_inst()] == ["si_inv_f1", "si_inv_f1"]
     ly, _ = layout(5)
-    with pytest.raises(SystemExit, match=r"si_inv_f1\$1 differs"):
+    with pytest.raises(merge.vc.VerifyError, match=r"si_inv_f1\$1 differs"):
         merge.merge_duplicate_cells(ly)
+
+
+# ------------------------------------------------------------------ exit codes of the flow's steps (no build needed)
+# a routed DEF of one CLASS BLOCK macro whose Metal1 pin A is entered by a Metal1 wire at (x, y)
+ACCESS_LEF = """MACRO blk
+  CLASS BLOCK ;
+  SIZE 10 BY 5.04 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.0 1.0 2.0 2.0 ;
+    END
+  END A
+END blk
+"""
+
+
+def access_def(x, y):
+    return ("COMPONENTS 1 ;\n - u1 blk + PLACED ( 0 0 ) N ;\nEND COMPONENTS\n"
+            f"NETS 1 ;\n - n1 ( u1 A )\n  + ROUTED Metal1 ( {x} {y} ) ( 5000 {y} ) ;\nEND NETS\n")
+
+
+def access_on(tmp_path, def_text):
+    (tmp_path / "b.lef").write_text(ACCESS_LEF)
+    (tmp_path / "b.def").write_text(def_text)
+    out = tmp_path / "access.json"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/access.py", "--def", str(tmp_path / "b.def"), "--lef", str(tmp_path / "b.lef"),
+                        "--tech-lef", TECH_LEF, "--out", str(out)], capture_output=True, text=True)
+    return p, out
+
+
+def assert_step_error(p, prog, names, *outputs):
+    """Exit 2 (never 1, a miss), exactly one stderr line `PROG: error: ...` naming `names`,
+    none of `outputs` written."""
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith(f"{prog}: error: ") and names in err[0], p.stderr
+    for o in outputs:
+        assert not os.path.exists(o) and not os.path.exists(f"{o}.tmp"), f"{o} written"
+
+
+def test_access_verdicts_and_an_unreadable_def(tmp_path):
+    """access.py: a landing on the Metal2 x Metal1 grid is 0, one off it 1 (a miss); a DEF
+    without its COMPONENTS is 2 with one line and no --out (a traceback with exit 1 before)."""
+    tech = open(TECH_LEF).read()
+    access = load_module(f"{BLOCK_DIR}/access.py", "block_access")
+    (xp, xo), (yp, yo) = access.lef_pitch(tech, "Metal2"), access.lef_pitch(tech, "Metal1")
+    x, y = xo + xp * (1000 // xp + 1), yo + yp * (1000 // yp + 1)         # on grid, on the pin
+    assert 1000 <= x <= 2000 and 1000 <= y <= 2000
+    p, out = access_on(tmp_path, access_def(x, y))
+    assert p.returncode == 0 and "ACCESS OK: 1 landings" in p.stdout, p.stdout + p.stderr
+    assert json.load(open(out))["offgrid"] == 0
+    p, out = access_on(tmp_path, access_def(x + 5, y))
+    assert p.returncode == 1 and "ACCESS OFFGRID u1/A" in p.stdout and p.stderr == "", p.stdout + p.stderr
+    assert json.load(open(out))["offgrid"] == 1
+    out.unlink()
+    p, out = access_on(tmp_path, access_def(x, y).replace("COMPONENTS", "COMPS"))
+    assert_step_error(p, "access", f"{tmp_path / 'b.def'}: no COMPONENTS section", out)
+
+
+def test_run_does_not_read_an_earlier_access_result(tmp_path):
+    """run.py --route-only with stand-ins for the tool and OpenROAD (a routed DEF that is no
+    DEF): access.py stops (exit 2), so run.py stops with exit 2 and one line, and leaves no
+    result.json; before, it read the access.json an earlier run left in OUT as this run's
+    (and an earlier result.json stayed)."""
+    run_py = load_module(f"{BLOCK_DIR}/run.py", "block_run")
+    bin_dir, cells, out = tmp_path / "bin", tmp_path / "cells", tmp_path / "block"
+    bin_dir.mkdir()
+    (bin_dir / "tool").write_text('#!/bin/sh\necho "SITE site" > "$2"\n')
+    (bin_dir / "openroad").write_text('#!/bin/sh\n: > "$BLK_OUT/metrics.txt"\necho "not a DEF" > "$BLK_OUT/block.def"\n'
+                                      'echo "FLOW DONE"\n')       # run.py keeps its output as flow.log
+    for f in ("tool", "openroad"):
+        (bin_dir / f).chmod(0o755)
+    for c in run_py.masters():
+        (cells / c).mkdir(parents=True)
+        (cells / c / f"{c}.lef").write_text("")
+    out.mkdir()                         # an earlier run's results
+    (out / "access.json").write_text(json.dumps({"landings": [], "pins": 0, "offgrid": 0, "abutted": []}))
+    (out / "result.json").write_text(json.dumps({"top": "budrift_block", "flow": {"done": True}}))
+    p = subprocess.run([PY, f"{BLOCK_DIR}/run.py", "--tool", str(bin_dir / "tool"), "--out", str(out),
+                        "--cells-dir", str(cells), "--route-only"], capture_output=True, text=True,
+                       env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    assert_step_error(p, "run", f"{out / 'access.json'}: access.py failed (exit 2)", out / "result.json")
+    assert f"{out / 'block.def'}: no COMPONENTS section" in p.stderr
+    assert not (out / "access.json").exists()
+
+
+def test_netlist_unreadable_def_is_an_error(tmp_path):
+    d = tmp_path / "b.def"
+    d.write_text("not a DEF\n")
+    cdl = tmp_path / "b.cdl"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/netlist.py", "--verilog", f"{BLOCK_DIR}/budrift_block.v", "--def", str(d),
+                        "--cells-dir", f"{ROOT}/cells", "--out", str(cdl)], capture_output=True, text=True)
+    assert_step_error(p, "netlist", f"{d}: no COMPONENTS section", cdl)
+
+
+def test_merge_unreadable_def_is_an_error(tmp_path):
+    """merge.py on a DEF that is no DEF: exit 2, one line, no GDS (a traceback with exit 1 before)."""
+    d = tmp_path / "b.def"
+    d.write_text("VERSION 5.8 ;\nDESIGN b ;\nCOMPONENTS 1 ;\n - u1 ( garbled\n")
+    (tmp_path / "b.lef").write_text(ACCESS_LEF)
+    gds = tmp_path / "b.gds"
+    p = subprocess.run([PY, f"{BLOCK_DIR}/merge.py", "--def", str(d), "--tech-lef", TECH_LEF, "--lef",
+                        str(tmp_path / "b.lef"), "--top", "b", "--out", str(gds), str(tmp_path / "blk.gds")],
+                       capture_output=True, text=True)
+    assert_step_error(p, "merge", f"{d}: unreadable DEF", gds)

@@ -5,6 +5,10 @@ frequencies of the Magic-extracted si_dco_ring at tt, ss (125 C) and ss27.  The 
 a copy of the built ring with the x8 branch's strap cut (tests/patches/dco_strap_cut.py),
 extracted (verify/extract.py) and benched at tt over the 16 codes (usecases/dco/dco_bench.py)
 once per module, in the test's own folder.
+
+dco_bench.py's exit codes (no build needed): an ngspice killed by a signal and a missing
+netlist end with exit 2, one error line, no JSON; assemble.py without its stage cells ends with
+exit 2, one line and no view written (the bank is assembled first).
 """
 import json
 import os
@@ -208,3 +212,59 @@ def test_stage_lef_reads_clean_in_openroad(tmp_path):
     pins = {ln.split()[1]: ln.split()[2:] for ln in out.splitlines() if ln.startswith("P ")}
     assert pins["IN"][0] == "Metal4" and int(pins["IN"][1]) == 0, pins
     assert pins["OUT"][0] == "Metal4" and int(pins["OUT"][2]) == w, pins
+
+
+# ------------------------------------------------------------------ dco_bench.py's exit codes (no build needed)
+def dco_bench_on(tmp_path, ext, ngspice=None):
+    """dco_bench.py --codes-only at tt on `ext`; ngspice: the body of a stand-in ngspice script.
+    Asserts exit 2, one error line and no JSON; returns the line."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if ngspice:
+        (tmp_path / "bin").mkdir()
+        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
+        (tmp_path / "bin" / "ngspice").chmod(0o755)
+        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+    js = tmp_path / "results.json"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--ext", str(ext), "--codes-only",
+                        "--corners", "tt", "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"],
+                       capture_output=True, text=True, env=env, timeout=300)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0].startswith("dco_bench.py: error: "), p.stderr
+    assert not js.exists() and not os.path.exists(f"{js}.tmp"), "JSON written"
+    return err[0]
+
+
+def test_dco_bench_crashing_ngspice_is_an_error(tmp_path):
+    """An ngspice killed by a signal leaves no data: before, a traceback with exit 1."""
+    ext = tmp_path / "si_dco_ring.spice"
+    ext.write_text(".subckt si_dco_ring IREF B0 B1 B2 B3 VBP N0 CLK VDD VSS\n.ends\n")
+    line = dco_bench_on(tmp_path, ext, ngspice="echo 'Segmentation fault'; kill -SEGV $$")
+    assert f"ngspice produced no data in {tmp_path / 'sim' / 'ring_tt_c'}" in line, line
+
+
+def test_dco_bench_missing_netlist_is_an_error(tmp_path):
+    ext = tmp_path / "si_dco_ring.spice"
+    assert f"{ext}: netlist does not exist" in dco_bench_on(tmp_path, ext)
+
+
+def test_assemble_writes_nothing_when_it_stops(tmp_path):
+    """usecases/dco/assemble.py with the bank halves (stand-ins: a boundary box each) but no
+    stage cells: it stops at the ring (exit 2, one line) and leaves no view, where it wrote the
+    bank's GDS and CDL and ended in exit 1."""
+    import klayout.db as kdb
+    cells = tmp_path / "cells"
+    for name in ("si_dco_bank_lo", "si_dco_bank_hi"):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        ly.create_cell(name).shapes(ly.layer(189, 0)).insert(kdb.Box(0, 0, 4800, 5040))
+        (cells / name).mkdir(parents=True)
+        ly.write(str(cells / name / f"{name}.gds"))
+    out = tmp_path / "layout"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "assemble.py"), "--cells", str(cells),
+                        "--out", str(out)], capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
+    assert len(err) == 1 and err[0] == f"assemble: error: {cells / 'si_inv_f1' / 'si_inv_f1.gds'}: missing", p.stderr
+    assert not out.exists(), sorted(os.listdir(out))
+    assert not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]
