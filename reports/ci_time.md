@@ -1,71 +1,71 @@
 # CI time: fresh clone, 2 cores
 
-Each table is `build/ci/times.md`, written by `.ci/run` (`.ci/stage_times.py` from the
-recipe times that `.ci/timed-shell` records) on a fresh clone of main run as
-`taskset -c 0,1 bash .ci/run` (HOME empty, CI=true) on the 8-core `chip` machine. Stages
-overlap (make runs two jobs at a time); CPU-min is what the two cores actually spent. The
-specification's limit is 60 minutes; the goal is under 50. Earlier runs' tables are in this
-file's git history.
+How it is measured: a fresh clone, `taskset -c 0,1 bash .ci/run` with an empty HOME and
+CI=true (`env -i` with PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME only), on the 8-core `chip` machine. Each table is that run's `build/ci/times.md`
+(`.ci/stage_times.py` on the recipe times `.ci/timed-shell` records). Stages overlap (make
+runs two jobs at a time); CPU-min is what the two cores spent. The specification's limit is
+60 minutes; the goal is under 50.
 
-## Reference: 7b78aff
+## 8d43b46 beside 7b78aff, the same machine at the same time
 
-A fresh clone of 7b78aff, `taskset -c 0,1 bash .ci/run` with an empty HOME: 52.6 min,
-102.6 CPU-min, green, 858 passed (the figure the planted-bug work is held to: at most 5 %
-more, 55.2 min). Where the CPU went (CPU-min): CMOS Liberty with the PFD 22.4, TDC 16.9, SI
-Liberty 15.9, tests 7.7, layouts 7.0, DCO 6.0, SI rings/DC/ripple 6.0, PD 5.6, kit cells on
-our benches 5.6, SI truth tables 3.1.
+Both fresh clones ran at once on 2026-12-17, 7b78aff on cores 0-1 and 8d43b46 on cores
+2-3, while a `make` ran on cores 4-7 (the same load for both). `BUDRIFT_CI_LIMIT_S=7200`
+let either finish past 60 minutes (neither needed it).
 
-## Planted bugs as patches (issue "Planted bugs live in the tests, not in the product"): not measured to the end
-
-**The 2-core figure was not reached.** A fresh clone of b773eba, `taskset -c 0,1 bash .ci/run`, empty HOME, was the only run on the machine. It was stopped at 50.9 min, before the SI Liberty, the phase detectors and the tests had finished. It would have passed the 60-minute limit, and so would 7b78aff's code on the same day.
-
-**The machine was slower that day** than when the reference was measured. The stages this work did not touch cost 1.4–1.6× their reference CPU:
-
-| stage | this run (CPU-min) | reference (CPU-min) |
-|---|---|---|
-| CMOS Liberty with the PFD | 31.9 | 22.4 |
-| kit cells on our benches | 8.6 | 5.6 |
-| SI rings, DC, ripple | 9.3 | 6.0 |
-| layouts | 10.5 | 7.0 |
-
-Over the same run, z3 on aoi21_x1 took 4.0 CPU-s on an idle core and 6.0–7.0 CPU-s on the loaded machine.
-
-**The stages this work changed cost less in make on the slower machine:**
-
-| stage | this run (CPU-min) | reference (CPU-min) | what left make |
+| commit | wall (min) | CPU-min in make's recipes | verdict |
 |---|---|---|---|
-| TDC | 16.9 (finished) | 16.9 | the benches of `tests/patches/tdc_slice8_m2.diff` and `tdc_no_bias_diode.diff` |
-| DCO | 4.7 (finished) | 6.0 | the benches of `tests/patches/dco_strap_cut.py` and `cascodes_bypassed.py` |
+| 7b78aff (before the planted bugs moved into the tests) | 47.5 | 93.1 | green, 858 passed |
+| 8d43b46 (planted bugs as patches) | 47.7 | 92.7 | green, 881 passed, 18 planted verdicts |
 
-The tests took on what make dropped. Each planted bug runs once, in its own temporary folder. The measured CPU-s per bug on 2 idle cores:
+8d43b46 takes 0.4 % longer than 7b78aff on the same machine and day, within the 5 % the
+planted-bug work is held to; 7b78aff's earlier 52.6 min was measured on another day. The
+TDC and DCO benches of the planted bugs moved from make into the tests (pytest 5.1 min wall
+against 3.3).
 
-| planted bug | CPU-s in the test | CPU-s it cost in make |
-|---|---|---|
-| `tdc_slice8_m2.diff`, `tdc_no_bias_diode.diff` | 195–205 | about 190 |
-| `dco_strap_cut.py` | 107 | 56–65 |
-| `pfd_inputs_swapped.py` | about 19 | about 9 |
-
-**Not measured for lack of time:** a fair figure, which needs 7b78aff and this work run side by side on the same machine and day.
-
-The stage table of the stopped run (`.ci/stage_times.py` on its recipe times; the tests had not started):
+### 8d43b46
 
 | stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
 |---|---|---|---|---|---|
-| install (venv, z3-solver) | 0.0 | 0.4 | 0.4 | 0.4 | 0.3 |
-| tool (C++ build) | 0.4 | 1.1 | 0.7 | 0.7 | 1.3 |
-| layouts (z3 solves) | 1.1 | 23.5 | 22.4 | 11.0 | 10.5 |
-| Magic extraction | 2.2 | 31.8 | 29.6 | 0.4 | 0.4 |
-| CMOS Liberty (ngspice) | 2.6 | 48.7 | 46.1 | 33.2 | 31.9 |
-| phase-detector use case (unfinished) | 2.6 | 23.5 | 20.9 | 0.6 | 0.6 |
-| SI analog cells (ngspice) | 2.6 | 2.9 | 0.3 | 0.3 | 0.3 |
-| TDC use case | 2.9 | 40.7 | 37.7 | 14.9 | 16.9 |
-| DCO use case | 3.0 | 48.7 | 45.8 | 5.6 | 4.7 |
-| kit cells on our benches (ngspice) | 5.1 | 12.9 | 7.8 | 7.8 | 8.6 |
-| kit DRC/LVS, arrays, pin access | 11.5 | 31.3 | 19.8 | 2.1 | 1.7 |
-| SI rings, DC, ripple (ngspice) | 14.1 | 31.8 | 17.7 | 9.3 | 9.3 |
-| datasheets | 31.3 | 31.8 | 0.5 | 0.5 | 0.3 |
-| synthesized blocks | 33.1 | 34.3 | 1.3 | 1.3 | 1.1 |
-| SI truth tables (ngspice) | 40.7 | 45.7 | 5.1 | 5.1 | 5.1 |
+| install (venv, z3-solver) | 0.0 | 0.2 | 0.2 | 0.2 | 0.2 |
+| SI Liberty (ngspice) | 0.0 | 41.8 | 41.8 | 9.9 | 12.7 |
+| tool (C++ build) | 0.2 | 0.7 | 0.5 | 0.5 | 0.9 |
+| layouts (z3 solves) | 0.7 | 15.7 | 15.0 | 6.2 | 5.5 |
+| Magic extraction | 1.5 | 19.0 | 17.5 | 0.3 | 0.3 |
+| CMOS Liberty (ngspice) | 1.7 | 31.9 | 30.2 | 22.6 | 22.4 |
+| phase-detector use case | 1.7 | 39.0 | 37.3 | 3.8 | 3.8 |
+| other | 1.7 | 39.0 | 37.2 | 0.1 | 0.0 |
+| SI analog cells (ngspice) | 1.7 | 1.9 | 0.2 | 0.2 | 0.2 |
+| TDC use case | 1.9 | 38.9 | 37.0 | 12.6 | 13.8 |
+| DCO use case | 1.9 | 39.0 | 37.0 | 5.9 | 5.2 |
+| kit cells on our benches (ngspice) | 3.0 | 7.3 | 4.3 | 4.3 | 5.0 |
+| kit DRC/LVS, arrays, pin access | 6.6 | 18.7 | 12.1 | 2.0 | 1.5 |
+| SI rings, DC, ripple (ngspice) | 8.9 | 18.9 | 10.0 | 6.8 | 6.8 |
+| datasheets | 18.7 | 42.0 | 23.3 | 0.4 | 0.3 |
+| synthesized blocks | 19.9 | 38.9 | 19.0 | 1.2 | 0.9 |
+| SI truth tables (ngspice) | 30.0 | 33.3 | 3.3 | 3.3 | 3.6 |
+| routed block | 41.8 | 42.6 | 0.8 | 0.8 | 0.8 |
+| tests (ctest + pytest) | 42.6 | 47.7 | 5.1 | 5.1 | 8.8 |
 
-The same commit on 8 cores, alone on the machine (fresh clone of b773eba, `bash .ci/run`, empty HOME):
-**green, 25.4 min, 881 passed, 0 failed, 0 skipped**; the tests took their stage after make.
+### 7b78aff
+
+| stage | starts at (min) | ends at (min) | span (min) | job-min | CPU-min |
+|---|---|---|---|---|---|
+| install (venv, z3-solver) | 0.0 | 0.3 | 0.3 | 0.3 | 0.2 |
+| SI Liberty (ngspice) | 0.0 | 37.1 | 37.1 | 13.1 | 13.9 |
+| tool (C++ build) | 0.3 | 0.7 | 0.5 | 0.4 | 0.9 |
+| layouts (z3 solves) | 0.7 | 15.9 | 15.2 | 6.3 | 5.5 |
+| Magic extraction | 1.5 | 16.4 | 15.0 | 0.3 | 0.3 |
+| CMOS Liberty (ngspice) | 1.7 | 30.5 | 28.8 | 23.1 | 22.7 |
+| phase-detector use case | 1.7 | 44.2 | 42.5 | 2.1 | 3.7 |
+| other | 1.7 | 37.0 | 35.3 | 0.1 | 0.0 |
+| SI analog cells (ngspice) | 1.7 | 2.0 | 0.2 | 0.2 | 0.2 |
+| TDC use case | 2.0 | 42.5 | 40.6 | 10.5 | 14.0 |
+| DCO use case | 2.0 | 38.7 | 36.7 | 6.1 | 6.2 |
+| kit cells on our benches (ngspice) | 3.0 | 7.1 | 4.1 | 4.1 | 5.0 |
+| kit DRC/LVS, arrays, pin access | 6.7 | 16.4 | 9.7 | 2.2 | 1.5 |
+| SI rings, DC, ripple (ngspice) | 9.2 | 16.4 | 7.2 | 6.7 | 6.7 |
+| datasheets | 19.0 | 38.9 | 19.9 | 0.4 | 0.4 |
+| SI truth tables (ngspice) | 19.2 | 23.0 | 3.9 | 3.9 | 4.2 |
+| synthesized blocks | 36.0 | 38.7 | 2.7 | 1.0 | 0.8 |
+| routed block | 37.1 | 38.9 | 1.8 | 1.6 | 0.9 |
+| tests (ctest + pytest) | 44.2 | 47.5 | 3.3 | 3.3 | 6.0 |
