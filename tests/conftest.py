@@ -101,6 +101,18 @@ def path_without(command, bin_dir):
     return str(bin_dir)
 
 
+def stand_in(tmp_path, name, body, env=None):
+    """env (default: this process's) whose PATH finds first a stand-in `name`, a /bin/sh
+    script of `body` in tmp_path/bin: a tool that crashes, says nothing or writes junk."""
+    env = dict(os.environ if env is None else env)
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    (bin_dir / name).write_text("#!/bin/sh\n" + body + "\n")
+    (bin_dir / name).chmod(0o755)
+    env["PATH"] = f"{bin_dir}:{env['PATH']}"
+    return env
+
+
 def pytest_sessionstart(session):
     """A missing tool or kit file is an error of the run, never a skip (nothing is skipped:
     a figure not met goes on OPEN.md); checked once, before any test runs.  The suites run

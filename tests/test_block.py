@@ -36,7 +36,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import BUILD, PY, ROOT, TOOL, library_cells, load_module
+from conftest import BUILD, PY, ROOT, TOOL, library_cells, load_module, stand_in
 from planted import damage
 
 RESULT = os.path.join(BUILD, "block", "result.json")
@@ -283,11 +283,7 @@ def test_sta_garbled_netlist_is_an_error_not_a_miss(tmp_path):
 
 def test_sta_killed_is_an_error_not_a_miss(tmp_path):
     """An `sta` that dies by a signal (a crash) leaves no timing to judge."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    (bin_dir / "sta").write_text("#!/bin/sh\necho 'OpenSTA'\nkill -SEGV $$\n")
-    (bin_dir / "sta").chmod(0o755)
-    p, out = sta_on(tmp_path, LIB_DIR, env=dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+    p, out = sta_on(tmp_path, LIB_DIR, env=stand_in(tmp_path, "sta", "echo 'OpenSTA'\nkill -SEGV $$"))
     assert_sta_cannot_judge(p, out, ["sta at corner ff stopped: killed by signal 11"])
 
 

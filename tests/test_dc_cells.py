@@ -32,7 +32,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, PY, ROOT
+from conftest import BUILD, PY, ROOT, stand_in
 
 sys.path.insert(0, os.path.join(ROOT, "char", "dc"))
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
@@ -166,10 +166,7 @@ def dc_bench_on(tmp_path, bad=None, ngspice=None):
         args += ["--netlist", f"{c}={path}"]
     env = dict(ENV)
     if ngspice:
-        (tmp_path / "bin").mkdir()
-        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
-        (tmp_path / "bin" / "ngspice").chmod(0o755)
-        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+        env = stand_in(tmp_path, "ngspice", ngspice, env)
     js = tmp_path / "res.json"
     p = subprocess.run([PY, str(Path(ROOT) / "char" / "dc" / "dc_bench.py"), "--extract", str(tmp_path / "none"),
                         "--out", str(tmp_path / "sim"), "--json", str(js), "--corners", "ss", "--jobs", "1"] + args,

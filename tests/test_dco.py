@@ -17,7 +17,7 @@ import subprocess
 import pytest
 
 import planted
-from conftest import PY, load_module, openroad_reads_lef
+from conftest import PY, load_module, openroad_reads_lef, stand_in
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO = os.path.join(ROOT, "build", "dco")
@@ -220,10 +220,7 @@ def dco_bench_on(tmp_path, ext, ngspice=None):
     Asserts exit 2, one error line and no JSON; returns the line."""
     env = dict(os.environ, PDK="ihp-sg13g2")
     if ngspice:
-        (tmp_path / "bin").mkdir()
-        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
-        (tmp_path / "bin" / "ngspice").chmod(0o755)
-        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+        env = stand_in(tmp_path, "ngspice", ngspice, env)
     js = tmp_path / "results.json"
     p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--ext", str(ext), "--codes-only",
                         "--corners", "tt", "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"],

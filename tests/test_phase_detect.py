@@ -24,7 +24,7 @@ from pathlib import Path
 import pytest
 
 import planted
-from conftest import PY, TOOL, Z3
+from conftest import PY, TOOL, Z3, stand_in
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PD = os.path.join(ROOT, "build", "pd")
@@ -251,10 +251,7 @@ def pd_bench_on(tmp_path, tdc, ngspice=None):
     (tmp_path / "tdc.json").write_text(tdc)
     env = dict(ENV)
     if ngspice:
-        (tmp_path / "bin").mkdir()
-        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
-        (tmp_path / "bin" / "ngspice").chmod(0o755)
-        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+        env = stand_in(tmp_path, "ngspice", ngspice, env)
     js = tmp_path / "results.json"
     p = subprocess.run([PY, os.path.join(ROOT, "usecases", "pd", "pd_bench.py"), "--si", str(tmp_path / "si_bbpd.spice"),
                         "--pfd", str(tmp_path / "pfd.spice"), "--tdc", str(tmp_path / "tdc.json"),

@@ -24,7 +24,7 @@ import sys
 import pytest
 
 import planted
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, stand_in
 
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
 import liberty  # noqa: E402  (the repository's Liberty reader, before char/si's writer on the path)
@@ -165,10 +165,7 @@ def si_script_on(tmp_path, script, cells, data, *extra):
     for c in cells:
         (ext / c).mkdir(parents=True, exist_ok=True)
         (ext / c / f"{c}.spice").write_bytes(open(os.path.join(ROOT, "cells", c, f"{c}.cdl"), "rb").read())
-    (tmp_path / "bin").mkdir()
-    (tmp_path / "bin" / "ngspice").write_text(f"#!/bin/sh\nprintf '{data}' > data.txt\n")
-    (tmp_path / "bin" / "ngspice").chmod(0o755)
-    env = dict(os.environ, PDK="ihp-sg13g2", PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+    env = stand_in(tmp_path, "ngspice", f"printf '{data}' > data.txt", dict(os.environ, PDK="ihp-sg13g2"))
     js = tmp_path / "res.json"
     p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", script), "--extract", str(ext),
                         "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1", *extra],

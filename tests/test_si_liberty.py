@@ -22,7 +22,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, stand_in
 
 sys.path.insert(0, os.path.join(ROOT, "char", "cmos"))
 import liberty  # noqa: E402  (the repository's Liberty reader)
@@ -314,10 +314,7 @@ def libchar_on(tmp_path, *extra, ngspice=None, cdl=True):
             (ext / c / f"{c}.spice").write_bytes(b"\xff\xfe\x00 not a netlist \x80")
     env = dict(os.environ, PDK="ihp-sg13g2")
     if ngspice:
-        (tmp_path / "bin").mkdir()
-        (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n" + ngspice + "\n")
-        (tmp_path / "bin" / "ngspice").chmod(0o755)
-        env["PATH"] = f"{tmp_path / 'bin'}:{env['PATH']}"
+        env = stand_in(tmp_path, "ngspice", ngspice, env)
     js = tmp_path / "res.json"
     p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "libchar.py"), "--extract", str(ext),
                         "--cells", "si_inv_f1", "--corners", "tt", "--no-dc", "--no-latch", "--jobs", "1",

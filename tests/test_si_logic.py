@@ -26,7 +26,7 @@ from pathlib import Path
 import pytest
 
 import planted
-from conftest import BUILD, PY, ROOT, run_tool
+from conftest import BUILD, PY, ROOT, run_tool, stand_in
 
 sys.path.append(os.path.join(ROOT, "char", "si"))
 import cells as ct  # noqa: E402  (the SI cell table: kind, inputs, outputs)
@@ -190,10 +190,6 @@ def test_logic_ngspice_without_data_is_an_error_not_a_miss(tmp_path, no_fail):
     for c in ("si_bias", "si_inv_f1"):          # the hand CDLs stand in: nothing is simulated
         (ext / c).mkdir(parents=True)
         shutil.copy(Path(ROOT) / "cells" / c / f"{c}.cdl", ext / c / f"{c}.spice")
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    (bin_dir / "ngspice").write_text("#!/bin/sh\necho 'Segmentation fault'\nexit 139\n")
-    (bin_dir / "ngspice").chmod(0o755)
     p, js = logic_on(tmp_path, ext, *(["--no-fail"] if no_fail else []),
-                     env=dict(ENV, PATH=f"{bin_dir}:{os.environ['PATH']}"))
+                     env=stand_in(tmp_path, "ngspice", "echo 'Segmentation fault'\nexit 139", ENV))
     assert_logic_cannot_judge(p, js, f"si_inv_f1@tt: ngspice produced no data in {tmp_path / 'bench' / 'si_inv_f1_tt'}")

@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 import planted
-from conftest import BUILD, PY, ROOT, run_tool
+from conftest import BUILD, PY, ROOT, run_tool, stand_in
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
 import benchlib as bl  # noqa: E402
@@ -115,14 +115,11 @@ def test_rings_unreadable_ngspice_data_is_an_error(tmp_path, data, names):
     for c in RING_CELLS:
         (ext / c).mkdir(parents=True)
         (ext / c / f"{c}.spice").write_bytes((Path(ROOT) / "cells" / c / f"{c}.cdl").read_bytes())
-    (tmp_path / "bin").mkdir()
-    (tmp_path / "bin" / "ngspice").write_text(f"#!/bin/sh\nprintf '{data}' > data.txt\n")
-    (tmp_path / "bin" / "ngspice").chmod(0o755)
     js = tmp_path / "res.json"
     p = subprocess.run([PY, os.path.join(ROOT, "char", "si", "rings.py"), "--extract", str(ext), "--rc", str(ext),
                         "--out", str(tmp_path / "sim"), "--json", str(js), "--jobs", "1"], capture_output=True,
                        text=True, timeout=300,
-                       env=dict(os.environ, PDK="ihp-sg13g2", PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}"))
+                       env=stand_in(tmp_path, "ngspice", f"printf '{data}' > data.txt", dict(os.environ, PDK="ihp-sg13g2")))
     err = p.stderr.strip().splitlines()
     assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
     assert len(err) == 1 and err[0].startswith("rings.py: error: ") and names in err[0], p.stderr
