@@ -80,7 +80,7 @@ def merge_gds(root, cells, out):
     # an assembled cell brings its library cells again (NAME$1): one cell each, or stop
     try:
         load(root, "usecases/block/merge.py", "block_merge").merge_duplicate_cells(lib)
-    except SystemExit as e:               # a copy that differs from its library cell
+    except vc.VerifyError as e:           # a copy that differs from its library cell: a refusal
         raise ReleaseError(f"{out}: {e}")
     lib.write(out)
 
