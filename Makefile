@@ -14,9 +14,10 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 # every tool, kit file and setting the build and tests need, checked before anything is
 # built or written (`make clean` alone skips it); one line per missing thing, exit 2
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
-PREFLIGHT := $(shell PDK='$(PDK)' bash preflight.sh 2>&1)
-ifneq ($(PREFLIGHT),)
-$(error $(PREFLIGHT))
+# (a preflight that cannot run says nothing and does not say "ok": that stops make too)
+PREFLIGHT := $(shell PDK='$(PDK)' bash preflight.sh 2>&1 && echo ok)
+ifneq ($(PREFLIGHT),ok)
+$(error $(or $(PREFLIGHT),preflight.sh did not run))
 endif
 endif
 export PDK_ROOT

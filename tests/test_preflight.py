@@ -29,7 +29,10 @@ KIT_FILES = bash_list("KIT_FILES")
 
 
 def env_with(**kw):
-    e = dict(os.environ, PDK=KIT)
+    """This environment with PDK=ihp-sg13g2 and kw, less what a make above this run sets
+    (its job server and CI's recipe timer), so a make started here is a newcomer's make."""
+    e = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "BUDRIFT_TIMES")}
+    e["PDK"] = KIT
     e.update({k: str(v) for k, v in kw.items()})
     return e
 
@@ -153,6 +156,14 @@ def test_make_stops_without_the_kit(tmp_path):
 
 def test_make_refuses_a_kit_that_is_not_there(tmp_path):
     one_line(scratch_make(tmp_path, "PDK=nokit", "tool", env=env_with()), "PDK=nokit")
+
+
+def test_make_stops_when_the_preflight_cannot_run(tmp_path):
+    """A preflight.sh that is not there (nothing said, no "ok") stops make too."""
+    shutil.copy(os.path.join(ROOT, "Makefile"), tmp_path / "Makefile")
+    p = subprocess.run(["make", "tool"], capture_output=True, text=True, cwd=tmp_path, env=env_with(), timeout=120)
+    assert sorted(os.listdir(tmp_path)) == ["Makefile"], os.listdir(tmp_path)
+    one_line(p, "preflight.sh")
 
 
 def test_make_ignores_the_shells_pdk():

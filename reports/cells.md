@@ -15,43 +15,43 @@ EQUAL would mean an empty XOR.
 
 | cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (CPU s) | width minimal | wire (um) | kit XOR: closest, um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi21_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_a21oi_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 181/891 | 2.12 | proven | 4.84 (limit) | sg13g2_nor3_1 5.22 |
-| buf_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_buf_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 96/364 | 0.40 | proven | 3.79 | sg13g2_inv_2 3.45 |
-| buf_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_buf_2 9.07 (1.33x) | 0/0 | 0/0 | match | match | 98/394 | 0.45 | proven | 3.79 | sg13g2_nand3_1 4.55 |
-| buf_x4 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_buf_4 14.52 (1.33x) | 0/0 | 0/0 | match | match | 115/511 | 1.45 | proven | 3.54 (limit) | sg13g2_fill_8 9.46 |
-| buf_x8 | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_8 23.59 (1.33x) | 0/0 | 0/0 | match | match | 114/634 | 1.54 | proven | 6.91 (limit) | sg13g2_buf_8 16.45 |
-| decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 15/41 | 0.04 | fixed | 0.00 | sg13g2_fill_4 5.17 |
+| aoi21_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_a21oi_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 181/891 | 3.39 | proven | 4.84 (limit) | sg13g2_nor3_1 5.22 |
+| buf_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_buf_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 96/364 | 0.77 | proven | 3.79 | sg13g2_inv_2 3.45 |
+| buf_x2 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_buf_2 9.07 (1.33x) | 0/0 | 0/0 | match | match | 98/394 | 0.85 | proven | 3.79 | sg13g2_nand3_1 4.55 |
+| buf_x4 | 3.84 x 5.04 | 8 | 19.35 | sg13g2_buf_4 14.52 (1.33x) | 0/0 | 0/0 | match | match | 115/511 | 2.29 | proven | 3.54 (limit) | sg13g2_fill_8 9.46 |
+| buf_x8 | 6.24 x 5.04 | 13 | 31.45 | sg13g2_buf_8 23.59 (1.33x) | 0/0 | 0/0 | match | match | 114/634 | 3.10 | proven | 6.91 (limit) | sg13g2_buf_8 16.45 |
+| decap_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_decap_4 7.26 (1.33x) | 0/0 | 0/0 | match | match | 15/41 | 0.05 | fixed | 0.00 | sg13g2_fill_4 5.17 |
 | decap_8 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_decap_8 12.70 (0.95x) | 0/0 | 0/0 | match | match | 19/79 | 0.06 | proven | 0.00 | sg13g2_or2_1 6.70 |
 | fill_1 | 0.48 x 5.04 | 1 | 2.42 | sg13g2_fill_1 1.81 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_1 0.37 |
 | fill_2 | 0.96 x 5.04 | 2 | 4.84 | sg13g2_fill_2 3.63 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_2 1.30 |
 | fill_4 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_fill_4 7.26 (1.33x) | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_4 3.54 |
-| inv_x1 | 1.44 x 5.04 | 3 | 7.26 | sg13g2_inv_1 5.44 (1.33x) | 0/0 | 0/0 | match | match | 60/193 | 1.15 | proven | 0.79 | sg13g2_inv_1 1.58 |
-| inv_x2 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_2 7.26 (1.33x) | 0/0 | 0/0 | match | match | 62/217 | 0.99 | proven | 0.79 | sg13g2_nand2_1 3.07 |
-| inv_x4 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_inv_4 10.89 (1.33x) | 0/0 | 0/0 | match | match | 66/265 | 1.65 | proven | 1.94 (limit) | sg13g2_nand2_2 9.31 |
-| inv_x8 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_inv_8 18.14 (1.33x) | 0/0 | 0/0 | match | match | 74/361 | 1.77 | proven | 4.12 (limit) | sg13g2_inv_8 11.83 |
-| nand2_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_nand2_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 121/491 | 1.22 | proven | 1.89 (limit) | sg13g2_inv_2 3.00 |
-| nand3_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_nand3_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 183/893 | 1.73 | proven | 5.21 (limit) | sg13g2_nor3_1 5.24 |
-| nor2_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_nor2_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 121/491 | 1.14 | proven | 2.52 (limit) | sg13g2_inv_2 3.21 |
-| nor3_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_nor3_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 183/893 | 1.71 | proven | 4.37 (limit) | sg13g2_o21ai_1 4.57 |
-| oai21_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_o21ai_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 181/891 | 1.85 | proven | 4.79 (limit) | sg13g2_o21ai_1 4.40 |
-| si_bias | 6.24 x 5.04 | 13 | 31.45 | none | 0/0 | 0/0 | match | match | 29/89 | 0.06 | proven | 4.14 | sg13g2_einvn_4 23.86 |
-| si_cascode_bias | 13.44 x 5.04 | 28 | 67.74 | none | 0/0 | 0/0 | match | match | 92/327 | 0.13 | proven | 18.12 | sg13g2_dfrbpq_2 62.59 |
-| si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 0.66 | proven | 41.02 | no kit cell this wide |
-| si_dco_bank_lo | 12.00 x 5.04 | 25 | 60.48 | none | 0/0 | 0/0 | match | match | 172/805 | 0.78 | proven | 14.14 | sg13g2_ebufn_8 50.48 |
-| si_inv_f1 | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 92/339 | 0.41 | proven | 8.55 | sg13g2_dllr_1 35.01 |
-| si_inv_f1c | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 164/594 | 1.07 | fixed | 11.09 | sg13g2_dllr_1 33.97 |
-| si_inv_f2 | 12.96 x 5.04 | 27 | 65.32 | sg13g2_inv_1 5.44 (12.00x) | 0/0 | 0/0 | match | match | 154/712 | 1.57 | proven | 11.95 | sg13g2_dfrbpq_1 51.52 |
-| si_inv_f2c | 15.84 x 5.04 | 33 | 79.83 | sg13g2_inv_1 5.44 (14.67x) | 0/0 | 0/0 | match | match | 276/1236 | 10.46 | proven | 27.22 (limit) | no kit cell this wide |
-| si_inv_f3 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_inv_1 5.44 (16.89x) | 0/0 | 0/0 | match | match | 226/1251 | 2.67 | proven | 16.09 (limit) | sg13g2_sdfrbp_1 74.44 |
-| si_iv | 9.60 x 5.04 | 20 | 48.38 | sg13g2_inv_1 5.44 (8.89x) | 0/0 | 0/0 | match | match | 85/304 | 0.40 | proven | 8.08 | no kit cell this wide |
-| si_latch_rs | 14.88 x 5.04 | 31 | 75.00 | sg13g2_dlhq_1 30.84 (2.43x) | 0/0 | 0/0 | match | match | 349/2700 | 5.76 | proven | 18.00 (limit) | no kit cell this wide |
-| si_nor2_f1 | 13.92 x 5.04 | 29 | 70.16 | sg13g2_nor2_1 7.26 (9.67x) | 0/0 | 0/0 | match | match | 158/849 | 3.06 | proven | 12.91 | sg13g2_dfrbp_1 49.62 |
-| si_nor2_f1c | 11.04 x 5.04 | 23 | 55.64 | sg13g2_nor2_1 7.26 (7.67x) | 0/0 | 0/0 | match | match | 239/1081 | 3.56 | proven | 13.28 (limit) | no kit cell this wide |
-| si_nor2_f2 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_nor2_1 7.26 (12.67x) | 0/0 | 0/0 | match | match | 333/1943 | 11.41 | proven | 29.92 (limit) | sg13g2_sdfrbp_1 72.36 |
-| si_nor3_f1 | 15.36 x 5.04 | 32 | 77.41 | sg13g2_nor3_1 9.07 (8.53x) | 0/0 | 0/0 | match | match | 225/1528 | 3.98 | proven | 18.28 (limit) | no kit cell this wide |
-| si_nor3_f2 | 24.96 x 5.04 | 52 | 125.80 | sg13g2_nor3_1 9.07 (13.87x) | 0/0 | 0/0 | match | match | 529/3908 | 228.70 | fixed | 59.85 (limit) | no kit cell this wide |
+| inv_x1 | 1.44 x 5.04 | 3 | 7.26 | sg13g2_inv_1 5.44 (1.33x) | 0/0 | 0/0 | match | match | 60/193 | 1.97 | proven | 0.79 | sg13g2_inv_1 1.58 |
+| inv_x2 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_inv_2 7.26 (1.33x) | 0/0 | 0/0 | match | match | 62/217 | 1.28 | proven | 0.79 | sg13g2_nand2_1 3.07 |
+| inv_x4 | 2.88 x 5.04 | 6 | 14.52 | sg13g2_inv_4 10.89 (1.33x) | 0/0 | 0/0 | match | match | 66/265 | 2.92 | proven | 1.94 (limit) | sg13g2_nand2_2 9.31 |
+| inv_x8 | 4.80 x 5.04 | 10 | 24.19 | sg13g2_inv_8 18.14 (1.33x) | 0/0 | 0/0 | match | match | 74/361 | 2.02 | proven | 4.12 (limit) | sg13g2_inv_8 11.83 |
+| nand2_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_nand2_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 121/491 | 2.08 | proven | 1.89 (limit) | sg13g2_inv_2 3.00 |
+| nand3_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_nand3_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 183/893 | 2.76 | proven | 5.21 (limit) | sg13g2_nor3_1 5.24 |
+| nor2_x1 | 1.92 x 5.04 | 4 | 9.68 | sg13g2_nor2_1 7.26 (1.33x) | 0/0 | 0/0 | match | match | 121/491 | 1.29 | proven | 2.52 (limit) | sg13g2_inv_2 3.21 |
+| nor3_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_nor3_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 183/893 | 2.48 | proven | 4.37 (limit) | sg13g2_o21ai_1 4.57 |
+| oai21_x1 | 2.40 x 5.04 | 5 | 12.10 | sg13g2_o21ai_1 9.07 (1.33x) | 0/0 | 0/0 | match | match | 181/891 | 3.78 | proven | 4.79 (limit) | sg13g2_o21ai_1 4.40 |
+| si_bias | 6.24 x 5.04 | 13 | 31.45 | none | 0/0 | 0/0 | match | match | 29/89 | 0.05 | proven | 4.14 | sg13g2_einvn_4 23.86 |
+| si_cascode_bias | 13.44 x 5.04 | 28 | 67.74 | none | 0/0 | 0/0 | match | match | 92/327 | 0.14 | proven | 18.12 | sg13g2_dfrbpq_2 62.59 |
+| si_dco_bank_hi | 25.92 x 5.04 | 54 | 130.64 | none | 0/0 | 0/0 | match | match | 151/660 | 0.89 | proven | 41.02 | no kit cell this wide |
+| si_dco_bank_lo | 12.00 x 5.04 | 25 | 60.48 | none | 0/0 | 0/0 | match | match | 172/805 | 0.91 | proven | 14.14 | sg13g2_ebufn_8 50.48 |
+| si_inv_f1 | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 92/339 | 0.72 | proven | 8.55 | sg13g2_dllr_1 35.01 |
+| si_inv_f1c | 9.12 x 5.04 | 19 | 45.96 | sg13g2_inv_1 5.44 (8.44x) | 0/0 | 0/0 | match | match | 164/594 | 1.26 | fixed | 11.09 | sg13g2_dllr_1 33.97 |
+| si_inv_f2 | 12.96 x 5.04 | 27 | 65.32 | sg13g2_inv_1 5.44 (12.00x) | 0/0 | 0/0 | match | match | 154/712 | 2.57 | proven | 11.95 | sg13g2_dfrbpq_1 51.52 |
+| si_inv_f2c | 15.84 x 5.04 | 33 | 79.83 | sg13g2_inv_1 5.44 (14.67x) | 0/0 | 0/0 | match | match | 276/1236 | 14.05 | proven | 27.22 (limit) | no kit cell this wide |
+| si_inv_f3 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_inv_1 5.44 (16.89x) | 0/0 | 0/0 | match | match | 226/1251 | 3.79 | proven | 16.09 (limit) | sg13g2_sdfrbp_1 74.44 |
+| si_iv | 9.60 x 5.04 | 20 | 48.38 | sg13g2_inv_1 5.44 (8.89x) | 0/0 | 0/0 | match | match | 85/304 | 0.73 | proven | 8.08 | no kit cell this wide |
+| si_latch_rs | 14.88 x 5.04 | 31 | 75.00 | sg13g2_dlhq_1 30.84 (2.43x) | 0/0 | 0/0 | match | match | 349/2700 | 10.86 | proven | 18.00 (limit) | no kit cell this wide |
+| si_nor2_f1 | 13.92 x 5.04 | 29 | 70.16 | sg13g2_nor2_1 7.26 (9.67x) | 0/0 | 0/0 | match | match | 158/849 | 4.79 | proven | 12.91 | sg13g2_dfrbp_1 49.62 |
+| si_nor2_f1c | 11.04 x 5.04 | 23 | 55.64 | sg13g2_nor2_1 7.26 (7.67x) | 0/0 | 0/0 | match | match | 239/1081 | 5.43 | proven | 13.28 (limit) | no kit cell this wide |
+| si_nor2_f2 | 18.24 x 5.04 | 38 | 91.93 | sg13g2_nor2_1 7.26 (12.67x) | 0/0 | 0/0 | match | match | 333/1943 | 14.22 | proven | 29.92 (limit) | sg13g2_sdfrbp_1 72.36 |
+| si_nor3_f1 | 15.36 x 5.04 | 32 | 77.41 | sg13g2_nor3_1 9.07 (8.53x) | 0/0 | 0/0 | match | match | 225/1528 | 5.27 | proven | 18.28 (limit) | no kit cell this wide |
+| si_nor3_f2 | 24.96 x 5.04 | 52 | 125.80 | sg13g2_nor3_1 9.07 (13.87x) | 0/0 | 0/0 | match | match | 529/3908 | 313.34 | fixed | 59.85 (limit) | no kit cell this wide |
 | si_vi | 7.20 x 5.04 | 15 | 36.29 | sg13g2_inv_1 5.44 (6.67x) | 0/0 | 0/0 | match | match | 57/186 | 0.15 | proven | 5.62 | sg13g2_lgcp_1 25.66 |
-| tap | 0.96 x 5.04 | 2 | 4.84 | none | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.04 | fixed | 0.00 | sg13g2_fill_2 1.30 |
-| tbuf_c50f | 5.76 x 5.04 | 12 | 29.03 | sg13g2_buf_4 14.52 (2.00x) | 0/0 | 0/0 | match | match | 108/452 | 1.01 | proven | 4.24 | sg13g2_nor4_2 17.39 |
-| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 29/78 | 0.06 | proven | 0.54 | sg13g2_inv_1 2.22 |
-| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 32/92 | 0.07 | proven | 0.54 | sg13g2_inv_1 2.66 |
+| tap | 0.96 x 5.04 | 2 | 4.84 | none | 0/0 | 0/0 | n/a (no devices) | match | 1/3 | 0.03 | fixed | 0.00 | sg13g2_fill_2 1.30 |
+| tbuf_c50f | 5.76 x 5.04 | 12 | 29.03 | sg13g2_buf_4 14.52 (2.00x) | 0/0 | 0/0 | match | match | 108/452 | 1.21 | proven | 4.24 | sg13g2_nor4_2 17.39 |
+| tiehi | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tiehi 7.26 (1.00x) | 0/0 | 0/0 | match | match | 29/78 | 0.08 | proven | 0.54 | sg13g2_inv_1 2.22 |
+| tielo | 1.44 x 5.04 | 3 | 7.26 | sg13g2_tielo 7.26 (1.00x) | 0/0 | 0/0 | match | match | 32/92 | 0.11 | proven | 0.54 | sg13g2_inv_1 2.66 |

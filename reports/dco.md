@@ -21,12 +21,12 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 
 | check | verdict |
 |---|---|
-| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (51.33 s)` |
-| lvs stage | `LVS MATCH si_dco_stage: 4 devices (11.87 s)` |
-| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (51.33 s)` |
-| lvs bank | `LVS MATCH si_dco_bank: 12 devices (11.87 s)` |
-| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (51.33 s)` |
-| lvs ring | `LVS MATCH si_dco_ring: 61 devices (11.87 s)` |
+| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (52.23 s)` |
+| lvs stage | `LVS MATCH si_dco_stage: 4 devices (10.73 s)` |
+| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (52.23 s)` |
+| lvs bank | `LVS MATCH si_dco_bank: 12 devices (10.73 s)` |
+| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (52.23 s)` |
+| lvs ring | `LVS MATCH si_dco_ring: 61 devices (10.73 s)` |
 
 Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool
 (see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.
@@ -108,4 +108,4 @@ The DCO supply current includes the `si_iv` tap, whose CLK output swings rail to
 
 ![f vs code](dco.png)
 
-Simulation wall time 291 s on 2 jobs.
+Simulation wall time 123 s on 4 jobs.
