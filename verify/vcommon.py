@@ -193,6 +193,17 @@ def write_log(path, line):
     os.replace(tmp, path)
 
 
+# the run time that drc.py and lvs.py end a verdict line with: "(51.33 s)"
+RUN_TIME = re.compile(r" \(\d+(?:\.\d+)? s\)$")
+
+
+def without_run_time(line):
+    """A verdict line as a committed report quotes it: without the run time at its end (the
+    time stays in the log under build/), so a report rebuilt from the same layouts is the
+    same file."""
+    return RUN_TIME.sub("", line)
+
+
 def render_png(gds, png, width, height):
     """A picture of a layout with the kit's layer colours (KLayout), written atomically."""
     import klayout.lay as lay

@@ -78,7 +78,7 @@ def report(res):
         r = res["cases"][name]
         b = f"{r['ipp_bias'] * 1e6:.2f}" if "ipp_bias" in r else "(on the ring's)"
         L.append(f"| {name} | {what} | {r['f'] / 1e6:.1f} | {r['ipp'] * 1e6:.2f} | {b} |")
-    L += ["", f"Run: {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice.", ""]
+    L += [""]
     return "\n".join(L)
 
 
@@ -112,7 +112,8 @@ def main():
     res["sim_s"] = sum(r["sim_s"] for r in res["cases"].values())
     bl.write_json(a.json, res)
     Path(a.report).write_text(report(res))
-    print(f"ripple_budget: wrote {a.report} ({res['wall_s']:.0f} s wall)")
+    # the run time stays in the JSON (and here), out of the committed report
+    print(f"ripple_budget: wrote {a.report} ({res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice)")
 
 
 if __name__ == "__main__":

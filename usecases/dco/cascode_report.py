@@ -118,13 +118,14 @@ def main():
           "1.2 V), and the bias cells here add the rest (the bank's current moves with VDD through the switches in "
           "its mirrors' sources and its L = 0.5 µm cascodes). The cascoded bank is there because the plain bank's "
           "mirrors have their drains on VBP = VDD − VSG and follow VDD in both rings. OPEN.md holds the figure.", "",
-          f"Simulation: cascoded ring {rc['wall_s']:.0f} s wall, {rc['sim_s']:.0f} s of ngspice on {rc['jobs']} jobs; "
-          f"plain ring's pushing {pp['wall_s']:.0f} s wall, {pp['sim_s']:.0f} s of ngspice.", "",
           "![cascoded DCO and pushing](dco_cascode.png)", ""]
     tmp = Path(f"{a.out}.tmp")
     tmp.write_text("\n".join(L))
     os.replace(tmp, a.out)
     plot(pp, rc, a.png)
+    # the run times stay in the results JSONs (and here), out of the committed report
+    print(f"wrote {a.out} (cascoded ring {rc['wall_s']:.0f} s wall, {rc['sim_s']:.0f} s of ngspice on {rc['jobs']} "
+          f"jobs; plain ring's pushing {pp['wall_s']:.0f} s wall, {pp['sim_s']:.0f} s of ngspice)")
 
 
 if __name__ == "__main__":

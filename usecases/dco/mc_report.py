@@ -40,7 +40,7 @@ def main():
         f0 = f"{f[0] / 1e6:.2f}" if f[0] else "—"
         f15 = f"{f[15] / 1e6:.2f}" if f[15] else "—"
         L.append(f"| {s} | {f0} | {f15} | {w} | {'yes' if s in mono else '**no**'} |")
-    L += ["", f"Wall time {R['wall_s']:.0f} s on {R['jobs']} jobs.", ""]
+    L += [""]
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -60,7 +60,8 @@ def main():
     except ImportError:
         L += ["(matplotlib not available: no plot)", ""]
     out.write_text("\n".join(L))
-    print(f"wrote {out}")
+    # the run time stays in the results JSON (and here), out of the committed report
+    print(f"wrote {out} (Monte Carlo: {R['wall_s']:.0f} s wall on {R['jobs']} jobs)")
 
 
 if __name__ == "__main__":

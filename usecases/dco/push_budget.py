@@ -184,6 +184,7 @@ def main():
     res["wall_s"] = time.time() - t0
     benchlib.write_json(a.json, res)
     Path(a.report).write_text(report(res))
+    # the run time stays in the JSON (and here), out of the committed report
     print(f"push_budget: wrote {a.report} ({res['wall_s']:.0f} s wall, {a.jobs} jobs)")
 
 
@@ -249,7 +250,7 @@ def report(res):
     for r in sorted(res["dc"], key=lambda r: (-r["iu"], r["kind"], r["code"])):
         L.append(f"| {r['iu'] * 1e6:.0f} | {'at VDD' if r['kind'] == 'bias_cells' else 'held at 1.20 V'} | {r['code']} | "
                  f"{r['ibank'] * 1e6:.2f} | {r['ibank_push']:+.2f} | {r['ivbpc'] * 1e6:.2f} | {r['ivbpc_push']:+.2f} |")
-    L += ["", f"Run: {res['wall_s']:.0f} s wall.", ""]
+    L += [""]
     return "\n".join(L)
 
 

@@ -12,7 +12,9 @@ from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "char" / "si"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
 import levels  # noqa: E402  (the library's one definition of the logic levels)
+from vcommon import without_run_time  # noqa: E402
 
 CORNERS = {"tt": "tt (mos_tt, 1.20 V, 25 °C)", "ss": "ss (mos_ss, 1.08 V, 125 °C)",
            "ss27": "ss27 (mos_ss, 1.08 V, 27 °C)"}
@@ -38,7 +40,7 @@ def clk_ok(r, rtol=0.01):
 
 def verdict(chk, name):
     p = Path(chk) / f"{name}.log"
-    return p.read_text().strip().splitlines()[-1] if p.exists() else "not run"
+    return without_run_time(p.read_text().strip().splitlines()[-1]) if p.exists() else "not run"
 
 
 def main():
@@ -145,9 +147,9 @@ def main():
         L += ["## Plot", "", f"![f vs code]({png.name})", ""]
     except ImportError:
         L += ["(matplotlib not available: no plot)", ""]
-    L += [f"Simulation wall time {R['wall_s']:.0f} s on {R['jobs']} jobs."]
-    out.write_text("\n".join(L) + "\n")
-    print(f"wrote {out}")
+    out.write_text("\n".join(L))
+    # the run time stays in the results JSON (and here), out of the committed report
+    print(f"wrote {out} (simulation: {R['wall_s']:.0f} s wall on {R['jobs']} jobs)")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,9 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
 import netlists  # noqa: E402
+from vcommon import without_run_time  # noqa: E402
 
 CORNERS = {"tt": "tt (mos_tt, 1.20 V, 25 °C)", "ss": "ss (mos_ss, 1.08 V, 125 °C)",
            "ff": "ff (mos_ff, 1.32 V, −40 °C)"}
@@ -21,7 +23,7 @@ NAMES = {"si": "SI bang-bang (si_bbpd)", "pfd": "static-CMOS PFD (pfd)"}
 
 def verdict(chk, name):
     p = Path(chk) / f"{name}.log"
-    return p.read_text().strip().splitlines()[-1] if p.exists() else "not run"
+    return without_run_time(p.read_text().strip().splitlines()[-1]) if p.exists() else "not run"
 
 
 def right_at(res, kind, corner, dt):
@@ -159,11 +161,12 @@ def main():
         L.append(f"| {k * 1e12:+.1f} | " + " | ".join(row) + " |")
     L += ["", "(✗ = wrong or no decision; LSB rows differ per corner when the LSB does.)", ""]
     L += ["![PFD net correction and SI decision vs dt](phase_detect.png)", "",
-          f"Run: {res['ndecks']} ngspice decks on {res['jobs']} workers, {res['wall_s']:.0f} s wall "
+          f"Run: {res['ndecks']} ngspice decks "
           "(`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`."]
     Path(a.out).write_text("\n".join(L) + "\n")
     plot(res, Path(a.out).with_suffix(".png"))
-    print(f"wrote {a.out}")
+    # the run time stays in the results JSON (and here), out of the committed report
+    print(f"wrote {a.out} ({res['ndecks']} ngspice decks on {res['jobs']} workers, {res['wall_s']:.0f} s wall)")
 
 
 if __name__ == "__main__":

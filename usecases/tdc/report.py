@@ -13,6 +13,9 @@ import json
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
+from vcommon import without_run_time  # noqa: E402
+
 DNL_BOUND = 0.5
 SPREAD_BOUND = 0.10
 SKEW_BOUND = 0.05        # LSB: STOP arrival spread over the 16 samplers, per path
@@ -37,11 +40,12 @@ def dnl_fails(r):
 
 
 def last_line(p):
+    """A check log's verdict: its last line, without the run time."""
     p = Path(p)
     if not p.is_file():
         return "missing"
     lines = p.read_text().strip().splitlines()
-    return lines[-1] if lines else "empty"
+    return without_run_time(lines[-1]) if lines else "empty"
 
 
 def ndev(spice):
@@ -253,7 +257,7 @@ def main():
          f"bracket, {res['halvings']['tt']} rounds at tt ({res['halvings']['other']} at ss/ff when ramped), 16 runs per round in parallel. T_c = bracket middle ± half its width; "
          "that uncertainty is carried into DNL/INL. W_c = T_(c+1) - T_c, DNL_c = W_c / LSB - 1 (c = 1..15), "
          "INL_c = (T_c - T_1) / LSB - (c - 1) (c = 1..16). **Pass** = |DNL_c| + its uncertainty < 0.5 LSB at every code.",
-         f"- **Why this bench**: a ramp refined by bisection one offset at a time was ~160 transients of ~25 s. Here "
+         f"- **Why this bench**: a ramp refined by bisection one offset at a time was ~160 transients. Here "
          f"every offset is still a full common-stop transient, but: the ramp brackets all 16 transitions at once and "
          "each refinement round halves all 16 brackets in parallel; runs are batched several per ngspice (`alter` of the "
          "stop source between `tran`s: the netlist parse is paid once per deck); every run after a line's edge run starts "
@@ -265,8 +269,7 @@ def main():
          f"{sc['max_delay_diff_ps'] / tt['lsb_ps'] * 100:.2f} % of an LSB). A faster search that skews the stop per "
          "slice (all 16 bisections in one run) was tried and rejected: its transitions came out up to ~1 ns earlier "
          "than common-stop runs at the far end of the line. "
-         f"Whole simulation step: {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice on {res['jobs']} workers "
-         f"(on 2 cores that is at least {res['sim_s'] / 2 / 60:.1f} min); "
+         "Whole simulation step: "
          + ", ".join(f"{c} {r['runs']} runs" for c, r in res["corners"].items()) + ", STOP skew 1 run.",
          "", "## Results", "",
          "| corner | LSB (ps) | slice delay min..max (ps) | T_1 (ns) | T_16 (ns) | T_c ± (ps) | max abs DNL (LSB) | "
@@ -329,6 +332,8 @@ def main():
           "extracted line; the tt ramp is in `make`, the ramps at ss and ff only with "
           "`make TDC_RAMP_CORNERS=tt,ss,ff` (by default ss and ff get the edge run: LSB and the delay line's DNL/INL).", ""]
     Path(a.out).write_text("\n".join(L))
+    # the run time stays in the results JSON (and here), out of the committed report
+    print(f"{a.out}: simulation {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice on {res['jobs']} workers")
 
 
 if __name__ == "__main__":
