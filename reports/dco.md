@@ -21,12 +21,12 @@ all sink from the PMOS diode (8.4/0.5, a 1:1 copy of M3) on VBP. Stage bias = (2
 
 | check | verdict |
 |---|---|
-| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0 (51.33 s)` |
-| lvs stage | `LVS MATCH si_dco_stage: 4 devices (11.87 s)` |
-| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0 (51.33 s)` |
-| lvs bank | `LVS MATCH si_dco_bank: 12 devices (11.87 s)` |
-| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0 (51.33 s)` |
-| lvs ring | `LVS MATCH si_dco_ring: 61 devices (11.87 s)` |
+| drc stage | `DRC CLEAN si_dco_stage: main=0 extra=0 total=0` |
+| lvs stage | `LVS MATCH si_dco_stage: 4 devices` |
+| drc bank | `DRC CLEAN si_dco_bank: main=0 extra=0 total=0` |
+| lvs bank | `LVS MATCH si_dco_bank: 12 devices` |
+| drc ring | `DRC CLEAN si_dco_ring: main=0 extra=0 total=0` |
+| lvs ring | `LVS MATCH si_dco_ring: 61 devices` |
 
 Kit DRC = main + extra rule sets, density off. The flat bank as ONE tool cell is unsatisfiable in the tool
 (see `usecases/dco/tool_limit/si_dco_bank_flat.cell`); the bank is two tool cells abutted.
@@ -107,5 +107,3 @@ The DCO supply current includes the `si_iv` tap, whose CLK output swings rail to
 ## Plot
 
 ![f vs code](dco.png)
-
-Simulation wall time 291 s on 2 jobs.

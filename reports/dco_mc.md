@@ -31,6 +31,4 @@ every code of a sample). Frequency and kick as in `reports/dco.md`.
 | 19 | 35.82 | 173.70 | +4.62 % (11 → 12) | yes |
 | 20 | 38.97 | 182.10 | +4.35 % (11 → 12) | yes |
 
-Wall time 388 s on 4 jobs.
-
 ![f vs code](dco_mc.png)

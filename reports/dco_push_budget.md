@@ -48,5 +48,3 @@ The bias cells alone (DC, the same schematic): the bank current (through the VBP
 | 1 | held at 1.20 V | 0 | 2.01 | +2.44 | 3.74 | +3.04 |
 | 1 | held at 1.20 V | 8 | 9.78 | +2.75 | 3.74 | +3.04 |
 | 1 | held at 1.20 V | 15 | 16.35 | +2.90 | 3.74 | +3.04 |
-
-Run: 314 s wall.

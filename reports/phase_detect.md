@@ -10,9 +10,9 @@ Both detectors are one layout each, written by `usecases/pd/assemble.py` from th
 
 | layout | cells | row size | routed nets / channel tracks | kit DRC (main + extra) | kit LVS |
 |---|---|---|---|---|---|
-| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 (49.78 s) | LVS MATCH si_bbpd: 25 devices (7.3 s) |
-| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 50.88 × 5.04 µm (channel to 8.08 µm; cell 50.88 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 (49.78 s) | LVS MATCH pfd: 96 devices (7.3 s) |
-| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 (49.78 s) | LVS MATCH si_bbpd_pair: 50 devices (7.3 s) |
+| `si_bbpd` | si_vi ×2, si_latch_rs, si_iv ×2, si_bias | 54.72 × 5.04 µm | 4 / 0 | DRC CLEAN si_bbpd: main=0 extra=0 total=0 | LVS MATCH si_bbpd: 25 devices |
+| `pfd` | 19 × nand2_x1, 10 × inv_x1 | 50.88 × 5.04 µm (channel to 8.08 µm; cell 50.88 × 10.08 µm) | 31 / 7 | DRC CLEAN pfd: main=0 extra=0 total=0 | LVS MATCH pfd: 96 devices |
+| `si_bbpd_pair` | two abutted `si_bbpd`, the second mirrored | 109.44 × 5.04 µm | — | DRC CLEAN si_bbpd_pair: main=0 extra=0 total=0 | LVS MATCH si_bbpd_pair: 50 devices |
 
 New row cell: `nand2_x1` (6 sites, 2.88 × 5.04 µm; `make verify` checks it alone and in the 2×3 array, and pin access). `nand3_x1` was not added: our tool proves a NAND3 (three series NMOS, three gate pins) unsatisfiable on the template, for every sizing tried, so each NAND3 of the flip-flops is NAND2(NOT(NAND2(a, b)), c) from nand2_x1 + inv_x1 (see `usecases/pd/netlists.py`).
 
@@ -84,4 +84,4 @@ Both outputs pulse on every edge pair (the reset path makes UP and DN full-swing
 
 ![PFD net correction and SI decision vs dt](phase_detect.png)
 
-Run: 36 ngspice decks on 2 workers, 260 s wall (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
+Run: 36 ngspice decks (`make` target `reports/phase_detect.md`, `usecases/pd/pd.mk`); checked by `tests/test_phase_detect.py`.
