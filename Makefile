@@ -69,7 +69,7 @@ $(shell mkdir -p $(BUILD) && { echo '$(CELLS)' | cmp -s - $(CELL_LIST) || echo '
 ASSEMBLED_CDL := usecases/tdc/si_tdc_slice.cdl usecases/dco/si_dco_stage.cdl usecases/pd/si_bbpd.cdl usecases/pd/pfd.cdl
 lib/cdl/budrift.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) $(ASSEMBLED_CDL) $(CELL_LIST)
 	@mkdir -p $(dir $@)
-	@{ echo '* Budrift cells, hand-written CDL (concatenated by make)'; for f in $(filter %.cdl,$^); do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
+	@{ echo '* Budrift cells, CDL written as source (concatenated by make)'; for f in $(filter %.cdl,$^); do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
 
 # ---- checks: kit DRC/LVS, alone and in arrays -------------------------------
 verify: layouts

@@ -1,4 +1,4 @@
-* CMOS AND-OR-INVERT Y = !((A1 & A2) | B1), drive 1 (hand-written)
+* CMOS AND-OR-INVERT Y = !((A1 & A2) | B1), drive 1 (CDL written as source)
 .SUBCKT aoi21_x1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
 MN0 Y A1 n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

@@ -1,4 +1,4 @@
-* CMOS buffer, drive 8 (hand-written)
+* CMOS buffer, drive 8 (CDL written as source)
 .SUBCKT buf_x8 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 mid A VSS VSS sg13_lv_nmos m=1 w=2.22u l=0.13u ng=3

@@ -1,4 +1,4 @@
-* Decoupling capacitor, 8 sites (hand-written)
+* Decoupling capacitor, 8 sites (CDL written as source)
 .SUBCKT decap_8 VDD VSS
 *.PININFO VDD:B VSS:B
 MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=1.68u l=0.40u ng=2

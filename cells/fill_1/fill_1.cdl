@@ -1,4 +1,4 @@
-* fill_1: no devices (hand-written)
+* fill_1: no devices (CDL written as source)
 .SUBCKT fill_1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

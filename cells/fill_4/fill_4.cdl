@@ -1,4 +1,4 @@
-* fill_4: no devices (hand-written)
+* fill_4: no devices (CDL written as source)
 .SUBCKT fill_4 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

@@ -1,4 +1,4 @@
-* CMOS inverter, drive 1 (hand-written)
+* CMOS inverter, drive 1 (CDL written as source)
 .SUBCKT inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

@@ -1,4 +1,4 @@
-* CMOS inverter, drive 2 (hand-written)
+* CMOS inverter, drive 2 (CDL written as source)
 .SUBCKT inv_x2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2

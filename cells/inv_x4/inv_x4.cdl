@@ -1,4 +1,4 @@
-* CMOS inverter, drive 4 (hand-written)
+* CMOS inverter, drive 4 (CDL written as source)
 .SUBCKT inv_x4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4

@@ -1,4 +1,4 @@
-* CMOS 2-input NAND, drive 1 (hand-written)
+* CMOS 2-input NAND, drive 1 (CDL written as source)
 .SUBCKT nand2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

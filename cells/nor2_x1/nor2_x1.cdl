@@ -1,4 +1,4 @@
-* CMOS 2-input NOR, drive 1 (hand-written)
+* CMOS 2-input NOR, drive 1 (CDL written as source)
 .SUBCKT nor2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

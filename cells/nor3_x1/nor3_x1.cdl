@@ -1,4 +1,4 @@
-* CMOS 3-input NOR, drive 1 (hand-written)
+* CMOS 3-input NOR, drive 1 (CDL written as source)
 .SUBCKT nor3_x1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.77u l=0.13u ng=1

@@ -1,4 +1,4 @@
-* CMOS OR-AND-INVERT Y = !((A1 | A2) & B1), drive 1 (hand-written)
+* CMOS OR-AND-INVERT Y = !((A1 | A2) & B1), drive 1 (CDL written as source)
 .SUBCKT oai21_x1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
 MN0 n1 A1 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

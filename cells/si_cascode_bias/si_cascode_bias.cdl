@@ -1,5 +1,5 @@
 ************************************************************************
-* Budrift SI cell: si_cascode_bias  (thesis fig. 3.3b cascode PMOS source)
+* Budrift SI cell: si_cascode_bias  (the cascode PMOS source of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), fig. 3.3.b)
 * Two reference currents I are drawn out of VBP and VBPC.
 * Branch 1: MP0 (gate VBP, the M3 copy) + MP1 (cascode, gate VBPC),
 *           VBP = drain of MP1 (low-voltage cascode diode).

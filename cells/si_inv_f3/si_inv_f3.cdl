@@ -1,7 +1,7 @@
 ************************************************************************
 * Budrift SI cell: si_inv_f3
 * SI inverter, fanout 3
-* Hand-written CDL (pre-layout sizes, char/si). Bias I = 20 uA per branch.
+* CDL written as source (pre-layout sizes, char/si). Bias I = 20 uA per branch.
 * M1 diode input, M2 mirror K=(W/L)2/(W/L)1=1.5, M3 PMOS source from VBP,
 * M4 input keeper sink (gate = OUT1): sinks the input while OUT1 is high,
 * giving the input a dead zone (I_IL > 0) so that NML > 0.

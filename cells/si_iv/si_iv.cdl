@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_iv
-* I-V translator (thesis 2.4.2): M1 diode, M2 mirror K=3, M3 PMOS source I.
+* I-V translator (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.4.2): M1 diode, M2 mirror K=3, M3 PMOS source I.
 * I_IN = I_H -> OUT = V_OL, I_IN = I_L -> OUT = VDD.
 ************************************************************************
 .SUBCKT si_iv IN OUT VBP VDD VSS

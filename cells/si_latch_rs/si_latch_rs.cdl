@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_latch_rs
-* SI RS latch (thesis fig 4.10): cross-coupled SI NOR2 cores at I/6, outputs mirrored x9.
+* SI RS latch (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), fig. 4.10): cross-coupled SI NOR2 cores at I/6, outputs mirrored x9.
 * qi = NOR(R,qbi), qbi = NOR(S,qi), Q = NOT(qbi), QB = NOT(qi). S=R=1 forbidden (Q=QB=I_H).
 ************************************************************************
 .SUBCKT si_latch_rs S R Q QB VBP VDD VSS

@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_nor2_f1
-* SI NOR2 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR2 fanout 1 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
 ************************************************************************
 .SUBCKT si_nor2_f1 A B OUT VBP VDD VSS

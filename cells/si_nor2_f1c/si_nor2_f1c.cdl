@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_nor2_f1c
-* SI NOR2, fanout 1, cascoded PMOS current source (issue 16). Hand-written CDL.
+* SI NOR2, fanout 1, cascoded PMOS current source (issue 16). CDL written as source.
 * Bias I = 20 uA per output branch; VBP and VBPC from si_cascode_bias.
 * per input: diode M1, mirror(s) K=(W/L)2/(W/L)1=1.5, keeper (gate OUT) for NML > 0;
 * per output: M3 from VBP (drain NCk), cascode MPCk (gate VBPC) from NCk to the output.

@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_nor3_f2
-* SI NOR3 fanout 2 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR3 fanout 2 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNx1/MNx2 (K=1.5) onto OUT1/OUT2, keeper MNKx (gate OUT1)
 ************************************************************************
 .SUBCKT si_nor3_f2 A B C OUT1 OUT2 VBP VDD VSS

@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift SI cell: si_vi
-* V-I translator (thesis 2.4.1): IN high -> I_L, IN low -> I_H = bias I (20 uA).
+* V-I translator (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.4.1): IN high -> I_L, IN low -> I_H = bias I (20 uA).
 ************************************************************************
 .SUBCKT si_vi IN OUT VBP VDD VSS
 *.PININFO IN:I OUT:O VBP:I VDD:B VSS:B

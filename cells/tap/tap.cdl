@@ -1,4 +1,4 @@
-* tap: no devices (hand-written)
+* tap: no devices (CDL written as source)
 .SUBCKT tap VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

@@ -1,6 +1,6 @@
 ************************************************************************
 * Budrift CMOS cell: tbuf_c50f
-* Tapered buffer (thesis 2.5), 3 stages 1 : 2.7 : 7.3 for C_L = 50 fF. Y = not A.
+* Tapered buffer (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.5), 3 stages 1 : 2.7 : 7.3 for C_L = 50 fF. Y = not A.
 ************************************************************************
 .SUBCKT tbuf_c50f A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

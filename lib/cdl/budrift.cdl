@@ -1,6 +1,6 @@
-* Budrift cells, hand-written CDL (concatenated by make)
+* Budrift cells, CDL written as source (concatenated by make)
 
-* CMOS AND-OR-INVERT Y = !((A1 & A2) | B1), drive 1 (hand-written)
+* CMOS AND-OR-INVERT Y = !((A1 & A2) | B1), drive 1 (CDL written as source)
 .SUBCKT aoi21_x1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
 MN0 Y A1 n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -11,7 +11,7 @@ MP1 p1 A2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2 Y B1 p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS buffer, drive 1 (hand-written)
+* CMOS buffer, drive 1 (CDL written as source)
 .SUBCKT buf_x1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 mid A VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
@@ -20,7 +20,7 @@ MN1 X mid VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP1 X mid VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS buffer, drive 2 (hand-written)
+* CMOS buffer, drive 2 (CDL written as source)
 .SUBCKT buf_x2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 mid A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -29,7 +29,7 @@ MN1 X mid VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 MP1 X mid VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
-* CMOS buffer, drive 4 (hand-written)
+* CMOS buffer, drive 4 (CDL written as source)
 .SUBCKT buf_x4 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 mid A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -38,7 +38,7 @@ MN1 X mid VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4
 MP1 X mid VDD VDD sg13_lv_pmos m=1 w=4.48u l=0.13u ng=4
 .ENDS
 
-* CMOS buffer, drive 8 (hand-written)
+* CMOS buffer, drive 8 (CDL written as source)
 .SUBCKT buf_x8 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 mid A VSS VSS sg13_lv_nmos m=1 w=2.22u l=0.13u ng=3
@@ -47,64 +47,64 @@ MN1 X mid VSS VSS sg13_lv_nmos m=1 w=5.92u l=0.13u ng=8
 MP1 X mid VDD VDD sg13_lv_pmos m=1 w=8.96u l=0.13u ng=8
 .ENDS
 
-* Decoupling capacitor, 4 sites (hand-written)
+* Decoupling capacitor, 4 sites (CDL written as source)
 .SUBCKT decap_4 VDD VSS
 *.PININFO VDD:B VSS:B
 MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.30u ng=1
 MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.30u ng=1
 .ENDS
 
-* Decoupling capacitor, 8 sites (hand-written)
+* Decoupling capacitor, 8 sites (CDL written as source)
 .SUBCKT decap_8 VDD VSS
 *.PININFO VDD:B VSS:B
 MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=1.68u l=0.40u ng=2
 MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=2.00u l=0.40u ng=2
 .ENDS
 
-* fill_1: no devices (hand-written)
+* fill_1: no devices (CDL written as source)
 .SUBCKT fill_1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
-* fill_2: no devices (hand-written)
+* fill_2: no devices (CDL written as source)
 .SUBCKT fill_2 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
-* fill_4: no devices (hand-written)
+* fill_4: no devices (CDL written as source)
 .SUBCKT fill_4 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
-* CMOS inverter, drive 1 (hand-written)
+* CMOS inverter, drive 1 (CDL written as source)
 .SUBCKT inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS inverter, drive 2 (hand-written)
+* CMOS inverter, drive 2 (CDL written as source)
 .SUBCKT inv_x2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
 .ENDS
 
-* CMOS inverter, drive 4 (hand-written)
+* CMOS inverter, drive 4 (CDL written as source)
 .SUBCKT inv_x4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=4.48u l=0.13u ng=4
 .ENDS
 
-* CMOS inverter, drive 8 (hand-written)
+* CMOS inverter, drive 8 (CDL written as source)
 .SUBCKT inv_x8 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=5.92u l=0.13u ng=8
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=8.96u l=0.13u ng=8
 .ENDS
 
-* CMOS 2-input NAND, drive 1 (hand-written)
+* CMOS 2-input NAND, drive 1 (CDL written as source)
 .SUBCKT nand2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -113,7 +113,7 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS 3-input NAND, drive 1 (hand-written)
+* CMOS 3-input NAND, drive 1 (CDL written as source)
 .SUBCKT nand3_x1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -124,7 +124,7 @@ MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2 Y C VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS 2-input NOR, drive 1 (hand-written)
+* CMOS 2-input NOR, drive 1 (CDL written as source)
 .SUBCKT nor2_x1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -133,7 +133,7 @@ MP0 p1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP1 Y B p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS 3-input NOR, drive 1 (hand-written)
+* CMOS 3-input NOR, drive 1 (CDL written as source)
 .SUBCKT nor3_x1 A B C Y VDD VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.77u l=0.13u ng=1
@@ -144,7 +144,7 @@ MP1 p2 B p1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MP2 Y C p2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* CMOS OR-AND-INVERT Y = !((A1 | A2) & B1), drive 1 (hand-written)
+* CMOS OR-AND-INVERT Y = !((A1 | A2) & B1), drive 1 (CDL written as source)
 .SUBCKT oai21_x1 A1 A2 B1 Y VDD VSS
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
 MN0 n1 A1 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
@@ -166,7 +166,7 @@ MP0 VBP VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 .ENDS
 
 ************************************************************************
-* Budrift SI cell: si_cascode_bias  (thesis fig. 3.3b cascode PMOS source)
+* Budrift SI cell: si_cascode_bias  (the cascode PMOS source of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), fig. 3.3.b)
 * Two reference currents I are drawn out of VBP and VBPC.
 * Branch 1: MP0 (gate VBP, the M3 copy) + MP1 (cascode, gate VBPC),
 *           VBP = drain of MP1 (low-voltage cascode diode).
@@ -217,7 +217,7 @@ MPD VBP VBP VDD VDD sg13_lv_pmos m=1 w=5.6u l=0.5u ng=4
 ************************************************************************
 * Budrift SI cell: si_inv_f1
 * SI inverter, fanout 1
-* Hand-written CDL (pre-layout sizes, char/si). Bias I = 20 uA per branch.
+* CDL written as source (pre-layout sizes, char/si). Bias I = 20 uA per branch.
 * M1 diode input, M2 mirror K=(W/L)2/(W/L)1=1.5, M3 PMOS source from VBP,
 * M4 input keeper sink (gate = OUT1): sinks the input while OUT1 is high,
 * giving the input a dead zone (I_IL > 0) so that NML > 0.
@@ -232,7 +232,7 @@ MN2 IN OUT VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 
 ************************************************************************
 * Budrift SI cell: si_inv_f1c
-* SI inverter, fanout 1, cascoded PMOS current source (issue 16). Hand-written CDL.
+* SI inverter, fanout 1, cascoded PMOS current source (issue 16). CDL written as source.
 * Bias I = 20 uA per output branch; VBP and VBPC from si_cascode_bias.
 * per input: diode M1, mirror(s) K=(W/L)2/(W/L)1=1.5, keeper (gate OUT) for NML > 0;
 * per output: M3 from VBP (drain NCk), cascode MPCk (gate VBPC) from NCk to the output.
@@ -249,7 +249,7 @@ MPC0 OUT VBPC NC VDD sg13_lv_pmos m=1 w=2.0u l=0.13u ng=2
 ************************************************************************
 * Budrift SI cell: si_inv_f2
 * SI inverter, fanout 2
-* Hand-written CDL (pre-layout sizes, char/si). Bias I = 20 uA per branch.
+* CDL written as source (pre-layout sizes, char/si). Bias I = 20 uA per branch.
 * M1 diode input, M2 mirror K=(W/L)2/(W/L)1=1.5, M3 PMOS source from VBP,
 * M4 input keeper sink (gate = OUT1): sinks the input while OUT1 is high,
 * giving the input a dead zone (I_IL > 0) so that NML > 0.
@@ -266,7 +266,7 @@ MN3 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 
 ************************************************************************
 * Budrift SI cell: si_inv_f2c
-* SI inverter, fanout 2, cascoded PMOS current sources (issue 16). Hand-written CDL.
+* SI inverter, fanout 2, cascoded PMOS current sources (issue 16). CDL written as source.
 * Bias I = 20 uA per output branch; VBP and VBPC from si_cascode_bias.
 * per input: diode M1, mirror(s) K=(W/L)2/(W/L)1=1.5, keeper (gate OUT1) for NML > 0;
 * per output: M3 from VBP (drain NCk), cascode MPCk (gate VBPC) from NCk to the output.
@@ -286,7 +286,7 @@ MPC1 OUT2 VBPC NC2 VDD sg13_lv_pmos m=1 w=2.0u l=0.13u ng=2
 ************************************************************************
 * Budrift SI cell: si_inv_f3
 * SI inverter, fanout 3
-* Hand-written CDL (pre-layout sizes, char/si). Bias I = 20 uA per branch.
+* CDL written as source (pre-layout sizes, char/si). Bias I = 20 uA per branch.
 * M1 diode input, M2 mirror K=(W/L)2/(W/L)1=1.5, M3 PMOS source from VBP,
 * M4 input keeper sink (gate = OUT1): sinks the input while OUT1 is high,
 * giving the input a dead zone (I_IL > 0) so that NML > 0.
@@ -305,7 +305,7 @@ MN4 IN OUT1 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=1
 
 ************************************************************************
 * Budrift SI cell: si_iv
-* I-V translator (thesis 2.4.2): M1 diode, M2 mirror K=3, M3 PMOS source I.
+* I-V translator (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.4.2): M1 diode, M2 mirror K=3, M3 PMOS source I.
 * I_IN = I_H -> OUT = V_OL, I_IN = I_L -> OUT = VDD.
 ************************************************************************
 .SUBCKT si_iv IN OUT VBP VDD VSS
@@ -317,7 +317,7 @@ MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_latch_rs
-* SI RS latch (thesis fig 4.10): cross-coupled SI NOR2 cores at I/6, outputs mirrored x9.
+* SI RS latch (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), fig. 4.10): cross-coupled SI NOR2 cores at I/6, outputs mirrored x9.
 * qi = NOR(R,qbi), qbi = NOR(S,qi), Q = NOT(qbi), QB = NOT(qi). S=R=1 forbidden (Q=QB=I_H).
 ************************************************************************
 .SUBCKT si_latch_rs S R Q QB VBP VDD VSS
@@ -340,7 +340,7 @@ MPQB QB VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_nor2_f1
-* SI NOR2 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR2 fanout 1 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
 ************************************************************************
 .SUBCKT si_nor2_f1 A B OUT VBP VDD VSS
@@ -356,7 +356,7 @@ MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_nor2_f1c
-* SI NOR2, fanout 1, cascoded PMOS current source (issue 16). Hand-written CDL.
+* SI NOR2, fanout 1, cascoded PMOS current source (issue 16). CDL written as source.
 * Bias I = 20 uA per output branch; VBP and VBPC from si_cascode_bias.
 * per input: diode M1, mirror(s) K=(W/L)2/(W/L)1=1.5, keeper (gate OUT) for NML > 0;
 * per output: M3 from VBP (drain NCk), cascode MPCk (gate VBPC) from NCk to the output.
@@ -375,7 +375,7 @@ MPC0 OUT VBPC NC VDD sg13_lv_pmos m=1 w=2.0u l=0.13u ng=2
 
 ************************************************************************
 * Budrift SI cell: si_nor2_f2
-* SI NOR2 fanout 2 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR2 fanout 2 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNx1/MNx2 (K=1.5) onto OUT1/OUT2, keeper MNKx (gate OUT1)
 ************************************************************************
 .SUBCKT si_nor2_f2 A B OUT1 OUT2 VBP VDD VSS
@@ -394,7 +394,7 @@ MP2 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_nor3_f1
-* SI NOR3 fanout 1 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR3 fanout 1 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNxo (K=1.5) onto every output, keeper MNKx (gate OUT)
 ************************************************************************
 .SUBCKT si_nor3_f1 A B C OUT VBP VDD VSS
@@ -413,7 +413,7 @@ MP1 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_nor3_f2
-* SI NOR3 fanout 2 (thesis 2.3). Bias I = 20 uA per output branch.
+* SI NOR3 fanout 2 (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.3). Bias I = 20 uA per output branch.
 * per input: diode MNDx, mirrors MNx1/MNx2 (K=1.5) onto OUT1/OUT2, keeper MNKx (gate OUT1)
 ************************************************************************
 .SUBCKT si_nor3_f2 A B C OUT1 OUT2 VBP VDD VSS
@@ -436,7 +436,7 @@ MP2 OUT2 VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 
 ************************************************************************
 * Budrift SI cell: si_vi
-* V-I translator (thesis 2.4.1): IN high -> I_L, IN low -> I_H = bias I (20 uA).
+* V-I translator (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.4.1): IN high -> I_L, IN low -> I_H = bias I (20 uA).
 ************************************************************************
 .SUBCKT si_vi IN OUT VBP VDD VSS
 *.PININFO IN:I OUT:O VBP:I VDD:B VSS:B
@@ -444,14 +444,14 @@ MN0 OUT IN VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 MP0 OUT VBP VDD VDD sg13_lv_pmos m=1 w=8.4u l=0.5u ng=6
 .ENDS
 
-* tap: no devices (hand-written)
+* tap: no devices (CDL written as source)
 .SUBCKT tap VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
 ************************************************************************
 * Budrift CMOS cell: tbuf_c50f
-* Tapered buffer (thesis 2.5), 3 stages 1 : 2.7 : 7.3 for C_L = 50 fF. Y = not A.
+* Tapered buffer (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 2.5), 3 stages 1 : 2.7 : 7.3 for C_L = 50 fF. Y = not A.
 ************************************************************************
 .SUBCKT tbuf_c50f A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
@@ -463,14 +463,14 @@ MN2 Y n2 VSS VSS sg13_lv_nmos m=1 w=5.4u l=0.13u ng=4
 MP2 Y n2 VDD VDD sg13_lv_pmos m=1 w=8.1u l=0.13u ng=6
 .ENDS
 
-* Tie-high (hand-written)
+* Tie-high (CDL written as source)
 .SUBCKT tiehi HI VDD VSS
 *.PININFO HI:O VDD:B VSS:B
 MN0 lo lo VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP0 HI lo VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS
 
-* Tie-low (hand-written)
+* Tie-low (CDL written as source)
 .SUBCKT tielo LO VDD VSS
 *.PININFO LO:O VDD:B VSS:B
 MP0 hi hi VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
@@ -478,7 +478,7 @@ MN0 LO hi VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS
 
 ************************************************************************
-* Budrift SI cell: si_tdc_slice (hand-written CDL)
+* Budrift SI cell: si_tdc_slice (CDL written as source)
 * One TDC slice (issue 14): two inverting SI delay stages (non-inverting slice),
 * a gated-D sampler (2 x si_nor2_f1 + si_inv_f1 -> si_latch_rs -> si_iv) whose
 * STOP currents come from two si_vi on the CMOS line STOPN (active low), and the
@@ -501,7 +501,7 @@ XBIAS VBP VDD VSS si_bias
 .ENDS
 
 ************************************************************************
-* Budrift SI cell: si_dco_stage (hand-written CDL)
+* Budrift SI cell: si_dco_stage (CDL written as source)
 * One stage of the quiet ring DCO (issue 14): an SI inverter of fanout 1
 * whose IN and OUT reach the slice's left and right edges on Metal4, so N
 * abutted stages are a delay chain (a ring closes with one wire back).
@@ -514,7 +514,7 @@ XA IN OUT VBP VDD VSS si_inv_f1
 .ENDS
 
 ************************************************************************
-* Budrift SI cell: si_bbpd (hand-written CDL)
+* Budrift SI cell: si_bbpd (CDL written as source)
 * SI bang-bang phase detector slice (issue 14): clocks A and B (CMOS) ->
 * two V-I translators (inverting: a low clock gives I) -> S and R of the
 * SI RS latch; the first clock to rise decides it; Q and QB -> two I-V
@@ -533,7 +533,7 @@ XB VBP VDD VSS si_bias
 .ENDS
 
 ************************************************************************
-* Budrift cell: pfd (hand-written CDL)
+* Budrift cell: pfd (CDL written as source)
 * Static-CMOS phase-frequency detector (issue 14): two edge-triggered
 * D flip-flops with D tied high (6-NAND form, each NAND3 written as
 * NAND2(NOT(NAND2(a, b)), c)), clocked by A (-> UP) and B (-> DN), both

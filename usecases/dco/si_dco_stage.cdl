@@ -1,5 +1,5 @@
 ************************************************************************
-* Budrift SI cell: si_dco_stage (hand-written CDL)
+* Budrift SI cell: si_dco_stage (CDL written as source)
 * One stage of the quiet ring DCO (issue 14): an SI inverter of fanout 1
 * whose IN and OUT reach the slice's left and right edges on Metal4, so N
 * abutted stages are a delay chain (a ring closes with one wire back).

@@ -1,5 +1,5 @@
 ************************************************************************
-* Budrift cell: pfd (hand-written CDL)
+* Budrift cell: pfd (CDL written as source)
 * Static-CMOS phase-frequency detector (issue 14): two edge-triggered
 * D flip-flops with D tied high (6-NAND form, each NAND3 written as
 * NAND2(NOT(NAND2(a, b)), c)), clocked by A (-> UP) and B (-> DN), both

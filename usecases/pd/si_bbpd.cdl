@@ -1,5 +1,5 @@
 ************************************************************************
-* Budrift SI cell: si_bbpd (hand-written CDL)
+* Budrift SI cell: si_bbpd (CDL written as source)
 * SI bang-bang phase detector slice (issue 14): clocks A and B (CMOS) ->
 * two V-I translators (inverting: a low clock gives I) -> S and R of the
 * SI RS latch; the first clock to rise decides it; Q and QB -> two I-V

@@ -1,5 +1,5 @@
 ************************************************************************
-* Budrift SI cell: si_tdc_slice (hand-written CDL)
+* Budrift SI cell: si_tdc_slice (CDL written as source)
 * One TDC slice (issue 14): two inverting SI delay stages (non-inverting slice),
 * a gated-D sampler (2 x si_nor2_f1 + si_inv_f1 -> si_latch_rs -> si_iv) whose
 * STOP currents come from two si_vi on the CMOS line STOPN (active low), and the

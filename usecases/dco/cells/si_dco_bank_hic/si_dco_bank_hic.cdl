@@ -2,7 +2,7 @@
 * Budrift usecases/dco: si_dco_bank_hic, cascoded DCO bias bank, high half (issue 16)
 * B2 (x4), B3 (x8) mirror branches (switch MSk in the source) drain on DH;
 * the NMOS cascode MCH (gate VBN) carries them to VBP;
-* MPD: 2 of the 6 fingers of the VBP diode. Hand-written.
+* MPD: 2 of the 6 fingers of the VBP diode. CDL written as source.
 ************************************************************************
 .SUBCKT si_dco_bank_hic IREF VBN B2 B3 VBP VDD VSS
 *.PININFO IREF:I VBN:I B2:I B3:I VBP:B VDD:B VSS:B

@@ -3,7 +3,7 @@
 * Iu enters VBN: MNT diode over the reference diode MNR (IREF line).
 * Base (2 Iu), B0 (x1), B1 (x2) mirror branches (switch MSk in the source)
 * drain on DL; the NMOS cascode MCL (gate VBN) carries them to VBP;
-* MPD: 4 of the 6 fingers of the VBP diode. Hand-written.
+* MPD: 4 of the 6 fingers of the VBP diode. CDL written as source.
 ************************************************************************
 .SUBCKT si_dco_bank_loc IREF VBN B0 B1 VBP VDD VSS
 *.PININFO IREF:I VBN:I B0:I B1:I VBP:B VDD:B VSS:B

@@ -2,7 +2,7 @@
 * Budrift usecases/dco: si_dco_vbpc, the VBPC line of the cascoded DCO (issue 16)
 * MNC: 4 x the bank's IREF reference (1.0/1.0), cascoded by MNCC (gate VBN),
 * sinks 4 Iu out of the PMOS diode MPV (1.0/0.5): VBPC = VDD - VSG(MPV).
-* MCB: VBP decoupling MOS cap. Hand-written.
+* MCB: VBP decoupling MOS cap. CDL written as source.
 ************************************************************************
 .SUBCKT si_dco_vbpc IREF VBN VBP VBPC VDD VSS
 *.PININFO IREF:I VBN:I VBP:B VBPC:B VDD:B VSS:B
