@@ -118,7 +118,7 @@ def write_release(root, cells, out):
                 "Magic-extracted netlists at the kit corners named in each report.\n\n"
                 "| folder | what |\n|---|---|\n| gds | every cell's layout, one library |\n"
                 "| lef | SITE and macros |\n| lib | Liberty tt/ss/ff (row cells; SI slices) |\n"
-                "| verilog | behavioural models with specify delays |\n| cdl | hand-written netlists |\n"
+                "| verilog | behavioural models with specify delays |\n| cdl | netlists written as source |\n"
                 "| datasheets | one page per cell |\n| reports | measurements |\n\n"
                 "## Cells\n\n" + cell_table(root) + "\n")
 

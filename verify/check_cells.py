@@ -6,7 +6,7 @@ For each cell NAME (layout in build/cells/NAME/NAME.gds, CDL in cells/NAME):
                                         cells and their arrays checked together in
                                         a few batched kit runs, verify/drc_batch.py,
                                         build/verify/_drc_batch)
-  build/verify/NAME/lvs/lvs.json        kit LVS against the hand CDL (batched the
+  build/verify/NAME/lvs/lvs.json        kit LVS against the CDL written as source (batched the
                                         same way, verify/lvs_batch.py,
                                         build/verify/_lvs_batch;
                                         cells without devices: the kit deck

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Budrift LVS runner: the IHP SG13G2 kit's KLayout LVS against a hand CDL.
+"""Budrift LVS runner: the IHP SG13G2 kit's KLayout LVS against a CDL written as source.
 
 Run with the project venv python or $PYTHON_EXE (either has klayout.db):
     .venv/bin/python verify/lvs.py --gds G --cdl C --top T --out DIR

@@ -5,7 +5,7 @@
                  --out build/datasheets --md reports/datasheets.md [--jobs N]
 
 Per cell: the layout rendered by KLayout (klayout.lay LayoutView with the
-kit's sg13g2.lyp), the hand-written CDL (the schematic), the measured numbers
+kit's sg13g2.lyp), the CDL written as source (the schematic), the measured numbers
 at tt/ss/ff from the shipped Liberty files, and delay vs load at three
 corners (input slew 0.0966 ns).  The Markdown index repeats the numbers.
 The PFD (its own --lib-name budrift_pfd, 3x3 tables): delays of UP, rise from
@@ -83,7 +83,7 @@ def page(name, desc, nums, build, out_dir):
     ax.set_axis_off()
     ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
     cdl = open(os.path.join(ROOT, desc.get("cdl", f"cells/{name}/{name}.cdl"))).read().strip()
-    fig.text(0.48, 0.905, "schematic (hand-written CDL)", fontsize=9, weight="bold")
+    fig.text(0.48, 0.905, "schematic (CDL written as source)", fontsize=9, weight="bold")
     fig.text(0.48, 0.895, cdl, fontsize=6.5, family="monospace", va="top")
     # table
     rows, cols = [], ["corner"]

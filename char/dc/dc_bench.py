@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Budrift char/dc: the stated DC tests of the cells with no logic, on their EXTRACTED
-netlists (issue 12: "only cells with no logic get a stated DC test instead").
+netlists (the specification (Budrift — what the library is and what it must prove),
+section "The CI contract": "only cells with no logic get a stated DC test instead").
 
     dc_bench.py --extract build/extract --out build/dc/sim --json build/dc/results.json
                 [--corners tt,ss] [--netlist NAME=path.spice ...] [--jobs N]

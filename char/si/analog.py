@@ -11,7 +11,7 @@ explicit .temp, .option num_threads=1, one ngspice per worker):
            VBP(I) and the supply current.
   cascode  si_cascode_bias; equal reference currents drawn out of VBP and VBPC swept
            0..60 uA: VBP, VBPC, the supply current. Then the output characteristic the
-           cell exists for (thesis fig. 3.3b): at 20 uA, a plain M3 copy (8.4/0.5, gate
+           cell exists for (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), fig. 3.3.b): at 20 uA, a plain M3 copy (8.4/0.5, gate
            on the extracted si_bias's VBP) beside a cascoded copy (M3 + cascode 8.4/0.5,
            gates on the extracted si_cascode_bias's VBP / VBPC), drain voltage swept
            0..VDD: current and output resistance over the range a slice's output node

@@ -33,7 +33,7 @@ import vcommon as vc  # noqa: E402  (the checkers' exit policy)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Kit Liberty conditions (../shared/SPEC.md) and the SI slices' own slow point (ss at 27 C).
+# Kit Liberty conditions (the specification (Budrift — what the library is and what it must prove), section Corners) and the SI slices' own slow point (ss at 27 C).
 CORNERS = {
     "tt": ("mos_tt", 1.20, 25),
     "ss": ("mos_ss", 1.08, 125),
@@ -129,7 +129,7 @@ def includes(lib, cells):
     return [f".include {Path(lib[c].path).resolve()}" for c in sorted(set(cells))]
 
 
-# the experiments of the issue-16 budgets (usecases/dco/push_budget.py, char/si/ripple_budget.py)
+# the experiments of the ripple and pushing budgets (usecases/dco/push_budget.py, char/si/ripple_budget.py)
 STAGE_VARIANTS = ("as_drawn", "ideal_source", "cascode_only", "bulk_apart", "no_c_to_vdd", "bulk_apart_no_c_to_vdd")
 
 

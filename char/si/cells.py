@@ -18,7 +18,8 @@ from collections import namedtuple
 # measurement -> what it is and which module makes it
 MEASUREMENTS = {
     "ring": "rings.py: 11-stage ring (delay, swing, supply current) and 5-stage ring (max toggle rate)",
-    "noise_margin": "rings.py: DC transfer (thesis noise margins) and butterfly of two stages",
+    "noise_margin": "rings.py: DC transfer (the noise margins of V. Subramanian, *Switched-Current Logic for "
+                    "Digital Circuit Design* (1991), section 3.2) and butterfly of two stages",
     "ripple": "rings.py: supply ripple beside the kit inverter ring, 15-stage and R+C ring checks",
     "truth": "logic.py: truth table, delays, swing, supply current at tt/ss/ff/ss27",
     "liberty": "libchar.py: arcs vs input slew, DC transfer; its Liberty cell (liberty.py)",
@@ -80,7 +81,7 @@ CELLS = {
     "si_bias": cell("bias", [], [], ("bias",), "bias cell: PMOS reference diode setting the VBP line",
                     bias=None),
     "si_cascode_bias": cell("bias", [], [], ("bias",), "cascode bias cell: VBP and VBPC lines for "
-                            "cascoded current sources (thesis fig. 3.3b)", bias=None),
+                            "cascoded current sources", bias=None),
     "si_dco_bank_lo": cell("bank", ["B0", "B1"], [], ("bank",), "DCO bias bank, low half: reference "
                            "diode, base branch, code bits B0 (x1) and B1 (x2)", bias=None),
     "si_dco_bank_hi": cell("bank", ["B2", "B3"], [], ("bank",), "DCO bias bank, high half: code bits "
@@ -127,14 +128,14 @@ LIB_CELLS = with_measure("liberty")                            # logic cells of 
 ANALOG_CELLS = [n for n, c in CELLS.items() if c.kind in ("bias", "bank")]
 
 
-# cells assembled by a use case from library cells (no .cell file): their hand-written CDL
+# cells assembled by a use case from library cells (no .cell file): their CDL, written as source
 # (pfd is CMOS: its Liberty comes from char/cmos, mkdesc.ASSEMBLED, not from this table)
 ASSEMBLED_CDL = {"si_tdc_slice": "usecases/tdc/si_tdc_slice.cdl", "si_dco_stage": "usecases/dco/si_dco_stage.cdl",
                  "si_bbpd": "usecases/pd/si_bbpd.cdl", "pfd": "usecases/pd/pfd.cdl"}
 
 
 def cdl_path(name):
-    """The hand-written CDL of a cell, relative to the repository root."""
+    """The CDL of a cell (written as source), relative to the repository root."""
     return ASSEMBLED_CDL.get(name, f"cells/{name}/{name}.cdl")
 
 
@@ -145,7 +146,7 @@ def layout_cells(measures):
 
 
 if __name__ == "__main__":        # make: `python3 char/si/cells.py ring truth` lists those cells,
-    import sys                    # `... --cdl liberty` their hand-written CDLs
+    import sys                    # `... --cdl liberty` their CDLs
     if sys.argv[1:2] == ["--cdl"]:
         print(" ".join(cdl_path(c) for c in layout_cells(sys.argv[2:])))
     else:

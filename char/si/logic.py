@@ -82,7 +82,7 @@ def sequence(kind, n, nout=1, compact=False):
         seq = [(0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 0)]
         exp = [(0, 1), (0, 1), (1, 0), (1, 0), (0, 1), (0, 1), (1, 1), None, (1, 0), (1, 0)]
         return seq, exp
-    # inv: every output is !IN; vi, iv invert (thesis tables 2.3, 2.4); tbuf: three stages;
+    # inv: every output is !IN; vi, iv invert (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), tables 2.3, 2.4); tbuf: three stages;
     # chain: V-I, 3 SI inverters, I-V: five inversions
     seq = [(0,), (1,), (0,), (1,), (0,)]
     return seq, [(1 - v[0],) * nout for v in seq]

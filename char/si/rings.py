@@ -15,7 +15,8 @@ num_threads=1`). The cells come from the cell table (cells.py):
             current average and peak-to-peak
     ring5   5-stage ring of the same cells: maximum toggle rate
   "noise_margin" cells, per corner:
-    nm      DC transfer (both sweep directions), thesis definitions
+    nm      DC transfer (both sweep directions), the definitions of V. Subramanian,
+            *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2
     bfly    two cascaded stages: largest-square margin
   "ripple" cells, at tt: the 11-stage ring beside an 11-stage sg13g2_inv_1 ring (kit netlist)
     in ONE transient, the CMOS load tuned to equal frequency from two CMOS-only pre-runs
@@ -57,7 +58,7 @@ CLA, CLB = 60e-15, 120e-15      # CMOS-only pre-runs bracketing the SI ring's fr
 
 # ------------------------------------------------------------------ thesis
 def thesis_noise_margins(K, I=1.0):
-    """Noise margins of the SI inverter from Subramanian (1991), sec. 3.2.
+    """Noise margins of the SI inverter from the thesis (above), section 3.2.
 
     Square-law mirror, eqs. (2.1)-(2.2): M1 (diode) sets V_GS from I_in, M2
     with the same V_GS and L carries (W/L)2/(W/L)1 * I_in = K * I_in while
@@ -175,7 +176,7 @@ def ring_result(cols, n, si=True, cmos=False, settle=0.15):
 
 
 def unity_points(x, y):
-    """Lower and upper input where dI_out/dI_in = -1 (thesis/fig. 3.5 style)."""
+    """Lower and upper input where dI_out/dI_in = -1 (the thesis's fig. 3.5 style)."""
     s = [(y[i+1] - y[i]) / (x[i+1] - x[i]) for i in range(len(x) - 1)]
     xm = [(x[i+1] + x[i]) / 2 for i in range(len(x) - 1)]
     idx = [i for i, v in enumerate(s) if v <= -1]

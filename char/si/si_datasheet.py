@@ -6,7 +6,7 @@
                  --out build/datasheets_si --md reports/si_datasheets.md [--jobs N]
 
 Per cell, as the CMOS ones (char/cmos/datasheet.py): the layout rendered by KLayout
-(klayout.lay with the kit's sg13g2.lyp), the schematic (the hand-written CDL), the measured
+(klayout.lay with the kit's sg13g2.lyp), the schematic (the CDL written as source), the measured
 table at tt/ss/ff from the shipped lib/lib/budrift_si_{tt,ss,ff}.lib, and the key plot: the
 DC transfer at the three corners (libchar.py's dc runs on the extracted netlist).
 The analog cells (char/si/analog.py: bias, cascode bias, DCO bank halves) get their measured
@@ -45,7 +45,7 @@ PININFO_DIR = {"I": "input", "O": "output", "B": "inout"}
 
 def cell_pins(name):
     """'PIN (direction)' from cells/NAME/NAME.cell, or, for a cell assembled from library cells,
-    from the *.PININFO line of its hand-written CDL."""
+    from the *.PININFO line of its CDL (written as source)."""
     import re
     cellf = os.path.join(ROOT, "cells", name, name + ".cell")
     if os.path.exists(cellf):
@@ -240,7 +240,7 @@ def page(name, stats, cols, rows, note, plot, build, out_dir, subtitle):
     ax.set_title("layout (KLayout, kit sg13g2.lyp)", fontsize=9)
     cdl = open(os.path.join(ROOT, ct.cdl_path(name))).read().strip()
     cdl = "\n".join(ln for ln in cdl.splitlines() if not ln.startswith("****"))
-    fig.text(0.06, 0.71, "schematic (hand-written CDL)", fontsize=9, weight="bold")
+    fig.text(0.06, 0.71, "schematic (CDL written as source)", fontsize=9, weight="bold")
     fig.text(0.06, 0.70, cdl, fontsize=5.6, family="monospace", va="top")
     hgt = 0.0135 * (len(rows) + 1)
     axt = fig.add_axes([0.04, 0.525 - hgt, 0.92, hgt])

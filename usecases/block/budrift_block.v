@@ -1,5 +1,5 @@
 // Budrift demo block: a quiet SI clock source with its phase detector and a
-// small SI request arbiter, written by hand from the library's cells (every
+// small SI request arbiter, written as source from the library's cells (every
 // cell of the library appears at least once).
 //
 // Three switched-current (SI) domains, each one abutted row of slices sharing

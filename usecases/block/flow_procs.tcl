@@ -2,7 +2,7 @@
 # blocks' (usecases/synth/pnr.tcl).
 
 # Routing tracks of Metal1..Metal5 from the kit tech LEF's pitches and offsets (not the
-# ORFS platform's make_tracks.tcl, which swaps them: KIT-NOTES).
+# ORFS platform's make_tracks.tcl, which swaps them: SG13G2 kit notes, section "Rule values").
 proc tracks_from_tech_lef {} {
   set tech [ord::get_db_tech]
   foreach name {Metal1 Metal2 Metal3 Metal4 Metal5} {

@@ -2,12 +2,12 @@
 """Block CDL for LVS, derived from the structural Verilog.
 
 Every Verilog instance becomes an X line whose pins follow the .SUBCKT pin
-order of the cell's hand-written CDL (cells/NAME/NAME.cdl; a cell assembled from
+order of the cell's CDL (cells/NAME/NAME.cdl, written as source; a cell assembled from
 library cells: its CDL named in char/si/cells.py ASSEMBLED_CDL), bound by name;
 VDD/VSS (not in the Verilog: global supplies) go to the block's VDD/VSS.
 The physical-only cells the flow added (taps, fill, decap: supply pins only)
 are taken from the routed DEF's COMPONENTS, so the LVS sees every device in
-the layout. The cells' hand CDL subcircuits are included in the output.
+the layout. The cells' CDL subcircuits are included in the output.
 
 Usage: netlist.py --verilog V --def D --cells-dir cells --out block.cdl
 Exit 0 with the CDL written (through a temporary file); exit 2, one line on stderr and no
@@ -41,7 +41,7 @@ def parse_verilog(path):
 
 
 sys.path.insert(0, os.path.join(ROOT, "char", "si"))
-import cells as si_cells  # noqa: E402  (where an assembled cell's hand CDL is: the TDC slice's)
+import cells as si_cells  # noqa: E402  (where an assembled cell's CDL is: the TDC slice's)
 
 
 def subckt_pins(cells_dir, master):

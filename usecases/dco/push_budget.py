@@ -9,7 +9,7 @@ DCO's stage) under bias sources from ideal to the cascoded DCO's own bias cells,
   cascode_only  M3 switched off, the ideal current into the cascode's source, VBPC = VDD - 0.6 V
   ideal_bias    M3 and cascode as drawn; VBP from an M3 copy (8.4/0.5 diode) carrying an ideal
                 (2 + code) Iu, VBPC = VDD - v for v in VSGV: the best v per code
-  bias_cells    the cascoded DCO's bias cells (schematic from their hand CDLs: si_dco_bank_loc |
+  bias_cells    the cascoded DCO's bias cells (schematic from their CDLs, written as source: si_dco_bank_loc |
                 si_dco_bank_hic | si_dco_vbpc), Iu into VBN, code bits at VDD
   bits_fixed    the same with the code bits held at the corner's nominal VDD (the bank switches
                 in the mirrors' sources: their gate drive's share)
@@ -44,7 +44,7 @@ KICK = "PULSE(0 20u 0.1n 20p 20p 0.2n 1)"
 
 
 def cdl_devices(path, ammeters=()):
-    """A hand CDL as an ngspice netlist: M lines become kit subckt instances; a device named in
+    """A CDL written as source, as an ngspice netlist: M lines become kit subckt instances; a device named in
     ammeters gets a 0 V source V<name> in its drain (its current: i(v.<instance>.v<name>))."""
     out = []
     for line in Path(path).read_text().splitlines():
@@ -134,7 +134,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--stage", required=True, help="the extracted si_inv_f1c (Magic, C)")
     ap.add_argument("--cell", default="si_inv_f1c")
-    ap.add_argument("--bias-cdl", default=str(HERE / "cells"), help="folder of the bias cells' hand CDLs")
+    ap.add_argument("--bias-cdl", default=str(HERE / "cells"), help="folder of the bias cells' CDLs (written as source)")
     ap.add_argument("--out", required=True)
     ap.add_argument("--json", required=True)
     ap.add_argument("--report", required=True)

@@ -4,7 +4,7 @@ Each netlist is (top, pins, [(instance, cell, {cell pin: net})]) in row order
 (left to right); usecases/pd/assemble.py places the instances abutted in that
 order and routes every net with two or more connections.
 
-si_bbpd SI bang-bang detector slice (a library cell, issue 14: hand CDL usecases/pd/si_bbpd.cdl).  si_vi(A) -> S, si_vi(B) -> R: the V-I
+si_bbpd SI bang-bang detector slice (a library cell, issue 14: CDL written as source usecases/pd/si_bbpd.cdl).  si_vi(A) -> S, si_vi(B) -> R: the V-I
         translators invert, so with both clocks low S = R = I_H (the latch's
         forbidden state: Q = QB = I_H, UP = DN = 0).  The first rising clock
         releases its input first and decides the latch: A first -> qbi = 1,

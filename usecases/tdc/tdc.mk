@@ -15,7 +15,7 @@ TDC_ASSEMBLE = $(PY) usecases/tdc/assemble.py --cells $(BUILD)/cells --out $(dir
 tdc: reports/tdc.md lib/lef/si_tdc_slice.lef
 all: reports/tdc.md lib/lef/si_tdc_slice.lef
 
-# the slice cell is built with its line (the line's GDS holds si_tdc_slice; its CDL is the hand-written one)
+# the slice cell is built with its line (the line's GDS holds si_tdc_slice; its CDL is the one written as source)
 $(TDC)/layout/si_tdc_line.gds: usecases/tdc/assemble.py $(TDC_GDS) $(TDC_CDL)
 	@$(TDC_ASSEMBLE)
 

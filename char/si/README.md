@@ -8,7 +8,7 @@ corners. `make` runs it through `si.mk`.
 | `cells.py` | **the cell table**: every SI cell with its kind, signal pins, the measurements that apply, its bias cell, a one-line description. Every module, make and the tests take their cells from it. |
 | `benchlib.py` | the bench library: corners and I0, netlist reader and pin-name binding, deck header, bias block, current-mode loads, PWL sources, the ngspice runner (`deck.sp` → `data.txt`), the wrdata parser, waveform measurements, the job pool. The use cases (tdc, dco, pd) and `char/dc` import their runner and corners here. |
 | `levels.py` | the SI logic levels: the one definition. |
-| `rings.py` | "ring", "noise_margin", "ripple" cells: 11- and 5-stage rings, thesis noise margins and butterfly, supply ripple against the kit inverter (per ripple cell) → `build/char_si/ext/results.json`; `--pareto`: plain vs cascoded inverter at 10/20/40 µA × 4 corners (`make si-cascode`) → `build/char_si/pareto.json` |
+| `rings.py` | "ring", "noise_margin", "ripple" cells: 11- and 5-stage rings, the noise margins of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2, and butterfly, supply ripple against the kit inverter (per ripple cell) → `build/char_si/ext/results.json`; `--pareto`: plain vs cascoded inverter at 10/20/40 µA × 4 corners (`make si-cascode`) → `build/char_si/pareto.json` |
 | `logic.py` | "truth" cells: truth tables, delays, swing, supply current at tt/ss/ff/ss27 → `build/si_logic/char/results.json` |
 | `libchar.py` | "liberty" and "setup_hold" cells: arcs vs input slew (logic.py's bench), DC transfer, latch setup/hold by bisection, the TDC slice's sampling window (IN vs STOPN falling) by bisection → `build/si_logic/lib/results.json` |
 | `analog.py` | "bias" and "bank" cells: bias lines, M3-copy output resistance, DCO bank per code, code-bit capacitance → `build/si_analog/results.json` |
@@ -40,7 +40,7 @@ A kind may mix current and CMOS pins: `KINDS` names its CMOS pins (`voltage_pins
 `cells.is_current(cell, pin)` is the one per-pin answer the benches, the Liberty writer and the
 tests use. The TDC slice `si_tdc_slice` (kind `tdc_slice`: IN/OUT current, STOPN/D CMOS) is
 such a cell, and one assembled from library cells (`usecases/tdc/assemble.py`): it has no
-.cell file; `ASSEMBLED_CDL` names its hand-written CDL, `usecases/tdc/tdc.mk` puts its GDS,
+.cell file; `ASSEMBLED_CDL` names its CDL (written as source), `usecases/tdc/tdc.mk` puts its GDS,
 LEF and size in `build/cells/si_tdc_slice/` and its Magic extraction in `build/extract/`, as
 every cell's. It carries its own bias diode (`bias=None`: the benches draw I0 out of its VBP),
 is benched with 8 ns windows (`logic.WIN_KIND`), at two input slews of its own
