@@ -1,4 +1,6 @@
-"""One arc per cell re-simulated within 10 % of the COMMITTED Liberty (issue 12).
+"""One arc per cell re-simulated within 10 % of the COMMITTED Liberty
+(the specification (Budrift — what the library is and what it must prove), section
+"The CI contract").
 
 char/arc_check/arc_check.py (its docstring has the arc rule and the bench) picks one arc of
 every cell with timing in the committed budrift_{tt,ss}.lib (CMOS row cells) and
@@ -192,7 +194,7 @@ def committed_lib(tmp_path, text=None):
 
 
 def cdl_extract(tmp_path, arcs):
-    """A stand-in extract folder: every arc cell's hand CDL as NAME/NAME.spice (the pins the
+    """A stand-in extract folder: every arc cell's CDL (written as source) as NAME/NAME.spice (the pins the
     bench binds; nothing is simulated with it)."""
     ext = tmp_path / "extract"
     for a in arcs:

@@ -107,7 +107,7 @@ def test_a_cell_added_to_the_library_but_not_to_the_block_is_caught(tmp_path, re
 def test_cells_in_their_roles(result):
     """Slices (CLASS BLOCK) are macros placed exactly (place_macro -exact: LOCKED);
     the netlist's row cells (CLASS CORE) were placed by global/detailed placement
-    (PLACED, not fixed by hand); taps come from tapcell, fill from filler_placement."""
+    (PLACED, not FIXED); taps come from tapcell, fill from filler_placement."""
     lef = lef_macros()
     _, _, insts = block_verilog()
     from_netlist = {name for name, _, _ in insts}

@@ -1,9 +1,10 @@
 """Damaged copies of built library cells, each caught by the project's own check
-(issue 12, the CI contract). Every damage is made in a COPY of build/cells/NAME
+(the specification (Budrift — what the library is and what it must prove), section
+"The CI contract"). Every damage is made in a COPY of build/cells/NAME
 (never the shipped file), and the same check passes on the undamaged cell in the
 same test, so each test can fail both ways.
 
-(b) the only contact of a node removed: the kit LVS against the hand CDL;
+(b) the only contact of a node removed: the kit LVS against the CDL written as source;
 (c) two inputs of an asymmetric cell swapped (labels only): the kit LVS;
 (d) a LEF pin moved off its shape (LEF only, GDS untouched): verify/pin_access.py.
 The LVS is the one make runs on the cells (verify/check_cells.py): verify/lvs_batch.py,

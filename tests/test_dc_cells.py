@@ -1,4 +1,5 @@
-"""Issue 12: the cells with no logic get a stated DC test on their EXTRACTED netlist, at a
+"""The CI contract (the specification (Budrift — what the library is and what it must prove)):
+the cells with no logic get a stated DC test on their EXTRACTED netlist, at a
 typical and a slow corner (tt: mos_tt 1.20 V 25 C; ss: mos_ss 1.08 V 125 C). The bench is
 char/dc/dc_bench.py (make: build/dc/results.json, reports/dc_cells.md); its STATEMENTS
 say what is measured, the bound and why:
@@ -20,7 +21,7 @@ resistor between the rails, a tiehi and a tielo whose output pin is cut from the
 device; a si_bias with half its diode fingers removed (its copy carries about 2 I).
 Each fails exactly its statement.
 
-dc_bench.py's exit codes (no build needed, on the cells' hand CDLs): a netlist that is no text
+dc_bench.py's exit codes (no build needed, on the cells' CDLs, written as source): a netlist that is no text
 and an ngspice that prints no value end with exit 2, one error line naming the file, no results.
 """
 import json
@@ -156,7 +157,7 @@ def test_si_bias_with_half_its_diode_is_caught(tmp_path):
 
 # ------------------------------------------------------------------ exit codes (no build needed)
 def dc_bench_on(tmp_path, bad=None, ngspice=None):
-    """dc_bench.py at ss on the cells' hand CDLs (--netlist, in place of the extracted ones;
+    """dc_bench.py at ss on the cells' CDLs (--netlist, in place of the extracted ones;
     bad: {cell: bytes} in place of its CDL); ngspice: the body of a stand-in ngspice script.
     Returns (process, the --json path)."""
     args = []

@@ -11,7 +11,7 @@ views built from them (Liberty entries, Verilog modules, datasheets).
   no longer monotonic; the cascode cell with its VBPC diode drawn as wide as the cascode
   loses the cascode's output resistance. Both are caught by the same checks (the damaged
   copies: tests/patches/si_dco_bank_hi_no_x8_switch.py, si_cascode_bias_vbpc_diode_wide.py).
-- analog.py's exit codes (no build needed, on the cells' hand CDLs): ngspice data that is no
+- analog.py's exit codes (no build needed, on the cells' CDLs, written as source): ngspice data that is no
   numbers, or one column where the bench saves several, ends with exit 2, one error line, no
   results (char/si/rings.py the same: tests/test_si_noise_margin.py).
 """
@@ -158,7 +158,7 @@ def test_cascode_with_oversized_vbpc_diode_is_caught(tmp_path, record_property):
 
 # ------------------------------------------------------------------ exit codes (no build needed)
 def si_script_on(tmp_path, script, cells, data, *extra):
-    """char/si/SCRIPT on the cells' hand CDLs (standing in for the extracted netlists, in
+    """char/si/SCRIPT on the cells' CDLs (standing in for the extracted netlists, in
     tmp_path/extract) with a stand-in ngspice that writes `data` as its data.txt. Returns
     (process, the --json path)."""
     ext = tmp_path / "extract"

@@ -1,8 +1,8 @@
 """Issue 16: the cascoded SI slices (cells/si_*c) on their extracted netlists.
 
 From the main bench (`make`: build/char_si/ext/results.json, char/si/rings.py): the cascoded
-si_inv_f1c's 11-stage ring delay at 20 uA, ss 27 C, within DELAY_GOAL_PS, and its thesis
-noise margins positive at every corner. From the cascoded DCO (`make`: build/dco/results_c.json,
+si_inv_f1c's 11-stage ring delay at 20 uA, ss 27 C, within DELAY_GOAL_PS, and its noise margins
+(V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2) positive at every corner. From the cascoded DCO (`make`: build/dco/results_c.json,
 usecases/dco): strictly monotonic over 16 codes at tt/ss/ss27; the planted bug below shorts every
 cascode of the extracted ring and nothing else.
 Negative, on a copy whose cascode is shorted (tests/patches/cascodes_bypassed.py: M3's drain

@@ -6,7 +6,7 @@ cell, a new cell is one entry):
   composite names a library cell or a cell assembled from library cells (cells.ASSEMBLED_CDL:
   si_tdc_slice);
 - an entry's signal pins are its .cell file's (an assembled cell's: the *.PININFO of its
-  hand-written CDL): inputs = the input pins other than the bias inputs (VBP, VBPC, IREF),
+  CDL, written as source): inputs = the input pins other than the bias inputs (VBP, VBPC, IREF),
   outputs = the output pins, in the same order; the CMOS pins a mixed kind names
   (KINDS voltage_pins) are pins of the cell;
 - every measurement an entry names exists, and make's cell lists are the table's.
@@ -33,7 +33,7 @@ PININFO_DIR = {"I": "input", "O": "output", "B": "inout"}
 
 def cell_pins(root, name):
     """[(pin, direction)] of cells/NAME/NAME.cell under root, in file order; of an assembled
-    cell, from the *.PININFO line of its hand-written CDL."""
+    cell, from the *.PININFO line of its CDL (written as source)."""
     if name in ct.ASSEMBLED_CDL:
         with open(os.path.join(root, ct.cdl_path(name))) as f:
             line = next(ln for ln in f if ln.startswith("*.PININFO "))
@@ -106,7 +106,7 @@ def test_damaged_tables_fail(tmp_path):
 
 
 def missing_views(name, views):
-    """What of the five views of an assembled cell is missing in views (texts): its hand CDL
+    """What of the five views of an assembled cell is missing in views (texts): its CDL
     verbatim in the CDL, one MACRO in its LEF, a Liberty cell per corner, a Verilog module."""
     import re
     out = []
@@ -131,7 +131,7 @@ def shipped_views(name):
 
 def test_assembled_cells_ship_all_five_views():
     """Issue 14: a cell assembled from library cells (the TDC slice) ships what every cell
-    ships: its hand CDL verbatim in lib/cdl/budrift.cdl, its LEF (lib/lef/NAME.lef, one MACRO),
+    ships: its CDL (written as source) verbatim in lib/cdl/budrift.cdl, its LEF (lib/lef/NAME.lef, one MACRO),
     a Liberty cell at tt/ss/ff, a Verilog module and a datasheet page built by make.
     NEGATIVE: the shipped views with the slice's CDL dropped and its ss Liberty cell renamed
     are reported as missing exactly those."""

@@ -303,7 +303,7 @@ def test_si_datasheets_index_and_pages():
 
 # ------------------------------------------------------------------ exit codes of libchar.py
 def libchar_on(tmp_path, *extra, ngspice=None, cdl=True):
-    """libchar.py on si_inv_f1's arcs at tt, the hand CDLs (or binary files) standing in for the
+    """libchar.py on si_inv_f1's arcs at tt, the cells' CDLs (or binary files) standing in for the
     extracted netlists; ngspice: the body of a stand-in ngspice script."""
     ext = tmp_path / "extract"
     for c in ("si_bias", "si_inv_f1"):          # what the bench of si_inv_f1 reads

@@ -4,9 +4,10 @@ with an input left unconnected fails LVS, and the truth-table bench on a copy of
 whose input-C branch is removed (tests/patches/si_nor3_f1_nobranch.diff, its layout generated
 and extracted here) fails.
 
-Issue 12, the stated swing: at every corner every output of every SI cell reaches the SI
-logic levels of char/si/levels.py (the one definition: a current 1 above 0.7 I, a 0 below
-0.2 I, I = 20 uA; a voltage 1 above 0.9 VDD, a 0 below 0.1 VDD) in every window of its
+The stated swing of the CI contract (the specification (Budrift — what the library is and what it must prove)):
+at every corner every output of every SI cell reaches the SI logic levels of
+char/si/levels.py (the one definition: a current 1 above 0.7 I, a 0 below 0.2 I,
+I = 20 uA; a voltage 1 above 0.9 VDD, a 0 below 0.1 VDD) in every window of its
 truth-table sequence where the cell's function defines the output. Negative: si_inv_f1
 with its M3 current source (the PMOS fingers on VBP) drawn at 0.6 of its width in a copy
 of the extracted netlist (tests/patches/si_inv_f1_m3_small.py) delivers a 1 of about 0.6 I
@@ -187,7 +188,7 @@ def test_logic_ngspice_without_data_is_an_error_not_a_miss(tmp_path, no_fail):
     """An ngspice that crashes (no data): before, a truth table that failed (exit 1, or 0 with
     --no-fail, and a results file holding the error)."""
     ext = tmp_path / "extract"
-    for c in ("si_bias", "si_inv_f1"):          # the hand CDLs stand in: nothing is simulated
+    for c in ("si_bias", "si_inv_f1"):          # the cells' CDLs stand in: nothing is simulated
         (ext / c).mkdir(parents=True)
         shutil.copy(Path(ROOT) / "cells" / c / f"{c}.cdl", ext / c / f"{c}.spice")
     p, js = logic_on(tmp_path, ext, *(["--no-fail"] if no_fail else []),

@@ -1,11 +1,12 @@
 """Use case 4 (issue 3): noise margins of the EXTRACTED SI inverter.
 
-NMH > 0 and NML > 0 at ss (thesis sec. 3.2 definitions) on the Magic-extracted
+NMH > 0 and NML > 0 at ss (the definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991),
+section 3.2) on the Magic-extracted
 si_inv_f1, and the negative test: the same DC bench on the layout of a copy of
 si_inv_f1 with M1 and M2 swapped (K = 1/1.5, tests/patches/si_inv_f1_swapped.diff)
 must FAIL the check.
 
-rings.py's exit codes (no build needed, on the cells' hand CDLs): ngspice data that is no
+rings.py's exit codes (no build needed, on the cells' CDLs, written as source): ngspice data that is no
 numbers, or one column where the benches save several, ends with exit 2, one error line, no
 results.
 """
@@ -109,7 +110,7 @@ RING_CELLS = sorted({c for m in ("ring", "noise_margin", "ripple") for c in ring
     ("0.0\\n1e-12\\n", "internal error "),
 ], ids=["no_numbers", "one_column"])
 def test_rings_unreadable_ngspice_data_is_an_error(tmp_path, data, names):
-    """rings.py on the cells' hand CDLs (for the extracted and the R+C netlists) with a
+    """rings.py on the cells' CDLs (for the extracted and the R+C netlists) with a
     stand-in ngspice that writes `data`: exit 2, one error line, no results."""
     ext = tmp_path / "extract"
     for c in RING_CELLS:

@@ -7,7 +7,8 @@
 - the specify delays are the tt Liberty cell_rise/cell_fall at the mid point
   of the kit indices (0.3294 ns, 0.0648 pF);
 - the truth table of each model (from Icarus) equals the truth table of the
-  EXTRACTED SPICE netlist at tt AND ss (issue 12: a typical and a slow corner;
+  EXTRACTED SPICE netlist at tt AND ss (the specification (Budrift — what the library is and what it must prove),
+  section "The CI contract": a typical and a slow corner;
   ngspice .op, one deck per cell and corner holding one instance per input state,
   output within 10 % of a rail: the voltage levels of char/si/levels.py);
 - flip-flops and latches (a "sequential" description): the model's Q after every

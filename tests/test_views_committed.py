@@ -1,5 +1,6 @@
-"""What `make` regenerates equals what git holds: the shipped views (the specification's CI
-contract: "The committed LEF and Liberty equal the regenerated ones") and the reports.
+"""What `make` regenerates equals what git holds: the reports and the shipped views
+(the specification (Budrift — what the library is and what it must prove), section
+"The CI contract": "The committed LEF and Liberty equal the regenerated ones").
 
 `make` overwrites lib/ (LEF, Liberty tt/ss/ff of the row cells and of the SI cells,
 Verilog, CDL) and reports/ (every report and plot but reports/ci_time.md, which is written

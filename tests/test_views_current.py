@@ -1,5 +1,5 @@
 """The shipped views name every cell of the library: lib/cdl/budrift.cdl holds each
-hand-written cells/NAME/NAME.cdl verbatim, lib/lef/budrift.lef a MACRO per cell.
+cells/NAME/NAME.cdl (written as source) verbatim, lib/lef/budrift.lef a MACRO per cell.
 (Both are built by make; a stale committed copy is caught here.)"""
 import os
 import re
