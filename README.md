@@ -3,7 +3,7 @@
 A quiet timing-cell library for IHP SG13G2 (1.2 V `sg13_lv` devices), in
 switched-current (SI) logic with CMOS row cells around it, laid out by our own
 C++17 placer that solves each cell as an SMT problem with z3. What the library
-must prove is in `../shared/SPEC.md`; the cell table is `reports/cells.md`.
+must prove is the specification (Budrift — what the library is and what it must prove); the cell table is `reports/cells.md`.
 
 ## Two commands
 
@@ -36,7 +36,7 @@ line and exits 2; no test is ever skipped for a missing tool (a skipped test fai
 - Nothing reads the home folder: `.ci/run` passes with an empty `HOME`.
 
 CI (`.ci/run`) installs the packages, runs the preflight, then `make test` on a fresh clone
-within the specification's 60 minutes for the whole run (a run past it is stopped with one
+within the specification's 60 minutes (section "The CI contract") for the whole run (a run past it is stopped with one
 line), writes where the time went to `build/ci/times.md` (the 2-core run is in
 `reports/ci_time.md`) and prints the open list, `OPEN.md`, at the end of every run.
 `OPEN.md` is the one list of figures not yet met.
@@ -125,8 +125,8 @@ bank's reference).
 | CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 inv_x4 inv_x8 buf_x1 buf_x2 buf_x4 buf_x8 nand2_x1 nor2_x1 nand3_x1 nor3_x1 aoi21_x1 oai21_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor2_f2 si_nor3_f1 si_nor3_f2 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
-| timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
-| CMOS block assembled from row cells (LEF CLASS BLOCK, two rows high; hand CDL; issue 14) | pfd (static phase-frequency detector: two 6-NAND flip-flops of nand2_x1/inv_x1, a delayed reset, Metal3 channel above its row; `usecases/pd`; Liberty `lib/lib/budrift_pfd_*.lib` as a statetable, `lib/verilog/budrift_pfd.v`) |
+| timing slices (assembled from the SI slices, CDL written as source; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
+| CMOS block assembled from row cells (LEF CLASS BLOCK, two rows high; CDL written as source; issue 14) | pfd (static phase-frequency detector: two 6-NAND flip-flops of nand2_x1/inv_x1, a delayed reset, Metal3 channel above its row; `usecases/pd`; Liberty `lib/lib/budrift_pfd_*.lib` as a statetable, `lib/verilog/budrift_pfd.v`) |
 
 Use cases: `usecases/dco` (quiet ring DCO of abutted `si_dco_stage` cells with its I-V tap, `reports/dco.md`; the cascoded ring of
 si_inv_f1c on a cascoded bank and the frequency pushing of both rings, `reports/dco_cascode.md`; `make dco-mc`
@@ -137,7 +137,7 @@ at every Liberty corner, `reports/block.md`), `usecases/synth` (two Yosys-synthe
 on our library and on the kit's cells characterised by our benches, `make kit-lib`; area, wire
 length and worst delay side by side, `reports/synth.md`), `usecases/tdc` (16-slice TDC delay line of
 abutted `si_tdc_slice` cells, each with its own bias diode and a STOP line joined at the cell edges
-(`lib/lef/si_tdc_slice.lef`, hand CDL `usecases/tdc/si_tdc_slice.cdl`); DNL/INL from common-stop runs of the
+(`lib/lef/si_tdc_slice.lef`, CDL `usecases/tdc/si_tdc_slice.cdl` written as source); DNL/INL from common-stop runs of the
 extracted line, STOP skew from its R+C extraction, `reports/tdc.md`), noise margin in
 `reports/si_cells.md`. Views: `lib/lef`, `lib/lib`
 (Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices and the analog cells, which have no function or timing), `lib/verilog`
