@@ -3,8 +3,9 @@
 How it is measured: a fresh clone, `taskset -c 0,1 bash .ci/run` with an empty HOME and
 CI=true (`env -i` with PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME only), on the 8-core `chip` machine. Each table is that run's `build/ci/times.md`
 (`.ci/stage_times.py` on the recipe times `.ci/timed-shell` records). Stages overlap (make
-runs two jobs at a time); CPU-min is what the two cores spent. The specification's limit is
-60 minutes; the goal is under 50.
+runs two jobs at a time); CPU-min is what the two cores spent. The limit is 60 minutes (the
+specification (Budrift — what the library is and what it must prove), section "The CI contract");
+the goal is under 50.
 
 ## 8d43b46 beside 7b78aff, the same machine at the same time
 
@@ -17,10 +18,8 @@ let either finish past 60 minutes (neither needed it).
 | 7b78aff (before the planted bugs moved into the tests) | 47.5 | 93.1 | green, 858 passed |
 | 8d43b46 (planted bugs as patches) | 47.7 | 92.7 | green, 881 passed, 18 planted verdicts |
 
-8d43b46 takes 0.4 % longer than 7b78aff on the same machine and day, within the 5 % the
-planted-bug work is held to; 7b78aff's earlier 52.6 min was measured on another day. The
-TDC and DCO benches of the planted bugs moved from make into the tests (pytest 5.1 min wall
-against 3.3).
+8d43b46 takes 0.4 % longer than 7b78aff on the same machine and day. The TDC and DCO
+benches of the planted bugs moved from make into the tests (pytest 5.1 min wall against 3.3).
 
 ### 8d43b46
 
