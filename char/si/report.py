@@ -88,8 +88,8 @@ def noise_margin_table(D):
         L += [f"## Noise margin (use case 4) — extracted {cell}", "",
               "**Bench:** ideal current source into IN swept 0 → 1.3 I (I = 20 µA, step I/400) up and down; OUT "
               "drives the input of an identical extracted stage (which drives one more stage and an NMOS diode) "
-              "through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Thesis definitions "
-              "(sec. 3.2, fig. 3.8):** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT "
+              "through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), "
+              "section 3.2, fig. 3.8:** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT "
               "at I_IN = 0; I_OL = I_OUT at I_IN = I_OH; NMH = I_OH − I_IH, NML = I_IL − I_OL; the worse of the two "
               "sweep directions for each level.", "",
               f"Recomputed from the thesis equations for K = 1.5 (compared only): I_IL = {th['IIL']:.3f} I, I_IH = "
@@ -236,7 +236,7 @@ def logic_summary(by, names):
 
 LOGIC_NOTES = [
     "## Notes", "",
-    "- **Polarity.** `si_vi` and `si_iv` invert (thesis tables 2.3, 2.4): V_IH → I_L, I_H → V_OL. "
+    "- **Polarity.** `si_vi` and `si_iv` invert (V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), tables 2.3, 2.4): V_IH → I_L, I_H → V_OL. "
     "`tbuf_c50f` has three stages (Y = not A), so `si_iv` + `tbuf_c50f` gives I_H → Y high. The chain "
     "`si_vi` → `si_inv_f1` ×3 → `si_iv` has five inversions (VIN high → OUT low).",
     "- **RS latch.** qi = NOR(R, qbi), qbi = NOR(S, qi); Q = NOT(qbi), QB = NOT(qi). S=1 sets, R=1 resets, "
@@ -244,11 +244,9 @@ LOGIC_NOTES = [
     "above); releasing S and R together leaves the state to the race (not checked, marked undefined). "
     "The cross branches run at I/6 so that the cell fits the tool's single gap track.",
     "- **Tapered buffer.** C_L = 50 fF, C_G (stage-1 input, 0.74+1.12 µm × 0.13 µm) estimated at "
-    "~2.5 fF, y = 20, N = round(ln y) = 3, f = y^(1/3) = 2.7 ≈ e (the thesis prints 2.313 for e). "
+    "~2.5 fF, y = 20, N = round(ln y) = 3, f = y^(1/3) = 2.7 ≈ e (the thesis, section 2.5, prints 2.313 for e). "
     "Stages 0.74/1.12, 2.0/3.0, 5.4/8.1 µm (n/p). The supply-current ripple of the CMOS buffer is "
-    "listed for comparison with the SI cells.",
-    "- **Fanout 2 NOR gates are not built**: see the open items in the issue report "
-    "(the tool finds no layout for a two-input, two-output SI gate).", ""]
+    "listed for comparison with the SI cells.", ""]
 
 
 def logic_report(res, build):
@@ -549,7 +547,7 @@ def pareto_report(P, R, png):
          "bias line of its extracted bias cell (si_bias; si_cascode_bias for si_inv_f1c) so that every stage carries ≈ I; "
          "t_pd = period/22; ring I_pp = peak-to-peak of the ring's supply current over whole periods (the SI ring alone: "
          "the kit-inverter comparison is the acceptance row above, at 20 µA and tt); NMH/NML from the DC transfer (step "
-         "I/100, both directions, thesis definitions as `reports/si_cells.md`), in units of I. Area = the tool's cell "
+         "I/100, both directions, the definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2, as `reports/si_cells.md`), in units of I. Area = the tool's cell "
          "width × 5.04 µm.", ""] + pareto_table(P) + ["", f"![plain vs cascoded]({Path(png).name})", ""]
     return "\n".join(L)
 

@@ -58,7 +58,7 @@ def main():
          "`si_dco_ring` = `si_dco_bank` (= `si_dco_bank_lo` | `si_dco_bank_hi`, tool-generated blocks) + 11 abutting",
          "stages (10 × the library cell `si_dco_stage`, the last one `si_inv_f2` with two outputs) + the I-V tap `si_iv`,",
          "one row, 151.68 × 5.04 µm, assembled by `usecases/dco/assemble.py` (klayout.db). `si_dco_stage` (issue 14,",
-         "`lib/lef/si_dco_stage.lef`, hand CDL `usecases/dco/si_dco_stage.cdl`) is one `si_inv_f1` whose IN and OUT",
+         "`lib/lef/si_dco_stage.lef`, CDL `usecases/dco/si_dco_stage.cdl` written as source) is one `si_inv_f1` whose IN and OUT",
          "reach the slice's left and right edges on Metal4 (y = 2.52 µm, stacked Via1/Via2/Via3 on the pins' on-grid",
          "access points): ten abutted stages are the chain with no wiring between them; rails and the Metal3 VBP line",
          "join by abutment. Drawn by the assembler: the last stage's OUT Metal4 on to `si_inv_f2`'s IN riser; the",

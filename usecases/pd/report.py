@@ -83,11 +83,11 @@ def main():
     L += ["## Layouts", "",
           "Both detectors are one layout each, written by `usecases/pd/assemble.py` from the tool's cells abutted "
           "in one row in the order of `usecases/pd/netlists.py` (rails, and the SI Metal3 VBP line, joined by "
-          "abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, hand CDL "
+          "abutment). `si_bbpd` is a library cell (issue 14: LEF CLASS BLOCK `lib/lef/si_bbpd.lef`, CDL written as source "
           "`usecases/pd/si_bbpd.cdl`, Liberty/Verilog/datasheet from `char/si`): its nets are routed inside the "
           "row by the TDC slice's router (`usecases/tdc/assemble.py`: an on-grid Via1 access point per pin, a "
           "Metal2 riser, a Metal3 run on a track below the bias tracks). `pfd` is a library cell too (issue 14: "
-          "LEF CLASS BLOCK `lib/lef/pfd.lef` two rows high, hand CDL `usecases/pd/pfd.cdl`, Liberty/Verilog from "
+          "LEF CLASS BLOCK `lib/lef/pfd.lef` two rows high, CDL written as source `usecases/pd/pfd.cdl`, Liberty/Verilog from "
           "`char/cmos`): it routes every multi-pin net, and each of its pins, over the row: a Metal2 riser straight "
           "up from an on-grid access point (`verify/pin_access.py`), a Metal3 channel track above the row, Via2; "
           "its pins A, B, UP, DN are their nets' Metal3 runs.", "",
@@ -113,13 +113,13 @@ def main():
           f"(ideal sources, {res['rise'] * 1e12:.0f} ps edges, {res['cload'] * 1e15:.0f} fF on UP and DN); "
           "dt > 0 means A leads and the right answer is UP.",
           f"* SI detector: UP and DN sampled {res['thigh']['si'] * 1e9:.0f} ns after the first edge (50 ps before the "
-          "clocks fall); right = the leading side above VDD/2 and the other below. VBP from an ideal 20 µA "
+          "clocks fall); right = the side that leads above VDD/2 and the other below. VBP from an ideal 20 µA "
           "drawn out of VBP (through si_bias from VDD, so it is in the supply current).",
           "* PFD: net correction w = ∫(UP − DN) dt / VDD; right = w has the sign of dt **and** |w| ≥ |dt|/4 "
           "(a smaller net pulse is what a charge pump would not see: the dead zone).",
           f"* Steps |dt| = 1 ns … 0.1 ps and exactly one LSB, both signs; then {res['bisect_steps']} log-scale bisections "
           "between the last right step of the unbroken run from 1 ns and the first wrong one, per sign: "
-          "the smallest resolvable step is the larger of the lead and lag boundaries.",
+          "the smallest resolvable step is the larger of the two boundaries (lead and lag).",
           "* Supply current: i(VDD) of the dt = +1 LSB run, maxstep 10 ps (SI) / 5 ps (PFD): average before the "
           "edges, peak above that average, peak-to-peak over the event.", ""]
     L += ["## Results", "",

@@ -114,7 +114,7 @@ def built_section(B, L0):
     return [
         f"- **Slice cell** `{L0['slice_cell']}` ({L0['slice_um']:.2f} x {L0['line_um'][1]:.2f} um, hierarchical: "
         + ", ".join(f"`{c}`" for c in L0["slice_cells"]) + f", left to right, all our tool-made library cells, "
-        f"{L0['routed_nets_per_slice']} nets routed on Metal2/Metal3 by `usecases/tdc/assemble.py`; hand-written CDL "
+        f"{L0['routed_nets_per_slice']} nets routed on Metal2/Metal3 by `usecases/tdc/assemble.py`; CDL written as source "
         "`usecases/tdc/si_tdc_slice.cdl`). The delay path is two inverting SI stages (`si_inv_f1` then `si_inv_f3`): "
         "a slice is non-inverting, so every slice holds one rising and one falling stage delay (a line of single "
         "inverting stages alternates between the two delays: even and odd code widths differed). `si_inv_f3`'s spare "
@@ -130,7 +130,7 @@ def built_section(B, L0):
         f"({L0['line_um'][0]:.2f} x {L0['line_um'][1]:.2f} um), no other shapes than pin labels.",
         f"- **Kit DRC** (main + extra rule sets, density off): the slice alone `{last_line(B / 'chk/drc_slice.log')}`; "
         f"the line of abutted slices `{last_line(B / 'chk/drc_line.log')}`",
-        f"- **Kit LVS** (hierarchical, against the hand-written slice CDL): the slice `{last_line(B / 'chk/lvs_slice.log')}`; "
+        f"- **Kit LVS** (hierarchical, against the slice's CDL written as source): the slice `{last_line(B / 'chk/lvs_slice.log')}`; "
         f"the line `{last_line(B / 'chk/lvs_line.log')}`",
         f"- **Extraction**: Magic (`verify/extract.py`, C only, cthresh 0, flat): the line "
         f"{ndev(B / 'ext/si_tdc_line.spice')} devices, the slice alone "
@@ -164,7 +164,7 @@ def slice_section(res):
          "right edge), STOPN (CMOS, active low: the samplers hold once it falls; Metal4 over the whole cell), D (CMOS "
          "thermometer bit: high once the start edge has passed OUT while STOPN was high; Metal1), VBP (Metal3 bias track, "
          "the slice's own 1:1 bias diode on it: give the line N x I0), VDD/VSS (Metal1 rails). LEF "
-         "`lib/lef/si_tdc_slice.lef` (CLASS BLOCK), CDL `usecases/tdc/si_tdc_slice.cdl` (hand-written).", "",
+         "`lib/lef/si_tdc_slice.lef` (CLASS BLOCK), CDL `usecases/tdc/si_tdc_slice.cdl` (written as source).", "",
          "Delay in the line = the LSB (edge run of the extracted line). Slice alone = extracted slices, IN from an "
          "extracted `si_inv_f1` (a real edge), OUT into an extracted `si_inv_f1`, mid-swing IN -> OUT. DC: the slice "
          "on its own supply with its bias diode at I0, IN an ideal current, OUT into an NMOS diode like the next "
