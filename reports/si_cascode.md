@@ -16,7 +16,7 @@ The cascoded DCO (monotonic over 16 codes, frequency pushing beside the plain DC
 
 ## Pareto: stage delay, supply ripple, noise margins, area
 
-**Bench:** 11-stage ring of the extracted cell (as `reports/si_cells.md`), the reference current I drawn out of each bias line of its extracted bias cell (si_bias; si_cascode_bias for si_inv_f1c) so that every stage carries ≈ I; t_pd = period/22; ring I_pp = peak-to-peak of the ring's supply current over whole periods (the SI ring alone: the kit-inverter comparison is the acceptance row above, at 20 µA and tt); NMH/NML from the DC transfer (step I/100, both directions, thesis definitions as `reports/si_cells.md`), in units of I. Area = the tool's cell width × 5.04 µm.
+**Bench:** 11-stage ring of the extracted cell (as `reports/si_cells.md`), the reference current I drawn out of each bias line of its extracted bias cell (si_bias; si_cascode_bias for si_inv_f1c) so that every stage carries ≈ I; t_pd = period/22; ring I_pp = peak-to-peak of the ring's supply current over whole periods (the SI ring alone: the kit-inverter comparison is the acceptance row above, at 20 µA and tt); NMH/NML from the DC transfer (step I/100, both directions, the definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2, as `reports/si_cells.md`), in units of I. Area = the tool's cell width × 5.04 µm.
 
 | corner | I (µA) | cell | t_pd (ps) | V swing (V) | bias/stage (µA) | ring I_pp (µA) | NMH | NML | area (µm²) |
 |---|---|---|---|---|---|---|---|---|---|

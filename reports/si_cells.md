@@ -35,7 +35,7 @@ Checks at tt on si_inv_f1: N = 15 ring gives t_pd = 425 ps vs 425 ps at N = 11 (
 
 ## Noise margin (use case 4) — extracted si_inv_f1
 
-**Bench:** ideal current source into IN swept 0 → 1.3 I (I = 20 µA, step I/400) up and down; OUT drives the input of an identical extracted stage (which drives one more stage and an NMOS diode) through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Thesis definitions (sec. 3.2, fig. 3.8):** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT at I_IN = 0; I_OL = I_OUT at I_IN = I_OH; NMH = I_OH − I_IH, NML = I_IL − I_OL; the worse of the two sweep directions for each level.
+**Bench:** ideal current source into IN swept 0 → 1.3 I (I = 20 µA, step I/400) up and down; OUT drives the input of an identical extracted stage (which drives one more stage and an NMOS diode) through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2, fig. 3.8:** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT at I_IN = 0; I_OL = I_OUT at I_IN = I_OH; NMH = I_OH − I_IH, NML = I_IL − I_OL; the worse of the two sweep directions for each level.
 
 Recomputed from the thesis equations for K = 1.5 (compared only): I_IL = 0.000 I, I_IH = 0.667 I, I_OH = 1.000 I, I_OL = -0.500 I → NMH = 0.333 I, NML = 0.500 I.
 
@@ -50,7 +50,7 @@ Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirror
 
 ## Noise margin (use case 4) — extracted si_inv_f1c
 
-**Bench:** ideal current source into IN swept 0 → 1.3 I (I = 20 µA, step I/400) up and down; OUT drives the input of an identical extracted stage (which drives one more stage and an NMOS diode) through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Thesis definitions (sec. 3.2, fig. 3.8):** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT at I_IN = 0; I_OL = I_OUT at I_IN = I_OH; NMH = I_OH − I_IH, NML = I_IL − I_OL; the worse of the two sweep directions for each level.
+**Bench:** ideal current source into IN swept 0 → 1.3 I (I = 20 µA, step I/400) up and down; OUT drives the input of an identical extracted stage (which drives one more stage and an NMOS diode) through a 0 V ammeter, so I_OUT is the current into the next stage's input. **Definitions of V. Subramanian, *Switched-Current Logic for Digital Circuit Design* (1991), section 3.2, fig. 3.8:** I_IL / I_IH = lowest / highest input where dI_OUT/dI_IN = −1; I_OH = I_OUT at I_IN = 0; I_OL = I_OUT at I_IN = I_OH; NMH = I_OH − I_IH, NML = I_IL − I_OL; the worse of the two sweep directions for each level.
 
 Recomputed from the thesis equations for K = 1.5 (compared only): I_IL = 0.000 I, I_IH = 0.667 I, I_OH = 1.000 I, I_OL = -0.500 I → NMH = 0.333 I, NML = 0.500 I.
 
