@@ -1,5 +1,6 @@
-"""The CI rules themselves (the specification (Budrift — what the library is and what it
-must prove), sections "The CI contract" and "The open list"): nothing is skipped (shown on a scratch suite that
+"""The CI rules themselves (the specification
+(Budrift — what the library is and what it must prove), sections "The CI contract" and
+"The open list"): nothing is skipped (shown on a scratch suite that
 carries this folder's conftest.py), a missing tool is an error, CI stops at its time
 limit with one line, the open-figures list is printed at the end of every run, and
 `make release` refuses while that list holds a row (exit 1), and stops with exit 2 when it

@@ -2,9 +2,9 @@
 specify delays are the Liberty's; Icarus runs each model through the input sequence the
 EXTRACTED truth-table bench applied (build/si_logic/char/results.json) and must give
 the bench's expected outputs AND the levels ngspice measured (judged with the SI levels of
-char/si/levels.py), at tt, ss AND ss 27 C (the specification (Budrift — what the library
-is and what it must prove), section "The CI contract": a typical and a slow corner;
-section Corners: the SI slices' own slow point); the tapered buffer tbuf_c50f, benched there too, is held
+char/si/levels.py), at tt, ss AND ss 27 C (the specification
+(Budrift — what the library is and what it must prove), section "The CI contract":
+a typical and a slow corner; section Corners: the SI slices' own slow point); the tapered buffer tbuf_c50f, benched there too, is held
 against its model in lib/verilog/budrift.v the same way. The path delays seen in Icarus
 equal the specify values. Negative: a model with a wrong function (NOR turned into OR)
 fails the comparison with the extracted SPICE truth table at every one of the corners; the

@@ -159,6 +159,12 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 | `reports/si_ripple_budget.md` | where the cascoded SI ring's supply ripple comes from: the ripple bench's ring with one part taken out or moved at a time; `make si-ripple-budget` (not in `make`) |
 | `reports/si_analog.md` | the analog cells (si_bias, si_cascode_bias, DCO bank halves) on their extracted netlists: bias lines vs reference, cascoded vs plain M3 output resistance, bank current for all 16 codes, code-bit capacitance |
 
+A report carries nothing of the run that wrote it (no run time, worker count, date or path): a
+fresh clone's `make` leaves `reports/` as committed (`reports/ci_time.md` aside: a CI run writes it),
+and `tests/test_views_committed.py` compares every report with git's committed blob.
+`tests/test_wording.py` holds every tracked file to the project's own words; the specification, the
+SG13G2 kit notes and the reference documents are cited by title and section, never by file name.
+
 The kit's own checks are the judges: a result is never filtered, a rule never
 waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 and on the kit's sg13g2_inv_1.
 
