@@ -40,7 +40,8 @@ def load_module(path, name):
 
 def shift_lef_pin(text, macro, pin, dx_nm, dy_nm):
     """LEF text with every RECT of MACRO's PIN moved by (dx, dy) nm: a pin moved off
-    its grid in the solver's output (the negative tests of issue 9)."""
+    its grid in the solver's output (the negative tests of use case 5 of
+    the specification (Budrift — what the library is and what it must prove))."""
     import re
     m = re.search(rf"^MACRO {re.escape(macro)}\n.*?^  PIN {re.escape(pin)}\n(.*?)^  END {re.escape(pin)}\n",
                   text, re.S | re.M)

@@ -1,4 +1,6 @@
-"""Negative test of the pin-access check (issue 9): a pin moved off grid in the
+"""Negative test of the pin-access check (the specification
+(Budrift — what the library is and what it must prove), use case 5: "Moving one pin
+off-grid in the solver output must be caught"): a pin moved off grid in the
 solver's output (GDS shapes, pin label and LEF ports together) is caught, for a
 row cell and for an SI slice (the demo block's macro): 0.1 um off the Metal2 grid
 in x, and half a Metal1 pitch off its track in y (the move the block test also

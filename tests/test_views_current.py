@@ -25,7 +25,8 @@ VERILOG = "".join(open(os.path.join(ROOT, "lib", "verilog", f)).read() for f in 
 
 @pytest.mark.parametrize("cell", library_cells())
 def test_cell_has_all_five_views(cell):
-    """Issue 5: every landed cell ships CDL, LEF (above), Liberty, Verilog and a datasheet."""
+    """Every landed cell ships CDL, LEF (above), Liberty, Verilog and a datasheet
+    (the specification (Budrift — what the library is and what it must prove), section "Deliverables for every cell")."""
     assert re.search(rf"^\s*cell \({cell}\) {{", LIBS, re.M), f"no Liberty cell {cell}"
     assert re.search(rf"^module {cell} \(", VERILOG, re.M), f"no Verilog module {cell}"
     pdfs = [os.path.join(ROOT, "build", d, f"{cell}.pdf") for d in ("datasheets", "datasheets_si")]

@@ -1,5 +1,7 @@
 """The SI logic levels: the ONE definition that every bench, report and test of the
-library judges SI outputs with (issue 12: "the same levels everywhere").
+library judges SI outputs with, the same everywhere: the stated swing that SI cells must
+reach (the specification (Budrift — what the library is and what it must prove), section
+"The CI contract").
 
 I is the library's bias current, char/si/benchlib.py's I0 (20 uA, the reference into si_bias
 that every slice's M3 copies). A current output is
