@@ -5,11 +5,14 @@ builds build/synth/result.json and reports/synth.md).
   (main + extra, density off) and LVS on its merged GDS.
 - A sequential block is mapped exactly when the library has a flip-flop: until
   ours has one the flow records "no flip-flop in the library" (an open figure).
-- ACCEPTANCE: therm2bin on our full library within 1.5x the cell area of the same
-  block on the kit's; while it is not met, OPEN.md must hold the row (and it must
-  leave once met). NEGATIVE (tests/patches/synth_lib_inv_buf_nand2.py): a copy of our
-  Liberty restricted to inv + buf + nand2 maps a larger block (the product's Yosys step
-  on the copy), and the same check judges its ratio.
+- BUDRIFT'S GOAL (usecases/synth/report.py's BOUND: the template's 1.33x row height over
+  the kit's and room for the cells wider in sites; the specification (Budrift — what the
+  library is and what it must prove) publishes the comparison without a bound): therm2bin
+  on our full library within 1.5x the cell area of the same block on the kit's; while it
+  is not met, OPEN.md must hold the row (and it must leave once met).
+  NEGATIVE (tests/patches/synth_lib_inv_buf_nand2.py): a copy of our Liberty restricted
+  to inv + buf + nand2 maps a larger block (the product's Yosys step on the copy), and
+  the same check judges its ratio.
 """
 import json
 import os
@@ -73,8 +76,8 @@ def open_figures():
     return open(os.path.join(ROOT, "OPEN.md")).read()
 
 
-def test_area_ratio_acceptance_or_open_row(res):
-    """ACCEPTANCE (issue 13): ours / kit <= 1.5 for therm2bin; not met -> the OPEN.md row."""
+def test_area_ratio_goal_or_open_row(res):
+    """Budrift's goal (REPORT.BOUND): ours / kit <= 1.5 for therm2bin; not met -> the OPEN.md row."""
     ratio = REPORT.area_ratio(res)
     assert ratio > 0
     if ratio <= REPORT.BOUND:

@@ -12,7 +12,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "verify"))
 
-BOUND = 1.5            # issue 13: ours within 1.5x the kit's area, combinational block
+# Budrift's goal for a combinational block, ours within 1.5x the kit's cell area: the
+# specification (Budrift — what the library is and what it must prove) publishes the
+# comparison without a bound (section "Comparisons we publish"); its template's rows are
+# 5.04 um against the kit's 3.78 um (section "The template"), 1.33x for cells as wide in
+# sites as the kit's, and the rest leaves room for the few that are wider (OPEN.md)
+BOUND = 1.5
 
 
 def run_of(res, design, library):
@@ -104,12 +109,15 @@ def main():
         L.append("")
     ratio = area_ratio(res)
     met = "met" if ratio <= BOUND else "NOT met"
-    L += ["## Area ratio (acceptance, issue 13)", "",
-          f"therm2bin cell area, ours / kit: **{ratio:.2f}x** (bound {BOUND}x): **{met}**.", ""]
+    L += ["## Area ratio (Budrift's goal)", "",
+          f"therm2bin cell area, ours / kit: **{ratio:.2f}x** (bound {BOUND}x): **{met}**. The bound is "
+          "Budrift's goal: the specification (Budrift — what the library is and what it must prove) publishes "
+          "this comparison without one (section \"Comparisons we publish\"); 1.5x is the rows' height ratio "
+          "above (section \"The template\") with room for the few cells wider in sites than the kit's.", ""]
     seq = run_of(res, "counter4", "ours")
     if seq["status"] != "routed":
         L += [f"counter4 on ours: **{seq['status']}** (an open figure: the library's D flip-flop "
-              "with reset is issue 13's generator work).", ""]
+              "with reset, `OPEN.md`'s sequential row cells).", ""]
     for title, png in pics:
         L += [f"![{title}]({png})", ""]
     tmp = a.md + ".tmp"

@@ -50,11 +50,11 @@ their kit counterparts join both libraries by themselves.
 
 - kit cells: sg13g2_a21oi_1 4, sg13g2_buf_1 3, sg13g2_dfrbp_1 8, sg13g2_inv_1 5, sg13g2_nand2_1 2, sg13g2_nand3_1 1, sg13g2_nor2_1 9, sg13g2_nor3_1 1, sg13g2_o21ai_1 2
 
-## Area ratio (acceptance, issue 13)
+## Area ratio (Budrift's goal)
 
-therm2bin cell area, ours / kit: **1.33x** (bound 1.5x): **met**.
+therm2bin cell area, ours / kit: **1.33x** (bound 1.5x): **met**. The bound is Budrift's goal: the specification (Budrift — what the library is and what it must prove) publishes this comparison without one (section "Comparisons we publish"); 1.5x is the rows' height ratio above (section "The template") with room for the few cells wider in sites than the kit's.
 
-counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset is issue 13's generator work).
+counter4 on ours: **no flip-flop in the library** (an open figure: the library's D flip-flop with reset, `OPEN.md`'s sequential row cells).
 
 ![therm2bin on ours](synth_therm2bin_ours.png)
 
