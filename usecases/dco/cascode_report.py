@@ -13,7 +13,11 @@ from pathlib import Path
 
 from report import CORNERS, freqs, monotonic, verdict   # the plain DCO report's checks (one definition)
 
-PUSH_GOAL = 5.0      # issue 16: the cascoded ring's pushing at least 5x lower than the plain one's (tt)
+# Budrift's goal for the cascoded ring: its pushing at least 5x lower than the plain one's (tt).
+# The specification (Budrift — what the library is and what it must prove) adds cascode current
+# sources in phase 2 (section "Releases and phases") without a figure; they are there to make
+# the stage current, and so f, follow VDD less than M3's output conductance lets it.
+PUSH_GOAL = 5.0
 
 
 def worst(push, corner):
@@ -23,7 +27,7 @@ def worst(push, corner):
 
 
 def push_ratio(plain, casc, corner="tt"):
-    """Plain over cascoded worst pushing: the issue-16 figure (>= PUSH_GOAL to pass)."""
+    """Plain over cascoded worst pushing: the figure Budrift's goal is set on (>= PUSH_GOAL to pass)."""
     p, c = worst(plain, corner), worst(casc, corner)
     return None if None in (p, c) or c == 0 else p / c
 
