@@ -45,7 +45,8 @@ def res():
 
 
 def delay_ok(ring):
-    """The issue-16 delay check: the ring oscillates and t_pd <= DELAY_GOAL_PS."""
+    """The delay check, Budrift's goal for the cascoded slice (char/si/report.py): the ring
+    oscillates and t_pd <= DELAY_GOAL_PS."""
     return ring is not None and ring["tpd"] * 1e12 <= DELAY_GOAL_PS
 
 

@@ -153,7 +153,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
 | `reports/dc_cells.md` | the cells with no logic (tap, fill, decap, tie; si_bias's copy current) on their extracted netlists at tt and ss: each stated DC test, its bound and why (`char/dc/`) |
-| `reports/si_cascode.md` | plain vs cascoded SI inverter at 10/20/40 µA and every corner (delay, ring ripple, noise margins, area) and the issue-16 acceptance; `make si-cascode` (not in `make`: CI time) |
+| `reports/si_cascode.md` | plain vs cascoded SI inverter at 10/20/40 µA and every corner (delay, ring ripple, noise margins, area) and Budrift's goals for the cascoded slice; `make si-cascode` (not in `make`: CI time) |
 | `reports/dco_cascode.md` | the cascoded ring DCO (extracted layout, 16 codes at tt/ss/ss27) and the frequency pushing df/dVDD of the plain and the cascoded ring |
 | `reports/dco_push_budget.md` | where the cascoded DCO's pushing comes from: the extracted si_inv_f1c ring at tt under ideal to real bias, and the bias cells' currents against VDD; `make dco-push-budget` (not in `make`) |
 | `reports/si_ripple_budget.md` | where the cascoded SI ring's supply ripple comes from: the ripple bench's ring with one part taken out or moved at a time; `make si-ripple-budget` (not in `make`) |

@@ -65,7 +65,7 @@ Butterfly: stage A driven by the source, stage B by A; I_AB(I_IN) and the mirror
 
 ## Supply-current ripple: SI ring vs sg13g2_inv_1 ring (tt, one bench run per SI cell)
 
-**Bench:** 11-stage ring of an extracted SI cell at nominal bias (supply VDDSI; VBP, and VBPC for the cascoded si_inv_f1c, from its extracted bias cell) and an 11-stage ring of the kit's `sg13g2_inv_1` (kit netlist `sg13g2_stdcell.spice`, supply VDDC) with a load capacitor CL per node, in the SAME transient. CL tuned to equal frequency from two CMOS-only pre-runs (60 and 120 fF, 1/f linear in CL; more secant steps while the frequencies differ by more than 2 %). I_pp = max − min supply current over whole periods. Goals (OPEN.md): ≥ 100× for si_inv_f1, ≥ 150× for the cascoded si_inv_f1c (issue 16).
+**Bench:** 11-stage ring of an extracted SI cell at nominal bias (supply VDDSI; VBP, and VBPC for the cascoded si_inv_f1c, from its extracted bias cell) and an 11-stage ring of the kit's `sg13g2_inv_1` (kit netlist `sg13g2_stdcell.spice`, supply VDDC) with a load capacitor CL per node, in the SAME transient. CL tuned to equal frequency from two CMOS-only pre-runs (60 and 120 fF, 1/f linear in CL; more secant steps while the frequencies differ by more than 2 %). I_pp = max − min supply current over whole periods. Goals (Budrift's, OPEN.md): ≥ 100× for si_inv_f1, ≥ 150× for the cascoded si_inv_f1c. Use case 1 of the specification (Budrift — what the library is and what it must prove) asks 50× of the DCO's quiet supply; the bare ring at twice that leaves half of the spike to the DCO's bias bank on the same supply, and the cascoded ring is to have a third less ripple than the plain one.
 
 | SI cell | CL (fF) | f SI (MHz) | f CMOS (MHz) | SI I_avg (µA) | SI I_pp (µA) | CMOS I_avg (µA) | CMOS I_pp (µA) | CMOS peak (µA) | I_pp CMOS / SI |
 |---|---|---|---|---|---|---|---|---|---|
