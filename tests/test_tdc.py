@@ -166,7 +166,8 @@ def test_spread_check_itself():
 
 
 def test_slice_delays_within_10_percent_of_their_mean_at_tt(res):
-    """ACCEPTANCE (issue 14): every slice delay of the extracted line within +-10 % of their mean at tt."""
+    """Every slice delay of the extracted line within +-10 % of their mean at tt: a tap DNL within
+    0.1 LSB, a fifth of use case 2's 0.5 LSB (report.SPREAD_BOUND)."""
     d = res["corners"]["tt"]["edge"]["delays_ps"]
     assert len(d) == N
     assert spread_ok(d), [round(x / (sum(d) / N) - 1, 3) for x in d]
@@ -183,8 +184,9 @@ def test_skew_check_itself():
 
 
 def test_stop_reaches_every_slice_from_one_source_with_small_skew(res):
-    """STOP in the layout (issue 14): one STOPN source; its arrival at all 32 sampler inputs measured
-    on the line extracted with STOPN's resistance; the spread a small fraction of an LSB."""
+    """STOP in the layout: one STOPN source; its arrival at all 32 sampler inputs measured on the
+    line extracted with STOPN's resistance; the spread under 0.05 LSB (report.SKEW_BOUND), so that
+    it moves a code width by less than a tenth of use case 2's 0.5 LSB."""
     sk, lsb = res["skew"], res["corners"]["tt"]["lsb_ps"]
     assert len(sk["arrival_ps"]) == N and all(len(a) == 2 for a in sk["arrival_ps"])
     assert len({n for t in sk["taps"] for n in t}) == 2 * N

@@ -16,7 +16,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
 from vcommon import without_run_time  # noqa: E402
 
-DNL_BOUND = 0.5
+DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
+# Bounds that serve use case 2's DNL, each a small part of its 0.5 LSB: a slice delay within
+# +-10 % of their mean (the LSB) is a tap DNL within 0.1 LSB; a STOP arrival spread over the
+# samplers under 0.05 LSB moves a code width (one transition against the next) by under 0.05 LSB
 SPREAD_BOUND = 0.10
 SKEW_BOUND = 0.05        # LSB: STOP arrival spread over the 16 samplers, per path
 N = 16
@@ -144,8 +147,9 @@ def bias_section(res):
     L = ["## The bias holds along the line", "",
          "Each slice carries its own 1:1 PMOS bias diode (`si_bias`) on the Metal3 VBP line; the line's reference "
          "(N x I0, drawn from VBP at the line's end) is shared by the diodes spread along it, so the M3 gates of every "
-         "slice see a low-impedance bias in their own slice. Acceptance: every slice delay within ±10 % of the mean "
-         "(tt, extracted line, edge run).", "",
+         "slice see a low-impedance bias in their own slice. Bound: every slice delay within ±10 % of the mean "
+         "(tt, extracted line, edge run), a tap DNL within 0.1 LSB: a fifth of use case 2's 0.5 LSB, the rest "
+         "left to the samplers and the STOP.", "",
          "| line (tt, extracted) | LSB (ps) | slice delay min..max (ps) | spread vs mean | VBP during the run (V) | within ±10 % |",
          "|---|---|---|---|---|---|"]
     d, e = tt["edge"]["delays_ps"], tt["edge"]

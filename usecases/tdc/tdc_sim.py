@@ -91,8 +91,10 @@ HALVINGS = {"tt": 2, "other": 1}   # bisection rounds on every ramp bracket (700
 OPTIONS = ".option num_threads=1 klu"
 BENCHES = ("ramp", "step", "skew", "slice")
 BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
-DNL_BOUND = 0.5
-SPREAD_BOUND = 0.10      # every slice delay within +-10 % of their mean (tt)
+DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
+# every slice delay within +-10 % of their mean (tt): a tap DNL within 0.1 LSB, a fifth of use
+# case 2's 0.5 LSB (usecases/tdc/report.py judges it from the same delays)
+SPREAD_BOUND = 0.10
 EXTRACTED = ROOT / "build" / "extract"
 
 

@@ -13,7 +13,7 @@ is here. A row leaves only when a test measures the figure met.
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none in the library yet. Band model (tool/README.md): a 14-T latch (tool/tests/data/dlhq_x1.cell, its CDL written as source beside it) is unsatisfiable with its devices paired by gate (unsat core: the rank constraints of D and of M; dropping either makes it satisfiable: Metal1 routing in the band is planar, and the pairing puts the transmission gate's NMOS (D) under the keeper's PMOS, so D must cross M); with the transmission gate's and the keeper's halves unpaired (`alone=yes`, split gates one above the other, as the kit draws them) it routes at 24 sites (fixed; kit dlhq_1 17): kit DRC 0, LVS match, pin access D:19 GATE:2 Q:10, 187 s to solve at that width; the width minimisation did not end in 15 min on a loaded machine (z3 found 24 sites under a bound of 30). Not yet: arrays, Liberty (its CPU cost unmeasured), the 25-T reset flip-flop (dfrbpq_x1). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
 | timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice`, `si_dco_stage` and `si_bbpd` have them (CDL written as source in `lib/cdl/budrift.cdl`, LEF CLASS BLOCK, Liberty tt/ss/ff and Verilog from ngspice on their extraction, datasheets with the measured slice table), their models match the extraction at tt/ss/ss27, each arc re-simulates within 10 % (`char/arc_check`), all three are in the every-cell block (DRT 0, DRC clean, LVS match); the DCO ring is 10 abutted `si_dco_stage` + the `si_inv_f2` tap stage + `si_iv` + the bank (monotonic at tt/ss/ss27), the PD use case's SI detector is `si_bbpd` (right sign at ±1 LSB at tt/ss/ff). `pfd` is a cell too: 19 nand2_x1 + 10 inv_x1 from the tool's current GDS (outputs buffered, the reset delayed by two inverters, the DN half the UP half's mirror order), Metal3 channel above the row (pins whose only Metal2 column is taken reach it by a Metal3 dogleg inside the row), LEF CLASS BLOCK 50.88 × 10.08 µm (two rows), CDL `usecases/pd/pfd.cdl` written as source, kit DRC clean, LVS match (96 devices; the A/B-swapped copy a mismatch), Liberty `lib/lib/budrift_pfd_{tt,ss,ff}.lib` (a statetable; 3×3 tables from char/cmos on the Magic extraction; OpenSTA reads it), Verilog `lib/verilog/budrift_pfd.v` (Icarus = statetable on the sequence check; the swapped-input extraction fails it), datasheet `reports/datasheet_pfd.md`, in the every-cell block (rows 6-7; DRT 0, DRC clean, LVS match), the PD use case's PFD (right sign at ±1 LSB at tt/ss/ff). Left: setup/hold of `si_tdc_slice`'s IN falling (only IN rising, the start edge, is measured) | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `tests/test_pfd.py`, `reports/si_datasheets.md`; the specification, section Cells |
-| TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md`, issue 14 |
+| TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line: use case 2's bound, which it asks at tt; at ss and ff Budrift's goal, the corners every cell is signed off at (section "Corners") | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md` |
 | SI ring supply ripple | ≥ 100× below a ring of sg13g2_inv_1 at equal frequency (tt): Budrift's goal, twice the 50× that use case 1 asks of the DCO's quiet supply, so that half of the spike is left to its bias bank | 87× (1.53 µA p-p at 107 MHz). Not split yet; in the cascoded ring (row below, `reports/si_ripple_budget.md`) the ripple is the ring nodes' displacement current into VDD and the NWell, and si_inv_f1's output carries M3's drain diffusions (8.4/0.5, nf = 6) in the NWell | `reports/si_cells.md` |
 | cascoded SI ring supply ripple | si_inv_f1c ring ≥ 150× below a ring of sg13g2_inv_1 at equal frequency (tt): Budrift's goal for the phase 2 cascode current sources (section "Releases and phases", no figure), a third less ripple than the plain ring's 100× | 96× (1.34 µA p-p at 196 MHz; 77×, 1.68 µA, before MCD, the NMOS gate 4.8/3.0 from VBPC to VSS now in si_cascode_bias's empty N row; si_inv_f1 87×). Where it comes from (`reports/si_ripple_budget.md`, `make si-ripple-budget`): the ring nodes' displacement current into VDD and the NWell, not the sources (PMOS off and an ideal 20 µA into each output, junctions kept: 1.65 µA); the NWell junctions on a supply of their own 0.79, the extracted caps to VDD deleted 1.04, both 0.48. The earlier hand experiment (1 pF from VBPC to the bias supply, 1.09 µA) only moves ripple to the bias cell's supply meter (0.10 -> 0.68 µA). Left for 150× (<= 0.86 µA): less capacitance from the outputs to VDD/NWell (the cascode's drain as the shared inner diffusion, which the tool picks; wiring off the VDD rail) | `reports/si_cells.md`, `reports/si_ripple_budget.md` |
 | cascoded DCO frequency pushing | df/dVDD of the cascoded DCO ≥ 5× lower than the plain DCO's at tt (codes 0, 8, 15): Budrift's goal for the specification's phase 2 cascode current sources (section "Releases and phases", no figure), which are there to keep the stage current, and so f, from following VDD | 1.85× at the worst code (plain 31.6/34.3/35.2 %/V; the si_inv_f1c ring on the cascoded bank 6.7/15.1/19.0 %/V at codes 0/8/15; a copy with its cascodes shorted 15.5/16.6/16.3 in `make` at 7b78aff, no longer run; ss 9.3/28.4/36.5). Where it comes from (`reports/dco_push_budget.md`, `make dco-push-budget`, extracted si_inv_f1c ring at tt): the output node's VDD-biased junctions alone 2.4/2.5/2.5 %/V; M3 + cascode on ideal VDD-referenced bias at the best fixed VBPC 4.7/8.6/11.9, so this stage at 6–51 µA reaches 3.0× at most (at 51 µA the 2.0/0.13 cascode's VSG ≈ 0.7 V and the 0.70 V top of the output leave M3 under 0.2 V; a 2× or 4× wider M3 or cascode puts more drain junction on the output and does no better); the DCO's bias cells add 1.7–7 %/V (bank current +2.0/+5.0/+5.4 %/V: the switches in the subthreshold mirrors' sources take their gate drive from VDD, L = 0.5 cascodes; VBPC diode current +3.6 %/V). At Iu = 1 µA (stages 2–17 µA, 32–166 MHz beside the plain ring's 38–179) ideal bias gives 3.9/5.3/6.2 %/V (5.7×), today's bias cells 6.6/18.2/24.7: 5× needs that design point and a bias network adding < 1 %/V (switches out of the mirror sources, L ≥ 2 cascodes and mirrors: about 1 %/V at DC, a VBPC diode sized for 4 µA) | `reports/dco_cascode.md`, `reports/dco_push_budget.md` |

@@ -69,7 +69,7 @@ Code 0 and code 16 are open-ended (no width). Slice delays along the line (edge 
 
 ## The bias holds along the line
 
-Each slice carries its own 1:1 PMOS bias diode (`si_bias`) on the Metal3 VBP line; the line's reference (N x I0, drawn from VBP at the line's end) is shared by the diodes spread along it, so the M3 gates of every slice see a low-impedance bias in their own slice. Acceptance: every slice delay within ±10 % of the mean (tt, extracted line, edge run).
+Each slice carries its own 1:1 PMOS bias diode (`si_bias`) on the Metal3 VBP line; the line's reference (N x I0, drawn from VBP at the line's end) is shared by the diodes spread along it, so the M3 gates of every slice see a low-impedance bias in their own slice. Bound: every slice delay within ±10 % of the mean (tt, extracted line, edge run), a tap DNL within 0.1 LSB: a fifth of use case 2's 0.5 LSB, the rest left to the samplers and the STOP.
 
 | line (tt, extracted) | LSB (ps) | slice delay min..max (ps) | spread vs mean | VBP during the run (V) | within ±10 % |
 |---|---|---|---|---|---|
