@@ -1,6 +1,6 @@
 """The one SI cell table (char/si/cells.py) that every SI measurement, the Liberty writer,
-the datasheets and make take their cells from (issue 14: one characteriser for every SI
-cell, a new cell is one entry):
+the datasheets and make take their cells from (one characteriser for every SI cell: a new
+cell is one entry):
 
 - every SI cell of the library (cells/si_*) has an entry, and every entry but the bench-only
   composite names a library cell or a cell assembled from library cells (cells.ASSEMBLED_CDL:
@@ -130,9 +130,11 @@ def shipped_views(name):
 
 
 def test_assembled_cells_ship_all_five_views():
-    """Issue 14: a cell assembled from library cells (the TDC slice) ships what every cell
-    ships: its CDL (written as source) verbatim in lib/cdl/budrift.cdl, its LEF (lib/lef/NAME.lef, one MACRO),
-    a Liberty cell at tt/ss/ff, a Verilog module and a datasheet page built by make.
+    """A cell assembled from library cells (the TDC slice) is a library cell in its own right
+    (the specification (Budrift — what the library is and what it must prove), section
+    "Cells") and ships what every cell ships: its CDL (written as source) verbatim in
+    lib/cdl/budrift.cdl, its LEF (lib/lef/NAME.lef, one MACRO), a Liberty cell at tt/ss/ff, a
+    Verilog module and a datasheet page built by make.
     NEGATIVE: the shipped views with the slice's CDL dropped and its ss Liberty cell renamed
     are reported as missing exactly those."""
     assert ct.ASSEMBLED_CDL
