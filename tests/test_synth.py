@@ -6,10 +6,10 @@ builds build/synth/result.json and reports/synth.md).
 - A sequential block is mapped exactly when the library has a flip-flop: until
   ours has one the flow records "no flip-flop in the library" (an open figure).
 - BUDRIFT'S GOAL (usecases/synth/report.py's BOUND: the template's 1.33x row height over
-  the kit's and room for the cells wider in sites; the specification (Budrift — what the
-  library is and what it must prove) publishes the comparison without a bound): therm2bin
-  on our full library within 1.5x the cell area of the same block on the kit's; while it
-  is not met, OPEN.md must hold the row (and it must leave once met).
+  the kit's and room for the cells wider in sites; the specification
+  (Budrift — what the library is and what it must prove) publishes the comparison without
+  a bound): therm2bin on our full library within 1.5x the cell area of the same block on
+  the kit's; while it is not met, OPEN.md must hold the row (and it must leave once met).
   NEGATIVE (tests/patches/synth_lib_inv_buf_nand2.py): a copy of our Liberty restricted
   to inv + buf + nand2 maps a larger block (the product's Yosys step on the copy), and
   the same check judges its ratio.

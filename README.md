@@ -163,7 +163,8 @@ A report carries nothing of the run that wrote it (no run time, worker count, da
 fresh clone's `make` leaves `reports/` as committed (`reports/ci_time.md` aside: a CI run writes it),
 and `tests/test_views_committed.py` compares every report with git's committed blob.
 `tests/test_wording.py` holds every tracked file to the project's own words; the specification, the
-SG13G2 kit notes and the reference documents are cited by title and section, never by file name.
+SG13G2 kit notes and the reference documents are cited by title and section, never by file name; a
+limit is the specification's (its section named) or Budrift's goal with its reason, never an issue's.
 
 The kit's own checks are the judges: a result is never filtered, a rule never
 waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 and on the kit's sg13g2_inv_1.
