@@ -13,7 +13,11 @@ from pathlib import Path
 
 from report import CORNERS, freqs, monotonic, verdict   # the plain DCO report's checks (one definition)
 
-PUSH_GOAL = 5.0      # issue 16: the cascoded ring's pushing at least 5x lower than the plain one's (tt)
+# Budrift's goal for the cascoded ring: its pushing at least 5x lower than the plain one's (tt).
+# The specification (Budrift — what the library is and what it must prove) adds cascode current
+# sources in phase 2 (section "Releases and phases") without a figure; they are there to make
+# the stage current, and so f, follow VDD less than M3's output conductance lets it.
+PUSH_GOAL = 5.0
 
 
 def worst(push, corner):
@@ -23,7 +27,7 @@ def worst(push, corner):
 
 
 def push_ratio(plain, casc, corner="tt"):
-    """Plain over cascoded worst pushing: the issue-16 figure (>= PUSH_GOAL to pass)."""
+    """Plain over cascoded worst pushing: the figure Budrift's goal is set on (>= PUSH_GOAL to pass)."""
     p, c = worst(plain, corner), worst(casc, corner)
     return None if None in (p, c) or c == 0 else p / c
 
@@ -118,13 +122,14 @@ def main():
           "1.2 V), and the bias cells here add the rest (the bank's current moves with VDD through the switches in "
           "its mirrors' sources and its L = 0.5 µm cascodes). The cascoded bank is there because the plain bank's "
           "mirrors have their drains on VBP = VDD − VSG and follow VDD in both rings. OPEN.md holds the figure.", "",
-          f"Simulation: cascoded ring {rc['wall_s']:.0f} s wall, {rc['sim_s']:.0f} s of ngspice on {rc['jobs']} jobs; "
-          f"plain ring's pushing {pp['wall_s']:.0f} s wall, {pp['sim_s']:.0f} s of ngspice.", "",
           "![cascoded DCO and pushing](dco_cascode.png)", ""]
     tmp = Path(f"{a.out}.tmp")
     tmp.write_text("\n".join(L))
     os.replace(tmp, a.out)
     plot(pp, rc, a.png)
+    # the run times stay in the results JSONs (and here), out of the committed report
+    print(f"wrote {a.out} (cascoded ring {rc['wall_s']:.0f} s wall, {rc['sim_s']:.0f} s of ngspice on {rc['jobs']} "
+          f"jobs; plain ring's pushing {pp['wall_s']:.0f} s wall, {pp['sim_s']:.0f} s of ngspice)")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,13 @@ import json
 import sys
 from pathlib import Path
 
-DNL_BOUND = 0.5
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
+from vcommon import without_run_time  # noqa: E402
+
+DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
+# Bounds that serve use case 2's DNL, each a small part of its 0.5 LSB: a slice delay within
+# +-10 % of their mean (the LSB) is a tap DNL within 0.1 LSB; a STOP arrival spread over the
+# samplers under 0.05 LSB moves a code width (one transition against the next) by under 0.05 LSB
 SPREAD_BOUND = 0.10
 SKEW_BOUND = 0.05        # LSB: STOP arrival spread over the 16 samplers, per path
 N = 16
@@ -37,11 +43,12 @@ def dnl_fails(r):
 
 
 def last_line(p):
+    """A check log's verdict: its last line, without the run time."""
     p = Path(p)
     if not p.is_file():
         return "missing"
     lines = p.read_text().strip().splitlines()
-    return lines[-1] if lines else "empty"
+    return without_run_time(lines[-1]) if lines else "empty"
 
 
 def ndev(spice):
@@ -110,7 +117,7 @@ def built_section(B, L0):
     return [
         f"- **Slice cell** `{L0['slice_cell']}` ({L0['slice_um']:.2f} x {L0['line_um'][1]:.2f} um, hierarchical: "
         + ", ".join(f"`{c}`" for c in L0["slice_cells"]) + f", left to right, all our tool-made library cells, "
-        f"{L0['routed_nets_per_slice']} nets routed on Metal2/Metal3 by `usecases/tdc/assemble.py`; hand-written CDL "
+        f"{L0['routed_nets_per_slice']} nets routed on Metal2/Metal3 by `usecases/tdc/assemble.py`; CDL written as source "
         "`usecases/tdc/si_tdc_slice.cdl`). The delay path is two inverting SI stages (`si_inv_f1` then `si_inv_f3`): "
         "a slice is non-inverting, so every slice holds one rising and one falling stage delay (a line of single "
         "inverting stages alternates between the two delays: even and odd code widths differed). `si_inv_f3`'s spare "
@@ -126,7 +133,7 @@ def built_section(B, L0):
         f"({L0['line_um'][0]:.2f} x {L0['line_um'][1]:.2f} um), no other shapes than pin labels.",
         f"- **Kit DRC** (main + extra rule sets, density off): the slice alone `{last_line(B / 'chk/drc_slice.log')}`; "
         f"the line of abutted slices `{last_line(B / 'chk/drc_line.log')}`",
-        f"- **Kit LVS** (hierarchical, against the hand-written slice CDL): the slice `{last_line(B / 'chk/lvs_slice.log')}`; "
+        f"- **Kit LVS** (hierarchical, against the slice's CDL written as source): the slice `{last_line(B / 'chk/lvs_slice.log')}`; "
         f"the line `{last_line(B / 'chk/lvs_line.log')}`",
         f"- **Extraction**: Magic (`verify/extract.py`, C only, cthresh 0, flat): the line "
         f"{ndev(B / 'ext/si_tdc_line.spice')} devices, the slice alone "
@@ -140,8 +147,9 @@ def bias_section(res):
     L = ["## The bias holds along the line", "",
          "Each slice carries its own 1:1 PMOS bias diode (`si_bias`) on the Metal3 VBP line; the line's reference "
          "(N x I0, drawn from VBP at the line's end) is shared by the diodes spread along it, so the M3 gates of every "
-         "slice see a low-impedance bias in their own slice. Acceptance: every slice delay within ±10 % of the mean "
-         "(tt, extracted line, edge run).", "",
+         "slice see a low-impedance bias in their own slice. Bound: every slice delay within ±10 % of the mean "
+         "(tt, extracted line, edge run), a tap DNL within 0.1 LSB: a fifth of use case 2's 0.5 LSB, the rest "
+         "left to the samplers and the STOP.", "",
          "| line (tt, extracted) | LSB (ps) | slice delay min..max (ps) | spread vs mean | VBP during the run (V) | within ±10 % |",
          "|---|---|---|---|---|---|"]
     d, e = tt["edge"]["delays_ps"], tt["edge"]
@@ -160,7 +168,7 @@ def slice_section(res):
          "right edge), STOPN (CMOS, active low: the samplers hold once it falls; Metal4 over the whole cell), D (CMOS "
          "thermometer bit: high once the start edge has passed OUT while STOPN was high; Metal1), VBP (Metal3 bias track, "
          "the slice's own 1:1 bias diode on it: give the line N x I0), VDD/VSS (Metal1 rails). LEF "
-         "`lib/lef/si_tdc_slice.lef` (CLASS BLOCK), CDL `usecases/tdc/si_tdc_slice.cdl` (hand-written).", "",
+         "`lib/lef/si_tdc_slice.lef` (CLASS BLOCK), CDL `usecases/tdc/si_tdc_slice.cdl` (written as source).", "",
          "Delay in the line = the LSB (edge run of the extracted line). Slice alone = extracted slices, IN from an "
          "extracted `si_inv_f1` (a real edge), OUT into an extracted `si_inv_f1`, mid-swing IN -> OUT. DC: the slice "
          "on its own supply with its bias diode at I0, IN an ideal current, OUT into an NMOS diode like the next "
@@ -253,7 +261,7 @@ def main():
          f"bracket, {res['halvings']['tt']} rounds at tt ({res['halvings']['other']} at ss/ff when ramped), 16 runs per round in parallel. T_c = bracket middle ± half its width; "
          "that uncertainty is carried into DNL/INL. W_c = T_(c+1) - T_c, DNL_c = W_c / LSB - 1 (c = 1..15), "
          "INL_c = (T_c - T_1) / LSB - (c - 1) (c = 1..16). **Pass** = |DNL_c| + its uncertainty < 0.5 LSB at every code.",
-         f"- **Why this bench**: a ramp refined by bisection one offset at a time was ~160 transients of ~25 s. Here "
+         f"- **Why this bench**: a ramp refined by bisection one offset at a time was ~160 transients. Here "
          f"every offset is still a full common-stop transient, but: the ramp brackets all 16 transitions at once and "
          "each refinement round halves all 16 brackets in parallel; runs are batched several per ngspice (`alter` of the "
          "stop source between `tran`s: the netlist parse is paid once per deck); every run after a line's edge run starts "
@@ -265,8 +273,7 @@ def main():
          f"{sc['max_delay_diff_ps'] / tt['lsb_ps'] * 100:.2f} % of an LSB). A faster search that skews the stop per "
          "slice (all 16 bisections in one run) was tried and rejected: its transitions came out up to ~1 ns earlier "
          "than common-stop runs at the far end of the line. "
-         f"Whole simulation step: {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice on {res['jobs']} workers "
-         f"(on 2 cores that is at least {res['sim_s'] / 2 / 60:.1f} min); "
+         "Whole simulation step: "
          + ", ".join(f"{c} {r['runs']} runs" for c, r in res["corners"].items()) + ", STOP skew 1 run.",
          "", "## Results", "",
          "| corner | LSB (ps) | slice delay min..max (ps) | T_1 (ns) | T_16 (ns) | T_c ± (ps) | max abs DNL (LSB) | "
@@ -329,6 +336,8 @@ def main():
           "extracted line; the tt ramp is in `make`, the ramps at ss and ff only with "
           "`make TDC_RAMP_CORNERS=tt,ss,ff` (by default ss and ff get the edge run: LSB and the delay line's DNL/INL).", ""]
     Path(a.out).write_text("\n".join(L))
+    # the run time stays in the results JSON (and here), out of the committed report
+    print(f"{a.out}: simulation {res['wall_s']:.0f} s wall, {res['sim_s']:.0f} s of ngspice on {res['jobs']} workers")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 A quiet timing-cell library for IHP SG13G2 (1.2 V `sg13_lv` devices), in
 switched-current (SI) logic with CMOS row cells around it, laid out by our own
 C++17 placer that solves each cell as an SMT problem with z3. What the library
-must prove is in `../shared/SPEC.md`; the cell table is `reports/cells.md`.
+must prove is the specification (Budrift — what the library is and what it must prove); the cell table is `reports/cells.md`.
 
 ## Two commands
 
@@ -36,7 +36,7 @@ line and exits 2; no test is ever skipped for a missing tool (a skipped test fai
 - Nothing reads the home folder: `.ci/run` passes with an empty `HOME`.
 
 CI (`.ci/run`) installs the packages, runs the preflight, then `make test` on a fresh clone
-within the specification's 60 minutes for the whole run (a run past it is stopped with one
+within the specification's 60 minutes (section "The CI contract") for the whole run (a run past it is stopped with one
 line), writes where the time went to `build/ci/times.md` (the 2-core run is in
 `reports/ci_time.md`) and prints the open list, `OPEN.md`, at the end of every run.
 `OPEN.md` is the one list of figures not yet met.
@@ -125,8 +125,8 @@ bank's reference).
 | CMOS row cells (LEF CLASS CORE, SITE budrift_site) | inv_x1 inv_x2 inv_x4 inv_x8 buf_x1 buf_x2 buf_x4 buf_x8 nand2_x1 nor2_x1 nand3_x1 nor3_x1 aoi21_x1 oai21_x1 tiehi tielo tap fill_1 fill_2 fill_4 decap_4 decap_8 tbuf_c50f |
 | SI slices (CLASS BLOCK, Metal3 bias lines) | si_inv_f1 si_inv_f2 si_inv_f3 si_nor2_f1 si_nor2_f2 si_nor3_f1 si_nor3_f2 si_latch_rs si_vi si_iv si_bias si_cascode_bias si_dco_bank_lo si_dco_bank_hi |
 | cascoded SI slices (issue 16: M3 + a cascode on the VBPC line, track 1; biased by si_cascode_bias) | si_inv_f1c si_inv_f2c si_nor2_f1c |
-| timing slices (assembled from the SI slices, hand-written CDL; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
-| CMOS block assembled from row cells (LEF CLASS BLOCK, two rows high; hand CDL; issue 14) | pfd (static phase-frequency detector: two 6-NAND flip-flops of nand2_x1/inv_x1, a delayed reset, Metal3 channel above its row; `usecases/pd`; Liberty `lib/lib/budrift_pfd_*.lib` as a statetable, `lib/verilog/budrift_pfd.v`) |
+| timing slices (assembled from the SI slices, CDL written as source; issue 14) | si_tdc_slice (TDC delay slice + sampling latch, own bias diode; `usecases/tdc`), si_dco_stage (the DCO ring's stage: si_inv_f1 with IN/OUT on Metal4 at the edges, abutted stages chain; `usecases/dco`), si_bbpd (bang-bang phase detector: si_vi x2, si_latch_rs, si_iv x2, own bias diode; `usecases/pd`) |
+| CMOS block assembled from row cells (LEF CLASS BLOCK, two rows high; CDL written as source; issue 14) | pfd (static phase-frequency detector: two 6-NAND flip-flops of nand2_x1/inv_x1, a delayed reset, Metal3 channel above its row; `usecases/pd`; Liberty `lib/lib/budrift_pfd_*.lib` as a statetable, `lib/verilog/budrift_pfd.v`) |
 
 Use cases: `usecases/dco` (quiet ring DCO of abutted `si_dco_stage` cells with its I-V tap, `reports/dco.md`; the cascoded ring of
 si_inv_f1c on a cascoded bank and the frequency pushing of both rings, `reports/dco_cascode.md`; `make dco-mc`
@@ -137,7 +137,7 @@ at every Liberty corner, `reports/block.md`), `usecases/synth` (two Yosys-synthe
 on our library and on the kit's cells characterised by our benches, `make kit-lib`; area, wire
 length and worst delay side by side, `reports/synth.md`), `usecases/tdc` (16-slice TDC delay line of
 abutted `si_tdc_slice` cells, each with its own bias diode and a STOP line joined at the cell edges
-(`lib/lef/si_tdc_slice.lef`, hand CDL `usecases/tdc/si_tdc_slice.cdl`); DNL/INL from common-stop runs of the
+(`lib/lef/si_tdc_slice.lef`, CDL `usecases/tdc/si_tdc_slice.cdl` written as source); DNL/INL from common-stop runs of the
 extracted line, STOP skew from its R+C extraction, `reports/tdc.md`), noise margin in
 `reports/si_cells.md`. Views: `lib/lef`, `lib/lib`
 (Liberty at tt/ss/ff: `budrift_*.lib` row cells, `budrift_si_*.lib` SI slices and the analog cells, which have no function or timing), `lib/verilog`
@@ -153,11 +153,18 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 | `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
 | `reports/dc_cells.md` | the cells with no logic (tap, fill, decap, tie; si_bias's copy current) on their extracted netlists at tt and ss: each stated DC test, its bound and why (`char/dc/`) |
-| `reports/si_cascode.md` | plain vs cascoded SI inverter at 10/20/40 µA and every corner (delay, ring ripple, noise margins, area) and the issue-16 acceptance; `make si-cascode` (not in `make`: CI time) |
+| `reports/si_cascode.md` | plain vs cascoded SI inverter at 10/20/40 µA and every corner (delay, ring ripple, noise margins, area) and Budrift's goals for the cascoded slice; `make si-cascode` (not in `make`: CI time) |
 | `reports/dco_cascode.md` | the cascoded ring DCO (extracted layout, 16 codes at tt/ss/ss27) and the frequency pushing df/dVDD of the plain and the cascoded ring |
 | `reports/dco_push_budget.md` | where the cascoded DCO's pushing comes from: the extracted si_inv_f1c ring at tt under ideal to real bias, and the bias cells' currents against VDD; `make dco-push-budget` (not in `make`) |
 | `reports/si_ripple_budget.md` | where the cascoded SI ring's supply ripple comes from: the ripple bench's ring with one part taken out or moved at a time; `make si-ripple-budget` (not in `make`) |
 | `reports/si_analog.md` | the analog cells (si_bias, si_cascode_bias, DCO bank halves) on their extracted netlists: bias lines vs reference, cascoded vs plain M3 output resistance, bank current for all 16 codes, code-bit capacitance |
+
+A report carries nothing of the run that wrote it (no run time, worker count, date or path): a
+fresh clone's `make` leaves `reports/` as committed (`reports/ci_time.md` aside: a CI run writes it),
+and `tests/test_views_committed.py` compares every report with git's committed blob.
+`tests/test_wording.py` holds every tracked file to the project's own words; the specification, the
+SG13G2 kit notes and the reference documents are cited by title and section, never by file name; a
+limit is the specification's (its section named) or Budrift's goal with its reason, never an issue's.
 
 The kit's own checks are the judges: a result is never filtered, a rule never
 waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 and on the kit's sg13g2_inv_1.
