@@ -98,6 +98,19 @@ CellDesc parseCellText(const std::string& text, const std::string& path) {
       auto it = lv.find(tok[1]);
       if (it == lv.end()) throw Error(where + "routing must be metal1, jumpers, line, lines or band");
       c.routing = it->second;
+    } else if (k == "rlimit") {
+      need(3);
+      if (tok[1] != "search" && tok[1] != "proof") throw Error(where + "rlimit must name search or proof");
+      long long v = -1;
+      try {
+        size_t used;
+        v = std::stoll(tok[2], &used);
+        if (used != tok[2].size()) v = -1;
+      } catch (...) {}
+      // z3 takes an unsigned 32-bit rlimit: a larger value it refuses, then runs unbounded
+      if (v <= 0 || v > kZ3MaxRlimit)
+        throw Error(where + "rlimit " + tok[1] + " must be an integer from 1 to " + std::to_string(kZ3MaxRlimit));
+      (tok[1] == "search" ? c.searchRlimit : c.proofRlimit) = v;
     } else if (k == "taps") {
       need(2);
       if (tok[1] != "yes" && tok[1] != "no") throw Error(where + "taps must be yes or no");

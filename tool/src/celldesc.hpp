@@ -10,6 +10,10 @@
 //                                  slices join the lines on the same track, so a
 //                                  track means one net library-wide (0 VBP, 1 VBPC, 2 IREF)
 //   kit NAME                       the kit's nearest cell, for the published comparison
+//   rlimit search|proof N          z3's resource limit of each width search (and
+//                                  refinement check) or each width proof of this cell,
+//                                  in place of the tool's default (solve.hpp); at most
+//                                  z3's largest, 4294967295
 //   routing metal1|jumpers|line|lines  the first routing model to try (default metal1):
 //                                  the tool moves on to the next one only when z3 proves a
 //                                  model unsatisfiable; naming a later one skips models
@@ -29,6 +33,7 @@
 
 namespace bd {
 
+constexpr long long kZ3MaxRlimit = 4294967295;  // z3's rlimit is an unsigned int
 struct Pin { std::string name, dir; };  // dir: input output inout power ground
 struct Mos {
   std::string name;
@@ -52,6 +57,7 @@ struct CellDesc {
   int sites = 0;                  // 0: let the solver minimise
   bool taps = true;
   int routing = 0;                // first routing model: 0 Metal1, 1 jumpers, 2 and the N-row line, 3 and the P-row line, 4 band
+  long long searchRlimit = 0, proofRlimit = 0;  // 0: the tool's default limits
   bool isPin(const std::string& n) const;
   bool isRail(const std::string& n) const { return n == "VDD" || n == "VSS"; }
   std::string pinDir(const std::string& n) const;

@@ -74,6 +74,9 @@ int main(int argc, char** argv) {
        << ", \"smt_vars\": " << st.vars << ", \"smt_asserts\": " << st.asserts
        << ", \"solve_s\": " << st.seconds << ", \"proof_s\": " << st.proofSeconds
        << ", \"solve_rlimit\": " << st.rlimit << ", \"proof_rlimit\": " << st.proofRlimit
+       << ", \"search_run_rlimit\": " << st.searchRunMax << ", \"proof_run_rlimit\": " << st.proofRunMax
+       << ", \"search_rlimit_limit\": " << searchRlimit(c, o) << ", \"proof_rlimit_limit\": " << proofRlimit(c, o)
+       << ", \"proof_stopped\": " << (st.proofStopped ? "true" : "false")
        << ", \"fixed_width\": " << (c.sites ? "true" : "false")
        << ", \"proven_minimal\": " << (st.provenMinimal ? "true" : "false")
        << ", \"metal2_level\": " << st.metal2 << ", \"wire_um\": " << um(st.wirelength) << ", \"wire_optimal\": " << (st.wireOptimal ? "true" : "false") << ", \"devices\": " << c.devices.size()
@@ -87,12 +90,17 @@ int main(int argc, char** argv) {
     writeFileAtomic(outDir + "/" + c.name + ".stats.json", js.str());
     if (dumpShapes) writeFileAtomic(outDir + "/" + c.name + ".shapes", sh.str());
     writeFileAtomic(outDir + "/" + c.name + ".gds", gdsBytes(L));
-    std::cerr << "budrift: " << c.name << ": " << st.sites << " sites, solved in " << st.seconds << " s"
-              << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)" : "")
+    std::cerr << "budrift: " << c.name << ": " << st.sites << " sites, z3 count " << st.rlimit + st.proofRlimit
+              << " (" << st.seconds + st.proofSeconds << " CPU-s)"
+              << (c.sites ? " (fixed width)" : st.provenMinimal ? " (width proven minimal)"
+                  : st.proofStopped ? " (width NOT proven minimal: the proof reached its resource limit)" : "")
               << (st.metal2 == 1 ? ", Metal2 jumpers" : st.metal2 == 2 ? ", Metal2 jumpers and N-row line"
                   : st.metal2 == 3 ? ", Metal2 jumpers and N-row and P-row lines" : "") << "\n";
   } catch (const Error& e) {
-    std::cerr << "budrift: error: " << e.what() << "\n";
+    std::string what = e.what();
+    for (char& ch : what)
+      if (ch == '\n') ch = ' ';        // one line, also when it quotes z3's output
+    std::cerr << "budrift: error: " << what << "\n";
     return 1;
   } catch (const std::exception& e) {  // not a bd::Error: a fault of the tool, no input at fault
     std::string what = e.what();

@@ -2,24 +2,27 @@
 #include "draw.hpp"
 #include "error.hpp"
 #include "model.hpp"
+#include <algorithm>
 #include <cstdio>
 
 namespace bd {
 
 CellLayout place(const CellDesc& c, const Rules& r, const PlaceOptions& o, PlaceStats& st) {
   double before = 0;
-  long long beforeRlimit = 0;
+  long long beforeRlimit = 0, beforeRunMax = 0;
   for (int level = c.routing;; ++level) {
     try {
       CellLayout L = placeModel(c, r, o, st, level);
       st.seconds += before;
       st.rlimit += beforeRlimit;
+      st.searchRunMax = std::max(st.searchRunMax, beforeRunMax);
       return L;
     } catch (const Unsat&) {
       // this model cannot route the cell: keep its file, try the next one
       std::string base = o.smtDir + "/" + c.name;
       before += st.seconds;
       beforeRlimit += st.rlimit;
+      beforeRunMax = std::max(beforeRunMax, st.searchRunMax);
       std::rename((base + ".smt2").c_str(), (base + ".level" + std::to_string(level) + ".smt2").c_str());
     }
   }

@@ -46,7 +46,7 @@ void Smt::assertThat(const std::string& e) {
 }
 void Smt::assertForWidth(const std::string& e) { width_ << "(assert " << e << ")\n"; }
 void Smt::assertRefinement(const std::string& e) { refine_ << "(assert " << e << ")\n"; }
-std::string Smt::compose(const std::string& extra, const std::vector<std::string>& minimize, long rlimit,
+std::string Smt::compose(const std::string& extra, const std::vector<std::string>& minimize, long long rlimit,
                          bool forWidth, bool refined, const std::string& check) const {
   std::string t = "(set-option :produce-models true)\n";
   if (rlimit) t += "(set-option :rlimit " + std::to_string(rlimit) + ")\n";
@@ -55,23 +55,25 @@ std::string Smt::compose(const std::string& extra, const std::vector<std::string
   for (auto& m : minimize) t += "(minimize " + m + ")\n";
   return t + check + "\n(get-model)\n";
 }
-std::string Smt::text(const std::string& extra, const std::vector<std::string>& minimize, long rlimit,
+std::string Smt::text(const std::string& extra, const std::vector<std::string>& minimize, long long rlimit,
                       bool refined) const {
   return compose(extra, minimize, rlimit, false, refined, "(check-sat)");
 }
-std::string Smt::widthText(const std::string& extra, const std::vector<std::string>& minimize, bool refined) const {
-  return compose(extra, minimize, 0, true, refined, "(check-sat)");
+std::string Smt::widthText(const std::string& extra, const std::vector<std::string>& minimize, bool refined,
+                           long long rlimit) const {
+  return compose(extra, minimize, rlimit, true, refined, "(check-sat)");
 }
-std::string Smt::proofText(const std::string& extra, bool refined) const {
-  return compose(extra, {}, 0, true, refined, "(check-sat-using (using-params smt :arith.solver 2))");
+std::string Smt::proofText(const std::string& extra, bool refined, long long rlimit) const {
+  return compose(extra, {}, rlimit, true, refined, "(check-sat-using (using-params smt :arith.solver 2))");
 }
-std::string Smt::checkText(const std::map<std::string, long>& ints, const std::map<std::string, bool>& bools) const {
+std::string Smt::checkText(const std::map<std::string, long>& ints, const std::map<std::string, bool>& bools,
+                           long long rlimit) const {
   std::string fix;
   for (auto& [n, v] : ints)
     if (names_.count(n)) fix += "(assert (= " + n + " " + num(v) + "))\n";
   for (auto& [n, v] : bools)
     if (names_.count(n)) fix += "(assert " + (v ? n : sx("not", n)) + ")\n";
-  return compose(fix, {}, 0, false, true, "(check-sat)");
+  return compose(fix, {}, rlimit, false, true, "(check-sat)");
 }
 
 long Model::i(const std::string& n) const {
@@ -125,8 +127,8 @@ static double childCpuSeconds() {
 
 Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
   std::string cmd = "'" + z3 + "' -smt2 -st -T:" + std::to_string(timeoutSec) + " '" + path + "' 2>&1";
-  // z3's own CPU time (user + system of the finished child), not wall time: the
-  // 5 s bound of the tests must not depend on what else the machine runs
+  // z3's own CPU time (user + system of the finished child), for people reading the
+  // stats; the bounds are z3's resource counts
   double cpu0 = childCpuSeconds();
   FILE* p = popen(cmd.c_str(), "r");
   if (!p) fail(path, "cannot start z3 (" + z3 + ")");
@@ -136,10 +138,15 @@ Model runZ3(const std::string& z3, const std::string& path, int timeoutSec) {
   while ((n = fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
   int rc = pclose(p);
   double cpu1 = childCpuSeconds();
-  if (out.find("timeout") == 0) fail(path, "z3 timed out after " + std::to_string(timeoutSec) + " s");
-  if (rc != 0 && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0 && out.rfind("unknown", 0) != 0)
+  if (out.find("timeout") == 0)
+    fail(path, "z3 ran into the hang guard (-T:" + std::to_string(timeoutSec) + " s of wall time) before its resource limit");
+  // an optimisation stopped by the rlimit before its first model says so as an error
+  bool limitHit = out.rfind("(error", 0) == 0 && out.find("max. resource limit exceeded") != std::string::npos;
+  if (rc != 0 && !limitHit && out.rfind("sat", 0) != 0 && out.rfind("unsat", 0) != 0 && out.rfind("unknown", 0) != 0)
     fail(path, "z3 failed (" + z3 + "): " + out.substr(0, 200));
-  Model m = parseZ3Output(out, path);
+  Model m;
+  if (limitHit) m.unknown = true;
+  else m = parseZ3Output(out, path);
   m.seconds = cpu1 - cpu0;
   // -st ends the output with z3's statistics; its resource count is what the tests bound
   auto at = out.find(":rlimit-count");

@@ -79,8 +79,9 @@ int main() {
   PlaceStats fs;
   Model first = solvePass(M.smt, M.frame.ns, M.wire, c, o, st.metal2, false, 0, fs);
   CHECK(landings(drawCell(M, first, fs.sites), "OUT", r, T) < 2);
-  bd::writeFileAtomic(dir + "/check.smt2", M.smt.checkText(first.ints, first.bools));
-  CHECK(!runZ3(o.z3, dir + "/check.smt2", 300).sat);
+  bd::writeFileAtomic(dir + "/check.smt2", M.smt.checkText(first.ints, first.bools, o.searchRlimit));
+  Model cm = runZ3(o.z3, dir + "/check.smt2", 300);
+  CHECK(!cm.sat && !cm.unknown);  // unsat: "unknown" is no verdict
   CHECK(fs.sites <= st.sites && fs.provenMinimal);
   // a cell without bias lines has no refinement (its answers and text as before)
   CellModel I(parseCellText(cells::kInv, "inv.cell"), r, 0);

@@ -69,10 +69,10 @@ int main() {
   CellModel P0(par, r, 0), P1(par, r, 1);
   const std::string order = "(< (+ (* 2 x0) 0) (+ (* 2 x1) 0))";
   CHECK(P0.smt.text("", {}).find(order) == std::string::npos && P1.smt.text("", {}).find(order) != std::string::npos);
-  CHECK(P0.smt.widthText("", {}, false).find(order) != std::string::npos);
-  CHECK(P0.smt.proofText("(assert (<= ns 3))\n", false).find(order) != std::string::npos);
+  CHECK(P0.smt.widthText("", {}, false, 0).find(order) != std::string::npos);
+  CHECK(P0.smt.proofText("(assert (<= ns 3))\n", false, 0).find(order) != std::string::npos);
   CellModel I0(parseCellText(cells::kInv, "inv.cell"), r, 0);
-  CHECK(I0.smt.widthText("", {}, false) == I0.smt.text("", {}));
+  CHECK(I0.smt.widthText("", {}, false, 0) == I0.smt.text("", {}));
   // no series net between two stacks: the pair keeps the former assertions (one pitch for
   // both rows), so such cells write the same model text and solve as before
   const std::string pitch = "(assert (=> o0_1 (>= (- x1 x0) " + num(sharedDx(P0)) + ")))";

@@ -64,6 +64,16 @@ int main() {
   Model m = parseZ3Output("sat\n(\n  (define-fun x0 () Int\n    (- 12))\n  (define-fun b () Bool\n    true)\n  (define-fun ns () Int 4)\n)\n", "t");
   CHECK(m.sat && m.i("x0") == -12 && m.b("b") && m.i("ns") == 4);
   CHECK(!parseZ3Output("unsat\n", "t").sat);
+  // "unknown" (a proof or search stopped by its rlimit) is neither sat nor unsat; a
+  // garbled answer is an error
+  Model u = parseZ3Output("unknown\n(error \"line 9 column 10: model is not available\")\n", "t");
+  CHECK(u.unknown && !u.sat);
+  CHECK(!parseZ3Output("sat\n", "t").unknown && !parseZ3Output("unsat\n", "t").unknown);
+  bool garbled = false;
+  try { parseZ3Output("unknwn\n", "t"); } catch (const Error& e) {
+    garbled = std::string(e.what()).rfind("t: z3 answered 'unknwn'", 0) == 0;
+  }
+  CHECK(garbled);
   // cell parser: good and bad input
   CellDesc c = parseCellText("cell inv\npins A:input Y:output VDD:power VSS:ground\nnmos MN0 d=Y g=A s=VSS w=0.74 l=0.13\n", "inv.cell");
   CHECK(c.devices.size() == 1 && c.devices[0].w == 740 && c.devices[0].l == 130);
@@ -82,6 +92,21 @@ int main() {
   CHECK(bad("cell x\npins VDD:power VSS:ground\nnmos M d=VSS g=VDD s=VSS w=0.123 l=0.13\n", "grid"));
   CHECK(bad("cell x\npins A:sideways VDD:power VSS:ground\n", "unknown direction"));
   CHECK(bad("pins VDD:power VSS:ground\n", "no 'cell NAME'"));
+  // rlimit search|proof N: 1 .. z3's largest (an unsigned int: z3 refuses a larger one and
+  // then runs unbounded), nothing else
+  const std::string hdr = "cell x\npins VDD:power VSS:ground\n";
+  CellDesc lim = parseCellText(hdr + "rlimit search 4294967295\nrlimit proof 1\n", "x.cell");
+  CHECK(lim.searchRlimit == 4294967295LL && lim.proofRlimit == 1);
+  CellDesc none = parseCellText(hdr, "x.cell");
+  CHECK(none.searchRlimit == 0 && none.proofRlimit == 0);
+  const std::string range = "rlimit search must be an integer from 1 to 4294967295";
+  CHECK(bad(hdr + "rlimit search 4294967296\n", range));
+  CHECK(bad(hdr + "rlimit search 0\n", range));
+  CHECK(bad(hdr + "rlimit search -5\n", range));
+  CHECK(bad(hdr + "rlimit search 1e9\n", range));
+  CHECK(bad(hdr + "rlimit search\n", "'rlimit' needs 2 argument(s)"));
+  CHECK(bad(hdr + "rlimit wire 1000\n", "rlimit must name search or proof"));
+  CHECK(bad(hdr + "rlimit proof x\n", "rlimit proof must be an integer"));
   // bias lines: a declared non-rail pin, each track once
   CHECK(bad("cell x\npins B:input C:input VDD:power VSS:ground\nbias B 1\nbias C 1\n", "used twice"));
   CHECK(bad("cell x\npins VDD:power VSS:ground\nbias VDD\n", "not a rail"));

@@ -127,6 +127,27 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   `NAME.levelN.smt2`); the levels below give the same `.smt2` text as before
   level 3 existed. `routing band`
   (`kBandLevel`, the band model below) is tried alone: unsat there is an error.
+
+  Every run is bounded by a count, never by time. Each width search,
+  refinement check and width proof carries z3's resource limit
+  (`(set-option :rlimit N)`, counted from the start of its check):
+  `kWidthRlimit` (1 G units, `solve.hpp`, with the counts of the library it
+  covers), or the cell description's own, `rlimit search N` / `rlimit proof N`
+  (1 to 4294967295, z3's largest: si_nor3_f2's fixed-width searches count
+  3.47 G and carry `rlimit search 4294967295`). A search or check that reaches
+  its limit (z3 prints "unknown", or "max. resource limit exceeded" before a
+  first model) is an error naming the file and the limit, never unsat (which
+  would try the next level); a proof that reaches its limit leaves the width
+  not proven minimal: the cell is drawn, `proof_stopped` is true in
+  `NAME.stats.json`, `reports/cells.md` says "NOT proven (limit)" and
+  `tests/test_library.py` fails the cell. The wiring keeps the best bars z3
+  finds within its limit (20 M). z3's wall-clock timeout (`-T`, 3000 s) is a
+  hang guard only, far above the largest normal run: a hit is an error (one
+  line, exit 1). `NAME.stats.json` keeps the counts (`solve_rlimit`: the
+  searches, checks and wiring; `proof_rlimit`; the largest single runs,
+  `search_run_rlimit` and `proof_run_rlimit`, beside the limits that applied)
+  and z3's CPU seconds (`solve_s`, `proof_s`) for people: no test and no
+  committed report reads a time.
 - **Drawing** (`draw.cpp`). Reads the model back into shapes: rails, wells,
   implant and ties, diffusion (trimmed where a neighbour's diffusion is
   shorter, run on to the neighbour's gate over a bare series net), contacts
