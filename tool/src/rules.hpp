@@ -1,4 +1,4 @@
-// Rule values read from the kit's own files (never typed by hand).
+// Rule values read from the kit's own files (none typed into the source).
 // All lengths are integers in database units of 1 nm.
 #pragma once
 #include <map>

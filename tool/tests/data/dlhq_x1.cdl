@@ -1,4 +1,4 @@
-* D latch, transparent while GATE is high, Q only, drive 1 (hand-written)
+* D latch, transparent while GATE is high, Q only, drive 1 (CDL written as source)
 * GATE -> GN -> GP; D -> M through a transmission gate (GP / GN); MB = !M;
 * keeper MB -> M while GATE is low (GN / GP); Q = !MB
 .SUBCKT dlhq_x1 D GATE Q VDD VSS

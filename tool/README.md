@@ -5,7 +5,7 @@ description, builds one SMT problem (integer arithmetic, QF_LIA) for the
 placement and routing of the whole cell, lets z3 find the narrowest width
 (and prove it minimal), then the shortest wiring at that width, and draws the
 result as GDS and LEF. Every length comes from the kit's rule and LEF files
-(`rules.cpp`); nothing is typed by hand.
+(`rules.cpp`); no rule value is typed into the source.
 
 ## The template
 
@@ -73,7 +73,7 @@ stages before it, and has its own test `tests/test_STAGE.cpp` (`ctest`).
   single-finger devices of one row and no gate, as a nand2's `n1` (SI slices
   keep theirs contacted, so their characterised views stay as they are):
   KLayout's LVS sees one diffusion shared by the two gates, as in the
-  hand-written CDL. A bare run is drawn from one gate to the next, so no
+  CDL written as source. A bare run is drawn from one gate to the next, so no
   other stack of that row may stand between the two (`bareRunsAlone`). Declares the width `ns` and each stack's gate-contact
   choices (`pl` side, `hp` present, `pd` outer track).
   With Metal2 it breaks the mirror and input-swap symmetries. Out:
