@@ -100,7 +100,7 @@ $(BUILD)/extract_rc/%.spice: $(BUILD)/cells/%.gds cells/%.cdl $(EXTRACTOR)
 # ---- reports ---------------------------------------------------------------
 reports: reports/cells.md
 reports/cells.md: verify $(KIT_XOR)
-	@$(PY) verify/report_cells.py $(subst $(eval) ,$(comma),$(CELLS)) $@
+	@$(PY) verify/report_cells.py --build $(BUILD) $(subst $(eval) ,$(comma),$(CELLS)) $@
 	@echo "wrote $@"
 
 # ---- tests (one pytest worker per core, a test file's tests on one worker: its session

@@ -183,3 +183,50 @@ def test_unexpected_exception_is_one_line_exit_2(tmp_path):
     assert r.returncode == 2, (r.returncode, r.stderr)
     assert r.stderr.splitlines() == ["budrift: internal error: stol"], r.stderr
     assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
+
+
+# ------------------------------------------------------------------ verify/report_cells.py (no build needed)
+def report_cells(build, stats):
+    """reports/cells.md's text from `stats` ({cell: stats.json}) in build/cells (no checks run)."""
+    for c, s in stats.items():
+        (build / "cells" / c).mkdir(parents=True, exist_ok=True)
+        (build / "cells" / c / f"{c}.stats.json").write_text(json.dumps(s))
+    out = build / "cells.md"
+    p = subprocess.run([PY, f"{ROOT}/verify/report_cells.py", "--build", str(build), ",".join(stats), str(out)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return out.read_text()
+
+
+STATS = {"cell": "x", "class": "core", "sites": 3, "width_um": 1.44, "height_um": 5.04, "smt_vars": 10,
+         "smt_asserts": 20, "solve_s": 1.5, "proof_s": 0.04, "solve_rlimit": 35105856, "proof_rlimit": 21770,
+         "fixed_width": False, "proven_minimal": True, "proof_stopped": False, "wire_um": 1.0,
+         "wire_optimal": True, "devices": 2, "kit": "sg13g2_inv_1"}
+
+
+def test_report_shows_counts_not_times(tmp_path):
+    """The report's solve column is z3's count (solve + proof, millions); two runs that differ
+    only in their times give the same bytes; a different count is seen."""
+    a = report_cells(tmp_path / "a", {"inv_x1": STATS})
+    assert "| 35.13 | proven |" in a and "z3 count (M)" in a and "CPU" not in a, a
+    b = report_cells(tmp_path / "b", {"inv_x1": dict(STATS, solve_s=9.9, proof_s=3.3)})
+    assert a == b
+    c = report_cells(tmp_path / "c", {"inv_x1": dict(STATS, proof_rlimit=STATS["proof_rlimit"] + 10_000)})
+    assert c != a and "| 35.14 | proven |" in c
+
+
+@pytest.mark.parametrize("drop", ["solve_rlimit", "proof_rlimit", "proof_stopped", "the file"])
+def test_report_refuses_stats_without_the_counts(tmp_path, drop):
+    """A stats file without a count (an older tool's), or none, is no report: exit non-zero
+    naming what is missing, and no report written."""
+    build = tmp_path / "b"
+    (build / "cells" / "inv_x1").mkdir(parents=True)
+    s = dict(STATS, proven_minimal=False)
+    if drop in s:
+        del s[drop]
+        (build / "cells" / "inv_x1" / "inv_x1.stats.json").write_text(json.dumps(s))
+    p = subprocess.run([PY, f"{ROOT}/verify/report_cells.py", "--build", str(build), "inv_x1", str(tmp_path / "r.md")],
+                       capture_output=True, text=True)
+    want = drop if drop in STATS else "inv_x1.stats.json missing"
+    assert p.returncode != 0 and want in p.stderr, p.stderr
+    assert not (tmp_path / "r.md").exists()

@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
-"""reports/cells.md from the tool's stats and the check results (make repeats it)."""
+"""reports/cells.md from the tool's stats and the check results (make repeats it).
+
+Nothing in it changes from one run to the next: solve effort is z3's resource count, which
+is the same on every machine and load; run times are printed by `make bench`, not kept here.
+
+usage: report_cells.py --build BUILD CELL,CELL,... OUT (BUILD: make's build folder, holding
+cells/NAME/NAME.stats.json and verify/)."""
+import argparse
 import json
 import os
 import re
-import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LEF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 
 
@@ -45,23 +50,39 @@ def xor_cell(x):
     return ("EQUAL " if x["equal"] else "") + f"{k['kit']} {k['xor_um2']:.2f}"
 
 
-def main(cells, out):
+def minimal_cell(s):
+    """Fixed, proven, or not proven (with why: the proof stopped at z3's resource limit)."""
+    if s["fixed_width"]:
+        return "fixed"
+    if s["proven_minimal"]:
+        return "proven"
+    return "NOT proven (limit)" if s["proof_stopped"] else "NOT proven"
+
+
+def count_cell(s):
+    """z3's resource count of all the cell's runs (width search, wiring, proof), in millions."""
+    return f"{(int(s['solve_rlimit']) + int(s['proof_rlimit'])) / 1e6:.2f}"
+
+
+def main(build, cells, out):
     kit = kit_sizes()
-    xor = load(f"{ROOT}/build/verify/kit_xor.json") or {"cells": {}}
+    xor = load(f"{build}/verify/kit_xor.json") or {"cells": {}}
     rows = []
     for c in cells:
-        s = load(f"{ROOT}/build/cells/{c}/{c}.stats.json")
-        v = f"{ROOT}/build/verify/{c}"
+        path = f"{build}/cells/{c}/{c}.stats.json"
+        s = load(path)
+        if s is None:
+            raise SystemExit(f"report_cells: {path} missing")
+        v = f"{build}/verify/{c}"
         drc, lvs = load(f"{v}/drc/drc.json"), load(f"{v}/lvs/lvs.json")
         adrc, alvs = load(f"{v}/array/drc/drc.json"), load(f"{v}/array/lvs/lvs.json")
         w, h = float(s["width_um"]), float(s["height_um"])
         k = kit.get(s["kit"])
         kit_txt = f"{s['kit']} {k[0] * k[1]:.2f} ({w * h / (k[0] * k[1]):.2f}x)" if k else "none"
-        minimal = "fixed" if s["fixed_width"] else ("proven" if s["proven_minimal"] else "NOT proven")
         wire = f"{float(s['wire_um']):.2f}" + ("" if s["wire_optimal"] else " (limit)")
         rows.append(f"| {c} | {w:.2f} x {h:.2f} | {s['sites']} | {w * h:.2f} | {kit_txt} | {drc_cell(drc)} | "
                     f"{drc_cell(adrc)} | {lvs_cell(lvs, s['devices'])} | {lvs_cell(alvs, 1)} | "
-                    f"{s['smt_vars']}/{s['smt_asserts']} | {float(s['solve_s']):.2f} | {minimal} | {wire} | "
+                    f"{s['smt_vars']}/{s['smt_asserts']} | {count_cell(s)} | {minimal_cell(s)} | {wire} | "
                     f"{xor_cell(xor['cells'].get(c))} |")
     text = [
         "# Budrift cells",
@@ -70,16 +91,18 @@ def main(cells, out):
         "KLayout DRC of the kit (main/extra rule sets, density off) on each cell alone and in its",
         "array: two abutted, row-mirrored rows, each tap | cell | two neighbours | tap (row 1",
         "reversed), so every cell, tapless or not, sits between tap cells (LU.a/LU.b checked there);",
-        "KLayout LVS of the kit against the hand-written CDL. Kit area from the kit's sg13g2_stdcell.lef (kit rows are 3.78 um high,",
-        "ours 5.04 um). SMT size is declared variables / assertions; solve time is z3's CPU time (user + system)",
-        "for width and wiring; 'proven' means the same problem with one site less is unsatisfiable.",
+        "KLayout LVS of the kit against the CDL written as source. Kit area from the kit's sg13g2_stdcell.lef (kit rows are 3.78 um high,",
+        "ours 5.04 um). SMT size is declared variables / assertions. z3 count is z3's resource count (`:rlimit-count`,",
+        "in millions) of all the cell's runs: width search, wiring and width proof; it is the same on every machine and",
+        "load (`make bench` prints run times; none are kept here). 'proven' means the same problem with one site less",
+        "is unsatisfiable; 'NOT proven (limit)', that z3's proof reached its resource limit (tool/README.md).",
         "Wire is the bar length on the horizontal tracks (Metal1, and Metal2 jumpers/lines where the cell needs them), minimised at that width; '(limit)'",
         "marks wiring that is the best z3 found within the tool's fixed resource limit, not a proven minimum.",
         "Kit XOR: the kit cell of the same width whose Activ, GatPoly and Metal1 differ least from ours",
         "(XOR area in um2 inside the kit cell's box, its VSS or VDD rail on ours; verify/kit_xor.py);",
         "EQUAL would mean an empty XOR.",
         "",
-        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | solve (CPU s) | width minimal | wire (um) | kit XOR: closest, um2 |",
+        "| cell | size (um) | sites | area (um2) | kit cell, area (ours/kit) | DRC main/extra | array DRC main/extra | LVS | array LVS | SMT vars/asserts | z3 count (M) | width minimal | wire (um) | kit XOR: closest, um2 |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows
     tmp = out + ".tmp"
@@ -89,4 +112,9 @@ def main(cells, out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1].split(","), sys.argv[2])
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--build", required=True, help="make's build folder")
+    ap.add_argument("cells", help="comma-separated cell names")
+    ap.add_argument("out")
+    a = ap.parse_args()
+    main(a.build, a.cells.split(","), a.out)
