@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 import planted
-from conftest import PY, ROOT, TOOL, run_tool
+from conftest import PY, ROOT, TOOL, Z3, run_tool
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 INV = os.path.join(ROOT, "cells", "inv_x1", "inv_x1.cell")
@@ -182,6 +182,133 @@ def test_unexpected_exception_is_one_line_exit_2(tmp_path):
     r = subprocess.run([TOOL, "--cell", INV, "--out", str(out), "--z3", str(z3)], capture_output=True, text=True)
     assert r.returncode == 2, (r.returncode, r.stderr)
     assert r.stderr.splitlines() == ["budrift: internal error: stol"], r.stderr
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
+
+
+# ------------------------------------------------------------------ z3's resource limits (solve.hpp)
+def cell_copy(tmp_path, name, extra):
+    """A copy of cells/NAME/NAME.cell with `extra` lines added (the description's rlimit keys)."""
+    d = tmp_path / "cells" / name
+    d.mkdir(parents=True)
+    (d / f"{name}.cell").write_text(open(os.path.join(ROOT, "cells", name, f"{name}.cell")).read() + extra)
+    return str(d / f"{name}.cell")
+
+
+def solve(tmp_path, cell_file, tag, z3=Z3):
+    """The tool's run of cell_file into tmp_path/tag: (process, stats or None, out folder)."""
+    out = tmp_path / tag
+    r = subprocess.run([TOOL, "--cell", cell_file, "--out", str(out), "--z3", z3], capture_output=True, text=True)
+    name = os.path.basename(cell_file)[:-len(".cell")]
+    stats = json.load(open(out / f"{name}.stats.json")) if (out / f"{name}.stats.json").exists() else None
+    return r, stats, out
+
+
+@pytest.fixture(scope="module")
+def inv_counts(tmp_path_factory):
+    """inv_x1's runs at the tool's limits: their counts, the limits' other side below."""
+    r, s, _ = solve(tmp_path_factory.mktemp("inv"), INV, "dflt")
+    assert r.returncode == 0, r.stderr
+    assert s["proven_minimal"] and not s["proof_stopped"], s
+    assert s["search_run_rlimit"] <= s["search_rlimit_limit"] and s["proof_run_rlimit"] <= s["proof_rlimit_limit"], s
+    return s
+
+
+def test_proof_at_its_count_is_proven_and_under_it_not(tmp_path, inv_counts):
+    """A proof whose limit is its own count proves the width; one with a tiny limit (the
+    description's `rlimit proof 1000`) leaves it "NOT proven" (exit 0, the cell drawn as
+    before, one stderr line saying so), never proven; the report says why."""
+    at, s_at, _ = solve(tmp_path, cell_copy(tmp_path / "a", "inv_x1", f"rlimit proof {inv_counts['proof_run_rlimit']}\n"),
+                        "at")
+    assert at.returncode == 0 and s_at["proven_minimal"] and not s_at["proof_stopped"], at.stderr
+    past, s, out = solve(tmp_path, cell_copy(tmp_path / "p", "inv_x1", "rlimit proof 1000\n"), "past")
+    assert past.returncode == 0, past.stderr
+    assert not s["proven_minimal"] and s["proof_stopped"] and s["proof_rlimit_limit"] == 1000, s
+    assert s["sites"] == inv_counts["sites"]
+    lines = past.stderr.strip().splitlines()
+    assert len(lines) == 1 and "width NOT proven minimal: the proof reached its resource limit" in lines[0], past.stderr
+    assert (out / "inv_x1.gds").exists() and (out / "inv_x1.lef").exists()
+    rc = report_cells(tmp_path / "build", {"inv_x1": s})
+    assert "| NOT proven (limit) |" in rc and "| proven |" not in rc, rc
+
+
+def test_search_past_its_limit_is_one_line_and_no_outputs(tmp_path, inv_counts):
+    """A width search whose limit is its own count solves the cell; one stopped by its limit
+    (`rlimit search 1000`) is an error: one line naming the file and the limit, exit 1, no
+    GDS or LEF (never "unsat", which would move on to another routing model)."""
+    at, s_at, _ = solve(tmp_path, cell_copy(tmp_path / "a", "inv_x1",
+                                            f"rlimit search {inv_counts['search_run_rlimit']}\n"), "at")
+    assert at.returncode == 0 and s_at["proven_minimal"] and s_at["sites"] == inv_counts["sites"], at.stderr
+    past, _, out = solve(tmp_path, cell_copy(tmp_path / "p", "inv_x1", "rlimit search 1000\n"), "past")
+    lines = past.stderr.strip().splitlines()
+    assert past.returncode == 1, past.stderr
+    assert len(lines) == 1 and lines[0].startswith("budrift: error: ") and \
+        "inv_x1.smt2: z3 reached the width search's resource limit (rlimit 1000) without an answer" in lines[0], lines
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
+
+
+def test_limit_past_z3s_largest_is_refused(tmp_path):
+    """z3 refuses an rlimit over 4294967295 and then runs unbounded: the description's value
+    is refused before any run (one line, exit 1)."""
+    r, _, out = solve(tmp_path, cell_copy(tmp_path, "inv_x1", "rlimit search 4294967296\n"), "out")
+    assert r.returncode == 1 and r.stderr.strip().count("\n") == 0, r.stderr
+    assert "rlimit search must be an integer from 1 to 4294967295" in r.stderr
+    assert not (out / "inv_x1.smt2").exists()
+
+
+# a z3 that answers "unknown" (or hits the hang guard) for the files matching PATTERN and
+# runs the real z3 for the others
+STAND_IN_Z3 = """#!/bin/sh
+for f; do :; done
+case "$f" in
+  {pattern}) printf '{answer}' ;;
+  *) exec {z3} "$@" ;;
+esac
+"""
+
+
+def stand_in_z3(tmp_path, pattern, answer):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    z3 = tmp_path / "z3"
+    z3.write_text(STAND_IN_Z3.format(pattern=pattern, answer=answer, z3=Z3))
+    z3.chmod(0o755)
+    return str(z3)
+
+
+UNKNOWN = 'unknown\\n(error "line 9 column 10: model is not available")\\n(:rlimit-count 7)\\n'
+
+
+def test_unknown_proof_is_never_proven(tmp_path):
+    """z3 printing "unknown" for the proof: not proven, never proven; the same stand-in
+    that passes every file to z3 proves the width."""
+    ok, s_ok, _ = solve(tmp_path, INV, "through", stand_in_z3(tmp_path / "a", "*.nothing", ""))
+    assert ok.returncode == 0 and s_ok["proven_minimal"], ok.stderr
+    r, s, _ = solve(tmp_path, INV, "unknown", stand_in_z3(tmp_path / "b", "*.minimal.smt2", UNKNOWN))
+    assert r.returncode == 0, r.stderr
+    assert not s["proven_minimal"] and s["proof_stopped"] and s["proof_rlimit"] == 7, s
+
+
+@pytest.mark.parametrize("cell,pattern,file", [
+    ("inv_x1", "*/inv_x1.smt2", "inv_x1.smt2"),                # the width search
+    ("si_inv_f1", "*.check.smt2", "si_inv_f1.check.smt2"),     # a refinement check (a cell with bias lines)
+], ids=["search", "check"])
+def test_unknown_search_or_check_is_one_line_error(tmp_path, cell, pattern, file):
+    """z3 printing "unknown" for a width search or a refinement check: an error, one line
+    naming the file, exit 1, no GDS or LEF (never an answer, never unsat)."""
+    cf = os.path.join(ROOT, "cells", cell, f"{cell}.cell")
+    r, _, out = solve(tmp_path, cf, "out", stand_in_z3(tmp_path, pattern, UNKNOWN))
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode == 1 and len(lines) == 1, r.stderr
+    assert f"{file}: z3 reached the width search's resource limit" in lines[0], lines
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
+
+
+def test_hang_guard_hit_is_one_line_error(tmp_path):
+    """z3 stopped by the wall-clock hang guard (-T, it prints "timeout"): an error, one
+    line, exit 1, no GDS or LEF; never an answer."""
+    r, _, out = solve(tmp_path, INV, "out", stand_in_z3(tmp_path, "*.minimal.smt2", "timeout\\n(:rlimit-count 7)\\n"))
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode == 1 and len(lines) == 1, r.stderr
+    assert "inv_x1.minimal.smt2: z3 ran into the hang guard (-T:3000 s of wall time)" in lines[0], lines
     assert not list(out.glob("*.gds")) and not list(out.glob("*.lef"))
 
 
