@@ -1,12 +1,13 @@
 """Every library cell: clean in the kit's DRC and LVS, alone and in its array (a
 tap row: each of its two row-mirrored rows is tap | ... | tap, the cell abutting a tap
-on one side in each row, with device cells beside it), and solved to a proven-minimal width within the 5 s goal."""
+on one side in each row, with device cells beside it), and solved to a proven-minimal width, the row
+cells within the 5 s goal as z3's resource count (verify/bench.py: no verdict reads a time)."""
 import json
 import os
 
 import pytest
 
-from conftest import BUILD, ROOT, library_cells
+from conftest import BUILD, ROOT, library_cells, load_module
 
 CELLS = library_cells()
 
@@ -58,10 +59,9 @@ def test_cell_sits_between_tap_cells(cell):
 
 # The row cells' 5 s goal as a count, so that the verdict does not depend on the machine's
 # load: z3's resource count (:rlimit-count, which the tool records for every z3 run) of the
-# solve, the wiring and the proof together. 5 s at 17 M units/s, the median rate of the row
-# cells' runs on the chip machine, one cell at a time on an idle core (15 cells, 0.7-4.0 s,
-# 11.6-23.7 M units/s: b773eba's tool, `taskset -c 5 budrift` one cell after another). Slices: make bench.
-ROW_SOLVE_RLIMIT = 85_000_000
+# solve, the wiring and the proof together, at the rate verify/bench.py names and measures
+# (85 M: 5 s at 17 M units/s). Slices: make bench, OPEN.md.
+ROW_SOLVE_RLIMIT = load_module(os.path.join(ROOT, "verify", "bench.py"), "bench_goals").ROW_GOAL_COUNT
 
 
 def solve_within_goal(stats):
