@@ -8,8 +8,8 @@ is here. A row leaves only when a test measures the figure met.
 | figure | goal | measured now | where |
 |---|---|---|---|
 | row-cell area vs the kit | every row cell with a kit counterpart no wider in sites than the kit cell (area ≤ 1.33×, the height ratio) | met for 15 of the 16 cells on the band model (`routing band`, tool/README.md: inv_x1 3, inv_x2 4, inv_x4 6, inv_x8 10, buf_x1 4, buf_x2 5, buf_x4 8, buf_x8 13, nand2_x1/nor2_x1 4, nand3_x1/nor3_x1/aoi21_x1/oai21_x1 5 sites = the kit's; decap_8 5 sites, the kit's 7: its tied gates' contacts in the band with tie straps to the rails, its devices as before, 0.95× the kit's area; `tests/test_row_width.py`). Not met: tbuf_c50f 12 vs sg13g2_buf_4's 8 (band model, 11 proven unsat; was 13 on the gap model). Its description cannot fit 8 sites: a row of 3.84 µm holds at most 6 gates of L = 0.13 (0.51 µm a contacted gate, 0.255 µm from the end columns to the edges) and an N finger is at most 1.73 µm, so its NMOS (0.74, 2.0, 5.4 µm) take 1 + 2 + 4 = 7 gates; the tool at `sites 8` is unsatisfiable (`test_tbuf_does_not_fit_the_kit_width`; z3's minimised unsat core, 8 of its 453 assertions: the width, the cell-edge bounds of MP0's and MP2's stacks, their order and the mirror break: MP0 beside MP2's 6 fingers is 7 P gates); a refold cannot help: with at most 6 N gates MN2 gets at most 4 fingers and MN1 one, 2.0 µm, over the 1.73 µm row. Its output stage (5.4/8.1 µm) is 0.91× the kit's buf_8 (13 sites) and 1.8× buf_4's: closing the row needs a smaller last stage (a design change, its 50 fF taper) or buf_8 as its kit counterpart | `reports/cells.md`, `tests/test_row_width.py`, issue 13 |
-| si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s | 52 sites fixed by hand; not searched: one satisfiability check at <= 52 sites (z3's SMT core, arithmetic solver 2, the solver that now proves the other widths) gave no answer in 87 CPU-s (loaded machine), at <= 50 neither; the fixed-width solve took 337-380 s wall in `make` (4 jobs, load ~50; solved twice: its first answer fails the pin-access refinement) | `reports/cells.md`, `make bench`, issue 13 |
-| solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core) | over 10 s: si_nor2_f2 (22 CPU-s: z3's width optimum ~14, its proof 4.5), si_inv_f2c (16 CPU-s: its first answer fails the bias-stub pin-access refinement and is solved again), si_nor3_f2 (row above); si_latch_rs 8.7, si_nor3_f1 5.7, si_nor2_f1c 5.6 CPU-s (was 20.8, 26.1, 13.4). si_inv_f1c 19 sites by hand: the tool's 18 is proven and pin-access clean (it now knows the bias stubs), but leaves OUT and IN no common on-grid Via1 row below the gap, where the cascoded DCO ring chains its stages (`usecases/dco/assemble.py` fails on it); si_inv_f2c's 33 is the tool's. CPU-s of the tool and its z3 runs, `verify/bench.py` one cell at a time on a machine at load ~50 (wall 2-4x that; the row's earlier figures, si_latch_rs 10.9 s, si_nor3_f1 27.3 s, si_nor2_f2 32.9 s, were wall on a quieter one) | `make bench`, issue 13 |
+| si_nor3_f2 width proven minimal | width proven (one site less unsat) in < 10 s: a z3 count of 170 M (z3's `:rlimit-count`, the same on every machine and load; 10 s at 17 M units per CPU-s, the rate `verify/bench.py` names: the median of the row cells' runs, one cell at a time on an idle core, b773eba's tool) | 52 sites, width fixed in the description; not searched: the description without `sites 52` stops at the tool's width-search limit (1 G units) with no width; the fixed-width solve counts 6514 M (two width searches, the larger 3474 M, under the description's `rlimit search 4294967295`, z3's largest: its first answer fails the pin-access refinement and is solved again). z3's counts of every cell rebuilt with 178dbda's tool, one cell at a time on two cores (GDS/LEF and counts equal to 358c29b's build) | `reports/cells.md`, `make bench`, issue 13 |
+| solve time | every cell solved, width proven minimal, in < 10 s (`make bench`, one core): a z3 count of 170 M (the rate of the row above; `make bench` prints each cell's count / CPU-s to repeat it: 14-32 M units/s in this row's rebuild, two cells at a time on the shared machine, where CPU seconds vary with the load and the count does not) | over 170 M: si_nor2_f2 471 M (width search 272 M, proof 148 M), si_inv_f2c 412 M (its first answer fails the bias-stub pin-access refinement and is solved again), si_latch_rs 205 M, si_nor3_f2 (row above); si_nor2_f1c 128 M, si_nor3_f1 110 M, every row cell at most 68 M (aoi21_x1; their 5 s goal, 85 M, `tests/test_library.py`). si_inv_f1c 19 sites, width fixed in the description: the tool's 18 is proven and pin-access clean (it now knows the bias stubs), but leaves OUT and IN no common on-grid Via1 row below the gap, where the cascoded DCO ring chains its stages (`usecases/dco/assemble.py` fails on it); si_inv_f2c's 33 is the tool's. z3's counts of the rebuild of the row above (`reports/cells.md`) | `make bench`, issue 13 |
 | sequential row cells | a D latch and a D flip-flop with reset among the row cells | none in the library yet. Band model (tool/README.md): a 14-T latch (tool/tests/data/dlhq_x1.cell, hand CDL beside it) is unsatisfiable with its devices paired by gate (unsat core: the rank constraints of D and of M; dropping either makes it satisfiable: Metal1 routing in the band is planar, and the pairing puts the transmission gate's NMOS (D) under the keeper's PMOS, so D must cross M); with the transmission gate's and the keeper's halves unpaired (`alone=yes`, split gates one above the other, as the kit draws them) it routes at 24 sites (fixed; kit dlhq_1 17): kit DRC 0, LVS match, pin access D:19 GATE:2 Q:10, 187 s to solve at that width; the width minimisation did not end in 15 min on a loaded machine (z3 found 24 sites under a bound of 30). Not yet: arrays, Liberty (its CPU cost unmeasured), the 25-T reset flip-flop (dfrbpq_x1). The views, Verilog model, datasheet and tests for them are ready (`char/cmos/verilog.py`, `tests/test_char_seq.py`, `tests/test_verilog.py`) | issue 13 |
 | sequential synthesized block on our library | counter4 (tests/cases/synth) mapped, routed, DRC/LVS clean on our library | no flip-flop in the library | `reports/synth.md`, issue 13 |
 | timing slices as library cells | DCO stage, TDC slice, bang-bang PD slice and static PFD each a cell with all five views | `si_tdc_slice`, `si_dco_stage` and `si_bbpd` have them (hand CDL in `lib/cdl/budrift.cdl`, LEF CLASS BLOCK, Liberty tt/ss/ff and Verilog from ngspice on their extraction, datasheets with the measured slice table), their models match the extraction at tt/ss/ss27, each arc re-simulates within 10 % (`char/arc_check`), all three are in the every-cell block (DRT 0, DRC clean, LVS match); the DCO ring is 10 abutted `si_dco_stage` + the `si_inv_f2` tap stage + `si_iv` + the bank (monotonic at tt/ss/ss27), the PD use case's SI detector is `si_bbpd` (right sign at ±1 LSB at tt/ss/ff). `pfd` is a cell too: 19 nand2_x1 + 10 inv_x1 from the tool's current GDS (outputs buffered, the reset delayed by two inverters, the DN half the UP half's mirror order), Metal3 channel above the row (pins whose only Metal2 column is taken reach it by a Metal3 dogleg inside the row), LEF CLASS BLOCK 50.88 × 10.08 µm (two rows), hand CDL `usecases/pd/pfd.cdl`, kit DRC clean, LVS match (96 devices; the A/B-swapped copy a mismatch), Liberty `lib/lib/budrift_pfd_{tt,ss,ff}.lib` (a statetable; 3×3 tables from char/cmos on the Magic extraction; OpenSTA reads it), Verilog `lib/verilog/budrift_pfd.v` (Icarus = statetable on the sequence check; the swapped-input extraction fails it), datasheet `reports/datasheet_pfd.md`, in the every-cell block (rows 6-7; DRT 0, DRC clean, LVS match), the PD use case's PFD (right sign at ±1 LSB at tt/ss/ff). Left: setup/hold of `si_tdc_slice`'s IN falling (only IN rising, the start edge, is measured) | `usecases/dco`, `usecases/tdc`, `usecases/pd`, `tests/test_pfd.py`, `reports/si_datasheets.md`, issue 14 |
