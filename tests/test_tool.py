@@ -1,5 +1,7 @@
-"""The C++ tool: rule reader, GDS writer, determinism, errors, negative checks. `make bench`
-(verify/bench.py) on a tool that fails: exit 2 with one line (no build needed)."""
+"""The C++ tool: rule reader, GDS writer, determinism, errors, negative checks; z3's resource
+limits and answers (a stopped or "unknown" proof is never proven, a stopped or "unknown" search
+is one error line, the hang guard too). `make bench` (verify/bench.py) on a tool that fails:
+exit 2 with one line; verify/report_cells.py: counts, never times (no build needed)."""
 import json
 import os
 import re
