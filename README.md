@@ -15,7 +15,7 @@ make test     # builds what is missing, then runs the tool's unit tests and the 
 `PDK_ROOT` must point at the folder holding `ihp-sg13g2` (the Makefile sets
 `PDK=ihp-sg13g2` itself and does not read the shell's `PDK`, which an image may set to
 another kit; `make PDK=...` with any other kit is refused). Other targets: `make bench`
-(per-cell solve time and the whole-library time), `make release` (the first release,
+(each cell's z3 resource count, with its CPU and wall seconds on the terminal), `make release` (the first release,
 `build/release/budrift-0.1/`; it refuses while `OPEN.md` holds a row), `make clean`.
 
 ## Set-up
@@ -150,7 +150,7 @@ one-page datasheets are built into `build/` (index: `reports/datasheets.md`, `re
 |---|---|
 | `build/verify/NAME/` | kit DRC (main + extra, density off) and LVS of each cell alone, and of a 2-row, row-mirrored array where it sits between tap cells beside two device cells (tap, CELL, n1, n2, tap); the XOR of Activ, GatPoly and Metal1 against every kit cell of its width (`verify/kit_xor.py`); pin access (`verify/pin_access.py`). The DRCs run batched: `verify/drc_batch.py` places several layouts 50 µm apart (beyond every rule's reach, LU's 20 µm included) in one gallery and runs the kit deck once, attributing each violation to its layout; the LVSs likewise (`verify/lvs_batch.py`: each layout a subcircuit of one gallery, its pins tapped at the top, its verdict from its own circuit pairs and the deck's pin-label check); the use cases' kit checks (`usecases/*/*.mk`) likewise, one DRC and one LVS gallery per use case, with `--rename` where two layouts share cell names (the plain and the cascoded DCO ring) |
 | `build/extract/NAME/NAME.spice` | Magic parasitic (C) extraction, pins in CDL order (`build/extract_rc/` for R+C) |
-| `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, solve time, proven width |
+| `reports/cells.md` | size, area beside the kit cell, DRC/LVS results, SMT size, z3's resource count (solve + proof), proven width |
 | `reports/si_cells.md` | SI slices measured on the extracted netlists at tt/ss/ff/ss 27 C, noise margins, ring ripple beside the kit inverter |
 | `reports/dc_cells.md` | the cells with no logic (tap, fill, decap, tie; si_bias's copy current) on their extracted netlists at tt and ss: each stated DC test, its bound and why (`char/dc/`) |
 | `reports/si_cascode.md` | plain vs cascoded SI inverter at 10/20/40 µA and every corner (delay, ring ripple, noise margins, area) and Budrift's goals for the cascoded slice; `make si-cascode` (not in `make`: CI time) |
