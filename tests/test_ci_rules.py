@@ -78,13 +78,15 @@ def fake_make(tmp_path, body):
     return dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", BUDRIFT_CI_DIR=str(tmp_path / "ci"))
 
 
-def test_ci_run_past_the_limit_fails_with_one_clear_line(tmp_path):
+@pytest.mark.parametrize("limit", ["2", "0"], ids=["during make", "spent before make"])
+def test_ci_run_past_the_limit_fails_with_one_clear_line(tmp_path, limit):
+    """make test past the limit is stopped; so is a run whose install and preflight spent it."""
     env = fake_make(tmp_path, "sleep 30")
-    env["BUDRIFT_CI_LIMIT_S"] = "2"
+    env["BUDRIFT_CI_LIMIT_S"] = limit
     p = subprocess.run(["bash", os.path.join(ROOT, ".ci", "run")], capture_output=True, text=True, env=env,
                        timeout=60)
-    assert p.returncode != 0
-    assert "passed the 2 s limit" in p.stderr, p.stderr
+    assert p.returncode == 1, (p.returncode, p.stderr)
+    assert p.stderr.strip().splitlines()[-1].startswith(f".ci/run: error: make test passed the {limit} s limit"), p.stderr
     assert "==== open figures (OPEN.md) ====" in p.stdout
 
 
