@@ -1,9 +1,11 @@
 # Open figures
 
-The one list of figures not yet met (the specification (Budrift — what the library is and what it must prove), section "The open list"): a goal, an
-acceptance number or a corner not yet passing. One row each: what, the goal, what is measured now, and where it is measured.
+The one list of what is not yet done (the specification (Budrift — what the library is and what it must prove), section "The open list"): every
+figure not yet met (a goal, an acceptance number or a corner not yet passing) and every cell, view, corner, use case or
+damage case of the specification not yet built. One row each: what, the goal (the specification's value with its section,
+or Budrift's goal with its reason), what is measured now (and the run that measured it), and where it is or will be measured.
 `.ci/run` prints this file at the end of every run; `make release` refuses while a row
-is here. A row leaves only when a test measures the figure met.
+is here. A row leaves only when a test measures the figure met or the item built.
 
 | figure | goal | measured now | where |
 |---|---|---|---|
