@@ -21,3 +21,9 @@ is here. A row leaves only when a test measures the figure met or the item built
 | cascoded DCO frequency pushing | df/dVDD of the cascoded DCO ≥ 5× lower than the plain DCO's at tt (codes 0, 8, 15): Budrift's goal for the specification's phase 2 cascode current sources (section "Releases and phases", no figure), which are there to keep the stage current, and so f, from following VDD | 1.85× at the worst code (plain 31.6/34.3/35.2 %/V; the si_inv_f1c ring on the cascoded bank 6.7/15.1/19.0 %/V at codes 0/8/15; a copy with its cascodes shorted 15.5/16.6/16.3 in `make` at 7b78aff, no longer run; ss 9.3/28.4/36.5). Where it comes from (`reports/dco_push_budget.md`, `make dco-push-budget`, extracted si_inv_f1c ring at tt): the output node's VDD-biased junctions alone 2.4/2.5/2.5 %/V; M3 + cascode on ideal VDD-referenced bias at the best fixed VBPC 4.7/8.6/11.9, so this stage at 6–51 µA reaches 3.0× at most (at 51 µA the 2.0/0.13 cascode's VSG ≈ 0.7 V and the 0.70 V top of the output leave M3 under 0.2 V; a 2× or 4× wider M3 or cascode puts more drain junction on the output and does no better); the DCO's bias cells add 1.7–7 %/V (bank current +2.0/+5.0/+5.4 %/V: the switches in the subthreshold mirrors' sources take their gate drive from VDD, L = 0.5 cascodes; VBPC diode current +3.6 %/V). At Iu = 1 µA (stages 2–17 µA, 32–166 MHz beside the plain ring's 38–179) ideal bias gives 3.9/5.3/6.2 %/V (5.7×), today's bias cells 6.6/18.2/24.7: 5× needs that design point and a bias network adding < 1 %/V (switches out of the mirror sources, L ≥ 2 cascodes and mirrors: about 1 %/V at DC, a VBPC diode sized for 4 µA) | `reports/dco_cascode.md`, `reports/dco_push_budget.md` |
 | cascoded SI cells | si_inv_f3c, the DCO stage and the TDC slice in cascoded form, each with all five views: the phase 2 cascode current sources (section "Releases and phases") in the cells of section "Cells", each a library cell (section "Deliverables for every cell") | si_inv_f3c now solves: si_inv_f2c's description with a third output (MN3 1.35/0.13, MP2 8.4/0.5 nf=6, MPC2 2.0/0.13 nf=2) gives 45 sites, proven minimal in 396 s (level 3, both Metal2 lines); with `sites 45` and `routing lines` 46 s; kit DRC 0/0, LVS match (11 devices), pin access IN 3, OUT1 3, OUT2 2, OUT3 2 (`verify/` run on the cell outside make). Not in the library: every library cell must be in the block, whose cascoded row (PD, si_cascode_bias domain) holds 224 of 263 sites, and si_inv_f3c's two spare outputs need SI loads there. Cascoded DCO stage and TDC slice not made | `reports/si_cascode.md`, `reports/cells.md` |
 | kpex vs Magic extraction | the two extractors agree within a few % on one cell | total C per net 19–25 % apart on si_inv_f1, and 14–29 % on the kit's own sg13g2_inv_1 (kpex lower on every net: the gap is between the extractors, not in our layout) | `make kpex-check` |
+| Vernier TDC | a Vernier TDC built from two lines (the specification, section "Releases and phases": phase 2), with a DNL below 0.5 LSB at tt on the extracted lines as use case 2 asks of one line (Budrift's goal; its LSB the difference of the two lines' slice delays) | not built: one line of 16 abutted `si_tdc_slice`, its LSB the slice's own delay, 1419.7 ps at tt (`make` at 7688a0f, `reports/tdc.md`) | `reports/tdc.md`, `tests/test_tdc.py` |
+| TDC front end block | the TDC line and its thermometer-to-binary encoder placed and routed as one block on the library, kit DRC clean, LVS match, timed by OpenSTA: Budrift's goal, the "timing front end of a mixed-signal test chip" of the specification's opening, a cell done when "placed and routed in a real block" (section What "done" means for a cell) | not built: the 16-slice line is assembled and simulated alone (`reports/tdc.md`), the encoder's kind of logic (therm2bin) is routed alone on the row cells (`reports/synth.md`), one `si_tdc_slice` is in the every-cell block (`reports/block.md`); `make` at 7688a0f | a block of `usecases/block` with its own report in `reports/` (not yet written) |
+| flow platform and its demo design | an OpenROAD-flow-scripts platform for the library (Liberty per corner, LEF, GDS, CDL, SITE, tracks, PDN, taps, the flow's maps) running the flow's own `gcd` demo with its constraints: clock 2.8 ns, input and output delay 20 % of the period; before routing, the platform's `setRC.tcl` layer values (the specification, section "Sign-off setup": flow-platform demo, interconnect corner) | not built: the every-cell block and the synthesized blocks run Tcl flows of our own (`usecases/block/flow.tcl`, `usecases/synth/pnr.tcl`) with the kit platform's `IHP_rcx_patterns.rules` after routing and no layer RC before it; no platform folder, no `gcd` run (files at 7688a0f) | the platform's `gcd` run in `make`, its report in `reports/` (not yet written) |
+| DCO quiet supply | the DCO's CMOS clock output (the I-V tap's rail-to-rail stage) on a supply of its own, the spike reported on each supply; the quiet supply's spike at least 50× below the `sg13g2_inv_1` ring of equal frequency at tt, ss and ss 27 °C (the specification, section "Use cases and their acceptance", use case 1) | 2.1× peak-to-peak (1.9× peak above average) at tt, code 5 (93.45 MHz), with `si_iv` on the DCO's own supply, where its rail-to-rail stage dominates the spike; ss and ss 27 °C not measured (`make` at 7688a0f, `reports/dco.md`) | `reports/dco.md`, `tests/test_dco.py` |
+| `si_tdc_slice` setup/hold of IN falling | IN's setup and hold against STOPN falling for both edges of IN in the slice's Liberty at tt, ss and ff (Liberty from our own ngspice runs, section "Deliverables for every cell") | IN rising only (the start edge): setup/hold 3562/−3250 ps at tt, 3750/−3500 at ss, 3312/−2938 at ff (`make` at 7688a0f, `reports/si_datasheets.md`); IN falling, the line's reset, is not measured (`char/si/liberty.py`) | `lib/lib/budrift_si_tt.lib` (and ss, ff), `tests/test_si_liberty.py` |
+| SI cells at ss 27 °C in the Liberty and the block's timing | a Liberty of every SI cell at ss27 (`mos_ss`, 1.08 V, 27 °C) and the block timed at (ss27, typical) (section "Sign-off setup": MOS corners, interconnect corner pairs; section "Corners") | the SI Liberty at tt, ss and ff only (`lib/lib/budrift_si_*.lib`), the block timed at tt, ss and ff (`usecases/block/sta.py`); ss27 is measured on the benches only (truth tables, rings, DCO: `reports/si_logic.md`, `reports/si_cells.md`, `reports/dco.md`; `make` at 7688a0f) | `lib/lib/`, `tests/test_si_liberty.py`, `reports/block.md` |
