@@ -27,3 +27,8 @@ is here. A row leaves only when a test measures the figure met or the item built
 | DCO quiet supply | the DCO's CMOS clock output (the I-V tap's rail-to-rail stage) on a supply of its own, the spike reported on each supply; the quiet supply's spike at least 50× below the `sg13g2_inv_1` ring of equal frequency at tt, ss and ss 27 °C (the specification, section "Use cases and their acceptance", use case 1) | 2.1× peak-to-peak (1.9× peak above average) at tt, code 5 (93.45 MHz), with `si_iv` on the DCO's own supply, where its rail-to-rail stage dominates the spike; ss and ss 27 °C not measured (`make` at 7688a0f, `reports/dco.md`) | `reports/dco.md`, `tests/test_dco.py` |
 | `si_tdc_slice` setup/hold of IN falling | IN's setup and hold against STOPN falling for both edges of IN in the slice's Liberty at tt, ss and ff (Liberty from our own ngspice runs, section "Deliverables for every cell") | IN rising only (the start edge): setup/hold 3562/−3250 ps at tt, 3750/−3500 at ss, 3312/−2938 at ff (`make` at 7688a0f, `reports/si_datasheets.md`); IN falling, the line's reset, is not measured (`char/si/liberty.py`) | `lib/lib/budrift_si_tt.lib` (and ss, ff), `tests/test_si_liberty.py` |
 | SI cells at ss 27 °C in the Liberty and the block's timing | a Liberty of every SI cell at ss27 (`mos_ss`, 1.08 V, 27 °C) and the block timed at (ss27, typical) (section "Sign-off setup": MOS corners, interconnect corner pairs; section "Corners") | the SI Liberty at tt, ss and ff only (`lib/lib/budrift_si_*.lib`), the block timed at tt, ss and ff (`usecases/block/sta.py`); ss27 is measured on the benches only (truth tables, rings, DCO: `reports/si_logic.md`, `reports/si_cells.md`, `reports/dco.md`; `make` at 7688a0f) | `lib/lib/`, `tests/test_si_liberty.py`, `reports/block.md` |
+| sign-off setup compared with the files | a test compares the project's files with the table of section "Sign-off setup" (corners, Liberty thresholds, indices and limits, the SDCs: "the values that a test compares the project's files with"), and each SDC says that there are no derates and the clock uncertainty is 0 | no test reads the table's values from the files; `usecases/block/block.sdc` and the synthesized blocks' SDC (`usecases/synth/run.py`) say nothing of derates or clock uncertainty; `budrift_si_*.lib` has no `default_max_transition`, `default_max_capacitance` or `default_max_fanout` and no pin `max_transition` (files at 7688a0f) | a sign-off test in `tests/` (not yet written) |
+| delay and power of every cell beside the kit's | area, delay and power of every cell beside the kit's nearest cell, from the same benches (section "Comparisons we publish") | delay and power beside the kit's for inv_x1–x8 and buf_x1–x8 only (`reports/compare_kit.md`); nand2_x1, nand3_x1, nor2_x1, nor3_x1, aoi21_x1, oai21_x1, tbuf_c50f and the SI slices beside their kit cell in area only (`reports/cells.md`; the SI rings' supply spike in `reports/si_cells.md`); `make` at 7688a0f | `reports/compare_kit.md` |
+| SI slices' measured table | every SI slice's datasheet with a measured table of swing, bias current, delay and maximum rate (section "Deliverables for every cell") | the three timing slices (`si_dco_stage`, `si_tdc_slice`, `si_bbpd`) have it; the other SI logic slices' tables give delay, transition and I_DD without swing or maximum rate (their swing is in `reports/si_logic.md`, the inverters' toggle rate in `reports/si_cells.md`); `make` at 7688a0f, `reports/si_datasheets.md` | `reports/si_datasheets.md`, `tests/test_si_liberty.py` |
+| assembled cells in an abutted, row-mirrored array | kit DRC clean and LVS match "alone and abutted/mirrored in an array" (section What "done" means for a cell), as the tool's cells are in the tap-row arrays of `reports/cells.md` | `si_dco_stage` abutted in the DCO ring, `si_tdc_slice` in the 16-slice line (`reports/dco.md`, `reports/tdc.md`), `si_bbpd` beside a copy mirrored about its vertical axis (`si_bbpd_pair`, `reports/phase_detect.md`), `pfd` alone; all four in the every-cell block, none in a row-mirrored array (`make` at 7688a0f) | `reports/cells.md` (`verify/check_cells.py`) |
+| row-cell functions | and2, or2, xor2, xnor2, mux2, a21o, nand2b, nor2b, nand2_x2, nor2_x2 and buf_x16 among the row cells, each with all five views: Budrift's goal beyond section "Cells" (which asks a CMOS inverter and buffer), the functions the kit's library offers a synthesized design (section "Sign-off setup": synthesized blocks, the flow-platform demo) | none in the library; and2_x1, or2_x1, nand2_x2 and nor2_x2 were solved, kit DRC and LVS clean, at 8/10/10/9 sites on the gap model (kit 5/5/6/6) in f7a7ad7 and left out in 18372ab for CI time (their Liberty about 1.3 CPU-min each) | `reports/cells.md`, `reports/synth.md` |
