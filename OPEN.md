@@ -32,3 +32,10 @@ is here. A row leaves only when a test measures the figure met or the item built
 | SI slices' measured table | every SI slice's datasheet with a measured table of swing, bias current, delay and maximum rate (section "Deliverables for every cell") | the three timing slices (`si_dco_stage`, `si_tdc_slice`, `si_bbpd`) have it; the other SI logic slices' tables give delay, transition and I_DD without swing or maximum rate (their swing is in `reports/si_logic.md`, the inverters' toggle rate in `reports/si_cells.md`); `make` at 7688a0f, `reports/si_datasheets.md` | `reports/si_datasheets.md`, `tests/test_si_liberty.py` |
 | assembled cells in an abutted, row-mirrored array | kit DRC clean and LVS match "alone and abutted/mirrored in an array" (section What "done" means for a cell), as the tool's cells are in the tap-row arrays of `reports/cells.md` | `si_dco_stage` abutted in the DCO ring, `si_tdc_slice` in the 16-slice line (`reports/dco.md`, `reports/tdc.md`), `si_bbpd` beside a copy mirrored about its vertical axis (`si_bbpd_pair`, `reports/phase_detect.md`), `pfd` alone; all four in the every-cell block, none in a row-mirrored array (`make` at 7688a0f) | `reports/cells.md` (`verify/check_cells.py`) |
 | row-cell functions | and2, or2, xor2, xnor2, mux2, a21o, nand2b, nor2b, nand2_x2, nor2_x2 and buf_x16 among the row cells, each with all five views: Budrift's goal beyond section "Cells" (which asks a CMOS inverter and buffer), the functions the kit's library offers a synthesized design (section "Sign-off setup": synthesized blocks, the flow-platform demo) | none in the library; and2_x1, or2_x1, nand2_x2 and nor2_x2 were solved, kit DRC and LVS clean, at 8/10/10/9 sites on the gap model (kit 5/5/6/6) in f7a7ad7 and left out in 18372ab for CI time (their Liberty about 1.3 CPU-min each) | `reports/cells.md`, `reports/synth.md` |
+| LVS damage: a device's W or L just past the deck's tolerance | a CDL or layout copy with one device's W or L one step past the kit LVS deck's tolerance is a mismatch in a test: a damage case of Budrift's for the LVS match of section "The CI contract", beside the contract's listed damages | not built: the damage tests change W by 0.10–0.14 µm (`tests/test_tool.py`, `tests/test_verify_runners.py`). Outside make at 7688a0f, `verify/lvs.py` on inv_x1 with MN0's W 0.74 → 0.745, 0.7401, 0.74001 and 0.740001 µm: a mismatch each (the deck compares MOS W to better than 1 ppm) | `tests/test_damaged_copies.py` |
+| LVS damage: two ports swapped in a `.SUBCKT` line | a copy of a cell's CDL with two ports of its `.SUBCKT` line exchanged is caught (an instance by position connects them swapped): a damage case of Budrift's for the LVS match of section "The CI contract" | not caught: the kit LVS binds ports by name. Issue 25's random draws on copies of the views (24, then 40 with another seed): nand2_x1 B/VDD, tiehi VDD/VSS, tielo LO/VDD and 6 of the 40 (buf_x4 A/X and si_inv_f3 IN/OUT1 among them) passed; outside make at 7688a0f, `verify/lvs.py`: nand2_x1 as `A VDD Y B VSS` and buf_x4 as `X A VDD VSS` each `LVS MATCH` | a port-order check of each `.SUBCKT` line in `tests/test_views_current.py` (not yet written) |
+| Liberty damage: timing_sense flipped | a Liberty written with one arc's `timing_sense` flipped (as a fault of its characteriser would write it, in the committed and the regenerated file alike) is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's draws on copies of `budrift_tt.lib`: inv_x1 A→Y, then buf_x2 and buf_x4 passed every check (`char/arc_check` re-simulates one table point a cell, its input edge from the pin's function; nothing reads `timing_sense`) | `char/arc_check`, `tests/test_arc_check.py` |
+| Liberty damage: pin capacitance doubled | a Liberty written with one input pin's capacitance doubled is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's draws on copies of `budrift_tt.lib`: nor3_x1 A, nor2_x1 B, buf_x8 A, then buf_x2, buf_x4, inv_x2 and nand3_x1 passed every check (no check compares a pin's capacitance with a measurement) | `char/arc_check`, `tests/test_arc_check.py` |
+| Liberty damage: cell_rise and cell_fall swapped | a Liberty written with an arc's `cell_rise` and `cell_fall` tables exchanged is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's draws on copies of `budrift_tt.lib`: inv_x8 and inv_x2 (rise and fall within the arc check's 10 %), nor3_x1 C→Y and nor2_x1 B→Y (not the one arc it reads), then inv_x8, buf_x1 and buf_x2 passed every check | `char/arc_check`, `tests/test_arc_check.py` |
+| Liberty damage: a fall table doubled | a Liberty written with a `cell_fall`, `fall_transition` or `fall_power` table doubled is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's second draw on copies of `budrift_tt.lib`: buf_x1, aoi21_x1 B1, oai21_x1 A2 and nand2_x1 passed every check (the arc check reads `cell_rise` where an arc has one, and no power table) | `char/arc_check`, `tests/test_arc_check.py` |
+| layout damage: one of several contacts of a node removed | a copy with one contact of a node that has several removed is caught (less contact: a resistance and reliability loss, not a connectivity fault): a damage case of Budrift's beside section "The CI contract"'s "the only contact of a node removed" | not caught: issue 25's draws: si_inv_f1c, si_inv_f2c, si_iv, tielo and si_dco_bank_lo, then 5 of the 40, passed kit DRC and LVS; outside make at 7688a0f, tielo with one of the three contacts of one Activ piece removed: `DRC CLEAN`, `LVS MATCH` | `tests/test_damaged_copies.py` (a check that sees it, not yet written) |
