@@ -39,3 +39,23 @@ is here. A row leaves only when a test measures the figure met or the item built
 | Liberty damage: cell_rise and cell_fall swapped | a Liberty written with an arc's `cell_rise` and `cell_fall` tables exchanged is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's draws on copies of `budrift_tt.lib`: inv_x8 and inv_x2 (rise and fall within the arc check's 10 %), nor3_x1 C→Y and nor2_x1 B→Y (not the one arc it reads), then inv_x8, buf_x1 and buf_x2 passed every check | `char/arc_check`, `tests/test_arc_check.py` |
 | Liberty damage: a fall table doubled | a Liberty written with a `cell_fall`, `fall_transition` or `fall_power` table doubled is caught: a damage case of Budrift's beside section "The CI contract"'s "a Liberty delay halved" | not caught: issue 25's second draw on copies of `budrift_tt.lib`: buf_x1, aoi21_x1 B1, oai21_x1 A2 and nand2_x1 passed every check (the arc check reads `cell_rise` where an arc has one, and no power table) | `char/arc_check`, `tests/test_arc_check.py` |
 | layout damage: one of several contacts of a node removed | a copy with one contact of a node that has several removed is caught (less contact: a resistance and reliability loss, not a connectivity fault): a damage case of Budrift's beside section "The CI contract"'s "the only contact of a node removed" | not caught: issue 25's draws: si_inv_f1c, si_inv_f2c, si_iv, tielo and si_dco_bank_lo, then 5 of the 40, passed kit DRC and LVS; outside make at 7688a0f, tielo with one of the three contacts of one Activ piece removed: `DRC CLEAN`, `LVS MATCH` | `tests/test_damaged_copies.py` (a check that sees it, not yet written) |
+| 3.3 V `sg13_hv` si_inv_f1 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_inv_f1 has `sg13_lv` devices at 1.2 V only (`cells/si_inv_f1/si_inv_f1.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_inv_f2 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_inv_f2 has `sg13_lv` devices at 1.2 V only (`cells/si_inv_f2/si_inv_f2.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_inv_f3 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_inv_f3 has `sg13_lv` devices at 1.2 V only (`cells/si_inv_f3/si_inv_f3.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_inv_f1c | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_inv_f1c has `sg13_lv` devices at 1.2 V only (`cells/si_inv_f1c/si_inv_f1c.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_inv_f2c | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_inv_f2c has `sg13_lv` devices at 1.2 V only (`cells/si_inv_f2c/si_inv_f2c.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_nor2_f1 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_nor2_f1 has `sg13_lv` devices at 1.2 V only (`cells/si_nor2_f1/si_nor2_f1.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_nor2_f2 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_nor2_f2 has `sg13_lv` devices at 1.2 V only (`cells/si_nor2_f2/si_nor2_f2.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_nor3_f1 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_nor3_f1 has `sg13_lv` devices at 1.2 V only (`cells/si_nor3_f1/si_nor3_f1.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_nor3_f2 | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_nor3_f2 has `sg13_lv` devices at 1.2 V only (`cells/si_nor3_f2/si_nor3_f2.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_nor2_f1c | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_nor2_f1c has `sg13_lv` devices at 1.2 V only (`cells/si_nor2_f1c/si_nor2_f1c.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_latch_rs | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_latch_rs has `sg13_lv` devices at 1.2 V only (`cells/si_latch_rs/si_latch_rs.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_vi | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_vi has `sg13_lv` devices at 1.2 V only (`cells/si_vi/si_vi.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_iv | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_iv has `sg13_lv` devices at 1.2 V only (`cells/si_iv/si_iv.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_bias | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_bias has `sg13_lv` devices at 1.2 V only (`cells/si_bias/si_bias.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_cascode_bias | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_cascode_bias has `sg13_lv` devices at 1.2 V only (`cells/si_cascode_bias/si_cascode_bias.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_dco_bank_lo | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_dco_bank_lo has `sg13_lv` devices at 1.2 V only (`cells/si_dco_bank_lo/si_dco_bank_lo.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_dco_bank_hi | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_dco_bank_hi has `sg13_lv` devices at 1.2 V only (`cells/si_dco_bank_hi/si_dco_bank_hi.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_dco_stage | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_dco_stage has `sg13_lv` devices at 1.2 V only (`usecases/dco/si_dco_stage.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_tdc_slice | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_tdc_slice has `sg13_lv` devices at 1.2 V only (`usecases/tdc/si_tdc_slice.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+| 3.3 V `sg13_hv` si_bbpd | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_bbpd has `sg13_lv` devices at 1.2 V only (`usecases/pd/si_bbpd.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
