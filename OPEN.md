@@ -4,6 +4,7 @@ The one list of what is not yet done (the specification (Budrift — what the li
 figure not yet met (a goal, an acceptance number or a corner not yet passing) and every cell, view, corner, use case or
 damage case of the specification not yet built. One row each: what, the goal (the specification's value with its section,
 or Budrift's goal with its reason), what is measured now (and the run that measured it), and where it is or will be measured.
+A cell of the specification's section "Cells" not built has a row `cell NAME` of its own (`tests/test_open_list.py`).
 `.ci/run` prints this file at the end of every run; `make release` refuses while a row
 is here. A row leaves only when a test measures the figure met or the item built.
 
