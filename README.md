@@ -39,7 +39,9 @@ CI (`.ci/run`) installs the packages, runs the preflight, then `make test` on a 
 within the specification's 60 minutes (section "The CI contract") for the whole run (a run past it is stopped with one
 line), writes where the time went to `build/ci/times.md` (the 2-core run is in
 `reports/ci_time.md`) and prints the open list, `OPEN.md`, at the end of every run.
-`OPEN.md` is the one list of figures not yet met.
+`OPEN.md` is the one list of what is not yet done: the figures not yet met and the cells, views,
+corners, use cases and damage cases of the specification not yet built (`tests/test_open_list.py`:
+every cell of its section "Cells" is built or has a `cell NAME` row).
 
 ## Layout of the repository
 
