@@ -4,10 +4,11 @@ access and the routed block), as one folder of shipped views.
 
     release.py --open OPEN.md --root . --out build/release/budrift-0.1
 
-Refuses (one line, exit 1, nothing written) while the open-figures list holds a row, or when a
-cell assembled from library cells carries a copy that differs from its library cell. Exit 2
-(one line, nothing written) when it cannot judge: an input it cannot read (a build output
-missing, a list that is no text) or an internal error (verify/vcommon.py cli).
+Refuses (one line, exit 1, nothing written) while the open list holds a row (an open figure
+or a listed miss: release/open_list.py), or when a cell assembled from library cells carries a
+copy that differs from its library cell. Exit 2 (one line, nothing written) when it cannot
+judge: an input it cannot read (a build output missing, a list that is no text or whose tables
+cannot be read) or an internal error (verify/vcommon.py cli).
 Otherwise writes, into a temporary folder renamed at the end:
   gds/budrift.gds       every cell's layout (build/cells/NAME/NAME.gds), one library; the cells
                         assembled from library cells (char/si/cells.py ASSEMBLED_CDL) hold
@@ -21,13 +22,14 @@ import argparse
 import importlib.util
 import json
 import os
-import re
 import shutil
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "verify"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import vcommon as vc  # noqa: E402  (the checkers' exit policy)
+from open_list import OpenListError, listed_misses, open_rows  # noqa: E402  (OPEN.md's two tables)
 
 PROG = "release"
 REPORTS = ["cells.md", "dco.md", "dco.png", "block.md", "block.png", "compare_kit.md", "si_cells.md",
@@ -36,13 +38,6 @@ REPORTS = ["cells.md", "dco.md", "dco.png", "block.md", "block.png", "compare_ki
 
 class ReleaseError(Exception):
     """A refusal (exit 1); an input it cannot read is a vcommon.VerifyError (exit 2)."""
-
-
-def open_rows(text):
-    """Rows of the open-figures table: the lines of the first Markdown table after its
-    header and rule lines."""
-    rows = [ln for ln in text.splitlines() if ln.startswith("|")]
-    return [[c.strip() for c in re.split(r"(?<!\\)\|", r.strip()[1:-1])] for r in rows[2:]]
 
 
 def load(root, rel, name):
@@ -125,10 +120,15 @@ def write_release(root, cells, out):
 
 def release(args):
     open_list = args.open
-    rows = open_rows(vc.check_text_file(open_list, "open-figures list"))
-    if rows:
-        raise ReleaseError(f"{open_list}: {len(rows)} open figure(s), first '{rows[0][0]}': "
-                           "no release while the list holds a row")
+    text = vc.check_text_file(open_list, "open-figures list")
+    try:
+        rows, misses = open_rows(text), listed_misses(text)
+    except OpenListError as e:
+        raise vc.VerifyError(f"{open_list}: {e}")
+    if rows or misses:
+        first = rows[0][0] if rows else next(iter(misses))
+        raise ReleaseError(f"{open_list}: {len(rows)} open figure(s) and {len(misses)} listed miss(es), "
+                           f"first '{first}': no release while the list holds a row")
     root = os.path.abspath(args.root)
     cells = library_cells(root)
     parent = os.path.dirname(os.path.abspath(args.out))

@@ -2,9 +2,10 @@
 (Budrift — what the library is and what it must prove), sections "The CI contract" and
 "The open list"): nothing is skipped (shown on a scratch suite that
 carries this folder's conftest.py), a missing tool is an error, CI stops at its time
-limit with one line, the open-figures list is printed at the end of every run, and
-`make release` refuses while that list holds a row (exit 1), and stops with exit 2 when it
-cannot read an input: a list that is no text, a build output missing (no build needed)."""
+limit with one line, the open list (open figures and listed misses) is printed at the end
+of every run, and `make release` refuses while that list holds a row (exit 1), and stops
+with exit 2 when it cannot read an input: a list that is no text or whose tables cannot be
+read, a build output missing (no build needed)."""
 import os
 import re
 import shutil
@@ -16,9 +17,18 @@ import pytest
 from conftest import BUILD, ROOT, load_module, path_without
 
 RELEASE = load_module(os.path.join(ROOT, "release", "release.py"), "release_script")
+OPEN_LIST = load_module(os.path.join(ROOT, "release", "open_list.py"), "open_list_rules")
 open_rows = RELEASE.open_rows
 
 CONFTEST = os.path.join(ROOT, "tests", "conftest.py")
+
+
+def scratch_open_list(misses=()):
+    """A scratch OPEN.md: one open figure and the listed misses [(test id, reason)] under it."""
+    return ("# Open list\n\n| figure | goal | measured now | where |\n|---|---|---|---|\n"
+            "| scratch figure | met | not met | `tests/test_scratch.py` |\n\n"
+            "## Listed misses\n\n| test | figure | reason |\n|---|---|---|\n"
+            + "".join(f"| `{t}` | scratch figure | {r} |\n" for t, r in misses))
 
 
 def scratch_suite(tmp_path, body):
@@ -42,6 +52,7 @@ def test_a_skipped_test_fails_the_run(tmp_path):
                             "def test_marked(): pass\n"
                             "@pytest.mark.xfail(reason='figure not met')\n"
                             "def test_expected_to_fail(): assert False\n"
+
                             "def test_fine(): pass\n")
     p = run_pytest(tmp_path)
     assert p.returncode != 0, p.stdout
@@ -60,10 +71,27 @@ def test_a_missing_tool_is_an_error(tmp_path):
     assert "1 passed" not in p.stdout, p.stdout
 
 
+@pytest.mark.parametrize("row,error", [
+    ("| `tests/test_a.py::test_b` | scratch figure |", "a row of 2 cells under a header of 3"),
+    ("| `tests/test_a.py::test_b` |  | r |", "listed miss 1: empty figure"),
+    ("| tests/test_a.py::test_b | scratch figure | r |", "is no pytest id in backquotes"),
+    ("| `tests/test_a.py` | scratch figure | r |", "is no pytest id in backquotes"),
+    ("| `tests/test_a.py::test_b` | another figure | r |", "figure 'another figure' is no row of the open figures"),
+    ("| `tests/test_a.py::test_b` | scratch figure | r |\n| `tests/test_a.py::test_b` | scratch figure | s |",
+     "listed miss 2: tests/test_a.py::test_b listed twice"),
+])
+def test_a_listed_miss_row_that_cannot_be_read_is_an_error(row, error):
+    with pytest.raises(OPEN_LIST.OpenListError, match=re.escape(error)):
+        OPEN_LIST.listed_misses(scratch_open_list() + row + "\n")
+    assert OPEN_LIST.listed_misses(scratch_open_list() + "| `tests/test_a.py::test_b[x-1]` | scratch figure | r |\n") \
+        == {"tests/test_a.py::test_b[x-1]": ("scratch figure", "r")}
+
+
 def test_open_figures_list_rows_are_complete():
-    rows = open_rows(open(os.path.join(ROOT, "OPEN.md")).read())
-    for r in rows:
+    text = open(os.path.join(ROOT, "OPEN.md")).read()
+    for r in open_rows(text):
         assert len(r) == 4 and all(r), f"OPEN.md: incomplete row {r}"
+    OPEN_LIST.listed_misses(text)   # every listed miss complete, under an open figure
 
 
 def fake_make(tmp_path, body):
@@ -96,7 +124,11 @@ def test_ci_run_passes_make_tests_verdict_and_prints_the_open_list(tmp_path):
         p = subprocess.run(["bash", os.path.join(ROOT, ".ci", "run")], capture_output=True, text=True, env=env,
                            timeout=60)
         assert p.returncode == verdict
-        assert p.stdout.rstrip().endswith(open(os.path.join(ROOT, "OPEN.md")).read().rstrip())
+        text = open(os.path.join(ROOT, "OPEN.md")).read()
+        assert p.stdout.rstrip().endswith(text.rstrip())
+        # the listed misses with the open figures
+        assert OPEN_LIST.MISSES_HEADING in p.stdout.splitlines()
+        assert all(f"| `{t}` |" in p.stdout for t in OPEN_LIST.listed_misses(text))
 
 
 def test_release_refuses_while_figures_are_open(tmp_path):
@@ -107,12 +139,43 @@ def test_release_refuses_while_figures_are_open(tmp_path):
     assert p.returncode == 1 and not out.exists() and not os.listdir(tmp_path)
     err = p.stderr.strip().splitlines()
     assert len(err) == 1 and "no release while the list holds a row" in err[0], p.stderr
+    text = open(os.path.join(ROOT, "OPEN.md")).read()
+    assert f"{len(open_rows(text))} open figure(s) and {len(OPEN_LIST.listed_misses(text))} listed miss(es)" in err[0]
+
+
+def test_release_refuses_while_a_listed_miss_is_open(tmp_path):
+    """The open list emptied but for one figure and a listed miss under it: a refusal that
+    counts the miss; the miss alone (its figure row gone) leaves a list that cannot be read,
+    exit 2; both emptied, the release is made (test_release_with_an_empty_list_ships_every_cell)."""
+    text = empty_open_list(tmp_path).read_text()
+    rows = text.split("|---|---|---|---|\n")
+    figure = "| tbuf row | 8 sites | 12 sites | `reports/cells.md` |\n"
+    miss = "| `tests/test_row_width.py::test_band_cell_no_wider_than_the_kit[tbuf_c50f]` | tbuf row | 12 sites |\n"
+    for name, body, rc, said in (("one", rows[0] + "|---|---|---|---|\n" + figure + rows[1] + miss, 1,
+                                  "1 open figure(s) and 1 listed miss(es), first 'tbuf row': "
+                                  "no release while the list holds a row"),
+                                 ("alone", text + miss, 2, "listed miss 1: figure 'tbuf row' is no row of the open figures")):
+        (tmp_path / name).mkdir()
+        listed = tmp_path / name / "OPEN.md"
+        listed.write_text(body)
+        out = tmp_path / name / "rel" / "budrift-0.1"
+        p = subprocess.run([sys.executable, os.path.join(ROOT, "release", "release.py"), "--open", str(listed),
+                            "--root", ROOT, "--out", str(out)], capture_output=True, text=True)
+        err = p.stderr.strip().splitlines()
+        assert p.returncode == rc and len(err) == 1 and err[0] == f"release: error: {listed}: {said}", p.stderr
+        assert not (tmp_path / name / "rel").exists()
 
 
 def empty_open_list(tmp_path):
-    text = open(os.path.join(ROOT, "OPEN.md")).read()
+    """OPEN.md with both its tables emptied (their text, header and rule lines kept)."""
+    kept, n = [], 0
+    for ln in open(os.path.join(ROOT, "OPEN.md")).read().splitlines():
+        n = n + 1 if ln.startswith("|") else 0
+        if n <= 2:
+            kept.append(ln)
     empty = tmp_path / "OPEN.md"
-    empty.write_text(text[:text.index("| figure |")] + "| figure | goal | measured now | where |\n|---|---|---|---|\n")
+    empty.write_text("\n".join(kept) + "\n")
+    assert open_rows(empty.read_text()) == [] and OPEN_LIST.listed_misses(empty.read_text()) == {}
     return empty
 
 

@@ -19,3 +19,15 @@ is here. A row leaves only when a test measures the figure met.
 | cascoded DCO frequency pushing | df/dVDD of the cascoded DCO ≥ 5× lower than the plain DCO's at tt (codes 0, 8, 15): Budrift's goal for the specification's phase 2 cascode current sources (section "Releases and phases", no figure), which are there to keep the stage current, and so f, from following VDD | 1.85× at the worst code (plain 31.6/34.3/35.2 %/V; the si_inv_f1c ring on the cascoded bank 6.7/15.1/19.0 %/V at codes 0/8/15; a copy with its cascodes shorted 15.5/16.6/16.3 in `make` at 7b78aff, no longer run; ss 9.3/28.4/36.5). Where it comes from (`reports/dco_push_budget.md`, `make dco-push-budget`, extracted si_inv_f1c ring at tt): the output node's VDD-biased junctions alone 2.4/2.5/2.5 %/V; M3 + cascode on ideal VDD-referenced bias at the best fixed VBPC 4.7/8.6/11.9, so this stage at 6–51 µA reaches 3.0× at most (at 51 µA the 2.0/0.13 cascode's VSG ≈ 0.7 V and the 0.70 V top of the output leave M3 under 0.2 V; a 2× or 4× wider M3 or cascode puts more drain junction on the output and does no better); the DCO's bias cells add 1.7–7 %/V (bank current +2.0/+5.0/+5.4 %/V: the switches in the subthreshold mirrors' sources take their gate drive from VDD, L = 0.5 cascodes; VBPC diode current +3.6 %/V). At Iu = 1 µA (stages 2–17 µA, 32–166 MHz beside the plain ring's 38–179) ideal bias gives 3.9/5.3/6.2 %/V (5.7×), today's bias cells 6.6/18.2/24.7: 5× needs that design point and a bias network adding < 1 %/V (switches out of the mirror sources, L ≥ 2 cascodes and mirrors: about 1 %/V at DC, a VBPC diode sized for 4 µA) | `reports/dco_cascode.md`, `reports/dco_push_budget.md` |
 | cascoded SI cells | si_inv_f3c, the DCO stage and the TDC slice in cascoded form, each with all five views: the phase 2 cascode current sources (section "Releases and phases") in the cells of section "Cells", each a library cell (section "Deliverables for every cell") | si_inv_f3c now solves: si_inv_f2c's description with a third output (MN3 1.35/0.13, MP2 8.4/0.5 nf=6, MPC2 2.0/0.13 nf=2) gives 45 sites, proven minimal in 396 s (level 3, both Metal2 lines); with `sites 45` and `routing lines` 46 s; kit DRC 0/0, LVS match (11 devices), pin access IN 3, OUT1 3, OUT2 2, OUT3 2 (`verify/` run on the cell outside make). Not in the library: every library cell must be in the block, whose cascoded row (PD, si_cascode_bias domain) holds 224 of 263 sites, and si_inv_f3c's two spare outputs need SI loads there. Cascoded DCO stage and TDC slice not made | `reports/si_cascode.md`, `reports/cells.md` |
 | kpex vs Magic extraction | the two extractors agree within a few % on one cell | total C per net 19–25 % apart on si_inv_f1, and 14–29 % on the kit's own sg13g2_inv_1 (kpex lower on every net: the gap is between the extractors, not in our layout) | `make kpex-check` |
+
+## Listed misses
+
+The test cases that fail and stay in the suite, each under the open figure it belongs to: the
+test's pytest id from the repository root, the figure (its row above) and why it fails. In
+`make test` a failing test listed here is printed as MISS with its row and does not fail the
+run; a listed test that passes fails the run until its row leaves; a failing test not listed
+here fails the run, and so does a row whose test is gone (`tests/conftest.py`). Nothing is
+skipped or marked xfail.
+
+| test | figure | reason |
+|---|---|---|
