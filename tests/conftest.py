@@ -114,33 +114,118 @@ def stand_in(tmp_path, name, body, env=None):
     return env
 
 
+OPEN_MD = os.path.join(ROOT, "OPEN.md")
+OPEN_LIST = load_module(os.path.join(ROOT, "release", "open_list.py"), "open_list")
+MISS = "listed miss"   # the user property a MISS carries (terminal summary, JUnit XML)
+LISTED = {}            # OPEN.md's listed misses: {test id: (figure, reason)}
+COLLECTED = set()      # the ids of the tests and of the modules and classes collected
+
+
+def suite_id(node):
+    """A test's (or a module's, a class's) pytest id from the repository root, as OPEN.md's
+    listed misses name it (whatever folder pytest runs from)."""
+    rel = os.path.relpath(str(node.path), ROOT)
+    return rel + ("::" + node.nodeid.split("::", 1)[1] if "::" in node.nodeid else "")
+
+
 def pytest_sessionstart(session):
     """A missing tool or kit file is an error of the run, never a skip (nothing is skipped:
     a figure not met goes on OPEN.md); checked once, before any test runs.  The suites run
-    every tool with PDK=ihp-sg13g2, so the check does too."""
+    every tool with PDK=ihp-sg13g2, so the check does too.  So is an OPEN.md whose listed
+    misses cannot be read: a MISS needs its row."""
     p = preflight(env=dict(os.environ, PDK="ihp-sg13g2"))
     if p.returncode != 0:
         lines = p.stderr.strip().splitlines() or [f"preflight.sh exited {p.returncode} and said nothing"]
         raise pytest.UsageError("budrift tests: " + "; ".join(lines))
+    try:
+        with open(OPEN_MD, encoding="utf-8") as f:
+            LISTED.update(OPEN_LIST.listed_misses(f.read()))
+    except (OSError, UnicodeDecodeError, OPEN_LIST.OpenListError) as e:
+        raise pytest.UsageError(f"budrift tests: {OPEN_MD}: {e}")
+
+
+@pytest.hookimpl(wrapper=True)
+def pytest_make_collect_report(collector):
+    """Every module and class collected, and every test in it (a test id on the command line
+    prunes the others only after this)."""
+    rep = yield
+    if rep.passed and isinstance(collector, (pytest.Module, pytest.Class)):
+        COLLECTED.add(suite_id(collector))
+        COLLECTED.update(suite_id(x) for x in rep.result if isinstance(x, pytest.Item))
+    return rep
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(items):
+    """A listed miss that no test has is an error of the run (a stale row must not stand for a
+    failure nobody sees): its file is gone, or its module (or class) was collected without it.
+    Judged on every test of the modules collected, before -k selects; a module this run does
+    not collect is not judged."""
+    stale = [t for t in LISTED if not os.path.isfile(os.path.join(ROOT, t.split("::")[0]))
+             or (t.rsplit("::", 1)[0] in COLLECTED and t not in COLLECTED)]
+    if stale:
+        raise pytest.UsageError(f"budrift tests: {OPEN_MD}: listed miss {stale[0]} is no test of the suite"
+                                + (f" (and {len(stale) - 1} more)" if len(stale) > 1 else "") + ": remove its row")
 
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     """A skipped test fails the run: nothing may be skipped silently, an expected failure
-    (xfail, which reports as skipped) included: a figure not met goes on OPEN.md instead."""
+    (xfail, which reports as skipped, or passes as XPASS) included: a figure not met goes on
+    OPEN.md instead.  A test that OPEN.md lists as a miss: its failure is a MISS (passed, with
+    the property MISS = "ID: figure: reason (fails: first line of the failure)", printed at the
+    end of the run); its passing fails the run until its row leaves.  Only a failed assertion
+    of the test's own call is a MISS: an error in its setup, or any other exception, fails the
+    run (the check did not run to its verdict)."""
     outcome = yield
     rep = outcome.get_result()
-    if rep.skipped:
+    if rep.skipped or hasattr(rep, "wasxfail"):
         what = "marked xfail" if hasattr(rep, "wasxfail") else "skipped"
         rep.outcome = "failed"
         rep.longrepr = f"{item.nodeid}: {what}, which this suite does not allow ({rep.longrepr})"
+        return
+    tid = suite_id(item)
+    if rep.when != "call" or tid not in LISTED:
+        return
+    if rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = f"{tid}: listed in OPEN.md's listed misses but passes: remove its row"
+        return
+    if not call.excinfo.errisinstance(AssertionError):
+        rep.sections.append(("listed miss", f"{tid} is listed in OPEN.md, but a MISS is a check that ran and "
+                             f"failed: this one raised {call.excinfo.typename}"))
+        return
+    figure, reason = LISTED[tid]
+    crash = getattr(rep.longrepr, "reprcrash", None)
+    fails = (crash.message if crash else str(rep.longrepr)).strip().splitlines()[0]
+    miss = (MISS, f"{tid}: {figure}: {reason} (fails: {fails})")
+    item.user_properties.append(miss)   # the test's last report carries it into the JUnit XML
+    rep.user_properties.append(miss)
+    rep.outcome, rep.longrepr = "passed", None
+
+
+def miss_of(report):
+    return next((v for k, v in getattr(report, "user_properties", []) if k == MISS), None)
+
+
+def pytest_report_teststatus(report):
+    """A MISS counts as "missed" (letter M), neither passed nor failed."""
+    if report.when == "call" and miss_of(report):
+        return "missed", "M", "MISS"
 
 
 def pytest_terminal_summary(terminalreporter):
-    """The planted bugs' verdicts, one line each, at the end of the run: a test that applies a
-    planted bug (tests/patches/) records what its check said with
-    record_property("planted", "FILE: verdict, margin"); the reports leave them to the tests."""
-    lines = sorted({v for key in ("passed", "failed") for rep in terminalreporter.stats.get(key, [])
+    """The listed misses that failed as listed, "MISS ID: figure: reason (fails: ...)" one
+    line each, and the planted bugs' verdicts, one line each, at the end of the run: a test
+    that applies a planted bug (tests/patches/) records what its check said with
+    record_property("planted", "FILE: verdict, margin"); the reports leave them to the tests.
+    Under pytest-xdist this runs on the controller, from the reports the workers sent."""
+    misses = [miss_of(rep) for rep in terminalreporter.stats.get("missed", [])]
+    if misses:
+        terminalreporter.write_sep("=", f"listed misses (OPEN.md): {len(misses)} failed as listed")
+        for m in sorted(misses):
+            terminalreporter.write_line(f"MISS {m}")
+    lines = sorted({v for key in ("passed", "failed", "missed") for rep in terminalreporter.stats.get(key, [])
                     for k, v in getattr(rep, "user_properties", []) if k == "planted"})
     if lines:
         terminalreporter.write_sep("=", f"planted bugs: {len(lines)} verdicts")

@@ -1,11 +1,14 @@
 """The CI rules themselves (the specification
 (Budrift — what the library is and what it must prove), sections "The CI contract" and
-"The open list"): nothing is skipped (shown on a scratch suite that
-carries this folder's conftest.py), a missing tool is an error, CI stops at its time
-limit with one line, the open list (open figures and listed misses) is printed at the end
-of every run, and `make release` refuses while that list holds a row (exit 1), and stops
-with exit 2 when it cannot read an input: a list that is no text or whose tables cannot be
-read, a build output missing (no build needed)."""
+"The open list"): nothing is skipped or marked xfail (shown on a scratch suite that carries
+this folder's conftest.py, release/open_list.py and a scratch OPEN.md); a failing test that
+OPEN.md lists as a miss is printed as MISS and does not fail the run, while a listed test
+that passes, a failing test not listed, a listed miss that no test has and a list that
+cannot be read fail it (serially and under pytest-xdist); a missing tool is an error, CI
+stops at its time limit with one line, the open list (open figures and listed misses) is
+printed at the end of every run, and `make release` refuses while that list holds a row
+(exit 1), and stops with exit 2 when it cannot read an input: a list that is no text or
+whose tables cannot be read, a build output missing (no build needed)."""
 import os
 import re
 import shutil
@@ -21,6 +24,7 @@ OPEN_LIST = load_module(os.path.join(ROOT, "release", "open_list.py"), "open_lis
 open_rows = RELEASE.open_rows
 
 CONFTEST = os.path.join(ROOT, "tests", "conftest.py")
+SCRATCH = "tests/test_scratch.py"   # the scratch suite's test file, by its pytest id
 
 
 def scratch_open_list(misses=()):
@@ -31,18 +35,22 @@ def scratch_open_list(misses=()):
             + "".join(f"| `{t}` | scratch figure | {r} |\n" for t, r in misses))
 
 
-def scratch_suite(tmp_path, body):
+def scratch_suite(tmp_path, body, open_list=None):
     """tmp_path/tests: this folder's conftest.py and one test file; tmp_path stands for the
-    checkout (the conftest finds preflight.sh one level up)."""
+    checkout (the conftest finds preflight.sh, OPEN.md (default: no listed misses) and
+    release/open_list.py one level up)."""
     (tmp_path / "tests").mkdir()
+    (tmp_path / "release").mkdir()
     shutil.copy(CONFTEST, tmp_path / "tests" / "conftest.py")
     shutil.copy(os.path.join(ROOT, "preflight.sh"), tmp_path / "preflight.sh")
+    shutil.copy(os.path.join(ROOT, "release", "open_list.py"), tmp_path / "release" / "open_list.py")
+    (tmp_path / "OPEN.md").write_text(scratch_open_list() if open_list is None else open_list)
     (tmp_path / "tests" / "test_scratch.py").write_text(body)
 
 
-def run_pytest(tmp_path, env=None):
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path / "tests")],
-                          capture_output=True, text=True, cwd=tmp_path, env=env)
+def run_pytest(tmp_path, env=None, args=()):
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *args,
+                           str(tmp_path / "tests")], capture_output=True, text=True, cwd=tmp_path, env=env)
 
 
 def test_a_skipped_test_fails_the_run(tmp_path):
@@ -52,12 +60,16 @@ def test_a_skipped_test_fails_the_run(tmp_path):
                             "def test_marked(): pass\n"
                             "@pytest.mark.xfail(reason='figure not met')\n"
                             "def test_expected_to_fail(): assert False\n"
-
+                            "@pytest.mark.xfail(reason='figure not met')\n"
+                            "def test_unexpectedly_passes(): pass\n"
                             "def test_fine(): pass\n")
     p = run_pytest(tmp_path)
     assert p.returncode != 0, p.stdout
     assert "skipped, which this suite does not allow" in p.stdout
     assert "marked xfail, which this suite does not allow" in p.stdout
+    assert sorted(ln.split(" - ")[0].split()[1] for ln in p.stdout.splitlines()
+                  if ln.startswith(("FAILED ", "ERROR "))) == [
+        f"{SCRATCH}::{t}" for t in ("test_expected_to_fail", "test_marked", "test_skips", "test_unexpectedly_passes")]
     assert " skipped" not in p.stdout.splitlines()[-1], p.stdout.splitlines()[-1]
 
 
@@ -69,6 +81,107 @@ def test_a_missing_tool_is_an_error(tmp_path):
     assert p.returncode != 0
     assert "openroad is not on PATH" in p.stdout + p.stderr, p.stdout + p.stderr
     assert "1 passed" not in p.stdout, p.stdout
+
+
+LISTED_FAILS = ("def test_listed_fails(): assert 12 <= 8, 'scratch cell 12 sites vs 8'\n"
+                "def test_fine(): pass\n")
+SERIAL_AND_XDIST = pytest.mark.parametrize("args", [(), ("-n", "2")], ids=["serial", "xdist"])
+
+
+def misses_of(p):
+    return [ln for ln in p.stdout.splitlines() if ln.startswith("MISS ")]
+
+
+@SERIAL_AND_XDIST
+def test_a_failing_listed_test_is_a_miss_and_the_run_passes(tmp_path, args):
+    """A failing test whose id OPEN.md lists: printed as MISS with its row (on the controller
+    under pytest-xdist), and in the JUnit XML a passed case with its row as a property."""
+    scratch_suite(tmp_path, LISTED_FAILS, scratch_open_list([(f"{SCRATCH}::test_listed_fails", "too wide")]))
+    junit = tmp_path / "pytest.xml"
+    p = run_pytest(tmp_path, args=(*args, f"--junitxml={junit}"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    line = f"{SCRATCH}::test_listed_fails: scratch figure: too wide (fails: AssertionError: scratch cell 12 sites vs 8)"
+    assert misses_of(p) == [f"MISS {line}"], p.stdout
+    assert "1 passed, 1 missed" in p.stdout.splitlines()[-1], p.stdout
+    import xml.etree.ElementTree as ET
+    case = {c.get("name"): c for c in ET.parse(junit).iter("testcase")}["test_listed_fails"]
+    assert case.find("failure") is None and case.find("error") is None and case.find("skipped") is None
+    assert [(pr.get("name"), pr.get("value")) for pr in case.iter("property")] == [("listed miss", line)]
+
+
+@SERIAL_AND_XDIST
+def test_a_passing_listed_test_fails_the_run(tmp_path, args):
+    scratch_suite(tmp_path, "def test_fine(): pass\n", scratch_open_list([(f"{SCRATCH}::test_fine", "too wide")]))
+    p = run_pytest(tmp_path, args=args)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert f"{SCRATCH}::test_fine: listed in OPEN.md's listed misses but passes: remove its row" in p.stdout
+    assert misses_of(p) == [] and "1 failed" in p.stdout.splitlines()[-1], p.stdout
+
+
+@SERIAL_AND_XDIST
+def test_a_failing_unlisted_test_fails_the_run(tmp_path, args):
+    """Beside listed misses (still MISS), a failing test that is not listed fails the run: one
+    whose id differs from a listed one only in its parameter too."""
+    scratch_suite(tmp_path, LISTED_FAILS + "import pytest\n@pytest.mark.parametrize('n', [1, 2])\n"
+                                           "def test_param(n): assert n == 0\n",
+                  scratch_open_list([(f"{SCRATCH}::test_listed_fails", "too wide"),
+                                     (f"{SCRATCH}::test_param[1]", "too slow")]))
+    p = run_pytest(tmp_path, args=args)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert [ln.split(" - ")[0] for ln in p.stdout.splitlines() if ln.startswith("FAILED")] == \
+        [f"FAILED {SCRATCH}::test_param[2]"], p.stdout
+    assert [m.split(":")[2] for m in misses_of(p)] == ["test_listed_fails", "test_param[1]"], p.stdout
+    assert "1 failed, 1 passed, 2 missed" in p.stdout.splitlines()[-1], p.stdout
+
+
+@SERIAL_AND_XDIST
+@pytest.mark.parametrize("stale", [f"{SCRATCH}::test_gone", f"{SCRATCH}::test_fine[1]", "tests/test_gone.py::test_fine"])
+def test_a_listed_miss_that_no_test_has_is_an_error(tmp_path, args, stale):
+    """A row whose test is gone (its name, its parameter or its file) stops the run with one line."""
+    scratch_suite(tmp_path, "def test_fine(): pass\n", scratch_open_list([(stale, "too wide")]))
+    p = run_pytest(tmp_path, args=args)
+    assert p.returncode != 0 and "passed" not in p.stdout, p.stdout
+    assert p.stderr.strip().splitlines() == [
+        f"ERROR: budrift tests: {tmp_path}/OPEN.md: listed miss {stale} is no test of the suite: remove its row"], p.stderr
+
+
+@pytest.mark.parametrize("select", [f"{SCRATCH}::test_fine", "-k test_fine"])
+def test_a_listed_miss_outside_the_selection_is_no_error(tmp_path, select):
+    """Running part of a file (a test id, -k): its listed misses are judged on every test of
+    the file, so the ones not selected are not stale; the selected test passes."""
+    scratch_suite(tmp_path, LISTED_FAILS, scratch_open_list([(f"{SCRATCH}::test_listed_fails", "too wide")]))
+    args = select.split() if select.startswith("-k") else []
+    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *args,
+           str(tmp_path / select) if not args else str(tmp_path / "tests")]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=tmp_path)
+    assert p.returncode == 0 and "1 passed" in p.stdout.splitlines()[-1] and misses_of(p) == [], p.stdout + p.stderr
+
+
+def test_a_listed_test_that_raises_is_no_miss(tmp_path):
+    """A MISS is a check that ran and failed: a listed test that raises anything but an
+    assertion (an input it cannot read) fails the run."""
+    scratch_suite(tmp_path, "def test_listed_fails(): open('/nonexistent/result.json')\n",
+                  scratch_open_list([(f"{SCRATCH}::test_listed_fails", "too wide")]))
+    p = run_pytest(tmp_path)
+    assert p.returncode == 1 and misses_of(p) == [], p.stdout
+    assert "a MISS is a check that ran and failed: this one raised FileNotFoundError" in p.stdout, p.stdout
+
+
+@pytest.mark.parametrize("open_list,error", [
+    (None, "No such file or directory"),
+    ("| figure | goal | measured now | where |\n|---|---|---|---|\n", "0 '## Listed misses' tables"),
+    (scratch_open_list([(f"{SCRATCH}::test_fine", "")]), "listed miss 1: empty reason"),
+])
+def test_an_open_list_that_cannot_be_read_is_an_error(tmp_path, open_list, error):
+    """OPEN.md missing, without its listed-misses table, or a listed miss with an empty cell:
+    the run stops with one line (a MISS needs its row)."""
+    scratch_suite(tmp_path, "def test_fine(): pass\n", open_list)
+    if open_list is None:
+        (tmp_path / "OPEN.md").unlink()
+    p = run_pytest(tmp_path)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode != 0 and "passed" not in p.stdout, p.stdout
+    assert len(err) == 1 and err[0].startswith(f"ERROR: budrift tests: {tmp_path}/OPEN.md: ") and error in err[0], err
 
 
 @pytest.mark.parametrize("row,error", [
