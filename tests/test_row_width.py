@@ -1,12 +1,10 @@
 """Row cells at the kit's width: every row cell on the band model (`routing band` in its
-.cell, tool/README.md) is no wider in sites than the kit cell its `kit` line names,
-read from our committed LEF and the kit's LEF (sites: the width over our SITE width, the
-kit's over its CoreSite width: both 0.48 um), or OPEN.md's row "row-cell area vs the kit"
-names it as not met with its measured sites ("NAME N vs"): a figure not met is a row
-there, and the row must state the number the LEF measures. The one such cell,
-tbuf_c50f, cannot be as narrow: the tool finds its description unsatisfiable at the kit
-cell's width. The check refuses our LEF with a cell widened by one site, an OPEN row
-whose number is stale, and a cell whose kit cell is missing."""
+.cell, tool/README.md) is no wider in sites than the kit cell its `kit` line names, read
+from our committed LEF and the kit's LEF (sites: the width over our SITE width, the kit's
+over its CoreSite width: both 0.48 um), one test case per cell.  A cell not yet as narrow
+fails its case, which OPEN.md lists as a miss under the row "row-cell area vs the kit":
+tbuf_c50f, whose description the tool finds unsatisfiable at the kit cell's width.  The
+check refuses our LEF with a cell widened by one site and a cell whose kit cell is missing."""
 import os
 import re
 
@@ -54,35 +52,18 @@ def wider_than_kit(ours_text, kit_text, cells):
     return bad
 
 
-OPEN_MD = os.path.join(ROOT, "OPEN.md")
+BAND_CELLS = band_cells()
 
 
-def open_wider(open_text):
-    """{cell: sites} that OPEN.md's area row names as not met ("Not met: NAME N vs ...")."""
-    row = re.search(r"^\| row-cell area vs the kit \|.*$", open_text, re.M)
-    if not row or "Not met:" not in row.group(0):
-        return {}
-    return {c: int(n) for c, n in re.findall(r"\b([a-z][a-z0-9_]*) (\d+) vs\b", row.group(0).split("Not met:", 1)[1])}
-
-
-def unlisted(bad, listed):
-    """The cells wider than the kit that OPEN.md does not name with their measured sites."""
-    return [(c, n, nk) for c, n, nk in bad if listed.get(c) != n]
-
-
-def test_band_cells_no_wider_than_the_kit():
-    cells = band_cells()
+def test_the_band_cells():
     # inv x1/x2/x4/x8, buf x1/x2/x4/x8, nand2/3, nor2/3, aoi21, oai21, decap_8, tbuf_c50f
-    assert len(cells) >= 16 and {"decap_8", "tbuf_c50f"} <= set(cells), cells
-    bad = wider_than_kit(open(OUR_LEF).read(), open(KIT_LEF).read(), cells)
-    assert unlisted(bad, open_wider(open(OPEN_MD).read())) == []
+    assert len(BAND_CELLS) >= 16 and {"decap_8", "tbuf_c50f"} <= set(BAND_CELLS), BAND_CELLS
 
 
-def test_the_open_row_names_only_cells_wider_than_the_kit():
-    """A cell named in the area row as not met is indeed wider than its kit cell (a row
-    leaves OPEN.md when its figure is met)."""
-    bad = {c for c, _, _ in wider_than_kit(open(OUR_LEF).read(), open(KIT_LEF).read(), band_cells())}
-    assert set(open_wider(open(OPEN_MD).read())) <= bad
+@pytest.mark.parametrize("cell", sorted(BAND_CELLS))
+def test_band_cell_no_wider_than_the_kit(cell):
+    bad = wider_than_kit(open(OUR_LEF).read(), open(KIT_LEF).read(), {cell: BAND_CELLS[cell]})
+    assert bad == [], f"{cell} {bad[0][1]} sites, {BAND_CELLS[cell]} {bad[0][2]}"
 
 
 def widened(lef, macro):
@@ -91,19 +72,11 @@ def widened(lef, macro):
 
 
 def test_a_widened_cell_is_caught():
-    wide = widened(open(OUR_LEF).read(), "inv_x1")
-    bad = wider_than_kit(wide, open(KIT_LEF).read(), {"inv_x1": "sg13g2_inv_1"})
-    assert bad == [("inv_x1", 4, 3)]
-    assert unlisted(bad, open_wider(open(OPEN_MD).read())) == bad
-
-
-def test_a_stale_open_row_is_caught():
-    """tbuf_c50f one site wider than OPEN.md states: no longer covered by the row."""
-    cells = {"tbuf_c50f": band_cells()["tbuf_c50f"]}
-    listed = open_wider(open(OPEN_MD).read())
-    assert "tbuf_c50f" in listed
-    bad = wider_than_kit(widened(open(OUR_LEF).read(), "tbuf_c50f"), open(KIT_LEF).read(), cells)
-    assert unlisted(bad, listed) == bad != []
+    """NEGATIVE: inv_x1 one site wider than its kit cell, past the limit; at the kit's width
+    it passes."""
+    lef, kit = open(OUR_LEF).read(), open(KIT_LEF).read()
+    assert wider_than_kit(widened(lef, "inv_x1"), kit, {"inv_x1": "sg13g2_inv_1"}) == [("inv_x1", 4, 3)]
+    assert wider_than_kit(lef, kit, {"inv_x1": "sg13g2_inv_1"}) == []
 
 
 def test_tbuf_does_not_fit_the_kit_width(tmp_path):
@@ -112,7 +85,7 @@ def test_tbuf_does_not_fit_the_kit_width(tmp_path):
     ours, our_sites = macro_sizes(open(OUR_LEF).read())
     kit, kit_sites = macro_sizes(open(KIT_LEF).read())
     text = open(os.path.join(ROOT, "cells", "tbuf_c50f", "tbuf_c50f.cell")).read()
-    n_kit = round(kit[band_cells()["tbuf_c50f"]] / kit_sites["CoreSite"])
+    n_kit = round(kit[BAND_CELLS["tbuf_c50f"]] / kit_sites["CoreSite"])
     n_ours = round(ours["tbuf_c50f"] / min(our_sites.values()))
     for sites, ok in ((n_kit, False), (n_ours, True)):
         f = tmp_path / f"tb{sites}.cell"
