@@ -4,12 +4,15 @@ builds build/synth/result.json and reports/synth.md).
 - Every block routes with 0 detailed-route violations; ours passes the kit DRC
   (main + extra, density off) and LVS on its merged GDS.
 - A sequential block is mapped exactly when the library has a flip-flop: until
-  ours has one the flow records "no flip-flop in the library" (an open figure).
+  ours has one the flow records "no flip-flop in the library".
+- BUDRIFT'S GOAL (OPEN.md's "sequential synthesized block on our library"): counter4
+  routed on our library with 0 detailed-route violations, kit DRC clean and LVS matched;
+  it fails while the library has no flip-flop, a miss that OPEN.md lists.
 - BUDRIFT'S GOAL (usecases/synth/report.py's BOUND: the template's 1.33x row height over
   the kit's and room for the cells wider in sites; the specification
   (Budrift — what the library is and what it must prove) publishes the comparison without
   a bound): therm2bin on our full library within 1.5x the cell area of the same block on
-  the kit's; while it is not met, OPEN.md must hold the row (and it must leave once met).
+  the kit's.
   NEGATIVE (tests/patches/synth_lib_inv_buf_nand2.py): a copy of our Liberty restricted
   to inv + buf + nand2 maps a larger block (the product's Yosys step on the copy), and
   the same check judges its ratio.
@@ -27,7 +30,6 @@ from conftest import BUILD, ROOT, load_module
 RESULT = os.path.join(BUILD, "synth", "result.json")
 REPORT = load_module(os.path.join(ROOT, "usecases", "synth", "report.py"), "synth_report")
 RUN = load_module(os.path.join(ROOT, "usecases", "synth", "run.py"), "synth_run")
-OPEN_ROW = "synthesized block area vs the kit"
 
 
 @pytest.fixture(scope="module")
@@ -72,18 +74,19 @@ def test_our_routed_blocks_pass_kit_drc_and_lvs(res):
         assert r["lvs_rc"] == 0 and r["lvs"]["match"] is True, f"{r['design']}: kit LVS {r['lvs']}"
 
 
-def open_figures():
-    return open(os.path.join(ROOT, "OPEN.md")).read()
+def test_counter4_on_our_library(res):
+    """Budrift's goal: the sequential block routed, DRC and LVS clean, on our library."""
+    r = REPORT.run_of(res, "counter4", "ours")
+    assert r["status"] == "routed", f"counter4 on our library: {r['status']}"
+    assert r["pnr"]["drt_violations"] == 0, f"counter4: {r['pnr']['drt_violations']} DRT violations"
+    assert r["drc_rc"] == 0 and r["lvs_rc"] == 0 and r["lvs"]["match"] is True, \
+        f"counter4: kit DRC {r['drc']}, LVS {r['lvs']}"
 
 
-def test_area_ratio_goal_or_open_row(res):
-    """Budrift's goal (REPORT.BOUND): ours / kit <= 1.5 for therm2bin; not met -> the OPEN.md row."""
+def test_area_ratio_within_the_bound(res):
+    """Budrift's goal (REPORT.BOUND): ours / kit <= 1.5 for therm2bin."""
     ratio = REPORT.area_ratio(res)
-    assert ratio > 0
-    if ratio <= REPORT.BOUND:
-        assert OPEN_ROW not in open_figures(), f"ratio {ratio:.2f} meets the bound: the OPEN.md row must leave"
-    else:
-        assert OPEN_ROW in open_figures(), f"ratio {ratio:.2f} > {REPORT.BOUND}: OPEN.md must hold '{OPEN_ROW}'"
+    assert 0 < ratio <= REPORT.BOUND, f"therm2bin ours / kit {ratio:.2f} > {REPORT.BOUND}"
 
 
 def test_restricted_library_makes_the_ratio_worse(res, tmp_path, record_property):

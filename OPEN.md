@@ -32,3 +32,4 @@ skipped or marked xfail.
 | test | figure | reason |
 |---|---|---|
 | `tests/test_row_width.py::test_band_cell_no_wider_than_the_kit[tbuf_c50f]` | row-cell area vs the kit | 12 sites in `lib/lef/budrift.lef`, sg13g2_buf_4 8: its NMOS (0.74, 2.0, 5.4 µm) take 7 gates where 8 sites hold 6; the tool finds the description unsatisfiable at `sites 8` (`tests/test_row_width.py::test_tbuf_does_not_fit_the_kit_width`) |
+| `tests/test_synth.py::test_counter4_on_our_library` | sequential synthesized block on our library | no flip-flop in the library: `make`'s synthesis flow maps no counter4 on it (`build/synth/result.json`: "no flip-flop in the library") |
