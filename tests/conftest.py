@@ -140,7 +140,9 @@ def pytest_sessionstart(session):
     try:
         with open(OPEN_MD, encoding="utf-8") as f:
             LISTED.update(OPEN_LIST.listed_misses(f.read()))
-    except (OSError, UnicodeDecodeError, OPEN_LIST.OpenListError) as e:
+    except OSError as e:
+        raise pytest.UsageError(f"budrift tests: {OPEN_MD}: {e.strerror}")
+    except (UnicodeDecodeError, OPEN_LIST.OpenListError) as e:
         raise pytest.UsageError(f"budrift tests: {OPEN_MD}: {e}")
 
 

@@ -168,7 +168,7 @@ def test_a_listed_test_that_raises_is_no_miss(tmp_path):
 
 
 @pytest.mark.parametrize("open_list,error", [
-    (None, "No such file or directory"),
+    (None, "OPEN.md: No such file or directory"),
     ("| figure | goal | measured now | where |\n|---|---|---|---|\n", "0 '## Listed misses' tables"),
     (scratch_open_list([(f"{SCRATCH}::test_fine", "")]), "listed miss 1: empty reason"),
 ])
@@ -198,6 +198,21 @@ def test_a_listed_miss_row_that_cannot_be_read_is_an_error(row, error):
         OPEN_LIST.listed_misses(scratch_open_list() + row + "\n")
     assert OPEN_LIST.listed_misses(scratch_open_list() + "| `tests/test_a.py::test_b[x-1]` | scratch figure | r |\n") \
         == {"tests/test_a.py::test_b[x-1]": ("scratch figure", "r")}
+
+
+@pytest.mark.parametrize("text,error", [
+    ("# Open list\n\nnothing open\n", "0 tables with the header | figure | goal | measured now | where |"),
+    ("| figure | goal | measured now | where |\n| a | b | c | d |\n", "line 1: a table without its rule line"),
+    ("| figure | goal | measured now | where |\n|---|---|---|---|\n| a | b | c |\n",
+     "line 3: a row of 3 cells under a header of 4"),
+])
+def test_an_open_list_without_its_figures_table_is_an_error(text, error):
+    """NEGATIVE: no open-figures table, one without its rule line or with a short row is an
+    error, never an empty list (release.py's exit 2)."""
+    with pytest.raises(OPEN_LIST.OpenListError, match=re.escape(error)):
+        OPEN_LIST.open_rows(text)
+    assert OPEN_LIST.open_rows("| figure | goal | measured now | where |\n|---|---|---|---|\n| a | b | c | d |\n") \
+        == [["a", "b", "c", "d"]]
 
 
 def test_open_figures_list_rows_are_complete():
