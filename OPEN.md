@@ -60,3 +60,17 @@ is here. A row leaves only when a test measures the figure met or the item built
 | 3.3 V `sg13_hv` si_dco_stage | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_dco_stage has `sg13_lv` devices at 1.2 V only (`usecases/dco/si_dco_stage.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
 | 3.3 V `sg13_hv` si_tdc_slice | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_tdc_slice has `sg13_lv` devices at 1.2 V only (`usecases/tdc/si_tdc_slice.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
 | 3.3 V `sg13_hv` si_bbpd | a 3.3 V `sg13_hv` variant of the slice, with all five views, kit DRC clean and LVS match, characterised at the kit's 3.3 V corners (the specification, section "Releases and phases": phase 2; section "Deliverables for every cell") | not built: si_bbpd has `sg13_lv` devices at 1.2 V only (`usecases/pd/si_bbpd.cdl`) | `reports/cells.md`, `reports/si_datasheets.md` |
+
+## Listed misses
+
+The test cases that fail and stay in the suite, each under the open figure it belongs to: the
+test's pytest id from the repository root, the figure (its row above) and why it fails. In
+`make test` a failing test listed here is printed as MISS with its row and does not fail the
+run; a listed test that passes fails the run until its row leaves; a failing test not listed
+here fails the run, and so does a row whose test is gone (`tests/conftest.py`). Nothing is
+skipped or marked xfail.
+
+| test | figure | reason |
+|---|---|---|
+| `tests/test_row_width.py::test_band_cell_no_wider_than_the_kit[tbuf_c50f]` | row-cell area vs the kit | 12 sites in `lib/lef/budrift.lef`, sg13g2_buf_4 8: its NMOS (0.74, 2.0, 5.4 µm) take 7 gates where 8 sites hold 6; the tool finds the description unsatisfiable at `sites 8` (`tests/test_row_width.py::test_tbuf_does_not_fit_the_kit_width`) |
+| `tests/test_synth.py::test_counter4_on_our_library` | sequential synthesized block on our library | no flip-flop in the library: `make`'s synthesis flow maps no counter4 on it (`build/synth/result.json`: "no flip-flop in the library") |
