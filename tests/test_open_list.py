@@ -115,9 +115,17 @@ def test_a_cell_not_built_is_found_until_its_row_is_there(scratch, cell, rel):
     name the cell for something else do not list it); a `cell NAME` row lists it."""
     (scratch / rel).unlink()
     assert unlisted(scratch) == [cell]
-    with open(scratch / "OPEN.md", "a", encoding="utf-8") as f:
-        f.write(f"| cell `{cell}` | section \"Cells\" | not built | `reports/cells.md` |\n")
+    add_figure_row(scratch / "OPEN.md", f"| cell `{cell}` | section \"Cells\" | not built | `reports/cells.md` |")
     assert unlisted(scratch) == []
+
+
+def add_figure_row(path, row):
+    """OPEN.md with `row` after the last row of its first table (the open figures; the listed
+    misses' table follows it)."""
+    lines = path.read_text(encoding="utf-8").splitlines()
+    first = next(k for k, ln in enumerate(lines) if ln.startswith("|"))
+    end = next((k for k in range(first, len(lines)) if not lines[k].startswith("|")), len(lines))
+    path.write_text("\n".join(lines[:end] + [row] + lines[end:]) + "\n", encoding="utf-8")
 
 
 @pytest.mark.parametrize("damage,error", [
