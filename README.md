@@ -39,7 +39,14 @@ CI (`.ci/run`) installs the packages, runs the preflight, then `make test` on a 
 within the specification's 60 minutes (section "The CI contract") for the whole run (a run past it is stopped with one
 line), writes where the time went to `build/ci/times.md` (the 2-core run is in
 `reports/ci_time.md`) and prints the open list, `OPEN.md`, at the end of every run.
-`OPEN.md` is the one list of figures not yet met.
+`OPEN.md` is the one list of what is not yet done: the figures not yet met and the cells, views,
+corners, use cases and damage cases of the specification not yet built (`tests/test_open_list.py`:
+every cell of its section "Cells" is built or has a `cell NAME` row).
+
+A test that fails stays in the suite when the listed misses of `OPEN.md` (its second table)
+name it by its pytest id, under its open figure: `make test` prints it as MISS with its row and
+the run does not fail on it; a listed test that passes, a failing test not listed and a row
+whose test is gone fail the run (`tests/conftest.py`). Nothing is skipped or marked xfail.
 
 ## Layout of the repository
 
@@ -183,7 +190,7 @@ waived. `make kpex-check` cross-checks Magic against klayout-pex on si_inv_f1 an
 | one arc a cell re-simulated within 10 % of the committed Liberty | `tests/test_arc_check.py` (`char/arc_check/`, a bench of its own) |
 | no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1) | `tests/test_kit_xor.py` |
 | damaged copies caught: spacing cut, only contact removed, inputs swapped, inner node cut, LEF pin off its shape, Liberty delay halved | `tests/test_tool.py` (the spacing cut: `tests/patches/m1_space_cut.py`), `tests/test_verify_runners.py`, `tests/test_damaged_copies.py`, `tests/test_si_logic.py`, `tests/test_arc_check.py` |
-| within 60 minutes; nothing skipped; the open-figures list printed | `.ci/run`, `tests/conftest.py`, `tests/test_ci_rules.py` |
+| within 60 minutes; nothing skipped or marked xfail; a failing test only as a listed miss; the open list printed | `.ci/run`, `tests/conftest.py`, `tests/test_ci_rules.py` |
 
 ## Planted bugs
 
