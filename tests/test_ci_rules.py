@@ -243,7 +243,7 @@ def test_ci_run_past_the_limit_fails_with_one_clear_line(tmp_path, limit):
                        timeout=60)
     assert p.returncode == 1, (p.returncode, p.stderr)
     assert p.stderr.strip().splitlines()[-1].startswith(f".ci/run: error: make test passed the {limit} s limit"), p.stderr
-    assert "==== open figures (OPEN.md) ====" in p.stdout
+    assert "==== open list (OPEN.md): open figures, listed misses ====" in p.stdout
 
 
 def test_ci_run_passes_make_tests_verdict_and_prints_the_open_list(tmp_path):

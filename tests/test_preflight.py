@@ -226,7 +226,7 @@ def test_ci_stops_on_a_missing_tool(tmp_path):
     p = ci_run(tmp_path, env_with(PATH=str(tmp_path / "bin")))
     one_line(p, "openroad is not on PATH")
     assert "make test" not in calls.read_text()
-    assert "==== open figures (OPEN.md) ====" in p.stdout
+    assert "==== open list (OPEN.md): open figures, listed misses ====" in p.stdout
 
 
 def test_ci_stops_without_the_kit(tmp_path):
