@@ -126,6 +126,16 @@ def test_layout_clean(check, word):
     assert last.startswith(word), last
 
 
+@pytest.mark.parametrize("check,word", [("drc_ring", "DRC CLEAN"), ("lvs_ring", "LVS MATCH")])
+def test_cascoded_ring_layout_clean(check, word):
+    """The cascoded ring (build/dco/chk_c: its kit DRC and LVS in the plain ring's batches)."""
+    p = os.path.join(DCO, "chk_c", check + ".log")
+    assert os.path.exists(p), f"{p} missing"
+    with open(p) as f:
+        last = f.read().strip().splitlines()[-1]
+    assert last.startswith(word), last
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ss27"])
 def test_clk_toggles_full_swing_at_ring_frequency(res, corner):
     """The I-V tap output CLK (si_inv_f2 OUT2 -> si_iv) swings rail to rail at f(N0), every code."""
