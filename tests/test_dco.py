@@ -16,6 +16,7 @@ import subprocess
 
 import pytest
 
+import makerule
 import planted
 from conftest import PY, load_module, openroad_reads_lef, stand_in
 
@@ -134,6 +135,20 @@ def test_cascoded_ring_layout_clean(check, word):
     with open(p) as f:
         last = f.read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+# the batch rules of usecases/dco/dco.mk: their layouts and logs (under BUILD)
+CHK_LAYOUTS = ["dco/layout/si_dco_ring.gds", "dco/layout_c/si_dco_ring.gds"]
+CHK_LOGS = {k: [f"dco/chk/{k}_{c}.log" for c in ("stage", "bank", "ring")] + [f"dco/chk_c/{k}_ring.log"]
+            for k in ("drc", "lvs")}
+
+
+@pytest.mark.parametrize("code,wrote,goes_on", makerule.OUTCOMES)
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_chk_rule_stops_make_when_the_batch_cannot_judge(tmp_path, check, code, wrote, goes_on):
+    """dco.mk's kit DRC/LVS batch of both rings (stand-in batch, no build): exit 2 stops make with
+    its line; before, make went on (its status was dropped) with the error line as every log's."""
+    makerule.judge(tmp_path, f"dco/chk/{check}_ring.log", CHK_LAYOUTS, CHK_LOGS[check], code, wrote, goes_on)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ss27"])

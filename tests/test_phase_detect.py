@@ -23,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+import makerule
 import planted
 from conftest import PY, TOOL, Z3, stand_in
 
@@ -182,6 +183,19 @@ def test_layout_clean(check, word):
     with open(p) as f:
         last = f.read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+# the batch rules of usecases/pd/pd.mk: their layouts and logs (under BUILD)
+CHK_LAYOUTS = [f"pd/layout/{d}.gds" for d in ("si_bbpd", "si_bbpd_pair", "pfd")]
+CHK_LOGS = {k: [f"pd/chk/{k}_{d}.log" for d in ("si_bbpd", "si_bbpd_pair", "pfd")] for k in ("drc", "lvs")}
+
+
+@pytest.mark.parametrize("code,wrote,goes_on", makerule.OUTCOMES)
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_chk_rule_stops_make_when_the_batch_cannot_judge(tmp_path, check, code, wrote, goes_on):
+    """pd.mk's kit DRC/LVS batch (stand-in batch, no build): exit 2 stops make with its line;
+    before, make went on with the error line as every log's."""
+    makerule.judge(tmp_path, f"pd/chk/{check}_pfd.log", CHK_LAYOUTS, CHK_LOGS[check], code, wrote, goes_on)
 
 
 def test_pfd_is_built_from_our_row_cells_only():

@@ -19,6 +19,7 @@ import sys
 
 import pytest
 
+import makerule
 from conftest import load_module, openroad_reads_lef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -69,6 +70,19 @@ def test_line_layout_clean(check, word):
     with open(p) as f:
         last = f.read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+# the batch rules of usecases/tdc/tdc.mk: their layout and logs (under BUILD)
+CHK_LOGS = {"drc": ["tdc/chk/drc_slice.log", "tdc/chk/drc_line.log"], "lvs": ["tdc/chk/lvs_slice.log", "tdc/chk/lvs_line.log"]}
+
+
+@pytest.mark.parametrize("code,wrote,goes_on", makerule.OUTCOMES)
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_chk_rule_stops_make_when_the_batch_cannot_judge(tmp_path, check, code, wrote, goes_on):
+    """tdc.mk's kit DRC/LVS batch (stand-in batch, no build): exit 2 (the DRC batch's after its
+    retry) stops make with its line; before, make went on with the error line as every log's."""
+    makerule.judge(tmp_path, f"tdc/chk/{check}_line.log", ["tdc/layout/si_tdc_line.gds"], CHK_LOGS[check],
+                   code, wrote, goes_on)
 
 
 def line_layout(d="layout"):

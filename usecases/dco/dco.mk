@@ -39,14 +39,21 @@ DCO_DRC := $(foreach c,stage bank ring,--cell $(DCO)/layout/si_dco_$(c).gds si_d
 DCO_LVS := $(foreach c,stage bank ring,--cell $(DCO)/layout/si_dco_$(c).gds $(DCO)/layout/si_dco_$(c).cdl si_dco_$(c) $(DCO)/chk/lvs_$(c)) \
            --cell $(DCO)/layout_c/si_dco_ring.gds $(DCO)/layout_c/si_dco_ring.cdl si_dco_ring $(DCO)/chk_c/lvs_ring
 DCO_CHK_GDS := $(DCO)/layout/si_dco_ring.gds $(DCO)/layout_c/si_dco_ring.gds
-$(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_DRC))) &: $(DCO_CHK_GDS)
+# (make stops when a batch cannot judge, exit 2: one line; a violation or a mismatch, exit 1, is
+# the tests' to judge from the logs, as the kit XOR's; the logs are removed first, so those it
+# finds are this run's)
+DCO_DRC_LOGS := $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_DRC)))
+DCO_LVS_LOGS := $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS)))
+$(DCO_DRC_LOGS) &: $(DCO_CHK_GDS)
 	@mkdir -p $(DCO)/chk $(DCO)/chk_c
-	@$(PY) verify/drc_batch.py --rename --logs --work $(DCO)/chk/drc_batch $(DCO_DRC) > $(DCO)/chk/drc_batch.log 2>&1; \
-	 tail -n 1 $(DCO)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_DRC))) >/dev/null
-$(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS))) &: $(DCO_CHK_GDS)
+	@rm -f $(DCO_DRC_LOGS); \
+	 $(PY) verify/drc_batch.py --rename --logs --work $(DCO)/chk/drc_batch $(DCO_DRC) > $(DCO)/chk/drc_batch.log 2>&1; \
+	 st=$$?; tail -n 1 $(DCO)/chk/drc_batch.log; [ $$st -le 1 ] && ls $(DCO_DRC_LOGS) >/dev/null
+$(DCO_LVS_LOGS) &: $(DCO_CHK_GDS)
 	@mkdir -p $(DCO)/chk $(DCO)/chk_c
-	@$(PY) verify/lvs_batch.py --rename --logs --work $(DCO)/chk/lvs_batch $(DCO_LVS) > $(DCO)/chk/lvs_batch.log 2>&1; \
-	 tail -n 1 $(DCO)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(DCO)/chk%,$(DCO_LVS))) >/dev/null
+	@rm -f $(DCO_LVS_LOGS); \
+	 $(PY) verify/lvs_batch.py --rename --logs --work $(DCO)/chk/lvs_batch $(DCO_LVS) > $(DCO)/chk/lvs_batch.log 2>&1; \
+	 st=$$?; tail -n 1 $(DCO)/chk/lvs_batch.log; [ $$st -le 1 ] && ls $(DCO_LVS_LOGS) >/dev/null
 
 $(DCO)/ext/si_dco_ring.spice: $(DCO)/layout/si_dco_ring.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top si_dco_ring --cdl $(DCO)/layout/si_dco_ring.cdl --out $(dir $@) >/dev/null

@@ -57,14 +57,20 @@ $(BUILD)/extract/si_bbpd/si_bbpd.spice: $(PD)/ext/si_bbpd.spice
 # a log each
 PD_DRC := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(d) $(PD)/chk/drc_$(d))
 PD_LVS := $(foreach d,si_bbpd si_bbpd_pair pfd,--cell $(PD)/layout/$(d).gds $(PD)/layout/$(d).cdl $(d) $(PD)/chk/lvs_$(d))
-$(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) &: $(filter %.gds,$(PD_DRC))
+# (make stops when a batch cannot judge, exit 2: one line; a violation or a mismatch, exit 1, is
+# the tests' to judge from the logs; the logs are removed first, so those it finds are this run's)
+PD_DRC_LOGS := $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC)))
+PD_LVS_LOGS := $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS)))
+$(PD_DRC_LOGS) &: $(filter %.gds,$(PD_DRC))
 	@mkdir -p $(PD)/chk
-	@$(PY) verify/drc_batch.py --logs --work $(PD)/chk/drc_batch $(PD_DRC) > $(PD)/chk/drc_batch.log 2>&1; \
-	 tail -n 1 $(PD)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_DRC))) >/dev/null
-$(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) &: $(filter %.gds,$(PD_LVS))
+	@rm -f $(PD_DRC_LOGS); \
+	 $(PY) verify/drc_batch.py --logs --work $(PD)/chk/drc_batch $(PD_DRC) > $(PD)/chk/drc_batch.log 2>&1; \
+	 st=$$?; tail -n 1 $(PD)/chk/drc_batch.log; [ $$st -le 1 ] && ls $(PD_DRC_LOGS) >/dev/null
+$(PD_LVS_LOGS) &: $(filter %.gds,$(PD_LVS))
 	@mkdir -p $(PD)/chk
-	@$(PY) verify/lvs_batch.py --logs --work $(PD)/chk/lvs_batch $(PD_LVS) > $(PD)/chk/lvs_batch.log 2>&1; \
-	 tail -n 1 $(PD)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(PD)/chk/%,$(PD_LVS))) >/dev/null
+	@rm -f $(PD_LVS_LOGS); \
+	 $(PY) verify/lvs_batch.py --logs --work $(PD)/chk/lvs_batch $(PD_LVS) > $(PD)/chk/lvs_batch.log 2>&1; \
+	 st=$$?; tail -n 1 $(PD)/chk/lvs_batch.log; [ $$st -le 1 ] && ls $(PD_LVS_LOGS) >/dev/null
 $(PD)/ext/%.spice: $(PD)/layout/%.gds $(EXTRACTOR)
 	@$(PY) verify/extract.py --gds $< --top $* --cdl $(PD)/layout/$*.cdl --out $(dir $@) >/dev/null
 

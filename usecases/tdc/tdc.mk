@@ -45,17 +45,24 @@ $(BUILD)/extract/si_tdc_slice/si_tdc_slice.spice: $(BUILD)/cells/si_tdc_slice/si
 TDC_DRC := $(foreach c,slice line,--cell $(TDC)/layout/si_tdc_line.gds si_tdc_$(c) $(TDC)/chk/drc_$(c))
 TDC_LVS := --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_slice.cdl si_tdc_slice $(TDC)/chk/lvs_slice \
            --cell $(TDC)/layout/si_tdc_line.gds $(TDC)/layout/si_tdc_line.cdl si_tdc_line $(TDC)/chk/lvs_line
-$(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) &: $(TDC)/layout/si_tdc_line.gds
+# (make stops when a batch cannot judge, exit 2, after the DRC batch's retry: one line; a violation
+# or a mismatch, exit 1, is the tests' to judge from the logs; the logs are removed first, so those
+# it finds are this run's)
+TDC_DRC_LOGS := $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC)))
+TDC_LVS_LOGS := $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS)))
+$(TDC_DRC_LOGS) &: $(TDC)/layout/si_tdc_line.gds
 	@mkdir -p $(TDC)/chk
 	@# exit 2 = the kit run produced no report (seen intermittently under load): one retry; violations (exit 1) are never retried
-	@$(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; \
-	 if [ $$? = 2 ]; then mv $(TDC)/chk/drc_batch.log $(TDC)/chk/drc_batch.try1; \
-	   $(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; fi; \
-	 tail -n 1 $(TDC)/chk/drc_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_DRC))) >/dev/null
-$(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) &: $(sort $(filter %.gds,$(TDC_LVS)))
+	@rm -f $(TDC_DRC_LOGS); \
+	 $(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; \
+	 st=$$?; if [ $$st = 2 ]; then mv $(TDC)/chk/drc_batch.log $(TDC)/chk/drc_batch.try1; \
+	   $(PY) verify/drc_batch.py --logs --work $(TDC)/chk/drc_batch $(TDC_DRC) > $(TDC)/chk/drc_batch.log 2>&1; st=$$?; fi; \
+	 tail -n 1 $(TDC)/chk/drc_batch.log; [ $$st -le 1 ] && ls $(TDC_DRC_LOGS) >/dev/null
+$(TDC_LVS_LOGS) &: $(sort $(filter %.gds,$(TDC_LVS)))
 	@mkdir -p $(TDC)/chk
-	@$(PY) verify/lvs_batch.py --logs --work $(TDC)/chk/lvs_batch $(TDC_LVS) > $(TDC)/chk/lvs_batch.log 2>&1; \
-	 tail -n 1 $(TDC)/chk/lvs_batch.log; ls $(addsuffix .log,$(filter $(TDC)/chk/%,$(TDC_LVS))) >/dev/null
+	@rm -f $(TDC_LVS_LOGS); \
+	 $(PY) verify/lvs_batch.py --logs --work $(TDC)/chk/lvs_batch $(TDC_LVS) > $(TDC)/chk/lvs_batch.log 2>&1; \
+	 st=$$?; tail -n 1 $(TDC)/chk/lvs_batch.log; [ $$st -le 1 ] && ls $(TDC_LVS_LOGS) >/dev/null
 
 # Magic C extraction: the line, and the slice alone (the bench's start slice)
 TDC_EXTRACT = $(PY) verify/extract.py --gds $< --top $(1) --cdl $(dir $<)$(2).cdl --out $(dir $@) >/dev/null
