@@ -290,3 +290,64 @@ def test_assemble_writes_nothing_when_it_stops(tmp_path):
     assert len(err) == 1 and err[0] == f"assemble: error: {cells / 'si_inv_f1' / 'si_inv_f1.gds'}: missing", p.stderr
     assert not out.exists(), sorted(os.listdir(out))
     assert not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]
+
+
+def report_on(tmp_path, damage, cascode=False):
+    """usecases/dco/report.py (or cascode_report.py) on a copy of build/dco's results and verdict
+    logs with damage(copy folder) applied: (exit status, stderr lines, the report written or not)."""
+    import shutil
+    d = tmp_path / "dco"
+    d.mkdir()
+    for f in ("results.json", "results_c.json", "push_plain.json"):
+        shutil.copy(os.path.join(DCO, f), d / f)
+    for sub in ("chk", "chk_c"):
+        (d / sub).mkdir()
+        for f in os.listdir(os.path.join(DCO, sub)):
+            if f.endswith(".log"):
+                shutil.copy(os.path.join(DCO, sub, f), d / sub / f)
+    damage(d)
+    out = tmp_path / "report.md"
+    if cascode:
+        cmd = [PY, "cascode_report.py", "--dir", str(d), "--out", str(out), "--png", str(tmp_path / "report.png")]
+    else:
+        cmd = [PY, "report.py", "--json", str(d / "results.json"), "--chk", str(d / "chk"), "--out", str(out)]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=os.path.join(ROOT, "usecases", "dco"), timeout=300)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+def drop_code(path, corner, code):
+    r = json.loads(path.read_text())
+    del r["codes"][corner][code]
+    path.write_text(json.dumps(r))
+
+
+def drop_push(path, corner):
+    r = json.loads(path.read_text())
+    del r["push"][corner]
+    path.write_text(json.dumps(r))
+
+
+@pytest.mark.parametrize("cascode,damage,said", [
+    (False, lambda d: None, None),
+    (False, lambda d: (d / "chk" / "lvs_ring.log").unlink(), "chk/lvs_ring.log: no verdict log (the check did not run)"),
+    (False, lambda d: (d / "chk" / "drc_bank.log").write_text(""), "chk/drc_bank.log: empty verdict log"),
+    (False, lambda d: (d / "chk" / "drc_stage.log").write_text("drc_batch.py: error: gallery.gds: kit DRC gave no report\n"),
+     "chk/drc_stage.log: the check could not run (drc_batch.py: error: gallery.gds: kit DRC gave no report)"),
+    (False, lambda d: drop_code(d / "results.json", "ss", "7"), "no result for code(s) [7]"),
+    (True, lambda d: None, None),
+    (True, lambda d: (d / "chk_c" / "drc_ring.log").unlink(), "chk_c/drc_ring.log: no verdict log (the check did not run)"),
+    (True, lambda d: drop_code(d / "results_c.json", "tt", "15"), "no result for code(s) [15]"),
+    (True, lambda d: drop_push(d / "push_plain.json", "ss"), "no pushing result at ss for codes (0, 8, 15)"),
+], ids=["dco", "dco-no-log", "dco-empty-log", "dco-error-log", "dco-no-code", "cascode", "cascode-no-log",
+        "cascode-no-code", "cascode-no-push"])
+def test_report_with_a_result_missing_is_an_error(tmp_path, cascode, damage, said):
+    """The DCO reports on build/dco's results (written), and with a verdict log missing, empty or
+    ending in the batch's error line, a code's or a pushing corner's result missing: exit 2, one
+    line naming it, no report.  Before, a missing log read "not run" and a missing code "—"."""
+    rc, err, wrote = report_on(tmp_path, damage, cascode)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1, (rc, err)
+    assert err[0].startswith(f"{'cascode_report.py' if cascode else 'report.py'}: error: ") and said in err[0], err
+    assert not wrote

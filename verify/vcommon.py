@@ -204,6 +204,35 @@ def without_run_time(line):
     return RUN_TIME.sub("", line)
 
 
+# the line die() (and cli) ends a run with: "<runner>: error: <problem>"
+ERROR_LINE = re.compile(r"^\S+: error: ")
+
+
+def log_verdict(path):
+    """The verdict line a check's log ends with (a make target: drc_batch.py/lvs_batch.py --logs),
+    without its run time, as a committed report quotes it.  VerifyError when the log is missing,
+    empty or ends with the check's error line: a check that did not run has no verdict to quote."""
+    p = Path(path)
+    if not p.is_file():
+        raise VerifyError(f"{path}: no verdict log (the check did not run)")
+    lines = p.read_text(errors="replace").strip().splitlines()
+    if not lines:
+        raise VerifyError(f"{path}: empty verdict log")
+    if ERROR_LINE.match(lines[-1]):
+        raise VerifyError(f"{path}: the check could not run ({lines[-1]})")
+    return without_run_time(lines[-1])
+
+
+def load_result(path, what):
+    """A check's or bench's JSON result (a make target).  VerifyError when it is missing or is no
+    JSON: a report never shows a result that is not there as a blank or a word."""
+    text = check_text_file(path, what)
+    try:
+        return json.loads(text)
+    except ValueError as e:
+        raise VerifyError(f"{path}: {what} is no JSON ({e})")
+
+
 def render_png(gds, png, width, height):
     """A picture of a layout with the kit's layer colours (KLayout), written atomically."""
     import klayout.lay as lay

@@ -37,28 +37,26 @@ def main():
         f = S[s]["f"]
         st = steps[s]
         w = f"{st[worst[s]] * 100:+.2f} % ({worst[s]} → {worst[s] + 1})" if st else "no oscillation"
+        # "—": the code did not oscillate in that sample (f None, measured)
         f0 = f"{f[0] / 1e6:.2f}" if f[0] else "—"
         f15 = f"{f[15] / 1e6:.2f}" if f[15] else "—"
         L.append(f"| {s} | {f0} | {f15} | {w} | {'yes' if s in mono else '**no**'} |")
     L += [""]
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        fig, ax = plt.subplots(figsize=(7, 4))
-        for s in sorted(S):
-            f = S[s]["f"]
-            ax.plot(range(16), [x / 1e6 if x else float("nan") for x in f], lw=0.8,
-                    color="tab:blue" if s in mono else "tab:red")
-        ax.set_xlabel("code")
-        ax.set_ylabel("f (MHz)")
-        ax.set_title(f"extracted DCO, tt with mismatch: {n} samples (red: not monotonic)")
-        ax.grid(alpha=0.3)
-        fig.tight_layout()
-        fig.savefig(out.with_suffix(".png"), dpi=110)
-        L += [f"![f vs code]({out.with_suffix('.png').name})", ""]
-    except ImportError:
-        L += ["(matplotlib not available: no plot)", ""]
+    import matplotlib       # (in the venv's requirements: no plot is an error, not a report without it)
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for s in sorted(S):
+        f = S[s]["f"]
+        ax.plot(range(16), [x / 1e6 if x else float("nan") for x in f], lw=0.8,
+                color="tab:blue" if s in mono else "tab:red")
+    ax.set_xlabel("code")
+    ax.set_ylabel("f (MHz)")
+    ax.set_title(f"extracted DCO, tt with mismatch: {n} samples (red: not monotonic)")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out.with_suffix(".png"), dpi=110)
+    L += [f"![f vs code]({out.with_suffix('.png').name})", ""]
     out.write_text("\n".join(L))
     # the run time stays in the results JSON (and here), out of the committed report
     print(f"wrote {out} (Monte Carlo: {R['wall_s']:.0f} s wall on {R['jobs']} jobs)")
