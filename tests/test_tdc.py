@@ -266,3 +266,42 @@ def test_assemble_unreadable_cell_layout_is_an_error(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "usecases", "tdc", "assemble.py"), "--cells",
                         str(tmp_path / "cells"), "--out", str(out)], capture_output=True, text=True)
     assert_assembler_stopped(p, out, f"{bad}: unreadable layout")
+
+
+def report_on(tmp_path, damage):
+    """usecases/tdc/report.py on a copy of what it reads in build/tdc (results, layout summary,
+    verdict logs, extracted netlists) with damage(copy folder) applied: (exit status, stderr
+    lines, the report written or not)."""
+    import shutil
+    b = tmp_path / "tdc"
+    for f in ["results.json", "layout/si_tdc_line.json", "ext/si_tdc_line.spice", "ext_si_tdc_slice/si_tdc_slice.spice"] + \
+             [f"chk/{c}.log" for c in ("drc_slice", "drc_line", "lvs_slice", "lvs_line")]:
+        (b / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(TDC, f), b / f)
+    damage(b)
+    out = tmp_path / "tdc.md"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "usecases", "tdc", "report.py"), "--json", str(b / "results.json"),
+                        "--build", str(b), "--out", str(out), "--png", str(tmp_path / "tdc.png")],
+                       capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda b: None, None),
+    (lambda b: (b / "chk" / "lvs_line.log").unlink(), "chk/lvs_line.log: no verdict log (the check did not run)"),
+    (lambda b: (b / "chk" / "drc_slice.log").write_text("drc_batch.py: error: x.gds: kit DRC gave no report\n"),
+     "chk/drc_slice.log: the check could not run (drc_batch.py: error: x.gds: kit DRC gave no report)"),
+    (lambda b: (b / "ext" / "si_tdc_line.spice").unlink(), "ext/si_tdc_line.spice: extracted netlist does not exist"),
+    (lambda b: (b / "layout" / "si_tdc_line.json").write_text("{"), "layout/si_tdc_line.json: line layout summary is no JSON"),
+], ids=["built", "no-log", "error-log", "no-netlist", "garbled-layout"])
+def test_report_with_an_input_missing_is_an_error(tmp_path, damage, said):
+    """The TDC report on build/tdc (written), and with a verdict log missing or ending in the batch's
+    error line, the extracted line missing, the layout summary garbled: exit 2, one line naming it,
+    no report.  Before: "missing" as the verdict, "None devices", a traceback (exit 1)."""
+    rc, err, wrote = report_on(tmp_path, damage)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1, (rc, err)
+    assert err[0].startswith("report.py: error: ") and said in err[0], err
+    assert not wrote

@@ -6,15 +6,18 @@
 
 Every number comes from build/tdc/results.json (usecases/tdc/tdc_sim.py), the layout
 summaries written by usecases/tdc/assemble.py, the kit DRC/LVS logs in build/tdc/chk and
-the extracted netlists.  Nothing is typed in.
+the extracted netlists.  Nothing is typed in.  One of them missing (a verdict log that is not
+there or ends in the batch's error line, a result, a netlist) ends the run with one line and
+exit 2 (verify/vcommon.py cli), never a word or a blank in the report.
 """
 import argparse
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "verify"))
-from vcommon import without_run_time  # noqa: E402
+import vcommon as vc  # noqa: E402  (the checkers' exit policy)
+
+PROG = "report.py"
 
 DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
 # Bounds that serve use case 2's DNL, each a small part of its 0.5 LSB: a slice delay within
@@ -23,11 +26,6 @@ DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
 SPREAD_BOUND = 0.10
 SKEW_BOUND = 0.05        # LSB: STOP arrival spread over the 16 samplers, per path
 N = 16
-
-
-def die(msg):
-    print(f"report: error: {msg}", file=sys.stderr)
-    raise SystemExit(1)
 
 
 def dnl_ok(r):
@@ -43,23 +41,22 @@ def dnl_fails(r):
 
 
 def last_line(p):
-    """A check log's verdict: its last line, without the run time."""
-    p = Path(p)
-    if not p.is_file():
-        return "missing"
-    lines = p.read_text().strip().splitlines()
-    return without_run_time(lines[-1]) if lines else "empty"
+    """A check log's verdict: its last line, without the run time (an error when there is none)."""
+    return vc.log_verdict(p)
 
 
 def ndev(spice):
-    p = Path(spice)
-    if not p.is_file():
-        return None
-    return sum(1 for ln in p.read_text().splitlines() if ln[:1] in "xX" and "sg13_lv_" in ln)
+    """The devices of an extracted netlist (an error when it is not there or holds none)."""
+    n = sum(1 for ln in vc.check_text_file(spice, "extracted netlist").splitlines() if ln[:1] in "xX" and "sg13_lv_" in ln)
+    if not n:
+        raise vc.VerifyError(f"{spice}: no devices in the extracted netlist")
+    return n
 
 
 def sampled(res):
-    return {c: r for c, r in res["corners"].items() if r.get("sampled")}
+    """The corners with a ramp (tdc_sim.py's `sampled`: TDC_RAMP_CORNERS); the others have the
+    edge run only, by design, and their code columns are "—"."""
+    return {c: r for c, r in res["corners"].items() if r["sampled"]}
 
 
 def plot(res, png):
@@ -220,14 +217,13 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--png", default="")
     a = ap.parse_args()
-    if not Path(a.json).is_file():
-        die(f"{a.json}: missing (run make build/tdc/results.json)")
-    res = json.loads(Path(a.json).read_text())
+    return vc.cli(PROG, a.out, write, a)
+
+
+def write(a):
+    res = vc.load_result(a.json, "TDC results")
     B = Path(a.build)
-    p = B / "layout" / "si_tdc_line.json"
-    if not p.is_file():
-        die(f"{p}: missing")
-    L0 = json.loads(p.read_text())
+    L0 = vc.load_result(B / "layout" / "si_tdc_line.json", "line layout summary")
     tt = res["corners"]["tt"]
     sc = res["step_check"]
     rp = res["ramp"]
@@ -281,7 +277,7 @@ def main():
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, r in res["corners"].items():
         d = r["edge"]["delays_ps"]
-        if not r.get("sampled"):
+        if not r["sampled"]:      # edge run only (see sampled())
             L.append(f"| {c} | {r['lsb_ps']:.1f} | {min(d):.0f}..{max(d):.0f} | — | — | — | — (edge run only) | — | — | "
                      f"{r['runs']} | — | — | — |")
             continue
@@ -306,7 +302,7 @@ def main():
         for c, r in sampled(res).items():
             if code < N:
                 row += [f"{r['widths_ps'][code - 1]:.0f}", f"{r['dnl'][code - 1]:+.3f} ± {r['dnl_unc'][code - 1]:.3f}"]
-            else:
+            else:               # code 16 is open-ended: no width, no DNL (by design)
                 row += ["—", "—"]
             row.append(f"{r['inl'][code - 1]:+.3f}")
         L.append("| " + " | ".join(row) + " |")
@@ -341,4 +337,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
