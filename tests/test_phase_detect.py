@@ -304,3 +304,46 @@ def test_assemble_unreadable_cell_layout_is_an_error(tmp_path):
     assert p.returncode == 2, (p.returncode, p.stdout[-2000:], p.stderr[-2000:])
     assert len(err) == 1 and err[0].startswith(f"assemble: error: {bad}: unreadable layout"), p.stderr
     assert not out.exists() and not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]
+
+
+def report_on(tmp_path, damage):
+    """usecases/pd/report.py on a copy of build/pd's results, layout summaries and verdict logs with
+    damage(copy folder) applied: (exit status, stderr lines, the report written or not)."""
+    b = tmp_path / "pd"
+    for f in ["results.json", "layout/si_bbpd.json", "layout/pfd.json"] + \
+             [f"chk/{k}_{d}.log" for k in ("drc", "lvs") for d in ("si_bbpd", "si_bbpd_pair", "pfd")]:
+        (b / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(PD, f), b / f)
+    damage(b)
+    out = tmp_path / "phase_detect.md"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "pd", "report.py"), "--json", str(b / "results.json"),
+                        "--chk", str(b / "chk"), "--layout", str(b / "layout"), "--out", str(out)],
+                       capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+def drop_step(path, kind, corner, mag):
+    r = json.loads(path.read_text())
+    del r["sweep"][kind][corner][f"{-mag:.4e}"]
+    path.write_text(json.dumps(r))
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda b: None, None),
+    (lambda b: (b / "chk" / "drc_si_bbpd_pair.log").unlink(), "chk/drc_si_bbpd_pair.log: no verdict log (the check did not run)"),
+    (lambda b: (b / "chk" / "lvs_pfd.log").write_text("lvs_batch.py: error: x.gds: kit LVS gave no result\n"),
+     "chk/lvs_pfd.log: the check could not run (lvs_batch.py: error: x.gds: kit LVS gave no result)"),
+    (lambda b: (b / "layout" / "pfd.json").unlink(), "layout/pfd.json: layout summary does not exist"),
+    (lambda b: drop_step(b / "results.json", "si", "ss", 2e-12), "si at ss: no result for the step(s) ['-2.0000e-12']"),
+], ids=["built", "no-log", "error-log", "no-layout", "no-step"])
+def test_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """The phase-detector report on build/pd (written), and with a verdict log missing or ending in
+    the batch's error line, a layout summary missing, a swept step's result missing: exit 2, one line
+    naming it, no report.  Before: "not run" as the verdict, a traceback (exit 1), "—" in the table."""
+    rc, err, wrote = report_on(tmp_path, damage)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1, (rc, err)
+    assert err[0].startswith("report.py: error: ") and said in err[0], err
+    assert not wrote
