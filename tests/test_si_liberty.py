@@ -336,3 +336,32 @@ def test_libchar_ngspice_without_data_is_an_error_not_a_miss(tmp_path):
 def test_libchar_unreadable_netlist_is_an_error_not_a_miss(tmp_path):
     line = libchar_on(tmp_path, cdl=False)
     assert f"{tmp_path / 'extract' / 'si_bias' / 'si_bias.spice'}: not a text netlist" in line, line
+
+
+# ------------------------------------------------------------------ liberty.py: a missing measurement
+def drop_cin(res, cell, pin, corner="tt", slew_index=1):
+    r = [x for x in res["arc"] if x["cell"] == cell and x["corner"] == corner]
+    r = sorted(r, key=lambda x: x["slew"])[slew_index]
+    del r["cin"][pin]
+
+
+@pytest.mark.parametrize("cell,pin", [(None, None), ("si_vi", "IN"), ("si_tdc_slice", "STOPN"), ("si_bbpd", "B")])
+def test_liberty_missing_pin_capacitance_is_an_error(tmp_path, cell, pin):
+    """liberty.py on build's results (written), and with a voltage input's measured capacitance
+    missing from one slew run: exit 2, one line naming it, no Liberty.  Before, it wrote the other
+    runs' value, or 0 when every run lacked it."""
+    res = json.load(open(RES))
+    if cell:
+        drop_cin(res, cell, pin)
+    js, out = tmp_path / "results.json", tmp_path / "si_tt.lib"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "liberty.py"), "--results", str(js),
+                        "--analog", os.path.join(BUILD, "si_analog", "results.json"),
+                        "--stats-dir", os.path.join(BUILD, "cells"), "--corner", "tt", "--out", str(out)],
+                       capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if cell is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and err == [f"liberty: error: {cell}: no input capacitance of {pin} at slew index 1"], err
+    assert not out.exists()

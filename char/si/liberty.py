@@ -151,7 +151,7 @@ def tdc_slice_pins(cell, runs, n, tmpl, sh, corner, results):
         L += ["      timing () {", '        related_pin : "STOPN";', f"        timing_type : {ttype};",
               f'        rise_constraint (scalar) {{ values ("{r["value"] * 1e9:.4f}"); }}', "      }"]
     L.append("    }")
-    cap = max(runs[i].get("cin", {}).get("STOPN", 0) for i in range(n)) * 1e12
+    cap = pin_cap(runs, n, cell, "STOPN")
     L += pin_lines("STOPN", "input", "voltage input (CMOS levels), active low: the sampling latch is transparent "
                    "while STOPN is high and holds D once it falls", cap=cap) + ["      clock : true;", "    }"]
     L += pin_lines("VBP", "inout", "analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias "
@@ -177,7 +177,7 @@ def bbpd_pins(cell, runs, n, tmpl):
 
     L = ["    latch (IQ, IQN) {", '      preset : "A & !B";', '      clear : "!A & B";', "    }"]
     for p in ("A", "B"):
-        cap = max(runs[i].get("cin", {}).get(p, 0) for i in range(n)) * 1e12
+        cap = pin_cap(runs, n, cell, p)
         L += pin_lines(p, "input", "voltage input (CMOS levels): a clock; the first to rise decides UP / DN",
                        cap=cap) + ["    }"]
     L += pin_lines("VBP", "inout", "analog: the slice's own 1:1 PMOS bias diode is on this node: draw the bias "
@@ -188,6 +188,20 @@ def bbpd_pins(cell, runs, n, tmpl):
         L += arc_lines(own, "positive_unate", None, tab(f"{own}r->{o}r", "rise") + tab(f"{own}f->{o}f", "fall"), tmpl)
         L += arc_lines(other, "negative_unate", None, tab(f"{other}f->{o}r", "rise"), tmpl) + ["    }"]
     return L
+
+
+def pin_cap(runs, n, cell, pin):
+    """A voltage input's capacitance (pF): the largest over the slew runs of its input charge / VDD
+    (logic.delays; every voltage input rises alone in each run's sequence, so every run has it).
+    A run without it is a missing measurement: an error, never a 0.  (A current input has none,
+    by design: pin_lines is given no capacitance for it.)"""
+    xs = []
+    for i in range(n):
+        v = runs[i].get("cin", {}).get(pin)
+        if v is None:
+            die(f"{cell}: no input capacitance of {pin} at slew index {i}")
+        xs.append(v)
+    return max(xs) * 1e12
 
 
 def series(runs, key, what, n, cell):
@@ -292,7 +306,7 @@ def main():
                   "      clear_preset_var1 : H;", "      clear_preset_var2 : H;", "    }"]
         for p in ins:
             if p in vpins:
-                cap = max(runs[i].get("cin", {}).get(p, 0) for i in range(n)) * 1e12
+                cap = pin_cap(runs, n, cell, p)
                 L += pin_lines(p, "input", "voltage input (CMOS levels)", cap=cap)
             else:
                 L += pin_lines(p, "input", "current-mode input: logic 1 = 20 uA into the pin (diode), 0 = ~0")
