@@ -351,3 +351,38 @@ def test_report_with_a_result_missing_is_an_error(tmp_path, cascode, damage, sai
     assert rc == 2 and len(err) == 1, (rc, err)
     assert err[0].startswith(f"{'cascode_report.py' if cascode else 'report.py'}: error: ") and said in err[0], err
     assert not wrote
+
+
+def push_budget_on(tmp_path, ngspice_rc, *extra):
+    """usecases/dco/push_budget.py on build's extracted si_inv_f1c with a stand-in ngspice that
+    writes well-formed data (a flat ring, an operating point) and exits ngspice_rc:
+    (exit status, stderr lines, the report written or not)."""
+    data = "".join(f"{k * 1e-10:.4e} 0 {k * 1e-10:.4e} 0.6\\n" for k in range(50))
+    dc = "i(v.xlo.vmpd) = 1e-05\\ni(v.xhi.vmpd) = 1e-05\\ni(v.xv.vmpv) = 1e-05\\n"
+    env = stand_in(tmp_path, "ngspice", f"printf '{data}' > data.txt; printf '{dc}' > dc.txt; exit {ngspice_rc}",
+                   dict(os.environ, PDK="ihp-sg13g2"))
+    rep = tmp_path / "budget.md"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "push_budget.py"), "--stage",
+                        os.path.join(ROOT, "build", "extract", "si_inv_f1c", "si_inv_f1c.spice"), "--out",
+                        str(tmp_path / "budget"), "--json", str(tmp_path / "budget.json"), "--report", str(rep),
+                        "--jobs", "1", *extra], capture_output=True, text=True, env=env, timeout=600)
+    return p.returncode, p.stderr.strip().splitlines(), rep.exists()
+
+
+@pytest.mark.parametrize("rc,extra,said", [
+    (0, [], None),
+    (1, [], "ngspice exited 1 in "),
+    (0, ["--plain", "missing.json"], "missing.json: plain ring pushing results does not exist"),
+], ids=["ngspice-ok", "ngspice-exit-1", "plain-missing"])
+def test_push_budget_ngspice_status_and_missing_plain_are_errors(tmp_path, rc, extra, said):
+    """push_budget.py with an ngspice that writes its data and exits 0 (the report is written, every
+    ring "—": no oscillation), or exits 1, or with a --plain that is not there: exit 2, one line,
+    no report.  Before, ngspice's status was ignored (a report of its data) and a missing --plain
+    left the plain ring's line out."""
+    code, err, wrote = push_budget_on(tmp_path, rc, *[str(tmp_path / x) if x.endswith(".json") else x for x in extra])
+    if said is None:
+        assert code == 0 and wrote, err
+        return
+    assert code == 2 and len(err) == 1, (code, err)
+    assert err[0].startswith("push_budget.py: error: ") and said in err[0], err
+    assert not wrote

@@ -194,3 +194,34 @@ def test_logic_ngspice_without_data_is_an_error_not_a_miss(tmp_path, no_fail):
     p, js = logic_on(tmp_path, ext, *(["--no-fail"] if no_fail else []),
                      env=stand_in(tmp_path, "ngspice", "echo 'Segmentation fault'\nexit 139", ENV))
     assert_logic_cannot_judge(p, js, f"si_inv_f1@tt: ngspice produced no data in {tmp_path / 'bench' / 'si_inv_f1_tt'}")
+
+
+# ------------------------------------------------------------------ benchlib's ngspice runner: its exit status
+def runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at=None, end=None):
+    """benchlib.run_ngspice with a stand-in ngspice that writes data up to t_last, says "Timestep
+    too small" at too_small_at (if given) and exits rc."""
+    import benchlib as bl
+    data = "".join(f"{t_last * k / 4:.8e} {k}\\n" for k in range(5))
+    say = f"echo 'doAnalyses: TRAN:  Timestep too small; time = {too_small_at:g}, timestep = 1e-24'; " if too_small_at else ""
+    monkeypatch.setenv("PATH", stand_in(tmp_path, "ngspice", f"{say}printf '{data}' > data.txt; exit {rc}", ENV)["PATH"])
+    return bl.run_ngspice(bl.write_deck(tmp_path, "deck", ["* stand-in"]), end=end)
+
+
+@pytest.mark.parametrize("rc,t_last,too_small_at,end,ok", [
+    (0, 1e-9, None, None, True),
+    (1, 1e-9, None, None, False),               # data written, ngspice failed: before, read as a result
+    (139, 1e-9, None, None, False),
+    (1, 1e-9, 1e-9, 1e-9, True),                # stopped on the last step at the end: every point written
+    (1, 1e-9, 1e-9, None, False),               # ... only where the caller says it happens
+    (1, 0.9e-9, 0.9e-9, 1e-9, False),           # stopped before the end
+    (1, 0.9e-9, 1e-9, 1e-9, False),             # said at the end, data short of it
+    (1, 1e-9, None, 1e-9, False),               # another failure
+], ids=["exit0", "exit1", "signal", "end-step", "end-step-not-expected", "stopped-early", "data-short", "other"])
+def test_runner_ngspice_exit_status_is_its_verdict(tmp_path, monkeypatch, rc, t_last, too_small_at, end, ok):
+    import benchlib as bl
+    if ok:
+        rows, _ = runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at, end)
+        assert len(rows) == 5 and rows[-1][0] == pytest.approx(t_last)
+        return
+    with pytest.raises(bl.NgspiceError, match=rf"ngspice exited {rc} in {tmp_path / 'deck'}"):
+        runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at, end)

@@ -12,8 +12,8 @@
 - a thread pool that runs a set of benches and lets a finished one queue more.
 
 The use cases (usecases/tdc, dco, pd) and char/dc import their runner, corners and I0 here.
-An ngspice run that gives no data, or data that is no numbers, is an NgspiceError: a
-vcommon.VerifyError (verify/vcommon.py, standard library only too), so a script under
+An ngspice run that gives no data, data that is no numbers, or does not exit 0 is an
+NgspiceError: a vcommon.VerifyError (verify/vcommon.py, standard library only too), so a script under
 vcommon.cli ends with exit 2 and its one line.
 """
 import json
@@ -279,19 +279,52 @@ def columns(rows):
     return [r[0] for r in rows], [list(c) for c in zip(*(r[1:] for r in rows))]
 
 
-def run_ngspice(d, timeout=None):
-    """Run d/deck.sp; (rows of d/data.txt, seconds). NgspiceError when no data came out."""
+def ngspice(d, out, timeout=None):
+    """Run ngspice on d/deck.sp (its output in d/ngspice.log), which writes d/out (removed first:
+    never read a stale result); its exit status.  NgspiceError when d/out was not written."""
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    t = time.time()
     d = Path(d)
-    (d / "data.txt").unlink(missing_ok=True)  # never read a stale result
+    (d / out).unlink(missing_ok=True)
     with open(d / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                       env=env, timeout=timeout)
-    if not (d / "data.txt").exists():
-        tail = " | ".join((d / "ngspice.log").read_text().strip().splitlines()[-3:])
-        raise NgspiceError(f"ngspice produced no data in {d} (ngspice.log: {tail})")
-    return read_data(d / "data.txt"), time.time() - t
+        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                            env=env, timeout=timeout).returncode
+    if not (d / out).exists():
+        tail = " | ".join((d / "ngspice.log").read_text(errors="replace").strip().splitlines()[-3:])
+        raise NgspiceError(f"ngspice produced no {'data' if out == 'data.txt' else out} in {d} (ngspice.log: {tail})")
+    return rc
+
+
+# ngspice's word that a transient stopped: "doAnalyses: TRAN:  Timestep too small; time = T, ..."
+TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def check_status(d, rc, rows=None, end=None):
+    """ngspice's exit status is the run's verdict: not 0 is an NgspiceError, its data may stop
+    anywhere (an analysis it aborted, a deck it did not read whole).  One stop is the end of a
+    complete run: end (the caller's transient end time, given where it is known to happen)
+    with ngspice stopped by "Timestep too small" at that time only and rows reaching it (ngspice
+    45 does that on the last step of some of the TDC slice's sampling decks, libchar.slice_sh_eval,
+    after writing every point up to the end)."""
+    if rc == 0:
+        return
+    log = (Path(d) / "ngspice.log").read_text(errors="replace")
+    at = [float(x) for x in TOO_SMALL.findall(log)]
+    if end is not None and rows and at and all(abs(x - end) <= 1e-6 * end for x in at) \
+            and abs(rows[-1][0] - end) <= 1e-6 * end:
+        return
+    why = next((ln.strip() for ln in log.splitlines() if re.search(r"error|timestep too small", ln, re.I)),
+               " | ".join(log.strip().splitlines()[-3:]))
+    raise NgspiceError(f"ngspice exited {rc} in {d} (ngspice.log: {why})")
+
+
+def run_ngspice(d, timeout=None, end=None):
+    """Run d/deck.sp; (rows of d/data.txt, seconds). NgspiceError when no data came out, or when
+    ngspice did not exit 0 (check_status; end: the transient's end time, for its one exception)."""
+    t = time.time()
+    rc = ngspice(d, "data.txt", timeout)
+    rows = read_data(Path(d) / "data.txt")
+    check_status(d, rc, rows, end)
+    return rows, time.time() - t
 
 
 def split_runs(rows, n, d):

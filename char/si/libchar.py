@@ -235,7 +235,8 @@ TS_TOBS = 8.0e-9        # observed after the later edge (D settles ~6 ns after I
 def slice_sh_deck(lib, cell, corner, d_off, rise):
     """IN steps (0 -> I if rise, else I -> 0; edge SH_EDGE_S) d_off after STOPN's midpoint
     (STOPN: VDD -> 0, slew TS_SLEW_STOP); before both the slice sits in its settled state
-    (STOPN high, D = IN).  Returns (deck lines, IN midpoint, STOPN midpoint)."""
+    (STOPN high, D = IN).  Returns (deck lines, IN midpoint, STOPN midpoint, VDD, the transient's
+    end as the deck writes it)."""
     c = ct.CELLS[cell]
     L, vdd = head(lib, corner, [cell, "tbuf_c50f"], f"{cell} sampling")
     es = TS_SLEW_STOP / 0.6
@@ -246,17 +247,19 @@ def slice_sh_deck(lib, cell, corner, d_off, rise):
     L += dut + bl.current_load(lib, "OUT")
     L += [f"IIN_IN 0 in_IN PWL(0 {i0:g} {t_in - SH_EDGE_S / 2:.6g} {i0:g} {t_in + SH_EDGE_S / 2:.6g} {i1:g})",
           f"VIN_STOPN in_STOPN 0 PWL(0 {vdd:g} {t_stop - es / 2:.6g} {vdd:g} {t_stop + es / 2:.6g} 0)"]
-    tend = max(t_in, t_stop) + TS_TOBS
+    tend = float(f"{max(t_in, t_stop) + TS_TOBS:.6g}")
     L += [f".tran 2p {tend:.6g} 0 10p"] + bl.control(["run"], ["v(out_D)"])
-    return L, t_in, t_stop, vdd
+    return L, t_in, t_stop, vdd, tend
 
 
 def slice_sh_eval(lib, cell, corner, out, name, d_off, rise):
     """One run at offset d_off: ((setup verdict, D delay from the IN midpoint or None), hold
     verdict). Setup: D ends at IN's new value; hold: D keeps the old value and never crosses
     VDD/2."""
-    L, t_in, t_stop, vdd = slice_sh_deck(lib, cell, corner, d_off, rise)
-    t, (d,) = bl.columns(bl.run_ngspice(bl.write_deck(out, name, L))[0])
+    L, t_in, t_stop, vdd, tend = slice_sh_deck(lib, cell, corner, d_off, rise)
+    # (ngspice stops on the last step at tend in most of these decks, every point written:
+    # benchlib.check_status's one exception)
+    t, (d,) = bl.columns(bl.run_ngspice(bl.write_deck(out, name, L), end=tend)[0])
     final = levels.voltage_bit(bl.window_mean(t, d, t[-1] - 0.5e-9, t[-1]), vdd)
     tc = bl.crossing(t, d, vdd / 2, min(t_in, t_stop) - 0.1e-9, t[-1])
     new = 1 if rise else 0

@@ -18,12 +18,14 @@ dco_bench.py: (f+ - f-) / (2 DV) / ((f+ + f-) / 2) at VDD -/+ 50 mV (ring, bias 
 
     .venv/bin/python usecases/dco/push_budget.py --stage build/extract/si_inv_f1c/si_inv_f1c.spice
         --out build/dco/budget --json build/dco/budget.json --report reports/dco_push_budget.md [--jobs N]
+
+Exit 0 with the JSON and the report written; exit 2, one line on stderr, on an input it cannot
+read (a --plain given and not there included), an ngspice run that gives no data or does not
+exit 0, or an internal error (verify/vcommon.py cli).
 """
 import argparse
-import json
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +34,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "char" / "si"))
 import benchlib  # noqa: E402  (the one ngspice runner and ring analysis)
+import vcommon as vc  # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 from dco_bench import DV, PUSH_CODES, deck, pushing   # noqa: E402  (the DCO's pushing bench: one definition)
 
 CORNER = "tt"
@@ -121,13 +124,9 @@ def bias_dc(d, code, iu, kind, cdl_dir):
 
 
 def _run_op(d):
-    """ngspice on d/deck.sp for an operating point (print > dc.txt); NgspiceError without it."""
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(benchlib.KIT.parent))
-    (d / "dc.txt").unlink(missing_ok=True)
-    with open(d / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
-    if not (d / "dc.txt").exists():
-        raise benchlib.NgspiceError(f"ngspice wrote no dc.txt in {d} (see ngspice.log)")
+    """ngspice on d/deck.sp for an operating point (print > dc.txt); NgspiceError without it or
+    when ngspice does not exit 0 (benchlib's runner and its status check)."""
+    benchlib.check_status(d, benchlib.ngspice(d, "dc.txt"))
 
 
 def main():
@@ -141,7 +140,13 @@ def main():
     ap.add_argument("--plain", default="", help="dco_bench.py --push-only JSON of the plain ring (reference)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()
+    return vc.cli("push_budget.py", a.out, run, a)
+
+
+def run(a):
     t0 = time.time()
+    # (--plain not given: the report has no plain ring's line, by request; given, it must be there)
+    plain = vc.load_result(a.plain, "plain ring pushing results")["push"][CORNER] if a.plain else None
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
@@ -179,8 +184,8 @@ def main():
         res["rows"].append(dict(kind=kind, iu=iu, vsgv=v, push={str(c): p[c] for c in PUSH_CODES},
                                 f={str(c): fmid[c] for c in PUSH_CODES}))
     res["dc"] = [dict(kind=k, iu=iu, code=code, **v) for (k, iu, code), v in dc.items()]
-    if a.plain and Path(a.plain).exists():
-        res["plain"] = json.loads(Path(a.plain).read_text())["push"][CORNER]
+    if plain is not None:
+        res["plain"] = plain
     res["wall_s"] = time.time() - t0
     benchlib.write_json(a.json, res)
     Path(a.report).write_text(report(res))
@@ -200,6 +205,7 @@ def best_ideal(rows, iu):
 
 
 def fmt(p):
+    """A pushing figure; "—": a ring that did not oscillate at VDD - or + DV (ring_run's None, measured)."""
     return "—" if p is None else f"{p:+.1f}"
 
 
@@ -255,4 +261,4 @@ def report(res):
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
