@@ -225,3 +225,32 @@ def test_runner_ngspice_exit_status_is_its_verdict(tmp_path, monkeypatch, rc, t_
         return
     with pytest.raises(bl.NgspiceError, match=rf"ngspice exited {rc} in {tmp_path / 'deck'}"):
         runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at, end)
+
+
+# ------------------------------------------------------------------ an arc's worst over its occurrences
+def inverter_waves(cross):
+    """logic.delays on si_inv_f1's sequence (IN 0 1 0 1 0, a window each) with an OUT current that
+    steps 0.2 ns into each window in `cross` to the window's expected level, and holds its level
+    in the others (no crossing there)."""
+    import logic
+    seq, exp = logic.sequence("inv", 1, 1)
+    win, n = 1e-9, 200
+    target = [levels.I0 * exp[0][0]]
+    for w in range(1, len(seq)):
+        target.append(levels.I0 * exp[w][0] if w in cross else target[-1])
+    t = [w * win + k * win / n for w in range(len(seq)) for k in range(n)]
+    y = [target[int(x / win)] if x - int(x / win) * win >= 0.2e-9 or x < win else target[int(x / win) - 1] for x in t]
+    return logic.delays(t, {}, {"OUT": y}, seq, exp, {"OUT": target}, "si_inv_f1", 1.2, 50e-12, win)
+
+
+@pytest.mark.parametrize("cross,found", [({1, 2, 3, 4}, True), ({1, 2, 4}, False), ({2, 3, 4}, False)],
+                         ids=["every-crossing", "second-rise-missing", "first-rise-missing"])
+def test_arc_missing_a_crossing_has_no_worst(cross, found):
+    """The arc IN rising -> OUT falling occurs twice in the sequence; its worst delay is the larger of
+    the two when both cross, and none when either does not (before, the occurrence that crossed)."""
+    arcs, trans, _ = inverter_waves(cross)
+    if found:       # the step 0.2 ns into the window, the input's midpoint 25 ps into it (one sample: 5 ps)
+        assert arcs["INr->OUTf"] == pytest.approx(0.2e-9 - 25e-12, abs=6e-12), arcs
+        assert trans["INr->OUTf"] is not None, trans
+    else:
+        assert arcs["INr->OUTf"] is None and trans["INr->OUTf"] is None, (arcs, trans)

@@ -155,6 +155,16 @@ def build_deck(lib, cell, corner, edge=TEDGE, win=WIN, compact=False):
     return seq, exp, sig, L
 
 
+def worst(seen, key, v):
+    """seen[key]: the worst (largest) of an arc's value over its occurrences so far, v this one's.
+    None (a crossing not found) in any occurrence makes it None: the worst is not known, and the
+    Liberty writer refuses an arc without it (liberty.series), never one of the other occurrences."""
+    if key not in seen:
+        seen[key] = v
+    elif seen[key] is not None:
+        seen[key] = None if v is None else max(seen[key], v)
+
+
 def delays(t, col, ys, seq, exp, settled, cell, vdd, edge, win):
     """Per arc (single-input transitions that change an output): the worst delay, the worst
     20-80 % output transition, and the input charge of voltage pins -> capacitance."""
@@ -176,16 +186,12 @@ def delays(t, col, ys, seq, exp, settled, cell, vdd, edge, win):
                 tin = bl.crossing(t, col[f"v(in_{p})"], vdd / 2, w * win - 1e-12, w * win + edge + 1e-9) or tin
             tc = bl.crossing(t, ys[o], lvl, w * win, (w + 1) * win)
             key = f"{p}{'r' if seq[w][diff[0]] else 'f'}->{o}{'r' if exp[w][k] else 'f'}"
-            d = None if tc is None else tc - tin
-            if key not in arcs or (d is not None and (arcs[key] is None or d > arcs[key])):
-                arcs[key] = d
+            worst(arcs, key, None if tc is None else tc - tin)
             # output transition 20-80 % of this edge's own settled swing (previous -> this window)
             y0, y1 = settled[o][w - 1], settled[o][w]
             t20 = bl.crossing(t, ys[o], y0 + 0.2 * (y1 - y0), w * win, (w + 1) * win)
             t80 = bl.crossing(t, ys[o], y0 + 0.8 * (y1 - y0), w * win, (w + 1) * win)
-            tr = None if t20 is None or t80 is None else t80 - t20
-            if key not in trans or (tr is not None and (trans[key] is None or tr > trans[key])):
-                trans[key] = tr
+            worst(trans, key, None if t20 is None or t80 is None else t80 - t20)
         if volt_in and seq[w][diff[0]]:
             # input charge of a voltage pin over the rising edge -> C = Q / VDD (largest occurrence)
             ii = col[f"i(VIN_{p})"]
