@@ -1,7 +1,8 @@
 """The C++ tool: rule reader, GDS writer, determinism, errors, negative checks; z3's resource
 limits and answers (a stopped or "unknown" proof is never proven, a stopped or "unknown" search
 is one error line, the hang guard too). `make bench` (verify/bench.py) on a tool that fails:
-exit 2 with one line; verify/report_cells.py: counts, never times (no build needed)."""
+exit 2 with one line; verify/report_cells.py: counts, never times, and a check result that is not there
+is an error, never "not run" (no build needed)."""
 import json
 import os
 import re
@@ -315,11 +316,24 @@ def test_hang_guard_hit_is_one_line_error(tmp_path):
 
 
 # ------------------------------------------------------------------ verify/report_cells.py (no build needed)
+def checked(build, cells):
+    """build/verify as check_cells.py and kit_xor.py leave it for `cells`: clean DRC, matching LVS
+    (alone and in the array) and no kit cell as wide (no checks run)."""
+    v = build / "verify"
+    for c in cells:
+        for sub, r in (("drc/drc.json", {"main": 0, "extra": 0}), ("lvs/lvs.json", {"match": True}),
+                       ("array/drc/drc.json", {"main": 0, "extra": 0}), ("array/lvs/lvs.json", {"match": True})):
+            (v / c / sub).parent.mkdir(parents=True, exist_ok=True)
+            (v / c / sub).write_text(json.dumps(r))
+    (v / "kit_xor.json").write_text(json.dumps({"cells": {c: {"closest": None, "equal": []} for c in cells}}))
+
+
 def report_cells(build, stats):
-    """reports/cells.md's text from `stats` ({cell: stats.json}) in build/cells (no checks run)."""
+    """reports/cells.md's text from `stats` ({cell: stats.json}) in build/cells and clean checks."""
     for c, s in stats.items():
         (build / "cells" / c).mkdir(parents=True, exist_ok=True)
         (build / "cells" / c / f"{c}.stats.json").write_text(json.dumps(s))
+    checked(build, stats)
     out = build / "cells.md"
     p = subprocess.run([PY, f"{ROOT}/verify/report_cells.py", "--build", str(build), ",".join(stats), str(out)],
                        capture_output=True, text=True)
@@ -350,12 +364,43 @@ def test_report_refuses_stats_without_the_counts(tmp_path, drop):
     naming what is missing, and no report written."""
     build = tmp_path / "b"
     (build / "cells" / "inv_x1").mkdir(parents=True)
+    checked(build, ["inv_x1"])
     s = dict(STATS, proven_minimal=False)
     if drop in s:
         del s[drop]
         (build / "cells" / "inv_x1" / "inv_x1.stats.json").write_text(json.dumps(s))
     p = subprocess.run([PY, f"{ROOT}/verify/report_cells.py", "--build", str(build), "inv_x1", str(tmp_path / "r.md")],
                        capture_output=True, text=True)
-    want = drop if drop in STATS else "inv_x1.stats.json missing"
+    want = drop if drop in STATS else "inv_x1.stats.json: cell stats does not exist"
     assert p.returncode != 0 and want in p.stderr, p.stderr
+    assert not (tmp_path / "r.md").exists()
+
+
+@pytest.mark.parametrize("damage,said", [
+    ("verify/inv_x1/drc/drc.json", "inv_x1/drc/drc.json: DRC result does not exist"),
+    ("verify/inv_x1/array/lvs/lvs.json", "inv_x1/array/lvs/lvs.json: LVS result does not exist"),
+    ("verify/kit_xor.json", "kit_xor.json: kit XOR result does not exist"),
+    ("xor entry", "kit_xor.json: no result for inv_x1"),
+    ("lvs garbled", "inv_x1/lvs/lvs.json: LVS result is no JSON"),
+    ("kit name", "no MACRO sg13g2_inv_99 (the kit cell of x)"),
+])
+def test_report_refuses_a_check_result_that_is_not_there(tmp_path, damage, said):
+    """A cell's DRC or LVS result (alone or in its array) or its kit XOR that is missing or garbled,
+    or a kit cell the kit's LEF does not hold: exit 2, one line naming it, no report.  Before:
+    "not run", or "none" for the kit cell, in the report."""
+    build = tmp_path / "b"
+    s = dict(STATS, kit="sg13g2_inv_99") if damage == "kit name" else STATS
+    (build / "cells" / "inv_x1").mkdir(parents=True)
+    (build / "cells" / "inv_x1" / "inv_x1.stats.json").write_text(json.dumps(s))
+    checked(build, ["inv_x1"])
+    if damage == "xor entry":
+        (build / "verify" / "kit_xor.json").write_text(json.dumps({"cells": {}}))
+    elif damage == "lvs garbled":
+        (build / "verify" / "inv_x1" / "lvs" / "lvs.json").write_text('{"match": tr')
+    elif damage != "kit name":
+        (build / damage).unlink()
+    p = subprocess.run([PY, f"{ROOT}/verify/report_cells.py", "--build", str(build), "inv_x1", str(tmp_path / "r.md")],
+                       capture_output=True, text=True)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("report_cells.py: error: ") and said in err[0], err
     assert not (tmp_path / "r.md").exists()

@@ -5,12 +5,19 @@ Nothing in it changes from one run to the next: solve effort is z3's resource co
 is the same on every machine and load; run times are printed by `make bench`, not kept here.
 
 usage: report_cells.py --build BUILD CELL,CELL,... OUT (BUILD: make's build folder, holding
-cells/NAME/NAME.stats.json and verify/)."""
+cells/NAME/NAME.stats.json and verify/).
+
+A result that is not there (a cell's stats, DRC or LVS result, alone or in its array, its kit XOR;
+a kit cell the stats name that the kit's LEF does not hold) ends the run with one line and exit 2
+(verify/vcommon.py cli), never "not run" in the report."""
 import argparse
-import json
 import os
 import re
+import sys
 
+import vcommon as vc
+
+PROG = "report_cells.py"
 KIT_LEF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 
 
@@ -26,25 +33,24 @@ def kit_sizes():
     return sizes
 
 
-def load(path):
-    return json.load(open(path)) if os.path.exists(path) else None
+def drc_cell(path):
+    d = vc.load_result(path, "DRC result")
+    return f"{d['main']}/{d['extra']}"
 
 
-def drc_cell(d):
-    return "not run" if d is None else f"{d['main']}/{d['extra']}"
+def lvs_cell(path, devices):
+    if not devices:     # by design: the kit deck extracts no circuit from a cell without devices
+        return "n/a (no devices)"     # (check_cells.py checks it in its array)
+    return "match" if vc.load_result(path, "LVS result")["match"] else "MISMATCH"
 
 
-def lvs_cell(d, devices):
-    if not devices:
-        return "n/a (no devices)"
-    return "not run" if d is None else ("match" if d["match"] else "MISMATCH")
-
-
-def xor_cell(x):
-    """Closest kit cell of the same width by Activ/GatPoly/Metal1 XOR (verify/kit_xor.py)."""
+def xor_cell(xor, c):
+    """Closest kit cell of the same width by Activ/GatPoly/Metal1 XOR (verify/kit_xor.py, which
+    judges every cell it is given: a cell it holds no result for is an error)."""
+    x = xor["cells"].get(c)
     if x is None:
-        return "not run"
-    if x["closest"] is None:
+        raise vc.VerifyError(f"kit_xor.json: no result for {c}")
+    if x["closest"] is None:        # a measured outcome: the kit has no cell this wide
         return "no kit cell this wide"
     k = x["closest"]
     return ("EQUAL " if x["equal"] else "") + f"{k['kit']} {k['xor_um2']:.2f}"
@@ -64,26 +70,31 @@ def count_cell(s):
     return f"{(int(s['solve_rlimit']) + int(s['proof_rlimit'])) / 1e6:.2f}"
 
 
+def kit_cell(kit, s, w, h):
+    """The kit counterpart the stats name and its area; "none" when they name none (by design: a
+    cell the kit has no counterpart of), an error when the kit's LEF does not hold it."""
+    if not s["kit"]:
+        return "none"
+    if s["kit"] not in kit:
+        raise vc.VerifyError(f"{KIT_LEF}: no MACRO {s['kit']} (the kit cell of {s['cell']})")
+    k = kit[s["kit"]]
+    return f"{s['kit']} {k[0] * k[1]:.2f} ({w * h / (k[0] * k[1]):.2f}x)"
+
+
 def main(build, cells, out):
     kit = kit_sizes()
-    xor = load(f"{build}/verify/kit_xor.json") or {"cells": {}}
+    xor = vc.load_result(f"{build}/verify/kit_xor.json", "kit XOR result")
     rows = []
     for c in cells:
-        path = f"{build}/cells/{c}/{c}.stats.json"
-        s = load(path)
-        if s is None:
-            raise SystemExit(f"report_cells: {path} missing")
+        s = vc.load_result(f"{build}/cells/{c}/{c}.stats.json", "cell stats")
         v = f"{build}/verify/{c}"
-        drc, lvs = load(f"{v}/drc/drc.json"), load(f"{v}/lvs/lvs.json")
-        adrc, alvs = load(f"{v}/array/drc/drc.json"), load(f"{v}/array/lvs/lvs.json")
         w, h = float(s["width_um"]), float(s["height_um"])
-        k = kit.get(s["kit"])
-        kit_txt = f"{s['kit']} {k[0] * k[1]:.2f} ({w * h / (k[0] * k[1]):.2f}x)" if k else "none"
         wire = f"{float(s['wire_um']):.2f}" + ("" if s["wire_optimal"] else " (limit)")
-        rows.append(f"| {c} | {w:.2f} x {h:.2f} | {s['sites']} | {w * h:.2f} | {kit_txt} | {drc_cell(drc)} | "
-                    f"{drc_cell(adrc)} | {lvs_cell(lvs, s['devices'])} | {lvs_cell(alvs, 1)} | "
+        rows.append(f"| {c} | {w:.2f} x {h:.2f} | {s['sites']} | {w * h:.2f} | {kit_cell(kit, s, w, h)} | "
+                    f"{drc_cell(f'{v}/drc/drc.json')} | {drc_cell(f'{v}/array/drc/drc.json')} | "
+                    f"{lvs_cell(f'{v}/lvs/lvs.json', s['devices'])} | {lvs_cell(f'{v}/array/lvs/lvs.json', 1)} | "
                     f"{s['smt_vars']}/{s['smt_asserts']} | {count_cell(s)} | {minimal_cell(s)} | {wire} | "
-                    f"{xor_cell(xor['cells'].get(c))} |")
+                    f"{xor_cell(xor, c)} |")
     text = [
         "# Budrift cells",
         "",
@@ -117,4 +128,4 @@ if __name__ == "__main__":
     ap.add_argument("cells", help="comma-separated cell names")
     ap.add_argument("out")
     a = ap.parse_args()
-    main(a.build, a.cells.split(","), a.out)
+    sys.exit(vc.cli(PROG, a.out, lambda a: main(a.build, a.cells.split(","), a.out), a))
