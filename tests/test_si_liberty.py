@@ -365,3 +365,31 @@ def test_liberty_missing_pin_capacitance_is_an_error(tmp_path, cell, pin):
         return
     assert p.returncode == 2 and err == [f"liberty: error: {cell}: no input capacitance of {pin} at slew index 1"], err
     assert not out.exists()
+
+
+# ------------------------------------------------------------------ char/si/report.py liberty: a missing result
+def drop(res, kind, **match):
+    res[kind] = [r for r in res[kind] if any(r[k] != v for k, v in match.items())]
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda res: None, None),
+    (lambda res: drop(res, "latch", corner="ss", slew=res["slews"][2], side="hold"), "no latch hold result for ss 4e-10 hold"),
+    (lambda res: drop(res, "slice_sh", corner="ff", side="setup"), "no slice setup result for si_tdc_slice ff setup"),
+    (lambda res: drop(res, "arc", cell="si_nor3_f2", corner="tt", slew=res["slews"][1]), "no arc result for si_nor3_f2 tt 1.5e-10"),
+], ids=["built", "no-latch-side", "no-slice-side", "no-arc"])
+def test_liberty_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """reports/si_liberty.md's writer on build's results (written), and with a latch or slice
+    setup/hold side or an arc run missing: exit 2, one line, no report.  Before, the row was left out."""
+    res = json.load(open(RES))
+    damage(res)
+    js, out = tmp_path / "results.json", tmp_path / "si_liberty.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "report.py"), "liberty", "--results", str(js),
+                        "--out", str(out)], capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if said is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], (p.returncode, err)
+    assert not out.exists()

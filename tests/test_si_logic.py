@@ -254,3 +254,45 @@ def test_arc_missing_a_crossing_has_no_worst(cross, found):
         assert trans["INr->OUTf"] is not None, trans
     else:
         assert arcs["INr->OUTf"] is None and trans["INr->OUTf"] is None, (arcs, trans)
+
+
+# ------------------------------------------------------------------ char/si/report.py logic: a missing result
+def logic_report_on(tmp_path, damage):
+    """char/si/report.py logic on a copy of build's truth-table results, cell stats and check results
+    with damage(results list, build copy) applied: (exit status, stderr lines, report written)."""
+    res = json.loads(RES.read_text())
+    b = tmp_path / "build"
+    for c in {r["cell"] for r in res if (Path(ROOT) / "cells" / r["cell"] / f"{r['cell']}.cell").exists()}:
+        for f in [f"cells/{c}/{c}.stats.json"] + [f"verify/{c}/{s}" for s in
+                                                   ("drc/drc.json", "lvs/lvs.json", "array/drc/drc.json", "array/lvs/lvs.json")]:
+            (b / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(Path(BUILD) / f, b / f)
+    damage(res, b)
+    js, out = tmp_path / "results.json", tmp_path / "si_logic.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([PY, str(Path(ROOT) / "char" / "si" / "report.py"), "logic", "--results", str(js), "--build", str(b),
+                        "--out", str(out)], capture_output=True, text=True, env=ENV, timeout=120)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+def drop_run(res, cell, corner):
+    res[:] = [r for r in res if (r["cell"], r["corner"]) != (cell, corner)]
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda res, b: None, None),
+    (lambda res, b: drop_run(res, "si_nor2_f1", "ss27"), "no truth-table result for si_nor2_f1 ss27"),
+    (lambda res, b: (b / "verify" / "si_iv" / "array" / "lvs" / "lvs.json").unlink(),
+     "si_iv/array/lvs/lvs.json: check result does not exist"),
+    (lambda res, b: (b / "cells" / "si_vi" / "si_vi.stats.json").write_text("{"), "si_vi.stats.json: cell stats is no JSON"),
+], ids=["built", "no-run", "no-check", "garbled-stats"])
+def test_logic_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """reports/si_logic.md's writer on build's results (written), and with a cell's run at a corner,
+    a check result or a cell's stats missing or garbled: exit 2, one line, no report.  Before, the
+    row was left out, the verdict read "not run", the stats "?"."""
+    rc, err, wrote = logic_report_on(tmp_path, damage)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], (rc, err)
+    assert not wrote

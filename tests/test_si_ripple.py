@@ -69,3 +69,24 @@ def test_every_si_ring_oscillates(res):
 def test_report_written(res):
     txt = (Path(ROOT) / "reports" / "si_cells.md").read_text()
     assert "extracted" in txt and "| si_inv_f3 | ss27 |" in txt
+
+
+@pytest.mark.parametrize("drop", [None, "si", "cmos"])
+def test_cells_report_without_a_ripple_ring_is_an_error(tmp_path, drop):
+    """reports/si_cells.md's writer on build's ring results (written), and with the SI or the CMOS
+    ring of a ripple bench missing (not None, its measured no-oscillation): exit 2, one line, no
+    report.  Before, a missing ring read as one that did not oscillate."""
+    import subprocess
+    res = json.loads(RES.read_text())
+    if drop:
+        del res["ripple"]["si_inv_f1c"][drop]
+    js, out = tmp_path / "results.json", tmp_path / "si_cells.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "report.py"), "cells", "--results", str(js),
+                        "--out", str(out)], capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if drop is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and err == [f"report.py: error: {js}: not a cells results file (KeyError: '{drop}')"], err
+    assert not out.exists()

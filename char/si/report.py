@@ -11,7 +11,9 @@
 cells: rings, noise margins, ripple (rings.py); logic: truth tables and delays with the
 cells' DRC/LVS verdicts (logic.py, build/verify); liberty: what the SI Liberty holds and the
 latch setup/hold (libchar.py); analog: bias cells and DCO bank (analog.py), with its plot.
-Every file is written to a temporary name and renamed.
+Every file is written to a temporary name and renamed.  A result that is not there (a run of a
+cell at a corner, a slew or a setup/hold side the benches always measure, a cell's stats or
+DRC/LVS result) ends the run with one line and exit 2, never a row left out, "?" or "not run".
 """
 import argparse
 import json
@@ -26,6 +28,7 @@ import levels          # noqa: E402  (the SI logic levels, one definition)
 import libchar         # noqa: E402  (the setup/hold method's constants)
 import logic           # noqa: E402  (the truth-table windows)
 import rings           # noqa: E402  (ring lengths)
+import vcommon as vc   # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 PROG = "report.py"
 I0 = bl.I0
@@ -36,11 +39,21 @@ def corner_text(C, sep=" · "):
 
 
 def f3(v, s=1.0, nd=3):
+    """"—": a figure the bench found no point for (a measured outcome: e.g. no slope of -1 in a
+    noise-margin sweep), never a missing result."""
     return "—" if v is None else f"{v*s:.{nd}f}"
 
 
 def ps(x):
+    """"—": an arc whose output did not cross in its window (logic.delays' None, measured)."""
     return "—" if x is None else f"{x * 1e12:.0f}"
+
+
+def need(by, key, what):
+    """by[key]: a result the benches always write; its absence is an error."""
+    if key not in by or not by[key]:
+        raise vc.VerifyError(f"no {what} result for {' '.join(map(str, key))}")
+    return by[key]
 
 
 # ------------------------------------------------------------------ si_cells.md
@@ -113,7 +126,7 @@ def noise_margin_table(D):
 
 def ripple_ratio(rp):
     """I_pp of the kit inverter ring over the SI ring's, same bench (None if a ring died)."""
-    s, m = rp.get("si"), rp.get("cmos")
+    s, m = rp["si"], rp["cmos"]        # None: that ring did not oscillate (measured)
     return m["ipp"] / s["ipp"] if s and m and s["ipp"] > 0 else None
 
 
@@ -134,7 +147,7 @@ def ripple_table(D):
          "| CMOS I_pp (µA) | CMOS peak (µA) | I_pp CMOS / SI |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, rp in D["ripple"].items():
-        s, m, r = rp.get("si"), rp.get("cmos"), ripple_ratio(rp)
+        s, m, r = rp["si"], rp["cmos"], ripple_ratio(rp)
         if r is None:
             L.append(f"| {cell} | a ring did not oscillate (SI: {bool(s)}, CMOS: {bool(m)}) | | | | | | | | |")
             continue
@@ -157,20 +170,12 @@ def cells_report(D):
 
 
 # ------------------------------------------------------------------ si_logic.md
-def jload(p):
-    try:
-        return json.loads(Path(p).read_text())
-    except (OSError, ValueError):
-        return None
-
-
 def verdict(build, c, sub):
-    d = jload(Path(build) / "verify" / c / sub)
-    if d is None:
-        return "not run"
+    """A cell's DRC or LVS result (check_cells.py, build/verify); an error when it is not there."""
+    d = vc.load_result(Path(build) / "verify" / c / sub, "check result")
     if "match" in d:
         return "match" if d["match"] else "MISMATCH"
-    return "clean" if d.get("total") == 0 else f"{d.get('main')}+{d.get('extra')} viol."
+    return "clean" if d["total"] == 0 else f"{d['main']}+{d['extra']} viol."
 
 
 def devices(c):
@@ -190,9 +195,9 @@ def logic_cells_table(build, names):
          "| cell | class | devices (W/L µm, nf) | sites | width µm | DRC | LVS | array DRC | array LVS |",
          "|---|---|---|---|---|---|---|---|---|"]
     for c in names:
-        st = jload(Path(build) / "cells" / c / f"{c}.stats.json") or {}
-        L.append(f"| {c} | {st.get('class', '?')} | {', '.join(devices(c))} | {st.get('sites', '?')} | "
-                 f"{st.get('width_um', '?')} | {verdict(build, c, 'drc/drc.json')} | "
+        st = vc.load_result(Path(build) / "cells" / c / f"{c}.stats.json", "cell stats")
+        L.append(f"| {c} | {st['class']} | {', '.join(devices(c))} | {st['sites']} | "
+                 f"{st['width_um']} | {verdict(build, c, 'drc/drc.json')} | "
                  f"{verdict(build, c, 'lvs/lvs.json')} | {verdict(build, c, 'array/drc/drc.json')} | "
                  f"{verdict(build, c, 'array/lvs/lvs.json')} |")
     return L
@@ -208,25 +213,23 @@ def logic_summary(by, names):
          "| cell | corner | truth table | arcs: delay (ps) | output swing | I_DD avg (µA) | I_DD ripple p-p (µA) |",
          "|---|---|---|---|---|---|---|"]
     for c in names:
-        for k in bl.CORNERS:
-            r = by.get((c, k))
-            if not r:
-                continue
+        for k in bl.CORNERS:        # logic.py runs every cell at every corner (make: its defaults)
+            r = need(by, (c, k), "truth-table")
             if "rows" not in r:
                 L.append(f"| {c} | {k} | FAIL ({r.get('error')}) | | | | |")
                 continue
             arcs = ", ".join(f"{n} {ps(v)}" for n, v in r["arcs"].items())
             sw = "; ".join(f"{o} {lo*1e6:.2f}…{hi*1e6:.2f} µA" if ct.current_out(c, o) else f"{o} {lo:.3f}…{hi:.3f} V"
                            for o, (lo, hi) in r["swing"].items())
-            if r.get("tbuf_swing"):
+            if ct.CELLS[c].kind == "iv":     # (si_iv alone drives tbuf_c50f as its load)
                 sw += f"; tbuf Y {r['tbuf_swing'][0]:.3f}…{r['tbuf_swing'][1]:.3f} V"
             npass = sum(x["pass"] for x in r["rows"])
             L.append(f"| {c} | {k} | {'PASS' if r['ok'] else 'FAIL'} ({npass}/{len(r['rows'])}) | {arcs} | {sw} | "
                      f"{r['idd']['avg']*1e6:.1f} | {r['idd']['pp']*1e6:.1f} |")
     L += ["", "## Truth tables (tt, extracted)", ""]
     for c in names:
-        r = by.get((c, "tt"))
-        if not r or "rows" not in r:
+        r = by[(c, "tt")]
+        if "rows" not in r:         # ngspice gave no data: logic.py writes no results then
             continue
         L += [f"### {c}", "", "| inputs | expected | measured | values |", "|---|---|---|---|"]
         for x in r["rows"]:
@@ -325,10 +328,8 @@ def setup_hold_table(res, slews):
          "|---|---|---|---|---|---|---|"]
     by = {(r["corner"], r["slew"], r["side"]): r for r in res["latch"]}
     for c in bl.LIB_CORNERS:
-        for s in slews:
-            su, ho = by.get((c, s, "setup")), by.get((c, s, "hold"))
-            if not su or not ho:
-                continue
+        for s in slews:             # libchar measures both sides at every corner and R slew
+            su, ho = need(by, (c, s, "setup"), "latch setup"), need(by, (c, s, "hold"), "latch hold")
             if "value" not in su or "value" not in ho:
                 L.append(f"| {c} ({LIB_COND[c]}) | {s * 1e9:g} | {su.get('error', '')} | {ho.get('error', '')} | | | |")
                 continue
@@ -353,12 +354,10 @@ def slice_setup_hold_table(res):
          "arc bench.", "",
          "| corner | setup ps | hold ps | window ps | D delay at the far offset ps | bracket ps | runs |",
          "|---|---|---|---|---|---|---|"]
-    by = {(r["cell"], r["corner"], r["side"]): r for r in res.get("slice_sh", [])}
+    by = {(r["cell"], r["corner"], r["side"]): r for r in res["slice_sh"]}
     for cell in [c for c in ct.LIB_CELLS if ct.CELLS[c].kind == "tdc_slice"]:
-        for c in bl.LIB_CORNERS:
-            su, ho = by.get((cell, c, "setup")), by.get((cell, c, "hold"))
-            if not su or not ho:
-                continue
+        for c in bl.LIB_CORNERS:    # libchar measures both sides at every corner
+            su, ho = need(by, (cell, c, "setup"), "slice setup"), need(by, (cell, c, "hold"), "slice hold")
             if "value" not in su or "value" not in ho:
                 L.append(f"| {c} ({LIB_COND[c]}) | {su.get('error', '')} | {ho.get('error', '')} | | | | |")
                 continue
@@ -379,10 +378,10 @@ def liberty_report(res):
     arc = {(r["cell"], r["corner"], r["slew"]): r for r in res["arc"]}
     for cell in ct.LIB_CELLS:
         for c in bl.LIB_CORNERS:
-            r = arc.get((cell, c, slews[1]))
-            if not r or "arcs" not in r:
+            r = need(arc, (cell, c, slews[1]), "arc")    # (slews[1] is among every kind's own slews)
+            if "arcs" not in r:     # ngspice gave no data: libchar.py writes no results then
                 continue
-            txt = ", ".join(f"{k} {ps(v)} / {ps(r['trans'].get(k))}" for k, v in r["arcs"].items())
+            txt = ", ".join(f"{k} {ps(v)} / {ps(r['trans'][k])}" for k, v in r["arcs"].items())
             L.append(f"| {cell} | {c} | {txt} |")
     return "\n".join(L) + "\n"
 
@@ -519,7 +518,7 @@ def goals(R):
     margins, ripple."""
     g = R["cells"]["si_inv_f1c/ss27"]["ring"]
     nms = [R["nm"][f"si_inv_f1c/{c}"] for c in bl.CORNERS]
-    rr = ripple_ratio(R["ripple"]["si_inv_f1c"]) if "si_inv_f1c" in R["ripple"] else None
+    rr = ripple_ratio(R["ripple"]["si_inv_f1c"])
     rp = ripple_ratio(R["ripple"]["si_inv_f1"])
     return [f"| si_inv_f1c t_pd, 20 µA, ss27 (11-stage ring) | ≤ {DELAY_GOAL_PS} ps | {g['tpd'] * 1e12:.0f} ps "
             f"(si_inv_f1: {R['cells']['si_inv_f1/ss27']['ring']['tpd'] * 1e12:.0f} ps) | "
@@ -630,6 +629,8 @@ def main(argv=None):
             analog_plot(res, a.png)
     except (KeyError, TypeError, IndexError) as e:
         bl.die(PROG, a.results, f"not a {a.report} results file ({type(e).__name__}: {e})")
+    except vc.VerifyError as e:
+        vc.die(PROG, e)
     write(a.out, text)
     # the run time stays in the results JSON (and here), out of the committed report
     t = res if isinstance(res, dict) else {}
