@@ -494,3 +494,35 @@ def test_a_shared_run_folder_is_found(tmp_path):
         (apart / sub / f).write_text("* deck\n")
     (apart / "sequence.sp").write_text("* deck\n")
     assert shared_run_folders(tmp_path / "apart") == []
+
+
+# ------------------------------------------------------------------ char/cmos/datasheet.py: a number not there
+@pytest.mark.parametrize("cut,said", [
+    (None, None),
+    (r"    cell_leakage_power : [^;]*;\n", "cell inv_x1: no cell_leakage_power in the Liberty"),
+    (r"      capacitance : [^;]*;\n", "cell inv_x1: no input capacitance in the Liberty"),
+], ids=["shipped", "no-leakage", "no-capacitance"])
+def test_datasheet_missing_liberty_number_is_an_error(tmp_path, cut, said):
+    """inv_x1's datasheet from the shipped Liberty (written), and from copies whose inv_x1 lost its
+    leakage or its input capacitance at ss: exit 2, one line, no index.  Before, both read as 0."""
+    desc, libdir = tmp_path / "desc", tmp_path / "lib"
+    desc.mkdir()
+    libdir.mkdir()
+    shutil.copy(os.path.join(BUILD, "char_cmos", "desc", "inv_x1.json"), desc)
+    for c in ("tt", "ss", "ff"):
+        text = open(os.path.join(ROOT, "lib", "lib", f"budrift_{c}.lib")).read()
+        if cut and c == "ss":
+            m = re.search(r"^  cell \(inv_x1\) \{\n.*?^  \}\n", text, re.S | re.M)
+            text = text[:m.start()] + re.sub(cut, "", m.group(0)) + text[m.end():]
+        (libdir / f"budrift_{c}.lib").write_text(text)
+    md = tmp_path / "ds.md"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "cmos", "datasheet.py"), "--desc", str(desc),
+                        "--libdir", str(libdir), "--build", BUILD, "--out", str(tmp_path / "ds"), "--md", str(md),
+                        "--jobs", "1"], capture_output=True, text=True, timeout=300)
+    err = p.stderr.strip().splitlines()
+    if said is None:
+        assert p.returncode == 0 and md.exists(), err
+        return
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("datasheet.py: error: ") and said in err[0], \
+        (p.returncode, err)
+    assert not md.exists()

@@ -10,6 +10,8 @@ at tt/ss/ff from the shipped Liberty files, and delay vs load at three
 corners (input slew 0.0966 ns).  The Markdown index repeats the numbers.
 The PFD (its own --lib-name budrift_pfd, 3x3 tables): delays of UP, rise from
 A's edge and fall from B's (the reset); DN is the mirror image.
+A number the Liberty should hold and does not (a cell's leakage, a logic cell's input
+capacitance) ends the run with one line and exit 2 (verify/vcommon.py cli), never a 0.
 """
 import argparse
 import concurrent.futures as cf
@@ -41,7 +43,9 @@ def lib_cells(libdir, lib_name="budrift"):
 def numbers(cell, seq=None):
     """Measured numbers of one Liberty cell group; of a flip-flop or latch the
     clock (enable) to Q arc, and its timing checks at the mid point."""
-    r = {"leak_pw": float(cell.attrs.get("cell_leakage_power", 0))}
+    if "cell_leakage_power" not in cell.attrs:      # characterize.py writes it for every cell
+        raise vc.VerifyError(f"cell {cell.args[0]}: no cell_leakage_power in the Liberty")
+    r = {"leak_pw": float(cell.attrs["cell_leakage_power"])}
     tabs = liberty.timing_tables(cell)
     if seq and seq["kind"] == "pfd":      # UP: rise from up_on's edge, fall from dn_on's (the reset)
         tabs = {key: t for key, t in tabs.items() if key[0] == seq["up"]}
@@ -59,6 +63,8 @@ def numbers(cell, seq=None):
     for p in cell.find("pin"):
         if p.attrs.get("direction", "").strip('"') == "input" and "capacitance" in p.attrs:
             r["cin_ff"] = float(p.attrs["capacitance"]) * 1e3
+    if "cell_rise" in r and "cin_ff" not in r:     # a logic cell: characterize.py measures its inputs
+        raise vc.VerifyError(f"cell {cell.args[0]}: no input capacitance in the Liberty")
     return r
 
 
@@ -100,7 +106,7 @@ def page(name, desc, nums, build, out_dir):
             row += [f"{n['cell_rise'] * 1e3:.1f}", f"{n['cell_fall'] * 1e3:.1f}",
                     f"{n['rise_transition'] * 1e3:.1f}", f"{n['fall_transition'] * 1e3:.1f}",
                     f"{n['rise_power'] * 1e3:.2f}", f"{n['fall_power'] * 1e3:.2f}",
-                    f"{n.get('cin_ff', 0):.2f}"]
+                    f"{n['cin_ff']:.2f}"]
         row.append(f"{n['leak_pw']:.1f}")
         rows.append(row)
     axt = fig.add_axes([0.05, 0.36, 0.90, 0.11])
@@ -171,8 +177,8 @@ def markdown(results, lib_name="budrift"):
             if "cell_rise" in n:
                 t = (f"{n['cell_rise'] * 1e3:.1f} | {n['cell_fall'] * 1e3:.1f} | "
                      f"{n['rise_transition'] * 1e3:.1f} | {n['fall_transition'] * 1e3:.1f} | "
-                     f"{n.get('cin_ff', 0):.2f}")
-            else:
+                     f"{n['cin_ff']:.2f}")
+            else:           # a cell with no logic (tap, fill, decap, tie): no arcs, by design
                 t = "– | – | – | – | –"
             head = (f"{name} | {fn} | {d['width_um']:g}×{d['height_um']:g} | {d['area']:.3f}"
                     if c == "tt" else " | | |")
@@ -190,6 +196,10 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--lib-name", default="budrift", help="Liberty files LIBDIR/NAME_<corner>.lib")
     a = ap.parse_args(argv)
+    return vc.cli("datasheet.py", a.md, run, a)
+
+
+def run(a):
     os.makedirs(a.out, exist_ok=True)
     names = sorted(f[:-5] for f in os.listdir(a.desc) if f.endswith(".json"))
     with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
