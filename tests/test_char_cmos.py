@@ -526,3 +526,14 @@ def test_datasheet_missing_liberty_number_is_an_error(tmp_path, cut, said):
     assert p.returncode == 2 and len(err) == 1 and err[0].startswith("datasheet.py: error: ") and said in err[0], \
         (p.returncode, err)
     assert not md.exists()
+
+
+def test_liberty_input_without_a_measured_capacitance_is_an_error(monkeypatch):
+    """characterize.write_liberty for inv_x1 with no arc from A (so no measured input capacitance):
+    CharError naming the pin.  Before, the pin was written without one, and a tool reading the
+    Liberty took default_input_pin_cap (6 fF) for it."""
+    cell = characterize.Cell(os.path.join(BUILD, "char_cmos", "desc", "inv_x1.json"))
+    monkeypatch.setattr(cell, "arcs", lambda: [])
+    R = {("leak", "tt", "inv_x1", (b,)): 1e-12 for b in (0, 1)}
+    with pytest.raises(characterize.CharError, match="inv_x1: input A has no measured capacitance"):
+        characterize.write_liberty([cell], "tt", [0.1], [0.01], R)

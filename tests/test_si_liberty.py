@@ -393,3 +393,24 @@ def test_liberty_report_with_a_result_missing_is_an_error(tmp_path, damage, said
         return
     assert p.returncode == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], (p.returncode, err)
     assert not out.exists()
+
+
+@pytest.mark.parametrize("cell,corner", [(None, None), ("si_iv", "ss")])
+def test_si_datasheets_without_a_dc_transfer_is_an_error(tmp_path, cell, corner):
+    """char/si/si_datasheet.py on build's results (written), and with a cell's DC transfer missing at
+    a corner: exit 2, one line, no index.  Before, the page's plot left that corner out."""
+    res = json.load(open(RES))
+    if cell:
+        drop(res, "dc", cell=cell, corner=corner)
+    js, md = tmp_path / "results.json", tmp_path / "si_datasheets.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "si_datasheet.py"), "--libdir",
+                        os.path.join(ROOT, "lib", "lib"), "--results", str(js), "--analog",
+                        os.path.join(BUILD, "si_analog", "results.json"), "--build", BUILD, "--out", str(tmp_path / "ds"),
+                        "--md", str(md), "--jobs", "2"], capture_output=True, text=True, timeout=600)
+    err = p.stderr.strip().splitlines()
+    if cell is None:
+        assert p.returncode == 0 and md.exists(), err
+        return
+    assert p.returncode == 2 and err == [f"si_datasheet.py: error: {js}: no DC transfer of {cell} at {corner}"], err
+    assert not md.exists()

@@ -886,13 +886,16 @@ def write_liberty(cells, corner, slews, loads, R, sgrid=None, lib_name="budrift"
             w('      related_power_pin : "VDD";')
             w('      related_ground_pin : "VSS";')
             w(f"      max_transition : {fl(slews[-1])};")
-            if cr:
-                rc, fc = sum(cr) / len(cr), sum(cf_) / len(cf_)
-                w(f"      capacitance : {fl((rc + fc) / 2)};")
-                w(f"      rise_capacitance : {fl(rc)};")
-                w(f"      rise_capacitance_range ({fl(min(cr))}, {fl(max(cr))});")
-                w(f"      fall_capacitance : {fl(fc)};")
-                w(f"      fall_capacitance_range ({fl(min(cf_))}, {fl(max(cf_))});")
+            # an input's capacitance is measured on its arcs; with none, the pin would take the
+            # library's default_input_pin_cap (a number nobody measured): an error
+            if not cr:
+                raise CharError(f"{cell.name}: input {inp} has no measured capacitance (no arc from it)")
+            rc, fc = sum(cr) / len(cr), sum(cf_) / len(cf_)
+            w(f"      capacitance : {fl((rc + fc) / 2)};")
+            w(f"      rise_capacitance : {fl(rc)};")
+            w(f"      rise_capacitance_range ({fl(min(cr))}, {fl(max(cr))});")
+            w(f"      fall_capacitance : {fl(fc)};")
+            w(f"      fall_capacitance_range ({fl(min(cf_))}, {fl(max(cf_))});")
             w("    }")
         w("  }")
     w("}")

@@ -100,6 +100,8 @@ def numbers(lib, cell):
 
 
 def ns(x):
+    """"–": a table the arc does not have, by design (a preset or clear arc, the phase detector's
+    other-clock arcs: one edge only; liberty.py writes every table an arc has or stops)."""
     return "–" if x is None else f"{x * 1e3:.0f}"
 
 
@@ -274,9 +276,7 @@ def logic_page(name, stats, nums, dc, build, out_dir):
         units = dc["tt"].get("yunits") or {o: dc["tt"]["yunit"] for o in dc["tt"]["y"]}
         axv = axp.twinx() if len(set(units.values())) > 1 else None    # a mixed cell: volts on the right
         for (c, _), col in zip(CORNERS, ("k", "tab:blue", "tab:red")):
-            d = dc.get(c)
-            if not d:
-                continue
+            d = dc[c]
             xs = [x * (1 if d["xunit"] == "V" else 1e6) for x in d["x"]]
             for j, (o, ys) in enumerate(d["y"].items()):
                 yy = [y * (1 if units[o] == "V" else 1e6) for y in ys]
@@ -367,6 +367,9 @@ def one(name, libdir, results, analog, build, out_dir):
     with open(results) as f:
         res = json.load(f)
     dc = {r["corner"]: r for r in res["dc"] if r["cell"] == name and r.get("ok")}
+    missing = [c for c, _ in CORNERS if c not in dc]       # libchar measures every corner's
+    if missing:
+        raise vc.VerifyError(f"{results}: no DC transfer of {name} at {','.join(missing)}")
     if name in ct.ASSEMBLED_CDL:
         SLICE[name] = SLICE_TABLES[ct.CELLS[name].kind][0](name, nums, res)
         nums["slice"] = SLICE[name]            # back to the parent process with the numbers
@@ -434,6 +437,10 @@ def main(argv=None):
     ap.add_argument("--md", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
+    return vc.cli("si_datasheet.py", a.md, run, a)
+
+
+def run(a):
     os.makedirs(a.out, exist_ok=True)
     with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
         futs = {n: ex.submit(one, n, a.libdir, a.results, a.analog, a.build, a.out) for n in CELLS}
