@@ -485,3 +485,55 @@ def test_merge_unreadable_def_is_an_error(tmp_path):
                         str(tmp_path / "b.lef"), "--top", "b", "--out", str(gds), str(tmp_path / "blk.gds")],
                        capture_output=True, text=True)
     assert_step_error(p, "merge", f"{d}: unreadable DEF", gds)
+
+
+@pytest.mark.parametrize("drc_rc,lvs_rc,said", [(0, 1, None), (1, 0, None), (2, 0, "drc.py failed on t (exit 2)"),
+                                               (0, -9, "lvs.py failed on t (exit -9)")])
+def test_synth_checks_that_cannot_judge_are_errors(tmp_path, monkeypatch, drc_rc, lvs_rc, said):
+    """usecases/synth/run.py's kit DRC/LVS of our routed block (the block's scripts; stand-ins for the
+    merge, the netlist and the two checks): a verdict (0 or 1) is kept for the tests and the report;
+    a check that cannot judge (2, a signal) is the flow's error.  Before, its status was kept and
+    the report said "NOT clean None" or "no result"."""
+    run = load_module(os.path.join(ROOT, "usecases", "synth", "run.py"), "synth_run")
+    (tmp_path / "block.def").write_text("COMPONENTS 1 ;\n - u1 inv_x1 ;\nEND COMPONENTS\n")
+
+    def sh(cmd, log, **kw):
+        script = os.path.basename(cmd[1])
+        rc = {"drc.py": drc_rc, "lvs.py": lvs_rc}.get(script, 0)
+        out = cmd[cmd.index("--out") + 1]
+        if script in ("drc.py", "lvs.py") and rc in (0, 1):
+            os.makedirs(out, exist_ok=True)
+            with open(os.path.join(out, script.replace(".py", ".json")), "w") as f:
+                json.dump({"total": rc, "match": rc == 0, "status": "Match" if rc == 0 else "NoMatch"}, f)
+        return subprocess.CompletedProcess(cmd, rc, "", f"{script}: error: x" if rc not in (0, 1) else ""), 0.0
+
+    monkeypatch.setattr(run, "sh", sh)
+    lib = {"name": "ours", "lefs": ["x.lef"], "gds": lambda m: f"{m}.gds"}
+    if said is None:
+        r = run.merge_check("t", lib, "t.v", str(tmp_path))
+        assert (r["drc_rc"], r["lvs_rc"]) == (drc_rc, lvs_rc) and r["drc"] and r["lvs"], r
+        return
+    with pytest.raises(run.FlowError, match=re.escape(said)):
+        run.merge_check("t", lib, "t.v", str(tmp_path))
+
+
+@pytest.mark.parametrize("drop", [None, "drc", "lvs"])
+def test_synth_report_without_our_checks_is_an_error(tmp_path, drop):
+    """usecases/synth/report.py on build's result (written), and with our therm2bin's kit DRC or LVS
+    result missing: exit 2, one line, no report.  Before, "–" (or \"no result\"), as for the kit's
+    block, which is not checked by design."""
+    res = json.load(open(os.path.join(BUILD, "synth", "result.json")))
+    for r in res["runs"]:
+        r["gds"] = os.path.join(ROOT, r["gds"]) if "gds" in r else None
+        if drop and (r["design"], r["library"]) == ("therm2bin", "ours"):
+            del r[drop]
+    js, md = tmp_path / "result.json", tmp_path / "synth.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "synth", "report.py"), "--result", str(js), "--md", str(md),
+                        "--png-dir", str(tmp_path)], capture_output=True, text=True, timeout=300)
+    err = p.stderr.strip().splitlines()
+    if drop is None:
+        assert p.returncode == 0 and md.exists(), err
+        return
+    assert p.returncode == 2 and err == ["report.py: error: therm2bin on ours: no kit DRC/LVS result"], err
+    assert not md.exists()

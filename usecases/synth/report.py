@@ -2,15 +2,18 @@
 """reports/synth.md and one picture per routed block from build/synth/result.json.
 
 Usage: report.py --result build/synth/result.json --md reports/synth.md --png-dir reports
+
+A result that is not there (our routed block's kit DRC or LVS, a run) ends the run with one line
+and exit 2 (verify/vcommon.py cli).
 """
 import argparse
-import json
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "verify"))
+import vcommon as vc  # noqa: E402  (the checkers' exit policy, the layout picture)
 
 # Budrift's goal for a combinational block, ours within 1.5x the kit's cell area: the
 # specification (Budrift — what the library is and what it must prove) publishes the
@@ -32,17 +35,19 @@ def area_ratio(res, design="therm2bin"):
 
 
 def row(r):
-    if r["status"] != "routed":
+    if r["status"] != "routed":     # a block the flow did not route (no flip-flop in the library): no figures
         return f"| {r['library']} | {r['status']} | – | – | – | – | – | – | – | – |"
     s, p = r["synth"], r["pnr"]
-    drc = "–" if "drc_rc" not in r else ("clean" if r["drc_rc"] == 0 else f"NOT clean {r.get('drc')}")
-    lvs = "–" if "lvs_rc" not in r else (r["lvs"] or {}).get("status", "no result")
+    # "–": the kit's block, whose cells are the kit's, gets no kit DRC/LVS (run.py checks ours only)
+    if r["library"] == "ours" and not {"drc_rc", "drc", "lvs"} <= r.keys():
+        raise vc.VerifyError(f"{r['design']} on ours: no kit DRC/LVS result")
+    drc = "–" if r["library"] != "ours" else ("clean" if r["drc_rc"] == 0 else f"NOT clean {r['drc']}")
+    lvs = "–" if r["library"] != "ours" else r["lvs"]["status"]
     return (f"| {r['library']} | routed | {s['cells']} | {s['area']:.1f} | {p['core_area']:.1f} | "
             f"{p['wirelength_um']:.0f} | {p['worst_delay_ns']:.3f} | {p['drt_violations']} | {drc} | {lvs} |")
 
 
 def picture(r, png_dir):
-    import vcommon as vc
     name = f"synth_{r['design']}_{r['library']}.png"
     vc.render_png(r["gds"], os.path.join(png_dir, name), 640, 480)
     return name
@@ -87,7 +92,11 @@ def main():
     ap.add_argument("--md", required=True)
     ap.add_argument("--png-dir", required=True)
     a = ap.parse_args()
-    res = json.load(open(a.result))
+    return vc.cli("report.py", a.md, write, a)
+
+
+def write(a):
+    res = vc.load_result(a.result, "synthesis result")
     L = ["# Synthesized blocks: our library beside the kit's", "", INTRO, ""]
     pics = []
     for design in dict.fromkeys(r["design"] for r in res["runs"]):
@@ -128,4 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -239,9 +239,12 @@ def merge_check(design, lib, netlist, out):
                             "--out", lvs_dir], os.path.join(out, "lvs.log"))
         (pd, _), (pl, _) = fd.result(), fl.result()
     res["drc_rc"], res["lvs_rc"] = pd.returncode, pl.returncode
-    res["drc"] = json.load(open(os.path.join(drc_dir, "drc.json"))) if os.path.exists(os.path.join(drc_dir, "drc.json")) else None
-    lv = os.path.join(lvs_dir, "lvs.json")
-    res["lvs"] = {k: v for k, v in json.load(open(lv)).items() if k != "circuits"} if os.path.exists(lv) else None
+    for what, q, log in (("drc.py", pd, "drc.log"), ("lvs.py", pl, "lvs.log")):
+        if q.returncode not in (0, 1):  # 0 clean, 1 violations: a verdict; 2 (or a signal): no result of this run
+            raise FlowError(f"{os.path.join(out, log)}: {what} failed on {design} (exit {q.returncode}): "
+                            f"{q.stderr.strip()}")
+    res["drc"] = json.load(open(os.path.join(drc_dir, "drc.json")))
+    res["lvs"] = {k: v for k, v in json.load(open(os.path.join(lvs_dir, "lvs.json"))).items() if k != "circuits"}
     return res
 
 
