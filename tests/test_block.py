@@ -537,3 +537,27 @@ def test_synth_report_without_our_checks_is_an_error(tmp_path, drop):
         return
     assert p.returncode == 2 and err == ["report.py: error: therm2bin on ours: no kit DRC/LVS result"], err
     assert not md.exists()
+
+
+@pytest.mark.parametrize("drop", [None, "drc", "access", "sta", "flow done"])
+def test_block_report_without_a_result_is_an_error(tmp_path, drop):
+    """usecases/block/report.py on build's result (written), and with the kit DRC, the pin-access or
+    the timing result missing, or the flow unfinished (a --route-only run): exit 2, one line, no
+    report.  Before, "None / None (NOT clean)" and "None pins" in the report, or a traceback."""
+    r = json.load(open(os.path.join(BUILD, "block", "result.json")))
+    r["gds"] = os.path.join(ROOT, r["gds"])
+    if drop == "flow done":
+        r["flow"]["done"] = False
+    elif drop:
+        r[drop] = None
+    js, md = tmp_path / "result.json", tmp_path / "block.md"
+    js.write_text(json.dumps(r))
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "block", "report.py"), "--result", str(js), "--md", str(md),
+                        "--png", str(tmp_path / "block.png")], capture_output=True, text=True, timeout=300)
+    err = p.stderr.strip().splitlines()
+    if drop is None:
+        assert p.returncode == 0 and md.exists(), err
+        return
+    want = "finished flow" if drop == "flow done" else drop
+    assert p.returncode == 2 and err == [f"report.py: error: {js}: no {want} (not a whole run of run.py)"], err
+    assert not md.exists()

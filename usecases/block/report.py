@@ -5,7 +5,6 @@ Usage: report.py --result build/block/result.json --md reports/block.md --png re
 """
 import argparse
 import collections
-import json
 import os
 import sys
 
@@ -76,6 +75,8 @@ def cell_rows(insts, cells):
     for c in cells:
         how = FLOW_ADDED.get(c) or ("place_macro -exact (netlist)" if cls.get(c) == "BLOCK"
                                     else "global + detailed placement (netlist)")
+        # a library cell the block does not hold: "-", 0, MISSING (the block's measured outcome,
+        # test_every_library_cell_is_in_the_block judges it)
         rows.append(f"| `{c}` | {cls.get(c, '-')} | {by.get(c, 0)} | {how if by.get(c) else 'MISSING'} |")
     return rows
 
@@ -98,7 +99,7 @@ def numbers(r):
     logic = [i for i in insts if i not in macro and i not in phys]
     core = m["core_area"]
     a_macro, a_logic, a_phys = (sum(i["area"] for i in s) for s in (macro, logic, phys))
-    drc, lvs, acc = r.get("drc") or {}, r.get("lvs") or {}, r.get("access") or {}
+    drc, lvs, acc = r["drc"], r["lvs"], r["access"]
     return [
         "| item | value |",
         "|---|---|",
@@ -112,14 +113,14 @@ def numbers(r):
         f"({', '.join(map(str, f['drt_violations_per_iter']))}) |",
         f"| pin access (`#...NoAp`) | {', '.join(f'{k}={v}' for k, v in f['noap'].items())} |",
         f"| DRT-0419 / DRT-0418 / DRT-0073 | {len(f['drt0419'])} / {len(f['drt0418'])} / {len(f['drt0073'])} |",
-        f"| slice pins entered by the router, off-grid entries | {acc.get('pins')} pins, {acc.get('offgrid')} off grid |",
+        f"| slice pins entered by the router, off-grid entries | {acc['pins']} pins, {acc['offgrid']} off grid |",
         f"| OpenROAD warnings | {', '.join(f'{k} x{v}' for k, v in sorted(f['warnings'].items()))} |",
-        f"| Metal2 min-area patches in the merge (unpatched) | {r.get('min_area_patches')} "
-        f"({r.get('min_area_unpatched')}) |",
-        f"| kit DRC main / extra (density off) | {drc.get('main')} / {drc.get('extra')} "
-        f"({'clean' if r.get('drc_rc') == 0 else 'NOT clean'}) |",
-        f"| kit LVS | {lvs.get('status')} ({lvs.get('layout_devices')} layout / "
-        f"{lvs.get('schematic_devices')} schematic devices) |",
+        f"| Metal2 min-area patches in the merge (unpatched) | {r['min_area_patches']} "
+        f"({r['min_area_unpatched']}) |",
+        f"| kit DRC main / extra (density off) | {drc['main']} / {drc['extra']} "
+        f"({'clean' if r['drc_rc'] == 0 else 'NOT clean'}) |",
+        f"| kit LVS | {lvs['status']} ({lvs['layout_devices']} layout / "
+        f"{lvs['schematic_devices']} schematic devices) |",
     ]
 
 
@@ -129,7 +130,18 @@ def main():
     ap.add_argument("--md", required=True)
     ap.add_argument("--png", required=True)
     a = ap.parse_args()
-    r = json.load(open(a.result))
+    return vc.cli("report.py", a.md, write, a)
+
+
+# what a whole run of run.py writes (a --route-only run, or one whose flow did not finish, has none)
+WHOLE_RUN = ("access", "sta", "min_area_patches", "min_area_unpatched", "drc_rc", "drc", "lvs", "gds")
+
+
+def write(a):
+    r = vc.load_result(a.result, "block result")
+    missing = [k for k in WHOLE_RUN if r.get(k) is None]
+    if missing or not r["flow"].get("done"):
+        raise vc.VerifyError(f"{a.result}: no {', '.join(missing) or 'finished flow'} (not a whole run of run.py)")
     cells = sorted(d for d in os.listdir(os.path.join(ROOT, "cells"))
                    if os.path.exists(os.path.join(ROOT, "cells", d, f"{d}.cell"))) + sorted(si_cells.ASSEMBLED_CDL)
     lines = [f"# Demo block: {r['top']}", "", INTRO, "", "## Cells (every cell of the library)", ""]
@@ -150,4 +162,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
