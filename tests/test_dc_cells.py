@@ -199,3 +199,31 @@ def test_dc_bench_ngspice_printing_nothing_is_an_error(tmp_path):
     """An ngspice that runs and prints no value: before, a traceback (KeyError) with exit 1."""
     p, js = dc_bench_on(tmp_path, ngspice="echo 'Circuit: DC tests'; exit 0")
     assert_dc_cannot_judge(p, js, f"{tmp_path / 'sim' / 'dc_ss' / 'deck.sp'}: ngspice printed no value for leak_tap")
+
+
+@pytest.mark.parametrize("damage,said", [
+    (None, None),
+    ("corner", "no DC result for ss"),
+    ("cell", "no DC result for decap_8 at tt"),
+    ("file", "DC results is no JSON"),
+], ids=["built", "no-corner", "no-cell", "garbled"])
+def test_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """char/dc/report.py on build's results (written), and with a corner or a cell's measurement
+    missing, or the file garbled: exit 2, one line, no report.  Before, the rows were left out, and
+    an unreadable file ended with exit 1."""
+    res = json.loads(RES.read_text())
+    js, out = tmp_path / "results.json", tmp_path / "dc_cells.md"
+    if damage == "corner":
+        del res["cells"]["ss"]
+    elif damage == "cell":
+        del res["cells"]["tt"]["decap_8"]
+    js.write_text("{" if damage == "file" else json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "dc", "report.py"), "--results", str(js), "--analog",
+                        os.path.join(BUILD, "si_analog", "results.json"), "--out", str(out)],
+                       capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if damage is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], err
+    assert not out.exists()

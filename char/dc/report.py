@@ -4,24 +4,20 @@
 from char/dc/dc_bench.py's results and, for si_bias, the si_analog measurements.
 
     report.py --results build/dc/results.json --analog build/si_analog/results.json --out reports/dc_cells.md
+
+A result that is not there (a results file, a cell's measurement at one of the bench's corners)
+ends the run with one line and exit 2 (verify/vcommon.py cli), never a row left out.
 """
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dc_bench as dc  # noqa: E402  (statements, bounds, judge)
+vc = dc.vc             # the checkers' exit policy (dc_bench put verify/ on the path)
 
 PROG = "report.py"
-
-
-def load(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as e:
-        sys.exit(f"{PROG}: error: {path}: {e}")
 
 
 def fmt(v):
@@ -30,6 +26,10 @@ def fmt(v):
 
 def cell_rows(res):
     L = ["| cell | corner | quantity | measured | bound | pass |", "|---|---|---|---:|---|---|"]
+    missing = [k for k in dc.CORNERS if k not in res["cells"]] or \
+              [f"{c} at {k}" for k, r in res["cells"].items() for c in dc.CELLS if c not in r]
+    if missing:     # dc_bench.py measures every cell at each of its corners (make: its default)
+        raise vc.VerifyError(f"no DC result for {', '.join(missing)}")
     for c in dc.CELLS:
         for k, r in res["cells"].items():
             for q, v, bound, ok in dc.judge(c, r[c], r["vdd"]):
@@ -76,7 +76,11 @@ def main():
     ap.add_argument("--analog", required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
-    text = render(load(a.results), load(a.analog))
+    return vc.cli(PROG, a.out, write, a)
+
+
+def write(a):
+    text = render(vc.load_result(a.results, "DC results"), vc.load_result(a.analog, "SI analog results"))
     tmp = a.out + ".tmp"
     Path(tmp).write_text(text)
     os.replace(tmp, a.out)
@@ -84,4 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
