@@ -4,12 +4,13 @@ and the ripple bench (SI ring beside sg13g2_inv_1 ring, one run) ran at equal fr
 import json
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, stand_in
 
 sys.path.append(os.path.join(ROOT, "char", "si"))
 import levels  # noqa: E402  (the SI logic levels, one definition)
@@ -76,7 +77,6 @@ def test_cells_report_without_a_ripple_ring_is_an_error(tmp_path, drop):
     """reports/si_cells.md's writer on build's ring results (written), and with the SI or the CMOS
     ring of a ripple bench missing (not None, its measured no-oscillation): exit 2, one line, no
     report.  Before, a missing ring read as one that did not oscillate."""
-    import subprocess
     res = json.loads(RES.read_text())
     if drop:
         del res["ripple"]["si_inv_f1c"][drop]
@@ -90,3 +90,18 @@ def test_cells_report_without_a_ripple_ring_is_an_error(tmp_path, drop):
         return
     assert p.returncode == 2 and err == [f"report.py: error: {js}: not a cells results file (KeyError: '{drop}')"], err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("rc", [1, 0])
+def test_kpex_check_without_an_extraction_is_an_error(tmp_path, rc):
+    """char/si/kpex_check.py (`make kpex-check`) with a stand-in kpex that fails, or exits 0 without
+    writing its netlist: no extraction to compare, exit 2 and one line (before: exit 1, a miss)."""
+    env = stand_in(tmp_path, "kpex", f"echo 'kpex: no license for the moon'; exit {rc}")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "kpex_check.py"), "--kpex",
+                        str(tmp_path / "bin" / "kpex"), "--cell", "si_inv_f1", "--gds", str(tmp_path / "x.gds"),
+                        "--magic", str(tmp_path / "x.spice"), "--out", str(tmp_path / "out"), "--report",
+                        str(tmp_path / "r.md")], capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and err == [f"kpex_check.py: error: {tmp_path / 'out' / 'kpex.log'}: kpex failed (exit {rc})"], \
+        (p.returncode, err)
+    assert not (tmp_path / "r.md").exists()

@@ -59,14 +59,17 @@ def main():
     print("[kpex] " + " ".join(cmd), flush=True)
     with open(out / "kpex.log", "w") as log:
         r = subprocess.run(cmd, cwd=out, stdout=log, stderr=subprocess.STDOUT, env=env)
-    if r.returncode or not net.exists():
-        sys.exit(f"kpex failed (see {out/'kpex.log'})")
+    if r.returncode or not net.exists():    # no extraction to compare: exit 2, as every checker (never 1)
+        print(f"kpex_check.py: error: {out / 'kpex.log'}: kpex failed (exit {r.returncode})", file=sys.stderr)
+        return 2
     alias = {"VSUBS": "VSS", "0": "VSS", "GND": "VSS"}
     mg, kp = caps(a.magic, alias), caps(net, alias)
     tm, tk = per_net(mg), per_net(kp)
     L = [f"# Extraction cross-check: {a.cell}, Magic (C only, cthresh 0) vs klayout-pex 2.5D (CC)", "",
          "Total capacitance per net (sum of every capacitor on the net; substrate counted as VSS).", "",
          "| net | Magic (fF) | kpex 2.5D (fF) | kpex/Magic − 1 |", "|---|---|---|---|"]
+    # (a net or a pair without a capacitor in one netlist has none there: the extraction's own
+    # result, 0, not a missing one)
     for n in sorted(set(tm) | set(tk)):
         m, k = tm.get(n, 0) * 1e15, tk.get(n, 0) * 1e15
         L.append(f"| {n} | {m:.3f} | {k:.3f} | {((k/m-1)*100 if m else float('nan')):+.1f} % |")
@@ -75,7 +78,8 @@ def main():
         L.append(f"| {p[0]}–{p[1]} | {mg.get(p,0)*1e15:.3f} | {kp.get(p,0)*1e15:.3f} |")
     Path(a.report).write_text("\n".join(L) + "\n")
     print("\n".join(L))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
