@@ -105,3 +105,23 @@ def test_kpex_check_without_an_extraction_is_an_error(tmp_path, rc):
     assert p.returncode == 2 and err == [f"kpex_check.py: error: {tmp_path / 'out' / 'kpex.log'}: kpex failed (exit {rc})"], \
         (p.returncode, err)
     assert not (tmp_path / "r.md").exists()
+
+
+@pytest.mark.parametrize("ngspice,said", [
+    ("exit 1", "ngspice exited 1 in "),
+    ("exit 0", ": the ring did not oscillate (no ripple to budget)"),
+], ids=["ngspice-exit-1", "flat-ring"])
+def test_ripple_budget_that_cannot_budget_is_an_error(tmp_path, ngspice, said):
+    """char/si/ripple_budget.py (`make si-ripple-budget`) on build's extraction with a stand-in ngspice
+    that writes a flat ring's data and exits 1, or 0: exit 2, one line, no report (before: a
+    traceback, exit 1)."""
+    data = "".join(f"{k * 1e-10:.4e} 0 {k * 1e-10:.4e} 0.6 {k * 1e-10:.4e} 0\\n" for k in range(50))
+    env = stand_in(tmp_path, "ngspice", f"printf '{data}' > data.txt; {ngspice}", dict(os.environ, PDK="ihp-sg13g2"))
+    rep = tmp_path / "budget.md"
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "ripple_budget.py"), "--extract",
+                        os.path.join(BUILD, "extract"), "--out", str(tmp_path / "out"), "--json", str(tmp_path / "b.json"),
+                        "--report", str(rep), "--jobs", "1"], capture_output=True, text=True, env=env, timeout=300)
+    err = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("ripple_budget.py: error: ") and said in err[0], \
+        (p.returncode, err)
+    assert not rep.exists()

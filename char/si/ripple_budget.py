@@ -18,6 +18,10 @@ periods after 15 % of the run (benchlib.osc), the ring's frequency beside it (I_
 
     .venv/bin/python char/si/ripple_budget.py --extract build/extract --out build/char_si/ripple_budget
         --json build/char_si/ripple_budget.json --report reports/si_ripple_budget.md [--jobs N]
+
+Exit 0 with the JSON and the report written; exit 2, one line on stderr, on an input it cannot
+read, an ngspice run that gives no data or does not exit 0, or an internal error (a ring that did
+not oscillate included: no figure to budget) (verify/vcommon.py cli).
 """
 import argparse
 import os
@@ -27,6 +31,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import benchlib as bl
+import vcommon as vc  # noqa: E402  (the checkers' exit policy; benchlib put verify/ on the path)
 
 CELL, BIAS = "si_inv_f1c", "si_cascode_bias"
 N, TSTOP, MAXSTEP = 11, 30e-9, 2e-12
@@ -60,6 +65,8 @@ def run_case(out, stage, bias, name):
     rows, sim_s = bl.run_ngspice(d)
     t = [r[0] for r in rows]
     ring = bl.osc(t, [r[2] for r in rows], [r[1] for r in rows], 0.15 * TSTOP)
+    if ring is None:
+        raise vc.VerifyError(f"{d}: {name}: the ring did not oscillate (no ripple to budget)")
     res = dict(f=ring["f"], ipp=ring["ipp"], iavg=ring["iavg"], sim_s=sim_s)
     if not shared:
         b = bl.osc(t, [r[2] for r in rows], [r[3] for r in rows], 0.15 * TSTOP)
@@ -90,6 +97,10 @@ def main():
     ap.add_argument("--report", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     a = ap.parse_args()
+    return vc.cli("ripple_budget.py", a.out, run, a)
+
+
+def run(a):
     t0 = time.time()
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
