@@ -16,6 +16,7 @@ import subprocess
 
 import pytest
 
+import makerule
 import planted
 from conftest import PY, load_module, openroad_reads_lef, stand_in
 
@@ -124,6 +125,30 @@ def test_layout_clean(check, word):
     with open(p) as f:
         last = f.read().strip().splitlines()[-1]
     assert last.startswith(word), last
+
+
+@pytest.mark.parametrize("check,word", [("drc_ring", "DRC CLEAN"), ("lvs_ring", "LVS MATCH")])
+def test_cascoded_ring_layout_clean(check, word):
+    """The cascoded ring (build/dco/chk_c: its kit DRC and LVS in the plain ring's batches)."""
+    p = os.path.join(DCO, "chk_c", check + ".log")
+    assert os.path.exists(p), f"{p} missing"
+    with open(p) as f:
+        last = f.read().strip().splitlines()[-1]
+    assert last.startswith(word), last
+
+
+# the batch rules of usecases/dco/dco.mk: their layouts and logs (under BUILD)
+CHK_LAYOUTS = ["dco/layout/si_dco_ring.gds", "dco/layout_c/si_dco_ring.gds"]
+CHK_LOGS = {k: [f"dco/chk/{k}_{c}.log" for c in ("stage", "bank", "ring")] + [f"dco/chk_c/{k}_ring.log"]
+            for k in ("drc", "lvs")}
+
+
+@pytest.mark.parametrize("code,wrote,goes_on", makerule.OUTCOMES)
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_chk_rule_stops_make_when_the_batch_cannot_judge(tmp_path, check, code, wrote, goes_on):
+    """dco.mk's kit DRC/LVS batch of both rings (stand-in batch, no build): exit 2 stops make with
+    its line; before, make went on (its status was dropped) with the error line as every log's."""
+    makerule.judge(tmp_path, f"dco/chk/{check}_ring.log", CHK_LAYOUTS, CHK_LOGS[check], code, wrote, goes_on)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ss27"])
@@ -265,3 +290,99 @@ def test_assemble_writes_nothing_when_it_stops(tmp_path):
     assert len(err) == 1 and err[0] == f"assemble: error: {cells / 'si_inv_f1' / 'si_inv_f1.gds'}: missing", p.stderr
     assert not out.exists(), sorted(os.listdir(out))
     assert not [f for f in os.listdir(tmp_path) if f.startswith(".layout.tmp")]
+
+
+def report_on(tmp_path, damage, cascode=False):
+    """usecases/dco/report.py (or cascode_report.py) on a copy of build/dco's results and verdict
+    logs with damage(copy folder) applied: (exit status, stderr lines, the report written or not)."""
+    import shutil
+    d = tmp_path / "dco"
+    d.mkdir()
+    for f in ("results.json", "results_c.json", "push_plain.json"):
+        shutil.copy(os.path.join(DCO, f), d / f)
+    for sub in ("chk", "chk_c"):
+        (d / sub).mkdir()
+        for f in os.listdir(os.path.join(DCO, sub)):
+            if f.endswith(".log"):
+                shutil.copy(os.path.join(DCO, sub, f), d / sub / f)
+    damage(d)
+    out = tmp_path / "report.md"
+    if cascode:
+        cmd = [PY, "cascode_report.py", "--dir", str(d), "--out", str(out), "--png", str(tmp_path / "report.png")]
+    else:
+        cmd = [PY, "report.py", "--json", str(d / "results.json"), "--chk", str(d / "chk"), "--out", str(out)]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=os.path.join(ROOT, "usecases", "dco"), timeout=300)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+def drop_code(path, corner, code):
+    r = json.loads(path.read_text())
+    del r["codes"][corner][code]
+    path.write_text(json.dumps(r))
+
+
+def drop_push(path, corner):
+    r = json.loads(path.read_text())
+    del r["push"][corner]
+    path.write_text(json.dumps(r))
+
+
+@pytest.mark.parametrize("cascode,damage,said", [
+    (False, lambda d: None, None),
+    (False, lambda d: (d / "chk" / "lvs_ring.log").unlink(), "chk/lvs_ring.log: no verdict log (the check did not run)"),
+    (False, lambda d: (d / "chk" / "drc_bank.log").write_text(""), "chk/drc_bank.log: empty verdict log"),
+    (False, lambda d: (d / "chk" / "drc_stage.log").write_text("drc_batch.py: error: gallery.gds: kit DRC gave no report\n"),
+     "chk/drc_stage.log: the check could not run (drc_batch.py: error: gallery.gds: kit DRC gave no report)"),
+    (False, lambda d: drop_code(d / "results.json", "ss", "7"), "no result for code(s) [7]"),
+    (True, lambda d: None, None),
+    (True, lambda d: (d / "chk_c" / "drc_ring.log").unlink(), "chk_c/drc_ring.log: no verdict log (the check did not run)"),
+    (True, lambda d: drop_code(d / "results_c.json", "tt", "15"), "no result for code(s) [15]"),
+    (True, lambda d: drop_push(d / "push_plain.json", "ss"), "no pushing result at ss for codes (0, 8, 15)"),
+], ids=["dco", "dco-no-log", "dco-empty-log", "dco-error-log", "dco-no-code", "cascode", "cascode-no-log",
+        "cascode-no-code", "cascode-no-push"])
+def test_report_with_a_result_missing_is_an_error(tmp_path, cascode, damage, said):
+    """The DCO reports on build/dco's results (written), and with a verdict log missing, empty or
+    ending in the batch's error line, a code's or a pushing corner's result missing: exit 2, one
+    line naming it, no report.  Before, a missing log read "not run" and a missing code "—"."""
+    rc, err, wrote = report_on(tmp_path, damage, cascode)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1, (rc, err)
+    assert err[0].startswith(f"{'cascode_report.py' if cascode else 'report.py'}: error: ") and said in err[0], err
+    assert not wrote
+
+
+def push_budget_on(tmp_path, ngspice_rc, *extra):
+    """usecases/dco/push_budget.py on build's extracted si_inv_f1c with a stand-in ngspice that
+    writes well-formed data (a flat ring, an operating point) and exits ngspice_rc:
+    (exit status, stderr lines, the report written or not)."""
+    data = "".join(f"{k * 1e-10:.4e} 0 {k * 1e-10:.4e} 0.6\\n" for k in range(50))
+    dc = "i(v.xlo.vmpd) = 1e-05\\ni(v.xhi.vmpd) = 1e-05\\ni(v.xv.vmpv) = 1e-05\\n"
+    env = stand_in(tmp_path, "ngspice", f"printf '{data}' > data.txt; printf '{dc}' > dc.txt; exit {ngspice_rc}",
+                   dict(os.environ, PDK="ihp-sg13g2"))
+    rep = tmp_path / "budget.md"
+    p = subprocess.run([PY, os.path.join(ROOT, "usecases", "dco", "push_budget.py"), "--stage",
+                        os.path.join(ROOT, "build", "extract", "si_inv_f1c", "si_inv_f1c.spice"), "--out",
+                        str(tmp_path / "budget"), "--json", str(tmp_path / "budget.json"), "--report", str(rep),
+                        "--jobs", "1", *extra], capture_output=True, text=True, env=env, timeout=600)
+    return p.returncode, p.stderr.strip().splitlines(), rep.exists()
+
+
+@pytest.mark.parametrize("rc,extra,said", [
+    (0, [], None),
+    (1, [], "ngspice exited 1 in "),
+    (0, ["--plain", "missing.json"], "missing.json: plain ring pushing results does not exist"),
+], ids=["ngspice-ok", "ngspice-exit-1", "plain-missing"])
+def test_push_budget_ngspice_status_and_missing_plain_are_errors(tmp_path, rc, extra, said):
+    """push_budget.py with an ngspice that writes its data and exits 0 (the report is written, every
+    ring "—": no oscillation), or exits 1, or with a --plain that is not there: exit 2, one line,
+    no report.  Before, ngspice's status was ignored (a report of its data) and a missing --plain
+    left the plain ring's line out."""
+    code, err, wrote = push_budget_on(tmp_path, rc, *[str(tmp_path / x) if x.endswith(".json") else x for x in extra])
+    if said is None:
+        assert code == 0 and wrote, err
+        return
+    assert code == 2 and len(err) == 1, (code, err)
+    assert err[0].startswith("push_budget.py: error: ") and said in err[0], err
+    assert not wrote

@@ -336,3 +336,81 @@ def test_libchar_ngspice_without_data_is_an_error_not_a_miss(tmp_path):
 def test_libchar_unreadable_netlist_is_an_error_not_a_miss(tmp_path):
     line = libchar_on(tmp_path, cdl=False)
     assert f"{tmp_path / 'extract' / 'si_bias' / 'si_bias.spice'}: not a text netlist" in line, line
+
+
+# ------------------------------------------------------------------ liberty.py: a missing measurement
+def drop_cin(res, cell, pin, corner="tt", slew_index=1):
+    r = [x for x in res["arc"] if x["cell"] == cell and x["corner"] == corner]
+    r = sorted(r, key=lambda x: x["slew"])[slew_index]
+    del r["cin"][pin]
+
+
+@pytest.mark.parametrize("cell,pin", [(None, None), ("si_vi", "IN"), ("si_tdc_slice", "STOPN"), ("si_bbpd", "B")])
+def test_liberty_missing_pin_capacitance_is_an_error(tmp_path, cell, pin):
+    """liberty.py on build's results (written), and with a voltage input's measured capacitance
+    missing from one slew run: exit 2, one line naming it, no Liberty.  Before, it wrote the other
+    runs' value, or 0 when every run lacked it."""
+    res = json.load(open(RES))
+    if cell:
+        drop_cin(res, cell, pin)
+    js, out = tmp_path / "results.json", tmp_path / "si_tt.lib"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "liberty.py"), "--results", str(js),
+                        "--analog", os.path.join(BUILD, "si_analog", "results.json"),
+                        "--stats-dir", os.path.join(BUILD, "cells"), "--corner", "tt", "--out", str(out)],
+                       capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if cell is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and err == [f"liberty: error: {cell}: no input capacitance of {pin} at slew index 1"], err
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------ char/si/report.py liberty: a missing result
+def drop(res, kind, **match):
+    res[kind] = [r for r in res[kind] if any(r[k] != v for k, v in match.items())]
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda res: None, None),
+    (lambda res: drop(res, "latch", corner="ss", slew=res["slews"][2], side="hold"), "no latch hold result for ss 4e-10 hold"),
+    (lambda res: drop(res, "slice_sh", corner="ff", side="setup"), "no slice setup result for si_tdc_slice ff setup"),
+    (lambda res: drop(res, "arc", cell="si_nor3_f2", corner="tt", slew=res["slews"][1]), "no arc result for si_nor3_f2 tt 1.5e-10"),
+], ids=["built", "no-latch-side", "no-slice-side", "no-arc"])
+def test_liberty_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """reports/si_liberty.md's writer on build's results (written), and with a latch or slice
+    setup/hold side or an arc run missing: exit 2, one line, no report.  Before, the row was left out."""
+    res = json.load(open(RES))
+    damage(res)
+    js, out = tmp_path / "results.json", tmp_path / "si_liberty.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "report.py"), "liberty", "--results", str(js),
+                        "--out", str(out)], capture_output=True, text=True, timeout=120)
+    err = p.stderr.strip().splitlines()
+    if said is None:
+        assert p.returncode == 0 and out.exists(), err
+        return
+    assert p.returncode == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], (p.returncode, err)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell,corner", [(None, None), ("si_iv", "ss")])
+def test_si_datasheets_without_a_dc_transfer_is_an_error(tmp_path, cell, corner):
+    """char/si/si_datasheet.py on build's results (written), and with a cell's DC transfer missing at
+    a corner: exit 2, one line, no index.  Before, the page's plot left that corner out."""
+    res = json.load(open(RES))
+    if cell:
+        drop(res, "dc", cell=cell, corner=corner)
+    js, md = tmp_path / "results.json", tmp_path / "si_datasheets.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "si", "si_datasheet.py"), "--libdir",
+                        os.path.join(ROOT, "lib", "lib"), "--results", str(js), "--analog",
+                        os.path.join(BUILD, "si_analog", "results.json"), "--build", BUILD, "--out", str(tmp_path / "ds"),
+                        "--md", str(md), "--jobs", "2"], capture_output=True, text=True, timeout=600)
+    err = p.stderr.strip().splitlines()
+    if cell is None:
+        assert p.returncode == 0 and md.exists(), err
+        return
+    assert p.returncode == 2 and err == [f"si_datasheet.py: error: {js}: no DC transfer of {cell} at {corner}"], err
+    assert not md.exists()

@@ -194,3 +194,105 @@ def test_logic_ngspice_without_data_is_an_error_not_a_miss(tmp_path, no_fail):
     p, js = logic_on(tmp_path, ext, *(["--no-fail"] if no_fail else []),
                      env=stand_in(tmp_path, "ngspice", "echo 'Segmentation fault'\nexit 139", ENV))
     assert_logic_cannot_judge(p, js, f"si_inv_f1@tt: ngspice produced no data in {tmp_path / 'bench' / 'si_inv_f1_tt'}")
+
+
+# ------------------------------------------------------------------ benchlib's ngspice runner: its exit status
+def runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at=None, end=None):
+    """benchlib.run_ngspice with a stand-in ngspice that writes data up to t_last, says "Timestep
+    too small" at too_small_at (if given) and exits rc."""
+    import benchlib as bl
+    data = "".join(f"{t_last * k / 4:.8e} {k}\\n" for k in range(5))
+    say = f"echo 'doAnalyses: TRAN:  Timestep too small; time = {too_small_at:g}, timestep = 1e-24'; " if too_small_at else ""
+    monkeypatch.setenv("PATH", stand_in(tmp_path, "ngspice", f"{say}printf '{data}' > data.txt; exit {rc}", ENV)["PATH"])
+    return bl.run_ngspice(bl.write_deck(tmp_path, "deck", ["* stand-in"]), end=end)
+
+
+@pytest.mark.parametrize("rc,t_last,too_small_at,end,ok", [
+    (0, 1e-9, None, None, True),
+    (1, 1e-9, None, None, False),               # data written, ngspice failed: before, read as a result
+    (139, 1e-9, None, None, False),
+    (1, 1e-9, 1e-9, 1e-9, True),                # stopped on the last step at the end: every point written
+    (1, 1e-9, 1e-9, None, False),               # ... only where the caller says it happens
+    (1, 0.9e-9, 0.9e-9, 1e-9, False),           # stopped before the end
+    (1, 0.9e-9, 1e-9, 1e-9, False),             # said at the end, data short of it
+    (1, 1e-9, None, 1e-9, False),               # another failure
+], ids=["exit0", "exit1", "signal", "end-step", "end-step-not-expected", "stopped-early", "data-short", "other"])
+def test_runner_ngspice_exit_status_is_its_verdict(tmp_path, monkeypatch, rc, t_last, too_small_at, end, ok):
+    import benchlib as bl
+    if ok:
+        rows, _ = runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at, end)
+        assert len(rows) == 5 and rows[-1][0] == pytest.approx(t_last)
+        return
+    with pytest.raises(bl.NgspiceError, match=rf"ngspice exited {rc} in {tmp_path / 'deck'}"):
+        runner_on(tmp_path, monkeypatch, rc, t_last, too_small_at, end)
+
+
+# ------------------------------------------------------------------ an arc's worst over its occurrences
+def inverter_waves(cross):
+    """logic.delays on si_inv_f1's sequence (IN 0 1 0 1 0, a window each) with an OUT current that
+    steps 0.2 ns into each window in `cross` to the window's expected level, and holds its level
+    in the others (no crossing there)."""
+    import logic
+    seq, exp = logic.sequence("inv", 1, 1)
+    win, n = 1e-9, 200
+    target = [levels.I0 * exp[0][0]]
+    for w in range(1, len(seq)):
+        target.append(levels.I0 * exp[w][0] if w in cross else target[-1])
+    t = [w * win + k * win / n for w in range(len(seq)) for k in range(n)]
+    y = [target[int(x / win)] if x - int(x / win) * win >= 0.2e-9 or x < win else target[int(x / win) - 1] for x in t]
+    return logic.delays(t, {}, {"OUT": y}, seq, exp, {"OUT": target}, "si_inv_f1", 1.2, 50e-12, win)
+
+
+@pytest.mark.parametrize("cross,found", [({1, 2, 3, 4}, True), ({1, 2, 4}, False), ({2, 3, 4}, False)],
+                         ids=["every-crossing", "second-rise-missing", "first-rise-missing"])
+def test_arc_missing_a_crossing_has_no_worst(cross, found):
+    """The arc IN rising -> OUT falling occurs twice in the sequence; its worst delay is the larger of
+    the two when both cross, and none when either does not (before, the occurrence that crossed)."""
+    arcs, trans, _ = inverter_waves(cross)
+    if found:       # the step 0.2 ns into the window, the input's midpoint 25 ps into it (one sample: 5 ps)
+        assert arcs["INr->OUTf"] == pytest.approx(0.2e-9 - 25e-12, abs=6e-12), arcs
+        assert trans["INr->OUTf"] is not None, trans
+    else:
+        assert arcs["INr->OUTf"] is None and trans["INr->OUTf"] is None, (arcs, trans)
+
+
+# ------------------------------------------------------------------ char/si/report.py logic: a missing result
+def logic_report_on(tmp_path, damage):
+    """char/si/report.py logic on a copy of build's truth-table results, cell stats and check results
+    with damage(results list, build copy) applied: (exit status, stderr lines, report written)."""
+    res = json.loads(RES.read_text())
+    b = tmp_path / "build"
+    for c in {r["cell"] for r in res if (Path(ROOT) / "cells" / r["cell"] / f"{r['cell']}.cell").exists()}:
+        for f in [f"cells/{c}/{c}.stats.json"] + [f"verify/{c}/{s}" for s in
+                                                   ("drc/drc.json", "lvs/lvs.json", "array/drc/drc.json", "array/lvs/lvs.json")]:
+            (b / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(Path(BUILD) / f, b / f)
+    damage(res, b)
+    js, out = tmp_path / "results.json", tmp_path / "si_logic.md"
+    js.write_text(json.dumps(res))
+    p = subprocess.run([PY, str(Path(ROOT) / "char" / "si" / "report.py"), "logic", "--results", str(js), "--build", str(b),
+                        "--out", str(out)], capture_output=True, text=True, env=ENV, timeout=120)
+    return p.returncode, p.stderr.strip().splitlines(), out.exists()
+
+
+def drop_run(res, cell, corner):
+    res[:] = [r for r in res if (r["cell"], r["corner"]) != (cell, corner)]
+
+
+@pytest.mark.parametrize("damage,said", [
+    (lambda res, b: None, None),
+    (lambda res, b: drop_run(res, "si_nor2_f1", "ss27"), "no truth-table result for si_nor2_f1 ss27"),
+    (lambda res, b: (b / "verify" / "si_iv" / "array" / "lvs" / "lvs.json").unlink(),
+     "si_iv/array/lvs/lvs.json: check result does not exist"),
+    (lambda res, b: (b / "cells" / "si_vi" / "si_vi.stats.json").write_text("{"), "si_vi.stats.json: cell stats is no JSON"),
+], ids=["built", "no-run", "no-check", "garbled-stats"])
+def test_logic_report_with_a_result_missing_is_an_error(tmp_path, damage, said):
+    """reports/si_logic.md's writer on build's results (written), and with a cell's run at a corner,
+    a check result or a cell's stats missing or garbled: exit 2, one line, no report.  Before, the
+    row was left out, the verdict read "not run", the stats "?"."""
+    rc, err, wrote = logic_report_on(tmp_path, damage)
+    if said is None:
+        assert rc == 0 and wrote, err
+        return
+    assert rc == 2 and len(err) == 1 and err[0].startswith("report.py: error: ") and said in err[0], (rc, err)
+    assert not wrote
