@@ -11,7 +11,7 @@ tests/patches/tdc_no_bias_diode.diff + .py: the slices without their own bias di
 
 Both lines must still match the kit LVS (make's runner, verify/lvs_batch.py, both in one kit run);
 Magic extracts them (verify/extract.py, as tdc.mk does) and the product's usecases/tdc/tdc_sim.py
-benches them at tt with generic options: the M2 line its edge run and the 8 common-stop runs of
+benches them at tt with generic options: the M2 line its edge run and the 4 common-stop runs of
 the window (no refinement), the bias-less line its edge run. Everything runs once (one module
 fixture; the two benches side by side, one ngspice each).
 """
