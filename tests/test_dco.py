@@ -3,8 +3,8 @@
 Reads what `make` built under build/dco/ (usecases/dco/dco.mk): the per-code
 frequencies of the Magic-extracted si_dco_ring at tt, ss (125 C) and ss27.  The negative:
 a copy of the built ring with the x8 branch's strap cut (tests/patches/dco_strap_cut.py),
-extracted (verify/extract.py) and benched at tt over the 16 codes (usecases/dco/dco_bench.py)
-once per module, in the test's own folder.
+extracted (verify/extract.py) and benched at tt on codes 7 and 8 (the code bench of
+usecases/dco/dco_bench.py, codes_job), once per module, in the test's own folder.
 
 dco_bench.py's exit codes (no build needed): an ngspice killed by a signal and a missing
 netlist end with exit 2, one error line, no JSON; assemble.py without its stage cells ends with
@@ -59,11 +59,19 @@ def run(cmd, what):
     return p.stdout
 
 
+# the codes whose step crosses the x8 branch: 7 (0111, no x8) -> 8 (1000, the x8 alone).  Strict
+# rise over the 16 codes fails as soon as one adjacent pair falls, so the pair that the cut
+# x8 branch makes fall is what the negative needs measured (the 16 codes are 4x the CPU:
+# the cut ring's codes 8..15 each run again, twice as long, from the bench's estimate)
+CUT_CODES = (7, 8)
+
+
 @pytest.fixture(scope="module")
 def cut(tmp_path_factory):
     """The ring with the x8 strap cut: tests/patches/dco_strap_cut.py on a copy of the built
-    ring, extracted against the ring's CDL, every code benched at tt (the product's bench, the
-    code bench alone). Runs once for the tests below."""
+    ring, extracted against the ring's CDL, codes 7 and 8 benched at tt in one deck by the
+    product's code bench (dco_bench.py's codes_job, as its --codes-only runs every code). Runs
+    once for the tests below."""
     src = os.path.join(DCO, "layout", "si_dco_ring.gds")
     cdl = os.path.join(DCO, "layout", "si_dco_ring.cdl")
     for p in (src, cdl, os.path.join(DCO, "ext", "si_dco_ring.spice")):
@@ -73,23 +81,22 @@ def cut(tmp_path_factory):
     gds, said = planted.damage("dco_strap_cut.py", src, d / "layout" / "si_dco_ring.gds")
     run([PY, os.path.join(ROOT, "verify", "extract.py"), "--gds", gds, "--top", "si_dco_ring", "--cdl", cdl,
          "--out", d / "ext"], "verify/extract.py on the cut ring")
-    run([PY, os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "--ext", d / "ext" / "si_dco_ring.spice",
-         "--corners", "tt", "--codes-only", "--out", d / "sim", "--json", d / "results.json",
-         "--jobs", len(os.sched_getaffinity(0))], "dco_bench.py on the cut ring")
-    with open(d / "results.json") as f:
-        return dict(gds=gds, said=said.strip(), ext=d / "ext" / "si_dco_ring.spice", res=json.load(f))
+    ext = d / "ext" / "si_dco_ring.spice"
+    bench = load_module(os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), "dco_bench_cut")
+    res = bench.codes_job(d / "sim", str(ext), "tt", CUT_CODES, "ring")
+    return dict(gds=gds, said=said.strip(), ext=ext, res={str(c): r for c, r in res.items()})
 
 
 def test_cut_strap_breaks_monotonicity(cut, record_property):
-    """NEGATIVE: the ring with the x8 strap cut fails the check the real ring passes at tt; the
-    margin is the largest fall of f from one code to the next."""
-    fs = freqs(cut["res"]["codes"]["tt"])
+    """NEGATIVE: the ring with the x8 strap cut fails the check the real ring passes at tt: f
+    falls from code 7 to code 8, so f(code) does not rise strictly over the 16 codes; the
+    margin is that fall."""
+    fs = [cut["res"][str(c)]["f"] for c in CUT_CODES]
+    assert None not in fs, f"codes {CUT_CODES}: no frequency measured ({fs}): the check would fail for that alone"
     ok = monotonic(fs)
-    drops = [(a - b, k) for k, (a, b) in enumerate(zip(fs, fs[1:])) if None not in (a, b)]
-    drop, at = max(drops) if drops else (None, None)
-    print(f"\n{cut['said']}\ncut ring at tt, f(code) in MHz = {[round(f / 1e6, 2) if f else None for f in fs]}")
-    record_property("planted", f"dco_strap_cut.py: ring at tt strictly monotonic: {'yes' if ok else 'no'}; largest fall "
-                    + (f"{drop / 1e6:.2f} MHz (code {at} -> {at + 1})" if drop is not None else "none (codes missing)"))
+    print(f"\n{cut['said']}\ncut ring at tt, f(code 7, 8) in MHz = {[round(f / 1e6, 2) for f in fs]}")
+    record_property("planted", f"dco_strap_cut.py: ring at tt strictly monotonic: {'yes' if ok else 'no'}; "
+                    f"f falls {(fs[0] - fs[1]) / 1e6:.2f} MHz (code 7 -> 8)")
     assert not ok, "cutting the x8 strap did not break monotonicity"
 
 
