@@ -157,17 +157,31 @@ def pytest_make_collect_report(collector):
     return rep
 
 
+def pytest_configure(config):
+    """The marker `heavy`, and the order pytest-xdist hands out the files of `--dist loadfile`:
+    the collection's (heavy modules first, pytest_collection_modifyitems), not xdist's default
+    of the most tests first, which started the file with the longest fixture (8 tests, ~100
+    CPU-s) last on 2 workers, so that one file made the run's tail."""
+    config.addinivalue_line("markers", "heavy: a module whose tests run kit DRC/LVS or ngspice for tens of "
+                                       "CPU-s; the run starts it before the others")
+    if hasattr(config.option, "loadscopereorder"):       # pytest-xdist's option (its default: reorder)
+        config.option.loadscopereorder = False
+
+
 @pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(items):
     """A listed miss that no test has is an error of the run (a stale row must not stand for a
     failure nobody sees): its file is gone, or its module (or class) was collected without it.
     Judged on every test of the modules collected, before -k selects; a module this run does
-    not collect is not judged."""
+    not collect is not judged.  Then the tests of the modules marked heavy go first, every
+    module's tests together and in their order (a stable sort): on a few workers a long file
+    started last is the run's tail, one started first is filled around by the short ones."""
     stale = [t for t in LISTED if not os.path.isfile(os.path.join(ROOT, t.split("::")[0]))
              or (t.rsplit("::", 1)[0] in COLLECTED and t not in COLLECTED)]
     if stale:
         raise pytest.UsageError(f"budrift tests: {OPEN_MD}: listed miss {stale[0]} is no test of the suite"
                                 + (f" (and {len(stale) - 1} more)" if len(stale) > 1 else "") + ": remove its row")
+    items[:] = sorted(items, key=lambda item: item.get_closest_marker("heavy") is None)
 
 
 @pytest.hookimpl(hookwrapper=True)

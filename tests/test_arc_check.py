@@ -37,6 +37,8 @@ from conftest import ROOT, BUILD, load_module
 sys.path.insert(0, os.path.join(ROOT, "char", "arc_check"))
 import arc_check  # noqa: E402
 
+pytestmark = pytest.mark.heavy  # one arc per cell simulated at tt and ss
+
 CORNERS = ("tt", "ss")
 LIBS = [f"lib/lib/budrift{fam}_{c}.lib" for c in CORNERS for fam in ("", "_si")]
 EXTRACT = os.path.join(BUILD, "extract")

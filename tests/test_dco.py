@@ -20,6 +20,8 @@ import makerule
 import planted
 from conftest import PY, load_module, openroad_reads_lef, stand_in
 
+pytestmark = pytest.mark.heavy  # the cut ring extracted and benched, a kit LVS of the ring, 10 scratch makes
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO = os.path.join(ROOT, "build", "dco")
 _dco_report = load_module(os.path.join(ROOT, "usecases", "dco", "report.py"), "dco_report")

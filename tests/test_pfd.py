@@ -29,6 +29,8 @@ import characterize as ch   # noqa: E402
 import sequential           # noqa: E402
 import verilog              # noqa: E402
 
+pytestmark = pytest.mark.heavy  # the swapped copy's kit LVS, extraction and sequence check in ngspice
+
 PD = os.path.join(BUILD, "pd")
 DESC = os.path.join(BUILD, "char_pfd", "desc", "pfd.json")
 SLEW = 0.0186

@@ -13,6 +13,8 @@ import pytest
 
 from conftest import BUILD, PY, ROOT, load_module, run_tool
 
+pytestmark = pytest.mark.heavy  # a batched kit DRC and three kit LVS runs
+
 check_cells = load_module(os.path.join(ROOT, "verify", "check_cells.py"), "check_cells_taprow")
 LU_REACH_UM = 20   # rule LU.a/LU.b: every Activ within 20 um of a tie
 

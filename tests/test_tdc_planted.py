@@ -27,6 +27,8 @@ import pytest
 import planted
 from conftest import load_module
 
+pytestmark = pytest.mark.heavy  # two extracted 16-slice lines benched in ngspice, their kit LVS
+
 ROOT = planted.ROOT
 BUILD = ROOT / "build"
 PY = str(planted.PY)

@@ -15,6 +15,8 @@ import pytest
 import planted
 from conftest import PY, ROOT, TOOL, Z3, run_tool
 
+pytestmark = pytest.mark.heavy  # z3 solves, a kit DRC and a kit LVS
+
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 INV = os.path.join(ROOT, "cells", "inv_x1", "inv_x1.cell")
 

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import pytest
 
+pytestmark = pytest.mark.heavy  # twelve kit DRC/LVS runs on the kit's cells
+
 REPO = Path(__file__).resolve().parent.parent
 VERIFY = REPO / "verify"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
