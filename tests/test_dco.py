@@ -63,8 +63,8 @@ def run(cmd, what):
 
 # the codes whose step crosses the x8 branch: 7 (0111, no x8) -> 8 (1000, the x8 alone).  Strict
 # rise over the 16 codes fails as soon as one adjacent pair falls, so the pair that the cut
-# x8 branch makes fall is what the negative needs measured (the 16 codes are 4x the CPU:
-# the cut ring's codes 8..15 each run again, twice as long, from the bench's estimate)
+# x8 branch makes fall is what the negative needs measured (the fixture 9.5 CPU-s; with the 16
+# codes 50, as the cut ring's codes 8..15 each ran again, twice as long, from the bench's estimate)
 CUT_CODES = (7, 8)
 
 
