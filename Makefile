@@ -104,10 +104,10 @@ reports/cells.md: verify $(KIT_XOR)
 	@$(PY) verify/report_cells.py --build $(BUILD) $(subst $(eval) ,$(comma),$(CELLS)) $@
 	@echo "wrote $@"
 
-# ---- tests (one pytest worker per core, a test file's tests on one worker: its session
-# fixtures run once) ------------------------------------------------------------
+# ---- tests (the tool's unit tests one per core; one pytest worker per core, a test file's
+# tests on one worker: its session fixtures run once) ---------------------------------
 test: all
-	cd $(BUILD)/tool && ctest --output-on-failure
+	cd $(BUILD)/tool && ctest --output-on-failure -j$(NPROC)
 	$(PY) -m pytest -q -rs -p no:cacheprovider -n $(NPROC) --dist loadfile --junitxml=$${BUDRIFT_CI_DIR:-$(BUILD)/ci}/pytest.xml tests
 
 # the first release (use cases 1 and 5); refuses while OPEN.md holds a row
