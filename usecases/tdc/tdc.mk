@@ -6,7 +6,7 @@ TDC_GDS   := $(foreach c,$(TDC_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 TDC_CDL   := $(foreach c,$(TDC_CELLS),cells/$(c)/$(c).cdl) usecases/tdc/si_tdc_slice.cdl
 # corners: an edge run (LSB, slice delays, delay-line DNL/INL) at each of TDC_CORNERS; the
 # common-stop ramp + refinement (code DNL/INL) at TDC_RAMP_CORNERS (tt is the acceptance; adding
-# ss,ff costs ~2 x 57 more transients, ~8 more minutes on 2 cores)
+# ss,ff costs ~2 x 57 more common-stop runs, each from its corner's edge run's state)
 TDC_CORNERS      ?= tt,ss,ff
 TDC_RAMP_CORNERS ?= tt
 TDC_ASSEMBLE = $(PY) usecases/tdc/assemble.py --cells $(BUILD)/cells --out $(dir $@)

@@ -46,8 +46,15 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
   skew     STOPN alone on the flat line extracted with STOPN's resistance (--ext-rc).
   slice    the slice table: the extracted slice alone, DC and one transient, every corner.
   --benches names those run besides the edge runs (default all four: ramp,step,skew,slice).
-  Runs are batched BATCH per ngspice (`alter` of the stop sources between `tran`s); every run
-  after a line's edge run starts its operating point from the edge run's (.nodeset of every node).
+  Every run after a line's edge run starts its operating point from the edge run's (.nodeset of
+  every node).  A common-stop run is the edge run until its stop source moves (the same deck but
+  for that source), so it starts from the edge run's state: every node's voltage at the edge run's
+  last time point t_k before the stop edge, held by switches through the operating point (the kit
+  devices' inner nodes settle there) and let go at the first time step; the sources shifted by t_k.
+  It simulates from t_k to SETTLE past its stop edge, where a run from 0 ends, not the ~T0 +
+  offset before t_k again.
+  Runs are batched --jobs decks per round (`alter` of the held voltages and the start and stop
+  sources between `tran`s: the netlist parse is paid once per deck).
 (A faster search that skews the stop per slice was tried and rejected: its transitions came
 out up to ~1 ns earlier than common-stop runs at the end of the line, so it is not the bench.)
 Transfer: W_c = T_{c+1} - T_c (c = 1..15), DNL_c = W_c / LSB - 1,
@@ -90,7 +97,6 @@ HALVINGS = {"tt": 2, "other": 1}   # bisection rounds on every ramp bracket (700
 # anyway): noopiter, 2.4 s less per 40 ns edge run, the same waveforms to ~1e-8 V.
 OPTIONS = ".option num_threads=1 klu"
 BENCHES = ("ramp", "step", "skew", "slice")
-BATCH = 8                # runs per ngspice (the netlist parse, ~4.6 s, is paid once per deck)
 DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
 # every slice delay within +-10 % of their mean (tt): a tap DNL within 0.1 LSB, a fifth of use
 # case 2's 0.5 LSB (usecases/tdc/report.py judges it from the same delays)
@@ -130,13 +136,14 @@ class Slots:
 class Bench:
     """One extracted line at one corner; every run goes through si_run.run_ngspice."""
 
-    def __init__(self, name, ext, corner, out, pool, log, slice_ext, maxstep=MAXSTEP, prio=0, iref=IB * (N + 1)):
+    def __init__(self, name, ext, corner, out, pool, log, slice_ext, maxstep=MAXSTEP, prio=0, iref=IB * (N + 1), decks=2):
         self.name, self.ext, self.corner, self.out, self.pool, self.log = name, ext, corner, out, pool, log
-        self.maxstep, self.prio, self.iref = maxstep, prio, iref
+        self.maxstep, self.prio, self.iref, self.decks = maxstep, prio, iref, decks
         self.slice_ext, self.slice = slice_ext, subckt_name(slice_ext)     # the start slice
         self.lib, self.vdd, self.temp = CORNERS[corner]
         self.nrun, self.sim_s = 0, 0.0
         self.nodeset = []       # the edge run's operating point: the start guess of every later run
+        self.state = None       # the edge run's every node at every time point (edge(state=True))
 
     def bias(self):
         """the line's reference, drawn from VBP: (N + 1) x I0 by default, shared by the bias
@@ -149,51 +156,131 @@ class Bench:
         at = 1.0 if t is None else T0 + t
         return f"{self.vdd} 0 {at:.5e} 50p 50p 1 2"
 
-    def deck(self, tag, runs, save, start=True):
-        """runs: list of (stop, tstop); stop None (no stop) or the stop offset in s; start False:
-        no start edge."""
+    def includes(self):
+        return [self.ext, f"{EXTRACTED}/si_inv_f1/si_inv_f1.spice", f"{EXTRACTED}/si_inv_f3/si_inv_f3.spice",
+                f"{EXTRACTED}/buf_x4/buf_x4.spice", str(self.slice_ext)]
+
+    def head(self, tag, what):
+        """the deck's folder and its lines up to the sources: title, corner, options, netlists, VDD, start guess."""
         d = self.out / f"{self.name}_{self.corner}_{tag}"
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_bytes((si_run.KIT / "libs.tech/ngspice/.spiceinit").read_bytes())
-        L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {tag}",
-             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS + ("" if self.nodeset else " noopiter"),
-             f".include {self.ext}", f".include {EXTRACTED}/si_inv_f1/si_inv_f1.spice", f".include {EXTRACTED}/si_inv_f3/si_inv_f3.spice",
-             f".include {EXTRACTED}/buf_x4/buf_x4.spice", f".include {self.slice_ext}", f"VDD vdd 0 {self.vdd}"]
-        L += self.nodeset
-        L += self.bias() + [
-             f"ISTART 0 s0 PULSE(0 {IB} {T0 if start else 1} 50p 50p 1 2)",
+        L = [f"* Budrift usecases/tdc {self.name} ({self.corner}: {self.lib} {self.vdd} V {self.temp} C) {what}",
+             f".lib cornerMOSlv.lib {self.lib}", f".temp {self.temp}", OPTIONS + ("" if self.nodeset else " noopiter")]
+        L += [f".include {x}" for x in self.includes()] + [f"VDD vdd 0 {self.vdd}"]
+        return d, L + self.nodeset
+
+    def body(self, istart, vstop):
+        """the bench around the line: the reference, the start source (PULSE arguments istart), the
+        start slice, the next slice's delay path, the stop source (PULSE arguments vstop) and its
+        buffer, the line."""
+        pins = [f"n{k}" for k in range(N + 1)] + ["stopn"] + [f"d{k}" for k in range(N)] + ["vbp", "vdd", "0"]
+        return self.bias() + [
+             f"ISTART 0 s0 PULSE({istart})",
              f"XSTART s0 n0 vdd ds vbp vdd 0 {self.slice}",
              # the next slice's delay path (its IN's Metal4 is a 0.6 um stub: N16's load is its si_inv_f1)
              "XNA n16 nm vbp vdd 0 si_inv_f1", "XNI nm ne nx2 nx3 vbp vdd 0 si_inv_f3",
              "XND2 nx2 nx2 0 0 sg13_lv_nmos w=2u l=0.13u ng=2", "XND3 nx3 nx3 0 0 sg13_lv_nmos w=2u l=0.13u ng=2",
              "XLOAD ne nl vbp vdd 0 si_inv_f1", "XTL nl nl 0 0 sg13_lv_nmos w=2u l=0.13u ng=2",
-             f"VSTP stp 0 PULSE({self.stop(runs[0][0])})", "XSTB stp stopn vdd 0 buf_x4"]
-        pins = [f"n{k}" for k in range(N + 1)] + ["stopn"] + [f"d{k}" for k in range(N)] + ["vbp", "vdd", "0"]
-        L += ["XL " + " ".join(pins) + " si_tdc_line", ".save " + " ".join(save), ".control", "set appendwrite"]
+             f"VSTP stp 0 PULSE({vstop})", "XSTB stp stopn vdd 0 buf_x4",
+             "XL " + " ".join(pins) + " si_tdc_line"]
+
+    def deck(self, tag, runs, save, start=True, state=False):
+        """runs: list of (stop, tstop); stop None (no stop) or the stop offset in s; start False:
+        no start edge; state: also every node of the bench at every time point into state.raw
+        (the restart runs' start states, restart_deck)."""
+        d, L = self.head(tag, tag)
+        body = self.body(f"0 {IB} {T0 if start else 1} 50p 50p 1 2", self.stop(runs[0][0]))
+        saved = save + ([f"v({n})" for n in self.nodes(body) if f"v({n})" not in save] if state else [])
+        L += body + [".save " + " ".join(saved), ".control", "set appendwrite"]
         for i, (stop, tstop) in enumerate(runs):
             if i:
                 L += [f"alter @vstp[pulse] = [ {self.stop(stop)} ]"]
-            L += [f"tran 5p {tstop:.5e} 0 {self.maxstep:.3e}", "wrdata data.txt " + " ".join(save), "destroy all"]
+            L += [f"tran 5p {tstop:.5e} 0 {self.maxstep:.3e}", "wrdata data.txt " + " ".join(save)]
+            # (wrdata reads its vectors as expressions: a node named a/b#, as Magic names nets inside
+            # the extracted cells, is no vector to it; write takes the saved vectors as they are)
+            L += ["set filetype=ascii", "write state.raw"] if state else []
+            L += ["destroy all"]
         L += [".endc", ".end"]
         (d / "deck.sp").write_text("\n".join(L) + "\n")
         return d
 
-    def run(self, tag, runs, save, start=True):
-        d = self.deck(tag, runs, save, start)
+    def nodes(self, body):
+        """every node of the bench (lower case, as ngspice names them): the nodes of the bench's own
+        lines and, through every instance of a subcircuit of the included netlists, its inner nets
+        (instance.net, as ngspice flattens them); ground and the nodes inside the kit's device
+        models (their own, set by the devices) not.  Checked against the operating point ngspice
+        prints (restart_state)."""
+        subs = {}
+        for f in self.includes():
+            subs.update(subckts(f))
+        out = []
+
+        def walk(lines, prefix, ports):
+            for ln in lines:
+                w = ln.lower().split()
+                c = w[0][0]
+                if c == "x":
+                    k = next((i for i, t in enumerate(w) if "=" in t), len(w))
+                    nets, sub = w[1:k - 1], w[k - 1]
+                elif c in "vicrdl":
+                    nets, sub = w[1:3], None
+                elif c == "m":
+                    nets, sub = w[1:5], None
+                else:
+                    raise RuntimeError(f"{self.name}: cannot tell the nodes of '{ln[:40]}'")
+                own = [n if n == "0" else ports.get(n, prefix + n) for n in nets]
+                out.extend(own)
+                if sub in subs:
+                    pins, inner = subs[sub]
+                    walk(inner, f"{prefix}{w[0]}.", dict(zip(pins, own)))
+        walk(body, "", {})
+        return list(dict.fromkeys(n for n in out if n != "0"))
+
+    def load_edge(self, d, state=True):
+        """from the edge run in folder d: its operating point (the start guess of every later run)
+        and, with state, its every node at every time point (restart_deck)."""
+        self.nodeset = op_nodeset(d / "ngspice.log")
+        if state:
+            self.state = self.restart_state(d, self.body(f"0 {IB} {T0} 50p 50p 1 2", self.stop(None)))
+
+    def restart_state(self, d, body):
+        """the edge run's state (run in d, its deck's lines body): the time points and, per time
+        point, every node's voltage (nodes(body), in that order); an error when ngspice's operating
+        point names a node (one without a '#') that is not among them: a node left out would start a
+        restart run from its DC value instead of its charge."""
+        names, rows = read_raw(d / "state.raw")
+        nodes = self.nodes(body)
+        col = {n: i for i, n in enumerate(names)}
+        missing = [n for n in nodes if f"v({n})" not in col]
+        printed = {f.split("=")[0][2:-1] for ln in self.nodeset for f in ln.split()[1:]}
+        unknown = sorted(n for n in printed if n not in set(nodes))
+        if col.get("time") != 0 or missing:
+            raise RuntimeError(f"{d}/state.raw: no time first or no vector of the nodes {missing[:3]}")
+        if unknown:
+            raise RuntimeError(f"{d}/state.raw: the operating point has nodes the netlists do not: {unknown[:3]}")
+        return [r[0] for r in rows], nodes, [[r[col[f"v({n})"]] for n in nodes] for r in rows]
+
+    def run(self, tag, runs, save, start=True, state=False):
+        return self.go(tag, self.deck(tag, runs, save, start, state), len(runs))
+
+    def go(self, tag, d, n):
         cols, dt = self.pool.run(self.prio, si_run.run_ngspice, d)
-        parts = si_run.split_runs(cols, len(runs), d)     # an NgspiceError is a RuntimeError
-        self.nrun += len(runs)
+        parts = si_run.split_runs(cols, n, d)     # an NgspiceError is a RuntimeError
+        self.nrun += n
         self.sim_s += dt
-        self.log(f"{self.name} {self.corner} {tag}: {len(runs)} run(s) {dt:.1f} s")
+        self.log(f"{self.name} {self.corner} {tag}: {n} run(s) {dt:.1f} s")
         return parts
 
     # ---------------------------------------------------------------- benches
-    def edge(self):
+    def edge(self, state=False):
+        """the run without stop; state: it also keeps every node at every time point, the start
+        states of this bench's common-stop runs (restart_deck)."""
         tstop = 40e-9
         for _ in range(3):
             tag = f"edge_{tstop * 1e9:.0f}n"
-            rows = self.run(tag, [(None, tstop)], [f"v(n{k})" for k in range(N + 1)] + ["v(vbp)"])[0]
-            self.nodeset = op_nodeset(self.out / f"{self.name}_{self.corner}_{tag}" / "ngspice.log")
+            rows = self.run(tag, [(None, tstop)], [f"v(n{k})" for k in range(N + 1)] + ["v(vbp)"], state=state)[0]
+            self.load_edge(self.out / f"{self.name}_{self.corner}_{tag}", state)
             t = [r[0] for r in rows]
             cross = []
             for k in range(N + 1):
@@ -270,15 +357,56 @@ class Bench:
         unres = [k for k, v in enumerate(dv) if 0.2 * self.vdd < v < 0.8 * self.vdd]
         return b, unres
 
+    def restart_deck(self, tag, stops):
+        """one common-stop run per stop offset (s), each from the edge run's state at its last time
+        point t_k at or before the stop edge (T0 + offset): until the stop source moves, a
+        common-stop run IS the edge run (the same deck but for the stop source, the same time
+        points), so it starts where the edge run was at t_k.  Every node of the bench is held at
+        its t_k voltage by a switch to a source of that voltage through the operating point (the
+        kit devices' own inner nodes settle there), the switches open at the first time step; the
+        start and stop sources are those of the edge run shifted by t_k (the stop edge at T0 +
+        offset - t_k, < one time step), and the run ends SETTLE after the stop edge, as a run from
+        0 does.
+        The held voltages, the start and the stop source are `alter`ed between the runs."""
+        times, nodes, volts = self.state
+        base = self.body(f"0 {IB} {T0} 50p 50p 1 2", self.stop(None))
+        driven = {"vdd"} | {ln.split()[1].lower() for ln in base if ln[0] in "vV" and ln.split()[2] == "0"}
+        held = [i for i, n in enumerate(nodes) if n not in driven]
+        runs = []
+        for st in stops:
+            # the start source's ramp (T0 .. T0 + 50 ps) is no start state: the time point before it
+            k = max(i for i, t in enumerate(times) if t <= T0 + st + 1e-15 and not T0 + 1e-15 < t < T0 + 50e-12 - 1e-15)
+            tk = times[k]
+            istart = f"{0 if tk < T0 + 50e-12 else IB} {IB} {max(T0 - tk, 0.0):.6e} 50p 50p 1 2"
+            vstop = f"{self.vdd} 0 {T0 + st - tk:.6e} 50p 50p 1 2"
+            runs.append((volts[k], istart, vstop, T0 + st - tk + SETTLE))
+        d, L = self.head(tag, f"{tag}: common-stop runs from the edge run's state")
+        L += self.body(runs[0][1], runs[0][2])
+        # the switches' control: 1 in the operating point, 0 from the first time step on (a B source
+        # sets no breakpoint: a source's corner at release would start the run with femtosecond steps)
+        L += [".model hold sw vt=0.5 vh=0.1 ron=1e-3 roff=1e15", "BHOLD hold 0 V = time > 0 ? 0 : 1"]
+        for j, i in enumerate(held):
+            L += [f"VH{j} h{j} 0 DC {runs[0][0][i]:.15e}", f"SH{j} {nodes[i]} h{j} hold 0 hold"]
+        save = [f"v(d{k})" for k in range(N)]
+        L += [".save " + " ".join(save), ".control", "set appendwrite"]
+        for r, (v, istart, vstop, tstop) in enumerate(runs):
+            if r:
+                L += [f"alter @vh{j}[dc] = {v[i]:.15e}" for j, i in enumerate(held)]
+                L += [f"alter @istart[pulse] = [ {istart} ]", f"alter @vstp[pulse] = [ {vstop} ]"]
+            L += [f"tran 5p {tstop:.5e} 0 {self.maxstep:.3e}", "wrdata data.txt " + " ".join(save), "destroy all"]
+        L += [".endc", ".end"]
+        (d / "deck.sp").write_text("\n".join(L) + "\n")
+        return d
+
     def codes(self, tag, stops):
-        """one run per stop offset (s); returns [(bits, unresolved)]."""
-        runs = [(st, T0 + st + SETTLE) for st in stops]
-        return [self.bits(r) for r in self.run(tag, runs, [f"v(d{k})" for k in range(N)])]
+        """one common-stop run per stop offset (s), from the edge run's state; [(bits, unresolved)]."""
+        return [self.bits(r) for r in self.go(tag, self.restart_deck(tag, stops), len(stops))]
 
     def common(self, tag, offsets_ps):
-        """common-stop runs (STOPN's one source at T0 + offset), BATCH per ngspice, decks in parallel."""
+        """common-stop runs (STOPN's one source at T0 + offset), `decks` decks in parallel (the
+        netlist parse is paid once per deck)."""
         res = [None] * len(offsets_ps)
-        n = -(-len(offsets_ps) // BATCH)                 # decks, runs spread evenly over them
+        n = min(self.decks, len(offsets_ps))             # decks, runs spread evenly over them
         chunks = [list(range(len(offsets_ps)))[i::n] for i in range(n)]
 
         def one(ci, idx):
@@ -289,6 +417,44 @@ class Bench:
             for f in [ex.submit(one, ci, idx) for ci, idx in enumerate(chunks)]:
                 f.result()
         return res
+
+
+def subckts(netlist):
+    """{name: (pins, element lines)} of the subcircuits of a netlist (lower case; continuation
+    lines joined)."""
+    lines = []
+    for ln in Path(netlist).read_text().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.startswith("*"):
+            lines.append(ln)
+    out, cur = {}, None
+    for ln in lines:
+        w = ln.lower().split()
+        if w[0] == ".subckt":
+            cur = out.setdefault(w[1], ([t for t in w[2:] if "=" not in t], []))
+        elif w[0] == ".ends":
+            cur = None
+        elif cur is not None and not w[0].startswith("."):
+            cur[1].append(ln)
+    return out
+
+
+def read_raw(path):
+    """ngspice's ASCII raw file (`write` with filetype=ascii): (vector names, rows of values)."""
+    text = Path(path).read_text()
+    try:
+        head, vals = text.split("\nValues:\n", 1)
+        nv = int(re.search(r"^No\. Variables: *(\d+)", head, re.M).group(1))
+        npt = int(re.search(r"^No\. Points: *(\d+)", head, re.M).group(1))
+        names = [ln.split()[1] for ln in head.split("\nVariables:\n", 1)[1].splitlines()[:nv]]
+        w = vals.split()
+        rows = [[float(x) for x in w[p * (nv + 1) + 1:(p + 1) * (nv + 1)]] for p in range(npt)]
+    except (AttributeError, IndexError, ValueError) as e:
+        raise RuntimeError(f"{path}: not an ngspice ASCII raw file ({type(e).__name__})")
+    if len(names) != nv or any(len(r) != nv for r in rows):
+        raise RuntimeError(f"{path}: {npt} points of {nv} vectors expected, the file holds fewer")
+    return names, rows
 
 
 def subckt_name(netlist):
@@ -475,8 +641,8 @@ def run(a):
         if window and halvings is not None:
             halvings = 0                           # a window: its own runs only
         ts = time.time()
-        b = Bench(name, ext, corner, out, pool, log, slice_ext, prio=prio, iref=a.iref * 1e-6)
-        e = b.edge()
+        b = Bench(name, ext, corner, out, pool, log, slice_ext, prio=prio, iref=a.iref * 1e-6, decks=a.jobs)
+        e = b.edge(state=halvings is not None)
         log(f"{name} {corner}: LSB {e['lsb_ps']:.1f} ps (slice delays {min(e['delays_ps']):.0f}..{max(e['delays_ps']):.0f} ps)")
         lsb = e["lsb_ps"]
         tap = dict(edge=e, lsb_ps=lsb, tap_dnl=[d / lsb - 1 for d in e["delays_ps"]],
