@@ -15,7 +15,8 @@ sources with RISE edges, high for THIGH, then low again.
        VBP from an ideal I0 = 20 uA drawn out of VBP (so it is counted in
        i(VDD)).  Decision: UP and DN sampled just before the clocks fall
        (T0 + THIGH - 50 ps): UP > VDD/2 > DN -> "UP", DN > VDD/2 > UP -> "DN",
-       anything else -> none.  Right = the decision equals the sign of dt.
+       anything else -> none.  Right = the decision equals the sign of dt.  The run ends as the
+       clocks start to fall (nothing later enters a figure).
   pfd  the Magic-extracted pfd (nand2_x1/inv_x1 row).  Net correction
        w = integral(UP - DN) dt / VDD over the event.  Right = w has the sign of dt
        and |w| >= |dt| / 4 (a smaller net pulse is counted as the dead zone).
@@ -82,6 +83,13 @@ def clocks(kind, dt, vdd):
     return [f"0 0 {t:.6e} 0 {t + RISE:.6e} {vdd} {T0 + th:.6e} {vdd} {T0 + th + RISE:.6e} 0" for t in (ta, tb)]
 
 
+def tstop(kind, dt):
+    """A run's end. The SI detector's figures are all read by its sample, 50 ps before the clocks
+    fall (T0 + THIGH): its run ends as they start to fall. The PFD's net correction w takes in the
+    clocks' fall too (their edges couple into UP and DN): its run ends |dt| + 1 ns after the fall."""
+    return T0 + THIGH[kind] if kind == "si" else T0 + abs(dt) + THIGH[kind] + 1.0e-9
+
+
 def deck(d, corner, ext, kind, dts, maxstep):
     """One ngspice deck for the edge pairs dts, run one after another (`alter` of the clocks'
     PWL between `tran`s: the netlist is read once; each run's data is the same as a deck of
@@ -103,7 +111,7 @@ def deck(d, corner, ext, kind, dts, maxstep):
         if i:
             a, b = clocks(kind, dt, vdd)
             L += [f"alter @va[pwl] = [ {a} ]", f"alter @vb[pwl] = [ {b} ]"]
-        L += [f"tran 1p {T0 + abs(dt) + THIGH[kind] + 1.0e-9:.4e} 0 {maxstep:.2e}",
+        L += [f"tran 1p {tstop(kind, dt):.4e} 0 {maxstep:.2e}",
               "wrdata data.txt i(VDD) v(up) v(dn)", "destroy all"]
     L += [".endc", ".end"]
     (d / "deck.sp").write_text("\n".join(L) + "\n")
