@@ -172,6 +172,46 @@ def test_clk_check_itself():
     assert not clk_ok(dict(good, clk=None))
 
 
+# ---- the code bench's time step ------------------------------------------------------------------
+# how far the bench's maximum step may move a figure from one 1.5 times finer (the step before): a
+# small part of the smallest code step (over 4 % of f), of the CLK check's 1 % and of the pushing
+# goal's factor 5
+STEP_MOVES = {"f": 0.005, "iavg": 0.01, "push": 0.01}
+
+
+def within(a, b, frac):
+    """b within frac (a fraction) of a; a figure not measured (None) is not within anything."""
+    return a is not None and b is not None and abs(b / a - 1) <= frac
+
+
+def test_within_check_itself():
+    assert within(100.0, 100.49, 0.005) and within(100.0, 99.51, 0.005)
+    assert not within(100.0, 100.51, 0.005) and not within(100.0, 99.49, 0.005)     # just past, both ways
+    assert not within(None, 1.0, 0.5) and not within(1.0, None, 0.5)                 # a code that did not oscillate
+
+
+def test_bench_step_moves_f_current_and_pushing_little(tmp_path):
+    """The product's code bench (dco_bench.codes_job) on make's extracted plain ring at tt at its
+    maximum step and at one 1.5 times finer: f and the supply current of codes 0 and 15, and the
+    pushing (VDD -/+ 50 mV) of code 8, each within STEP_MOVES of the finer step's."""
+    ext = os.path.join(DCO, "ext", "si_dco_ring.spice")
+    if not os.path.exists(ext):
+        pytest.fail(f"{ext} missing: run make (target reports/dco.md)")
+    got = {}
+    for name, fac in (("bench", 1.0), ("finer", 1 / 1.5)):
+        b = load_module(os.path.join(ROOT, "usecases", "dco", "dco_bench.py"), f"dco_bench_{name}")
+        b.STEP_PERIODS *= fac
+        codes = b.codes_job(tmp_path / name, ext, "tt", (0, 15), "ring")
+        push = {("tt", 8, dv): b.codes_job(tmp_path / name, ext, "tt", (8,), "push", None, "plain", dv, False)[8]["f"]
+                for dv in (-b.DV, b.DV)}
+        got[name] = dict({f"{q} {c}": codes[c].get(q) for c in (0, 15) for q in ("f", "iavg")},
+                         **{"push 8": b.pushing(push)["tt"][8]})
+    print("\n" + "\n".join(f"{k}: {got['finer'][k]:.6g} at the finer step, {got['bench'][k]:.6g} at the bench's"
+                             for k in got["bench"] if None not in (got["finer"][k], got["bench"][k])))
+    bad = [k for k in got["bench"] if not within(got["finer"][k], got["bench"][k], STEP_MOVES[k.split()[0]])]
+    assert not bad, f"moved more than {STEP_MOVES} by the bench's step: {bad}"
+
+
 # ---- the DCO stage as a library cell (issue 14) -----------------------------------------------
 STAGES = 10        # si_dco_stage instances of the 11-stage ring (the last stage is si_inv_f2, the tap)
 

@@ -18,7 +18,7 @@ a corner's codes share two decks, the code bits `alter`ed between their transien
         and, separately, of v(CLK) (the si_iv tap output, also its min/max
         over those periods: it must swing rail to rail)
         after 1.2 periods (every whole period after that, at least 2, in a first run of 4.4
-        estimated periods at a maximum step of 3.8 / 600 of them; if fewer were seen on N0 or
+        estimated periods at a maximum step of 3.8 / 400 of them; if fewer were seen on N0 or
         on CLK the deck is rerun twice as long, at twice the step).  Average supply current: the integral of
         -i(VDD) over those whole periods / their duration.  --corners: the code bench at those corners
         only; --codes-only: the code bench alone (no cmos and spike benches).
@@ -70,10 +70,14 @@ SPIKE_CODE = 5
 P0 = {"tt": 27e-9, "ss": 30e-9, "ss27": 34e-9, "tt_mm": 27e-9}
 NPER, SETTLE = 2, 1.2       # periods measured, periods skipped after the kick
 # the first run lasts SETTLE + NPER + MARGIN estimated periods: room for NPER + 1 whole periods on N0
-# and on CLK (which lags) while the estimate is up to ~6 % short; the maximum step stays
-# (SETTLE + NPER + 0.6) periods / 600, as when the first run was that long (0.6: a third of the
-# plain ring's first runs came back short and ran again twice as long, from the start)
-MARGIN, STEP_PERIODS = 1.2, (SETTLE + NPER + 0.6) / 600
+# and on CLK (which lags) while the estimate is up to ~6 % short (0.6 instead of MARGIN: a third of
+# the plain ring's first runs came back short and ran again twice as long, from the start). The
+# maximum step, (SETTLE + NPER + 0.6) / 400 estimated periods (~105 points a period), sets the cost
+# of every run; the step before, 1.5 times finer, gave f within 0.25 %, the supply current within
+# 0.6 % and the pushing within 0.5 % of these (every code and corner of both rings; tests/test_dco.py
+# runs both steps at tt): a small part of the smallest code step (over 4 % of f), of the CLK check's
+# 1 % and of the pushing goal's factor 5
+MARGIN, STEP_PERIODS = 1.2, (SETTLE + NPER + 0.6) / 400
 PUSH_CODES, PUSH_CORNERS, DV = (0, 8, 15), ("tt", "ss"), 0.05     # pushing: ends and mid code, +/- 50 mV
 # family -> the ring's pins before and after the code bits (the reference source drives "iref"),
 # the extra saved vector, the speed-up of P0, the rise of the frequency per code step (the estimate

@@ -17,28 +17,28 @@ Bench as reports/dco.md (one-shot kick into N0, f over whole periods after 1.2 p
 
 | code | f tt (MHz) | f ss (MHz) | f ss27 (MHz) |
 |---:|---:|---:|---:|
-| 0 | 68.74 | 71.11 | 64.94 |
-| 1 | 92.04 | 94.46 | 86.58 |
-| 2 | 112.81 | 114.88 | 105.78 |
-| 3 | 131.59 | 132.97 | 122.88 |
-| 4 | 151.35 | 151.88 | 140.33 |
-| 5 | 166.87 | 166.23 | 153.71 |
-| 6 | 180.64 | 178.76 | 165.28 |
-| 7 | 192.83 | 189.72 | 175.30 |
-| 8 | 204.03 | 199.76 | 184.35 |
-| 9 | 213.87 | 208.53 | 192.21 |
-| 10 | 222.58 | 216.26 | 199.14 |
-| 11 | 230.34 | 223.14 | 205.27 |
-| 12 | 237.07 | 229.07 | 210.60 |
-| 13 | 243.60 | 234.87 | 215.71 |
-| 14 | 249.49 | 240.09 | 220.32 |
-| 15 | 254.85 | 244.84 | 224.51 |
+| 0 | 68.66 | 71.02 | 64.83 |
+| 1 | 91.91 | 94.31 | 86.39 |
+| 2 | 112.63 | 114.67 | 105.52 |
+| 3 | 131.37 | 132.72 | 122.58 |
+| 4 | 151.09 | 151.58 | 139.98 |
+| 5 | 166.59 | 165.93 | 153.35 |
+| 6 | 180.35 | 178.45 | 164.92 |
+| 7 | 192.54 | 189.40 | 174.94 |
+| 8 | 203.73 | 199.45 | 184.00 |
+| 9 | 213.58 | 208.23 | 191.87 |
+| 10 | 222.30 | 215.98 | 198.81 |
+| 11 | 230.07 | 222.87 | 204.95 |
+| 12 | 236.82 | 228.81 | 210.30 |
+| 13 | 243.35 | 234.62 | 215.43 |
+| 14 | 249.25 | 239.86 | 220.05 |
+| 15 | 254.62 | 244.62 | 224.25 |
 
 | corner | f min (MHz) | f max (MHz) | strictly monotonic |
 |---|---:|---:|---|
-| tt (mos_tt, 1.20 V, 25 °C) | 68.74 | 254.85 | yes |
-| ss (mos_ss, 1.08 V, 125 °C) | 71.11 | 244.84 | yes |
-| ss27 (mos_ss, 1.08 V, 27 °C) | 64.94 | 224.51 | yes |
+| tt (mos_tt, 1.20 V, 25 °C) | 68.66 | 254.62 | yes |
+| ss (mos_ss, 1.08 V, 125 °C) | 71.02 | 244.62 | yes |
+| ss27 (mos_ss, 1.08 V, 27 °C) | 64.83 | 224.25 | yes |
 
 ## Frequency pushing df/dVDD
 
@@ -46,12 +46,12 @@ Bench as reports/dco.md (one-shot kick into N0, f over whole periods after 1.2 p
 
 | ring | corner | code 0 (%/V) | code 8 (%/V) | code 15 (%/V) | worst (%/V) |
 |---|---|---:|---:|---:|---:|
-| plain (si_inv_f1) | tt | +31.5 | +34.3 | +35.1 | 35.1 |
-| plain (si_inv_f1) | ss | +30.7 | +34.6 | +36.2 | 36.2 |
-| cascoded (si_inv_f1c) | tt | +6.7 | +15.1 | +19.0 | 19.0 |
-| cascoded (si_inv_f1c) | ss | +9.3 | +28.4 | +36.5 | 36.5 |
+| plain (si_inv_f1) | tt | +31.4 | +34.2 | +35.0 | 35.0 |
+| plain (si_inv_f1) | ss | +30.7 | +34.5 | +36.1 | 36.1 |
+| cascoded (si_inv_f1c) | tt | +6.6 | +15.1 | +19.0 | 19.0 |
+| cascoded (si_inv_f1c) | ss | +9.2 | +28.3 | +36.4 | 36.4 |
 
-Worst pushing at tt: plain 35.1 %/V, cascoded 19.0 %/V: ratio plain/cascoded = **1.85×** (goal ≥ 5×): **NOT met**.
+Worst pushing at tt: plain 35.0 %/V, cascoded 19.0 %/V: ratio plain/cascoded = **1.85×** (goal ≥ 5×): **NOT met**.
 
 What the numbers say: the upper codes' 28–51 µA leave M3 too little VSD under the cascode. `reports/dco_push_budget.md` (`make dco-push-budget`) splits the figure on the extracted stage: its output node's VDD-biased junctions alone are a floor at every code; even on ideal VDD-referenced bias at the best fixed VBPC the stage keeps most of the upper codes' pushing (at 51 µA the cascode's VSG and the output's top leave M3 under 0.2 V of 1.2 V), and the bias cells here add the rest (the bank's current moves with VDD through the switches in its mirrors' sources and its L = 0.5 µm cascodes). The cascoded bank is there because the plain bank's mirrors have their drains on VBP = VDD − VSG and follow VDD in both rings. OPEN.md holds the figure.
 
