@@ -53,8 +53,8 @@ code comes from a COMMON-stop run: one stop time for all 32 stop inputs, as the 
   devices' inner nodes settle there) and let go at the first time step; the sources shifted by t_k.
   It simulates from t_k to SETTLE past its stop edge, where a run from 0 ends, not the ~T0 +
   offset before t_k again.
-  Runs are batched --jobs decks per round (`alter` of the held voltages and the start and stop
-  sources between `tran`s: the netlist parse is paid once per deck).
+  Runs are batched into --jobs decks per round, MIN_BATCH runs a deck at least (`alter` of the
+  held voltages and the start and stop sources between `tran`s: the parse is paid once per deck).
 (A faster search that skews the stop per slice was tried and rejected: its transitions came
 out up to ~1 ns earlier than common-stop runs at the end of the line, so it is not the bench.)
 Transfer: W_c = T_{c+1} - T_c (c = 1..15), DNL_c = W_c / LSB - 1,
@@ -97,6 +97,7 @@ HALVINGS = {"tt": 2, "other": 1}   # bisection rounds on every ramp bracket (700
 # anyway): noopiter, 2.4 s less per 40 ns edge run, the same waveforms to ~1e-8 V.
 OPTIONS = ".option num_threads=1 klu"
 BENCHES = ("ramp", "step", "skew", "slice")
+MIN_BATCH = 4            # runs per deck at least: a deck's netlist parse costs about one run
 DNL_BOUND = 0.5          # LSB: use case 2's acceptance, |DNL| < 0.5 LSB at tt
 # every slice delay within +-10 % of their mean (tt): a tap DNL within 0.1 LSB, a fifth of use
 # case 2's 0.5 LSB (usecases/tdc/report.py judges it from the same delays)
@@ -403,10 +404,10 @@ class Bench:
         return [self.bits(r) for r in self.go(tag, self.restart_deck(tag, stops), len(stops))]
 
     def common(self, tag, offsets_ps):
-        """common-stop runs (STOPN's one source at T0 + offset), `decks` decks in parallel (the
-        netlist parse is paid once per deck)."""
+        """common-stop runs (STOPN's one source at T0 + offset), up to `decks` decks in parallel
+        (the netlist parse is paid once per deck)."""
         res = [None] * len(offsets_ps)
-        n = min(self.decks, len(offsets_ps))             # decks, runs spread evenly over them
+        n = min(self.decks, -(-len(offsets_ps) // MIN_BATCH))     # decks, runs spread evenly over them
         chunks = [list(range(len(offsets_ps)))[i::n] for i in range(n)]
 
         def one(ci, idx):
