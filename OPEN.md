@@ -19,7 +19,7 @@ is here. A row leaves only when a test measures the figure met or the item built
 | TDC DNL at every corner | max \|DNL\| < 0.5 LSB at tt, ss and ff on the extracted 16-slice line: use case 2's bound, which it asks at tt; at ss and ff Budrift's goal, the corners every cell is signed off at (section "Corners") | tt 0.14 ± 0.12 LSB in `make` (line of abutted `si_tdc_slice`, STOP from the layout); ss 0.29 ± 0.24 (not below 0.5 beyond its uncertainty: needs a 2nd refinement round), ff 0.23 ± 0.26 LSB from one run of `tdc_sim.py --ramp-corners tt,ss,ff` (57 transients, ~10 CPU-min per corner): not in `make` for CI time | `reports/tdc.md` |
 | SI ring supply ripple | ≥ 100× below a ring of sg13g2_inv_1 at equal frequency (tt): Budrift's goal, twice the 50× that use case 1 asks of the DCO's quiet supply, so that half of the spike is left to its bias bank | 87× (1.53 µA p-p at 107 MHz). Not split yet; in the cascoded ring (row below, `reports/si_ripple_budget.md`) the ripple is the ring nodes' displacement current into VDD and the NWell, and si_inv_f1's output carries M3's drain diffusions (8.4/0.5, nf = 6) in the NWell | `reports/si_cells.md` |
 | cascoded SI ring supply ripple | si_inv_f1c ring ≥ 150× below a ring of sg13g2_inv_1 at equal frequency (tt): Budrift's goal for the phase 2 cascode current sources (section "Releases and phases", no figure), a third less ripple than the plain ring's 100× | 96× (1.34 µA p-p at 196 MHz; 77×, 1.68 µA, before MCD, the NMOS gate 4.8/3.0 from VBPC to VSS now in si_cascode_bias's empty N row; si_inv_f1 87×). Where it comes from (`reports/si_ripple_budget.md`, `make si-ripple-budget`): the ring nodes' displacement current into VDD and the NWell, not the sources (PMOS off and an ideal 20 µA into each output, junctions kept: 1.65 µA); the NWell junctions on a supply of their own 0.79, the extracted caps to VDD deleted 1.04, both 0.48. The earlier hand experiment (1 pF from VBPC to the bias supply, 1.09 µA) only moves ripple to the bias cell's supply meter (0.10 -> 0.68 µA). Left for 150× (<= 0.86 µA): less capacitance from the outputs to VDD/NWell (the cascode's drain as the shared inner diffusion, which the tool picks; wiring off the VDD rail) | `reports/si_cells.md`, `reports/si_ripple_budget.md` |
-| cascoded DCO frequency pushing | df/dVDD of the cascoded DCO ≥ 5× lower than the plain DCO's at tt (codes 0, 8, 15): Budrift's goal for the specification's phase 2 cascode current sources (section "Releases and phases", no figure), which are there to keep the stage current, and so f, from following VDD | 1.85× at the worst code (plain 31.6/34.3/35.2 %/V; the si_inv_f1c ring on the cascoded bank 6.7/15.1/19.0 %/V at codes 0/8/15; a copy with its cascodes shorted 15.5/16.6/16.3 in `make` at 7b78aff, no longer run; ss 9.3/28.4/36.5). Where it comes from (`reports/dco_push_budget.md`, `make dco-push-budget`, extracted si_inv_f1c ring at tt): the output node's VDD-biased junctions alone 2.4/2.5/2.5 %/V; M3 + cascode on ideal VDD-referenced bias at the best fixed VBPC 4.7/8.6/11.9, so this stage at 6–51 µA reaches 3.0× at most (at 51 µA the 2.0/0.13 cascode's VSG ≈ 0.7 V and the 0.70 V top of the output leave M3 under 0.2 V; a 2× or 4× wider M3 or cascode puts more drain junction on the output and does no better); the DCO's bias cells add 1.7–7 %/V (bank current +2.0/+5.0/+5.4 %/V: the switches in the subthreshold mirrors' sources take their gate drive from VDD, L = 0.5 cascodes; VBPC diode current +3.6 %/V). At Iu = 1 µA (stages 2–17 µA, 32–166 MHz beside the plain ring's 38–179) ideal bias gives 3.9/5.3/6.2 %/V (5.7×), today's bias cells 6.6/18.2/24.7: 5× needs that design point and a bias network adding < 1 %/V (switches out of the mirror sources, L ≥ 2 cascodes and mirrors: about 1 %/V at DC, a VBPC diode sized for 4 µA) | `reports/dco_cascode.md`, `reports/dco_push_budget.md` |
+| cascoded DCO frequency pushing | df/dVDD of the cascoded DCO ≥ 5× lower than the plain DCO's at tt (codes 0, 8, 15): Budrift's goal for the specification's phase 2 cascode current sources (section "Releases and phases", no figure), which are there to keep the stage current, and so f, from following VDD | 1.85× at the worst code (`reports/dco_cascode.md` as of 1683835: plain 31.4/34.2/35.0 %/V; the si_inv_f1c ring on the cascoded bank 6.6/15.1/19.0 %/V at codes 0/8/15; a copy with its cascodes shorted 15.5/16.6/16.3 in `make` at 7b78aff, no longer run; ss 9.2/28.3/36.4). Where it comes from (`reports/dco_push_budget.md`, `make dco-push-budget`, extracted si_inv_f1c ring at tt): the output node's VDD-biased junctions alone 2.4/2.5/2.5 %/V; M3 + cascode on ideal VDD-referenced bias at the best fixed VBPC 4.7/8.6/11.9, so this stage at 6–51 µA reaches 3.0× at most (at 51 µA the 2.0/0.13 cascode's VSG ≈ 0.7 V and the 0.70 V top of the output leave M3 under 0.2 V; a 2× or 4× wider M3 or cascode puts more drain junction on the output and does no better); the DCO's bias cells add 1.7–7 %/V (bank current +2.0/+5.0/+5.4 %/V: the switches in the subthreshold mirrors' sources take their gate drive from VDD, L = 0.5 cascodes; VBPC diode current +3.6 %/V). At Iu = 1 µA (stages 2–17 µA, 32–166 MHz beside the plain ring's 38–179) ideal bias gives 3.9/5.3/6.2 %/V (5.7×), today's bias cells 6.6/18.2/24.7: 5× needs that design point and a bias network adding < 1 %/V (switches out of the mirror sources, L ≥ 2 cascodes and mirrors: about 1 %/V at DC, a VBPC diode sized for 4 µA) | `reports/dco_cascode.md`, `reports/dco_push_budget.md` |
 | cascoded SI cells | si_inv_f3c, the DCO stage and the TDC slice in cascoded form, each with all five views: the phase 2 cascode current sources (section "Releases and phases") in the cells of section "Cells", each a library cell (section "Deliverables for every cell") | si_inv_f3c now solves: si_inv_f2c's description with a third output (MN3 1.35/0.13, MP2 8.4/0.5 nf=6, MPC2 2.0/0.13 nf=2) gives 45 sites, proven minimal in 396 s (level 3, both Metal2 lines); with `sites 45` and `routing lines` 46 s; kit DRC 0/0, LVS match (11 devices), pin access IN 3, OUT1 3, OUT2 2, OUT3 2 (`verify/` run on the cell outside make). Not in the library: every library cell must be in the block, whose cascoded row (PD, si_cascode_bias domain) holds 224 of 263 sites, and si_inv_f3c's two spare outputs need SI loads there. Cascoded DCO stage and TDC slice not made | `reports/si_cascode.md`, `reports/cells.md` |
 | kpex vs Magic extraction | the two extractors agree within a few % on one cell | total C per net 19–25 % apart on si_inv_f1, and 14–29 % on the kit's own sg13g2_inv_1 (kpex lower on every net: the gap is between the extractors, not in our layout) | `make kpex-check` |
 | Vernier TDC | a Vernier TDC built from two lines (the specification, section "Releases and phases": phase 2), with a DNL below 0.5 LSB at tt on the extracted lines as use case 2 asks of one line (Budrift's goal; its LSB the difference of the two lines' slice delays) | not built: one line of 16 abutted `si_tdc_slice`, its LSB the slice's own delay, 1419.7 ps at tt (`make` at 7688a0f, `reports/tdc.md`) | `reports/tdc.md`, `tests/test_tdc.py` |
